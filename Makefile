@@ -1,0 +1,64 @@
+PYTHON ?= python3
+CONFIG := signoff/cayfab.toml
+BUILD := build
+CORNER ?= tt
+
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots signoff check clean
+
+all: logic model
+
+# SET-UP
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# LOGIC FOR D_COSIM
+logic: $(BUILD)/cayfab_cosim.so
+
+$(BUILD)/cayfab_cosim.so: rtl/cayfab_ctrl.sv rtl/cayfab_cosim.sv
+	mkdir -p $(BUILD)/vlnggen
+	ln -sf ../../rtl/cayfab_cosim.sv $(BUILD)/vlnggen/cayfab_cosim.v
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim ../../rtl/cayfab_ctrl.sv cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cp $(BUILD)/vlnggen/cayfab_cosim.so $@
+
+# BEHAVIOURAL RING
+model: $(BUILD)/ring.osdi
+
+$(BUILD)/ring.osdi: model/ring.va
+	mkdir -p $(BUILD)
+	openvaf -o $@ $<
+
+# UNIT TESTS
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	$(MAKE) -C tests/rtl
+
+test: unit rtl-test
+
+# BENCHES AT ONE CORNER
+ring phases ratio divider: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+loop: deps logic model
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) plots/lock_transient.py $(BUILD)/signoff/cayfab.sim.loop/spec/loop/$(CORNER) plots/lock_transient.png
+
+plots: deps
+	signoff sim $(CONFIG) ring --corner tt
+	$(PYTHON) plots/ring_tuning.py $(BUILD)/signoff/cayfab.sim.ring/spec/ring/tt/tuning.csv plots/ring_tuning.png
+
+# SIGN-OFF
+signoff: deps logic model
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

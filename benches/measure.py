@@ -1,0 +1,239 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Carrier and spur lobes must not overlap after the window, so the record
+# must hold this many offset periods.
+MIN_OFFSET_PERIODS = 8
+TONE_HALF_WIDTH = 3  # bins summed each side of a tone
+MAX_SPECTRUM_POINTS = 2**22
+
+
+def _finite_array(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise MeasureError(f"{name}: expected a one-dimensional array")
+    if array.size < minimum:
+        raise MeasureError(f"{name}: {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _waveform(time, voltage):
+    time = _finite_array(time, "time", 2)
+    voltage = _finite_array(voltage, "voltage", 2)
+    if time.size != voltage.size:
+        raise MeasureError(f"time has {time.size} points, voltage {voltage.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    return time, voltage
+
+
+# TABLES
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    header = [name.lower() for name in lines[0]]
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no column {name!r} (has {' '.join(header)})")
+        columns[name] = header.index(name.lower())
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: NaN or infinity")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least 2 needed")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {header[0]} is not increasing")
+    return {name: data[:, column].copy() for name, column in columns.items()}
+
+
+# EDGES
+
+def edge_times(time, voltage, threshold, rising=True):
+    time, voltage = _waveform(time, voltage)
+    before, after = voltage[:-1], voltage[1:]
+    if rising:
+        index = np.nonzero((before < threshold) & (after >= threshold))[0]
+    else:
+        index = np.nonzero((before > threshold) & (after <= threshold))[0]
+    if index.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {threshold} V")
+
+    fraction = (threshold - before[index]) / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_error(ref_edges, div_edges):
+    ref = _finite_array(ref_edges, "ref_edges", 2)
+    div = _finite_array(div_edges, "div_edges", 1)
+    div = np.sort(div)
+    period = np.median(np.diff(ref))
+
+    # A reference edge more than half a period outside the divided-clock
+    # record has lost its partner, and the nearest edge would be a cycle off.
+    keep = (ref >= div[0] - period / 2) & (ref <= div[-1] + period / 2)
+    ref = ref[keep]
+    if ref.size == 0:
+        raise MeasureError("no reference edge lies within the divided-clock record")
+
+    after = np.searchsorted(div, ref)
+    late = div[np.minimum(after, div.size - 1)] - ref
+    early = div[np.maximum(after - 1, 0)] - ref
+    error = np.where(np.abs(early) < np.abs(late), early, late)
+    return ref, error
+
+
+def cycles_per_reference(ref_edges, ring_edges):
+    ref = _finite_array(ref_edges, "ref_edges", 2)
+    ring = np.sort(_finite_array(ring_edges, "ring_edges", 1))
+    return np.diff(np.searchsorted(ring, ref, side="left"))
+
+
+def tie_peak_to_peak(edges):
+    edges = _finite_array(edges, "edges", 3)
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    residual = edges - (offset + slope * index)
+    return float(residual.max() - residual.min())
+
+
+# SPECTRUM
+
+def _blackman_harris(count):
+    phase = 2 * np.pi * np.arange(count) / count
+    return (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
+            - 0.01168 * np.cos(3 * phase))
+
+
+def spur_dbc(time, voltage, carrier_hz, offset_hz):
+    time, voltage = _waveform(time, voltage)
+    periods = math.floor((time[-1] - time[0]) * offset_hz * (1 + 1e-9))
+    if periods < MIN_OFFSET_PERIODS:
+        raise MeasureError(f"record holds {periods} periods of {offset_hz:g} Hz, "
+                           f"at least {MIN_OFFSET_PERIODS} needed")
+
+    # Keep the last whole number of offset periods, so a locked carrier and
+    # its reference sidebands fall exactly on bins and do not leak.
+    span = periods / offset_hz
+    step = min(np.median(np.diff(time)), 1 / (64 * carrier_hz))
+    count = min(math.ceil(span / step), MAX_SPECTRUM_POINTS)
+    uniform = time[-1] - span + np.arange(count) * (span / count)
+    samples = np.interp(uniform, time, voltage)
+    samples = samples - samples.mean()
+    power = np.abs(np.fft.rfft(samples * _blackman_harris(count))) ** 2
+
+    # Carrier check
+    bin_hz = 1 / span
+    low = max(int(0.5 * carrier_hz / bin_hz), 1)
+    high = min(int(1.5 * carrier_hz / bin_hz), power.size - 1)
+    peak = low + int(np.argmax(power[low:high + 1]))
+    if abs(peak * bin_hz - carrier_hz) > TONE_HALF_WIDTH * bin_hz:
+        raise MeasureError(f"largest tone near {carrier_hz:g} Hz is at {peak * bin_hz:g} Hz")
+
+    def tone(center):
+        if center - TONE_HALF_WIDTH < 1 or center + TONE_HALF_WIDTH >= power.size:
+            raise MeasureError("sideband lies outside the spectrum")
+        return power[center - TONE_HALF_WIDTH:center + TONE_HALF_WIDTH + 1].sum()
+
+    carrier = tone(peak)
+    sidebands = [tone(peak - periods), tone(peak + periods)]
+    return float(10 * np.log10(worst(sidebands, key=float) / carrier))
+
+
+# SETTLING AND LOCK
+
+def settling_time(time, error, tolerance):
+    time, error = _waveform(time, error)
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == error.size - 1:
+        raise MeasureError(f"error still outside {tolerance:g} at the end of the record")
+
+    # Interpolate to where the error enters the band on the side it left from.
+    bound = math.copysign(tolerance, error[last])
+    fraction = (bound - error[last]) / (error[last + 1] - error[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+@dataclass
+class LockResult:
+    locked: bool
+    count_ok: bool  # ring made exactly n cycles in every reference cycle
+    early_ok: bool  # early decisions between 1/4 and 3/4 of the cycles
+    phase_ok: bool  # every phase error within the window
+    early_count: int
+    worst_phase_error: float
+
+
+def lock_test(ref_edges, div_edges, ring_edges, early_bits, n, cycles=32, window=100e-12):
+    counts = cycles_per_reference(ref_edges, ring_edges)
+    _, errors = phase_error(ref_edges, div_edges)
+    early = _finite_array(early_bits, "early_bits", 1)
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early_bits must be 0 or 1")
+    for name, values in (("reference periods", counts), ("phase errors", errors),
+                         ("early decisions", early)):
+        if values.size < cycles:
+            raise MeasureError(f"{values.size} {name}, {cycles} needed")
+
+    counts, errors, early = counts[-cycles:], errors[-cycles:], early[-cycles:]
+    count_ok = bool(np.all(counts == n))
+    early_count = int(early.sum())
+    early_ok = cycles / 4 <= early_count <= 3 * cycles / 4
+    worst_error = float(worst(errors))
+    phase_ok = abs(worst_error) <= window
+    return LockResult(count_ok and early_ok and phase_ok, count_ok, early_ok, phase_ok,
+                      early_count, worst_error)
+
+
+# POWER AND SUMMARIES
+
+def power_mw(time, source_current, vdd, start, stop):
+    # The ngspice branch current of a source is negative while it delivers
+    # power, so the sign is turned here to give the power drawn.
+    time, current = _waveform(time, source_current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))
+    return float(-vdd * charge / (stop - start) * 1e3)
+
+
+def worst(values, key=abs):
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to take the worst of")
+    return max(values, key=key)

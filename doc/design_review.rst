@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and who were given only the requirements and the plan. They worked cases by hand and with small numerical models and ran no circuit simulation. Each finding below has its failing case, its severity, the fix now in the design and the test or run that covers it. Where that test belongs to a later stage of the project, the table says so, and the row stays on the pending list until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With T_a = T/4 the interpolating nodes never reach a rail. The charge in and out of a node balances only on average, so each ramp starts from a level set by history, and a 1 % current imbalance moves a DTA23 edge by up to two steps.
+     - serious
+     - Each DTA cell clamps its node to the rail once its output has switched and both inputs agree. T_a is sized near 0.2·T.
+     - The phases bench prints each node's distance from its rail at every input edge. The phase_spacing row over corners and mismatch comes with the ring and the extracted interpolator block (later stage, pending).
+   * - 2
+     - An edge moves three steps per unit error in C·V_th/I, so the spacing row allows about 0.19 % per cell. Length mismatch alone gives 0.77 % at L = 0.26 µm, and a minimum-size output inverter has about 6 mV of trip mismatch, 4 % of a step.
+     - serious
+     - Matched sources and starving devices are repeated instances or long, output inverters have at least 12 µm² NMOS and 4 µm² PMOS gate area, and the large mirrors sit in dta_bias with their own decoupling.
+     - phase_spacing with 6 mismatch samples at every corner (later stage, pending).
+   * - 3
+     - 16 bands 11 % apart with a 14 % fine span overlap by only 21 %, and an 8-cycle count at N = 6 is coarser than the overlap.
+     - serious
+     - 32 bands about 5.5 % of band 0 apart.
+     - band_overlap, ring_low and ring_high on the ring bench at every corner. Cold start at N of 6, 7 and 8 comes with the model bench (later stage).
+   * - 4
+     - R wraps on a ring edge and Q follows one or two flop delays later, so a reference edge in that gap reads N·Q + R low by N. A one-bit-per-clock state sequence cannot have odd length, so ÷7 cannot have one.
+     - serious
+     - The divider state is plain binary and div rises on the clock edge that returns the state to 0. {Q, R} is captured on one ring edge after the window end is synchronised into the ring domain, and returns by handshake.
+     - The divider check deck (div_errors). The capture and its logic-bench case come with the searches (later stage, pending).
+   * - 5
+     - A select synchroniser clocked by P1 loads P1 by about 50 fF and delays it by about 125 ps, and the select path is too slow for the 417 ps from P1 to P2.
+     - serious
+     - Every phase carries the same buffer and load. The synchroniser and enables are clocked from a second buffer behind P0, and each phase passes a latch clock gate.
+     - The ratio deck (runts over every ratio change). The ratio_switch row on ring, interpolators and combiner comes later (pending).
+   * - 6
+     - An n_sel write moves the target beyond the fine span and the decisions still split evenly, so lock is kept. A stopped reference freezes the lock flag.
+     - serious
+     - A rail, a failed count or an n_sel write switches the outputs off and reruns both searches. Lock also needs a 64-cycle count. ref_lost comes from a watchdog on the divided clock.
+     - Logic-bench cases (later stage, pending).
+   * - 7
+     - A binary fine search and the acquisition from an arbitrary divider phase take 5.7 to 10 µs and more, and shifting to tracking at first lock lost lock in every modelled start.
+     - serious
+     - Proportional fine search over 16, 32 and 64 cycles, divider restart on a reference edge with the integrator preloaded, a middle gear, and gear shifts only after the integrator has settled.
+     - lock_time on the model at every corner (later stage, pending).
+   * - 8
+     - With flicker from the starving devices, the DAC mirrors and the bias the random jitter reaches 15.6 ps, over the row.
+     - serious
+     - Budget from the ring's .noise at the slow corner with every current-setting device's flicker. Targets are -108 dBc/Hz at 1 MHz and a 1/f³ corner at or under 300 kHz.
+     - rj_200 on the model with a plot of phase noise by source (later stage, pending).
+   * - 9
+     - The whole loop is about 1,800 devices and a 4.4 µs run takes 55 to 78 minutes a corner, and the allowed split keeps no transistor settling figure.
+     - serious
+     - The 50 ns CPU time is measured first, the loop bench splits as allowed, and a 200 ps step on the transistor loop core serves settle_agreement.
+     - The loop bench's recorded CPU time (README). settle_agreement on the loop core comes later (pending).
+   * - 10
+     - A bang-bang loop's bandwidth follows the jitter at its detector, so the measured bandwidth depends on the test amplitude.
+     - moderate
+     - Measure on the model with the ring's phase noise injected from .noise and a 2 ps peak test modulation.
+     - track_bandwidth on the model (later stage, pending).
+   * - 11
+     - Fine updated on the rising reference edge switches the DAC while the detector resolves, and a binary 12-bit DAC is not monotonic at the kit's mismatch.
+     - moderate
+     - The PI filter registers on the falling reference edge, dac_fine has thermometer upper bits, and the sum with Kp saturates without wrapping.
+     - The RTL unit test (falling-edge update, saturation), the loop bench's correction-sign check, and dj_600.
+   * - 12
+     - The integrator's dither adds to the proportional limit cycle, so the limit cycle is 11 to 14 ps rather than 8 ps.
+     - moderate
+     - The budget carries 11 ps. The stretch needs Kp of 1 or a finer LSB.
+     - dj_600 and dj_600_stretch on the loop bench.

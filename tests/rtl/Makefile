@@ -1,0 +1,11 @@
+ROOT := $(abspath ../..)
+BUILD := $(ROOT)/build/rtl_test
+
+.PHONY: all
+all: $(BUILD)/cayfab_ctrl_tb.vvp
+	vvp -n $< | tee $(BUILD)/cayfab_ctrl_tb.log
+	grep -q ' 0 failed' $(BUILD)/cayfab_ctrl_tb.log
+
+$(BUILD)/cayfab_ctrl_tb.vvp: $(ROOT)/rtl/cayfab_ctrl.sv cayfab_ctrl_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
