@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+
+import measure  # noqa: E402
+import behavioural_loop as model  # noqa: E402
+
+LOGIC = ROOT / "build" / "cayfab_cosim.so"
+KIT_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+N_DIV = 8
+REF_HZ = 25e6
+REF_PERIOD = 1 / REF_HZ
+TARGET_HZ = N_DIV * REF_HZ
+SUPPLY_OHMS = 0.5
+OUTPUT_LOAD = "100f"
+PHASE_LOAD = "15f"           # interpolator input, on the ring's unused odd phases
+FIT_CODES = (1536, 2560)
+SETTLE_CYCLES = 140
+SETTLE_TOLERANCE = 20e-12
+TRANSISTOR_CYCLES = 10
+FIRST_ALIGNED_EDGE = 6       # reference edge that the first divided edge is aimed at, after the divider reset
+START_ERROR = 0.0
+FIRST_REF_EDGE = 10e-9
+MAX_STEP = "50p"             # idle start-up; edges are held to a few ps by the truncation-error control
+
+
+class BenchError(Exception):
+    pass
+
+
+# RUNNING NGSPICE
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(KIT_OSDI.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
+    return cpu
+
+
+# NETLIST
+
+def cell_names(netlist):
+    return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
+
+
+def parent_includes(netlist):
+    # Levels above the leaf cells are not listed in the configuration, so the bench
+    # includes them from circuits/. ngspice resolves subcircuits in any order.
+    cells = cell_names(netlist)
+    parents = [path for path in sorted((ROOT / "circuits").glob("*.sp"))
+               if cell_names(path) and not cell_names(path) & cells]
+    return "".join(f".include {path}\n" for path in parents)
+
+
+def bits(prefix, count):
+    return " ".join(f"{prefix}{bit}" for bit in range(count))
+
+
+def code_sources(prefix, count, code, vdd):
+    return "".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0}\n"
+                   for bit in range(count))
+
+
+def oscillator(vdd, ring_rst, div_rst, loaded=True):
+    # Ring, its bias and DACs, and unless told otherwise the interpolators and the
+    # divider, loaded as in the loop
+    text = f"""vsupply supply 0 {vdd}
+rsupply supply vdd {SUPPLY_OHMS}
+xbias vdd iref vdd 0 bias
+xband {bits('band', 5)} iref ictl vdd 0 dac_band
+xfine {bits('fine', 12)} ictl vdd 0 dac_fine
+xring ictl {ring_rst} d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
+"""
+    if not loaded:
+        return text + "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in range(0, 360, 45))
+    text += f"""xdta_bias icopy vbp vbn vdd 0 dta_bias
+xinterp0 d0 d90 vbp vbn p0 p1 p2 vdd 0 interp_block
+xinterp1 d90 d180 vbp vbn p3 p4 p5 vdd 0 interp_block
+xinterp2 d180 d270 vbp vbn p6 p7 p8 vdd 0 interp_block
+xinterp3 d270 d0 vbp vbn p9 p10 p11 vdd 0 interp_block
+"""
+    text += "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in (45, 135, 225, 315))
+    text += f"xdivider d0 n0 n1 {div_rst} div state0 state1 state2 vdd 0 divider\n"
+    return text
+
+
+def release(name, node, at, vdd):
+    # Start-up strobes arrive through a gate-sized source with 100 ps edges
+    return (f"v{name} {name}_source 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 100e-12:.4e} 0)\n"
+            f"r{name} {name}_source {node} 1k\n")
+
+
+# RING FIT
+
+def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True):
+    start = 2e-9
+    stop = start + 20 / TARGET_HZ
+    text = f"""cayfab ring in its loop loads
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+{oscillator(vdd, 'ring_rst', 'div_rst', loaded)}
+{release('ring_rst', 'ring_rst', start, vdd)}
+vdiv_rst div_rst 0 0
+{code_sources('band', 5, band, vdd)}{code_sources('fine', 12, fine, vdd)}vn0 n0 0 0
+vn1 n1 0 {vdd}
+.options method=trap
+.control
+tran 5p {stop:.4e} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(d0) {'v(div)' if loaded else 'v(d0)'}
+quit
+.endc
+.end
+"""
+    cpu = ngspice(folder, name, text)
+    table = measure.read_table(folder / f"{name}.txt", ["time", "v(d0)"] + (["v(div)"] if loaded else []))
+    edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
+    div_edges = measure.edge_times(table["time"], table["v(div)"], vdd / 2) if loaded else [np.nan]
+    if edges.size < 8:
+        raise BenchError(f"{name}: ring made {edges.size} cycles in {stop * 1e9:.0f} ns")
+    # Steady frequency after three start-up cycles, latency from release to the first divided edge
+    frequency = (edges.size - 4) / (edges[-1] - edges[3])
+    latency = div_edges[0] - (start + 50e-12)
+    return frequency, latency, cpu
+
+
+def fit_ring(folder, header, netlist, vdd, log):
+    cpu = 0.0
+    low, _, used = ring_run(folder, header, netlist, 0, 2048, vdd, "fit_band0", loaded=False)
+    cpu += used
+    high, _, used = ring_run(folder, header, netlist, 31, 2048, vdd, "fit_band31", loaded=False)
+    cpu += used
+    band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
+    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen")
+
+    # The band guess assumes a linear band DAC, so step band until 200 MHz sits
+    # inside the fine span
+    for attempt in range(4):
+        points = []
+        for code in FIT_CODES:
+            frequency, _, used = ring_run(folder, header, netlist, band, code, vdd, f"fit_b{band}_f{code}")
+            cpu += used
+            points.append((code, frequency))
+        (code_a, f_a), (code_b, f_b) = points
+        slope = (f_b - f_a) / (code_b - code_a)
+        if slope <= 0:
+            raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
+        fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
+        log(f"fit: band {band}, {f_a / 1e6:.3f} MHz at fine {code_a}, {f_b / 1e6:.3f} MHz at fine {code_b}")
+        if 256 <= fine <= 3840:
+            break
+        band = int(np.clip(band + (1 if fine > 3840 else -1), 0, 31))
+    else:
+        raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
+
+    # One more run at the lock code refines the code and gives the start latency
+    measured_fine = fine
+    frequency, latency, used = ring_run(folder, header, netlist, band, fine, vdd, "fit_lock")
+    cpu += used
+    fine = int(np.rint(fine + (TARGET_HZ - frequency) / slope))
+    log(f"fit: {slope:.1f} Hz per LSB, {frequency / 1e6:.4f} MHz at fine {measured_fine}, "
+        f"lock code {fine}, latency {latency * 1e9:.3f} ns")
+    return {"band": band, "fine": fine, "slope": slope, "frequency": frequency,
+            "measured_fine": measured_fine, "latency": latency, "cpu": cpu}
+
+
+# SETTLING RUN
+
+def settling_run(folder, fit, log):
+    f_mid = fit["frequency"] + (2048 - fit["measured_fine"]) * fit["slope"]
+    ring = {"f0": f_mid, "kband": 0.0, "kfine": fit["slope"] / f_mid}
+    report = model.run_loop(folder / "settle", ring, N_DIV, fit["band"], fit["fine"],
+                            200e-12, SETTLE_CYCLES)
+    errors, early = report["phase_error"], report["early"].astype(int)
+    times = report["ref_edges"]
+    count = min(len(errors), len(early))
+    errors, early, times = errors[:count], early[:count], times[:count]
+
+    # The model's divider makes N cycles a period by construction
+    table = measure.read_table(folder / "settle" / "loop.txt", ["time", "ref_l", "div_l", "clk"])
+    ring_edges = measure.edge_times(table["time"], table["clk"], 0.6)
+    div_edges = measure.edge_times(table["time"], table["div_l"], 0.6)
+    lock = measure.lock_test(times, div_edges, ring_edges, early, N_DIV)
+    settle = measure.settling_time(times - times[0], errors, SETTLE_TOLERANCE)
+    log(f"settle: start {errors[0] * 1e12:.1f} ps, settled to {SETTLE_TOLERANCE * 1e12:.0f} ps "
+        f"after {settle * 1e9:.1f} ns, last 32 cycles {lock.early_count} early, worst "
+        f"{lock.worst_phase_error * 1e12:.1f} ps, cpu {report['cpu']:.1f} s")
+    return {"lock": lock, "settle": settle, "errors": errors, "early": early,
+            "fine": report["fine"][:count], "times": times, "cpu": report["cpu"]}
+
+
+# TRANSISTOR LOOP
+
+def logic_block(vdd, fit):
+    preset = {4 + bit: (fit["band"] >> bit) & 1 for bit in range(5)}
+    preset.update({9 + bit: (fit["fine"] >> bit) & 1 for bit in range(12)})
+    preset.update({21 + bit: (N_DIV >> bit) & 1 for bit in range(4)})
+    din = {0: "ref_d", 1: "logic_rst_d", 2: "early_d", 3: "one"}
+    din.update({index: "one" if value else "zero" for index, value in preset.items()})
+    din_list = " ".join(din[index] for index in range(24, -1, -1))
+
+    dout = {bit: f"band_d{bit}" for bit in range(5)}
+    dout.update({5 + bit: f"fine_d{bit}" for bit in range(12)})
+    dout.update({17: "n_d0", 18: "n_d1", 31: "block_rst_d"})
+    dout.update({19 + 3 * output + bit: f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)})
+    dout_list = " ".join(dout[index] for index in range(31, -1, -1))
+    digital = (" ".join(f"band_d{bit}" for bit in range(5)) + " "
+               + " ".join(f"fine_d{bit}" for bit in range(12)) + " n_d0 n_d1 block_rst_d "
+               + " ".join(f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)))
+    analog = (bits("band", 5) + " " + bits("fine", 12) + " n0 n1 block_rst "
+              + " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3)))
+    return f"""alogic_in [ref early logic_rst] [ref_d early_d logic_rst_d] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+aone one tie_high
+.model tie_high d_pullup
+azero zero tie_low
+.model tie_low d_pulldown
+alogic [{din_list}] [{dout_list}] logic
+.model logic d_cosim simulation="{LOGIC}" delay=500p
+alogic_out [{digital}] [{analog}] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+"""
+
+
+def transistor_deck(header, netlist, fit, vdd, ring_start, stop, name):
+    loads = "".join(f"cload{output} clk_out{output} 0 {OUTPUT_LOAD}\n" for output in range(4))
+    phases = " ".join(f"p{phase}" for phase in range(12))
+    selects = " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3))
+    outputs = " ".join(f"clk_out{output}" for output in range(4))
+    fine_sum = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(12))
+    first_edge = FIRST_REF_EDGE
+    return f"""cayfab loop on transistors
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+* REFERENCE THROUGH 50 OHM
+vref ref_source 0 pulse(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})
+rref ref_source ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+
+* OSCILLATOR, INTERPOLATORS AND DIVIDER
+{oscillator(vdd, 'ring_rst', 'block_rst')}
+{release('ring_rst', 'ring_rst', ring_start, vdd)}
+* DETECTOR
+xbbpd div ref early vdd 0 bbpd
+
+* COMBINER
+xcombiner {phases} {selects} req block_rst {outputs} vdd 0 combiner
+vreq req 0 0
+{loads}
+* LOGIC
+vlogic_rst logic_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+{logic_block(vdd, fit)}
+.options method=trap
+.control
+tran 5p {stop:.4e} 0 {MAX_STEP}
+let fine_code = ({fine_sum}) / {vdd}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ref) v(div) v(d0) v(early) fine_code v(clk_out0) v(clk_out1) v(clk_out2) v(clk_out3) i(vsupply)
+quit
+.endc
+.end
+"""
+
+
+def transistor_run(folder, header, netlist, fit, vdd, log):
+    aligned = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
+    ring_start = aligned + START_ERROR - fit["latency"]
+    stop = aligned + TRANSISTOR_CYCLES * REF_PERIOD + REF_PERIOD * 0.75
+    text = transistor_deck(header, netlist, fit, vdd, ring_start, stop, "transistor")
+    cpu = ngspice(folder, "transistor", text)
+    names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "fine_code",
+             "v(clk_out0)", "v(clk_out1)", "v(clk_out2)", "v(clk_out3)", "i(vsupply)"]
+    table = measure.read_table(folder / "transistor.txt", names)
+    time = table["time"]
+    threshold = vdd / 2
+    ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
+    ref_edges = ref_edges[ref_edges >= aligned - REF_PERIOD / 4]
+    div_edges = measure.edge_times(time, table["v(div)"], threshold)
+    ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
+    ref_times, errors = measure.phase_error(ref_edges, div_edges)
+
+    # Decisions are read where the logic registers them, on the falling reference edge,
+    # and the fine code 5 ns later.
+    falling = measure.edge_times(time, table["v(ref)"], threshold, rising=False)
+    falling = np.array([next(edge for edge in falling if edge > ref) for ref in ref_times[:-1]])
+    early = (np.interp(falling - 1e-9, time, table["v(early)"]) > threshold).astype(int)
+    fine_before = np.rint(np.interp(falling - 1e-9, time, table["fine_code"])).astype(int)
+    fine_after = np.rint(np.interp(falling + 5e-9, time, table["fine_code"])).astype(int)
+
+    counts = measure.cycles_per_reference(ref_times, ring_edges)
+    div_counts = measure.cycles_per_reference(div_edges, ring_edges)
+    count_ok = bool(np.all(counts == N_DIV) and np.all(div_counts == N_DIV))
+
+    # Every decision taken on a resolvable error must move fine against it
+    moves = np.sign(fine_after - fine_before)
+    resolvable = np.abs(errors[:-1]) > 5e-12
+    expected = np.where(errors[:-1] > 0, 1, -1)
+    sign_ok = bool(np.all(moves[resolvable] == expected[resolvable])
+                   and np.all(early[resolvable] == (errors[:-1][resolvable] < 0)))
+
+    # Output figures over the last eight reference cycles
+    window = (ref_times[2], ref_times[2] + 8 * REF_PERIOD)
+    if window[1] > time[-1]:
+        raise BenchError("transistor run is too short for an eight-cycle window")
+    inside = (time >= window[0]) & (time <= window[1])
+    out3 = measure.edge_times(time[inside], table["v(clk_out3)"][inside], threshold)
+    dj_600 = measure.tie_peak_to_peak(out3)
+    spur = measure.spur_dbc(time[inside], table["v(clk_out0)"][inside], TARGET_HZ, REF_HZ)
+    power = measure.power_mw(time, table["i(vsupply)"], vdd, *window)
+    rates = {}
+    for output in range(4):
+        edges = measure.edge_times(time[inside], table[f"v(clk_out{output})"][inside], threshold)
+        rates[output] = (edges.size - 1) / (edges[-1] - edges[0])
+
+    log("transistor: cycle, phase error ps, early, fine before, fine after")
+    for cycle in range(len(errors) - 1):
+        log(f"  {cycle:2d} {errors[cycle] * 1e12:8.1f} {early[cycle]} {fine_before[cycle]} {fine_after[cycle]}")
+    log(f"transistor: ring cycles a reference period {counts.tolist()}, a divided period {div_counts.tolist()}")
+    log("transistor: outputs " + ", ".join(f"{rates[o] / 1e6:.2f} MHz" for o in range(4))
+        + f", cpu {cpu:.0f} s")
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "dj_600": dj_600, "spur": spur,
+            "power": power, "errors": errors, "cpu": cpu, "rates": rates}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not LOGIC.exists():
+        raise BenchError(f"{LOGIC} is missing, run make logic")
+    spiceinit(folder)
+    notes = open(folder / "loop_notes.txt", "w")
+
+    def log(line):
+        print(line)
+        notes.write(line + "\n")
+        notes.flush()
+
+    fit = fit_ring(folder, header, netlist, vdd, log)
+    settle = settling_run(folder, fit, log)
+    transistor = transistor_run(folder, header, netlist, fit, vdd, log)
+
+    locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
+    log(f"settling run locked {int(settle['lock'].locked)}, transistor count {int(transistor['count_ok'])}, "
+        f"transistor sign {int(transistor['sign_ok'])}")
+    summary = {"fit": {key: value for key, value in fit.items()},
+               "settle": {"locked": settle["lock"].locked, "settle_ns": settle["settle"] * 1e9,
+                          "errors_ps": (settle["errors"] * 1e12).tolist(),
+                          "early": settle["early"].tolist(), "fine": settle["fine"].tolist(),
+                          "cpu_s": settle["cpu"]},
+               "transistor": {"count_ok": transistor["count_ok"], "sign_ok": transistor["sign_ok"],
+                              "errors_ps": (transistor["errors"] * 1e12).tolist(),
+                              "cpu_s": transistor["cpu"]}}
+    (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
+
+    print(f"locked = {int(locked)}")
+    print(f"settle_ns = {settle['settle'] * 1e9:.2f}")
+    print(f"dj_600_ps = {transistor['dj_600'] * 1e12:.2f}")
+    print(f"spur_200_dbc = {transistor['spur']:.2f}")
+    print(f"power_mw = {transistor['power']:.3f}")
+    print(f"transistor_cpu_s = {transistor['cpu']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+REF_PERIOD_NS = 40.0
+WINDOW = 32
+
+
+def main(folder, output):
+    summary = json.loads((Path(folder) / "loop_summary.json").read_text())
+    settle = summary["settle"]
+    errors = np.array(settle["errors_ps"])
+    early = np.array(settle["early"])
+    fine = np.array(settle["fine"])
+    count = min(errors.size, early.size, fine.size)
+    time = np.arange(count) * REF_PERIOD_NS / 1e3
+
+    # Lock test over the preceding 32 cycles, as the loop bench applies it at the end
+    locked = np.zeros(count)
+    for cycle in range(WINDOW - 1, count):
+        window = slice(cycle - WINDOW + 1, cycle + 1)
+        early_count = early[window].sum()
+        locked[cycle] = (WINDOW / 4 <= early_count <= 3 * WINDOW / 4
+                         and np.all(np.abs(errors[window]) <= 100))
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5.4), dpi=110)
+    axes[0].plot(time, errors[:count], ".-", markersize=3)
+    axes[0].set_ylabel("phase error (ps)")
+    axes[1].step(time, fine[:count], where="post")
+    axes[1].set_ylabel("fine code")
+    axes[2].step(time, locked, where="post")
+    axes[2].set_ylabel("locked")
+    axes[2].set_yticks([0, 1])
+    axes[2].set_xlabel("time from the first aligned reference edge (µs)")
+    fit = summary["fit"]
+    axes[0].set_title(f"Settling run, ring fitted to the transistor ring at band {fit['band']}, "
+                      f"tracking gear", fontsize=9)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
