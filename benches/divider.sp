@@ -42,7 +42,6 @@ cearly early 0 5f
 
 .control
 set num_threads=1
-let half = 0.6
 
 * skew from a short run
 tran 2p 7n 0 5p
@@ -82,7 +81,7 @@ foreach want 1 0 1 0 1 0
   meas tran tedge when v(divpd)=half rise=$&index
   let tread = tedge + 15n
   meas tran vearly find v(early) at=$&tread
-  let decided = vearly > half
+  let decided = vearly gt half
   if (decided ne $want)
     let bbpd_errors = bbpd_errors + 1
   end

@@ -118,19 +118,21 @@ def release(name, node, at, vdd):
 # RING FIT
 
 def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True):
+    # Band-end runs see the ring at a quarter of the target frequency at the fast corner
     start = 2e-9
-    stop = start + 20 / TARGET_HZ
+    stop = start + (20 if loaded else 50) / TARGET_HZ
     text = f"""cayfab ring in its loop loads
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
 {oscillator(vdd, 'ring_rst', 'div_rst', loaded)}
 {release('ring_rst', 'ring_rst', start, vdd)}
-vdiv_rst div_rst 0 0
+{release('div_rst', 'div_rst', start - 1e-9, vdd)}
 {code_sources('band', 5, band, vdd)}{code_sources('fine', 12, fine, vdd)}vn0 n0 0 0
 vn1 n1 0 {vdd}
 .options method=trap
 .control
+save v(d0) {'v(div)' if loaded else ''}
 tran 5p {stop:.4e} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
@@ -273,13 +275,18 @@ xbbpd div ref early vdd 0 bbpd
 
 * COMBINER
 xcombiner {phases} {selects} req block_rst {outputs} vdd 0 combiner
-vreq req 0 0
+* The combiner loads its enables on a change of req. The logic's output vector has no
+* room for req yet, so the bench toggles it once the phases run, as the logic will on
+* declaring lock.
+vreq req_source 0 pwl(0 0 {ring_start + 25e-9:.4e} 0 {ring_start + 25.1e-9:.4e} {vdd})
+rreq req_source req 1k
 {loads}
 * LOGIC
 vlogic_rst logic_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 {logic_block(vdd, fit)}
 .options method=trap
 .control
+save v(ref) v(div) v(d0) v(early) {" ".join(f"v(fine{bit})" for bit in range(12))} {" ".join(f"v(clk_out{output})" for output in range(4))} i(vsupply)
 tran 5p {stop:.4e} 0 {MAX_STEP}
 let fine_code = ({fine_sum}) / {vdd}
 set wr_singlescale
@@ -294,9 +301,16 @@ quit
 def transistor_run(folder, header, netlist, fit, vdd, log):
     aligned = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
     ring_start = aligned + START_ERROR - fit["latency"]
-    stop = aligned + TRANSISTOR_CYCLES * REF_PERIOD + REF_PERIOD * 0.75
+    # The tenth decision is registered on the falling edge half a period after its
+    # reference edge, and fine is read 5 ns later.
+    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(header, netlist, fit, vdd, ring_start, stop, "transistor")
     cpu = ngspice(folder, "transistor", text)
+    return analyse_transistor(folder, vdd, cpu, log)
+
+
+def analyse_transistor(folder, vdd, cpu, log):
+    aligned = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
     names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "fine_code",
              "v(clk_out0)", "v(clk_out1)", "v(clk_out2)", "v(clk_out3)", "i(vsupply)"]
     table = measure.read_table(folder / "transistor.txt", names)
@@ -311,7 +325,12 @@ def transistor_run(folder, header, netlist, fit, vdd, log):
     # Decisions are read where the logic registers them, on the falling reference edge,
     # and the fine code 5 ns later.
     falling = measure.edge_times(time, table["v(ref)"], threshold, rising=False)
-    falling = np.array([next(edge for edge in falling if edge > ref) for ref in ref_times[:-1]])
+    ref_times, errors = ref_times[:TRANSISTOR_CYCLES], errors[:TRANSISTOR_CYCLES]
+    index = np.searchsorted(falling, ref_times)
+    if ref_times.size < TRANSISTOR_CYCLES or index[-1] >= falling.size \
+            or falling[index[-1]] + 5e-9 > time[-1]:
+        raise BenchError(f"transistor run holds fewer than {TRANSISTOR_CYCLES} decisions")
+    falling = falling[index]
     early = (np.interp(falling - 1e-9, time, table["v(early)"]) > threshold).astype(int)
     fine_before = np.rint(np.interp(falling - 1e-9, time, table["fine_code"])).astype(int)
     fine_after = np.rint(np.interp(falling + 5e-9, time, table["fine_code"])).astype(int)
@@ -322,13 +341,13 @@ def transistor_run(folder, header, netlist, fit, vdd, log):
 
     # Every decision taken on a resolvable error must move fine against it
     moves = np.sign(fine_after - fine_before)
-    resolvable = np.abs(errors[:-1]) > 5e-12
-    expected = np.where(errors[:-1] > 0, 1, -1)
+    resolvable = np.abs(errors) > 5e-12
+    expected = np.where(errors > 0, 1, -1)
     sign_ok = bool(np.all(moves[resolvable] == expected[resolvable])
-                   and np.all(early[resolvable] == (errors[:-1][resolvable] < 0)))
+                   and np.all(early[resolvable] == (errors[resolvable] < 0)))
 
     # Output figures over the last eight reference cycles
-    window = (ref_times[2], ref_times[2] + 8 * REF_PERIOD)
+    window = (ref_times[1], ref_times[1] + 8 * REF_PERIOD)
     if window[1] > time[-1]:
         raise BenchError("transistor run is too short for an eight-cycle window")
     inside = (time >= window[0]) & (time <= window[1])
@@ -342,7 +361,7 @@ def transistor_run(folder, header, netlist, fit, vdd, log):
         rates[output] = (edges.size - 1) / (edges[-1] - edges[0])
 
     log("transistor: cycle, phase error ps, early, fine before, fine after")
-    for cycle in range(len(errors) - 1):
+    for cycle in range(len(errors)):
         log(f"  {cycle:2d} {errors[cycle] * 1e12:8.1f} {early[cycle]} {fine_before[cycle]} {fine_after[cycle]}")
     log(f"transistor: ring cycles a reference period {counts.tolist()}, a divided period {div_counts.tolist()}")
     log("transistor: outputs " + ", ".join(f"{rates[o] / 1e6:.2f} MHz" for o in range(4))

@@ -2,15 +2,17 @@
 * as, ad, ps and pd are left at 0 so the kit computes them from w, l and ng
 
 * REFERENCE PAIR
-* The pair crosses about 1.5 inverter delays after ref, which matches the time
-* the sense amplifier takes from the div edge to its effective sampling instant.
-Xcn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sets the crossing delay
+* Both inputs come from the same chain, so the pair crosses a fixed delay after ref.
+* The second inverter centres the decision at tt (zero near -1.5 ps, a few ps of
+* history dependence), because the sense amplifier keeps integrating its input
+* for some tens of ps after the div edge.
+Xcn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on ref
 Xcp refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice n for equal edges
-Xtn refd refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sets the crossing delay
-Xtp refd refb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice n for equal edges
+Xtn refd refb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ trimmed to centre the decision
+Xtp refd refb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ twice n for equal edges
 
 * STRONGARM SENSE AMPLIFIER
-Xtail tail div vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ fast evaluation on the div edge
+Xtail tail div vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ short evaluation, less integration after the edge
 Xinp sidep refd tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ input pair, full-swing inputs so minimum L
 Xinn siden refb tail vss sg13_lv_nmos w=2u l=0.13u ng=2 $ input pair, full-swing inputs so minimum L
 Xlnp outp outn sidep vss sg13_lv_nmos w=1u l=0.13u ng=1 $ regenerative pair

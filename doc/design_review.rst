@@ -72,3 +72,43 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - moderate
      - The budget carries 11 ps. The stretch needs Kp of 1 or a finer LSB.
      - dj_600 and dj_600_stretch on the loop bench.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised five more cases. Nothing was simulated for them. Each is kept below with what the design does about it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Status
+     - Rule or fix
+     - Covered by
+   * - S1
+     - The band is fixed after start-up and the fine span left on one side can be as small as 1.5 %. Locking at -40 °C and warming to 125 °C drifts the self-biased current past it, the integrator rails, and the logic switches the outputs off and searches again in service.
+     - not built yet
+     - The fine span must cover one band step plus the drift at a fixed band over the whole temperature and supply range, by compensating the bias or widening the span. The first-cut ring's span at band 31 is 11 % at typical and 6 % at the slow corner, against a 5.6 % band step, so the rule does not hold yet.
+     - A row that locks at each temperature extreme and tracks to the other (pending).
+   * - S2
+     - After the 16-cycle correction a ring 0.35 % fast can read as 0.39 % in the 64-cycle window, outside the 0.3 % threshold, so cal_fail is set on a healthy ring in about one start in twelve.
+     - not built yet
+     - The fine search corrects from the 64-cycle result too, and sets cal_fail only when that error exceeds four counts. Lock qualification keeps the 0.3 % threshold.
+     - A logic-bench sweep of starting phase and frequency (pending, with the searches).
+   * - S3
+     - A 200 ps step in the tracking gear gives 50 to 70 decisions of one sign. A loss-of-lock rule of 32 such decisions drops to the acquisition gear while the outputs run, and the settling row would then measure that gear.
+     - not built yet
+     - Loss of lock needs 128 decisions of one sign. The settling bench runs with locked set and fails if the gear changes before the phase has settled.
+     - settle_agreement and a logic-bench case (pending, with the lock detector).
+   * - S4
+     - If div rises one ring edge after the state returns to 0, a capture on that edge reads N·Q + R low by N, which the band search takes as a ring 12.5 % slow.
+     - fixed
+     - div rises on the clock edge that returns the state to 0, in the transistor divider and in the model's divider. The capture logic comes with the searches.
+     - The divider check deck counts divided periods at N of 6, 7 and 8. The check that N·Q + R advances by one at every ring edge comes with the capture logic (pending).
+   * - S5
+     - The phase_spacing row can pass on schematic interpolators although it must be read from extracted ones. A 2 % difference in one ramp node's capacitance moves an edge by about 20 ps, 4.8 % of a step.
+     - not built yet
+     - Once the interpolator block is drawn, the phases and loop benches use four instances of the netlist extracted in the same CI run and fail when it is missing. phase_spacing stays pending until then.
+     - phase_spacing (pending).

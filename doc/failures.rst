@@ -40,4 +40,73 @@ DTA13 lead branch crossed the trip point before the lag phase arrived
    T_a was too short at the first bias. Fix: less current through the dta_bias leg, which set T_a near 1.1 ns at 200 MHz.
 
 Spacing error of 16 to 20 % between cell types (first cut)
-   PMOS steering switches that feed a node near 0 V need their source node above threshold, and the dump diode makes the steered nodes share charge into the interpolating node when they switch. The pass-through cell switches both branches at 0 V and the interpolating cells do not, so a 50 to 70 ps offset is built into that topology. Fix: the cells are being redrawn with charge-neutral steering (second attempt, below).
+   PMOS steering switches that feed a node near 0 V need their source node above threshold, and the dump diode makes the steered nodes share charge into the interpolating node when they switch. The pass-through cell switches both branches at 0 V and the interpolating cells do not, so a 50 to 70 ps offset is built into that topology. Fix: each branch now steers between the node and vss through an equal pair of PMOS switches whose gates both sit at vss when on, so the tap stays one V_gs above vss in either state and switching moves no charge into the node. The phases deck went from 16.3 % to 1.4 % at tt and 200 MHz.
+
+Clamp too slow to reset the node
+   A sink limited by vbn could not pull about 300 fF down within the quarter period between lag rising and lead falling, so ramps started near 0.36 V. Fix: a hard pull-down.
+
+Steering sources close to triode
+   1 µm by 0.2 µm switches put the taps at 0.8 V and vbp rippled by about 10 mV. Fix: 2 µm by 0.13 µm switches for each source unit.
+
+Pass-through cell 18 ps late
+   The node between a series lead and lag pull-down shared charge into the interpolating node only in the pass-through cell, where both inputs fall together. Fix: a single clamp device gated by lead.
+
+T_a too short at 150 MHz
+   The DTA13 node reached the trip point before lag fell. Fix: a lower unit current through the vbp leg.
+
+Oscillator
+----------
+
+Ring sluggish at low current
+   Cross-coupling inverters on the starved rails were limited by the same current and fought the main inverters evenly. Fix: cross-coupling cut to about 4 % of the main width at L = 0.5 µm, which made f(I) close to linear.
+
+First ring far too fast
+   628 MHz at 80 µA because the node capacitance was too small. Fix: larger stage inverters and a new mirror ratio.
+
+Bias node too slow for the bench runs
+   With ``uic`` the ictl node started near vdd and took about 30 ns to settle through about 1 pF of gate. Fix: shorter starving devices and every run starts from an operating point with the ring held in reset.
+
+Fine span twice the target
+   The narrow PMOS copy in dac_fine conducted more than its W/L suggested. Fix: a longer copy device.
+
+Band 0 above 140 MHz at the slow corner
+   The slow corner turned out to be the fastest one at band 0. Fix: band 0 lowered to 18/21 of iref.
+
+A ``*`` after a device line is not a comment
+   ngspice read it as part of the line. Fix: inline comments use ``$``.
+
+Combiner
+--------
+
+Clock gate pass devices wired as d, s, g
+   The enable drove the gate terminal and the latch never latched. Fix: terminal order d, g, s, b.
+
+Select latch written only to 0.5 V
+   An NMOS-only pass lost against the keeper. Fix: a full transmission gate driven by ``load_b``.
+
+Single-device passes in the flops
+   An NMOS-only slave pass left the toggle's slave at 0.55 V and a PMOS-only pass made the synchroniser take 1.75 ns. Fix: transmission gates on two inverter-delayed clocks.
+
+Pulse too wide
+   A 0.8 µm delay device gave a 550 ps pulse. Fix: 0.25 µm, giving 120 to 260 ps over the corners.
+
+Sequence node did not swing
+   The OR node reached only 0.7 V into about 40 fF and the ×3 output had 59 ps of period error. Fix: a two-inverter driver inside each sequence cell.
+
+Edge time depended on stack position
+   A phase low in an NMOS stack had to charge the stack nodes first. Fix: parallel PMOS with a weak NMOS pull-down in the sequence ORs and the toggle's clock OR.
+
+Loop bench
+----------
+
+Fit latency one ring period off
+   The fit runs left the divider out of reset from the start, so its state at the operating point was arbitrary and the first divided edge came one ring cycle early in the loop. Fix: the fit runs release the divider 1 ns before the ring, as the loop does.
+
+Outputs never started in the transistor loop
+   The combiner loads its enables only on a change of req, and req was tied low. Fix: the bench toggles req once the phases run, standing in for the logic until its output vector has room for req.
+
+Idle start-up cost as much as the running loop
+   A 20 ps step limit made the 170 ns before the ring starts cost 282 s of CPU. Fix: a 50 ps limit, since the truncation-error control already holds steps to a few ps while the loop runs.
+
+Band-end fit runs too short at the fast corner
+   Band 0 runs near 60 MHz at the fast corner and made only 7 cycles in 100 ns. Fix: the band-end runs last 50 cycles of the target frequency.
