@@ -30,7 +30,7 @@ SETTLE_CYCLES = 140
 SETTLE_TOLERANCE = 20e-12
 TRANSISTOR_CYCLES = 10
 FIRST_ALIGNED_EDGE = 6       # reference edge that the first divided edge is aimed at, after the divider reset
-START_ERROR = 0.0
+START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
 FIRST_REF_EDGE = 10e-9
 MAX_STEP = "50p"             # idle start-up; edges are held to a few ps by the truncation-error control
 
@@ -339,18 +339,14 @@ def analyse_transistor(folder, vdd, cpu, log):
     div_counts = measure.cycles_per_reference(div_edges, ring_edges)
     count_ok = bool(np.all(counts == N_DIV) and np.all(div_counts == N_DIV))
 
-    # Every decision taken on a resolvable error must move fine against it
-    moves = np.sign(fine_after - fine_before)
-    resolvable = np.abs(errors) > 5e-12
-    expected = np.where(errors > 0, 1, -1)
-    sign_ok = bool(np.all(moves[resolvable] == expected[resolvable])
-                   and np.all(early[resolvable] == (errors[resolvable] < 0)))
+    sign_ok, offset = measure.correction_sign(errors, early, fine_before, fine_after)
 
     # Output figures over the last eight reference cycles
     window = (ref_times[1], ref_times[1] + 8 * REF_PERIOD)
-    if window[1] > time[-1]:
+    if window[1] + 0.5e-9 > time[-1]:
         raise BenchError("transistor run is too short for an eight-cycle window")
-    inside = (time >= window[0]) & (time <= window[1])
+    # Half a ns either side keeps eight whole periods between the first and last points
+    inside = (time >= window[0] - 0.5e-9) & (time <= window[1] + 0.5e-9)
     out3 = measure.edge_times(time[inside], table["v(clk_out3)"][inside], threshold)
     dj_600 = measure.tie_peak_to_peak(out3)
     spur = measure.spur_dbc(time[inside], table["v(clk_out0)"][inside], TARGET_HZ, REF_HZ)
@@ -366,7 +362,8 @@ def analyse_transistor(folder, vdd, cpu, log):
     log(f"transistor: ring cycles a reference period {counts.tolist()}, a divided period {div_counts.tolist()}")
     log("transistor: outputs " + ", ".join(f"{rates[o] / 1e6:.2f} MHz" for o in range(4))
         + f", cpu {cpu:.0f} s")
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "dj_600": dj_600, "spur": spur,
+    log(f"transistor: detector offset {offset * 1e12:.1f} ps from the decisions")
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "offset": offset, "dj_600": dj_600, "spur": spur,
             "power": power, "errors": errors, "cpu": cpu, "rates": rates}
 
 

@@ -216,6 +216,38 @@ def lock_test(ref_edges, div_edges, ring_edges, early_bits, n, cycles=32, window
                       early_count, worst_error)
 
 
+def correction_sign(errors, early_bits, fine_before, fine_after):
+    """(right, offset): right is True when the record holds decisions of both
+    kinds, one threshold splits them by phase error, and fine never moves against
+    a decision and moves with it wherever the decision changes. offset is the
+    middle of the gap between the largest early error and the smallest late one."""
+    errors = _finite_array(errors, "errors", 1)
+    early = _finite_array(early_bits, "early_bits", 1)
+    before = _finite_array(fine_before, "fine_before", 1)
+    after = _finite_array(fine_after, "fine_after", 1)
+    if not errors.size == early.size == before.size == after.size:
+        raise MeasureError("errors, decisions and fine codes differ in length")
+    if not np.all((early == 0) | (early == 1)):
+        raise MeasureError("early_bits must be 0 or 1")
+
+    # Decisions of one kind alone cannot tell a working loop from a stuck detector
+    late_errors, early_errors = errors[early == 0], errors[early == 1]
+    if not (late_errors.size and early_errors.size):
+        return False, math.nan
+    offset = float((early_errors.max() + late_errors.min()) / 2)
+    if early_errors.max() >= late_errors.min():
+        return False, offset
+
+    # The proportional step changes sign with the decision, so fine must move
+    # then, and a repeated decision may leave it where it is. The decision before
+    # the record is unknown.
+    decision = np.where(early == 1, -1.0, 1.0)
+    moves = np.sign(after - before)
+    changed = np.concatenate(([False], decision[1:] != decision[:-1]))
+    right = not np.any(moves * decision < 0) and np.all(moves[changed] == decision[changed])
+    return bool(right), offset
+
+
 # POWER AND SUMMARIES
 
 def power_mw(time, source_current, vdd, start, stop):

@@ -96,6 +96,27 @@ Sequence node did not swing
 Edge time depended on stack position
    A phase low in an NMOS stack had to charge the stack nodes first. Fix: parallel PMOS with a weak NMOS pull-down in the sequence ORs and the toggle's clock OR.
 
+Divider and detector
+--------------------
+
+Divider keepers too strong
+   A 0.15 µm by 0.5 µm NMOS keeper beat the three-PMOS next-state stack, so next1 stopped at 0.86 V and state1 stuck. Fix: keepers of 0.15 µm by 2 µm (NMOS) and by 1 µm (PMOS).
+
+div high during reset
+   div was first taken as state2 inverted, which is high in reset and would rise when reset falls. Fix: a fourth flop sets div on the wrap and clears it when state2 rises.
+
+StrongARM output stuck at mid-rail
+   Once ref switched after the div edge one side of the input pair turned off, and the low output stopped near 0.5 V. Fix: an always-on NMOS bridge between the pair's drains.
+
+Detector remembered its last decision by more than 7 ps
+   The pair's drains were not precharged. Fix: two precharge PMOS, which leave about 2 ps.
+
+Detector decision point hard to centre
+   The StrongARM integrates for tens of ps after the clock edge, so the decision point moved unpredictably with inverter sizes, from -17 ps to +10 ps. Fix: a 4 µm tail and a resized second inverter put it near -1.5 ps at tt. It depends on ref's edge rate.
+
+Check deck stopped with timestep too small
+   An ideal supply with trap integration failed. Fix: 0.5 ohm of supply resistance.
+
 Loop bench
 ----------
 

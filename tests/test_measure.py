@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (
+    correction_sign,
     MeasureError,
     cycles_per_reference,
     edge_times,
@@ -311,3 +312,69 @@ def test_worst_both_orders():
     assert worst([-37.0, -42.0], key=float) == -37.0
     with pytest.raises(MeasureError):
         worst([])
+
+
+# CORRECTION SIGN
+
+def test_correction_sign_offset_detector():
+    # Detector decides at -26 ps: late below it reads late, early reads early
+    errors = np.array([-47, -40, -12, -6, 12, 34]) * PS
+    early = np.array([1, 1, 0, 0, 0, 0])
+    before = np.array([665, 661, 661, 665, 665, 665])
+    after = np.array([661, 661, 665, 665, 665, 665])
+    right, offset = correction_sign(errors, early, before, after)
+    assert right
+    assert offset == pytest.approx(-26 * PS)
+
+
+def test_correction_sign_swapped_decision():
+    errors = np.array([-30, -10, 10, 30]) * PS
+    before = np.array([100, 96, 96, 100])
+    # early on the late side
+    right, _ = correction_sign(errors, np.array([0, 0, 1, 1]), before, np.array([104, 104, 100, 96]))
+    assert not right
+
+
+def test_correction_sign_move_against_decision():
+    errors = np.array([-30, 30]) * PS
+    early = np.array([1, 0])
+    right, _ = correction_sign(errors, early, np.array([100, 96]), np.array([96, 92]))
+    assert not right
+    right, _ = correction_sign(errors, early, np.array([100, 96]), np.array([96, 100]))
+    assert right
+
+
+def test_correction_sign_no_step_on_change():
+    errors = np.array([30, 20, -30]) * PS
+    early = np.array([0, 0, 1])
+    right, _ = correction_sign(errors, early, np.array([100, 104, 104]), np.array([104, 104, 104]))
+    assert not right
+    right, _ = correction_sign(errors, early, np.array([100, 104, 104]), np.array([104, 104, 100]))
+    assert right
+
+
+def test_correction_sign_overlap_both_orders():
+    # An early decision at a larger error than a late one is never right
+    before, after = np.array([100, 104]), np.array([104, 100])
+    right, _ = correction_sign(np.array([5, 8]) * PS, np.array([0, 1]), before, after)
+    assert not right
+    right, _ = correction_sign(np.array([8, 5]) * PS, np.array([1, 0]), np.array([104, 100]), np.array([100, 104]))
+    assert not right
+
+
+def test_correction_sign_one_kind_is_not_shown():
+    right, offset = correction_sign(np.array([40, 60]) * PS, np.array([0, 0]),
+                                    np.array([100, 104]), np.array([104, 104]))
+    assert not right
+    assert np.isnan(offset)
+
+
+@pytest.mark.parametrize("errors, early, before, after", [
+    ([1e-12, 2e-12], [0], [1, 2], [1, 2]),
+    ([1e-12, np.nan], [0, 0], [1, 2], [1, 2]),
+    ([1e-12, 2e-12], [0, 2], [1, 2], [1, 2]),
+    ([], [], [], []),
+])
+def test_correction_sign_garbled(errors, early, before, after):
+    with pytest.raises(MeasureError):
+        correction_sign(errors, early, before, after)
