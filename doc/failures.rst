@@ -131,3 +131,9 @@ Idle start-up cost as much as the running loop
 
 Band-end fit runs too short at the fast corner
    Band 0 runs near 60 MHz at the fast corner and made only 7 cycles in 100 ns. Fix: the band-end runs last 50 cycles of the target frequency.
+
+Fitted lock code misses the loop's own (open)
+   The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. Not fixed yet: the fit should see the whole loop's supply load.
+
+Ten-cycle transistor run costs 33 to 45 minutes of CPU
+   About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.

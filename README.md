@@ -30,7 +30,45 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 54decc4, which ended in SIGNOFF OPEN). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| ring_low, lowest ring frequency | at most 140 MHz | 79.9 MHz | 120.9 MHz | 60.7 MHz | ring bench, schematic |
+| ring_high, highest ring frequency | at least 215 MHz | 326.2 MHz | 345.7 MHz | 311.1 MHz | ring bench, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 20 % | 57.7 % | 42.1 % | 74.3 % | ring bench, schematic |
+| lock_tt and lock, `locked` | 1 | 1 | 1 | 1 | loop bench: settling run (model) and transistor run (schematic) |
+| settle_ns, 200 ps start to within 20 ps | (no limit) | 2118 ns | 2967 ns | 1742 ns | loop bench, settling run, model |
+| dj_600, 600 MHz output, peak to peak | at most 40 ps | 89.5 ps (unmet) | 100.0 ps (unmet) | 96.9 ps (unmet) | loop bench, transistor run, schematic |
+| spur_200, 25 MHz spur on the 200 MHz output | at most -35 dBc | -49.8 dBc | -52.1 dBc | -47.8 dBc | loop bench, transistor run, schematic |
+| power, all four outputs running | at most 36 mW at tt | 3.26 mW | 2.71 mW | 4.06 mW (not judged) | loop bench, transistor run, schematic |
+
+The ring bench, the loop's fit runs and its transistor run are schematic. The settling run is the model: the Verilog-A ring is fitted to the corner's transistor ring, the divider and detector are XSPICE. Rows with no figure here are on the pending list, with the reason.
+
+Figures of the first-cut blocks from their own decks, schematic, no mismatch:
+
+| Figure | Value | Deck |
+|---|---|---|
+| Interpolated phase spacing error, 12 phases | 1.42 % at tt 200 MHz, 1.36 % at tt 150 MHz, 2.16 % slow, 1.46 % fast (200 MHz) | `benches/phases.sp`, phases from sources |
+| Combiner runts over six ratio changes | 0 at tt, slow and fast | `benches/ratio.sp`, phases from sources |
+| Divider periods not equal to N, detector decisions wrong at ±5 and ±50 ps | 0 and 0 at tt, slow and fast | `benches/divider.sp` |
+
+### Plots
+
+- `plots/ring_tuning.png`: band by band from fine 0 to 4095, from `signoff sim signoff/cayfab.toml ring --corner tt` on the same circuits, schematic.
+- `plots/lock_transient.png`: phase error, fine code and the 32-cycle lock test of the tt settling run (model) in the clean-clone run above.
+
+### CPU time
+
+All figures are CPU time of one thread from the same run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop, whole bench | 49.8 min | 40.4 min | 62.9 min |
+| loop, of which the ten-cycle transistor run | 44.3 min | 33.2 min | 57.2 min |
+| ring | 11.4 min | 9.3 min | 11.9 min |
+
+The whole CI run took about 188 core-minutes, of which the unit tests, the RTL test and the builds take under 2 minutes. Its wall time was 65 minutes on 8 cores, because signoff runs the six bench runs side by side. The loop bench's `minutes` is set to 90 for that reason.
 
 ## Running it
 
@@ -54,6 +92,12 @@ The loop bench declares the loop `locked` when, over the last 32 reference cycle
 3. Transistor run. Every analog block on transistors with the logic through d_cosim, started at the lock code with the divided clock aimed at a reference edge, for ten reference cycles. Every cycle must hold exactly N ring cycles per reference period and per divided period, and every decision on a phase error above 5 ps must move fine against that error. It gives `dj_600_ps`, `spur_200_dbc` and `power_mw` over its last eight reference cycles.
 
 `locked` is 1 only when the settling run passes the lock test and the transistor run passes both of its checks.
+
+## Bring-up record
+
+- The loop was first closed on behavioural blocks only (`model/behavioural_loop.py`, 200 reference cycles at N = 8 with ring figures typed in, not fitted). A 206.6 ps start settled in 53 tracking cycles and the last 32 cycles stayed within ±1.4 ps, with 4.8 s of CPU. N = 6 and 7 also locked.
+- The blocks were then swapped in groups rather than one at a time, because each transistor loop run costs most of an hour: the ring with its DACs, bias, interpolators and divider in the fit runs, then every block at once in the transistor run. The intermediate single-block swaps were not run.
+- A 50 ns run of the whole transistor loop (ring running, about 1,100 transistors with the first-cut interpolators; 1,058 now) took 237 s of CPU at tt, after 282 s for the 170 ns of start-up before the ring runs (20 ps step limit at the time). A whole settling run of 4.4 µs would take about 5.8 hours a corner, which is why the loop bench splits.
 
 ## Layout of the repository
 
