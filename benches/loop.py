@@ -32,6 +32,7 @@ TRANSISTOR_CYCLES = 10
 FIRST_ALIGNED_EDGE = 6       # reference edge that the first divided edge is aimed at, after the divider reset
 START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
 FIRST_REF_EDGE = 10e-9
+ALIGNED = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
 MAX_STEP = "50p"             # idle start-up; edges are held to a few ps by the truncation-error control
 
 
@@ -221,18 +222,7 @@ def settling_run(folder, fit, log):
 # TRANSISTOR LOOP
 
 def logic_block(vdd, fit):
-    preset = {4 + bit: (fit["band"] >> bit) & 1 for bit in range(5)}
-    preset.update({9 + bit: (fit["fine"] >> bit) & 1 for bit in range(12)})
-    preset.update({21 + bit: (N_DIV >> bit) & 1 for bit in range(4)})
-    din = {0: "ref_d", 1: "logic_rst_d", 2: "early_d", 3: "one"}
-    din.update({index: "one" if value else "zero" for index, value in preset.items()})
-    din_list = " ".join(din[index] for index in range(24, -1, -1))
-
-    dout = {bit: f"band_d{bit}" for bit in range(5)}
-    dout.update({5 + bit: f"fine_d{bit}" for bit in range(12)})
-    dout.update({17: "n_d0", 18: "n_d1", 31: "block_rst_d"})
-    dout.update({19 + 3 * output + bit: f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)})
-    dout_list = " ".join(dout[index] for index in range(31, -1, -1))
+    din_list, dout_list = model.logic_ports(fit["band"], fit["fine"], N_DIV, "ref_d", "logic_rst_d", "early_d")
     digital = (" ".join(f"band_d{bit}" for bit in range(5)) + " "
                + " ".join(f"fine_d{bit}" for bit in range(12)) + " n_d0 n_d1 block_rst_d "
                + " ".join(f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)))
@@ -299,25 +289,23 @@ quit
 
 
 def transistor_run(folder, header, netlist, fit, vdd, log):
-    aligned = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
-    ring_start = aligned + START_ERROR - fit["latency"]
+    ring_start = ALIGNED + START_ERROR - fit["latency"]
     # The tenth decision is registered on the falling edge half a period after its
     # reference edge, and fine is read 5 ns later.
-    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
+    stop = ALIGNED + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(header, netlist, fit, vdd, ring_start, stop, "transistor")
     cpu = ngspice(folder, "transistor", text)
     return analyse_transistor(folder, vdd, cpu, log)
 
 
 def analyse_transistor(folder, vdd, cpu, log):
-    aligned = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
     names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "fine_code",
              "v(clk_out0)", "v(clk_out1)", "v(clk_out2)", "v(clk_out3)", "i(vsupply)"]
     table = measure.read_table(folder / "transistor.txt", names)
     time = table["time"]
     threshold = vdd / 2
     ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
-    ref_edges = ref_edges[ref_edges >= aligned - REF_PERIOD / 4]
+    ref_edges = ref_edges[ref_edges >= ALIGNED - REF_PERIOD / 4]
     div_edges = measure.edge_times(time, table["v(div)"], threshold)
     ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
     ref_times, errors = measure.phase_error(ref_edges, div_edges)

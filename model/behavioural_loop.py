@@ -67,6 +67,23 @@ def divider_tables():
             (("clear", clear), ("next0", next0), ("next1", next1), ("next2", next2))}
 
 
+def logic_ports(band, fine, n_div, clock, reset, early):
+    """Node lists of the d_cosim wrapper's input and output vectors, top bit first,
+    with the presets tied to the nodes one and zero."""
+    din = {0: clock, 1: reset, 2: early, 3: "one"}
+    preset = {4 + bit: (band >> bit) & 1 for bit in range(5)}
+    preset.update({9 + bit: (fine >> bit) & 1 for bit in range(12)})
+    preset.update({21 + bit: (n_div >> bit) & 1 for bit in range(4)})
+    din.update({index: "one" if value else "zero" for index, value in preset.items()})
+
+    dout = {bit: f"band_d{bit}" for bit in range(5)}
+    dout.update({5 + bit: f"fine_d{bit}" for bit in range(12)})
+    dout.update({17: "n_d0", 18: "n_d1", 31: "block_rst_d"})
+    dout.update({19 + 3 * output + bit: f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)})
+    return (" ".join(din[index] for index in range(24, -1, -1)),
+            " ".join(dout[index] for index in range(31, -1, -1)))
+
+
 def deck(folder, ring, timing, n_div, band, fine, phase_error, cycles, steps_per_cycle):
     frequency = ring_frequency(ring, band, fine)
 
@@ -103,28 +120,7 @@ def deck(folder, ring, timing, n_div, band, fine, phase_error, cycles, steps_per
         f"reset_delay={timing['state']} rise_delay=1p fall_delay=1p ic={(start_state >> bit) & 1}\n"
         for bit in range(3))
 
-    preset = {}
-    for bit in range(5):
-        preset[4 + bit] = (band >> bit) & 1
-    for bit in range(12):
-        preset[9 + bit] = (fine >> bit) & 1
-    for bit in range(4):
-        preset[21 + bit] = (n_div >> bit) & 1
-    din = {0: "ref_d", 1: "rst_d", 2: "early", 3: "one"}
-    din.update({index: "one" if value else "zero" for index, value in preset.items()})
-    din_list = " ".join(din[index] for index in range(24, -1, -1))
-
-    dout = {}
-    for bit in range(5):
-        dout[bit] = f"band_d{bit}"
-    for bit in range(12):
-        dout[5 + bit] = f"fine_d{bit}"
-    dout[17], dout[18] = "n_logic0", "n_logic1"
-    for output in range(4):
-        for bit in range(3):
-            dout[19 + 3 * output + bit] = f"sel{output}_{bit}"
-    dout[31] = "block_rst"
-    dout_list = " ".join(dout[index] for index in range(31, -1, -1))
+    din_list, dout_list = logic_ports(band, fine, n_div, "ref_d", "rst_d", "early")
 
     # The model's divider runs from time 0 without a reset, so it takes its modulus from
     # the preset rather than from the logic, which loads n_sel a few cycles later.
