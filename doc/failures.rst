@@ -40,7 +40,7 @@ DTA13 lead branch crossed the trip point before the lag phase arrived
    T_a was too short at the first bias. Fix: less current through the dta_bias leg, which set T_a near 1.1 ns at 200 MHz.
 
 Spacing error of 16 to 20 % between cell types (first cut)
-   PMOS steering switches that feed a node near 0 V need their source node above threshold, and the dump diode makes the steered nodes share charge into the interpolating node when they switch. The pass-through cell switches both branches at 0 V and the interpolating cells do not, so a 50 to 70 ps offset is built into that topology. Fix: each branch now steers between the node and vss through an equal pair of PMOS switches whose gates both sit at vss when on, so the tap stays one V_gs above vss in either state and switching moves no charge into the node. The phases deck went from 16.3 % to 1.4 % at tt and 200 MHz.
+   PMOS steering switches that feed a node near 0 V need their source node above threshold, and the dump diode makes the steered nodes share charge into the interpolating node when they switch. The pass-through cell switches both branches at 0 V and the interpolating cells do not, so a 50 to 70 ps offset is built into that topology. Fix: each branch now steers between the node and vss through an equal pair of PMOS switches whose gates both sit at vss when on, so the tap stays one V_gs above vss in either state and switching moves no charge into the node. The phases deck (schematic, phases from sources, no mismatch) went from 16.3 % to 1.4 % at tt and 200 MHz.
 
 Clamp too slow to reset the node
    A sink limited by vbn could not pull about 300 fF down within the quarter period between lag rising and lead falling, so ramps started near 0.36 V. Fix: a hard pull-down.
@@ -135,5 +135,5 @@ Band-end fit runs too short at the fast corner
 Fitted lock code misses the loop's own (open)
    The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. Not fixed yet: the fit should see the whole loop's supply load.
 
-Ten-cycle transistor run costs 33 to 45 minutes of CPU
+Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
