@@ -18,10 +18,12 @@ $(BUILD)/.deps: requirements.txt
 # LOGIC FOR D_COSIM
 logic: $(BUILD)/cayfab_cosim.so
 
-$(BUILD)/cayfab_cosim.so: rtl/cayfab_ctrl.sv rtl/cayfab_cosim.sv
+RTL := $(filter-out rtl/cayfab_cosim.sv,$(wildcard rtl/*.sv))
+
+$(BUILD)/cayfab_cosim.so: $(RTL) rtl/cayfab_cosim.sv
 	mkdir -p $(BUILD)/vlnggen
 	ln -sf ../../rtl/cayfab_cosim.sv $(BUILD)/vlnggen/cayfab_cosim.v
-	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim ../../rtl/cayfab_ctrl.sv cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim $(addprefix ../../,$(RTL)) cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	cp $(BUILD)/vlnggen/cayfab_cosim.so $@
 
 # BEHAVIOURAL RING

@@ -1,56 +1,51 @@
-// Single-vector wrapper of cayfab_ctrl for ngspice d_cosim.
+// Wrapper of cayfab_ctrl with one input and three output vectors for ngspice d_cosim.
 
 `timescale 1ns / 1ps
 
 module cayfab_cosim (
-  input  logic [24:0] din,
-  output logic [31:0] dout
+  input  logic [28:0] din,
+  output logic [20:0] ring_ctrl,
+  output logic [16:0] clock_ctrl,
+  output logic [31:0] status
 );
 
-  // LOOP DESIGN GAINS
-  localparam logic [7:0]  KP_ACQUIRE = 8'd128;
-  localparam logic [7:0]  KP_MIDDLE  = 8'd16;
-  localparam logic [7:0]  KP_TRACK   = 8'd2;
-  localparam logic [11:0] KI_ACQUIRE = 12'd256;
-  localparam logic [11:0] KI_MIDDLE  = 12'd32;
-  localparam logic [11:0] KI_TRACK   = 12'd2;
+  // VECTOR WIDTHS
+  // The d_cosim shim of ngspice 45 reaches each bit with a shift of a 32-bit int,
+  // so bit 32 and up of any vector would alias bit 0 and up.
+  localparam int MAX_WIDTH = 32;
 
+  if ($bits(din) > MAX_WIDTH || $bits(ring_ctrl) > MAX_WIDTH
+      || $bits(clock_ctrl) > MAX_WIDTH || $bits(status) > MAX_WIDTH) begin : width_check
+    $error("cayfab_cosim: a d_cosim vector is wider than %0d bits", MAX_WIDTH);
+  end
+
+  logic        bias_en, ring_rst, div_rst, comb_rst, req;
+  logic        locked, cal_fail, ref_lost, slip;
   logic [4:0]  band;
-  logic [11:0] fine;
-  logic [1:0]  n;
+  logic [13:0] fine;
+  logic [1:0]  n, gear;
   logic [2:0]  sel0, sel1, sel2, sel3;
-  logic        block_rst;
+  logic [15:0] reg_rdata;
+  logic [3:0]  state;
 
   cayfab_ctrl ctrl (
-    .clk_ref        (din[0]),
-    .rst            (din[1]),
-    .early          (din[2]),
-    .start_tracking (din[3]),
-    .preset_band    (din[8:4]),
-    .preset_fine    (din[20:9]),
-    .preset_n_sel   (din[24:21]),
-    .kp_acquire     (KP_ACQUIRE),
-    .kp_middle      (KP_MIDDLE),
-    .kp_track       (KP_TRACK),
-    .ki_acquire     (KI_ACQUIRE),
-    .ki_middle      (KI_MIDDLE),
-    .ki_track       (KI_TRACK),
-    .band           (band),
-    .fine           (fine),
-    .n              (n),
-    .sel0           (sel0),
-    .sel1           (sel1),
-    .sel2           (sel2),
-    .sel3           (sel3),
-    .req            (),
-    .block_rst      (block_rst),
-    .gear           (),
-    .locked         ()
+    .clk_ref   (din[0]),
+    .rst       (din[1]),
+    .early     (din[2]),
+    .clk_ring  (din[3]),
+    .div       (din[4]),
+    .div_state (din[7:5]),
+    .reg_write (din[8]),
+    .reg_addr  (din[12:9]),
+    .reg_wdata (din[28:13]),
+    .bias_en, .ring_rst, .band, .fine,
+    .n, .div_rst, .comb_rst, .req, .sel0, .sel1, .sel2, .sel3,
+    .reg_rdata, .locked, .cal_fail, .ref_lost, .slip, .state, .gear
   );
 
-  // OUTPUT VECTOR
-  // The d_cosim shim of ngspice 45 reads vector bits with a 32-bit shift, so bits 32 and
-  // up alias bits 0 and up. dout stays at 32 bits, and req, gear and locked are left out.
-  assign dout = {block_rst, sel3, sel2, sel1, sel0, n, fine, band};
+  // OUTPUT VECTORS
+  assign ring_ctrl  = {fine, band, ring_rst, bias_en};
+  assign clock_ctrl = {sel3, sel2, sel1, sel0, req, comb_rst, div_rst, n};
+  assign status     = {6'd0, gear, state, slip, ref_lost, cal_fail, locked, reg_rdata};
 
 endmodule

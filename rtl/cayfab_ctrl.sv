@@ -2,182 +2,153 @@
 
 `timescale 1ns / 1ps
 
-module cayfab_ctrl (
+module cayfab_ctrl #(
+  parameter logic [255:0] FINE_GAIN = {32{8'd86}}
+) (
   input  logic        clk_ref,
   input  logic        rst,
   input  logic        early,
-  input  logic        start_tracking,
-  input  logic [4:0]  preset_band,
-  input  logic [11:0] preset_fine,
-  input  logic [3:0]  preset_n_sel,
+  input  logic        clk_ring,
+  input  logic        div,
+  input  logic [2:0]  div_state,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
 
-  input  logic [7:0]  kp_acquire,
-  input  logic [7:0]  kp_middle,
-  input  logic [7:0]  kp_track,
-  input  logic [11:0] ki_acquire,      // 1/64 LSB
-  input  logic [11:0] ki_middle,
-  input  logic [11:0] ki_track,
-
+  output logic        bias_en,
+  output logic        ring_rst,
   output logic [4:0]  band,
-  output logic [11:0] fine,
-  output logic [1:0]  n,
+  output logic [13:0] fine,
+
+  output logic [1:0]  n,              // N - 6
+  output logic        div_rst,
+  output logic        comb_rst,
+  output logic        req,
   output logic [2:0]  sel0,
   output logic [2:0]  sel1,
   output logic [2:0]  sel2,
   output logic [2:0]  sel3,
-  output logic        req,
-  output logic        block_rst,       // divider and combiner
-  output logic [1:0]  gear,
-  output logic        locked
+
+  output logic [15:0] reg_rdata,
+  output logic        locked,
+  output logic        cal_fail,
+  output logic        ref_lost,
+  output logic        slip,
+  output logic [3:0]  state,
+  output logic [1:0]  gear
 );
 
-  // STATES AND GEARS
-  typedef enum logic [2:0] {
-    STATE_BIAS,
-    STATE_RESET,
-    STATE_BAND_SEARCH,
-    STATE_FINE_SEARCH,
-    STATE_ACQUIRE,
-    STATE_MIDDLE,
-    STATE_TRACK
-  } state_t;
+  // RESETS
+  logic rst_ref, rst_ring, rst_div;
 
-  localparam logic [1:0] GEAR_ACQUIRE = 2'd0;
-  localparam logic [1:0] GEAR_MIDDLE  = 2'd1;
-  localparam logic [1:0] GEAR_TRACK   = 2'd2;
+  cayfab_reset_sync ref_reset  (.clk (clk_ref),  .rst_in (rst), .rst_out (rst_ref));
+  cayfab_reset_sync ring_reset (.clk (clk_ring), .rst_in (rst), .rst_out (rst_ring));
+  cayfab_reset_sync div_reset  (.clk (div),      .rst_in (rst), .rst_out (rst_div));
 
-  localparam int RELEASE_CYCLES = 4;
-  localparam logic signed [19:0] INTEGRATOR_MAX = 20'sd262143;
-  localparam logic signed [13:0] FINE_MAX = 14'sd4095;
+  // REGISTERS
+  logic        enable, power_up, relock;
+  logic [3:0]  n_sel;
+  logic [7:0]  kp_acquire, kp_middle, kp_track;
+  logic [11:0] ki_acquire, ki_middle, ki_track;
+  logic        band_override_en, fine_preset_en;
+  logic [4:0]  band_override;
+  logic [13:0] fine_preset;
+  logic        load_selects, locked_ref, ref_lost_event, slip_event;
 
-  // RESET SYNCHRONISER
-  logic [1:0] rst_pipe;
-  logic       rst_sync;
+  cayfab_regs regs (
+    .clk_ref, .rst_ref, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
+    .enable, .power_up, .relock, .n_sel,
+    .ratio0 (sel0), .ratio1 (sel1), .ratio2 (sel2), .ratio3 (sel3), .req,
+    .kp_acquire, .ki_acquire, .kp_middle, .ki_middle, .kp_track, .ki_track,
+    .band_override_en, .band_override, .fine_preset_en, .fine_preset,
+    .slip_status (slip),
+    .load_selects, .locked (locked_ref), .cal_fail, .ref_lost_event, .slip_event,
+    .band, .state, .gear, .fine
+  );
 
-  always_ff @(posedge clk_ref or posedge rst) begin
-    if (rst) rst_pipe <= 2'b11;
-    else     rst_pipe <= {rst_pipe[0], 1'b0};
+  assign n = 2'(n_sel - 4'd6);
+
+  // RING CYCLE COUNTER
+  logic               sample, count_restart, count_busy, count_done, count_valid;
+  logic signed [12:0] count_error;
+  logic [7:0]         count_cycles;
+
+  cayfab_counter counter (
+    .clk_ref, .rst_ref, .n_div (n_sel), .sample, .restart (count_restart),
+    .busy (count_busy), .done (count_done), .valid (count_valid),
+    .count_error, .cycles (count_cycles),
+    .clk_ring, .rst_ring, .state (div_state), .div, .rst_div
+  );
+
+  // REFERENCE WATCHDOG
+  logic lost_toggle, lost_sync, lost_seen;
+
+  cayfab_watchdog watchdog (
+    .clk_ref, .rst_ref, .div, .rst_div, .ref_lost, .lost_toggle
+  );
+
+  cayfab_sync lost_synchroniser (.clk (clk_ref), .rst (rst_ref), .d (lost_toggle), .q (lost_sync));
+
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) lost_seen <= 1'b0;
+    else         lost_seen <= lost_sync;
   end
 
-  assign rst_sync = rst_pipe[1];
+  assign ref_lost_event = lost_sync != lost_seen;
 
-  // SEQUENCER
-  state_t     state;
-  logic [2:0] release_count;
+  // SLIP DETECTOR
+  logic slip_ring, slip_sync;
 
-  always_ff @(posedge clk_ref or posedge rst_sync) begin
-    if (rst_sync) begin
-      state         <= STATE_RESET;
-      release_count <= '0;
-    end else begin
-      case (state)
-        STATE_RESET: begin
-          if (release_count == 3'(RELEASE_CYCLES - 1)) begin
-            if (start_tracking) state <= STATE_TRACK;
-            else                state <= STATE_ACQUIRE;
-          end else
-            release_count <= release_count + 3'd1;
-        end
-        default: state <= state;
-      endcase
-    end
-  end
+  cayfab_slip_detect slip_detect (
+    .clk_ring, .rst_ring, .clk_ref, .arm (locked_ref), .n_div (n_sel), .state (div_state),
+    .slip (slip_ring)
+  );
 
-  always_comb begin
-    case (state)
-      STATE_MIDDLE: gear = GEAR_MIDDLE;
-      STATE_TRACK:  gear = GEAR_TRACK;
-      default:      gear = GEAR_ACQUIRE;
-    endcase
-  end
+  cayfab_sync slip_synchroniser (.clk (clk_ref), .rst (rst_ref), .d (slip_ring), .q (slip_sync));
 
-  logic loop_run;
-
-  assign loop_run = (state == STATE_ACQUIRE) || (state == STATE_MIDDLE) || (state == STATE_TRACK);
-
-  // DIVIDER AND COMBINER RESET
-  always_ff @(posedge clk_ref or posedge rst_sync) begin
-    if (rst_sync) block_rst <= 1'b1;
-    else          block_rst <= (state == STATE_RESET) && (release_count < 3'(RELEASE_CYCLES - 2));
-  end
-
-  // GAINS
+  // LOOP FILTER
+  logic        loop_run, rail, decision_valid, decision_early;
+  logic [13:0] fine_target, integrator_code;
   logic [7:0]  kp;
   logic [11:0] ki;
 
   always_comb begin
     case (gear)
-      GEAR_MIDDLE: begin kp = kp_middle; ki = ki_middle; end
-      GEAR_TRACK:  begin kp = kp_track;  ki = ki_track;  end
-      default:     begin kp = kp_acquire; ki = ki_acquire; end
+      2'd1:    begin kp = kp_middle;  ki = ki_middle;  end
+      2'd2:    begin kp = kp_track;   ki = ki_track;   end
+      default: begin kp = kp_acquire; ki = ki_acquire; end
     endcase
   end
 
-  // PI FILTER
-  // early is sampled on the falling edge without a synchroniser. The detector decides
-  // within a few ns of the rising edge and holds its output for a whole cycle.
-  logic [17:0] integrator;          // 12 integer, 6 fractional bits
-  logic [17:0] integrator_next;
-  logic [11:0] fine_next;
-  logic signed [19:0] integrator_sum;
-  logic signed [13:0] fine_sum;
+  cayfab_pi_filter filter (
+    .clk_ref, .rst_ref, .early, .run (loop_run), .load_code (fine_target), .kp, .ki,
+    .fine, .integrator_code, .rail, .decision_valid, .decision_early
+  );
 
-  always_comb begin
-    integrator_sum = early ? $signed({2'b00, integrator}) - $signed({8'd0, ki})
-                           : $signed({2'b00, integrator}) + $signed({8'd0, ki});
-    if (integrator_sum < 0)
-      integrator_next = '0;
-    else if (integrator_sum > INTEGRATOR_MAX)
-      integrator_next = INTEGRATOR_MAX[17:0];
-    else
-      integrator_next = integrator_sum[17:0];
+  // LOCK DETECTOR
+  logic lock_clear, window_done, window_balanced, long_run;
 
-    fine_sum = early ? $signed({2'b00, integrator_next[17:6]}) - $signed({6'd0, kp})
-                     : $signed({2'b00, integrator_next[17:6]}) + $signed({6'd0, kp});
-    if (fine_sum < 0)
-      fine_next = '0;
-    else if (fine_sum > FINE_MAX)
-      fine_next = FINE_MAX[11:0];
-    else
-      fine_next = fine_sum[11:0];
-  end
+  cayfab_lock_detect lock_detect (
+    .clk_ref, .rst_ref, .clear (lock_clear), .decision_valid, .decision_early,
+    .window_done, .window_balanced, .long_run
+  );
 
-  // The integrator starts half an LSB up so that a first step either way
-  // takes the same number of cycles to move the integer part.
-  always_ff @(negedge clk_ref or posedge rst_sync) begin
-    if (rst_sync) begin
-      integrator <= {12'd2048, 6'd32};
-      fine       <= 12'd2048;
-      band       <= 5'd16;
-    end else if (!loop_run) begin
-      integrator <= {preset_fine, 6'd32};
-      fine       <= preset_fine;
-      band       <= preset_band;
-    end else begin
-      integrator <= integrator_next;
-      fine       <= fine_next;
-    end
-  end
+  // SEQUENCER
+  cayfab_sequencer #(.FINE_GAIN (FINE_GAIN)) sequencer (
+    .clk_ref, .rst_ref,
+    .enable, .power_up, .relock, .n_sel, .band_override_en, .band_override,
+    .fine_preset_en, .fine_preset, .kp_middle, .kp_track,
+    .sample, .count_restart, .count_busy, .count_done, .count_valid, .count_error,
+    .count_cycles,
+    .loop_run, .fine_target, .fine, .integrator_code, .rail, .lock_clear,
+    .window_done, .window_balanced, .long_run, .ref_lost_event, .phase_slip (slip_sync),
+    .bias_en, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,
+    .locked (locked_ref), .cal_fail, .slip_event, .load_selects
+  );
 
-  // REGISTERS
-  logic [3:0] n_sel;
-
-  always_ff @(posedge clk_ref or posedge rst_sync) begin
-    if (rst_sync) begin
-      n_sel <= 4'd8;
-      sel0  <= 3'd1;
-      sel1  <= 3'd2;
-      sel2  <= 3'd3;
-      sel3  <= 3'd4;
-      req   <= 1'b0;
-    end else if (state == STATE_RESET) begin
-      n_sel <= (preset_n_sel >= 4'd6 && preset_n_sel <= 4'd8) ? preset_n_sel : 4'd8;
-    end
-  end
-
-  assign n = 2'(n_sel - 4'd6);
-
-  // LOCK DETECTION
-  assign locked = 1'b0;
+  // A stopped reference stops every flop that could clear locked, so the watchdog
+  // clears it from the divided-clock side. A slip clears it from the ring side,
+  // three reference cycles before the sequencer sees it.
+  assign locked = locked_ref && !ref_lost && !slip_ring;
 
 endmodule

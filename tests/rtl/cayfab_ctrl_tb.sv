@@ -1,139 +1,413 @@
-// Self-checking testbench of the cayfab PI filter.
+// Self-checking testbench of the cayfab control logic around a behavioural ring.
 
 `timescale 1ns / 1ps
 
 module cayfab_ctrl_tb;
 
-  logic        clk_ref = 1'b0;
+  // REFERENCE
+  logic clk_ref = 1'b0;
+  logic ref_running = 1'b1;
+  real  ref_delay = 0.0;                   // added once to the next half period
+
+  always begin
+    #(20.0 + ref_delay);
+    ref_delay = 0.0;
+    if (ref_running) clk_ref = ~clk_ref;
+  end
+
+  // DUT AND PLANT
   logic        rst = 1'b0;
-  logic        early = 1'b0;
-  logic        start_tracking = 1'b1;
-  logic [4:0]  preset_band = 5'd16;
-  logic [11:0] preset_fine = 12'd2048;
-  logic [3:0]  preset_n_sel = 4'd8;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        force_early = 1'b0;
+  logic        forced_early = 1'b0;
 
+  logic        bias_en, ring_rst, div_rst, comb_rst, req;
   logic [4:0]  band;
-  logic [11:0] fine;
-  logic [1:0]  n;
-  logic [2:0]  sel0, sel1, sel2, sel3;
-  logic        req, block_rst, locked;
-  logic [1:0]  gear;
+  logic [13:0] fine;
+  logic [1:0]  n, gear;
+  logic [2:0]  sel0, sel1, sel2, sel3, div_state;
+  logic [15:0] reg_rdata;
+  logic        locked, cal_fail, ref_lost, slip;
+  logic [3:0]  state;
+  logic        clk_ring, div, plant_early;
 
+  cayfab_ctrl dut (
+    .clk_ref, .rst, .early (force_early ? forced_early : plant_early), .clk_ring, .div,
+    .div_state, .reg_write, .reg_addr, .reg_wdata,
+    .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req,
+    .sel0, .sel1, .sel2, .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost, .slip,
+    .state, .gear
+  );
+
+  plant ring (
+    .clk_ref, .bias_en, .ring_rst, .band, .fine, .n, .div_rst,
+    .clk_ring, .div, .state (div_state), .early (plant_early)
+  );
+
+  localparam logic [3:0] OFF = 4'd0, BIAS = 4'd1, RESET = 4'd2, BAND_SEARCH = 4'd3,
+                         FINE_SEARCH = 4'd4, ACQUIRE = 4'd5, MIDDLE = 4'd6, TRACK = 4'd7,
+                         RECOUNT = 4'd8, FAIL = 4'd9;
+
+  // CHECKS
   int passed = 0;
   int failed = 0;
 
-  cayfab_ctrl dut (
-    .clk_ref, .rst, .early, .start_tracking, .preset_band, .preset_fine, .preset_n_sel,
-    .kp_acquire (8'd128), .kp_middle (8'd16), .kp_track (8'd2),
-    .ki_acquire (12'd256), .ki_middle (12'd32), .ki_track (12'd2),
-    .band, .fine, .n, .sel0, .sel1, .sel2, .sel3, .req, .block_rst, .gear, .locked
-  );
-
-  always #20 clk_ref = ~clk_ref;
-
   task automatic check(input string name, input logic condition);
-    if (condition) begin
+    if (condition === 1'b1) begin
       passed++;
     end else begin
       failed++;
-      $display("FAIL %s at %0t: fine %0d band %0d gear %0d", name, $time, fine, band, gear);
+      $display("FAIL %s at %0t: state %0d band %0d fine %0d gear %0d locked %0d", name, $time,
+               state, band, fine, gear, locked);
     end
   endtask
 
-  task automatic restart(input logic tracking, input logic [11:0] code, input logic [3:0] n_sel);
-    start_tracking = tracking;
-    preset_fine = code;
-    preset_n_sel = n_sel;
-    early = 1'b0;
+  // REGISTER PORT
+  task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk_ref);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk_ref);
+    #1;
+  endtask
+
+  task automatic restart();
     rst = 1'b1;
-    repeat (2) @(posedge clk_ref);
-    #1 rst = 1'b0;
-    wait (dut.loop_run);
-    #1;
+    force_early = 1'b0;
+    ring.scale = 1.0;
+    ring.dead = 1'b0;
+    ref_running = 1'b1;
+    cycles(2);
+    rst = 1'b0;
+    cycles(3);
   endtask
 
-  task automatic decide(input logic direction, input int count);
-    early = direction;
-    repeat (count) @(negedge clk_ref);
-    #1;
+  // Waits for a state, up to a number of reference cycles
+  task automatic wait_state(input logic [3:0] wanted, input int limit, output int taken);
+    taken = 0;
+    while (state !== wanted && taken < limit) begin
+      @(posedge clk_ref);
+      #1 taken++;
+    end
   endtask
 
-  logic [11:0] held;
-  int wrapped;
+  task automatic wait_locked(input int limit, output int taken);
+    taken = 0;
+    while (locked !== 1'b1 && taken < limit) begin
+      @(posedge clk_ref);
+      #1 taken++;
+    end
+  endtask
+
+  // Highest band whose frequency at fine 8192 is at most the target
+  function automatic int expected_band(input real target);
+    expected_band = 0;
+    for (int b = 0; b < 32; b++)
+      if (ring.F_BAND0 * (1.0 + ring.BAND_STEP * b) <= target) expected_band = b;
+  endfunction
+
+  int req_toggles = 0;
+  always @(req) req_toggles++;
+
+  logic [15:0] value;
+  logic [13:0] held;
+  int taken, wrapped, toggles, start_band, max_gear;
+  logic req_before, sticky;
 
   initial begin
+    $timeformat(-9, 1, " ns", 0);
+
     // RESET STATE
-    $timeformat(-9, 0, " ns", 0);
-    rst = 1'b1;
+    #0.1 rst = 1'b1;
     #1;
-    check("block reset asserted in reset", block_rst === 1'b1);
+    check("controls off in reset", bias_en === 1'b0 && ring_rst === 1'b1 && div_rst === 1'b1
+          && comb_rst === 1'b1);
     check("ratio codes reset to 1 2 3 4",
           sel0 === 3'd1 && sel1 === 3'd2 && sel2 === 3'd3 && sel3 === 3'd4);
-    check("req and locked low", req === 1'b0 && locked === 1'b0);
+    check("req, locked and flags low in reset", req === 1'b0 && locked === 1'b0
+          && cal_fail === 1'b0 && ref_lost === 1'b0 && slip === 1'b0);
+    check("divider code is N - 6 for N = 8", n === 2'd2);
+    restart();
 
-    // PRESETS AND GEAR
-    restart(1'b1, 12'd2048, 4'd7);
-    check("tracking gear", gear === 2'd2);
-    check("preset fine and band", fine === 12'd2048 && band === 5'd16);
-    check("divider code is N - 6", n === 2'd1);
-    check("block reset released", block_rst === 1'b0);
+    // REGISTER RESET VALUES
+    read_reg(4'h0, value); check("ctrl resets to 0", value === 16'd0);
+    read_reg(4'h1, value); check("n_sel resets to 8", value === 16'd8);
+    read_reg(4'h2, value); check("ratio0 resets to 1", value === 16'd1);
+    read_reg(4'h5, value); check("ratio3 resets to 4", value === 16'd4);
+    read_reg(4'h6, value); check("kp_acquire resets to 192", value === 16'd192);
+    read_reg(4'h7, value); check("ki_acquire resets to 384", value === 16'd384);
+    read_reg(4'h8, value); check("kp_middle resets to 24", value === 16'd24);
+    read_reg(4'h9, value); check("ki_middle resets to 48", value === 16'd48);
+    read_reg(4'hA, value); check("kp_track resets to 3", value === 16'd3);
+    read_reg(4'hB, value); check("ki_track resets to 3", value === 16'd3);
+    read_reg(4'hC, value); check("band_override resets to 0", value === 16'd0);
+    read_reg(4'hD, value); check("fine_preset resets to 0", value === 16'd0);
+    read_reg(4'hE, value); check("status off after reset", value === 16'd16 << 4);
+    read_reg(4'hF, value); check("status_fine at mid code", value === 16'd8192);
 
-    // SIGN
-    decide(1'b1, 1);
-    check("early lowers fine by Kp", fine === 12'd2046);
-    decide(1'b0, 1);
-    check("late raises fine by Kp", fine === 12'd2050);
+    // REGISTER WRITES
+    write_reg(4'h9, 16'hFFFF);
+    read_reg(4'h9, value); check("ki_middle keeps 12 bits", value === 16'h0FFF);
+    write_reg(4'h9, 16'd48);
+    write_reg(4'hD, 16'hFFFF);
+    read_reg(4'hD, value); check("fine_preset keeps enable and 14 bits", value === 16'hBFFF);
+    write_reg(4'hD, 16'd0);
+    write_reg(4'h1, 16'd5);
+    read_reg(4'h1, value); check("n_sel ignores 5", value === 16'd8);
+    write_reg(4'h1, 16'd7);
+    read_reg(4'h1, value); check("n_sel takes 7", value === 16'd7 && n === 2'd1);
+    write_reg(4'h1, 16'd6);
+    check("divider code is N - 6 for N = 6", n === 2'd0);
+    write_reg(4'h1, 16'd8);
+    check("no start while disabled", state === OFF && bias_en === 1'b0);
 
-    // FALLING-EDGE UPDATE
-    early = 1'b1;
-    @(posedge clk_ref);
-    held = fine;
-    #1;
-    check("fine holds at the rising edge", fine === held);
+    // RATIO WRITES AND REQ
+    req_before = req;
+    write_reg(4'h3, 16'd4);
+    check("select follows ratio1 at once", sel1 === 3'd4);
+    check("req holds in the write cycle", req === req_before);
+    @(posedge clk_ref); #1;
+    check("req toggles one cycle after the write", req === ~req_before);
+    req_before = req;
+    toggles = req_toggles;
     @(negedge clk_ref);
-    #1;
-    check("fine moves at the falling edge", fine === 12'd2046);
-    early = 1'b0;
+    reg_write = 1'b1;
+    reg_addr  = 4'h2;
+    reg_wdata = 16'd0;
+    @(negedge clk_ref);
+    reg_addr  = 4'h4;
+    reg_wdata = 16'd2;
+    @(negedge clk_ref);
+    reg_write = 1'b0;
+    cycles(2);
+    check("two writes give one req toggle, after the last", req === ~req_before && req_toggles - toggles == 1);
+    check("selects written", sel0 === 3'd0 && sel2 === 3'd2);
+    write_reg(4'h2, 16'd1);
+    write_reg(4'h4, 16'd3);
+    write_reg(4'h3, 16'd2);
+
+    // PRESET PATH
+    write_reg(4'hA, 16'd3);
+    write_reg(4'hC, 16'h0020 | 16'd20);
+    write_reg(4'hD, 16'h8000 | 16'd5000);
+    force_early = 1'b1;
+    forced_early = 1'b0;
+    req_before = req;
+    write_reg(4'h0, 16'd1);
+    cycles(1);
+    check("preset start skips the bias state", state === RESET && bias_en === 1'b1
+          && ring_rst === 1'b0);
+    check("dividers held first", div_rst === 1'b1 && comb_rst === 1'b1);
+    cycles(2);
+    check("dividers and outputs released", div_rst === 1'b0 && comb_rst === 1'b0);
+    wait_state(TRACK, 8, taken);
+    check("preset start enters the tracking gear", state === TRACK && gear === 2'd2);
+    check("preset codes loaded", band === 5'd20 && fine === 14'd5000);
+    check("req toggled once the outputs ran", req === ~req_before);
+
+    // PI FILTER SIGN AND TIMING
+    @(negedge clk_ref); #1;
+    check("late raises fine by Kp", fine === 14'd5003);
+    forced_early = 1'b1;
+    @(posedge clk_ref); held = fine; #1;
+    check("fine holds at the rising edge", fine === held);
+    @(negedge clk_ref); #1;
+    check("early lowers fine by Kp at the falling edge", fine === 14'd4997);
     #10;
-    check("fine holds between edges", fine === 12'd2046);
+    check("fine holds between edges", fine === 14'd4997);
 
-    // LOW RAIL
-    restart(1'b1, 12'd3, 4'd8);
+    // SATURATION
+    // At a rail the sequencer restarts, which in the preset path reloads the preset.
+    write_reg(4'hB, 16'd4095);
+    forced_early = 1'b1;
     wrapped = 0;
-    early = 1'b1;
+    toggles = 0;
+    held = fine;
+    start_band = 16383;
     repeat (300) begin
-      @(negedge clk_ref);
-      #1;
-      if (fine > 12'd5) wrapped++;
+      @(negedge clk_ref); #1;
+      if (fine > held && fine != 14'd5000) wrapped++;
+      if (state === RESET) toggles++;
+      if (fine < start_band) start_band = fine;
+      held = fine;
     end
-    check("fine saturates at 0 without wrapping", wrapped == 0 && fine === 12'd0);
-    decide(1'b0, 1);
-    check("integrator saturates at 0", fine === 12'd2);
-
-    // HIGH RAIL
-    restart(1'b1, 12'd4092, 4'd8);
+    check("fine falls to 0 without wrapping", wrapped == 0 && start_band == 0);
+    check("integrator rail restarts the sequence", toggles > 0);
+    forced_early = 1'b0;
     wrapped = 0;
-    early = 1'b0;
-    repeat (300) begin
-      @(negedge clk_ref);
-      #1;
-      if (fine < 12'd4090) wrapped++;
+    toggles = 0;
+    held = fine;
+    start_band = 0;
+    repeat (400) begin
+      @(negedge clk_ref); #1;
+      if (fine < held && fine != 14'd5000) wrapped++;
+      if (fine > start_band) start_band = fine;
+      held = fine;
     end
-    check("fine saturates at 4095 without wrapping", wrapped == 0 && fine === 12'd4095);
-    decide(1'b1, 1);
-    check("integrator saturates at its top", fine === 12'd4093);
+    check("fine rises to 16383 without wrapping", wrapped == 0 && start_band == 16383);
+    write_reg(4'h0, 16'd0);
+    cycles(1);
+    check("disable switches everything off", bias_en === 1'b0 && ring_rst === 1'b1
+          && comb_rst === 1'b1 && div_rst === 1'b1 && state === OFF);
+    write_reg(4'hB, 16'd3);
+    write_reg(4'hC, 16'd0);
+    write_reg(4'hD, 16'd0);
+    force_early = 1'b0;
 
-    // ACQUISITION GEAR
-    restart(1'b0, 12'd100, 4'd6);
-    check("acquisition gear without start in tracking", gear === 2'd0 && n === 2'd0);
-    decide(1'b1, 1);
-    check("Kp of 128 saturates at 0", fine === 12'd0);
-    decide(1'b0, 1);
-    check("Ki of 4 LSB a cycle", fine === 12'd100 - 12'd4 + 12'd4 + 12'd128);
-    decide(1'b0, 4000);
-    check("acquisition saturates at 4095", fine === 12'd4095);
+    // COLD START AT N OF 6, 7 AND 8
+    for (int divide = 6; divide <= 8; divide++) begin
+      restart();
+      write_reg(4'h1, 16'(divide));
+      write_reg(4'h0, 16'd1);
+      cycles(1);
+      check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
+            && bias_en === 1'b1);
+      wait_state(RESET, 40, taken);
+      check($sformatf("N=%0d bias for 32 cycles", divide), taken >= 29 && taken <= 32);
+      wait_state(BAND_SEARCH, 8, taken);
+      check($sformatf("N=%0d band search after reset", divide), state === BAND_SEARCH
+            && div_rst === 1'b0 && ring_rst === 1'b0 && comb_rst === 1'b1);
+      wait_state(FINE_SEARCH, 200, taken);
+      check($sformatf("N=%0d band search ends", divide), state === FINE_SEARCH);
+      check($sformatf("N=%0d band within one of the expected", divide),
+            band >= expected_band(divide * 25.0e6) - 1 && band <= expected_band(divide * 25.0e6) + 1);
+      wait_state(ACQUIRE, 300, taken);
+      check($sformatf("N=%0d fine search ends", divide), state === ACQUIRE);
+      wait_locked(1200, taken);
+      check($sformatf("N=%0d locks", divide), locked === 1'b1 && gear === 2'd2);
+      check($sformatf("N=%0d outputs on at lock", divide), comb_rst === 1'b0);
+      check($sformatf("N=%0d frequency within 0.3 %%", divide),
+            ring.frequency > 0.997 * divide * 25.0e6 && ring.frequency < 1.003 * divide * 25.0e6);
+      read_reg(4'hE, value);
+      check($sformatf("N=%0d status shows lock and tracking", divide), value[0] === 1'b1
+            && value[12:9] === TRACK && value[14:13] === 2'd2 && value[8:4] === band);
+      read_reg(4'hF, value);
+      check($sformatf("N=%0d status_fine", divide), value[13:0] === fine);
+      $display("N=%0d locked at %0t, band %0d, fine %0d", divide, $time, band, fine);
+      cycles(300);
+      check($sformatf("N=%0d holds lock for 300 cycles", divide), locked === 1'b1
+            && slip === 1'b0);
+    end
+
+    // TRACKING GEAR KEEPS LOCK THROUGH A 200 PS STEP
+    ref_delay = 0.2;
+    max_gear = 2;
+    sticky = 1'b1;
+    repeat (200) begin
+      @(posedge clk_ref); #1;
+      if (locked !== 1'b1 || gear !== 2'd2) sticky = 1'b0;
+    end
+    check("200 ps step keeps lock and gear", sticky === 1'b1 && slip === 1'b0);
+
+    // FREQUENCY STEP IN LOCK
+    ring.scale = 0.984;
+    taken = 0;
+    while (locked === 1'b1 && taken < 40) begin
+      @(posedge clk_ref); #1 taken++;
+    end
+    $display("1.6 %% step cleared locked after %0d cycles", taken);
+    check("1.6 % step clears locked within ten cycles", locked === 1'b0 && taken <= 10);
+    cycles(4);
+    check("slip shown in status", slip === 1'b1);
+    check("outputs keep running through a slip", comb_rst === 1'b0);
+    wait_locked(1500, taken);
+    check("relocks after the step", locked === 1'b1 && comb_rst === 1'b0);
+    write_reg(4'hE, 16'd0);
+    check("status write clears slip", slip === 1'b0);
+
+    // N_SEL WRITE WHILE LOCKED
+    write_reg(4'h1, 16'd7);
+    cycles(1);
+    check("n_sel write switches the outputs off", comb_rst === 1'b1 && locked === 1'b0);
+    wait_state(BAND_SEARCH, 10, taken);
+    check("n_sel write reruns the band search", state === BAND_SEARCH);
+    wait_locked(2000, taken);
+    check("relocks at N = 7", locked === 1'b1 && comb_rst === 1'b0
+          && ring.frequency > 0.997 * 175.0e6 && ring.frequency < 1.003 * 175.0e6);
+
+    // STOPPED REFERENCE
+    @(posedge clk_ref);
+    ref_running = 1'b0;
+    #2000;
+    check("stopped reference sets ref_lost and clears locked", ref_lost === 1'b1
+          && locked === 1'b0);
+    ref_running = 1'b1;
+    cycles(10);
+    check("ref_lost clears when the reference returns", ref_lost === 1'b0);
+    read_reg(4'hE, value);
+    check("status keeps ref_lost", value[2] === 1'b1);
+    wait_locked(1500, taken);
+    check("relocks after the reference returns", locked === 1'b1);
+
+    // BAND OVERRIDE
+    restart();
+    write_reg(4'hC, 16'h0020 | 16'(expected_band(200.0e6)));
+    write_reg(4'h0, 16'd1);
+    wait_state(RESET, 40, taken);
+    wait_state(FINE_SEARCH, 10, taken);
+    check("band override skips the band search", state === FINE_SEARCH
+          && band === 5'(expected_band(200.0e6)));
+    wait_locked(1500, taken);
+    check("locks on the override band", locked === 1'b1);
+    write_reg(4'hC, 16'd0);
+
+    // RING TOO SLOW
+    restart();
+    ring.scale = 0.5;
+    write_reg(4'h0, 16'd1);
+    wait_state(FAIL, 300, taken);
+    check("ring too slow fails at band 31", state === FAIL && cal_fail === 1'b1 && band === 5'd31
+          && comb_rst === 1'b1);
+
+    // RING TOO FAST
+    restart();
+    ring.scale = 3.0;
+    write_reg(4'h0, 16'd1);
+    wait_state(FAIL, 300, taken);
+    check("ring too fast fails at band 0", state === FAIL && cal_fail === 1'b1 && band === 5'd0
+          && comb_rst === 1'b1);
+    read_reg(4'hE, value);
+    check("status shows cal_fail", value[1] === 1'b1);
+
+    // RING DEAD
+    restart();
+    ring.dead = 1'b1;
+    write_reg(4'h0, 16'd1);
+    wait_state(FAIL, 600, taken);
+    check("stopped ring fails", state === FAIL && cal_fail === 1'b1 && comb_rst === 1'b1);
+
+    // OUT OF FINE REACH
+    restart();
+    ring.scale = 1.0;
+    write_reg(4'hC, 16'h0020 | 16'd0);
+    write_reg(4'h0, 16'd1);
+    wait_state(FAIL, 400, taken);
+    check("target beyond the fine reach fails", state === FAIL && cal_fail === 1'b1);
+    write_reg(4'hC, 16'd0);
+    write_reg(4'h0, 16'd0);
 
     $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $display("FAIL testbench timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;
   end
 

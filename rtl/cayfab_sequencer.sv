@@ -1,0 +1,503 @@
+// Start-up sequencer with the band and fine searches, gear shifts and lock.
+
+`timescale 1ns / 1ps
+
+module cayfab_sequencer #(
+  // Fine LSB per count of a 64-cycle window at N = 8, one byte a band (band 0 lowest)
+  parameter logic [255:0] FINE_GAIN = {32{8'd86}}
+) (
+  input  logic               clk_ref,
+  input  logic               rst_ref,
+
+  // REGISTERS
+  input  logic               enable,
+  input  logic               power_up,
+  input  logic               relock,
+  input  logic [3:0]         n_sel,
+  input  logic               band_override_en,
+  input  logic [4:0]         band_override,
+  input  logic               fine_preset_en,
+  input  logic [13:0]        fine_preset,
+  input  logic [7:0]         kp_middle,
+  input  logic [7:0]         kp_track,
+
+  // RING CYCLE COUNTER
+  output logic               sample,
+  output logic               count_restart,
+  input  logic               count_busy,
+  input  logic               count_done,
+  input  logic               count_valid,
+  input  logic signed [12:0] count_error,
+  input  logic [7:0]         count_cycles,
+
+  // LOOP FILTER AND DETECTOR
+  output logic               loop_run,
+  output logic [13:0]        fine_target,
+  input  logic [13:0]        fine,
+  input  logic [13:0]        integrator_code,
+  input  logic               rail,
+  output logic               lock_clear,
+  input  logic               window_done,
+  input  logic               window_balanced,
+  input  logic               long_run,
+  input  logic               ref_lost_event,
+  input  logic               phase_slip,
+
+  // CONTROLS AND STATUS
+  output logic               bias_en,
+  output logic               ring_rst,
+  output logic               div_rst,
+  output logic               comb_rst,
+  output logic [4:0]         band,
+  output logic [3:0]         state,
+  output logic [1:0]         gear,
+  output logic               locked,
+  output logic               cal_fail,
+  output logic               slip_event,
+  output logic               load_selects
+);
+
+  // STATES
+  localparam logic [3:0] STATE_OFF         = 4'd0;
+  localparam logic [3:0] STATE_BIAS        = 4'd1;
+  localparam logic [3:0] STATE_RESET       = 4'd2;
+  localparam logic [3:0] STATE_BAND_SEARCH = 4'd3;
+  localparam logic [3:0] STATE_FINE_SEARCH = 4'd4;
+  localparam logic [3:0] STATE_ACQUIRE     = 4'd5;
+  localparam logic [3:0] STATE_MIDDLE      = 4'd6;
+  localparam logic [3:0] STATE_TRACK       = 4'd7;
+  localparam logic [3:0] STATE_RECOUNT     = 4'd8;
+  localparam logic [3:0] STATE_FAIL        = 4'd9;
+
+  localparam int BIAS_CYCLES = 32;
+  localparam int RESET_CYCLES = 4;
+  localparam int PRESET_RELEASE = 2;
+  localparam int RESTART_CYCLES = 3;
+  localparam int SETTLE_WINDOW = 32;
+  localparam int CAPTURE_TIMEOUT = 16;
+  localparam int FINE_RETRIES = 3;
+  localparam logic [13:0] FINE_MID = 14'd8192;
+
+  // Measurement steps of a counting window
+  localparam logic [1:0] MEASURE_START = 2'd0;
+  localparam logic [1:0] MEASURE_WAIT  = 2'd1;
+  localparam logic [1:0] MEASURE_END   = 2'd2;
+
+  logic [1:0]  measure;
+  logic [7:0]  timer;
+  logic [6:0]  window_cycles;
+  logic [1:0]  window_log;            // 0, 1, 2 for 16, 32, 64 cycles
+  logic [2:0]  band_bit;
+  logic        band_zero_check;
+  logic [1:0]  retries;
+  logic        preset;
+  logic        loop_closed;
+  logic        outputs_on;
+  logic [13:0] settle_min;
+  logic [13:0] settle_max;
+  logic [4:0]  settle_count;
+  logic signed [9:0] monitor_error;
+  logic [7:0]  monitor_cycles;
+  logic        count_ok;
+  logic        count_checked;
+
+  // WINDOW RESULT
+  // A window whose captures never return is read as a count of zero, so a stopped
+  // ring ends the band search at band 31 and fails.
+  logic               measuring;
+  logic               result_ready;
+  logic signed [12:0] window_error;
+  logic               capture_lost;
+
+  assign measuring = state == STATE_BAND_SEARCH || state == STATE_FINE_SEARCH
+                  || state == STATE_RECOUNT;
+
+  assign capture_lost = (measure == MEASURE_START && timer == 8'(CAPTURE_TIMEOUT))
+                     || (measure == MEASURE_WAIT && timer == 8'(window_cycles - 7'd1) && count_busy)
+                     || (measure == MEASURE_END && timer == 8'(CAPTURE_TIMEOUT));
+  assign result_ready = measuring && (capture_lost || (measure == MEASURE_END && count_done));
+  assign window_error = (capture_lost || !count_valid)
+                      ? -$signed({1'b0, 12'(window_cycles * n_sel)}) : count_error;
+
+  // PROPORTIONAL FINE CORRECTION
+  // Fine moves by error * gain * 512 / (N * window), with 256 / N rounded.
+  logic [7:0]         fine_gain;
+  logic [5:0]         per_n;
+  logic signed [27:0] product;
+  logic signed [27:0] correction;
+  logic signed [15:0] fine_step;
+  logic signed [15:0] fine_sum;
+  logic [13:0]        fine_corrected;
+
+  assign fine_gain = FINE_GAIN[8 * band +: 8];
+
+  always_comb begin
+    case (n_sel)
+      4'd6:    per_n = 6'd43;
+      4'd7:    per_n = 6'd37;
+      default: per_n = 6'd32;
+    endcase
+    product    = window_error * $signed({1'b0, fine_gain}) * $signed({1'b0, per_n});
+    correction = product >>> (3 + window_log);
+    if (correction > 28'sd16383)
+      fine_step = 16'sd16383;
+    else if (correction < -28'sd16383)
+      fine_step = -16'sd16383;
+    else
+      fine_step = 16'(correction);
+    fine_sum = $signed({2'b00, fine_target}) - fine_step;
+    if (fine_sum < 0)
+      fine_corrected = '0;
+    else if (fine_sum > 16'sd16383)
+      fine_corrected = 14'd16383;
+    else
+      fine_corrected = fine_sum[13:0];
+  end
+
+  logic signed [12:0] error_magnitude;
+  assign error_magnitude = window_error < 0 ? -window_error : window_error;
+
+  // MONITOR IN THE LOOP GEARS
+  logic signed [9:0] monitor_sum;
+  logic [7:0]        monitor_total;
+
+  assign monitor_sum   = monitor_error + 10'(count_error);
+  assign monitor_total = monitor_cycles + count_cycles;
+
+  // GEAR SETTLING
+  logic [13:0] settle_next_min;
+  logic [13:0] settle_next_max;
+  logic        settled;
+
+  assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
+  assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
+  assign settled = (settle_next_max - settle_next_min)
+                 < {6'd0, state == STATE_ACQUIRE ? kp_middle : kp_track};
+
+  // SEQUENCER
+  task automatic start_window(input logic [1:0] length_log);
+    measure       <= MEASURE_START;
+    timer         <= '0;
+    window_log    <= length_log;
+    window_cycles <= 7'd16 << length_log;
+  endtask
+
+  task automatic start_band_window();
+    measure       <= MEASURE_START;
+    timer         <= '0;
+    window_log    <= 2'd0;
+    window_cycles <= 7'd8;
+  endtask
+
+  task automatic enter_acquire();
+    state         <= STATE_ACQUIRE;
+    timer         <= '0;
+    loop_closed   <= 1'b0;
+    locked        <= 1'b0;
+    div_rst       <= 1'b1;
+    count_restart <= 1'b1;
+    lock_clear    <= 1'b1;
+  endtask
+
+  task automatic enter_reset();
+    state       <= STATE_RESET;
+    timer       <= '0;
+    locked      <= 1'b0;
+    cal_fail    <= 1'b0;
+    outputs_on  <= 1'b0;
+    div_rst     <= 1'b1;
+    loop_closed <= 1'b0;
+  endtask
+
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) begin
+      state           <= STATE_OFF;
+      measure         <= MEASURE_START;
+      timer           <= '0;
+      window_cycles   <= 7'd8;
+      window_log      <= '0;
+      band            <= 5'd16;
+      band_bit        <= 3'd4;
+      band_zero_check <= 1'b0;
+      retries         <= '0;
+      fine_target     <= FINE_MID;
+      preset          <= 1'b0;
+      loop_closed     <= 1'b0;
+      outputs_on      <= 1'b0;
+      div_rst         <= 1'b1;
+      locked          <= 1'b0;
+      cal_fail        <= 1'b0;
+      slip_event      <= 1'b0;
+      load_selects    <= 1'b0;
+      count_restart   <= 1'b0;
+      lock_clear      <= 1'b0;
+      settle_min      <= '0;
+      settle_max      <= '0;
+      settle_count    <= '0;
+      monitor_error   <= '0;
+      monitor_cycles  <= '0;
+      count_ok        <= 1'b0;
+      count_checked   <= 1'b0;
+    end else begin
+      slip_event    <= 1'b0;
+      load_selects  <= 1'b0;
+      count_restart <= 1'b0;
+      lock_clear    <= 1'b0;
+      timer         <= timer + 8'd1;
+
+      if (!enable) begin
+        state       <= STATE_OFF;
+        locked      <= 1'b0;
+        cal_fail    <= 1'b0;
+        outputs_on  <= 1'b0;
+        div_rst     <= 1'b1;
+        loop_closed <= 1'b0;
+      end else if (power_up) begin
+        preset      <= band_override_en && fine_preset_en;
+        state       <= (band_override_en && fine_preset_en) ? STATE_RESET : STATE_BIAS;
+        timer       <= '0;
+        locked      <= 1'b0;
+        cal_fail    <= 1'b0;
+        outputs_on  <= 1'b0;
+        div_rst     <= 1'b1;
+        loop_closed <= 1'b0;
+      end else if (relock) begin
+        preset <= band_override_en && fine_preset_en;
+        enter_reset();
+      end else begin
+        case (state)
+
+          // POWER-UP
+          STATE_BIAS: begin
+            if (timer == 8'(BIAS_CYCLES - 1)) begin
+              state <= STATE_RESET;
+              timer <= '0;
+            end
+          end
+
+          STATE_RESET: begin
+            if (preset) begin
+              band        <= band_override;
+              fine_target <= fine_preset;
+              if (timer == 8'(PRESET_RELEASE - 1)) begin
+                div_rst      <= 1'b0;
+                outputs_on   <= 1'b1;
+                load_selects <= 1'b1;
+              end
+              if (timer == 8'(RESET_CYCLES - 1)) begin
+                state         <= STATE_TRACK;
+                loop_closed   <= 1'b1;
+                count_restart <= 1'b1;
+                lock_clear    <= 1'b1;
+                count_checked <= 1'b0;
+                monitor_error <= '0;
+                monitor_cycles <= '0;
+              end
+            end else if (timer == 8'(RESET_CYCLES - 1)) begin
+              div_rst <= 1'b0;
+              start_band_window();
+              if (band_override_en) begin
+                band        <= band_override;
+                fine_target <= FINE_MID;
+                state       <= STATE_FINE_SEARCH;
+                retries     <= '0;
+                start_window(2'd0);
+              end else begin
+                band            <= 5'd16;
+                band_bit        <= 3'd4;
+                band_zero_check <= 1'b0;
+                fine_target     <= FINE_MID;
+                state           <= STATE_BAND_SEARCH;
+              end
+            end
+          end
+
+          // BAND SEARCH
+          STATE_BAND_SEARCH: begin
+            if (result_ready) begin
+              if (band_zero_check) begin
+                if (window_error > 13'sd1) begin
+                  state    <= STATE_FAIL;
+                  cal_fail <= 1'b1;
+                end else begin
+                  state   <= STATE_FINE_SEARCH;
+                  retries <= '0;
+                  start_window(2'd0);
+                end
+              end else if (band_bit == 3'd0) begin
+                if (band == 5'd31 && window_error < -13'sd1) begin
+                  state    <= STATE_FAIL;
+                  cal_fail <= 1'b1;
+                end else if (band == 5'd1 && window_error > 13'sd0) begin
+                  band            <= 5'd0;
+                  band_zero_check <= 1'b1;
+                  start_band_window();
+                end else begin
+                  if (window_error > 13'sd0) band[0] <= 1'b0;
+                  state   <= STATE_FINE_SEARCH;
+                  retries <= '0;
+                  start_window(2'd0);
+                end
+              end else begin
+                if (window_error > 13'sd0) band[band_bit] <= 1'b0;
+                band[band_bit - 3'd1] <= 1'b1;
+                band_bit <= band_bit - 3'd1;
+                start_band_window();
+              end
+            end
+          end
+
+          // FINE SEARCH
+          STATE_FINE_SEARCH: begin
+            if (result_ready) begin
+              fine_target <= fine_corrected;
+              if (window_log != 2'd2) begin
+                start_window(window_log + 2'd1);
+              end else if (error_magnitude > 13'sd4) begin
+                state    <= STATE_FAIL;
+                cal_fail <= 1'b1;
+              end else if (error_magnitude <= 13'sd1 || retries == 2'(FINE_RETRIES)) begin
+                enter_acquire();
+              end else begin
+                retries <= retries + 2'd1;
+                start_window(2'd2);
+              end
+            end
+          end
+
+          // RECOUNT AFTER A SLIP
+          STATE_RECOUNT: begin
+            if (result_ready) begin
+              fine_target <= fine_corrected;
+              enter_acquire();
+            end
+          end
+
+          // LOOP GEARS
+          STATE_ACQUIRE, STATE_MIDDLE, STATE_TRACK: begin
+            if (!loop_closed) begin
+              if (timer == 8'd0) div_rst <= 1'b0;
+              if (timer == 8'(RESTART_CYCLES - 1)) begin
+                loop_closed    <= 1'b1;
+                settle_min     <= integrator_code;
+                settle_max     <= integrator_code;
+                settle_count   <= '0;
+                monitor_error  <= '0;
+                monitor_cycles <= '0;
+                count_checked  <= 1'b0;
+              end
+            end else if (rail) begin
+              enter_reset();
+            end else begin
+
+              // Gear shifts
+              settle_min   <= settle_next_min;
+              settle_max   <= settle_next_max;
+              settle_count <= settle_count + 5'd1;
+              if (settle_count == 5'(SETTLE_WINDOW - 1)) begin
+                settle_min <= integrator_code;
+                settle_max <= integrator_code;
+                if (settled && state == STATE_ACQUIRE) begin
+                  state <= STATE_MIDDLE;
+                end else if (settled && state == STATE_MIDDLE) begin
+                  state         <= STATE_TRACK;
+                  lock_clear    <= 1'b1;
+                  count_checked <= 1'b0;
+                end
+              end
+
+              // Frequency and phase monitor
+              if (count_done && count_valid) begin
+                if (monitor_total >= 8'd64) begin
+                  count_ok       <= monitor_sum <= 10'sd1 && monitor_sum >= -10'sd1;
+                  count_checked  <= state == STATE_TRACK;
+                  monitor_error  <= '0;
+                  monitor_cycles <= '0;
+                end else begin
+                  monitor_error  <= monitor_sum;
+                  monitor_cycles <= monitor_total;
+                end
+              end
+
+              // Lock and its loss
+              if (state == STATE_TRACK && !locked && window_done && window_balanced
+                  && count_checked && count_ok) begin
+                locked <= 1'b1;
+                if (!outputs_on) begin
+                  outputs_on   <= 1'b1;
+                  load_selects <= 1'b1;
+                end
+              end else if (locked && (ref_lost_event || long_run)) begin
+                fine_target <= fine;
+                enter_acquire();
+              end else if (locked && (phase_slip || (count_done && count_valid
+                           && monitor_total >= 8'd64
+                           && (monitor_sum > 10'sd1 || monitor_sum < -10'sd1)))) begin
+                locked      <= 1'b0;
+                slip_event  <= 1'b1;
+                loop_closed <= 1'b0;
+                fine_target <= fine;
+                state       <= STATE_RECOUNT;
+                start_window(2'd1);
+              end
+            end
+          end
+
+          default: ;
+        endcase
+
+        // A stopped reference ends any search or gear that was running when it stopped
+        if (ref_lost_event && state != STATE_OFF && state != STATE_BIAS
+            && state != STATE_FAIL && !locked) begin
+          if (measuring && state != STATE_RECOUNT) enter_reset();
+          else if (state != STATE_RESET) begin
+            fine_target <= fine;
+            enter_acquire();
+          end
+        end
+
+        // Counting windows
+        if (measuring && !result_ready) begin
+          case (measure)
+            MEASURE_START: if (timer != 8'd0 && !count_busy) begin
+              measure <= MEASURE_WAIT;
+              timer   <= '0;
+            end
+            MEASURE_WAIT: if (timer == 8'(window_cycles - 7'd1)) begin
+              measure <= MEASURE_END;
+              timer   <= '0;
+            end
+            default: ;
+          endcase
+        end
+      end
+    end
+  end
+
+  // CAPTURE REQUESTS
+  always_comb begin
+    sample = 1'b0;
+    if (measuring && !result_ready)
+      sample = (measure == MEASURE_START && timer != 8'd0 && !count_busy)
+            || (measure == MEASURE_WAIT && timer == 8'(window_cycles - 7'd1));
+    else if ((state == STATE_ACQUIRE || state == STATE_MIDDLE || state == STATE_TRACK)
+             && loop_closed)
+      sample = !count_busy;
+  end
+
+  // OUTPUTS
+  assign bias_en  = state != STATE_OFF;
+  assign ring_rst = state == STATE_OFF || state == STATE_BIAS;
+  assign comb_rst = !outputs_on;
+  assign loop_run = loop_closed && (state == STATE_ACQUIRE || state == STATE_MIDDLE
+                                    || state == STATE_TRACK);
+
+  always_comb begin
+    case (state)
+      STATE_MIDDLE: gear = 2'd1;
+      STATE_TRACK:  gear = 2'd2;
+      default:      gear = 2'd0;
+    endcase
+  end
+
+endmodule
