@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots signoff check clean
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots noise signoff check clean
 
 all: logic model
 
@@ -53,6 +53,12 @@ loop: deps logic model
 plots: deps
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) plots/ring_tuning.py $(BUILD)/signoff/cayfab.sim.ring/spec/ring/tt/tuning.csv plots/ring_tuning.png
+	$(PYTHON) model/noise_budget.py --corner tt --folder $(BUILD)/noise/tt
+	$(PYTHON) plots/phase_noise.py $(BUILD)/noise/tt/noise_budget.json plots/phase_noise.png
+
+# RING NOISE BUDGET, stand-alone
+noise: deps
+	$(PYTHON) model/noise_budget.py --corner $(CORNER) --folder $(BUILD)/noise/$(CORNER)
 
 # SIGN-OFF
 signoff: deps logic model

@@ -137,3 +137,24 @@ Fitted lock code misses the loop's own (open)
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+
+Noise budget
+------------
+
+``.noise`` aborted with "Too many iterations without convergence"
+   No source in the frozen deck had an ``ac`` value, and the message does not say so. Fix: ``ac 1`` on the supply source.
+
+Each frozen operating point took 2 s of gmin and source stepping
+   With the eight stage nodes forced, Newton's method from zero failed every time. Fix: a ``.nodeset`` of every free node from the planning run's operating point, which brings the whole noise run to about 6 s.
+
+Kick delays biased by the ring's settling
+   The ring's period still drifted by 1.2e-4 after 14 cycles, because the fine DAC's reference follows ictl slowly. Against a fixed period that adds about 1.5 ps to a delay taken over three cycles, against kick delays of up to 20 ps. Fix: an unkicked copy of the oscillator in the same deck, so the delays are taken against it on the same time steps.
+
+Edges pushed past the next kick
+   Kicks of one sign add up to tens of ps, which moved the one settled edge of a segment past the next kick. Fix: the kicks alternate in sign, and a kick that would come within 0.1 cycle of an edge moves to the next cycle.
+
+Common sources overestimated by half
+   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 1.08 at tt).
+
+Phase noise set by the current references (open)
+   At tt the ring reaches -83.2 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 126 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.

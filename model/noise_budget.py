@@ -637,18 +637,49 @@ def _cpu_note(log, name, cpu):
     log(f"{name}: cpu {cpu:.1f} s")
 
 
+def choose_band(folder, header, netlist, vdd, fine, target=OUTPUT_HZ, log=print):
+    """Band whose frequency at this fine code is nearest the target, from two short runs at
+    bands 8 and 24 and a straight line between them. Returns (band, cpu seconds)."""
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    cells = subcircuits(Path(netlist).read_text() + "".join(
+        path.read_text() for path in parent_includes(netlist)))
+    probes = folder / "probes.sp"
+    probes.write_text(probe_copies(cells))
+    frequencies = {}
+    cpu = 0.0
+    for band in (8, 24):
+        slowest = 1 / 60e6
+        text = transient_deck(header, netlist, probes, cells, vdd, band, fine, slowest / 2, 10 * slowest)
+        cpu += ngspice(folder, f"band{band}", text)
+        wave = measure.read_table(folder / "wave.txt", ["time", "v(d0)"])
+        edges = rising_edges(wave, vdd)
+        frequencies[band] = (edges.size - 4) / (edges[-1] - edges[3])
+    slope = (frequencies[24] - frequencies[8]) / 16
+    if slope <= 0:
+        raise NoiseBudgetError("band 24 is not faster than band 8")
+    band = int(np.clip(np.rint(8 + (target - frequencies[8]) / slope), 0, 31))
+    log(f"band search: {frequencies[8] / 1e6:.1f} MHz at band 8, {frequencies[24] / 1e6:.1f} MHz at band 24, "
+        f"band {band} chosen, cpu {cpu:.1f} s")
+    return band, cpu
+
+
 def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
-               period_guess=1 / OUTPUT_HZ, log=print):
+               period_guess=1 / OUTPUT_HZ, charge=KICK_CHARGE, log=print):
     """Noise budget of the ring at one corner.
 
     folder: empty run folder; header, netlist: the corner's kit header and the cell netlist
     ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); vdd in volts; band and fine: the codes the ring is run at
-    (the lock code for a 200 MHz output). bandwidth (Hz) and order (1 or 2) set the loop's
+    (the lock code for a 200 MHz output). period_guess only sets the length and step of the first
+    run. charge is the size of each kick in coulombs. bandwidth (Hz) and order (1 or 2) set the loop's
     high-pass for rj; rj_ps(result, bandwidth, order) recomputes it for another bandwidth.
     Returns a dict that save() writes as JSON, with f0_hz, the kick phases and sensitivity,
     frequency_hz, L(f) by group (groups_ssb) and in total (total_ssb, both linear 1/Hz),
     l_1mhz_dbc, corner_hz, rj_200_ps, dominant group, and cpu_s."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     cells = subcircuits(Path(netlist).read_text() + "".join(
@@ -673,7 +704,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
     # KICKED AND UNKICKED RING
     planned, offsets, signs = kick_schedule(period)
     kick_times = edges[SETTLE_CYCLES] + offsets - SETTLE_CYCLES * period
-    charges = KICK_CHARGE * signs
+    charges = charge * signs
     stop = kick_times[-1] + (KICK_GAP + 1.5) * period
     text = transient_deck(header, netlist, probes, cells, vdd, band, fine, period, stop,
                           kicks=kick_times, charges=charges)
@@ -733,7 +764,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
     measured = {
         "tuning_measured_rad_per_s_a": slope, "tuning_predicted_rad_per_s_a": predicted,
         "f0_hz": 1 / period, "band": band, "fine": fine, "vdd": vdd,
-        "kick_charge_c": KICK_CHARGE, "kick_phase": phases[order_of].tolist(),
+        "kick_charge_c": charge, "kick_phase": phases[order_of].tolist(),
         "sensitivity_rad_per_c": sensitivity[order_of].tolist(),
         "frequency_hz": frequency.tolist(), "group_node": kinds,
         "transfer": {node: values[order_of].tolist() for node, values in transfer.items()},
@@ -781,8 +812,8 @@ def summary(result, bandwidth, order=2):
     frequency = np.asarray(result["frequency_hz"])
     total = np.asarray(result["total_ssb"])
     at_1mhz = np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(total)))
-    at_100khz = {group: float(np.exp(np.interp(np.log(1e5), np.log(frequency), np.log(values))))
-                 for group, values in result["groups_ssb"].items()}
+    by_group = {group: float(np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(values))))
+                for group, values in result["groups_ssb"].items()}
     return {
         "bandwidth_hz": bandwidth, "order": order,
         "l_1mhz_dbc": float(10 * np.log10(at_1mhz)),
@@ -790,8 +821,13 @@ def summary(result, bandwidth, order=2):
         "rj_200_ps": float(rj_ps(result, bandwidth, order)),
         "rj_open_ps": float(1e12 * np.sqrt(2 * integrate_loglog(frequency, total, JITTER_START, JITTER_STOP))
                             / (2 * np.pi * result["f0_hz"])),
-        "dominant": max(at_100khz, key=at_100khz.get),
-    }
+        "dominant": max(by_group, key=by_group.get),
+        "l_1mhz_by_group_dbc": {group: float(10 * np.log10(value)) for group, value in by_group.items()},
+        "rj_by_group_ps": {group: float(1e12 * rj_seconds(frequency, np.maximum(values, 1e-300),
+                                                          result["f0_hz"], bandwidth, order))
+                           for group, values in result["groups_ssb"].items()},
+    } | ({"tuning_ratio": float(result["tuning_predicted_rad_per_s_a"] / result["tuning_measured_rad_per_s_a"])}
+         if "tuning_measured_rad_per_s_a" in result else {})
 
 
 REQUIRED = ("f0_hz", "frequency_hz", "groups_ssb", "total_ssb", "kick_phase", "sensitivity_rad_per_c")
@@ -827,10 +863,11 @@ def load(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ring phase noise and rj_200 from .noise and charge kicks")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--band", type=int, default=15)
+    parser.add_argument("--band", type=int, help="default: nearest 200 MHz at the fine code, from two short runs")
     parser.add_argument("--fine", type=int, help="default: mid code")
     parser.add_argument("--bandwidth", type=float, default=1e6, help="tracking bandwidth, Hz")
     parser.add_argument("--order", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
     parser.add_argument("--output", help="result JSON (default: FOLDER/noise_budget.json)")
     args = parser.parse_args(argv)
@@ -849,11 +886,17 @@ def main(argv=None):
         leaves = ("bias", "dac_band", "dac_fine", "ring")
         netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in leaves))
     folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist = folder.resolve(), Path(header).resolve(), netlist.resolve()
 
     cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_includes(netlist)))
     fine = args.fine if args.fine is not None else 2 ** (fine_width(cells) - 1)
+    search_cpu = 0.0
     try:
-        result = run_budget(folder, header, netlist, vdd, args.band, fine, args.bandwidth, args.order)
+        band = args.band
+        if band is None:
+            band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
+        result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
+                            charge=args.charge)
     except (NoiseBudgetError, measure.MeasureError) as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         return 1
@@ -862,7 +905,7 @@ def main(argv=None):
     save(result, args.output or folder / "noise_budget.json")
 
     cpu = sum(result["cpu_s"].values())
-    print(f"ring {result['f0_hz'] / 1e6:.2f} MHz at band {args.band}, fine {fine}; "
+    print(f"ring {result['f0_hz'] / 1e6:.2f} MHz at band {band}, fine {fine}; "
           f"Gamma_rms/q {result['gamma_rms_per_charge']:.3e} rad/C, Gamma_dc/q {result['gamma_dc_per_charge']:.3e} rad/C")
     frequency = np.log(result["frequency_hz"])
     levels = {group: 10 * np.log10(np.exp(np.interp(np.log(1e6), frequency, np.log(values))))
@@ -873,6 +916,9 @@ def main(argv=None):
     print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")
     print(f"rj_200_ps = {result['rj_200_ps']:.3f}")
+    print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
+    if search_cpu:
+        print(f"band search cpu {search_cpu:.1f} s")
     print(f"noise budget cpu {cpu:.1f} s, wall {time.time() - started:.1f} s")
     return 0
 

@@ -6,6 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
@@ -51,6 +52,10 @@ def main(result_path, output="plots/phase_noise.png"):
                 f"Run: {result.get('run', 'not recorded')}", fontsize=6.5)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(output)
+
+    # A 256-colour palette keeps the committed PNG small
+    image = Image.open(output)
+    image.convert("RGB").quantize(colors=256, method=Image.Quantize.MAXCOVERAGE).save(output, optimize=True)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,101 @@
+Ring noise budget
+=================
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the ring's phase noise is estimated in ``model/noise_budget.py`` from two things that ngspice can simulate: the impulse sensitivity function (ISF) of a ring node, taken from small charge kicks in a transient, and the noise of every device at bias points across the cycle, taken from ``.noise``. Every figure here is a model estimate from the schematic. None of it is a measured jitter.
+
+Method
+------
+
+We run the oscillator (bias, band DAC, fine DAC and ring, or the oscillator parent where the project has one) at a given band and fine code, with the phases loaded by the ring bench's capacitors (16 fF on d0, 12 fF on the others). The ring's subcircuit is copied as ``ring_probe`` with its stage nodes ``a1`` to ``b4`` and ``vbn`` added to its ports, so that the bench can reach them. Nothing else in the copy changes.
+
+Three short runs and one noise run are made at each corner:
+
+- A planning run gives the period and the node voltages over one settled cycle.
+- The kick run holds two copies of the oscillator in one deck, one kicked and one not, so both see the same time steps and the slow settling of the bias cancels. Twenty kicks of 2 fC (about 2 % of the node's charge swing), alternating in sign, are placed on ``a1`` at seeded phases, one in each twentieth of the cycle, with at least 1.6 cycles between kicks. The delay of each kick is the change in the mean delay of the kicked ring's d0 edges against the unkicked ring, taken from edges at least 1.5 cycles after the kick. This gives Γ(x)/q_max at twenty phases.
+- The noise run freezes the ring at each kick's phase: all eight stage nodes are held by voltage sources at their planning-run voltages, and ``.noise`` reads the current into ``a1`` through a zero-volt source. The internal nodes of the stages and the bias nodes find their own DC solution. At each point a DC step of 0.2 µA into ``ictl`` and into ``vbn`` gives the sign of each bias node's transfer into ``a1``.
+- A tuning run repeats the planning run with 1 µA into ``ictl``, as a check of the common-source path (below).
+
+The default solver is used throughout, because KLU breaks ``.noise``.
+
+Sources and formulas
+--------------------
+
+Devices are grouped by their leaf cell and name. Stage groups (starving, input and cross-coupling devices, reset devices and buffers) act on one node each. Common groups (bias, band DAC, fine DAC, and the ring's own PMOS and NMOS bias mirrors) reach every node at once through ``ictl`` or ``vbn``.
+
+With Γ/q_max sampled at the bias points x_k, S_k(f) the current PSD of a group into ``a1`` at x_k, and N = 8 equivalent nodes, the single-sided phase noise is:
+
+- stage group: S_φ(f) (2πf)² = N [ mean(Γ √S_k(f))² + mean(Γ² W_k) − mean(Γ √W_k)² ], where W_k is the PSD at 100 MHz. The first term is the baseband noise, flicker included, carried by the effective Γ_dc. The other two fold the white noise down from every harmonic with the effective Γ_rms.
+- common group: S_φ(f) (2πf)² = [ N mean(Γ s_k √S_k(f)) ]², where s_k is the sign of the bias node's transfer. The nodes add in amplitude and only the effective dc term is left.
+
+L(f) is S_φ(f)/2. The 1/f³ corner comes from a fit of f² S_φ = A/f + B over 1 kHz to 100 MHz. rj is the rms phase from 10 kHz to 12.5 MHz through the loop's high-pass |1 − H(f)|², divided by 2π f0. H is a second-order type-II loop with a damping of 0.707 by default, or a first-order loop, with its -3 dB point at the tracking bandwidth.
+
+The approximations are these:
+
+- Cyclostationary noise is taken as the stationary noise of the circuit frozen at each phase. This is quasi-static, so it ignores the charge that the stage's internal nodes store during a transition.
+- The eight stage nodes are taken as equivalent, each a time-shifted copy of ``a1``. The reset devices on ``a1`` and ``b1`` and the extra load on d0 break that symmetry slightly.
+- A stage device's noise reaches its node with one sign over the whole cycle.
+- ``.noise`` is evaluated from 1 kHz to 100 MHz. Below 10 kHz and above 12.5 MHz it serves only the fit of the corner and the model's frequency noise.
+
+Checks
+------
+
+- The unit tests in ``tests/test_noise_budget.py`` compare the formulas with phase random walks simulated from seeded white and slow cyclostationary noise, and check the integral, the loop's transfer, the corner fit, the kick analysis, the probe copies and the file readers. A factor of 2 in any of them fails a test.
+- The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and was 1.08 at tt. Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
+
+Results
+-------
+
+Runs: ``python3 model/noise_budget.py --corner CORNER`` on the schematic, band chosen for 200 MHz at fine mid-code, second-order loop of 1 MHz bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, fine
+     - f0
+     - L(1 MHz)
+     - 1/f³ corner
+     - rj, 1 MHz
+     - Largest source
+     - CPU
+   * - tt
+     - 15, 2048
+     - 201.7 MHz
+     - -83.2 dBc/Hz
+     - 21 MHz
+     - 126 ps
+     - bias (-84.7 dBc/Hz)
+     - 230 s
+
+The targets are L(1 MHz) at or under -108 dBc/Hz, a corner at or under 300 kHz, and about 8 ps of rj at the slow corner against the specification's 15 ps. The ring misses them by a wide margin, and the flicker of the current references sets the result. The stage devices alone give -102.7 dBc/Hz at 1 MHz, a corner of 57 kHz and 12.1 ps. The bias (106 ps alone), the ring's PMOS bias mirror (51 ps), the band DAC (35 ps), the fine DAC (20 ps) and the ring's NMOS bias mirror (18 ps) each exceed the whole budget. Their flicker moves every stage's current at once, and the ring's frequency follows its current one for one.
+
+The budget does not change any circuit. It must be run again whenever the bias, the DACs or the ring change.
+
+Use from the model bench
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Call
+     - Returns
+   * - ``run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2)``
+     - Result dict: ``f0_hz``, kick phases and ``sensitivity_rad_per_c``, ``frequency_hz``, ``groups_ssb`` and ``total_ssb`` (L(f), linear, 1/Hz), ``l_1mhz_dbc``, ``corner_hz``, ``rj_200_ps``, ``rj_by_group_ps``, ``dominant``, ``tuning_ratio``, ``cpu_s``
+   * - ``rj_ps(result, bandwidth, order=2)``
+     - rj in ps for another tracking bandwidth, without simulating again
+   * - ``fractional_frequency_psd(result, frequency=None)``
+     - S_y(f) of the ring's fractional frequency, extended as 1/f below 1 kHz and flat above 100 MHz
+   * - ``frequency_noise_samples(result, step, count, seed)``
+     - Seeded series of fractional frequency deviation, one value per step, for a PWL source on the model ring's ``fnoise`` input
+   * - ``save(result, path)``, ``load(path)``
+     - JSON on disk. ``load`` fails on a missing or garbled file
+   * - ``choose_band(folder, header, netlist, vdd, fine)``
+     - The band nearest 200 MHz, from two short runs, for stand-alone use
+
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes about 4 CPU-minutes a corner, most of it in the kick run.
+
+Stand-alone use
+---------------
+
+``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 1 CPU-minute more). ``--bandwidth`` and ``--order`` set the loop, ``--charge`` the kick size. Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.

@@ -57,6 +57,7 @@ Figures of the first-cut blocks from their own decks, schematic, no mismatch:
 
 - `plots/ring_tuning.png`: band by band from fine 0 to 4095, from `signoff sim signoff/cayfab.toml ring --corner tt` on the same circuits, schematic.
 - `plots/lock_transient.png`: phase error, fine code and the 32-cycle lock test of the tt settling run (model) in the clean-clone run above.
+- `plots/phase_noise.png`: phase noise of the free-running ring by source and its impulse sensitivity at tt, a model estimate from the schematic made by `python3 model/noise_budget.py --corner tt` (method and figures in `doc/noise_budget.rst`).
 
 ### CPU time
 
@@ -81,7 +82,7 @@ Two commands do all the set-up and work on a fresh machine:
 - `make loop` builds the logic and the behavioural ring, runs the loop bench at the typical corner and draws `plots/lock_transient.png`.
 - `make check` builds everything, runs the unit tests, then `signoff run signoff/cayfab.toml` whole, and prints the pending list. `.ci/run` installs the system packages and calls it.
 
-Other targets: `make ring` (the ring bench at one corner, `CORNER=slow` or `fast` for the others), `make plots`, `make phases`, `make ratio`, `make divider`, `make logic`, `make model`, `make unit`, `make rtl-test`.
+Other targets: `make ring` (the ring bench at one corner, `CORNER=slow` or `fast` for the others), `make noise` (the ring's noise budget at one corner), `make plots`, `make phases`, `make ratio`, `make divider`, `make logic`, `make model`, `make unit`, `make rtl-test`.
 
 ## Lock
 
