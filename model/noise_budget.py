@@ -32,6 +32,7 @@ KICK_CHARGE = 2e-15          # about 2 % of the node's charge swing
 KICK_WIDTH = 20e-12
 KICK_SEED = 6
 SETTLE_CYCLES = 14
+KICK_START = 6               # cycle of the first kick; the unkicked copy takes up the settling
 REFERENCE_CYCLES = 4
 KICK_GAP = 1.5               # cycles from a kick to the first edge that is used
 STEPS_PER_CYCLE = 200
@@ -261,7 +262,7 @@ def _preamble(title, header, netlist, probes):
     return f"{title}\n{includes}.include {probes}\n"
 
 
-def kick_schedule(period, count=KICK_COUNT, seed=KICK_SEED, start_cycle=SETTLE_CYCLES):
+def kick_schedule(period, count=KICK_COUNT, seed=KICK_SEED, start_cycle=KICK_START):
     """Kick phases (cycle fractions, stratified and shuffled), times from the first settled
     edge, and alternating charge signs.
 
@@ -444,7 +445,7 @@ def reference_timing(edges, first=SETTLE_CYCLES):
     """Period and phase origin from the settled edges of the unkicked run."""
     settled = edges[first:]
     if settled.size < 4:
-        raise NoiseBudgetError(f"unkicked run has {settled.size} settled cycles, 4 needed")
+        raise NoiseBudgetError(f"planning run has {settled.size} settled cycles, 4 needed; is period_guess near the ring's period?")
     index = np.arange(settled.size)
     period, origin = np.polyfit(index, settled, 1)
     spread = np.std(settled - (origin + period * index))
@@ -631,6 +632,13 @@ def frequency_noise_samples(result, step, count, seed):
     return np.fft.irfft(spectrum, count)
 
 
+def frequency_noise_pwl(result, step, count, seed, start=0.0):
+    """Times and values for a PWL source on the model ring's fnoise input (fractional
+    frequency deviation as volts), from frequency_noise_samples()."""
+    values = frequency_noise_samples(result, step, count, seed)
+    return start + step * np.arange(count), values
+
+
 # BUDGET
 
 def _cpu_note(log, name, cpu):
@@ -672,8 +680,8 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
 
     folder: empty run folder; header, netlist: the corner's kit header and the cell netlist
     ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); vdd in volts; band and fine: the codes the ring is run at
-    (the lock code for a 200 MHz output). period_guess only sets the length and step of the first
-    run. charge is the size of each kick in coulombs. bandwidth (Hz) and order (1 or 2) set the loop's
+    (the lock code for a 200 MHz output). period_guess sets the length and step of the planning
+    run and must be within about 20 % of the ring's period. charge is the size of each kick in coulombs. bandwidth (Hz) and order (1 or 2) set the loop's
     high-pass for rj; rj_ps(result, bandwidth, order) recomputes it for another bandwidth.
     Returns a dict that save() writes as JSON, with f0_hz, the kick phases and sensitivity,
     frequency_hz, L(f) by group (groups_ssb) and in total (total_ssb, both linear 1/Hz),
@@ -703,7 +711,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
 
     # KICKED AND UNKICKED RING
     planned, offsets, signs = kick_schedule(period)
-    kick_times = edges[SETTLE_CYCLES] + offsets - SETTLE_CYCLES * period
+    kick_times = edges[KICK_START] + offsets - KICK_START * period
     charges = charge * signs
     stop = kick_times[-1] + (KICK_GAP + 1.5) * period
     text = transient_deck(header, netlist, probes, cells, vdd, band, fine, period, stop,

@@ -357,3 +357,15 @@ def test_frequency_noise_samples_follow_the_spectrum():
     band = (bins > 2e6) & (bins < 5e7)
     _, expected = nb.fractional_frequency_psd(result, bins[band])
     assert np.mean(psd[band] / expected) == pytest.approx(1, rel=0.1)
+
+
+def test_kit_header_follows_the_corner_table(tmp_path):
+    path, vdd = nb.kit_header(tmp_path, "slow")
+    text = path.read_text()
+    assert vdd == pytest.approx(1.14)
+    assert "cornerMOSlv.lib mos_ss" in text and "cornerRES.lib res_wcs" in text
+    assert ".temp 125" in text
+    path, vdd = nb.kit_header(tmp_path, "tt")
+    assert "cornerCAP.lib cap_typ" in path.read_text() and vdd == pytest.approx(1.2)
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.kit_header(tmp_path, "nokit")
