@@ -11,7 +11,7 @@ We run the oscillator (bias, band DAC, fine DAC and ring, or the oscillator pare
 Three short runs and one noise run are made at each corner:
 
 - A planning run gives the period and the node voltages over one settled cycle.
-- The kick run holds two copies of the oscillator in one deck, one kicked and one not, so both see the same time steps and the slow settling of the bias cancels. Twenty kicks of 2 fC (about 2 % of the node's charge swing), alternating in sign, are placed on ``a1`` at seeded phases, one in each twentieth of the cycle, with at least 1.6 cycles between kicks. The delay of each kick is the change in the mean delay of the kicked ring's d0 edges against the unkicked ring, taken from edges at least 1.5 cycles after the kick. This gives Γ(x)/q_max at twenty phases.
+- The kick run holds two copies of the oscillator in one deck, one kicked and one not, so both see the same time steps and the slow settling of the bias cancels. From the sixth cycle on, twenty kicks of 2 fC, alternating in sign, are placed on ``a1`` at seeded phases, one in each twentieth of the cycle, with at least 1.6 cycles between kicks. The delay of each kick is the change in the mean delay of the kicked ring's d0 edges against the unkicked ring, taken from edges at least 1.5 cycles after the kick. This gives Γ(x)/q_max at twenty phases. The largest delay is about 20 ps, 0.4 % of a period.
 - The noise run freezes the ring at each kick's phase: all eight stage nodes are held by voltage sources at their planning-run voltages, and ``.noise`` reads the current into ``a1`` through a zero-volt source. The internal nodes of the stages and the bias nodes find their own DC solution. At each point a DC step of 0.2 µA into ``ictl`` and into ``vbn`` gives the sign of each bias node's transfer into ``a1``.
 - A tuning run repeats the planning run with 1 µA into ``ictl``, as a check of the common-source path (below).
 
@@ -39,35 +39,62 @@ The approximations are these:
 Checks
 ------
 
-- The unit tests in ``tests/test_noise_budget.py`` compare the formulas with phase random walks simulated from seeded white and slow cyclostationary noise, and check the integral, the loop's transfer, the corner fit, the kick analysis, the probe copies and the file readers. A factor of 2 in any of them fails a test.
-- The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and was 1.08 at tt. Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
+- The unit tests in ``tests/test_noise_budget.py`` compare the formulas with phase random walks simulated from seeded white and slow cyclostationary noise, and check the integral, the loop's transfer, the corner fit, the kick analysis, the probe copies and the file readers, which must fail on a missing or garbled output. The numerical cases are tight enough that a factor of 2 fails them.
+- Kicks of 1 fC at tt gave the same Γ_rms within 0.5 % and the same L(1 MHz) and rj within 0.4 %, so 2 fC is small enough. Point by point the two sets of Γ differ by 8 % rms, and Γ_dc, a small difference of large numbers, by 18 %.
+- The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and lies between 1.00 and 1.12 at the three corners (table below). Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
 
 Results
 -------
 
-Runs: ``python3 model/noise_budget.py --corner CORNER`` on the schematic, band chosen for 200 MHz at fine mid-code, second-order loop of 1 MHz bandwidth.
+Runs: ``python3 model/noise_budget.py --corner CORNER --band BAND`` on the schematic, with the band nearest 200 MHz at mid-code fine (2048) and a second-order loop of 1 MHz tracking bandwidth. The tt run was repeated through ``signoff sim`` with a temporary command bench, which hands over its own kit header and netlist, and printed the same figures to the last digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Band, fine
+     - Band
      - f0
      - L(1 MHz)
      - 1/f³ corner
      - rj, 1 MHz
-     - Largest source
+     - bias alone
+     - stage devices alone
+     - Tuning ratio
      - CPU
    * - tt
-     - 15, 2048
+     - 15
      - 201.7 MHz
-     - -83.2 dBc/Hz
-     - 21 MHz
-     - 126 ps
-     - bias (-84.7 dBc/Hz)
-     - 230 s
+     - -82.9 dBc/Hz
+     - 21.4 MHz
+     - 129.9 ps
+     - -84.5 dBc/Hz, 109 ps
+     - -102.6 dBc/Hz, 55 kHz, 12.2 ps
+     - 1.11
+     - 250 s
+   * - slow
+     - 9
+     - 198.6 MHz
+     - -85.0 dBc/Hz
+     - 19.8 MHz
+     - 104.8 ps
+     - -86.9 dBc/Hz, 84 ps
+     - -103.0 dBc/Hz, 40 kHz, 11.8 ps
+     - 1.12
+     - 249 s
+   * - fast
+     - 19
+     - 198.3 MHz
+     - -83.4 dBc/Hz
+     - 17.5 MHz
+     - 125.5 ps
+     - -84.9 dBc/Hz, 105 ps
+     - -104.0 dBc/Hz, 63 kHz, 10.6 ps
+     - 1.00
+     - 232 s
 
-The targets are L(1 MHz) at or under -108 dBc/Hz, a corner at or under 300 kHz, and about 8 ps of rj at the slow corner against the specification's 15 ps. The ring misses them by a wide margin, and the flicker of the current references sets the result. The stage devices alone give -102.7 dBc/Hz at 1 MHz, a corner of 57 kHz and 12.1 ps. The bias (106 ps alone), the ring's PMOS bias mirror (51 ps), the band DAC (35 ps), the fine DAC (20 ps) and the ring's NMOS bias mirror (18 ps) each exceed the whole budget. Their flicker moves every stage's current at once, and the ring's frequency follows its current one for one.
+The targets are L(1 MHz) at or under -108 dBc/Hz, a corner at or under 300 kHz, and about 8 ps of rj at the slow corner against the specification's 15 ps. The ring misses them by a wide margin at every corner, and the flicker of the current references sets the result. After the bias, the largest sources at tt are the ring's PMOS bias mirror (52 ps alone), the band DAC (36 ps), the fine DAC (21 ps) and the ring's NMOS bias mirror (19 ps). Each of them exceeds the whole budget, because its flicker moves every stage's current at once and the ring's frequency follows its current one for one. The stage devices alone would meet the corner and the rj row, but not -108 dBc/Hz. Of them the starving devices lead (11.4 ps), then the cross-coupling (3.6 ps) and input devices (2.5 ps).
+
+A wider tracking bandwidth takes out more of the flicker. At tt the whole ring gives 233 ps at 0.5 MHz, 76 ps at 2 MHz and 64 ps at 2.5 MHz.
 
 The budget does not change any circuit. It must be run again whenever the bias, the DACs or the ring change.
 
@@ -93,7 +120,7 @@ Use from the model bench
    * - ``choose_band(folder, header, netlist, vdd, fine)``
      - The band nearest 200 MHz, from two short runs, for stand-alone use
 
-``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes about 4 CPU-minutes a corner, most of it in the kick run.
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes 230 to 250 CPU-seconds a corner, of which the kick run takes 170 to 190.
 
 Stand-alone use
 ---------------
