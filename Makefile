@@ -34,8 +34,8 @@ $(BUILD)/ring.osdi: model/ring.va
 	openvaf -o $@ $<
 
 # UNIT TESTS
-unit: deps
-	$(PYTHON) -m pytest -q tests
+unit: deps logic
+	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest tests
 
 rtl-test:
 	$(MAKE) -C tests/rtl

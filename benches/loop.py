@@ -29,7 +29,7 @@ FIT_CODES = (1536, 2560)
 SETTLE_CYCLES = 140
 SETTLE_TOLERANCE = 20e-12
 TRANSISTOR_CYCLES = 10
-FIRST_ALIGNED_EDGE = 6       # reference edge that the first divided edge is aimed at, after the divider reset
+FIRST_ALIGNED_EDGE = 9       # reference edge that the first divided edge is aimed at, after the divider reset
 START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
 FIRST_REF_EDGE = 10e-9
 ALIGNED = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
@@ -197,7 +197,7 @@ def fit_ring(folder, header, netlist, vdd, log):
 # SETTLING RUN
 
 def settling_run(folder, fit, log):
-    f_mid = fit["frequency"] + (2048 - fit["measured_fine"]) * fit["slope"]
+    f_mid = fit["frequency"] + (8192 - fit["measured_fine"]) * fit["slope"]
     ring = {"f0": f_mid, "kband": 0.0, "kfine": fit["slope"] / f_mid}
     report = model.run_loop(folder / "settle", ring, N_DIV, fit["band"], fit["fine"],
                             200e-12, SETTLE_CYCLES)
@@ -222,18 +222,17 @@ def settling_run(folder, fit, log):
 # TRANSISTOR LOOP
 
 def logic_block(vdd, fit):
-    din_list, dout_list = model.logic_ports(fit["band"], fit["fine"], N_DIV, "ref_d", "logic_rst_d", "early_d")
+    din_list, dout_list = model.logic_ports("ref_d", "logic_rst_d", "early_d", "d0_d", "div_d",
+                                            ["state0_d", "state1_d", "state2_d"])
     digital = (" ".join(f"band_d{bit}" for bit in range(5)) + " "
-               + " ".join(f"fine_d{bit}" for bit in range(12)) + " n_d0 n_d1 block_rst_d "
+               + " ".join(f"fine_d{bit}" for bit in range(14)) + " n_d0 n_d1 div_rst_d comb_rst_d req_d "
                + " ".join(f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)))
-    analog = (bits("band", 5) + " " + bits("fine", 12) + " n0 n1 block_rst "
+    analog = (bits("band", 5) + " " + bits("fine", 14) + " n0 n1 div_rst comb_rst req "
               + " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3)))
-    return f"""alogic_in [ref early logic_rst] [ref_d early_d logic_rst_d] logic_in
+    return f"""alogic_in [ref early logic_rst d0 div state0 state1 state2] [ref_d early_d logic_rst_d d0_d div_d state0_d state1_d state2_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-aone one tie_high
-.model tie_high d_pullup
-azero zero tie_low
-.model tie_low d_pulldown
+aregisters [{model.register_nodes()}] register_writes
+.model register_writes d_source(input_file="registers.txt")
 alogic [{din_list}] [{dout_list}] logic
 .model logic d_cosim simulation="{LOGIC}" delay=500p
 alogic_out [{digital}] [{analog}] logic_out
@@ -258,18 +257,13 @@ rref ref_source ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
 
 * OSCILLATOR, INTERPOLATORS AND DIVIDER
-{oscillator(vdd, 'ring_rst', 'block_rst')}
+{oscillator(vdd, 'ring_rst', 'div_rst')}
 {release('ring_rst', 'ring_rst', ring_start, vdd)}
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
 * COMBINER
-xcombiner {phases} {selects} req block_rst {outputs} vdd 0 combiner
-* The combiner loads its enables on a change of req. The logic's output vector has no
-* room for req yet, so the bench toggles it once the phases run, as the logic will on
-* declaring lock.
-vreq req_source 0 pwl(0 0 {ring_start + 25e-9:.4e} 0 {ring_start + 25.1e-9:.4e} {vdd})
-rreq req_source req 1k
+xcombiner {phases} {selects} req comb_rst {outputs} vdd 0 combiner
 {loads}
 * LOGIC
 vlogic_rst logic_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
@@ -294,6 +288,9 @@ def transistor_run(folder, header, netlist, fit, vdd, log):
     # reference edge, and fine is read 5 ns later.
     stop = ALIGNED + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(header, netlist, fit, vdd, ring_start, stop, "transistor")
+    model.cosim_ports.register_source(folder / "registers.txt",
+                                      model.preset_writes(fit["band"], fit["fine"], N_DIV),
+                                      FIRST_REF_EDGE, REF_PERIOD)
     cpu = ngspice(folder, "transistor", text)
     return analyse_transistor(folder, vdd, cpu, log)
 

@@ -137,3 +137,21 @@ Fitted lock code misses the loop's own (open)
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+
+Logic sequencer
+---------------
+
+Gear shift on a settled end point
+   A cycle model of the loop compared the integrator only at the two ends of each 32-cycle window. After a pull-in from 5 ns the integrator swung out and back within one window, so the acquisition gear handed over about 170 LSB from the lock code and the tracking gear slipped for thousands of cycles. Fix: the range of the integrator over the window must stay under the next gear's Kp, and the window starts again whenever it does not.
+
+First band-search window short by N
+   The divided-clock flops had their own reset synchroniser, which held the Q counter through the first two divided edges after the divider was released. The first window of the search then read one N low, and at N = 7 the search ended three bands too high. Fix: the divided-clock flops take the reference-domain reset, which is released while div_rst still holds the divider.
+
+Slip seen 15 cycles after a 1.6 % step
+   The divider phase was first taken from the {Q, R} words of the back-to-back captures. A capture every two cycles and three cycles of handshake on top of the seven to eight cycles the phase needs to move by two ring cycles gave 15 reference cycles. Fix: the divider state is compared at every reference edge in the ring domain, and the flag clears the locked output at once. The testbench now sees 10 cycles.
+
+Fine search repeating its 64-cycle window
+   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine once and hands over to the acquisition gear unless it is more than four counts off.
+
+Testbench ring frozen between fine codes
+   The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.

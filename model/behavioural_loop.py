@@ -10,13 +10,22 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import cosim_ports  # noqa: E402
+
 LOGIC = ROOT / "build" / "cayfab_cosim.so"
 RING = ROOT / "build" / "ring.osdi"
 
 REF_PERIOD = 40e-9
 FIRST_REF = 30e-9
-ALIGN_EDGE = 2
-RESET_CODES = (16, 2048)
+# The preset path of the logic: band_override at edge 2, fine_preset at edge 3 and
+# enable at edge 4 load the band at edge 6 and fine at the falling edge after it,
+# and close the loop in the tracking gear from the falling edge after edge 9.
+PRESET_WRITE_EDGE = 2
+BAND_EDGE = 6
+ALIGN_EDGE = 9
+RESET_CODES = (16, 8192)
 VDD = 1.2
 
 RING_DEFAULTS = {"f0": 100e6, "kband": 0.0625, "kfine": 3.4e-5, "tedge": 50e-12}
@@ -34,7 +43,7 @@ TIMING_DEFAULTS = {
 
 
 def ring_frequency(ring, band, fine):
-    return ring["f0"] * (1 + ring["kband"] * band) * (1 + ring["kfine"] * (fine - 2048))
+    return ring["f0"] * (1 + ring["kband"] * band) * (1 + ring["kfine"] * (fine - 8192))
 
 
 def lut(function):
@@ -67,40 +76,61 @@ def divider_tables():
             (("clear", clear), ("next0", next0), ("next1", next1), ("next2", next2))}
 
 
-def logic_ports(band, fine, n_div, clock, reset, early):
-    """Node lists of the d_cosim wrapper's input and output vectors, top bit first,
-    with the presets tied to the nodes one and zero."""
-    din = {0: clock, 1: reset, 2: early, 3: "one"}
-    preset = {4 + bit: (band >> bit) & 1 for bit in range(5)}
-    preset.update({9 + bit: (fine >> bit) & 1 for bit in range(12)})
-    preset.update({21 + bit: (n_div >> bit) & 1 for bit in range(4)})
-    din.update({index: "one" if value else "zero" for index, value in preset.items()})
+def logic_ports(clock, reset, early, ring, div, state):
+    """Node lists of the d_cosim instance. The register port takes reg_write_d,
+    reg_addr_d0.. and reg_wdata_d0.., and the controls come out on band_d0..,
+    fine_d0.., n_d0, n_d1, bias_en_d, ring_rst_d, div_rst_d, comb_rst_d, req_d and
+    sel0_0_d.. sel3_2_d."""
+    mapping = {"clk_ref": clock, "rst": reset, "early": early, "clk_ring": ring, "div": div,
+               "reg_write": "reg_write_d"}
+    mapping.update({f"din.state[{bit}]": state[bit] for bit in range(3)})
+    mapping.update({f"reg_addr[{bit}]": f"reg_addr_d{bit}" for bit in range(4)})
+    mapping.update({f"reg_wdata[{bit}]": f"reg_wdata_d{bit}" for bit in range(16)})
+    mapping.update({f"band[{bit}]": f"band_d{bit}" for bit in range(5)})
+    mapping.update({f"fine[{bit}]": f"fine_d{bit}" for bit in range(14)})
+    mapping.update({f"n[{bit}]": f"n_d{bit}" for bit in range(2)})
+    mapping.update({name: f"{name}_d" for name in ("bias_en", "ring_rst", "div_rst",
+                                                     "comb_rst", "req")})
+    mapping.update({f"sel{output}[{bit}]": f"sel{output}_{bit}_d"
+                    for output in range(4) for bit in range(3)})
+    return cosim_ports.node_lists(ROOT / "build", mapping)
 
-    dout = {bit: f"band_d{bit}" for bit in range(5)}
-    dout.update({5 + bit: f"fine_d{bit}" for bit in range(12)})
-    dout.update({17: "n_d0", 18: "n_d1", 31: "block_rst_d"})
-    dout.update({19 + 3 * output + bit: f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)})
-    return (" ".join(din[index] for index in range(24, -1, -1)),
-            " ".join(dout[index] for index in range(31, -1, -1)))
+
+def preset_writes(band, fine, n_div):
+    """Register writes that start the tracking gear at the given codes."""
+    writes = [(PRESET_WRITE_EDGE, 0xC, 0x20 | band), (PRESET_WRITE_EDGE + 1, 0xD, 0x8000 | fine)]
+    if n_div != 8:
+        raise ValueError("the preset schedule keeps n_sel at its reset value of 8")
+    writes.append((PRESET_WRITE_EDGE + 2, 0x0, 1))
+    return writes
+
+
+def register_nodes():
+    names = {"reg_write": "reg_write_d"}
+    names.update({f"reg_addr[{bit}]": f"reg_addr_d{bit}" for bit in range(4)})
+    names.update({f"reg_wdata[{bit}]": f"reg_wdata_d{bit}" for bit in range(16)})
+    return " ".join(names[name] for name in cosim_ports.REGISTER_BITS)
 
 
 def deck(folder, ring, timing, n_div, band, fine, phase_error, cycles, steps_per_cycle):
     frequency = ring_frequency(ring, band, fine)
 
     # The ring runs at band 0, fine 0 until the logic's first output event, then at the
-    # logic's reset codes until the presets load on the falling edge after the second
-    # rising edge, which ends the logic's reset.
+    # logic's reset codes until the preset band loads at BAND_EDGE and the preset fine
+    # on the falling edge after it.
     # Its start phase and the divider's start state are set from that history so that
     # the divided clock's edge at reference edge ALIGN_EDGE lands phase_error late.
     reset_codes_at = timing["logic"] + timing["code_edge"] / 2
     reset_frequency = ring_frequency(ring, *RESET_CODES)
 
     def cycles_to_target(first_ref):
-        presets_at = first_ref + 1.5 * REF_PERIOD + reset_codes_at
+        band_at = first_ref + BAND_EDGE * REF_PERIOD + reset_codes_at
+        presets_at = band_at + 0.5 * REF_PERIOD
         target = (first_ref + ALIGN_EDGE * REF_PERIOD + phase_error
                   - timing["bridge"] - timing["div"])
         return (ring_frequency(ring, 0, 0) * reset_codes_at
-                + reset_frequency * (presets_at - reset_codes_at)
+                + reset_frequency * (band_at - reset_codes_at)
+                + ring_frequency(ring, band, RESET_CODES[1]) * (presets_at - band_at)
                 + frequency * (target - presets_at))
 
     # The reference start moves so that the ring starts three quarters into its cycle.
@@ -120,22 +150,25 @@ def deck(folder, ring, timing, n_div, band, fine, phase_error, cycles, steps_per
         f"reset_delay={timing['state']} rise_delay=1p fall_delay=1p ic={(start_state >> bit) & 1}\n"
         for bit in range(3))
 
-    din_list, dout_list = logic_ports(band, fine, n_div, "ref_d", "rst_d", "early")
+    din_list, dout_list = logic_ports("ref_d", "rst_d", "early", "clk_d", "div_d",
+                                      ["s0", "s1", "s2"])
+    cosim_ports.register_source(Path(folder) / "registers.txt",
+                                preset_writes(band, fine, n_div), first_ref)
 
     # The model's divider runs from time 0 without a reset, so it takes its modulus from
-    # the preset rather than from the logic, which loads n_sel a few cycles later.
+    # the preset rather than from the logic.
     n_ties = ["one" if ((n_div - 6) >> bit) & 1 else "zero" for bit in range(2)]
 
     band_digital = " ".join(f"band_d{bit}" for bit in range(5))
     band_analog = " ".join(f"band{bit}" for bit in range(5))
-    fine_digital = " ".join(f"fine_d{bit}" for bit in range(12))
-    fine_analog = " ".join(f"fine{bit}" for bit in range(12))
-    fine_sum = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(12))
+    fine_digital = " ".join(f"fine_d{bit}" for bit in range(14))
+    fine_analog = " ".join(f"fine{bit}" for bit in range(14))
+    fine_sum = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(14))
     tables = divider_tables()
     # The reference is a second instance of the ring model, because its step bound
     # places every edge to within a fraction of a ps and a pulse source's does not.
     ref_phase0 = 1.0 - (first_ref - timing["bridge"]) / REF_PERIOD
-    ref_ties = " ".join(["0"] * 17)
+    ref_ties = " ".join(["0"] * 19)
 
     text = f"""cayfab behavioural loop
 * REFERENCE AND RESET
@@ -177,6 +210,8 @@ adetect ref_d div_d null null late early detector_flop
 .model detector_flop d_dff clk_delay={timing['detector']} set_delay={timing['detector']} reset_delay={timing['detector']} rise_delay=1p fall_delay=1p
 
 * LOGIC
+aregisters [{register_nodes()}] register_writes
+.model register_writes d_source(input_file="registers.txt")
 alogic [{din_list}] [{dout_list}] logic
 .model logic d_cosim simulation="{LOGIC}" delay={timing['logic']}
 aband [{band_digital}] [{band_analog}] code_out
@@ -231,7 +266,7 @@ def analyse(data):
             "early": decisions[start], "fine": codes[start]}
 
 
-def run_loop(folder, ring=None, n_div=8, band=16, fine=2048, phase_error=200e-12,
+def run_loop(folder, ring=None, n_div=8, band=16, fine=8192, phase_error=200e-12,
              cycles=100, timing=None, steps_per_cycle=50):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -279,7 +314,7 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("--n", type=int, default=8)
     parser.add_argument("--band", type=int, default=16)
-    parser.add_argument("--fine", type=int, default=2048)
+    parser.add_argument("--fine", type=int, default=8192)
     parser.add_argument("--phase-error", type=float, default=200e-12)
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--f0", type=float, default=RING_DEFAULTS["f0"])

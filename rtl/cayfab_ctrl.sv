@@ -39,11 +39,15 @@ module cayfab_ctrl #(
 );
 
   // RESETS
+  // The divided-clock flops take the reference-domain reset. Its release needs no
+  // synchroniser of its own because div_rst holds the divider until well after it,
+  // and one clocked by div would swallow the first two divided cycles of a search.
   logic rst_ref, rst_ring, rst_div;
 
   cayfab_reset_sync ref_reset  (.clk (clk_ref),  .rst_in (rst), .rst_out (rst_ref));
   cayfab_reset_sync ring_reset (.clk (clk_ring), .rst_in (rst), .rst_out (rst_ring));
-  cayfab_reset_sync div_reset  (.clk (div),      .rst_in (rst), .rst_out (rst_div));
+
+  assign rst_div = rst_ref;
 
   // REGISTERS
   logic        enable, power_up, relock;

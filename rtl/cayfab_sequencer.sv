@@ -75,7 +75,6 @@ module cayfab_sequencer #(
   localparam int RESTART_CYCLES = 3;
   localparam int SETTLE_WINDOW = 32;
   localparam int CAPTURE_TIMEOUT = 16;
-  localparam int FINE_RETRIES = 3;
   localparam logic [13:0] FINE_MID = 14'd8192;
 
   // Measurement steps of a counting window
@@ -89,7 +88,6 @@ module cayfab_sequencer #(
   logic [1:0]  window_log;            // 0, 1, 2 for 16, 32, 64 cycles
   logic [2:0]  band_bit;
   logic        band_zero_check;
-  logic [1:0]  retries;
   logic        preset;
   logic        loop_closed;
   logic        outputs_on;
@@ -219,7 +217,6 @@ module cayfab_sequencer #(
       band            <= 5'd16;
       band_bit        <= 3'd4;
       band_zero_check <= 1'b0;
-      retries         <= '0;
       fine_target     <= FINE_MID;
       preset          <= 1'b0;
       loop_closed     <= 1'b0;
@@ -300,7 +297,6 @@ module cayfab_sequencer #(
                 band        <= band_override;
                 fine_target <= FINE_MID;
                 state       <= STATE_FINE_SEARCH;
-                retries     <= '0;
                 start_window(2'd0);
               end else begin
                 band            <= 5'd16;
@@ -321,7 +317,6 @@ module cayfab_sequencer #(
                   cal_fail <= 1'b1;
                 end else begin
                   state   <= STATE_FINE_SEARCH;
-                  retries <= '0;
                   start_window(2'd0);
                 end
               end else if (band_bit == 3'd0) begin
@@ -335,7 +330,6 @@ module cayfab_sequencer #(
                 end else begin
                   if (window_error > 13'sd0) band[0] <= 1'b0;
                   state   <= STATE_FINE_SEARCH;
-                  retries <= '0;
                   start_window(2'd0);
                 end
               end else begin
@@ -356,11 +350,8 @@ module cayfab_sequencer #(
               end else if (error_magnitude > 13'sd4) begin
                 state    <= STATE_FAIL;
                 cal_fail <= 1'b1;
-              end else if (error_magnitude <= 13'sd1 || retries == 2'(FINE_RETRIES)) begin
-                enter_acquire();
               end else begin
-                retries <= retries + 2'd1;
-                start_window(2'd2);
+                enter_acquire();
               end
             end
           end
@@ -391,18 +382,24 @@ module cayfab_sequencer #(
             end else begin
 
               // Gear shifts
+              // The 32-cycle window starts again whenever the integrator has moved by
+              // the next gear's Kp, so a gear shifts 32 cycles after the last large move.
+              settle_count <= settle_count + 5'd1;
               settle_min   <= settle_next_min;
               settle_max   <= settle_next_max;
-              settle_count <= settle_count + 5'd1;
-              if (settle_count == 5'(SETTLE_WINDOW - 1)) begin
-                settle_min <= integrator_code;
-                settle_max <= integrator_code;
-                if (settled && state == STATE_ACQUIRE) begin
+              if (!settled) begin
+                settle_count <= '0;
+                settle_min   <= integrator_code;
+                settle_max   <= integrator_code;
+              end else if (settle_count == 5'(SETTLE_WINDOW - 1)) begin
+                settle_count <= '0;
+                settle_min   <= integrator_code;
+                settle_max   <= integrator_code;
+                if (state == STATE_ACQUIRE) begin
                   state <= STATE_MIDDLE;
-                end else if (settled && state == STATE_MIDDLE) begin
-                  state         <= STATE_TRACK;
-                  lock_clear    <= 1'b1;
-                  count_checked <= 1'b0;
+                end else if (state == STATE_MIDDLE) begin
+                  state      <= STATE_TRACK;
+                  lock_clear <= 1'b1;
                 end
               end
 
@@ -410,7 +407,7 @@ module cayfab_sequencer #(
               if (count_done && count_valid) begin
                 if (monitor_total >= 8'd64) begin
                   count_ok       <= monitor_sum <= 10'sd1 && monitor_sum >= -10'sd1;
-                  count_checked  <= state == STATE_TRACK;
+                  count_checked  <= 1'b1;
                   monitor_error  <= '0;
                   monitor_cycles <= '0;
                 end else begin
@@ -459,7 +456,7 @@ module cayfab_sequencer #(
         // Counting windows
         if (measuring && !result_ready) begin
           case (measure)
-            MEASURE_START: if (timer != 8'd0 && !count_busy) begin
+            MEASURE_START: if (!count_busy) begin
               measure <= MEASURE_WAIT;
               timer   <= '0;
             end
@@ -478,7 +475,7 @@ module cayfab_sequencer #(
   always_comb begin
     sample = 1'b0;
     if (measuring && !result_ready)
-      sample = (measure == MEASURE_START && timer != 8'd0 && !count_busy)
+      sample = (measure == MEASURE_START && !count_busy)
             || (measure == MEASURE_WAIT && timer == 8'(window_cycles - 7'd1));
     else if ((state == STATE_ACQUIRE || state == STATE_MIDDLE || state == STATE_TRACK)
              && loop_closed)

@@ -120,6 +120,7 @@ module cayfab_ctrl_tb;
       if (ring.F_BAND0 * (1.0 + ring.BAND_STEP * b) <= target) expected_band = b;
   endfunction
 
+  realtime enabled_at;
   int req_toggles = 0;
   always @(req) req_toggles++;
 
@@ -273,6 +274,7 @@ module cayfab_ctrl_tb;
       restart();
       write_reg(4'h1, 16'(divide));
       write_reg(4'h0, 16'd1);
+      enabled_at = $realtime;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
             && bias_en === 1'b1);
@@ -297,7 +299,8 @@ module cayfab_ctrl_tb;
             && value[12:9] === TRACK && value[14:13] === 2'd2 && value[8:4] === band);
       read_reg(4'hF, value);
       check($sformatf("N=%0d status_fine", divide), value[13:0] === fine);
-      $display("N=%0d locked at %0t, band %0d, fine %0d", divide, $time, band, fine);
+      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d", divide,
+               ($realtime - enabled_at) / 1000.0, band, fine);
       cycles(300);
       check($sformatf("N=%0d holds lock for 300 cycles", divide), locked === 1'b1
             && slip === 1'b0);

@@ -1,52 +1,132 @@
 # Logic
 
-`cayfab_ctrl` holds the PI loop filter of the PLL and the reset, gear and register structure that the start-up sequencer, the searches and lock detection will fill. It is clocked by the 25 MHz reference. The filter registers on the falling edge, so fine never switches while the detector resolves, and the divider and combiner reset is released two reference cycles after the logic leaves reset. With `start_tracking` set, the logic loads the preset band, fine and n_sel and starts in the tracking gear, with the integrator preloaded at the preset fine plus half an LSB.
+`cayfab_ctrl` starts the PLL from cold, calibrates the ring, runs the gear-shifted PI filter and watches lock. Almost all of it is clocked by the 25 MHz reference (`clk_ref`). Three small parts run on the loop's own clocks:
+
+- a count Q of divided-clock cycles, clocked by `div`,
+- the register that captures {Q, R} on one ring edge, with R the divider state, and the slip detector, both clocked by `clk_ring`,
+- the reference watchdog, clocked by `div`.
+
+Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_reset_sync` and `cayfab_handshake` (toggle request and acknowledge that freezes the captured word until it is read).
+
+| File | Module |
+|---|---|
+| cayfab_ctrl.sv | Top level, gain selection, reset and status wiring |
+| cayfab_regs.sv | Register port and `req` |
+| cayfab_sequencer.sv | Start-up sequencer, band and fine searches, gear shifts, lock and loss of lock |
+| cayfab_counter.sv | Q counter, {Q, R} capture and the ring-cycle count between captures |
+| cayfab_pi_filter.sv | PI filter on the falling reference edge |
+| cayfab_lock_detect.sv | 32-decision windows and runs of one sign |
+| cayfab_slip_detect.sv | Divider phase at every reference edge while locked |
+| cayfab_watchdog.sv | `ref_lost` |
+| cayfab_handshake.sv, cayfab_sync.sv, cayfab_reset_sync.sv | Clock-domain crossings |
+| cayfab_cosim.sv | Wrapper for ngspice d_cosim |
+
+## Register port
+
+The port is in the reference clock domain. `reg_addr` and `reg_wdata` are set up before a rising `clk_ref` edge with `reg_write` high for that one edge. `reg_rdata` shows the register at `reg_addr` without a clock.
+
+| Addr | Register | Fields | Reset |
+|---|---|---|---|
+| 0x0 | ctrl | [0] enable, [1] relock (write 1 to rerun both searches, reads 0) | 0 |
+| 0x1 | n_sel | [3:0] N of 6, 7 or 8; other values are ignored | 8 |
+| 0x2 | ratio0 | [2:0] 0 off, 1 ×1, 2 ×3/2, 3 ×2, 4 ×3 | 1 |
+| 0x3 | ratio1 | as ratio0 | 2 |
+| 0x4 | ratio2 | as ratio0 | 3 |
+| 0x5 | ratio3 | as ratio0 | 4 |
+| 0x6 | kp_acquire | [7:0] LSB | 192 |
+| 0x7 | ki_acquire | [11:0] 1/64 LSB | 384 |
+| 0x8 | kp_middle | [7:0] | 24 |
+| 0x9 | ki_middle | [11:0] | 48 |
+| 0xA | kp_track | [7:0] | 3 |
+| 0xB | ki_track | [11:0] | 3 |
+| 0xC | band_override | [5] enable, [4:0] band | 0 |
+| 0xD | fine_preset | [15] enable, [13:0] fine | 0 |
+| 0xE | status | [0] locked, [1] cal_fail, [2] ref_lost, [3] slip, [8:4] band, [12:9] state, [14:13] gear | read only |
+| 0xF | status_fine | [13:0] fine | read only |
+
+Writing 1 to enable from 0 starts the sequence below, and writing 0 stops everything and holds the ring in reset. A write to n_sel with a valid N, or relock while enabled, switches the outputs off and reruns both searches. slip and ref_lost in the status register are sticky and are cleared by any write to 0xE. cal_fail stays until the next start. Gain writes take effect at once, and a band_override or fine_preset write takes effect at the next start.
+
+A write to any ratio register updates its select at once and toggles `req` one cycle after the last of a run of ratio writes, so the combiner never loads a select that is still changing. `req` also toggles one cycle after the outputs are switched on, because the combiner clears its selects while `comb_rst` is high and loads them only on a change of `req`.
+
+## Start-up sequence
+
+| Code | State | bias_en | ring_rst | div_rst | Length in reference cycles |
+|---|---|---|---|---|---|
+| 0 | off | 0 | 1 | 1 | until enable |
+| 1 | bias | 1 | 1 | 1 | 32 |
+| 2 | reset | 1 | 0 | 1 | 4 |
+| 3 | band search | 1 | 0 | 0 | 5 windows of 8 + 4, 60 in all (72 when it ends at band 0) |
+| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all |
+| 5 | acquisition gear | 1 | 0 | 1 for one cycle | 3, then at least 32 |
+| 6 | middle gear | 1 | 0 | 0 | at least 32 |
+| 7 | tracking gear | 1 | 0 | 0 | lock after at least 32 |
+| 8 | recount after a slip | 1 | 0 | 0 | 36 |
+| 9 | calibration failed | 1 | 0 | 0 | until a new start |
+
+`comb_rst` is high from the start until lock is first declared, and goes high again on a rail, a failed calibration, an n_sel write or a relock. A loss of lock by decisions, a slip or a stopped reference leaves the outputs running. On the testbench's behavioural ring (bands 5.5 % of band 0 apart, 2.3e-5 of the frequency a fine LSB) a cold start locks 19.7 µs, 16.6 µs and 18.2 µs after enable at N of 6, 7 and 8 (`make rtl-test`). The lock_time row is judged on the model, not on this testbench.
+
+### Counting windows
+
+A window is opened and closed by a capture request at a reference edge. The request toggle is synchronised into the ring domain, {Q, R} is captured on one ring edge and frozen, and the acknowledge returns through two reference flops. The ring cycles in a window are N·ΔQ + ΔR, with ΔQ taken modulo 2^10. Both ends see the same synchroniser delay, so the count is exact to one ring cycle. A window whose capture does not return within 16 cycles counts as zero, so a stopped ring ends at band 31 and fails.
+
+### Band search
+
+The search is binary on band[4:0], from band 16, with 8-cycle windows. A bit is kept when N·Q + R is at most N·8. Calibration fails when band 31 still counts more than one cycle slow, or when the search ends at band 0 and one more window there counts more than one cycle fast. With band_override enabled the band search is skipped.
+
+### Fine search
+
+Fine starts at 8192 and is corrected in proportion to the counted error e after windows of 16, 32 and 64 cycles:
+
+    fine -= e · gain[band] · 512 / (N · window)
+
+with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). Every band defaults to 86, which is an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5. The correction converges for any true gain within a factor of two of the table, so the default serves until the ring bench gives the LSB of each band, and the table is then set at synthesis from the typical corner. The 64-cycle window corrects fine too. Calibration fails when that window is more than four counts off, and otherwise the acquisition gear starts.
+
+### Loop gears
+
+Entering the acquisition gear restarts the divider: `div_rst` is high for one cycle and released on a reference edge, so the first divided edge lands within one ring period of the reference. The integrator is preloaded with the fine code plus half an LSB, and the loop closes two cycles later. A gear shifts down once the integer part of the integrator has stayed within a range smaller than the next gear's Kp for 32 cycles. The window starts again whenever the range reaches that Kp.
+
+The PI filter registers on the falling reference edge, 20 ns after the detector's decision, so fine never switches while the detector resolves. The integrator has 14 integer and 6 fractional bits. Both the integrator sum and its sum with Kp saturate at 0 and at full scale and never wrap.
+
+### Lock and loss of lock
+
+In the loop gears the {Q, R} capture runs back to back, and its counts are summed over about 64 cycles. Lock is declared in the tracking gear at the end of a 32-decision window with 8 to 24 early decisions when the last 64-cycle count is within one ring cycle. Once locked, lock is lost
+
+- after 128 decisions of one sign (back to the acquisition gear, outputs running),
+- at an integrator rail (outputs off, both searches rerun),
+- on a stopped reference (back to the acquisition gear once it returns, outputs running),
+- on a slip (recount, outputs running).
+
+A slip is a 64-cycle count more than one ring cycle off, or a divider phase at the reference edge that has moved by two ring cycles or more since lock. The phase is checked in the ring domain. The reference is sampled by two ring flops, and at each of its rising edges the divider state is compared with the state captured at the first edge after lock. The ring-side flag clears the `locked` output at once, and the sequencer sees it three reference cycles later. It then holds fine, counts a 32-cycle window and corrects fine by the counted error as in the fine search, which moves the integrator, and restarts the acquisition gear. On the testbench a 1.6 % frequency step in lock clears `locked` after 10 reference cycles.
+
+The watchdog counts divided-clock cycles. After 8 of them without a reference edge it raises `ref_lost`, which clears the `locked` output at once, because a stopped reference also stops every flop that would clear it.
 
 ## Loop design values
 
-The gains were chosen with a cycle-by-cycle model of the bang-bang loop (1.36 ps of edge movement a reference cycle for each fine LSB at N = 8, half a cycle of latency).
+One fine LSB is taken as 1.5e-5 to 3.4e-5 of the ring frequency, which moves the edges by 0.6 to 1.4 ps per reference cycle. The gains were chosen with a cycle model of the loop (half a cycle of latency, no noise, lock code at several fractions of an LSB):
 
-| Gear | Kp (LSB) | Ki (1/64 LSB) |
-|---|---|---|
-| Acquisition | 128 | 256 |
-| Middle | 16 | 32 |
-| Tracking | 2 | 2 |
+| Gear | Kp (LSB) | Ki (1/64 LSB) | Reason |
+|---|---|---|---|
+| Acquisition | 192 | 384 | Kp·LSB of 0.29 % at the smallest LSB holds phase against the fine search's residual of one count (0.26 % at N = 6) |
+| Middle | 24 | 48 | One eighth of acquisition, with the same Ki/Kp of 1/32 |
+| Tracking | 3 | 3 | Largest Kp whose limit cycle stays within 11 ps at the largest LSB |
 
-In that model a 200 ps step in the tracking gear first crosses zero after 42 to 71 cycles, depending on where the lock code falls between two fine codes. The noiseless limit cycle is 3 to 7 ps peak to peak.
+In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one sign from the largest to the smallest LSB, well short of the 128 that drop lock, and the noiseless limit cycle is 4.7 to 10.6 ps peak to peak. Kp of 4 would give 13.3 ps, and Kp of 2 runs of up to 102.
 
 ## d_cosim wrapper
 
-`cayfab_cosim` has one input vector and one output vector, because vlnggen orders the ports as Verilator declares them. Both vectors must stay at 32 bits or fewer, because the ngspice 45 shim shifts a 32-bit integer to reach each bit and bit 32 and up alias bit 0 and up. That leaves req, gear and locked out of `dout` for now. d_cosim connects the first node of a vector list to the most significant bit.
+`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports`, `node_lists`, and `register_source` for a schedule of register writes). Within a vector d_cosim takes the most significant bit first.
 
-| din bit | Signal |
+| Vector | Bits from bit 0 |
 |---|---|
-| 0 | clk_ref |
-| 1 | rst (high = reset) |
-| 2 | early |
-| 3 | start_tracking |
-| 8..4 | preset band[4:0] |
-| 20..9 | preset fine[11:0] |
-| 24..21 | preset n_sel[3:0] (6, 7 or 8, others read as 8) |
+| din (29) | clk_ref, rst, early, clk_ring, div, state[2:0], reg_write, reg_addr[3:0], reg_wdata[15:0] |
+| ring_ctrl (21) | bias_en, ring_rst, band[4:0], fine[13:0] |
+| clock_ctrl (17) | n[1:0] (N - 6), div_rst, comb_rst, req, sel0[2:0], sel1[2:0], sel2[2:0], sel3[2:0] |
+| status (32) | reg_rdata[15:0], locked, cal_fail, ref_lost, slip, state[3:0], gear[1:0], six bits tied to 0 |
 
-| dout bit | Signal |
-|---|---|
-| 4..0 | band[4:0] |
-| 16..5 | fine[11:0] |
-| 18..17 | n[1:0] = N - 6 |
-| 21..19 | sel0[2:0] |
-| 24..22 | sel1[2:0] |
-| 27..25 | sel2[2:0] |
-| 30..28 | sel3[2:0] |
-| 31 | block_rst (divider and combiner) |
+`rst` is the asynchronous chip reset, high to reset. `state[2:0]` in din is the divider state, and `state[3:0]` in status is the sequencer state, so `node_lists` takes `din.state[i]` and `status.state[i]` for them. In status, `locked` includes the ring and watchdog flags, `ref_lost` is the watchdog's live flag and `slip` is the sticky status bit.
 
-## Build
+`tests/test_cosim_walk.py` checks the pin order end to end. It replays one stimulus of register traffic, a synthetic ring and divider, a stopped ring, a stopped reference, a lock and a slip into `cayfab_ctrl` in Icarus and into the built library through d_cosim in ngspice, and compares every output bit by name at 2138 sample times. Every output bit toggles and no two bits carry the same sequence. All 38 bits of ring_ctrl and clock_ctrl, and 20 of the 26 live status bits, change alone in their vector at least once. cal_fail, state[3:2], gear and reg_rdata[14] only change together with other state bits.
 
-vlnggen names its output after the last argument that ends in `.v`, so the wrapper is linked under that name in the build folder.
+## Build and tests
 
-```
-mkdir -p build/vlnggen
-cd build/vlnggen
-ln -sf ../../rtl/cayfab_cosim.sv cayfab_cosim.v
-ngspice vlnggen -- --top-module cayfab_cosim ../../rtl/cayfab_ctrl.sv cayfab_cosim.v
-cp cayfab_cosim.so ../cayfab_cosim.so
-```
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them.
