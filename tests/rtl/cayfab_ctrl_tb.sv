@@ -356,6 +356,24 @@ module cayfab_ctrl_tb;
     wait_locked(1500, taken);
     check("relocks after the reference returns", locked === 1'b1);
 
+    // 128 DECISIONS OF ONE SIGN, THEN A RAIL
+    force_early = 1'b1;
+    forced_early = 1'b1;
+    taken = 0;
+    while (locked === 1'b1 && taken < 200) begin
+      @(posedge clk_ref); #1 taken++;
+    end
+    check("128 decisions of one sign drop lock", locked === 1'b0 && taken >= 127 && taken <= 131);
+    cycles(1);
+    check("loss by decisions keeps the outputs and restarts acquisition", comb_rst === 1'b0
+          && state === ACQUIRE);
+    wait_state(RESET, 4000, taken);
+    check("integrator rail switches the outputs off and reruns the searches", state === RESET
+          && comb_rst === 1'b1);
+    force_early = 1'b0;
+    wait_locked(2000, taken);
+    check("relocks after the rail", locked === 1'b1);
+
     // BAND OVERRIDE
     restart();
     write_reg(4'hC, 16'h0020 | 16'(expected_band(200.0e6)));
@@ -366,6 +384,23 @@ module cayfab_ctrl_tb;
           && band === 5'(expected_band(200.0e6)));
     wait_locked(1500, taken);
     check("locks on the override band", locked === 1'b1);
+    write_reg(4'hC, 16'd0);
+
+    // WINDOW ENDS SWEPT ACROSS THE DIVIDER WRAP
+    // With the ring at exactly N times the reference every window must count
+    // exactly, wherever its ends fall in the divider's cycle.
+    wrapped = 0;
+    for (int step = 0; step < 16; step++) begin
+      restart();
+      ring.scale = 200.0e6 / (ring.F_BAND0 * (1.0 + ring.BAND_STEP * 18));
+      ring.start_delay = step * 5.0 / 16;
+      write_reg(4'hC, 16'h0020 | 16'd18);
+      write_reg(4'h0, 16'd1);
+      wait_state(ACQUIRE, 400, taken);
+      if (state !== ACQUIRE || dut.sequencer.fine_target !== 14'd8192) wrapped++;
+    end
+    check("every window exact across the divider wrap", wrapped == 0);
+    ring.start_delay = 0.0;
     write_reg(4'hC, 16'd0);
 
     // RING TOO SLOW

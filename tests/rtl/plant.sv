@@ -23,6 +23,7 @@ module plant #(
   real scale = 1.0;                        // frequency error applied by the test
   real frequency = F_BAND0;
   logic dead = 1'b0;                       // ring stopped by the test
+  real start_delay = 0.0;                  // ns from release to the first edge
 
   // RING
   initial clk_ring = 1'b0;
@@ -33,6 +34,7 @@ module plant #(
     if (!bias_en || ring_rst || dead) begin
       clk_ring = 1'b0;
       @(bias_en or ring_rst or dead);
+      #(start_delay);
     end else begin
       #(frequency > 1.0e6 ? 0.5e9 / frequency : 500.0) clk_ring = ~clk_ring;
     end
