@@ -1,63 +1,191 @@
-// Behavioural model of the cayfab ring oscillator with its band and fine DACs.
+// Behavioural cayfab ring with its band and fine DACs, drifting with temperature and supply.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module ring(band0, band1, band2, band3, band4,
-            fine0, fine1, fine2, fine3, fine4, fine5,
-            fine6, fine7, fine8, fine9, fine10, fine11, clk);
+            fine0, fine1, fine2, fine3, fine4, fine5, fine6,
+            fine7, fine8, fine9, fine10, fine11, fine12, fine13,
+            vdd, tctl, fnoise, clk);
 
   input band0, band1, band2, band3, band4;
-  input fine0, fine1, fine2, fine3, fine4, fine5;
-  input fine6, fine7, fine8, fine9, fine10, fine11;
+  input fine0, fine1, fine2, fine3, fine4, fine5, fine6;
+  input fine7, fine8, fine9, fine10, fine11, fine12, fine13;
+  input vdd, tctl, fnoise;
   output clk;
   electrical band0, band1, band2, band3, band4;
-  electrical fine0, fine1, fine2, fine3, fine4, fine5;
-  electrical fine6, fine7, fine8, fine9, fine10, fine11;
-  electrical clk;
-  electrical phase;                                      // ring cycles, as volts
+  electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6;
+  electrical fine7, fine8, fine9, fine10, fine11, fine12, fine13;
+  electrical vdd, tctl, fnoise, clk;
+  electrical phase;                                    // ring cycles, as volts
 
-  parameter real f0 = 100e6 from (0:inf);                // band 0, fine 2048
-  parameter real kband = 0.0625 from [0:inf);            // per band step
-  parameter real kfine = 3.4e-5 from [0:inf);            // per fine LSB
-  parameter real tedge = 50e-12 from (0:inf);            // 10 to 90 %
-  parameter real phase0 = 0.5;                           // cycles at time 0
-  parameter real vdd = 1.2 from (0:inf);
+  // BAND TABLE
+  // OpenVAF takes no array parameters, so the table is one parameter a band.
+  parameter real f0 = 1e8 from (0:inf);
+  parameter real f1 = 1.0625e8 from (0:inf);
+  parameter real f2 = 1.125e8 from (0:inf);
+  parameter real f3 = 1.1875e8 from (0:inf);
+  parameter real f4 = 1.25e8 from (0:inf);
+  parameter real f5 = 1.3125e8 from (0:inf);
+  parameter real f6 = 1.375e8 from (0:inf);
+  parameter real f7 = 1.4375e8 from (0:inf);
+  parameter real f8 = 1.5e8 from (0:inf);
+  parameter real f9 = 1.5625e8 from (0:inf);
+  parameter real f10 = 1.625e8 from (0:inf);
+  parameter real f11 = 1.6875e8 from (0:inf);
+  parameter real f12 = 1.75e8 from (0:inf);
+  parameter real f13 = 1.8125e8 from (0:inf);
+  parameter real f14 = 1.875e8 from (0:inf);
+  parameter real f15 = 1.9375e8 from (0:inf);
+  parameter real f16 = 2e8 from (0:inf);
+  parameter real f17 = 2.0625e8 from (0:inf);
+  parameter real f18 = 2.125e8 from (0:inf);
+  parameter real f19 = 2.1875e8 from (0:inf);
+  parameter real f20 = 2.25e8 from (0:inf);
+  parameter real f21 = 2.3125e8 from (0:inf);
+  parameter real f22 = 2.375e8 from (0:inf);
+  parameter real f23 = 2.4375e8 from (0:inf);
+  parameter real f24 = 2.5e8 from (0:inf);
+  parameter real f25 = 2.5625e8 from (0:inf);
+  parameter real f26 = 2.625e8 from (0:inf);
+  parameter real f27 = 2.6875e8 from (0:inf);
+  parameter real f28 = 2.75e8 from (0:inf);
+  parameter real f29 = 2.8125e8 from (0:inf);
+  parameter real f30 = 2.875e8 from (0:inf);
+  parameter real f31 = 2.9375e8 from (0:inf);
+
+  // FINE GAIN A BAND, SHARE OF THE FREQUENCY PER LSB
+  parameter real k0 = 1.4e-5 from [0:inf);
+  parameter real k1 = 1.4e-5 from [0:inf);
+  parameter real k2 = 1.4e-5 from [0:inf);
+  parameter real k3 = 1.4e-5 from [0:inf);
+  parameter real k4 = 1.4e-5 from [0:inf);
+  parameter real k5 = 1.4e-5 from [0:inf);
+  parameter real k6 = 1.4e-5 from [0:inf);
+  parameter real k7 = 1.4e-5 from [0:inf);
+  parameter real k8 = 1.4e-5 from [0:inf);
+  parameter real k9 = 1.4e-5 from [0:inf);
+  parameter real k10 = 1.4e-5 from [0:inf);
+  parameter real k11 = 1.4e-5 from [0:inf);
+  parameter real k12 = 1.4e-5 from [0:inf);
+  parameter real k13 = 1.4e-5 from [0:inf);
+  parameter real k14 = 1.4e-5 from [0:inf);
+  parameter real k15 = 1.4e-5 from [0:inf);
+  parameter real k16 = 1.4e-5 from [0:inf);
+  parameter real k17 = 1.4e-5 from [0:inf);
+  parameter real k18 = 1.4e-5 from [0:inf);
+  parameter real k19 = 1.4e-5 from [0:inf);
+  parameter real k20 = 1.4e-5 from [0:inf);
+  parameter real k21 = 1.4e-5 from [0:inf);
+  parameter real k22 = 1.4e-5 from [0:inf);
+  parameter real k23 = 1.4e-5 from [0:inf);
+  parameter real k24 = 1.4e-5 from [0:inf);
+  parameter real k25 = 1.4e-5 from [0:inf);
+  parameter real k26 = 1.4e-5 from [0:inf);
+  parameter real k27 = 1.4e-5 from [0:inf);
+  parameter real k28 = 1.4e-5 from [0:inf);
+  parameter real k29 = 1.4e-5 from [0:inf);
+  parameter real k30 = 1.4e-5 from [0:inf);
+  parameter real k31 = 1.4e-5 from [0:inf);
+
+  // DRIFT
+  parameter real tc1 = 0.0;                            // per K about 27 C
+  parameter real tc2 = 0.0;                            // per K^2
+  parameter real ttable = 27.0;                        // temperature of the table, C
+  parameter real kv1 = 0.0;                            // per V about vtable
+  parameter real kv2 = 0.0;                            // per V^2
+  parameter real vtable = 1.2 from (0:inf);            // supply of the table
+
+  // CLOCK
+  parameter real tedge = 50e-12 from (0:inf);          // 10 to 90 %
+  parameter real phase0 = 0.5;                         // cycles at time 0
+  parameter real vlogic = 1.2 from (0:inf);            // code and clock high level
   parameter real vsmooth = 0.02 from (0:inf);
   parameter real cphase = 1e-12 from (0:inf);
-  parameter real tresolution = 0.1e-12 from (0:inf);     // step past each mid-level crossing
+  parameter real tresolution = 0.1e-12 from (0:inf);  // step past each mid-level crossing
+  parameter real fmin = 1e3 from (0:inf);
 
-  real band, fine, freq, sharpness, cycles, to_crossing;
+  real b0, b1, b2, b3, b4;
+  real q0, q1, q2, q3, r0, r1, r2, r3, r4, r5, r6, r7;
+  real fband, kfine, fine, dt, dtable, dv, drift, freq, sharpness, cycles, to_crossing;
 
   analog function real level;
-    input v, vdd, vsmooth;
-    real v, vdd, vsmooth;
+    input v, vhigh, vsmooth;
+    real v, vhigh, vsmooth;
     begin
-      level = 0.5 * (1.0 + tanh((v - 0.5 * vdd) / vsmooth));
+      level = 0.5 * (1.0 + tanh((v - 0.5 * vhigh) / vsmooth));
     end
   endfunction
 
   analog begin
-    // CODES
-    band = level(V(band0), vdd, vsmooth) + 2.0 * level(V(band1), vdd, vsmooth)
-         + 4.0 * level(V(band2), vdd, vsmooth) + 8.0 * level(V(band3), vdd, vsmooth)
-         + 16.0 * level(V(band4), vdd, vsmooth);
-    fine = level(V(fine0), vdd, vsmooth) + 2.0 * level(V(fine1), vdd, vsmooth)
-         + 4.0 * level(V(fine2), vdd, vsmooth) + 8.0 * level(V(fine3), vdd, vsmooth)
-         + 16.0 * level(V(fine4), vdd, vsmooth) + 32.0 * level(V(fine5), vdd, vsmooth)
-         + 64.0 * level(V(fine6), vdd, vsmooth) + 128.0 * level(V(fine7), vdd, vsmooth)
-         + 256.0 * level(V(fine8), vdd, vsmooth) + 512.0 * level(V(fine9), vdd, vsmooth)
-         + 1024.0 * level(V(fine10), vdd, vsmooth) + 2048.0 * level(V(fine11), vdd, vsmooth);
+    // BAND WEIGHTS
+    // Each band gets the product of its bit levels, so a code edge blends two entries.
+    b0 = level(V(band0), vlogic, vsmooth);
+    b1 = level(V(band1), vlogic, vsmooth);
+    b2 = level(V(band2), vlogic, vsmooth);
+    b3 = level(V(band3), vlogic, vsmooth);
+    b4 = level(V(band4), vlogic, vsmooth);
+    q0 = (1.0 - b1) * (1.0 - b0);
+    q1 = (1.0 - b1) * b0;
+    q2 = b1 * (1.0 - b0);
+    q3 = b1 * b0;
+    r0 = (1.0 - b4) * (1.0 - b3) * (1.0 - b2);
+    r1 = (1.0 - b4) * (1.0 - b3) * b2;
+    r2 = (1.0 - b4) * b3 * (1.0 - b2);
+    r3 = (1.0 - b4) * b3 * b2;
+    r4 = b4 * (1.0 - b3) * (1.0 - b2);
+    r5 = b4 * (1.0 - b3) * b2;
+    r6 = b4 * b3 * (1.0 - b2);
+    r7 = b4 * b3 * b2;
+
+    fband = r0 * (q0 * f0 + q1 * f1 + q2 * f2 + q3 * f3)
+          + r1 * (q0 * f4 + q1 * f5 + q2 * f6 + q3 * f7)
+          + r2 * (q0 * f8 + q1 * f9 + q2 * f10 + q3 * f11)
+          + r3 * (q0 * f12 + q1 * f13 + q2 * f14 + q3 * f15)
+          + r4 * (q0 * f16 + q1 * f17 + q2 * f18 + q3 * f19)
+          + r5 * (q0 * f20 + q1 * f21 + q2 * f22 + q3 * f23)
+          + r6 * (q0 * f24 + q1 * f25 + q2 * f26 + q3 * f27)
+          + r7 * (q0 * f28 + q1 * f29 + q2 * f30 + q3 * f31);
+
+    kfine = r0 * (q0 * k0 + q1 * k1 + q2 * k2 + q3 * k3)
+          + r1 * (q0 * k4 + q1 * k5 + q2 * k6 + q3 * k7)
+          + r2 * (q0 * k8 + q1 * k9 + q2 * k10 + q3 * k11)
+          + r3 * (q0 * k12 + q1 * k13 + q2 * k14 + q3 * k15)
+          + r4 * (q0 * k16 + q1 * k17 + q2 * k18 + q3 * k19)
+          + r5 * (q0 * k20 + q1 * k21 + q2 * k22 + q3 * k23)
+          + r6 * (q0 * k24 + q1 * k25 + q2 * k26 + q3 * k27)
+          + r7 * (q0 * k28 + q1 * k29 + q2 * k30 + q3 * k31);
+
+    // FINE CODE
+    fine = level(V(fine0), vlogic, vsmooth);
+    fine = fine + 2.0 * level(V(fine1), vlogic, vsmooth);
+    fine = fine + 4.0 * level(V(fine2), vlogic, vsmooth);
+    fine = fine + 8.0 * level(V(fine3), vlogic, vsmooth);
+    fine = fine + 16.0 * level(V(fine4), vlogic, vsmooth);
+    fine = fine + 32.0 * level(V(fine5), vlogic, vsmooth);
+    fine = fine + 64.0 * level(V(fine6), vlogic, vsmooth);
+    fine = fine + 128.0 * level(V(fine7), vlogic, vsmooth);
+    fine = fine + 256.0 * level(V(fine8), vlogic, vsmooth);
+    fine = fine + 512.0 * level(V(fine9), vlogic, vsmooth);
+    fine = fine + 1024.0 * level(V(fine10), vlogic, vsmooth);
+    fine = fine + 2048.0 * level(V(fine11), vlogic, vsmooth);
+    fine = fine + 4096.0 * level(V(fine12), vlogic, vsmooth);
+    fine = fine + 8192.0 * level(V(fine13), vlogic, vsmooth);
 
     // FREQUENCY AND PHASE
-    freq = f0 * (1.0 + kband * band) * (1.0 + kfine * (fine - 2048.0));
+    dt = V(tctl) - 27.0;
+    dtable = ttable - 27.0;
+    dv = V(vdd) - vtable;
+    drift = (1.0 + tc1 * dt + tc2 * dt * dt) / (1.0 + tc1 * dtable + tc2 * dtable * dtable)
+          * (1.0 + kv1 * dv + kv2 * dv * dv);
+    freq = max(fband * (1.0 + kfine * (fine - 8192.0)) * drift * (1.0 + V(fnoise)), fmin);
     I(phase) <+ cphase * ddt(V(phase)) - cphase * freq;
 
     // CLOCK
     // The tanh gain follows the frequency so that the edge time stays at tedge.
     cycles = V(phase) + phase0;
     sharpness = 0.35 / (freq * tedge);
-    V(clk) <+ 0.5 * vdd * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * cycles)));
+    V(clk) <+ 0.5 * vlogic * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * cycles)));
 
     // EDGE TIMING
     // A threshold bridge only sees a crossing at the next time point, so the step is

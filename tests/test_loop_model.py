@@ -1,0 +1,183 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import loop_model  # noqa: E402
+
+
+def table(**changes):
+    ring = {"f_band": [100e6 + 5e6 * band for band in range(32)], "kfine": [2e-5] * 32}
+    ring.update(changes)
+    return ring
+
+
+# BAND TABLE
+
+def test_fill_bands_straight_line():
+    points = {0: 80e6, 8: 120e6, 20: 180e6, 31: 235e6}
+    filled = loop_model.fill_bands(points)
+    assert len(filled) == 32
+    assert filled[8] == pytest.approx(120e6)
+    assert filled[4] == pytest.approx(100e6)
+    assert filled[26] == pytest.approx(210e6)
+
+
+def test_fill_bands_keeps_measured_points_and_rises():
+    points = {0: 80e6, 10: 150e6, 31: 330e6}
+    filled = loop_model.fill_bands(points)
+    assert filled[10] == pytest.approx(150e6)
+    assert np.all(np.diff(filled) > 0)
+
+
+def test_fill_bands_needs_both_ends():
+    with pytest.raises(ValueError):
+        loop_model.fill_bands({0: 80e6, 16: 200e6})
+
+
+def test_fill_bands_refuses_a_falling_table():
+    with pytest.raises(ValueError):
+        loop_model.fill_bands({0: 80e6, 16: 70e6, 31: 300e6})
+
+
+def test_frequency_known_answer():
+    ring = table(tc=[1e-3, 0.0], kv=0.1, temp=27.0, vdd=1.2)
+    # band 4 is 120 MHz, 100 LSB up is 0.2 %, 10 K up is 1 %, 60 mV down is -0.6 %
+    expected = 120e6 * 1.002 * 1.01 * 0.994
+    assert loop_model.frequency(ring, 4, 8292, temp=37.0, vdd=1.14) == pytest.approx(expected)
+
+
+def test_frequency_table_away_from_27_c():
+    ring = table(tc=[2e-3, 1e-5], temp=125.0)
+    def thermal(t):
+        return 1 + 2e-3 * (t - 27) + 1e-5 * (t - 27) ** 2
+    assert loop_model.frequency(ring, 0, 8192, temp=-40.0) == pytest.approx(
+        100e6 * thermal(-40) / thermal(125))
+
+
+@pytest.mark.parametrize("changes", [
+    {"f_band": [100e6] * 31},
+    {"kfine": [2e-5] * 31 + [-1e-5]},
+    {"f_band": [100e6] * 31 + [float("nan")]},
+    {"tc": [1e-3, 0.0, 1e-9]},
+    {"kv": "fast"},
+])
+def test_garbled_ring_table_fails(changes):
+    with pytest.raises(ValueError):
+        loop_model.check_ring(table(**changes))
+
+
+def test_ring_parameters_hold_every_band():
+    pairs = dict(item.split("=") for item in loop_model.ring_parameters(table()))
+    assert float(pairs["f31"]) == pytest.approx(255e6)
+    assert float(pairs["k0"]) == pytest.approx(2e-5)
+    assert float(pairs["vtable"]) == pytest.approx(1.2)
+
+
+# SCHEDULE
+
+def test_schedule_known_answer():
+    text = loop_model.encode_schedule([loop_model.write(5, "fine_preset", 0x8000 | 8192)])
+    rows = [line.split() for line in text.splitlines()]
+    assert [float(row[0]) for row in rows] == pytest.approx(
+        [0.0, 80e-9, 210e-9, 230e-9])
+    assert rows[0][1:3] == ["1s", "0s"]
+    assert rows[1][1:3] == ["0s", "0s"]
+    strobe = rows[2]
+    assert strobe[1:3] == ["0s", "1s"]
+    address = [int(field[0]) for field in strobe[3:7]]
+    data = [int(field[0]) for field in strobe[7:23]]
+    assert address == [1, 0, 1, 1]                       # 0xD, LSB first
+    assert sum(bit << index for index, bit in enumerate(data)) == 0xA000
+    assert all(field == "0s" for field in rows[3][1:])
+
+
+def test_cold_start_writes_n_then_enable():
+    schedule = loop_model.cold_start(6, cycle=4)
+    assert schedule == [(4, 0x1, 6), (5, 0x0, 1)]
+
+
+@pytest.mark.parametrize("entry", [
+    (5, "gain", 1),
+    (5, 16, 1),
+    (5, "ctrl", 1 << 16),
+    (5, "ctrl", 1.5),
+    (1, "ctrl", 1),
+])
+def test_garbled_write_fails(entry):
+    with pytest.raises(ValueError):
+        loop_model.write(*entry)
+
+
+def test_writes_out_of_order_fail():
+    with pytest.raises(ValueError):
+        loop_model.encode_schedule([(6, 0, 1), (5, 1, 8)])
+    with pytest.raises(ValueError):
+        loop_model.encode_schedule([(6, 0, 1), (6, 1, 8)])
+
+
+# DIVIDER TABLES
+
+def step_divider(tables, n, cycles):
+    state, div, history = 0, 0, []
+    select = n - 6
+    for _ in range(cycles):
+        index = (state & 7) | (select << 3)
+        clear = int(tables["clear"][index])
+        following = sum(int(tables[f"next{bit}"][index]) << bit for bit in range(3))
+        div = int(tables["divnext"][((following >> 2) & 1) | (clear << 1) | (div << 2)])
+        state = following
+        history.append((state, div))
+    return history
+
+
+@pytest.mark.parametrize("n", [6, 7, 8])
+def test_divider_tables_divide_by_n(n):
+    history = step_divider(loop_model.divider_tables(), n, 5 * n)
+    states = [state for state, _ in history]
+    rises = [index for index in range(1, len(history))
+             if history[index][1] and not history[index - 1][1]]
+    assert states[:n] == list(range(1, n)) + [0]
+    assert rises == [n - 1 + n * k for k in range(len(rises))] and len(rises) >= 4
+
+
+# EVENTS
+
+def test_event_chain_sums_reference_terms():
+    text, files = loop_model.event_sources(
+        [{"kind": "ref_step", "at": 1e-6, "size": 200e-12},
+         {"kind": "ref_modulation", "amplitude": 2e-12, "frequency": 1e6}], 1.2, 27.0)
+    assert "vref_fnoise0 ref_fnoise ref_fn1 pwl(" in text
+    assert "vref_fnoise1 ref_fn1 0 sin(" in text
+    assert "vring_fnoise0 ring_fnoise 0 0" in text
+    assert not files
+
+
+@pytest.mark.parametrize("event", [
+    {"kind": "ref_jump", "at": 1e-6},
+    {"kind": "supply", "points": [(1e-6, 1.2), (0.5e-6, 1.14)]},
+    {"kind": "ring_noise", "step": 0.0, "values": [0.0, 1e-6]},
+])
+def test_garbled_event_fails(event):
+    with pytest.raises(ValueError):
+        loop_model.event_sources([event], 1.2, 27.0)
+
+
+def test_read_events_refuses_a_short_row(tmp_path):
+    names = ["ref_d", "clk_d"]
+    path = tmp_path / "events.txt"
+    path.write_text("Time or Step\nref_d\nclk_d\n0.0 0s 0s\n1e-9 1s\n")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_events(path, names)
+
+
+def test_read_events_known_answer(tmp_path):
+    names = ["ref_d", "clk_d"]
+    path = tmp_path / "events.txt"
+    path.write_text("\n**** Results Data ****\n\n0.0 0s Uu\n1e-9 1s 0s\n2e-9 1s 1s\n")
+    times, states = loop_model.read_events(path, names)
+    assert times.tolist() == [0.0, 1e-9, 2e-9]
+    assert states.tolist() == [[0, -1], [1, 0], [1, 1]]
