@@ -31,7 +31,7 @@ Events:
     {"kind": "temperature", "points": [(t, T), ...]}    ring temperature pin, C
 
 A Run holds the logic-level event record (ref, clk, div, early, locked, cal_fail, ref_lost,
-slip, div_rst and the codes fine, band, state and gear) with its edges, the decisions, the
+slip, div_rst, comb_rst, bias_en, ring_rst and the codes fine, band, state and gear) with its edges, the decisions, the
 lock time and the CPU time. Event times are exact to the ring model's step past each
 crossing (0.1 ps).
 """
@@ -81,7 +81,7 @@ TIMING = {
 DETECTOR_BASE = 20e-12
 
 EVENTS = (["ref_d", "clk_d", "div_d", "early_d", "locked_d", "cal_fail_d", "ref_lost_d",
-           "slip_d", "div_rst_d"] + [f"seq_state_d{bit}" for bit in range(4)]
+           "slip_d", "div_rst_d", "comb_rst_d", "bias_en_d", "ring_rst_d"] + [f"seq_state_d{bit}" for bit in range(4)]
           + [f"gear_d{bit}" for bit in range(2)] + [f"band_d{bit}" for bit in range(5)]
           + [f"fine_d{bit}" for bit in range(FINE_BITS)])
 CODES = {"state": ("seq_state_d", 4), "gear": ("gear_d", 2), "band": ("band_d", 5),
@@ -330,6 +330,27 @@ def event_sources(events, vdd, temp):
             else:
                 lines.append(f"v{prefix}_fnoise{number} {above} {below} {term}")
     return "\n".join(lines) + "\n", files
+
+
+def frequency_noise(phase_noise, carrier, step, count, seed):
+    """Fractional frequency samples whose phase noise follows phase_noise(f), the
+    single-sideband L(f) in dBc/Hz, from a seeded generator. Components run from
+    1 / (count * step) to the Nyquist frequency."""
+    if count < 16 or step <= 0 or carrier <= 0:
+        raise ValueError("noise needs at least 16 samples, a positive step and carrier")
+    frequencies = np.fft.rfftfreq(count, step)[1:]
+    level = np.asarray(phase_noise(frequencies), dtype=float)
+    if level.shape != frequencies.shape or not np.all(np.isfinite(level)):
+        raise ValueError("phase noise must be finite at every offset")
+    # S_phi = 2 L, and S_y = S_phi (f / carrier)^2, both one-sided
+    s_y = 2 * 10 ** (level / 10) * (frequencies / carrier) ** 2
+    rng = np.random.default_rng(seed)
+    spectrum = np.zeros(frequencies.size + 1, dtype=complex)
+    amplitude = np.sqrt(s_y * count / (4 * step))
+    spectrum[1:] = amplitude * (rng.normal(size=frequencies.size) + 1j * rng.normal(size=frequencies.size))
+    if count % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * np.sqrt(2)
+    return np.fft.irfft(spectrum, count)
 
 
 # DECK

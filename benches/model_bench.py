@@ -1,0 +1,625 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+
+import measure  # noqa: E402
+import loop_model  # noqa: E402
+from loop import BenchError, ngspice, parent_includes, spiceinit  # noqa: E402
+
+SUPPLY_OHMS = 0.5
+TARGET_HZ = 200e6
+FINE_MID = loop_model.FINE_MID
+FIT_BANDS = (16, 0, 8, 24, 31)          # band 16 first, to scale the run lengths of the rest
+FIT_CODES = (FINE_MID - 4096, FINE_MID, FINE_MID + 4096)
+DRIFT_TEMPS = (-40.0, 27.0, 125.0)
+DRIFT_SUPPLIES = (1.14, 1.26)
+START_CYCLES = 8           # ring settling after release
+CODE_CYCLES = 3            # ring settling after a fine code step
+COUNT_CYCLES = 4           # periods counted a code
+RELEASE = 1e-9
+
+
+# TRANSISTOR RUNS
+
+def corner_header(folder, header, temp):
+    # The corner's header sets .temp, so drift runs take a copy with their own
+    text = Path(header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{header} holds {count} .temp lines, one expected")
+    path = folder / f"header_{temp:g}.sp"
+    path.write_text(text)
+    return path
+
+
+def code_sources(prefix, count, schedule, vdd):
+    # schedule: [(time, code)], each bit a PWL source with 100 ps edges
+    lines = []
+    for bit in range(count):
+        points = [f"0 {vdd if (schedule[0][1] >> bit) & 1 else 0}"]
+        for (start, code), (_, before) in zip(schedule[1:], schedule[:-1]):
+            old, new = (before >> bit) & 1, (code >> bit) & 1
+            if old != new:
+                points.append(f"{start:.4e} {vdd if old else 0}")
+                points.append(f"{start + 100e-12:.4e} {vdd if new else 0}")
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def ring_deck(header, netlist, band, schedule, vdd, stop):
+    fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
+    phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
+    taps = " ".join(f"p{tap}" for tap in range(12))
+    return f"""cayfab ring fit in its loop loads
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+vsupply supply 0 {vdd}
+rsupply supply vdd {SUPPLY_OHMS}
+ven en 0 {vdd}
+vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
+rrst rst_source rst 1k
+vdiv_rst div_rst 0 0
+vn0 n0 0 0
+vn1 n1 0 {vdd}
+{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('fine', loop_model.FINE_BITS, schedule, vdd)}
+xosc en {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
+xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
+.options method=trap
+.control
+save v(d0) v(div) v(state0)
+tran 5p {stop:.4e} 0 50p
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata ring.txt v(d0) v(div) v(state0)
+quit
+.endc
+.end
+"""
+
+
+def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
+    """Frequency at each fine code in one run, and the divider's clock-to-output delays.
+    A run too short for its count is made again once, from the frequency it saw."""
+    try:
+        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name)
+    except ShortRun as short:
+        frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd,
+                                             0.8 * short.frequency, name)
+        return frequencies, delays, cpu + short.cpu
+
+
+class ShortRun(BenchError):
+    def __init__(self, message, frequency, cpu):
+        super().__init__(message)
+        self.frequency, self.cpu = frequency, cpu
+
+
+def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
+    schedule, time_now = [], RELEASE
+    for index, code in enumerate(codes):
+        cycles = (START_CYCLES if index == 0 else CODE_CYCLES) + COUNT_CYCLES
+        schedule.append((0.0 if index == 0 else time_now, code))
+        time_now += cycles / guess_hz
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now))
+    table = measure.read_table(run_folder / "ring.txt", ["time", "v(d0)", "v(div)", "v(state0)"])
+    edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
+
+    frequencies = []
+    bounds = [start for start, _ in schedule[1:]] + [table["time"][-1]]
+    for index, (start, _) in enumerate(schedule):
+        settle = START_CYCLES if index == 0 else CODE_CYCLES
+        inside = edges[(edges > max(start, RELEASE)) & (edges < bounds[index])]
+        counted = inside[settle:]
+        if counted.size < COUNT_CYCLES:
+            seen = edges[edges > RELEASE]
+            if seen.size < 3:
+                raise BenchError(f"{name}: the ring made {seen.size} cycles")
+            raise ShortRun(f"{name}: {counted.size} ring periods at code {codes[index]}, "
+                           f"{COUNT_CYCLES} needed", (seen.size - 1) / (seen[-1] - seen[0]), cpu)
+        frequencies.append((counted.size - 1) / (counted[-1] - counted[0]))
+
+    delays = {}
+    for key, column in (("div", "v(div)"), ("state", "v(state0)")):
+        try:
+            outputs = measure.edge_times(table["time"], table[column], vdd / 2)
+        except measure.MeasureError:
+            outputs = np.array([])
+        before = np.searchsorted(edges, outputs) - 1
+        keep = before >= 0
+        delays[key] = float(np.median(outputs[keep] - edges[before[keep]])) if keep.any() else None
+    return frequencies, delays, cpu
+
+
+# DETECTOR
+
+DETECTOR_PERIOD = 10e-9
+DETECTOR_OFFSETS = (-20e-12, 20e-12, -6e-12, 6e-12, -2e-12, 2e-12)
+
+
+def detector_deck(header, netlist, vdd, skew, stop):
+    # div reaches the detector through a gate-sized inverter, ref through refbuf from 50 ohm
+    points = ["0 0"]
+    for index, offset in enumerate(DETECTOR_OFFSETS):
+        edge = (index + 0.5) * DETECTOR_PERIOD + skew + offset
+        points += [f"{edge - 50e-12:.6e} 0", f"{edge + 50e-12:.6e} {vdd}",
+                   f"{edge + DETECTOR_PERIOD / 2 - 50e-12:.6e} {vdd}",
+                   f"{edge + DETECTOR_PERIOD / 2 + 50e-12:.6e} 0"]
+    return f"""cayfab detector decision and delay
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+vsupply supply 0 {vdd}
+rsupply supply vdd {SUPPLY_OHMS}
+vref ref_source 0 pulse(0 {vdd} {0.5 * DETECTOR_PERIOD - 50e-12:.6e} 100p 100p {DETECTOR_PERIOD / 2 - 100e-12:.6e} {DETECTOR_PERIOD:.6e})
+rref ref_source ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+cref ref 0 20f
+vdiv div_source 0 pwl({' '.join(points)})
+xdivn div_in div_source 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xdivp div_in div_source vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xdivn2 div div_in 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
+xdivp2 div div_in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xbbpd div ref early vdd 0 bbpd
+cearly early 0 5f
+.options method=trap
+.control
+tran 1p {stop:.6e} 0 10p
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata detector.txt v(ref) v(div) v(early)
+quit
+.endc
+.end
+"""
+
+
+def fit_detector(folder, header, netlist, vdd, log):
+    """Decision offset bracket and div-to-early delay of the bbpd"""
+    run_folder = folder / "detector"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    names = ["time", "v(ref)", "v(div)", "v(early)"]
+
+    # A first run finds the skew between the two paths, a second places div about ref
+    cpu = ngspice(run_folder, "skew", detector_deck(header, netlist, vdd, 0.0, DETECTOR_PERIOD)
+                  .replace("detector.txt", "skew.txt"))
+    table = measure.read_table(run_folder / "skew.txt", names)
+    ref = measure.edge_times(table["time"], table["v(ref)"], vdd / 2)[0]
+    div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)[0]
+    skew = ref - (div - DETECTOR_OFFSETS[0])
+    stop = (len(DETECTOR_OFFSETS) + 0.5) * DETECTOR_PERIOD
+    cpu += ngspice(run_folder, "detector", detector_deck(header, netlist, vdd, skew, stop))
+    table = measure.read_table(run_folder / "detector.txt", names)
+    ref = measure.edge_times(table["time"], table["v(ref)"], vdd / 2)
+    div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)
+    if ref.size < len(DETECTOR_OFFSETS) or div.size < len(DETECTOR_OFFSETS):
+        raise BenchError("detector run: too few reference or divided edges")
+    offsets = div[:len(DETECTOR_OFFSETS)] - ref[:len(DETECTOR_OFFSETS)]
+    early = np.interp(div[:len(DETECTOR_OFFSETS)] + DETECTOR_PERIOD / 3, table["time"],
+                      table["v(early)"]) > vdd / 2
+    changes = np.concatenate(([True], early[1:] != early[:-1]))
+    crossings = []
+    for rising in (True, False):
+        try:
+            crossings.append(measure.edge_times(table["time"], table["v(early)"], vdd / 2, rising))
+        except measure.MeasureError:
+            pass
+    crossings = np.concatenate(crossings) if crossings else np.array([])
+    delays = []
+    for index in np.nonzero(changes)[0]:
+        after = crossings[(crossings > div[index]) & (crossings < div[index] + DETECTOR_PERIOD / 2)]
+        if after.size:
+            delays.append(after.min() - div[index])
+
+    # early means div came first, so every early offset must lie below every late one
+    early_offsets, late_offsets = offsets[early], offsets[~early]
+    if not early_offsets.size or not late_offsets.size or early_offsets.max() >= late_offsets.min():
+        raise BenchError("detector decisions do not split by offset: "
+                         + ", ".join(f"{o * 1e12:.1f} ps {'early' if e else 'late'}"
+                                     for o, e in zip(offsets, early)))
+    threshold = (early_offsets.max() + late_offsets.min()) / 2
+    delay = float(np.median(delays)) if delays else None
+    log(f"fit: detector early up to {early_offsets.max() * 1e12:.1f} ps, late from "
+        f"{late_offsets.min() * 1e12:.1f} ps, div to early "
+        + (f"{delay * 1e12:.0f} ps" if delay else "not seen") + f", cpu {cpu:.0f} s")
+    return {"detector_offset": float(threshold), "detector": delay}, cpu
+
+def fit_ring(folder, header, netlist, vdd, temp, log):
+    """Ring table at the corner from a few bands, the fine gain at three of them, and the
+    drift at fixed codes over temperature and supply at the band nearest the target"""
+    cpu = 0.0
+    mid, gains, delays = {}, {}, []
+    scale = 0.8
+    for band in FIT_BANDS:
+        codes = FIT_CODES if band in (8, 16, 24) else (FINE_MID,)
+        guess = scale * (80e6 + 7.9e6 * band)
+        frequencies, delay, used = ring_run(folder, header, netlist, band, codes, vdd, guess,
+                                            f"band{band}")
+        if band == FIT_BANDS[0]:
+            scale = 0.85 * min(frequencies) / (80e6 + 7.9e6 * band)
+        cpu += used
+        delays.append(delay)
+        mid[band] = frequencies[codes.index(FINE_MID)]
+        if len(codes) == 3:
+            low, _, high = frequencies
+            gains[band] = (high - low) / ((codes[2] - codes[0]) * mid[band])
+        log(f"fit: band {band}: " + ", ".join(f"{f / 1e6:.3f} MHz at {c}" for c, f in
+                                             zip(codes, frequencies)) + f", cpu {used:.0f} s")
+    f_band = loop_model.fill_bands(mid)
+
+    # The fine DAC copies the band current, so its gain is nearly the same share of
+    # frequency at every band: a straight line through the three measured bands.
+    bands = np.array(sorted(gains))
+    slope, offset = np.polyfit(bands, [gains[band] for band in bands], 1)
+    kfine = np.clip(offset + slope * np.arange(loop_model.BANDS), 0.2 * min(gains.values()), None)
+    log("fit: fine gain " + ", ".join(f"band {b} {gains[b] * 1e6:.2f} ppm/LSB" for b in bands))
+
+    # DRIFT AT FIXED CODES
+    band = min(gains, key=lambda b: abs(mid[b] - TARGET_HZ))
+    anchor = mid[band]
+    thermal = {temp: anchor}
+    for point in DRIFT_TEMPS:
+        if point != temp:
+            (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
+                                             band, (FINE_MID,), vdd, anchor * 0.8, f"temp{point:g}")
+            cpu += used
+            thermal[point] = frequency
+    supply = {vdd: anchor}
+    for point in DRIFT_SUPPLIES:
+        if abs(point - vdd) > 1e-6:
+            (frequency,), _, used = ring_run(folder, header, netlist, band, (FINE_MID,), point,
+                                             anchor * 0.9, f"supply{point:g}")
+            cpu += used
+            supply[point] = frequency
+
+    temps = np.array(sorted(thermal))
+    ratio = np.array([thermal[t] / thermal[27.0] for t in temps])
+    tc2, tc1, _ = np.polyfit(temps - 27.0, ratio, 2)
+    volts = np.array(sorted(supply))
+    ratio = np.array([supply[v] / anchor for v in volts])
+    degree = min(2, volts.size - 1)
+    kv = list(np.polyfit(volts - vdd, ratio, degree)[::-1][1:])
+    log(f"fit: drift at band {band}, fine {FINE_MID}: "
+        + ", ".join(f"{t:g} C {thermal[t] / 1e6:.3f} MHz" for t in temps) + "; "
+        + ", ".join(f"{v:g} V {supply[v] / 1e6:.3f} MHz" for v in volts))
+
+    div = [d["div"] for d in delays if d["div"] is not None]
+    state = [d["state"] for d in delays if d["state"] is not None]
+    if not div or not state:
+        raise BenchError("the divider never switched in the fit runs")
+    ring = {"f_band": f_band, "kfine": kfine.tolist(), "tc": [tc1, tc2], "kv": kv,
+            "temp": temp, "vdd": vdd}
+    timing = {"div": float(np.median(div)), "state": float(np.median(state))}
+    return loop_model.check_ring(ring), timing, {"band": band, "cpu": cpu, "mid": mid,
+                                                  "gains": gains, "thermal": thermal,
+                                                  "supply": supply}
+
+
+# MODEL RUNS
+
+REF_HZ = loop_model.REF_HZ
+COLD_STOP = 30e-6
+START_PHASES = (0.1, 0.45, 0.8)
+MODULATION = 2e-12
+MODULATION_HZ = (0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6)
+TRANSFER_SETTLE = 3e-6
+TRANSFER_RECORD = 8e-6
+TRANSFER_PERIODS = 6
+NOISE_STEP = 1e-9
+NOISE_SEED = 6
+PLACEHOLDER_L1M = -108.0     # dBc/Hz at 1 MHz, used only until the ring's own spectrum is known
+PLACEHOLDER_CORNER = 300e3   # 1/f^3 corner
+RAMP_SETTLE = 4e-6
+RAMP_TIME = 40e-6
+RAMP_HOLD = 15e-6
+STEP_AT = 6e-6
+STEP_EDGE = 10e-9
+STEP_HOLD = 30e-6
+FINE_TOP = (1 << loop_model.FINE_BITS) - 1
+COLD_STARTS = True           # temperature, supply and transfer runs begin with a cold start
+
+
+def lock_codes(ring, target, temp, vdd):
+    """Band and fine nearest the middle of the fine range that reach target"""
+    best = None
+    for band in range(loop_model.BANDS):
+        at_mid = loop_model.frequency(ring, band, FINE_MID, temp, vdd)
+        fine = FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
+        if 0 <= fine <= FINE_TOP and (best is None or abs(fine - FINE_MID) < abs(best[1] - FINE_MID)):
+            best = (band, fine)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at {temp:g} C, {vdd:g} V")
+    return best[0], int(round(best[1]))
+
+
+def start_schedule(ring, n_div, temp, vdd, cold):
+    if cold:
+        return loop_model.cold_start(n_div)
+    band, fine = lock_codes(ring, n_div * REF_HZ, temp, vdd)
+    return loop_model.preset_start(band, fine, n_div)
+
+
+def cold_starts(folder, ring, timing, temp, vdd, log):
+    worst, cpu, misses = 0.0, 0.0, []
+    for n_div in (6, 7, 8):
+        for phase in START_PHASES:
+            name = f"cold_n{n_div}_p{phase:g}"
+            result = loop_model.run(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP,
+                                    vdd=vdd, temp=temp, ring_phase=phase, timing=timing)
+            cpu += result.cpu
+            lock = result.lock_time()
+            band = result.at("band", [result.times[-1]])[0]
+            fine = result.at("fine", [result.times[-1]])[0]
+            log(f"cold start N {n_div}, phase {phase:g}: "
+                + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
+                + f", band {band}, fine {fine}, cpu {result.cpu:.1f} s")
+            if lock is None:
+                misses.append(name)
+            else:
+                worst = max(worst, lock)
+    return worst, misses, cpu
+
+
+def ring_phase_noise(log):
+    """(L(f) in dBc/Hz, placeholder) for the ring at this corner"""
+    try:
+        import noise_budget
+    except ImportError:
+        log(f"ring noise: placeholder L(1 MHz) = {PLACEHOLDER_L1M:g} dBc/Hz, 1/f^3 corner "
+            f"{PLACEHOLDER_CORNER / 1e3:g} kHz")
+        return placeholder_noise, True
+    return noise_budget.ring_phase_noise, False
+
+
+def placeholder_noise(frequencies):
+    return PLACEHOLDER_L1M + 20 * np.log10(1e6 / frequencies) \
+        + 10 * np.log10(1 + PLACEHOLDER_CORNER / frequencies)
+
+
+def lock_in(times, values, frequency):
+    """Complex amplitude of the tone at frequency, with offset and slope removed"""
+    basis = np.stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times),
+                      np.ones_like(times), times - times.mean()], axis=1)
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(cosine, -sine)
+
+
+def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, cold, log):
+    """|H| at each modulation frequency, from the divided clock's edges against the
+    reference's"""
+    gains, cpu = {}, 0.0
+    schedule = start_schedule(ring, 8, temp, vdd, cold)
+    for index, frequency in enumerate(MODULATION_HZ):
+        record = max(TRANSFER_RECORD, TRANSFER_PERIODS / frequency)
+        stop = TRANSFER_SETTLE + record
+        count = int(np.ceil(stop / NOISE_STEP)) + 2
+        noise = loop_model.frequency_noise(phase_noise, 8 * REF_HZ, NOISE_STEP, count,
+                                           NOISE_SEED + index)
+        events = [{"kind": "ref_modulation", "amplitude": MODULATION, "frequency": frequency},
+                  {"kind": "ring_noise", "step": NOISE_STEP, "values": noise}]
+        result = loop_model.run(folder / f"transfer_{frequency / 1e6:g}mhz", ring, schedule, stop,
+                                vdd=vdd, temp=temp, events=events, timing=timing,
+                                align=None if cold else 0.0)
+        cpu += result.cpu
+        ref = result.ref_edges()
+        ref_times, errors = measure.phase_error(ref, result.div_edges())
+        keep = ref_times > TRANSFER_SETTLE
+        ref_times, errors = ref_times[keep], errors[keep]
+        if ref_times.size < 50 or np.max(np.abs(errors)) > 1e-9:
+            raise BenchError(f"transfer at {frequency / 1e6:g} MHz: the loop is not in lock "
+                             f"over the record ({ref_times.size} edges)")
+        cycles = np.rint((ref_times - ref_times[0]) * REF_HZ)
+        reference = ref_times - ref_times[0] - cycles / REF_HZ
+        divided = reference + errors
+        gain = lock_in(ref_times, divided, frequency) / lock_in(ref_times, reference, frequency)
+        gains[frequency] = abs(gain)
+        log(f"transfer {frequency / 1e6:g} MHz: |H| {abs(gain):.3f}, phase "
+            f"{np.degrees(np.angle(gain)):.0f} deg, rms error {np.std(errors) * 1e12:.2f} ps, "
+            f"cpu {result.cpu:.1f} s")
+    return gains, cpu
+
+
+def bandwidth(gains):
+    """Frequency where |H| falls through 1/sqrt(2) above the last point at or over it,
+    interpolated in log frequency, or None when the sweep does not bracket it"""
+    frequencies = sorted(gains)
+    level = 1 / np.sqrt(2)
+    above = [f for f in frequencies if gains[f] >= level]
+    if not above or above[-1] == frequencies[-1]:
+        return None
+    low = above[-1]
+    high = frequencies[frequencies.index(low) + 1]
+    fraction = (gains[low] - level) / (gains[low] - gains[high])
+    return float(np.exp(np.log(low) + fraction * (np.log(high) - np.log(low))))
+
+
+def in_lock_checks(result):
+    """Failures after the first lock: a rail of fine, outputs switched off, a band change,
+    or not locked at the end"""
+    problems = []
+    locked = result.edges("locked")
+    if locked.size == 0:
+        return ["never locked"]
+    first = locked[0]
+    after = result.times >= first
+    fine = result.signal("fine")[after]
+    if np.any(fine <= 0) or np.any(fine >= FINE_TOP):
+        problems.append("fine reached a rail")
+    if np.any(result.signal("comb_rst")[after] == 1):
+        problems.append("outputs switched off")
+    band = result.signal("band")[after]
+    if np.any(band != band[0]):
+        problems.append("band changed")
+    if result.signal("locked")[-1] != 1:
+        problems.append("not locked at the end")
+    return problems
+
+
+def temperature_ramps(folder, ring, timing, vdd, cold, log):
+    failures, cpu = [], 0.0
+    for begin, end in ((-40.0, 125.0), (125.0, -40.0)):
+        schedule = start_schedule(ring, 8, begin, vdd, cold)
+        settle = RAMP_SETTLE + (COLD_STOP if cold else 0.0)
+        points = [(0.0, begin), (settle, begin), (settle + RAMP_TIME, end)]
+        stop = settle + RAMP_TIME + RAMP_HOLD
+        result = loop_model.run(folder / f"ramp_{begin:g}_{end:g}", ring, schedule, stop, vdd=vdd,
+                                temp=begin, events=[{"kind": "temperature", "points": points}],
+                                timing=timing, align=None if cold else 0.0)
+        cpu += result.cpu
+        problems = in_lock_checks(result)
+        fine = result.signal("fine")[result.times >= settle]
+        log(f"temperature ramp {begin:g} to {end:g} C in {RAMP_TIME * 1e6:g} us: "
+            f"fine {fine.min()} to {fine.max()}, "
+            + ("; ".join(problems) if problems else "held") + f", cpu {result.cpu:.1f} s")
+        if problems:
+            failures.append(f"ramp {begin:g} to {end:g} C")
+    return failures, cpu
+
+
+def supply_steps(folder, ring, timing, temp, cold, log):
+    failures, cpu = [], 0.0
+    for begin, end in ((1.20, 1.14), (1.14, 1.26)):
+        schedule = start_schedule(ring, 8, temp, begin, cold)
+        at = STEP_AT + (COLD_STOP if cold else 0.0)
+        points = [(0.0, begin), (at, begin), (at + STEP_EDGE, end)]
+        stop = at + STEP_HOLD
+        result = loop_model.run(folder / f"supply_{begin:g}_{end:g}", ring, schedule, stop,
+                                vdd=begin, temp=temp, events=[{"kind": "supply", "points": points}],
+                                timing=timing, align=None if cold else 0.0)
+        cpu += result.cpu
+        problems = in_lock_checks(result)
+        drops = result.edges("locked", rising=False)
+        drops = drops[drops > at]
+        relock = result.edges("locked")
+        relock = relock[relock > at]
+        log(f"supply step {begin:g} to {end:g} V: "
+            + (f"locked dropped {(drops[0] - at) * 1e6:.2f} us after the step" if drops.size
+               else "locked held")
+            + (f", back after {(relock[-1] - at) * 1e6:.2f} us" if drops.size and relock.size else "")
+            + ("; " + "; ".join(problems) if problems else "") + f", cpu {result.cpu:.1f} s")
+        if problems:
+            failures.append(f"step {begin:g} to {end:g} V")
+    return failures, cpu
+
+
+# RANDOM JITTER
+
+def random_jitter(gains, log):
+    try:
+        import noise_budget
+    except ImportError:
+        log("rj_200: model/noise_budget.py is not in the tree, no figure")
+        return None
+    return noise_budget.rj_200_ps(gains)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    for needed in (loop_model.BUILD / "cayfab_cosim.so", loop_model.BUILD / "ring.osdi"):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing, run make logic model")
+    notes = open(folder / "model_notes.txt", "w")
+
+    def log(line):
+        print(line)
+        notes.write(line + "\n")
+        notes.flush()
+
+    failed = []
+    summary = {}
+
+    def stage(name, function, *args):
+        try:
+            return function(*args)
+        except (BenchError, measure.MeasureError, loop_model.ModelError, ValueError) as error:
+            log(f"{name} failed: {error}")
+            failed.append(name)
+            return None
+
+    # FIT
+    fitted = stage("fit", fit_ring, folder, header, netlist, vdd, temp, log)
+    if fitted is None:
+        raise BenchError("the ring fit failed, no model to run")
+    ring, timing, info = fitted
+    detector = stage("detector", fit_detector, folder, header, netlist, vdd, log)
+    if detector is not None:
+        measured, cpu = detector
+        timing.update({key: value for key, value in measured.items() if value is not None})
+        info["cpu"] += cpu
+    summary.update({"ring": ring, "timing": timing, "fit": {key: info[key] for key in ("band", "cpu")}})
+    print(f"fit_cpu_s = {info['cpu']:.0f}")
+    model_folder = folder / "model"
+
+    # COLD START
+    started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, log)
+    if started is not None:
+        worst, misses, cpu = started
+        summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
+        if misses:
+            log(f"lock_us: no figure, no lock within {COLD_STOP * 1e6:g} us in {', '.join(misses)}")
+        else:
+            print(f"lock_us = {worst * 1e6:.2f}")
+        print(f"lock_cpu_s = {cpu:.0f}")
+
+    # JITTER TRANSFER AND RANDOM JITTER
+    phase_noise, placeholder = ring_phase_noise(log)
+    transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
+                     phase_noise, COLD_STARTS, log)
+    if transfer is not None:
+        gains, cpu = transfer
+        summary["transfer"] = {"gains": {f"{f:g}": g for f, g in gains.items()}, "cpu": cpu,
+                               "placeholder_noise": placeholder}
+        width = bandwidth(gains)
+        if width is None:
+            log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
+        elif placeholder:
+            log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
+        else:
+            print(f"track_bw_mhz = {width / 1e6:.3f}")
+        print(f"track_cpu_s = {cpu:.0f}")
+        if not placeholder:
+            jitter = stage("rj_200", random_jitter, gains, log)
+            if jitter is not None:
+                print(f"rj_200_ps = {jitter:.2f}")
+
+    # TEMPERATURE AND SUPPLY
+    ramps = stage("temperature ramps", temperature_ramps, model_folder, ring, timing, vdd,
+                  COLD_STARTS, log)
+    if ramps is not None:
+        print(f"temp_ramp_failures = {len(ramps[0])}")
+        print(f"temp_ramp_cpu_s = {ramps[1]:.0f}")
+    steps = stage("supply steps", supply_steps, model_folder, ring, timing, temp, COLD_STARTS, log)
+    if steps is not None:
+        print(f"supply_step_failures = {len(steps[0])}")
+        print(f"supply_step_cpu_s = {steps[1]:.0f}")
+
+    (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
+    if failed:
+        raise BenchError("failed: " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, loop_model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
