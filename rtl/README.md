@@ -100,6 +100,12 @@ A slip is a 64-cycle count more than one ring cycle off, or a divider phase at t
 
 The watchdog counts divided-clock cycles. After 8 of them without a reference edge it raises `ref_lost`, which clears the `locked` output at once, because a stopped reference also stops every flop that would clear it.
 
+## Reset
+
+`rst` is asynchronous and high to reset. Every flop is cleared at once, and the reference and ring domains release through `cayfab_reset_sync` on their second clock edge. The divided-clock flops share the reference-domain reset, because `div_rst` is high from reset until the band search and the divider is still when that reset is released. Every output is known while `rst` is high and from the release on.
+
+The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges in each of the ten sequencer states, from power-up with every flop unknown, locked, in the preset path and with the ring stopped, and releases it between edges too. From 2 reference cycles after the release it samples all 70 output bits at both reference edges for 64 cycles and prints the number of bits that were ever unknown as `unknown_outputs`. It fails when a state is not reached or when no output was unknown before the first reset.
+
 ## Loop design values
 
 One fine LSB is taken as 1.5e-5 to 3.4e-5 of the ring frequency, which moves the edges by 0.6 to 1.4 ps per reference cycle. The gains were chosen with a cycle model of the loop (half a cycle of latency, no noise, lock code at several fractions of an LSB):
@@ -129,4 +135,4 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## Build and tests
 
-`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them.
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them, and `make reset` runs the reset bench through signoff.
