@@ -7,9 +7,10 @@ xoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ holds the PMOS gates at vdd wh
 xclear nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * BETA MULTIPLIER
-xm1 nb nb vss vss sg13_lv_nmos w=2u l=1u  $ long L for output resistance and matching
-xm2 pb nb ns vss sg13_lv_nmos w=8u l=1u  $ 4x m1 sets the Vgs difference across r1
-xr1 ns vss vss rppd w=1u l=27u b=0  $ about 20 uA at typical
+* rsil's +3100 ppm/K against the falling mobility sets the temperature slope of the current.
+xm1 nb nb vss vss sg13_lv_nmos w=2u l=1u  $ strong inversion, so the current goes as 1/(mobility R^2)
+xm2 pb nb ns vss sg13_lv_nmos w=16u l=1u  $ 8x m1 for a large Vgs difference across r1
+xr1 ns vss vss rsil w=0.5u l=735u b=0  $ 10.3 kOhm for 20 uA at typical
 xm3 pb pb vdd vdd sg13_lv_pmos w=4u l=1u  $ long L for matching with m4 and m5
 xm4 nb pb vdd vdd sg13_lv_pmos w=4u l=1u
 

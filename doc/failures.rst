@@ -137,3 +137,9 @@ Fitted lock code misses the loop's own (open)
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+
+Bias
+----
+
+Ring frequency at fixed codes doubled from -40 to 125 °C
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.

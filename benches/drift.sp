@@ -1,0 +1,142 @@
+ring frequency drift at fixed codes over temperature and supply
+
+.param band=16
+.param vsup={vdd}
+.csparam vcorner={vdd}
+
+* SUPPLY
+vsupply supply 0 {vsup}
+rsupply supply vdd 0.5
+
+* CONTROL INPUTS
+* The ring is held through the operating point, so every run starts from the same state.
+ven en 0 {vsup}
+vrst rst 0 pwl(0 {vsup} 0.2n {vsup} 0.3n 0)
+vband0 band0 0 {vsup*(floor(band/1)-2*floor(band/2))}
+vband1 band1 0 {vsup*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vsup*(floor(band/4)-2*floor(band/8))}
+vband3 band3 0 {vsup*(floor(band/8)-2*floor(band/16))}
+vband4 band4 0 {vsup*(floor(band/16)-2*floor(band/32))}
+vfine0 fine0 0 0
+vfine1 fine1 0 0
+vfine2 fine2 0 0
+vfine3 fine3 0 0
+vfine4 fine4 0 0
+vfine5 fine5 0 0
+vfine6 fine6 0 0
+vfine7 fine7 0 0
+vfine8 fine8 0 0
+vfine9 fine9 0 0
+vfine10 fine10 0 0
+vfine11 fine11 0 {vsup}
+
+* OSCILLATOR CORE
+xbias en iref vdd 0 bias
+xband band0 band1 band2 band3 band4 iref ictl vdd 0 dac_band
+xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 ictl vdd 0 dac_fine
+xring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
+
+* LOADS
+* 12 fF estimated interpolator or dummy input on every phase, 4 fF more for the divider clock on d0
+c0 d0 0 16f
+c45 d45 0 12f
+c90 d90 0 12f
+c135 d135 0 12f
+c180 d180 0 12f
+c225 d225 0 12f
+c270 d270 0 12f
+c315 d315 0 12f
+xicopyload icopy icopy 0 0 sg13_lv_nmos w=4u l=1u
+
+.control
+set noaskquit
+set num_threads=1
+let failures = 0
+
+* POINTS
+* The reference (27 C at the corner's supply) runs first, and its period sizes the later runs.
+let tlist = vector(10)
+let vlist = vector(10)
+let tlist[0] = 27
+let vlist[0] = vcorner
+let npoints = 1
+foreach celsius -40 27 125
+  foreach volts 1.14 1.2 1.26
+    let same = (abs($volts - vcorner) lt 1e-3) and ($celsius eq 27)
+    if same = 0
+      let tlist[npoints] = $celsius
+      let vlist[npoints] = $volts
+      let npoints = npoints + 1
+    end
+  end
+end
+
+* BAND 16, MID FINE CODE
+let freqs = vector(npoints)
+let guess = 8n
+let margin = 1
+let previous = 27
+let p = 0
+while p < npoints
+  let celsius = tlist[p]
+  let volts = vlist[p]
+  alterparam vsup = $&volts
+  reset
+  option temp = $&celsius
+
+  * a step in temperature may stretch the period by half, so its window is longer
+  let margin = 1.1
+  if celsius ne previous
+    let margin = 1.6
+  end
+  let previous = celsius
+  let tstop = 1n + 17*guess*margin
+  let tmax = guess/80
+  tran 5p $&tstop 0 $&tmax
+
+  * six cycles after release for the start-up transient, then ten cycles
+  let tten = -1
+  let tfive = -1
+  meas tran tten trig v(d0) val=0.6 rise=6 targ v(d0) val=0.6 rise=16 > /dev/null
+  meas tran tfive trig v(d0) val=0.6 rise=6 targ v(d0) val=0.6 rise=11 > /dev/null
+  let fmhz = 0
+  if tten > 0
+    if tfive > 0
+      let fmhz = 10e-6/tten
+      let unsettled = abs(2*tfive/tten - 1)
+      if unsettled > 2e-3
+        echo not settled at $&celsius C, $&volts V: halves differ by $&unsettled
+        let failures = failures + 1
+      end
+    end
+  end
+  if fmhz = 0
+    echo measurement failed at $&celsius C, $&volts V
+    let failures = failures + 1
+    let fmhz = 1
+  end
+  if fmhz > 1
+    let guess = 1e-6/fmhz
+  end
+  let freqs[p] = fmhz
+  echo point $&celsius C $&volts V $&fmhz MHz
+  let p = p + 1
+end
+
+* WORST DEVIATION FROM THE REFERENCE
+let deviation = (freqs/freqs[0] - 1)*100
+let up = vecmax(deviation)
+let down = 0 - vecmin(deviation)
+let worst = max(up, down)
+let fref = freqs[0]
+if failures > 0
+  echo $&failures failed or unsettled runs, no figures
+else
+  echo f_ref_mhz = $&fref
+  echo drift_up_pct = $&up
+  echo drift_down_pct = $&down
+  echo drift_pct = $&worst
+end
+shell python3 $ROOT/benches/cpu_time.py
+.endc
+.end
