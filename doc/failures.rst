@@ -155,3 +155,9 @@ Fine search repeating its 64-cycle window
 
 Testbench ring frozen between fine codes
    The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.
+
+Bias
+----
+
+Ring frequency at fixed codes doubled from -40 to 125 °C
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.
