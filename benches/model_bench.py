@@ -316,11 +316,11 @@ REF_HZ = loop_model.REF_HZ
 COLD_STOP = 30e-6
 START_PHASES = (0.1, 0.45, 0.8)
 MODULATION = 2e-12
-MODULATION_HZ = (0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6)
+MODULATION_HZ = (0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6)
 TRANSFER_SETTLE = 3e-6
-TRANSFER_RECORD = 8e-6
-TRANSFER_PERIODS = 6
-NOISE_STEP = 1e-9
+TRANSFER_RECORD = 6e-6
+TRANSFER_PERIODS = 4
+NOISE_STEP = 10e-9
 NOISE_SEED = 6
 PLACEHOLDER_L1M = -108.0     # dBc/Hz at 1 MHz, used only until the ring's own spectrum is known
 PLACEHOLDER_CORNER = 300e3   # 1/f^3 corner
@@ -331,7 +331,7 @@ STEP_AT = 6e-6
 STEP_EDGE = 10e-9
 STEP_HOLD = 30e-6
 FINE_TOP = (1 << loop_model.FINE_BITS) - 1
-COLD_STARTS = True           # temperature, supply and transfer runs begin with a cold start
+COLD_STARTS = True           # temperature and supply runs begin with a cold start
 
 
 def lock_codes(ring, target, temp, vdd):
@@ -399,38 +399,47 @@ def lock_in(times, values, frequency):
     return complex(cosine, -sine)
 
 
-def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, cold, log):
-    """|H| at each modulation frequency, from the divided clock's edges against the
-    reference's"""
+def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, log):
+    """|H| at each modulation frequency. Each tone is run twice with the same ring noise,
+    with and without the modulation, and the divided clock's edges of the two runs are
+    subtracted, so the wander that the noise alone causes drops out. The loop starts in
+    the tracking gear at its lock codes."""
     gains, cpu = {}, 0.0
-    schedule = start_schedule(ring, 8, temp, vdd, cold)
+    schedule = start_schedule(ring, 8, temp, vdd, cold=False)
     for index, frequency in enumerate(MODULATION_HZ):
         record = max(TRANSFER_RECORD, TRANSFER_PERIODS / frequency)
         stop = TRANSFER_SETTLE + record
         count = int(np.ceil(stop / NOISE_STEP)) + 2
-        noise = loop_model.frequency_noise(phase_noise, 8 * REF_HZ, NOISE_STEP, count,
-                                           NOISE_SEED + index)
-        events = [{"kind": "ref_modulation", "amplitude": MODULATION, "frequency": frequency},
-                  {"kind": "ring_noise", "step": NOISE_STEP, "values": noise}]
-        result = loop_model.run(folder / f"transfer_{frequency / 1e6:g}mhz", ring, schedule, stop,
-                                vdd=vdd, temp=temp, events=events, timing=timing,
-                                align=None if cold else 0.0)
-        cpu += result.cpu
-        ref = result.ref_edges()
-        ref_times, errors = measure.phase_error(ref, result.div_edges())
-        keep = ref_times > TRANSFER_SETTLE
-        ref_times, errors = ref_times[keep], errors[keep]
-        if ref_times.size < 50 or np.max(np.abs(errors)) > 1e-9:
-            raise BenchError(f"transfer at {frequency / 1e6:g} MHz: the loop is not in lock "
-                             f"over the record ({ref_times.size} edges)")
-        cycles = np.rint((ref_times - ref_times[0]) * REF_HZ)
-        reference = ref_times - ref_times[0] - cycles / REF_HZ
-        divided = reference + errors
-        gain = lock_in(ref_times, divided, frequency) / lock_in(ref_times, reference, frequency)
+        noise = {"kind": "ring_noise", "step": NOISE_STEP,
+                 "values": loop_model.frequency_noise(phase_noise, 8 * REF_HZ, NOISE_STEP, count,
+                                                      NOISE_SEED + index)}
+        tone = {"kind": "ref_modulation", "amplitude": MODULATION, "frequency": frequency}
+        edges = {}
+        for name, events in (("tone", [tone, noise]), ("quiet", [noise])):
+            result = loop_model.run(folder / f"transfer_{frequency / 1e6:g}mhz_{name}", ring,
+                                    schedule, stop, vdd=vdd, temp=temp, events=events,
+                                    timing=timing, align=0.0)
+            cpu += result.cpu
+            ref_times, errors = measure.phase_error(result.ref_edges(), result.div_edges())
+            keep = ref_times > TRANSFER_SETTLE
+            if keep.sum() < 50 or np.max(np.abs(errors[keep])) > 1e-9:
+                raise BenchError(f"transfer at {frequency / 1e6:g} MHz ({name}): the loop is "
+                                 f"not in lock over the record")
+            edges[name] = (ref_times[keep], errors[keep], result.cpu)
+
+        # Edges of the two runs pair up by reference cycle
+        (times, errors, used), (quiet_times, quiet_errors, quiet_used) = edges["tone"], edges["quiet"]
+        cycles = np.rint((times - times[0]) * REF_HZ).astype(int)
+        quiet_cycles = np.rint((quiet_times - times[0]) * REF_HZ).astype(int)
+        common, mine, theirs = np.intersect1d(cycles, quiet_cycles, return_indices=True)
+        times, errors, quiet_errors = times[mine], errors[mine], quiet_errors[theirs]
+        reference = times - times[0] - common / REF_HZ
+        divided = reference + errors - quiet_errors
+        gain = lock_in(times, divided, frequency) / lock_in(times, reference, frequency)
         gains[frequency] = abs(gain)
         log(f"transfer {frequency / 1e6:g} MHz: |H| {abs(gain):.3f}, phase "
-            f"{np.degrees(np.angle(gain)):.0f} deg, rms error {np.std(errors) * 1e12:.2f} ps, "
-            f"cpu {result.cpu:.1f} s")
+            f"{np.degrees(np.angle(gain)):.0f} deg, rms phase error {np.std(errors) * 1e12:.2f} ps, "
+            f"cpu {used + quiet_used:.1f} s")
     return gains, cpu
 
 
@@ -583,7 +592,7 @@ def main():
     # JITTER TRANSFER AND RANDOM JITTER
     phase_noise, placeholder = ring_phase_noise(log)
     transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
-                     phase_noise, COLD_STARTS, log)
+                     phase_noise, log)
     if transfer is not None:
         gains, cpu = transfer
         summary["transfer"] = {"gains": {f"{f:g}": g for f, g in gains.items()}, "cpu": cpu,

@@ -266,7 +266,9 @@ def _pwl(points):
         raise ValueError("PWL points need distinct rising times from 0")
     if points[0][0] > 0:
         points.insert(0, (0.0, points[0][1]))
-    return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in points) + ")"
+    pairs = [f"{t:.9e} {v:.9g}" for t, v in points]
+    lines = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
 
 
 def _step(at, size, rise=1e-12):
@@ -275,11 +277,11 @@ def _step(at, size, rise=1e-12):
 
 def event_sources(events, vdd, temp):
     """Source lines of the ring's supply, temperature and frequency pins and the
-    reference's frequency pin, and any data files they read."""
-    ref_terms, ring_terms, files = [], [], {}
+    reference's frequency pin"""
+    ref_terms, ring_terms = [], []
     supply = f"{vdd}"
     temperature = f"{temp}"
-    for index, event in enumerate(events):
+    for event in events:
         kind = event.get("kind")
         if kind == "ref_stop":
             ref_terms.append(_pwl(_step(event["at"], -1.0)))
@@ -296,14 +298,13 @@ def event_sources(events, vdd, temp):
         elif kind == "ring_step":
             ring_terms.append(_pwl(_step(event["at"], float(event["size"]))))
         elif kind == "ring_noise":
+            # A PWL source rather than a file source, because its corners are breakpoints
+            # and the phase integral then has no error from steps that straddle them
             values = np.asarray(event["values"], dtype=float)
             step = float(event["step"])
             if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or step <= 0:
                 raise ValueError("ring_noise needs a positive step and finite values")
-            name = f"ring_noise{index}.txt"
-            times = np.arange(values.size) * step
-            files[name] = "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(times, values))
-            ring_terms.append(("file", name))
+            ring_terms.append(_pwl(zip(np.arange(values.size) * step, values)))
         elif kind == "supply":
             supply = _pwl(event["points"])
         elif kind == "temperature":
@@ -320,16 +321,8 @@ def event_sources(events, vdd, temp):
         for number, term in enumerate(terms):
             below = f"{prefix}_fn{number + 1}" if number + 1 < len(terms) else "0"
             above = node if number == 0 else f"{prefix}_fn{number}"
-            if isinstance(term, tuple):
-                # filesource drives a node to ground, so a buffer carries it into the chain
-                lines.append(f"a{prefix}_file{number} %v([{prefix}_file{number}]) {prefix}_file{number}")
-                lines.append(f".model {prefix}_file{number} filesource (file=\"{term[1]}\" "
-                             f"amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 "
-                             f"timerelative=false amplstep=false)")
-                lines.append(f"e{prefix}_fnoise{number} {above} {below} {prefix}_file{number} 0 1")
-            else:
-                lines.append(f"v{prefix}_fnoise{number} {above} {below} {term}")
-    return "\n".join(lines) + "\n", files
+            lines.append(f"v{prefix}_fnoise{number} {above} {below} {term}")
+    return "\n".join(lines) + "\n"
 
 
 def frequency_noise(phase_noise, carrier, step, count, seed):
@@ -360,17 +353,16 @@ def _bits(prefix, count):
 
 
 def logic_nodes():
-    """Deck node of every signal bit of the d_cosim wrapper."""
+    """Deck node of each signal bit of the d_cosim wrapper that the deck uses"""
     mapping = {"clk_ref": "ref_d", "rst": "rst_d", "early": "early_d", "clk_ring": "clk_d",
                "div": "div_d", "reg_write": "reg_write_d", "bias_en": "bias_en_d",
                "ring_rst": "ring_rst_d", "div_rst": "div_rst_d", "comb_rst": "comb_rst_d",
-               "req": "req_d", "locked": "locked_d", "cal_fail": "cal_fail_d",
-               "ref_lost": "ref_lost_d", "slip": "slip_d"}
-    mapping.update({f"state[{bit}]": f"s{bit}" for bit in range(3)})
-    for name, count in (("reg_addr", 4), ("reg_wdata", 16), ("band", 5),
-                        ("fine", FINE_BITS), ("n", 2), ("sel0", 3), ("sel1", 3), ("sel2", 3),
-                        ("sel3", 3), ("reg_rdata", 16), ("seq_state", 4), ("gear", 2),
-                        ("spare", 6)):
+               "locked": "locked_d", "cal_fail": "cal_fail_d", "ref_lost": "ref_lost_d",
+               "slip": "slip_d"}
+    mapping.update({f"din.state[{bit}]": f"s{bit}" for bit in range(3)})
+    mapping.update({f"status.state[{bit}]": f"seq_state_d{bit}" for bit in range(4)})
+    for name, count in (("reg_addr", 4), ("reg_wdata", 16), ("band", 5), ("fine", FINE_BITS),
+                        ("n", 2), ("gear", 2)):
         mapping.update({f"{name}[{bit}]": f"{name}_d{bit}" for bit in range(count)})
     return mapping
 
@@ -384,8 +376,7 @@ def deck(ring, schedule, stop, vdd=1.2, temp=27.0, events=(), ring_phase=0.5,
     timing = {**TIMING, **(timing or {})}
     build = Path(build)
     files = {"schedule.txt": encode_schedule(schedule)}
-    sources, noise_files = event_sources(events, vdd, temp)
-    files.update(noise_files)
+    sources = event_sources(events, vdd, temp)
 
     din, dout = cosim_ports.node_lists(build, logic_nodes())
     tables = divider_tables()
@@ -456,7 +447,7 @@ adiv_detect div_d div_det detector_div
 """ + flop("detector", "ref_det", "div_det", "zero", "late_d", "early_d", timing["detector"]) \
         + f"""
 * LOGIC
-alogic [{' '.join(din)}] [{' '.join(dout)}] logic
+alogic [{din}] [{dout}] logic
 .model logic d_cosim simulation="{build / 'cayfab_cosim.so'}" delay={timing['logic']}
 aband [{' '.join(f'band_d{bit}' for bit in range(5))}] [{band_analog}] code_out
 afine [{' '.join(f'fine_d{bit}' for bit in range(FINE_BITS))}] [{fine_analog}] code_out
@@ -631,7 +622,7 @@ def _align(folder, ring, schedule, target, ring_phase, options):
             raise ModelError("alignment run: no divided edge after the divider's release")
         ref = trial.ref_edges()
         error = div[0] - ref[np.argmin(np.abs(ref - div[0]))]
-        if abs(error - target) < 0.1e-12:
+        if abs(error - target) < 0.5e-12:
             return ring_phase, cpu
         history.append((ring_phase, error))
         clock = trial.ring_edges()

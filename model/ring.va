@@ -100,31 +100,43 @@ module ring(band0, band1, band2, band3, band4,
   parameter real tedge = 50e-12 from (0:inf);          // 10 to 90 %
   parameter real phase0 = 0.5;                         // cycles at time 0
   parameter real vlogic = 1.2 from (0:inf);            // code and clock high level
-  parameter real vsmooth = 0.02 from (0:inf);
   parameter real cphase = 1e-12 from (0:inf);
   parameter real tresolution = 0.1e-12 from (0:inf);  // step past each mid-level crossing
   parameter real fmin = 1e3 from (0:inf);
+  parameter real tcode = 4e-12 from (0:inf);           // step bound while a code input moves
 
   real b0, b1, b2, b3, b4;
   real q0, q1, q2, q3, r0, r1, r2, r3, r4, r5, r6, r7;
   real fband, kfine, fine, dt, dtable, dv, drift, freq, sharpness, cycles, to_crossing;
+  real moving, step;
 
+  // A code input counts in proportion to its voltage, so the frequency moves linearly
+  // along a bridge's ramp and the trapezoidal phase integral between the ramp's ends is
+  // exact. A sharp threshold inside a long step gave phase errors of several ps.
   analog function real level;
-    input v, vhigh, vsmooth;
-    real v, vhigh, vsmooth;
+    input v, vhigh;
+    real v, vhigh;
     begin
-      level = 0.5 * (1.0 + tanh((v - 0.5 * vhigh) / vsmooth));
+      level = min(max(v / vhigh, 0.0), 1.0);
+    end
+  endfunction
+
+  analog function real ramping;
+    input v, vhigh;
+    real v, vhigh;
+    begin
+      ramping = (v > 0.01 * vhigh && v < 0.99 * vhigh) ? 1.0 : 0.0;
     end
   endfunction
 
   analog begin
     // BAND WEIGHTS
     // Each band gets the product of its bit levels, so a code edge blends two entries.
-    b0 = level(V(band0), vlogic, vsmooth);
-    b1 = level(V(band1), vlogic, vsmooth);
-    b2 = level(V(band2), vlogic, vsmooth);
-    b3 = level(V(band3), vlogic, vsmooth);
-    b4 = level(V(band4), vlogic, vsmooth);
+    b0 = level(V(band0), vlogic);
+    b1 = level(V(band1), vlogic);
+    b2 = level(V(band2), vlogic);
+    b3 = level(V(band3), vlogic);
+    b4 = level(V(band4), vlogic);
     q0 = (1.0 - b1) * (1.0 - b0);
     q1 = (1.0 - b1) * b0;
     q2 = b1 * (1.0 - b0);
@@ -157,20 +169,44 @@ module ring(band0, band1, band2, band3, band4,
           + r7 * (q0 * k28 + q1 * k29 + q2 * k30 + q3 * k31);
 
     // FINE CODE
-    fine = level(V(fine0), vlogic, vsmooth);
-    fine = fine + 2.0 * level(V(fine1), vlogic, vsmooth);
-    fine = fine + 4.0 * level(V(fine2), vlogic, vsmooth);
-    fine = fine + 8.0 * level(V(fine3), vlogic, vsmooth);
-    fine = fine + 16.0 * level(V(fine4), vlogic, vsmooth);
-    fine = fine + 32.0 * level(V(fine5), vlogic, vsmooth);
-    fine = fine + 64.0 * level(V(fine6), vlogic, vsmooth);
-    fine = fine + 128.0 * level(V(fine7), vlogic, vsmooth);
-    fine = fine + 256.0 * level(V(fine8), vlogic, vsmooth);
-    fine = fine + 512.0 * level(V(fine9), vlogic, vsmooth);
-    fine = fine + 1024.0 * level(V(fine10), vlogic, vsmooth);
-    fine = fine + 2048.0 * level(V(fine11), vlogic, vsmooth);
-    fine = fine + 4096.0 * level(V(fine12), vlogic, vsmooth);
-    fine = fine + 8192.0 * level(V(fine13), vlogic, vsmooth);
+    fine = level(V(fine0), vlogic);
+    fine = fine + 2.0 * level(V(fine1), vlogic);
+    fine = fine + 4.0 * level(V(fine2), vlogic);
+    fine = fine + 8.0 * level(V(fine3), vlogic);
+    fine = fine + 16.0 * level(V(fine4), vlogic);
+    fine = fine + 32.0 * level(V(fine5), vlogic);
+    fine = fine + 64.0 * level(V(fine6), vlogic);
+    fine = fine + 128.0 * level(V(fine7), vlogic);
+    fine = fine + 256.0 * level(V(fine8), vlogic);
+    fine = fine + 512.0 * level(V(fine9), vlogic);
+    fine = fine + 1024.0 * level(V(fine10), vlogic);
+    fine = fine + 2048.0 * level(V(fine11), vlogic);
+    fine = fine + 4096.0 * level(V(fine12), vlogic);
+    fine = fine + 8192.0 * level(V(fine13), vlogic);
+
+    // CODE RAMPS
+    // The bridges set no breakpoint at the end of a ramp, so a step that ran far past it
+    // would integrate the frequency change wrongly. Steps stay short while a code moves.
+    moving = 0.0;
+    moving = moving + ramping(V(band0), vlogic);
+    moving = moving + ramping(V(band1), vlogic);
+    moving = moving + ramping(V(band2), vlogic);
+    moving = moving + ramping(V(band3), vlogic);
+    moving = moving + ramping(V(band4), vlogic);
+    moving = moving + ramping(V(fine0), vlogic);
+    moving = moving + ramping(V(fine1), vlogic);
+    moving = moving + ramping(V(fine2), vlogic);
+    moving = moving + ramping(V(fine3), vlogic);
+    moving = moving + ramping(V(fine4), vlogic);
+    moving = moving + ramping(V(fine5), vlogic);
+    moving = moving + ramping(V(fine6), vlogic);
+    moving = moving + ramping(V(fine7), vlogic);
+    moving = moving + ramping(V(fine8), vlogic);
+    moving = moving + ramping(V(fine9), vlogic);
+    moving = moving + ramping(V(fine10), vlogic);
+    moving = moving + ramping(V(fine11), vlogic);
+    moving = moving + ramping(V(fine12), vlogic);
+    moving = moving + ramping(V(fine13), vlogic);
 
     // FREQUENCY AND PHASE
     dt = V(tctl) - 27.0;
@@ -191,7 +227,10 @@ module ring(band0, band1, band2, band3, band4,
     // A threshold bridge only sees a crossing at the next time point, so the step is
     // bounded to land just past every mid-level crossing of clk.
     to_crossing = (floor(2.0 * cycles) + 1.0) / 2.0 - cycles;
-    $bound_step(to_crossing / freq + tresolution);
+    step = to_crossing / freq + tresolution;
+    if (moving > 0.0)
+      step = min(step, tcode);
+    $bound_step(step);
   end
 
 endmodule

@@ -147,13 +147,12 @@ def test_divider_tables_divide_by_n(n):
 # EVENTS
 
 def test_event_chain_sums_reference_terms():
-    text, files = loop_model.event_sources(
+    text = loop_model.event_sources(
         [{"kind": "ref_step", "at": 1e-6, "size": 200e-12},
          {"kind": "ref_modulation", "amplitude": 2e-12, "frequency": 1e6}], 1.2, 27.0)
     assert "vref_fnoise0 ref_fnoise ref_fn1 pwl(" in text
     assert "vref_fnoise1 ref_fn1 0 sin(" in text
     assert "vring_fnoise0 ring_fnoise 0 0" in text
-    assert not files
 
 
 @pytest.mark.parametrize("event", [
