@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots signoff check clean
+.PHONY: all deps logic model model-bench test rtl-test unit ring phases ratio divider loop plots signoff check clean
 
 all: logic model
 
@@ -45,6 +45,9 @@ test: unit rtl-test
 # BENCHES AT ONE CORNER
 ring phases ratio divider: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model-bench: deps logic model
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 loop: deps logic model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
