@@ -23,8 +23,8 @@ FIT_CODES = (FINE_MID - 4096, FINE_MID, FINE_MID + 4096)
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 DRIFT_SUPPLIES = (1.14, 1.26)
 START_CYCLES = 8           # ring settling after release
-CODE_CYCLES = 3            # ring settling after a fine code step
-COUNT_CYCLES = 4           # periods counted a code
+CODE_CYCLES = 2            # ring settling after a fine code step
+COUNT_CYCLES = 3           # periods counted a code
 RELEASE = 1e-9
 
 
@@ -326,7 +326,7 @@ PLACEHOLDER_L1M = -108.0     # dBc/Hz at 1 MHz, used only until the ring's own s
 PLACEHOLDER_CORNER = 300e3   # 1/f^3 corner
 RAMP_SETTLE = 4e-6
 RAMP_TIME = 40e-6
-RAMP_HOLD = 15e-6
+RAMP_HOLD = 20e-6
 STEP_AT = 6e-6
 STEP_EDGE = 10e-9
 STEP_HOLD = 30e-6

@@ -137,3 +137,18 @@ Fitted lock code misses the loop's own (open)
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+
+Model
+-----
+
+Phase error of several ps at every large code change of the model ring
+   The ring model read its code inputs through a sharp threshold halfway along the bridge's 100 ps ramp, and the bridge sets no breakpoint at the ramp's end, so one long time step carried the whole frequency change and the trapezoidal phase integral was off by up to 10 ps. The first divided edge after a preset load moved erratically with the ring's starting phase. Fix: each code input counts in proportion to its voltage, and the ring bounds its step to 4 ps while any code input is between its levels.
+
+Recorded edge times off by up to 1.3 ps
+   Edges were read from analog traces written by wrdata, which interpolated across steps of up to 300 ps, and digital nodes came through bridges whose 2 ps ramps had no time point inside. Fix: the model records the digital nodes' event times with eprint, which are exact to the ring's 0.1 ps step past each crossing.
+
+Injected ring noise integrated with errors above the noise itself
+   A file source interpolates its samples without breakpoints, so steps straddled the kinks and the phase integral picked up tens of fs every ns. Fix: the noise is a PWL voltage source with 10 ns samples, whose corners are breakpoints.
+
+Jitter transfer read from the loop's own wander
+   With the ring's noise injected, the tracking loop wanders by 10 to 30 ps rms, so a lock-in on a 2 ps tone read gains of 1 to 4 at low frequencies. Fix: every tone is run twice with the same seeded noise, once without the modulation, and the divided edges of the two runs are subtracted before the lock-in.
