@@ -331,6 +331,7 @@ STEP_AT = 6e-6
 STEP_EDGE = 10e-9
 STEP_HOLD = 30e-6
 FINE_TOP = (1 << loop_model.FINE_BITS) - 1
+TRACK_STATE = 7              # sequencer state of the tracking gear
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
 
 
@@ -375,15 +376,29 @@ def cold_starts(folder, ring, timing, temp, vdd, log):
     return worst, misses, cpu
 
 
-def ring_phase_noise(log):
-    """(L(f) in dBc/Hz, placeholder) for the ring at this corner"""
+def ring_noise(folder, header, netlist, vdd, ring, temp, log):
+    """(budget result or None, sample function, cpu). Without model/noise_budget.py the
+    placeholder spectrum stands in, and no figure may come from it."""
     try:
         import noise_budget
     except ImportError:
         log(f"ring noise: placeholder L(1 MHz) = {PLACEHOLDER_L1M:g} dBc/Hz, 1/f^3 corner "
             f"{PLACEHOLDER_CORNER / 1e3:g} kHz")
-        return placeholder_noise, True
-    return noise_budget.ring_phase_noise, False
+
+        def placeholder(step, count, seed):
+            return loop_model.frequency_noise(placeholder_noise, TARGET_HZ, step, count, seed)
+        return None, placeholder, 0.0
+    band, fine = lock_codes(ring, TARGET_HZ, temp, vdd)
+    try:
+        result = noise_budget.run_budget(folder / "noise", header, netlist, vdd, band, fine, log=log)
+    except noise_budget.NoiseBudgetError as error:
+        raise BenchError(f"noise budget: {error}") from None
+    log(f"ring noise at band {band}, fine {fine}: L(1 MHz) {result['l_1mhz_dbc']:.1f} dBc/Hz, "
+        f"1/f^3 corner {result['corner_hz'] / 1e3:.0f} kHz, led by {result['dominant']}")
+
+    def samples(step, count, seed):
+        return noise_budget.frequency_noise_samples(result, step, count, seed)
+    return result, samples, float(sum(result["cpu_s"].values()))
 
 
 def placeholder_noise(frequencies):
@@ -399,20 +414,19 @@ def lock_in(times, values, frequency):
     return complex(cosine, -sine)
 
 
-def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, log):
-    """|H| at each modulation frequency. Each tone is run twice with the same ring noise,
-    with and without the modulation, and the divided clock's edges of the two runs are
-    subtracted, so the wander that the noise alone causes drops out. The loop starts in
-    the tracking gear at its lock codes."""
-    gains, cpu = {}, 0.0
+def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
+    """({tone: |H|}, [tones where the loop left lock], cpu). Each tone is run twice with
+    the same ring noise, with and without the modulation, and the divided clock's edges of
+    the two runs are subtracted, so the wander that the noise alone causes drops out. The
+    loop starts in the tracking gear at its lock codes."""
+    gains, lost, cpu = {}, [], 0.0
     schedule = start_schedule(ring, 8, temp, vdd, cold=False)
     for index, frequency in enumerate(MODULATION_HZ):
         record = max(TRANSFER_RECORD, TRANSFER_PERIODS / frequency)
         stop = TRANSFER_SETTLE + record
         count = int(np.ceil(stop / NOISE_STEP)) + 2
         noise = {"kind": "ring_noise", "step": NOISE_STEP,
-                 "values": loop_model.frequency_noise(phase_noise, 8 * REF_HZ, NOISE_STEP, count,
-                                                      NOISE_SEED + index)}
+                 "values": noise_samples(NOISE_STEP, count, NOISE_SEED + index)}
         tone = {"kind": "ref_modulation", "amplitude": MODULATION, "frequency": frequency}
         edges = {}
         for name, events in (("tone", [tone, noise]), ("quiet", [noise])):
@@ -422,13 +436,18 @@ def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, log):
             cpu += result.cpu
             ref_times, errors = measure.phase_error(result.ref_edges(), result.div_edges())
             keep = ref_times > TRANSFER_SETTLE
-            if keep.sum() < 50 or np.max(np.abs(errors[keep])) > 1e-9:
-                raise BenchError(f"transfer at {frequency / 1e6:g} MHz ({name}): the loop is "
-                                 f"not in lock over the record")
-            edges[name] = (ref_times[keep], errors[keep], result.cpu)
+            edges[name] = (ref_times[keep], errors[keep], result.cpu,
+                           bool(np.all(result.signal("state")[result.times > TRANSFER_SETTLE]
+                                       == TRACK_STATE)))
+        (times, errors, used, tracked), (quiet_times, quiet_errors, quiet_used, quiet_tracked) = \
+            edges["tone"], edges["quiet"]
+        if not (tracked and quiet_tracked) or times.size < 50:
+            log(f"transfer {frequency / 1e6:g} MHz: the loop left the tracking gear, rms phase "
+                f"error {np.std(errors) * 1e12:.1f} ps, cpu {used + quiet_used:.1f} s")
+            lost.append(frequency)
+            continue
 
         # Edges of the two runs pair up by reference cycle
-        (times, errors, used), (quiet_times, quiet_errors, quiet_used) = edges["tone"], edges["quiet"]
         cycles = np.rint((times - times[0]) * REF_HZ).astype(int)
         quiet_cycles = np.rint((quiet_times - times[0]) * REF_HZ).astype(int)
         common, mine, theirs = np.intersect1d(cycles, quiet_cycles, return_indices=True)
@@ -440,7 +459,7 @@ def jitter_transfer(folder, ring, timing, temp, vdd, phase_noise, log):
         log(f"transfer {frequency / 1e6:g} MHz: |H| {abs(gain):.3f}, phase "
             f"{np.degrees(np.angle(gain)):.0f} deg, rms phase error {np.std(errors) * 1e12:.2f} ps, "
             f"cpu {used + quiet_used:.1f} s")
-    return gains, cpu
+    return gains, lost, cpu
 
 
 def bandwidth(gains):
@@ -528,13 +547,11 @@ def supply_steps(folder, ring, timing, temp, cold, log):
 
 # RANDOM JITTER
 
-def random_jitter(gains, log):
-    try:
-        import noise_budget
-    except ImportError:
-        log("rj_200: model/noise_budget.py is not in the tree, no figure")
-        return None
-    return noise_budget.rj_200_ps(gains)
+def random_jitter(budget, width):
+    """rj of the 200 MHz output from the ring's spectrum through a second-order loop of
+    the measured tracking bandwidth"""
+    import noise_budget
+    return noise_budget.rj_ps(budget, width, order=2)
 
 
 def main():
@@ -590,25 +607,30 @@ def main():
         print(f"lock_cpu_s = {cpu:.0f}")
 
     # JITTER TRANSFER AND RANDOM JITTER
-    phase_noise, placeholder = ring_phase_noise(log)
-    transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
-                     phase_noise, log)
-    if transfer is not None:
-        gains, cpu = transfer
-        summary["transfer"] = {"gains": {f"{f:g}": g for f, g in gains.items()}, "cpu": cpu,
-                               "placeholder_noise": placeholder}
-        width = bandwidth(gains)
-        if width is None:
-            log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
-        elif placeholder:
-            log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
-        else:
-            print(f"track_bw_mhz = {width / 1e6:.3f}")
-        print(f"track_cpu_s = {cpu:.0f}")
-        if not placeholder:
-            jitter = stage("rj_200", random_jitter, gains, log)
-            if jitter is not None:
-                print(f"rj_200_ps = {jitter:.2f}")
+    noise = stage("ring noise", ring_noise, folder, header, netlist, vdd, ring, temp, log)
+    if noise is not None:
+        budget, samples, cpu = noise
+        print(f"noise_cpu_s = {cpu:.0f}")
+        transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
+                         samples, log)
+        if transfer is not None:
+            gains, lost, cpu = transfer
+            summary["transfer"] = {"gains": {f"{f:g}": g for f, g in gains.items()},
+                                   "lost": lost, "cpu": cpu, "placeholder_noise": budget is None}
+            width = None if lost else bandwidth(gains)
+            if lost:
+                log("track_bw_mhz: no figure, the loop left the tracking gear at "
+                    + ", ".join(f"{f / 1e6:g} MHz" for f in lost))
+            elif width is None:
+                log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
+            elif budget is None:
+                log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
+            else:
+                print(f"track_bw_mhz = {width / 1e6:.3f}")
+                jitter = stage("rj_200", random_jitter, budget, width)
+                if jitter is not None:
+                    print(f"rj_200_ps = {jitter:.2f}")
+            print(f"track_cpu_s = {cpu:.0f}")
 
     # TEMPERATURE AND SUPPLY
     ramps = stage("temperature ramps", temperature_ramps, model_folder, ring, timing, vdd,
