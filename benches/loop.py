@@ -25,7 +25,7 @@ TARGET_HZ = N_DIV * REF_HZ
 SUPPLY_OHMS = 0.5
 OUTPUT_LOAD = "100f"
 PHASE_LOAD = "15f"           # interpolator input, on the ring's unused odd phases
-FIT_CODES = (1536, 2560)
+FIT_CODES = (6144, 10240)
 SETTLE_CYCLES = 140
 SETTLE_TOLERANCE = 20e-12
 TRANSISTOR_CYCLES = 10
@@ -92,22 +92,12 @@ def oscillator(vdd, ring_rst, div_rst, loaded=True):
     # divider, loaded as in the loop
     text = f"""vsupply supply 0 {vdd}
 rsupply supply vdd {SUPPLY_OHMS}
-xbias vdd iref vdd 0 bias
-xband {bits('band', 5)} iref ictl vdd 0 dac_band
-xfine {bits('fine', 12)} ictl vdd 0 dac_fine
-xring ictl {ring_rst} d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
+xosc vdd {bits('band', 5)} {bits('fine', 14)} {ring_rst} d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
 """
     if not loaded:
         return text + "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in range(0, 360, 45))
-    text += f"""xdta_bias icopy vbp vbn vdd 0 dta_bias
-xinterp0 d0 d90 vbp vbn p0 p1 p2 vdd 0 interp_block
-xinterp1 d90 d180 vbp vbn p3 p4 p5 vdd 0 interp_block
-xinterp2 d180 d270 vbp vbn p6 p7 p8 vdd 0 interp_block
-xinterp3 d270 d0 vbp vbn p9 p10 p11 vdd 0 interp_block
-"""
-    text += "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in (45, 135, 225, 315))
-    text += f"xdivider d0 n0 n1 {div_rst} div state0 state1 state2 vdd 0 divider\n"
-    return text
+    return text + (f"xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 {div_rst} div state0 state1 state2 "
+                   f"{bits('p', 12)} vdd 0 phase_loads\n")
 
 
 def release(name, node, at, vdd):
@@ -129,7 +119,7 @@ def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True):
 {oscillator(vdd, 'ring_rst', 'div_rst', loaded)}
 {release('ring_rst', 'ring_rst', start, vdd)}
 {release('div_rst', 'div_rst', start - 1e-9, vdd)}
-{code_sources('band', 5, band, vdd)}{code_sources('fine', 12, fine, vdd)}vn0 n0 0 0
+{code_sources('band', 5, band, vdd)}{code_sources('fine', 14, fine, vdd)}vn0 n0 0 0
 vn1 n1 0 {vdd}
 .options method=trap
 .control
@@ -156,9 +146,9 @@ quit
 
 def fit_ring(folder, header, netlist, vdd, log):
     cpu = 0.0
-    low, _, used = ring_run(folder, header, netlist, 0, 2048, vdd, "fit_band0", loaded=False)
+    low, _, used = ring_run(folder, header, netlist, 0, 8192, vdd, "fit_band0", loaded=False)
     cpu += used
-    high, _, used = ring_run(folder, header, netlist, 31, 2048, vdd, "fit_band31", loaded=False)
+    high, _, used = ring_run(folder, header, netlist, 31, 8192, vdd, "fit_band31", loaded=False)
     cpu += used
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
     log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen")
@@ -177,9 +167,9 @@ def fit_ring(folder, header, netlist, vdd, log):
             raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
         fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
         log(f"fit: band {band}, {f_a / 1e6:.3f} MHz at fine {code_a}, {f_b / 1e6:.3f} MHz at fine {code_b}")
-        if 256 <= fine <= 3840:
+        if 1024 <= fine <= 15360:
             break
-        band = int(np.clip(band + (1 if fine > 3840 else -1), 0, 31))
+        band = int(np.clip(band + (1 if fine > 15360 else -1), 0, 31))
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
 
@@ -197,7 +187,7 @@ def fit_ring(folder, header, netlist, vdd, log):
 # SETTLING RUN
 
 def settling_run(folder, fit, log):
-    f_mid = fit["frequency"] + (2048 - fit["measured_fine"]) * fit["slope"]
+    f_mid = fit["frequency"] + (8192 - fit["measured_fine"]) * fit["slope"]
     ring = {"f0": f_mid, "kband": 0.0, "kfine": fit["slope"] / f_mid}
     report = model.run_loop(folder / "settle", ring, N_DIV, fit["band"], fit["fine"],
                             200e-12, SETTLE_CYCLES)

@@ -28,29 +28,38 @@ vfine8 fine8 0 {vdd*fcode}
 vfine9 fine9 0 {vdd*fcode}
 vfine10 fine10 0 {vdd*fcode}
 vfine11 fine11 0 {vdd*fcode}
+vfine12 fine12 0 {vdd*fcode}
+vfine13 fine13 0 {vdd*fcode}
+vn0 n0 0 0
+vn1 n1 0 {vdd}
+vdiv_rst div_rst 0 0
 
-* OSCILLATOR CORE
-xbias en iref vdd 0 bias
-xband band0 band1 band2 band3 band4 iref ictl vdd 0 dac_band
-xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 ictl vdd 0 dac_fine
-xring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
-
-* LOADS
-* 12 fF estimated interpolator or dummy input on every phase, 4 fF more for the divider clock on d0
-c0 d0 0 16f
-c45 d45 0 12f
-c90 d90 0 12f
-c135 d135 0 12f
-c180 d180 0 12f
-c225 d225 0 12f
-c270 d270 0 12f
-c315 d315 0 12f
-xicopyload icopy icopy 0 0 sg13_lv_nmos w=4u l=1u
+* OSCILLATOR AND ITS LOADS
+.include $ROOT/circuits/oscillator.sp
+.include $ROOT/circuits/phase_loads.sp
+.include $ROOT/circuits/interp_block.sp
+.include $ROOT/circuits/divider.sp
+xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
+xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 div_rst div state0 state1 state2
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd 0 phase_loads
+cp0 p0 0 15f
+cp1 p1 0 15f
+cp2 p2 0 15f
+cp3 p3 0 15f
+cp4 p4 0 15f
+cp5 p5 0 15f
+cp6 p6 0 15f
+cp7 p7 0 15f
+cp8 p8 0 15f
+cp9 p9 0 15f
+cp10 p10 0 15f
+cp11 p11 0 15f
 
 .control
 set noaskquit
 set comma = ","
-echo 'band,f_fine0_mhz,f_fine4095_mhz' > tuning.csv
+echo 'band,f_fine0_mhz,f_fine16383_mhz' > tuning.csv
 
 * period guess for the first run, generous for the slow corner
 let guess = 16n
@@ -100,8 +109,8 @@ while b < 32
     let k = k + 1
   end
   let fine0 = f0[b]
-  let fine4095 = f1[b]
-  echo $&b$comma$&fine0$comma$&fine4095 >> tuning.csv
+  let fine16383 = f1[b]
+  echo $&b$comma$&fine0$comma$&fine16383 >> tuning.csv
   let b = b + 1
 end
 

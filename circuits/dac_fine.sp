@@ -1,94 +1,361 @@
-.subckt dac_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 ictl vdd vss
+.subckt dac_fine band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
 
-* REFERENCE FROM ICTL
-* The copy takes under 1 % of the ring's ictl diode current, so the fine current scales with the band.
-* Loop gain stays near 0.1 at full code.
-xcopy ref ictl vdd vdd sg13_lv_pmos w=0.15u l=2.2u  $ narrow and long for a small ratio, sets the span
-xref ref ref vss vss sg13_lv_nmos w=9.6u l=1u ng=32  $ 0.3/1 um fingers, one finger is 16 LSB
+* BAND REPLICA
+* A half-width copy of dac_band sets the fine reference, so the fine span follows the band
+* current and no fine code reaches back into its own reference.
+xrbase nrbase iref vss vss sg13_lv_nmos w=4.5u l=2u ng=18  $ dac_band fingers at half width
+xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
+xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.25u l=2u ng=1
+xrsink1 nr1 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=2
+xrsink2 nr2 iref vss vss sg13_lv_nmos w=1u l=2u ng=4
+xrsink3 nr3 iref vss vss sg13_lv_nmos w=2u l=2u ng=8
+xrsink4 nr4 iref vss vss sg13_lv_nmos w=4u l=2u ng=16
+xrswitch0 fref band0 nr0 vss sg13_lv_nmos w=0.3u l=0.13u
+xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
+xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
+xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=1u l=0.13u
+xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=2u l=0.13u
+xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=8  $ eight elements, so one element is a sixteenth of the band current
 
-* THERMOMETER SEGMENTS
-* One segment is 256 LSB. fine11..fine8 are decoded by the series and parallel switches above
-* each sink, so segment k conducts exactly when the upper code is k or more.
-xseg1 s1 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16  $ 16 fingers, same finger as the reference
-xseg2 s2 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg3 s3 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg4 s4 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg5 s5 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg6 s6 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg7 s7 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg8 h ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg9 s9 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg10 s10 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg11 s11 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg12 s12 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg13 s13 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg14 s14 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
-xseg15 s15 ref vss vss sg13_lv_nmos w=4.8u l=1u ng=16
+* BIASES
+xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u  $ one element current
+xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=1u  $ same density as the output diode at mid code
+xn3copy nlow fref vdd vdd sg13_lv_pmos w=16u l=4u
+xnlow nlow nlow vss vss sg13_lv_nmos w=24u l=1u ng=4  $ four times nbias, about 60 mV lower
+xvbcsink vbc nbias vss vss sg13_lv_nmos w=6u l=1u
+xvbc vbc vbc vdd vdd sg13_lv_pmos w=1u l=1.5u  $ W/L a sixth of the element leaves it about 0.2 V
 
-* DECODE, SEGMENTS 1 TO 7
-* fine11 bypasses every switch of this group, so all seven conduct when it is high.
-xt1a ictl fine11 s1 vss sg13_lv_nmos w=0.3u l=0.13u  $ switches carry under 4 uA
-xt1b ictl fine10 s1 vss sg13_lv_nmos w=0.3u l=0.13u
-xt1c ictl fine9 s1 vss sg13_lv_nmos w=0.3u l=0.13u
-xt1d ictl fine8 s1 vss sg13_lv_nmos w=0.3u l=0.13u
-xt2a ictl fine11 s2 vss sg13_lv_nmos w=0.3u l=0.13u
-xt2b ictl fine10 s2 vss sg13_lv_nmos w=0.3u l=0.13u
-xt2c ictl fine9 s2 vss sg13_lv_nmos w=0.3u l=0.13u
-xt3a ictl fine11 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xt3b ictl fine10 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xt3c ictl fine9 t3 vss sg13_lv_nmos w=0.3u l=0.13u
-xt3d t3 fine8 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xt4a ictl fine11 s4 vss sg13_lv_nmos w=0.3u l=0.13u
-xt4b ictl fine10 s4 vss sg13_lv_nmos w=0.3u l=0.13u
-xt5a s4 fine11 s5 vss sg13_lv_nmos w=0.3u l=0.13u
-xt5b s4 fine9 s5 vss sg13_lv_nmos w=0.3u l=0.13u
-xt5c s4 fine8 s5 vss sg13_lv_nmos w=0.3u l=0.13u
-xt6a s4 fine11 s6 vss sg13_lv_nmos w=0.3u l=0.13u
-xt6b s4 fine9 s6 vss sg13_lv_nmos w=0.3u l=0.13u
-xt7a s6 fine11 s7 vss sg13_lv_nmos w=0.3u l=0.13u
-xt7b s6 fine8 s7 vss sg13_lv_nmos w=0.3u l=0.13u
+* COARSE ELEMENTS
+xelement0 e0 fref vdd vdd sg13_lv_pmos w=16u l=4u  $ 1024 LSB each, long for output resistance
+xelement1 e1 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement2 e2 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement3 e3 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement4 e4 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement5 e5 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement6 e6 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement7 e7 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement8 e8 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement9 e9 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement10 e10 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement11 e11 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement12 e12 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement13 e13 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement14 e14 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xelement15 e15 fref vdd vdd sg13_lv_pmos w=16u l=4u
+xcascode0 c0 vbc e0 vdd sg13_lv_pmos w=32u l=4u  $ holds the element drain whatever the route
+xcascode1 c1 vbc e1 vdd sg13_lv_pmos w=32u l=4u
+xcascode2 c2 vbc e2 vdd sg13_lv_pmos w=32u l=4u
+xcascode3 c3 vbc e3 vdd sg13_lv_pmos w=32u l=4u
+xcascode4 c4 vbc e4 vdd sg13_lv_pmos w=32u l=4u
+xcascode5 c5 vbc e5 vdd sg13_lv_pmos w=32u l=4u
+xcascode6 c6 vbc e6 vdd sg13_lv_pmos w=32u l=4u
+xcascode7 c7 vbc e7 vdd sg13_lv_pmos w=32u l=4u
+xcascode8 c8 vbc e8 vdd sg13_lv_pmos w=32u l=4u
+xcascode9 c9 vbc e9 vdd sg13_lv_pmos w=32u l=4u
+xcascode10 c10 vbc e10 vdd sg13_lv_pmos w=32u l=4u
+xcascode11 c11 vbc e11 vdd sg13_lv_pmos w=32u l=4u
+xcascode12 c12 vbc e12 vdd sg13_lv_pmos w=32u l=4u
+xcascode13 c13 vbc e13 vdd sg13_lv_pmos w=32u l=4u
+xcascode14 c14 vbc e14 vdd sg13_lv_pmos w=32u l=4u
+xcascode15 c15 vbc e15 vdd sg13_lv_pmos w=32u l=4u
 
-* DECODE, SEGMENTS 8 TO 15
-xt8 ictl fine11 h vss sg13_lv_nmos w=0.6u l=0.13u  $ carries up to eight segments
-xt9a h fine10 s9 vss sg13_lv_nmos w=0.3u l=0.13u
-xt9b h fine9 s9 vss sg13_lv_nmos w=0.3u l=0.13u
-xt9c h fine8 s9 vss sg13_lv_nmos w=0.3u l=0.13u
-xt10a h fine10 s10 vss sg13_lv_nmos w=0.3u l=0.13u
-xt10b h fine9 s10 vss sg13_lv_nmos w=0.3u l=0.13u
-xt11a h fine10 s11 vss sg13_lv_nmos w=0.3u l=0.13u
-xt11b h fine9 t11 vss sg13_lv_nmos w=0.3u l=0.13u
-xt11c t11 fine8 s11 vss sg13_lv_nmos w=0.3u l=0.13u
-xt12 h fine10 s12 vss sg13_lv_nmos w=0.3u l=0.13u
-xt13a s12 fine9 s13 vss sg13_lv_nmos w=0.3u l=0.13u
-xt13b s12 fine8 s13 vss sg13_lv_nmos w=0.3u l=0.13u
-xt14 s12 fine9 s14 vss sg13_lv_nmos w=0.3u l=0.13u
-xt15 s14 fine8 s15 vss sg13_lv_nmos w=0.3u l=0.13u
+* PEDESTALS
+xpedout pout fref vdd vdd sg13_lv_pmos w=64u l=4u ng=4  $ four elements keep the output diode fast at code 0
+xpedoutc out vbc pout vdd sg13_lv_pmos w=128u l=4u ng=4
+xpeddump pdump fref vdd vdd sg13_lv_pmos w=64u l=4u ng=4
+xpeddumpc dump vbc pdump vdd sg13_lv_pmos w=128u l=4u ng=4
 
-* BINARY BITS 4 TO 7
-xbit4 n4 ref vss vss sg13_lv_nmos w=0.3u l=1u ng=1  $ 16 LSB a finger
-xbit5 n5 ref vss vss sg13_lv_nmos w=0.6u l=1u ng=2
-xbit6 n6 ref vss vss sg13_lv_nmos w=1.2u l=1u ng=4
-xbit7 n7 ref vss vss sg13_lv_nmos w=2.4u l=1u ng=8
-xon4 ictl fine4 n4 vss sg13_lv_nmos w=0.3u l=0.13u
-xon5 ictl fine5 n5 vss sg13_lv_nmos w=0.3u l=0.13u
-xon6 ictl fine6 n6 vss sg13_lv_nmos w=0.3u l=0.13u
-xon7 ictl fine7 n7 vss sg13_lv_nmos w=0.3u l=0.13u
+* COARSE ROUTER
+* Elements below fine[13:10] go to out, the element at it feeds the middle splitter and the
+* rest go to dump. Each element's own current is divided below it, so the step at every
+* coarse boundary is positive whatever the element mismatch.
+xcoarse0 out fine10_b c0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse1 as1_0 fine10 c0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse2 as1_0 fine10_b c1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse3 ad1_0 fine10 c1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse4 ao1_1 fine10_b c2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse5 as1_1 fine10 c2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse6 as1_1 fine10_b c3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse7 ad2_0 fine10 c3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse8 ao2_1 fine10_b c4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse9 as1_2 fine10 c4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse10 as1_2 fine10_b c5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse11 ad1_2 fine10 c5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse12 ao1_3 fine10_b c6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse13 as1_3 fine10 c6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse14 as1_3 fine10_b c7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse15 ad3_0 fine10 c7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse16 ao3_1 fine10_b c8 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse17 as1_4 fine10 c8 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse18 as1_4 fine10_b c9 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse19 ad1_4 fine10 c9 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse20 ao1_5 fine10_b c10 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse21 as1_5 fine10 c10 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse22 as1_5 fine10_b c11 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse23 ad2_2 fine10 c11 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse24 ao2_3 fine10_b c12 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse25 as1_6 fine10 c12 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse26 as1_6 fine10_b c13 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse27 ad1_6 fine10 c13 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse28 ao1_7 fine10_b c14 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse29 as1_7 fine10 c14 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse30 as1_7 fine10_b c15 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse31 dump fine10 c15 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse32 out fine11_b as1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse33 as2_0 fine11 as1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse34 out fine11_b ad1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse35 ad2_0 fine11 ad1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse36 out fine11_b ao1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse37 ad2_0 fine11 ao1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse38 as2_0 fine11_b as1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse39 ad2_0 fine11 as1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse40 ao2_1 fine11_b as1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse41 as2_1 fine11 as1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse42 ao2_1 fine11_b ad1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse43 ad3_0 fine11 ad1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse44 ao2_1 fine11_b ao1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse45 ad3_0 fine11 ao1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse46 as2_1 fine11_b as1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse47 ad3_0 fine11 as1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse48 ao3_1 fine11_b as1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse49 as2_2 fine11 as1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse50 ao3_1 fine11_b ad1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse51 ad2_2 fine11 ad1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse52 ao3_1 fine11_b ao1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse53 ad2_2 fine11 ao1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse54 as2_2 fine11_b as1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse55 ad2_2 fine11 as1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse56 ao2_3 fine11_b as1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse57 as2_3 fine11 as1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse58 ao2_3 fine11_b ad1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse59 dump fine11 ad1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse60 ao2_3 fine11_b ao1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse61 dump fine11 ao1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse62 as2_3 fine11_b as1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse63 dump fine11 as1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xcoarse64 out fine12_b as2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse65 as3_0 fine12 as2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse66 out fine12_b ad2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse67 ad3_0 fine12 ad2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse68 out fine12_b ao2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse69 ad3_0 fine12 ao2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse70 as3_0 fine12_b as2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse71 ad3_0 fine12 as2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse72 ao3_1 fine12_b as2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse73 as3_1 fine12 as2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse74 ao3_1 fine12_b ad2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse75 dump fine12 ad2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse76 ao3_1 fine12_b ao2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse77 dump fine12 ao2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse78 as3_1 fine12_b as2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse79 dump fine12 as2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xcoarse80 out fine13_b as3_0 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse81 s2 fine13 as3_0 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse82 out fine13_b ad3_0 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse83 dump fine13 ad3_0 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse84 out fine13_b ao3_1 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse85 dump fine13 ao3_1 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse86 s2 fine13_b as3_1 vdd sg13_lv_pmos w=4u l=0.13u
+xcoarse87 dump fine13 as3_1 vdd sg13_lv_pmos w=4u l=0.13u
 
-* LSB REFERENCE
-* One reference finger is turned around through a PMOS mirror into a 16-finger diode,
-* which gives 1 LSB a finger for the lowest four bits.
-xtap lsbp ref vss vss sg13_lv_nmos w=0.3u l=1u ng=1  $ 16 LSB
-xlsbp lsbp lsbp vdd vdd sg13_lv_pmos w=0.3u l=1u  $ 1:1 turnaround
-xlsbc lsb lsbp vdd vdd sg13_lv_pmos w=0.3u l=1u
-xlsb lsb lsb vss vss sg13_lv_nmos w=4.8u l=1u ng=16  $ 16 fingers, 1 LSB each
+* MIDDLE SPLITTER
+* The parts share one well at s2, which lowers their threshold and saves headroom.
+xpart0 m0 nbias s2 s2 sg13_lv_pmos w=4u l=4u  $ 64 LSB each, weak inversion for headroom
+xpart1 m1 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart2 m2 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart3 m3 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart4 m4 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart5 m5 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart6 m6 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart7 m7 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart8 m8 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart9 m9 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart10 m10 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart11 m11 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart12 m12 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart13 m13 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart14 m14 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpart15 m15 nbias s2 s2 sg13_lv_pmos w=4u l=4u
+xpartend dump nbias s2 s2 sg13_lv_pmos w=0.3u l=12u  $ about 1.5 LSB, never routed
 
-* BINARY BITS 0 TO 3
-xbit0 n0 lsb vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xbit1 n1 lsb vss vss sg13_lv_nmos w=0.6u l=1u ng=2
-xbit2 n2 lsb vss vss sg13_lv_nmos w=1.2u l=1u ng=4
-xbit3 n3 lsb vss vss sg13_lv_nmos w=2.4u l=1u ng=8
-xon0 ictl fine0 n0 vss sg13_lv_nmos w=0.3u l=0.13u
-xon1 ictl fine1 n1 vss sg13_lv_nmos w=0.3u l=0.13u
-xon2 ictl fine2 n2 vss sg13_lv_nmos w=0.3u l=0.13u
-xon3 ictl fine3 n3 vss sg13_lv_nmos w=0.3u l=0.13u
+* MIDDLE ROUTER
+* Same routing on fine[9:6]. NMOS switches put every part routed to out or dump at that
+* node's voltage, whatever its path. The switches towards s3 carry a PMOS as well, because
+* s3 sits too high for an NMOS alone at the slow cold corner.
+xmiddle0 m0 fine6 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle1 m0 fine6_b bs1_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle2 bs1_0 fine6 m0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle3 m1 fine6 bs1_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle4 bs1_0 fine6_b m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle5 m1 fine6_b bd1_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle6 m2 fine6 bo1_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle7 m2 fine6_b bs1_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle8 bs1_1 fine6 m2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle9 m3 fine6 bs1_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle10 bs1_1 fine6_b m3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle11 m3 fine6_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle12 m4 fine6 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle13 m4 fine6_b bs1_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle14 bs1_2 fine6 m4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle15 m5 fine6 bs1_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle16 bs1_2 fine6_b m5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle17 m5 fine6_b bd1_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle18 m6 fine6 bo1_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle19 m6 fine6_b bs1_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle20 bs1_3 fine6 m6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle21 m7 fine6 bs1_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle22 bs1_3 fine6_b m7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle23 m7 fine6_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle24 m8 fine6 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle25 m8 fine6_b bs1_4 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle26 bs1_4 fine6 m8 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle27 m9 fine6 bs1_4 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle28 bs1_4 fine6_b m9 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle29 m9 fine6_b bd1_4 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle30 m10 fine6 bo1_5 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle31 m10 fine6_b bs1_5 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle32 bs1_5 fine6 m10 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle33 m11 fine6 bs1_5 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle34 bs1_5 fine6_b m11 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle35 m11 fine6_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle36 m12 fine6 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle37 m12 fine6_b bs1_6 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle38 bs1_6 fine6 m12 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle39 m13 fine6 bs1_6 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle40 bs1_6 fine6_b m13 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle41 m13 fine6_b bd1_6 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle42 m14 fine6 bo1_7 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle43 m14 fine6_b bs1_7 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle44 bs1_7 fine6 m14 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle45 m15 fine6 bs1_7 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle46 bs1_7 fine6_b m15 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle47 m15 fine6_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle48 bs1_0 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle49 bs1_0 fine7_b bs2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle50 bs2_0 fine7 bs1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle51 bd1_0 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle52 bd1_0 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle53 bo1_1 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle54 bo1_1 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle55 bs1_1 fine7 bs2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle56 bs2_0 fine7_b bs1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle57 bs1_1 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle58 bs1_2 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle59 bs1_2 fine7_b bs2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle60 bs2_1 fine7 bs1_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle61 bd1_2 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle62 bd1_2 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle63 bo1_3 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle64 bo1_3 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle65 bs1_3 fine7 bs2_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle66 bs2_1 fine7_b bs1_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle67 bs1_3 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle68 bs1_4 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle69 bs1_4 fine7_b bs2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle70 bs2_2 fine7 bs1_4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle71 bd1_4 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle72 bd1_4 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle73 bo1_5 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle74 bo1_5 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle75 bs1_5 fine7 bs2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle76 bs2_2 fine7_b bs1_5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle77 bs1_5 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle78 bs1_6 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle79 bs1_6 fine7_b bs2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle80 bs2_3 fine7 bs1_6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle81 bd1_6 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle82 bd1_6 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle83 bo1_7 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle84 bo1_7 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle85 bs1_7 fine7 bs2_3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle86 bs2_3 fine7_b bs1_7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle87 bs1_7 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle88 bs2_0 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle89 bs2_0 fine8_b bs3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle90 bs3_0 fine8 bs2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle91 bd2_0 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle92 bd2_0 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle93 bo2_1 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle94 bo2_1 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle95 bs2_1 fine8 bs3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle96 bs3_0 fine8_b bs2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle97 bs2_1 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle98 bs2_2 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle99 bs2_2 fine8_b bs3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle100 bs3_1 fine8 bs2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle101 bd2_2 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle102 bd2_2 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle103 bo2_3 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle104 bo2_3 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle105 bs2_3 fine8 bs3_1 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle106 bs3_1 fine8_b bs2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle107 bs2_3 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle108 bs3_0 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle109 bs3_0 fine9_b s3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle110 s3 fine9 bs3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle111 bd3_0 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle112 bd3_0 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle113 bo3_1 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle114 bo3_1 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle115 bs3_1 fine9 s3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmiddle116 s3 fine9_b bs3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmiddle117 bs3_1 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+
+* FINE SPLITTER
+* Binary on fine[5:0], one unit finger throughout, so weights hold across corners.
+xsplit0 n0 nlow s3 s3 sg13_lv_pmos w=2u l=4u ng=1  $ unit sized for the 32 LSB carry under mismatch
+xsplit1 n1 nlow s3 s3 sg13_lv_pmos w=4u l=4u ng=2
+xsplit2 n2 nlow s3 s3 sg13_lv_pmos w=8u l=4u ng=4
+xsplit3 n3 nlow s3 s3 sg13_lv_pmos w=16u l=4u ng=8
+xsplit4 n4 nlow s3 s3 sg13_lv_pmos w=32u l=4u ng=16
+xsplit5 n5 nlow s3 s3 sg13_lv_pmos w=64u l=4u ng=32
+xsplitend dump nlow s3 s3 sg13_lv_pmos w=2u l=4u ng=1
+xon0 n0 fine0 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff0 n0 fine0_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xon1 n1 fine1 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff1 n1 fine1_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xon2 n2 fine2 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff2 n2 fine2_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xon3 n3 fine3 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff3 n3 fine3_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xon4 n4 fine4 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff4 n4 fine4_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xon5 n5 fine5 out vss sg13_lv_nmos w=0.3u l=0.13u
+xoff5 n5 fine5_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+
+* COMPLEMENTS
+xinvp0 fine0_b fine0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn0 fine0_b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp1 fine1_b fine1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn1 fine1_b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp2 fine2_b fine2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn2 fine2_b fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp3 fine3_b fine3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn3 fine3_b fine3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp4 fine4_b fine4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn4 fine4_b fine4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp5 fine5_b fine5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn5 fine5_b fine5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp6 fine6_b fine6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn6 fine6_b fine6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp7 fine7_b fine7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn7 fine7_b fine7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp8 fine8_b fine8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn8 fine8_b fine8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp9 fine9_b fine9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn9 fine9_b fine9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp10 fine10_b fine10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn10 fine10_b fine10 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp11 fine11_b fine11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn11 fine11_b fine11 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp12 fine12_b fine12 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn12 fine12_b fine12 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp13 fine13_b fine13 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xinvn13 fine13_b fine13 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* OUTPUT
+xoutdiode out out vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ weak inversion keeps the routers' low end near 0.25 V
+xdumpdiode dump dump vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ matches the output diode at mid code
+xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter, which also scales switch charge down
 .ends
