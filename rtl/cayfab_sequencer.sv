@@ -88,6 +88,7 @@ module cayfab_sequencer #(
   logic [1:0]  window_log;            // 0, 1, 2 for 16, 32, 64 cycles
   logic [2:0]  band_bit;
   logic        band_zero_check;
+  logic        fine_repeat;           // second 64-cycle window of the fine search
   logic        preset;
   logic        loop_closed;
   logic        outputs_on;
@@ -217,6 +218,7 @@ module cayfab_sequencer #(
       band            <= 5'd16;
       band_bit        <= 3'd4;
       band_zero_check <= 1'b0;
+      fine_repeat     <= 1'b0;
       fine_target     <= FINE_MID;
       preset          <= 1'b0;
       loop_closed     <= 1'b0;
@@ -296,6 +298,7 @@ module cayfab_sequencer #(
               if (band_override_en) begin
                 band        <= band_override;
                 fine_target <= FINE_MID;
+                fine_repeat <= 1'b0;
                 state       <= STATE_FINE_SEARCH;
                 start_window(2'd0);
               end else begin
@@ -316,7 +319,8 @@ module cayfab_sequencer #(
                   state    <= STATE_FAIL;
                   cal_fail <= 1'b1;
                 end else begin
-                  state   <= STATE_FINE_SEARCH;
+                  state       <= STATE_FINE_SEARCH;
+                  fine_repeat <= 1'b0;
                   start_window(2'd0);
                 end
               end else if (band_bit == 3'd0) begin
@@ -329,7 +333,8 @@ module cayfab_sequencer #(
                   start_band_window();
                 end else begin
                   if (window_error > 13'sd0) band[0] <= 1'b0;
-                  state   <= STATE_FINE_SEARCH;
+                  state       <= STATE_FINE_SEARCH;
+                  fine_repeat <= 1'b0;
                   start_window(2'd0);
                 end
               end else begin
@@ -347,11 +352,14 @@ module cayfab_sequencer #(
               fine_target <= fine_corrected;
               if (window_log != 2'd2) begin
                 start_window(window_log + 2'd1);
-              end else if (error_magnitude > 13'sd4) begin
+              end else if (error_magnitude <= 13'sd4) begin
+                enter_acquire();
+              end else if (!fine_repeat) begin
+                fine_repeat <= 1'b1;
+                start_window(2'd2);
+              end else begin
                 state    <= STATE_FAIL;
                 cal_fail <= 1'b1;
-              end else begin
-                enter_acquire();
               end
             end
           end

@@ -433,7 +433,7 @@ module cayfab_ctrl_tb;
     ring.scale = 1.0;
     write_reg(4'hC, 16'h0020 | 16'd0);
     write_reg(4'h0, 16'd1);
-    wait_state(FAIL, 400, taken);
+    wait_state(FAIL, 600, taken);
     check("target beyond the fine reach fails", state === FAIL && cal_fail === 1'b1);
     write_reg(4'hC, 16'd0);
     write_reg(4'h0, 16'd0);

@@ -56,7 +56,7 @@ A write to any ratio register updates its select at once and toggles `req` one c
 | 1 | bias | 1 | 1 | 1 | 32 |
 | 2 | reset | 1 | 0 | 1 | 4 |
 | 3 | band search | 1 | 0 | 0 | 5 windows of 8 + 4, 60 in all (72 when it ends at band 0) |
-| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all |
+| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all (192 with a second 64-cycle window) |
 | 5 | acquisition gear | 1 | 0 | 1 for one cycle | 3, then at least 32 |
 | 6 | middle gear | 1 | 0 | 0 | at least 32 |
 | 7 | tracking gear | 1 | 0 | 0 | lock after at least 32 |
@@ -79,7 +79,7 @@ Fine starts at 8192 and is corrected in proportion to the counted error e after 
 
     fine -= e · gain[band] · 512 / (N · window)
 
-with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). Every band defaults to 86, which is an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5. The correction converges for any true gain within a factor of two of the table, so the default serves until the ring bench gives the LSB of each band, and the table is then set at synthesis from the typical corner. The 64-cycle window corrects fine too. Calibration fails when that window is more than four counts off, and otherwise the acquisition gear starts.
+with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). Every band defaults to 86, which is an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5. The correction converges for any true gain within a factor of two of the table, so the default serves until the ring bench gives the LSB of each band, and the table is then set at synthesis from the typical corner. The 64-cycle window corrects fine too, and the acquisition gear starts when it is at most four counts off. Otherwise the correction is followed by one more 64-cycle window, and calibration fails when that one is also more than four counts off.
 
 ### Loop gears
 
