@@ -332,6 +332,7 @@ STEP_EDGE = 10e-9
 STEP_HOLD = 30e-6
 FINE_TOP = (1 << loop_model.FINE_BITS) - 1
 TRACK_STATE = 7              # sequencer state of the tracking gear
+SLIP_ERROR = 1e-9            # phase error taken as a slipped cycle
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
 
 
@@ -441,9 +442,11 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
                                        == TRACK_STATE)))
         (times, errors, used, tracked), (quiet_times, quiet_errors, quiet_used, quiet_tracked) = \
             edges["tone"], edges["quiet"]
-        if not (tracked and quiet_tracked) or times.size < 50:
-            log(f"transfer {frequency / 1e6:g} MHz: the loop left the tracking gear, rms phase "
-                f"error {np.std(errors) * 1e12:.1f} ps, cpu {used + quiet_used:.1f} s")
+        slipped = times.size < 50 or max(np.max(np.abs(errors)), np.max(np.abs(quiet_errors))) > SLIP_ERROR
+        if not (tracked and quiet_tracked) or slipped:
+            log(f"transfer {frequency / 1e6:g} MHz: the loop "
+                + ("slipped cycles" if slipped else "left the tracking gear")
+                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, cpu {used + quiet_used:.1f} s")
             lost.append(frequency)
             continue
 
@@ -619,7 +622,7 @@ def main():
                                    "lost": lost, "cpu": cpu, "placeholder_noise": budget is None}
             width = None if lost else bandwidth(gains)
             if lost:
-                log("track_bw_mhz: no figure, the loop left the tracking gear at "
+                log("track_bw_mhz: no figure, the loop did not hold the tracking gear at "
                     + ", ".join(f"{f / 1e6:g} MHz" for f in lost))
             elif width is None:
                 log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
