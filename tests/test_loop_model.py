@@ -180,3 +180,31 @@ def test_read_events_known_answer(tmp_path):
     times, states = loop_model.read_events(path, names)
     assert times.tolist() == [0.0, 1e-9, 2e-9]
     assert states.tolist() == [[0, -1], [1, 0], [1, 1]]
+
+
+# NOISE
+
+def test_frequency_noise_white_fm_variance():
+    # L = L1 (1 MHz / f)^2 is white FM with S_y = 2 L1 (1 MHz)^2 / f0^2, so samples
+    # 1 ns apart have a variance of S_y / (2 ns)
+    level, carrier, step = -100.0, 200e6, 1e-9
+    values = loop_model.frequency_noise(lambda f: level + 20 * np.log10(1e6 / f), carrier, step,
+                                        1 << 16, seed=3)
+    s_y = 2 * 10 ** (level / 10) * 1e12 / carrier ** 2
+    assert np.var(values) == pytest.approx(s_y / (2 * step), rel=0.05)
+
+
+def test_frequency_noise_is_seeded():
+    def spectrum(f):
+        return -100 - 20 * np.log10(f / 1e6)
+    first = loop_model.frequency_noise(spectrum, 200e6, 1e-8, 256, seed=4)
+    again = loop_model.frequency_noise(spectrum, 200e6, 1e-8, 256, seed=4)
+    other = loop_model.frequency_noise(spectrum, 200e6, 1e-8, 256, seed=5)
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
+
+
+def test_frequency_noise_refuses_a_bad_spectrum():
+    with pytest.raises(ValueError):
+        loop_model.frequency_noise(lambda f: np.full_like(f, np.nan), 200e6, 1e-8, 256, seed=1)
+    with pytest.raises(ValueError):
+        loop_model.frequency_noise(lambda f: -100 + 0 * f, 200e6, 1e-8, 8, seed=1)
