@@ -1,0 +1,85 @@
+Behavioural loop model
+======================
+
+The model is the whole loop in ngspice with the analog blocks replaced by behaviour. ``model/ring.va`` is the ring with its band and fine DACs, compiled by OpenVAF, and ``model/loop_model.py`` builds and runs the deck around it. The logic is the RTL itself, through d_cosim and Verilator, so every start-up, search, gear and lock decision in the model is the logic's own. Its figures are model estimates and are named as such.
+
+Ring
+----
+
+The ring integrates its frequency on an internal node as a phase in cycles, with no event functions, and shapes ``clk`` from that phase. Its frequency is::
+
+   f = f_band[band] · (1 + kfine[band] · (fine − 8192)) · D(T) / D(T_table) · (1 + kv1 · ΔV + kv2 · ΔV²) · (1 + fnoise)
+
+with D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T the voltage on ``tctl`` in °C and ΔV the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31`` and 32 parameters ``k0`` to ``k31``.
+
+Two details keep the edges exact to about 0.1 ps:
+
+- The step is bounded to land 0.1 ps past every mid-level crossing of ``clk``, because a threshold bridge only sees a crossing at the next time point.
+- A code input counts in proportion to its voltage, and the step is held to 4 ps while any code input is between its levels. The bridges set no breakpoint at the end of a ramp, and a long step across a code change put several ps into the phase.
+
+The ring has no reset or enable pin. It runs from time 0, and the divider, which the logic holds in reset until the loop starts, sets where the loop's phase begins.
+
+Loop deck
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Model
+   * - Reference
+     - A second instance of the ring model at 25 MHz, with its own ``fnoise`` pin for phase steps, modulation and a stop
+   * - Divider
+     - XSPICE flops and look-up tables with the decode of the transistor divider, reset by ``div_rst``, with clock-to-output delays from the fit
+   * - Detector
+     - An XSPICE flop that samples the reference at the divided edge, with the decision offset and delay from the fit
+   * - Logic
+     - ``cayfab_cosim`` through d_cosim, pin order from ``model/cosim_ports.py``
+   * - Register port
+     - A d_source that plays a schedule of writes, each set up a quarter period before its reference edge
+
+Every XSPICE delay is set in the deck. The run records the event times of the digital nodes with ``eprint`` rather than analog traces, because the bridges' ramps have no time points inside them.
+
+Fit at each corner
+------------------
+
+The model bench (``benches/model_bench.py``, bench ``model``) fits the ring through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with short transistor runs of the oscillator parent and its phase loads, as the loop has them:
+
+- bands 0, 8, 16, 24 and 31 at mid-code fine. The other bands are interpolated by a monotone cubic through these five.
+- fine codes 4096, 8192 and 12288 at bands 8, 16 and 24. The fine gain of the other bands comes from a straight line through these three, because the fine DAC copies the band current.
+- the band nearest 200 MHz at fixed codes at -40, 27 and 125 °C and at 1.14 and 1.26 V. The drift is a quadratic in temperature about 27 °C and a polynomial in supply about the corner's supply, taken as the same share of frequency at every band.
+- the divider's clock-to-output delays, from the same runs.
+- the detector's decision offset and its delay from div to early, from a run of refbuf and bbpd with six divided edges placed 20, 6 and 2 ps either side of the reference.
+
+Each run counts three periods per code after eight periods from the ring's release and two after each code step. A run too short for its count is made again once from the frequency it saw.
+
+Runs and figures
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 65 20
+
+   * - Figure
+     - Run
+     - Pass
+   * - ``lock_us``
+     - Cold starts at N of 6, 7 and 8, each from three starting phases of the ring, 30 µs each. The figure is the worst time from the reference edge of the ``ctrl.enable`` write to the last rise of ``locked``, which must be high at the end. No figure if a start does not lock
+     - at most 20 µs
+   * - ``track_bw_mhz``
+     - Tracking gear at the lock codes from the preset path, with the ring's noise from the noise budget and a 2 ps peak sinusoidal reference modulation at 0.1 to 6.4 MHz. Each tone is run twice with the same seeded noise, with and without the modulation, and the gain is the lock-in of the difference of the divided edges against the reference's modulation. The figure is the −3 dB point, interpolated in log frequency. No figure if the loop slips a cycle or leaves the tracking gear in any run
+     - at most 2.5 MHz
+   * - ``rj_200_ps``
+     - The noise budget's rj of the 200 MHz output, 10 kHz to 12.5 MHz, through a second-order loop of the measured tracking bandwidth
+     - at most 15 ps
+   * - ``temp_ramp_failures``
+     - Cold start at one temperature extreme, then a ramp to the other over 40 µs and 20 µs held, both ways
+     - 0
+   * - ``supply_step_failures``
+     - Cold start at 1.20 V, a step to 1.14 V in 10 ns and 30 µs held, then the same from 1.14 V to 1.26 V
+     - 0
+
+A ramp or a step fails if, after the first lock, fine reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. The ramps are far faster than any real temperature change, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search.
+
+The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
