@@ -117,12 +117,77 @@ def cycles_per_reference(ref_edges, ring_edges):
     return np.diff(np.searchsorted(ring, ref, side="left"))
 
 
+def _detrend(index, values):
+    slope, offset = np.polyfit(index, values, 1)
+    return values - (offset + slope * index)
+
+
+def _peak_to_peak(values):
+    return float(values.max() - values.min())
+
+
 def tie_peak_to_peak(edges):
     edges = _finite_array(edges, "edges", 3)
-    index = np.arange(edges.size)
-    slope, offset = np.polyfit(index, edges, 1)
-    residual = edges - (offset + slope * index)
-    return float(residual.max() - residual.min())
+    return _peak_to_peak(_detrend(np.arange(edges.size), edges))
+
+
+@dataclass
+class TieSplit:
+    total: float
+    trend: float         # fitted quadratic
+    steps: float         # jumps at the code changes
+    pattern: float       # what remains
+    step_sizes: np.ndarray  # later edges move this much at each change, in change order
+
+
+def tie_split(edges, change_times, min_edges=8):
+    """Peak-to-peak TIE of the edges and of its three parts: a quadratic trend, a step
+    at each code change and the remaining edge pattern. The parts are each taken
+    against their own straight line, so they add up to the TIE edge by edge."""
+    edges = _finite_array(edges, "edges", min_edges)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not increasing")
+    changes = np.asarray(change_times, dtype=float).reshape(-1)
+    if not np.all(np.isfinite(changes)):
+        raise MeasureError("change_times: contains NaN or infinity")
+    changes = np.sort(changes)
+
+    # A change with no edge on one side of it moves nothing that a line does not
+    index = np.arange(edges.size, dtype=float)
+    scaled = 2 * index / index[-1] - 1
+    columns = [np.ones_like(scaled), scaled, scaled ** 2]
+    steps = [(edges > change).astype(float) for change in changes]
+    active = [k for k, column in enumerate(steps) if 0 < column.sum() < edges.size]
+    columns += [steps[k] for k in active]
+    design = np.stack(columns, axis=1)
+    if design.shape[1] >= edges.size:
+        raise MeasureError(f"{edges.size} edges cannot fit {design.shape[1]} terms")
+
+    # Seconds are rescaled to ps so that the solver's cut-off sees ordinary numbers
+    coefficients, *_ = np.linalg.lstsq(design, (edges - edges[0]) / 1e-12, rcond=None)
+    coefficients *= 1e-12
+    trend = _detrend(index, coefficients[2] * scaled ** 2)
+    step_part = design[:, 3:] @ coefficients[3:] if active else np.zeros_like(index)
+    step_part = _detrend(index, step_part)
+    total = _detrend(index, edges)
+    pattern = total - trend - step_part
+
+    sizes = np.zeros(changes.size)
+    sizes[active] = coefficients[3:]
+    return TieSplit(_peak_to_peak(total), _peak_to_peak(trend), _peak_to_peak(step_part),
+                    _peak_to_peak(pattern), sizes)
+
+
+def edge_delay(from_edges, to_edges):
+    """(to-edge times, delay of each from the latest from-edge at or before it).
+    To-edges ahead of every from-edge are left out."""
+    start = np.sort(_finite_array(from_edges, "from_edges", 1))
+    stop = np.sort(_finite_array(to_edges, "to_edges", 1))
+    index = np.searchsorted(start, stop, side="right") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise MeasureError("no to-edge follows a from-edge")
+    return stop[keep], stop[keep] - start[index[keep]]
 
 
 # SPECTRUM

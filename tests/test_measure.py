@@ -7,6 +7,7 @@ from measure import (
     correction_sign,
     MeasureError,
     cycles_per_reference,
+    edge_delay,
     edge_times,
     lock_test,
     phase_error,
@@ -15,6 +16,7 @@ from measure import (
     settling_time,
     spur_dbc,
     tie_peak_to_peak,
+    tie_split,
     worst,
 )
 
@@ -182,6 +184,79 @@ def uneven_time(stop, step=10 * PS, seed=1):
     steps = step * np.random.default_rng(seed).uniform(0.7, 1.3, int(stop / step) + 10)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     return time[time <= stop]
+
+
+def split_case(sign=1.0):
+    # 600 MHz edges over eight reference cycles with a known part of each kind
+    period = 1 / 600e6
+    index = np.arange(192)
+    scaled = 2 * index / index[-1] - 1
+    trend = 12 * PS * scaled ** 2
+    pattern = np.tile([2.0, -1.0, -1.0], 64) * PS
+    changes = np.array([50.5, 130.5]) * period + 1 * NS
+    steps = sign * (8 * PS * (index > 50) - 5 * PS * (index > 130))
+    edges = 1 * NS + index * period + trend + pattern + steps
+    return edges, changes, trend, pattern, steps
+
+
+def detrended_range(values):
+    index = np.arange(values.size)
+    values = values - np.polyval(np.polyfit(index, values, 1), index)
+    return values.max() - values.min()
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tie_split_known_parts(sign):
+    edges, changes, trend, pattern, steps = split_case(sign)
+    split = tie_split(edges, changes)
+
+    assert split.total == pytest.approx(tie_peak_to_peak(edges), abs=1e-15)
+    assert split.trend == pytest.approx(detrended_range(trend), abs=0.3 * PS)
+    assert split.steps == pytest.approx(detrended_range(steps), abs=0.3 * PS)
+    assert split.pattern == pytest.approx(3 * PS, abs=0.3 * PS)
+    assert split.step_sizes == pytest.approx(sign * np.array([8, -5]) * PS, abs=0.3 * PS)
+
+
+def test_tie_split_change_outside_record():
+    edges, changes, *_ = split_case()
+    outside = np.concatenate([changes, [edges[0] - 1 * NS, edges[-1] + 1 * NS]])
+    split = tie_split(edges, outside[::-1])
+
+    assert split.step_sizes[1:3] == pytest.approx(np.array([8, -5]) * PS, abs=0.3 * PS)
+    assert split.step_sizes[0] == 0 and split.step_sizes[3] == 0
+
+
+def test_tie_split_clean_clock():
+    edges = 1 * NS + np.arange(60) / 600e6
+    split = tie_split(edges, [edges[20] + 0.1 * NS])
+
+    assert max(split.total, split.trend, split.steps, split.pattern) < 1e-3 * PS
+
+
+@pytest.mark.parametrize("edges, changes", [
+    (np.arange(5) * NS, []),
+    (np.concatenate([np.arange(20) * NS, [np.nan]]), []),
+    (np.arange(20)[::-1] * NS, []),
+    (np.arange(20) * NS, [np.inf]),
+    (np.arange(10) * NS, np.arange(1, 9) * NS - 0.5 * NS),
+])
+def test_tie_split_garbled(edges, changes):
+    with pytest.raises(MeasureError):
+        tie_split(edges, changes)
+
+
+def test_edge_delay():
+    start = np.arange(10) * 5 * NS
+    stop = np.concatenate([[-1 * NS], start[2:] + 1.4 * NS + np.arange(8) * 10 * PS])
+    times, delays = edge_delay(start, stop)
+
+    assert times.size == 8
+    assert delays == pytest.approx(1.4 * NS + np.arange(8) * 10 * PS, abs=1e-16)
+
+
+def test_edge_delay_none_follows():
+    with pytest.raises(MeasureError):
+        edge_delay([5 * NS], [1 * NS, 2 * NS])
 
 
 @pytest.mark.parametrize("shape", ["sine", "square"])
