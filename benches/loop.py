@@ -13,10 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import measure  # noqa: E402
-import behavioural_loop as model  # noqa: E402
+import cosim_ports  # noqa: E402
 
-LOGIC = ROOT / "build" / "cayfab_cosim.so"
-KIT_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+BUILD = ROOT / "build"
+LOGIC = BUILD / "cayfab_cosim.so"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_OSDI = KIT / "libs.tech/ngspice/osdi"
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PORT_BUFFER = "sg13g2_buf_1"   # what the flow's buffer_ports places on every output
 
 N_DIV = 8
 REF_HZ = 25e6
@@ -24,16 +28,36 @@ REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = N_DIV * REF_HZ
 SUPPLY_OHMS = 0.5
 OUTPUT_LOAD = "100f"
-PHASE_LOAD = "15f"           # interpolator input, on the ring's unused odd phases
-FIT_CODES = (1536, 2560)
+PHASE_LOAD = "15f"           # interpolator input, on the phases of a ring run without its loads
+WIRE_LOAD = "10f"            # route of about 60 um from the logic to an analog input
+FINE_BITS = 14
+FINE_MID = 1 << (FINE_BITS - 1)
+FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
+FIT_CODES = (FINE_MID - 2048, FINE_MID + 2048)
+RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
+MAX_STEP = "50p"             # idle start-up; edges are held to a few ps by the truncation-error control
+
+# Reference edges are counted from FIRST_REF. The chip reset is released on the falling
+# edge before edge 2, the first register write is on edge 4 and ctrl.enable on edge 7.
+# With band_override and fine_preset set, the logic releases the ring one edge after
+# the enable, loads the codes on the next, releases the divider on the one after and
+# closes the loop one edge later. The first divided edge lands near the edge after
+# the divider's release.
+FIRST_REF = 10e-9
+ENABLE_EDGE = 7
+RING_RELEASE = 1
+FIRST_DIVIDED = 4
+TRANSISTOR_CYCLES = 10
+START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
+LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
+# While the ring is held the reference runs at 200 MHz. The logic is synchronous, so
+# the register writes come out the same, and the held start costs a quarter as much.
+SETUP_PERIOD = 5e-9
+
 SETTLE_CYCLES = 140
 SETTLE_TOLERANCE = 20e-12
-TRANSISTOR_CYCLES = 10
-FIRST_ALIGNED_EDGE = 6       # reference edge that the first divided edge is aimed at, after the divider reset
-START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
-FIRST_REF_EDGE = 10e-9
-ALIGNED = FIRST_REF_EDGE + FIRST_ALIGNED_EDGE * REF_PERIOD
-MAX_STEP = "50p"             # idle start-up; edges are held to a few ps by the truncation-error control
+PERIOD_TOLERANCE = 1e-12
+DELAY_TOLERANCE = 2e-12
 
 
 class BenchError(Exception):
@@ -43,7 +67,7 @@ class BenchError(Exception):
 # RUNNING NGSPICE
 
 def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(KIT_OSDI.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -58,7 +82,8 @@ def ngspice(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE) \
+            or "simulation interrupted" in text or "aborted" in text:
         raise BenchError(f"ngspice failed on {deck}, see {name}.log")
     return cpu
 
@@ -78,237 +103,368 @@ def parent_includes(netlist):
     return "".join(f".include {path}\n" for path in parents)
 
 
+def kit_cells(folder, names):
+    # Only the cells in use are copied, the models come with the corner's header
+    text = KIT_CELLS.read_text()
+    blocks = []
+    for name in names:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise BenchError(f"{KIT_CELLS} has no cell {name}")
+        blocks.append(match.group(0))
+    path = folder / "kit_cells.sp"
+    path.write_text("\n\n".join(blocks) + "\n")
+    return path
+
+
 def bits(prefix, count):
     return " ".join(f"{prefix}{bit}" for bit in range(count))
 
 
-def code_sources(prefix, count, code, vdd):
-    return "".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0}\n"
+def code_ties(prefix, count, code):
+    # A tied bit sits on the loaded supply, as a buffer's output would
+    return "".join(f"r{prefix}{bit} {prefix}{bit} {'vdd' if (code >> bit) & 1 else '0'} 1\n"
                    for bit in range(count))
 
 
-def oscillator(vdd, ring_rst, div_rst, loaded=True):
-    # Ring, its bias and DACs, and unless told otherwise the interpolators and the
-    # divider, loaded as in the loop
-    text = f"""vsupply supply 0 {vdd}
-rsupply supply vdd {SUPPLY_OHMS}
-xbias vdd iref vdd 0 bias
-xband {bits('band', 5)} iref ictl vdd 0 dac_band
-xfine {bits('fine', 12)} ictl vdd 0 dac_fine
-xring ictl {ring_rst} d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
-"""
+def supply(vdd):
+    return f"vsupply supply 0 {vdd}\nrsupply supply vdd {SUPPLY_OHMS}\n"
+
+
+def oscillator(en, ring_rst, div_rst, loaded=True):
+    text = (f"xoscillator {en} {bits('band', 5)} {bits('fine', FINE_BITS)} {ring_rst} "
+            f"d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator\n")
     if not loaded:
+        text += "xdta_bias icopy vbp vbn vdd 0 dta_bias\n"
         return text + "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in range(0, 360, 45))
-    text += f"""xdta_bias icopy vbp vbn vdd 0 dta_bias
-xinterp0 d0 d90 vbp vbn p0 p1 p2 vdd 0 interp_block
-xinterp1 d90 d180 vbp vbn p3 p4 p5 vdd 0 interp_block
-xinterp2 d180 d270 vbp vbn p6 p7 p8 vdd 0 interp_block
-xinterp3 d270 d0 vbp vbn p9 p10 p11 vdd 0 interp_block
-"""
-    text += "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in (45, 135, 225, 315))
-    text += f"xdivider d0 n0 n1 {div_rst} div state0 state1 state2 vdd 0 divider\n"
-    return text
+    return text + (f"xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 {div_rst} div "
+                   f"state0 state1 state2 {bits('p', 12)} vdd 0 phase_loads\n")
+
+
+def combiner(rst):
+    selects = " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3))
+    outputs = " ".join(f"clk_out{output}" for output in range(4))
+    text = (f"vcombiner vdd vdd_combiner 0\n"
+            f"xcombiner {bits('p', 12)} {selects} req {rst} {outputs} vdd_combiner 0 combiner\n")
+    return text + "".join(f"cload{output} clk_out{output} 0 {OUTPUT_LOAD}\n" for output in range(4))
 
 
 def release(name, node, at, vdd):
-    # Start-up strobes arrive through a gate-sized source with 100 ps edges
+    # Start-up strobes of the fit runs arrive through a gate-sized source with 100 ps edges
     return (f"v{name} {name}_source 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 100e-12:.4e} 0)\n"
             f"r{name} {name}_source {node} 1k\n")
 
 
+def reference(edges, vdd):
+    # Through 50 ohm with 100 ps edges; each period may differ, the high time is half of it
+    points = [(0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
+        fall = (edge + following) / 2
+        points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
+    pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
+    return (f"vref ref_source 0 pwl({pairs})\n"
+            "rref ref_source ref_in 50\n"
+            "xrefbuf ref_in ref vdd 0 refbuf\n")
+
+
+# REGISTER WRITES
+
+REGISTERS = {"ctrl": 0x0, "n_sel": 0x1, "ratio0": 0x2, "band_override": 0xC, "fine_preset": 0xD}
+
+
+def writes(band, fine):
+    # The ratio write makes the logic toggle req, as it does again when the outputs start
+    return [(ENABLE_EDGE - 3, "band_override", 0x20 | band),
+            (ENABLE_EDGE - 2, "fine_preset", 0x8000 | fine),
+            (ENABLE_EDGE - 1, "ratio0", RATIOS[0]),
+            (ENABLE_EDGE, "ctrl", 1)]
+
+
+def register_source(edges, schedule):
+    """d_source rows for rst, reg_write, reg_addr[3:0] and reg_wdata[15:0]. A write is
+    set up a quarter period ahead of its edge and removed a quarter period after it."""
+    def row(time, reset, strobe, address, value):
+        states = [reset, strobe] + [(address >> bit) & 1 for bit in range(4)]
+        states += [(value >> bit) & 1 for bit in range(16)]
+        return f"{time:.6e} " + " ".join(f"{state}s" for state in states)
+
+    release_time = (edges[1] + edges[2]) / 2
+    lines = [row(0.0, 1, 0, 0, 0), row(release_time, 0, 0, 0, 0)]
+    for edge_index, register, value in schedule:
+        quarter = (edges[edge_index + 1] - edges[edge_index]) / 4
+        lines.append(row(edges[edge_index] - quarter, 0, 1, REGISTERS[register], value))
+        lines.append(row(edges[edge_index] + quarter, 0, 0, 0, 0))
+    return "\n".join(lines) + "\n"
+
+
+# LOGIC
+
+DIGITAL_INPUTS = ([("clk_ref", "ref"), ("early", "early"), ("clk_ring", "d0"), ("div", "div")]
+                  + [(f"din.state[{bit}]", f"state{bit}") for bit in range(3)])
+CONTROLS = (["bias_en", "ring_rst"] + [f"band[{bit}]" for bit in range(5)]
+            + [f"fine[{bit}]" for bit in range(FINE_BITS)] + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
+            + [f"sel{output}[{bit}]" for output in range(4) for bit in range(3)])
+PROBES = (CONTROLS + ["locked"] + [f"status.state[{bit}]" for bit in range(4)]
+          + [f"gear[{bit}]" for bit in range(2)])
+
+
+def node_name(signal):
+    # band[3] -> band3, sel2[1] -> sel2_1, status.state[0] -> seq_state0
+    signal = signal.replace("status.state", "seq_state")
+    match = re.fullmatch(r"(\w+)\[(\d+)\]", signal)
+    if not match:
+        return signal
+    name, bit = match.groups()
+    return f"{name}_{bit}" if name.startswith("sel") else f"{name}{bit}"
+
+
+def logic_block(folder, vdd, edges, schedule):
+    (folder / "registers.txt").write_text(register_source(edges, schedule))
+    mapping = {signal: f"{node}_d" for signal, node in DIGITAL_INPUTS}
+    mapping["rst"] = "rst_d"
+    mapping["reg_write"] = "reg_write_d"
+    mapping.update({f"reg_addr[{bit}]": f"reg_addr{bit}_d" for bit in range(4)})
+    mapping.update({f"reg_wdata[{bit}]": f"reg_wdata{bit}_d" for bit in range(16)})
+    mapping.update({signal: f"{node_name(signal)}_q" for signal in PROBES})
+    din_list, dout_list = cosim_ports.node_lists(BUILD, mapping)
+
+    register_nodes = " ".join(["rst_d", "reg_write_d"] + [f"reg_addr{bit}_d" for bit in range(4)]
+                              + [f"reg_wdata{bit}_d" for bit in range(16)])
+    analog_in = " ".join(node for _, node in DIGITAL_INPUTS)
+    digital_in = " ".join(f"{node}_d" for _, node in DIGITAL_INPUTS)
+    # The bias runs from the start, so bias_en is only watched
+    driven = [signal for signal in CONTROLS if signal != "bias_en"]
+    text = f"""aregisters [{register_nodes}] registers
+.model registers d_source input_file="registers.txt"
+asense [{analog_in}] [{digital_in}] sense
+.model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+alogic [{din_list}] [{dout_list}] logic
+.model logic d_cosim simulation="{LOGIC}" delay={LOGIC_DELAY:.3e}
+adrive [{' '.join(f'{node_name(signal)}_q' for signal in driven)}] [{' '.join(f'{node_name(signal)}_drive' for signal in driven)}] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+aprobe [{' '.join(f'{node_name(signal)}_q' for signal in PROBES)}] [{' '.join(f'{node_name(signal)}_p' for signal in PROBES)}] probe
+.model probe dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+"""
+    # Port buffers and their routes
+    for signal in driven:
+        node = node_name(signal)
+        text += f"xport_{node} {node} {node}_drive vdd 0 {PORT_BUFFER}\ncwire_{node} {node} 0 {WIRE_LOAD}\n"
+    return text
+
+
 # RING FIT
 
-def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True):
-    # Band-end runs see the ring at a quarter of the target frequency at the fast corner
+def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True, cycles=16):
     start = 2e-9
-    stop = start + (20 if loaded else 50) / TARGET_HZ
+    stop = start + cycles / TARGET_HZ * (1 if loaded else 2.5)
     text = f"""cayfab ring in its loop loads
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
-{oscillator(vdd, 'ring_rst', 'div_rst', loaded)}
+{supply(vdd)}
+{oscillator('vdd', 'ring_rst', '0', loaded)}
 {release('ring_rst', 'ring_rst', start, vdd)}
-{release('div_rst', 'div_rst', start - 1e-9, vdd)}
-{code_sources('band', 5, band, vdd)}{code_sources('fine', 12, fine, vdd)}vn0 n0 0 0
-vn1 n1 0 {vdd}
+{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+rn1 n1 vdd 1
 .options method=trap
 .control
-save v(d0) {'v(div)' if loaded else ''}
+save v(d0)
 tran 5p {stop:.4e} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(d0) {'v(div)' if loaded else 'v(d0)'}
+wrdata {name}.txt v(d0)
 quit
 .endc
 .end
 """
     cpu = ngspice(folder, name, text)
-    table = measure.read_table(folder / f"{name}.txt", ["time", "v(d0)"] + (["v(div)"] if loaded else []))
+    table = measure.read_table(folder / f"{name}.txt", ["time", "v(d0)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
-    div_edges = measure.edge_times(table["time"], table["v(div)"], vdd / 2) if loaded else [np.nan]
-    if edges.size < 8:
+    if edges.size < 10:
         raise BenchError(f"{name}: ring made {edges.size} cycles in {stop * 1e9:.0f} ns")
-    # Steady frequency after three start-up cycles, latency from release to the first divided edge
-    frequency = (edges.size - 4) / (edges[-1] - edges[3])
-    latency = div_edges[0] - (start + 50e-12)
-    return frequency, latency, cpu
+    # Frequency over the second half, where the ring has settled
+    late = edges[edges.size // 2:]
+    frequency = (late.size - 1) / (late[-1] - late[0])
+    return frequency, edges, cpu
 
 
 def fit_ring(folder, header, netlist, vdd, log):
     cpu = 0.0
-    low, _, used = ring_run(folder, header, netlist, 0, 2048, vdd, "fit_band0", loaded=False)
+    low, _, used = ring_run(folder, header, netlist, 0, FINE_MID, vdd, "fit_band0", loaded=False, cycles=8)
     cpu += used
-    high, _, used = ring_run(folder, header, netlist, 31, 2048, vdd, "fit_band31", loaded=False)
+    high, _, used = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", loaded=False, cycles=8)
     cpu += used
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
     log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen")
 
-    # The band guess assumes a linear band DAC, so step band until 200 MHz sits
-    # inside the fine span
+    # The band guess assumes a linear band DAC, so step band until the target sits
+    # well inside the fine span
     for attempt in range(4):
         points = []
         for code in FIT_CODES:
-            frequency, _, used = ring_run(folder, header, netlist, band, code, vdd, f"fit_b{band}_f{code}")
+            frequency, edges, used = ring_run(folder, header, netlist, band, code, vdd, f"fit_b{band}_f{code}")
             cpu += used
-            points.append((code, frequency))
-        (code_a, f_a), (code_b, f_b) = points
+            points.append((code, frequency, edges))
+        (code_a, f_a, _), (code_b, f_b, edges) = points
         slope = (f_b - f_a) / (code_b - code_a)
         if slope <= 0:
             raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
         fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
-        log(f"fit: band {band}, {f_a / 1e6:.3f} MHz at fine {code_a}, {f_b / 1e6:.3f} MHz at fine {code_b}")
-        if 256 <= fine <= 3840:
+        log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, {f_b / 1e6:.4f} MHz at fine {code_b}, "
+            f"{slope:.1f} Hz per LSB, lock code {fine}")
+        if FINE_SPAN[0] <= fine <= FINE_SPAN[1]:
             break
-        band = int(np.clip(band + (1 if fine > 3840 else -1), 0, 31))
+        step = max(1, int(abs(fine - FINE_MID) * slope / (0.055 * TARGET_HZ)))
+        band = int(np.clip(band + (step if fine > FINE_MID else -step), 0, 31))
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
 
-    # One more run at the lock code refines the code and gives the start latency
-    measured_fine = fine
-    frequency, latency, used = ring_run(folder, header, netlist, band, fine, vdd, "fit_lock")
-    cpu += used
-    fine = int(np.rint(fine + (TARGET_HZ - frequency) / slope))
-    log(f"fit: {slope:.1f} Hz per LSB, {frequency / 1e6:.4f} MHz at fine {measured_fine}, "
-        f"lock code {fine}, latency {latency * 1e9:.3f} ns")
-    return {"band": band, "fine": fine, "slope": slope, "frequency": frequency,
-            "measured_fine": measured_fine, "latency": latency, "cpu": cpu}
-
-
-# SETTLING RUN
-
-def settling_run(folder, fit, log):
-    f_mid = fit["frequency"] + (2048 - fit["measured_fine"]) * fit["slope"]
-    ring = {"f0": f_mid, "kband": 0.0, "kfine": fit["slope"] / f_mid}
-    report = model.run_loop(folder / "settle", ring, N_DIV, fit["band"], fit["fine"],
-                            200e-12, SETTLE_CYCLES)
-    errors, early = report["phase_error"], report["early"].astype(int)
-    times = report["ref_edges"]
-    count = min(len(errors), len(early))
-    errors, early, times = errors[:count], early[:count], times[:count]
-
-    # The model's divider makes N cycles a period by construction
-    table = measure.read_table(folder / "settle" / "loop.txt", ["time", "ref_l", "div_l", "clk"])
-    ring_edges = measure.edge_times(table["time"], table["clk"], 0.6)
-    div_edges = measure.edge_times(table["time"], table["div_l"], 0.6)
-    lock = measure.lock_test(times, div_edges, ring_edges, early, N_DIV)
-    settle = measure.settling_time(times - times[0], errors, SETTLE_TOLERANCE)
-    log(f"settle: start {errors[0] * 1e12:.1f} ps, settled to {SETTLE_TOLERANCE * 1e12:.0f} ps "
-        f"after {settle * 1e9:.1f} ns, last 32 cycles {lock.early_count} early, worst "
-        f"{lock.worst_phase_error * 1e12:.1f} ps, cpu {report['cpu']:.1f} s")
-    return {"lock": lock, "settle": settle, "errors": errors, "early": early,
-            "fine": report["fine"][:count], "times": times, "cpu": report["cpu"]}
+    periods = np.diff(edges)
+    settle = measure.settling_time(edges[1:] - edges[0], periods - periods[-8:].mean(), PERIOD_TOLERANCE)
+    log(f"fit: ring period from release settled to {PERIOD_TOLERANCE * 1e12:.0f} ps after "
+        f"{settle * 1e9:.1f} ns, cpu {cpu:.0f} s")
+    return {"band": band, "fine": fine, "slope": slope, "f_a": f_a, "code_a": code_a,
+            "f_b": f_b, "code_b": code_b, "fit_period_settle_ns": settle * 1e9, "cpu": cpu}
 
 
 # TRANSISTOR LOOP
 
-def logic_block(vdd, fit):
-    din_list, dout_list = model.logic_ports(fit["band"], fit["fine"], N_DIV, "ref_d", "logic_rst_d", "early_d")
-    digital = (" ".join(f"band_d{bit}" for bit in range(5)) + " "
-               + " ".join(f"fine_d{bit}" for bit in range(12)) + " n_d0 n_d1 block_rst_d "
-               + " ".join(f"sel{output}_{bit}_d" for output in range(4) for bit in range(3)))
-    analog = (bits("band", 5) + " " + bits("fine", 12) + " n0 n1 block_rst "
-              + " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3)))
-    return f"""alogic_in [ref early logic_rst] [ref_d early_d logic_rst_d] logic_in
-.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-aone one tie_high
-.model tie_high d_pullup
-azero zero tie_low
-.model tie_low d_pulldown
-alogic [{din_list}] [{dout_list}] logic
-.model logic d_cosim simulation="{LOGIC}" delay=500p
-alogic_out [{digital}] [{analog}] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-"""
+def reference_edges(shift, count):
+    # Fast edges while the ring is held, then the 25 MHz reference. Edges from the
+    # first divided edge on move by shift, which aims them at the divided clock.
+    release = ENABLE_EDGE + RING_RELEASE
+    edges = [FIRST_REF + index * SETUP_PERIOD for index in range(release + 1)]
+    while len(edges) < count:
+        index = len(edges)
+        edges.append(edges[-1] + REF_PERIOD + (shift if index == ENABLE_EDGE + FIRST_DIVIDED else 0.0))
+    return edges
 
 
-def transistor_deck(header, netlist, fit, vdd, ring_start, stop, name):
-    loads = "".join(f"cload{output} clk_out{output} 0 {OUTPUT_LOAD}\n" for output in range(4))
-    phases = " ".join(f"p{phase}" for phase in range(12))
-    selects = " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3))
-    outputs = " ".join(f"clk_out{output}" for output in range(4))
-    fine_sum = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(12))
-    first_edge = FIRST_REF_EDGE
+def fine_load(edges):
+    # The logic loads band on the edge after the ring's release and fine on the falling edge after it
+    index = ENABLE_EDGE + RING_RELEASE + 1
+    return (edges[index] + edges[index + 1]) / 2
+
+
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name):
+    schedule = writes(band, fine)
+    codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
+    fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
+    band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
+    state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
+    gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))
+    outputs = " ".join(f"v(clk_out{output})" for output in range(4))
     return f"""cayfab loop on transistors
 .include {header}
 .include {netlist}
-{parent_includes(netlist)}
-* REFERENCE THROUGH 50 OHM
-vref ref_source 0 pulse(0 {vdd} {first_edge - 50e-12:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})
-rref ref_source ref_in 50
-xrefbuf ref_in ref vdd 0 refbuf
+{parent_includes(netlist)}.include {folder / 'kit_cells.sp'}
 
+* SUPPLY AND REFERENCE
+{supply(vdd)}
+{reference(edges, vdd)}
 * OSCILLATOR, INTERPOLATORS AND DIVIDER
-{oscillator(vdd, 'ring_rst', 'block_rst')}
-{release('ring_rst', 'ring_rst', ring_start, vdd)}
+{oscillator('vdd', 'ring_rst', 'div_rst')}
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
 * COMBINER
-xcombiner {phases} {selects} req block_rst {outputs} vdd 0 combiner
-* The combiner loads its enables on a change of req. The logic's output vector has no
-* room for req yet, so the bench toggles it once the phases run, as the logic will on
-* declaring lock.
-vreq req_source 0 pwl(0 0 {ring_start + 25e-9:.4e} 0 {ring_start + 25.1e-9:.4e} {vdd})
-rreq req_source req 1k
-{loads}
+{combiner('comb_rst')}
 * LOGIC
-vlogic_rst logic_rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-{logic_block(vdd, fit)}
+{logic_block(folder, vdd, edges, schedule)}
 .options method=trap
 .control
-save v(ref) v(div) v(d0) v(early) {" ".join(f"v(fine{bit})" for bit in range(12))} {" ".join(f"v(clk_out{output})" for output in range(4))} i(vsupply)
+save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) i(vcombiner) {' '.join(f'v({node})' for node in codes.split())}
 tran 5p {stop:.4e} 0 {MAX_STEP}
-let fine_code = ({fine_sum}) / {vdd}
+let fine_code = {fine_code}
+let band_code = {band_code}
+let state_code = {state_code}
+let gear_code = {gear_code}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref) v(div) v(d0) v(early) fine_code v(clk_out0) v(clk_out1) v(clk_out2) v(clk_out3) i(vsupply)
+wrdata {name}.txt v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) i(vcombiner) fine_code band_code state_code gear_code v(locked_p) v(ring_rst_p) v(div_rst_p) v(comb_rst_p) v(req_p)
 quit
 .endc
 .end
 """
 
 
-def transistor_run(folder, header, netlist, fit, vdd, log):
-    ring_start = ALIGNED + START_ERROR - fit["latency"]
+def read_loop(folder, name):
+    names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "i(vcombiner)", "fine_code",
+             "band_code", "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)",
+             "v(comb_rst_p)", "v(req_p)"] + [f"v(clk_out{output})" for output in range(4)]
+    return measure.read_table(folder / f"{name}.txt", names)
+
+
+def release_time(table, name):
+    falls = measure.edge_times(table["time"], table[f"v({name}_p)"], 0.5, rising=False)
+    return float(falls[0])
+
+
+def align_run(folder, header, netlist, fit, vdd, log):
+    # The loop run's own start, up to 20 ns past the first divided edge
+    edges = reference_edges(0.0, ENABLE_EDGE + FIRST_DIVIDED + 2)
+    aimed = edges[ENABLE_EDGE + FIRST_DIVIDED]
+    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, aimed + 20e-9, "align")
+    cpu = ngspice(folder, "align", text)
+    table = read_loop(folder, "align")
+    time = table["time"]
+    ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
+    div = measure.edge_times(time, table["v(div)"], vdd / 2)
+    div = div[div > release_time(table, "div_rst")]
+    if div.size == 0:
+        raise BenchError("alignment run: no divided edge after the divider's release")
+    error = float(div[0] - aimed)
+
+    # Ring frequency at the preset codes with the outputs running
+    late = ring[ring > release_time(table, "comb_rst") + 5e-9]
+    if late.size < 5:
+        raise BenchError("alignment run: too few ring cycles with the outputs running")
+    frequency = (late.size - 1) / (late[-1] - late[0])
+    log(f"align: first divided edge {error * 1e12:.1f} ps after its reference edge, "
+        f"{frequency / 1e6:.4f} MHz at band {fit['band']} fine {fit['fine']} over {late.size - 1} cycles, "
+        f"cpu {cpu:.0f} s")
+    return {"error": error, "frequency": frequency, "divided_after_load": div[0] - fine_load(edges), "cpu": cpu}
+
+
+def aim(fit, align):
+    # Refine the lock code on the loaded supply, then move the reference edges so that
+    # the first divided edge, which the new code moves too, lands START_ERROR from them
+    fine = int(np.rint(fit["fine"] + (TARGET_HZ - align["frequency"]) / fit["slope"]))
+    change = (fine - fit["fine"]) * fit["slope"] / align["frequency"]
+    moved = -change * align["divided_after_load"]
+    shift = align["error"] + moved - START_ERROR
+    if abs(shift) > REF_PERIOD / 4:
+        raise BenchError(f"the first divided edge is {shift * 1e9:.3f} ns off its reference edge")
+    return fine, shift
+
+
+def transistor_run(folder, header, netlist, fit, fine, shift, vdd, log):
+    edges = reference_edges(shift, ENABLE_EDGE + FIRST_DIVIDED + TRANSISTOR_CYCLES + 2)
+    aligned = edges[ENABLE_EDGE + FIRST_DIVIDED]
     # The tenth decision is registered on the falling edge half a period after its
     # reference edge, and fine is read 5 ns later.
-    stop = ALIGNED + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
-    text = transistor_deck(header, netlist, fit, vdd, ring_start, stop, "transistor")
+    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
+    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     cpu = ngspice(folder, "transistor", text)
-    return analyse_transistor(folder, vdd, cpu, log)
+    return analyse_transistor(folder, vdd, fit, fine, aligned, fine_load(edges), cpu, log)
 
 
-def analyse_transistor(folder, vdd, cpu, log):
-    names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "fine_code",
-             "v(clk_out0)", "v(clk_out1)", "v(clk_out2)", "v(clk_out3)", "i(vsupply)"]
-    table = measure.read_table(folder / "transistor.txt", names)
+def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
+    table = read_loop(folder, "transistor")
     time = table["time"]
     threshold = vdd / 2
     ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
-    ref_edges = ref_edges[ref_edges >= ALIGNED - REF_PERIOD / 4]
+    ref_edges = ref_edges[ref_edges >= aligned - REF_PERIOD / 4]
     div_edges = measure.edge_times(time, table["v(div)"], threshold)
     ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
     ref_times, errors = measure.phase_error(ref_edges, div_edges)
+
+    # The logic must be in the tracking gear at the preset band from the second aligned edge
+    tracking = (time > ref_times[1] + 2e-9) & (time < ref_times[-1])
+    if not (np.all(np.rint(table["gear_code"][tracking]) == 2)
+            and np.all(np.rint(table["band_code"][tracking]) == fit["band"])):
+        raise BenchError("the logic did not run the tracking gear at the preset band")
 
     # Decisions are read where the logic registers them, on the falling reference edge,
     # and the fine code 5 ns later.
@@ -324,9 +480,8 @@ def analyse_transistor(folder, vdd, cpu, log):
     fine_after = np.rint(np.interp(falling + 5e-9, time, table["fine_code"])).astype(int)
 
     counts = measure.cycles_per_reference(ref_times, ring_edges)
-    div_counts = measure.cycles_per_reference(div_edges, ring_edges)
+    div_counts = measure.cycles_per_reference(div_edges[div_edges > ref_times[0] - REF_PERIOD / 2], ring_edges)
     count_ok = bool(np.all(counts == N_DIV) and np.all(div_counts == N_DIV))
-
     sign_ok, offset = measure.correction_sign(errors, early, fine_before, fine_after)
 
     # Output figures over the last eight reference cycles
@@ -336,13 +491,41 @@ def analyse_transistor(folder, vdd, cpu, log):
     # Half a ns either side keeps eight whole periods between the first and last points
     inside = (time >= window[0] - 0.5e-9) & (time <= window[1] + 0.5e-9)
     out3 = measure.edge_times(time[inside], table["v(clk_out3)"][inside], threshold)
-    dj_600 = measure.tie_peak_to_peak(out3)
+    code_steps = np.nonzero(np.diff(np.rint(table["fine_code"])) != 0)[0]
+    changes = time[code_steps + 1]
+    split = measure.tie_split(out3, changes[(changes > window[0]) & (changes < window[1])])
     spur = measure.spur_dbc(time[inside], table["v(clk_out0)"][inside], TARGET_HZ, REF_HZ)
     power = measure.power_mw(time, table["i(vsupply)"], vdd, *window)
+    combiner_power = measure.power_mw(time, -table["i(vcombiner)"], vdd, *window)
     rates = {}
     for output in range(4):
         edges = measure.edge_times(time[inside], table[f"v(clk_out{output})"][inside], threshold)
         rates[output] = (edges.size - 1) / (edges[-1] - edges[0])
+
+    # The loop's own lock code on its own supply: the mean code over the window,
+    # moved by the mean frequency error through the fitted gain
+    in_window = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[1])]
+    frequency = (in_window.size - 1) / (in_window[-1] - in_window[0])
+    span = (time >= in_window[0]) & (time <= in_window[-1])
+    mean_code = np.trapezoid(table["fine_code"][span], time[span]) / (time[span][-1] - time[span][0])
+    lock_code = mean_code + (TARGET_HZ - frequency) / fit["slope"]
+    miss = fine - lock_code
+
+    # Settling of the ring period after the codes load, and of the delay from d0 to clk_out0
+    ring_release = release_time(table, "ring_rst")
+    periods = np.diff(ring_edges)
+    period_final = periods[(ring_edges[1:] >= window[0]) & (ring_edges[1:] <= window[1])].mean()
+    after = ring_edges[1:] > loaded
+    period_settle = measure.settling_time(ring_edges[1:][after] - loaded,
+                                          periods[after] - period_final, PERIOD_TOLERANCE)
+    out0 = measure.edge_times(time, table["v(clk_out0)"], threshold)
+    delay_times, delays = measure.edge_delay(ring_edges, out0)
+    delay_final = delays[(delay_times >= window[0]) & (delay_times <= window[1])]
+    comb_release = release_time(table, "comb_rst")
+    running = delay_times > comb_release
+    delay_settle = measure.settling_time(delay_times[running] - comb_release,
+                                         delays[running] - delay_final.mean(), DELAY_TOLERANCE)
+    period_window = periods[(ring_edges[1:] >= window[0]) & (ring_edges[1:] <= window[1])]
 
     log("transistor: cycle, phase error ps, early, fine before, fine after")
     for cycle in range(len(errors)):
@@ -351,8 +534,58 @@ def analyse_transistor(folder, vdd, cpu, log):
     log("transistor: outputs " + ", ".join(f"{rates[o] / 1e6:.2f} MHz" for o in range(4))
         + f", cpu {cpu:.0f} s")
     log(f"transistor: detector offset {offset * 1e12:.1f} ps from the decisions")
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "offset": offset, "dj_600": dj_600, "spur": spur,
-            "power": power, "errors": errors, "cpu": cpu, "rates": rates}
+    log(f"transistor: ring released {(aligned - ring_release) * 1e9:.1f} ns before the first aligned edge, "
+        f"codes loaded {(aligned - loaded) * 1e9:.1f} ns before it")
+    log(f"transistor: ring period settled to {PERIOD_TOLERANCE * 1e12:.0f} ps {period_settle * 1e9:.1f} ns after "
+        f"the codes loaded, {(period_window.max() - period_window.min()) * 1e12:.2f} ps peak to peak in the window")
+    log(f"transistor: d0 to clk_out0 delay settled to {DELAY_TOLERANCE * 1e12:.0f} ps {delay_settle * 1e9:.1f} ns "
+        f"after the combiner's release, {delay_final.mean() * 1e12:.1f} ps, "
+        f"{(delay_final.max() - delay_final.min()) * 1e12:.2f} ps peak to peak in the window")
+    log(f"transistor: {frequency / 1e6:.5f} MHz at mean fine {mean_code:.1f} in the window, "
+        f"lock code {lock_code:.1f}, started at {fine}, miss {miss:+.1f} LSB")
+    log(f"transistor: TIE of clk_out3 {split.total * 1e12:.2f} ps, trend {split.trend * 1e12:.2f} ps, "
+        f"steps {split.steps * 1e12:.2f} ps at {len(split.step_sizes)} code changes, "
+        f"pattern {split.pattern * 1e12:.2f} ps")
+    log(f"transistor: power {power:.3f} mW, of which the combiner and its output loads {combiner_power:.3f} mW")
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "offset": offset, "split": split, "spur": spur,
+            "power": power, "errors": errors, "early": early, "fine_after": fine_after, "cpu": cpu,
+            "rates": rates, "miss": miss, "lock_code": lock_code, "period_settle": period_settle,
+            "delay_settle": delay_settle}
+
+
+# SETTLING RUN
+
+def settling_run(folder, fit, vdd, log):
+    import loop_model as model
+
+    # One band of the table is fitted; its neighbours only need to exist, because the
+    # preset path never leaves the band
+    f_mid = fit["f_a"] + (FINE_MID - fit["code_a"]) * fit["slope"]
+    ring = {"f_band": [f_mid * (1 + 0.055 * (band - fit["band"])) for band in range(32)],
+            "kfine": [fit["slope"] / f_mid] * 32, "tc": 0.0, "kv": 0.0, "vdd": vdd}
+    if min(ring["f_band"]) <= 0:
+        ring["f_band"] = [max(value, 0.05 * f_mid) for value in ring["f_band"]]
+    schedule = model.preset_start(fit["band"], fit["fine"], N_DIV)
+    first = max(entry[0] for entry in schedule)
+    stop = model.edge_time(first + SETTLE_CYCLES + 8)
+    run = model.run(folder / "settle", ring, schedule, stop, vdd=vdd, align=200e-12)
+
+    times, errors = run.phase_errors()
+    decision_times, early = run.decisions()
+    start = np.searchsorted(times, run.edges("div_rst", rising=False)[-1])
+    times, errors = times[start:], errors[start:]
+    early = early[np.searchsorted(decision_times, times[0]):][:errors.size]
+    count = min(errors.size, early.size, SETTLE_CYCLES)
+    times, errors, early = times[:count], errors[:count], early[:count]
+    fine = run.at("fine", times + REF_PERIOD / 2 + 5e-9)
+
+    lock = measure.lock_test(times, run.div_edges(), run.ring_edges(), early, N_DIV)
+    settle = measure.settling_time(times - times[0], errors, SETTLE_TOLERANCE)
+    log(f"settle: start {errors[0] * 1e12:.1f} ps, settled to {SETTLE_TOLERANCE * 1e12:.0f} ps "
+        f"after {settle * 1e9:.1f} ns, last 32 cycles {lock.early_count} early, worst "
+        f"{lock.worst_phase_error * 1e12:.1f} ps, cpu {run.cpu:.1f} s")
+    return {"lock": lock, "settle": settle, "errors": errors, "early": early,
+            "fine": fine, "times": times, "cpu": run.cpu}
 
 
 def main():
@@ -363,6 +596,7 @@ def main():
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing, run make logic")
     spiceinit(folder)
+    kit_cells(folder, [PORT_BUFFER])
     notes = open(folder / "loop_notes.txt", "w")
 
     def log(line):
@@ -371,33 +605,52 @@ def main():
         notes.flush()
 
     fit = fit_ring(folder, header, netlist, vdd, log)
-    settle = settling_run(folder, fit, log)
-    transistor = transistor_run(folder, header, netlist, fit, vdd, log)
+    align = align_run(folder, header, netlist, fit, vdd, log)
+    fine, shift = aim(fit, align)
+    log(f"aim: fine preset {fine} (fit {fit['fine']}), reference edges from the first divided edge "
+        f"moved by {shift * 1e9:.3f} ns")
+    settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
+    transistor = transistor_run(folder, header, netlist, fit, fine, shift, vdd, log)
 
     locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
     log(f"settling run locked {int(settle['lock'].locked)}, transistor count {int(transistor['count_ok'])}, "
         f"transistor sign {int(transistor['sign_ok'])}")
+    split = transistor["split"]
+    cpu = {"fit": fit["cpu"], "align": align["cpu"], "settle": settle["cpu"],
+           "transistor": transistor["cpu"]}
     summary = {"fit": {key: value for key, value in fit.items()},
+               "aim": {"fine": fine, "shift_ns": shift * 1e9, "align_error_ps": align["error"] * 1e12,
+                       "align_mhz": align["frequency"] / 1e6},
                "settle": {"locked": settle["lock"].locked, "settle_ns": settle["settle"] * 1e9,
                           "errors_ps": (settle["errors"] * 1e12).tolist(),
-                          "early": settle["early"].tolist(), "fine": settle["fine"].tolist(),
-                          "cpu_s": settle["cpu"]},
+                          "early": np.asarray(settle["early"]).astype(int).tolist(),
+                          "fine": np.asarray(settle["fine"]).astype(int).tolist(), "cpu_s": settle["cpu"]},
                "transistor": {"count_ok": transistor["count_ok"], "sign_ok": transistor["sign_ok"],
                               "errors_ps": (transistor["errors"] * 1e12).tolist(),
-                              "cpu_s": transistor["cpu"]}}
+                              "lock_code": transistor["lock_code"], "cpu_s": transistor["cpu"]},
+               "cpu_s": cpu}
     (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
+    log("cpu: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items())
+        + f", total {sum(cpu.values()) / 60:.1f} min")
     print(f"locked = {int(locked)}")
     print(f"settle_ns = {settle['settle'] * 1e9:.2f}")
-    print(f"dj_600_ps = {transistor['dj_600'] * 1e12:.2f}")
+    print(f"dj_600_ps = {split.total * 1e12:.2f}")
+    print(f"dj_trend_ps = {split.trend * 1e12:.2f}")
+    print(f"dj_steps_ps = {split.steps * 1e12:.2f}")
+    print(f"dj_pattern_ps = {split.pattern * 1e12:.2f}")
     print(f"spur_200_dbc = {transistor['spur']:.2f}")
     print(f"power_mw = {transistor['power']:.3f}")
+    print(f"lock_code_miss_lsb = {transistor['miss']:.1f}")
+    print(f"ring_settle_ns = {transistor['period_settle'] * 1e9:.1f}")
+    print(f"delay_settle_ns = {transistor['delay_settle'] * 1e9:.1f}")
     print(f"transistor_cpu_s = {transistor['cpu']:.0f}")
+    print(f"loop_cpu_s = {sum(cpu.values()):.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, RuntimeError) as error:
+    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
