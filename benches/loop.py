@@ -325,6 +325,7 @@ def fit_ring(folder, header, netlist, vdd, log):
     log(f"fit: ring period from release settled to {PERIOD_TOLERANCE * 1e12:.0f} ps after "
         f"{settle * 1e9:.1f} ns, cpu {cpu:.0f} s")
     return {"band": band, "fine": fine, "slope": slope, "f_a": f_a, "code_a": code_a,
+            "band0_hz": low, "band31_hz": high,
             "f_b": f_b, "code_b": code_b, "fit_period_settle_ns": settle * 1e9, "cpu": cpu}
 
 
@@ -558,13 +559,11 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
 def settling_run(folder, fit, vdd, log):
     import loop_model as model
 
-    # One band of the table is fitted; its neighbours only need to exist, because the
-    # preset path never leaves the band
+    # The preset path never leaves the fitted band, so the table's other bands are
+    # filled from the two band-end runs only to give the model a whole table
     f_mid = fit["f_a"] + (FINE_MID - fit["code_a"]) * fit["slope"]
-    ring = {"f_band": [f_mid * (1 + 0.055 * (band - fit["band"])) for band in range(32)],
-            "kfine": [fit["slope"] / f_mid] * 32, "tc": 0.0, "kv": 0.0, "vdd": vdd}
-    if min(ring["f_band"]) <= 0:
-        ring["f_band"] = [max(value, 0.05 * f_mid) for value in ring["f_band"]]
+    points = {0: fit["band0_hz"], 31: fit["band31_hz"], fit["band"]: f_mid}
+    ring = {"f_band": model.fill_bands(points), "kfine": [fit["slope"] / f_mid] * 32, "vdd": vdd}
     schedule = model.preset_start(fit["band"], fit["fine"], N_DIV)
     first = max(entry[0] for entry in schedule)
     stop = model.edge_time(first + SETTLE_CYCLES + 8)
