@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots noise signoff check clean
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench
 
 all: logic model
 
@@ -34,8 +34,8 @@ $(BUILD)/ring.osdi: model/ring.va
 	openvaf -o $@ $<
 
 # UNIT TESTS
-unit: deps
-	$(PYTHON) -m pytest -q tests
+unit: deps logic
+	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest tests
 
 rtl-test:
 	$(MAKE) -C tests/rtl
@@ -43,8 +43,11 @@ rtl-test:
 test: unit rtl-test
 
 # BENCHES AT ONE CORNER
-ring phases ratio divider: deps
+ring phases ratio divider reset: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model-bench: deps logic model
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 loop: deps logic model
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -138,6 +138,30 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
 
+Logic sequencer
+---------------
+
+Gear shift on a settled end point
+   A cycle model of the loop compared the integrator only at the two ends of each 32-cycle window. After a pull-in from 5 ns the integrator swung out and back within one window, so the acquisition gear handed over about 170 LSB from the lock code and the tracking gear slipped for thousands of cycles. Fix: the range of the integrator over the window must stay under the next gear's Kp, and the window starts again whenever it does not.
+
+First band-search window short by N
+   The divided-clock flops had their own reset synchroniser, which held the Q counter through the first two divided edges after the divider was released. The first window of the search then read one N low, and at N = 7 the search ended three bands too high. Fix: the divided-clock flops take the reference-domain reset, which is released while div_rst still holds the divider.
+
+Slip seen 15 cycles after a 1.6 % step
+   The divider phase was first taken from the {Q, R} words of the back-to-back captures. A capture every two cycles and three cycles of handshake on top of the seven to eight cycles the phase needs to move by two ring cycles gave 15 reference cycles. Fix: the divider state is compared at every reference edge in the ring domain, and the flag clears the locked output at once. The testbench now sees 10 cycles.
+
+Fine search repeating its 64-cycle window
+   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine once and hands over to the acquisition gear unless it is more than four counts off.
+
+Testbench ring frozen between fine codes
+   The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.
+
+Bias
+----
+
+Ring frequency at fixed codes doubled from -40 to 125 °C
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.
+
 Noise budget
 ------------
 
@@ -158,3 +182,18 @@ Common sources overestimated by half
 
 Phase noise set by the current references (open)
    At tt the ring reaches -82.9 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 130 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.6 dBc/Hz and 12.2 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
+
+Model
+-----
+
+Phase error of several ps at every large code change of the model ring
+   The ring model read its code inputs through a sharp threshold halfway along the bridge's 100 ps ramp, and the bridge sets no breakpoint at the ramp's end, so one long time step carried the whole frequency change and the trapezoidal phase integral was off by up to 10 ps. The first divided edge after a preset load moved erratically with the ring's starting phase. Fix: each code input counts in proportion to its voltage, and the ring bounds its step to 4 ps while any code input is between its levels.
+
+Recorded edge times off by up to 1.3 ps
+   Edges were read from analog traces written by wrdata, which interpolated across steps of up to 300 ps, and digital nodes came through bridges whose 2 ps ramps had no time point inside. Fix: the model records the digital nodes' event times with eprint, which are exact to the ring's 0.1 ps step past each crossing.
+
+Injected ring noise integrated with errors above the noise itself
+   A file source interpolates its samples without breakpoints, so steps straddled the kinks and the phase integral picked up tens of fs every ns. Fix: the noise is a PWL voltage source with 10 ns samples, whose corners are breakpoints.
+
+Jitter transfer read from the loop's own wander
+   With the ring's noise injected, the tracking loop wanders by 10 to 30 ps rms, so a lock-in on a 2 ps tone read gains of 1 to 4 at low frequencies. Fix: every tone is run twice with the same seeded noise, once without the modulation, and the divided edges of the two runs are subtracted before the lock-in.
