@@ -11,9 +11,9 @@ We run the oscillator (bias, band DAC, fine DAC and ring, or the oscillator pare
 Three short runs and one noise run are made at each corner:
 
 - A planning run gives the period and the node voltages over one settled cycle.
-- The kick run holds two copies of the oscillator in one deck, one kicked and one not, so both see the same time steps and the slow settling of the bias cancels. From the sixth cycle on, twenty kicks of 2 fC, alternating in sign, are placed on ``a1`` at seeded phases, one in each twentieth of the cycle, with at least 1.6 cycles between kicks. The delay of each kick is the change in the mean delay of the kicked ring's d0 edges against the unkicked ring, taken from edges at least 1.5 cycles after the kick. This gives Γ(x)/q_max at twenty phases. The largest delay is about 20 ps, 0.4 % of a period.
+- The kick run holds two copies of the oscillator in one deck, one kicked and one not, so both see the same time steps and the settling of the bias cancels. From the fifth cycle on, twenty kicks of 2 fC, alternating in sign, are placed on ``a1`` at seeded phases, one in each twentieth of the cycle. The delay of each kick is the change in the mean delay of the kicked ring's d0 edges against the unkicked ring, taken from edges at least 1.2 cycles after the kick and 0.05 cycle before the next one. This gives Γ(x)/q_max at twenty phases. The largest delay is about 20 ps, 0.4 % of a period. The time step is at most 1/200 of a period.
 - The noise run freezes the ring at each kick's phase: all eight stage nodes are held by voltage sources at their planning-run voltages, and ``.noise`` reads the current into ``a1`` through a zero-volt source. The internal nodes of the stages and the bias nodes find their own DC solution. At each point a DC step of 0.2 µA into ``ictl`` and into ``vbn`` gives the sign of each bias node's transfer into ``a1``.
-- A tuning run repeats the planning run with 1 µA into ``ictl``, as a check of the common-source path (below).
+- A tuning run repeats the planning run with 1 µA into ``ictl``, as a check of the common-source path (below). The command line makes it by default, and ``run_budget`` only when asked.
 
 The default solver is used throughout, because KLU breaks ``.noise``.
 
@@ -40,6 +40,8 @@ Checks
 ------
 
 - The unit tests in ``tests/test_noise_budget.py`` compare the formulas with phase random walks simulated from seeded white and slow cyclostationary noise, and check the integral, the loop's transfer, the corner fit, the kick analysis, the probe copies and the file readers, which must fail on a missing or garbled output. The numerical cases are tight enough that a factor of 2 fails them.
+- Reading the same kick run from edges 1.2 cycles after each kick rather than 1.5 changed Γ by 0.6 % rms and Γ_dc by 1.3 %. From 1.0 cycle the changes were 1.5 % and 4.7 %.
+- A kick run with the time step limited to 1/100 of a period saved a third of the CPU time, but its Γ differed from the 1/200 run by 28 % rms, so the finer step stays.
 - Kicks of 1 fC at tt gave the same Γ_rms within 0.5 % and the same L(1 MHz) and rj within 0.4 %, so 2 fC is small enough. Point by point the two sets of Γ differ by 8 % rms, and Γ_dc, a small difference of large numbers, by 18 %.
 - The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and lies between 1.00 and 1.12 at the three corners (table below). Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
 

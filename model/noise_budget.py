@@ -31,10 +31,11 @@ KICK_COUNT = 20
 KICK_CHARGE = 2e-15          # about 2 % of the node's charge swing
 KICK_WIDTH = 20e-12
 KICK_SEED = 6
-SETTLE_CYCLES = 14
-KICK_START = 6               # cycle of the first kick; the unkicked copy takes up the settling
-REFERENCE_CYCLES = 4
-KICK_GAP = 1.5               # cycles from a kick to the first edge that is used
+SETTLE_CYCLES = 8
+KICK_START = 5               # cycle of the first kick; the unkicked copy takes up the settling
+REFERENCE_CYCLES = 3
+KICK_GAP = 1.2               # cycles from a kick to the first edge that is used
+KICK_MARGIN = 0.05           # cycles kept clear between a used edge and the next kick
 STEPS_PER_CYCLE = 200
 
 NOISE_START = 1e3
@@ -268,9 +269,10 @@ def kick_schedule(period, count=KICK_COUNT, seed=KICK_SEED, start_cycle=KICK_STA
 
     Each kick k falls in its own stratum [k/count, (k+1)/count) of the cycle, at a seeded
     random place, in a seeded order. A kick goes into the first cycle that starts
-    KICK_GAP + 0.1 cycles after the previous kick, or the cycle after that when it would come
-    within 0.1 cycle of the edge, so every segment between kicks holds a settled edge even
-    after the accumulated phase shift. The signs alternate so that the shifts do not add up."""
+    KICK_GAP + KICK_MARGIN cycles after the previous kick, or the cycle after that when it
+    would come within KICK_MARGIN of the edge, so every segment between kicks holds a settled
+    edge even after the accumulated phase shift. The signs alternate so that the shifts do
+    not add up."""
     generator = np.random.default_rng(seed)
     phases = (np.arange(count) + generator.uniform(0.05, 0.95, count)) / count
     phases = phases[generator.permutation(count)]
@@ -278,8 +280,8 @@ def kick_schedule(period, count=KICK_COUNT, seed=KICK_SEED, start_cycle=KICK_STA
     cycle = start_cycle
     for k, phase in enumerate(phases):
         if k:
-            cycle = int(np.ceil(positions[k - 1] + KICK_GAP + 0.1))
-        if phase < 0.1:
+            cycle = int(np.ceil(positions[k - 1] + KICK_GAP + KICK_MARGIN))
+        if phase < KICK_MARGIN:
             cycle += 1
         positions[k] = cycle + phase
     signs = np.where(np.arange(count) % 2, -1.0, 1.0)
@@ -659,12 +661,14 @@ def choose_band(folder, header, netlist, vdd, fine, target=OUTPUT_HZ, log=print)
     frequencies = {}
     cpu = 0.0
     for band in (8, 24):
-        slowest = 1 / 60e6
-        text = transient_deck(header, netlist, probes, cells, vdd, band, fine, slowest / 2, 10 * slowest)
+        # 60 ns holds six cycles at 100 MHz, well below band 8 at any corner
+        text = transient_deck(header, netlist, probes, cells, vdd, band, fine, 5e-9, 60e-9)
         cpu += ngspice(folder, f"band{band}", text)
         wave = measure.read_table(folder / "wave.txt", ["time", "v(d0)"])
         edges = rising_edges(wave, vdd)
-        frequencies[band] = (edges.size - 4) / (edges[-1] - edges[3])
+        if edges.size < 5:
+            raise NoiseBudgetError(f"band {band} made {edges.size} cycles in 60 ns")
+        frequencies[band] = (edges.size - 3) / (edges[-1] - edges[2])
     slope = (frequencies[24] - frequencies[8]) / 16
     if slope <= 0:
         raise NoiseBudgetError("band 24 is not faster than band 8")
@@ -675,13 +679,14 @@ def choose_band(folder, header, netlist, vdd, fine, target=OUTPUT_HZ, log=print)
 
 
 def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
-               period_guess=1 / OUTPUT_HZ, charge=KICK_CHARGE, log=print):
+               period_guess=1 / OUTPUT_HZ, charge=KICK_CHARGE, check=False, log=print):
     """Noise budget of the ring at one corner.
 
     folder: empty run folder; header, netlist: the corner's kit header and the cell netlist
     ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); vdd in volts; band and fine: the codes the ring is run at
     (the lock code for a 200 MHz output). period_guess sets the length and step of the planning
-    run and must be within about 20 % of the ring's period. charge is the size of each kick in coulombs. bandwidth (Hz) and order (1 or 2) set the loop's
+    run and must be within about 20 % of the ring's period. charge is the size of each kick in
+    coulombs. check adds the tuning run that checks the common sources (tuning_ratio). bandwidth (Hz) and order (1 or 2) set the loop's
     high-pass for rj; rj_ps(result, bandwidth, order) recomputes it for another bandwidth.
     Returns a dict that save() writes as JSON, with f0_hz, the kick phases and sensitivity,
     frequency_hz, L(f) by group (groups_ssb) and in total (total_ssb, both linear 1/Hz),
@@ -744,6 +749,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
     kinds = {}
     for k in range(len(forced)):
         values = read_raw(folder / f"noise{k}.raw")
+        (folder / f"noise{k}.raw").unlink()       # 5 MB each, every device's components
         if frequency is None:
             frequency = values["frequency"]
         elif not np.allclose(frequency, values["frequency"]):
@@ -753,24 +759,8 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
             kinds[group] = kind
             per_group.setdefault(group, np.zeros((len(forced), frequency.size)))[k] += density ** 2
 
-    # TUNING CHECK
-    # A common source's path is checked against the ring's own slope: the frequency moved by a
-    # DC current into ictl, against N * mean(Gamma * transfer) from the kicks and bias points.
-    stop = (SETTLE_CYCLES + REFERENCE_CYCLES + 1.5) * period
-    text = transient_deck(header, netlist, probes, cells, vdd, band, fine, period, stop,
-                          tuning_current=TUNING_CURRENT)
-    cpu["tuning"] = ngspice(folder, "tuning", text)
-    _cpu_note(log, "tuning run", cpu["tuning"])
-    tuned = measure.read_table(folder / "wave.txt", ["time", "v(d0)"])
-    (folder / "wave.txt").replace(folder / "tuning.txt")
-    tuned_period = reference_timing(rising_edges(tuned, vdd))[0]
-    slope = 2 * np.pi * (1 / tuned_period - 1 / period) / TUNING_CURRENT
-    predicted = len(RING_NODES) * np.mean(sensitivity * transfer["ictl"])
-    log(f"tuning: {slope:.3e} rad/s/A measured, {predicted:.3e} rad/s/A from kicks and bias points")
-
     order_of = np.argsort(phases)
     measured = {
-        "tuning_measured_rad_per_s_a": slope, "tuning_predicted_rad_per_s_a": predicted,
         "f0_hz": 1 / period, "band": band, "fine": fine, "vdd": vdd,
         "kick_charge_c": charge, "kick_phase": phases[order_of].tolist(),
         "sensitivity_rad_per_c": sensitivity[order_of].tolist(),
@@ -779,6 +769,23 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
         "group_spectra": {group: spectra[order_of].tolist() for group, spectra in per_group.items()},
         "cpu_s": cpu,
     }
+
+    # TUNING CHECK
+    # A common source's path is checked against the ring's own slope: the frequency moved by a
+    # DC current into ictl, against N * mean(Gamma * transfer) from the kicks and bias points.
+    if check:
+        stop = (SETTLE_CYCLES + REFERENCE_CYCLES + 1.5) * period
+        text = transient_deck(header, netlist, probes, cells, vdd, band, fine, period, stop,
+                              tuning_current=TUNING_CURRENT)
+        cpu["tuning"] = ngspice(folder, "tuning", text)
+        _cpu_note(log, "tuning run", cpu["tuning"])
+        tuned = measure.read_table(folder / "wave.txt", ["time", "v(d0)"])
+        (folder / "wave.txt").replace(folder / "tuning.txt")
+        tuned_period = reference_timing(rising_edges(tuned, vdd))[0]
+        measured["tuning_measured_rad_per_s_a"] = 2 * np.pi * (1 / tuned_period - 1 / period) / TUNING_CURRENT
+        measured["tuning_predicted_rad_per_s_a"] = len(RING_NODES) * np.mean(sensitivity * transfer["ictl"])
+        log(f"tuning: {measured['tuning_measured_rad_per_s_a']:.3e} rad/s/A measured, "
+            f"{measured['tuning_predicted_rad_per_s_a']:.3e} rad/s/A from kicks and bias points")
     return analyse(measured, bandwidth, order)
 
 
@@ -876,6 +883,7 @@ def main(argv=None):
     parser.add_argument("--bandwidth", type=float, default=1e6, help="tracking bandwidth, Hz")
     parser.add_argument("--order", type=int, default=2, choices=(1, 2))
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
+    parser.add_argument("--no-check", action="store_true", help="leave out the tuning run")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
     parser.add_argument("--output", help="result JSON (default: FOLDER/noise_budget.json)")
     args = parser.parse_args(argv)
@@ -904,7 +912,7 @@ def main(argv=None):
         if band is None:
             band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
         result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
-                            charge=args.charge)
+                            charge=args.charge, check=not args.no_check)
     except (NoiseBudgetError, measure.MeasureError) as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         return 1
@@ -924,7 +932,8 @@ def main(argv=None):
     print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")
     print(f"rj_200_ps = {result['rj_200_ps']:.3f}")
-    print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
+    if "tuning_ratio" in result:
+        print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
     if search_cpu:
         print(f"band search cpu {search_cpu:.1f} s")
     print(f"noise budget cpu {cpu:.1f} s, wall {time.time() - started:.1f} s")

@@ -167,7 +167,10 @@ def test_kick_schedule_is_stratified_seeded_and_spaced():
     again = nb.kick_schedule(5e-9, count=20, seed=3)
     assert np.array_equal(times, again[1])
     cycles = times / 5e-9
-    assert np.all(np.diff(cycles) > nb.KICK_GAP + 0.1)
+    assert np.all(np.diff(cycles) > nb.KICK_GAP + nb.KICK_MARGIN)
+    for before, after in zip(cycles[:-1], cycles[1:]):
+        edge = np.ceil(before + nb.KICK_GAP + nb.KICK_MARGIN)
+        assert edge <= after - nb.KICK_MARGIN
     assert np.all(signs[::2] == 1) and np.all(signs[1::2] == -1)
 
 
