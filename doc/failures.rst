@@ -178,10 +178,13 @@ Edges pushed past the next kick
    Kicks of one sign add up to tens of ps, which moved the one settled edge of a segment past the next kick. Fix: the kicks alternate in sign, and a kick that would come within 0.1 cycle of an edge moves to the next cycle.
 
 Common sources overestimated by half
-   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 1.00 to 1.12 at the three corners).
+   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 0.98 to 1.11 at the three corners).
+
+Kick run twice as costly on the 14-bit fine DAC (open)
+   The new dac_fine has 328 devices, most of them static switches, and ngspice evaluates every one at every step in both copies. The kick run rose from about 180 to 475 CPU-s at tt. Reading edges from 1.2 cycles after each kick and a shorter planning run bring it to 412 s, and a coarser step was tried and rejected (Γ moved by 28 %). Not fixed: a budget costs 7.5 to 9 CPU-minutes a corner without the tuning run, against the 4 minutes planned.
 
 Phase noise set by the current references (open)
-   At tt the ring reaches -82.9 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 130 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.6 dBc/Hz and 12.2 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
+   At tt the ring reaches -84.8 dBc/Hz at 1 MHz with a 1/f³ corner of 15 MHz and 105 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
 
 Model
 -----

@@ -42,13 +42,13 @@ Checks
 - The unit tests in ``tests/test_noise_budget.py`` compare the formulas with phase random walks simulated from seeded white and slow cyclostationary noise, and check the integral, the loop's transfer, the corner fit, the kick analysis, the probe copies and the file readers, which must fail on a missing or garbled output. The numerical cases are tight enough that a factor of 2 fails them.
 - Reading the same kick run from edges 1.2 cycles after each kick rather than 1.5 changed Γ by 0.6 % rms and Γ_dc by 1.3 %. From 1.0 cycle the changes were 1.5 % and 4.7 %.
 - A kick run with the time step limited to 1/100 of a period saved a third of the CPU time, but its Γ differed from the 1/200 run by 28 % rms, so the finer step stays.
-- Kicks of 1 fC at tt gave the same Γ_rms within 0.5 % and the same L(1 MHz) and rj within 0.4 %, so 2 fC is small enough. Point by point the two sets of Γ differ by 8 % rms, and Γ_dc, a small difference of large numbers, by 18 %.
-- The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and lies between 1.00 and 1.12 at the three corners (table below). Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
+- On the circuits before the 14-bit fine DAC, kicks of 1 fC at tt gave the same Γ_rms within 0.5 % and the same L(1 MHz) and rj within 0.4 %, so 2 fC is small enough. Point by point the two sets of Γ differ by 8 % rms, and Γ_dc, a small difference of large numbers, by 18 %.
+- The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and lies between 0.98 and 1.11 at the three corners (table below). Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
 
 Results
 -------
 
-Runs: ``python3 model/noise_budget.py --corner CORNER --band BAND`` on the schematic, with the band nearest 200 MHz at mid-code fine (2048) and a second-order loop of 1 MHz tracking bandwidth. The tt run was repeated through ``signoff sim`` with a temporary command bench, which hands over its own kit header and netlist, and printed the same figures to the last digit.
+Runs: ``python3 model/noise_budget.py --corner CORNER`` on the schematic of the oscillator parent (rsil bias, 14-bit fine DAC), with the band nearest 200 MHz at mid-code fine (8192) from two short runs (band 4 at fast lands at 195 MHz) and a second-order loop of 1 MHz tracking bandwidth. CPU is that of the budget without the band search, and with the tuning run in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -64,39 +64,41 @@ Runs: ``python3 model/noise_budget.py --corner CORNER --band BAND`` on the schem
      - Tuning ratio
      - CPU
    * - tt
-     - 15
-     - 201.7 MHz
-     - -82.9 dBc/Hz
-     - 21.4 MHz
-     - 129.9 ps
-     - -84.5 dBc/Hz, 109 ps
-     - -102.6 dBc/Hz, 55 kHz, 12.2 ps
-     - 1.11
-     - 250 s
+     - 10
+     - 202.1 MHz
+     - -84.8 dBc/Hz
+     - 14.7 MHz
+     - 105.1 ps
+     - -86.9 dBc/Hz, 83 ps
+     - -102.7 dBc/Hz, 58 kHz, 12.1 ps
+     - 1.09
+     - 486 s (535 s)
    * - slow
-     - 9
-     - 198.6 MHz
-     - -85.0 dBc/Hz
-     - 19.8 MHz
-     - 104.8 ps
-     - -86.9 dBc/Hz, 84 ps
-     - -103.0 dBc/Hz, 40 kHz, 11.8 ps
-     - 1.12
-     - 249 s
+     - 15
+     - 201.2 MHz
+     - -85.2 dBc/Hz
+     - 17.7 MHz
+     - 100.5 ps
+     - -87.1 dBc/Hz, 81 ps
+     - -103.1 dBc/Hz, 44 kHz, 11.6 ps
+     - 1.11
+     - 448 s (499 s)
    * - fast
-     - 19
-     - 198.3 MHz
-     - -83.4 dBc/Hz
-     - 17.5 MHz
-     - 125.5 ps
-     - -84.9 dBc/Hz, 105 ps
-     - -104.0 dBc/Hz, 63 kHz, 10.6 ps
-     - 1.00
-     - 232 s
+     - 4
+     - 195.2 MHz
+     - -86.1 dBc/Hz
+     - 12.1 MHz
+     - 94.2 ps
+     - -88.5 dBc/Hz, 72 ps
+     - -104.2 dBc/Hz, 66 kHz, 10.6 ps
+     - 0.98
+     - 535 s (590 s)
 
-The targets are L(1 MHz) at or under -108 dBc/Hz, a corner at or under 300 kHz, and about 8 ps of rj at the slow corner against the specification's 15 ps. The ring misses them by a wide margin at every corner, and the flicker of the current references sets the result. After the bias, the largest sources at tt are the ring's PMOS bias mirror (52 ps alone), the band DAC (36 ps), the fine DAC (21 ps) and the ring's NMOS bias mirror (19 ps). Each of them exceeds the whole budget, because its flicker moves every stage's current at once and the ring's frequency follows its current one for one. The stage devices alone would meet the corner and the rj row, but not -108 dBc/Hz. Of them the starving devices lead (11.4 ps), then the cross-coupling (3.6 ps) and input devices (2.5 ps).
+The targets are L(1 MHz) at or under -108 dBc/Hz, a corner at or under 300 kHz, and about 8 ps of rj at the slow corner against the specification's 15 ps. The ring misses them by a wide margin at every corner, and the flicker of the current references sets the result. After the bias, the largest sources at tt are the ring's PMOS bias mirror (48 ps alone), the band DAC (32 ps), the fine DAC (21 ps) and the ring's NMOS bias mirror (18 ps). Each of them exceeds the whole budget, because its flicker moves every stage's current at once and the ring's frequency follows its current one for one. The stage devices alone would meet the corner and the rj row, but not -108 dBc/Hz. Of them the starving devices lead (11.3 ps), then the cross-coupling (3.6 ps) and input devices (2.4 ps).
 
-A wider tracking bandwidth takes out more of the flicker. At tt the whole ring gives 233 ps at 0.5 MHz, 76 ps at 2 MHz and 64 ps at 2.5 MHz.
+A wider tracking bandwidth takes out more of the flicker. At tt the whole ring gives 191 ps at 0.5 MHz, 60 ps at 2 MHz and 50 ps at 2.5 MHz.
+
+On the circuits before the rsil bias and the 14-bit fine DAC (rppd bias, 12-bit fine DAC, band 15 at tt) the same budget gave 129.9 ps at tt, 104.8 ps at slow and 125.5 ps at fast, and the tt run repeated through ``signoff sim`` with a temporary command bench, which hands over its own kit header and netlist, printed the same figures to the last digit.
 
 The budget does not change any circuit. It must be run again whenever the bias, the DACs or the ring change.
 
@@ -122,7 +124,7 @@ Use from the model bench
    * - ``choose_band(folder, header, netlist, vdd, fine)``
      - The band nearest 200 MHz, from two short runs, for stand-alone use
 
-``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes 230 to 250 CPU-seconds a corner, of which the kick run takes 170 to 190.
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes 7.5 to 9 CPU-minutes a corner on the current oscillator, of which the kick run takes 6 to 8, and the tuning run adds under 1 minute.
 
 Stand-alone use
 ---------------

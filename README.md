@@ -57,7 +57,7 @@ Figures of the first-cut blocks from their own decks, schematic, no mismatch:
 
 - `plots/ring_tuning.png`: band by band from fine 0 to 4095, from `signoff sim signoff/cayfab.toml ring --corner tt` on the same circuits, schematic.
 - `plots/lock_transient.png`: phase error, fine code and the 32-cycle lock test of the tt settling run (model) in the clean-clone run above.
-- `plots/phase_noise.png`: phase noise of the free-running ring by source and its impulse sensitivity at tt, a model estimate from the schematic made by `python3 model/noise_budget.py --corner tt --band 15` (method and figures in `doc/noise_budget.rst`).
+- `plots/phase_noise.png`: phase noise of the free-running ring by source and its impulse sensitivity at tt, a model estimate from the schematic made by `python3 model/noise_budget.py --corner tt`, which picks band 10 (method and figures in `doc/noise_budget.rst`).
 
 ### CPU time
 
