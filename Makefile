@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench
 
 all: logic model
 
@@ -45,6 +45,9 @@ test: unit rtl-test
 # BENCHES AT ONE CORNER
 ring phases ratio divider reset: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic-bench: deps logic model
+	signoff sim $(CONFIG) logic --corner $(CORNER)
 
 model-bench: deps logic model
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module cayfab_cosim (
+module cayfab_cosim #(
+  parameter logic [255:0] FINE_GAIN = 256'hfffffffffffffffffffffffffefaf6f0ede5e4ded9d4d1ccc6c1bcb8b4b2acaa
+) (
   input  logic [28:0] din,
   output logic [20:0] ring_ctrl,
   output logic [16:0] clock_ctrl,
@@ -28,7 +30,7 @@ module cayfab_cosim (
   logic [15:0] reg_rdata;
   logic [3:0]  state;
 
-  cayfab_ctrl ctrl (
+  cayfab_ctrl #(.FINE_GAIN (FINE_GAIN)) ctrl (
     .clk_ref   (din[0]),
     .rst       (din[1]),
     .early     (din[2]),
