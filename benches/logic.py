@@ -101,7 +101,9 @@ def build_logic(folder, gains):
     default = "parameter logic [255:0] FINE_GAIN = {32{8'd86}}"
     if default not in text:
         raise BenchError("the wrapper's FINE_GAIN default has changed")
-    (vlnggen / "cayfab_cosim.v").write_text(
+    wrapper = vlnggen / "cayfab_cosim.v"
+    wrapper.unlink(missing_ok=True)
+    wrapper.write_text(
         text.replace(default, f"parameter logic [255:0] FINE_GAIN = 256'h{gains:064x}"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "cayfab_cosim",

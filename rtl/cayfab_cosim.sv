@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module cayfab_cosim #(
-  parameter logic [255:0] FINE_GAIN = 256'hfffffffffffffffffffffffffefaf6f0ede5e4ded9d4d1ccc6c1bcb8b4b2acaa
+  parameter logic [255:0] FINE_GAIN = {32{8'd86}}
 ) (
   input  logic [28:0] din,
   output logic [20:0] ring_ctrl,
