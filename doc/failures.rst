@@ -197,3 +197,6 @@ Injected ring noise integrated with errors above the noise itself
 
 Jitter transfer read from the loop's own wander
    With the ring's noise injected, the tracking loop wanders by 10 to 30 ps rms, so a lock-in on a 2 ps tone read gains of 1 to 4 at low frequencies. Fix: every tone is run twice with the same seeded noise, once without the modulation, and the divided edges of the two runs are subtracted before the lock-in.
+
+Fine search failing with an LSB far from the table
+   With the fine gain table set for one LSB, a ring whose LSB was 1.7 to 1.9 times larger overshot at every correction, and the second 64-cycle window was still five counts off, so calibration failed (the testbench's ring at 1.9 times, and the fast corner's table on the model at N = 7). Fix: from the 32-cycle window on, the search takes its gain from the count's response to the last correction, within a factor of two of the table.

@@ -82,7 +82,7 @@ module cayfab_counter (
 
   assign quotient_step = word[Q_BITS+2:3] - quotient_last;
   assign stamp_step    = stamp_request - stamp_last;
-  assign count = $signed({1'b0, 13'(quotient_step * n_div)})
+  assign count = $signed({1'b0, 13'(quotient_step) * 13'(n_div)})
                + $signed({11'd0, word[2:0]}) - $signed({11'd0, remainder_last});
 
   always_ff @(posedge clk_ref or posedge rst_ref) begin
@@ -108,7 +108,7 @@ module cayfab_counter (
         last_valid     <= pending_valid;
         valid          <= pending_valid && last_valid;
         cycles         <= stamp_step;
-        count_error    <= 13'(count - $signed({1'b0, 13'(stamp_step * n_div)}));
+        count_error    <= 13'(count - $signed({1'b0, 13'(stamp_step) * 13'(n_div)}));
       end
     end
   end

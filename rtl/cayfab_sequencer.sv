@@ -81,6 +81,7 @@ module cayfab_sequencer #(
   localparam logic [1:0] MEASURE_START = 2'd0;
   localparam logic [1:0] MEASURE_WAIT  = 2'd1;
   localparam logic [1:0] MEASURE_END   = 2'd2;
+  localparam logic [1:0] MEASURE_IDLE  = 2'd3;
 
   logic [1:0]  measure;
   logic [7:0]  timer;
@@ -116,19 +117,32 @@ module cayfab_sequencer #(
                      || (measure == MEASURE_END && timer == 8'(CAPTURE_TIMEOUT));
   assign result_ready = measuring && (capture_lost || (measure == MEASURE_END && count_done));
   assign window_error = (capture_lost || !count_valid)
-                      ? -$signed({1'b0, 12'(window_cycles * n_sel)}) : count_error;
+                      ? -$signed({1'b0, 12'(window_cycles) * 12'(n_sel)}) : count_error;
 
   // PROPORTIONAL FINE CORRECTION
-  // Fine moves by error * gain * 512 / (N * window), with 256 / N rounded.
+  // Fine moves by the counted error, scaled to counts per 64 cycles, times a gain in
+  // LSB per count with 6 fractional bits. The table gives error * gain * 512 / (N * 64),
+  // with 256 / N rounded.
+  logic signed [14:0] held_rate;
+  logic [15:0]        gain;
+  logic               gain_measured;
+  logic               quotient_done;
+  logic [15:0]        measured_gain;
   logic [7:0]         fine_gain;
   logic [5:0]         per_n;
-  logic signed [27:0] product;
-  logic signed [27:0] correction;
+  logic [15:0]        table_gain;
+  logic signed [14:0] rate;
+  logic signed [14:0] correction_rate;
+  logic [15:0]        correction_gain;
+  logic signed [31:0] product;
+  logic signed [31:0] correction;
   logic signed [15:0] fine_step;
   logic signed [15:0] fine_sum;
   logic [13:0]        fine_corrected;
 
-  assign fine_gain = FINE_GAIN[8 * band +: 8];
+  assign fine_gain  = FINE_GAIN[8 * band +: 8];
+  assign table_gain = 16'(fine_gain) * 16'(per_n) * 16'd2;
+  assign rate       = 15'(window_error) <<< (2 - window_log);
 
   always_comb begin
     case (n_sel)
@@ -136,11 +150,13 @@ module cayfab_sequencer #(
       4'd7:    per_n = 6'd37;
       default: per_n = 6'd32;
     endcase
-    product    = window_error * $signed({1'b0, fine_gain}) * $signed({1'b0, per_n});
-    correction = product >>> (3 + window_log);
-    if (correction > 28'sd16383)
+    correction_rate = quotient_done ? held_rate : rate;
+    correction_gain = quotient_done ? measured_gain : (gain_measured ? gain : table_gain);
+    product    = correction_rate * $signed({1'b0, correction_gain});
+    correction = product >>> 6;
+    if (correction > 32'sd16383)
       fine_step = 16'sd16383;
-    else if (correction < -28'sd16383)
+    else if (correction < -32'sd16383)
       fine_step = -16'sd16383;
     else
       fine_step = 16'(correction);
@@ -152,6 +168,46 @@ module cayfab_sequencer #(
     else
       fine_corrected = fine_sum[13:0];
   end
+
+  // MEASURED FINE GAIN
+  // From the 32-cycle window on, the gain is taken from how far the last correction
+  // moved the count, held within a factor of two of the table, because the LSB differs
+  // between corners. Small moves are left to the gain in use, since the quantization of
+  // the two windows would swamp them.
+  logic signed [14:0] previous_rate;
+  logic signed [15:0] previous_step;
+  logic signed [15:0] rate_change;
+  logic               quotient_start;
+  logic [19:0]        quotient_dividend;
+  logic [14:0]        quotient_divisor;
+  logic [19:0]        quotient;
+  logic               measure_gain;
+
+  logic signed [15:0] gain_threshold;
+
+  assign rate_change    = 16'(rate) - 16'(previous_rate);
+  assign gain_threshold = window_log == 2'd2 ? 16'sd8 : 16'sd16;
+  assign measure_gain = previous_step != 0
+                     && (previous_step > 0 ? rate_change >= gain_threshold : rate_change <= -gain_threshold);
+
+  cayfab_quotient #(.WIDTH (20), .DIVISOR_WIDTH (15)) gain_divider (
+    .clk      (clk_ref),
+    .rst      (rst_ref),
+    .start    (quotient_start),
+    .dividend (quotient_dividend),
+    .divisor  (quotient_divisor),
+    .busy     (),
+    .done     (quotient_done),
+    .quotient (quotient)
+  );
+
+  logic [19:0] gain_low;
+  logic [19:0] gain_high;
+
+  assign gain_low      = {5'd0, table_gain[15:1]};
+  assign gain_high     = {3'd0, table_gain, 1'b0};
+  assign measured_gain = quotient > gain_high ? gain_high[15:0]
+                       : quotient < gain_low  ? gain_low[15:0] : quotient[15:0];
 
   logic signed [12:0] error_magnitude;
   assign error_magnitude = window_error < 0 ? -window_error : window_error;
@@ -188,6 +244,21 @@ module cayfab_sequencer #(
     window_cycles <= 7'd8;
   endtask
 
+  // After a fine correction: the next window, or the end of the search
+  task automatic next_fine_window(input logic signed [14:0] magnitude);
+    if (window_log != 2'd2) begin
+      start_window(window_log + 2'd1);
+    end else if (magnitude <= 15'sd4) begin
+      enter_acquire();
+    end else if (!fine_repeat) begin
+      fine_repeat <= 1'b1;
+      start_window(2'd2);
+    end else begin
+      state    <= STATE_FAIL;
+      cal_fail <= 1'b1;
+    end
+  endtask
+
   task automatic enter_acquire();
     state         <= STATE_ACQUIRE;
     timer         <= '0;
@@ -220,6 +291,14 @@ module cayfab_sequencer #(
       band_zero_check <= 1'b0;
       fine_repeat     <= 1'b0;
       fine_target     <= FINE_MID;
+      gain            <= '0;
+      gain_measured   <= 1'b0;
+      quotient_start  <= 1'b0;
+      quotient_dividend <= '0;
+      quotient_divisor  <= '0;
+      held_rate       <= '0;
+      previous_rate   <= '0;
+      previous_step   <= '0;
       preset          <= 1'b0;
       loop_closed     <= 1'b0;
       outputs_on      <= 1'b0;
@@ -238,8 +317,9 @@ module cayfab_sequencer #(
       count_ok        <= 1'b0;
       count_checked   <= 1'b0;
     end else begin
-      slip_event    <= 1'b0;
-      load_selects  <= 1'b0;
+      slip_event     <= 1'b0;
+      quotient_start <= 1'b0;
+      load_selects   <= 1'b0;
       count_restart <= 1'b0;
       lock_clear    <= 1'b0;
       timer         <= timer + 8'd1;
@@ -297,8 +377,9 @@ module cayfab_sequencer #(
               start_band_window();
               if (band_override_en) begin
                 band        <= band_override;
-                fine_target <= FINE_MID;
-                fine_repeat <= 1'b0;
+                fine_target   <= FINE_MID;
+                fine_repeat   <= 1'b0;
+                gain_measured <= 1'b0;
                 state       <= STATE_FINE_SEARCH;
                 start_window(2'd0);
               end else begin
@@ -319,8 +400,9 @@ module cayfab_sequencer #(
                   state    <= STATE_FAIL;
                   cal_fail <= 1'b1;
                 end else begin
-                  state       <= STATE_FINE_SEARCH;
-                  fine_repeat <= 1'b0;
+                  state         <= STATE_FINE_SEARCH;
+                  fine_repeat   <= 1'b0;
+                  gain_measured <= 1'b0;
                   start_window(2'd0);
                 end
               end else if (band_bit == 3'd0) begin
@@ -333,8 +415,9 @@ module cayfab_sequencer #(
                   start_band_window();
                 end else begin
                   if (window_error > 13'sd0) band[0] <= 1'b0;
-                  state       <= STATE_FINE_SEARCH;
-                  fine_repeat <= 1'b0;
+                  state         <= STATE_FINE_SEARCH;
+                  fine_repeat   <= 1'b0;
+                  gain_measured <= 1'b0;
                   start_window(2'd0);
                 end
               end else begin
@@ -348,18 +431,25 @@ module cayfab_sequencer #(
 
           // FINE SEARCH
           STATE_FINE_SEARCH: begin
-            if (result_ready) begin
-              fine_target <= fine_corrected;
-              if (window_log != 2'd2) begin
-                start_window(window_log + 2'd1);
-              end else if (error_magnitude <= 13'sd4) begin
-                enter_acquire();
-              end else if (!fine_repeat) begin
-                fine_repeat <= 1'b1;
-                start_window(2'd2);
+            if (quotient_done) begin
+              fine_target   <= fine_corrected;
+              gain          <= measured_gain;
+              gain_measured <= 1'b1;
+              previous_rate <= held_rate;
+              previous_step <= 16'(fine_corrected) - 16'(fine_target);
+              next_fine_window(held_rate < 0 ? -held_rate : held_rate);
+            end else if (result_ready) begin
+              if (window_log != 2'd0 && measure_gain) begin
+                held_rate         <= rate;
+                quotient_dividend <= {previous_step < 0 ? 14'(-previous_step) : 14'(previous_step), 6'd0};
+                quotient_divisor  <= rate_change < 0 ? 15'(-rate_change) : 15'(rate_change);
+                quotient_start    <= 1'b1;
+                measure           <= MEASURE_IDLE;
               end else begin
-                state    <= STATE_FAIL;
-                cal_fail <= 1'b1;
+                fine_target   <= fine_corrected;
+                previous_rate <= rate;
+                previous_step <= 16'(fine_corrected) - 16'(fine_target);
+                next_fine_window(15'(error_magnitude));
               end
             end
           end
@@ -441,8 +531,9 @@ module cayfab_sequencer #(
                 locked      <= 1'b0;
                 slip_event  <= 1'b1;
                 loop_closed <= 1'b0;
-                fine_target <= fine;
-                state       <= STATE_RECOUNT;
+                fine_target   <= fine;
+                state         <= STATE_RECOUNT;
+                gain_measured <= 1'b0;
                 start_window(2'd1);
               end
             end

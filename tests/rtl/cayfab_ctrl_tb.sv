@@ -89,6 +89,7 @@ module cayfab_ctrl_tb;
     rst = 1'b1;
     force_early = 1'b0;
     ring.scale = 1.0;
+    ring.kfine_scale = 1.0;
     ring.dead = 1'b0;
     ref_running = 1'b1;
     cycles(2);
@@ -121,6 +122,7 @@ module cayfab_ctrl_tb;
   endfunction
 
   realtime enabled_at;
+  real gain_scales[4] = '{0.5, 0.7, 1.5, 1.9};
   int req_toggles = 0;
   always @(req) req_toggles++;
 
@@ -402,6 +404,19 @@ module cayfab_ctrl_tb;
     check("every window exact across the divider wrap", wrapped == 0);
     ring.start_delay = 0.0;
     write_reg(4'hC, 16'd0);
+
+    // FINE GAIN FAR FROM THE TABLE
+    foreach (gain_scales[index]) begin
+      restart();
+      ring.kfine_scale = gain_scales[index];
+      write_reg(4'h0, 16'd1);
+      wait_locked(1200, taken);
+      check($sformatf("locks with a fine LSB %0.2f times the table's", gain_scales[index]),
+            locked === 1'b1 && cal_fail === 1'b0);
+      $display("fine LSB %0.2f times the table's: locked %0d, state %0d", gain_scales[index],
+               locked, state);
+    end
+    ring.kfine_scale = 1.0;
 
     // RING TOO SLOW
     restart();

@@ -21,6 +21,7 @@ module plant #(
 );
 
   real scale = 1.0;                        // frequency error applied by the test
+  real kfine_scale = 1.0;                  // fine gain against KFINE
   real frequency = F_BAND0;
   logic dead = 1'b0;                       // ring stopped by the test
   real start_delay = 0.0;                  // ns from release to the first edge
@@ -28,7 +29,7 @@ module plant #(
   // RING
   initial clk_ring = 1'b0;
 
-  always @* frequency = F_BAND0 * (1.0 + BAND_STEP * band) * (1.0 + KFINE * (fine - 8192.0)) * scale;
+  always @* frequency = F_BAND0 * (1.0 + BAND_STEP * band) * (1.0 + KFINE * kfine_scale * (fine - 8192.0)) * scale;
 
   always begin
     if (!bias_en || ring_rst || dead) begin

@@ -13,6 +13,7 @@ Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_r
 | cayfab_ctrl.sv | Top level, gain selection, reset and status wiring |
 | cayfab_regs.sv | Register port and `req` |
 | cayfab_sequencer.sv | Start-up sequencer, band and fine searches, gear shifts, lock and loss of lock |
+| cayfab_quotient.sv | Sequential divider for the measured fine gain |
 | cayfab_counter.sv | Q counter, {Q, R} capture and the ring-cycle count between captures |
 | cayfab_pi_filter.sv | PI filter on the falling reference edge |
 | cayfab_lock_detect.sv | 32-decision windows and runs of one sign |
@@ -56,7 +57,7 @@ A write to any ratio register updates its select at once and toggles `req` one c
 | 1 | bias | 1 | 1 | 1 | 32 |
 | 2 | reset | 1 | 0 | 1 | 4 |
 | 3 | band search | 1 | 0 | 0 | 5 windows of 8 + 4, 60 in all (72 when it ends at band 0) |
-| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all (192 with a second 64-cycle window) |
+| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all, + 21 for each gain measurement and 68 for a second 64-cycle window |
 | 5 | acquisition gear | 1 | 0 | 1 for one cycle | 3, then at least 32 |
 | 6 | middle gear | 1 | 0 | 0 | at least 32 |
 | 7 | tracking gear | 1 | 0 | 0 | lock after at least 32 |
@@ -75,11 +76,15 @@ The search is binary on band[4:0], from band 16, with 8-cycle windows. A bit is 
 
 ### Fine search
 
-Fine starts at 8192 and is corrected in proportion to the counted error e after windows of 16, 32 and 64 cycles:
+Fine starts at 8192 and is corrected in proportion to the counted error after windows of 16, 32 and 64 cycles. The error e of a window is scaled to counts per 64 cycles (r), and fine moves by r times a gain in LSB per count. The first correction takes the gain from the table:
 
     fine -= e · gain[band] · 512 / (N · window)
 
-with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). Every band defaults to 86, which is an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5. The correction converges for any true gain within a factor of two of the table, so the default serves until the ring bench gives the LSB of each band, and the table is then set at synthesis from the typical corner. The 64-cycle window corrects fine too, and the acquisition gear starts when it is at most four counts off. Otherwise the correction is followed by one more 64-cycle window, and calibration fails when that one is also more than four counts off.
+with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). It is set at synthesis from the ring bench's fine span of each band at the typical corner. Every band defaults to 86, an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5.
+
+Because the LSB differs by up to two times between corners, the search then measures the gain. From the 32-cycle window on, when the last correction moved r by at least 16 counts (8 between two 64-cycle windows), the gain becomes that correction divided by the change of r, held within a factor of two of the table. `cayfab_quotient` divides in 20 cycles. On the testbench's ring the search locks with an LSB from 0.5 to 1.9 times the table's.
+
+The 64-cycle window corrects fine too, and the acquisition gear starts when it is at most four counts off. Otherwise the correction is followed by one more 64-cycle window, and calibration fails when that one is also more than four counts off.
 
 ### Loop gears
 
