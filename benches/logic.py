@@ -21,7 +21,7 @@ REF = loop_model.REF_PERIOD
 COLD_STOP = 40e-6
 EVENT_CYCLE = 200              # reference edge of an event in lock, after a preset start
 STEP_LIMIT_CYCLES = 10
-OFF, BAND_SEARCH, RECOUNT, FAIL = 0, 3, 8, 9
+BAND_SEARCH, FINE_SEARCH, FAIL = 3, 4, 9
 EXTRA = ["cosim_clock_ctrl_req"] + [f"cosim_clock_ctrl_sel{output}_{bit}"
                                      for output in range(4) for bit in range(3)]
 
@@ -242,8 +242,10 @@ def band_override(folder, ring, log):
     schedule = [loop_model.write(4, "n_sel", 8), loop_model.write(5, "band_override", 32 | band),
                 loop_model.write(6, "ctrl", 1)]
     result, _ = run(folder / "override", ring, schedule, COLD_STOP)
-    after = result.times > edge(8)
+    searching = result.times[result.signal("state") == FINE_SEARCH]
+    after = result.times >= (searching[0] if searching.size else result.times[-1])
     case.check("band search skipped", np.all(result.signal("state") != BAND_SEARCH))
+    case.check("fine search run", searching.size > 0)
     case.check("band held at the override", np.all(result.signal("band")[after] == band))
     lock_checks(case, result, 8, COLD_STOP)
     return [case]
@@ -263,8 +265,11 @@ def locked_before(case, result, cycle):
 
 def n_sel_write(folder, ring, log):
     case = Case("n_sel write while locked")
-    write = loop_model.write(EVENT_CYCLE, "n_sel", 7)
-    result, _ = preset_lock(folder, ring, "n_sel", writes=[write], stop_cycle=EVENT_CYCLE + 700)
+    # The presets are cleared first, because a relock with them set takes the preset path
+    writes = [loop_model.write(EVENT_CYCLE - 2, "band_override", 0),
+              loop_model.write(EVENT_CYCLE - 1, "fine_preset", 0),
+              loop_model.write(EVENT_CYCLE, "n_sel", 7)]
+    result, _ = preset_lock(folder, ring, "n_sel", writes=writes, stop_cycle=EVENT_CYCLE + 1000)
     locked_before(case, result, EVENT_CYCLE)
     off = first_after(result.edges("comb_rst"), edge(EVENT_CYCLE))
     case.check("outputs off within two cycles", off is not None and off - edge(EVENT_CYCLE) <= 2 * REF)
