@@ -111,6 +111,24 @@ The watchdog counts divided-clock cycles. After 8 of them without a reference ed
 
 The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges in each of the ten sequencer states, from power-up with every flop unknown, locked, in the preset path and with the ring stopped, and releases it between edges too. From 2 reference cycles after the release it samples all 70 output bits at both reference edges for 64 cycles and prints the number of bits that were ever unknown as `unknown_outputs`. It fails when a state is not reached or when no output was unknown before the first reset.
 
+## Logic bench
+
+The `logic` bench (`benches/logic.py`, row logic_bench) closes the logic's loops around the model of `model/loop_model.py`: the Verilog-A ring, the XSPICE divider and detector, and the logic through d_cosim. It checks every case itself and prints `failures`, each failed check by name and its CPU time.
+
+The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring bench at tt, slow and fast, each naming its run. They were recorded on the first landing's ring, bias and 12-bit fine DAC (schematic), because the present ring bench took about 4.5 CPU-minutes for its first band in a run at tt, over two hours a corner. The 12-bit span is laid over the 14-bit code, which gives LSB shares of 5e-6 to 1.6e-5, two to four times below the present DAC's. The bench therefore builds its own library with FINE_GAIN set from the tt table, as the table is set at synthesis, and the lock times it logs are not the lock_time row, which the model bench judges on the ring fitted at each corner. These tables should be replaced by the present ring bench's at the three corners.
+
+| Case | Runs | Checks |
+|---|---|---|
+| Cold start | N of 6, 7 and 8 on each table, two starting phases | locked at the end and risen once, no cal_fail, outputs on, last 64-cycle count within one of 64·N |
+| Window end across the divider wrap | eight starting phases, tt, N = 8 | locks, band within one of the target's |
+| Unreachable target | tt table at 0.45 times its frequency | cal_fail, state 9, outputs off, never locked |
+| Band override | tt, N = 8 | no band search, band held at the override, the cold-start checks |
+| n_sel write while locked | preset start at N = 8, presets cleared, N = 7 written at cycle 200 | outputs off within two cycles, band search rerun, locked at N = 7 |
+| Ratio write on each output | codes 4, 3, 1 and 0 on outputs 0 to 3 in lock | select taken, one req toggle after each write, select stable half a cycle before req, lock kept |
+| Stopped reference | reference stopped at cycle 200 | ref_lost within 12 cycles, locked cleared |
+| 200 ps step | reference 200 ps late at cycle 200 | lock and tracking gear kept, phase back within 30 ps |
+| 1.6 % frequency step | ring 1.6 % slower at cycle 200 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
+
 ## Loop design values
 
 One fine LSB is taken as 1.5e-5 to 3.4e-5 of the ring frequency, which moves the edges by 0.6 to 1.4 ps per reference cycle. The gains were chosen with a cycle model of the loop (half a cycle of latency, no noise, lock code at several fractions of an LSB):
@@ -140,4 +158,4 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## Build and tests
 
-`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them, and `make reset` runs the reset bench through signoff.
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
