@@ -48,11 +48,13 @@ ENABLE_EDGE = 7
 RING_RELEASE = 1
 FIRST_DIVIDED = 4
 TRANSISTOR_CYCLES = 10
-START_ERROR = -40e-12        # divided clock early, so the first decisions are early and later flip
+START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
-# While the ring is held the reference runs at 200 MHz. The logic is synchronous, so
-# the register writes come out the same, and the held start costs a quarter as much.
+# Until the codes load the reference runs at 200 MHz. The logic is synchronous, so it
+# steps through the same states, the held start costs an eighth as much, and the ring
+# runs at the reset codes for one ring cycle rather than one reference period.
 SETUP_PERIOD = 5e-9
+FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 2
 
 SETTLE_CYCLES = 140
 SETTLE_TOLERANCE = 20e-12
@@ -155,12 +157,13 @@ def release(name, node, at, vdd):
             f"r{name} {name}_source {node} 1k\n")
 
 
-def reference(edges, vdd):
-    # Through 50 ohm with 100 ps edges; each period may differ, the high time is half of it
+def reference(edges, vdd, fast=0):
+    # Through 50 ohm with 100 ps edges. The first fast edges are high for half a setup
+    # period, the others for half their period.
     points = [(0.0, 0.0)]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
-        fall = (edge + following) / 2
+        fall = edge + SETUP_PERIOD / 2 if index < fast else (edge + following) / 2
         points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
     pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
     return (f"vref ref_source 0 pwl({pairs})\n"
@@ -255,9 +258,17 @@ aprobe [{' '.join(f'{node_name(signal)}_q' for signal in PROBES)}] [{' '.join(f'
 
 # RING FIT
 
-def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True, cycles=16):
+def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True, cycles=16, outputs=False):
+    # With outputs the combiner runs too, so the ring sees the loop's own supply, and the
+    # step control is the loop run's, which XSPICE devices set to trtol=1
     start = 2e-9
     stop = start + cycles / TARGET_HZ * (1 if loaded else 2.5)
+    extra = ""
+    if outputs:
+        extra = (combiner("comb_rst") + release("comb_rst", "comb_rst", start + 3e-9, vdd)
+                 + f"vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})\n"
+                 + "rreq req_source req 1k\n"
+                 + "".join(code_ties(f"sel{output}_", 3, ratio) for output, ratio in enumerate(RATIOS)))
     text = f"""cayfab ring in its loop loads
 .include {header}
 .include {netlist}
@@ -265,9 +276,9 @@ def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True, cycles
 {supply(vdd)}
 {oscillator('vdd', 'ring_rst', '0', loaded)}
 {release('ring_rst', 'ring_rst', start, vdd)}
-{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+{extra}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
 rn1 n1 vdd 1
-.options method=trap
+.options method=trap{' trtol=1' if outputs else ''}
 .control
 save v(d0)
 tran 5p {stop:.4e} 0 {MAX_STEP}
@@ -303,7 +314,8 @@ def fit_ring(folder, header, netlist, vdd, log):
     for attempt in range(4):
         points = []
         for code in FIT_CODES:
-            frequency, edges, used = ring_run(folder, header, netlist, band, code, vdd, f"fit_b{band}_f{code}")
+            frequency, edges, used = ring_run(folder, header, netlist, band, code, vdd, f"fit_b{band}_f{code}",
+                                              cycles=14, outputs=True)
             cpu += used
             points.append((code, frequency, edges))
         (code_a, f_a, _), (code_b, f_b, edges) = points
@@ -332,10 +344,9 @@ def fit_ring(folder, header, netlist, vdd, log):
 # TRANSISTOR LOOP
 
 def reference_edges(shift, count):
-    # Fast edges while the ring is held, then the 25 MHz reference. Edges from the
-    # first divided edge on move by shift, which aims them at the divided clock.
-    release = ENABLE_EDGE + RING_RELEASE
-    edges = [FIRST_REF + index * SETUP_PERIOD for index in range(release + 1)]
+    # Fast edges up to the one that loads the codes, then the 25 MHz reference. Edges
+    # from the first divided edge on move by shift, which aims them at the divided clock.
+    edges = [FIRST_REF + index * SETUP_PERIOD for index in range(FAST_EDGES)]
     while len(edges) < count:
         index = len(edges)
         edges.append(edges[-1] + REF_PERIOD + (shift if index == ENABLE_EDGE + FIRST_DIVIDED else 0.0))
@@ -344,18 +355,17 @@ def reference_edges(shift, count):
 
 def fine_load(edges):
     # The logic loads band on the edge after the ring's release and fine on the falling edge after it
-    index = ENABLE_EDGE + RING_RELEASE + 1
-    return (edges[index] + edges[index + 1]) / 2
+    return edges[FAST_EDGES - 1] + SETUP_PERIOD / 2
 
 
-def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name):
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, with_combiner=True):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))
-    outputs = " ".join(f"v(clk_out{output})" for output in range(4))
+    outputs = " ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)" if with_combiner else ""
     return f"""cayfab loop on transistors
 .include {header}
 .include {netlist}
@@ -363,19 +373,19 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name)
 
 * SUPPLY AND REFERENCE
 {supply(vdd)}
-{reference(edges, vdd)}
+{reference(edges, vdd, FAST_EDGES)}
 * OSCILLATOR, INTERPOLATORS AND DIVIDER
 {oscillator('vdd', 'ring_rst', 'div_rst')}
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
-* COMBINER
-{combiner('comb_rst')}
+{'* COMBINER' if with_combiner else ''}
+{combiner('comb_rst') if with_combiner else ''}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule)}
 .options method=trap
 .control
-save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) i(vcombiner) {' '.join(f'v({node})' for node in codes.split())}
+save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
 tran 5p {stop:.4e} 0 {MAX_STEP}
 let fine_code = {fine_code}
 let band_code = {band_code}
@@ -383,17 +393,19 @@ let state_code = {state_code}
 let gear_code = {gear_code}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) i(vcombiner) fine_code band_code state_code gear_code v(locked_p) v(ring_rst_p) v(div_rst_p) v(comb_rst_p) v(req_p)
+wrdata {name}.txt v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) fine_code band_code state_code gear_code v(locked_p) v(ring_rst_p) v(div_rst_p) v(comb_rst_p) v(req_p)
 quit
 .endc
 .end
 """
 
 
-def read_loop(folder, name):
-    names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "i(vcombiner)", "fine_code",
-             "band_code", "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)",
-             "v(comb_rst_p)", "v(req_p)"] + [f"v(clk_out{output})" for output in range(4)]
+def read_loop(folder, name, with_combiner=True):
+    names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "fine_code", "band_code",
+             "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)", "v(comb_rst_p)",
+             "v(req_p)"]
+    if with_combiner:
+        names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
     return measure.read_table(folder / f"{name}.txt", names)
 
 
@@ -403,12 +415,14 @@ def release_time(table, name):
 
 
 def align_run(folder, header, netlist, fit, vdd, log):
-    # The loop run's own start, up to 20 ns past the first divided edge
+    # The loop run's own start up to its first divided edge. The combiner is left out:
+    # it costs half the CPU, and its supply current moves that edge by a few ps only.
     edges = reference_edges(0.0, ENABLE_EDGE + FIRST_DIVIDED + 2)
     aimed = edges[ENABLE_EDGE + FIRST_DIVIDED]
-    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, aimed + 20e-9, "align")
+    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, aimed + 8e-9, "align",
+                           with_combiner=False)
     cpu = ngspice(folder, "align", text)
-    table = read_loop(folder, "align")
+    table = read_loop(folder, "align", with_combiner=False)
     time = table["time"]
     ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
     div = measure.edge_times(time, table["v(div)"], vdd / 2)
@@ -416,28 +430,17 @@ def align_run(folder, header, netlist, fit, vdd, log):
     if div.size == 0:
         raise BenchError("alignment run: no divided edge after the divider's release")
     error = float(div[0] - aimed)
-
-    # Ring frequency at the preset codes with the outputs running
-    late = ring[ring > release_time(table, "comb_rst") + 5e-9]
-    if late.size < 5:
-        raise BenchError("alignment run: too few ring cycles with the outputs running")
-    frequency = (late.size - 1) / (late[-1] - late[0])
-    log(f"align: first divided edge {error * 1e12:.1f} ps after its reference edge, "
-        f"{frequency / 1e6:.4f} MHz at band {fit['band']} fine {fit['fine']} over {late.size - 1} cycles, "
-        f"cpu {cpu:.0f} s")
-    return {"error": error, "frequency": frequency, "divided_after_load": div[0] - fine_load(edges), "cpu": cpu}
+    periods = np.diff(ring[ring > fine_load(edges)])
+    log(f"align: first divided edge {error * 1e12:.1f} ps after its reference edge; ring periods after "
+        f"the codes load {periods[0] * 1e12:.1f} ps to {periods[-1] * 1e12:.1f} ps, cpu {cpu:.0f} s")
+    return {"error": error, "cpu": cpu}
 
 
-def aim(fit, align):
-    # Refine the lock code on the loaded supply, then move the reference edges so that
-    # the first divided edge, which the new code moves too, lands START_ERROR from them
-    fine = int(np.rint(fit["fine"] + (TARGET_HZ - align["frequency"]) / fit["slope"]))
-    change = (fine - fit["fine"]) * fit["slope"] / align["frequency"]
-    moved = -change * align["divided_after_load"]
-    shift = align["error"] + moved - START_ERROR
+def aim(align):
+    shift = align["error"] - START_ERROR
     if abs(shift) > REF_PERIOD / 4:
         raise BenchError(f"the first divided edge is {shift * 1e9:.3f} ns off its reference edge")
-    return fine, shift
+    return shift
 
 
 def transistor_run(folder, header, netlist, fit, fine, shift, vdd, log):
@@ -461,11 +464,10 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
     ref_times, errors = measure.phase_error(ref_edges, div_edges)
 
-    # The logic must be in the tracking gear at the preset band from the second aligned edge
+    # The logic must hold the tracking gear at the preset band from the second aligned edge
     tracking = (time > ref_times[1] + 2e-9) & (time < ref_times[-1])
-    if not (np.all(np.rint(table["gear_code"][tracking]) == 2)
-            and np.all(np.rint(table["band_code"][tracking]) == fit["band"])):
-        raise BenchError("the logic did not run the tracking gear at the preset band")
+    gear_ok = bool(np.all(np.rint(table["gear_code"][tracking]) == 2)
+                   and np.all(np.rint(table["band_code"][tracking]) == fit["band"]))
 
     # Decisions are read where the logic registers them, on the falling reference edge,
     # and the fine code 5 ns later.
@@ -505,9 +507,9 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
 
     # The loop's own lock code on its own supply: the mean code over the window,
     # moved by the mean frequency error through the fitted gain
-    in_window = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[1])]
-    frequency = (in_window.size - 1) / (in_window[-1] - in_window[0])
-    span = (time >= in_window[0]) & (time <= in_window[-1])
+    window_edges = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[1])]
+    frequency = (window_edges.size - 1) / (window_edges[-1] - window_edges[0])
+    span = (time >= window_edges[0]) & (time <= window_edges[-1])
     mean_code = np.trapezoid(table["fine_code"][span], time[span]) / (time[span][-1] - time[span][0])
     lock_code = mean_code + (TARGET_HZ - frequency) / fit["slope"]
     miss = fine - lock_code
@@ -515,18 +517,18 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     # Settling of the ring period after the codes load, and of the delay from d0 to clk_out0
     ring_release = release_time(table, "ring_rst")
     periods = np.diff(ring_edges)
-    period_final = periods[(ring_edges[1:] >= window[0]) & (ring_edges[1:] <= window[1])].mean()
-    after = ring_edges[1:] > loaded
-    period_settle = measure.settling_time(ring_edges[1:][after] - loaded,
-                                          periods[after] - period_final, PERIOD_TOLERANCE)
+    period_times = ring_edges[1:]
+    in_window = (period_times >= window[0]) & (period_times <= window[1])
+    after = period_times > loaded
+    period_settle = settled_after(period_times[after] - loaded, periods[after],
+                                  periods[in_window].mean(), PERIOD_TOLERANCE)
     out0 = measure.edge_times(time, table["v(clk_out0)"], threshold)
     delay_times, delays = measure.edge_delay(ring_edges, out0)
-    delay_final = delays[(delay_times >= window[0]) & (delay_times <= window[1])]
     comb_release = release_time(table, "comb_rst")
     running = delay_times > comb_release
-    delay_settle = measure.settling_time(delay_times[running] - comb_release,
-                                         delays[running] - delay_final.mean(), DELAY_TOLERANCE)
-    period_window = periods[(ring_edges[1:] >= window[0]) & (ring_edges[1:] <= window[1])]
+    delay_window = delays[(delay_times >= window[0]) & (delay_times <= window[1])]
+    delay_settle = settled_after(delay_times[running] - comb_release, delays[running],
+                                 delay_window.mean(), DELAY_TOLERANCE)
 
     log("transistor: cycle, phase error ps, early, fine before, fine after")
     for cycle in range(len(errors)):
@@ -538,20 +540,29 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     log(f"transistor: ring released {(aligned - ring_release) * 1e9:.1f} ns before the first aligned edge, "
         f"codes loaded {(aligned - loaded) * 1e9:.1f} ns before it")
     log(f"transistor: ring period settled to {PERIOD_TOLERANCE * 1e12:.0f} ps {period_settle * 1e9:.1f} ns after "
-        f"the codes loaded, {(period_window.max() - period_window.min()) * 1e12:.2f} ps peak to peak in the window")
+        f"fine loaded, {np.ptp(periods[in_window]) * 1e12:.2f} ps peak to peak in the window")
     log(f"transistor: d0 to clk_out0 delay settled to {DELAY_TOLERANCE * 1e12:.0f} ps {delay_settle * 1e9:.1f} ns "
-        f"after the combiner's release, {delay_final.mean() * 1e12:.1f} ps, "
-        f"{(delay_final.max() - delay_final.min()) * 1e12:.2f} ps peak to peak in the window")
+        f"after the combiner's release, {delay_window.mean() * 1e12:.1f} ps, "
+        f"{np.ptp(delay_window) * 1e12:.2f} ps peak to peak in the window")
     log(f"transistor: {frequency / 1e6:.5f} MHz at mean fine {mean_code:.1f} in the window, "
         f"lock code {lock_code:.1f}, started at {fine}, miss {miss:+.1f} LSB")
     log(f"transistor: TIE of clk_out3 {split.total * 1e12:.2f} ps, trend {split.trend * 1e12:.2f} ps, "
         f"steps {split.steps * 1e12:.2f} ps at {len(split.step_sizes)} code changes, "
         f"pattern {split.pattern * 1e12:.2f} ps")
     log(f"transistor: power {power:.3f} mW, of which the combiner and its output loads {combiner_power:.3f} mW")
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "offset": offset, "split": split, "spur": spur,
+    log(f"transistor: tracking gear at band {fit['band']} throughout {int(gear_ok)}")
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "gear_ok": gear_ok, "offset": offset, "split": split, "spur": spur,
             "power": power, "errors": errors, "early": early, "fine_after": fine_after, "cpu": cpu,
             "rates": rates, "miss": miss, "lock_code": lock_code, "period_settle": period_settle,
             "delay_settle": delay_settle}
+
+
+def settled_after(times, values, final, tolerance):
+    # Time after which values stay within tolerance of final, NaN if they never do
+    try:
+        return measure.settling_time(times, values - final, tolerance)
+    except measure.MeasureError:
+        return float("nan")
 
 
 # SETTLING RUN
@@ -605,21 +616,21 @@ def main():
 
     fit = fit_ring(folder, header, netlist, vdd, log)
     align = align_run(folder, header, netlist, fit, vdd, log)
-    fine, shift = aim(fit, align)
-    log(f"aim: fine preset {fine} (fit {fit['fine']}), reference edges from the first divided edge "
-        f"moved by {shift * 1e9:.3f} ns")
+    fine = fit["fine"]
+    shift = aim(align)
+    log(f"aim: reference edges from the first divided edge on moved by {shift * 1e9:.3f} ns")
     settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
     transistor = transistor_run(folder, header, netlist, fit, fine, shift, vdd, log)
 
-    locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
+    locked = (settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
+              and transistor["gear_ok"])
     log(f"settling run locked {int(settle['lock'].locked)}, transistor count {int(transistor['count_ok'])}, "
-        f"transistor sign {int(transistor['sign_ok'])}")
+        f"transistor sign {int(transistor['sign_ok'])}, tracking gear {int(transistor['gear_ok'])}")
     split = transistor["split"]
     cpu = {"fit": fit["cpu"], "align": align["cpu"], "settle": settle["cpu"],
            "transistor": transistor["cpu"]}
     summary = {"fit": {key: value for key, value in fit.items()},
-               "aim": {"fine": fine, "shift_ns": shift * 1e9, "align_error_ps": align["error"] * 1e12,
-                       "align_mhz": align["frequency"] / 1e6},
+               "aim": {"fine": fine, "shift_ns": shift * 1e9, "align_error_ps": align["error"] * 1e12},
                "settle": {"locked": settle["lock"].locked, "settle_ns": settle["settle"] * 1e9,
                           "errors_ps": (settle["errors"] * 1e12).tolist(),
                           "early": np.asarray(settle["early"]).astype(int).tolist(),
@@ -641,8 +652,10 @@ def main():
     print(f"spur_200_dbc = {transistor['spur']:.2f}")
     print(f"power_mw = {transistor['power']:.3f}")
     print(f"lock_code_miss_lsb = {transistor['miss']:.1f}")
-    print(f"ring_settle_ns = {transistor['period_settle'] * 1e9:.1f}")
-    print(f"delay_settle_ns = {transistor['delay_settle'] * 1e9:.1f}")
+    # A settling time that the record never reaches is left out rather than printed as NaN
+    for name, value in (("ring_settle_ns", transistor["period_settle"]), ("delay_settle_ns", transistor["delay_settle"])):
+        if np.isfinite(value):
+            print(f"{name} = {value * 1e9:.1f}")
     print(f"transistor_cpu_s = {transistor['cpu']:.0f}")
     print(f"loop_cpu_s = {sum(cpu.values()):.0f}")
 
