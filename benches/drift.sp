@@ -54,11 +54,15 @@ set num_threads=1
 let failures = 0
 
 * POINTS
-* The reference (27 C at the corner's supply) runs first, and its period sizes the later runs.
-let tlist = vector(10)
-let vlist = vector(10)
+* Band 16 runs at every temperature and supply, the end bands at the corner's supply only.
+* Each group opens with its reference at 27 C and the corner's supply.
+let blist = vector(15)
+let tlist = vector(15)
+let vlist = vector(15)
+let glist = vector(15)*0
 let tlist[0] = 27
 let vlist[0] = vcorner
+let blist[0] = 16
 let npoints = 1
 foreach celsius -40 27 125
   foreach volts 1.14 1.2 1.26
@@ -66,28 +70,50 @@ foreach celsius -40 27 125
     if same = 0
       let tlist[npoints] = $celsius
       let vlist[npoints] = $volts
+      let blist[npoints] = 16
       let npoints = npoints + 1
     end
   end
 end
+let group = 1
+foreach bandnow 0 31
+  foreach celsius 27 -40 125
+    let tlist[npoints] = $celsius
+    let vlist[npoints] = vcorner
+    let blist[npoints] = $bandnow
+    let glist[npoints] = group
+    let npoints = npoints + 1
+  end
+  let group = group + 1
+end
 
-* BAND 16, MID FINE CODE
+* RUNS
 let freqs = vector(npoints)
 let guess = 8n
-let margin = 1
+let pref = 8n
 let previous = 27
 let p = 0
 while p < npoints
   let celsius = tlist[p]
   let volts = vlist[p]
+  let bandnow = blist[p]
   alterparam vsup = $&volts
+  alterparam band = $&bandnow
+
+  * reset reloads the deck's .temp line, so the temperature is set after it
   reset
   option temp = $&celsius
 
-  * a step in temperature may stretch the period by half, so its window is longer
+  * a step in temperature or band may stretch the period by half, so its window is longer
   let margin = 1.1
   if celsius ne previous
     let margin = 1.6
+  end
+  if p > 0
+    if glist[p] ne glist[p-1]
+      let guess = pref*34/(18 + bandnow)
+      let margin = 1.6
+    end
   end
   let previous = celsius
   let tstop = 1n + 17*guess*margin
@@ -105,29 +131,46 @@ while p < npoints
       let fmhz = 10e-6/tten
       let unsettled = abs(2*tfive/tten - 1)
       if unsettled > 2e-3
-        echo not settled at $&celsius C, $&volts V: halves differ by $&unsettled
+        echo not settled at band $&bandnow, $&celsius C, $&volts V: halves differ by $&unsettled
         let failures = failures + 1
       end
     end
   end
   if fmhz = 0
-    echo measurement failed at $&celsius C, $&volts V
+    echo measurement failed at band $&bandnow, $&celsius C, $&volts V
     let failures = failures + 1
     let fmhz = 1
   end
   if fmhz > 1
     let guess = 1e-6/fmhz
   end
+  if p = 0
+    let pref = guess
+  end
   let freqs[p] = fmhz
-  echo point $&celsius C $&volts V $&fmhz MHz
+  echo point band $&bandnow $&celsius C $&volts V $&fmhz MHz
   let p = p + 1
 end
 
-* WORST DEVIATION FROM THE REFERENCE
-let deviation = (freqs/freqs[0] - 1)*100
-let up = vecmax(deviation)
-let down = 0 - vecmin(deviation)
+* WORST DEVIATION FROM EACH REFERENCE
+let deviation = vector(npoints)*0
+let p = 0
+let first = 0
+while p < npoints
+  if glist[p] ne glist[first]
+    let first = p
+  end
+  let deviation[p] = (freqs[p]/freqs[first] - 1)*100
+  let p = p + 1
+end
+let mid = deviation[0,8]
+let up = vecmax(mid)
+let down = 0 - vecmin(mid)
 let worst = max(up, down)
+let low = deviation[9,11]
+let high = deviation[12,14]
+let lowworst = max(vecmax(low), 0 - vecmin(low))
+let highworst = max(vecmax(high), 0 - vecmin(high))
 let fref = freqs[0]
 if failures > 0
   echo $&failures failed or unsettled runs, no figures
@@ -136,6 +179,8 @@ else
   echo drift_up_pct = $&up
   echo drift_down_pct = $&down
   echo drift_pct = $&worst
+  echo drift_band0_pct = $&lowworst
+  echo drift_band31_pct = $&highworst
 end
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -7,19 +7,29 @@ xoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ holds the PMOS gates at vdd wh
 xclear nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * BETA MULTIPLIER
-* rsil's +3100 ppm/K against the falling mobility sets the temperature slope of the current.
-xm1 nb nb vss vss sg13_lv_nmos w=2u l=1u  $ strong inversion, so the current goes as 1/(mobility R^2)
-xm2 pb nb ns vss sg13_lv_nmos w=16u l=1u  $ 8x m1 for a large Vgs difference across r1
-xr1 ns vss vss rsil w=0.5u l=735u b=0  $ 10.3 kOhm for 20 uA at typical
-xm3 pb pb vdd vdd sg13_lv_pmos w=4u l=1u  $ long L for matching with m4 and m5
-xm4 nb pb vdd vdd sg13_lv_pmos w=4u l=1u
+* The current is the sum of a beta-multiplier part, which rsil's +3100 ppm/K turns down as the
+* mobility falls, and the part that rp draws from m1's Vgs, which falls faster when hot.
+* Together they fall by about a fifth from -40 to 125 C against the ring's own rise at a fixed current.
+xm1 nb nb vss vss sg13_lv_nmos w=1u l=2u  $ long, so the pair stays in strong inversion and matches
+xm2a pb nb ns vss sg13_lv_nmos w=1u l=2u  $ eight copies of m1 set the Vgs difference across r1
+xm2b pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2c pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2d pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2e pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2f pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2g pb nb ns vss sg13_lv_nmos w=1u l=2u
+xm2h pb nb ns vss sg13_lv_nmos w=1u l=2u
+xr1 ns vss vss rsil w=0.5u l=904u b=0  $ 12.7 kOhm, sets 20 uA at typical with rp
+xrp nb vss vss rhigh w=1u l=138u b=0  $ 188 kOhm, draws about 3 uA, its share sets the curvature
+xm3 pb pb vdd vdd sg13_lv_pmos w=12u l=2u  $ wide and long for a low Vsg, which leaves m2 headroom at 1.14 V
+xm4 nb pb vdd vdd sg13_lv_pmos w=12u l=2u
 
 * OUTPUT
-xm5 iref pb vdd vdd sg13_lv_pmos w=4u l=1u  $ 1:1 copy of the core current
+xm5 iref pb vdd vdd sg13_lv_pmos w=12u l=2u  $ 1:1 copy of the core current
 
 * START-UP
 * st is high only while enabled and nb is still near vss, then the kick device pulls pb low once.
-* The weak PMOS stack keeps st low with nb at its normal 0.4 to 0.5 V.
+* The weak PMOS stack keeps st low with nb at its normal 0.4 to 0.6 V.
 xsp1 sx enb vdd vdd sg13_lv_pmos w=0.15u l=2u  $ weak pull-up, low trip point
 xsp2 st nb sx vdd sg13_lv_pmos w=0.15u l=2u
 xsn1 st nb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -142,4 +142,13 @@ Bias
 ----
 
 Ring frequency at fixed codes doubled from -40 to 125 °C
-   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs about 10 % faster at 125 °C than at 27 °C for the same current. Fix: rsil in the beta multiplier and rhigh across m1, so the bias current falls by about a fifth from -40 to 125 °C.
+
+First rsil bias leaned on a width offset between m1 and m2
+   The first compensated version drove a single 16 µm finger of m2 against a 2 µm m1. Drawn as eight copies of m1, the same pair gave 14.8 µA instead of 20 µA and a current that rose again when hot, so part of its temperature slope came from the threshold difference between the two widths, which neither matches nor tracks the process. Fix: m2 is eight repeated instances of m1, and the rhigh branch across m1 supplies the missing fall when hot.
+
+Bias current rose 3 % per 60 mV of supply
+   With 4 µm by 1.3 µm PMOS mirrors, their Vsg left m2 little headroom at 1.14 V, and the drift at 1.14 V and 125 °C reached -4.8 % at the typical corner. Longer mirrors of the same width made it worse. Fix: 12 µm by 2 µm mirrors, which bring the slope to about 2 % per 60 mV.
+
+Drift at the slow and fast corners stays near 10 % (open)
+   For the same reference current the ring's own rise with temperature depends on the process and on its current, and its supply slope changes sign between the slow and the fast corner. A bias whose shape is the same at every corner can only split the difference, so the slow corner ends high when hot and the fast corner high when cold. Not fixed: a ring whose frequency at a fixed current moves less with temperature would remove most of it.
