@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots signoff check clean
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider drift loop plots signoff check clean
 
 all: logic model
 
@@ -41,7 +41,7 @@ rtl-test:
 test: unit rtl-test
 
 # BENCHES AT ONE CORNER
-ring phases ratio divider: deps
+ring phases ratio divider drift: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop: deps logic model
