@@ -19,11 +19,12 @@ SUPPLY_OHMS = 0.5
 TARGET_HZ = 200e6
 FINE_MID = loop_model.FINE_MID
 FIT_BANDS = (16, 0, 8, 24, 31)          # band 16 first, to scale the run lengths of the rest
-FIT_CODES = (FINE_MID - 4096, FINE_MID, FINE_MID + 4096)
+GAIN_BANDS = (8, 24)
+GAIN_CODES = (FINE_MID, FINE_MID + 4096)
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 DRIFT_SUPPLIES = (1.14, 1.26)
 START_CYCLES = 8           # ring settling after release
-CODE_CYCLES = 2            # ring settling after a fine code step
+CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
 RELEASE = 1e-9
 
@@ -240,13 +241,13 @@ def fit_detector(folder, header, netlist, vdd, log):
     return {"detector_offset": float(threshold), "detector": delay}, cpu
 
 def fit_ring(folder, header, netlist, vdd, temp, log):
-    """Ring table at the corner from a few bands, the fine gain at three of them, and the
+    """Ring table at the corner from a few bands, the fine gain at two of them, and the
     drift at fixed codes over temperature and supply at the band nearest the target"""
     cpu = 0.0
     mid, gains, delays = {}, {}, []
     scale = 0.8
     for band in FIT_BANDS:
-        codes = FIT_CODES if band in (8, 16, 24) else (FINE_MID,)
+        codes = GAIN_CODES if band in GAIN_BANDS else (FINE_MID,)
         guess = scale * (80e6 + 7.9e6 * band)
         frequencies, delay, used = ring_run(folder, header, netlist, band, codes, vdd, guess,
                                             f"band{band}")
@@ -255,22 +256,21 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
         cpu += used
         delays.append(delay)
         mid[band] = frequencies[codes.index(FINE_MID)]
-        if len(codes) == 3:
-            low, _, high = frequencies
-            gains[band] = (high - low) / ((codes[2] - codes[0]) * mid[band])
+        if len(codes) == 2:
+            gains[band] = (frequencies[1] - frequencies[0]) / ((codes[1] - codes[0]) * mid[band])
         log(f"fit: band {band}: " + ", ".join(f"{f / 1e6:.3f} MHz at {c}" for c, f in
                                              zip(codes, frequencies)) + f", cpu {used:.0f} s")
     f_band = loop_model.fill_bands(mid)
 
     # The fine DAC copies the band current, so its gain is nearly the same share of
-    # frequency at every band: a straight line through the three measured bands.
+    # frequency at every band: a straight line through the two measured bands.
     bands = np.array(sorted(gains))
     slope, offset = np.polyfit(bands, [gains[band] for band in bands], 1)
     kfine = np.clip(offset + slope * np.arange(loop_model.BANDS), 0.2 * min(gains.values()), None)
     log("fit: fine gain " + ", ".join(f"band {b} {gains[b] * 1e6:.2f} ppm/LSB" for b in bands))
 
     # DRIFT AT FIXED CODES
-    band = min(gains, key=lambda b: abs(mid[b] - TARGET_HZ))
+    band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     anchor = mid[band]
     thermal = {temp: anchor}
     for point in DRIFT_TEMPS:

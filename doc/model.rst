@@ -47,12 +47,12 @@ Fit at each corner
 The model bench (``benches/model_bench.py``, bench ``model``) fits the ring through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with short transistor runs of the oscillator parent and its phase loads, as the loop has them:
 
 - bands 0, 8, 16, 24 and 31 at mid-code fine. The other bands are interpolated by a monotone cubic through these five.
-- fine codes 4096, 8192 and 12288 at bands 8, 16 and 24. The fine gain of the other bands comes from a straight line through these three, because the fine DAC copies the band current.
+- fine codes 8192 and 12288 at bands 8 and 24. The fine gain of the other bands comes from a straight line through these two, because the fine DAC copies the band current.
 - the band nearest 200 MHz at fixed codes at -40, 27 and 125 °C and at 1.14 and 1.26 V. The drift is a quadratic in temperature about 27 °C and a polynomial in supply about the corner's supply, taken as the same share of frequency at every band.
 - the divider's clock-to-output delays, from the same runs.
 - the detector's decision offset and its delay from div to early, from a run of refbuf and bbpd with six divided edges placed 20, 6 and 2 ps either side of the reference.
 
-Each run counts three periods per code after eight periods from the ring's release and two after each code step. A run too short for its count is made again once from the frequency it saw.
+Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB. A run too short for its count is made again once from the frequency it saw.
 
 Runs and figures
 ----------------
