@@ -197,3 +197,9 @@ Injected ring noise integrated with errors above the noise itself
 
 Jitter transfer read from the loop's own wander
    With the ring's noise injected, the tracking loop wanders by 10 to 30 ps rms, so a lock-in on a 2 ps tone read gains of 1 to 4 at low frequencies. Fix: every tone is run twice with the same seeded noise, once without the modulation, and the divided edges of the two runs are subtracted before the lock-in.
+
+Tracking gear slips cycles with the ring's own noise
+   With the noise budget's spectrum injected at tt (L(1 MHz) of -84.3 dBc/Hz and a 1/f³ corner of 15 MHz, led by the bias flicker), the model loop in the tracking gear slipped cycles in every transfer run from 0.1 to 1.6 MHz and held a phase error of 330 to 480 ps rms at 3.2 and 6.4 MHz. A Kp of 2 LSB moves the divided edge by about 1 ps a reference cycle, and the ring's phase wanders by far more than that. So no tracking bandwidth and no random jitter can be given. Not fixed: the ring's noise must come down towards the -108 dBc/Hz of the budget first. Even with that placeholder spectrum the loop held only about 0.2 MHz of bandwidth and slipped at 0.1 MHz.
+
+Fine search ends in cal_fail when the ring's fine gain is half the logic's
+   One of nine cold starts at tt (N = 8) ended its band search at band 14 and then failed the fine search. The logic's fine gain of 86 corrects as if one LSB were about 2.3e-5 of the frequency, and the fitted ring (first 12-bit DAC, new bias) had 1.2e-5, so each window corrected about half the error and the 64-cycle window was still more than four counts off. Not fixed here: the fine gain table of the logic must follow the fitted fine gain of the final DAC at each band.
