@@ -18,7 +18,7 @@ from loop import BenchError, ngspice, parent_includes, spiceinit  # noqa: E402
 SUPPLY_OHMS = 0.5
 TARGET_HZ = 200e6
 FINE_MID = loop_model.FINE_MID
-FIT_BANDS = (16, 0, 8, 24, 31)          # band 16 first, to scale the run lengths of the rest
+FIT_BANDS = (16, 8, 0, 24, 31)          # the order lets each run length come from the bands before it
 GAIN_BANDS = (8, 24)
 GAIN_CODES = (FINE_MID, FINE_MID + 4096)
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
@@ -240,19 +240,30 @@ def fit_detector(folder, header, netlist, vdd, log):
         + (f"{delay * 1e12:.0f} ps" if delay else "not seen") + f", cpu {cpu:.0f} s")
     return {"detector_offset": float(threshold), "detector": delay}, cpu
 
+def guess_frequency(measured, band):
+    """A frequency somewhat below the ring's at band, which sets a run's length: from
+    the first ring's figures of 80 MHz at band 0 and 210 MHz at band 16 until two bands
+    are measured, then on the line through them, low by a margin"""
+    if len(measured) < 2:
+        first = 80e6 + 8.1e6 * band
+        if measured:
+            (known, frequency), = measured.items()
+            first *= frequency / (80e6 + 8.1e6 * known)
+        return 0.8 * first
+    bands = sorted(measured)
+    slope, offset = np.polyfit(bands, [measured[b] for b in bands], 1)
+    return 0.8 * (offset + slope * band)
+
+
 def fit_ring(folder, header, netlist, vdd, temp, log):
     """Ring table at the corner from a few bands, the fine gain at two of them, and the
     drift at fixed codes over temperature and supply at the band nearest the target"""
     cpu = 0.0
     mid, gains, delays = {}, {}, []
-    scale = 0.8
     for band in FIT_BANDS:
         codes = GAIN_CODES if band in GAIN_BANDS else (FINE_MID,)
-        guess = scale * (80e6 + 7.9e6 * band)
-        frequencies, delay, used = ring_run(folder, header, netlist, band, codes, vdd, guess,
-                                            f"band{band}")
-        if band == FIT_BANDS[0]:
-            scale = 0.85 * min(frequencies) / (80e6 + 7.9e6 * band)
+        frequencies, delay, used = ring_run(folder, header, netlist, band, codes, vdd,
+                                            guess_frequency(mid, band), f"band{band}")
         cpu += used
         delays.append(delay)
         mid[band] = frequencies[codes.index(FINE_MID)]

@@ -50,3 +50,11 @@ def test_lock_codes_fail_out_of_reach():
     ring = loop_model.check_ring({"f_band": [100e6] * 32, "kfine": [1e-6] * 32})
     with pytest.raises(model_bench.BenchError):
         model_bench.lock_codes(ring, 200e6, 27.0, 1.2)
+
+
+def test_guess_frequency_scales_then_follows_the_line():
+    assert model_bench.guess_frequency({}, 0) == pytest.approx(0.8 * 80e6)
+    assert model_bench.guess_frequency({16: 2 * 209.6e6}, 0) == pytest.approx(0.8 * 160e6)
+    measured = {0: 100e6, 16: 260e6}
+    assert model_bench.guess_frequency(measured, 8) == pytest.approx(0.8 * 180e6)
+    assert model_bench.guess_frequency(measured, 31) == pytest.approx(0.8 * 410e6)
