@@ -209,3 +209,9 @@ Jitter transfer read from the loop's own wander
 
 Fine search failing with an LSB far from the table
    With the fine gain table set for one LSB, a ring whose LSB was 1.7 to 1.9 times larger overshot at every correction, and the second 64-cycle window was still five counts off, so calibration failed (the testbench's ring at 1.9 times, and the fast corner's table on the model at N = 7). Fix: from the 32-cycle window on, the search takes its gain from the count's response to the last correction, within a factor of two of the table.
+
+Tracking gear slips cycles with the ring's own noise
+   With the noise budget's spectrum injected at tt (L(1 MHz) of -84.3 dBc/Hz and a 1/f³ corner of 15 MHz, led by the bias flicker), the model loop in the tracking gear slipped cycles in every transfer run from 0.1 to 1.6 MHz and held a phase error of 330 to 480 ps rms at 3.2 and 6.4 MHz. A Kp of 2 LSB moves the divided edge by about 1 ps a reference cycle, and the ring's phase wanders by far more than that. So no tracking bandwidth and no random jitter can be given. Not fixed: the ring's noise must come down towards the -108 dBc/Hz of the budget first. Even with that placeholder spectrum the loop held only about 0.2 MHz of bandwidth and slipped at 0.1 MHz.
+
+Fine search ends in cal_fail when the ring's fine gain is half the logic's
+   One of nine cold starts at tt (N = 8) ended its band search at band 14 and then failed the fine search. The logic's fine gain of 86 corrects as if one LSB were about 2.3e-5 of the frequency, and the fitted ring (first 12-bit DAC, new bias) had 1.2e-5, so each window corrected about half the error and the 64-cycle window was still more than four counts off. Not fixed here: the fine gain table of the logic must follow the fitted fine gain of the final DAC at each band.
