@@ -142,7 +142,7 @@ Fit runs and loop runs stepped the ring differently
    ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, so the fit runs, which hold none, were integrated more coarsely than the loop runs. At band 16, fine 8192 (tt, 50 ps step limit) the ring ran at 254.238 MHz with the default trtol and at 254.440 MHz with trtol=1, 0.08 % or about 40 LSB of the 14-bit code (1.9e-5 of the frequency an LSB at band 11), and at 254.490 MHz with a 25 ps limit. Fix: the fine-gain fit runs set trtol=1, so fit and loop share the step control.
 
 Held start as costly as the running loop
-   With the 50 ps step limit the held start took 23 to 27 time points a ns, as many as half a running ring cycle, and each point of the whole loop costs about 90 ms. The first version of the new deck held the ring for the 290 ns of reset and register writes at 25 MHz. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
+   With the 50 ps step limit the held ring still took 23 to 27 time points a ns, about 40 % of the running loop's 67, and each point of the whole loop costs about 90 ms of CPU. In the first alignment run 2,312 of its 8,609 points fell in the 100 ns before the ring's release. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
 
 Ring still settling a whole window after the preset codes load (open)
    The logic loads band and fine one reference edge after it releases the ring, so the fine DAC steps from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, so the ring there is still about 2 % slow. Not fixed: the fine DAC's settling after a band and fine step is being reworked, and a logic that loads the preset codes before it releases the ring would keep the step out of the run.
