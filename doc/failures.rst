@@ -138,6 +138,15 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
 
+Fit runs and loop runs stepped the ring differently
+   ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, so the fit runs, which hold none, were integrated more coarsely than the loop runs. At band 16, fine 8192 (tt, 50 ps step limit) the ring ran at 254.238 MHz with the default trtol and at 254.440 MHz with trtol=1, 0.08 % or about 40 LSB of the 14-bit code (1.9e-5 of the frequency an LSB at band 11), and at 254.490 MHz with a 25 ps limit. Fix: the fine-gain fit runs set trtol=1, so fit and loop share the step control.
+
+Held start as costly as the running loop
+   With the 50 ps step limit the held ring still took 23 to 27 time points a ns, about 40 % of the running loop's 67, and each point of the whole loop costs about 90 ms of CPU. In the first alignment run 2,312 of its 8,609 points fell in the 100 ns before the ring's release. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
+
+Ring still settling a whole window after the preset codes load (open)
+   The logic loads band and fine one reference edge after it releases the ring, so the fine DAC steps from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, so the ring there is still about 2 % slow. Not fixed: the fine DAC's settling after a band and fine step is being reworked, and a logic that loads the preset codes before it releases the ring would keep the step out of the run.
+
 Logic sequencer
 ---------------
 
@@ -160,7 +169,16 @@ Bias
 ----
 
 Ring frequency at fixed codes doubled from -40 to 125 °C
-   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs about 10 % faster at 125 °C than at 27 °C for the same current. Fix: rsil in the beta multiplier and rhigh across m1, so the bias current falls by about a fifth from -40 to 125 °C.
+
+First rsil bias leaned on a width offset between m1 and m2
+   The first compensated version drove a single 16 µm finger of m2 against a 2 µm m1. Drawn as eight copies of m1, the same pair gave 14.8 µA instead of 20 µA and a current that rose again when hot, so part of its temperature slope came from the threshold difference between the two widths, which neither matches nor tracks the process. Fix: m2 is eight repeated instances of m1, and the rhigh branch across m1 supplies the missing fall when hot.
+
+Bias current rose 3 % per 60 mV of supply
+   With 4 µm by 1.3 µm PMOS mirrors, their Vsg left m2 little headroom at 1.14 V, and the drift at 1.14 V and 125 °C reached -4.8 % at the typical corner. Longer mirrors of the same width made it worse. Fix: 12 µm by 2 µm mirrors, which bring the slope to about 2 % per 60 mV.
+
+Drift at the slow and fast corners stays near 10 % (open)
+   For the same reference current the ring's own rise with temperature depends on the process and on its current, and its supply slope changes sign between the slow and the fast corner. A bias whose shape is the same at every corner can only split the difference, so the slow corner ends high when hot and the fast corner high when cold. Not fixed: a ring whose frequency at a fixed current moves less with temperature would remove most of it.
 
 Noise budget
 ------------
@@ -178,10 +196,10 @@ Edges pushed past the next kick
    Kicks of one sign add up to tens of ps, which moved the one settled edge of a segment past the next kick. Fix: the kicks alternate in sign, and a kick that would come within 0.1 cycle of an edge moves to the next cycle.
 
 Common sources overestimated by half
-   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 1.08 at tt).
+   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 1.00 to 1.12 at the three corners).
 
 Phase noise set by the current references (open)
-   At tt the ring reaches -83.2 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 126 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
+   At tt the ring reaches -82.9 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 130 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.6 dBc/Hz and 12.2 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
 
 Model
 -----
@@ -200,3 +218,9 @@ Jitter transfer read from the loop's own wander
 
 Fine search failing with an LSB far from the table
    With the fine gain table set for one LSB, a ring whose LSB was 1.7 to 1.9 times larger overshot at every correction, and the second 64-cycle window was still five counts off, so calibration failed (the testbench's ring at 1.9 times, and the fast corner's table on the model at N = 7). Fix: from the 32-cycle window on, the search takes its gain from the count's response to the last correction, within a factor of two of the table.
+
+Tracking gear slips cycles with the ring's own noise
+   With the noise budget's spectrum injected at tt (L(1 MHz) of -84.3 dBc/Hz and a 1/f³ corner of 15 MHz, led by the bias flicker), the model loop in the tracking gear slipped cycles in every transfer run from 0.1 to 1.6 MHz and held a phase error of 330 to 480 ps rms at 3.2 and 6.4 MHz. A Kp of 2 LSB moves the divided edge by about 1 ps a reference cycle, and the ring's phase wanders by far more than that. So no tracking bandwidth and no random jitter can be given. Not fixed: the ring's noise must come down towards the -108 dBc/Hz of the budget first. Even with that placeholder spectrum the loop held only about 0.2 MHz of bandwidth and slipped at 0.1 MHz.
+
+Fine search ends in cal_fail when the ring's fine gain is half the logic's
+   One of nine cold starts at tt (N = 8) ended its band search at band 14 and then failed the fine search. The logic's fine gain of 86 corrects as if one LSB were about 2.3e-5 of the frequency, and the fitted ring (first 12-bit DAC, new bias) had 1.2e-5, so each window corrected about half the error and the 64-cycle window was still more than four counts off. Not fixed here: the fine gain table of the logic must follow the fitted fine gain of the final DAC at each band.
