@@ -115,34 +115,3 @@ def node_lists(build_folder, mapping):
     dout = [node(name, False) for name in qualified["outputs"]]
     return " ".join(din), " ".join(dout)
 
-
-REGISTER_BITS = (["reg_write"] + [f"reg_addr[{bit}]" for bit in range(4)]
-                 + [f"reg_wdata[{bit}]" for bit in range(16)])
-
-
-def register_source(path, writes, first_edge, period=40e-9):
-    """Write a d_source input file that drives the register port.
-
-    writes holds (edge, address, data): the write is set up half a period before
-    rising reference edge number edge (edge 0 at first_edge) and held for one
-    period. The file's columns follow REGISTER_BITS, so the d_source instance
-    takes its nodes in that order.
-    """
-    def line(time, write, address, data):
-        bits = [write] + [(address >> bit) & 1 for bit in range(4)]
-        bits += [(data >> bit) & 1 for bit in range(16)]
-        return f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits) + "\n"
-
-    lines = [line(0.0, 0, 0, 0)]
-    last = 0.0
-    for edge, address, data in sorted(writes):
-        start = first_edge + (edge - 0.5) * period
-        if start < last - period / 100:
-            raise ValueError(f"register write at edge {edge} overlaps the one before")
-        if start < last + period / 100 and len(lines) > 1:
-            lines.pop()
-        lines.append(line(start, 1, address, data))
-        lines.append(line(start + period, 0, address, data))
-        last = start + period
-    Path(path).write_text("".join(lines))
-    return list(REGISTER_BITS)

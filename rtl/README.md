@@ -145,7 +145,7 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## d_cosim wrapper
 
-`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports`, `node_lists`, and `register_source` for a schedule of register writes). Within a vector d_cosim takes the most significant bit first.
+`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports` and `node_lists`). Within a vector d_cosim takes the most significant bit first.
 
 | Vector | Bits from bit 0 |
 |---|---|
