@@ -376,6 +376,19 @@ module cayfab_ctrl_tb;
     wait_locked(2000, taken);
     check("relocks after the rail", locked === 1'b1);
 
+    // RELOCK WRITE
+    write_reg(4'h0, 16'd3);
+    cycles(1);
+    check("relock switches the outputs off and reruns the searches", comb_rst === 1'b1
+          && locked === 1'b0 && state === RESET);
+    wait_locked(2000, taken);
+    check("locks again after relock", locked === 1'b1 && comb_rst === 1'b0);
+    read_reg(4'hE, value);
+    sticky = value[2];
+    write_reg(4'hE, 16'd0);
+    read_reg(4'hE, value);
+    check("status write clears ref_lost", sticky === 1'b1 && value[2] === 1'b0);
+
     // BAND OVERRIDE
     restart();
     write_reg(4'hC, 16'h0020 | 16'(expected_band(200.0e6)));
