@@ -16,7 +16,7 @@ module cayfab_quotient #(
   output logic [WIDTH-1:0]         quotient
 );
 
-  logic [DIVISOR_WIDTH:0]     remainder;
+  logic [DIVISOR_WIDTH-1:0]   remainder;
   logic [DIVISOR_WIDTH:0]     shifted;
   logic [$clog2(WIDTH+1)-1:0] steps;
 
@@ -38,10 +38,10 @@ module cayfab_quotient #(
         busy      <= 1'b1;
       end else if (busy) begin
         if (shifted >= {1'b0, divisor}) begin
-          remainder <= shifted - {1'b0, divisor};
+          remainder <= DIVISOR_WIDTH'(shifted - {1'b0, divisor});
           quotient  <= {quotient[WIDTH-2:0], 1'b1};
         end else begin
-          remainder <= shifted;
+          remainder <= shifted[DIVISOR_WIDTH-1:0];
           quotient  <= {quotient[WIDTH-2:0], 1'b0};
         end
         steps <= steps - 1'b1;
