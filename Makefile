@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench cold-start
 
 all: logic model
 
@@ -48,6 +48,10 @@ ring phases ratio divider reset: deps
 
 model-bench: deps logic model
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# COLD START ON THE MODEL, from the ring table of a recorded tt run
+cold-start: deps logic model
+	$(PYTHON) plots/cold_start.py tests/cases/model_tt.json plots/cold_start.png
 
 loop: deps logic model
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -52,9 +52,8 @@ def main(table, output, folder=ROOT / "build" / "cold_start"):
     axes[4].set_yticks([0, 1])
     axes[4].set_ylabel("locked")
     axes[4].set_xlabel("time from ctrl.enable (µs)")
-    axes[0].set_title(f"Cold start on the model at N = {N_DIV}, {ring['temp']:g} °C, "
-                      f"{ring['vdd']:g} V, ring table {model.get('run', Path(table).name)}",
-                      fontsize=8)
+    axes[0].set_title(f"Cold start on the model at N = {N_DIV}, {ring['temp']:g} °C, {ring['vdd']:g} V, no ring noise\n"
+                      f"ring table: {model.get('run', Path(table).name)}", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
