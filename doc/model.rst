@@ -83,3 +83,35 @@ Runs and figures
 A ramp or a step fails if, after the first lock, fine reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. The ramps are far faster than any real temperature change, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search.
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
+
+Results at tt
+-------------
+
+The model bench ran once at tt on the schematic (``signoff sim signoff/cayfab.toml model --corner tt`` at commit efecb89, with the oscillator and phase-load parents, the 14-bit fine DAC and the rsil bias of that commit). The slow and fast corners have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Value
+     - Note
+   * - ``lock_us``
+     - 18.28
+     - Worst of nine cold starts, 15.52 to 18.28 µs. Met
+   * - ``track_bw_mhz``
+     - none
+     - The loop slipped cycles in the tracking gear at 0.1 to 1.6 MHz with the ring's noise (L(1 MHz) -84.9 dBc/Hz, 1/f³ corner 14.4 MHz)
+   * - ``rj_200_ps``
+     - none
+     - Needs the tracking bandwidth
+   * - ``temp_ramp_failures``
+     - 2
+     - No rail, outputs kept on and band kept in both ramps, but the loop slipped during each ramp and was still in the acquisition gear 20 µs after it. Missed
+   * - ``supply_step_failures``
+     - 0
+     - locked dropped 0.43 and 0.76 µs after the steps and came back after 11.4 and 9.8 µs, in the same band. Met
+
+The fit at tt gave 114.6, 185.1, 250.0, 308.8 and 356.3 MHz at bands 0, 8, 16, 24 and 31 (mid-code fine), a fine gain of 18.6 and 14.0 ppm of the frequency per LSB at bands 8 and 24, and at band 8 a drift from 177.6 MHz at -40 °C through 185.1 MHz at 27 °C to 199.4 MHz at 125 °C, with 182.8 MHz at 1.14 V and 185.3 MHz at 1.26 V. The divider's clock-to-div delay was 168 ps and its clock-to-state delay 209 ps. The detector read early up to a divided edge 5.3 ps ahead of the reference and late from 1.1 ps ahead, so its threshold sits at -3.2 ps, and early followed div by 281 ps.
+
+The bench took 1614 CPU-seconds at tt: 714 for the fit, 630 for the noise budget (466 of them in its kick run), 76 for the cold starts, 100 for the transfer, 59 for the ramps and 35 for the supply steps. A 20 ns slice of the first oscillator in its loads had cost 12.6 CPU-seconds, and the one-code band-16 run of 68 ns on this commit's oscillator cost 72 CPU-seconds.
