@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench cold-start
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -43,8 +43,11 @@ rtl-test:
 test: unit rtl-test
 
 # BENCHES AT ONE CORNER
-ring phases ratio divider reset: deps
+ring phases ratio divider reset drift: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic-bench: deps logic model
+	signoff sim $(CONFIG) logic --corner $(CORNER)
 
 model-bench: deps logic model
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -13,6 +13,7 @@ Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_r
 | cayfab_ctrl.sv | Top level, gain selection, reset and status wiring |
 | cayfab_regs.sv | Register port and `req` |
 | cayfab_sequencer.sv | Start-up sequencer, band and fine searches, gear shifts, lock and loss of lock |
+| cayfab_quotient.sv | Sequential divider for the measured fine gain |
 | cayfab_counter.sv | Q counter, {Q, R} capture and the ring-cycle count between captures |
 | cayfab_pi_filter.sv | PI filter on the falling reference edge |
 | cayfab_lock_detect.sv | 32-decision windows and runs of one sign |
@@ -56,7 +57,7 @@ A write to any ratio register updates its select at once and toggles `req` one c
 | 1 | bias | 1 | 1 | 1 | 32 |
 | 2 | reset | 1 | 0 | 1 | 4 |
 | 3 | band search | 1 | 0 | 0 | 5 windows of 8 + 4, 60 in all (72 when it ends at band 0) |
-| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all (192 with a second 64-cycle window) |
+| 4 | fine search | 1 | 0 | 0 | windows of 16, 32 and 64, each + 4, 124 in all, + 21 for each gain measurement and 68 for a second 64-cycle window |
 | 5 | acquisition gear | 1 | 0 | 1 for one cycle | 3, then at least 32 |
 | 6 | middle gear | 1 | 0 | 0 | at least 32 |
 | 7 | tracking gear | 1 | 0 | 0 | lock after at least 32 |
@@ -75,11 +76,15 @@ The search is binary on band[4:0], from band 16, with 8-cycle windows. A bit is 
 
 ### Fine search
 
-Fine starts at 8192 and is corrected in proportion to the counted error e after windows of 16, 32 and 64 cycles:
+Fine starts at 8192 and is corrected in proportion to the counted error after windows of 16, 32 and 64 cycles. The error e of a window is scaled to counts per 64 cycles (r), and fine moves by r times a gain in LSB per count. The first correction takes the gain from the table:
 
     fine -= e · gain[band] · 512 / (N · window)
 
-with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). Every band defaults to 86, which is an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5. The correction converges for any true gain within a factor of two of the table, so the default serves until the ring bench gives the LSB of each band, and the table is then set at synthesis from the typical corner. The 64-cycle window corrects fine too, and the acquisition gear starts when it is at most four counts off. Otherwise the correction is followed by one more 64-cycle window, and calibration fails when that one is also more than four counts off.
+with 256/N rounded to 43, 37 and 32. `gain[band]` is the FINE_GAIN parameter of `cayfab_ctrl`, one byte a band, in fine LSB per count of a 64-cycle window at N = 8, which is 1 / (512 · LSB share). It is set at synthesis from the ring bench's fine span of each band at the typical corner. Every band defaults to 86, an LSB share of 2.27e-5, the geometric middle of the expected 1.5e-5 to 3.4e-5.
+
+Because the LSB differs by up to two times between corners, the search then measures the gain. From the 32-cycle window on, when the last correction moved r by at least 16 counts (8 between two 64-cycle windows), the gain becomes that correction divided by the change of r, held within a factor of two of the table. `cayfab_quotient` divides in 20 cycles. On the testbench's ring the search locks with an LSB from 0.5 to 1.9 times the table's.
+
+The 64-cycle window corrects fine too, and the acquisition gear starts when it is at most four counts off. Otherwise the correction is followed by one more 64-cycle window, and calibration fails when that one is also more than four counts off.
 
 ### Loop gears
 
@@ -106,6 +111,26 @@ The watchdog counts divided-clock cycles. After 8 of them without a reference ed
 
 The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges in each of the ten sequencer states, from power-up with every flop unknown, locked, in the preset path and with the ring stopped, and releases it between edges too. From 2 reference cycles after the release it samples all 70 output bits at both reference edges for 64 cycles and prints the number of bits that were ever unknown as `unknown_outputs`. It fails when a state is not reached or when no output was unknown before the first reset.
 
+## Logic bench
+
+The `logic` bench (`benches/logic.py`, row logic_bench) closes the logic's loops around the model of `model/loop_model.py`: the Verilog-A ring, the XSPICE divider and detector, and the logic through d_cosim. It checks every case itself and prints `failures`, each failed check by name and its CPU time.
+
+The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring bench at tt, slow and fast, each naming its run. They were recorded on the first landing's ring, bias and 12-bit fine DAC (schematic), because the present ring bench took about 4.5 CPU-minutes for its first band in a run at tt, over two hours a corner. The 12-bit span is laid over the 14-bit code, which gives LSB shares of 5e-6 to 1.6e-5, two to four times below the present DAC's. The bench therefore builds its own library with FINE_GAIN set from the tt table, as the table is set at synthesis, and the lock times it logs are not the lock_time row, which the model bench judges on the ring fitted at each corner. These tables should be replaced by the present ring bench's at the three corners.
+
+| Case | Runs | Checks |
+|---|---|---|
+| Cold start | N of 6, 7 and 8 on each table, two starting phases | locked at the end and risen once, no cal_fail, outputs on, last 64-cycle count within one of 64·N |
+| Window end across the divider wrap | eight starting phases, tt, N = 8 | locks, band within one of the target's |
+| Unreachable target | tt table at 0.45 times its frequency | cal_fail, state 9, outputs off, never locked |
+| Band override | tt, N = 8 | no band search, band held at the override, the cold-start checks |
+| n_sel write while locked | preset start at N = 8, presets cleared, N = 7 written at cycle 200 | outputs off within two cycles, band search rerun, locked at N = 7 |
+| Ratio write on each output | codes 4, 3, 1 and 0 on outputs 0 to 3 in lock | select taken, one req toggle after each write, select stable half a cycle before req, lock kept |
+| Stopped reference | reference stopped at cycle 200 | ref_lost within 12 cycles, locked cleared |
+| 200 ps step | reference 200 ps late at cycle 200 | lock and tracking gear kept, phase back within 30 ps |
+| 1.6 % frequency step | ring 1.6 % slower at cycle 200 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
+
+`signoff sim signoff/cayfab.toml logic --corner tt` at commit 6c86047 (model) ran 26 cases and 149 checks with no failure in 328 CPU-seconds. On the tables above the cold starts locked 17.6 to 25.6 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench cleared locked after 17 cycles and printed one failure.
+
 ## Loop design values
 
 One fine LSB is taken as 1.5e-5 to 3.4e-5 of the ring frequency, which moves the edges by 0.6 to 1.4 ps per reference cycle. The gains were chosen with a cycle model of the loop (half a cycle of latency, no noise, lock code at several fractions of an LSB):
@@ -120,7 +145,7 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## d_cosim wrapper
 
-`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports`, `node_lists`, and `register_source` for a schedule of register writes). Within a vector d_cosim takes the most significant bit first.
+`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports` and `node_lists`). Within a vector d_cosim takes the most significant bit first.
 
 | Vector | Bits from bit 0 |
 |---|---|
@@ -135,4 +160,4 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## Build and tests
 
-`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them, and `make reset` runs the reset bench through signoff.
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`) and prints the number of checks passed and failed. `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
