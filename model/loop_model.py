@@ -31,9 +31,13 @@ Events:
     {"kind": "temperature", "points": [(t, T), ...]}    ring temperature pin, C
 
 A Run holds the logic-level event record (ref, clk, div, early, locked, cal_fail, ref_lost,
-slip, div_rst, comb_rst, bias_en, ring_rst and the codes fine, band, state and gear) with its edges, the decisions, the
-lock time and the CPU time. Event times are exact to the ring model's step past each
-crossing (0.1 ps).
+slip, div_rst, comb_rst, bias_en, ring_rst and the codes fine, band, state and gear) with
+its edges, the decisions, the lock time and the CPU time. Event times are exact to the
+ring model's step past each crossing (0.1 ps).
+
+Helpers: fill_bands() makes a table from a few measured bands, frequency() evaluates a
+table, edge_time() gives a reference edge's time, and frequency_noise() makes seeded ring
+noise from an L(f).
 """
 import math
 import os
