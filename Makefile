@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -51,6 +51,10 @@ logic-bench: deps logic model
 
 model-bench: deps logic model
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# COLD START ON THE MODEL, from the ring table of a recorded tt run
+cold-start: deps logic model
+	$(PYTHON) plots/cold_start.py tests/cases/model_tt.json plots/cold_start.png
 
 loop: deps logic model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
