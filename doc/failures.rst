@@ -138,6 +138,15 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
 
+Fit runs and loop runs stepped the ring differently
+   ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, so the fit runs, which hold none, were integrated more coarsely than the loop runs. At band 16, fine 8192 (tt, 50 ps step limit) the ring ran at 254.238 MHz with the default trtol and at 254.440 MHz with trtol=1, 0.08 % or about 40 LSB of the 14-bit code (1.9e-5 of the frequency an LSB at band 11), and at 254.490 MHz with a 25 ps limit. Fix: the fine-gain fit runs set trtol=1, so fit and loop share the step control.
+
+Held start as costly as the running loop
+   With the 50 ps step limit the held ring still took 23 to 27 time points a ns, about 40 % of the running loop's 67, and each point of the whole loop costs about 90 ms of CPU. In the first alignment run 2,312 of its 8,609 points fell in the 100 ns before the ring's release. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
+
+Ring still settling a whole window after the preset codes load (open)
+   The logic loads band and fine one reference edge after it releases the ring, so the fine DAC steps from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, so the ring there is still about 2 % slow. Not fixed: the fine DAC's settling after a band and fine step is being reworked, and a logic that loads the preset codes before it releases the ring would keep the step out of the run.
+
 Logic sequencer
 ---------------
 
@@ -151,7 +160,7 @@ Slip seen 15 cycles after a 1.6 % step
    The divider phase was first taken from the {Q, R} words of the back-to-back captures. A capture every two cycles and three cycles of handshake on top of the seven to eight cycles the phase needs to move by two ring cycles gave 15 reference cycles. Fix: the divider state is compared at every reference edge in the ring domain, and the flag clears the locked output at once. The testbench now sees 10 cycles.
 
 Fine search repeating its 64-cycle window
-   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine once and hands over to the acquisition gear unless it is more than four counts off.
+   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine and hands over to the acquisition gear whenever it is at most four counts off.
 
 Testbench ring frozen between fine codes
    The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.
@@ -160,7 +169,16 @@ Bias
 ----
 
 Ring frequency at fixed codes doubled from -40 to 125 °C
-   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs faster at a fixed current as it warms. Fix: the resistor is rsil, whose +3100 ppm/K turns the current down by about 15 % from -40 to 125 °C.
+   At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.7 MHz at -40 °C, 208.6 MHz at 27 °C and 302.6 MHz at 125 °C (drift bench, schematic, typical corner). The beta multiplier used rppd, whose +170 ppm/K leaves the current to follow the mobility, and the ring itself runs about 10 % faster at 125 °C than at 27 °C for the same current. Fix: rsil in the beta multiplier and rhigh across m1, so the bias current falls by about a fifth from -40 to 125 °C.
+
+First rsil bias leaned on a width offset between m1 and m2
+   The first compensated version drove a single 16 µm finger of m2 against a 2 µm m1. Drawn as eight copies of m1, the same pair gave 14.8 µA instead of 20 µA and a current that rose again when hot, so part of its temperature slope came from the threshold difference between the two widths, which neither matches nor tracks the process. Fix: m2 is eight repeated instances of m1, and the rhigh branch across m1 supplies the missing fall when hot.
+
+Bias current rose 3 % per 60 mV of supply
+   With 4 µm by 1.3 µm PMOS mirrors, their Vsg left m2 little headroom at 1.14 V, and the drift at 1.14 V and 125 °C reached -4.8 % at the typical corner. Longer mirrors of the same width made it worse. Fix: 12 µm by 2 µm mirrors, which bring the slope to about 2 % per 60 mV.
+
+Drift at the slow and fast corners stays near 10 % (open)
+   For the same reference current the ring's own rise with temperature depends on the process and on its current, and its supply slope changes sign between the slow and the fast corner. A bias whose shape is the same at every corner can only split the difference, so the slow corner ends high when hot and the fast corner high when cold. Not fixed: a ring whose frequency at a fixed current moves less with temperature would remove most of it.
 
 Noise budget
 ------------
@@ -200,3 +218,12 @@ Injected ring noise integrated with errors above the noise itself
 
 Jitter transfer read from the loop's own wander
    With the ring's noise injected, the tracking loop wanders by 10 to 30 ps rms, so a lock-in on a 2 ps tone read gains of 1 to 4 at low frequencies. Fix: every tone is run twice with the same seeded noise, once without the modulation, and the divided edges of the two runs are subtracted before the lock-in.
+
+Fine search failing with an LSB far from the table
+   With the fine gain table set for one LSB, a ring whose LSB was 1.7 to 1.9 times larger overshot at every correction, and the second 64-cycle window was still five counts off, so calibration failed (the testbench's ring at 1.9 times, and the fast corner's table on the model at N = 7). Fix: from the 32-cycle window on, the search takes its gain from the count's response to the last correction, within a factor of two of the table.
+
+Tracking gear slips cycles with the ring's own noise
+   With the noise budget's spectrum injected at tt (L(1 MHz) of -84.3 dBc/Hz and a 1/f³ corner of 15 MHz, led by the bias flicker), the model loop in the tracking gear slipped cycles in every transfer run from 0.1 to 1.6 MHz and held a phase error of 330 to 480 ps rms at 3.2 and 6.4 MHz. A Kp of 2 LSB moves the divided edge by about 1 ps a reference cycle, and the ring's phase wanders by far more than that. So no tracking bandwidth and no random jitter can be given. Not fixed: the ring's noise must come down towards the -108 dBc/Hz of the budget first. Even with that placeholder spectrum the loop held only about 0.2 MHz of bandwidth and slipped at 0.1 MHz.
+
+Fine search ends in cal_fail when the ring's fine gain is half the logic's
+   One of nine cold starts at tt (N = 8) ended its band search at band 14 and then failed the fine search. The logic's fine gain of 86 corrects as if one LSB were about 2.3e-5 of the frequency, and the fitted ring (first 12-bit DAC, new bias) had 1.2e-5, so each window corrected about half the error and the 64-cycle window was still more than four counts off. Not fixed here: the fine gain table of the logic must follow the fitted fine gain of the final DAC at each band.
