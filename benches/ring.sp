@@ -1,6 +1,6 @@
-ring oscillator band and fine sweep
+ring oscillator band sweep with both fine ends, and a fine step at a middle band
 
-.param band=0 fcode=0
+.param band=0 code_a=0 code_b=16383 code_c=16383 tstep=1u tback=2u
 .param release=0.2n
 
 * SUPPLY
@@ -8,7 +8,8 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 
 * CONTROL INPUTS
-* rst is high through the operating point, so every run starts from the same held ring.
+* rst is high through the operating point, so every run starts from the same held ring
+* with its bias, DACs and interpolator bias already settled.
 ven en 0 {vdd}
 vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
 vband0 band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
@@ -16,23 +17,42 @@ vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vband4 band4 0 {vdd*(floor(band/16)-2*floor(band/32))}
-vfine0 fine0 0 {vdd*fcode}
-vfine1 fine1 0 {vdd*fcode}
-vfine2 fine2 0 {vdd*fcode}
-vfine3 fine3 0 {vdd*fcode}
-vfine4 fine4 0 {vdd*fcode}
-vfine5 fine5 0 {vdd*fcode}
-vfine6 fine6 0 {vdd*fcode}
-vfine7 fine7 0 {vdd*fcode}
-vfine8 fine8 0 {vdd*fcode}
-vfine9 fine9 0 {vdd*fcode}
-vfine10 fine10 0 {vdd*fcode}
-vfine11 fine11 0 {vdd*fcode}
-vfine12 fine12 0 {vdd*fcode}
-vfine13 fine13 0 {vdd*fcode}
 vn0 n0 0 0
 vn1 n1 0 {vdd}
 vdiv_rst div_rst 0 0
+
+* FINE CODE
+* Each bit moves from code_a to code_b at tstep and on to code_c at tback, with 100 ps edges
+* behind a gate-sized source resistance.
+.func fbit(code, weight) {vdd*(floor(code/weight)-2*floor(code/(2*weight)))}
+vfine0 fine0_source 0 pwl(0 {fbit(code_a,1)} {tstep} {fbit(code_a,1)} {tstep+100p} {fbit(code_b,1)} {tback} {fbit(code_b,1)} {tback+100p} {fbit(code_c,1)})
+vfine1 fine1_source 0 pwl(0 {fbit(code_a,2)} {tstep} {fbit(code_a,2)} {tstep+100p} {fbit(code_b,2)} {tback} {fbit(code_b,2)} {tback+100p} {fbit(code_c,2)})
+vfine2 fine2_source 0 pwl(0 {fbit(code_a,4)} {tstep} {fbit(code_a,4)} {tstep+100p} {fbit(code_b,4)} {tback} {fbit(code_b,4)} {tback+100p} {fbit(code_c,4)})
+vfine3 fine3_source 0 pwl(0 {fbit(code_a,8)} {tstep} {fbit(code_a,8)} {tstep+100p} {fbit(code_b,8)} {tback} {fbit(code_b,8)} {tback+100p} {fbit(code_c,8)})
+vfine4 fine4_source 0 pwl(0 {fbit(code_a,16)} {tstep} {fbit(code_a,16)} {tstep+100p} {fbit(code_b,16)} {tback} {fbit(code_b,16)} {tback+100p} {fbit(code_c,16)})
+vfine5 fine5_source 0 pwl(0 {fbit(code_a,32)} {tstep} {fbit(code_a,32)} {tstep+100p} {fbit(code_b,32)} {tback} {fbit(code_b,32)} {tback+100p} {fbit(code_c,32)})
+vfine6 fine6_source 0 pwl(0 {fbit(code_a,64)} {tstep} {fbit(code_a,64)} {tstep+100p} {fbit(code_b,64)} {tback} {fbit(code_b,64)} {tback+100p} {fbit(code_c,64)})
+vfine7 fine7_source 0 pwl(0 {fbit(code_a,128)} {tstep} {fbit(code_a,128)} {tstep+100p} {fbit(code_b,128)} {tback} {fbit(code_b,128)} {tback+100p} {fbit(code_c,128)})
+vfine8 fine8_source 0 pwl(0 {fbit(code_a,256)} {tstep} {fbit(code_a,256)} {tstep+100p} {fbit(code_b,256)} {tback} {fbit(code_b,256)} {tback+100p} {fbit(code_c,256)})
+vfine9 fine9_source 0 pwl(0 {fbit(code_a,512)} {tstep} {fbit(code_a,512)} {tstep+100p} {fbit(code_b,512)} {tback} {fbit(code_b,512)} {tback+100p} {fbit(code_c,512)})
+vfine10 fine10_source 0 pwl(0 {fbit(code_a,1024)} {tstep} {fbit(code_a,1024)} {tstep+100p} {fbit(code_b,1024)} {tback} {fbit(code_b,1024)} {tback+100p} {fbit(code_c,1024)})
+vfine11 fine11_source 0 pwl(0 {fbit(code_a,2048)} {tstep} {fbit(code_a,2048)} {tstep+100p} {fbit(code_b,2048)} {tback} {fbit(code_b,2048)} {tback+100p} {fbit(code_c,2048)})
+vfine12 fine12_source 0 pwl(0 {fbit(code_a,4096)} {tstep} {fbit(code_a,4096)} {tstep+100p} {fbit(code_b,4096)} {tback} {fbit(code_b,4096)} {tback+100p} {fbit(code_c,4096)})
+vfine13 fine13_source 0 pwl(0 {fbit(code_a,8192)} {tstep} {fbit(code_a,8192)} {tstep+100p} {fbit(code_b,8192)} {tback} {fbit(code_b,8192)} {tback+100p} {fbit(code_c,8192)})
+rfine0 fine0_source fine0 1k
+rfine1 fine1_source fine1 1k
+rfine2 fine2_source fine2 1k
+rfine3 fine3_source fine3 1k
+rfine4 fine4_source fine4 1k
+rfine5 fine5_source fine5 1k
+rfine6 fine6_source fine6 1k
+rfine7 fine7_source fine7 1k
+rfine8 fine8_source fine8 1k
+rfine9 fine9_source fine9 1k
+rfine10 fine10_source fine10 1k
+rfine11 fine11_source fine11 1k
+rfine12 fine12_source fine12 1k
+rfine13 fine13_source fine13 1k
 
 * OSCILLATOR AND ITS LOADS
 .include $ROOT/circuits/oscillator.sp
@@ -43,7 +63,7 @@ xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 
 + fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
 xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 div_rst div state0 state1 state2
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd 0 phase_loads
-cp0 p0 0 15f
+cp0 p0 0 15f $ phase buffer input
 cp1 p1 0 15f
 cp2 p2 0 15f
 cp3 p3 0 15f
@@ -56,82 +76,169 @@ cp9 p9 0 15f
 cp10 p10 0 15f
 cp11 p11 0 15f
 
+.options method=trap
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 set comma = ","
 echo 'band,f_fine0_mhz,f_fine16383_mhz' > tuning.csv
 
-* period guess for the first run, generous for the slow corner
-let guess = 16n
+* BAND SWEEP
+* One run a band: fine 0 from release, then fine 16383 from tstep on. The ring's bias settles
+* near exponentially, so a run of three periods that still converges is extrapolated (Aitken)
+* and the correction must stay under 2 %. Otherwise the last two must agree to 0.2 %.
+let guess = 12n
 let f0 = vector(32)*0
 let f1 = vector(32)*0
 let failures = 0
+let k = 0
 let b = 0
 while b < 32
-  let k = 0
-  while k < 2
-    alterparam band = $&b
-    alterparam fcode = $&k
-    reset
-    let tstop = 0.3n + 10.3*guess
-    let tmax = guess/45
-    tran 10p $&tstop 0 $&tmax
+  let ts = 0.3n + 7.5*guess
+  let tsettle = ts + 10n
+  let tstop = tsettle + 4.2*guess
+  let tmax = guess/50
+  alterparam band = $&b
+  alterparam code_a = 0
+  alterparam code_b = 16383
+  alterparam code_c = 16383
+  alterparam tstep = $&ts
+  alterparam tback = 1u
+  reset
+  tran 10p $&tstop 0 $&tmax
 
-    * the bias nodes need up to seven cycles after reset at the cold corner, then two periods must agree
-    let tfirst = -1
-    let tsecond = -1
-    meas tran tfirst trig v(d0) val=0.6 rise=7 targ v(d0) val=0.6 rise=8 > /dev/null
-    meas tran tsecond trig v(d0) val=0.6 rise=8 targ v(d0) val=0.6 rise=9 > /dev/null
-    let fmhz = 0
-    if tfirst > 0
-      if tsecond > 0
-        let fmhz = 2e-6/(tfirst + tsecond)
-        let drift = abs(tfirst/tsecond - 1)
-        if drift > 0.01
-          echo not settled: band $&b fine code $&k drift $&drift
-          let failures = failures + 1
+  let e1 = -1
+  let e2 = -1
+  let e3 = -1
+  let e4 = -1
+  let u1 = -1
+  let u2 = -1
+  let u3 = -1
+  let u4 = -1
+  meas tran e1 when v(d0)=0.6 rise=4 > /dev/null
+  meas tran e2 when v(d0)=0.6 rise=5 > /dev/null
+  meas tran e3 when v(d0)=0.6 rise=6 > /dev/null
+  meas tran e4 when v(d0)=0.6 rise=7 > /dev/null
+  meas tran u1 when v(d0)=0.6 rise=1 td=$&tsettle > /dev/null
+  meas tran u2 when v(d0)=0.6 rise=2 td=$&tsettle > /dev/null
+  meas tran u3 when v(d0)=0.6 rise=3 td=$&tsettle > /dev/null
+  meas tran u4 when v(d0)=0.6 rise=4 td=$&tsettle > /dev/null
+  let flow = 0
+  let fhigh = 0
+  if e1 > 0
+    if e4 < ts
+      let p1 = e2 - e1
+      let p2 = e3 - e2
+      let p3 = e4 - e3
+      let period = (p2 + p3)/2
+      let spread = abs(p3 - p2)
+      if (p3 - p2)*(p2 - p1) > 0
+        if abs(p3 - p2) < abs(p2 - p1)
+          let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
+          let spread = abs(period - p3)/10
         end
       end
-    end
-    if fmhz = 0
-      echo measurement failed: band $&b fine code $&k
-      let failures = failures + 1
-      let fmhz = 1e-3
-    end
-    if k = 0
-      let f0[b] = fmhz
-      if fmhz > 1
-        let guess = 1e-6/fmhz
+      if spread > p3*2e-3
+        echo not settled at fine 0: band $&b
+        let failures = failures + 1
+      else
+        let flow = 1e-6/period
       end
-    else
-      let f1[b] = fmhz
     end
-    let k = k + 1
   end
-  let fine0 = f0[b]
-  let fine16383 = f1[b]
-  echo $&b$comma$&fine0$comma$&fine16383 >> tuning.csv
+  if u1 > 0
+    if u4 > u3
+      let p1 = u2 - u1
+      let p2 = u3 - u2
+      let p3 = u4 - u3
+      let period = (p2 + p3)/2
+      let spread = abs(p3 - p2)
+      if (p3 - p2)*(p2 - p1) > 0
+        if abs(p3 - p2) < abs(p2 - p1)
+          let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
+          let spread = abs(period - p3)/10
+        end
+      end
+      if spread > p3*2e-3
+        echo not settled at fine 16383: band $&b
+        let failures = failures + 1
+      else
+        let fhigh = 1e-6/period
+      end
+    end
+  end
+  if flow = 0
+    echo measurement failed: band $&b fine 0
+    let failures = failures + 1
+  end
+  if fhigh = 0
+    echo measurement failed: band $&b fine 16383
+    let failures = failures + 1
+  end
+  let f0[b] = flow
+  let f1[b] = fhigh
+  if flow > 1
+    let guess = 1e-6/flow
+  end
+  echo $&b$comma$&flow$comma$&fhigh >> tuning.csv
   let b = b + 1
+end
+
+* FINE STEP
+* Band 16, each code pair held in one run and stepped by two LSB up at tstep and back at
+* tback in the next. The post script compares the ring edges of the two runs. The first pair
+* crosses the coarse boundary at 8192, the second changes fine[5:0] only.
+alterparam band = 16
+alterparam tstep = 15n
+alterparam tback = 45n
+while k < 4
+  if k < 2
+    alterparam code_a = 8191
+    alterparam code_c = 8191
+    let code = 8191 + 2*k
+    alterparam code_b = $&code
+  else
+    alterparam code_a = 8000
+    alterparam code_c = 8000
+    let code = 7996 + 2*k
+    alterparam code_b = $&code
+  end
+  reset
+  tran 10p 75n 0 25p
+  if k = 0
+    wrdata carry_held.txt v(d0)
+  end
+  if k = 1
+    wrdata carry_moved.txt v(d0)
+  end
+  if k = 2
+    wrdata inner_held.txt v(d0)
+  end
+  if k = 3
+    wrdata inner_moved.txt v(d0)
+  end
+  let k = k + 1
 end
 
 * OVERLAP OF ADJACENT BANDS
-let overlap = vector(31)
-let b = 0
-while b < 31
-  let overlap[b] = (f1[b] - f0[b+1])/(f1[b] - f0[b])*100
-  let b = b + 1
-end
-let flow = vecmin(f0)
-let fhigh = vecmax(f1)
-let worst = vecmin(overlap)
-
 * A failed run leaves the figures out, so the check fails rather than passing on stale values.
 if failures > 0
   echo sweep had $&failures failed or unsettled runs, no figures
 else
+  let overlap = vector(31)
+  let b = 0
+  while b < 31
+    let overlap[b] = (f1[b] - f0[b+1])/(f1[b] - f0[b])*100
+    let b = b + 1
+  end
+  let flow = vecmin(f0)
+  let fhigh = vecmax(f1)
+  let worst = vecmin(overlap)
   echo f_low_mhz = $&flow
   echo f_high_mhz = $&fhigh
   echo overlap_pct = $&worst
 end
+rusage time
 .endc
 .end

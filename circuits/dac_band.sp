@@ -6,18 +6,18 @@ xdiode iref iref vss vss sg13_lv_nmos w=10.5u l=2u ng=21  $ long L for matching 
 
 * BAND 0 CURRENT
 * I0 is 18/21 of iref, which places band 0 below 140 MHz at the hot slow corner.
-xbase nbase iref vss vss sg13_lv_nmos w=9u l=2u ng=18  $ 18 fingers, one band step is one finger
-xbaseon ictl vdd nbase vss sg13_lv_nmos w=2u l=0.13u  $ always on, matches the switched legs
+xbase nbase iref vss vss sg13_lv_nmos w=18u l=2u ng=18  $ 18 fingers, one band step is one finger
+xbaseon ictl vdd nbase vss sg13_lv_nmos w=4u l=0.13u  $ always on, matches the switched legs
 
 * BINARY STEPS
-xsink0 n0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1  $ one finger per step
-xsink1 n1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
-xsink2 n2 iref vss vss sg13_lv_nmos w=2u l=2u ng=4
-xsink3 n3 iref vss vss sg13_lv_nmos w=4u l=2u ng=8
-xsink4 n4 iref vss vss sg13_lv_nmos w=8u l=2u ng=16
-xswitch0 ictl band0 n0 vss sg13_lv_nmos w=0.3u l=0.13u  $ switches scaled so each drops a few mV
-xswitch1 ictl band1 n1 vss sg13_lv_nmos w=0.3u l=0.13u
-xswitch2 ictl band2 n2 vss sg13_lv_nmos w=0.5u l=0.13u
-xswitch3 ictl band3 n3 vss sg13_lv_nmos w=1u l=0.13u
-xswitch4 ictl band4 n4 vss sg13_lv_nmos w=2u l=0.13u
+xsink0 n0 iref vss vss sg13_lv_nmos w=1u l=2u ng=1  $ one finger per step
+xsink1 n1 iref vss vss sg13_lv_nmos w=2u l=2u ng=2
+xsink2 n2 iref vss vss sg13_lv_nmos w=4u l=2u ng=4
+xsink3 n3 iref vss vss sg13_lv_nmos w=8u l=2u ng=8
+xsink4 n4 iref vss vss sg13_lv_nmos w=16u l=2u ng=16
+xswitch0 ictl band0 n0 vss sg13_lv_nmos w=0.5u l=0.13u  $ switches scaled so each drops a few mV
+xswitch1 ictl band1 n1 vss sg13_lv_nmos w=0.5u l=0.13u
+xswitch2 ictl band2 n2 vss sg13_lv_nmos w=1u l=0.13u
+xswitch3 ictl band3 n3 vss sg13_lv_nmos w=2u l=0.13u
+xswitch4 ictl band4 n4 vss sg13_lv_nmos w=4u l=0.13u
 .ends

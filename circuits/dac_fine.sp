@@ -2,15 +2,15 @@
 + fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
 
 * BAND REPLICA
-* A half-width copy of dac_band sets the fine reference, so the fine span follows the band
+* A half-size copy of dac_band sets the fine reference, so the fine span follows the band
 * current and no fine code reaches back into its own reference.
-xrbase nrbase iref vss vss sg13_lv_nmos w=4.5u l=2u ng=18  $ dac_band fingers at half width
+xrbase nrbase iref vss vss sg13_lv_nmos w=9u l=2u ng=18  $ half the dac_band current
 xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
-xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.25u l=2u ng=1
-xrsink1 nr1 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=2
-xrsink2 nr2 iref vss vss sg13_lv_nmos w=1u l=2u ng=4
-xrsink3 nr3 iref vss vss sg13_lv_nmos w=2u l=2u ng=8
-xrsink4 nr4 iref vss vss sg13_lv_nmos w=4u l=2u ng=16
+xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+xrsink1 nr1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
+xrsink2 nr2 iref vss vss sg13_lv_nmos w=2u l=2u ng=4
+xrsink3 nr3 iref vss vss sg13_lv_nmos w=4u l=2u ng=8
+xrsink4 nr4 iref vss vss sg13_lv_nmos w=8u l=2u ng=16
 xrswitch0 fref band0 nr0 vss sg13_lv_nmos w=0.3u l=0.13u
 xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
 xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -20,7 +20,7 @@ xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=8  $ eight elements, so one 
 
 * BIASES
 xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u  $ one element current
-xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=1u  $ same density as the output diode at mid code
+xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=1u  $ sits near the output diode at mid code
 xn3copy nlow fref vdd vdd sg13_lv_pmos w=16u l=4u
 xnlow nlow nlow vss vss sg13_lv_nmos w=24u l=1u ng=4  $ four times nbias, about 60 mV lower
 xvbcsink vbc nbias vss vss sg13_lv_nmos w=6u l=1u
@@ -161,23 +161,23 @@ xcoarse87 dump fine13 as3_1 vdd sg13_lv_pmos w=4u l=0.13u
 
 * MIDDLE SPLITTER
 * The parts share one well at s2, which lowers their threshold and saves headroom.
-xpart0 m0 nbias s2 s2 sg13_lv_pmos w=4u l=4u  $ 64 LSB each, weak inversion for headroom
-xpart1 m1 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart2 m2 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart3 m3 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart4 m4 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart5 m5 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart6 m6 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart7 m7 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart8 m8 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart9 m9 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart10 m10 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart11 m11 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart12 m12 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart13 m13 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart14 m14 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpart15 m15 nbias s2 s2 sg13_lv_pmos w=4u l=4u
-xpartend dump nbias s2 s2 sg13_lv_pmos w=0.3u l=12u  $ about 1.5 LSB, never routed
+xpart0 m0 nbias s2 s2 sg13_lv_pmos w=2u l=2u  $ 64 LSB each, weak inversion for headroom
+xpart1 m1 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart2 m2 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart3 m3 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart4 m4 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart5 m5 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart6 m6 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart7 m7 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart8 m8 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart9 m9 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart10 m10 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart11 m11 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart12 m12 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart13 m13 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart14 m14 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpart15 m15 nbias s2 s2 sg13_lv_pmos w=2u l=2u
+xpartend dump nbias s2 s2 sg13_lv_pmos w=0.5u l=8u  $ about 4 LSB, never routed, keeps every coarse step positive
 
 * MIDDLE ROUTER
 * Same routing on fine[9:6]. NMOS switches put every part routed to out or dump at that
@@ -357,5 +357,5 @@ xinvn13 fine13_b fine13 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * OUTPUT
 xoutdiode out out vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ weak inversion keeps the routers' low end near 0.25 V
 xdumpdiode dump dump vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ matches the output diode at mid code
-xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter, which also scales switch charge down
+xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter of the diode, which also scales switch charge down
 .ends

@@ -1,11 +1,11 @@
 .subckt ring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd vss
 
 * BIAS MIRRORS
-* unit starving ratio 24/5, so each starving device carries 4.8 x ictl
-xdiode ictl ictl vdd vdd sg13_lv_pmos w=5u l=0.5u  $ L = 4x min for flicker, wide for low Vsg
-xnleg vbn ictl vdd vdd sg13_lv_pmos w=6u l=0.5u  $ quarter of a starving PMOS
-xndiode vbn vbn vss vss sg13_lv_nmos w=2.25u l=0.5u  $ quarter of a starving NMOS
-xcopy icopy ictl vdd vdd sg13_lv_pmos w=5.5u l=0.5u  $ icopy near 40 uA at 200 MHz
+* unit starving ratio 24/10, so each starving device carries 2.4 x ictl
+xdiode ictl ictl vdd vdd sg13_lv_pmos w=10u l=0.5u  $ L = 4x min for flicker, wide for a fast ictl
+xnleg vbn ictl vdd vdd sg13_lv_pmos w=12u l=0.5u  $ half a starving PMOS
+xndiode vbn vbn vss vss sg13_lv_nmos w=4.5u l=0.5u  $ half a starving NMOS
+xcopy icopy ictl vdd vdd sg13_lv_pmos w=11u l=0.5u  $ icopy near 40 uA at 200 MHz
 
 * STAGE 1
 xspa1 vpa1 ictl vdd vdd sg13_lv_pmos w=24u l=0.5u  $ starving, long for flicker and matching

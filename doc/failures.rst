@@ -137,3 +137,33 @@ Fitted lock code misses the loop's own (open)
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+
+Fine DAC and ring
+-----------------
+
+Twelve-bit binary fine DAC not monotonic
+   The review found that a binary code cannot be monotonic at the kit's mismatch. A first 14-bit rework, with a 4-bit coarse level divided by a 10-bit binary splitter, still stepped back by up to 3 LSB at the splitter's carries of 256 and 512 under mismatch (DC, typical, seed 1). Fix: the middle 4 bits are interpolated like the coarse ones, so only a 6-bit binary splitter is left to matching.
+
+Binary weights drifted with the finger width
+   The low splitter bits had 0.3 µm fingers and the high bits 4.8 µm fingers. The narrow fingers carried more current a unit, which stepped the code back by 1.7 LSB at 8192. Fix: every splitter weight is built from one unit finger.
+
+Coarse boundaries stepped back by up to 2 LSB
+   The coarse router's PMOS switches hold each element's drain at a level that depends on its route, and the element currents followed that level through the cascode. Longer elements and cascodes and a middle terminator of about 1.5 LSB left one of six mismatch samples 0.7 LSB down at 15360 (dac bench, typical). Fix: the never-routed middle terminator is about 4 LSB, so every coarse boundary steps up by about 4 to 8 LSB.
+
+Middle boundaries stepped back by 13 to 18 LSB
+   With a PMOS middle router the parts' drains sat at route-dependent levels, and the parts have no cascode. Fix: an NMOS middle router, which puts every part routed to out or dump at that node's voltage.
+
+Fine splitter starved at the slow cold corner
+   The splitter's common source s3 sat near 0.56 V, too high for the NMOS switches towards it, and the middle boundaries jumped by 40 LSB. Fix: a PMOS beside each NMOS switch on the paths towards s3.
+
+Ring settled slowly after release and after a fine step
+   The control node ictl recovered with a time constant near 4 ns, so the first periods after release ran 7 % short and a full fine step took about 22 ns to settle to 0.1 %. Fix: the control diode and its copies are twice as wide, and dac_band and dac_fine carry twice the current for the same frequency. The time constant is now about 2.5 ns.
+
+Fine step across a coarse boundary moves the ring phase by about 80 ps (open)
+   A two-LSB step from 8191 to 8193 reroutes fifteen coarse elements. While the bits settle some elements go to dump, and the router's nodes move between route-dependent levels. The output loses about 6 fC, which the ring integrates into a phase error near 80 ps at band 16. A step that changes only the fine splitter moves 0.04 fC. Not fixed yet: the router's nodes must sit at one level whatever the route.
+
+Fine current rings for about 50 ns after a coarse boundary (open)
+   The cascode gates on vbc and the element gates on fref add up to several pF behind small diodes, and the router's moving nodes kick both through their gate-drain capacitance. After a step across 8192 the held DAC's output swings by tens of LSB and is still moving by 0.5 LSB in 8 ns at 50 ns. Not fixed yet: vbc and fref need more current or decoupling, or smaller cascodes.
+
+Held DAC transient rang from point to point
+   Trapezoidal integration on the large steps of a held circuit alternated by 100 LSB between time points. Fix: the dac bench integrates with gear.

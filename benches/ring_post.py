@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+FINE_CODES = 16383
+BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
+DRIFT_SHARE = 0.03           # drift at fixed codes over temperature and supply, each side
+STEP_AT = 15e-9
+BACK_AT = 45e-9
+SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
+THRESHOLD = 0.6
+
+
+def tuning(folder):
+    rows = np.genfromtxt(folder / "tuning.csv", delimiter=",", names=True)
+    if rows.size != 32:
+        raise measure.MeasureError(f"tuning.csv has {rows.size} bands, 32 expected")
+    low, high = rows["f_fine0_mhz"] * 1e6, rows["f_fine16383_mhz"] * 1e6
+    if np.any(low <= 0) or np.any(high <= low):
+        raise measure.MeasureError("a band has no fine range")
+    return low, high
+
+
+def edges(folder, name):
+    table = np.loadtxt(folder / name, skiprows=1)
+    return measure.edge_times(table[:, 0], table[:, 1], THRESHOLD)
+
+
+def reach(low, high, mid_share):
+    # Half a band step each side, from the band centres at fine 8192
+    mid = low + mid_share * (high - low)
+    up = np.diff(mid) / mid[:-1] / 2
+    down = np.diff(mid) / mid[1:] / 2
+    half_up = np.append(up, down[-1])
+    half_down = np.insert(down, 0, up[0])
+    margin_up = (high / mid - 1) - (half_up + BAND_COUNT_SHARE + DRIFT_SHARE)
+    margin_down = (1 - low / mid) - (half_down + BAND_COUNT_SHARE + DRIFT_SHARE)
+    return min(margin_up.min(), margin_down.min()) * 100
+
+
+def step(held, moved):
+    count = min(held.size, moved.size)
+    held, moved = held[:count], moved[:count]
+    shift = moved - held
+    before = held < STEP_AT
+    up = (held > STEP_AT + SETTLED_AFTER) & (held < BACK_AT)
+    after = held > BACK_AT + SETTLED_AFTER
+    if before.sum() < 2 or up.sum() < 3 or after.sum() < 3:
+        raise measure.MeasureError("too few ring edges around the fine steps")
+
+    # Ideal response: a phase ramp from the first step to the second, then flat
+    slope, offset = np.polyfit(held[up] - STEP_AT, shift[up], 1)
+    ramp_end = offset + slope * (BACK_AT - STEP_AT)
+    glitch = max(abs(offset), abs(shift[after].mean() - ramp_end))
+
+    # Settling: each period's change against the final change, within a tenth of the step
+    period = np.diff(held)
+    change = np.diff(shift)
+    start = held[1:]
+    final_up = slope * period
+    settle = []
+    for begin, end, final in ((STEP_AT, BACK_AT, final_up), (BACK_AT, held[-1] + 1, 0 * final_up)):
+        window = (start > begin) & (start <= end)
+        outside = np.nonzero(window & (np.abs(change - final) > 0.1 * np.abs(final_up)))[0]
+        if outside.size and outside[-1] == np.nonzero(window)[0][-1]:
+            raise measure.MeasureError("ring period still off its final value at the end of a step")
+        settle.append(start[outside[-1]] - begin if outside.size else 0.0)
+    noise = np.abs(shift[before]).max()
+    return max(settle), glitch, noise, slope
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    low, high = tuning(folder)
+    failed = False
+
+    # Share of the fine range at mid code, from the held run at band 16
+    held = edges(folder, "carry_held.txt")
+    held_f = 1 / np.diff(held[held > STEP_AT])[-4:].mean()
+    mid_share = (held_f - low[16]) / (high[16] - low[16])
+
+    lsb = ((high - low) / FINE_CODES / low).max()
+    print(f"fine_mid_share = {mid_share:.4f}")
+    print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
+    print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
+    print(f"reach_margin_pct = {reach(low, high, mid_share):.3f}")
+    print(f"lsb_ppm = {lsb * 1e6:.2f}")
+
+    # Fine steps, across the coarse boundary and inside a middle part
+    settles, glitches = [], []
+    for name in ("carry", "inner"):
+        try:
+            settle, glitch, noise, slope = step(edges(folder, f"{name}_held.txt"),
+                                                edges(folder, f"{name}_moved.txt"))
+        except measure.MeasureError as error:
+            print(f"ring_post: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{name}_slope_ppm = {-slope * 1e6:.2f}")
+        print(f"{name}_noise_ps = {noise * 1e12:.4f}")
+        print(f"{name}_settle_ns = {settle * 1e9:.3f}")
+        print(f"{name}_glitch_ps = {glitch * 1e12:.3f}")
+        settles.append(settle)
+        glitches.append(glitch)
+    if not failed:
+        print(f"step_settle_ns = {max(settles) * 1e9:.3f}")
+        print(f"glitch_ps = {max(glitches) * 1e12:.3f}")
+
+    log = (folder / "run.log").read_text(errors="replace")
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if cpu:
+        print(f"cpu_s = {float(cpu[-1]):.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"ring_post: {error}", file=sys.stderr)
+        sys.exit(1)
