@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider loop plots signoff check clean
+.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -18,10 +18,12 @@ $(BUILD)/.deps: requirements.txt
 # LOGIC FOR D_COSIM
 logic: $(BUILD)/cayfab_cosim.so
 
-$(BUILD)/cayfab_cosim.so: rtl/cayfab_ctrl.sv rtl/cayfab_cosim.sv
+RTL := $(filter-out rtl/cayfab_cosim.sv,$(wildcard rtl/*.sv))
+
+$(BUILD)/cayfab_cosim.so: $(RTL) rtl/cayfab_cosim.sv
 	mkdir -p $(BUILD)/vlnggen
 	ln -sf ../../rtl/cayfab_cosim.sv $(BUILD)/vlnggen/cayfab_cosim.v
-	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim ../../rtl/cayfab_ctrl.sv cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim $(addprefix ../../,$(RTL)) cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	cp $(BUILD)/vlnggen/cayfab_cosim.so $@
 
 # BEHAVIOURAL RING
@@ -32,8 +34,8 @@ $(BUILD)/ring.osdi: model/ring.va
 	openvaf -o $@ $<
 
 # UNIT TESTS
-unit: deps
-	$(PYTHON) -m pytest -q tests
+unit: deps logic
+	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest tests
 
 rtl-test:
 	$(MAKE) -C tests/rtl
@@ -41,8 +43,18 @@ rtl-test:
 test: unit rtl-test
 
 # BENCHES AT ONE CORNER
-ring phases ratio divider: deps
+ring phases ratio divider reset drift: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic-bench: deps logic model
+	signoff sim $(CONFIG) logic --corner $(CORNER)
+
+model-bench: deps logic model
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# COLD START ON THE MODEL, from the ring table of a recorded tt run
+cold-start: deps logic model
+	$(PYTHON) plots/cold_start.py tests/cases/model_tt.json plots/cold_start.png
 
 loop: deps logic model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -51,6 +63,12 @@ loop: deps logic model
 plots: deps
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) plots/ring_tuning.py $(BUILD)/signoff/cayfab.sim.ring/spec/ring/tt/tuning.csv plots/ring_tuning.png
+	$(PYTHON) model/noise_budget.py --corner tt --folder $(BUILD)/noise/tt
+	$(PYTHON) plots/phase_noise.py $(BUILD)/noise/tt/noise_budget.json plots/phase_noise.png
+
+# RING NOISE BUDGET, stand-alone
+noise: deps
+	$(PYTHON) model/noise_budget.py --corner $(CORNER) --folder $(BUILD)/noise/$(CORNER)
 
 # SIGN-OFF
 signoff: deps logic model
