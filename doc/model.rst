@@ -87,7 +87,7 @@ The bench prints every figure as ``name = number`` beside the CPU time of its pa
 Results at tt
 -------------
 
-The model bench ran once at tt on the schematic (``signoff sim signoff/cayfab.toml model --corner tt`` at commit efecb89, with the oscillator and phase-load parents, the 14-bit fine DAC and the rsil bias of that commit). The slow and fast corners have not been run yet.
+The model bench ran at tt on the schematic (``signoff sim signoff/cayfab.toml model --corner tt`` at commit e070d1c, with the oscillator and phase-load parents, the 14-bit fine DAC and the rsil bias of that commit). The slow and fast corners have not been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,21 +97,23 @@ The model bench ran once at tt on the schematic (``signoff sim signoff/cayfab.to
      - Value
      - Note
    * - ``lock_us``
-     - 18.28
-     - Worst of nine cold starts, 15.52 to 18.28 µs. Met
+     - 18.88
+     - Worst of nine cold starts, 16.12 to 18.88 µs. Met
    * - ``track_bw_mhz``
      - none
-     - The loop slipped cycles in the tracking gear at 0.1 to 1.6 MHz with the ring's noise (L(1 MHz) -84.9 dBc/Hz, 1/f³ corner 14.4 MHz)
+     - The loop slipped cycles in the tracking gear at 0.1 to 1.6 MHz with the ring's noise (L(1 MHz) -83.2 dBc/Hz, 1/f³ corner 12.4 MHz)
    * - ``rj_200_ps``
      - none
      - Needs the tracking bandwidth
    * - ``temp_ramp_failures``
-     - 2
-     - No rail, outputs kept on and band kept in both ramps, but the loop slipped during each ramp and was still in the acquisition gear 20 µs after it. Missed
+     - 0
+     - Both ramps held lock, with fine from 6249 to 9040 and from 11600 to 8630. Met
    * - ``supply_step_failures``
      - 0
-     - locked dropped 0.43 and 0.76 µs after the steps and came back after 11.4 and 9.8 µs, in the same band. Met
+     - locked dropped 0.35 and 0.55 µs after the steps and came back after 9.8 and 12.4 µs, in the same band. Met
 
-The fit at tt gave 114.6, 185.1, 250.0, 308.8 and 356.3 MHz at bands 0, 8, 16, 24 and 31 (mid-code fine), a fine gain of 18.6 and 14.0 ppm of the frequency per LSB at bands 8 and 24, and at band 8 a drift from 177.6 MHz at -40 °C through 185.1 MHz at 27 °C to 199.4 MHz at 125 °C, with 182.8 MHz at 1.14 V and 185.3 MHz at 1.26 V. The divider's clock-to-div delay was 168 ps and its clock-to-state delay 209 ps. The detector read early up to a divided edge 5.3 ps ahead of the reference and late from 1.1 ps ahead, so its threshold sits at -3.2 ps, and early followed div by 281 ps.
+The fit at tt gave 114.4, 184.9, 249.6, 308.4 and 355.8 MHz at bands 0, 8, 16, 24 and 31 (mid-code fine), a fine gain of 18.6 and 14.0 ppm of the frequency per LSB at bands 8 and 24, and at band 8 a drift from 180.7 MHz at -40 °C through 184.9 MHz at 27 °C to 189.4 MHz at 125 °C, with 181.9 MHz at 1.14 V and 185.5 MHz at 1.26 V. The divider's clock-to-div delay was 168 ps and its clock-to-state delay 209 ps. The detector read early up to a divided edge 5.3 ps ahead of the reference and late from 1.1 ps ahead, so its threshold sits at -3.2 ps, and early followed div by 281 ps.
 
-The bench took 1614 CPU-seconds at tt: 714 for the fit, 630 for the noise budget (466 of them in its kick run), 76 for the cold starts, 100 for the transfer, 59 for the ramps and 35 for the supply steps. A 20 ns slice of the first oscillator in its loads had cost 12.6 CPU-seconds, and the one-code band-16 run of 68 ns on this commit's oscillator cost 72 CPU-seconds.
+The bench took 1551 CPU-seconds at tt: 783 for the fit, 504 for the noise budget (431 of them in its kick run), 84 for the cold starts, 99 for the transfer, 50 for the ramps and 31 for the supply steps. A 20 ns slice of the first oscillator in its loads had cost 12.6 CPU-seconds, and a one-code band-16 run of 68 ns on the present oscillator costs about 71 CPU-seconds.
+
+An earlier run at commit efecb89, with the first rsil bias (-4.1 % at -40 °C and +7.7 % at 125 °C at band 8), missed ``temp_ramp`` twice: the loop slipped during each ramp and was still in the acquisition gear 20 µs after it.
