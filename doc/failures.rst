@@ -224,3 +224,6 @@ Tracking gear slips cycles with the ring's own noise
 
 Fine search ends in cal_fail when the ring's fine gain is half the logic's
    One of nine cold starts at tt (N = 8) ended its band search at band 14 and then failed the fine search. The logic's fine gain of 86 corrects as if one LSB were about 2.3e-5 of the frequency, and the fitted ring (first 12-bit DAC, new bias) had 1.2e-5, so each window corrected about half the error and the 64-cycle window was still more than four counts off. Not fixed here: the fine gain table of the logic must follow the fitted fine gain of the final DAC at each band.
+
+Loop stuck in the acquisition gear after a fast temperature ramp
+   With the first rsil bias the ring at band 8 drifted by -4.1 % at -40 °C and +7.7 % at 125 °C. A ramp over the whole range in 40 µs made the loop slip, the recount corrected fine while the ring was still drifting, and the acquisition gear then slipped cycles for the rest of the run without a second count, so locked was still low 20 µs after the ramp (model bench at tt, commit efecb89). Fix: the matched rsil bias leaves ±2.5 % at band 8, and both ramps hold lock. The logic still makes no new count when the acquisition gear cannot pull in.
