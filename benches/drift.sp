@@ -28,13 +28,14 @@ vfine7 fine7 0 0
 vfine8 fine8 0 0
 vfine9 fine9 0 0
 vfine10 fine10 0 0
-vfine11 fine11 0 {vsup}
+vfine11 fine11 0 0
+vfine12 fine12 0 0
+vfine13 fine13 0 {vsup}
 
 * OSCILLATOR CORE
-xbias en iref vdd 0 bias
-xband band0 band1 band2 band3 band4 iref ictl vdd 0 dac_band
-xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 ictl vdd 0 dac_fine
-xring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
+.include $ROOT/circuits/oscillator.sp
+xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
 
 * LOADS
 * 12 fF estimated interpolator or dummy input on every phase, 4 fF more for the divider clock on d0
