@@ -117,3 +117,8 @@ The fit at tt gave 114.4, 184.9, 249.6, 308.4 and 355.8 MHz at bands 0, 8, 16, 2
 The bench took 1551 CPU-seconds at tt: 783 for the fit, 504 for the noise budget (431 of them in its kick run), 84 for the cold starts, 99 for the transfer, 50 for the ramps and 31 for the supply steps. A 20 ns slice of the first oscillator in its loads had cost 12.6 CPU-seconds, and a one-code band-16 run of 68 ns on the present oscillator costs about 71 CPU-seconds.
 
 An earlier run at commit efecb89, with the first rsil bias (-4.1 % at -40 °C and +7.7 % at 125 °C at band 8), missed ``temp_ramp`` twice: the loop slipped during each ramp and was still in the acquisition gear 20 µs after it.
+
+Planted fault
+-------------
+
+``tests/faults/fine_reference_wide.patch`` makes the fine DAC's reference diode four times too wide. On a patched clone at tt (schematic, commit e070d1c) the fine gain fell to 7.0 and 5.1 ppm per LSB at bands 8 and 24, four of the nine cold starts did not lock within 30 µs, so no ``lock_us`` was printed, and the bench gave ``supply_step_failures`` of 2 and ``temp_ramp_failures`` of 1. Its ``[[fault]]`` entry is aimed at ``supply_step``. Because a fault reruns its row at every corner, it costs a whole model bench at each corner.
