@@ -138,6 +138,36 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
 
+Fine DAC and ring
+-----------------
+
+Twelve-bit binary fine DAC not monotonic
+   The review found that a binary code cannot be monotonic at the kit's mismatch. A first 14-bit rework, with a 4-bit coarse level divided by a 10-bit binary splitter, still stepped back by up to 3 LSB at the splitter's carries of 256 and 512 under mismatch (DC, typical, seed 1). Fix: the middle 4 bits are interpolated like the coarse ones, so only a 6-bit binary splitter is left to matching.
+
+Binary weights drifted with the finger width
+   The low splitter bits had 0.3 µm fingers and the high bits 4.8 µm fingers. The narrow fingers carried more current a unit, which stepped the code back by 1.7 LSB at 8192. Fix: every splitter weight is built from one unit finger.
+
+Coarse boundaries stepped back by up to 2 LSB
+   The coarse router's PMOS switches hold each element's drain at a level that depends on its route, and the element currents followed that level through the cascode. Longer elements and cascodes and a middle terminator of about 1.5 LSB left one of six mismatch samples 0.7 LSB down at 15360 (dac bench, typical). Fix: the never-routed middle terminator is about 4 LSB, so every coarse boundary steps up by about 4 to 8 LSB.
+
+Middle boundaries stepped back by 13 to 18 LSB
+   With a PMOS middle router the parts' drains sat at route-dependent levels, and the parts have no cascode. Fix: an NMOS middle router, which puts every part routed to out or dump at that node's voltage.
+
+Fine splitter starved at the slow cold corner
+   The splitter's common source s3 sat near 0.56 V, too high for the NMOS switches towards it, and the middle boundaries jumped by 40 LSB. Fix: a PMOS beside each NMOS switch on the paths towards s3.
+
+Ring settled slowly after release and after a fine step
+   The control node ictl recovered with a time constant near 4 ns, so the first periods after release ran 7 % short and a full fine step took about 22 ns to settle to 0.1 %. Fix: the control diode and its copies are twice as wide, and dac_band and dac_fine carry twice the current for the same frequency. The time constant is now about 2.5 ns.
+
+Fine step across a coarse boundary moves the ring phase by about 80 ps (open)
+   A two-LSB step from 8191 to 8193 reroutes fifteen coarse elements. While the bits settle some elements go to dump, and the router's nodes move between route-dependent levels. The output loses about 6 fC, which the ring integrates into a phase error near 80 ps at band 16. A step that changes only the fine splitter moves 0.04 fC. Not fixed yet: the router's nodes must sit at one level whatever the route.
+
+Fine current rings for about 50 ns after a coarse boundary (open)
+   The cascode gates on vbc and the element gates on fref add up to several pF behind small diodes, and the router's moving nodes kick both through their gate-drain capacitance. After a step across 8192 the held DAC's output swings by tens of LSB and is still moving by 0.5 LSB in 8 ns at 50 ns. Not fixed yet: vbc and fref need more current or decoupling, or smaller cascodes.
+
+Held DAC transient rang from point to point
+   Trapezoidal integration on the large steps of a held circuit alternated by 100 LSB between time points. Fix: the dac bench integrates with gear.
+
 Fit runs and loop runs stepped the ring differently
    ngspice lowers trtol from 7 to 1 when a deck holds XSPICE devices, so the fit runs, which hold none, were integrated more coarsely than the loop runs. At band 16, fine 8192 (tt, 50 ps step limit) the ring ran at 254.238 MHz with the default trtol and at 254.440 MHz with trtol=1, 0.08 % or about 40 LSB of the 14-bit code (1.9e-5 of the frequency an LSB at band 11), and at 254.490 MHz with a 25 ps limit. Fix: the fine-gain fit runs set trtol=1, so fit and loop share the step control.
 
@@ -160,7 +190,7 @@ Slip seen 15 cycles after a 1.6 % step
    The divider phase was first taken from the {Q, R} words of the back-to-back captures. A capture every two cycles and three cycles of handshake on top of the seven to eight cycles the phase needs to move by two ring cycles gave 15 reference cycles. Fix: the divider state is compared at every reference edge in the ring domain, and the flag clears the locked output at once. The testbench now sees 10 cycles.
 
 Fine search repeating its 64-cycle window
-   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine once and hands over to the acquisition gear unless it is more than four counts off.
+   The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine and hands over to the acquisition gear whenever it is at most four counts off.
 
 Testbench ring frozen between fine codes
    The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.
@@ -196,10 +226,13 @@ Edges pushed past the next kick
    Kicks of one sign add up to tens of ps, which moved the one settled edge of a segment past the next kick. Fix: the kicks alternate in sign, and a kick that would come within 0.1 cycle of an edge moves to the next cycle.
 
 Common sources overestimated by half
-   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 1.00 to 1.12 at the three corners).
+   Taking the bias noise in phase with Γ at every point predicted a tuning slope 1.5 times the ring's own, because just after the d0 edge the transfer and Γ have opposite signs. Fix: the sign of each bias node's transfer is measured at every bias point, and the tuning run checks the result (ratio 0.98 to 1.11 at the three corners).
+
+Kick run twice as costly on the 14-bit fine DAC (open)
+   The new dac_fine has 328 devices, most of them static switches, and ngspice evaluates every one at every step in both copies. The kick run rose from about 180 to 475 CPU-s at tt. Reading edges from 1.2 cycles after each kick and a shorter planning run bring it to 412 s, and a coarser step was tried and rejected (Γ moved by 28 %). Not fixed: a budget costs 7.5 to 9 CPU-minutes a corner without the tuning run, against the 4 minutes planned.
 
 Phase noise set by the current references (open)
-   At tt the ring reaches -82.9 dBc/Hz at 1 MHz with a 1/f³ corner of 21 MHz and 130 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.6 dBc/Hz and 12.2 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
+   At tt the ring reaches -84.8 dBc/Hz at 1 MHz with a 1/f³ corner of 15 MHz and 105 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
 
 Model
 -----
