@@ -136,7 +136,7 @@ Fitted lock code misses the loop's own (open)
    The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. Not fixed yet: the fit should see the whole loop's supply load.
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
-   About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. Not fixed: it sets the CI budget.
+   About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out.
 
 Fine DAC and ring
 -----------------
@@ -175,7 +175,13 @@ Held start as costly as the running loop
    With the 50 ps step limit the held ring still took 23 to 27 time points a ns, about 40 % of the running loop's 67, and each point of the whole loop costs about 90 ms of CPU. In the first alignment run 2,312 of its 8,609 points fell in the 100 ns before the ring's release. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
 
 Ring still settling a whole window after the preset codes load (open)
-   The logic loads band and fine one reference edge after it releases the ring, so the fine DAC steps from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, so the ring there is still about 2 % slow. Not fixed: the fine DAC's settling after a band and fine step is being reworked, and a logic that loads the preset codes before it releases the ring would keep the step out of the run.
+   The logic loads band and fine one reference edge after it releases the ring, so the DACs step from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run on the first 14-bit DAC (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, and the loop-bench run at commit 5327924 found the ring at 198.3 MHz there, with 72 ps of period change across the window. The second DAC (4+4+6 segments) does no better on this step: in a one-off run of the ring with its loads and the same step from sources (schematic, tt), the period was 5177 ps 14 ns after the step, 5155 ps at 25 ns, and then rose to 5237 ps at 92 ns and 5262 ps at 150 ns. Not fixed: the preset path must load the codes while the ring is held, long enough for the DACs to settle, or the DACs must settle from a band step within a few ns.
+
+Interpolator delay still settling after the ring's release (open)
+   With the lock codes tied from the operating point, the bias on and the combiner running (schematic, tt, band 11, fine 5491, first 14-bit DAC), the ring period was within 1 ps of its final 5003 ps nine cycles after release, but the delay from d0 to clk_out0 rose from 1321 ps to 1491 ps over the first 150 ns, still by about 0.5 ps a cycle at the end, a time constant of about 65 ns. The loop-bench run saw 17.7 ps of it across its window. Not fixed: the interpolator bias does not yet run at its final current while the ring is held.
+
+Lock code 32 LSB off from a straight line through two fine codes
+   The fine gain between codes 6144 and 10240 at band 11 (3770.5 Hz an LSB) put the lock code at 5491, but the ring ran at 5003 ps there (199.88 MHz), because the gain below 6144 is about 5 % lower. Fix: a third fit run at the predicted code corrects it with the same gain.
 
 Logic sequencer
 ---------------
