@@ -85,102 +85,81 @@ set comma = ","
 echo 'band,f_fine0_mhz,f_fine16383_mhz' > tuning.csv
 
 * BAND SWEEP
-* One run a band: fine 0 from release, then fine 16383 from tstep on. The ring's bias settles
-* near exponentially, so a run of three periods that still converges is extrapolated (Aitken)
-* and the correction must stay under 2 %. Otherwise the last two must agree to 0.2 %.
+* Each band end runs on its own from the held ring with its code settled in the operating
+* point, because a full-scale step inside a run rings through the fine DAC's references for
+* tens of ns. The ring's bias settles near exponentially after release, so three periods that
+* still converge are extrapolated (Aitken) and the correction must stay under 2 %. Otherwise
+* the last two must agree to 0.2 %.
 let guess = 12n
 let f0 = vector(32)*0
 let f1 = vector(32)*0
 let failures = 0
 let k = 0
 let b = 0
+alterparam tstep = 1u
+alterparam tback = 2u
 while b < 32
-  let ts = 0.3n + 7.5*guess
-  let tsettle = ts + 10n
-  let tstop = tsettle + 4.2*guess
-  let tmax = guess/50
-  alterparam band = $&b
-  alterparam code_a = 0
-  alterparam code_b = 16383
-  alterparam code_c = 16383
-  alterparam tstep = $&ts
-  alterparam tback = 1u
-  reset
-  tran 10p $&tstop 0 $&tmax
+  let side = 0
+  while side < 2
+    let code = 16383*side
 
-  let e1 = -1
-  let e2 = -1
-  let e3 = -1
-  let e4 = -1
-  let u1 = -1
-  let u2 = -1
-  let u3 = -1
-  let u4 = -1
-  meas tran e1 when v(d0)=0.6 rise=4 > /dev/null
-  meas tran e2 when v(d0)=0.6 rise=5 > /dev/null
-  meas tran e3 when v(d0)=0.6 rise=6 > /dev/null
-  meas tran e4 when v(d0)=0.6 rise=7 > /dev/null
-  meas tran u1 when v(d0)=0.6 rise=1 td=$&tsettle > /dev/null
-  meas tran u2 when v(d0)=0.6 rise=2 td=$&tsettle > /dev/null
-  meas tran u3 when v(d0)=0.6 rise=3 td=$&tsettle > /dev/null
-  meas tran u4 when v(d0)=0.6 rise=4 td=$&tsettle > /dev/null
-  let flow = 0
-  let fhigh = 0
-  if e1 > 0
-    if e4 < ts
-      let p1 = e2 - e1
-      let p2 = e3 - e2
-      let p3 = e4 - e3
-      let period = (p2 + p3)/2
-      let spread = abs(p3 - p2)
-      if (p3 - p2)*(p2 - p1) > 0
-        if abs(p3 - p2) < abs(p2 - p1)
-          let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
-          let spread = abs(period - p3)/10
+    * the top code runs at least a tenth faster at every band, so its window is shorter
+    let span = guess*(1 - 0.1*side)
+    let tstop = 0.3n + 7.3*span
+    let tmax = span/50
+    alterparam band = $&b
+    alterparam code_a = $&code
+    alterparam code_b = $&code
+    alterparam code_c = $&code
+    reset
+    tran 10p $&tstop 0 $&tmax
+
+    let e1 = -1
+    let e2 = -1
+    let e3 = -1
+    let e4 = -1
+    meas tran e1 when v(d0)=0.6 rise=4 > /dev/null
+    meas tran e2 when v(d0)=0.6 rise=5 > /dev/null
+    meas tran e3 when v(d0)=0.6 rise=6 > /dev/null
+    meas tran e4 when v(d0)=0.6 rise=7 > /dev/null
+    let fmhz = 0
+    if e1 > 0
+      if e4 > e3
+        let p1 = e2 - e1
+        let p2 = e3 - e2
+        let p3 = e4 - e3
+        let period = (p2 + p3)/2
+        let spread = abs(p3 - p2)
+        if (p3 - p2)*(p2 - p1) > 0
+          if abs(p3 - p2) < abs(p2 - p1)
+            let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
+            let spread = abs(period - p3)/10
+          end
+        end
+        if spread > p3*2e-3
+          echo not settled at fine $&code: band $&b
+          let failures = failures + 1
+        else
+          let fmhz = 1e-6/period
         end
       end
-      if spread > p3*2e-3
-        echo not settled at fine 0: band $&b
-        let failures = failures + 1
-      else
-        let flow = 1e-6/period
-      end
     end
-  end
-  if u1 > 0
-    if u4 > u3
-      let p1 = u2 - u1
-      let p2 = u3 - u2
-      let p3 = u4 - u3
-      let period = (p2 + p3)/2
-      let spread = abs(p3 - p2)
-      if (p3 - p2)*(p2 - p1) > 0
-        if abs(p3 - p2) < abs(p2 - p1)
-          let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
-          let spread = abs(period - p3)/10
-        end
-      end
-      if spread > p3*2e-3
-        echo not settled at fine 16383: band $&b
-        let failures = failures + 1
-      else
-        let fhigh = 1e-6/period
-      end
+    if fmhz = 0
+      echo measurement failed: band $&b fine $&code
+      let failures = failures + 1
     end
+    if side = 0
+      let f0[b] = fmhz
+      if fmhz > 1
+        let guess = 1e-6/fmhz
+      end
+    else
+      let f1[b] = fmhz
+    end
+    let side = side + 1
   end
-  if flow = 0
-    echo measurement failed: band $&b fine 0
-    let failures = failures + 1
-  end
-  if fhigh = 0
-    echo measurement failed: band $&b fine 16383
-    let failures = failures + 1
-  end
-  let f0[b] = flow
-  let f1[b] = fhigh
-  if flow > 1
-    let guess = 1e-6/flow
-  end
+  let flow = f0[b]
+  let fhigh = f1[b]
   echo $&b$comma$&flow$comma$&fhigh >> tuning.csv
   let b = b + 1
 end
@@ -239,6 +218,6 @@ else
   echo f_high_mhz = $&fhigh
   echo overlap_pct = $&worst
 end
-rusage time
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,12 @@ import measure  # noqa: E402
 
 FINE_CODES = 16383
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
-DRIFT_SHARE = 0.03           # drift at fixed codes over temperature and supply, each side
+# Drift at fixed codes over temperature and supply from the drift bench (schematic): the
+# worst of six mismatch samples at slow for a ring that runs fast, and the fast corner's own
+# figure for one that runs slow. A ring that drifts fast needs reach down, and one that
+# drifts slow needs reach up.
+DRIFT_FAST = 0.112
+DRIFT_SLOW = 0.065
 STEP_AT = 15e-9
 BACK_AT = 45e-9
 SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
@@ -40,8 +44,8 @@ def reach(low, high, mid_share):
     down = np.diff(mid) / mid[1:] / 2
     half_up = np.append(up, down[-1])
     half_down = np.insert(down, 0, up[0])
-    margin_up = (high / mid - 1) - (half_up + BAND_COUNT_SHARE + DRIFT_SHARE)
-    margin_down = (1 - low / mid) - (half_down + BAND_COUNT_SHARE + DRIFT_SHARE)
+    margin_up = (high / mid - 1) - (half_up + BAND_COUNT_SHARE + DRIFT_SLOW)
+    margin_down = (1 - low / mid) - (half_down + BAND_COUNT_SHARE + DRIFT_FAST)
     return min(margin_up.min(), margin_down.min()) * 100
 
 
@@ -113,10 +117,6 @@ def main():
         print(f"step_settle_ns = {max(settles) * 1e9:.3f}")
         print(f"glitch_ps = {max(glitches) * 1e12:.3f}")
 
-    log = (folder / "run.log").read_text(errors="replace")
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    if cpu:
-        print(f"cpu_s = {float(cpu[-1]):.1f}")
     return 1 if failed else 0
 
 
