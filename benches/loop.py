@@ -339,6 +339,15 @@ def fit_ring(folder, header, netlist, vdd, log):
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
 
+    # The fine DAC's gain varies along the code by some per cent, so a run at the
+    # predicted code takes out what the straight line missed
+    predicted = fine
+    f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
+                               cycles=14, sink=sink)
+    cpu += used
+    fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
+    log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}")
+
     periods = np.diff(edges)
     settle = measure.settling_time(edges[1:] - edges[0], periods - periods[-8:].mean(), PERIOD_TOLERANCE)
     log(f"fit: ring period from release settled to {PERIOD_TOLERANCE * 1e12:.0f} ps after "

@@ -88,7 +88,7 @@ Other targets: `make ring` (the ring bench at one corner, `CORNER=slow` or `fast
 
 The loop bench declares the loop `locked` when, over the last 32 reference cycles of its settling run, the ring makes exactly N cycles per reference cycle, the detector gives between 8 and 24 early decisions, and the phase error between the rising edges of the reference and the divided clock stays within 100 ps. The whole transistor loop needs more than 30 minutes a corner for such a run, so the loop bench splits it as the specification allows:
 
-1. Fit. The transistor ring, with its bias, DACs and the loads it sees in the loop (interpolators and divider), is run at the corner with its codes tied. Two band-end runs pick the band. Two fine runs give the fine gain and the lock code. The first runs the combiner, and its mean current loads the second, so that both see the supply drop that the whole loop causes through the 0.5 Ω source.
+1. Fit. The transistor ring, with its bias, DACs and the loads it sees in the loop (interpolators and divider), is run at the corner with its codes tied. Two band-end runs pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. The first runs the combiner, and its mean current loads the other two, so that all three see the supply drop that the whole loop causes through the 0.5 Ω source.
 2. Alignment run. The transistor run's own start without the combiner, up to the first divided edge. The reference edges of the transistor run are moved so that the divided clock leads them by 12 ps.
 3. Settling run. The loop model, fitted to those runs, starts through the preset path with a 200 ps phase error and runs 140 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
 4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The bias and DACs run from the start with the ring held, and the reference runs at 200 MHz until the preset codes load. The logic then releases the ring, loads the codes, releases the divider and the combiner, toggles req and enters the tracking gear. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period, and every decision on a phase error above 5 ps must move fine against that error.
