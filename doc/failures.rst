@@ -181,7 +181,7 @@ Interpolator delay still settling after the ring's release (open)
    With the lock codes tied from the operating point, the bias on and the combiner running (schematic, tt, band 11, fine 5491, first 14-bit DAC), the ring period was within 1 ps of its final 5003 ps nine cycles after release, but the delay from d0 to clk_out0 rose from 1321 ps to 1491 ps over the first 150 ns, still by about 0.5 ps a cycle at the end, a time constant of about 65 ns. The loop-bench run saw 17.7 ps of it across its window. Not fixed: the interpolator bias does not yet run at its final current while the ring is held.
 
 Lock code 32 LSB off from a straight line through two fine codes
-   The fine gain between codes 6144 and 10240 at band 11 (3770.5 Hz an LSB) put the lock code at 5491, but the ring ran at 5003 ps there (199.88 MHz), because the gain below 6144 is about 5 % lower. Fix: a third fit run at the predicted code corrects it with the same gain.
+   The fine gain between codes 6144 and 10240 at band 11 (3770.5 Hz an LSB) put the lock code at 5491, but the ring ran at 5003 ps there (199.88 MHz), because the gain below 6144 is about 5 % lower. Fix: a third fit run at the predicted code corrects it with the same gain. On the second DAC at band 12 (tt) that run moved the code by 3 LSB, from 6334 to 6337.
 
 Logic sequencer
 ---------------
