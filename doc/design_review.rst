@@ -112,3 +112,58 @@ A second reading of the plan and the specification raised five more cases. Nothi
      - not built yet
      - Once the interpolator block is drawn, the phases and loop benches use four instances of the netlist extracted in the same CI run and fail when it is missing. phase_spacing stays pending until then.
      - phase_spacing (pending).
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read block by block and its runs repeated from a clean clone at tt, slow and fast, with a few short extra simulations at typical. Each finding below has its failing case, the fix now in the design and the run or test that covers it. Where the fix is not complete, the row says so and the pending list carries the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.9 MHz at -40 °C and 302.5 MHz at 125 °C, because the rppd beta multiplier's current follows the mobility. A loop locked cold would rail after about 15 °C of warming.
+     - serious
+     - The beta multiplier uses rsil with an rhigh branch across its diode, so the bias current falls by about a fifth from -40 to 125 °C. The residual drift is small at typical but near 10 % at slow and fast, because the ring's own rise with temperature at a fixed current depends on the process (open, see the failure notes).
+     - The drift bench (drift_pct at every corner, six mismatch samples run while designing), the reach_margin row of the ring bench, and the temp_ramp row of the model bench.
+   * - R2
+     - dj_600 was mostly start-up and code-change glitch: the ring and interpolator bias were still settling in the window, and each fine step of 4 LSB shortened one ring period by up to 14 ps.
+     - serious
+     - The bias and DACs now run from the start with the ring held, the fine DAC was rebuilt as a 14-bit interpolating DAC with steering switches, and the loop bench prints the TIE split, the lock-code miss and the settling times. The fix is not complete: the preset path loads band and fine after the ring's release, and the DAC's references still settle over about 100 ns, so the transistor run has not locked since (pending).
+     - dj_600 with dj_trend, dj_steps and dj_pattern on the loop bench; step_settle and glitch on the ring bench.
+   * - R3
+     - Covering drift, band steps and a band-search count needs about ±10 % of fine reach, which a 12-bit code can only give with an LSB of about 8e-5.
+     - serious
+     - The fine code is 14 bits, the DAC is segmented 4 + 4 + 6, and the fine search takes the fine gain from the count's response to each correction.
+     - reach_margin and lsb on the ring bench at every corner, dac_monotonic on the dac bench with six mismatch samples.
+   * - R4
+     - A 1.6 % frequency step in lock slips cycles in runs of about 32 decisions of each sign, which the 128-decision rule never sees.
+     - serious
+     - The {Q, R} capture keeps running in lock, and a divider phase that moves by two ring cycles or more at a reference edge is a slip that clears locked and adds the counted error to the integrator.
+     - The logic bench's frequency-step case (locked cleared within ten reference cycles, then relock) and the supply_step row of the model bench.
+   * - R5
+     - The controls need more than 32 bits, and the ngspice 45 shim aliases bit 32 onto bit 0.
+     - serious
+     - One input vector and three output vectors of at most 32 bits, checked at elaboration, with the decks' pin order read from vlnggen's headers.
+     - The unit test that walks every output bit through d_cosim and compares it with Icarus by name.
+   * - R6
+     - The CI's CPU passes the plan's budget once the model, the step on the loop core and the faults are added.
+     - serious
+     - Every run prints its CPU time and .ci/run prints the sum and its wall time. The combiner has not been made leaner yet.
+     - The CPU figures of every CI run and the README's CPU table.
+   * - R7
+     - The ring bench loaded its phases with capacitors, and the phases and ratio decks drove their blocks from sources.
+     - moderate
+     - The ring bench loads each phase through the phase_loads subcircuit (interpolator blocks and divider), which the loop bench uses too. The phases and ratio benches on the ring come with the drawn interpolator block.
+     - ring_low, ring_high and band_overlap on the ring bench. phase_spacing and ratio_switch stay pending.
+   * - R8
+     - The ratio deck covered six of the twenty ordered changes of one output.
+     - moderate
+     - Not built yet. The logic now drives req after a ratio write, and the ratio bench on the ring comes with the drawn interpolator block.
+     - ratio_switch (pending).
