@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
+.PHONY: crossings all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -69,6 +69,14 @@ plots: deps
 # RING NOISE BUDGET, stand-alone
 noise: deps
 	$(PYTHON) model/noise_budget.py --corner $(CORNER) --folder $(BUILD)/noise/$(CORNER)
+
+# CROSSINGS, OUTSIDE CI
+CROSSING_CORNERS := slow_cold fast_hot_low slow_passives_fast fast_passives_slow
+
+crossings: deps logic model
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/crossings.toml drift dac --corner $$corner --out $(BUILD)/crossings/$$corner || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: deps logic model
