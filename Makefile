@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: crossings all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
+.PHONY: crossings dac all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -43,7 +43,7 @@ rtl-test:
 test: unit rtl-test
 
 # BENCHES AT ONE CORNER
-ring phases ratio divider reset drift: deps
+ring phases ratio divider reset drift dac: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic-bench: deps logic model

@@ -8,8 +8,8 @@ cayfab is a multi-rate fabric clock IP for the network-on-chip of a switch ASIC,
              ┌──────────► bbpd (StrongARM, clocked by div) ── early ──┐
              │                                                        ▼
           divider ◄── d0 ────────┐                       cayfab_ctrl (SystemVerilog)
-         ÷6/7/8, state ──────────┼──► (searches, next stage)  PI filter, gears, registers
-                                 │                         │ band[4:0] fine[11:0] sel req
+         ÷6/7/8, state ──────────┼──► {Q, R} capture ──► sequencer, searches, PI gears, lock, registers
+                                 │                         │ band[4:0] fine[13:0] sel req
  bias ─► dac_band ─┐             │                         ▼
          dac_fine ─┴─► ring (4 pseudo-differential stages, 8 phases)
                        │ d0 d90 d180 d270, icopy
@@ -77,12 +77,11 @@ The project needs the `signoff` command, which is installed on the machine and j
 
 It also needs the tools of the machine on PATH: ngspice 45 with vlnggen and XSPICE, Verilator, Icarus Verilog, OpenVAF, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages come from `requirements.txt`.
 
-Two commands do all the set-up and work on a fresh machine:
+The main command is `make cold-start`. It builds the logic and the ring model and runs a cold start of the loop model at typical, N = 8, from the ring table of a recorded model-bench run (`tests/cases/model_tt.json`), and draws `plots/cold_start.png` (state, band, fine, phase error and locked against time) in about 10 CPU-seconds.
 
-- `make loop` builds the logic and the behavioural ring, runs the loop bench at the typical corner and draws `plots/lock_transient.png`.
-- `make check` builds everything, runs the unit tests, then `signoff run signoff/cayfab.toml` whole, and prints the pending list. `.ci/run` installs the system packages and calls it.
+`make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
-Other targets: `make ring` (the ring bench at one corner, `CORNER=slow` or `fast` for the others), `make noise` (the ring's noise budget at one corner), `make plots`, `make phases`, `make ratio`, `make divider`, `make logic`, `make model`, `make unit`, `make rtl-test`.
+Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the transistor loop, which also draws `plots/lock_transient.png`), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
 ## Lock
 
@@ -114,6 +113,7 @@ Each part is taken against its own straight line, so the three parts add up to t
 - The loop was first closed on behavioural blocks only (`model/behavioural_loop.py`, 200 reference cycles at N = 8 with ring figures typed in, not fitted). A 206.6 ps start settled in 53 tracking cycles and the last 32 cycles stayed within ±1.4 ps, with 4.8 s of CPU. N = 6 and 7 also locked.
 - The blocks were then swapped in groups rather than one at a time, because each transistor loop run costs most of an hour: the ring with its DACs, bias, interpolators and divider in the fit runs, then every block at once in the transistor run. The intermediate single-block swaps were not run.
 - A 50 ns run of the whole transistor loop (ring running, about 1,100 transistors with the first-cut interpolators; 1,058 now) took 237 s of CPU at tt, after 282 s for the 170 ns of start-up before the ring runs (20 ps step limit at the time). A whole settling run of 4.4 µs would take about 5.8 hours a corner, which is why the loop bench splits.
+- The second stage was built as separate parts that were then merged: the complete logic with its Icarus testbench, reset bench and logic bench; the temperature-compensated bias and its drift bench; the 14-bit fine DAC with the shared oscillator and phase-load subcircuits, the ring bench's new rows and the dac bench; the loop model, its fit from transistor runs and the model bench; the noise budget; and the loop bench on the new logic. Each part was run on its own at tt while it was built. The whole loop bench ran once at tt on the first 14-bit DAC before the second one landed, and did not lock (see the pending list). Slow and fast were first run in the clean-clone CI run that gives the results above.
 
 ## Layout of the repository
 
@@ -121,9 +121,10 @@ Each part is taken against its own straight line, so the three parts add up to t
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks, the loop bench and the measurement code |
-| `rtl/` | `cayfab_ctrl` and its d_cosim wrapper |
-| `model/` | Verilog-A ring and the behavioural loop |
+| `rtl/` | `cayfab_ctrl`, one module a file, and its d_cosim wrapper (`rtl/README.md` has the register map and start-up sequence) |
+| `model/` | Verilog-A ring, the loop model, the d_cosim pin order and the noise budget |
+| `crossings/` | The crossing corners, for `make crossings` |
 | `signoff/` | The locked limits, the configuration and the pending list |
 | `tests/` | Unit tests, the RTL testbench, `tests/cases/` and `tests/fixtures/` |
-| `doc/` | Design review and design failure notes |
+| `doc/` | Design review, design failure notes, the model and the noise budget |
 | `plots/` | Plot scripts and their PNGs |
