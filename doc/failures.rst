@@ -165,6 +165,9 @@ Fine step across a coarse boundary moves the ring phase by about 80 ps (open)
 Fine current rings for about 50 ns after a coarse boundary (open)
    The cascode gates on vbc and the element gates on fref add up to several pF behind small diodes, and the router's moving nodes kick both through their gate-drain capacitance. After a step across 8192 the held DAC's output swings by tens of LSB and is still moving by 0.5 LSB in 8 ns at 50 ns. Not fixed yet: vbc and fref need more current or decoupling, or smaller cascodes.
 
+Band ends unsettled after a full-scale step inside the ring bench's run
+   The second ring bench stepped fine from 0 to 16383 inside each band's run and measured the top code 10 ns later. 14 of the 64 band ends failed the settling test at tt, mostly at the top code, because the step rings through the fine DAC's references for tens of ns. Fix: each band end runs on its own from the held ring, with its code settled in the operating point.
+
 Held DAC transient rang from point to point
    Trapezoidal integration on the large steps of a held circuit alternated by 100 LSB between time points. Fix: the dac bench integrates with gear.
 
