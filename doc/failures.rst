@@ -138,6 +138,12 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out.
 
+Operating point of the whole transistor loop not found (open)
+   In the clean-clone CI run at the second fine DAC and the final bias, the ten-cycle transistor run at tt stopped before its first time point: gmin stepping, source stepping and the transient operating point all failed. The fit and alignment runs of the same bench, which hold no combiner, found theirs. Not fixed yet: the cause has not been found, so the bench gives no transistor figures at tt.
+
+Settling run too short for the 14-bit tracking gains (open)
+   With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the error was still outside 20 ps at the end of the record. Not fixed yet: the run must be longer, or the test must start once the phase has settled.
+
 Fine DAC and ring
 -----------------
 
@@ -269,3 +275,6 @@ Fine search ends in cal_fail when the ring's fine gain is half the logic's
 
 Loop stuck in the acquisition gear after a fast temperature ramp
    With the first rsil bias the ring at band 8 drifted by -4.1 % at -40 °C and +7.7 % at 125 °C. A ramp over the whole range in 40 µs made the loop slip, the recount corrected fine while the ring was still drifting, and the acquisition gear then slipped cycles for the rest of the run without a second count, so locked was still low 20 µs after the ramp (model bench at tt, commit efecb89). Fix: the matched rsil bias leaves ±2.5 % at band 8, and both ramps hold lock. The logic still makes no new count when the acquisition gear cannot pull in.
+
+Operating point of the ring fit not found at slow and -40 °C (open)
+   In the clean-clone CI run the model bench's drift run at the slow corner's process and supply with -40 °C (the slow-and-cold crossing) failed its operating point after gmin and source stepping, with the oscillator and its phase loads at band 8. The bench then printed no model figure at slow. Not fixed yet: it is a crossing failure of the oscillator's DC solution with the second fine DAC and the final bias.
