@@ -61,8 +61,8 @@ loop: deps logic model
 	$(PYTHON) plots/lock_transient.py $(BUILD)/signoff/cayfab.sim.loop/spec/loop/$(CORNER) plots/lock_transient.png
 
 plots: deps
-	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) plots/ring_tuning.py $(BUILD)/signoff/cayfab.sim.ring/spec/ring/tt/tuning.csv plots/ring_tuning.png
+	$(PYTHON) plots/ring_tuning.py plots/ring_tuning.png "title=schematic, $(BUILD)/signoff/cayfab" \
+	  $(foreach corner,tt slow fast,$(corner)=$(BUILD)/signoff/cayfab/spec/ring/$(corner)/tuning.csv)
 	$(PYTHON) model/noise_budget.py --corner tt --folder $(BUILD)/noise/tt
 	$(PYTHON) plots/phase_noise.py $(BUILD)/noise/tt/noise_budget.json plots/phase_noise.png
 

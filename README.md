@@ -30,34 +30,36 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 54decc4, which ended in SIGNOFF OPEN). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit fc0c4be, which is the code of this landing; the commits after it change only the pending list and the documents). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest ring frequency | at most 140 MHz | 79.9 MHz | 120.9 MHz | 60.7 MHz | ring bench, schematic |
-| ring_high, highest ring frequency | at least 215 MHz | 326.2 MHz | 345.7 MHz | 311.1 MHz | ring bench, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 20 % | 57.7 % | 42.1 % | 74.3 % | ring bench, schematic |
-| lock_tt and lock, `locked` | 1 | 1 | 1 | 1 | loop bench: settling run (model) and transistor run (schematic) |
-| settle_ns, 200 ps start to within 20 ps | (no limit) | 2118 ns | 2967 ns | 1742 ns | loop bench, settling run, model |
-| dj_600, 600 MHz output, peak to peak | at most 40 ps | 89.5 ps (unmet) | 100.0 ps (unmet) | 96.9 ps (unmet) | loop bench, transistor run, schematic |
-| spur_200, 25 MHz spur on the 200 MHz output | at most -35 dBc | -49.8 dBc | -52.1 dBc | -47.8 dBc | loop bench, transistor run, schematic |
-| power, all four outputs running | at most 36 mW at tt | 3.26 mW | 2.71 mW | 4.06 mW (not judged) | loop bench, transistor run, schematic |
+| ring_low, lowest ring frequency | at most 140 MHz | no figure | no figure | no figure | ring bench, schematic |
+| ring_high, highest ring frequency | at least 215 MHz | no figure | no figure | no figure | ring bench, schematic |
+| band_overlap | at least 20 % | no figure | no figure | no figure | ring bench, schematic |
+| reach_margin (own row) | at least 0 | no figure | no figure | no figure | ring bench, schematic |
+| lsb (own row) | at most 34 ppm | no figure | no figure | no figure | ring bench, schematic |
+| step_settle, glitch (own rows) | 10 ns, 1.4 ps | no figure | no figure | no figure | ring bench, schematic |
+| dac_monotonic (own row), six samples | above 0.01 LSB | met | | | dac bench, schematic, tt samples |
+| lock_tt and lock | 1 | no figure | no figure | no figure | loop bench |
+| dj_600, spur_200, power | 40 ps, -35 dBc, 36 mW | no figure | no figure | no figure | loop bench |
+| settle_agreement | at most 20 % | not built | not built | not built | |
+| lock_time, cold start at N of 6, 7, 8 | at most 20 µs | 19.12 µs | no figure | 18.00 µs | model bench, model fitted to the schematic |
+| track_bandwidth | at most 2.5 MHz | no figure | no figure | no figure | model bench |
+| rj_200 | at most 15 ps | no figure | no figure | no figure | model bench |
+| temp_ramp (own row), failed ramps | 0 | 2 | no figure | 2 | model bench |
+| supply_step (own row), failed steps | 0 | 0 | no figure | 1 | model bench |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, model, 149 checks |
+| reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-The ring bench, the loop's fit runs and its transistor run are schematic. The settling run is the model: the Verilog-A ring is fitted to the corner's transistor ring, the divider and detector are XSPICE. Rows with no figure here are on the pending list, with the reason.
-
-Figures of the first-cut blocks from their own decks, schematic, no mismatch:
-
-| Figure | Value | Deck |
-|---|---|---|
-| Interpolated phase spacing error, 12 phases | 1.42 % at tt 200 MHz, 1.36 % at tt 150 MHz, 2.16 % slow, 1.46 % fast (200 MHz) | `benches/phases.sp`, phases from sources |
-| Combiner runts over six ratio changes | 0 at tt, slow and fast | `benches/ratio.sp`, phases from sources |
-| Divider periods not equal to N, detector decisions wrong at ±5 and ±50 ps | 0 and 0 at tt, slow and fast | `benches/divider.sp` |
+The ring bench measured most band ends before it gave up (tuning files of the same run, not figures of the bench): at tt 94.5 to 373.6 MHz over 31 of 32 bands with at least 81 % overlap and an LSB of at most 25.7 ppm, at slow 77.1 to 285.8 MHz over 30 bands, and at fast 112.2 to 512.7 MHz over 30 bands. The noise budget run on its own at each corner (`python3 model/noise_budget.py --corner C` at commit 5aceca6, the same oscillator, schematic, 1 MHz tracking bandwidth, model estimate) gives rj_200 of 105.1 ps at tt, 100.5 ps at slow and 94.2 ps at fast, with L(1 MHz) near -84 dBc/Hz led by the flicker of the bias. The drift bench, which no row uses and CI does not run, gave a drift at fixed codes of 5.7 % at tt on the present oscillator (`make drift` at commit a2f62f2), and 9.4 % at slow and 8.1 % at fast with the first landing's 12-bit fine DAC (runs at f8a3e21).
 
 ### Plots
 
-- `plots/ring_tuning.png`: band by band from fine 0 to 4095, from `signoff sim signoff/cayfab.toml ring --corner tt` on the same circuits, schematic.
-- `plots/lock_transient.png`: phase error, fine code and the 32-cycle lock test of the tt settling run (model) in the clean-clone run above.
-- `plots/phase_noise.png`: phase noise of the free-running ring by source and its impulse sensitivity at tt, a model estimate from the schematic made by `python3 model/noise_budget.py --corner tt`, which picks band 10 (method and figures in `doc/noise_budget.rst`).
+- `plots/cold_start.png`: a cold start on the model at tt and N = 8 from the ring table of a model-bench run, drawn by `make cold-start`.
+- `plots/phase_noise.png`: phase noise of the ring by source at tt, a model estimate from the schematic (`make noise`).
+- `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the same clean-clone run (schematic), drawn by `make plots` after `make check`. A cross marks a band end that failed its settling test.
+- `plots/lock_transient.png` is from the first landing's loop and has not been redrawn, because no transistor run has locked since.
 
 ### CPU time
 
@@ -65,11 +67,19 @@ All figures are CPU time of one thread from the same run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| loop, whole bench | 49.8 min | 40.4 min | 62.9 min |
-| loop, of which the ten-cycle transistor run | 44.3 min | 33.2 min | 57.2 min |
-| ring | 11.4 min | 9.3 min | 11.9 min |
+| ring, one ngspice run | 55.5 min | 48.9 min | 58.2 min |
+| loop, fit runs | 16.1 min | 12.9 min | 20.1 min |
+| loop, alignment run | 4.7 min | 4.2 min | 5.9 min |
+| loop, settling run (model) | 1.5 s | failed | failed |
+| loop, ten-cycle transistor run | stopped at its operating point | not run | not run |
+| model, whole bench | 23.6 min | fit failed | 24.2 min |
+| dac, six samples | 17.5 min in all | | |
+| logic | 4.7 min | | |
+| reset | 0.6 s | | |
 
-The whole CI run took about 188 core-minutes, of which the unit tests, the RTL test and the builds take under 2 minutes. Its wall time was 65 minutes on 8 cores, because signoff runs the six bench runs side by side. The loop bench's `minutes` is set to 90 for that reason.
+The ten-cycle transistor run took 55 CPU-minutes at tt in its one earlier run on the first 14-bit DAC. The model bench's noise budget is about 7.5 to 9 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
+
+CI_TOTAL
 
 ## Running it
 
