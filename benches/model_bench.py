@@ -27,6 +27,8 @@ START_CYCLES = 8           # ring settling after release
 CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
 RELEASE = 1e-9
+POWER_EDGE = 10e-9         # supply rise of a run that starts unpowered
+POWER_RELEASE = 150e-9     # ring release in such a run, after the bias and DACs settle
 
 
 # TRANSISTOR RUNS
@@ -56,18 +58,20 @@ def code_sources(prefix, count, schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(header, netlist, band, schedule, vdd, stop):
+def ring_deck(header, netlist, band, schedule, vdd, stop, power_up=False):
     fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
+    release = POWER_RELEASE if power_up else RELEASE
+    supply = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + POWER_EDGE:.4e} {vdd})" if power_up else f"{vdd}"
     return f"""cayfab ring fit in its loop loads
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply}
 rsupply supply vdd {SUPPLY_OHMS}
 ven en 0 {vdd}
-vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
+vrst rst_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)
 rrst rst_source rst 1k
 vdiv_rst div_rst 0 0
 vn0 n0 0 0
@@ -89,14 +93,14 @@ quit
 """
 
 
-def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
+def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up=False):
     """Frequency at each fine code in one run, and the divider's clock-to-output delays.
     A run too short for its count is made again once, from the frequency it saw."""
     try:
-        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name)
+        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up)
     except ShortRun as short:
         frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd,
-                                             0.8 * short.frequency, name)
+                                             0.8 * short.frequency, name, power_up)
         return frequencies, delays, cpu + short.cpu
 
 
@@ -106,8 +110,9 @@ class ShortRun(BenchError):
         self.frequency, self.cpu = frequency, cpu
 
 
-def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
-    schedule, time_now = [], RELEASE
+def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up=False):
+    release = POWER_RELEASE if power_up else RELEASE
+    schedule, time_now = [], release
     for index, code in enumerate(codes):
         cycles = (START_CYCLES if index == 0 else CODE_CYCLES) + COUNT_CYCLES
         schedule.append((0.0 if index == 0 else time_now, code))
@@ -115,7 +120,7 @@ def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
-    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now))
+    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, power_up))
     table = measure.read_table(run_folder / "ring.txt", ["time", "v(d0)", "v(div)", "v(state0)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
 
@@ -123,10 +128,10 @@ def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
     bounds = [start for start, _ in schedule[1:]] + [table["time"][-1]]
     for index, (start, _) in enumerate(schedule):
         settle = START_CYCLES if index == 0 else CODE_CYCLES
-        inside = edges[(edges > max(start, RELEASE)) & (edges < bounds[index])]
+        inside = edges[(edges > max(start, release)) & (edges < bounds[index])]
         counted = inside[settle:]
         if counted.size < COUNT_CYCLES:
-            seen = edges[edges > RELEASE]
+            seen = edges[edges > release]
             if seen.size < 3:
                 raise BenchError(f"{name}: the ring made {seen.size} cycles")
             raise ShortRun(f"{name}: {counted.size} ring periods at code {codes[index]}, "
@@ -281,13 +286,17 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     log("fit: fine gain " + ", ".join(f"band {b} {gains[b] * 1e6:.2f} ppm/LSB" for b in bands))
 
     # DRIFT AT FIXED CODES
+    # Runs away from the corner's temperature start unpowered and ramp the supply, because at
+    # the slow corner and -40 C Newton finds no operating point with the supply up (nor with
+    # the bias disabled), while the same circuit powers up and settles within about 120 ns.
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     anchor = mid[band]
     thermal = {temp: anchor}
     for point in DRIFT_TEMPS:
         if point != temp:
             (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
-                                             band, (FINE_MID,), vdd, anchor * 0.8, f"temp{point:g}")
+                                             band, (FINE_MID,), vdd, anchor * 0.8, f"temp{point:g}",
+                                             power_up=True)
             cpu += used
             thermal[point] = frequency
     supply = {vdd: anchor}
@@ -345,6 +354,8 @@ FINE_TOP = (1 << loop_model.FINE_BITS) - 1
 TRACK_STATE = 7              # sequencer state of the tracking gear
 SLIP_ERROR = 1e-9            # phase error taken as a slipped cycle
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
+TRACK_BW_LIMIT = 2.5e6       # the specification's largest tracking bandwidth
+RJ_LIMIT = 15e-12            # the specification's random jitter limit
 
 
 def lock_codes(ring, target, temp, vdd):
@@ -457,7 +468,9 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
         if not (tracked and quiet_tracked) or slipped:
             log(f"transfer {frequency / 1e6:g} MHz: the loop "
                 + ("slipped cycles" if slipped else "left the tracking gear")
-                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, cpu {used + quiet_used:.1f} s")
+                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, without the tone the phase "
+                f"moved by up to {noise_drift(quiet_times, quiet_errors) * 1e12:.1f} ps a reference "
+                f"cycle over 1 us, cpu {used + quiet_used:.1f} s")
             lost.append(frequency)
             continue
 
@@ -474,6 +487,14 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
             f"{np.degrees(np.angle(gain)):.0f} deg, rms phase error {np.std(errors) * 1e12:.2f} ps, "
             f"cpu {used + quiet_used:.1f} s")
     return gains, lost, cpu
+
+
+def noise_drift(times, errors, span=1e-6):
+    """Largest mean change of the phase error a reference cycle over span, s"""
+    cycles = int(round(span * REF_HZ))
+    if errors.size <= cycles:
+        return float(np.max(np.abs(np.diff(errors)))) if errors.size > 1 else 0.0
+    return float(np.max(np.abs(errors[cycles:] - errors[:-cycles])) / cycles)
 
 
 def bandwidth(gains):
@@ -512,6 +533,14 @@ def in_lock_checks(result):
     return problems
 
 
+def fine_needed(ring, band, fine, temp, end_temp, vdd, end_vdd):
+    """Fine code that holds the frequency of (band, fine) at temp and vdd once the ring is
+    at end_temp and end_vdd, from the fitted table"""
+    target = loop_model.frequency(ring, band, fine, temp, vdd)
+    at_mid = loop_model.frequency(ring, band, FINE_MID, end_temp, end_vdd)
+    return FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
+
+
 def temperature_ramps(folder, ring, timing, vdd, cold, log):
     failures, cpu = [], 0.0
     for begin, end in ((-40.0, 125.0), (125.0, -40.0)):
@@ -525,8 +554,11 @@ def temperature_ramps(folder, ring, timing, vdd, cold, log):
         cpu += result.cpu
         problems = in_lock_checks(result)
         fine = result.signal("fine")[result.times >= settle]
+        band = result.at("band", [settle])[0]
+        needed = fine_needed(ring, band, result.at("fine", [settle])[0], begin, end, vdd, vdd)
         log(f"temperature ramp {begin:g} to {end:g} C in {RAMP_TIME * 1e6:g} us: "
-            f"fine {fine.min()} to {fine.max()}, "
+            f"fine {fine.min()} to {fine.max()}, the table needs {needed:.0f} at {end:g} C in band "
+            f"{band}, state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end, "
             + ("; ".join(problems) if problems else "held") + f", cpu {result.cpu:.1f} s")
         if problems:
             failures.append(f"ramp {begin:g} to {end:g} C")
@@ -549,7 +581,10 @@ def supply_steps(folder, ring, timing, temp, cold, log):
         drops = drops[drops > at]
         relock = result.edges("locked")
         relock = relock[relock > at]
-        log(f"supply step {begin:g} to {end:g} V: "
+        band = result.at("band", [at])[0]
+        needed = fine_needed(ring, band, result.at("fine", [at])[0], temp, temp, begin, end)
+        log(f"supply step {begin:g} to {end:g} V (the table needs fine {needed:.0f} after it, "
+            f"state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end): "
             + (f"locked dropped {(drops[0] - at) * 1e6:.2f} us after the step" if drops.size
                else "locked held")
             + (f", back after {(relock[-1] - at) * 1e6:.2f} us" if drops.size and relock.size else "")
@@ -566,6 +601,13 @@ def random_jitter(budget, width):
     the measured tracking bandwidth"""
     import noise_budget
     return noise_budget.rj_ps(budget, width, order=2)
+
+
+def jitter_floor(budget):
+    """(least rj, its bandwidth) over tracking bandwidths from 10 kHz to the limit, s"""
+    widths = np.geomspace(10e3, TRACK_BW_LIMIT, 61)
+    values = np.array([random_jitter(budget, width) for width in widths]) * 1e-12
+    return float(values.min()), float(widths[np.argmin(values)])
 
 
 def main():
@@ -637,6 +679,17 @@ def main():
                     + ", ".join(f"{f / 1e6:g} MHz" for f in lost))
             elif width is None:
                 log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
+            if width is None and budget is not None:
+                floor = stage("rj_200", jitter_floor, budget)
+                if floor is not None:
+                    least, at_width = floor
+                    log(f"rj_200: at least {least * 1e12:.1f} ps at any tracking bandwidth up to "
+                        f"{TRACK_BW_LIMIT / 1e6:g} MHz (least at {at_width / 1e6:.2f} MHz)")
+                    if least > RJ_LIMIT:
+                        print(f"rj_200_ps = {least * 1e12:.2f}")
+                    else:
+                        log("rj_200_ps: no figure, the bound is under the limit and the bandwidth "
+                            "is not measured")
             elif budget is None:
                 log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
             else:
