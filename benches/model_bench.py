@@ -606,7 +606,13 @@ def random_jitter(budget, width):
 def jitter_floor(budget):
     """(least rj, its bandwidth) over tracking bandwidths from 10 kHz to the limit, s"""
     widths = np.geomspace(10e3, TRACK_BW_LIMIT, 61)
-    values = np.array([random_jitter(budget, width) for width in widths]) * 1e-12
+    import noise_budget
+    try:
+        values = np.array([random_jitter(budget, width) for width in widths]) * 1e-12
+    except noise_budget.NoiseBudgetError as error:
+        raise BenchError(f"rj_200: {error}") from None
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("rj_200: the ring's spectrum gives no finite jitter")
     return float(values.min()), float(widths[np.argmin(values)])
 
 

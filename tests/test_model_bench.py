@@ -58,3 +58,54 @@ def test_guess_frequency_scales_then_follows_the_line():
     measured = {0: 100e6, 16: 260e6}
     assert model_bench.guess_frequency(measured, 8) == pytest.approx(0.8 * 180e6)
     assert model_bench.guess_frequency(measured, 31) == pytest.approx(0.8 * 410e6)
+
+
+def test_noise_drift_finds_the_steepest_stretch_in_either_order():
+    cycles = np.arange(200)
+    times = cycles * 40e-9
+    flat = np.zeros(100)
+    steep = -5e-12 * np.arange(100)
+    for errors in (np.concatenate([flat, steep]), np.concatenate([steep[::-1], flat])):
+        assert model_bench.noise_drift(times, errors) == pytest.approx(5e-12)
+    assert model_bench.noise_drift(times, 2e-12 * cycles) == pytest.approx(2e-12)
+
+
+def test_noise_drift_of_a_short_record():
+    times = np.arange(4) * 40e-9
+    assert model_bench.noise_drift(times, np.array([0.0, 3e-12, 1e-12, 2e-12])) == pytest.approx(3e-12)
+
+
+def test_fine_needed_after_a_warming_ramp():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [200e6] * 32, "kfine": [2e-5] * 32,
+                                  "tc": [1e-3, 0.0], "temp": 27.0, "vdd": 1.2})
+    # 100 K warmer the ring runs 10 % faster, so fine falls by (1 / 1.1 - 1) / 2e-5
+    needed = model_bench.fine_needed(ring, 5, 8192, 27.0, 127.0, 1.2, 1.2)
+    assert needed == pytest.approx(8192 + (1 / 1.1 - 1) / 2e-5)
+    assert model_bench.fine_needed(ring, 5, 9000, 27.0, 27.0, 1.2, 1.2) == pytest.approx(9000)
+
+
+def test_fine_needed_after_a_supply_step():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [200e6] * 32, "kfine": [2e-5] * 32,
+                                  "kv": [0.5, 0.0], "temp": 27.0, "vdd": 1.2})
+    needed = model_bench.fine_needed(ring, 0, 8192, 27.0, 27.0, 1.2, 1.14)
+    assert needed == pytest.approx(8192 + (1 / 0.97 - 1) / 2e-5)
+
+
+def test_jitter_floor_takes_the_least_over_allowed_bandwidths():
+    frequency = np.geomspace(1e3, 100e6, 400)
+    # 1/f^2 phase noise falls with bandwidth, so the least is at the limit
+    budget = {"frequency_hz": frequency, "total_ssb": 1e-9 * (1e6 / frequency) ** 2, "f0_hz": 200e6}
+    least, width = model_bench.jitter_floor(budget)
+    assert width == pytest.approx(model_bench.TRACK_BW_LIMIT)
+    assert least == pytest.approx(1e-12 * model_bench.random_jitter(budget, model_bench.TRACK_BW_LIMIT))
+    louder = {**budget, "total_ssb": 4 * budget["total_ssb"]}
+    assert model_bench.jitter_floor(louder)[0] == pytest.approx(2 * least, rel=1e-6)
+
+
+def test_jitter_floor_rejects_a_garbled_spectrum():
+    budget = {"frequency_hz": np.geomspace(1e3, 100e6, 10), "total_ssb": np.full(10, np.nan),
+              "f0_hz": 200e6}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.jitter_floor(budget)
