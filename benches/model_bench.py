@@ -292,10 +292,12 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     anchor = mid[band]
     thermal = {temp: anchor}
+
+    # Run lengths allow for the slow corner's ring, about a quarter slower at -40 C than at 125 C
     for point in DRIFT_TEMPS:
         if point != temp:
             (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
-                                             band, (FINE_MID,), vdd, anchor * 0.8, f"temp{point:g}",
+                                             band, (FINE_MID,), vdd, anchor * 0.65, f"temp{point:g}",
                                              power_up=True)
             cpu += used
             thermal[point] = frequency
