@@ -27,8 +27,7 @@ START_CYCLES = 8           # ring settling after release
 CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
 RELEASE = 1e-9
-POWER_EDGE = 10e-9         # supply rise of a run that starts unpowered
-POWER_RELEASE = 150e-9     # ring release in such a run, after the bias and DACs settle
+SWEEP_STEP = 5.0           # degC a step of the operating-point continuation
 
 
 # TRANSISTOR RUNS
@@ -58,20 +57,18 @@ def code_sources(prefix, count, schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(header, netlist, band, schedule, vdd, stop, power_up=False):
+def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None):
     fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
-    release = POWER_RELEASE if power_up else RELEASE
-    supply = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + POWER_EDGE:.4e} {vdd})" if power_up else f"{vdd}"
     return f"""cayfab ring fit in its loop loads
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
-vsupply supply 0 {supply}
+vsupply supply 0 {vdd}
 rsupply supply vdd {SUPPLY_OHMS}
 ven en 0 {vdd}
-vrst rst_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)
+vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rrst rst_source rst 1k
 vdiv_rst div_rst 0 0
 vn0 n0 0 0
@@ -80,6 +77,7 @@ vn1 n1 0 {vdd}
 xosc en {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
 .options method=trap
+{f'.include {nodeset}' if nodeset else ''}
 .control
 save v(d0) v(div) v(state0)
 tran 5p {stop:.4e} 0 50p
@@ -93,14 +91,39 @@ quit
 """
 
 
-def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up=False):
+def continued_nodeset(folder, header, netlist, band, vdd, temp, target, name):
+    """(.nodeset file of the held ring's operating point at target, cpu), reached by a DC
+    sweep of temperature from the corner's own"""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    step = SWEEP_STEP if target > temp else -SWEEP_STEP
+    deck = ring_deck(header, netlist, band, [(0.0, FINE_MID)], vdd, 1e-9)
+    deck = re.sub(r"\.control.*\.endc", f".control\ndc temp {temp:g} {target:g} {step:g}\n"
+                  "wrnodev operating.ic\nquit\n.endc", deck, flags=re.DOTALL)
+    # The ring is held in reset for the whole sweep
+    deck = re.sub(r"^vrst rst_source .*$", f"vrst rst_source 0 {vdd}", deck, flags=re.MULTILINE)
+    cpu = ngspice(run_folder, "sweep", deck)
+    found = run_folder / "operating.ic"
+    if not found.is_file():
+        raise BenchError(f"{name}: the temperature sweep wrote no operating point")
+    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in found.read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"{name}: the temperature sweep's operating point is empty")
+    nodeset = run_folder / "operating.sp"
+    nodeset.write_text("\n".join(lines) + "\n")
+    return nodeset, cpu
+
+
+def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
     """Frequency at each fine code in one run, and the divider's clock-to-output delays.
     A run too short for its count is made again once, from the frequency it saw."""
     try:
-        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up)
+        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset)
     except ShortRun as short:
         frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd,
-                                             0.8 * short.frequency, name, power_up)
+                                             0.8 * short.frequency, name, nodeset)
         return frequencies, delays, cpu + short.cpu
 
 
@@ -110,9 +133,8 @@ class ShortRun(BenchError):
         self.frequency, self.cpu = frequency, cpu
 
 
-def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_up=False):
-    release = POWER_RELEASE if power_up else RELEASE
-    schedule, time_now = [], release
+def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
+    schedule, time_now = [], RELEASE
     for index, code in enumerate(codes):
         cycles = (START_CYCLES if index == 0 else CODE_CYCLES) + COUNT_CYCLES
         schedule.append((0.0 if index == 0 else time_now, code))
@@ -120,7 +142,7 @@ def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_u
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
-    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, power_up))
+    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, nodeset))
     table = measure.read_table(run_folder / "ring.txt", ["time", "v(d0)", "v(div)", "v(state0)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
 
@@ -128,10 +150,10 @@ def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, power_u
     bounds = [start for start, _ in schedule[1:]] + [table["time"][-1]]
     for index, (start, _) in enumerate(schedule):
         settle = START_CYCLES if index == 0 else CODE_CYCLES
-        inside = edges[(edges > max(start, release)) & (edges < bounds[index])]
+        inside = edges[(edges > max(start, RELEASE)) & (edges < bounds[index])]
         counted = inside[settle:]
         if counted.size < COUNT_CYCLES:
-            seen = edges[edges > release]
+            seen = edges[edges > RELEASE]
             if seen.size < 3:
                 raise BenchError(f"{name}: the ring made {seen.size} cycles")
             raise ShortRun(f"{name}: {counted.size} ring periods at code {codes[index]}, "
@@ -286,9 +308,8 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     log("fit: fine gain " + ", ".join(f"band {b} {gains[b] * 1e6:.2f} ppm/LSB" for b in bands))
 
     # DRIFT AT FIXED CODES
-    # Runs away from the corner's temperature start unpowered and ramp the supply, because at
-    # the slow corner and -40 C Newton finds no operating point with the supply up (nor with
-    # the bias disabled), while the same circuit powers up and settles within about 120 ns.
+    # Runs away from the corner's temperature start from an operating point carried there by a
+    # DC sweep of temperature, because at the slow corner and -40 C Newton finds none alone.
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     anchor = mid[band]
     thermal = {temp: anchor}
@@ -296,9 +317,12 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     # Run lengths allow for the slow corner's ring, about a quarter slower at -40 C than at 125 C
     for point in DRIFT_TEMPS:
         if point != temp:
+            nodeset, used = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
+                                              f"sweep{point:g}")
+            cpu += used
             (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
                                              band, (FINE_MID,), vdd, anchor * 0.65, f"temp{point:g}",
-                                             power_up=True)
+                                             nodeset)
             cpu += used
             thermal[point] = frequency
     supply = {vdd: anchor}

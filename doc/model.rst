@@ -54,6 +54,8 @@ The model bench (``benches/model_bench.py``, bench ``model``) fits the ring thro
 
 Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB. A run too short for its count is made again once from the frequency it saw.
 
+The runs at the corner's own temperature start from their operating point with the ring held in reset and release it at 1 ns. The two runs at the other temperatures start unpowered instead. Their supply rises over 10 ns and the ring is released at 150 ns, by which time ictl has settled within 0.1 mV. We do this because at the slow corner and -40 °C Newton finds no operating point with the supply up, although the same circuit powers up and settles in about 120 ns.
+
 Runs and figures
 ----------------
 
