@@ -276,5 +276,8 @@ Fine search ends in cal_fail when the ring's fine gain is half the logic's
 Loop stuck in the acquisition gear after a fast temperature ramp
    With the first rsil bias the ring at band 8 drifted by -4.1 % at -40 °C and +7.7 % at 125 °C. A ramp over the whole range in 40 µs made the loop slip, the recount corrected fine while the ring was still drifting, and the acquisition gear then slipped cycles for the rest of the run without a second count, so locked was still low 20 µs after the ramp (model bench at tt, commit efecb89). Fix: the matched rsil bias leaves ±2.5 % at band 8, and both ramps hold lock. The logic still makes no new count when the acquisition gear cannot pull in.
 
-Operating point of the ring fit not found at slow and -40 °C (open)
-   In the clean-clone CI run the model bench's drift run at the slow corner's process and supply with -40 °C (the slow-and-cold crossing) failed its operating point after gmin and source stepping, with the oscillator and its phase loads at band 8. The bench then printed no model figure at slow. Not fixed yet: it is a crossing failure of the oscillator's DC solution with the second fine DAC and the final bias.
+Operating point of the ring fit not found at slow and -40 °C
+   In the clean-clone CI run the model bench's drift run at the slow corner's process and supply with -40 °C failed its operating point, at band 16 with the phase loads, after gmin stepping, source stepping and the transient operating point (about 6 CPU-minutes), so the bench printed no model figure at slow. The bias alone, and the bias with either DAC into a held ictl, converged, so Newton loses its way on the whole oscillator. Fix: a DC sweep of temperature from the corner's 125 °C down to -40 °C in 5 °C steps converges in 9 CPU-seconds, and the drift run starts from that operating point as a ``.nodeset``. The ring then ran at 183.1 MHz, against 189.0 MHz at 125 °C.
+
+Fine DAC's cascode bias slow after power-up (open)
+   A first fix started the drift runs from 0 V with the supply ramped over 10 ns. At tt and -40 °C the ring then ran 22.6 % slower than from the DC operating point, with the same bias currents. The fine DAC's ``vbc`` was still at 1.13 V 200 ns after the ramp, against 0.49 V at the operating point, and fell at 0.5 mV/ns. It starts near the supply and only a weak-inversion sink (``xvbcsink``) pulls it down through the gates of all the cascodes, which keeps the fine DAC's elements off for about a microsecond. That fix was dropped. Not fixed in the circuit: the sequencer's bias state lasts 32 reference cycles (1.28 µs), so at a cold enable the band search may start before the fine DAC delivers its current, and ``vbc`` needs a stronger pull-down at start-up.

@@ -54,7 +54,9 @@ The model bench (``benches/model_bench.py``, bench ``model``) fits the ring thro
 
 Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB. A run too short for its count is made again once from the frequency it saw.
 
-The runs at the corner's own temperature start from their operating point with the ring held in reset and release it at 1 ns. The two runs at the other temperatures start unpowered instead. Their supply rises over 10 ns and the ring is released at 150 ns, by which time ictl has settled within 0.1 mV. We do this because at the slow corner and -40 °C Newton finds no operating point with the supply up, although the same circuit powers up and settles in about 120 ns.
+Every run starts from its DC operating point with the ring held in reset and releases it at 1 ns. For the two runs at the other temperatures that operating point is carried from the corner's own temperature by a DC sweep of temperature in 5 °C steps, and the run starts from it as a ``.nodeset``. At the slow corner and -40 °C Newton finds no operating point on its own (gmin stepping, source stepping and the transient operating point all fail after about 6 CPU-minutes), while the sweep reaches it in 9 CPU-seconds.
+
+A start from 0 V with the supply ramped is no substitute. After a power-up the fine DAC's cascode bias ``vbc`` starts near the supply and falls at about 0.5 mV/ns at tt and -40 °C, because one weak-inversion sink pulls it down against the gates of every cascode. The ring released 150 ns after the supply was up still ran about 23 % slow.
 
 Runs and figures
 ----------------
