@@ -492,11 +492,18 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
             edges["tone"], edges["quiet"]
         slipped = times.size < 50 or max(np.max(np.abs(errors)), np.max(np.abs(quiet_errors))) > SLIP_ERROR
         if not (tracked and quiet_tracked) or slipped:
+            # The drift is read only up to the first slip, because a slip or a divider restart
+            # jumps the phase error by a ring period
+            beyond = np.nonzero(np.abs(quiet_errors) > SLIP_ERROR)[0]
+            held = slice(0, beyond[0]) if beyond.size else slice(None)
+            drift = noise_drift(quiet_times[held], quiet_errors[held])
             log(f"transfer {frequency / 1e6:g} MHz: the loop "
                 + ("slipped cycles" if slipped else "left the tracking gear")
-                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, without the tone the phase "
-                f"moved by up to {noise_drift(quiet_times, quiet_errors) * 1e12:.1f} ps a reference "
-                f"cycle over 1 us, cpu {used + quiet_used:.1f} s")
+                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, "
+                + (f"without the tone and before its first slip the phase moved by up to "
+                   f"{drift * 1e12:.1f} ps a reference cycle over 1 us" if drift is not None
+                   else "without the tone it slipped within the first reference cycles")
+                + f", cpu {used + quiet_used:.1f} s")
             lost.append(frequency)
             continue
 
@@ -516,10 +523,13 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
 
 
 def noise_drift(times, errors, span=1e-6):
-    """Largest mean change of the phase error a reference cycle over span, s"""
+    """Largest mean change of the phase error a reference cycle over span, s, or None from
+    fewer than two edges"""
     cycles = int(round(span * REF_HZ))
+    if errors.size < 2:
+        return None
     if errors.size <= cycles:
-        return float(np.max(np.abs(np.diff(errors)))) if errors.size > 1 else 0.0
+        return float(np.max(np.abs(np.diff(errors))))
     return float(np.max(np.abs(errors[cycles:] - errors[:-cycles])) / cycles)
 
 

@@ -75,7 +75,7 @@ Runs and figures
      - Tracking gear at the lock codes from the preset path, with the ring's noise from the noise budget and a 2 ps peak sinusoidal reference modulation at 0.1 to 6.4 MHz. Each tone is run twice with the same seeded noise, with and without the modulation, and the gain is the lock-in of the difference of the divided edges against the reference's modulation. The figure is the −3 dB point, interpolated in log frequency. No figure if the loop slips a cycle or leaves the tracking gear in any run
      - at most 2.5 MHz
    * - ``rj_200_ps``
-     - The noise budget's rj of the 200 MHz output, 10 kHz to 12.5 MHz, through a second-order loop of the measured tracking bandwidth
+     - The noise budget's rj of the 200 MHz output, 10 kHz to 12.5 MHz, through a second-order loop of the measured tracking bandwidth. While no bandwidth is measured, the bench takes the least rj over bandwidths from 10 kHz to the specification's 2.5 MHz and prints it only when even that is over the limit, since it then bounds the row from below
      - at most 15 ps
    * - ``temp_ramp_failures``
      - Cold start at one temperature extreme, then a ramp to the other over 40 µs and 20 µs held, both ways
@@ -84,7 +84,11 @@ Runs and figures
      - Cold start at 1.20 V, a step to 1.14 V in 10 ns and 30 µs held, then the same from 1.14 V to 1.26 V
      - 0
 
-A ramp or a step fails if, after the first lock, fine reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. The ramps are far faster than any real temperature change, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search.
+A ramp or a step fails if, after the first lock, fine reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. Each run also logs the fine code that the fitted table needs at the far end of the ramp or after the step, in the band it locked in, which tells a lack of reach from a loop that has not followed.
+
+The specification gives the temperature range and the architecture has the drift taken up by fine alone in service, but neither states a rate. The ramps are far faster than any die can change temperature (4.1 K/µs), and faster than the tracking gear can follow, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search, and that the loop finds its way back to lock. A ramp that the tracking gear's integrator (Ki of 3/64 LSB a cycle) could follow even with every decision of one sign would take at least 2 ms at tt and 7 ms at fast, about 400 and 2500 CPU-seconds of model time a ramp.
+
+In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear can move the divided edge by about Kp times 0.7 ps a cycle, so a larger drift means that the ring's own noise outruns it.
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
 

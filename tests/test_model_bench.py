@@ -73,6 +73,7 @@ def test_noise_drift_finds_the_steepest_stretch_in_either_order():
 def test_noise_drift_of_a_short_record():
     times = np.arange(4) * 40e-9
     assert model_bench.noise_drift(times, np.array([0.0, 3e-12, 1e-12, 2e-12])) == pytest.approx(3e-12)
+    assert model_bench.noise_drift(times[:1], np.array([1e-12])) is None
 
 
 def test_fine_needed_after_a_warming_ramp():
