@@ -283,10 +283,10 @@ Fine DAC's cascode bias slow after power-up (open)
    A first fix started the drift runs from 0 V with the supply ramped over 10 ns. At tt and -40 °C the ring then ran 22.6 % slower than from the DC operating point, with the same bias currents. The fine DAC's ``vbc`` was still at 1.13 V 200 ns after the ramp, against 0.49 V at the operating point, and fell at 0.5 mV/ns. It starts near the supply and only a weak-inversion sink (``xvbcsink``) pulls it down through the gates of all the cascodes, which keeps the fine DAC's elements off for about a microsecond. That fix was dropped. Not fixed in the circuit: the sequencer's bias state lasts 32 reference cycles (1.28 µs), so at a cold enable the band search may start before the fine DAC delivers its current, and ``vbc`` needs a stronger pull-down at start-up.
 
 Tracking gear cannot follow the ring's own noise (open)
-   Second attempt at the tracking bandwidth (model bench at tt and fast, commit fbf6adf). Without the tone, the injected ring noise (L(1 MHz) of -83.7 dBc/Hz at tt and -85.6 dBc/Hz at fast, led by the bias) moved the phase error by 21 to 79 ps a reference cycle, averaged over 1 µs, before the first slip. The tracking gear's Kp of 3 LSB moves the divided edge by about 2.0 ps a cycle at tt and 2.4 ps at fast. The loop left a ±1 ns window within 3 to 9 µs in every run from 0.1 to 1.6 MHz. At 3.2 and 6.4 MHz it stayed inside, but at 260 to 410 ps rms, which buries any tone the gear could follow (8 ps peak at 1 MHz, 80 ps at 0.1 MHz). So no modulation depth lies above the noise's wander and within the slewing limit, and no tracking bandwidth is measured. Not fixed: the ring's noise must fall by some 20 to 30 dB, or the tracking gear must slew 10 to 40 times faster, which its limit-cycle budget does not allow.
+   Second attempt at the tracking bandwidth (model bench at tt and fast at commit fbf6adf, slow at 294ef10). Without the tone, the injected ring noise (L(1 MHz) of -83.0 to -85.6 dBc/Hz, led by the bias) moved the phase error by 21 to 81 ps a reference cycle, averaged over 1 µs, before the first slip. The tracking gear's Kp of 3 LSB moves the divided edge by about 2.0 ps a cycle at tt and 2.4 ps at fast. The loop left a ±1 ns window within 3 to 9 µs in every run from 0.1 to 1.6 MHz. At 3.2 and 6.4 MHz it stayed inside, but at 260 to 410 ps rms, which buries any tone the gear could follow (8 ps peak at 1 MHz, 80 ps at 0.1 MHz). So no modulation depth lies above the noise's wander and within the slewing limit, and no tracking bandwidth is measured. Not fixed: the ring's noise must fall by some 20 to 30 dB, or the tracking gear must slew 10 to 40 times faster, which its limit-cycle budget does not allow.
 
 Temperature ramps leave the loop in a gear with no way out (open)
-   Both 40 µs ramps (4.1 K/µs) ended unlocked at fast, and the ramp from 125 °C to -40 °C at tt (model bench, commit fbf6adf). Two causes are mixed:
+   Both 40 µs ramps (4.1 K/µs) ended unlocked at slow and fast, and the ramp from 125 °C to -40 °C at tt (model bench, commits fbf6adf and 294ef10). At slow the table needs 6232 and 10823, within reach. Two causes are mixed:
 
    - At fast the ring at fixed codes slows by 13.3 % from -40 °C to 125 °C. After a cold lock at -40 °C in band 5 (fine 9420) the table needs fine 17380 at 125 °C, beyond the 14-bit code, so that ramp must rail at any rate. From 125 °C in band 8 the table needs 1525 at -40 °C, which is within reach.
    - The ramp asks the integrator for up to about 2 LSB a reference cycle at tt and 7 at fast, against 0.047 in the tracking gear and 0.75 in the middle gear. The loop falls behind, and a gear that loses phase before lock is declared slips cycles without end, because the 128-decision rule, the slip check and the count check act only in lock. At tt the middle gear slipped cycles from 62 µs to the end with fine near 8750, against 7762 needed. At fast the acquisition gear slipped cycles after the recount to the end of both runs.

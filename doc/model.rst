@@ -92,39 +92,146 @@ In the tracking bandwidth's runs the bench logs, for each tone that fails, how f
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
 
-Results at tt
--------------
+Results
+-------
 
-The model bench ran at tt on the schematic (``signoff sim signoff/cayfab.toml model --corner tt`` at commit e070d1c, with the oscillator and phase-load parents, the 14-bit fine DAC and the rsil bias of that commit). The slow and fast corners have not been run yet.
+The model bench ran on the schematic at each corner with ``signoff sim signoff/cayfab.toml model --corner CORNER -j 1``, at commit fbf6adf for tt and fast and at commit 294ef10 for slow, which differs only in how the transfer runs log their phase drift. The oscillator is that of main at those commits (14-bit fine DAC, rsil bias).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 22 13 13 13 39
 
    * - Figure
-     - Value
+     - tt
+     - slow
+     - fast
      - Note
    * - ``lock_us``
-     - 18.88
-     - Worst of nine cold starts, 16.12 to 18.88 µs. Met
+     - 19.12
+     - 18.24
+     - 18.00
+     - Worst of nine cold starts, every one locked (16.00 µs at best). Met at every corner
    * - ``track_bw_mhz``
      - none
-     - The loop slipped cycles in the tracking gear at 0.1 to 1.6 MHz with the ring's noise (L(1 MHz) -83.2 dBc/Hz, 1/f³ corner 12.4 MHz)
-   * - ``rj_200_ps``
      - none
-     - Needs the tracking bandwidth
+     - none
+     - The tracking gear does not hold against the ring's own noise at 0.1 to 1.6 MHz, see below
+   * - ``rj_200_ps``
+     - 58.04
+     - 61.91
+     - 47.19
+     - Least rj over tracking bandwidths up to 2.5 MHz, a model estimate and a lower bound. Missed
    * - ``temp_ramp_failures``
-     - 0
-     - Both ramps held lock, with fine from 6249 to 9040 and from 11600 to 8630. Met
+     - 1
+     - 2
+     - 2
+     - Missed, see below
    * - ``supply_step_failures``
      - 0
-     - locked dropped 0.35 and 0.55 µs after the steps and came back after 9.8 and 12.4 µs, in the same band. Met
+     - 0
+     - 1
+     - Missed at fast, see below
+   * - CPU (s)
+     - 1746
+     - 1678
+     - 1760
+     - Fit 784 to 941, noise budget 537 to 636, cold starts 65 to 95, transfer 71 to 112, ramps 48 to 71, steps 34 to 62
 
-The fit at tt gave 114.4, 184.9, 249.6, 308.4 and 355.8 MHz at bands 0, 8, 16, 24 and 31 (mid-code fine), a fine gain of 18.6 and 14.0 ppm of the frequency per LSB at bands 8 and 24, and at band 8 a drift from 180.7 MHz at -40 °C through 184.9 MHz at 27 °C to 189.4 MHz at 125 °C, with 181.9 MHz at 1.14 V and 185.5 MHz at 1.26 V. The divider's clock-to-div delay was 168 ps and its clock-to-state delay 209 ps. The detector read early up to a divided edge 5.3 ps ahead of the reference and late from 1.1 ps ahead, so its threshold sits at -3.2 ps, and early followed div by 281 ps.
+The fit gave these ring figures (band 8 at tt and fast and band 16 at slow for the drift, fine at 8192):
 
-The bench took 1551 CPU-seconds at tt: 783 for the fit, 504 for the noise budget (431 of them in its kick run), 84 for the cold starts, 99 for the transfer, 50 for the ramps and 31 for the supply steps. A 20 ns slice of the first oscillator in its loads had cost 12.6 CPU-seconds, and a one-code band-16 run of 68 ns on the present oscillator costs about 71 CPU-seconds.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-An earlier run at commit efecb89, with the first rsil bias (-4.1 % at -40 °C and +7.7 % at 125 °C at band 8), missed ``temp_ramp`` twice: the loop slipped during each ramp and was still in the acquisition gear 20 µs after it.
+   * - Fit
+     - tt
+     - slow
+     - fast
+   * - Bands 0, 8, 16, 24, 31 (MHz)
+     - 106.8, 174.2, 237.0, 294.3, 340.7
+     - 92.6, 143.2, 189.0, 230.5, 263.7
+     - 138.2, 228.8, 315.9, 396.4, 462.1
+   * - Fine gain at bands 8 and 24 (ppm/LSB)
+     - 17.03, 13.04
+     - 14.74, 11.53
+     - 18.88, 14.58
+   * - Drift band (MHz at -40, 27, 125 °C)
+     - 176.9, 174.2, 173.3
+     - 183.1, 180.9, 189.0
+     - 228.8, 214.5, 198.5
+   * - Drift band (MHz at 1.14, 1.20, 1.26 V)
+     - 172.3, 174.2, 173.9
+     - 189.0, none, 194.8
+     - 227.1, none, 228.8
+   * - Detector, early up to and late from (ps)
+     - -5.3, -1.1
+     - -5.8, -1.8
+     - -1.9, 2.3
+   * - Ring noise L(1 MHz) (dBc/Hz)
+     - -83.7
+     - -83.0
+     - -85.6
+
+Tracking bandwidth
+~~~~~~~~~~~~~~~~~~
+
+With the ring's noise injected and no tone, the phase error moved by 21 to 81 ps a reference cycle, averaged over 1 µs, before its first slip, at every corner. The tracking gear's Kp of 3 LSB moves the divided edge by about 2 ps a cycle. So the loop left a ±1 ns window within 3 to 9 µs at every tone from 0.1 to 1.6 MHz, and at 3.2 and 6.4 MHz it held 260 to 410 ps rms. A tone that the gear could follow is at most 8 ps peak at 1 MHz and 80 ps at 0.1 MHz, far below that wander, so no modulation depth gives a measurement and the bench prints no bandwidth. The row needs a ring some 20 to 30 dB quieter, or a tracking gear that slews 10 to 40 times faster.
+
+Temperature ramps and supply steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Run
+     - Corner
+     - Fine needed
+     - Result
+   * - -40 to 125 °C
+     - tt
+     - 9037
+     - Held lock
+   * - 125 to -40 °C
+     - tt
+     - 7762
+     - Middle gear slipping cycles at the end, fine near 8750
+   * - -40 to 125 °C
+     - slow
+     - 6232
+     - Middle gear at the end, not locked
+   * - 125 to -40 °C
+     - slow
+     - 10823
+     - Acquisition gear at the end, not locked
+   * - -40 to 125 °C
+     - fast
+     - 17380
+     - Beyond the code, so it must rail. Acquisition gear at the end
+   * - 125 to -40 °C
+     - fast
+     - 1525
+     - Acquisition gear slipping cycles at the end
+   * - 1.20 to 1.14 V
+     - tt, slow
+     - 9397, 10404
+     - Relocked after 10.9 and 15.7 µs
+   * - 1.14 to 1.26 V
+     - tt, slow
+     - 8827, 5948
+     - Relocked after 11.8 and 27.3 µs
+   * - 1.20 to 1.14 V
+     - fast
+     - 9804
+     - Phase held in the middle gear at about 12 ps rms, never shifted down, not locked
+   * - 1.14 to 1.26 V
+     - fast
+     - 9426
+     - Relocked after 10.7 µs
+
+Only the ramp from -40 °C to 125 °C at fast lacks the reach, because the ring at fixed codes slows by 13.3 % over the range there. Every other failure is the loop's. A gear that loses phase before lock is declared has no way out, since the 128-decision rule, the slip check and the count check act only in lock, and the middle gear's own limit cycle can keep the integrator's range at the tracking gear's Kp, which blocks the last gear shift. In the clean-clone CI run the ramp from -40 °C to 125 °C at tt ended unlocked with a fit within 2 kHz of this one, so that pass is marginal.
+
+The bench has not been run at the crossing corners.
 
 Planted fault
 -------------
