@@ -314,7 +314,7 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     anchor = mid[band]
     thermal = {temp: anchor}
 
-    # Run lengths allow for the slow corner's ring, about a quarter slower at -40 C than at 125 C
+    # Run lengths allow for a ring up to a third slower than at the corner's own temperature
     for point in DRIFT_TEMPS:
         if point != temp:
             nodeset, used = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
