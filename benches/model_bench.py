@@ -27,6 +27,7 @@ START_CYCLES = 8           # ring settling after release
 CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
 RELEASE = 1e-9
+SWEEP_STEP = 5.0           # degC a step of the operating-point continuation
 
 
 # TRANSISTOR RUNS
@@ -56,7 +57,7 @@ def code_sources(prefix, count, schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(header, netlist, band, schedule, vdd, stop):
+def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None):
     fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
@@ -76,6 +77,7 @@ vn1 n1 0 {vdd}
 xosc en {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
 .options method=trap
+{f'.include {nodeset}' if nodeset else ''}
 .control
 save v(d0) v(div) v(state0)
 tran 5p {stop:.4e} 0 50p
@@ -89,14 +91,39 @@ quit
 """
 
 
-def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
+def continued_nodeset(folder, header, netlist, band, vdd, temp, target, name):
+    """(.nodeset file of the held ring's operating point at target, cpu), reached by a DC
+    sweep of temperature from the corner's own"""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    step = SWEEP_STEP if target > temp else -SWEEP_STEP
+    deck = ring_deck(header, netlist, band, [(0.0, FINE_MID)], vdd, 1e-9)
+    deck = re.sub(r"\.control.*\.endc", f".control\ndc temp {temp:g} {target:g} {step:g}\n"
+                  "wrnodev operating.ic\nquit\n.endc", deck, flags=re.DOTALL)
+    # The ring is held in reset for the whole sweep
+    deck = re.sub(r"^vrst rst_source .*$", f"vrst rst_source 0 {vdd}", deck, flags=re.MULTILINE)
+    cpu = ngspice(run_folder, "sweep", deck)
+    found = run_folder / "operating.ic"
+    if not found.is_file():
+        raise BenchError(f"{name}: the temperature sweep wrote no operating point")
+    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in found.read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"{name}: the temperature sweep's operating point is empty")
+    nodeset = run_folder / "operating.sp"
+    nodeset.write_text("\n".join(lines) + "\n")
+    return nodeset, cpu
+
+
+def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
     """Frequency at each fine code in one run, and the divider's clock-to-output delays.
     A run too short for its count is made again once, from the frequency it saw."""
     try:
-        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name)
+        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset)
     except ShortRun as short:
         frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd,
-                                             0.8 * short.frequency, name)
+                                             0.8 * short.frequency, name, nodeset)
         return frequencies, delays, cpu + short.cpu
 
 
@@ -106,7 +133,7 @@ class ShortRun(BenchError):
         self.frequency, self.cpu = frequency, cpu
 
 
-def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
+def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
     schedule, time_now = [], RELEASE
     for index, code in enumerate(codes):
         cycles = (START_CYCLES if index == 0 else CODE_CYCLES) + COUNT_CYCLES
@@ -115,7 +142,7 @@ def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name):
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
-    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now))
+    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, nodeset))
     table = measure.read_table(run_folder / "ring.txt", ["time", "v(d0)", "v(div)", "v(state0)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
 
@@ -281,13 +308,21 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     log("fit: fine gain " + ", ".join(f"band {b} {gains[b] * 1e6:.2f} ppm/LSB" for b in bands))
 
     # DRIFT AT FIXED CODES
+    # Runs away from the corner's temperature start from an operating point carried there by a
+    # DC sweep of temperature, because at the slow corner and -40 C Newton finds none alone.
     band = min(mid, key=lambda b: abs(mid[b] - TARGET_HZ))
     anchor = mid[band]
     thermal = {temp: anchor}
+
+    # Run lengths allow for a ring up to a third slower than at the corner's own temperature
     for point in DRIFT_TEMPS:
         if point != temp:
+            nodeset, used = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
+                                              f"sweep{point:g}")
+            cpu += used
             (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
-                                             band, (FINE_MID,), vdd, anchor * 0.8, f"temp{point:g}")
+                                             band, (FINE_MID,), vdd, anchor * 0.65, f"temp{point:g}",
+                                             nodeset)
             cpu += used
             thermal[point] = frequency
     supply = {vdd: anchor}
@@ -345,6 +380,8 @@ FINE_TOP = (1 << loop_model.FINE_BITS) - 1
 TRACK_STATE = 7              # sequencer state of the tracking gear
 SLIP_ERROR = 1e-9            # phase error taken as a slipped cycle
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
+TRACK_BW_LIMIT = 2.5e6       # the specification's largest tracking bandwidth
+RJ_LIMIT = 15e-12            # the specification's random jitter limit
 
 
 def lock_codes(ring, target, temp, vdd):
@@ -455,9 +492,18 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
             edges["tone"], edges["quiet"]
         slipped = times.size < 50 or max(np.max(np.abs(errors)), np.max(np.abs(quiet_errors))) > SLIP_ERROR
         if not (tracked and quiet_tracked) or slipped:
+            # The drift is read only up to the first slip, because a slip or a divider restart
+            # jumps the phase error by a ring period
+            beyond = np.nonzero(np.abs(quiet_errors) > SLIP_ERROR)[0]
+            held = slice(0, beyond[0]) if beyond.size else slice(None)
+            drift = noise_drift(quiet_times[held], quiet_errors[held])
             log(f"transfer {frequency / 1e6:g} MHz: the loop "
                 + ("slipped cycles" if slipped else "left the tracking gear")
-                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, cpu {used + quiet_used:.1f} s")
+                + f", rms phase error {np.std(errors) * 1e12:.1f} ps, "
+                + (f"without the tone and before its first slip the phase moved by up to "
+                   f"{drift * 1e12:.1f} ps a reference cycle over 1 us" if drift is not None
+                   else "without the tone it slipped within the first reference cycles")
+                + f", cpu {used + quiet_used:.1f} s")
             lost.append(frequency)
             continue
 
@@ -474,6 +520,17 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
             f"{np.degrees(np.angle(gain)):.0f} deg, rms phase error {np.std(errors) * 1e12:.2f} ps, "
             f"cpu {used + quiet_used:.1f} s")
     return gains, lost, cpu
+
+
+def noise_drift(times, errors, span=1e-6):
+    """Largest mean change of the phase error a reference cycle over span, s, or None from
+    fewer than two edges"""
+    cycles = int(round(span * REF_HZ))
+    if errors.size < 2:
+        return None
+    if errors.size <= cycles:
+        return float(np.max(np.abs(np.diff(errors))))
+    return float(np.max(np.abs(errors[cycles:] - errors[:-cycles])) / cycles)
 
 
 def bandwidth(gains):
@@ -512,6 +569,14 @@ def in_lock_checks(result):
     return problems
 
 
+def fine_needed(ring, band, fine, temp, end_temp, vdd, end_vdd):
+    """Fine code that holds the frequency of (band, fine) at temp and vdd once the ring is
+    at end_temp and end_vdd, from the fitted table"""
+    target = loop_model.frequency(ring, band, fine, temp, vdd)
+    at_mid = loop_model.frequency(ring, band, FINE_MID, end_temp, end_vdd)
+    return FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
+
+
 def temperature_ramps(folder, ring, timing, vdd, cold, log):
     failures, cpu = [], 0.0
     for begin, end in ((-40.0, 125.0), (125.0, -40.0)):
@@ -525,8 +590,11 @@ def temperature_ramps(folder, ring, timing, vdd, cold, log):
         cpu += result.cpu
         problems = in_lock_checks(result)
         fine = result.signal("fine")[result.times >= settle]
+        band = result.at("band", [settle])[0]
+        needed = fine_needed(ring, band, result.at("fine", [settle])[0], begin, end, vdd, vdd)
         log(f"temperature ramp {begin:g} to {end:g} C in {RAMP_TIME * 1e6:g} us: "
-            f"fine {fine.min()} to {fine.max()}, "
+            f"fine {fine.min()} to {fine.max()}, the table needs {needed:.0f} at {end:g} C in band "
+            f"{band}, state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end, "
             + ("; ".join(problems) if problems else "held") + f", cpu {result.cpu:.1f} s")
         if problems:
             failures.append(f"ramp {begin:g} to {end:g} C")
@@ -549,7 +617,10 @@ def supply_steps(folder, ring, timing, temp, cold, log):
         drops = drops[drops > at]
         relock = result.edges("locked")
         relock = relock[relock > at]
-        log(f"supply step {begin:g} to {end:g} V: "
+        band = result.at("band", [at])[0]
+        needed = fine_needed(ring, band, result.at("fine", [at])[0], temp, temp, begin, end)
+        log(f"supply step {begin:g} to {end:g} V (the table needs fine {needed:.0f} after it, "
+            f"state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end): "
             + (f"locked dropped {(drops[0] - at) * 1e6:.2f} us after the step" if drops.size
                else "locked held")
             + (f", back after {(relock[-1] - at) * 1e6:.2f} us" if drops.size and relock.size else "")
@@ -566,6 +637,19 @@ def random_jitter(budget, width):
     the measured tracking bandwidth"""
     import noise_budget
     return noise_budget.rj_ps(budget, width, order=2)
+
+
+def jitter_floor(budget):
+    """(least rj, its bandwidth) over tracking bandwidths from 10 kHz to the limit, s"""
+    widths = np.geomspace(10e3, TRACK_BW_LIMIT, 61)
+    import noise_budget
+    try:
+        values = np.array([random_jitter(budget, width) for width in widths]) * 1e-12
+    except noise_budget.NoiseBudgetError as error:
+        raise BenchError(f"rj_200: {error}") from None
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("rj_200: the ring's spectrum gives no finite jitter")
+    return float(values.min()), float(widths[np.argmin(values)])
 
 
 def main():
@@ -637,6 +721,17 @@ def main():
                     + ", ".join(f"{f / 1e6:g} MHz" for f in lost))
             elif width is None:
                 log("track_bw_mhz: the sweep does not bracket the -3 dB point, no figure")
+            if width is None and budget is not None:
+                floor = stage("rj_200", jitter_floor, budget)
+                if floor is not None:
+                    least, at_width = floor
+                    log(f"rj_200: at least {least * 1e12:.1f} ps at any tracking bandwidth up to "
+                        f"{TRACK_BW_LIMIT / 1e6:g} MHz (least at {at_width / 1e6:.2f} MHz)")
+                    if least > RJ_LIMIT:
+                        print(f"rj_200_ps = {least * 1e12:.2f}")
+                    else:
+                        log("rj_200_ps: no figure, the bound is under the limit and the bandwidth "
+                            "is not measured")
             elif budget is None:
                 log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
             else:
