@@ -39,24 +39,28 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 
 # Reference edges are counted from FIRST_REF. The chip reset is released on the falling
 # edge before edge 2, the first register write is on edge 4 and ctrl.enable on edge 7.
-# With band_override and fine_preset set, the logic releases the ring one edge after
-# the enable, loads the codes on the next, releases the divider on the one after and
-# closes the loop one edge later. The first divided edge lands near the edge after
-# the divider's release.
+# With band_override and fine_preset set, the logic loads the codes on the edge after
+# the enable (fine on the falling edge after it) and holds the ring for its bias state
+# of 32 edges. It then releases the ring, releases the divider two edges later and
+# closes the loop two edges after that. The first divided edge lands near the edge
+# after the divider's release.
 FIRST_REF = 10e-9
 ENABLE_EDGE = 7
-RING_RELEASE = 1
-FIRST_DIVIDED = 4
+BIAS_CYCLES = 32
+RING_RELEASE = 1 + BIAS_CYCLES
+FIRST_DIVIDED = RING_RELEASE + 3
 TRANSISTOR_CYCLES = 10
 START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
-# Until the codes load the reference runs at 200 MHz. The logic is synchronous, so it
-# steps through the same states, the held start costs an eighth as much, and the ring
-# runs at the reset codes for one ring cycle rather than one reference period.
+# Up to the divider's release the reference runs at 200 MHz. The logic is synchronous,
+# so it steps through the same states at an eighth of the cost. The bias state still
+# holds the ring for 160 ns with its codes loaded, longer than the fine DAC's references
+# take to settle, and the ring runs for 10 ns before the divider's release and 90 ns
+# before the first decision of the window.
 SETUP_PERIOD = 5e-9
-FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 2
+FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 3
 
-SETTLE_CYCLES = 140
+SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
 PERIOD_TOLERANCE = 1e-12
 DELAY_TOLERANCE = 2e-12
@@ -208,6 +212,7 @@ DIGITAL_INPUTS = ([("clk_ref", "ref"), ("early", "early"), ("clk_ring", "d0"), (
 CONTROLS = (["bias_en", "ring_rst"] + [f"band[{bit}]" for bit in range(5)]
             + [f"fine[{bit}]" for bit in range(FINE_BITS)] + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
             + [f"sel{output}[{bit}]" for output in range(4) for bit in range(3)])
+RESET_HIGH = ("ring_rst", "div_rst", "comb_rst")
 PROBES = (CONTROLS + ["locked"] + [f"status.state[{bit}]" for bit in range(4)]
           + [f"gear[{bit}]" for bit in range(2)])
 
@@ -238,13 +243,21 @@ def logic_block(folder, vdd, edges, schedule):
     digital_in = " ".join(f"{node}_d" for _, node in DIGITAL_INPUTS)
     # The bias runs from the start, so bias_en is only watched
     driven = [signal for signal in CONTROLS if signal != "bias_en"]
+    # d_cosim holds every output at 0 until its first time step, so at the operating
+    # point the ring ran free into a combiner out of reset and no solution was found.
+    # The outputs that reset high take the chip reset as the logic's asynchronous
+    # reset does while rst is high.
+    sources = {signal: f"{node_name(signal)}_q" for signal in driven}
+    sources.update({signal: f"{signal}_r" for signal in RESET_HIGH})
+    reset_gates = "".join(f"areset_{signal} [{signal}_q rst_d] {signal}_r reset_or\n" for signal in RESET_HIGH)
     text = f"""aregisters [{register_nodes}] registers
 .model registers d_source input_file="registers.txt"
 asense [{analog_in}] [{digital_in}] sense
 .model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 alogic [{din_list}] [{dout_list}] logic
 .model logic d_cosim simulation="{LOGIC}" delay={LOGIC_DELAY:.3e}
-adrive [{' '.join(f'{node_name(signal)}_q' for signal in driven)}] [{' '.join(f'{node_name(signal)}_drive' for signal in driven)}] drive
+{reset_gates}.model reset_or d_or rise_delay=1p fall_delay=1p
+adrive [{' '.join(sources[signal] for signal in driven)}] [{' '.join(f'{node_name(signal)}_drive' for signal in driven)}] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 aprobe [{' '.join(f'{node_name(signal)}_q' for signal in PROBES)}] [{' '.join(f'{node_name(signal)}_p' for signal in PROBES)}] probe
 .model probe dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
@@ -353,6 +366,7 @@ def fit_ring(folder, header, netlist, vdd, log):
     log(f"fit: ring period from release settled to {PERIOD_TOLERANCE * 1e12:.0f} ps after "
         f"{settle * 1e9:.1f} ns, cpu {cpu:.0f} s")
     return {"band": band, "fine": fine, "slope": slope, "f_a": f_a, "code_a": code_a,
+            "f_c": f_c, "code_c": predicted,
             "band0_hz": low, "band31_hz": high,
             "f_b": f_b, "code_b": code_b, "combiner_ma": sink * 1e3, "fit_period_settle_ns": settle * 1e9,
             "cpu": cpu}
@@ -361,7 +375,7 @@ def fit_ring(folder, header, netlist, vdd, log):
 # TRANSISTOR LOOP
 
 def reference_edges(shift, count):
-    # Fast edges up to the one that loads the codes, then the 25 MHz reference. Edges
+    # Fast edges up to the divider's release, then the 25 MHz reference. Edges
     # from the first divided edge on move by shift, which aims them at the divided clock.
     edges = [FIRST_REF + index * SETUP_PERIOD for index in range(FAST_EDGES)]
     while len(edges) < count:
@@ -371,8 +385,8 @@ def reference_edges(shift, count):
 
 
 def fine_load(edges):
-    # The logic loads band on the edge after the ring's release and fine on the falling edge after it
-    return edges[FAST_EDGES - 1] + SETUP_PERIOD / 2
+    # Band loads on the edge after the enable and fine on the falling edge after it
+    return edges[ENABLE_EDGE + 1] + SETUP_PERIOD / 2
 
 
 def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, with_combiner=True):
@@ -447,9 +461,9 @@ def align_run(folder, header, netlist, fit, vdd, log):
     if div.size == 0:
         raise BenchError("alignment run: no divided edge after the divider's release")
     error = float(div[0] - aimed)
-    periods = np.diff(ring[ring > fine_load(edges)])
+    periods = np.diff(ring[ring > release_time(table, "ring_rst")])
     log(f"align: first divided edge {error * 1e12:.1f} ps after its reference edge; ring periods after "
-        f"the codes load {periods[0] * 1e12:.1f} ps to {periods[-1] * 1e12:.1f} ps, cpu {cpu:.0f} s")
+        f"the release {periods[0] * 1e12:.1f} ps to {periods[-1] * 1e12:.1f} ps, cpu {cpu:.0f} s")
     return {"error": error, "cpu": cpu}
 
 
@@ -536,8 +550,8 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     periods = np.diff(ring_edges)
     period_times = ring_edges[1:]
     in_window = (period_times >= window[0]) & (period_times <= window[1])
-    after = period_times > loaded
-    period_settle = settled_after(period_times[after] - loaded, periods[after],
+    after = period_times > ring_release
+    period_settle = settled_after(period_times[after] - ring_release, periods[after],
                                   periods[in_window].mean(), PERIOD_TOLERANCE)
     out0 = measure.edge_times(time, table["v(clk_out0)"], threshold)
     delay_times, delays = measure.edge_delay(ring_edges, out0)
@@ -557,7 +571,7 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     log(f"transistor: ring released {(aligned - ring_release) * 1e9:.1f} ns before the first aligned edge, "
         f"codes loaded {(aligned - loaded) * 1e9:.1f} ns before it")
     log(f"transistor: ring period settled to {PERIOD_TOLERANCE * 1e12:.0f} ps {period_settle * 1e9:.1f} ns after "
-        f"fine loaded, {np.ptp(periods[in_window]) * 1e12:.2f} ps peak to peak in the window")
+        f"the ring's release, {np.ptp(periods[in_window]) * 1e12:.2f} ps peak to peak in the window")
     log(f"transistor: d0 to clk_out0 delay settled to {DELAY_TOLERANCE * 1e12:.0f} ps {delay_settle * 1e9:.1f} ns "
         f"after the combiner's release, {delay_window.mean() * 1e12:.1f} ps, "
         f"{np.ptp(delay_window) * 1e12:.2f} ps peak to peak in the window")
@@ -588,13 +602,15 @@ def settling_run(folder, fit, vdd, log):
     import loop_model as model
 
     # The preset path never leaves the fitted band, so the table's other bands are
-    # filled from the two band-end runs only to give the model a whole table
-    f_mid = fit["f_a"] + (FINE_MID - fit["code_a"]) * fit["slope"]
+    # filled from the two band-end runs only to give the model a whole table. The
+    # fitted band goes through the run nearest the lock code, so the model's own lock
+    # code is the one that both runs start from.
+    f_mid = fit["f_c"] + (FINE_MID - fit["code_c"]) * fit["slope"]
     points = {0: fit["band0_hz"], 31: fit["band31_hz"], fit["band"]: f_mid}
     ring = {"f_band": model.fill_bands(points), "kfine": [fit["slope"] / f_mid] * 32, "vdd": vdd}
     schedule = model.preset_start(fit["band"], fit["fine"], N_DIV)
     first = max(entry[0] for entry in schedule)
-    stop = model.edge_time(first + SETTLE_CYCLES + 8)
+    stop = model.edge_time(first + BIAS_CYCLES + SETTLE_CYCLES + 8)
     run = model.run(folder / "settle", ring, schedule, stop, vdd=vdd, align=200e-12)
 
     times, errors = run.phase_errors()

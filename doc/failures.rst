@@ -138,11 +138,11 @@ Fitted lock code misses the loop's own (open)
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out.
 
-Operating point of the whole transistor loop not found (open)
-   In the clean-clone CI run at the second fine DAC and the final bias, the ten-cycle transistor run at tt stopped before its first time point: gmin stepping, source stepping and the transient operating point all failed. The fit and alignment runs of the same bench, which hold no combiner, found theirs. Not fixed yet: the cause has not been found, so the bench gives no transistor figures at tt.
+Operating point of the whole transistor loop not found
+   In the clean-clone CI run at the second fine DAC and the final bias, the ten-cycle transistor run at tt stopped before its first time point: gmin stepping, source stepping and the transient operating point all failed. The fit and alignment runs, which hold no combiner, found theirs. d_cosim sets every output to 0 at its start and first evaluates the logic on the first time step, so at the operating point ring_rst, div_rst and comb_rst were low although the chip reset was high. The ring then ran free into a combiner out of reset, and that has no consistent DC state. Fix: the bench ORs the chip reset into the three outputs that reset high, as the logic's asynchronous reset does while rst is high. The operating point of the whole deck is then found by dynamic gmin stepping in 22 s.
 
-Settling run too short for the 14-bit tracking gains (open)
-   With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the error was still outside 20 ps at the end of the record. Not fixed yet: the run must be longer, or the test must start once the phase has settled.
+Settling run too short for the 14-bit tracking gains
+   With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the model's band went through the two outer fit runs, which put its own lock code 23 LSB from the code that the run started at, and the phase walked to -2.3 ns before the integrator turned it. Fix: the run lasts 320 cycles, and the model's band goes through the fit run nearest the lock code, so the model starts at its own lock code as the transistor run does.
 
 Fine DAC and ring
 -----------------
@@ -206,6 +206,9 @@ Slip seen 15 cycles after a 1.6 % step
 
 Fine search repeating its 64-cycle window
    The search ran the 64-cycle window again whenever it ended two to four counts off, which the one-count quantization of the 32-cycle window makes common, and a cold start at N = 8 took 20.4 µs on the testbench. Fix: the 64-cycle window corrects fine and hands over to the acquisition gear whenever it is at most four counts off.
+
+Preset codes loaded after the ring's release
+   The preset path skipped the bias state, released the ring on the edge after the enable and loaded band and fine one edge later. The fine DAC's references then settled over about 100 ns while the ring ran, and the first tt run on the 14-bit DAC gave 528 ps of dj_600, mostly trend. Fix: every start passes through the 32-cycle bias state with the ring held and loads its first codes there (the presets, or band 16 or the override with fine 8192 for the searches).
 
 Testbench ring frozen between fine codes
    The behavioural ring in the Icarus testbench computed each half period to 1 ps, so a few fine LSB of change rounded away and the loop never moved. Fix: the ring module runs at 1 fs precision.

@@ -610,8 +610,9 @@ def run(folder, ring, schedule, stop, vdd=1.2, temp=27.0, events=(), ring_phase=
 def _align(folder, ring, schedule, target, ring_phase, options):
     # The error moves by about one ring period per cycle of starting phase, and the
     # secant through the last two runs takes out the rest.
+    # A preset start also holds the ring for the logic's 32-cycle bias state
     last_write = max(edge_time(entry[0]) for entry in schedule)
-    stop = last_write + 12 * REF_PERIOD
+    stop = last_write + (32 + 12) * REF_PERIOD
     cpu = 0.0
     history = []
     for attempt in range(6):

@@ -332,8 +332,12 @@ module cayfab_sequencer #(
         div_rst     <= 1'b1;
         loop_closed <= 1'b0;
       end else if (power_up) begin
+        // Every start holds the ring in the bias state with its first codes on the
+        // DACs, so the fine DAC's references have settled when the ring is released.
         preset      <= band_override_en && fine_preset_en;
-        state       <= (band_override_en && fine_preset_en) ? STATE_RESET : STATE_BIAS;
+        state       <= STATE_BIAS;
+        band        <= band_override_en ? band_override : 5'd16;
+        fine_target <= (band_override_en && fine_preset_en) ? fine_preset : FINE_MID;
         timer       <= '0;
         locked      <= 1'b0;
         cal_fail    <= 1'b0;

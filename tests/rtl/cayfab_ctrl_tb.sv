@@ -212,8 +212,14 @@ module cayfab_ctrl_tb;
     req_before = req;
     write_reg(4'h0, 16'd1);
     cycles(1);
-    check("preset start skips the bias state", state === RESET && bias_en === 1'b1
-          && ring_rst === 1'b0);
+    check("preset start holds the ring in the bias state", state === BIAS && bias_en === 1'b1
+          && ring_rst === 1'b1);
+    @(negedge clk_ref); #1;
+    check("preset codes loaded while the ring is held", ring_rst === 1'b1 && band === 5'd20
+          && fine === 14'd5000);
+    wait_state(RESET, 40, taken);
+    check("preset start releases the ring after the bias state", taken >= 29 && taken <= 32
+          && ring_rst === 1'b0 && band === 5'd20 && fine === 14'd5000);
     check("dividers held first", div_rst === 1'b1 && comb_rst === 1'b1);
     cycles(2);
     check("dividers and outputs released", div_rst === 1'b0 && comb_rst === 1'b0);
@@ -280,6 +286,9 @@ module cayfab_ctrl_tb;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
             && bias_en === 1'b1);
+      @(negedge clk_ref); #1;
+      check($sformatf("N=%0d search codes loaded while the ring is held", divide),
+            ring_rst === 1'b1 && band === 5'd16 && fine === 14'd8192);
       wait_state(RESET, 40, taken);
       check($sformatf("N=%0d bias for 32 cycles", divide), taken >= 29 && taken <= 32);
       wait_state(BAND_SEARCH, 8, taken);

@@ -131,10 +131,10 @@ module reset_tb;
     // PRESET PATH AND A STOPPED RING
     write_reg(4'hC, 16'h0020 | 16'd18);
     write_reg(4'hD, 16'h8000 | 16'd8000);
-    start(16'd8); @(posedge clk_ref); #1; reset_in("preset reset", 4'd2);
+    start(16'd8); wait_state(4'd2, 40); #1; reset_in("preset reset", 4'd2);
     write_reg(4'hC, 16'h0020 | 16'd18);
     write_reg(4'hD, 16'h8000 | 16'd8000);
-    start(16'd8); wait_state(4'd7, 20);
+    start(16'd8); wait_state(4'd7, 60);
     ring.dead = 1'b1;
     repeat (20) @(posedge clk_ref);
     reset_in("preset tracking, ring stopped", 4'd7);
