@@ -19,7 +19,7 @@ HEADERS = ("band,f_fine0_mhz,f_fine16383_mhz", "band,f_fine0_mhz,f_fine4095_mhz"
 CORNERS = ("tt", "slow", "fast")
 REF = loop_model.REF_PERIOD
 COLD_STOP = 40e-6
-EVENT_CYCLE = 200              # reference edge of an event in lock, after a preset start
+EVENT_CYCLE = 232              # reference edge of an event in lock after a preset start
 STEP_LIMIT_CYCLES = 10
 BAND_SEARCH, FINE_SEARCH, FAIL = 3, 4, 9
 EXTRA = ["cosim_clock_ctrl_req"] + [f"cosim_clock_ctrl_sel{output}_{bit}"
@@ -253,9 +253,17 @@ def band_override(folder, ring, log):
 
 def preset_lock(folder, ring, name, n_div=8, writes=(), events=(), stop_cycle=None, extra=False):
     band, fine = lock_codes(ring, n_div)
-    schedule = loop_model.preset_start(band, fine, n_div) + list(writes)
+    start = loop_model.preset_start(band, fine, n_div)
+    schedule = start + list(writes)
     stop = edge(stop_cycle or EVENT_CYCLE + 200) + REF / 2
-    result, record = run(folder / name, ring, schedule, stop, events=events, extra=extra)
+    # The model ring runs through the bias state, so its phase at the divider's release
+    # depends on the whole start. It is aimed so that the first divided edge meets its
+    # reference edge, as a preset start near lock would. The writes and events of the
+    # case come later and are left out of the aiming runs.
+    options = dict(vdd=1.2, temp=27.0, events=(), timing=None, steps_per_cycle=8, build=BUILD[0])
+    ring_phase, used = loop_model._align(Path(folder) / name / "align", ring, start, 0.0, 0.5, options)
+    CPU[0] += used
+    result, record = run(folder / name, ring, schedule, stop, events=events, ring_phase=ring_phase, extra=extra)
     return result, record
 
 

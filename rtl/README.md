@@ -64,6 +64,8 @@ A write to any ratio register updates its select at once and toggles `req` one c
 | 8 | recount after a slip | 1 | 0 | 0 | 36 |
 | 9 | calibration failed | 1 | 0 | 0 | until a new start |
 
+Every start holds the ring in the bias state with its first codes on the DACs, so the fine DAC's references have settled when the ring is released. The searches start at band 16 (or the band override) and fine 8192. With band_override and fine_preset both enabled, the preset codes are loaded at the enable, the ring is released after the 32 bias cycles, the divider and the outputs two cycles later, and the tracking gear starts two cycles after that.
+
 `comb_rst` is high from the start until lock is first declared, and goes high again on a rail, a failed calibration, an n_sel write or a relock. A loss of lock by decisions, a slip or a stopped reference leaves the outputs running. On the testbench's behavioural ring (bands 5.5 % of band 0 apart, 2.3e-5 of the frequency a fine LSB) a cold start locks 19.7 µs, 16.6 µs and 18.2 µs after enable at N of 6, 7 and 8 (`make rtl-test`). The lock_time row is judged on the model, not on this testbench.
 
 ### Counting windows
@@ -123,11 +125,11 @@ The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring b
 | Window end across the divider wrap | eight starting phases, tt, N = 8 | locks, band within one of the target's |
 | Unreachable target | tt table at 0.45 times its frequency | cal_fail, state 9, outputs off, never locked |
 | Band override | tt, N = 8 | no band search, band held at the override, the cold-start checks |
-| n_sel write while locked | preset start at N = 8, presets cleared, N = 7 written at cycle 200 | outputs off within two cycles, band search rerun, locked at N = 7 |
+| n_sel write while locked | preset start at N = 8, presets cleared, N = 7 written at cycle 232 | outputs off within two cycles, band search rerun, locked at N = 7 |
 | Ratio write on each output | codes 4, 3, 1 and 0 on outputs 0 to 3 in lock | select taken, one req toggle after each write, select stable half a cycle before req, lock kept |
-| Stopped reference | reference stopped at cycle 200 | ref_lost within 12 cycles, locked cleared |
-| 200 ps step | reference 200 ps late at cycle 200 | lock and tracking gear kept, phase back within 30 ps |
-| 1.6 % frequency step | ring 1.6 % slower at cycle 200 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
+| Stopped reference | reference stopped at cycle 232 | ref_lost within 12 cycles, locked cleared |
+| 200 ps step | reference 200 ps late at cycle 232 | lock and tracking gear kept, phase back within 30 ps |
+| 1.6 % frequency step | ring 1.6 % slower at cycle 232 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
 
 `signoff sim signoff/cayfab.toml logic --corner tt` at commit e51b378 (model) ran 26 cases and 149 checks with no failure in 334 CPU-seconds. On the tables above the cold starts locked 17.6 to 25.6 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench cleared locked after 17 cycles and printed one failure.
 
