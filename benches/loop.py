@@ -59,6 +59,9 @@ LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 # before the first decision of the window.
 SETUP_PERIOD = 5e-9
 FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 3
+# The register writes run on 2 ns edges, so the reset codes reach the DACs for only
+# about 15 ns between the chip reset's release and the preset load.
+WRITE_PERIOD = 2e-9
 
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
@@ -162,12 +165,14 @@ def release(name, node, at, vdd):
 
 
 def reference(edges, vdd, fast=0):
-    # Through 50 ohm with 100 ps edges. The first fast edges are high for half a setup
-    # period, the others for half their period.
+    # Through 50 ohm with 100 ps edges. Each edge is high for half its period, and the
+    # last fast edge for half a setup period.
     points = [(0.0, 0.0)]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
-        fall = edge + SETUP_PERIOD / 2 if index < fast else (edge + following) / 2
+        if index < fast:
+            following = min(following, edge + SETUP_PERIOD)
+        fall = (edge + following) / 2
         points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
     pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
     return (f"vref ref_source 0 pwl({pairs})\n"
@@ -227,7 +232,7 @@ def node_name(signal):
     return f"{name}_{bit}" if name.startswith("sel") else f"{name}{bit}"
 
 
-def logic_block(folder, vdd, edges, schedule):
+def logic_block(folder, vdd, edges, schedule, band, fine):
     (folder / "registers.txt").write_text(register_source(edges, schedule))
     mapping = {signal: f"{node}_d" for signal, node in DIGITAL_INPUTS}
     mapping["rst"] = "rst_d"
@@ -247,9 +252,19 @@ def logic_block(folder, vdd, edges, schedule):
     # point the ring ran free into a combiner out of reset and no solution was found.
     # The outputs that reset high take the chip reset as the logic's asynchronous
     # reset does while rst is high.
+    # The DAC inputs take the preset codes during the chip reset, so the run starts from
+    # the DACs settled at those codes. The chip reaches that state in its 1.28 us bias
+    # state, and the bench's 160 ns hold alone left the ring 0.6 % slow at tt.
     sources = {signal: f"{node_name(signal)}_q" for signal in driven}
     sources.update({signal: f"{signal}_r" for signal in RESET_HIGH})
     reset_gates = "".join(f"areset_{signal} [{signal}_q rst_d] {signal}_r reset_or\n" for signal in RESET_HIGH)
+    reset_gates += "areset_inverse rst_d rst_b reset_not\n"
+    for name, count, code in (("band", 5, band), ("fine", FINE_BITS, fine)):
+        for bit in range(count):
+            node = f"{name}{bit}"
+            sources[f"{name}[{bit}]"] = f"{node}_r"
+            reset_gates += (f"areset_{node} [{node}_q rst_d] {node}_r reset_or\n" if (code >> bit) & 1
+                            else f"areset_{node} [{node}_q rst_b] {node}_r reset_and\n")
     text = f"""aregisters [{register_nodes}] registers
 .model registers d_source input_file="registers.txt"
 asense [{analog_in}] [{digital_in}] sense
@@ -257,6 +272,8 @@ asense [{analog_in}] [{digital_in}] sense
 alogic [{din_list}] [{dout_list}] logic
 .model logic d_cosim simulation="{LOGIC}" delay={LOGIC_DELAY:.3e}
 {reset_gates}.model reset_or d_or rise_delay=1p fall_delay=1p
+.model reset_and d_and rise_delay=1p fall_delay=1p
+.model reset_not d_inverter rise_delay=1p fall_delay=1p
 adrive [{' '.join(sources[signal] for signal in driven)}] [{' '.join(f'{node_name(signal)}_drive' for signal in driven)}] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 aprobe [{' '.join(f'{node_name(signal)}_q' for signal in PROBES)}] [{' '.join(f'{node_name(signal)}_p' for signal in PROBES)}] probe
@@ -377,7 +394,9 @@ def fit_ring(folder, header, netlist, vdd, log):
 def reference_edges(shift, count):
     # Fast edges up to the divider's release, then the 25 MHz reference. Edges
     # from the first divided edge on move by shift, which aims them at the divided clock.
-    edges = [FIRST_REF + index * SETUP_PERIOD for index in range(FAST_EDGES)]
+    edges = [FIRST_REF + index * WRITE_PERIOD for index in range(ENABLE_EDGE + 2)]
+    while len(edges) < FAST_EDGES:
+        edges.append(edges[-1] + SETUP_PERIOD)
     while len(edges) < count:
         index = len(edges)
         edges.append(edges[-1] + REF_PERIOD + (shift if index == ENABLE_EDGE + FIRST_DIVIDED else 0.0))
@@ -413,7 +432,7 @@ xbbpd div ref early vdd 0 bbpd
 {'* COMBINER' if with_combiner else ''}
 {combiner('comb_rst') if with_combiner else ''}
 * LOGIC
-{logic_block(folder, vdd, edges, schedule)}
+{logic_block(folder, vdd, edges, schedule, band, fine)}
 .options method=trap
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
