@@ -144,6 +144,9 @@ Operating point of the whole transistor loop not found
 Settling run too short for the 14-bit tracking gains
    With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the model's band went through the two outer fit runs, which put its own lock code 23 LSB from the code that the run started at, and the phase walked to -2.3 ns before the integrator turned it. Fix: the run lasts 320 cycles, and the model's band goes through the fit run nearest the lock code, so the model starts at its own lock code as the transistor run does.
 
+Ring 0.6 % slow after the 160 ns hold
+   With the preset codes loaded in the bias state, the bench's hold of 32 edges at 200 MHz left the fine DAC's references 160 ns to settle from the reset codes (band 16, fine 8192) to the presets (band 12, fine 6337). In the alignment run of the tt loop bench at commit 710aa86 (schematic) the ring then ran at 5031 to 5039 ps in the 50 ns after its release, about 0.6 % or 370 LSB slow against the fit run at the same codes, and its period was still falling by about 1 ps in 5 ns. The chip holds the ring for 1.28 µs, but that hold would cost about 40 CPU-minutes on the whole loop. Fix: the bench drives the DAC inputs with the preset codes while the chip reset is high, so the operating point has the DACs settled at those codes, and the register writes run on 2 ns edges, so the logic's reset codes reach the DACs for only about 15 ns before the presets load.
+
 Fine DAC and ring
 -----------------
 
