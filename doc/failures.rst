@@ -142,7 +142,7 @@ Operating point of the whole transistor loop not found
    In the clean-clone CI run at the second fine DAC and the final bias, the ten-cycle transistor run at tt stopped before its first time point: gmin stepping, source stepping and the transient operating point all failed. The fit and alignment runs, which hold no combiner, found theirs. d_cosim sets every output to 0 at its start and first evaluates the logic on the first time step, so at the operating point ring_rst, div_rst and comb_rst were low although the chip reset was high. The ring then ran free into a combiner out of reset, and that has no consistent DC state. Fix: the bench ORs the chip reset into the three outputs that reset high, as the logic's asynchronous reset does while rst is high. The operating point of the whole deck is then found by dynamic gmin stepping in 22 s.
 
 Settling run too short for the 14-bit tracking gains
-   With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the model's band went through the two outer fit runs, which put its own lock code 23 LSB from the code that the run started at, and the phase walked to -2.3 ns before the integrator turned it. Fix: the run lasts 320 cycles, and the model's band goes through the fit run nearest the lock code, so the model starts at its own lock code as the transistor run does.
+   With Kp of 3 LSB and an LSB near 16 ppm the tracking gear slews about 2 ps a reference cycle, so the model's 200 ps start took 128 of the 140 cycles to come within 20 ps at tt, and the 32-cycle lock test saw 32 early decisions and -36 ps. At slow the model's band went through the two outer fit runs, which put its own lock code 23 LSB from the code that the run started at, and the phase walked to -2.3 ns before the integrator turned it. Fix: the run lasts 320 cycles, and the model's band goes through the fit run nearest the lock code, so the model starts at its own lock code as the transistor run does. With the fits of the CI run's loop benches, one-off runs of the settling run at commit 0fac399 (model) settled to 20 ps after 2.45 µs at tt, 2.92 µs at slow and 2.25 µs at fast and passed the lock test at each.
 
 Ring 0.6 % slow after the 160 ns hold
    With the preset codes loaded in the bias state, the bench's hold of 32 edges at 200 MHz left the fine DAC's references 160 ns to settle from the reset codes (band 16, fine 8192) to the presets (band 12, fine 6337). In the alignment run of the tt loop bench at commit 710aa86 (schematic) the ring then ran at 5031 to 5039 ps in the 50 ns after its release, about 0.6 % or 370 LSB slow against the fit run at the same codes, and its period was still falling by about 1 ps in 5 ns. The chip holds the ring for 1.28 µs, but that hold would cost about 40 CPU-minutes on the whole loop. Fix: the bench drives the DAC inputs with the preset codes while the chip reset is high, so the operating point has the DACs settled at those codes, and the register writes run on 2 ns edges, so the logic's reset codes reach the DACs for only about 15 ns before the presets load.
