@@ -131,7 +131,7 @@ The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring b
 | 200 ps step | reference 200 ps late at cycle 232 | lock and tracking gear kept, phase back within 30 ps |
 | 1.6 % frequency step | ring 1.6 % slower at cycle 232 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
 
-`signoff sim signoff/cayfab.toml logic --corner tt` at commit e51b378 (model) ran 26 cases and 149 checks with no failure in 334 CPU-seconds. On the tables above the cold starts locked 17.6 to 25.6 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench cleared locked after 17 cycles and printed one failure.
+`signoff sim signoff/cayfab.toml logic --corner tt` at commit 77e464a (model) ran 26 cases and 150 checks with no failure in 302 CPU-seconds. On the tables above the cold starts locked 17.6 to 25.6 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench cleared locked after 17 cycles and printed one failure.
 
 ## Loop design values
 
