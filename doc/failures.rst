@@ -147,6 +147,9 @@ Settling run too short for the 14-bit tracking gains
 Ring 0.6 % slow after the 160 ns hold
    With the preset codes loaded in the bias state, the bench's hold of 32 edges at 200 MHz left the fine DAC's references 160 ns to settle from the reset codes (band 16, fine 8192) to the presets (band 12, fine 6337). In the alignment run of the tt loop bench at commit 710aa86 (schematic) the ring then ran at 5031 to 5039 ps in the 50 ns after its release, about 0.6 % or 370 LSB slow against the fit run at the same codes, and its period was still falling by about 1 ps in 5 ns. The chip holds the ring for 1.28 µs, but that hold would cost about 40 CPU-minutes on the whole loop. Fix: the bench drives the DAC inputs with the preset codes while the chip reset is high, so the operating point has the DACs settled at those codes, and the register writes run on 2 ns edges, so the logic's reset codes reach the DACs for only about 15 ns before the presets load.
 
+Settling comparison on the transistor core over the CPU limit (open)
+   The settle_agreement row needs a 200 ps step in the tracking gear on the transistor loop core. We timed a 20 ns slice of that core (oscillator with the interpolator bias and 15 fF phase loads, divider, detector, reference buffer and the logic through d_cosim with its port buffers) with the ring and divider running, 206 to 226 ns after the start of the loop bench's preset path, in one-off runs at commit 0fac399 on the CI run's netlists (schematic). It took 44.8 s at tt, 39.4 s at slow and 43.9 s at fast, about 2 CPU-seconds a simulated ns, on a machine shared with other runs. On the model the step settles to 20 ps after 2.2 to 2.9 µs, so a transistor run that covers it would take about 100 CPU-minutes against the 60-minute limit a run. Not built: the tracking gear would have to settle in under about 1.5 µs, or the run be split at a saved state, which ngspice cannot do with d_cosim.
+
 Fine DAC and ring
 -----------------
 
