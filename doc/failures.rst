@@ -136,7 +136,7 @@ Fitted lock code misses the loop's own (open)
    The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. Not fixed yet: the fit should see the whole loop's supply load.
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
-   About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out.
+   About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out. With the 160 ns hold of the preset path the ten-cycle run at tt (commit 0fac399) took 3906 s, over the 60-minute limit a run, and the whole bench 86 minutes.
 
 Operating point of the whole transistor loop not found
    In the clean-clone CI run at the second fine DAC and the final bias, the ten-cycle transistor run at tt stopped before its first time point: gmin stepping, source stepping and the transient operating point all failed. The fit and alignment runs, which hold no combiner, found theirs. d_cosim sets every output to 0 at its start and first evaluates the logic on the first time step, so at the operating point ring_rst, div_rst and comb_rst were low although the chip reset was high. The ring then ran free into a combiner out of reset, and that has no consistent DC state. Fix: the bench ORs the chip reset into the three outputs that reset high, as the logic's asynchronous reset does while rst is high. The operating point of the whole deck is then found by dynamic gmin stepping in 22 s.
@@ -149,6 +149,9 @@ Ring 0.6 % slow after the 160 ns hold
 
 Settling comparison on the transistor core over the CPU limit (open)
    The settle_agreement row needs a 200 ps step in the tracking gear on the transistor loop core. We timed a 20 ns slice of that core (oscillator with the interpolator bias and 15 fF phase loads, divider, detector, reference buffer and the logic through d_cosim with its port buffers) with the ring and divider running, 206 to 226 ns after the start of the loop bench's preset path, in one-off runs at commit 0fac399 on the CI run's netlists (schematic). It took 44.8 s at tt, 39.4 s at slow and 43.9 s at fast, about 2 CPU-seconds a simulated ns, on a machine shared with other runs. On the model the step settles to 20 ps after 2.2 to 2.9 µs, so a transistor run that covers it would take about 100 CPU-minutes against the 60-minute limit a run. Not built: the tracking gear would have to settle in under about 1.5 µs, or the run be split at a saved state, which ngspice cannot do with d_cosim.
+
+Transistor run starts 99 ps early and 8 LSB off (open)
+   In the tt loop-bench run at commit 0fac399 (schematic) the ten-cycle run started from settled DACs: the trend of the TIE was 2.1 ps and the code-change steps 2.5 ps. Its first decision, however, saw -99 ps against the -12 ps aimed at, and the ring ran at 200.017 MHz, 8.1 LSB above the loop's own lock code (6328.9 against the preset 6337). All ten decisions were early, the phase walked from -99 to -139 ps, and the sign test failed because it needs decisions of both kinds. The alignment run and the third fit run leave the combiner out, and its phase buffers load the interpolators and, through them, the ring. Not fixed yet: the alignment run and the fit run at the predicted code must carry the combiner, which adds about 10 CPU-minutes to the bench.
 
 Fine DAC and ring
 -----------------
