@@ -63,6 +63,10 @@ FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 3
 # about 15 ns between the chip reset's release and the preset load.
 WRITE_PERIOD = 2e-9
 
+# The ten-cycle run took 44 to 57 CPU-minutes at about 1,060 transistors (first landing)
+# and 65 at tt with the 14-bit fine DAC, so a loop over this count is not started.
+TRANSISTOR_BUDGET = 1100
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
 PERIOD_TOLERANCE = 1e-12
@@ -493,6 +497,49 @@ def aim(align):
     return shift
 
 
+def subcircuits(paths):
+    # Device lines of every subcircuit, with continuation lines joined
+    cells = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+            cells[match.group(1).lower()] = [line.split() for line in match.group(2).splitlines()
+                                             if line.strip() and line.strip()[0] in "xXmM"]
+    return cells
+
+
+def instance_cell(fields):
+    # An instance line ends its node list at the cell name, before any parameter
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[-1].lower() if names else ""
+
+
+def transistor_count(deck, paths):
+    cells = subcircuits(paths)
+    memo = {}
+
+    def count(cell):
+        if cell in KIT_DEVICES:
+            return 1
+        if cell not in cells:
+            return 0
+        if cell not in memo:
+            memo[cell] = sum(count(instance_cell(fields)) for fields in cells[cell])
+        return memo[cell]
+
+    lines = re.sub(r"\n\+", " ", deck).splitlines()
+    return sum(count(instance_cell(line.split())) for line in lines if line[:1] in "xX")
+
+
+def check_budget(folder, netlist, deck, log):
+    paths = [netlist, folder / "kit_cells.sp"] + re.findall(r"^\.include (\S+)", parent_includes(netlist), re.MULTILINE)
+    count = transistor_count(deck, paths)
+    log(f"budget: the whole transistor loop has {count} transistors, the ten-cycle run is allowed {TRANSISTOR_BUDGET}")
+    if count > TRANSISTOR_BUDGET:
+        raise BenchError(f"the whole transistor loop has {count} transistors, over the {TRANSISTOR_BUDGET} "
+                         f"that keep the ten-cycle run under 60 CPU-minutes, so the run is not started")
+
+
 def transistor_run(folder, header, netlist, fit, fine, shift, vdd, log):
     edges = reference_edges(shift, ENABLE_EDGE + FIRST_DIVIDED + TRANSISTOR_CYCLES + 2)
     aligned = edges[ENABLE_EDGE + FIRST_DIVIDED]
@@ -667,11 +714,14 @@ def main():
         notes.flush()
 
     fit = fit_ring(folder, header, netlist, vdd, log)
-    align = align_run(folder, header, netlist, fit, vdd, log)
     fine = fit["fine"]
+    settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
+    edges = reference_edges(0.0, ENABLE_EDGE + FIRST_DIVIDED + TRANSISTOR_CYCLES + 2)
+    check_budget(folder, netlist, transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges,
+                                                  edges[-1], "transistor"), log)
+    align = align_run(folder, header, netlist, fit, vdd, log)
     shift = aim(align)
     log(f"aim: reference edges from the first divided edge on moved by {shift * 1e9:.3f} ns")
-    settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
     transistor = transistor_run(folder, header, netlist, fit, fine, shift, vdd, log)
 
     locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
