@@ -82,19 +82,12 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 set comma = ","
-echo 'band,f_fine0_mhz,f_fine16383_mhz' > tuning.csv
-
 * BAND SWEEP
 * Each band end runs on its own from the held ring with its code settled in the operating
 * point, because a full-scale step inside a run rings through the fine DAC's references for
-* tens of ns. The ring's bias settles near exponentially after release, so three periods that
-* still converge are extrapolated (Aitken) and the correction must stay under 2 %. Otherwise
-* the last two must agree to 0.2 %.
+* tens of ns. The post script judges the periods that start 10 ns or more after the release
+* and after the first two, so the record holds at least three more, at 100 steps a period.
 let guess = 12n
-let f0 = vector(32)*0
-let f1 = vector(32)*0
-let failures = 0
-let k = 0
 let b = 0
 alterparam tstep = 1u
 alterparam tback = 2u
@@ -105,62 +98,33 @@ while b < 32
 
     * the top code runs at least a tenth faster at every band, so its window is shorter
     let span = guess*(1 - 0.1*side)
-    let tstop = 0.3n + 7.3*span
-    let tmax = span/50
+    let tstop = 10.3n + 4.3*span
+    if tstop < 0.3n + 6.2*span
+      let tstop = 0.3n + 6.2*span
+    end
+    let tmax = span/100
     alterparam band = $&b
     alterparam code_a = $&code
     alterparam code_b = $&code
     alterparam code_c = $&code
     reset
     tran 10p $&tstop 0 $&tmax
+    wrdata end_{$&b}_{$&code}.txt v(d0) v(d45) v(d90) v(d135) v(d180) v(d225) v(d270) v(d315)
 
-    let e1 = -1
-    let e2 = -1
-    let e3 = -1
-    let e4 = -1
-    meas tran e1 when v(d0)=0.6 rise=4 > /dev/null
-    meas tran e2 when v(d0)=0.6 rise=5 > /dev/null
-    meas tran e3 when v(d0)=0.6 rise=6 > /dev/null
-    meas tran e4 when v(d0)=0.6 rise=7 > /dev/null
-    let fmhz = 0
-    if e1 > 0
-      if e4 > e3
-        let p1 = e2 - e1
-        let p2 = e3 - e2
-        let p3 = e4 - e3
-        let period = (p2 + p3)/2
-        let spread = abs(p3 - p2)
-        if (p3 - p2)*(p2 - p1) > 0
-          if abs(p3 - p2) < abs(p2 - p1)
-            let period = p3 - (p3 - p2)^2/((p3 - p2) - (p2 - p1))
-            let spread = abs(period - p3)/10
-          end
-        end
-        if spread > p3*2e-3
-          echo not settled at fine $&code: band $&b
-          let failures = failures + 1
-        else
-          let fmhz = 1e-6/period
-        end
-      end
-    end
-    if fmhz = 0
-      echo measurement failed: band $&b fine $&code
-      let failures = failures + 1
-    end
+    * the next band's window follows this one's fine-0 period
     if side = 0
-      let f0[b] = fmhz
-      if fmhz > 1
-        let guess = 1e-6/fmhz
+      let e1 = -1
+      let e2 = -1
+      meas tran e1 when v(d0)=0.6 rise=3 > /dev/null
+      meas tran e2 when v(d0)=0.6 rise=4 > /dev/null
+      if e1 > 0
+        if e2 > e1
+          let guess = e2 - e1
+        end
       end
-    else
-      let f1[b] = fmhz
     end
     let side = side + 1
   end
-  let flow = f0[b]
-  let fhigh = f1[b]
-  echo $&b$comma$&flow$comma$&fhigh >> tuning.csv
   let b = b + 1
 end
 
@@ -168,6 +132,7 @@ end
 * Band 16, each code pair held in one run and stepped by two LSB up at tstep and back at
 * tback in the next. The post script compares the ring edges of the two runs. The first pair
 * crosses the coarse boundary at 8192, the second changes fine[5:0] only.
+let k = 0
 alterparam band = 16
 alterparam tstep = 15n
 alterparam tback = 45n
@@ -200,24 +165,6 @@ while k < 4
   let k = k + 1
 end
 
-* OVERLAP OF ADJACENT BANDS
-* A failed run leaves the figures out, so the check fails rather than passing on stale values.
-if failures > 0
-  echo sweep had $&failures failed or unsettled runs, no figures
-else
-  let overlap = vector(31)
-  let b = 0
-  while b < 31
-    let overlap[b] = (f1[b] - f0[b+1])/(f1[b] - f0[b])*100
-    let b = b + 1
-  end
-  let flow = vecmin(f0)
-  let fhigh = vecmax(f1)
-  let worst = vecmin(overlap)
-  echo f_low_mhz = $&flow
-  echo f_high_mhz = $&fhigh
-  echo overlap_pct = $&worst
-end
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -9,6 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 FINE_CODES = 16383
+FINE_ENDS = (0, FINE_CODES)
+BANDS = 32
+PHASES = 8
+RELEASE_AT = 0.25e-9
+SETTLE_AFTER = 10e-9         # the bias still recovers from the release
+SKIP_PERIODS = 2
+MIN_PERIODS = 3
+SETTLE_TOLERANCE = 2e-3
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
 # Drift at fixed codes over temperature and supply from the drift bench (schematic): the
 # worst of six mismatch samples at slow for a ring that runs fast, and the fast corner's own
@@ -20,6 +28,59 @@ STEP_AT = 15e-9
 BACK_AT = 45e-9
 SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
 THRESHOLD = 0.6
+
+
+# BAND ENDS
+
+def settled_period(edges_by_phase, release=RELEASE_AT):
+    # Single edges scatter with the time step, so the periods of all phases are averaged
+    # cycle by cycle, and a straight line through them must not move by more than the
+    # tolerance across the record.
+    periods = []
+    for edges in edges_by_phase:
+        edges = np.asarray(edges, dtype=float)
+        judged = np.arange(edges.size - 1) >= SKIP_PERIODS
+        judged &= edges[:-1] >= release + SETTLE_AFTER
+        periods.append(np.diff(edges)[judged])
+    count = min(row.size for row in periods)
+    if count < MIN_PERIODS:
+        raise measure.MeasureError(f"{count} settled periods in the record, "
+                                   f"{MIN_PERIODS} needed")
+    cycle = np.mean([row[:count] for row in periods], axis=0)
+    slope = np.polyfit(np.arange(count), cycle, 1)[0]
+    mean = cycle.mean()
+    return mean, slope * (count - 1) / mean
+
+
+def band_end(folder, band, code):
+    table = np.loadtxt(folder / f"end_{band}_{code}.txt", skiprows=1, ndmin=2)
+    if table.shape[1] != PHASES + 1:
+        raise measure.MeasureError(f"band {band} fine {code}: {table.shape[1] - 1} phases")
+    edges = [measure.edge_times(table[:, 0], table[:, 1 + phase], THRESHOLD)
+             for phase in range(PHASES)]
+    period, change = settled_period(edges)
+    if abs(change) > SETTLE_TOLERANCE:
+        raise measure.MeasureError(f"band {band} fine {code}: period still moving by "
+                                   f"{change * 100:.3f} % across the record")
+    return 1 / period
+
+
+def sweep(folder):
+    """Frequency at both fine ends of every band, 0 where a band end failed."""
+    frequency = np.zeros((BANDS, 2))
+    failures = 0
+    for band in range(BANDS):
+        for side, code in enumerate(FINE_ENDS):
+            try:
+                frequency[band, side] = band_end(folder, band, code)
+            except (measure.MeasureError, OSError, ValueError) as error:
+                print(f"ring_post: {error}", file=sys.stderr)
+                failures += 1
+    lines = ["band,f_fine0_mhz,f_fine16383_mhz"]
+    lines += [f"{band},{low / 1e6:.6f},{high / 1e6:.6f}"
+              for band, (low, high) in enumerate(frequency)]
+    (folder / "tuning.csv").write_text("\n".join(lines) + "\n")
+    return frequency, failures
 
 
 def tuning(folder):
@@ -80,10 +141,12 @@ def step(held, moved):
     return max(settle), glitch, noise, slope
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def overlap(low, high):
+    return ((high[:-1] - low[1:]) / (high[:-1] - low[:-1])).min() * 100
+
+
+def band_figures(folder):
     low, high = tuning(folder)
-    failed = False
 
     # Share of the fine range at mid code, from the held run at band 16
     held = edges(folder, "carry_held.txt")
@@ -91,11 +154,29 @@ def main():
     mid_share = (held_f - low[16]) / (high[16] - low[16])
 
     lsb = ((high - low) / FINE_CODES / low).max()
+    print(f"f_low_mhz = {low.min() / 1e6:.3f}")
+    print(f"f_high_mhz = {high.max() / 1e6:.3f}")
+    print(f"overlap_pct = {overlap(low, high):.2f}")
     print(f"fine_mid_share = {mid_share:.4f}")
     print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
     print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
     print(f"reach_margin_pct = {reach(low, high, mid_share):.3f}")
     print(f"lsb_ppm = {lsb * 1e6:.2f}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    failed = False
+
+    # A band end that failed leaves out every band figure, so their rows fail rather than
+    # pass on the other 63.
+    _, failures = sweep(folder)
+    print(f"band_end_failures = {failures}")
+    if failures == 0:
+        try:
+            band_figures(folder)
+        except (measure.MeasureError, OSError, ValueError) as error:
+            print(f"ring_post: {error}", file=sys.stderr)
 
     # Fine steps, across the coarse boundary and inside a middle part
     settles, glitches = [], []

@@ -101,3 +101,106 @@ def test_step_fails_on_a_short_record():
     held = ring_edges(5e-9, 4)
     with pytest.raises(measure.MeasureError):
         ring_post.step(held, held)
+
+
+# BAND ENDS
+
+def record_length(period):
+    # As the deck sizes each band end's run
+    return max(10.3e-9 + 4.3 * period, 0.3e-9 + 6.2 * period)
+
+
+def phase_edges(period, scatter=0.0, drift=0.0, seed=1, length=None):
+    # Eight phases from the release, every period lengthened by drift a cycle, white scatter
+    # on the edges
+    random = np.random.default_rng(seed)
+    length = record_length(period) if length is None else length
+    cycles = np.arange(int(length / period))
+    ideal = period * cycles + drift * period * cycles * (cycles - 1) / 2
+    return [ring_post.RELEASE_AT + (phase + 0.5) * period / 8 + ideal
+            + scatter * period * random.standard_normal(cycles.size) for phase in range(8)]
+
+
+@pytest.mark.parametrize("period", [2e-9, 5e-9, 12e-9])
+def test_settled_noisy_record_passes(period):
+    # Edge scatter of 0.05 % of a period, about what 50 steps a period leave on single edges
+    for seed in range(20):
+        edges = phase_edges(period, scatter=5e-4, seed=seed)
+        found, change = ring_post.settled_period(edges)
+        assert found == pytest.approx(period, rel=5e-4)
+        assert abs(change) < ring_post.SETTLE_TOLERANCE
+
+
+@pytest.mark.parametrize("period", [2e-9, 5e-9, 12e-9])
+def test_drifting_record_fails(period):
+    # 0.15 % longer every cycle, at least 0.3 % across the judged periods
+    edges = phase_edges(period, scatter=2e-4, drift=1.5e-3)
+    _, change = ring_post.settled_period(edges)
+    assert change > ring_post.SETTLE_TOLERANCE
+
+
+def settling_edges(period, tau, start_share=0.07):
+    # Frequency start_share high at the release, falling with time constant tau, as the
+    # bias recovers; eight phases read from one phase integral
+    time = ring_post.RELEASE_AT + np.linspace(0, record_length(period), 200000)
+    elapsed = time - ring_post.RELEASE_AT
+    cycles = (elapsed + start_share * tau * (1 - np.exp(-elapsed / tau))) / period
+    edges = []
+    for phase in range(8):
+        crossings = np.arange(0, cycles[-1]) + (phase + 0.5) / 8
+        edges.append(np.interp(crossings[crossings < cycles[-1]], cycles, time))
+    return edges
+
+
+@pytest.mark.parametrize("period", [2.5e-9, 5e-9, 11e-9])
+def test_release_transient_is_skipped(period):
+    # A time constant near the ring's 2.5 ns
+    found, change = ring_post.settled_period(settling_edges(period, 2.5e-9))
+    assert found == pytest.approx(period, rel=1e-3)
+    assert abs(change) < ring_post.SETTLE_TOLERANCE
+
+
+def test_slow_release_transient_fails():
+    found, change = ring_post.settled_period(settling_edges(5e-9, 10e-9))
+    assert abs(change) > ring_post.SETTLE_TOLERANCE
+
+
+def test_band_end_needs_enough_periods():
+    edges = phase_edges(5e-9, length=20e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_post.settled_period(edges)
+
+
+def write_end(folder, band, code, period, drift=0.0):
+    # Sine phases from the release whose period grows by drift a cycle, 100 points a period
+    length = ring_post.RELEASE_AT + record_length(period)
+    time = np.linspace(0, length, int(length / period * 100))
+    cycles = np.clip(time - ring_post.RELEASE_AT, 0, None) / period
+    phase = cycles - drift * cycles * (cycles - 1) / 2
+    columns = [0.6 + 0.6 * np.sin(2 * np.pi * (phase - k / 8)) for k in range(8)]
+    table = np.column_stack([time] + columns)
+    np.savetxt(folder / f"end_{band}_{code}.txt", table, header="time " + " ".join(
+        f"v(d{45 * k})" for k in range(8)), comments="")
+
+
+def test_band_end_reads_the_phases(tmp_path):
+    write_end(tmp_path, 4, 0, 5e-9)
+    assert ring_post.band_end(tmp_path, 4, 0) == pytest.approx(200e6, rel=1e-4)
+
+
+def test_band_end_fails_while_moving(tmp_path):
+    write_end(tmp_path, 4, 16383, 5e-9, drift=2e-3)
+    with pytest.raises(measure.MeasureError):
+        ring_post.band_end(tmp_path, 4, 16383)
+
+
+def test_sweep_marks_a_failed_end(tmp_path):
+    for band in range(32):
+        write_end(tmp_path, band, 0, 10e-9 / 1.05 ** band)
+        write_end(tmp_path, band, 16383, 8e-9 / 1.05 ** band, drift=3e-3 if band == 9 else 0)
+    frequency, failures = ring_post.sweep(tmp_path)
+    assert failures == 1
+    assert frequency[9, 1] == 0
+    assert frequency[9, 0] == pytest.approx(1.05 ** 9 * 100e6, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        ring_post.tuning(tmp_path)
