@@ -85,8 +85,8 @@ set comma = ","
 * BAND SWEEP
 * Each band end runs on its own from the held ring with its code settled in the operating
 * point, because a full-scale step inside a run rings through the fine DAC's references for
-* tens of ns. The post script judges the periods that start 10 ns or more after the release
-* and after the first two, so the record holds at least three more, at 100 steps a period.
+* tens of ns. The post script judges the edges from 14 ns or 2.2 periods after the release,
+* whichever is later, so the record holds three periods more, at 100 steps a period.
 let guess = 12n
 let b = 0
 alterparam tstep = 1u
@@ -98,9 +98,9 @@ while b < 32
 
     * the top code runs at least a tenth faster at every band, so its window is shorter
     let span = guess*(1 - 0.1*side)
-    let tstop = 10.3n + 4.3*span
-    if tstop < 0.3n + 6.2*span
-      let tstop = 0.3n + 6.2*span
+    let tstop = 14.3n + 3*span
+    if tstop < 0.3n + 5.2*span
+      let tstop = 0.3n + 5.2*span
     end
     let tmax = span/100
     alterparam band = $&b

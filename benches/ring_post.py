@@ -13,9 +13,9 @@ FINE_ENDS = (0, FINE_CODES)
 BANDS = 32
 PHASES = 8
 RELEASE_AT = 0.25e-9
-SETTLE_AFTER = 10e-9         # the bias still recovers from the release
-SKIP_PERIODS = 2
-MIN_PERIODS = 3
+SETTLE_AFTER = 14e-9         # the bias recovers from the release with about 3 ns
+SKIP_PERIODS = 2.2           # and takes longer at the lowest bands
+MIN_PERIODS = 2.2
 SETTLE_TOLERANCE = 2e-3
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
 # Drift at fixed codes over temperature and supply from the drift bench (schematic): the
@@ -33,23 +33,33 @@ THRESHOLD = 0.6
 # BAND ENDS
 
 def settled_period(edges_by_phase, release=RELEASE_AT):
-    # Single edges scatter with the time step, so the periods of all phases are averaged
-    # cycle by cycle, and a straight line through them must not move by more than the
-    # tolerance across the record.
-    periods = []
-    for edges in edges_by_phase:
+    # Single edges scatter with the time step, so the cycle count of every phase is fitted
+    # together against time, with an offset a phase, a frequency and a frequency slope. The
+    # slope across the judged record must stay within the tolerance.
+    rough = np.median(np.concatenate([np.diff(edges) for edges in edges_by_phase]))
+    begin = release + max(SETTLE_AFTER, SKIP_PERIODS * rough)
+    rows, cycles = [], []
+    for phase, edges in enumerate(edges_by_phase):
         edges = np.asarray(edges, dtype=float)
-        judged = np.arange(edges.size - 1) >= SKIP_PERIODS
-        judged &= edges[:-1] >= release + SETTLE_AFTER
-        periods.append(np.diff(edges)[judged])
-    count = min(row.size for row in periods)
-    if count < MIN_PERIODS:
-        raise measure.MeasureError(f"{count} settled periods in the record, "
+        edges = edges[edges >= begin]
+        if edges.size < 2:
+            raise measure.MeasureError(f"phase {phase} has {edges.size} edges after "
+                                       f"{begin * 1e9:.1f} ns")
+        rows.append(np.column_stack([np.full(edges.size, phase), edges]))
+        cycles.append(np.arange(edges.size, dtype=float))
+    rows, cycles = np.concatenate(rows), np.concatenate(cycles)
+    width = rows[:, 1].max() - rows[:, 1].min()
+    if width < MIN_PERIODS * rough:
+        raise measure.MeasureError(f"{width / rough:.2f} settled periods in the record, "
                                    f"{MIN_PERIODS} needed")
-    cycle = np.mean([row[:count] for row in periods], axis=0)
-    slope = np.polyfit(np.arange(count), cycle, 1)[0]
-    mean = cycle.mean()
-    return mean, slope * (count - 1) / mean
+
+    middle = rows[:, 1].min() + width / 2
+    time = (rows[:, 1] - middle) / width
+    offsets = (rows[:, :1] == np.arange(len(edges_by_phase))).astype(float)
+    design = np.column_stack([offsets, time, time**2])
+    solution = np.linalg.lstsq(design, cycles, rcond=None)[0]
+    frequency, bend = solution[-2] / width, solution[-1] / width
+    return 1 / frequency, -2 * bend / frequency
 
 
 def band_end(folder, band, code):

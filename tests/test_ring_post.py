@@ -107,7 +107,7 @@ def test_step_fails_on_a_short_record():
 
 def record_length(period):
     # As the deck sizes each band end's run
-    return max(10.3e-9 + 4.3 * period, 0.3e-9 + 6.2 * period)
+    return max(14.3e-9 + 3 * period, 0.3e-9 + 5.2 * period)
 
 
 def phase_edges(period, scatter=0.0, drift=0.0, seed=1, length=None):
@@ -115,17 +115,18 @@ def phase_edges(period, scatter=0.0, drift=0.0, seed=1, length=None):
     # on the edges
     random = np.random.default_rng(seed)
     length = record_length(period) if length is None else length
-    cycles = np.arange(int(length / period))
+    cycles = np.arange(int(length / period) + 1)
     ideal = period * cycles + drift * period * cycles * (cycles - 1) / 2
-    return [ring_post.RELEASE_AT + (phase + 0.5) * period / 8 + ideal
-            + scatter * period * random.standard_normal(cycles.size) for phase in range(8)]
+    edges = [ring_post.RELEASE_AT + (phase + 0.5) * period / 8 + ideal
+             + scatter * period * random.standard_normal(cycles.size) for phase in range(8)]
+    return [row[row <= length] for row in edges]
 
 
 @pytest.mark.parametrize("period", [2e-9, 5e-9, 12e-9])
 def test_settled_noisy_record_passes(period):
-    # Edge scatter of 0.05 % of a period, about what 50 steps a period leave on single edges
+    # Edge scatter of 0.02 % of a period, near what 100 steps a period leave on single edges
     for seed in range(20):
-        edges = phase_edges(period, scatter=5e-4, seed=seed)
+        edges = phase_edges(period, scatter=2e-4, seed=seed)
         found, change = ring_post.settled_period(edges)
         assert found == pytest.approx(period, rel=5e-4)
         assert abs(change) < ring_post.SETTLE_TOLERANCE
@@ -142,7 +143,8 @@ def test_drifting_record_fails(period):
 def settling_edges(period, tau, start_share=0.07):
     # Frequency start_share high at the release, falling with time constant tau, as the
     # bias recovers; eight phases read from one phase integral
-    time = ring_post.RELEASE_AT + np.linspace(0, record_length(period), 200000)
+    time = ring_post.RELEASE_AT + np.linspace(0, record_length(period) - ring_post.RELEASE_AT,
+                                              200000)
     elapsed = time - ring_post.RELEASE_AT
     cycles = (elapsed + start_share * tau * (1 - np.exp(-elapsed / tau))) / period
     edges = []
@@ -173,7 +175,7 @@ def test_band_end_needs_enough_periods():
 
 def write_end(folder, band, code, period, drift=0.0):
     # Sine phases from the release whose period grows by drift a cycle, 100 points a period
-    length = ring_post.RELEASE_AT + record_length(period)
+    length = record_length(period)
     time = np.linspace(0, length, int(length / period * 100))
     cycles = np.clip(time - ring_post.RELEASE_AT, 0, None) / period
     phase = cycles - drift * cycles * (cycles - 1) / 2
