@@ -115,7 +115,7 @@ def phase_edges(period, scatter=0.0, drift=0.0, seed=1, length=None):
     # on the edges
     random = np.random.default_rng(seed)
     length = record_length(period) if length is None else length
-    cycles = np.arange(int(length / period) + 1)
+    cycles = np.arange(int(length / period) + 3)
     ideal = period * cycles + drift * period * cycles * (cycles - 1) / 2
     edges = [ring_post.RELEASE_AT + (phase + 0.5) * period / 8 + ideal
              + scatter * period * random.standard_normal(cycles.size) for phase in range(8)]
