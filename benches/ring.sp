@@ -85,8 +85,8 @@ set comma = ","
 * BAND SWEEP
 * Each band end runs on its own from the held ring with its code settled in the operating
 * point, because a full-scale step inside a run rings through the fine DAC's references for
-* tens of ns. The post script judges the edges from 14 ns or 2.2 periods after the release,
-* whichever is later, so the record holds three periods more, at 100 steps a period.
+* tens of ns. The post script judges the last 2.5 periods, which must start 14 ns or 2.2
+* periods after the release, so the record runs three periods past that, at 100 steps a period.
 let guess = 12n
 let b = 0
 alterparam tstep = 1u

@@ -13,9 +13,10 @@ FINE_ENDS = (0, FINE_CODES)
 BANDS = 32
 PHASES = 8
 RELEASE_AT = 0.25e-9
-SETTLE_AFTER = 14e-9         # the bias recovers from the release with about 3 ns
+SETTLE_AFTER = 14e-9         # the bias recovers from the release with 3 to 7 ns
 SKIP_PERIODS = 2.2           # and takes longer at the lowest bands
-MIN_PERIODS = 2.2
+JUDGED_PERIODS = 2.5         # at the end of the record
+MIN_PERIODS = 2
 SETTLE_TOLERANCE = 2e-3
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
 # Drift at fixed codes over temperature and supply from the drift bench (schematic): the
@@ -34,10 +35,12 @@ THRESHOLD = 0.6
 
 def settled_period(edges_by_phase, release=RELEASE_AT):
     # Single edges scatter with the time step, so the cycle count of every phase is fitted
-    # together against time, with an offset a phase, a frequency and a frequency slope. The
-    # slope across the judged record must stay within the tolerance.
+    # together against time over the last periods, with an offset a phase, a frequency and
+    # a frequency slope. The slope across them must stay within the tolerance.
     rough = np.median(np.concatenate([np.diff(edges) for edges in edges_by_phase]))
-    begin = release + max(SETTLE_AFTER, SKIP_PERIODS * rough)
+    end = max(np.max(edges) for edges in edges_by_phase)
+    begin = max(release + SETTLE_AFTER, release + SKIP_PERIODS * rough,
+                end - JUDGED_PERIODS * rough)
     rows, cycles = [], []
     for phase, edges in enumerate(edges_by_phase):
         edges = np.asarray(edges, dtype=float)

@@ -162,6 +162,14 @@ def test_release_transient_is_skipped(period):
     assert abs(change) < ring_post.SETTLE_TOLERANCE
 
 
+def test_slower_release_judged_on_the_last_periods():
+    # A time constant of 4 ns, as at the slow corner, leaves 0.2 % at 14 ns
+    period = 5e-9
+    found, change = ring_post.settled_period(settling_edges(period, 4e-9))
+    assert found == pytest.approx(period, rel=5e-4)
+    assert abs(change) < ring_post.SETTLE_TOLERANCE
+
+
 def test_slow_release_transient_fails():
     found, change = ring_post.settled_period(settling_edges(5e-9, 10e-9))
     assert abs(change) > ring_post.SETTLE_TOLERANCE
