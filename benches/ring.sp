@@ -89,6 +89,7 @@ set comma = ","
 * periods after the release, so the record runs three periods past that, at 100 steps a period.
 let guess = 12n
 let b = 0
+let k = 0
 alterparam tstep = 1u
 alterparam tback = 2u
 while b < 32
@@ -132,7 +133,6 @@ end
 * Band 16, each code pair held in one run and stepped by two LSB up at tstep and back at
 * tback in the next. The post script compares the ring edges of the two runs. The first pair
 * crosses the coarse boundary at 8192, the second changes fine[5:0] only.
-let k = 0
 alterparam band = 16
 alterparam tstep = 15n
 alterparam tback = 45n
