@@ -160,21 +160,20 @@ def overlap(low, high):
 
 def band_figures(folder):
     low, high = tuning(folder)
+    lsb = ((high - low) / FINE_CODES / low).max()
+    print(f"f_low_mhz = {low.min() / 1e6:.3f}")
+    print(f"f_high_mhz = {high.max() / 1e6:.3f}")
+    print(f"overlap_pct = {overlap(low, high):.2f}")
+    print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
+    print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
+    print(f"lsb_ppm = {lsb * 1e6:.2f}")
 
     # Share of the fine range at mid code, from the held run at band 16
     held = edges(folder, "carry_held.txt")
     held_f = 1 / np.diff(held[held > STEP_AT])[-4:].mean()
     mid_share = (held_f - low[16]) / (high[16] - low[16])
-
-    lsb = ((high - low) / FINE_CODES / low).max()
-    print(f"f_low_mhz = {low.min() / 1e6:.3f}")
-    print(f"f_high_mhz = {high.max() / 1e6:.3f}")
-    print(f"overlap_pct = {overlap(low, high):.2f}")
     print(f"fine_mid_share = {mid_share:.4f}")
-    print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
-    print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
     print(f"reach_margin_pct = {reach(low, high, mid_share):.3f}")
-    print(f"lsb_ppm = {lsb * 1e6:.2f}")
 
 
 def main():
@@ -197,7 +196,7 @@ def main():
         try:
             settle, glitch, noise, slope = step(edges(folder, f"{name}_held.txt"),
                                                 edges(folder, f"{name}_moved.txt"))
-        except measure.MeasureError as error:
+        except (measure.MeasureError, OSError, ValueError) as error:
             print(f"ring_post: {name}: {error}", file=sys.stderr)
             failed = True
             continue
