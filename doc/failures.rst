@@ -195,11 +195,14 @@ Lock code 32 LSB off from a straight line through two fine codes
 Settled band ends failed the ring bench's settling test
    In the clean-clone CI run 1 or 2 of the 64 band ends a corner failed the 0.2 % test (tt band 0 at fine 0, slow bands 5 and 9 at 16383, fast bands 1 and 20 at fine 0), so the bench printed no band figure. The test compared two single periods of d0, or an extrapolation from three, and at 50 steps a period single edges scatter with the time step. In one-off runs of the bench's netlist (schematic, tt, band 0 at fine 0 held for 265 ns) the settled periods of d0 scattered by 656 ppm rms at 50 steps a period, 359 ppm when averaged over the eight phases, and 44 ppm at 200 steps, while the mean moved by 300 ppm between 50 and 200 steps. Fix: the post script fits the cycle count of all eight phases against time, with an offset for each phase, a frequency and a frequency slope, and fails a band end whose period moves by more than 0.2 % across the judged record. The run takes 100 steps a period.
 
-Ring still settling 10 ns after its release
-   The bias recovers from the release with a time constant near 3 ns, longer at the lowest bands. In the same one-off runs, judging from 12 ns after the release moved the period by up to 539 ppm from that of a record of 45 ns or more and left slopes of up to 0.34 % across three periods (band 16 at fine 0, band 30 at fine 0), while judging from 14 ns, or 2.2 periods where that is later, stayed within 284 ppm with slopes of at most 0.14 %. Fix: the bench judges from 14 ns or 2.2 periods after the release, whichever is later, and each band end's run stops three periods after that.
+Ring still settling 14 ns after its release
+   The bias recovers from the release with a time constant near 3 ns at tt and 4 to 7 ns at slow, longer at the lowest bands. In the one-off runs above, judging from 12 ns after the release moved the period by up to 539 ppm from that of a record of 45 ns or more and left slopes of up to 0.34 % across three periods (tt, band 16 and band 30 at fine 0), and judging from 14 ns stayed within 284 ppm. The first run of the shortened bench at slow still found slopes of up to 0.23 % from 14 ns (band 8 at 16383, where the period was 0.15 % short at 14 ns and 0.05 % short at 20 ns). Fix: the post script judges the last 2.5 periods of each run, which start at least 14 ns or 2.2 periods after the release, and each band end's run stops three periods after that point.
 
 Ring bench CPU near the limit of a run
    The bench took 55.5, 48.9 and 58.2 CPU-minutes at tt, slow and fast. Each of its 64 band-end runs held 7.3 periods at 50 steps a period, and each starts from an operating point that needs dynamic gmin stepping (6 to 15 CPU-seconds, about 10 CPU-minutes a corner), which neither a node set on the bias and fine DAC references, KLU, noopiter, rshunt nor other gmin and source stepping settings removed. Fix: the band-end runs stop three periods after the judged start, at 100 steps a period. The operating points and the 14 ns of settling in every run are still about half of the bench's CPU.
+
+Step runs skipped after the band sweep
+   The first run of the shortened bench at tt and slow wrote no step records. Its counter for the step runs was set after the band sweep, so it lived in the last transient's plot, and the next analysis hid it. Fix: the counter is set before the first analysis, in the constant plot, and the post script prints the band figures without the step records, which only the reach and step figures need.
 
 Logic sequencer
 ---------------
