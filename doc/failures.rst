@@ -198,8 +198,8 @@ Settled band ends failed the ring bench's settling test
 Ring still settling 14 ns after its release
    The bias recovers from the release with a time constant near 3 ns at tt and 4 to 7 ns at slow, longer at the lowest bands. In the one-off runs above, judging from 12 ns after the release moved the period by up to 539 ppm from that of a record of 45 ns or more and left slopes of up to 0.34 % across three periods (tt, band 16 and band 30 at fine 0), and judging from 14 ns stayed within 284 ppm. The first run of the shortened bench at slow still found slopes of up to 0.23 % from 14 ns (band 8 at 16383, where the period was 0.15 % short at 14 ns and 0.05 % short at 20 ns). Fix: the post script judges the last 2.5 periods of each run, which start at least 14 ns or 2.2 periods after the release, and each band end's run stops three periods after that point.
 
-Ring bench CPU near the limit of a run
-   The bench took 55.5, 48.9 and 58.2 CPU-minutes at tt, slow and fast. Each of its 64 band-end runs held 7.3 periods at 50 steps a period, and each starts from an operating point that needs dynamic gmin stepping (6 to 15 CPU-seconds, about 10 CPU-minutes a corner), which neither a node set on the bias and fine DAC references, KLU, noopiter, rshunt nor other gmin and source stepping settings removed. Fix: the band-end runs stop three periods after the judged start, at 100 steps a period. The operating points and the 14 ns of settling in every run are still about half of the bench's CPU.
+Ring bench CPU near the limit of a run (open)
+   The bench took 55.5, 48.9 and 58.2 CPU-minutes at tt, slow and fast. Each of its 64 band-end runs held 7.3 periods at 50 steps a period, and each starts from an operating point that needs dynamic gmin stepping (6 to 15 CPU-seconds, about 10 CPU-minutes a corner), which neither a node set on the bias and fine DAC references, KLU, noopiter, rshunt nor other gmin and source stepping settings removed. The band-end runs now stop three periods after the judged start, at 100 steps a period, but this did not cut the CPU. The shortened bench took 55.6 CPU-minutes at tt with the eight cores fully loaded by other runs, and its band sweep alone 36.3 CPU-minutes at slow with about half of them loaded. The operating points and the 14 ns of settling in every run are about half of it. Not fixed: the next cut needs operating points that converge without gmin stepping (the fine DAC's router nodes) or a ring that starts near its running bias.
 
 Step runs skipped after the band sweep
    The first run of the shortened bench at tt and slow wrote no step records. Its counter for the step runs was set after the band sweep, so it lived in the last transient's plot, and the next analysis hid it. Fix: the counter is set before the first analysis, in the constant plot, and the post script prints the band figures without the step records, which only the reach and step figures need.
