@@ -9,6 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 FINE_CODES = 16383
+FINE_ENDS = (0, FINE_CODES)
+BANDS = 32
+PHASES = 8
+RELEASE_AT = 0.25e-9
+SETTLE_AFTER = 14e-9         # the bias recovers from the release with 3 to 7 ns
+SKIP_PERIODS = 2.2           # and takes longer at the lowest bands
+JUDGED_PERIODS = 2.5         # at the end of the record
+MIN_PERIODS = 2
+SETTLE_TOLERANCE = 2e-3
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
 # Drift at fixed codes over temperature and supply from the drift bench (schematic): the
 # worst of six mismatch samples at slow for a ring that runs fast, and the fast corner's own
@@ -20,6 +29,71 @@ STEP_AT = 15e-9
 BACK_AT = 45e-9
 SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
 THRESHOLD = 0.6
+
+
+# BAND ENDS
+
+def settled_period(edges_by_phase, release=RELEASE_AT):
+    # Single edges scatter with the time step, so the cycle count of every phase is fitted
+    # together against time over the last periods, with an offset a phase, a frequency and
+    # a frequency slope. The slope across them must stay within the tolerance.
+    rough = np.median(np.concatenate([np.diff(edges) for edges in edges_by_phase]))
+    end = max(np.max(edges) for edges in edges_by_phase)
+    begin = max(release + SETTLE_AFTER, release + SKIP_PERIODS * rough,
+                end - JUDGED_PERIODS * rough)
+    rows, cycles = [], []
+    for phase, edges in enumerate(edges_by_phase):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[edges >= begin]
+        if edges.size < 2:
+            raise measure.MeasureError(f"phase {phase} has {edges.size} edges after "
+                                       f"{begin * 1e9:.1f} ns")
+        rows.append(np.column_stack([np.full(edges.size, phase), edges]))
+        cycles.append(np.arange(edges.size, dtype=float))
+    rows, cycles = np.concatenate(rows), np.concatenate(cycles)
+    width = rows[:, 1].max() - rows[:, 1].min()
+    if width < MIN_PERIODS * rough:
+        raise measure.MeasureError(f"{width / rough:.2f} settled periods in the record, "
+                                   f"{MIN_PERIODS} needed")
+
+    middle = rows[:, 1].min() + width / 2
+    time = (rows[:, 1] - middle) / width
+    offsets = (rows[:, :1] == np.arange(len(edges_by_phase))).astype(float)
+    design = np.column_stack([offsets, time, time**2])
+    solution = np.linalg.lstsq(design, cycles, rcond=None)[0]
+    frequency, bend = solution[-2] / width, solution[-1] / width
+    return 1 / frequency, -2 * bend / frequency
+
+
+def band_end(folder, band, code):
+    table = np.loadtxt(folder / f"end_{band}_{code}.txt", skiprows=1, ndmin=2)
+    if table.shape[1] != PHASES + 1:
+        raise measure.MeasureError(f"band {band} fine {code}: {table.shape[1] - 1} phases")
+    edges = [measure.edge_times(table[:, 0], table[:, 1 + phase], THRESHOLD)
+             for phase in range(PHASES)]
+    period, change = settled_period(edges)
+    if abs(change) > SETTLE_TOLERANCE:
+        raise measure.MeasureError(f"band {band} fine {code}: period still moving by "
+                                   f"{change * 100:.3f} % across the record")
+    return 1 / period
+
+
+def sweep(folder):
+    """Frequency at both fine ends of every band, 0 where a band end failed."""
+    frequency = np.zeros((BANDS, 2))
+    failures = 0
+    for band in range(BANDS):
+        for side, code in enumerate(FINE_ENDS):
+            try:
+                frequency[band, side] = band_end(folder, band, code)
+            except (measure.MeasureError, OSError, ValueError) as error:
+                print(f"ring_post: {error}", file=sys.stderr)
+                failures += 1
+    lines = ["band,f_fine0_mhz,f_fine16383_mhz"]
+    lines += [f"{band},{low / 1e6:.6f},{high / 1e6:.6f}"
+              for band, (low, high) in enumerate(frequency)]
+    (folder / "tuning.csv").write_text("\n".join(lines) + "\n")
+    return frequency, failures
 
 
 def tuning(folder):
@@ -80,22 +154,41 @@ def step(held, moved):
     return max(settle), glitch, noise, slope
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def overlap(low, high):
+    return ((high[:-1] - low[1:]) / (high[:-1] - low[:-1])).min() * 100
+
+
+def band_figures(folder):
     low, high = tuning(folder)
-    failed = False
+    lsb = ((high - low) / FINE_CODES / low).max()
+    print(f"f_low_mhz = {low.min() / 1e6:.3f}")
+    print(f"f_high_mhz = {high.max() / 1e6:.3f}")
+    print(f"overlap_pct = {overlap(low, high):.2f}")
+    print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
+    print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
+    print(f"lsb_ppm = {lsb * 1e6:.2f}")
 
     # Share of the fine range at mid code, from the held run at band 16
     held = edges(folder, "carry_held.txt")
     held_f = 1 / np.diff(held[held > STEP_AT])[-4:].mean()
     mid_share = (held_f - low[16]) / (high[16] - low[16])
-
-    lsb = ((high - low) / FINE_CODES / low).max()
     print(f"fine_mid_share = {mid_share:.4f}")
-    print(f"fine_span_min_pct = {((high / low - 1) * 100).min():.3f}")
-    print(f"fine_span_max_pct = {((high / low - 1) * 100).max():.3f}")
     print(f"reach_margin_pct = {reach(low, high, mid_share):.3f}")
-    print(f"lsb_ppm = {lsb * 1e6:.2f}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    failed = False
+
+    # A band end that failed leaves out every band figure, so their rows fail rather than
+    # pass on the other 63.
+    _, failures = sweep(folder)
+    print(f"band_end_failures = {failures}")
+    if failures == 0:
+        try:
+            band_figures(folder)
+        except (measure.MeasureError, OSError, ValueError) as error:
+            print(f"ring_post: {error}", file=sys.stderr)
 
     # Fine steps, across the coarse boundary and inside a middle part
     settles, glitches = [], []
@@ -103,7 +196,7 @@ def main():
         try:
             settle, glitch, noise, slope = step(edges(folder, f"{name}_held.txt"),
                                                 edges(folder, f"{name}_moved.txt"))
-        except measure.MeasureError as error:
+        except (measure.MeasureError, OSError, ValueError) as error:
             print(f"ring_post: {name}: {error}", file=sys.stderr)
             failed = True
             continue
