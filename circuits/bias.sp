@@ -28,17 +28,15 @@ xm4 nb pb vdd vdd sg13_lv_pmos w=12u l=2u
 xm5 iref pb vdd vdd sg13_lv_pmos w=12u l=2u  $ 1:1 copy of the core current
 
 * START-UP
-* A half-size copy of the core current into rdet holds sd near vdd in operation. Below about
-* a third of the normal current sd falls, st rises and the kick device drives nb up directly.
-* The kick goes into nb rather than pb, because at the slow cold corner a pull on pb alone
-* left the core stuck at a few uA up to a 0.77 V supply.
+* A half-size copy of the core current into rdet holds sd near vdd in operation. Below about a
+* third of the normal current sd falls, st goes to a full-swing high and the kick device pulls
+* pb low. The old detector on nb let st sag to about 0.4 V at the slow cold corner, which left
+* the core stuck at a few uA with the kick half on up to a 0.77 V supply.
 xdet sd pb vdd vdd sg13_lv_pmos w=6u l=2u  $ half of m3, long like it
 xrdet sd vss vss rhigh w=1u l=147u b=0  $ 200 kOhm, trips near 6 uA of core current at 1.14 V
 xsp1 sx enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsp2 st sd sx vdd sg13_lv_pmos w=0.5u l=0.13u
 xsn1 st sd vss vss sg13_lv_nmos w=0.3u l=0.13u
 xsn2 st enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ no kick while disabled
-xkbp kickb st vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xkbn kickb st vss vss sg13_lv_nmos w=0.3u l=0.13u
-xkick nb kickb vdd vdd sg13_lv_pmos w=2u l=0.5u  $ several uA at 0.6 V cold, past rp's share
+xkick pb st vss vss sg13_lv_nmos w=0.3u l=0.5u  $ small, so a stuck st only adds current
 .ends

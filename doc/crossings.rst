@@ -47,11 +47,11 @@ Only the drift bench has been run at the crossings so far, once each, with ``sig
      - Band 0, band 31
      - CPU
    * - slow_cold
-     - failed: the operating point of the oscillator was not found (gmin and source stepping failed)
-     - no figure
-     - no figure
-     - no figure
-     - 
+     - ran, after the bias start-up was mended (below)
+     - 180.8 MHz
+     - 10.4 % (10.4, 0.0)
+     - 12.9 %, 3.8 %
+     - 713 s
    * - fast_hot_low
      - ran
      - 292.6 MHz
@@ -71,4 +71,4 @@ Only the drift bench has been run at the crossings so far, once each, with ``sig
      - 11.0 %, 4.1 %
      - 893 s
 
-The same failure at slow and cold stopped the model bench's fit run at the slow corner's process and supply with -40 °C in the CI run. Both are on the pending list. The 21 % at slow with fast passives is the largest drift seen at any corner. It comes with the bias resistors (rsil and rhigh) at their other extreme against slow transistors, and no run has yet separated the two. The ring bench's reach_margin does not allow for it.
+At commit a404490 the run at slow_cold failed: the oscillator's operating point was not found at band 0 and -40 °C (gmin and source stepping failed). The same failure stopped the model bench's fit run at the slow corner's process and supply with -40 °C in the CI run. The cause was a fold in the bias start-up, and the slow_cold row above comes from the mended bias (``signoff sim crossings/crossings.toml drift --corner slow_cold``, schematic, with no stepping failure in any of its 33 operating points). The drift bench at tt on the same bias gave 5.70 % (735 s), as before the change. The 21 % at slow with fast passives is the largest drift seen at any corner. It comes with the bias resistors (rsil and rhigh) at their other extreme against slow transistors, and no run has yet separated the two. The ring bench's reach_margin does not allow for it.

@@ -225,6 +225,9 @@ Bias current rose 3 % per 60 mV of supply
 Drift at the slow and fast corners stays near 10 % (open)
    For the same reference current the ring's own rise with temperature depends on the process and on its current, and its supply slope changes sign between the slow and the fast corner. A bias whose shape is the same at every corner can only split the difference, so the slow corner ends high when hot and the fast corner high when cold. Not fixed: a ring whose frequency at a fixed current moves less with temperature would remove most of it.
 
+Oscillator's operating point not found at slow and cold
+   At ss, 1.14 V and -40 °C the drift bench's run at band 0 failed its operating point after gmin stepping, source stepping and the transient start, with NaN on every node. The bias alone solves there, and so do the DACs and the ring behind a fixed current. A DC sweep of the bias at slow and cold showed a fold: the start-up sensed nb, and its weak pull-up let st sag to about 0.4 V once nb reached 0.35 V, so from 0.58 to 0.77 V of supply the core also rested at a few µA with the kick half on, and a continuation from zero had to jump across it. Fix: a half-size copy of the core current into 200 kΩ of rhigh senses the core, and st stays at a full-swing high until the core carries about a third of its normal current. The sweep now rises smoothly from 0.5 V, and the normal operating point moves by less than 0.1 mV. Two other detectors that we tried (a kick into nb, a kick driven straight from the copy) removed most of the fold too, but each still failed gmin stepping at one or two of the 18 corner, supply and band points, while this one solved at all of them without stepping failures.
+
 Noise budget
 ------------
 
