@@ -5,6 +5,7 @@ xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ holds the PMOS gates at vdd while disabled
 xclear nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xirefoff iref enb vss vss sg13_lv_nmos w=0.3u l=1u  $ holds the DAC references off while disabled
 
 * BETA MULTIPLIER
 * The current is the sum of a beta-multiplier part, which rsil's +3100 ppm/K turns down as the
