@@ -228,6 +228,9 @@ Drift at the slow and fast corners stays near 10 % (open)
 Oscillator's operating point not found at slow and cold
    At ss, 1.14 V and -40 °C the drift bench's run at band 0 failed its operating point after gmin stepping, source stepping and the transient start, with NaN on every node. The bias alone solves there, and so do the DACs and the ring behind a fixed current. A DC sweep of the bias at slow and cold showed a fold: the start-up sensed nb, and its weak pull-up let st sag to about 0.4 V once nb reached 0.35 V, so from 0.58 to 0.77 V of supply the core also rested at a few µA with the kick half on, and a continuation from zero had to jump across it. Fix: a half-size copy of the core current into 200 kΩ of rhigh senses the core, and st stays at a full-swing high until the core carries about a third of its normal current. The sweep now rises smoothly from 0.5 V, and the normal operating point moves by less than 0.1 mV. Two other detectors that we tried (a kick into nb, a kick driven straight from the copy) removed most of the fold too, but each still failed gmin stepping at one or two of the 18 corner, supply and band points, while this one solved at all of them without stepping failures.
 
+Disabled oscillator's operating point at slow and cold
+   With en low at ss, 1.14 V and -40 °C no current flows in the DACs or the ring, and iref was held only by the leakage of the band DAC's diode. The operating point of an enable-step deck failed outright on the mended start-up. Fix: an NMOS clamp holds iref at vss while the bias is disabled. The deck now solves through ngspice's transient start (gmin and source stepping still fail there), and after enable nb is within 1 % of its final value in about 3 ns. While enabled, the clamp's leakage moves iref by 63 µV at ff, 1.14 V and 125 °C.
+
 Noise budget
 ------------
 
