@@ -3,7 +3,7 @@ CONFIG := signoff/cayfab.toml
 BUILD := build
 CORNER ?= tt
 
-.PHONY: crossings dac all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
+.PHONY: phase-noise crossings dac all deps logic model test rtl-test unit ring phases ratio divider reset loop plots signoff check clean noise model-bench logic-bench drift cold-start
 
 all: logic model
 
@@ -63,6 +63,9 @@ loop: deps logic model
 plots: deps
 	$(PYTHON) plots/ring_tuning.py plots/ring_tuning.png "title=schematic, $(BUILD)/signoff/cayfab" \
 	  $(foreach corner,tt slow fast,$(corner)=$(BUILD)/signoff/cayfab/spec/ring/$(corner)/tuning.csv)
+	$(MAKE) phase-noise
+
+phase-noise: deps
 	$(PYTHON) model/noise_budget.py --corner tt --folder $(BUILD)/noise/tt
 	$(PYTHON) plots/phase_noise.py $(BUILD)/noise/tt/noise_budget.json plots/phase_noise.png
 

@@ -3,8 +3,6 @@ import argparse
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 import tomllib
@@ -15,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
@@ -48,11 +47,11 @@ JITTER_STOP = 12.5e6
 # group is local to one ring node. A common group reaches every node at once through the
 # bias node named last.
 GROUPS = (
-    ("starving", "ring", r"xs[pn]", None),
+    ("starving", "ring", r"xr?s[pn]", None),
     ("input", "ring", r"xi[pn]", None),
     ("cross-coupling", "ring", r"xx[pn]", None),
-    ("ring NMOS bias", "ring", r"xnleg|xndiode", "vbn"),
-    ("ring PMOS bias", "ring", r"xdiode|xcopy", "ictl"),
+    ("ring NMOS bias", "ring", r"xr?nleg|xr?ndiode", "vbn"),
+    ("ring PMOS bias", "ring", r"xr?diode|xr?copy", "ictl"),
     ("reset and buffers", "ring", r"", None),
     ("fine DAC", "dac_fine", r"", "ictl"),
     ("band DAC", "dac_band", r"", "ictl"),
@@ -69,26 +68,15 @@ class NoiseBudgetError(Exception):
 
 # RUNNING NGSPICE
 
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def ngspice(folder, name, text):
-    """Run one deck in folder, return its CPU seconds; raise on any ngspice error."""
-    deck = folder / f"{name}.cir"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"^\s*(Error|error):|aborted|Too many iterations", log_text, re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise NoiseBudgetError(f"ngspice failed on {deck}, see {name}.log")
+    """Run one deck with the loop bench's runner, return its CPU seconds; raise on any ngspice error."""
+    try:
+        cpu = loop.ngspice(folder, name, text)
+    except loop.BenchError as error:
+        raise NoiseBudgetError(str(error)) from error
+    # .noise reports a failed operating point only in its log
+    if "Too many iterations" in (folder / f"{name}.log").read_text(errors="replace"):
+        raise NoiseBudgetError(f"ngspice failed on {folder / name}.cir, see {name}.log")
     return cpu
 
 
@@ -207,15 +195,22 @@ def fine_width(cells):
     return sum(1 for port in cells[owner][0] if re.fullmatch(r"fine\d+", port))
 
 
-def parent_includes(netlist):
+def parent_paths(netlist):
     # Levels above the leaf cells are not in the sign-off netlist, so they come from circuits/
-    listed = set(subcircuits(Path(netlist).read_text()))
-    paths = []
-    for path in sorted((ROOT / "circuits").glob("*.sp")):
-        names = set(subcircuits(path.read_text()))
-        if names and not names & listed:
-            paths.append(path)
-    return paths
+    return [Path(path) for path in re.findall(r"^\.include\s+(\S+)", loop.parent_includes(netlist), re.MULTILINE)]
+
+
+def setup(folder, header, netlist):
+    """Run folder with its .spiceinit, and the cells of the netlist and its parents with the probe copies."""
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    loop.spiceinit(folder)
+    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_paths(netlist)))
+    probes = folder / "probes.sp"
+    probes.write_text(probe_copies(cells))
+    cells.update(subcircuits(probes.read_text()))
+    return folder, header, netlist, cells, probes
 
 
 # DECKS
@@ -259,8 +254,7 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
 
 
 def _preamble(title, header, netlist, probes):
-    includes = "".join(f".include {path}\n" for path in [header, netlist] + parent_includes(netlist))
-    return f"{title}\n{includes}.include {probes}\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n{loop.parent_includes(netlist)}.include {probes}\n"
 
 
 def kick_schedule(period, count=KICK_COUNT, seed=KICK_SEED, start_cycle=KICK_START):
@@ -501,11 +495,6 @@ def isf_from_shifts(shifts, period, charges):
     return -2 * np.pi * np.asarray(shifts) / period / np.asarray(charges)
 
 
-def isf_from_shifts(shifts, period, charge):
-    """Phase advance per unit charge (rad/C), which is Gamma(x)/q_max."""
-    return -2 * np.pi * np.asarray(shifts) / period / charge
-
-
 # PHASE NOISE
 
 def split_spectra(sensitivity, spectra, transfer=None, nodes=len(RING_NODES)):
@@ -650,14 +639,7 @@ def _cpu_note(log, name, cpu):
 def choose_band(folder, header, netlist, vdd, fine, target=OUTPUT_HZ, log=print):
     """Band whose frequency at this fine code is nearest the target, from two short runs at
     bands 8 and 24 and a straight line between them. Returns (band, cpu seconds)."""
-    folder = Path(folder).resolve()
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    cells = subcircuits(Path(netlist).read_text() + "".join(
-        path.read_text() for path in parent_includes(netlist)))
-    probes = folder / "probes.sp"
-    probes.write_text(probe_copies(cells))
+    folder, header, netlist, cells, probes = setup(folder, header, netlist)
     frequencies = {}
     cpu = 0.0
     for band in (8, 24):
@@ -691,15 +673,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
     Returns a dict that save() writes as JSON, with f0_hz, the kick phases and sensitivity,
     frequency_hz, L(f) by group (groups_ssb) and in total (total_ssb, both linear 1/Hz),
     l_1mhz_dbc, corner_hz, rj_200_ps, dominant group, and cpu_s."""
-    folder = Path(folder).resolve()
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    cells = subcircuits(Path(netlist).read_text() + "".join(
-        path.read_text() for path in parent_includes(netlist)))
-    probes = folder / "probes.sp"
-    probes.write_text(probe_copies(cells))
-    cells.update(subcircuits(probes.read_text()))
+    folder, header, netlist, cells, probes = setup(folder, header, netlist)
     cpu = {}
 
     # PLANNING RUN
@@ -746,6 +720,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
     paths = device_types(cells, top)
     frequency = None
     per_group = {}
+    per_device = {}
     kinds = {}
     for k in range(len(forced)):
         values = read_raw(folder / f"noise{k}.raw")
@@ -758,6 +733,7 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
             group, kind = group_of(path, paths)
             kinds[group] = kind
             per_group.setdefault(group, np.zeros((len(forced), frequency.size)))[k] += density ** 2
+            per_device.setdefault(path, (group, np.zeros((len(forced), frequency.size))))[1][k] += density ** 2
 
     order_of = np.argsort(phases)
     measured = {
@@ -769,6 +745,8 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
         "group_spectra": {group: spectra[order_of].tolist() for group, spectra in per_group.items()},
         "cpu_s": cpu,
     }
+    measured["device_rj_ps"] = device_ranking(sensitivity, frequency, per_device, kinds, transfer,
+                                              1 / period, bandwidth, order)
 
     # TUNING CHECK
     # A common source's path is checked against the ring's own slope: the frequency moved by a
@@ -787,6 +765,18 @@ def run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2,
         log(f"tuning: {measured['tuning_measured_rad_per_s_a']:.3e} rad/s/A measured, "
             f"{measured['tuning_predicted_rad_per_s_a']:.3e} rad/s/A from kicks and bias points")
     return analyse(measured, bandwidth, order)
+
+
+def device_ranking(sensitivity, frequency, per_device, kinds, transfer, f0, bandwidth, order, count=30):
+    """rj of each device alone (ps), the largest count of them, as [path, group, rj]."""
+    ranking = []
+    for path, (group, spectra) in per_device.items():
+        node = kinds.get(group)
+        numerator = split_spectra(sensitivity, spectra, None if node is None else transfer[node])
+        ssb = np.maximum(numerator / (2 * np.pi * frequency) ** 2 / 2, 1e-300)
+        ranking.append([path, group, float(1e12 * rj_seconds(frequency, ssb, f0, bandwidth, order))])
+    ranking.sort(key=lambda item: -item[2])
+    return ranking[:count]
 
 
 def analyse(measured, bandwidth=1e6, order=2):
@@ -904,7 +894,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     folder, header, netlist = folder.resolve(), Path(header).resolve(), netlist.resolve()
 
-    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_includes(netlist)))
+    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_paths(netlist)))
     fine = args.fine if args.fine is not None else 2 ** (fine_width(cells) - 1)
     search_cpu = 0.0
     try:
@@ -927,7 +917,9 @@ def main(argv=None):
     levels = {group: 10 * np.log10(np.exp(np.interp(np.log(1e6), frequency, np.log(values))))
               for group, values in result["groups_ssb"].items()}
     for group, level in sorted(levels.items(), key=lambda item: -item[1]):
-        print(f"  {group:18s} L(1 MHz) {level:7.1f} dBc/Hz")
+        print(f"  {group:18s} L(1 MHz) {level:7.1f} dBc/Hz, rj alone {result['rj_by_group_ps'][group]:6.2f} ps")
+    for path, group, value in result.get("device_rj_ps", [])[:15]:
+        print(f"  {path:34s} {group:18s} rj alone {value:6.2f} ps")
     print(f"model estimate from the schematic, {args.corner}, bandwidth {args.bandwidth / 1e6:g} MHz, order {args.order}")
     print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")

@@ -246,6 +246,24 @@ def test_groups_follow_the_leaf_cell():
     assert nb.group_of("xosc.xring.xspa1", paths) == ("starving", None)
     assert nb.group_of("xosc.xring.xnleg", paths) == ("ring NMOS bias", "vbn")
     assert nb.group_of("xosc.xfine.xref", paths) == ("fine DAC", "ictl")
+    assert nb.group_of("xosc.xring.xrdiode", paths) == ("ring PMOS bias", "ictl")
+    assert nb.group_of("xosc.xring.xrndiode", paths) == ("ring NMOS bias", "vbn")
+    assert nb.group_of("xosc.xring.xrsna1", paths) == ("starving", None)
+    assert nb.group_of("xosc.xring.xrstp", paths) == ("reset and buffers", None)
+
+
+def test_device_ranking_orders_and_scales():
+    frequency = np.geomspace(1e3, 1e8, 26)
+    sensitivity = np.full(4, 1e12)
+    flicker = 1e-20 * 1e6 / frequency
+    per_device = {"xosc.xring.xspa1": ("starving", np.tile(flicker, (4, 1))),
+                  "xosc.xring.xdiode": ("ring PMOS bias", np.tile(4 * flicker, (4, 1)))}
+    kinds = {"starving": None, "ring PMOS bias": "ictl"}
+    transfer = {"ictl": np.ones(4)}
+    ranking = nb.device_ranking(sensitivity, frequency, per_device, kinds, transfer, 2e8, 1e6, 2)
+    assert [path for path, _, _ in ranking] == ["xosc.xring.xdiode", "xosc.xring.xspa1"]
+    # common source: 8 nodes in amplitude against 8 in power, and 4 times the density
+    assert ranking[0][2] / ranking[1][2] == pytest.approx(np.sqrt(8 * 4), rel=0.05)
 
 
 # FILES
