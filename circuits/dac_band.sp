@@ -2,10 +2,10 @@
 
 * REFERENCE
 * Every sink is built from the same 0.5/2 um finger, so one band step is 1/18 of band 0 (5.6 %).
-xdiode iref iref vss vss sg13_lv_nmos w=10.5u l=2u ng=21  $ long L for matching and low flicker
+xdiode iref iref vss vss sg13_lv_nmos w=42u l=2u ng=84  $ 84 fingers at four core currents, for flicker
 
 * BAND 0 CURRENT
-* I0 is 18/21 of iref, which places band 0 below 140 MHz at the hot slow corner.
+* I0 is 18/84 of iref (18/21 of the core current), which places band 0 below 140 MHz at the hot slow corner.
 xbase nbase iref vss vss sg13_lv_nmos w=18u l=2u ng=18  $ 18 fingers, one band step is one finger
 xbaseon ictl vdd nbase vss sg13_lv_nmos w=4u l=0.13u  $ always on, matches the switched legs
 
