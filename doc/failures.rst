@@ -256,13 +256,16 @@ Phase noise set by the current references (open)
    At tt the ring reaches -84.8 dBc/Hz at 1 MHz with a 1/f³ corner of 15 MHz and 105 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
 
 Bias flicker after the first budget, second attempt (open)
-   On the circuits with the mended start-up the budget gave 111.2 ps at tt (band 10), of which the bias alone gave 99.8 ps. Its PMOS diode m3 (12/2 µm) gave 70.1 ps alone, m4 45.6 ps, m1 (1/2 µm) 33.5 ps and the rsil resistor r1 (0.5 µm wide) 29.2 ps. Fix: the beta multiplier's transistors have 16 times the gate area at the same W/L, r1 has 16 times and rp four times the area, and four copies of the core current feed a band DAC diode of 84 fingers at the old density. The figure fell to 61.5 ps at tt. Not met: the bias still gives 40.3 ps and the ring's PMOS diode 34.5 ps.
+   On the circuits with the mended start-up the budget gave 111.2 ps at tt (band 10), of which the bias alone gave 99.8 ps. Its PMOS diode m3 (12/2 µm) gave 70.1 ps alone, m4 45.6 ps, m1 (1/2 µm) 33.5 ps and the rsil resistor r1 (0.5 µm wide) 29.2 ps. Fix: the beta multiplier's transistors have four times the gate area at the same W/L, r1 has 16 times and rp four times the area, and four copies of the core current feed a band DAC diode of 84 fingers at the old density. The budget gave 85.8 ps at tt (band 13, 205.5 MHz). Not met: the bias still gives 74.5 ps and the ring's PMOS diode 31.9 ps.
+
+Bias start-up of several µs with 16 times the gate area (tried, not kept)
+   With 16 times the gate area in the beta multiplier the budget gave 57.8 ps at tt, but 3 µs after enable iref was still at 0.3665 V against its operating point of 0.3714 V at tt, and at slow and cold the start-up detector had already released the kick 1 µs after enable. The core regenerates from a third of its current through a large gate charge. Fix: four times the area, which settles within 1 µs at tt and at slow and cold.
 
 Degenerated ring mirrors changed the ring (tried, not kept)
    With 1 kΩ of rsil under every starving device and matching resistors under the ring's diodes, the budget gave 35.4 ps at tt, but its tuning check fell from 1.03 to 0.75, band 0 at fine 0 rose from 87.0 to 108.0 MHz at tt, band 31 at the slow corner fell from 286.3 to 249.5 MHz and the supply slope at band 16 roughly doubled. The ring stays without degeneration.
 
 Drift at band 0 grew with the larger bias devices (open)
-   With the long bias devices the drift bench at tt gave 3.3 % at band 16 instead of 5.7 %, 1.6 % at band 31 instead of 4.7 %, but 6.8 % at band 0 instead of 3.9 %, with band 0 5.9 % slow at -40 °C and 6.8 % fast at 125 °C. The longer m1, m2, m3 and m4 change the temperature slope of the core current. Not fixed: rp's share has to be set again for the new devices, and slow and fast have not been run.
+   With the kept bias the drift bench at tt gave 2.4 % at band 16 instead of 5.7 % and 2.6 % at band 31 instead of 4.7 %, but 6.1 % at band 0 instead of 3.9 %, with band 0 3.9 % slow at -40 °C and 6.1 % fast at 125 °C. The longer m1, m2, m3 and m4 change the temperature slope of the core current. Not fixed: rp's share has to be set again for the new devices, and the drift bench has not been run at slow and fast on them.
 
 Model
 -----
