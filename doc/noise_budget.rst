@@ -43,10 +43,14 @@ Checks
 - Reading the same kick run from edges 1.2 cycles after each kick rather than 1.5 changed Γ by 0.6 % rms and Γ_dc by 1.3 %. From 1.0 cycle the changes were 1.5 % and 4.7 %.
 - A kick run with the time step limited to 1/100 of a period saved a third of the CPU time, but its Γ differed from the 1/200 run by 28 % rms, so the finer step stays.
 - On the circuits before the 14-bit fine DAC, kicks of 1 fC at tt gave the same Γ_rms within 0.5 % and the same L(1 MHz) and rj within 0.4 %, so 2 fC is small enough. Point by point the two sets of Γ differ by 8 % rms, and Γ_dc, a small difference of large numbers, by 18 %.
+- The budget runs ngspice through the loop bench's ``spiceinit``, runner and parent includes, and the band search and the budget share one set-up. After that change the tt run at band 10 on the circuits before the second attempt printed the same figures to the last digit as before it (111.180 ps, L(1 MHz) of -84.18 dBc/Hz, tuning ratio 1.017).
 - The tuning run checks the common-source path end to end. N·mean(Γ·t_k), with t_k the current into ``a1`` per ampere into ``ictl``, must match the frequency change that 1 µA into ``ictl`` makes. The ratio is printed as ``tuning_ratio`` and lies between 0.98 and 1.11 at the three corners (table below). Before the transfer's sign was used, taking every common source in phase with Γ gave 1.5.
 
 Results
 -------
+
+First attempt
+~~~~~~~~~~~~~
 
 Runs: ``python3 model/noise_budget.py --corner CORNER`` on the schematic of the oscillator parent (rsil bias, 14-bit fine DAC), with the band nearest 200 MHz at mid-code fine (8192) from two short runs (band 4 at fast lands at 195 MHz) and a second-order loop of 1 MHz tracking bandwidth. CPU is that of the budget without the band search, and with the tuning run in brackets.
 
@@ -102,6 +106,161 @@ On the circuits before the rsil bias and the 14-bit fine DAC (rppd bias, 12-bit 
 
 The budget does not change any circuit. It must be run again whenever the bias, the DACs or the ring change.
 
+Second attempt
+~~~~~~~~~~~~~~
+
+For the second attempt the budget also ranks single devices by the rj each would give alone (``device_rj_ps`` in the result, the first fifteen printed). We first ran it on the circuits before the second attempt, with the mended bias start-up, at band 10 and mid-code fine at tt. The bias then gave 99.8 ps of the 111.2 ps. Inside it the PMOS diode m3 of the beta multiplier led with 70.1 ps, then m4 (45.6 ps), m1 (33.5 ps), the rsil resistor r1 (29.2 ps) and the output copy m5 (26.3 ps). The ring's PMOS diode came next with 32.8 ps and the band DAC's diode with 24.8 ps. Every one of them is a flicker source with a small gate or resistor area that moves the whole ring current.
+
+We changed the bias and the band DAC's diode:
+
+- The beta multiplier's transistors have four times their gate area at the same W/L (m1 and the eight m2 at 2/4 µm, m3 and m4 at 24/4 µm), and rp has four times its area at the same value.
+- r1 has 16 times its area at the same value (2 µm by 3563 µm of rsil).
+- The output is four copies of m3 into a band DAC diode of 84 fingers instead of 21. The diode keeps its current density, so iref, every band sink and the fine DAC's reference replica see nearly the same gate voltage as before, and the fine DAC's scale against the band current is unchanged. The bias draws about 55 µA more.
+
+Sixteen times the gate area in the beta multiplier (4/8 and 48/8 µm) cut the noise further, but the bias then took several µs to start: at tt, 3 µs after enable, iref was still at 0.3665 V against its operating point of 0.3714 V. With four times the area nb and iref are settled to 0.01 % within 1 µs of enable at tt and at ss, 1.14 V and -40 °C (enable-step decks of our own, schematic), so four times is kept.
+
+The steps on the way, with 16 times the gate area, at tt, band 10, fine 8192, a 1 MHz second-order loop, schematic, were these. The ring frequency falls by a few % at the same codes because the long devices set a slightly lower core current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuits
+     - f0
+     - L(1 MHz)
+     - 1/f³ corner
+     - rj
+     - bias
+     - ring PMOS bias
+     - band DAC
+     - tuning ratio
+     - CPU
+   * - before the second attempt
+     - 190.4 MHz
+     - -84.2 dBc/Hz
+     - 8.5 MHz
+     - 111.2 ps
+     - 99.8 ps
+     - 32.8 ps
+     - 28.2 ps
+     - 1.02
+     - 519 s
+   * - beta multiplier 16 times the gate area, rp and r1 four times
+     - 182.1 MHz
+     - -88.7 dBc/Hz
+     - 2.7 MHz
+     - 76.6 ps
+     - 56.8 ps
+     - 34.3 ps
+     - 29.8 ps
+     - 1.03
+     - 448 s
+   * - and four output copies into 84 diode fingers, r1 16 times
+     - 179.9 MHz
+     - -91.3 dBc/Hz
+     - 2.6 MHz
+     - 61.5 ps
+     - 40.3 ps
+     - 34.5 ps
+     - 19.5 ps
+     - 1.03
+     - 624 s
+
+With the band nearest 200 MHz (``python3 model/noise_budget.py --corner CORNER``, the band found by its own search unless named, schematic, 1 MHz), the kept circuits and the 16-times version gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and circuits
+     - Band
+     - f0
+     - L(1 MHz)
+     - 1/f³ corner
+     - rj, 1 MHz
+     - Largest groups
+     - Tuning ratio
+     - CPU
+   * - tt, kept circuits
+     - 13
+     - 205.5 MHz
+     - -85.8 dBc/Hz
+     - 3.9 MHz
+     - 85.8 ps
+     - bias 74.5 ps, ring PMOS bias 31.9 ps, band DAC 18.2 ps
+     - 1.05
+     - 625 s
+   * - slow, kept circuits
+     - 20
+     - 208.0 MHz
+     - -86.3 dBc/Hz
+     - 4.3 MHz
+     - 83.7 ps
+     - bias 74.4 ps, ring PMOS bias 28.6 ps, band DAC 16.8 ps
+     - 1.04
+     - 567 s
+   * - tt, 16 times the gate area
+     - 13
+     - 202.8 MHz
+     - -90.8 dBc/Hz
+     - 2.7 MHz
+     - 57.8 ps
+     - bias 38.9 ps, ring PMOS bias 32.0 ps, band DAC 18.3 ps
+     - 1.04
+     - 579 s
+   * - slow, 16 times the gate area
+     - 20
+     - 204.0 MHz
+     - -91.9 dBc/Hz
+     - 2.4 MHz
+     - 49.6 ps
+     - bias 30.7 ps, ring PMOS bias 29.0 ps, band DAC 17.2 ps
+     - 1.04
+     - 591 s
+   * - fast, 16 times the gate area
+     - 8
+     - 201.8 MHz
+     - -91.3 dBc/Hz
+     - 2.7 MHz
+     - 53.8 ps
+     - bias 35.5 ps, ring PMOS bias 30.2 ps, band DAC 16.5 ps
+     - 0.95
+     - 603 s
+
+In the kept circuits at tt the largest single devices are xbias.xm3 (53.7 ps), xbias.xm4 (35.0 ps), xring.xdiode (31.9 ps), xbias.xr1 (24.8 ps), xbias.xm1 (22.3 ps), xband.xdiode (12.6 ps). The fast corner was not run on the kept circuits. rj_200 stays unmet after this second attempt. The bias and the ring's PMOS mirror still give most of it. The ring's mirror can only get a larger diode if the starving devices grow with it, and a change there moves the ring's frequency range.
+
+We also tried source degeneration of the ring's mirrors: 1 kΩ of rsil under every starving device and the matching multiples under the ring's diodes, on the 16-times bias. At tt and band 10 it gave 35.4 ps, but the tuning check fell to 0.75, so the frozen-point model no longer follows the common path, and the mirror resistors were still counted as stage sources in that run. Band 0 at fine 0 rose from 87.0 to 108.0 MHz at tt, band 31 at fine 16383 at slow fell from 286.3 to 249.5 MHz, and the supply slope at band 16 and 27 °C grew from -2.0 % and +1.1 % to -4.4 % and +3.4 % for 60 mV down and up (drift bench points, tt). We kept the ring as it was.
+
+The guards of the kept circuits, all from schematic runs of our own:
+
+- The frequency range at band 0, fine 0 and band 31, fine 16383, from short runs of the oscillator with the drift bench's phase capacitors (16 fF on d0, 12 fF on the others), against the circuits before the second attempt. The ring bench's phase loads give somewhat different ends, so these figures only compare the two. Every end keeps the specification's range (band 0 at or under 140 MHz, band 31 at or above 215 MHz) with margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0, before
+     - Band 0, kept
+     - Band 31, before
+     - Band 31, kept
+   * - tt
+     - 87.0 MHz
+     - 82.3 MHz
+     - 374.1 MHz
+     - 362.2 MHz
+   * - slow
+     - 77.1 MHz
+     - 75.8 MHz
+     - 286.3 MHz
+     - 283.5 MHz
+   * - fast
+     - 111.2 MHz
+     - 100.8 MHz
+     - 513.0 MHz
+     - 482.8 MHz
+
+- The fine DAC's scale. iref moves from 0.3756 to 0.3724 V at tt, from 0.3589 to 0.3576 V at slow and from 0.3742 to 0.3689 V at fast (band 16, fine 8192, ring held). The band sinks and the fine DAC's reference replica share it, so the fine span stays the same share of the band current. The currents themselves fall with the core current: icopy by 3.2 % at tt, 1.1 % at slow and 5.7 % at fast.
+- The drift bench at tt (``signoff sim signoff/cayfab.toml drift --corner tt``, 968 s) gives 2.44 % at band 16 against 5.70 % before, 2.55 % at band 31 against 4.68 %, and 6.06 % at band 0 against 3.85 %. Band 0 is worse, because the longer devices change the temperature slope of the core current.
+- The bias settles within 1 µs of enable at tt and at ss, 1.14 V and -40 °C, and the oscillator's operating point solves without a stepping failure at the 14 corner, supply and band points of the start-up check.
+
 Use from the model bench
 ------------------------
 
@@ -112,7 +271,7 @@ Use from the model bench
    * - Call
      - Returns
    * - ``run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2)``
-     - Result dict: ``f0_hz``, kick phases and ``sensitivity_rad_per_c``, ``frequency_hz``, ``groups_ssb`` and ``total_ssb`` (L(f), linear, 1/Hz), ``l_1mhz_dbc``, ``corner_hz``, ``rj_200_ps``, ``rj_by_group_ps``, ``dominant``, ``tuning_ratio``, ``cpu_s``
+     - Result dict: ``f0_hz``, kick phases and ``sensitivity_rad_per_c``, ``frequency_hz``, ``groups_ssb`` and ``total_ssb`` (L(f), linear, 1/Hz), ``l_1mhz_dbc``, ``corner_hz``, ``rj_200_ps``, ``rj_by_group_ps``, ``device_rj_ps`` (the 30 largest single devices), ``dominant``, ``tuning_ratio``, ``cpu_s``
    * - ``rj_ps(result, bandwidth, order=2)``
      - rj in ps for another tracking bandwidth, without simulating again
    * - ``fractional_frequency_psd(result, frequency=None)``
@@ -124,9 +283,9 @@ Use from the model bench
    * - ``choose_band(folder, header, netlist, vdd, fine)``
      - The band nearest 200 MHz, from two short runs, for stand-alone use
 
-``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes 7.5 to 9 CPU-minutes a corner on the current oscillator, of which the kick run takes 6 to 8, and the tuning run adds under 1 minute.
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes about 10 CPU-minutes a corner on the oscillator of the second attempt, of which the kick run takes about 8 and the tuning run about 1.
 
 Stand-alone use
 ---------------
 
-``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 1 CPU-minute more). ``--bandwidth`` and ``--order`` set the loop, ``--charge`` the kick size. Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.
+``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 2 CPU-minutes more). ``--bandwidth`` and ``--order`` set the loop, ``--charge`` the kick size. Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.
