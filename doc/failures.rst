@@ -249,6 +249,12 @@ Bias current rose 3 % per 60 mV of supply
 Drift at the slow and fast corners stays near 10 % (open)
    For the same reference current the ring's own rise with temperature depends on the process and on its current, and its supply slope changes sign between the slow and the fast corner. A bias whose shape is the same at every corner can only split the difference, so the slow corner ends high when hot and the fast corner high when cold. Not fixed: a ring whose frequency at a fixed current moves less with temperature would remove most of it.
 
+Oscillator's operating point not found at slow and cold
+   At ss, 1.14 V and -40 °C the drift bench's run at band 0 failed its operating point after gmin stepping, source stepping and the transient start, with NaN on every node. The bias alone solves there, and so do the DACs and the ring behind a fixed current. A DC sweep of the bias at slow and cold showed a fold: the start-up sensed nb, and its weak pull-up let st sag to about 0.4 V once nb reached 0.35 V, so from 0.58 to 0.77 V of supply the core also rested at a few µA with the kick half on, and a continuation from zero had to jump across it. Fix: a half-size copy of the core current into 200 kΩ of rhigh senses the core, and st stays at a full-swing high until the core carries about a third of its normal current. The sweep now rises smoothly from 0.5 V, and the normal operating point moves by less than 0.1 mV. Two other detectors that we tried (a kick into nb, a kick driven straight from the copy) removed most of the fold too, but each still failed gmin stepping at one or two of the 18 corner, supply and band points, while this one solved at all of them without stepping failures.
+
+Disabled oscillator's operating point at slow and cold
+   With en low at ss, 1.14 V and -40 °C no current flows in the DACs or the ring, and iref was held only by the leakage of the band DAC's diode. The operating point of an enable-step deck failed outright on the mended start-up. Fix: an NMOS clamp holds iref at vss while the bias is disabled. The deck now solves through ngspice's transient start (gmin and source stepping still fail there), and after enable nb is within 1 % of its final value in about 3 ns. While enabled, the clamp's leakage moves iref by 63 µV at ff, 1.14 V and 125 °C.
+
 Noise budget
 ------------
 
@@ -272,6 +278,18 @@ Kick run twice as costly on the 14-bit fine DAC (open)
 
 Phase noise set by the current references (open)
    At tt the ring reaches -84.8 dBc/Hz at 1 MHz with a 1/f³ corner of 15 MHz and 105 ps of rj, against -108 dBc/Hz, 300 kHz and 15 ps, and slow and fast are alike. The stage devices alone give -102.7 dBc/Hz and 12.1 ps. The flicker of the bias, of the ring's bias mirrors and of both DACs moves every stage's current together, and the frequency follows the current one for one. Not fixed here: the bias, DACs and mirrors need much larger and longer devices at a lower gm/I, or a filter on ictl and vbn that the fine DAC's settling time allows.
+
+Bias flicker after the first budget, second attempt (open)
+   On the circuits with the mended start-up the budget gave 111.2 ps at tt (band 10), of which the bias alone gave 99.8 ps. Its PMOS diode m3 (12/2 µm) gave 70.1 ps alone, m4 45.6 ps, m1 (1/2 µm) 33.5 ps and the rsil resistor r1 (0.5 µm wide) 29.2 ps. Fix: the beta multiplier's transistors have four times the gate area at the same W/L, r1 has 16 times and rp four times the area, and four copies of the core current feed a band DAC diode of 84 fingers at the old density. The budget gave 85.8 ps at tt (band 13, 205.5 MHz). Not met: the bias still gives 74.5 ps and the ring's PMOS diode 31.9 ps.
+
+Bias start-up of several µs with 16 times the gate area (tried, not kept)
+   With 16 times the gate area in the beta multiplier the budget gave 57.8 ps at tt, but 3 µs after enable iref was still at 0.3665 V against its operating point of 0.3714 V at tt, and at slow and cold the start-up detector had already released the kick 1 µs after enable. The core regenerates from a third of its current through a large gate charge. Fix: four times the area, which settles within 1 µs at tt and at slow and cold.
+
+Degenerated ring mirrors changed the ring (tried, not kept)
+   With 1 kΩ of rsil under every starving device and matching resistors under the ring's diodes, the budget gave 35.4 ps at tt, but its tuning check fell from 1.03 to 0.75, band 0 at fine 0 rose from 87.0 to 108.0 MHz at tt, band 31 at the slow corner fell from 286.3 to 249.5 MHz and the supply slope at band 16 roughly doubled. The ring stays without degeneration.
+
+Drift at band 0 grew with the larger bias devices (open)
+   With the kept bias the drift bench at tt gave 2.4 % at band 16 instead of 5.7 % and 2.6 % at band 31 instead of 4.7 %, but 6.1 % at band 0 instead of 3.9 %, with band 0 3.9 % slow at -40 °C and 6.1 % fast at 125 °C. The longer m1, m2, m3 and m4 change the temperature slope of the core current. Not fixed: rp's share has to be set again for the new devices, and the drift bench has not been run at slow and fast on them.
 
 Model
 -----
