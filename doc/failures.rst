@@ -192,8 +192,8 @@ Fit runs and loop runs stepped the ring differently
 Held start as costly as the running loop
    With the 50 ps step limit the held ring still took 23 to 27 time points a ns, about 40 % of the running loop's 67, and each point of the whole loop costs about 90 ms of CPU. In the first alignment run 2,312 of its 8,609 points fell in the 100 ns before the ring's release. Fix: the bias runs from the start, and the reference runs at 200 MHz until the preset codes load, which cuts the held start to 50 ns and the ring's time at the reset codes to one ring cycle.
 
-Ring still settling a whole window after the preset codes load (open)
-   The logic loads band and fine one reference edge after it releases the ring, so the DACs step from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run on the first 14-bit DAC (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, and the loop-bench run at commit 5327924 found the ring at 198.3 MHz there, with 72 ps of period change across the window. The second DAC (4+4+6 segments) does no better on this step: in a one-off run of the ring with its loads and the same step from sources (schematic, tt), the period was 5177 ps 14 ns after the step, 5155 ps at 25 ns, and then rose to 5237 ps at 92 ns and 5262 ps at 150 ns. Not fixed: the preset path must load the codes while the ring is held, long enough for the DACs to settle, or the DACs must settle from a band step within a few ns.
+Ring still settling a whole window after the preset codes load
+   The logic loads band and fine one reference edge after it releases the ring, so the DACs step from band 16, fine 8192 to the lock codes with the ring running. In the tt alignment run on the first 14-bit DAC (band 11, fine 5491) the ring period went from 4729 ps to 5175 ps within 25 ns of the load and was still falling by about 1 ps a ns 85 ns later (5117 ps), a time constant of about 140 ns. The ten-cycle window opens 117 ns after the load, and the loop-bench run at commit 5327924 found the ring at 198.3 MHz there, with 72 ps of period change across the window. The second DAC (4+4+6 segments) does no better on this step: in a one-off run of the ring with its loads and the same step from sources (schematic, tt), the period was 5177 ps 14 ns after the step, 5155 ps at 25 ns, and then rose to 5237 ps at 92 ns and 5262 ps at 150 ns. Fix: every start now passes through the sequencer's bias state of 32 reference cycles with the ring held and its first codes on the DACs (the presets on the preset path), and the loop bench's tt run at commit 0fac399 found the ring at 4998.5 ps after its release. The fine DAC still does not settle from a band step within a few ns, which the step_settle row keeps open.
 
 Interpolator delay still settling after the ring's release (open)
    With the lock codes tied from the operating point, the bias on and the combiner running (schematic, tt, band 11, fine 5491, first 14-bit DAC), the ring period was within 1 ps of its final 5003 ps nine cycles after release, but the delay from d0 to clk_out0 rose from 1321 ps to 1491 ps over the first 150 ns, still by about 0.5 ps a cycle at the end, a time constant of about 65 ns. The loop-bench run saw 17.7 ps of it across its window. Not fixed: the interpolator bias does not yet run at its final current while the ring is held.

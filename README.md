@@ -30,34 +30,36 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit fc0c4be, which is the code of this landing; the commits after it change only the pending list, the documents, a plot script and make targets that CI does not call). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 73962e3, which is the code of this landing; the commits after it change only the pending list and the documents). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest ring frequency | at most 140 MHz | no figure | no figure | no figure | ring bench, schematic |
-| ring_high, highest ring frequency | at least 215 MHz | no figure | no figure | no figure | ring bench, schematic |
-| band_overlap | at least 20 % | no figure | no figure | no figure | ring bench, schematic |
-| reach_margin (own row) | at least 0 | no figure | no figure | no figure | ring bench, schematic |
-| lsb (own row) | at most 34 ppm | no figure | no figure | no figure | ring bench, schematic |
+| ring_low, lowest ring frequency | at most 140 MHz | 82.4 MHz | 75.8 MHz | 100.9 MHz | ring bench, schematic |
+| ring_high, highest ring frequency | at least 215 MHz | 362.3 MHz | 283.5 MHz | 482.7 MHz | ring bench, schematic |
+| band_overlap | at least 20 % | 80.5 % | 79.4 % | 82.2 % | ring bench, schematic |
+| reach_margin (own row) | at least 0 | -3.15 % | -4.42 % | -1.80 % | ring bench, schematic |
+| lsb (own row) | at most 34 ppm | 27.1 ppm | 23.2 ppm | 29.3 ppm | ring bench, schematic |
 | step_settle, glitch (own rows) | 10 ns, 1.4 ps | no figure | no figure | no figure | ring bench, schematic |
-| dac_monotonic (own row), six samples | above 0.01 LSB | met | | | dac bench, schematic, tt samples |
+| dac_monotonic (own row), six samples | above 0.01 LSB | met (smallest step 1.71 LSB) | | | dac bench, schematic, tt samples |
 | lock_tt and lock | 1 | no figure | no figure | no figure | loop bench |
 | dj_600, spur_200, power | 40 ps, -35 dBc, 36 mW | no figure | no figure | no figure | loop bench |
 | settle_agreement | at most 20 % | not built | not built | not built | |
-| lock_time, cold start at N of 6, 7, 8 | at most 20 µs | 19.12 µs | no figure | 18.00 µs | model bench, model fitted to the schematic |
+| lock_time, cold start at N of 6, 7, 8 | at most 20 µs | 19.68 µs | 18.84 µs | 19.48 µs | model bench, model fitted to the schematic |
 | track_bandwidth | at most 2.5 MHz | no figure | no figure | no figure | model bench |
-| rj_200 | at most 15 ps | no figure | no figure | no figure | model bench |
-| temp_ramp (own row), failed ramps | 0 | 2 | no figure | 2 | model bench |
-| supply_step (own row), failed steps | 0 | 0 | no figure | 1 | model bench |
-| logic_bench, failed checks | 0 | 0 | | | logic bench, model, 149 checks |
+| rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 38.51 ps | 35.68 ps | 34.57 ps | model bench, estimate from the schematic's noise |
+| temp_ramp (own row), failed ramps | 0 | 1 | 2 | 0 | model bench |
+| supply_step (own row), failed steps | 0 | 0 | 0 | 0 | model bench |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-The ring bench measured most band ends before it gave up (tuning files of the same run, not figures of the bench): at tt 94.5 to 373.6 MHz over 31 of 32 bands with at least 81 % overlap and an LSB of at most 25.7 ppm, at slow 77.1 to 285.8 MHz over 30 bands, and at fast 112.2 to 512.7 MHz over 30 bands. The noise budget run on its own at each corner (`python3 model/noise_budget.py --corner C` at commit 5aceca6, the same oscillator, schematic, 1 MHz tracking bandwidth, model estimate) gives rj_200 of 105.1 ps at tt, 100.5 ps at slow and 94.2 ps at fast, with L(1 MHz) near -84 dBc/Hz led by the flicker of the bias. The drift bench, which no row uses and CI does not run, gave a drift at fixed codes of 5.7 % at tt on the present oscillator (`make drift` at commit a2f62f2), and 9.4 % at slow and 8.1 % at fast with the first landing's 12-bit fine DAC (runs at f8a3e21).
+The loop bench fits the ring and runs the model's settling run at every corner, which locked at all three (settled to 20 ps after 2.35 µs at tt, 2.89 µs at slow and 2.31 µs at fast). It then stops without a figure, because the whole transistor loop has 1,361 transistors and the bench starts the ten-cycle run only at 1,100 or fewer. The one ten-cycle run of this loop, at tt on the loop bench at commit 0fac399 (schematic), took 65 CPU-minutes, started from settled DACs and did not pass the lock test, because its first decision saw -99 ps against the -12 ps aimed at. It gave dj_600 of 102.0 ps (trend 2.1, steps 2.5, pattern 104.5 ps), spur_200 of -83.6 dBc and 3.93 mW.
+
+rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound, printed only when it is over the limit. The noise budget on its own at a 1 MHz bandwidth gave 85.8 ps at tt and 83.7 ps at slow on the present bias (`model/noise_budget.py` at commit 2c771b9, schematic, model estimate), against 111.2 ps at tt before the bias's gate areas were raised. The drift bench, which no row uses and CI does not run, gave a drift at fixed codes of 2.44 % at band 16, 2.55 % at band 31 and 6.06 % at band 0 at tt on the present bias (drift bench at commit 2c771b9), and it has not been rerun at slow and fast on it.
 
 ### Plots
 
 - `plots/cold_start.png`: a cold start on the model at tt and N = 8 from the ring table of a model-bench run, drawn by `make cold-start`.
-- `plots/phase_noise.png`: phase noise of the ring by source at tt, a model estimate from the schematic (`make noise`).
+- `plots/phase_noise.png`: phase noise of the ring by source at tt on the present bias, a model estimate from the schematic, drawn by `make phase-noise` at commit 2c771b9.
 - `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the same clean-clone run (schematic), drawn by `make plots` after `make check`. A cross marks a band end that failed its settling test.
 - `plots/lock_transient.png` is from the first landing's loop and has not been redrawn, because no transistor run has locked since.
 
@@ -67,19 +69,18 @@ All figures are CPU time of one thread from the same run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring, one ngspice run | 55.5 min | 48.9 min | 58.2 min |
-| loop, fit runs | 16.1 min | 12.9 min | 20.1 min |
-| loop, alignment run | 4.7 min | 4.2 min | 5.9 min |
-| loop, settling run (model) | 1.5 s | failed | failed |
-| loop, ten-cycle transistor run | stopped at its operating point | not run | not run |
-| model, whole bench | 23.6 min | fit failed | 24.2 min |
-| dac, six samples | 17.5 min in all | | |
-| logic | 4.7 min | | |
-| reset | 0.6 s | | |
+| ring, one ngspice run | 56.2 min | 50.6 min | 61.8 min |
+| loop, fit runs | 18.4 min | 14.8 min | 22.2 min |
+| loop, settling run (model) | 5.0 s | 5.3 s | 7.3 s |
+| loop, alignment and ten-cycle runs | not started (transistor count) | not started | not started |
+| model, whole bench | 29.3 min | 29.0 min | 29.9 min |
+| dac, six samples | about 3.5 min each | | |
+| logic | 6.3 min | | |
+| reset | 0.7 s | | |
 
-The ten-cycle transistor run took 55 CPU-minutes at tt in its one earlier run on the first 14-bit DAC. The model bench's noise budget is about 7.5 to 9 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
+The ring bench at fast is over the 60 CPU-minute limit a run (listed). The model bench's noise budget is about 9 to 10 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
 
-The clean-clone run took 93 minutes of wall time on 8 cores. It ended in SIGNOFF FAIL, because its pending list did not yet name the rows that this run showed failing and the planted fault that cannot be judged, which the present list does. `.ci/run` stops at a failed `make check`, so that run printed no core-minute sum. The rows of the pending list now cover every item that failed in it.
+CI_WALL_LINE
 
 ## Running it
 
@@ -91,15 +92,15 @@ The main command is `make cold-start`. It builds the logic and the ring model an
 
 `make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
-Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the transistor loop, which also draws `plots/lock_transient.png`), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
+Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the transistor loop, which also draws `plots/lock_transient.png`), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
 ## Lock
 
 The loop bench declares the loop `locked` when, over the last 32 reference cycles of its settling run, the ring makes exactly N cycles per reference cycle, the detector gives between 8 and 24 early decisions, and the phase error between the rising edges of the reference and the divided clock stays within 100 ps. The whole transistor loop needs more than 30 minutes a corner for such a run, so the loop bench splits it as the specification allows:
 
 1. Fit. The transistor ring, with its bias, DACs and the loads it sees in the loop (interpolators and divider), is run at the corner with its codes tied. Two band-end runs pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. The first runs the combiner, and its mean current loads the other two, so that all three see the supply drop that the whole loop causes through the 0.5 Ω source.
-2. Alignment run. The transistor run's own start without the combiner, up to the first divided edge. The reference edges of the transistor run are moved so that the divided clock leads them by 12 ps.
-3. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
+2. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
+3. Alignment run. The transistor run's own start without the combiner, up to the first divided edge. The reference edges of the transistor run are moved so that the divided clock leads them by 12 ps. The bench counts the transistors of the whole loop's deck first and goes no further when there are more than 1,100, the count at which the ten-cycle run stayed under the 60 CPU-minute limit a run. The present loop has 1,361, so the bench stops here and prints no figure.
 4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The bias and DACs run from the start with the ring held, and the reference runs at 200 MHz until the divider's release. The logic loads the preset codes on the edge after the enable and holds the ring for its 32-cycle bias state (160 ns), so the DACs have settled when it releases the ring. It then releases the divider and the combiner, toggles req and enters the tracking gear. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step and the operating point would otherwise have the ring running into a combiner out of reset. While the chip reset is high the DAC inputs take the preset codes, so the run starts from DACs settled at those codes as the chip's 1.28 µs bias state leaves them. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period, and every decision on a phase error above 5 ps must move fine against that error.
 
 `locked` is 1 only when the settling run passes the lock test and the transistor run passes both of its checks.
@@ -124,6 +125,7 @@ Each part is taken against its own straight line, so the three parts add up to t
 - The blocks were then swapped in groups rather than one at a time, because each transistor loop run costs most of an hour: the ring with its DACs, bias, interpolators and divider in the fit runs, then every block at once in the transistor run. The intermediate single-block swaps were not run.
 - A 50 ns run of the whole transistor loop (ring running, about 1,100 transistors with the first-cut interpolators; 1,058 now) took 237 s of CPU at tt, after 282 s for the 170 ns of start-up before the ring runs (20 ps step limit at the time). A whole settling run of 4.4 µs would take about 5.8 hours a corner, which is why the loop bench splits.
 - The second stage was built as separate parts that were then merged: the complete logic with its Icarus testbench, reset bench and logic bench; the temperature-compensated bias and its drift bench; the 14-bit fine DAC with the shared oscillator and phase-load subcircuits, the ring bench's new rows and the dac bench; the loop model, its fit from transistor runs and the model bench; the noise budget; and the loop bench on the new logic. Each part was run on its own at tt while it was built. The whole loop bench ran once at tt on the first 14-bit DAC before the second one landed, and did not lock (see the pending list). Slow and fast were first run in the clean-clone CI run that gives the results above.
+- After the second landing four parts were again built side by side and merged: the ring bench's settling judgement on a fit of all eight phases, the sequencer's bias state with the codes loaded and the ring held, the model bench's operating point at slow and -40 °C by temperature continuation, and the bias with its start-up on a copy of the core current and larger gate areas for flicker. Each was run on its own at one or more corners, and the clean-clone run above is the first run of all of them together.
 
 ## Layout of the repository
 
