@@ -82,8 +82,14 @@ crossings: deps logic model
 	done
 
 # SIGN-OFF
+# signoff gives each planted fault the cores divided by the number of faults. One core
+# over the machine's lets the model bench's fault run at its three corners at once (three
+# cores a fault), which halves the fault stage, while the spec stage runs one job more
+# than there are cores.
+SIGNOFF_CORES := $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: deps logic model
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
 
 check: test signoff
 	@echo "signoff/pending:"

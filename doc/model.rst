@@ -236,4 +236,4 @@ The bench has not been run at the crossing corners.
 Planted fault
 -------------
 
-``tests/faults/fine_reference_wide.patch`` makes the fine DAC's reference diode four times too wide. On a patched clone at tt (schematic, commit e070d1c) the fine gain fell to 7.0 and 5.1 ppm per LSB at bands 8 and 24, four of the nine cold starts did not lock within 30 µs, so no ``lock_us`` was printed, and the bench gave ``supply_step_failures`` of 2 and ``temp_ramp_failures`` of 1. Its ``[[fault]]`` entry is aimed at ``supply_step``. Because a fault reruns its row at every corner, it costs a whole model bench at each corner.
+``tests/faults/fine_reference_wide.patch`` makes the fine DAC's reference diode four times too wide. On a patched clone at tt (schematic, commit e070d1c) the fine gain fell to 7.0 and 5.1 ppm per LSB at bands 8 and 24, four of the nine cold starts did not lock within 30 µs, so no ``lock_us`` was printed, and the bench gave ``supply_step_failures`` of 2 and ``temp_ramp_failures`` of 1. Its ``[[fault]]`` entry is aimed at ``supply_step``. Because a fault reruns its row at every corner, it costs a whole model bench at each corner. In the clean-clone CI run at commit 73962e3 the patched clone gave 2 supply-step failures at slow, against none on the clean design at every corner, and printed no ``lock_us`` there.

@@ -30,7 +30,7 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 73962e3, which is the code of this landing; the commits after it change only the pending list and the documents). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 73962e3, which is the code of this landing; the commits after it change the pending list, the documents, the ring tuning plot and the number of jobs that `make signoff` gives signoff, described under CPU time). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ All figures are CPU time of one thread from the same run.
 
 The ring bench at fast is over the 60 CPU-minute limit a run (listed). The model bench's noise budget is about 9 to 10 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
 
-CI_WALL_LINE
+The clean-clone run took WALL minutes of wall time and CORE core-minutes on 8 cores, and ended in VERDICT. Its spec stage took 62 minutes, led by the ring bench at fast, and its fault stage FAULTMIN minutes, because signoff gives each of the three planted faults the cores divided by three (two of eight), so the model bench's fault ran at tt and slow and then at fast. The Makefile now runs signoff with one job more than the machine has cores, which gives each fault three and lets that fault run its three corners at once. That change came after the run and has not been run whole; it should take about 30 minutes off the fault stage.
 
 ## Running it
 
@@ -90,7 +90,7 @@ It also needs the tools of the machine on PATH: ngspice 45 with vlnggen and XSPI
 
 The main command is `make cold-start`. It builds the logic and the ring model and runs a cold start of the loop model at typical, N = 8, from the ring table of a recorded model-bench run (`tests/cases/model_tt.json`), and draws `plots/cold_start.png` (state, band, fine, phase error and locked against time) in about 10 CPU-seconds.
 
-`make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
+`make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole with one job more than the machine has cores, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
 Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the transistor loop, which also draws `plots/lock_transient.png`), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
