@@ -80,7 +80,7 @@ All figures are CPU time of one thread from the same run.
 
 The ring bench at fast is over the 60 CPU-minute limit a run (listed). The model bench's noise budget is about 9 to 10 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
 
-The clean-clone run took WALL minutes of wall time and CORE core-minutes on 8 cores, and ended in VERDICT. Its spec stage took 62 minutes, led by the ring bench at fast, and its fault stage FAULTMIN minutes, because signoff gives each of the three planted faults the cores divided by three (two of eight), so the model bench's fault ran at tt and slow and then at fast. The Makefile now runs signoff with one job more than the machine has cores, which gives each fault three and lets that fault run its three corners at once. That change came after the run and has not been run whole; it should take about 30 minutes off the fault stage.
+The clean-clone run took 122.0 minutes of wall time and 442.7 core-minutes on 8 cores, over CI's 120 minutes, and ended in SIGNOFF FAIL. The only failed item was the pending row of the planted fine-reference fault, which the run caught (2 supply-step failures at slow on the patched clone), and the row is now removed. Every other failed item is on the pending list. Its spec stage took 62 minutes, led by the ring bench at fast, and its fault stage 59 minutes, because signoff gives each of the three planted faults the cores divided by three (two of eight), so the model bench's fault ran at tt and slow and then at fast. The Makefile now runs signoff with one job more than the machine has cores, which gives each fault three and lets that fault run its three corners at once. That change came after the run and has not been run whole; it should take about 30 minutes off the fault stage.
 
 ## Running it
 
