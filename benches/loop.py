@@ -107,13 +107,16 @@ def cell_names(netlist):
     return set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
 
 
-def parent_includes(netlist):
+def parent_paths(netlist):
     # Levels above the leaf cells are not listed in the configuration, so the bench
     # includes them from circuits/. ngspice resolves subcircuits in any order.
     cells = cell_names(netlist)
-    parents = [path for path in sorted((ROOT / "circuits").glob("*.sp"))
-               if cell_names(path) and not cell_names(path) & cells]
-    return "".join(f".include {path}\n" for path in parents)
+    return [path for path in sorted((ROOT / "circuits").glob("*.sp"))
+            if cell_names(path) and not cell_names(path) & cells]
+
+
+def parent_includes(netlist):
+    return "".join(f".include {path}\n" for path in parent_paths(netlist))
 
 
 def kit_cells(folder, names):
@@ -532,7 +535,7 @@ def transistor_count(deck, paths):
 
 
 def check_budget(folder, netlist, deck, log):
-    paths = [netlist, folder / "kit_cells.sp"] + re.findall(r"^\.include (\S+)", parent_includes(netlist), re.MULTILINE)
+    paths = [netlist, folder / "kit_cells.sp"] + parent_paths(netlist)
     count = transistor_count(deck, paths)
     log(f"budget: the whole transistor loop has {count} transistors, the ten-cycle run is allowed {TRANSISTOR_BUDGET}")
     if count > TRANSISTOR_BUDGET:

@@ -195,18 +195,13 @@ def fine_width(cells):
     return sum(1 for port in cells[owner][0] if re.fullmatch(r"fine\d+", port))
 
 
-def parent_paths(netlist):
-    # Levels above the leaf cells are not in the sign-off netlist, so they come from circuits/
-    return [Path(path) for path in re.findall(r"^\.include\s+(\S+)", loop.parent_includes(netlist), re.MULTILINE)]
-
-
 def setup(folder, header, netlist):
     """Run folder with its .spiceinit, and the cells of the netlist and its parents with the probe copies."""
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     loop.spiceinit(folder)
-    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_paths(netlist)))
+    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in loop.parent_paths(netlist)))
     probes = folder / "probes.sp"
     probes.write_text(probe_copies(cells))
     cells.update(subcircuits(probes.read_text()))
@@ -894,7 +889,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     folder, header, netlist = folder.resolve(), Path(header).resolve(), netlist.resolve()
 
-    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in parent_paths(netlist)))
+    cells = subcircuits(netlist.read_text() + "".join(path.read_text() for path in loop.parent_paths(netlist)))
     fine = args.fine if args.fine is not None else 2 ** (fine_width(cells) - 1)
     search_cpu = 0.0
     try:
