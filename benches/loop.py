@@ -43,7 +43,7 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
 # closes the loop two edges after that. The first divided edge lands near the edge
-# after the divider's release.
+# after the divider's release, and the run sets the reference edges after it (alignment).
 FIRST_REF = 10e-9
 ENABLE_EDGE = 7
 BIAS_CYCLES = 32
@@ -51,6 +51,9 @@ RING_RELEASE = 1 + BIAS_CYCLES
 FIRST_DIVIDED = RING_RELEASE + 3
 TRANSISTOR_CYCLES = 10
 START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
+CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
+MAX_START_ERROR = 100e-12
+STOP_MARGIN = 10e-9
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 # Up to the divider's release the reference runs at 200 MHz. The logic is synchronous,
 # so it steps through the same states at an eighth of the cost. The bias state still
@@ -173,7 +176,8 @@ def release(name, node, at, vdd):
 
 def reference(edges, vdd, fast=0):
     # Through 50 ohm with 100 ps edges. Each edge is high for half its period, and the
-    # last fast edge for half a setup period.
+    # last fast edge for half a setup period. The edges from the alignment on come from
+    # a pulse source in series, which the run sets once it has seen the divided clock.
     points = [(0.0, 0.0)]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
@@ -182,7 +186,8 @@ def reference(edges, vdd, fast=0):
         fall = (edge + following) / 2
         points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
     pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
-    return (f"vref ref_source 0 pwl({pairs})\n"
+    return (f"vref ref_source ref_aligned pwl({pairs})\n"
+            f"valigned ref_aligned 0 pulse(0 {vdd} 1 100p 100p {REF_PERIOD / 2 - 100e-12:.6e} {REF_PERIOD:.6e})\n"
             "rref ref_source ref_in 50\n"
             "xrefbuf ref_in ref vdd 0 refbuf\n")
 
@@ -398,15 +403,14 @@ def fit_ring(folder, header, netlist, vdd, log):
 
 # TRANSISTOR LOOP
 
-def reference_edges(shift, count):
-    # Fast edges up to the divider's release, then the 25 MHz reference. Edges
-    # from the first divided edge on move by shift, which aims them at the divided clock.
+def reference_edges():
+    # Fast edges up to the divider's release, then the 25 MHz reference up to the first
+    # divided edge. The run sets the later edges itself.
     edges = [FIRST_REF + index * WRITE_PERIOD for index in range(ENABLE_EDGE + 2)]
     while len(edges) < FAST_EDGES:
         edges.append(edges[-1] + SETUP_PERIOD)
-    while len(edges) < count:
-        index = len(edges)
-        edges.append(edges[-1] + REF_PERIOD + (shift if index == ENABLE_EDGE + FIRST_DIVIDED else 0.0))
+    while len(edges) < ENABLE_EDGE + FIRST_DIVIDED + 1:
+        edges.append(edges[-1] + REF_PERIOD)
     return edges
 
 
@@ -415,14 +419,61 @@ def fine_load(edges):
     return edges[ENABLE_EDGE + 1] + SETUP_PERIOD / 2
 
 
-def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, with_combiner=True):
+def alignment(vdd, arm, last_edge, stop):
+    """Control lines that set the reference edges from the divided clock. The first
+    aligned edge follows the first divided edge by one reference period less
+    START_ERROR at the detector, after the reference buffer's delay, which is read
+    from the edge that released the divider. The second divided edge gives the ring's walk a
+    reference cycle, and the edges after it are set so that the walk carries the phase
+    error through zero near the middle of the record, from START_ERROR if the ring
+    does not walk."""
+    high = vdd / 2
+    period = REF_PERIOD
+    width = REF_PERIOD / 2 - 100e-12
+    return f"""stop when time > {arm:.6e}
+tran 5p {stop:.4e} 0 {MAX_STEP}
+meas tran last_ref when v(ref)={high} rise=LAST
+let buffer_delay = last_ref - {last_edge:.6e}
+delete all
+stop when v(div) > {high}
+resume
+meas tran first_div when v(div)={high} rise=LAST
+let aligned_edge = first_div + {period - START_ERROR:.6e} - buffer_delay
+let delay = aligned_edge - 50p
+alter @valigned[pulse] = [ 0 {vdd} $&delay 100p 100p {width:.6e} {period:.6e} ]
+let until = first_div + {period + 5e-9:.6e}
+delete all
+stop when time > $&until
+resume
+meas tran second_div when v(div)={high} rise=LAST
+meas tran aligned_ref when v(ref)={high} rise=LAST
+let buffer_delay = aligned_ref - aligned_edge
+let walk = second_div - first_div - {period:.6e}
+if walk >= 0
+  let start_error = {START_ERROR:.6e} - {CROSSING_CYCLES} * walk
+else
+  let start_error = {-START_ERROR:.6e} - {CROSSING_CYCLES} * walk
+end
+let start_error = max({-MAX_START_ERROR:.6e}, min({MAX_START_ERROR:.6e}, start_error))
+let delay = second_div + walk - start_error - buffer_delay - 50p
+alter @valigned[pulse] = [ 0 {vdd} $&delay 100p 100p {width:.6e} {period:.6e} ]
+print buffer_delay walk start_error
+delete all
+resume
+"""
+
+
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))
-    outputs = " ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)" if with_combiner else ""
+    outputs = " ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)"
+    # The divider is released on the edge before the first divided edge
+    arm = edges[ENABLE_EDGE + FIRST_DIVIDED - 1] + 2e-9
+    control = alignment(vdd, arm, edges[ENABLE_EDGE + FIRST_DIVIDED - 1], stop)
     return f"""cayfab loop on transistors
 .include {header}
 .include {netlist}
@@ -436,15 +487,14 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name,
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
-{'* COMBINER' if with_combiner else ''}
-{combiner('comb_rst') if with_combiner else ''}
+* COMBINER
+{combiner('comb_rst')}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
 .options method=trap
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
-tran 5p {stop:.4e} 0 {MAX_STEP}
-let fine_code = {fine_code}
+{control}let fine_code = {fine_code}
 let band_code = {band_code}
 let state_code = {state_code}
 let gear_code = {gear_code}
@@ -457,47 +507,17 @@ quit
 """
 
 
-def read_loop(folder, name, with_combiner=True):
+def read_loop(folder, name):
     names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "fine_code", "band_code",
              "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)", "v(comb_rst_p)",
              "v(req_p)"]
-    if with_combiner:
-        names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
+    names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
     return measure.read_table(folder / f"{name}.txt", names)
 
 
 def release_time(table, name):
     falls = measure.edge_times(table["time"], table[f"v({name}_p)"], 0.5, rising=False)
     return float(falls[0])
-
-
-def align_run(folder, header, netlist, fit, vdd, log):
-    # The loop run's own start up to its first divided edge. The combiner is left out:
-    # it costs half the CPU, and its supply current moves that edge by a few ps only.
-    edges = reference_edges(0.0, ENABLE_EDGE + FIRST_DIVIDED + 2)
-    aimed = edges[ENABLE_EDGE + FIRST_DIVIDED]
-    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, aimed + 8e-9, "align",
-                           with_combiner=False)
-    cpu = ngspice(folder, "align", text)
-    table = read_loop(folder, "align", with_combiner=False)
-    time = table["time"]
-    ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
-    div = measure.edge_times(time, table["v(div)"], vdd / 2)
-    div = div[div > release_time(table, "div_rst")]
-    if div.size == 0:
-        raise BenchError("alignment run: no divided edge after the divider's release")
-    error = float(div[0] - aimed)
-    periods = np.diff(ring[ring > release_time(table, "ring_rst")])
-    log(f"align: first divided edge {error * 1e12:.1f} ps after its reference edge; ring periods after "
-        f"the release {periods[0] * 1e12:.1f} ps to {periods[-1] * 1e12:.1f} ps, cpu {cpu:.0f} s")
-    return {"error": error, "cpu": cpu}
-
-
-def aim(align):
-    shift = align["error"] - START_ERROR
-    if abs(shift) > REF_PERIOD / 4:
-        raise BenchError(f"the first divided edge is {shift * 1e9:.3f} ns off its reference edge")
-    return shift
 
 
 def subcircuits(paths):
@@ -543,24 +563,32 @@ def check_budget(folder, netlist, deck, log):
                          f"that keep the ten-cycle run under 60 CPU-minutes, so the run is not started")
 
 
-def transistor_run(folder, header, netlist, fit, fine, shift, vdd, log):
-    edges = reference_edges(shift, ENABLE_EDGE + FIRST_DIVIDED + TRANSISTOR_CYCLES + 2)
-    aligned = edges[ENABLE_EDGE + FIRST_DIVIDED]
+def transistor_run(folder, header, netlist, fit, fine, vdd, log):
+    edges = reference_edges()
     # The tenth decision is registered on the falling edge half a period after its
-    # reference edge, and fine is read 5 ns later.
-    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
+    # reference edge, and fine is read 5 ns later. The first divided edge lands within a
+    # few ns of its nominal edge, which the margin covers.
+    aligned = edges[-1] + REF_PERIOD
+    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9 + STOP_MARGIN
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     cpu = ngspice(folder, "transistor", text)
-    return analyse_transistor(folder, vdd, fit, fine, aligned, fine_load(edges), cpu, log)
+    return analyse_transistor(folder, vdd, fit, fine, fine_load(edges), cpu, log)
 
 
-def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
+def analyse_transistor(folder, vdd, fit, fine, loaded, cpu, log):
     table = read_loop(folder, "transistor")
     time = table["time"]
     threshold = vdd / 2
+    div_edges = measure.edge_times(time, table["v(div)"], threshold)
+    divider_release = release_time(table, "div_rst")
+    if div_edges.size == 0 or div_edges[0] < divider_release:
+        raise BenchError("the divided clock rose before the divider's release, so the alignment is void")
+    # The first aligned reference edge follows the first divided edge by about a period
+    aligned = div_edges[0] + REF_PERIOD
     ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
     ref_edges = ref_edges[ref_edges >= aligned - REF_PERIOD / 4]
-    div_edges = measure.edge_times(time, table["v(div)"], threshold)
+    log(f"transistor: first divided edge {(div_edges[0] - divider_release) * 1e9:.2f} ns after the divider's "
+        f"release, second {(div_edges[1] - div_edges[0] - REF_PERIOD) * 1e12:+.1f} ps off one reference period")
     ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
     ref_times, errors = measure.phase_error(ref_edges, div_edges)
 
@@ -719,22 +747,18 @@ def main():
     fit = fit_ring(folder, header, netlist, vdd, log)
     fine = fit["fine"]
     settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
-    edges = reference_edges(0.0, ENABLE_EDGE + FIRST_DIVIDED + TRANSISTOR_CYCLES + 2)
+    edges = reference_edges()
     check_budget(folder, netlist, transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges,
                                                   edges[-1], "transistor"), log)
-    align = align_run(folder, header, netlist, fit, vdd, log)
-    shift = aim(align)
-    log(f"aim: reference edges from the first divided edge on moved by {shift * 1e9:.3f} ns")
-    transistor = transistor_run(folder, header, netlist, fit, fine, shift, vdd, log)
+    transistor = transistor_run(folder, header, netlist, fit, fine, vdd, log)
 
     locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
     log(f"settling run locked {int(settle['lock'].locked)}, transistor count {int(transistor['count_ok'])}, "
         f"transistor sign {int(transistor['sign_ok'])}, tracking gear {int(transistor['gear_ok'])}")
     split = transistor["split"]
-    cpu = {"fit": fit["cpu"], "align": align["cpu"], "settle": settle["cpu"],
+    cpu = {"fit": fit["cpu"], "settle": settle["cpu"],
            "transistor": transistor["cpu"]}
     summary = {"fit": {key: value for key, value in fit.items()},
-               "aim": {"fine": fine, "shift_ns": shift * 1e9, "align_error_ps": align["error"] * 1e12},
                "settle": {"locked": settle["lock"].locked, "settle_ns": settle["settle"] * 1e9,
                           "errors_ps": (settle["errors"] * 1e12).tolist(),
                           "early": np.asarray(settle["early"]).astype(int).tolist(),
