@@ -34,8 +34,8 @@ class BenchError(Exception):
 
 def load_table(path):
     """Ring table from a ring-bench tuning file: a first line naming its run, then band,
-    MHz at fine 0 and MHz at full scale for every band. A span recorded with the 12-bit
-    DAC of the first landing is laid over the 14-bit code."""
+    MHz at fine 0 and MHz at full scale for every band. A span recorded with a 12-bit
+    DAC is laid over the 14-bit code."""
     path = Path(path)
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if not lines or not lines[0].startswith("# run:"):

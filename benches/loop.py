@@ -72,6 +72,7 @@ TRANSISTOR_BUDGET = 1100
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
+TRACKING_GEAR = 2
 PERIOD_TOLERANCE = 1e-12
 DELAY_TOLERANCE = 2e-12
 
@@ -594,7 +595,7 @@ def analyse_transistor(folder, vdd, fit, fine, loaded, cpu, log):
 
     # The logic must hold the tracking gear at the preset band from the second aligned edge
     tracking = (time > ref_times[1] + 2e-9) & (time < ref_times[-1])
-    gear_ok = bool(np.all(np.rint(table["gear_code"][tracking]) == 2)
+    gear_ok = bool(np.all(np.rint(table["gear_code"][tracking]) == TRACKING_GEAR)
                    and np.all(np.rint(table["band_code"][tracking]) == fit["band"]))
 
     # Decisions are read where the logic registers them, on the falling reference edge,
@@ -721,10 +722,17 @@ def settling_run(folder, fit, vdd, log):
 
     lock = measure.lock_test(times, run.div_edges(), run.ring_edges(), early, N_DIV)
     settle = measure.settling_time(times - times[0], errors, SETTLE_TOLERANCE)
+    # A 200 ps start must settle in the tracking gear, which the logic enters on the
+    # record's second edge, and locked must stay high once it has risen
+    gears = run.at("gear", times + REF_PERIOD / 2 + 5e-9)
+    held = run.at("locked", times + REF_PERIOD / 2 + 5e-9)
+    rose = np.nonzero(held == 1)[0]
+    kept = bool(np.all(gears[1:] == TRACKING_GEAR) and rose.size and np.all(held[rose[0]:] == 1))
     log(f"settle: start {errors[0] * 1e12:.1f} ps, settled to {SETTLE_TOLERANCE * 1e12:.0f} ps "
         f"after {settle * 1e9:.1f} ns, last 32 cycles {lock.early_count} early, worst "
-        f"{lock.worst_phase_error * 1e12:.1f} ps, cpu {run.cpu:.1f} s")
-    return {"lock": lock, "settle": settle, "errors": errors, "early": early,
+        f"{lock.worst_phase_error * 1e12:.1f} ps, tracking gear kept and locked held once risen {int(kept)}, "
+        f"cpu {run.cpu:.1f} s")
+    return {"lock": lock, "kept": kept, "settle": settle, "errors": errors, "early": early,
             "fine": fine, "times": times, "cpu": run.cpu}
 
 
@@ -752,14 +760,15 @@ def main():
                                                   edges[-1], "transistor"), log)
     transistor = transistor_run(folder, header, netlist, fit, fine, vdd, log)
 
-    locked = settle["lock"].locked and transistor["count_ok"] and transistor["sign_ok"]
-    log(f"settling run locked {int(settle['lock'].locked)}, transistor count {int(transistor['count_ok'])}, "
+    locked = settle["lock"].locked and settle["kept"] and transistor["count_ok"] and transistor["sign_ok"]
+    log(f"settling run locked {int(settle['lock'].locked)}, kept its gear and lock {int(settle['kept'])}, "
+        f"transistor count {int(transistor['count_ok'])}, "
         f"transistor sign {int(transistor['sign_ok'])}, tracking gear {int(transistor['gear_ok'])}")
     split = transistor["split"]
     cpu = {"fit": fit["cpu"], "settle": settle["cpu"],
            "transistor": transistor["cpu"]}
     summary = {"fit": {key: value for key, value in fit.items()},
-               "settle": {"locked": settle["lock"].locked, "settle_ns": settle["settle"] * 1e9,
+               "settle": {"locked": settle["lock"].locked, "kept": settle["kept"], "settle_ns": settle["settle"] * 1e9,
                           "errors_ps": (settle["errors"] * 1e12).tolist(),
                           "early": np.asarray(settle["early"]).astype(int).tolist(),
                           "fine": np.asarray(settle["fine"]).astype(int).tolist(), "cpu_s": settle["cpu"]},

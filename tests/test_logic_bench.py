@@ -15,8 +15,8 @@ BAD = ROOT / "tests" / "cases" / "ring_tables_bad"
 def test_table_from_tuning_rows():
     ring = logic.load_table(TABLES / "tt.csv")
     assert len(ring["f_band"]) == 32 and len(ring["kfine"]) == 32
-    assert ring["f_band"][0] == pytest.approx((79.8681 + 96.4267) / 2 * 1e6)
-    assert ring["kfine"][0] == pytest.approx((96.4267 - 79.8681) / 16383 / ((79.8681 + 96.4267) / 2))
+    assert ring["f_band"][0] == pytest.approx((82.371627 + 118.910375) / 2 * 1e6)
+    assert ring["kfine"][0] == pytest.approx((118.910375 - 82.371627) / 16383 / ((82.371627 + 118.910375) / 2))
     assert ring["f_band"][31] > ring["f_band"][0]
 
 
