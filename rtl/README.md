@@ -117,7 +117,7 @@ The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges
 
 The `logic` bench (`benches/logic.py`, row logic_bench) closes the logic's loops around the model of `model/loop_model.py`: the Verilog-A ring, the XSPICE divider and detector, and the logic through d_cosim. It checks every case itself and prints `failures`, each failed check by name and its CPU time.
 
-The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring bench at tt, slow and fast, each naming its run. They were recorded on the first landing's ring, bias and 12-bit fine DAC (schematic), because the present ring bench took about 4.5 CPU-minutes for its first band in a run at tt, over two hours a corner. The 12-bit span is laid over the 14-bit code, which gives LSB shares of 5e-6 to 1.6e-5, two to four times below the present DAC's. The bench therefore builds its own library with FINE_GAIN set from the tt table, as the table is set at synthesis, and the lock times it logs are not the lock_time row, which the model bench judges on the ring fitted at each corner. These tables should be replaced by the present ring bench's at the three corners.
+The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring bench at tt, slow and fast, each naming its run (the clean-clone CI run at commit 73962e3, on the present ring, bias and 14-bit DACs, schematic). The bench builds its own library with FINE_GAIN set from the tt table, as the table is set at synthesis, and the lock times it logs are not the lock_time row, which the model bench judges on the ring fitted at each corner with the wrapper's default FINE_GAIN. On these tables the bench gave 0 failures in 26 cases and 150 checks (`signoff sim signoff/cayfab.toml logic` at commit 3fc7393, 338.6 CPU-s).
 
 | Case | Runs | Checks |
 |---|---|---|
