@@ -134,15 +134,32 @@ module cayfab_sequencer #(
   logic signed [14:0] rate;
   logic signed [14:0] correction_rate;
   logic [15:0]        correction_gain;
-  logic signed [31:0] product;
-  logic signed [31:0] correction;
-  logic signed [15:0] fine_step;
-  logic signed [15:0] fine_sum;
   logic [13:0]        fine_corrected;
 
   assign fine_gain  = FINE_GAIN[8 * band +: 8];
   assign table_gain = 16'(fine_gain) * 16'(per_n) * 16'd2;
   assign rate       = 15'(window_error) <<< (2 - window_log);
+
+  function automatic logic [13:0] corrected(input logic [13:0] code,
+                                            input logic signed [14:0] error_rate,
+                                            input logic [15:0] step_gain);
+    logic signed [31:0] product;
+    logic signed [31:0] step;
+    logic signed [15:0] sum;
+    product = error_rate * $signed({1'b0, step_gain});
+    step    = product >>> 6;
+    if (step > 32'sd16383)
+      step = 32'sd16383;
+    else if (step < -32'sd16383)
+      step = -32'sd16383;
+    sum = $signed({2'b00, code}) - 16'(step);
+    if (sum < 0)
+      return '0;
+    else if (sum > 16'sd16383)
+      return 14'd16383;
+    else
+      return sum[13:0];
+  endfunction
 
   always_comb begin
     case (n_sel)
@@ -152,21 +169,7 @@ module cayfab_sequencer #(
     endcase
     correction_rate = quotient_done ? held_rate : rate;
     correction_gain = quotient_done ? measured_gain : (gain_measured ? gain : table_gain);
-    product    = correction_rate * $signed({1'b0, correction_gain});
-    correction = product >>> 6;
-    if (correction > 32'sd16383)
-      fine_step = 16'sd16383;
-    else if (correction < -32'sd16383)
-      fine_step = -16'sd16383;
-    else
-      fine_step = 16'(correction);
-    fine_sum = $signed({2'b00, fine_target}) - fine_step;
-    if (fine_sum < 0)
-      fine_corrected = '0;
-    else if (fine_sum > 16'sd16383)
-      fine_corrected = 14'd16383;
-    else
-      fine_corrected = fine_sum[13:0];
+    fine_corrected  = corrected(fine_target, correction_rate, correction_gain);
   end
 
   // MEASURED FINE GAIN
@@ -216,8 +219,18 @@ module cayfab_sequencer #(
   logic signed [9:0] monitor_sum;
   logic [7:0]        monitor_total;
 
+  logic              count_failed;
+  logic [13:0]       integrator_corrected;
+
   assign monitor_sum   = monitor_error + 10'(count_error);
   assign monitor_total = monitor_cycles + count_cycles;
+  assign count_failed  = count_done && count_valid && monitor_total >= 8'd64
+                      && (monitor_sum > 10'sd1 || monitor_sum < -10'sd1);
+
+  // The count spans 64 to about 72 cycles but is taken as a 64-cycle rate, which
+  // overshoots by up to an eighth. That is harmless because the next count corrects it.
+  assign integrator_corrected = corrected(integrator_code, 15'(monitor_sum),
+                                          gain_measured ? gain : table_gain);
 
   // GEAR SETTLING
   logic [13:0] settle_next_min;
@@ -335,6 +348,7 @@ module cayfab_sequencer #(
         // Every start holds the ring in the bias state with its first codes on the
         // DACs, so the fine DAC's references have settled when the ring is released.
         preset      <= band_override_en && fine_preset_en;
+        gain_measured <= 1'b0;
         state       <= STATE_BIAS;
         band        <= band_override_en ? band_override : 5'd16;
         fine_target <= (band_override_en && fine_preset_en) ? fine_preset : FINE_MID;
@@ -345,7 +359,8 @@ module cayfab_sequencer #(
         div_rst     <= 1'b1;
         loop_closed <= 1'b0;
       end else if (relock) begin
-        preset <= band_override_en && fine_preset_en;
+        preset        <= band_override_en && fine_preset_en;
+        gain_measured <= 1'b0;
         enter_reset();
       end else begin
         case (state)
@@ -526,19 +541,28 @@ module cayfab_sequencer #(
                   outputs_on   <= 1'b1;
                   load_selects <= 1'b1;
                 end
-              end else if (locked && (ref_lost_event || long_run)) begin
-                fine_target <= fine;
+              // A run of 128 decisions of one sign restarts the acquisition gear in any
+              // gear, since a slower gear that lags a drift at its integrator's slew never
+              // fails a count. The divider restart takes the phase error back to zero.
+              end else if (long_run || (locked && ref_lost_event)) begin
+                fine_target <= integrator_code;
                 enter_acquire();
-              end else if (locked && (phase_slip || (count_done && count_valid
-                           && monitor_total >= 8'd64
-                           && (monitor_sum > 10'sd1 || monitor_sum < -10'sd1)))) begin
+              end else if (locked && phase_slip) begin
                 locked      <= 1'b0;
                 slip_event  <= 1'b1;
                 loop_closed <= 1'b0;
-                fine_target   <= fine;
-                state         <= STATE_RECOUNT;
-                gain_measured <= 1'b0;
+                fine_target <= fine;
+                state       <= STATE_RECOUNT;
                 start_window(2'd1);
+
+              // A count more than one ring cycle off in any gear moves the integrator by
+              // the counted error and restarts the acquisition gear. The bang-bang
+              // decisions of a loop that slips cycles say nothing about frequency, and
+              // the integrator of the slower gears cannot follow a fast drift.
+              end else if (count_failed) begin
+                slip_event  <= locked;
+                fine_target <= integrator_corrected;
+                enter_acquire();
               end
             end
           end
