@@ -241,7 +241,10 @@ module cayfab_ctrl_tb;
 
     // SATURATION
     // At a rail the sequencer restarts, which in the preset path reloads the preset.
+    // Fine is cut off from the ring and the ring set off frequency toward the rail,
+    // because the count check in the loop gears would otherwise pull fine back.
     write_reg(4'hB, 16'd4095);
+    ring.kfine_scale = 0.0;
     forced_early = 1'b1;
     wrapped = 0;
     toggles = 0;
@@ -256,6 +259,7 @@ module cayfab_ctrl_tb;
     end
     check("fine falls to 0 without wrapping", wrapped == 0 && start_band == 0);
     check("integrator rail restarts the sequence", toggles > 0);
+    ring.scale = 0.7;
     forced_early = 1'b0;
     wrapped = 0;
     toggles = 0;
@@ -268,6 +272,8 @@ module cayfab_ctrl_tb;
       held = fine;
     end
     check("fine rises to 16383 without wrapping", wrapped == 0 && start_band == 16383);
+    ring.scale = 1.0;
+    ring.kfine_scale = 1.0;
     write_reg(4'h0, 16'd0);
     cycles(1);
     check("disable switches everything off", bias_en === 1'b0 && ring_rst === 1'b1
@@ -378,9 +384,13 @@ module cayfab_ctrl_tb;
     cycles(1);
     check("loss by decisions keeps the outputs and restarts acquisition", comb_rst === 1'b0
           && state === ACQUIRE);
+    ring.kfine_scale = 0.0;
+    ring.scale = 1.1;
     wait_state(RESET, 4000, taken);
     check("integrator rail switches the outputs off and reruns the searches", state === RESET
           && comb_rst === 1'b1);
+    ring.scale = 1.0;
+    ring.kfine_scale = 1.0;
     force_early = 1'b0;
     wait_locked(2000, taken);
     check("relocks after the rail", locked === 1'b1);
