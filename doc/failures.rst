@@ -337,3 +337,8 @@ Temperature ramps leave the loop in a gear with no way out (open)
 
 Middle gear never hands over after a supply step at fast (open)
    After the step from 1.20 to 1.14 V at fast the loop slipped, recounted and held phase in the middle gear at about 12 ps rms for the last 20 µs of the run, but never shifted to the tracking gear, so locked stayed low (model bench, commit fbf6adf). The middle gear's Ki of 48/64 LSB with runs of three decisions moves the integer part of the integrator over a range of 3 LSB within 32 cycles, and the shift needs a range below the tracking gear's Kp of 3. The step from 1.14 to 1.26 V relocked in 10.7 µs, and both steps at tt relocked in 10.9 and 11.8 µs. Not fixed: the shift rule needs a range that the middle gear's own limit cycle stays inside.
+
+Loop slips to the end of a temperature ramp once lock is lost
+   In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
+
+   Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.

@@ -543,7 +543,8 @@ module cayfab_sequencer #(
                 end
               // A run of 128 decisions of one sign restarts the acquisition gear in any
               // gear, since a slower gear that lags a drift at its integrator's slew never
-              // fails a count. The divider restart takes the phase error back to zero.
+              // fails a count. The divider restart brings the phase error within one ring
+              // period.
               end else if (long_run || (locked && ref_lost_event)) begin
                 fine_target <= integrator_code;
                 enter_acquire();

@@ -96,14 +96,26 @@ The PI filter registers on the falling reference edge, 20 ns after the detector'
 
 ### Lock and loss of lock
 
-In the loop gears the {Q, R} capture runs back to back, and its counts are summed over about 64 cycles. Lock is declared in the tracking gear at the end of a 32-decision window with 8 to 24 early decisions when the last 64-cycle count is within one ring cycle. Once locked, lock is lost
+In the loop gears the {Q, R} capture runs back to back, and its counts are summed over 64 to about 72 cycles, as the captures fall. Lock is declared in the tracking gear at the end of a 32-decision window with 8 to 24 early decisions when the last 64-cycle count is within one ring cycle.
 
-- after 128 decisions of one sign (back to the acquisition gear, outputs running),
+Two checks run in every loop gear, locked or not:
+
+| Check | Action |
+|---|---|
+| 64-cycle count more than one ring cycle off | The integrator is moved by the counted error and the acquisition gear restarts |
+| 128 decisions of one sign | The acquisition gear restarts at the integrator's code |
+
+The count is taken as a rate over 64 cycles and scaled by the fine gain that the fine search measured, or by the table's after a preset start. A restart of the acquisition gear also restarts the divider, so the phase error starts again within one ring period. Neither check switches the outputs off or reruns a search, and a failed count in lock sets the sticky slip bit.
+
+We need both because the gears differ in how fast their integrators can move. The tracking gear's integrator slews by at most 3/64 LSB a reference cycle, the middle gear's by 0.75 and the acquisition gear's by 6, while the model's temperature ramp of 165 K in 40 µs asks for 1 to 6 LSB a cycle. A gear that falls behind slips cycles, and the decisions of a slipping loop say nothing about frequency. The count catches a drift that moves the phase by more than one ring cycle in 64 reference cycles. A gear that lags at its own slew, with the phase drifting more slowly than that, ends in a run of one sign instead.
+
+Once locked, lock is also lost
+
 - at an integrator rail (outputs off, both searches rerun),
 - on a stopped reference (back to the acquisition gear once it returns, outputs running),
-- on a slip (recount, outputs running).
+- on a phase slip (recount, outputs running).
 
-A slip is a 64-cycle count more than one ring cycle off, or a divider phase at the reference edge that has moved by two ring cycles or more since lock. The phase is checked in the ring domain. The reference is sampled by two ring flops, and at each of its rising edges the divider state is compared with the state captured at the first edge after lock. The ring-side flag clears the `locked` output at once, and the sequencer sees it three reference cycles later. It then holds fine, counts a 32-cycle window and corrects fine by the counted error as in the fine search, which moves the integrator, and restarts the acquisition gear. On the testbench a 1.6 % frequency step in lock clears `locked` after 10 reference cycles.
+A phase slip is a divider phase at the reference edge that has moved by two ring cycles or more since lock. It is checked in the ring domain. The reference is sampled by two ring flops, and at each of its rising edges the divider state is compared with the state captured at the first edge after lock. The ring-side flag clears the `locked` output at once, and the sequencer sees it three reference cycles later. It then holds fine, counts a 32-cycle window, corrects fine by the counted error as in the fine search and restarts the acquisition gear. On the testbench a 1.6 % frequency step in lock clears `locked` after 10 reference cycles.
 
 The watchdog counts divided-clock cycles. After 8 of them without a reference edge it raises `ref_lost`, which clears the `locked` output at once, because a stopped reference also stops every flop that would clear it.
 
@@ -131,7 +143,7 @@ The ring tables in `tests/cases/ring_tables/` are the tuning files of the ring b
 | 200 ps step | reference 200 ps late at cycle 232 | lock and tracking gear kept, phase back within 30 ps |
 | 1.6 % frequency step | ring 1.6 % slower at cycle 232 | locked cleared within ten reference cycles, slip shown, outputs running, relocked |
 
-`signoff sim signoff/cayfab.toml logic --corner tt` at commit 77e464a (model) ran 26 cases and 150 checks with no failure in 302 CPU-seconds. On the tables above the cold starts locked 17.6 to 25.6 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench cleared locked after 17 cycles and printed one failure.
+`signoff sim signoff/cayfab.toml logic -j 1` at commit cb7b198 (model) ran 26 cases and 150 checks with no failure in 353 CPU-seconds. On the tables above the cold starts locked 17.6 to 26.0 µs after enable, and the 1.6 % step cleared locked after 9 reference cycles. With the planted fault `tests/faults/slip_three_cycles.patch`, which makes the slip detector wait for three ring cycles, the same bench on a patched copy cleared locked after 17 cycles and printed one failure in 347 CPU-seconds.
 
 ## Loop design values
 
