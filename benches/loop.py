@@ -43,17 +43,17 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
 # closes the loop two edges after that. The first divided edge lands near the edge
-# after the divider's release, and the run sets the reference edges after it (alignment).
+# after the divider's release, and the edges after it are aimed from a short alignment run.
 FIRST_REF = 10e-9
 ENABLE_EDGE = 7
 BIAS_CYCLES = 32
 RING_RELEASE = 1 + BIAS_CYCLES
 FIRST_DIVIDED = RING_RELEASE + 3
+ALIGNED_EDGE = ENABLE_EDGE + FIRST_DIVIDED   # nominal edge of the first divided edge
 TRANSISTOR_CYCLES = 10
 START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
 CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
 MAX_START_ERROR = 100e-12
-STOP_MARGIN = 10e-9
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 # Up to the divider's release the reference runs at 200 MHz. The logic is synchronous,
 # so it steps through the same states at an eighth of the cost. The bias state still
@@ -177,8 +177,7 @@ def release(name, node, at, vdd):
 
 def reference(edges, vdd, fast=0):
     # Through 50 ohm with 100 ps edges. Each edge is high for half its period, and the
-    # last fast edge for half a setup period. The edges from the alignment on come from
-    # a pulse source in series, which the run sets once it has seen the divided clock.
+    # last fast edge for half a setup period.
     points = [(0.0, 0.0)]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
@@ -187,8 +186,7 @@ def reference(edges, vdd, fast=0):
         fall = (edge + following) / 2
         points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
     pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
-    return (f"vref ref_source ref_aligned pwl({pairs})\n"
-            f"valigned ref_aligned 0 pulse(0 {vdd} 1 100p 100p {REF_PERIOD / 2 - 100e-12:.6e} {REF_PERIOD:.6e})\n"
+    return (f"vref ref_source 0 pwl({pairs})\n"
             "rref ref_source ref_in 50\n"
             "xrefbuf ref_in ref vdd 0 refbuf\n")
 
@@ -404,15 +402,32 @@ def fit_ring(folder, header, netlist, vdd, log):
 
 # TRANSISTOR LOOP
 
-def reference_edges():
-    # Fast edges up to the divider's release, then the 25 MHz reference up to the first
-    # divided edge. The run sets the later edges itself.
+def reference_edges(count):
+    # Fast edges up to the divider's release, then the 25 MHz reference
     edges = [FIRST_REF + index * WRITE_PERIOD for index in range(ENABLE_EDGE + 2)]
     while len(edges) < FAST_EDGES:
         edges.append(edges[-1] + SETUP_PERIOD)
-    while len(edges) < ENABLE_EDGE + FIRST_DIVIDED + 1:
+    while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     return edges
+
+
+def aligned_edges(align, count):
+    """Reference edges of the ten-cycle run. Up to the first divided edge they are the
+    nominal ones. The next edge follows that divided edge by a period less START_ERROR
+    at the detector, behind the reference buffer's delay. The edges after it are set
+    from the ring's walk over the first divided period, so that the walk carries the
+    phase error through zero near the middle of the record, and from START_ERROR if
+    the ring does not walk."""
+    edges = reference_edges(ALIGNED_EDGE + 1)
+    first, second, delay, walk = align["first"], align["second"], align["buffer_delay"], align["walk"]
+    edges.append(first + REF_PERIOD - START_ERROR - delay)
+    start = (START_ERROR if walk >= 0 else -START_ERROR) - CROSSING_CYCLES * walk
+    start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
+    edges.append(second + REF_PERIOD + walk - start - delay)
+    while len(edges) < count:
+        edges.append(edges[-1] + REF_PERIOD)
+    return edges, start
 
 
 def fine_load(edges):
@@ -420,61 +435,14 @@ def fine_load(edges):
     return edges[ENABLE_EDGE + 1] + SETUP_PERIOD / 2
 
 
-def alignment(vdd, arm, last_edge, stop):
-    """Control lines that set the reference edges from the divided clock. The first
-    aligned edge follows the first divided edge by one reference period less
-    START_ERROR at the detector, after the reference buffer's delay, which is read
-    from the edge that released the divider. The second divided edge gives the ring's walk a
-    reference cycle, and the edges after it are set so that the walk carries the phase
-    error through zero near the middle of the record, from START_ERROR if the ring
-    does not walk."""
-    high = vdd / 2
-    period = REF_PERIOD
-    width = REF_PERIOD / 2 - 100e-12
-    return f"""stop when time > {arm:.6e}
-tran 5p {stop:.4e} 0 {MAX_STEP}
-meas tran last_ref when v(ref)={high} rise=LAST
-let buffer_delay = last_ref - {last_edge:.6e}
-delete all
-stop when v(div) > {high}
-resume
-meas tran first_div when v(div)={high} rise=LAST
-let aligned_edge = first_div + {period - START_ERROR:.6e} - buffer_delay
-let delay = aligned_edge - 50p
-alter @valigned[pulse] = [ 0 {vdd} $&delay 100p 100p {width:.6e} {period:.6e} ]
-let until = first_div + {period + 5e-9:.6e}
-delete all
-stop when time > $&until
-resume
-meas tran second_div when v(div)={high} rise=LAST
-meas tran aligned_ref when v(ref)={high} rise=LAST
-let buffer_delay = aligned_ref - aligned_edge
-let walk = second_div - first_div - {period:.6e}
-if walk >= 0
-  let start_error = {START_ERROR:.6e} - {CROSSING_CYCLES} * walk
-else
-  let start_error = {-START_ERROR:.6e} - {CROSSING_CYCLES} * walk
-end
-let start_error = max({-MAX_START_ERROR:.6e}, min({MAX_START_ERROR:.6e}, start_error))
-let delay = second_div + walk - start_error - buffer_delay - 50p
-alter @valigned[pulse] = [ 0 {vdd} $&delay 100p 100p {width:.6e} {period:.6e} ]
-print buffer_delay walk start_error
-delete all
-resume
-"""
-
-
-def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name):
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, with_combiner=True):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))
-    outputs = " ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)"
-    # The divider is released on the edge before the first divided edge
-    arm = edges[ENABLE_EDGE + FIRST_DIVIDED - 1] + 2e-9
-    control = alignment(vdd, arm, edges[ENABLE_EDGE + FIRST_DIVIDED - 1], stop)
+    outputs = (" ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)") if with_combiner else ""
     return f"""cayfab loop on transistors
 .include {header}
 .include {netlist}
@@ -488,14 +456,15 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name)
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
-* COMBINER
-{combiner('comb_rst')}
+{'* COMBINER' if with_combiner else ''}
+{combiner('comb_rst') if with_combiner else ''}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
 .options method=trap
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
-{control}let fine_code = {fine_code}
+tran 5p {stop:.4e} 0 {MAX_STEP}
+let fine_code = {fine_code}
 let band_code = {band_code}
 let state_code = {state_code}
 let gear_code = {gear_code}
@@ -508,17 +477,46 @@ quit
 """
 
 
-def read_loop(folder, name):
+def read_loop(folder, name, with_combiner=True):
     names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "fine_code", "band_code",
              "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)", "v(comb_rst_p)",
              "v(req_p)"]
-    names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
+    if with_combiner:
+        names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
     return measure.read_table(folder / f"{name}.txt", names)
 
 
 def release_time(table, name):
     falls = measure.edge_times(table["time"], table[f"v({name}_p)"], 0.5, rising=False)
     return float(falls[0])
+
+
+def align_run(folder, header, netlist, fit, vdd, log):
+    # The ten-cycle run's own start up to its second divided edge, without the combiner,
+    # whose supply current the fit's sink stands for. It gives the first divided edge,
+    # the ring's walk over the next reference period, and the reference buffer's delay
+    # on the edge that releases the divider.
+    edges = reference_edges(ALIGNED_EDGE + 2)
+    stop = edges[-1] + 5e-9
+    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align",
+                           with_combiner=False)
+    text = text.replace("* OSCILLATOR", f"isink vdd 0 {fit['combiner_ma'] * 1e-3:.6e}\n* OSCILLATOR")
+    cpu = ngspice(folder, "align", text)
+    table = read_loop(folder, "align", with_combiner=False)
+    time = table["time"]
+    div = measure.edge_times(time, table["v(div)"], vdd / 2)
+    div = div[div > release_time(table, "div_rst")]
+    ref = measure.edge_times(time, table["v(ref)"], vdd / 2)
+    if div.size < 2:
+        raise BenchError("alignment run: fewer than two divided edges after the divider's release")
+    release_edge = edges[ALIGNED_EDGE - 1]
+    delay = float(ref[ref > release_edge][0] - release_edge)
+    align = {"first": float(div[0]), "second": float(div[1]), "buffer_delay": delay,
+             "walk": float(div[1] - div[0] - REF_PERIOD), "cpu": cpu}
+    log(f"align: first divided edge {(div[0] - edges[ALIGNED_EDGE]) * 1e9:+.3f} ns from its nominal reference "
+        f"edge, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer {delay * 1e12:.1f} ps, "
+        f"cpu {cpu:.0f} s")
+    return align
 
 
 def subcircuits(paths):
@@ -564,32 +562,26 @@ def check_budget(folder, netlist, deck, log):
                          f"that keep the ten-cycle run under 60 CPU-minutes, so the run is not started")
 
 
-def transistor_run(folder, header, netlist, fit, fine, vdd, log):
-    edges = reference_edges()
+def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
     # The tenth decision is registered on the falling edge half a period after its
-    # reference edge, and fine is read 5 ns later. The first divided edge lands within a
-    # few ns of its nominal edge, which the margin covers.
-    aligned = edges[-1] + REF_PERIOD
-    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9 + STOP_MARGIN
+    # reference edge, and fine is read 5 ns later.
+    edges, start = aligned_edges(align, ALIGNED_EDGE + TRANSISTOR_CYCLES + 2)
+    aligned = edges[ALIGNED_EDGE + 1]
+    log(f"transistor: reference edges aimed at {START_ERROR * 1e12:+.1f} ps for the first decision "
+        f"and {start * 1e12:+.1f} ps for the second")
+    stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     cpu = ngspice(folder, "transistor", text)
-    return analyse_transistor(folder, vdd, fit, fine, fine_load(edges), cpu, log)
+    return analyse_transistor(folder, vdd, fit, fine, aligned, fine_load(edges), cpu, log)
 
 
-def analyse_transistor(folder, vdd, fit, fine, loaded, cpu, log):
+def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     table = read_loop(folder, "transistor")
     time = table["time"]
     threshold = vdd / 2
-    div_edges = measure.edge_times(time, table["v(div)"], threshold)
-    divider_release = release_time(table, "div_rst")
-    if div_edges.size == 0 or div_edges[0] < divider_release:
-        raise BenchError("the divided clock rose before the divider's release, so the alignment is void")
-    # The first aligned reference edge follows the first divided edge by about a period
-    aligned = div_edges[0] + REF_PERIOD
     ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
     ref_edges = ref_edges[ref_edges >= aligned - REF_PERIOD / 4]
-    log(f"transistor: first divided edge {(div_edges[0] - divider_release) * 1e9:.2f} ns after the divider's "
-        f"release, second {(div_edges[1] - div_edges[0] - REF_PERIOD) * 1e12:+.1f} ps off one reference period")
+    div_edges = measure.edge_times(time, table["v(div)"], threshold)
     ring_edges = measure.edge_times(time, table["v(d0)"], threshold)
     ref_times, errors = measure.phase_error(ref_edges, div_edges)
 
@@ -755,17 +747,18 @@ def main():
     fit = fit_ring(folder, header, netlist, vdd, log)
     fine = fit["fine"]
     settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
-    edges = reference_edges()
+    edges = reference_edges(ALIGNED_EDGE + TRANSISTOR_CYCLES + 2)
     check_budget(folder, netlist, transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges,
                                                   edges[-1], "transistor"), log)
-    transistor = transistor_run(folder, header, netlist, fit, fine, vdd, log)
+    align = align_run(folder, header, netlist, fit, vdd, log)
+    transistor = transistor_run(folder, header, netlist, fit, fine, align, vdd, log)
 
     locked = settle["lock"].locked and settle["kept"] and transistor["count_ok"] and transistor["sign_ok"]
     log(f"settling run locked {int(settle['lock'].locked)}, kept its gear and lock {int(settle['kept'])}, "
         f"transistor count {int(transistor['count_ok'])}, "
         f"transistor sign {int(transistor['sign_ok'])}, tracking gear {int(transistor['gear_ok'])}")
     split = transistor["split"]
-    cpu = {"fit": fit["cpu"], "settle": settle["cpu"],
+    cpu = {"fit": fit["cpu"], "align": align["cpu"], "settle": settle["cpu"],
            "transistor": transistor["cpu"]}
     summary = {"fit": {key: value for key, value in fit.items()},
                "settle": {"locked": settle["lock"].locked, "kept": settle["kept"], "settle_ns": settle["settle"] * 1e9,
