@@ -151,7 +151,7 @@ Settling comparison on the transistor core over the CPU limit (open)
    The settle_agreement row needs a 200 ps step in the tracking gear on the transistor loop core. We timed a 20 ns slice of that core (oscillator with the interpolator bias and 15 fF phase loads, divider, detector, reference buffer and the logic through d_cosim with its port buffers) with the ring and divider running, 206 to 226 ns after the start of the loop bench's preset path, in one-off runs at commit 0fac399 on the CI run's netlists (schematic). It took 44.8 s at tt, 39.4 s at slow and 43.9 s at fast, about 2 CPU-seconds a simulated ns, on a machine shared with other runs. On the model the step settles to 20 ps after 2.2 to 2.9 µs, so a transistor run that covers it would take about 100 CPU-minutes against the 60-minute limit a run. Not built: the tracking gear would have to settle in under about 1.5 µs, or the run be split at a saved state, which ngspice cannot do with d_cosim.
 
 Transistor run starts 99 ps early and 8 LSB off
-   In the tt loop-bench run at commit 0fac399 (schematic) the ten-cycle run started from settled DACs: the trend of the TIE was 2.1 ps and the code-change steps 2.5 ps. Its first decision, however, saw -99 ps against the -12 ps aimed at, and the ring ran at 200.017 MHz, 8.1 LSB above the loop's own lock code (6328.9 against the preset 6337). All ten decisions were early, the phase walked from -99 to -139 ps, and the sign test failed because it needs decisions of both kinds. We first blamed the combiner, which the alignment run left out. The cause was the reference buffer: the alignment aimed the source's edge at the divided clock, while the detector and the analysis see the reference 83 ps later, behind refbuf. A run without the combiner at tt showed the same -100 ps at its first decision. Fix: the alignment run is gone. The ten-cycle run stops at its first divided edge, sets the next reference edge from it and from the buffer's delay read on the edge before, stops again at the second divided edge, and sets the later edges from the ring's walk over that cycle, so that the walk carries the phase error through zero near the middle of the record. On that run without the combiner (tt, 376 ns, about 10 CPU-minutes) the first decision saw -18.5 ps, for -12 ps aimed and a walk of -5.3 ps a cycle.
+   In the tt loop-bench run at commit 0fac399 (schematic) the ten-cycle run started from settled DACs: the trend of the TIE was 2.1 ps and the code-change steps 2.5 ps. Its first decision, however, saw -99 ps against the -12 ps aimed at, and the ring ran at 200.017 MHz, 8.1 LSB above the loop's own lock code (6328.9 against the preset 6337). All ten decisions were early, the phase walked from -99 to -139 ps, and the sign test failed because it needs decisions of both kinds. We first blamed the combiner, which the alignment run left out. The cause was the reference buffer: the alignment aimed the source's edge at the divided clock, while the detector and the analysis see the reference 83 ps later, behind refbuf. A run without the combiner at tt showed the same -100 ps at its first decision. Fix: the alignment run now goes on to the second divided edge and reads the buffer's delay on the edge that releases the divider. The ten-cycle run's next reference edge follows the first divided edge by a period less the aimed error and that delay, and the edges after it are set from the ring's walk over the first divided period, so that the walk carries the phase error through zero near the middle of the record. The alignment run still leaves the combiner out, with its supply current drawn by a sink as in the fit. We first set the edges inside the ten-cycle run itself, by stopping it at each divided edge and altering a pulse source before resuming. That worked without the combiner (tt, first decision at -18.5 ps for -12 ps aimed), but with the combiner ngspice 45 crashed with a segmentation fault about 15 CPU-minutes after the last resume, so the run is no longer paused.
 
 Fine DAC and ring
 -----------------
