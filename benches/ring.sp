@@ -76,9 +76,11 @@ cp9 p9 0 15f
 cp10 p10 0 15f
 cp11 p11 0 15f
 
-.options method=trap
+.csparam supply_level = {vdd}
+.options method=trap noopiter
 .control
 set noaskquit
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set comma = ","
@@ -87,15 +89,42 @@ set comma = ","
 * point, because a full-scale step inside a run rings through the fine DAC's references for
 * tens of ns. The post script judges the last 2.5 periods, which must start 14 ns or 2.2
 * periods after the release, so the record runs three periods past that, at 100 steps a period.
+* The codes are set with alter rather than alterparam, which would need a reset and a new
+* parse of the netlist for each of the 64 runs.
 let guess = 12n
 let b = 0
 let k = 0
-alterparam tstep = 1u
-alterparam tback = 2u
+let side = 0
+let level = 0
 while b < 32
+  let level = supply_level*(b - 2*floor(b/2))
+  alter vband0 dc = $&level
+  let level = supply_level*(floor(b/2) - 2*floor(b/4))
+  alter vband1 dc = $&level
+  let level = supply_level*(floor(b/4) - 2*floor(b/8))
+  alter vband2 dc = $&level
+  let level = supply_level*(floor(b/8) - 2*floor(b/16))
+  alter vband3 dc = $&level
+  let level = supply_level*(floor(b/16) - 2*floor(b/32))
+  alter vband4 dc = $&level
   let side = 0
   while side < 2
     let code = 16383*side
+    let level = supply_level*side
+    alter @vfine0[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine1[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine2[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine3[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine4[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine5[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine6[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine7[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine8[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine9[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine10[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine11[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine12[pwl] = [ 0 $&level 1 $&level ]
+    alter @vfine13[pwl] = [ 0 $&level 1 $&level ]
 
     * the top code runs at least a tenth faster at every band, so its window is shorter
     let span = guess*(1 - 0.1*side)
@@ -104,13 +133,9 @@ while b < 32
       let tstop = 0.3n + 5.2*span
     end
     let tmax = span/100
-    alterparam band = $&b
-    alterparam code_a = $&code
-    alterparam code_b = $&code
-    alterparam code_c = $&code
-    reset
     tran 10p $&tstop 0 $&tmax
     wrdata end_{$&b}_{$&code}.txt v(d0) v(d45) v(d90) v(d135) v(d180) v(d225) v(d270) v(d315)
+    rusage cputime
 
     * the next band's window follows this one's fine-0 period
     if side = 0
@@ -150,6 +175,7 @@ while k < 4
   end
   reset
   tran 10p 75n 0 25p
+  rusage cputime
   if k = 0
     wrdata carry_held.txt v(d0)
   end
