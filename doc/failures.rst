@@ -213,6 +213,34 @@ Ring bench CPU near the limit of a run (open)
 Step runs skipped after the band sweep
    The first run of the shortened bench at tt and slow wrote no step records. Its counter for the step runs was set after the band sweep, so it lived in the last transient's plot, and the next analysis hid it. Fix: the counter is set before the first analysis, in the constant plot, and the post script prints the band figures without the step records, which only the reach and step figures need.
 
+Ring bench still near the limit after the first cut (open)
+   We printed the CPU after every step of a cut-down copy of the bench (schematic, tt, machine lightly loaded). A band end at band 31, fine 16383 took 1.4 CPU-s for the reset and new parse, 2.7 for the operating point and 25.9 for the transient. The transient held 839 time points at about 4.2 Newton iterations a point, and 88 % of its time went into loading the devices. It runs at its limit of 100 steps a period, so its cost follows the number of periods simulated, which the 14 ns of settling and the three periods of record fix. The four step runs hold about 3,000 points each at their 25 ps limit, about a fifth of the bench.
+
+   These were tried and are not used:
+
+   - 50 steps a period cut the points by 27 to 38 %, but the rejected points rose from 19 to 151 and the iterations a point from 4.2 to 4.6, so the CPU fell by only 7 %, and band 0 at fine 0 failed the settling test at tt and fast (0.30 and 0.69 %).
+   - abstol=1e-10 and vntol=1e-5 saved 3 % of the iterations.
+   - A node set taken from the operating point at band 16, fine 0 let that point converge without gmin stepping in 0.23 s, but every other code still needed gmin stepping (2.3 to 3.2 s).
+   - One transient with the ring held between band ends does not pay, because the step limit holds for the whole run and the held fine DAC needs tens of ns to settle after a full-scale step, which costs more points than the operating point it replaces.
+   - Shorter windows were checked on the records of the clean-clone CI run at commit 73962e3, cut short where a shorter run would have stopped. Judging from 13 ns after the release moved reach_margin_pct by at most 0.004 and would save about 3 % of the points, and 12 ns failed the settling test at slow (band 22 at fine 0, 0.201 %). Skipping 1.6 periods in place of 2.2 saved 2.5 % of the points, and a record of 2.5 periods after the judged start failed the test at slow for up to 10 band ends.
+
+   Change: the band ends set their codes with alter rather than alterparam and reset, so the netlist is parsed once, and the operating points skip the direct Newton attempt that never converged (noopiter). The step control, the windows and the settling test are unchanged. Run side by side on the same machine, cut-down copies of the old and new deck with bands 0, 1, 30 and 31 (tt, schematic) took 322.6 and 306.4 CPU-s, so the change saves only about 5 %. The whole bench at commit 45f5706 (signoff sim, schematic) took 2729.6 CPU-s (45.5 minutes) at tt and 3098.7 CPU-s (51.6 minutes) at fast with other runs on the machine (load 5 to 8 on 8 cores), against 56.2 and 61.8 minutes in the CI run at commit 73962e3. Most of that drop comes from a lighter load than in CI, so the fast corner can still pass 60 minutes in CI. The figures moved by at most 0.03 in fine_span_max_pct and 0.003 in reach_margin_pct:
+
+   ==================  ============  ============  ==============  ==============
+   Figure              tt, 73962e3   tt, 45f5706   fast, 73962e3   fast, 45f5706
+   ==================  ============  ============  ==============  ==============
+   f_low_mhz           82.372        82.365        100.884         100.887
+   f_high_mhz          362.338       362.338       482.749         482.749
+   overlap_pct         80.54         80.51         82.16           82.16
+   fine_span_min_pct   23.536        23.536        27.026          27.026
+   fine_span_max_pct   44.358        44.349        48.068          48.040
+   lsb_ppm             27.08         27.07         29.34           29.32
+   fine_mid_share      0.5315        0.5315        0.5292          0.5291
+   reach_margin_pct    -3.147        -3.147        -1.804          -1.807
+   ==================  ============  ============  ==============  ==============
+
+   Not fixed: about 25 CPU-minutes a corner on an idle machine is the floor of this measurement, because its 64 band ends need 43,000 to 49,000 time points at 100 steps a period and its step runs 12,000 at 25 ps. The plan's 5 minutes needs a control node that settles within a few ns of the release, so the 14 ns window can shrink, or fewer devices in the run.
+
 Logic sequencer
 ---------------
 
