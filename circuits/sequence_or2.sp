@@ -1,18 +1,18 @@
-.subckt sequence_or2 pulse_b0 pulse_b1 seq seq_b vdd vss
+.subckt sequence_or2 phase0 delayed0 phase1 delayed1 seq vdd vss
 
-* OR OF ACTIVE-LOW PULSES
-* A weak pull-down in place of an nmos stack, so every input sees the same node and no input waits
-* on stack charge. It only draws current during a pulse.
-xp0 any pulse_b0 vdd vdd sg13_lv_pmos w=2u l=0.13u  $ one pmos per phase carries the rising edge into one inverter
-xp1 any pulse_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* TERMS
+* The phase device sits at seq_b, so its edge finds the stack node already at vss.
+* Every term is the same stack, so every edge of the sequence takes the same path.
+xphase0 seq_b phase0 stack0 vss sg13_lv_nmos w=1u l=0.13u  $ pulls seq_b below 0.15 V against the pull-up
+xdelay0 stack0 delayed0 vss vss sg13_lv_nmos w=2u l=0.13u  $ wide, it loads only the delay inverter
+xphase1 seq_b phase1 stack1 vss sg13_lv_nmos w=1u l=0.13u
+xdelay1 stack1 delayed1 vss vss sg13_lv_nmos w=2u l=0.13u
 
-xnw any vdd vss vss sg13_lv_nmos w=0.3u l=0.3u  $ ends the pulse in about 100 ps, a tenth of a pull-up
+* PULL-UP
+xpull seq_b vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ about a fifth of a term, brings seq_b back within 200 ps
 
-* DRIVERS
-* The or node alone could not swing fully into four gates and the wire within a short pulse.
-xpi seq_b any vdd vdd sg13_lv_pmos w=3u l=0.13u  $ four latch pass gates, the wire and the next driver
-xni seq_b any vss vss sg13_lv_nmos w=1.5u l=0.13u
-xpo seq seq_b vdd vdd sg13_lv_pmos w=4u l=0.13u  $ four latch gates and 10 fF of wire
-xno seq seq_b vss vss sg13_lv_nmos w=2u l=0.13u
+* DRIVER
+xpo seq seq_b vdd vdd sg13_lv_pmos w=3u l=0.13u  $ four select muxes and 10 fF of wire
+xno seq seq_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 .ends sequence_or2

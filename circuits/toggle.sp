@@ -1,42 +1,28 @@
-.subckt toggle gated_b0 gated_b1 gated_b2 gated_b3 hold_a hold_b rst q vdd vss
+.subckt toggle clock rst_b out state vdd vss
 
-* CLOCK OR
-xpc0 clock gated_b0 vdd vdd sg13_lv_pmos w=2u l=0.13u  $ one pmos per sequence carries the rising edge
-xpc1 clock gated_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpc2 clock gated_b2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpc3 clock gated_b3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xncw clock vdd vss vss sg13_lv_nmos w=0.3u l=0.3u  $ weak pull-down, every sequence sees the same node
-xpcb clock_b clock vdd vdd sg13_lv_pmos w=1u l=0.13u  $ one inverter and two pass gates
-xncb clock_b clock vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpcd clock_d clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ two pass gates
-xncd clock_d clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* A flop of one clock phase whose input is its own output, so state inverts on every
+* rising edge of clock. state floats low between edges while the output is high, which
+* lasts half an output period at most.
 
-* NEXT STATE
-* d = not(q or (hold_a and hold_b)), so a held output is clocked low once and stays low.
-xpd0 dpull q vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ settles within the low time of the clock
-xpd1 d hold_a dpull vdd sg13_lv_pmos w=0.6u l=0.13u
-xpd2 d hold_b dpull vdd sg13_lv_pmos w=0.6u l=0.13u
-xnd0 d q vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnd1 d hold_a dhold vss sg13_lv_nmos w=0.3u l=0.13u
-xnd2 dhold hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* INPUT STAGE
+xpa inner1 clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ settles within the low time of the clock
+xpb first state inner1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xna first state vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* MASTER
-* Both pass gates take clock_b and clock_d, which switch one inverter apart, so the master and
-* the slave are never open together for longer than the two stages between them.
-* The master is dynamic while the clock pulse is high, which is a few hundred ps at most.
-xnm d clock_b master vss sg13_lv_nmos w=0.3u l=0.13u  $ one gate load
-xpm d clock_d master vdd sg13_lv_pmos w=0.3u l=0.13u
-xpi master_b master vdd vdd sg13_lv_pmos w=1u l=0.13u  $ writes the slave within the shortest pulse
-xni master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u
+* EVALUATE
+xpc second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ precharge, small so state keeps its level while clock falls
+xnd second first inner2 vss sg13_lv_nmos w=2u l=0.13u  $ quick, so a falling output comes as soon as a rising one
+xne inner2 clock vss vss sg13_lv_nmos w=2u l=0.13u
 
-* SLAVE
-xns master_b clock_d slave vss sg13_lv_nmos w=0.5u l=0.13u  $ overdrives the keeper
-xps master_b clock_b slave vdd sg13_lv_pmos w=0.5u l=0.13u
-xpq qpull rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u  $ two in series, drives the output predriver
-xpq2 q slave qpull vdd sg13_lv_pmos w=1.2u l=0.13u
-xnq q slave vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnr q rst vss vss sg13_lv_nmos w=0.3u l=0.13u  $ reset is static
-xpk slave q vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak keeper, long l so the pass wins
-xnk slave q vss vss sg13_lv_nmos w=0.15u l=1u
+* OUTPUT STAGE
+xpf state second vdd vdd sg13_lv_pmos w=3u l=0.13u  $ drives the output inverter, about 25 fF
+* The clock device sits at state. With second there, the fall of state pulled the floating
+* second down to 0.66 V and its pmos held state at 0.45 V.
+xnh state clock inner3 vss sg13_lv_nmos w=2u l=0.13u  $ one stage less than the rise of state, so narrower
+xng inner3 second vss vss sg13_lv_nmos w=2u l=0.13u
+
+* HOLD AND RESET
+xpk state out vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak, holds a low output for as long as the output is off
+xpr state rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ rst takes the output low at once and holds it there
 
 .ends toggle
