@@ -18,10 +18,6 @@ xdelay5 stack5 delayed5 vss vss sg13_lv_nmos w=2u l=0.13u
 
 * PULL-UP
 xpull seq_b vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ about a fifth of a term, brings seq_b back within 200 ps
-* The x3 output takes every edge from this node. A keeper holds it at vdd between pulses,
-* because a phase that falls with its term device on pulled seq_b down by tens of mV and the
-* next edge came up to 9 ps early.
-xkeep seq_b seq vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ off once seq rises, so the term only fights the pull-up at first
 
 * DRIVER
 xpo seq seq_b vdd vdd sg13_lv_pmos w=3u l=0.13u  $ four select muxes and 10 fF of wire
