@@ -35,8 +35,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - 5
      - A select synchroniser clocked by P1 loads P1 by about 50 fF and delays it by about 125 ps, and the select path is too slow for the 417 ps from P1 to P2.
      - serious
-     - Every phase carries the same buffer and load. The synchroniser and enables are clocked from a second buffer behind P0, and each phase passes a latch clock gate.
-     - The ratio deck (runts over every ratio change). The ratio_switch row on ring, interpolators and combiner comes later (pending).
+     - Every phase input carries the same load (four term gates and a delay inverter, or mim dummies of the same charge). The synchroniser captures at P7, far from the select path, and the select latches open on P1 through one NAND, so the selects settle between the end of the P0 pulse and P2.
+     - The combiner bench (runts and wrong ratios over nine rounds of changes on every output). The ratio_switch row on ring, interpolators and combiner comes later (pending).
    * - 6
      - An n_sel write moves the target beyond the fine span and the decisions still split evenly, so lock is kept. A stopped reference freezes the lock flag.
      - serious

@@ -96,6 +96,30 @@ Sequence node did not swing
 Edge time depended on stack position
    A phase low in an NMOS stack had to charge the stack nodes first. Fix: parallel PMOS with a weak NMOS pull-down in the sequence ORs and the toggle's clock OR.
 
+Second combiner over the CPU plan
+   The first combiner had 543 transistors, and the ten-cycle loop run went over 60 CPU-minutes. Fix: the combiner was remade with 299, without phase buffers, latch gates or a decoder (see the combiner notes).
+
+Pulses of 80 ps on the sequence lines
+   In the remade combiner the first delay inverter (0.3 µm by 0.25 µm) fell in about 100 ps into four 1 µm term gates, and the sequence lines reached only 0.44 V. Fix: 2 µm pulse-end devices in the terms, which load the delay inverter and give pulses of about 250 ps at typical.
+
+Pulses lost on phases that only one sequence uses
+   The delayed node of P2 drove one term gate and that of P0 four, so the P2 pulse lasted 80 ps and never reached the x3 line. Fix: mim dummies bring every delayed node to four term gates.
+
+Selects changed on the P2 pulse
+   With the synchroniser clocked at P1 the selects settled 600 ps after P1 at typical, 190 ps after P2. Fix: the flops capture at P7, and the latches open at the next rising edge of P1 through a NAND with the change, so only P1 times the change.
+
+Toggle output held at 0.45 V
+   In the one-phase flop the fall of the 25 fF output node pulled the floating precharged node down to 0.66 V through the nmos gate, and its pmos then held the output node at 0.45 V. Fix: the clock device sits at the output node and the precharged node's device below it. The synchroniser flops got the same order.
+
+Output duty up to 57 %
+   A falling output passes one more stage of the toggle than a rising one, 113 ps at the x3 output. Fix: wider evaluate devices and a narrower pull-down in the output stage, which gave 53.1 % at x3 and 50.9 % at x1 at typical.
+
+Keeper on the x3 sequence line
+   A pmos keeper gated by the line's own driver either left the pulses too weak to swing (the x3 output ran at 100 MHz) or, at 0.3 µm with a 0.2 µm pull-up, raised the x3 edge pattern from 17 to 28 ps, because a small dip of the line weakens the keeper and grows. Not kept.
+
+Edge pattern on the x3 output (open)
+   On ideal phases that fall as an interpolator block's do, the x3 output's rising edges have 16.9 ps of TIE at typical against 3.5 ps for the first combiner on the same bench. A phase that falls while its term device is on, with the term's lower device already off, drops charge onto the sequence line, which the weak pull-up restores in a few hundred ps. P0 and P2 fall 167 ps before P4, and P6 and P8 fall 167 ps before P10, so those edges come about 9 ps early. Mim caps from the delayed nodes onto the line, meant to return the charge, slowed the line so that x3 pulses were lost. Not fixed: a buffer on the phase does not help, because the kick comes from the term device itself turning off. A static pulse gate for each x3 phase, whose output turns the line's device off only at the end of its own pulse, would, at about six transistors a phase.
+
 Divider and detector
 --------------------
 
