@@ -25,7 +25,7 @@ START_CODES = (1, 2, 3, 4)
 STEADY = (35e-9, 65e-9)
 ROUND = 30e-9
 
-# Each output steps through every change between two ratios and into and out of off
+# Every output changes in every round, into and out of off too
 ROUNDS = [(4, 1, 2, 3), (0, 4, 1, 2), (3, 0, 4, 1), (2, 3, 0, 4), (1, 2, 3, 0),
           (4, 0, 2, 1), (2, 4, 0, 3), (0, 3, 4, 2), (3, 1, 1, 4)]
 
