@@ -21,7 +21,7 @@ xpa load_b change vdd vdd sg13_lv_pmos w=2u l=0.13u  $ twelve latch gates, the n
 xpb load_b window vdd vdd sg13_lv_pmos w=2u l=0.13u
 xna load_b window stack vss sg13_lv_nmos w=2u l=0.13u  $ window at the output side, its edge finds the stack node at vss
 xnb stack change vss vss sg13_lv_nmos w=2u l=0.13u
-xp3 load load_b vdd vdd sg13_lv_pmos w=6u l=0.13u  $ twelve latch gates and the wire
-xn3 load load_b vss vss sg13_lv_nmos w=3u l=0.13u
+xp3 load load_b vdd vdd sg13_lv_pmos w=4u l=0.13u  $ twelve latch gates and the wire
+xn3 load load_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 .ends change_detect

@@ -22,17 +22,17 @@ xsequence4 p0 delayed0 p2 delayed2 p4 delayed4 p6 delayed6 p8 delayed8 p10 delay
 * Every phase input carries four term gates and one delay inverter, or mim dummies of
 * the same charge (a term gate is about 1.6 fF, as is a 1 um square of mim). p1 drives
 * the load window and p7 the synchroniser clock in place of a delay inverter.
-xdummy1 p1 vss cap_cmim w=1.00u l=1.00u
+xdummy1 p1 vss cap_cmim w=0.94u l=0.94u
 xdummy2 p2 vss cap_cmim w=1.73u l=1.73u
 xdummy3 p3 vss cap_cmim w=1.73u l=1.73u
 xdummy4 p4 vss cap_cmim w=1.41u l=1.41u
-xdummy5 p5 vss cap_cmim w=2.23u l=2.23u
+xdummy5 p5 vss cap_cmim w=2.21u l=2.21u
 xdummy6 p6 vss cap_cmim w=1.00u l=1.00u
-xdummy7 p7 vss cap_cmim w=1.87u l=1.87u
+xdummy7 p7 vss cap_cmim w=1.84u l=1.84u
 xdummy8 p8 vss cap_cmim w=1.41u l=1.41u
 xdummy9 p9 vss cap_cmim w=1.73u l=1.73u
 xdummy10 p10 vss cap_cmim w=1.73u l=1.73u
-xdummy11 p11 vss cap_cmim w=2.23u l=2.23u
+xdummy11 p11 vss cap_cmim w=2.21u l=2.21u
 
 * DELAY LOAD BALANCE
 * Each delayed node drives four term gates of 2 um, or dummies in their place, so every

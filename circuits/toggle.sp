@@ -10,7 +10,7 @@ xpb first state inner1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xna first state vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * EVALUATE
-xpc second clock vdd vdd sg13_lv_pmos w=0.3u l=0.25u  $ precharge, weak and slow so that state keeps its level while clock falls
+xpc second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ precharge, small so state keeps its level while clock falls
 xnd second first inner2 vss sg13_lv_nmos w=2u l=0.13u  $ quick, so a falling output comes as soon as a rising one
 xne inner2 clock vss vss sg13_lv_nmos w=2u l=0.13u
 
@@ -22,7 +22,7 @@ xnh state clock inner3 vss sg13_lv_nmos w=2u l=0.13u  $ one stage less than the 
 xng inner3 second vss vss sg13_lv_nmos w=2u l=0.13u
 
 * HOLD AND RESET
-xpk state out vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ holds a low output for as long as the output is off, and restores state after a dip
+xpk state out vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak, holds a low output for as long as the output is off
 xpr state rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ rst takes the output low at once and holds it there
 
 .ends toggle
