@@ -120,6 +120,9 @@ Keeper on the x3 sequence line
 Edge pattern on the x3 output (open)
    On ideal phases that fall as an interpolator block's do, the x3 output's rising edges have 16.9 ps of TIE at typical against 3.5 ps for the first combiner on the same bench. A phase that falls while its term device is on, with the term's lower device already off, drops charge onto the sequence line, which the weak pull-up restores in a few hundred ps. P0 and P2 fall 167 ps before P4, and P6 and P8 fall 167 ps before P10, so those edges come about 9 ps early. Mim caps from the delayed nodes onto the line, meant to return the charge, slowed the line so that x3 pulses were lost. Not fixed: a buffer on the phase does not help, because the kick comes from the term device itself turning off. A static pulse gate for each x3 phase, whose output turns the line's device off only at the end of its own pulse, would, at about six transistors a phase.
 
+Remade combiner at the corners (open)
+   At fast and cold the x3 pulses were 100 to 190 ps wide and the narrowest did not pass the select mux, so clk_out3 ran at 400 MHz, and a dip of the toggle's floating node during the clock's fall was not restored. At slow the selects settled as the P2 pulse arrived, so the first x3 half period after a change from x3/2 was 88 % of its length. A weaker precharge, a stronger keeper and pulses 20 % longer (commit f862f11) cured the fast corner but let the P0 pulse last into the select change at tt, which gave runts of 46 and 105 ps, so the circuits went back. Not fixed: the pulse end must come well before the latches open at every corner while the pulse stays wide enough at fast and cold.
+
 Divider and detector
 --------------------
 
