@@ -26,7 +26,7 @@ The combiner builds the four fabric clocks from the twelve interpolated phases. 
      - P0 P2 P4 P6 P8 P10
      - 600 MHz
 
-Codes 5 to 7 are not used by the logic. They give x3 for 5 and 6 and a mixed sequence for 7.
+Codes 5 to 7 are not used by the logic and have not been simulated.
 
 Pulses and sequences
 --------------------
@@ -103,6 +103,6 @@ All figures below are schematic, from the combiner bench with the first combiner
 With phases that are each high for half a period the remade combiner's clk_out3 TIE is 31.6 ps (steady run, tt). At the corners the remade combiner is not yet right:
 
 - slow (ss, 1.14 V, 125 °C): steady figures hold (clk_out3 TIE 19.8 ps, duty up to 53.4 %), but the first x3 half period after the change from x3/2 is 733 ps, 88 % of 833 ps, because the selects settle as the P2 pulse arrives (2 runts by the bench's rule),
-- fast (ff, 1.26 V, -40 °C): the x3 output runs at 400 MHz and 15 rounds end at a wrong ratio, because some x3 pulses are only 100 ps wide and a dip of the toggle's floating node is not restored.
+- fast (ff, 1.26 V, -40 °C): the x2 output runs at 200 MHz and the x3 output at 400 MHz, with 6 runts, and 15 of the 36 output rounds end at a wrong ratio, because some pulses are only 100 ps wide and a dip of the toggle's floating node is not restored.
 
 The bench is run with a corner header from ``signoff sim`` as ``python3 benches/combiner.py --header FILE --vdd VOLTS``. ``--steady`` stops after the start codes, ``--slice NS`` prints only the CPU of a run of that length, and ``--even`` makes every phase high for half a period.
