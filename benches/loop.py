@@ -531,7 +531,12 @@ def subcircuits(paths):
 
 
 def instance_cell(fields):
-    # An instance line ends its node list at the cell name, before any parameter
+    # An instance line ends its node list at the cell name, before any parameter or
+    # inline comment
+    for index, field in enumerate(fields):
+        if field.startswith(("$", ";")):
+            fields = fields[:index]
+            break
     names = [field for field in fields[1:] if "=" not in field]
     return names[-1].lower() if names else ""
 

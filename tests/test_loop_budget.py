@@ -13,7 +13,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 .subckt buffer a y vdd vss
-xfirst a mid vdd vss inverter
+xfirst a mid vdd vss inverter  $ first stage
 xsecond mid y vdd vss inverter
 + 
 cmid mid vss 1f
