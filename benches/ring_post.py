@@ -19,12 +19,14 @@ JUDGED_PERIODS = 2.5         # at the end of the record
 MIN_PERIODS = 2
 SETTLE_TOLERANCE = 2e-3
 BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
-# Drift at fixed codes over temperature and supply from the drift bench (schematic): the
-# worst of six mismatch samples at slow for a ring that runs fast, and the fast corner's own
-# figure for one that runs slow. A ring that drifts fast needs reach down, and one that
-# drifts slow needs reach up.
-DRIFT_FAST = 0.112
-DRIFT_SLOW = 0.065
+# Drift at fixed codes from the drift bench on the present bias (schematic, commit a317d12):
+# the ring's whole range over -40 to 125 C and 1.14 to 1.26 V, worst at band 0 of the slow
+# corner in mismatch sample 5 of 10 (27.36 %, 24.38 % without mismatch). The band stays fixed
+# in service and the loop may lock at either end of the range, so each side allows the whole
+# range rather than the deviation from 27 C. A ring that drifts fast needs reach down, and one
+# that drifts slow needs reach up.
+DRIFT_FAST = 0.274
+DRIFT_SLOW = 0.274
 STEP_AT = 15e-9
 BACK_AT = 45e-9
 SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
