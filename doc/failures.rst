@@ -292,7 +292,7 @@ Drift at band 0 grew with the larger bias devices (open)
    With the kept bias the drift bench at tt gave 2.4 % at band 16 instead of 5.7 % and 2.6 % at band 31 instead of 4.7 %, but 6.1 % at band 0 instead of 3.9 %, with band 0 3.9 % slow at -40 °C and 6.1 % fast at 125 °C. The longer m1, m2, m3 and m4 change the temperature slope of the core current. Not fixed: rp's share has to be set again for the new devices.
 
 Drift at band 0 of the slow corner with the kept bias (open)
-   We ran the drift bench on the kept bias at slow and fast (``signoff sim signoff/cayfab.toml drift --corner slow -j 1``, the same at fast, schematic, commit a317d12, whose circuits are those of 2c771b9), and ten mismatch samples at slow (seeds 1 to 10, through an uncommitted configuration that adds a stretch row with samples on ``drift.drift_pct`` at slow). Each figure below is read from the bench's point lines. Faster and slower are taken from the ring at 27 °C and the corner's supply, and the range is the highest frequency over the lowest, less one, over every point of the band.
+   We ran the drift bench on the kept bias at slow and fast (``signoff sim signoff/cayfab.toml drift --corner slow -j 1``, the same at fast, schematic, commit a317d12, whose circuits are those of 2c771b9), with ten mismatch samples at slow and two at fast (seeds from 1, through an uncommitted configuration that adds a stretch row with samples on ``drift.drift_pct`` at that corner). Each figure below is read from the bench's point lines. Faster and slower are taken from the ring at 27 °C and the corner's supply, and the range is the highest frequency over the lowest, less one, over every point of the band.
 
    .. list-table::
       :header-rows: 1
@@ -317,8 +317,13 @@ Drift at band 0 of the slow corner with the kept bias (open)
         - 16.81, 8.28, 27.36 %
         - 3.51, 0.00, 3.51 %
         - 720 to 929 s each
+      * - fast, worst of two samples
+        - 5.27, 7.20, 13.38 %
+        - 1.32, 1.71, 3.09 %
+        - 5.96, 7.85, 14.97 %
+        - 1253 and 1258 s
 
-   At slow the ring runs fastest at 125 °C and slowest at -40 °C, and at fast the other way round. Band 0 at slow is the worst case, with 7.3 % slower at -40 °C and 15.3 % faster at 125 °C. Sample 5 gave the worst figure in every column.
+   At slow the ring runs fastest at 125 °C and slowest at -40 °C, and at fast the other way round. Band 0 at slow is the worst case, with 7.3 % slower at -40 °C and 15.3 % faster at 125 °C. At slow, sample 5 gave the worst figure in every column. Both samples at fast stayed within the fast corner's own figures.
 
    The band stays fixed in service, so a loop that locks at one end of the range has to follow the ring to the other end with fine alone. The ring bench's reach therefore allows the whole range on each side, 27.4 % (the worst sample at band 0 of the slow corner), in place of the previous bias's 11.2 % fast and 6.5 % slow taken from 27 °C. Run again on the ring data of the clean-clone CI run at 73962e3 (post script only, no new ring simulation), reach_margin_pct falls from -3.15, -4.42 and -1.80 % to -20.66, -21.87 and -19.39 % at tt, slow and fast. With deviations from 27 °C instead (16.9 % fast, 8.3 % slow) it would be -8.85, -10.12 and -7.50 %. After half a band step and one band-search count, the same ring data leave 9.0 to 14.1 % of fine reach for the drift at band 0 and 5.5 to 9.4 % at band 31. Not fixed: the bias has to hold band 0 at slow within a few percent over temperature, because the fine reach there would otherwise have to grow two to three times.
 
