@@ -130,7 +130,7 @@ The first closed loop was read block by block and its runs repeated from a clean
    * - R1
      - At band 16, mid fine code, typical process and 1.2 V the ring ran at 142.9 MHz at -40 °C and 302.5 MHz at 125 °C, because the rppd beta multiplier's current follows the mobility. A loop locked cold would rail after about 15 °C of warming.
      - serious
-     - The beta multiplier uses rsil with an rhigh branch across its diode, so the bias current falls by about a fifth from -40 to 125 °C. The residual drift is small at typical but near 10 % at slow and fast, because the ring's own rise with temperature at a fixed current depends on the process (open, see the failure notes).
+     - The beta multiplier uses rsil with an rhigh branch across its diode, so the bias current falls by about a fifth from -40 to 125 °C. The residual drift from 27 °C is 2.4 to 6.1 % at typical, but from one end of the range to the other it reaches 24.4 % at band 0 of the slow corner and 27.4 % in the worst of ten mismatch samples there (drift bench at commit a317d12, schematic), because the ring's own rise with temperature at a fixed current depends on the process (open, see the failure notes).
      - The drift bench (drift_pct at every corner, six mismatch samples run while designing), the reach_margin row of the ring bench, and the temp_ramp row of the model bench.
    * - R2
      - dj_600 was mostly start-up and code-change glitch: the ring and interpolator bias were still settling in the window, and each fine step of 4 LSB shortened one ring period by up to 14 ps.
