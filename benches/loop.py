@@ -66,8 +66,10 @@ FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 3
 # about 15 ns between the chip reset's release and the preset load.
 WRITE_PERIOD = 2e-9
 
-# The ten-cycle run took 44 to 57 CPU-minutes at about 1,060 transistors (first landing)
-# and 65 at tt with the 14-bit fine DAC, so a loop over this count is not started.
+# With the remade combiner the whole loop has 1,231 transistors, and its ten-cycle run took
+# 50 CPU-minutes at slow and over 60 at tt and fast. With the fit and alignment runs the
+# bench then takes over 75 minutes a corner, which would take CI past its time, so a loop
+# over this count is not started.
 TRANSISTOR_BUDGET = 1100
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
@@ -564,7 +566,7 @@ def check_budget(folder, netlist, deck, log):
     log(f"budget: the whole transistor loop has {count} transistors, the ten-cycle run is allowed {TRANSISTOR_BUDGET}")
     if count > TRANSISTOR_BUDGET:
         raise BenchError(f"the whole transistor loop has {count} transistors, over the {TRANSISTOR_BUDGET} "
-                         f"that keep the ten-cycle run under 60 CPU-minutes, so the run is not started")
+                         f"at which the ten-cycle run fits the CPU limit and CI's time, so the run is not started")
 
 
 def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
