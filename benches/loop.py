@@ -35,6 +35,8 @@ FINE_MID = 1 << (FINE_BITS - 1)
 FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
 FIT_CODES = (FINE_MID - 2048, FINE_MID + 2048)
 RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
+OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
+RATE_TOLERANCE = 1e-3
 MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every run of the bench uses it
 
 # Reference edges are counted from FIRST_REF. The chip reset is released on the falling
@@ -631,12 +633,17 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     rates = {}
     for output in range(4):
         edges = measure.edge_times(time[inside], table[f"v(clk_out{output})"][inside], threshold)
-        rates[output] = (edges.size - 1) / (edges[-1] - edges[0])
+        rates[output] = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 1 else 0.0
 
     # The loop's own lock code on its own supply: the mean code over the window,
     # moved by the mean frequency error through the fitted gain
     window_edges = ring_edges[(ring_edges >= window[0]) & (ring_edges <= window[1])]
     frequency = (window_edges.size - 1) / (window_edges[-1] - window_edges[0])
+
+    # Each output must run at its ratio of the ring, or the output figures do not
+    # describe the clock they are named for
+    wrong = [output for output in range(4)
+             if abs(rates[output] / (OUTPUT_RATIOS[RATIOS[output]] * frequency) - 1) > RATE_TOLERANCE]
     span = (time >= window_edges[0]) & (time <= window_edges[-1])
     mean_code = np.trapezoid(table["fine_code"][span], time[span]) / (time[span][-1] - time[span][0])
     lock_code = mean_code + (TARGET_HZ - frequency) / fit["slope"]
@@ -681,7 +688,7 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     log(f"transistor: tracking gear at band {fit['band']} throughout {int(gear_ok)}")
     return {"count_ok": count_ok, "sign_ok": sign_ok, "gear_ok": gear_ok, "offset": offset, "split": split, "spur": spur,
             "power": power, "errors": errors, "early": early, "fine_after": fine_after, "cpu": cpu,
-            "rates": rates, "miss": miss, "lock_code": lock_code, "period_settle": period_settle,
+            "rates": rates, "wrong_outputs": wrong, "miss": miss, "lock_code": lock_code, "period_settle": period_settle,
             "delay_settle": delay_settle}
 
 
@@ -782,12 +789,16 @@ def main():
         + f", total {sum(cpu.values()) / 60:.1f} min")
     print(f"locked = {int(locked)}")
     print(f"settle_ns = {settle['settle'] * 1e9:.2f}")
-    print(f"dj_600_ps = {split.total * 1e12:.2f}")
-    print(f"dj_trend_ps = {split.trend * 1e12:.2f}")
-    print(f"dj_steps_ps = {split.steps * 1e12:.2f}")
-    print(f"dj_pattern_ps = {split.pattern * 1e12:.2f}")
-    print(f"spur_200_dbc = {transistor['spur']:.2f}")
-    print(f"power_mw = {transistor['power']:.3f}")
+    if transistor["wrong_outputs"]:
+        log("outputs: " + ", ".join(f"clk_out{output}" for output in transistor["wrong_outputs"])
+            + " off their ratio, so dj_600, spur_200 and power are not printed")
+    else:
+        print(f"dj_600_ps = {split.total * 1e12:.2f}")
+        print(f"dj_trend_ps = {split.trend * 1e12:.2f}")
+        print(f"dj_steps_ps = {split.steps * 1e12:.2f}")
+        print(f"dj_pattern_ps = {split.pattern * 1e12:.2f}")
+        print(f"spur_200_dbc = {transistor['spur']:.2f}")
+        print(f"power_mw = {transistor['power']:.3f}")
     print(f"lock_code_miss_lsb = {transistor['miss']:.1f}")
     # A settling time that the record never reaches is left out rather than printed as NaN
     for name, value in (("ring_settle_ns", transistor["period_settle"]), ("delay_settle_ns", transistor["delay_settle"])):
