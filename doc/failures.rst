@@ -123,6 +123,9 @@ Edge pattern on the x3 output (open)
 Remade combiner at the corners (open)
    At fast and cold the x3 pulses were 100 to 190 ps wide and the narrowest did not pass the select mux, so clk_out3 ran at 400 MHz, and a dip of the toggle's floating node during the clock's fall was not restored. At slow the selects settled as the P2 pulse arrived, so the first x3 half period after a change from x3/2 was 88 % of its length. A weaker precharge, a stronger keeper and pulses 20 % longer (commit f862f11) cured the fast corner but let the P0 pulse last into the select change at tt, which gave runts of 46 and 105 ps, so the circuits went back. Not fixed: the pulse end must come well before the latches open at every corner while the pulse stays wide enough at fast and cold.
 
+x3 output at 400 MHz in the loop (open)
+   The remade combiner gave 600 MHz on clk_out3 on its own bench at tt with ideal phases, but in the one-off tt loop-bench run at commit 1cce01d (schematic) clk_out3 ran at 400.02 MHz for the whole window, while the other outputs ran at 200, 300 and 400 MHz. The slow run of the same commit gave 600.05 MHz. The cause has not been traced. The interpolators' phases have slower and unequal edges than the bench's ideal phases, and the x3 sequence line is the one that loses charge when a phase falls while its term device is on. The loop bench now prints no dj_600, spur_200 or power when an output is off its ratio.
+
 Divider and detector
 --------------------
 
@@ -160,7 +163,7 @@ Band-end fit runs too short at the fast corner
    Band 0 runs near 60 MHz at the fast corner and made only 7 cycles in 100 ns. Fix: the band-end runs last 50 cycles of the target frequency.
 
 Fitted lock code misses the loop's own (open)
-   The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. Not fixed yet: the fit should see the whole loop's supply load.
+   The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. The fit's second and third code runs and the alignment run now draw the combiner's mean current from a sink. In the one-off loop-bench runs at commit 1cce01d (remade combiner, schematic) that left the tt run 0.5 LSB from its own lock code, and its ten decisions passed the count and sign tests. At slow, however, the ten-cycle run started 14.9 LSB above the loop's own code and the phase walked by -6 ps a reference cycle, where the alignment run had seen +3.4 ps, so every decision was early and the sign test failed. A sink of the mean current does not stand for the combiner's load on the interpolators, which take their currents from the ring's bias. Not fixed yet: the code runs and the alignment run must carry the combiner itself, which the CPU budget of the bench does not allow at present.
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out. With the 160 ns hold of the preset path the ten-cycle run at tt (commit 0fac399) took 3906 s, over the 60-minute limit a run, and the whole bench 86 minutes.

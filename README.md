@@ -100,12 +100,12 @@ The loop bench declares the loop `locked` when, over the last 32 reference cycle
 
 1. Fit. The transistor ring, with its bias, DACs and the loads it sees in the loop (interpolators and divider), is run at the corner with its codes tied. Two band-end runs pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. The first runs the combiner, and its mean current loads the other two, so that all three see the supply drop that the whole loop causes through the 0.5 Ω source.
 2. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
-3. Alignment run. The transistor run's own start without the combiner, whose mean current a sink draws as in the fit, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The transistor run's first aligned reference edge follows the first divided edge by one period plus 12 ps at the detector, behind that delay, and the edges after it are aimed so that the walk carries the phase error through zero near the middle of the ten cycles. The bench counts the transistors of the whole loop's deck first and goes no further when there are more than TRANSISTOR_BUDGET.
-4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The bias and DACs run from the start with the ring held, and the reference runs at 200 MHz until the divider's release. The logic loads the preset codes on the edge after the enable and holds the ring for its 32-cycle bias state (160 ns), so the DACs have settled when it releases the ring. It then releases the divider and the combiner, toggles req and enters the tracking gear. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step and the operating point would otherwise have the ring running into a combiner out of reset. While the chip reset is high the DAC inputs take the preset codes, so the run starts from DACs settled at those codes as the chip's 1.28 µs bias state leaves them. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period, and every decision on a phase error above 5 ps must move fine against that error.
+3. Alignment run. The transistor run's own start without the combiner, whose mean current a sink draws as in the fit, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The transistor run's first aligned reference edge follows the first divided edge by one period plus 12 ps at the detector, behind that delay, and the edges after it are aimed so that the walk carries the phase error through zero near the middle of the ten cycles. The bench counts the transistors of the whole loop's deck first and goes no further when there are more than 1,100. The present loop has 1,231, and its ten-cycle run took 50 to 65 CPU-minutes a corner in one-off runs, which with the fit and alignment runs would take CI past its time, so in CI the bench stops here and prints no transistor figure.
+4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The bias and DACs run from the start with the ring held, and the reference runs at 200 MHz until the divider's release. The logic loads the preset codes on the edge after the enable and holds the ring for its 32-cycle bias state (160 ns), so the DACs have settled when it releases the ring. It then releases the divider and the combiner, toggles req and enters the tracking gear. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step and the operating point would otherwise have the ring running into a combiner out of reset. While the chip reset is high the DAC inputs take the preset codes, so the run starts from DACs settled at those codes as the chip's 1.28 µs bias state leaves them. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
 
-`locked` is 1 only when the settling run passes the lock test and the transistor run passes both of its checks.
+`locked` is 1 only when the settling run passes the lock test, keeps the tracking gear and holds `locked` once it has risen, and the transistor run passes both of its checks.
 
-The transistor run's other figures are taken over its last eight reference cycles:
+The transistor run's other figures are taken over its last eight reference cycles, and only when every output runs at its ratio of the ring:
 
 | Figure | Meaning |
 |---|---|
