@@ -39,8 +39,7 @@ def main(folder, output):
     axes[2].set_yticks([0, 1])
     axes[2].set_xlabel("time from the first aligned reference edge (µs)")
     fit = summary["fit"]
-    axes[0].set_title(f"Settling run on the model, ring fitted to the transistor ring at band {fit['band']}, "
-                      f"tracking gear", fontsize=9)
+    axes[0].set_title(f"Model settling run in the tracking gear, ring fitted at band {fit['band']}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

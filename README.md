@@ -52,16 +52,28 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-The loop bench fits the ring and runs the model's settling run at every corner, which locked at all three (settled to 20 ps after 2.35 µs at tt, 2.89 µs at slow and 2.31 µs at fast). It then stops without a figure, because the whole transistor loop has 1,361 transistors and the bench starts the ten-cycle run only at 1,100 or fewer. The one ten-cycle run of this loop, at tt on the loop bench at commit 0fac399 (schematic), took 65 CPU-minutes, started from settled DACs and did not pass the lock test, because its first decision saw -99 ps against the -12 ps aimed at. It gave dj_600 of 102.0 ps (trend 2.1, steps 2.5, pattern 104.5 ps), spur_200 of -83.6 dBc and 3.93 mW.
+In CI the loop bench fits the ring and runs the model's settling run at every corner, which locked at all three. It then stops without a transistor figure, because the whole loop has 1,231 transistors and the bench starts the ten-cycle run only at 1,100 or fewer. With the remade combiner that run was made once at each corner, on the loop bench at commit 1cce01d with the budget raised for the purpose (schematic), on a machine shared with other runs:
 
-rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound, printed only when it is over the limit. The noise budget on its own at a 1 MHz bandwidth gave 85.8 ps at tt and 83.7 ps at slow on the present bias (`model/noise_budget.py` at commit 2c771b9, schematic, model estimate), against 111.2 ps at tt before the bias's gate areas were raised. The drift bench, which no row uses and CI does not run, gave a drift at fixed codes of 2.44 % at band 16, 2.55 % at band 31 and 6.06 % at band 0 at tt on the present bias (drift bench at commit 2c771b9), and it has not been rerun at slow and fast on it.
+| Ten-cycle transistor run | tt | slow | fast |
+|---|---|---|---|
+| Ring and divided periods of 8 ring cycles | all ten | all ten | not finished |
+| Decisions and fine | early, then nine late, fine 6556 to 6553 to 6559, sign test passed | all ten early, phase from -22.7 to -102.3 ps, sign test failed | |
+| Start from the loop's own lock code | 0.5 LSB | 14.9 LSB | |
+| Output frequencies | 200.01, 300.00, 400.02 and 400.02 MHz (clk_out3 off its ratio) | 200.02, 300.03, 400.04 and 600.05 MHz | |
+| TIE of clk_out3 (trend, steps, pattern) | 7.65 ps on the 400 MHz clock, so no dj_600 | 31.92 ps (7.13, 0.00, 26.68) | |
+| Power (combiner and its loads) | 3.536 mW (0.732) | 2.753 mW (0.722) | |
+| CPU: fit, alignment, ten-cycle run | 772, 474 and 3916 s | 678, 390 and 2982 s | 945 and 560 s, and the ten-cycle run stopped by signoff's 115-minute time-out after about 80 CPU-minutes |
+
+So the transistor loop passed the count and sign tests at tt, started 0.5 LSB from its own lock code, while at slow it started 14.9 LSB off and walked away in ten cycles (see the failure notes). The 600 MHz output ran at 400 MHz in the tt loop, although the remade combiner gives 600 MHz on its own bench at tt with ideal phases, so the loop bench now prints no output figure when an output is off its ratio (commit after the run). None of these figures gates CI.
+
+rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound, printed only when it is over the limit. The noise budget on its own at a 1 MHz bandwidth gave 85.8 ps at tt and 83.7 ps at slow on the present bias (`model/noise_budget.py` at commit 2c771b9, schematic, model estimate), against 111.2 ps at tt before the bias's gate areas were raised. The drift bench, which no row uses and CI does not run, gave on the present bias a drift at fixed codes of 2.44 % at band 16, 2.55 % at band 31 and 6.06 % at band 0 at tt from 27 °C (commit 2c771b9). From one end of the temperature and supply range to the other it gave 24.4 % at band 0 at slow, 27.4 % in the worst of ten mismatch samples there, and 15.5 % at band 31 at fast (commit a317d12, schematic). The ring bench's reach_margin now allows 27.4 % a side, because a loop locked at one extreme must reach the other with fine alone.
 
 ### Plots
 
 - `plots/cold_start.png`: a cold start on the model at tt and N = 8 from the ring table of a model-bench run, drawn by `make cold-start`.
 - `plots/phase_noise.png`: phase noise of the ring by source at tt on the present bias, a model estimate from the schematic, drawn by `make phase-noise` at commit 2c771b9.
 - `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the same clean-clone run (schematic), drawn by `make plots` after `make check`. A cross marks a band end that failed its settling test.
-- `plots/lock_transient.png` is from the first landing's loop and has not been redrawn, because no transistor run has locked since.
+- `plots/lock_transient.png`: the loop bench's settling run on the model at tt (200 ps start, tracking gear, ring fitted at band 13), from the one-off loop-bench run at commit 1cce01d, drawn by `plots/lock_transient.py` from that run's folder. The locked trace is the bench's 32-cycle lock test.
 
 ### CPU time
 
@@ -92,7 +104,7 @@ The main command is `make cold-start`. It builds the logic and the ring model an
 
 `make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole with one job more than the machine has cores, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
-Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the transistor loop, which also draws `plots/lock_transient.png`), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
+Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the loop bench, which at the present transistor count stops before its transistor runs and so draws no plot), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
 ## Lock
 
