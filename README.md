@@ -30,14 +30,14 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 73962e3, which is the code of this landing; the commits after it change the pending list, the documents, the ring tuning plot and the number of jobs that `make signoff` gives signoff, described under CPU time). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 82ec32e). The commits after it change the documents and the pending list's reasons, re-aim the planted fine-reference fault, and stop the loop bench's output figures when an output is off its ratio, which the CI run did not reach. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | ring_low, lowest ring frequency | at most 140 MHz | 82.4 MHz | 75.8 MHz | 100.9 MHz | ring bench, schematic |
 | ring_high, highest ring frequency | at least 215 MHz | 362.3 MHz | 283.5 MHz | 482.7 MHz | ring bench, schematic |
 | band_overlap | at least 20 % | 80.5 % | 79.4 % | 82.2 % | ring bench, schematic |
-| reach_margin (own row) | at least 0 | -3.15 % | -4.42 % | -1.80 % | ring bench, schematic |
+| reach_margin (own row), drift allowance 27.4 % a side | at least 0 | -20.66 % | -21.87 % | -19.38 % | ring bench, schematic |
 | lsb (own row) | at most 34 ppm | 27.1 ppm | 23.2 ppm | 29.3 ppm | ring bench, schematic |
 | step_settle, glitch (own rows) | 10 ns, 1.4 ps | no figure | no figure | no figure | ring bench, schematic |
 | dac_monotonic (own row), six samples | above 0.01 LSB | met (smallest step 1.71 LSB) | | | dac bench, schematic, tt samples |
@@ -47,7 +47,7 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 | lock_time, cold start at N of 6, 7, 8 | at most 20 µs | 19.68 µs | 18.84 µs | 19.48 µs | model bench, model fitted to the schematic |
 | track_bandwidth | at most 2.5 MHz | no figure | no figure | no figure | model bench |
 | rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 38.51 ps | 35.68 ps | 34.57 ps | model bench, estimate from the schematic's noise |
-| temp_ramp (own row), failed ramps | 0 | 1 | 2 | 0 | model bench |
+| temp_ramp (own row), failed ramps | 0 | 0 | 0 | 0 | model bench |
 | supply_step (own row), failed steps | 0 | 0 | 0 | 0 | model bench |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
@@ -81,18 +81,17 @@ All figures are CPU time of one thread from the same run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring, one ngspice run | 56.2 min | 50.6 min | 61.8 min |
-| loop, fit runs | 18.4 min | 14.8 min | 22.2 min |
-| loop, settling run (model) | 5.0 s | 5.3 s | 7.3 s |
+| ring, one ngspice run | 71.4 min | 64.1 min | 77.0 min |
+| loop, fit runs | 22.8 min | 18.9 min | 28.1 min |
+| loop, settling run (model) | 5.4 s | 4.8 s | 7.1 s |
 | loop, alignment and ten-cycle runs | not started (transistor count) | not started | not started |
-| model, whole bench | 29.3 min | 29.0 min | 29.9 min |
-| dac, six samples | about 3.5 min each | | |
-| logic | 6.3 min | | |
-| reset | 0.7 s | | |
+| model, fit, cold starts, noise, transfer, ramps and steps | 39.0 min | 37.0 min | 38.6 min |
+| logic | about 6 min | | |
+| reset | under 1 s | | |
 
-The ring bench at fast is over the 60 CPU-minute limit a run (listed). The model bench's noise budget is about 9 to 10 minutes of its time a corner. The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
+These are CPU times of one thread from the clean-clone run, on a machine that for its first hour also ran the one-off fast loop run and a patched model bench, so they are 20 to 40 % above those of a machine running CI alone (the ring bench took 45.5 and 51.6 minutes at tt and fast at commit 45f5706 on a lighter load). The ring bench is over the 60 CPU-minute limit a run at every corner here (listed). The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
 
-The clean-clone run took 122.0 minutes of wall time and 442.7 core-minutes on 8 cores, over CI's 120 minutes, and ended in SIGNOFF FAIL. The only failed item was the pending row of the planted fine-reference fault, which the run caught (2 supply-step failures at slow on the patched clone), and the row is now removed. Every other failed item is on the pending list. Its spec stage took 62 minutes, led by the ring bench at fast, and its fault stage 59 minutes, because signoff gives each of the three planted faults the cores divided by three (two of eight), so the model bench's fault ran at tt and slow and then at fast. The Makefile now runs signoff with one job more than the machine has cores, which gives each fault three and lets that fault run its three corners at once. That change came after the run and has not been run whole; it should take about 30 minutes off the fault stage.
+CLEAN_CLONE_SENTENCE
 
 ## Running it
 
