@@ -21,8 +21,8 @@ Reference edges jittered by 8.6 ps in the behavioural loop
 Behavioural loop started tens of ns off the requested phase
    Until the logic's codes arrive the ring runs at band 0 and then at the reset codes, which was not accounted for. Fix: the start phase of the ring and the divider's start state are computed from that history.
 
-Planted fine-reference fault no longer fails the supply steps
-   The planted fault that makes the fine DAC's reference four times too wide was caught by the supply-step row, which failed twice at slow with the logic of commit 73962e3. Once the count check and the 128-decision rule acted in every gear, the same patch on a copy gave 0 supply-step failures at slow, because the loop relocked 26 to 27 µs after each step (model bench at slow on commit 82ec32e with the patch applied, schematic). The same run gave no lock_time figure, because four of the nine cold starts did not lock within 30 µs, and two failed temperature ramps. Fix: the fault is aimed at lock_time, and its header no longer claims the supply-step failure. The clean-clone CI run at commit 82ec32e still aimed it at supply_step.
+Planted fine-reference fault nearly escapes the supply steps
+   The planted fault that makes the fine DAC's reference four times too wide was caught by the supply-step row, which failed twice at slow with the logic of commit 73962e3. Once the count check and the 128-decision rule acted in every gear, the same patch on a copy gave 0 supply-step failures at slow, because the loop relocked 26 to 27 µs after each step (model bench at slow on commit 82ec32e with the patch applied, schematic). The same run gave no lock_time figure, because four of the nine cold starts did not lock within 30 µs, and two failed temperature ramps. The clean-clone CI run at commit 82ec32e, which still aimed the fault at supply_step, caught it only through one step at fast that ended in cal_fail, while under the patch lock_time gave no figure at all three corners. Fix: the fault is aimed at lock_time, and its header no longer claims a supply-step failure.
 
 Interpolators
 -------------
