@@ -91,7 +91,7 @@ All figures are CPU time of one thread from the same run.
 
 These are CPU times of one thread from the clean-clone run, on a machine that for its first hour also ran the one-off fast loop run and a patched model bench, so they are 20 to 40 % above those of a machine running CI alone (the ring bench took 45.5 and 51.6 minutes at tt and fast at commit 45f5706 on a lighter load). The ring bench is over the 60 CPU-minute limit a run at every corner here (listed). The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
 
-The clean-clone run took 121.4 minutes of wall time and 531.5 core-minutes on 8 cores and ended in SIGNOFF OPEN (exit 0), with all three planted faults caught. Its spec stage took 89.7 minutes, led by the ring bench at tt and fast, and its fault stage 30.6 minutes. That is over CI's 120 minutes, because for its first hour the machine also ran the one-off fast loop run and a patched model bench. The CI run of the previous landing took 97.7 minutes on the same configuration, less the ring bench's changes.
+The clean-clone run took 121.4 minutes of wall time and 531.5 core-minutes on 8 cores and ended in SIGNOFF OPEN (exit 0), with all three planted faults caught. Its spec stage took 89.7 minutes, led by the ring bench at tt and fast, and its fault stage 30.6 minutes. That is over CI's 120 minutes, because for its first hour the machine also ran the one-off fast loop run and a patched model bench. The landing CI of the previous stop took 97.7 minutes.
 
 ## Running it
 
