@@ -439,7 +439,9 @@ def fine_load(edges):
     return edges[ENABLE_EDGE + 1] + SETUP_PERIOD / 2
 
 
-def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, with_combiner=True):
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, sink=None):
+    # With a sink, a current stands in for the combiner and its outputs are not recorded
+    with_combiner = sink is None
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
@@ -460,8 +462,8 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name,
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
-{'* COMBINER' if with_combiner else ''}
-{combiner('comb_rst') if with_combiner else ''}
+* COMBINER
+{combiner('comb_rst') if with_combiner else f'isink vdd 0 {sink:.6e}'}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
 .options method=trap
@@ -503,8 +505,7 @@ def align_run(folder, header, netlist, fit, vdd, log):
     edges = reference_edges(ALIGNED_EDGE + 2)
     stop = edges[-1] + 5e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align",
-                           with_combiner=False)
-    text = text.replace("* OSCILLATOR", f"isink vdd 0 {fit['combiner_ma'] * 1e-3:.6e}\n* OSCILLATOR")
+                           sink=fit["combiner_ma"] * 1e-3)
     cpu = ngspice(folder, "align", text)
     table = read_loop(folder, "align", with_combiner=False)
     time = table["time"]
