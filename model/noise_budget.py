@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 KIT_LIBRARIES = (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
                  ("cornerCAP.lib", "cap"), ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio"))
 
@@ -87,13 +86,16 @@ def kit_header(folder, corner_name, limits=ROOT / "signoff" / "cayfab.limits.tom
         raise NoiseBudgetError(f"no corner {corner_name!r} in {limits}")
     corner = corners[corner_name]
     process = corner["process"]
+    if not os.environ.get("PDK_ROOT"):
+        raise NoiseBudgetError("PDK_ROOT is not set, it must name the folder that holds ihp-sg13g2")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
     lines = [f"* {corner_name}"]
     for library, kind in KIT_LIBRARIES:
         if kind in ("mos", "dio"):
             section = f"{kind}_{process}"
         else:
             section = f"{kind}_{corner.get(kind, 'typ')}"
-        lines.append(f".lib {KIT / 'models' / library} {section}")
+        lines.append(f".lib {kit / 'models' / library} {section}")
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")

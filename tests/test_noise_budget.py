@@ -390,3 +390,19 @@ def test_kit_header_follows_the_corner_table(tmp_path):
     assert "cornerCAP.lib cap_typ" in path.read_text() and vdd == pytest.approx(1.2)
     with pytest.raises(nb.NoiseBudgetError):
         nb.kit_header(tmp_path, "nokit")
+
+
+def test_kit_header_needs_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(nb.NoiseBudgetError, match="PDK_ROOT"):
+        nb.kit_header(tmp_path, "tt")
+
+
+def test_kit_header_of_the_slow_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    path, vdd = nb.kit_header(tmp_path, "slow")
+    text = path.read_text()
+    assert vdd == 1.14
+    assert "/kits/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
+    assert "cornerRES.lib res_wcs" in text
+    assert ".temp 125" in text
