@@ -534,8 +534,10 @@ module cayfab_sequencer #(
               end
 
               // Lock and its loss
+              // count_ok is the last count's, so a count that fails in this cycle must
+              // hold lock off too, or the failure would be dropped.
               if (state == STATE_TRACK && !locked && window_done && window_balanced
-                  && count_checked && count_ok) begin
+                  && count_checked && count_ok && !count_failed) begin
                 locked <= 1'b1;
                 if (!outputs_on) begin
                   outputs_on   <= 1'b1;

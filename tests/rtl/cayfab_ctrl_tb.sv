@@ -437,6 +437,42 @@ module cayfab_ctrl_tb;
     ring.start_delay = 0.0;
     write_reg(4'hC, 16'd0);
 
+    // WINDOW END ON A FAILING COUNT
+    // A preset start on a ring at exactly N times the reference, with decisions forced
+    // too one-sided to lock. The ring is then stepped so that a count fails, and the
+    // detector's window is forced to end on the cycle that the failing count completes.
+    restart();
+    ring.scale = 200.0e6 / (ring.F_BAND0 * (1.0 + ring.BAND_STEP * 18));
+    ring.kfine_scale = 0.0;
+    write_reg(4'hC, 16'h0020 | 16'd18);
+    write_reg(4'hD, 16'h8000 | 16'd8192);
+    force_early = 1'b1;
+    forced_early = 1'b0;
+    write_reg(4'h0, 16'd1);
+    wait_state(TRACK, 60, taken);
+    taken = 0;
+    while (!(dut.sequencer.count_checked && dut.sequencer.count_ok) && taken < 200) begin
+      @(posedge clk_ref); #1 taken++;
+      forced_early = taken % 16 == 0;
+    end
+    check("preset start passes a count", state === TRACK && locked === 1'b0 && taken < 200);
+    ring.scale = ring.scale * 1.01;
+    taken = 0;
+    while (dut.sequencer.count_failed !== 1'b1 && taken < 200) begin
+      @(posedge clk_ref); #1 taken++;
+      forced_early = taken % 16 == 0;
+    end
+    force dut.sequencer.window_done = 1'b1;
+    force dut.sequencer.window_balanced = 1'b1;
+    @(posedge clk_ref); #1;
+    release dut.sequencer.window_done;
+    release dut.sequencer.window_balanced;
+    check("window end on a failing count restarts acquisition, no lock", locked === 1'b0
+          && state === ACQUIRE);
+    force_early = 1'b0;
+    write_reg(4'hC, 16'd0);
+    write_reg(4'hD, 16'd0);
+
     // FINE GAIN FAR FROM THE TABLE
     foreach (gain_scales[index]) begin
       restart();
