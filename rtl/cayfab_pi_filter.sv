@@ -21,61 +21,76 @@ module cayfab_pi_filter (
   localparam int WIDTH = 14 + FRACTION;
   localparam logic signed [WIDTH+1:0] INTEGRATOR_MAX = (1 <<< WIDTH) - 1;
   localparam logic signed [15:0] FINE_MAX = 16'sd16383;
+  localparam logic [WIDTH-1:0] INTEGRATOR_RESET = {14'd8192, 6'd32};
 
+  logic                    early_held;
   logic [WIDTH-1:0]        integrator;
-  logic [WIDTH-1:0]        integrator_next;
-  logic signed [WIDTH+1:0] integrator_sum;
-  logic signed [15:0]      fine_sum;
-  logic [13:0]             fine_next;
+  logic [WIDTH-1:0]        integrator_late, integrator_early;   // after each decision
+  logic [13:0]             fine_late, fine_early;
+  logic                    rail_late, rail_early;
+  logic signed [WIDTH+1:0] sum_late, sum_early;
+  logic [WIDTH-1:0]        next_late, next_early;
+  logic signed [15:0]      fine_sum_late, fine_sum_early;
+  logic [13:0]             fine_next_late, fine_next_early;
 
-  // SATURATING SUMS
+  // SATURATING SUMS FOR BOTH DECISIONS
   always_comb begin
-    integrator_sum = early ? $signed({2'b00, integrator}) - $signed({10'd0, ki})
-                           : $signed({2'b00, integrator}) + $signed({10'd0, ki});
-    if (integrator_sum < 0)
-      integrator_next = '0;
-    else if (integrator_sum > INTEGRATOR_MAX)
-      integrator_next = INTEGRATOR_MAX[WIDTH-1:0];
-    else
-      integrator_next = integrator_sum[WIDTH-1:0];
+    sum_late  = $signed({2'b00, integrator}) + $signed({10'd0, ki});
+    sum_early = $signed({2'b00, integrator}) - $signed({10'd0, ki});
+    next_late  = sum_late > INTEGRATOR_MAX ? INTEGRATOR_MAX[WIDTH-1:0] : sum_late[WIDTH-1:0];
+    next_early = sum_early < 0 ? '0 : sum_early[WIDTH-1:0];
 
-    fine_sum = early ? $signed({2'b00, integrator_next[WIDTH-1:FRACTION]}) - $signed({8'd0, kp})
-                     : $signed({2'b00, integrator_next[WIDTH-1:FRACTION]}) + $signed({8'd0, kp});
-    if (fine_sum < 0)
-      fine_next = '0;
-    else if (fine_sum > FINE_MAX)
-      fine_next = FINE_MAX[13:0];
-    else
-      fine_next = fine_sum[13:0];
+    fine_sum_late  = $signed({2'b00, next_late[WIDTH-1:FRACTION]}) + $signed({8'd0, kp});
+    fine_sum_early = $signed({2'b00, next_early[WIDTH-1:FRACTION]}) - $signed({8'd0, kp});
+    fine_next_late  = fine_sum_late > FINE_MAX ? FINE_MAX[13:0] : fine_sum_late[13:0];
+    fine_next_early = fine_sum_early < 0 ? '0 : fine_sum_early[13:0];
   end
 
   // FILTER REGISTERS
-  // early is sampled without a synchroniser. The detector decides within a few ns
-  // of the rising edge and holds its output for the whole cycle, and the falling
-  // edge keeps fine from switching while it resolves.
+  // early is asynchronous to the reference, and during a slip a divided edge can land
+  // on the falling edge. Only early_held samples it. The sums for both decisions are
+  // registered beside it and early_held picks one, so no filter flop loads a partial
+  // carry and the latency stays half a cycle. The falling edge keeps fine from
+  // switching while the detector resolves, within a few ns of the rising edge.
   // A loaded integrator starts half an LSB up, so a first step either way takes
   // the same number of cycles to move the integer part.
   always_ff @(negedge clk_ref or posedge rst_ref) begin
     if (rst_ref) begin
-      integrator     <= {14'd8192, 6'd32};
-      fine           <= 14'd8192;
-      rail           <= 1'b0;
-      decision_valid <= 1'b0;
-      decision_early <= 1'b0;
-    end else if (!run) begin
-      integrator     <= {load_code, 6'd32};
-      fine           <= load_code;
-      rail           <= 1'b0;
-      decision_valid <= 1'b0;
+      early_held       <= 1'b0;
+      integrator_late  <= INTEGRATOR_RESET;
+      integrator_early <= INTEGRATOR_RESET;
+      fine_late        <= 14'd8192;
+      fine_early       <= 14'd8192;
+      rail_late        <= 1'b0;
+      rail_early       <= 1'b0;
+      decision_valid   <= 1'b0;
     end else begin
-      integrator     <= integrator_next;
-      fine           <= fine_next;
-      rail           <= integrator_sum < 0 || integrator_sum > INTEGRATOR_MAX;
-      decision_valid <= 1'b1;
-      decision_early <= early;
+      early_held <= early;
+      if (!run) begin
+        integrator_late  <= {load_code, 6'd32};
+        integrator_early <= {load_code, 6'd32};
+        fine_late        <= load_code;
+        fine_early       <= load_code;
+        rail_late        <= 1'b0;
+        rail_early       <= 1'b0;
+        decision_valid   <= 1'b0;
+      end else begin
+        integrator_late  <= next_late;
+        integrator_early <= next_early;
+        fine_late        <= fine_next_late;
+        fine_early       <= fine_next_early;
+        rail_late        <= sum_late > INTEGRATOR_MAX;
+        rail_early       <= sum_early < 0;
+        decision_valid   <= 1'b1;
+      end
     end
   end
 
+  // DECISION SELECT
+  assign integrator      = early_held ? integrator_early : integrator_late;
+  assign fine            = early_held ? fine_early : fine_late;
+  assign rail            = early_held ? rail_early : rail_late;
+  assign decision_early  = early_held;
   assign integrator_code = integrator[WIDTH-1:FRACTION];
 
 endmodule
