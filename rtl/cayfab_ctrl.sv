@@ -111,7 +111,7 @@ module cayfab_ctrl #(
   cayfab_sync slip_synchroniser (.clk (clk_ref), .rst (rst_ref), .d (slip_ring), .q (slip_sync));
 
   // LOOP FILTER
-  logic        loop_run, rail, decision_valid, decision_early;
+  logic        loop_run, integrator_load, rail, decision_valid, decision_early;
   logic [13:0] fine_target, integrator_code;
   logic [7:0]  kp;
   logic [11:0] ki;
@@ -125,7 +125,7 @@ module cayfab_ctrl #(
   end
 
   cayfab_pi_filter filter (
-    .clk_ref, .rst_ref, .early, .run (loop_run), .load_code (fine_target), .kp, .ki,
+    .clk_ref, .rst_ref, .early, .run (loop_run), .load (integrator_load), .load_code (fine_target), .kp, .ki,
     .fine, .integrator_code, .rail, .decision_valid, .decision_early
   );
 
@@ -144,7 +144,7 @@ module cayfab_ctrl #(
     .fine_preset_en, .fine_preset, .kp_middle, .kp_track,
     .sample, .count_restart, .count_busy, .count_done, .count_valid, .count_error,
     .count_cycles,
-    .loop_run, .fine_target, .fine, .integrator_code, .rail, .lock_clear,
+    .loop_run, .integrator_load, .fine_target, .fine, .integrator_code, .rail, .lock_clear,
     .window_done, .window_balanced, .long_run, .ref_lost_event, .phase_slip (slip_sync),
     .bias_en, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,
     .locked (locked_ref), .cal_fail, .slip_event, .load_selects

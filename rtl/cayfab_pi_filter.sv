@@ -7,6 +7,7 @@ module cayfab_pi_filter (
   input  logic        rst_ref,
   input  logic        early,
   input  logic        run,               // loop closed, otherwise fine follows load_code
+  input  logic        load,              // restart the closed loop's integrator at load_code
   input  logic [13:0] load_code,
   input  logic [7:0]  kp,
   input  logic [11:0] ki,                // 1/64 LSB
@@ -25,6 +26,7 @@ module cayfab_pi_filter (
 
   logic                    early_held;
   logic [WIDTH-1:0]        integrator;
+  logic [WIDTH-1:0]        integrator_start;
   logic [WIDTH-1:0]        integrator_late, integrator_early;   // after each decision
   logic [13:0]             fine_late, fine_early;
   logic                    rail_late, rail_early;
@@ -34,9 +36,13 @@ module cayfab_pi_filter (
   logic [13:0]             fine_next_late, fine_next_early;
 
   // SATURATING SUMS FOR BOTH DECISIONS
+  // A loaded integrator starts half an LSB up, so a first step either way takes
+  // the same number of cycles to move the integer part.
+  assign integrator_start = load ? {load_code, 6'd32} : integrator;
+
   always_comb begin
-    sum_late  = $signed({2'b00, integrator}) + $signed({10'd0, ki});
-    sum_early = $signed({2'b00, integrator}) - $signed({10'd0, ki});
+    sum_late  = $signed({2'b00, integrator_start}) + $signed({10'd0, ki});
+    sum_early = $signed({2'b00, integrator_start}) - $signed({10'd0, ki});
     next_late  = sum_late > INTEGRATOR_MAX ? INTEGRATOR_MAX[WIDTH-1:0] : sum_late[WIDTH-1:0];
     next_early = sum_early < 0 ? '0 : sum_early[WIDTH-1:0];
 
@@ -52,8 +58,6 @@ module cayfab_pi_filter (
   // registered beside it and early_held picks one, so no filter flop loads a partial
   // carry and the latency stays half a cycle. The falling edge keeps fine from
   // switching while the detector resolves, within a few ns of the rising edge.
-  // A loaded integrator starts half an LSB up, so a first step either way takes
-  // the same number of cycles to move the integer part.
   always_ff @(negedge clk_ref or posedge rst_ref) begin
     if (rst_ref) begin
       early_held       <= 1'b0;

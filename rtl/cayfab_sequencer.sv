@@ -32,6 +32,7 @@ module cayfab_sequencer #(
 
   // LOOP FILTER AND DETECTOR
   output logic               loop_run,
+  output logic               integrator_load,
   output logic [13:0]        fine_target,
   input  logic [13:0]        fine,
   input  logic [13:0]        integrator_code,
@@ -73,7 +74,7 @@ module cayfab_sequencer #(
   localparam int RESET_CYCLES = 4;
   localparam int PRESET_RELEASE = 2;
   localparam int RESTART_CYCLES = 3;
-  localparam int SETTLE_WINDOW = 32;
+  localparam int SETTLE_WINDOW = 16;
   localparam int CAPTURE_TIMEOUT = 16;
   localparam logic [13:0] FINE_MID = 14'd8192;
 
@@ -235,10 +236,12 @@ module cayfab_sequencer #(
   // GEAR SETTLING
   logic [13:0] settle_next_min;
   logic [13:0] settle_next_max;
+  logic [14:0] settle_sum;
   logic        settled;
 
   assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
   assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
+  assign settle_sum = {1'b0, settle_next_min} + {1'b0, settle_next_max};
   assign settled = (settle_next_max - settle_next_min)
                  < {6'd0, state == STATE_ACQUIRE ? kp_middle : kp_track};
 
@@ -322,6 +325,7 @@ module cayfab_sequencer #(
       load_selects    <= 1'b0;
       count_restart   <= 1'b0;
       lock_clear      <= 1'b0;
+      integrator_load <= 1'b0;
       settle_min      <= '0;
       settle_max      <= '0;
       settle_count    <= '0;
@@ -335,6 +339,7 @@ module cayfab_sequencer #(
       load_selects   <= 1'b0;
       count_restart <= 1'b0;
       lock_clear    <= 1'b0;
+      integrator_load <= 1'b0;
       timer         <= timer + 8'd1;
 
       if (!enable) begin
@@ -499,8 +504,9 @@ module cayfab_sequencer #(
             end else begin
 
               // Gear shifts
-              // The 32-cycle window starts again whenever the integrator has moved by
-              // the next gear's Kp, so a gear shifts 32 cycles after the last large move.
+              // The window starts again whenever the integrator has moved by the next
+              // gear's Kp. At a shift the integrator restarts from the middle of its range
+              // over the window, because its code at that moment can be anywhere in it.
               settle_count <= settle_count + 5'd1;
               settle_min   <= settle_next_min;
               settle_max   <= settle_next_max;
@@ -512,6 +518,10 @@ module cayfab_sequencer #(
                 settle_count <= '0;
                 settle_min   <= integrator_code;
                 settle_max   <= integrator_code;
+                if (state == STATE_ACQUIRE || state == STATE_MIDDLE) begin
+                  fine_target     <= settle_sum[14:1];
+                  integrator_load <= 1'b1;
+                end
                 if (state == STATE_ACQUIRE) begin
                   state <= STATE_MIDDLE;
                 end else if (state == STATE_MIDDLE) begin

@@ -121,6 +121,30 @@ module cayfab_ctrl_tb;
       if (ring.F_BAND0 * (1.0 + ring.BAND_STEP * b) <= target) expected_band = b;
   endfunction
 
+  // RUNS OF ONE SIGN AFTER A GEAR SHIFT
+  // The longest run in the first 32 decisions after each shift down, reset by the test
+  localparam int SHIFT_RUN_LIMIT = 8;
+  int shift_run_worst = 0;
+  int shift_run = 0;
+  int since_shift = 32;
+  logic [1:0] gear_before = 2'd0;
+  logic decision_before = 1'b0;
+
+  always @(negedge clk_ref) begin
+    #1;
+    if (gear > gear_before) begin
+      since_shift = 0;
+      shift_run = 0;
+    end
+    gear_before = gear;
+    if (dut.decision_valid && since_shift < 32 && !force_early) begin
+      shift_run = (shift_run > 0 && dut.decision_early == decision_before) ? shift_run + 1 : 1;
+      decision_before = dut.decision_early;
+      since_shift++;
+      if (shift_run > shift_run_worst) shift_run_worst = shift_run;
+    end
+  end
+
   realtime enabled_at;
   real gain_scales[4] = '{0.5, 0.7, 1.5, 1.9};
   int req_toggles = 0;
@@ -289,6 +313,7 @@ module cayfab_ctrl_tb;
       write_reg(4'h1, 16'(divide));
       write_reg(4'h0, 16'd1);
       enabled_at = $realtime;
+      shift_run_worst = 0;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
             && bias_en === 1'b1);
@@ -316,8 +341,10 @@ module cayfab_ctrl_tb;
             && value[12:9] === TRACK && value[14:13] === 2'd2 && value[8:4] === band);
       read_reg(4'hF, value);
       check($sformatf("N=%0d status_fine", divide), value[13:0] === fine);
-      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d", divide,
-               ($realtime - enabled_at) / 1000.0, band, fine);
+      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d, run after a shift %0d",
+               divide, ($realtime - enabled_at) / 1000.0, band, fine, shift_run_worst);
+      check($sformatf("N=%0d at most %0d decisions of one sign after a gear shift", divide,
+                      SHIFT_RUN_LIMIT), shift_run_worst <= SHIFT_RUN_LIMIT);
       cycles(300);
       check($sformatf("N=%0d holds lock for 300 cycles", divide), locked === 1'b1
             && slip === 1'b0);
@@ -474,15 +501,23 @@ module cayfab_ctrl_tb;
     write_reg(4'hD, 16'd0);
 
     // FINE GAIN FAR FROM THE TABLE
+    // From 0.7 times on, lock must come within 20 us of the enable.
     foreach (gain_scales[index]) begin
       restart();
       ring.kfine_scale = gain_scales[index];
       write_reg(4'h0, 16'd1);
+      enabled_at = $realtime;
+      shift_run_worst = 0;
       wait_locked(1200, taken);
       check($sformatf("locks with a fine LSB %0.2f times the table's", gain_scales[index]),
             locked === 1'b1 && cal_fail === 1'b0);
-      $display("fine LSB %0.2f times the table's: locked %0d, state %0d", gain_scales[index],
-               locked, state);
+      if (gain_scales[index] >= 0.7)
+        check($sformatf("locks within 20 us with a fine LSB %0.2f times the table's",
+                        gain_scales[index]), $realtime - enabled_at <= 20000.0);
+      check($sformatf("at most %0d decisions of one sign after a gear shift with a fine LSB %0.2f times the table's",
+                      SHIFT_RUN_LIMIT, gain_scales[index]), shift_run_worst <= SHIFT_RUN_LIMIT);
+      $display("fine LSB %0.2f times the table's: locked %0d %0.2f us after enable, state %0d, run after a shift %0d",
+               gain_scales[index], locked, ($realtime - enabled_at) / 1000.0, state, shift_run_worst);
     end
     ring.kfine_scale = 1.0;
 
