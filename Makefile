@@ -26,6 +26,13 @@ $(BUILD)/cayfab_cosim.so: $(RTL) rtl/cayfab_cosim.sv
 	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim $(addprefix ../../,$(RTL)) cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	cp $(BUILD)/vlnggen/cayfab_cosim.so $@
 
+# FINE GAIN TABLE, from the ring bench's tuning file at tt
+.PHONY: fine-gain-table
+RING_TUNING ?= tests/cases/ring_tables/tt.csv
+
+fine-gain-table: rtl/fine_gain_table.py $(RING_TUNING)
+	$(PYTHON) rtl/fine_gain_table.py $(RING_TUNING) rtl/cayfab_band_gain.sv
+
 # BEHAVIOURAL RING
 model: $(BUILD)/ring.osdi
 

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "rtl")]
 
+import fine_gain_table  # noqa: E402
 import loop_model  # noqa: E402
 
 TABLES = ROOT / "tests" / "cases" / "ring_tables"
@@ -81,30 +82,23 @@ def lock_codes(ring, n_div):
 
 # LOGIC FOR THE TABLES
 
-def fine_gains(ring):
-    """FINE_GAIN of the logic for a ring table: fine LSB per count of a 64-cycle window
-    at N = 8, one byte a band, band 0 in the lowest byte"""
-    gains = [min(255, max(1, round(1 / (512 * share)))) for share in ring["kfine"]]
-    return sum(gain << (8 * band) for band, gain in enumerate(gains))
-
-
-def build_logic(folder, gains):
-    """d_cosim library of the logic with its fine gain table set for the bench's ring"""
+def build_logic(folder, tuning):
+    """d_cosim library of the logic with its fine gain table generated from a tuning file,
+    as the table is set at synthesis"""
     build = folder / "logic_build"
     vlnggen = build / "vlnggen"
     vlnggen.mkdir(parents=True, exist_ok=True)
+    table = vlnggen / f"{fine_gain_table.PACKAGE}.sv"
+    try:
+        fine_gain_table.write(tuning, table)
+    except fine_gain_table.TableError as error:
+        raise BenchError(str(error)) from None
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")
-                     if path.name != "cayfab_cosim.sv")
-    # vlnggen hands its arguments to a shell, which a quoted -G value does not survive,
-    # so the wrapper is copied with the table as its default
-    text = (ROOT / "rtl" / "cayfab_cosim.sv").read_text()
-    default = "parameter logic [255:0] FINE_GAIN = {32{8'd86}}"
-    if default not in text:
-        raise BenchError("the wrapper's FINE_GAIN default has changed")
+                     if path.name not in ("cayfab_cosim.sv", table.name))
+    sources.insert(0, str(table))
     wrapper = vlnggen / "cayfab_cosim.v"
     wrapper.unlink(missing_ok=True)
-    wrapper.write_text(
-        text.replace(default, f"parameter logic [255:0] FINE_GAIN = 256'h{gains:064x}"))
+    shutil.copy(ROOT / "rtl" / "cayfab_cosim.sv", wrapper)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "cayfab_cosim",
                              *sources, "cayfab_cosim.v"],
@@ -370,7 +364,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     tables = {corner: load_table(TABLES / f"{corner}.csv") for corner in CORNERS}
     typical = tables["tt"]
-    BUILD[0] = build_logic(folder, fine_gains(typical))
+    BUILD[0] = build_logic(folder, TABLES / "tt.csv")
 
     def log(line):
         print(line, flush=True)

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module cayfab_ctrl #(
-  parameter logic [255:0] FINE_GAIN = {32{8'd86}}
+  parameter logic [255:0] FINE_GAIN = cayfab_band_gain::FINE_GAIN
 ) (
   input  logic        clk_ref,
   input  logic        rst,

@@ -4,7 +4,7 @@
 
 module cayfab_sequencer #(
   // Fine LSB per count of a 64-cycle window at N = 8, one byte a band (band 0 lowest)
-  parameter logic [255:0] FINE_GAIN = {32{8'd86}}
+  parameter logic [255:0] FINE_GAIN = cayfab_band_gain::FINE_GAIN
 ) (
   input  logic               clk_ref,
   input  logic               rst_ref,

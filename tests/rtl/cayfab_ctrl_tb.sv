@@ -33,7 +33,8 @@ module cayfab_ctrl_tb;
   logic [3:0]  state;
   logic        clk_ring, div, plant_early;
 
-  cayfab_ctrl dut (
+  // The table matches the plant's LSB of 2.3e-5, a gain of 86 in every band
+  cayfab_ctrl #(.FINE_GAIN ({32{8'd86}})) dut (
     .clk_ref, .rst, .early (force_early ? forced_early : plant_early), .clk_ring, .div,
     .div_state, .reg_write, .reg_addr, .reg_wdata,
     .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req,
