@@ -144,7 +144,8 @@ module cayfab_ctrl #(
     .fine_preset_en, .fine_preset, .kp_middle, .kp_track,
     .sample, .count_restart, .count_busy, .count_done, .count_valid, .count_error,
     .count_cycles,
-    .loop_run, .integrator_load, .fine_target, .fine, .integrator_code, .rail, .lock_clear,
+    .loop_run, .integrator_load, .fine_target, .fine, .integrator_code, .rail,
+    .decision_valid, .decision_early, .lock_clear,
     .window_done, .window_balanced, .long_run, .ref_lost_event, .phase_slip (slip_sync),
     .bias_en, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,
     .locked (locked_ref), .cal_fail, .slip_event, .load_selects

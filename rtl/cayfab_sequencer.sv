@@ -37,6 +37,8 @@ module cayfab_sequencer #(
   input  logic [13:0]        fine,
   input  logic [13:0]        integrator_code,
   input  logic               rail,
+  input  logic               decision_valid,
+  input  logic               decision_early,
   output logic               lock_clear,
   input  logic               window_done,
   input  logic               window_balanced,
@@ -74,7 +76,8 @@ module cayfab_sequencer #(
   localparam int RESET_CYCLES = 4;
   localparam int PRESET_RELEASE = 2;
   localparam int RESTART_CYCLES = 3;
-  localparam int SETTLE_WINDOW = 16;
+  localparam int SETTLE_WINDOW = 24;
+  localparam int SETTLE_LONGEST = 31;
   localparam int CAPTURE_TIMEOUT = 16;
   localparam logic [13:0] FINE_MID = 14'd8192;
 
@@ -96,7 +99,10 @@ module cayfab_sequencer #(
   logic        outputs_on;
   logic [13:0] settle_min;
   logic [13:0] settle_max;
-  logic [4:0]  settle_count;
+  logic [5:0]  settle_count;
+  logic        settle_armed;
+  logic [19:0] settle_fine;           // sum of fine over the window
+  logic        decision_last;
   logic signed [9:0] monitor_error;
   logic [7:0]  monitor_cycles;
   logic        count_ok;
@@ -234,16 +240,37 @@ module cayfab_sequencer #(
                                           gain_measured ? gain : table_gain);
 
   // GEAR SETTLING
+  // A window runs from one change of the decisions to early to another, 24 to 31 cycles
+  // later, so the phase error is near zero at both ends and the mean of fine over it is
+  // the ring's code to within Kp / 24.
   logic [13:0] settle_next_min;
   logic [13:0] settle_next_max;
-  logic [14:0] settle_sum;
   logic        settled;
+  logic        crossing;
+  logic [15:0] settle_reciprocal;     // 2^20 / window length
+  logic [35:0] settle_product;
+  logic [13:0] settle_mean;
 
   assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
   assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
-  assign settle_sum = {1'b0, settle_next_min} + {1'b0, settle_next_max};
   assign settled = (settle_next_max - settle_next_min)
                  < {6'd0, state == STATE_ACQUIRE ? kp_middle : kp_track};
+  assign crossing = decision_valid && decision_early && !decision_last;
+
+  always_comb begin
+    case (settle_count)
+      6'd24:   settle_reciprocal = 16'd43691;
+      6'd25:   settle_reciprocal = 16'd41943;
+      6'd26:   settle_reciprocal = 16'd40330;
+      6'd27:   settle_reciprocal = 16'd38836;
+      6'd28:   settle_reciprocal = 16'd37449;
+      6'd29:   settle_reciprocal = 16'd36158;
+      6'd30:   settle_reciprocal = 16'd34953;
+      default: settle_reciprocal = 16'd33825;
+    endcase
+    settle_product = settle_fine * settle_reciprocal;
+    settle_mean    = settle_product[33:20];
+  end
 
   // SEQUENCER
   task automatic start_window(input logic [1:0] length_log);
@@ -329,6 +356,9 @@ module cayfab_sequencer #(
       settle_min      <= '0;
       settle_max      <= '0;
       settle_count    <= '0;
+      settle_armed    <= 1'b0;
+      settle_fine     <= '0;
+      decision_last   <= 1'b0;
       monitor_error   <= '0;
       monitor_cycles  <= '0;
       count_ok        <= 1'b0;
@@ -341,6 +371,7 @@ module cayfab_sequencer #(
       lock_clear    <= 1'b0;
       integrator_load <= 1'b0;
       timer         <= timer + 8'd1;
+      if (decision_valid) decision_last <= decision_early;
 
       if (!enable) begin
         state       <= STATE_OFF;
@@ -494,7 +525,7 @@ module cayfab_sequencer #(
                 loop_closed    <= 1'b1;
                 settle_min     <= integrator_code;
                 settle_max     <= integrator_code;
-                settle_count   <= '0;
+                settle_armed   <= 1'b0;
                 monitor_error  <= '0;
                 monitor_cycles <= '0;
                 count_checked  <= 1'b0;
@@ -504,29 +535,33 @@ module cayfab_sequencer #(
             end else begin
 
               // Gear shifts
-              // The window starts again whenever the integrator has moved by the next
-              // gear's Kp. At a shift the integrator restarts from the middle of its range
-              // over the window, because its code at that moment can be anywhere in it.
-              settle_count <= settle_count + 5'd1;
-              settle_min   <= settle_next_min;
-              settle_max   <= settle_next_max;
-              if (!settled) begin
-                settle_count <= '0;
+              // A window restarts when the integrator's range over it reaches the next
+              // gear's Kp. The integrator starts the next gear from the window's mean.
+              if (crossing && (!settle_armed || settle_count >= 6'(SETTLE_WINDOW))) begin
+                settle_armed <= 1'b1;
+                settle_count <= 6'd1;
+                settle_fine  <= {6'd0, fine};
                 settle_min   <= integrator_code;
                 settle_max   <= integrator_code;
-              end else if (settle_count == 5'(SETTLE_WINDOW - 1)) begin
-                settle_count <= '0;
-                settle_min   <= integrator_code;
-                settle_max   <= integrator_code;
-                if (state == STATE_ACQUIRE || state == STATE_MIDDLE) begin
-                  fine_target     <= settle_sum[14:1];
+                if (settle_armed && settled && state != STATE_TRACK) begin
+                  settle_armed    <= 1'b0;
+                  fine_target     <= settle_mean;
                   integrator_load <= 1'b1;
+                  if (state == STATE_ACQUIRE) begin
+                    state <= STATE_MIDDLE;
+                  end else begin
+                    state      <= STATE_TRACK;
+                    lock_clear <= 1'b1;
+                  end
                 end
-                if (state == STATE_ACQUIRE) begin
-                  state <= STATE_MIDDLE;
-                end else if (state == STATE_MIDDLE) begin
-                  state      <= STATE_TRACK;
-                  lock_clear <= 1'b1;
+              end else if (settle_armed) begin
+                if (!settled || settle_count == 6'(SETTLE_LONGEST)) begin
+                  settle_armed <= 1'b0;
+                end else begin
+                  settle_count <= settle_count + 6'd1;
+                  settle_fine  <= settle_fine + {6'd0, fine};
+                  settle_min   <= settle_next_min;
+                  settle_max   <= settle_next_max;
                 end
               end
 

@@ -136,6 +136,8 @@ module cayfab_ctrl_tb;
     if (gear > gear_before) begin
       since_shift = 0;
       shift_run = 0;
+    end else if (gear < gear_before) begin
+      since_shift = 32;
     end
     gear_before = gear;
     if (dut.decision_valid && since_shift < 32 && !force_early) begin
@@ -315,6 +317,7 @@ module cayfab_ctrl_tb;
       write_reg(4'h0, 16'd1);
       enabled_at = $realtime;
       shift_run_worst = 0;
+      since_shift = 32;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
             && bias_en === 1'b1);
@@ -509,6 +512,7 @@ module cayfab_ctrl_tb;
       write_reg(4'h0, 16'd1);
       enabled_at = $realtime;
       shift_run_worst = 0;
+      since_shift = 32;
       wait_locked(1200, taken);
       check($sformatf("locks with a fine LSB %0.2f times the table's", gain_scales[index]),
             locked === 1'b1 && cal_fail === 1'b0);
