@@ -248,7 +248,6 @@ module cayfab_sequencer #(
   logic        settled;
   logic        crossing;
   logic [15:0] settle_reciprocal;     // 2^20 / window length
-  logic [35:0] settle_product;
   logic [13:0] settle_mean;
 
   assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
@@ -268,8 +267,7 @@ module cayfab_sequencer #(
       6'd30:   settle_reciprocal = 16'd34953;
       default: settle_reciprocal = 16'd33825;
     endcase
-    settle_product = settle_fine * settle_reciprocal;
-    settle_mean    = settle_product[33:20];
+    settle_mean = 14'((36'(settle_fine) * 36'(settle_reciprocal)) >> 20);
   end
 
   // SEQUENCER
