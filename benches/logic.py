@@ -170,6 +170,22 @@ def first_after(times, start):
     return float(later[0]) if later.size else None
 
 
+def shift_run(result, decisions=32):
+    """Longest run of one sign in the first decisions after each shift to a slower gear.
+    The filter takes each decision on the falling reference edge."""
+    falling = result.edges("ref", rising=False)
+    early = result.at("early", falling - 1e-12)
+    gear = result.signal("gear")
+    longest = 0
+    for shift in result.times[1:][np.diff(gear) > 0]:
+        length, last = 0, None
+        for decision in early[falling > shift][:decisions]:
+            length = length + 1 if decision == last else 1
+            last = decision
+            longest = max(longest, length)
+    return longest
+
+
 def lock_checks(case, result, n_div, stop):
     locked = result.signal("locked")
     case.check("locked at the end", locked[-1] == 1)
@@ -196,7 +212,8 @@ def cold_starts(folder, tables, log):
                                 loop_model.cold_start(n_div), COLD_STOP, ring_phase=phase)
                 lock_time = lock_checks(case, result, n_div, COLD_STOP)
                 log(f"{case.name}: lock {lock_time * 1e6 if lock_time else float('nan'):.2f} us, "
-                    f"band {result.signal('band')[-1]}, cpu {result.cpu:.1f} s")
+                    f"band {result.signal('band')[-1]}, run after a shift {shift_run(result)}, "
+                    f"cpu {result.cpu:.1f} s")
                 cases.append(case)
     return cases
 
