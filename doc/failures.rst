@@ -439,3 +439,12 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Lock declared on the cycle that a count failed
+   The lock branch of the sequencer came before the count check and tested ``count_ok``, the held result of the last 64-cycle count. When a balanced 32-decision window ended on the cycle that a failing count completed, locked rose and the failure was dropped. The testbench case that forces the window end onto that cycle failed on the logic at commit d2a7816 (locked 1, tracking gear). Fix: lock also needs no failing count in the same cycle, and the failing count then restarts the acquisition gear.
+
+Detector output sampled by 36 filter flops
+   ``early`` went straight into the sums of the PI filter, so the integrator, fine, rail and decision flops (36 by the Yosys check of ``tests/rtl/early_fanout.py`` at commit d2a7816) all sampled it on the falling edge. A divided edge on that edge during a slip could load part of a carry and throw the integrator towards a rail. A first fix registered ``early`` once before the sums, which adds a reference cycle to the loop's latency. The acquisition gear's limit cycle then grew to four early and four late decisions, the integrator's range to 24 LSB, equal to the middle gear's Kp, and no cold start on the testbench left the acquisition gear (31 failures in ``make rtl-test``). Fix: one flop samples ``early``, the integrator, fine and rail after either decision are registered beside it, and its output picks one set, so the latency stays half a cycle.
+
+Gear shifts held back by the integrator's lag
+   The acquisition and middle gears took 3 to 3.7 times their 32-cycle windows. The integrator converges on the ring's code with a time constant of Kp/Ki, 32 cycles in both gears, so its range over a window kept reaching the next gear's Kp while it worked off the fine search's residual. Loading the middle of that range over 16 cycles at each shift cut cold starts on the testbench to 16.2 to 17.4 µs, but the loaded code was 10 to 30 LSB below the ring's, and runs of up to 32 decisions of one sign followed the shifts (commit 9c89465). Fix: a window runs between two changes of the decisions to early, 24 to 31 cycles apart, and the integrator is loaded with the mean of fine over it. On the testbench the runs after a shift are at most 6 and cold starts lock in 16.6 to 18.1 µs at N of 6, 7 and 8 (commit 9f1fa38). The model bench at tt gave a lock_time of 18.60 µs, against 19.68 µs before, with its cold starts at 13.16 to 18.60 µs, both temperature ramps held and both supply steps relocked (commit 9f1fa38, schematic). Not reached: cold starts of 15 µs. The acquisition gear still takes up to 5.8 µs of the worst start (model bench at tt), because it works off the fine search's residual at a Ki of 6 LSB a cycle, and a looser shift rule gave runs of 9 to 11 after the shift on the testbench. On the logic bench two of the six cold starts at fast have a run of 9 after the shift to the tracking gear (commit 01b1922).
