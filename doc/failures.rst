@@ -447,4 +447,4 @@ Detector output sampled by 36 filter flops
    ``early`` went straight into the sums of the PI filter, so the integrator, fine, rail and decision flops (36 by the Yosys check of ``tests/rtl/early_fanout.py`` at commit d2a7816) all sampled it on the falling edge. A divided edge on that edge during a slip could load part of a carry and throw the integrator towards a rail. A first fix registered ``early`` once before the sums, which adds a reference cycle to the loop's latency. The acquisition gear's limit cycle then grew to four early and four late decisions, the integrator's range to 24 LSB, equal to the middle gear's Kp, and no cold start on the testbench left the acquisition gear (31 failures in ``make rtl-test``). Fix: one flop samples ``early``, the integrator, fine and rail after either decision are registered beside it, and its output picks one set, so the latency stays half a cycle.
 
 Gear shifts held back by the integrator's lag
-   The acquisition and middle gears took 3 to 3.7 times their 32-cycle windows. The integrator converges on the ring's code with a time constant of Kp/Ki, 32 cycles in both gears, so its range over a window kept reaching the next gear's Kp while it worked off the fine search's residual. Loading the middle of that range over 16 cycles at each shift cut cold starts on the testbench to 16.2 to 17.4 µs, but the loaded code was 10 to 30 LSB below the ring's, and runs of up to 32 decisions of one sign followed the shifts (commit 9c89465). Fix: a window runs between two changes of the decisions to early, 24 to 31 cycles apart, and the integrator is loaded with the mean of fine over it. On the testbench the runs after a shift are at most 6 and cold starts lock in 16.6 to 18.1 µs at N of 6, 7 and 8 (commit 9f1fa38). The model bench at tt gave a lock_time of 18.60 µs, against 19.68 µs before, with its cold starts at 13.16 to 18.60 µs, both temperature ramps held and both supply steps relocked (commit 9f1fa38, schematic). Not reached: cold starts of 15 µs. The acquisition gear still takes up to 5.8 µs of the worst start (model bench at tt), because it works off the fine search's residual at a Ki of 6 LSB a cycle, and a looser shift rule gave runs of 9 to 11 after the shift on the testbench. On the logic bench two of the six cold starts at fast have a run of 9 after the shift to the tracking gear (commit 01b1922).
+   The acquisition and middle gears took 3 to 3.7 times their 32-cycle windows. The integrator converges on the ring's code with a time constant of Kp/Ki, 32 cycles in both gears, so its range over a window kept reaching the next gear's Kp while it worked off the fine search's residual. Loading the middle of that range over 16 cycles at each shift cut cold starts on the testbench to 16.2 to 17.4 µs, but the loaded code was 10 to 30 LSB below the ring's, and runs of up to 32 decisions of one sign followed the shifts (commit 9c89465). Fix: a window runs between two changes of the decisions to early, 24 to 31 cycles apart, and the integrator is loaded with the mean of fine over it. On the testbench the runs after a shift are at most 6 and cold starts lock in 16.6 to 18.1 µs at N of 6, 7 and 8 (commit 9f1fa38). The model bench at tt gave a lock_time of 18.60 µs, against 19.68 µs in the clean-clone CI run at commit 73962e3, with its cold starts at 13.16 to 18.60 µs, both temperature ramps held and both supply steps relocked (commit 9f1fa38, schematic). Not reached: cold starts of 15 µs. The acquisition gear still lasts 1.4 to 5.8 µs of the cold starts on the model bench at tt, because it works off the fine search's residual at a Ki of 6 LSB a cycle before its range over a window falls below the middle gear's Kp. On the logic bench two of the six cold starts at fast have a run of 9 after the shift to the tracking gear (commit 01b1922).
