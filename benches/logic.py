@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "rtl")]
 
+import fine_gain_table  # noqa: E402
 import loop_model  # noqa: E402
 
 TABLES = ROOT / "tests" / "cases" / "ring_tables"
@@ -81,30 +82,23 @@ def lock_codes(ring, n_div):
 
 # LOGIC FOR THE TABLES
 
-def fine_gains(ring):
-    """FINE_GAIN of the logic for a ring table: fine LSB per count of a 64-cycle window
-    at N = 8, one byte a band, band 0 in the lowest byte"""
-    gains = [min(255, max(1, round(1 / (512 * share)))) for share in ring["kfine"]]
-    return sum(gain << (8 * band) for band, gain in enumerate(gains))
-
-
-def build_logic(folder, gains):
-    """d_cosim library of the logic with its fine gain table set for the bench's ring"""
+def build_logic(folder, tuning):
+    """d_cosim library of the logic with its fine gain table generated from a tuning file,
+    as the table is set at synthesis"""
     build = folder / "logic_build"
     vlnggen = build / "vlnggen"
     vlnggen.mkdir(parents=True, exist_ok=True)
+    table = vlnggen / f"{fine_gain_table.PACKAGE}.sv"
+    try:
+        fine_gain_table.write(tuning, table)
+    except fine_gain_table.TableError as error:
+        raise BenchError(str(error)) from None
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")
-                     if path.name != "cayfab_cosim.sv")
-    # vlnggen hands its arguments to a shell, which a quoted -G value does not survive,
-    # so the wrapper is copied with the table as its default
-    text = (ROOT / "rtl" / "cayfab_cosim.sv").read_text()
-    default = "parameter logic [255:0] FINE_GAIN = {32{8'd86}}"
-    if default not in text:
-        raise BenchError("the wrapper's FINE_GAIN default has changed")
+                     if path.name not in ("cayfab_cosim.sv", table.name))
+    sources.insert(0, str(table))
     wrapper = vlnggen / "cayfab_cosim.v"
     wrapper.unlink(missing_ok=True)
-    wrapper.write_text(
-        text.replace(default, f"parameter logic [255:0] FINE_GAIN = 256'h{gains:064x}"))
+    shutil.copy(ROOT / "rtl" / "cayfab_cosim.sv", wrapper)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "cayfab_cosim",
                              *sources, "cayfab_cosim.v"],
@@ -176,6 +170,22 @@ def first_after(times, start):
     return float(later[0]) if later.size else None
 
 
+def shift_run(result, decisions=32):
+    """Longest run of one sign in the first decisions after each shift to a slower gear.
+    The filter takes each decision on the falling reference edge."""
+    falling = result.edges("ref", rising=False)
+    early = result.at("early", falling - 1e-12)
+    gear = result.signal("gear")
+    longest = 0
+    for shift in result.times[1:][np.diff(gear) > 0]:
+        length, last = 0, None
+        for decision in early[falling > shift][:decisions]:
+            length = length + 1 if decision == last else 1
+            last = decision
+            longest = max(longest, length)
+    return longest
+
+
 def lock_checks(case, result, n_div, stop):
     locked = result.signal("locked")
     case.check("locked at the end", locked[-1] == 1)
@@ -202,7 +212,8 @@ def cold_starts(folder, tables, log):
                                 loop_model.cold_start(n_div), COLD_STOP, ring_phase=phase)
                 lock_time = lock_checks(case, result, n_div, COLD_STOP)
                 log(f"{case.name}: lock {lock_time * 1e6 if lock_time else float('nan'):.2f} us, "
-                    f"band {result.signal('band')[-1]}, cpu {result.cpu:.1f} s")
+                    f"band {result.signal('band')[-1]}, run after a shift {shift_run(result)}, "
+                    f"cpu {result.cpu:.1f} s")
                 cases.append(case)
     return cases
 
@@ -370,7 +381,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     tables = {corner: load_table(TABLES / f"{corner}.csv") for corner in CORNERS}
     typical = tables["tt"]
-    BUILD[0] = build_logic(folder, fine_gains(typical))
+    BUILD[0] = build_logic(folder, TABLES / "tt.csv")
 
     def log(line):
         print(line, flush=True)

@@ -33,7 +33,8 @@ module cayfab_ctrl_tb;
   logic [3:0]  state;
   logic        clk_ring, div, plant_early;
 
-  cayfab_ctrl dut (
+  // The table matches the plant's LSB of 2.3e-5, a gain of 86 in every band
+  cayfab_ctrl #(.FINE_GAIN ({32{8'd86}})) dut (
     .clk_ref, .rst, .early (force_early ? forced_early : plant_early), .clk_ring, .div,
     .div_state, .reg_write, .reg_addr, .reg_wdata,
     .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req,
@@ -120,6 +121,32 @@ module cayfab_ctrl_tb;
     for (int b = 0; b < 32; b++)
       if (ring.F_BAND0 * (1.0 + ring.BAND_STEP * b) <= target) expected_band = b;
   endfunction
+
+  // RUNS OF ONE SIGN AFTER A GEAR SHIFT
+  // The longest run in the first 32 decisions after each shift down, reset by the test
+  localparam int SHIFT_RUN_LIMIT = 8;
+  int shift_run_worst = 0;
+  int shift_run = 0;
+  int since_shift = 32;
+  logic [1:0] gear_before = 2'd0;
+  logic decision_before = 1'b0;
+
+  always @(negedge clk_ref) begin
+    #1;
+    if (gear > gear_before) begin
+      since_shift = 0;
+      shift_run = 0;
+    end else if (gear < gear_before) begin
+      since_shift = 32;
+    end
+    gear_before = gear;
+    if (dut.decision_valid && since_shift < 32 && !force_early) begin
+      shift_run = (shift_run > 0 && dut.decision_early == decision_before) ? shift_run + 1 : 1;
+      decision_before = dut.decision_early;
+      since_shift++;
+      if (shift_run > shift_run_worst) shift_run_worst = shift_run;
+    end
+  end
 
   realtime enabled_at;
   real gain_scales[4] = '{0.5, 0.7, 1.5, 1.9};
@@ -289,6 +316,8 @@ module cayfab_ctrl_tb;
       write_reg(4'h1, 16'(divide));
       write_reg(4'h0, 16'd1);
       enabled_at = $realtime;
+      shift_run_worst = 0;
+      since_shift = 32;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
             && bias_en === 1'b1);
@@ -316,8 +345,10 @@ module cayfab_ctrl_tb;
             && value[12:9] === TRACK && value[14:13] === 2'd2 && value[8:4] === band);
       read_reg(4'hF, value);
       check($sformatf("N=%0d status_fine", divide), value[13:0] === fine);
-      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d", divide,
-               ($realtime - enabled_at) / 1000.0, band, fine);
+      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d, run after a shift %0d",
+               divide, ($realtime - enabled_at) / 1000.0, band, fine, shift_run_worst);
+      check($sformatf("N=%0d at most %0d decisions of one sign after a gear shift", divide,
+                      SHIFT_RUN_LIMIT), shift_run_worst <= SHIFT_RUN_LIMIT);
       cycles(300);
       check($sformatf("N=%0d holds lock for 300 cycles", divide), locked === 1'b1
             && slip === 1'b0);
@@ -437,16 +468,61 @@ module cayfab_ctrl_tb;
     ring.start_delay = 0.0;
     write_reg(4'hC, 16'd0);
 
+    // WINDOW END ON A FAILING COUNT
+    // A preset start on a ring at exactly N times the reference, with decisions forced
+    // too one-sided to lock. The ring is then stepped so that a count fails, and the
+    // detector's window is forced to end on the cycle that the failing count completes.
+    restart();
+    ring.scale = 200.0e6 / (ring.F_BAND0 * (1.0 + ring.BAND_STEP * 18));
+    ring.kfine_scale = 0.0;
+    write_reg(4'hC, 16'h0020 | 16'd18);
+    write_reg(4'hD, 16'h8000 | 16'd8192);
+    force_early = 1'b1;
+    forced_early = 1'b0;
+    write_reg(4'h0, 16'd1);
+    wait_state(TRACK, 60, taken);
+    taken = 0;
+    while (!(dut.sequencer.count_checked && dut.sequencer.count_ok) && taken < 200) begin
+      @(posedge clk_ref); #1 taken++;
+      forced_early = taken % 16 == 0;
+    end
+    check("preset start passes a count", state === TRACK && locked === 1'b0 && taken < 200);
+    ring.scale = ring.scale * 1.01;
+    taken = 0;
+    while (dut.sequencer.count_failed !== 1'b1 && taken < 200) begin
+      @(posedge clk_ref); #1 taken++;
+      forced_early = taken % 16 == 0;
+    end
+    force dut.sequencer.window_done = 1'b1;
+    force dut.sequencer.window_balanced = 1'b1;
+    @(posedge clk_ref); #1;
+    release dut.sequencer.window_done;
+    release dut.sequencer.window_balanced;
+    check("window end on a failing count restarts acquisition, no lock", locked === 1'b0
+          && state === ACQUIRE);
+    force_early = 1'b0;
+    write_reg(4'hC, 16'd0);
+    write_reg(4'hD, 16'd0);
+
     // FINE GAIN FAR FROM THE TABLE
+    // From 0.7 times on, lock must come within 20 us of the enable.
     foreach (gain_scales[index]) begin
       restart();
       ring.kfine_scale = gain_scales[index];
       write_reg(4'h0, 16'd1);
+      enabled_at = $realtime;
+      shift_run_worst = 0;
+      since_shift = 32;
       wait_locked(1200, taken);
       check($sformatf("locks with a fine LSB %0.2f times the table's", gain_scales[index]),
             locked === 1'b1 && cal_fail === 1'b0);
-      $display("fine LSB %0.2f times the table's: locked %0d, state %0d", gain_scales[index],
-               locked, state);
+      if (gain_scales[index] >= 0.7)
+        check($sformatf("locks within 20 us with a fine LSB %0.2f times the table's",
+                        gain_scales[index]), $realtime - enabled_at <= 20000.0);
+      check($sformatf("at most %0d decisions of one sign after a gear shift with a fine LSB %0.2f times the table's",
+                      SHIFT_RUN_LIMIT, gain_scales[index]), shift_run_worst <= SHIFT_RUN_LIMIT);
+      $display("fine LSB %0.2f times the table's: locked %0d %0.2f us after enable, state %0d, run after a shift %0d",
+               gain_scales[index], locked, ($realtime - enabled_at) / 1000.0, state, shift_run_worst);
     end
     ring.kfine_scale = 1.0;
 
