@@ -83,6 +83,9 @@ TIMING = {
 }
 
 DETECTOR_BASE = 20e-12
+ALIGN_TOLERANCE = 0.5e-12   # first divided edge from its target
+ALIGN_SECANT = 6            # secant attempts, then halving of a bracket
+ALIGN_BISECTION = 8
 
 EVENTS = (["ref_d", "clk_d", "div_d", "early_d", "locked_d", "cal_fail_d", "ref_lost_d",
            "slip_d", "div_rst_d", "comb_rst_d", "bias_en_d", "ring_rst_d"] + [f"seq_state_d{bit}" for bit in range(4)]
@@ -615,8 +618,10 @@ def _align(folder, ring, schedule, target, ring_phase, options):
     stop = last_write + (32 + 12) * REF_PERIOD
     cpu = 0.0
     history = []
-    for attempt in range(6):
-        text, files = deck(ring, schedule, stop, ring_phase=ring_phase, **options)
+
+    def attempt(phase):
+        nonlocal cpu
+        text, files = deck(ring, schedule, stop, ring_phase=phase, **options)
         times, states, used = _ngspice(folder, text, files)
         cpu += used
         trial = Run(folder, times, states, used)
@@ -627,16 +632,41 @@ def _align(folder, ring, schedule, target, ring_phase, options):
             raise ModelError("alignment run: no divided edge after the divider's release")
         ref = trial.ref_edges()
         error = div[0] - ref[np.argmin(np.abs(ref - div[0]))]
-        if abs(error - target) < 0.5e-12:
-            return ring_phase, cpu
-        history.append((ring_phase, error))
+        history.append((phase, error))
         clock = trial.ring_edges()
-        slope = float(np.median(np.diff(clock[clock > div[0]])))
+        return error, float(np.median(np.diff(clock[clock > div[0]])))
+
+    for _ in range(ALIGN_SECANT):
+        error, slope = attempt(ring_phase)
+        if abs(error - target) < ALIGN_TOLERANCE:
+            return ring_phase, cpu
         if len(history) >= 2:
             (phase_a, error_a), (phase_b, error_b) = history[-2:]
             secant = -(error_b - error_a) / (phase_b - phase_a) if phase_a != phase_b else 0.0
             if slope / 2 < secant < 2 * slope:
                 slope = secant
         ring_phase = (ring_phase + (error - target) / slope) % 1.0
-    raise ModelError(f"alignment did not converge, error {error * 1e12:.2f} ps against "
+
+    # With ring noise the error is not smooth at the ps scale, and the secant can circle
+    # the target. Halve the narrowest bracket instead, never across the phase wrap.
+    for _ in range(ALIGN_BISECTION):
+        bracket = align_bracket(history, target)
+        if bracket is None:
+            break
+        error, _ = attempt(sum(bracket) / 2)
+        if abs(error - target) < ALIGN_TOLERANCE:
+            return history[-1][0], cpu
+    raise ModelError(f"alignment did not converge, error {history[-1][1] * 1e12:.2f} ps against "
                      f"{target * 1e12:.2f} ps")
+
+
+def align_bracket(history, target):
+    """(phase, phase) of the narrowest pair of attempts whose errors lie either side of
+    target, with the error falling as the phase rises between them, or None"""
+    best = None
+    for phase_a, error_a in history:
+        for phase_b, error_b in history:
+            if phase_a < phase_b < phase_a + 0.5 and error_a > target > error_b:
+                if best is None or phase_b - phase_a < best[1] - best[0]:
+                    best = (phase_a, phase_b)
+    return best

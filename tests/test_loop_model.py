@@ -208,3 +208,18 @@ def test_frequency_noise_refuses_a_bad_spectrum():
         loop_model.frequency_noise(lambda f: np.full_like(f, np.nan), 200e6, 1e-8, 256, seed=1)
     with pytest.raises(ValueError):
         loop_model.frequency_noise(lambda f: -100 + 0 * f, 200e6, 1e-8, 8, seed=1)
+
+
+# ALIGNMENT
+
+def test_align_bracket_takes_the_narrowest_pair_about_the_target():
+    # error falls with phase, one ring period (5 ns) a cycle, and wraps at 0.85
+    history = [(0.5, -2.7e-9), (0.96, -30e-12), (0.95, 24e-12), (0.90, 272e-12), (0.80, -4.2e-9)]
+    assert loop_model.align_bracket(history, 0.0) == (0.95, 0.96)
+    assert loop_model.align_bracket(history, 100e-12) == (0.90, 0.95)
+
+
+def test_align_bracket_never_spans_the_wrap():
+    # 0.80 lies just before the wrap and 0.90 just after it: the error rises between them
+    assert loop_model.align_bracket([(0.80, -4.2e-9), (0.90, 272e-12)], 0.0) is None
+    assert loop_model.align_bracket([(0.95, 24e-12)], 0.0) is None
