@@ -18,7 +18,7 @@ from loop import BenchError, ngspice, parent_includes, spiceinit  # noqa: E402
 SUPPLY_OHMS = 0.5
 TARGET_HZ = 200e6
 FINE_MID = loop_model.FINE_MID
-FIT_BANDS = (16, 8, 0, 24, 31)          # the order lets each run length come from the bands before it
+FIT_BANDS = (16, 24, 8, 0, 31)          # the order lets each run length come from the bands before it
 GAIN_BANDS = (8, 24)
 GAIN_CODES = (FINE_MID, FINE_MID + 4096)
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
@@ -26,6 +26,10 @@ DRIFT_SUPPLIES = (1.14, 1.26)
 START_CYCLES = 8           # ring settling after release
 CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
+STEPS_PER_CYCLE = 50       # least time steps a ring period
+LONGEST_STEP = 50e-12      # a coarser step than this reads the ring up to 0.15 % slow
+LENGTH_MARGIN = 0.85       # run length from this share of the expected frequency
+STEP_MARGIN = 1.2          # time step from this multiple of it
 RELEASE = 1e-9
 SWEEP_STEP = 5.0           # degC a step of the operating-point continuation
 
@@ -57,7 +61,7 @@ def code_sources(prefix, count, schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None):
+def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=LONGEST_STEP):
     fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
@@ -80,7 +84,7 @@ xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_
 {f'.include {nodeset}' if nodeset else ''}
 .control
 save v(d0) v(div) v(state0)
-tran 5p {stop:.4e} 0 50p
+tran 5p {stop:.4e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -116,15 +120,31 @@ def continued_nodeset(folder, header, netlist, band, vdd, temp, target, name):
     return nodeset, cpu
 
 
-def ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
+def ring_run(folder, header, netlist, band, codes, vdd, bracket, name, nodeset=None):
     """Frequency at each fine code in one run, and the divider's clock-to-output delays.
-    A run too short for its count is made again once, from the frequency it saw."""
+    bracket is (low, high), the frequency range expected: the run is long enough for its
+    count at low, and its time step is fit_step(high). A run too short for its count, or
+    too fast for its step, is made again once from the frequency it saw."""
+    low, high = bracket
     try:
-        return _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset)
+        frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd, low, high,
+                                             name, nodeset)
     except ShortRun as short:
+        seen = short.frequency
         frequencies, delays, cpu = _ring_run(folder, header, netlist, band, codes, vdd,
-                                             0.8 * short.frequency, name, nodeset)
+                                             LENGTH_MARGIN * seen, STEP_MARGIN * seen, name, nodeset)
         return frequencies, delays, cpu + short.cpu
+    seen = max(frequencies)
+    if seen * fit_step(high) * STEPS_PER_CYCLE > 1:
+        frequencies, delays, used = _ring_run(folder, header, netlist, band, codes, vdd,
+                                              LENGTH_MARGIN * min(frequencies), STEP_MARGIN * seen,
+                                              name, nodeset)
+        cpu += used
+    return frequencies, delays, cpu
+
+
+def fit_step(high):
+    return min(LONGEST_STEP, 1 / (STEPS_PER_CYCLE * high))
 
 
 class ShortRun(BenchError):
@@ -133,16 +153,19 @@ class ShortRun(BenchError):
         self.frequency, self.cpu = frequency, cpu
 
 
-def _ring_run(folder, header, netlist, band, codes, vdd, guess_hz, name, nodeset=None):
+def _ring_run(folder, header, netlist, band, codes, vdd, low, high, name, nodeset=None):
+    if not 0 < low <= high:
+        raise BenchError(f"{name}: frequency range {low:g} to {high:g} Hz")
     schedule, time_now = [], RELEASE
     for index, code in enumerate(codes):
         cycles = (START_CYCLES if index == 0 else CODE_CYCLES) + COUNT_CYCLES
         schedule.append((0.0 if index == 0 else time_now, code))
-        time_now += cycles / guess_hz
+        time_now += cycles / low
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
-    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, nodeset))
+    cpu = ngspice(run_folder, "ring", ring_deck(header, netlist, band, schedule, vdd, time_now, nodeset,
+                                                step=fit_step(high)))
     table = measure.read_table(run_folder / "ring.txt", ["time", "v(d0)", "v(div)", "v(state0)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
 
@@ -268,18 +291,24 @@ def fit_detector(folder, header, netlist, vdd, log):
     return {"detector_offset": float(threshold), "detector": delay}, cpu
 
 def guess_frequency(measured, band):
-    """A frequency somewhat below the ring's at band, which sets a run's length: from
-    the first ring's figures of 80 MHz at band 0 and 210 MHz at band 16 until two bands
-    are measured, then on the line through them, low by a margin"""
-    if len(measured) < 2:
-        first = 80e6 + 8.1e6 * band
-        if measured:
-            (known, frequency), = measured.items()
-            first *= frequency / (80e6 + 8.1e6 * known)
-        return 0.8 * first
+    """(low, high) frequency range expected at band, from the bands measured so far
+    ({band: Hz}). Before any, the loop's target. From one band, the bounds that hold for
+    a frequency that rises with the band and is concave with a positive offset at band 0.
+    From two or more, the straight line through them, widened by the margins."""
+    if not measured:
+        return LENGTH_MARGIN * TARGET_HZ, STEP_MARGIN * TARGET_HZ
+    if len(measured) == 1:
+        (known, frequency), = measured.items()
+        if band == known or known == 0:
+            return LENGTH_MARGIN * frequency, STEP_MARGIN * frequency
+        ratio = band / known
+        return frequency * min(1.0, ratio), frequency * max(1.0, ratio)
     bands = sorted(measured)
     slope, offset = np.polyfit(bands, [measured[b] for b in bands], 1)
-    return 0.8 * (offset + slope * band)
+    expected = offset + slope * band
+    if expected <= 0:
+        raise BenchError(f"the line through bands {bands} gives no frequency at band {band}")
+    return LENGTH_MARGIN * expected, STEP_MARGIN * expected
 
 
 def fit_ring(folder, header, netlist, vdd, temp, log):
@@ -314,14 +343,14 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     anchor = mid[band]
     thermal = {temp: anchor}
 
-    # Run lengths allow for a ring up to a third slower than at the corner's own temperature
+    bracket = (LENGTH_MARGIN * anchor, STEP_MARGIN * anchor)
     for point in DRIFT_TEMPS:
         if point != temp:
             nodeset, used = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
                                               f"sweep{point:g}")
             cpu += used
             (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
-                                             band, (FINE_MID,), vdd, anchor * 0.65, f"temp{point:g}",
+                                             band, (FINE_MID,), vdd, bracket, f"temp{point:g}",
                                              nodeset)
             cpu += used
             thermal[point] = frequency
@@ -329,7 +358,7 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     for point in DRIFT_SUPPLIES:
         if abs(point - vdd) > 1e-6:
             (frequency,), _, used = ring_run(folder, header, netlist, band, (FINE_MID,), point,
-                                             anchor * 0.9, f"supply{point:g}")
+                                             bracket, f"supply{point:g}")
             cpu += used
             supply[point] = frequency
 
@@ -368,6 +397,7 @@ TRANSFER_RECORD = 6e-6
 TRANSFER_PERIODS = 4
 NOISE_STEP = 10e-9
 NOISE_SEED = 6
+COLD_SEED = 20               # first seed of the cold starts' ring noise
 PLACEHOLDER_L1M = -108.0     # dBc/Hz at 1 MHz, used only until the ring's own spectrum is known
 PLACEHOLDER_CORNER = 300e3   # 1/f^3 corner
 RAMP_SETTLE = 4e-6
@@ -404,24 +434,29 @@ def start_schedule(ring, n_div, temp, vdd, cold):
     return loop_model.preset_start(band, fine, n_div)
 
 
-def cold_starts(folder, ring, timing, temp, vdd, log):
+def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log):
+    """(worst lock time, starts that did not lock, cpu). Every start has its own seeded
+    ring noise."""
     worst, cpu, misses = 0.0, 0.0, []
-    for n_div in (6, 7, 8):
-        for phase in START_PHASES:
-            name = f"cold_n{n_div}_p{phase:g}"
-            result = loop_model.run(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP,
-                                    vdd=vdd, temp=temp, ring_phase=phase, timing=timing)
-            cpu += result.cpu
-            lock = result.lock_time()
-            band = result.at("band", [result.times[-1]])[0]
-            fine = result.at("fine", [result.times[-1]])[0]
-            log(f"cold start N {n_div}, phase {phase:g}: "
-                + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
-                + f", band {band}, fine {fine}, cpu {result.cpu:.1f} s")
-            if lock is None:
-                misses.append(name)
-            else:
-                worst = max(worst, lock)
+    count = int(np.ceil(COLD_STOP / NOISE_STEP)) + 2
+    for index, (n_div, phase) in enumerate((n_div, phase) for n_div in (6, 7, 8)
+                                           for phase in START_PHASES):
+        name = f"cold_n{n_div}_p{phase:g}"
+        noise = {"kind": "ring_noise", "step": NOISE_STEP,
+                 "values": noise_samples(NOISE_STEP, count, COLD_SEED + index)}
+        result = loop_model.run(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP,
+                                vdd=vdd, temp=temp, events=[noise], ring_phase=phase, timing=timing)
+        cpu += result.cpu
+        lock = result.lock_time()
+        band = result.at("band", [result.times[-1]])[0]
+        fine = result.at("fine", [result.times[-1]])[0]
+        log(f"cold start N {n_div}, phase {phase:g}, noise seed {COLD_SEED + index}: "
+            + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
+            + f", band {band}, fine {fine}, cpu {result.cpu:.1f} s")
+        if lock is None:
+            misses.append(name)
+        else:
+            worst = max(worst, lock)
     return worst, misses, cpu
 
 
@@ -693,22 +728,32 @@ def main():
     print(f"fit_cpu_s = {info['cpu']:.0f}")
     model_folder = folder / "model"
 
+    # RING NOISE
+    noise = stage("ring noise", ring_noise, folder, header, netlist, vdd, ring, temp, log)
+    if noise is not None:
+        budget, samples, cpu = noise
+        print(f"noise_cpu_s = {cpu:.0f}")
+
     # COLD START
-    started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, log)
+    if noise is not None:
+        started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, samples, log)
+    else:
+        log("cold starts: not run, the ring noise is missing")
+        started = None
     if started is not None:
         worst, misses, cpu = started
-        summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
+        summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu,
+                           "placeholder_noise": budget is None}
         if misses:
             log(f"lock_us: no figure, no lock within {COLD_STOP * 1e6:g} us in {', '.join(misses)}")
+        elif budget is None:
+            log(f"lock_us: {worst * 1e6:.2f} us with the placeholder ring noise, not a figure")
         else:
             print(f"lock_us = {worst * 1e6:.2f}")
         print(f"lock_cpu_s = {cpu:.0f}")
 
     # JITTER TRANSFER AND RANDOM JITTER
-    noise = stage("ring noise", ring_noise, folder, header, netlist, vdd, ring, temp, log)
     if noise is not None:
-        budget, samples, cpu = noise
-        print(f"noise_cpu_s = {cpu:.0f}")
         transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
                          samples, log)
         if transfer is not None:

@@ -52,12 +52,35 @@ def test_lock_codes_fail_out_of_reach():
         model_bench.lock_codes(ring, 200e6, 27.0, 1.2)
 
 
-def test_guess_frequency_scales_then_follows_the_line():
-    assert model_bench.guess_frequency({}, 0) == pytest.approx(0.8 * 80e6)
-    assert model_bench.guess_frequency({16: 2 * 209.6e6}, 0) == pytest.approx(0.8 * 160e6)
+def test_guess_frequency_starts_from_the_target():
+    low, high = model_bench.guess_frequency({}, 16)
+    assert low == pytest.approx(model_bench.LENGTH_MARGIN * model_bench.TARGET_HZ)
+    assert high == pytest.approx(model_bench.STEP_MARGIN * model_bench.TARGET_HZ)
+
+
+def test_guess_frequency_from_one_band_brackets_a_linear_ring():
+    # A ring of 100 MHz + 8 MHz a band at band 16, and one with no offset, both inside
+    for offset in (100e6, 0.0):
+        measured = {16: offset + 8e6 * 16}
+        for band in (4, 8, 24, 31):
+            low, high = model_bench.guess_frequency(measured, band)
+            assert low <= offset + 8e6 * band <= high
+    assert model_bench.guess_frequency({16: 228e6}, 8) == pytest.approx((114e6, 228e6))
+    assert model_bench.guess_frequency({16: 228e6}, 24) == pytest.approx((228e6, 342e6))
+
+
+def test_guess_frequency_follows_the_line():
     measured = {0: 100e6, 16: 260e6}
-    assert model_bench.guess_frequency(measured, 8) == pytest.approx(0.8 * 180e6)
-    assert model_bench.guess_frequency(measured, 31) == pytest.approx(0.8 * 410e6)
+    low, high = model_bench.guess_frequency(measured, 8)
+    assert low == pytest.approx(model_bench.LENGTH_MARGIN * 180e6)
+    assert high == pytest.approx(model_bench.STEP_MARGIN * 180e6)
+    low, _ = model_bench.guess_frequency(measured, 31)
+    assert low == pytest.approx(model_bench.LENGTH_MARGIN * 410e6)
+
+
+def test_guess_frequency_refuses_a_falling_line():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.guess_frequency({8: 200e6, 16: 100e6}, 31)
 
 
 def test_noise_drift_finds_the_steepest_stretch_in_either_order():
@@ -110,3 +133,92 @@ def test_jitter_floor_rejects_a_garbled_spectrum():
               "f0_hz": 200e6}
     with pytest.raises(model_bench.BenchError):
         model_bench.jitter_floor(budget)
+
+
+# RING FIT RUNS
+
+def fake_ring(frequencies, calls, garble=False):
+    """Stand-in for ngspice in ring_run: a ring that runs at frequencies[fine code] and
+    writes the run's sine wave at its own time step"""
+    import re
+
+    def run(folder, name, text):
+        stop, step = (float(value) for value in re.search(r"^tran 5p (\S+) 0 (\S+)", text, re.M).groups())
+        calls.append((stop, step))
+        changes = [(0.0, model_bench.FINE_MID)]
+        for bit_line in re.findall(r"^vfine12 .*$", text, re.M):
+            points = re.search(r"pwl\((.*)\)", bit_line).group(1).split()
+            times = [float(value) for value in points[0::2]]
+            if len(times) > 1:
+                changes.append((times[1], model_bench.FINE_MID + 4096))
+        time = np.arange(0.0, stop, step)
+        phase = np.zeros_like(time)
+        for index in range(1, time.size):
+            code = [code for start, code in changes if start <= time[index]][-1]
+            phase[index] = phase[index - 1] + frequencies[code] * step
+        wave = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+        rows = ["time v(d0) v(div) v(state0)"]
+        rows += [f"{t:.12e} {v:.9f} {v:.9f} {v:.9f}" for t, v in zip(time, wave)]
+        if garble:
+            rows[len(rows) // 2] = "1e-9 nan"
+        (folder / "ring.txt").write_text("\n".join(rows) + "\n")
+        return 1.0
+    return run
+
+
+@pytest.fixture
+def no_netlist(monkeypatch):
+    monkeypatch.setattr(model_bench, "parent_includes", lambda netlist: "")
+
+
+def test_ring_run_known_frequencies_and_step(tmp_path, monkeypatch, no_netlist):
+    calls = []
+    rates = {model_bench.FINE_MID: 200e6, model_bench.FINE_MID + 4096: 214e6}
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring(rates, calls))
+    frequencies, _, cpu = model_bench.ring_run(tmp_path, "h", "n", 8, model_bench.GAIN_CODES, 1.2,
+                                               (180e6, 240e6), "band8")
+    assert frequencies == pytest.approx([200e6, 214e6], rel=1e-3)
+    assert len(calls) == 1 and cpu == 1.0
+    assert calls[0][1] == pytest.approx(model_bench.LONGEST_STEP)
+
+
+def test_ring_run_step_follows_a_fast_ring(tmp_path, monkeypatch, no_netlist):
+    calls = []
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 500e6}, calls))
+    (frequency,), _, _ = model_bench.ring_run(tmp_path, "h", "n", 31, (model_bench.FINE_MID,), 1.2,
+                                              (450e6, 600e6), "band31")
+    assert frequency == pytest.approx(500e6, rel=1e-3)
+    assert calls[0][1] == pytest.approx(1 / (model_bench.STEPS_PER_CYCLE * 600e6))
+
+
+def test_ring_run_again_when_faster_than_its_step(tmp_path, monkeypatch, no_netlist):
+    calls = []
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 500e6}, calls))
+    (frequency,), _, _ = model_bench.ring_run(tmp_path, "h", "n", 16, (model_bench.FINE_MID,), 1.2,
+                                              (170e6, 240e6), "band16")
+    assert frequency == pytest.approx(500e6, rel=1e-3)
+    assert len(calls) == 2
+    assert calls[1][1] <= 1 / (model_bench.STEPS_PER_CYCLE * 500e6)
+
+
+def test_ring_run_keeps_a_fast_ring_within_its_step(tmp_path, monkeypatch, no_netlist):
+    # 300 MHz is above the range, but 50 ps still gives it more than 50 steps a period
+    calls = []
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 300e6}, calls))
+    model_bench.ring_run(tmp_path, "h", "n", 16, (model_bench.FINE_MID,), 1.2, (170e6, 240e6), "band16")
+    assert len(calls) == 1 and calls[0][1] == pytest.approx(model_bench.LONGEST_STEP)
+
+
+def test_ring_run_again_when_too_short(tmp_path, monkeypatch, no_netlist):
+    calls = []
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 100e6}, calls))
+    (frequency,), _, _ = model_bench.ring_run(tmp_path, "h", "n", 0, (model_bench.FINE_MID,), 1.2,
+                                              (170e6, 240e6), "band0")
+    assert frequency == pytest.approx(100e6, rel=1e-3)
+    assert len(calls) == 2 and calls[1][0] > 1.5 * calls[0][0]
+
+
+def test_ring_run_fails_on_a_garbled_record(tmp_path, monkeypatch, no_netlist):
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 200e6}, [], garble=True))
+    with pytest.raises(model_bench.measure.MeasureError):
+        model_bench.ring_run(tmp_path, "h", "n", 8, (model_bench.FINE_MID,), 1.2, (170e6, 240e6), "band8")
