@@ -27,7 +27,6 @@ START_CYCLES = 8           # ring settling after release
 CODE_CYCLES = 6            # ring settling after a fine code step of 4096 LSB
 COUNT_CYCLES = 3           # periods counted a code
 STEPS_PER_CYCLE = 50       # least time steps a ring period
-LONGEST_STEP = 50e-12      # a coarser step than this reads the ring up to 0.15 % slow
 LENGTH_MARGIN = 0.85       # run length from this share of the expected frequency
 STEP_MARGIN = 1.2          # time step from this multiple of it
 RELEASE = 1e-9
@@ -61,7 +60,7 @@ def code_sources(prefix, count, schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=LONGEST_STEP):
+def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
     fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
@@ -144,7 +143,7 @@ def ring_run(folder, header, netlist, band, codes, vdd, bracket, name, nodeset=N
 
 
 def fit_step(high):
-    return min(LONGEST_STEP, 1 / (STEPS_PER_CYCLE * high))
+    return 1 / (STEPS_PER_CYCLE * high)
 
 
 class ShortRun(BenchError):

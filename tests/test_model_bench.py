@@ -179,7 +179,7 @@ def test_ring_run_known_frequencies_and_step(tmp_path, monkeypatch, no_netlist):
                                                (180e6, 240e6), "band8")
     assert frequencies == pytest.approx([200e6, 214e6], rel=1e-3)
     assert len(calls) == 1 and cpu == 1.0
-    assert calls[0][1] == pytest.approx(model_bench.LONGEST_STEP)
+    assert calls[0][1] == pytest.approx(1 / (model_bench.STEPS_PER_CYCLE * 240e6))
 
 
 def test_ring_run_step_follows_a_fast_ring(tmp_path, monkeypatch, no_netlist):
@@ -193,20 +193,12 @@ def test_ring_run_step_follows_a_fast_ring(tmp_path, monkeypatch, no_netlist):
 
 def test_ring_run_again_when_faster_than_its_step(tmp_path, monkeypatch, no_netlist):
     calls = []
-    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 500e6}, calls))
+    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 300e6}, calls))
     (frequency,), _, _ = model_bench.ring_run(tmp_path, "h", "n", 16, (model_bench.FINE_MID,), 1.2,
                                               (170e6, 240e6), "band16")
-    assert frequency == pytest.approx(500e6, rel=1e-3)
+    assert frequency == pytest.approx(300e6, rel=1e-3)
     assert len(calls) == 2
-    assert calls[1][1] <= 1 / (model_bench.STEPS_PER_CYCLE * 500e6)
-
-
-def test_ring_run_keeps_a_fast_ring_within_its_step(tmp_path, monkeypatch, no_netlist):
-    # 300 MHz is above the range, but 50 ps still gives it more than 50 steps a period
-    calls = []
-    monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 300e6}, calls))
-    model_bench.ring_run(tmp_path, "h", "n", 16, (model_bench.FINE_MID,), 1.2, (170e6, 240e6), "band16")
-    assert len(calls) == 1 and calls[0][1] == pytest.approx(model_bench.LONGEST_STEP)
+    assert calls[1][1] <= 1 / (model_bench.STEPS_PER_CYCLE * 300e6)
 
 
 def test_ring_run_again_when_too_short(tmp_path, monkeypatch, no_netlist):
