@@ -439,3 +439,9 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Alignment of a transfer run circled its target with the ring's noise
+   With the ring table of the fit at 50 time steps a period (model bench at tt, the fit of commit 7aae38d before the alignment below), the alignment of the quiet 0.4 MHz transfer run ended 1.12 ps from its target after its six secant steps, so the jitter transfer failed and the bench printed no rj_200. With the noise on, the error of the first divided edge is not smooth in the ring's starting phase at the ps scale, so the secant through two close attempts can point anywhere. Fix: after six secant steps the alignment halves the narrowest pair of attempts that lies either side of the target, up to eight times, and never across the phase wrap. Runs that met the tolerance by the secant are unchanged.
+
+No cold start locks with the ring's noise (open)
+   The cold starts now carry the ring's seeded noise from the noise budget (L(1 MHz) of -86.1 dBc/Hz at band 12, led by the bias). At tt none of the nine starts locked within 30 µs (model bench, commit 7aae38d, schematic fit). The band and fine searches ended in the same bands as without noise, and the acquisition gear began at 9.38 to 10.26 µs in both cases. It then held for 3.4 to 15.8 µs against 2.5 to 5.7 µs without noise, and the middle gear never handed over to the tracking gear, so locked never rose. In the bench's run before the noise was added (commit d2a7816) every start locked, the worst at 19.68 µs, after reaching the middle gear at 11.9 to 16.0 µs and the tracking gear at 14.3 to 18.5 µs. Not fixed here: the gear shifts must load the integrator at each shift and use a shorter window.

@@ -52,7 +52,17 @@ The model bench (``benches/model_bench.py``, bench ``model``) fits the ring thro
 - the divider's clock-to-output delays, from the same runs.
 - the detector's decision offset and its delay from div to early, from a run of refbuf and bbpd with six divided edges placed 20, 6 and 2 ps either side of the reference.
 
-Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB. A run too short for its count is made again once from the frequency it saw.
+Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB.
+
+Run lengths and time steps come from the bands already measured, so they follow the ring when its bands move. The bands are run in the order 16, 24, 8, 0 and 31. Each run is given a low and a high frequency. It lasts long enough for its count at the low one, and its largest time step is 1/50 of a period at the high one. The ranges are:
+
+- band 16 first, from 0.85 to 1.2 times the loop's 200 MHz target.
+- band 24 from band 16 alone, between f16 and f16 · 24/16, which brackets any ring whose frequency rises with the band, is concave and is positive at band 0.
+- every later band, and every drift run, from 0.85 to 1.2 times the expected frequency (the straight line through the bands measured so far, or the drift band at the corner's own temperature and supply).
+
+A run too short for its count, or too fast for its step, is made again once from the frequency it saw.
+
+Note that the step biases the frequency. At 50 to 60 steps a period the fit reads the bands 0.06 to 0.15 % slower than with the 50 ps step used before, except band 31, which already ran near 60 steps a period. The comparison is under run cost below.
 
 Every run starts from its DC operating point with the ring held in reset and releases it at 1 ns. For the two runs at the other temperatures that operating point is carried from the corner's own temperature by a DC sweep of temperature in 5 °C steps, and the run starts from it as a ``.nodeset``. At the slow corner and -40 °C Newton finds no operating point on its own (gmin stepping, source stepping and the transient operating point all fail after about 6 CPU-minutes), while the sweep reaches it in 9 CPU-seconds.
 
@@ -69,7 +79,7 @@ Runs and figures
      - Run
      - Pass
    * - ``lock_us``
-     - Cold starts at N of 6, 7 and 8, each from three starting phases of the ring, 30 µs each. The figure is the worst time from the reference edge of the ``ctrl.enable`` write to the last rise of ``locked``, which must be high at the end. No figure if a start does not lock
+     - Cold starts at N of 6, 7 and 8, each from three starting phases of the ring, 30 µs each, with the ring's noise from the noise budget and a seed of its own (20 to 28). The logic keeps its shipped fine-gain table. The figure is the worst time from the reference edge of the ``ctrl.enable`` write to the last rise of ``locked``, which must be high at the end. No figure if a start does not lock or the noise budget failed
      - at most 20 µs
    * - ``track_bw_mhz``
      - Tracking gear at the lock codes from the preset path, with the ring's noise from the noise budget and a 2 ps peak sinusoidal reference modulation at 0.1 to 6.4 MHz. Each tone is run twice with the same seeded noise, with and without the modulation, and the gain is the lock-in of the difference of the divided edges against the reference's modulation. The figure is the −3 dB point, interpolated in log frequency. No figure if the loop slips a cycle or leaves the tracking gear in any run
@@ -91,6 +101,81 @@ The specification gives the temperature range and the architecture has the drift
 In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear can move the divided edge by about Kp times 0.7 ps a cycle, so a larger drift means that the ring's own noise outruns it.
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
+
+Run cost
+--------
+
+The bench runs one ngspice job at a time. We compared it at tt on the schematic before and after the fit's run lengths and steps were set from the measured bands, and the cold starts got the ring's noise (``signoff sim signoff/cayfab.toml model --corner tt``, CPU in seconds):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - d2a7816
+     - 7aae38d
+   * - Fit, ring runs
+     - 295
+     - 239
+   * - Fit, time points of the ring runs
+     - 15,723
+     - 9,936
+   * - Fit, detector
+     - 3
+     - 2
+   * - Noise budget (kick run)
+     - 185 (158)
+     - 178 (151)
+   * - Cold starts
+     - 20
+     - 26
+   * - Jitter transfer
+     - 39
+     - 31
+   * - Temperature ramps
+     - 15
+     - 14
+   * - Supply steps
+     - 10
+     - 9
+   * - Whole bench, user and system
+     - 576
+     - 507
+
+The machine ran other jobs at a load of about 5 on 8 cores. The same band 8 deck took 38 and 51 CPU-seconds in two runs, so the time points are the firmer measure of the fit. The kick run of the noise budget is now the largest single run.
+
+The printed figures of the two runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure
+     - d2a7816
+     - 7aae38d
+     - A tenth of the margin
+   * - ``lock_us``
+     - 19.68, without ring noise
+     - none, no start locks with ring noise (see the design failures)
+     - 0.032
+   * - ``track_bw_mhz``
+     - none
+     - none
+     -
+   * - ``rj_200_ps``
+     - 38.51
+     - 38.31
+     - 2.35
+   * - ``temp_ramp_failures``
+     - 0
+     - 0
+     - 0
+   * - ``supply_step_failures``
+     - 0
+     - 0
+     - 0
+
+The fit moved by the step bias alone. Bands 0, 8, 16, 24 and 31 gave 101.388, 166.625, 227.837, 283.946 and 329.388 MHz before and 101.292, 166.407, 227.507, 283.781 and 329.437 MHz after, the fine gain 17.41 and 13.27 ppm/LSB before and 17.40 and 13.24 after, and the detector the same -5.3 and -1.1 ps. The lock code of the noise budget moved from fine 8869 to 8961 in band 12.
 
 Results
 -------
