@@ -214,3 +214,45 @@ def test_ring_run_fails_on_a_garbled_record(tmp_path, monkeypatch, no_netlist):
     monkeypatch.setattr(model_bench, "ngspice", fake_ring({model_bench.FINE_MID: 200e6}, [], garble=True))
     with pytest.raises(model_bench.measure.MeasureError):
         model_bench.ring_run(tmp_path, "h", "n", 8, (model_bench.FINE_MID,), 1.2, (170e6, 240e6), "band8")
+
+
+# COLD STARTS
+
+class FakeRun:
+    def __init__(self, lock):
+        self.lock, self.cpu, self.times = lock, 1.0, np.array([0.0, model_bench.COLD_STOP])
+
+    def lock_time(self):
+        return self.lock
+
+    def at(self, name, times):
+        return np.array([12])
+
+
+def test_cold_starts_carry_their_own_seeded_noise(tmp_path, monkeypatch):
+    runs, seeds = [], []
+    locks = iter([15e-6, 19e-6, 17e-6, 16e-6, None, 18e-6, 15e-6, 15e-6, 15e-6])
+
+    def fake_run(folder, ring, schedule, stop, **options):
+        runs.append((stop, options))
+        return FakeRun(next(locks))
+
+    def samples(step, count, seed):
+        seeds.append(seed)
+        return np.full(count, 1e-6 * seed)
+
+    monkeypatch.setattr(model_bench.loop_model, "run", fake_run)
+    worst, misses, cpu = model_bench.cold_starts(tmp_path, {}, {}, 27.0, 1.2, samples, lambda line: None)
+    assert worst == pytest.approx(19e-6) and misses == ["cold_n7_p0.45"] and cpu == 9.0
+    assert len(runs) == 9 and len(set(seeds)) == 9
+    for (stop, options), seed in zip(runs, seeds):
+        noise, = options["events"]
+        assert noise["kind"] == "ring_noise" and noise["step"] == model_bench.NOISE_STEP
+        assert len(noise["values"]) * noise["step"] >= stop
+        assert noise["values"][0] == pytest.approx(1e-6 * seed)
+
+
+def test_cold_start_noise_refuses_garbled_samples():
+    event = {"kind": "ring_noise", "step": model_bench.NOISE_STEP, "values": [0.0, float("nan"), 0.0]}
+    with pytest.raises(ValueError):
+        model_bench.loop_model.event_sources([event], 1.2, 27.0)
