@@ -175,6 +175,8 @@ The printed figures of the two runs:
      - 0
      - 0
 
+At 7aae38d the bench also ran at slow and fast, one after the other on the same shared machine. It took 7.3 and 11.8 CPU-minutes (fit 191 and 285 s, noise budget 165 and 233 s), printed ``rj_200_ps`` of 36.18 and 34.22, no ramp or step failures and no ``lock_us``. At fast band 16 ran at 293 MHz, above the first run's range, so that run was made twice.
+
 The fit moved by the step bias alone. Bands 0, 8, 16, 24 and 31 gave 101.388, 166.625, 227.837, 283.946 and 329.388 MHz before and 101.292, 166.407, 227.507, 283.781 and 329.437 MHz after, the fine gain 17.41 and 13.27 ppm/LSB before and 17.40 and 13.24 after, and the detector the same -5.3 and -1.1 ps. The lock code of the noise budget moved from fine 8869 to 8961 in band 12.
 
 Results
