@@ -448,3 +448,9 @@ Detector output sampled by 36 filter flops
 
 Gear shifts held back by the integrator's lag
    The acquisition and middle gears took 3 to 3.7 times their 32-cycle windows. The integrator converges on the ring's code with a time constant of Kp/Ki, 32 cycles in both gears, so its range over a window kept reaching the next gear's Kp while it worked off the fine search's residual. Loading the middle of that range over 16 cycles at each shift cut cold starts on the testbench to 16.2 to 17.4 µs, but the loaded code was 10 to 30 LSB below the ring's, and runs of up to 32 decisions of one sign followed the shifts (commit 9c89465). Fix: a window runs between two changes of the decisions to early, 24 to 31 cycles apart, and the integrator is loaded with the mean of fine over it. On the testbench the runs after a shift are at most 6 and cold starts lock in 16.6 to 18.1 µs at N of 6, 7 and 8 (commit 9f1fa38). The model bench at tt gave a lock_time of 18.60 µs, against 19.68 µs in the clean-clone CI run at commit 73962e3, with its cold starts at 13.16 to 18.60 µs, both temperature ramps held and both supply steps relocked (commit 9f1fa38, schematic). Not reached: cold starts of 15 µs. The acquisition gear still lasts 1.4 to 5.8 µs of the cold starts on the model bench at tt, because it works off the fine search's residual at a Ki of 6 LSB a cycle before its range over a window falls below the middle gear's Kp. On the logic bench two of the six cold starts at fast have a run of 9 after the shift to the tracking gear (commit 01b1922).
+
+Alignment of a transfer run circled its target with the ring's noise
+   With the ring table of the fit at 50 time steps a period (model bench at tt, the fit of commit 7aae38d before the alignment below), the alignment of the quiet 0.4 MHz transfer run ended 1.12 ps from its target after its six secant steps, so the jitter transfer failed and the bench printed no rj_200. With the noise on, the error of the first divided edge is not smooth in the ring's starting phase at the ps scale, so the secant through two close attempts can point anywhere. Fix: after six secant steps the alignment halves the narrowest pair of attempts that lies either side of the target, up to eight times, and never across the phase wrap. Runs that met the tolerance by the secant are unchanged.
+
+No cold start locks with the ring's noise (open)
+   The cold starts now carry the ring's seeded noise from the noise budget (L(1 MHz) of -86.1 dBc/Hz at band 12, led by the bias). At tt none of the nine starts locked within 30 µs (model bench, commit 7aae38d, schematic fit). The band and fine searches ended in the same bands as without noise, and the acquisition gear began at 9.38 to 10.26 µs in both cases. It then held for 3.4 to 15.8 µs against 2.5 to 5.7 µs without noise, and the middle gear never handed over to the tracking gear, so locked never rose. In the bench's run before the noise was added (commit d2a7816) every start locked, the worst at 19.68 µs, after reaching the middle gear at 11.9 to 16.0 µs and the tracking gear at 14.3 to 18.5 µs. Not fixed here: the gear shifts must load the integrator at each shift and use a shorter window.
