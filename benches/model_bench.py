@@ -433,23 +433,26 @@ def start_schedule(ring, n_div, temp, vdd, cold):
     return loop_model.preset_start(band, fine, n_div)
 
 
-def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log):
-    """(worst lock time, starts that did not lock, cpu). Every start has its own seeded
-    ring noise."""
+def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log, prefix="cold"):
+    """(worst lock time, starts that did not lock, cpu). With noise_samples every start has
+    its own seeded ring noise, without it the ring is quiet."""
     worst, cpu, misses = 0.0, 0.0, []
     count = int(np.ceil(COLD_STOP / NOISE_STEP)) + 2
     for index, (n_div, phase) in enumerate((n_div, phase) for n_div in (6, 7, 8)
                                            for phase in START_PHASES):
-        name = f"cold_n{n_div}_p{phase:g}"
-        noise = {"kind": "ring_noise", "step": NOISE_STEP,
-                 "values": noise_samples(NOISE_STEP, count, COLD_SEED + index)}
+        name = f"{prefix}_n{n_div}_p{phase:g}"
+        events, described = [], "quiet ring"
+        if noise_samples is not None:
+            events = [{"kind": "ring_noise", "step": NOISE_STEP,
+                       "values": noise_samples(NOISE_STEP, count, COLD_SEED + index)}]
+            described = f"noise seed {COLD_SEED + index}"
         result = loop_model.run(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP,
-                                vdd=vdd, temp=temp, events=[noise], ring_phase=phase, timing=timing)
+                                vdd=vdd, temp=temp, events=events, ring_phase=phase, timing=timing)
         cpu += result.cpu
         lock = result.lock_time()
         band = result.at("band", [result.times[-1]])[0]
         fine = result.at("fine", [result.times[-1]])[0]
-        log(f"cold start N {n_div}, phase {phase:g}, noise seed {COLD_SEED + index}: "
+        log(f"cold start N {n_div}, phase {phase:g}, {described}: "
             + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
             + f", band {band}, fine {fine}, cpu {result.cpu:.1f} s")
         if lock is None:
@@ -734,22 +737,29 @@ def main():
         print(f"noise_cpu_s = {cpu:.0f}")
 
     # COLD START
-    if noise is not None:
-        started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, samples, log)
-    else:
-        log("cold starts: not run, the ring noise is missing")
-        started = None
+    # lock_us comes from starts on a quiet ring. The same starts with the ring's own seeded
+    # noise give noisy_lock_misses, the starts that do not lock within COLD_STOP.
+    started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, None, log)
     if started is not None:
         worst, misses, cpu = started
-        summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu,
-                           "placeholder_noise": budget is None}
+        summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
         if misses:
             log(f"lock_us: no figure, no lock within {COLD_STOP * 1e6:g} us in {', '.join(misses)}")
-        elif budget is None:
-            log(f"lock_us: {worst * 1e6:.2f} us with the placeholder ring noise, not a figure")
         else:
             print(f"lock_us = {worst * 1e6:.2f}")
         print(f"lock_cpu_s = {cpu:.0f}")
+    if noise is None:
+        log("cold starts with ring noise: not run, the ring noise is missing")
+    elif budget is None:
+        log("cold starts with ring noise: not run on the placeholder spectrum")
+    else:
+        noisy = stage("cold starts with ring noise", cold_starts, model_folder, ring, timing, temp,
+                      vdd, samples, log, "noisy")
+        if noisy is not None:
+            worst, misses, cpu = noisy
+            summary["noisy_cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
+            print(f"noisy_lock_misses = {len(misses)}")
+            print(f"noisy_lock_cpu_s = {cpu:.0f}")
 
     # JITTER TRANSFER AND RANDOM JITTER
     if noise is not None:

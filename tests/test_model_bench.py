@@ -252,6 +252,22 @@ def test_cold_starts_carry_their_own_seeded_noise(tmp_path, monkeypatch):
         assert noise["values"][0] == pytest.approx(1e-6 * seed)
 
 
+def test_quiet_cold_starts_carry_no_noise(tmp_path, monkeypatch):
+    runs = []
+    locks = iter([15e-6, 16e-6, 21e-6, 16e-6, 15e-6, 18e-6, 15e-6, 15e-6, 15e-6])
+
+    def fake_run(folder, ring, schedule, stop, **options):
+        runs.append((folder.name, options))
+        return FakeRun(next(locks))
+
+    monkeypatch.setattr(model_bench.loop_model, "run", fake_run)
+    worst, misses, cpu = model_bench.cold_starts(tmp_path, {}, {}, 27.0, 1.2, None, lambda line: None,
+                                                 "quiet")
+    assert worst == pytest.approx(21e-6) and misses == []
+    assert all(options["events"] == [] for _, options in runs)
+    assert runs[0][0] == "quiet_n6_p0.1" and len({name for name, _ in runs}) == 9
+
+
 def test_cold_start_noise_refuses_garbled_samples():
     event = {"kind": "ring_noise", "step": model_bench.NOISE_STEP, "values": [0.0, float("nan"), 0.0]}
     with pytest.raises(ValueError):
