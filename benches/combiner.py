@@ -11,23 +11,27 @@ import numpy as np
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_OSDI = KIT / "libs.tech/ngspice/osdi"
 
 RING_HZ = 200e6
 PERIOD = 1 / RING_HZ
-FIRST_EDGE = 1.0e-9
-PHASE_HIGH = 0.3      # an interpolated phase falls 108 degrees after its block's first phase rises
+RING_EDGE = 100e-12
+BIAS_CURRENT = 40e-6          # the ring's stage current at 200 MHz
 RESET_END = 12e-9
 OUTPUT_LOAD = "100f"
-HALF_STEPS = {1: 6, 2: 4, 3: 3, 4: 2}   # twelfths of a ring period between toggles
-START_CODES = (1, 2, 3, 4)
-STEADY = (35e-9, 65e-9)
-ROUND = 30e-9
+HALF_TWELFTHS = {1: 6, 2: 4, 3: 3, 4: 2}   # twelfths of a ring period between toggles
+RUNT_SHARE = 0.9
+RATIO_TOLERANCE = 0.1
+CHECK_TIME = 8e-9
 
-# Every output changes in every round, into and out of off too
-ROUNDS = [(4, 1, 2, 3), (0, 4, 1, 2), (3, 0, 4, 1), (2, 3, 0, 4), (1, 2, 3, 0),
-          (4, 0, 2, 1), (2, 4, 0, 3), (0, 3, 4, 2), (3, 1, 1, 4)]
+# Each output takes five of the twenty ordered changes among the codes 0 to 4, one after
+# another, so the four outputs together make every change once.
+START_CODES = (3, 2, 1, 4)
+ROUNDS = [(4, 0, 2, 2), (0, 3, 1, 3), (1, 0, 3, 2), (0, 4, 1, 4), (2, 1, 4, 3)]
+FIRST_REQUEST = 14e-9
+STEADY = (28e-9, 48e-9)
+ROUND = 22e-9
+# The logic holds the selects for some time before it toggles req
+SELECT_LEAD = 6e-9
 
 
 class BenchError(Exception):
@@ -38,47 +42,50 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def kit_osdi():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, it must name the folder that holds ihp-sg13g2")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    paths = sorted(folder.glob("*.osdi"))
+    if not paths:
+        raise BenchError(f"no compiled device models in {folder}")
+    return paths
+
+
 # DECK
 
-def hierarchy(folder, top="combiner"):
-    files = {}
-    for path in sorted(Path(folder).glob("*.sp")):
-        for name in re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE):
-            files[name.lower()] = path
-    needed, queue = [], [top]
-    while queue:
-        name = queue.pop()
-        if name not in files or files[name] in needed:
-            continue
-        needed.append(files[name])
-        text = files[name].read_text()
-        for line in text.splitlines():
-            names = [field for field in line.split("$")[0].split()[1:] if "=" not in field]
-            if line[:1] in "xX" and names:
-                queue.append(names[-1].lower())
-    if not needed:
-        raise BenchError(f"{folder} has no subcircuit {top}")
-    return needed
+def cell_names(path):
+    return set(re.findall(r"^\.subckt\s+(\S+)", Path(path).read_text(), re.MULTILINE | re.IGNORECASE))
 
 
-def phase_sources(vdd, even=False):
-    # Each phase comes from a pulse source through an inverter of the interpolator's output size.
-    # The three phases of an interpolator block fall together unless even is set.
+def parent_includes(netlist, circuits):
+    # The levels above the listed leaf cells come from circuits/
+    listed = cell_names(netlist)
+    needed = {"combiner", "interp_block"}
+    paths = [path for path in sorted(Path(circuits).glob("*.sp"))
+             if cell_names(path) & needed and not cell_names(path) & listed]
+    missing = needed - set().union(*(cell_names(path) for path in paths), listed)
+    if missing:
+        raise BenchError(f"no subcircuit {', '.join(sorted(missing))} in {circuits}")
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def ring_phases(vdd):
+    # Four quadrature phases with 100 ps edges, each through an inverter of the ring's output size
     lines = []
-    for k in range(12):
-        rise = FIRST_EDGE + k * PERIOD / 12
-        fall = rise + PERIOD / 2 if even else FIRST_EDGE + (k // 3) * PERIOD / 4 + PHASE_HIGH * PERIOD
-        lines.append(f"vsource{k} source{k} 0 pulse({vdd} 0 {rise:.5e} 60p 60p {fall - rise - 60e-12:.5e} {PERIOD:.5e})")
-        lines.append(f"xdriver_p{k} p{k} source{k} vdd vdd sg13_lv_pmos w=2u l=0.13u")
-        lines.append(f"xdriver_n{k} p{k} source{k} 0 0 sg13_lv_nmos w=1u l=0.13u")
+    for quarter, name in enumerate(("d0", "d90", "d180", "d270")):
+        fall = quarter * PERIOD / 4 + PERIOD / 2
+        lines.append(f"vring{quarter} ring{quarter} 0 pulse(0 {vdd} {fall:.5e} {RING_EDGE:.0e} {RING_EDGE:.0e} "
+                     f"{PERIOD / 2 - RING_EDGE:.5e} {PERIOD:.5e})")
+        lines.append(f"xring_n{quarter} {name} ring{quarter} 0 0 sg13_lv_nmos w=2u l=0.13u")
+        lines.append(f"xring_p{quarter} {name} ring{quarter} vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2")
     return "\n".join(lines)
 
 
 def schedule(rounds):
-    # A request every ROUND after the start codes, at scattered fractions of the ring period.
-    # Each select moves 3 ns before its request, as the logic holds it stable before toggling req.
-    requests = [15e-9] + [STEADY[1] + index * ROUND + (0.37 + 0.29 * index) % 1 * PERIOD
-                          for index in range(len(rounds))]
+    # A request every ROUND after the start codes, at scattered fractions of the ring period
+    requests = [FIRST_REQUEST] + [STEADY[1] + 2e-9 + index * ROUND + (0.37 + 0.29 * index) % 1 * PERIOD
+                                  for index in range(len(rounds))]
     codes = [START_CODES] + list(rounds)
     return requests, codes
 
@@ -89,6 +96,7 @@ def pwl(points, vdd):
 
 
 def controls(vdd, requests, codes):
+    # Gate-sized sources with 100 ps edges
     lines = [f"vrst rst_source 0 pwl(0 {vdd} {RESET_END:.4e} {vdd} {RESET_END + 100e-12:.4e} 0)",
              "rrst rst_source rst 1k"]
     points, level = [(0, 0)], 0
@@ -102,41 +110,52 @@ def controls(vdd, requests, codes):
             for time, before, after in zip(requests[1:], codes, codes[1:]):
                 old, new = before[output] >> bit & 1, after[output] >> bit & 1
                 if old != new:
-                    points += [(time - 3e-9, old), (time - 3e-9 + 100e-12, new)]
+                    points += [(time - SELECT_LEAD, old), (time - SELECT_LEAD + 100e-12, new)]
             lines.append(f"vsel{output}_{bit} sel_source{output}_{bit} 0 {pwl(points, vdd)}")
             lines.append(f"rsel{output}_{bit} sel_source{output}_{bit} sel{output}_{bit} 1k")
     return "\n".join(lines)
 
 
-def deck(header, circuits, stop, requests, codes, vdd, even=False):
-    includes = "\n".join(f".include {path}" for path in hierarchy(circuits))
+def deck(header, netlist, circuits, stop, requests, codes, vdd):
     outputs = " ".join(f"v(clk_out{output})" for output in range(4))
+    phases = " ".join(f"p{phase}" for phase in range(12))
     selects = " ".join(f"sel{output}_{bit}" for output in range(4) for bit in range(3))
     return f"""combiner bench
 .include {header}
-{includes}
-
+.include {netlist}
+{parent_includes(netlist, circuits)}
 * SUPPLY
 vsupply vdd 0 {vdd}
 vcombiner vdd vdd_combiner 0
 
-* PHASES
-{phase_sources(vdd, even)}
+* RING PHASES
+{ring_phases(vdd)}
+
+* INTERPOLATORS
+* The bias copy comes from a pmos mirror on a current source, as the ring's would
+iref mirror 0 {BIAS_CURRENT}
+xmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xcopy icopy mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xbias icopy vbp vbn vdd 0 dta_bias
+xblock0 d0 d90 vbp vbn p0 p1 p2 vdd 0 interp_block
+xblock1 d90 d180 vbp vbn p3 p4 p5 vdd 0 interp_block
+xblock2 d180 d270 vbp vbn p6 p7 p8 vdd 0 interp_block
+xblock3 d270 d0 vbp vbn p9 p10 p11 vdd 0 interp_block
 
 * CONTROLS
 {controls(vdd, requests, codes)}
 
 * COMBINER AND LOADS
-xcombiner p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 {selects} req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd_combiner 0 combiner
+xcombiner {phases} {selects} req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd_combiner 0 combiner
 """ + "".join(f"cload{output} clk_out{output} 0 {OUTPUT_LOAD}\n" for output in range(4)) + f"""
-.options method=trap trtol=1
-.tran 5p {stop:.4e} 0 50p
+.options method=trap
+.tran 5p {stop:.4e} 0 20p
 
 .control
 set wr_vecnames
 set wr_singlescale
 run
-wrdata combiner.txt {outputs} i(vcombiner)
+wrdata combiner.txt {outputs} i(vcombiner) {" ".join(f"v(p{phase})" for phase in range(12))}
 .endc
 .end
 """
@@ -144,7 +163,7 @@ wrdata combiner.txt {outputs} i(vcombiner)
 
 def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(KIT_OSDI.glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in kit_osdi()]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -168,11 +187,65 @@ def run(folder, text):
 # CHECKS
 
 def crossings(time, voltage, threshold):
-    # Both edges in time order, each with its direction
+    # Both edges in time order, each marked True when rising
     above = voltage >= threshold
     index = np.nonzero(above[1:] != above[:-1])[0]
     fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
+def half_period(code):
+    return HALF_TWELFTHS[code] * PERIOD / 12
+
+
+def check_round(edges, low_at_end, start, end, old, new):
+    """(runts, wrong, notes) of one output across one change at start, up to end.
+
+    A high or low time under RUNT_SHARE of the shorter half period either side is a runt.
+    In the last CHECK_TIME before end every interval must lie within RATIO_TOLERANCE of the
+    new half period, or with code 0 the output must sit low with no edge."""
+    notes = []
+    halves = [half_period(code) for code in (old, new) if code]
+    shorter = min(halves) if halves else PERIOD
+    window = edges[(edges > start - 2 * PERIOD) & (edges < end)]
+    intervals = np.diff(window)
+    short = intervals < RUNT_SHARE * shorter
+    runts = int(short.sum())
+    if runts:
+        notes.append(f"{old} to {new}: {runts} runts, shortest {intervals.min() * 1e12:.0f} ps")
+
+    late = np.diff(edges[(edges > end - CHECK_TIME) & (edges < end)])
+    if new:
+        expected = half_period(new)
+        enough = late.size >= round(CHECK_TIME / expected) - 2
+        ok = enough and bool(np.all(np.abs(late / expected - 1) <= RATIO_TOLERANCE))
+        if not ok:
+            shown = f"{late.mean() * 1e12:.0f} ps mean" if late.size else "no interval"
+            notes.append(f"{old} to {new}: {late.size} intervals in the last {CHECK_TIME * 1e9:.0f} ns, "
+                         f"{shown} against {expected * 1e12:.0f} ps")
+    else:
+        ok = late.size == 0 and low_at_end
+        if not ok:
+            notes.append(f"{old} to {new}: not held low")
+    return runts, int(not ok), notes
+
+
+def change_figures(time, table, vdd, requests, codes):
+    threshold = vdd / 2
+    runts, wrong, notes = 0, 0, []
+    ends = list(requests[1:]) + [time[-1]]
+    for output in range(4):
+        voltage = table[f"v(clk_out{output})"]
+        edges, _ = crossings(time, voltage, threshold)
+        for index, (start, end) in enumerate(zip(requests, ends)):
+            old = codes[index - 1][output] if index else 0
+            new = codes[index][output]
+            low_at_end = voltage[np.searchsorted(time, end) - 1] < threshold
+            found, missed, lines = check_round(edges, low_at_end, start, end, old, new)
+            runts += found
+            wrong += missed
+            notes += [f"output {output} round {index}: {line}" for line in lines]
+    return runts, wrong, notes
 
 
 def steady_figures(time, table, vdd):
@@ -182,72 +255,37 @@ def steady_figures(time, table, vdd):
     for output, code in enumerate(START_CODES):
         voltage = table[f"v(clk_out{output})"][inside]
         rising = measure.edge_times(time[inside], voltage, threshold)
-        falling = measure.edge_times(time[inside], voltage, threshold, rising=False)
+        if rising.size < 3:
+            raise BenchError(f"clk_out{output} has {rising.size} rising edges in the steady window")
         period = np.polyfit(np.arange(rising.size), rising, 1)[0]
         figures[f"freq_out{output}_mhz"] = 1e-6 / period
-        after = falling[falling > rising[0]]
-        count = min(after.size, rising.size - 1)
-        high = after[:count] - rising[:count]
-        figures[f"duty_out{output}_pct"] = 100 * high.mean() / period
-        figures[f"duty_spread_out{output}_pct"] = 100 * (high.max() - high.min()) / period
-        if output in (1, 3):
+        if code == 4:
+            falling = measure.edge_times(time[inside], voltage, threshold, rising=False)
             figures[f"tie_out{output}_ps"] = measure.tie_peak_to_peak(rising) * 1e12
+            figures[f"tie_falling_out{output}_ps"] = measure.tie_peak_to_peak(falling) * 1e12
     current = table["i(vcombiner)"][inside]
     figures["supply_ma"] = np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
     return figures
 
 
-def change_figures(time, table, vdd, requests, codes):
-    # A high or low time under 90 % of the shorter of the two half periods either side of a
-    # change is a runt. In the last 8 ns before the next request an output must toggle at its
-    # code's rate, and an output set to off must sit low without edges.
-    threshold = vdd / 2
-    runts, wrong, details = 0, 0, []
-    ends = requests[1:] + [time[-1]]
-    for output in range(4):
-        edges, rising = crossings(time, table[f"v(clk_out{output})"], threshold)
-        for index, (start, end) in enumerate(zip(requests, ends)):
-            if index == 0:
-                continue
-            old, new = codes[index - 1][output], codes[index][output]
-            halves = [HALF_STEPS[code] * PERIOD / 12 for code in (old, new) if code]
-            shorter = min(halves) if halves else PERIOD
-            window = edges[(edges > start - 2 * PERIOD) & (edges < end)]
-            short = np.diff(window) < 0.9 * shorter
-            if np.any(short):
-                runts += int(short.sum())
-                details.append(f"output {output} round {index}: {old} to {new}, "
-                               f"shortest {np.diff(window).min() * 1e12:.0f} ps")
-            late = edges[(edges > end - 8e-9) & (edges < end)]
-            if new:
-                expected = 8e-9 / (HALF_STEPS[new] * PERIOD / 12)
-                ok = abs(late.size - expected) <= 1
-            else:
-                ok = late.size == 0 and table[f"v(clk_out{output})"][np.searchsorted(time, end) - 1] < threshold
-            if not ok:
-                wrong += 1
-                details.append(f"output {output} round {index}: code {new} gave {late.size} edges in 8 ns")
-    return runts, wrong, details
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--circuits", default=str(ROOT / "circuits"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/combiner/tt")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--slice", type=float, help="stop after this many ns and print only the CPU time")
-    parser.add_argument("--steady", action="store_true", help="run the start codes only, with no ratio change")
-    parser.add_argument("--even", action="store_true", help="phases high for half a period each")
     arguments = parser.parse_args()
-    if not arguments.header:
-        raise BenchError("no corner header: give --header or run under signoff")
+    for name in ("folder", "header", "netlist", "vdd"):
+        if getattr(arguments, name) is None:
+            raise BenchError(f"no {name}: give --{name} or run under signoff")
 
     folder = Path(arguments.folder)
-    rounds = [] if arguments.slice or arguments.steady else ROUNDS
-    requests, codes = schedule(rounds)
-    stop = arguments.slice * 1e-9 if arguments.slice else STEADY[1] if arguments.steady else requests[-1] + ROUND
-    cpu = run(folder, deck(arguments.header, arguments.circuits, stop, requests, codes, arguments.vdd, arguments.even))
+    requests, codes = schedule(ROUNDS)
+    stop = arguments.slice * 1e-9 if arguments.slice else requests[-1] + ROUND
+    text = deck(arguments.header, arguments.netlist, arguments.circuits, stop, requests, codes, float(arguments.vdd))
+    cpu = run(folder, text)
     log(f"{stop * 1e9:.0f} ns in {cpu:.1f} CPU-s, {folder}")
     if arguments.slice:
         print(f"cpu_s = {cpu:.1f}")
@@ -256,14 +294,14 @@ def main():
     names = [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
     table = measure.read_table(folder / "combiner.txt", ["time"] + names)
     time = table["time"]
-    for name, value in steady_figures(time, table, arguments.vdd).items():
+    figures = steady_figures(time, table, float(arguments.vdd))
+    runts, wrong, notes = change_figures(time, table, float(arguments.vdd), requests, codes)
+    for line in notes:
+        log(line)
+    for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    if not arguments.steady:
-        runts, wrong, details = change_figures(time, table, arguments.vdd, requests, codes)
-        for line in details:
-            log(line)
-        print(f"runts = {runts}")
-        print(f"wrong_ratio = {wrong}")
+    print(f"runts = {runts}")
+    print(f"wrong_ratio = {wrong}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,18 +1,18 @@
-.subckt sequence_or2 phase0 delayed0 phase1 delayed1 seq vdd vss
+.subckt sequence_or2 term0_b term1_b seq vdd vss
 
 * TERMS
-* The phase device sits at seq_b, so its edge finds the stack node already at vss.
-* Every term is the same stack, so every edge of the sequence takes the same path.
-xphase0 seq_b phase0 stack0 vss sg13_lv_nmos w=1u l=0.13u  $ pulls seq_b below 0.15 V against the pull-up
-xdelay0 stack0 delayed0 vss vss sg13_lv_nmos w=2u l=0.13u  $ wide, it loads only the delay inverter
-xphase1 seq_b phase1 stack1 vss sg13_lv_nmos w=1u l=0.13u
-xdelay1 stack1 delayed1 vss vss sg13_lv_nmos w=2u l=0.13u
+* seq rises through the one pmos of the term that starts, so every edge of the sequence
+* takes the same path.
+xp0 seq term0_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ a buffer or join and a matching dummy, about 8 fF
+xp1 seq term1_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 
-* PULL-UP
-xpull seq_b vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ about a fifth of a term, brings seq_b back within 200 ps
-
-* DRIVER
-xpo seq seq_b vdd vdd sg13_lv_pmos w=3u l=0.13u  $ four select muxes and 10 fF of wire
-xno seq seq_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+* PULL-DOWN
+* Two stacks in opposite orders. The stack nodes between a term's device and seq rise
+* with seq, so in one stack the term nearest seq would be quicker. Over both stacks
+* every term charges the same stack capacitance.
+xna0 seq term0_b stack_a1 vss sg13_lv_nmos w=1u l=0.13u  $ seq falls within 60 ps of the term's end
+xna1 stack_a1 term1_b vss vss sg13_lv_nmos w=1u l=0.13u
+xnb1 seq term1_b stack_b1 vss sg13_lv_nmos w=1u l=0.13u
+xnb0 stack_b1 term0_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends sequence_or2

@@ -1,28 +1,38 @@
-.subckt toggle clock rst_b out state vdd vss
+.subckt toggle clock bit0 bit1 bit2 state vdd vss
 
-* A flop of one clock phase whose input is its own output, so state inverts on every
-* rising edge of clock. state floats low between edges while the output is high, which
-* lasts half an output period at most.
+* A static master-slave flop whose input is the inverse of the output it drives, so state
+* inverts on every rising edge of clock. With code 0 the input is held high, so the
+* output falls on its next edge and stays low.
 
-* INPUT STAGE
-xpa inner1 clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ settles within the low time of the clock
-xpb first state inner1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xna first state vss vss sg13_lv_nmos w=0.3u l=0.13u
+* INPUT
+* d = not (state and code > 0)
+xna d state stack vss sg13_lv_nmos w=0.6u l=0.13u
+xnb0 stack bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnb1 stack bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnb2 stack bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpa d state vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb0 d bit0 upper1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb1 upper1 bit1 upper2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb2 upper2 bit2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* EVALUATE
-xpc second clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ precharge, small so state keeps its level while clock falls
-xnd second first inner2 vss sg13_lv_nmos w=2u l=0.13u  $ quick, so a falling output comes as soon as a rising one
-xne inner2 clock vss vss sg13_lv_nmos w=2u l=0.13u
+* CLOCK
+xpc clock_b clock vdd vdd sg13_lv_pmos w=1u l=0.13u  $ local, so the mux drives only its own clock inverter
+xnc clock_b clock vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* OUTPUT STAGE
-xpf state second vdd vdd sg13_lv_pmos w=3u l=0.13u  $ drives the output inverter, about 25 fF
-* The clock device sits at state. With second there, the fall of state pulled the floating
-* second down to 0.66 V and its pmos held state at 0.45 V.
-xnh state clock inner3 vss sg13_lv_nmos w=2u l=0.13u  $ one stage less than the rise of state, so narrower
-xng inner3 second vss vss sg13_lv_nmos w=2u l=0.13u
+* MASTER, open while clock is low
+xnm d clock_b master vss sg13_lv_nmos w=1u l=0.13u
+xpm d clock master vdd sg13_lv_pmos w=1u l=0.13u
+xpmi master_b master vdd vdd sg13_lv_pmos w=1u l=0.13u  $ writes the slave
+xnmi master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpmk master master_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ weak keeper, the write wins
+xnmk master master_b vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* HOLD AND RESET
-xpk state out vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak, holds a low output for as long as the output is off
-xpr state rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ rst takes the output low at once and holds it there
+* SLAVE, open while clock is high
+xns master_b clock slave vss sg13_lv_nmos w=1u l=0.13u
+xps master_b clock_b slave vdd sg13_lv_pmos w=1u l=0.13u
+xpsi state slave vdd vdd sg13_lv_pmos w=3u l=0.13u  $ drives the output inverter, about 25 fF
+xnsi state slave vss vss sg13_lv_nmos w=1.5u l=0.13u
+xpsk slave state vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ weak keeper
+xnsk slave state vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 .ends toggle
