@@ -29,9 +29,9 @@ START_CODES = (3, 2, 1, 4)
 ROUNDS = [(4, 0, 2, 2), (0, 3, 1, 3), (1, 0, 3, 2), (0, 4, 1, 4), (2, 1, 4, 3)]
 FIRST_REQUEST = 14e-9
 STEADY = (28e-9, 48e-9)
-ROUND = 22e-9
-# The logic holds the selects for some time before it toggles req
-SELECT_LEAD = 6e-9
+ROUND = 30e-9
+# The logic holds the selects for a reference cycle before it toggles req, longer than this
+SELECT_LEAD = 10e-9
 
 
 class BenchError(Exception):
@@ -254,13 +254,19 @@ def steady_figures(time, table, vdd):
     figures = {}
     for output, code in enumerate(START_CODES):
         voltage = table[f"v(clk_out{output})"][inside]
-        rising = measure.edge_times(time[inside], voltage, threshold)
+        edges, upward = crossings(time[inside], voltage, threshold)
+        rising = edges[upward]
+        if rising.size < 3 and code != 4:
+            # Counted as a wrong ratio in the first round
+            log(f"clk_out{output} has {rising.size} rising edges in the steady window")
+            figures[f"freq_out{output}_mhz"] = 0.0
+            continue
         if rising.size < 3:
             raise BenchError(f"clk_out{output} has {rising.size} rising edges in the steady window")
         period = np.polyfit(np.arange(rising.size), rising, 1)[0]
         figures[f"freq_out{output}_mhz"] = 1e-6 / period
         if code == 4:
-            falling = measure.edge_times(time[inside], voltage, threshold, rising=False)
+            falling = edges[~upward]
             figures[f"tie_out{output}_ps"] = measure.tie_peak_to_peak(rising) * 1e12
             figures[f"tie_falling_out{output}_ps"] = measure.tie_peak_to_peak(falling) * 1e12
     current = table["i(vcombiner)"][inside]

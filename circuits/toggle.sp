@@ -22,7 +22,7 @@ xnc clock_b clock vss vss sg13_lv_nmos w=0.5u l=0.13u
 * MASTER, open while clock is low
 xnm d clock_b master vss sg13_lv_nmos w=1u l=0.13u
 xpm d clock master vdd sg13_lv_pmos w=1u l=0.13u
-xpmi master_b master vdd vdd sg13_lv_pmos w=1u l=0.13u  $ writes the slave
+xpmi master_b master vdd vdd sg13_lv_pmos w=2u l=0.13u  $ writes the slave
 xnmi master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpmk master master_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ weak keeper, the write wins
 xnmk master master_b vss vss sg13_lv_nmos w=0.15u l=0.5u
@@ -31,7 +31,7 @@ xnmk master master_b vss vss sg13_lv_nmos w=0.15u l=0.5u
 xns master_b clock slave vss sg13_lv_nmos w=1u l=0.13u
 xps master_b clock_b slave vdd sg13_lv_pmos w=1u l=0.13u
 xpsi state slave vdd vdd sg13_lv_pmos w=3u l=0.13u  $ drives the output inverter, about 25 fF
-xnsi state slave vss vss sg13_lv_nmos w=1.5u l=0.13u
+xnsi state slave vss vss sg13_lv_nmos w=3u l=0.13u
 xpsk slave state vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ weak keeper
 xnsk slave state vss vss sg13_lv_nmos w=0.15u l=0.5u
 
