@@ -1,20 +1,21 @@
 .subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 sel0_0 sel0_1 sel0_2 sel1_0 sel1_1 sel1_2 sel2_0 sel2_1 sel2_2 sel3_0 sel3_1 sel3_2 req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd vss
 
 * TERMS
-* Every phase drives one term cell, so all twelve see the same load. term_b(k) is low from
-* the rising edge of p(k) to that of p(k+1). Terms 5, 7 and 11 are not used.
+* Every phase drives one term cell, or a dummy with the same gates where its term is not
+* used, so all twelve see the same load. term_b(k) is low from the rising edge of p(k) to
+* that of p(k+1).
 xterm0 p0 phase_b1 phase_b0 term_b0 vdd vss phase_term
 xterm1 p1 phase_b2 phase_b1 term_b1 vdd vss phase_term
 xterm2 p2 phase_b3 phase_b2 term_b2 vdd vss phase_term
 xterm3 p3 phase_b4 phase_b3 term_b3 vdd vss phase_term
 xterm4 p4 phase_b5 phase_b4 term_b4 vdd vss phase_term
-xterm5 p5 phase_b6 phase_b5 term_b5 vdd vss phase_term
+xterm5 p5 phase_b5 vdd vss phase_dummy
 xterm6 p6 phase_b7 phase_b6 term_b6 vdd vss phase_term
-xterm7 p7 phase_b8 phase_b7 term_b7 vdd vss phase_term
+xterm7 p7 phase_b7 vdd vss phase_dummy
 xterm8 p8 phase_b9 phase_b8 term_b8 vdd vss phase_term
 xterm9 p9 phase_b10 phase_b9 term_b9 vdd vss phase_term
 xterm10 p10 phase_b11 phase_b10 term_b10 vdd vss phase_term
-xterm11 p11 phase_b0 phase_b11 term_b11 vdd vss phase_term
+xterm11 p11 phase_b11 vdd vss phase_dummy
 
 * SEQUENCES
 * x2 and x3 join two sequences of alternate terms, so each set of rising output edges
@@ -54,32 +55,32 @@ xchange sync2 sync3 term_b1 load load_b vdd vss change_detect
 xlatch0_0 sel0_0 load load_b rst bit0_0 bit_b0_0 vdd vss sel_latch
 xlatch0_1 sel0_1 load load_b rst bit0_1 bit_b0_1 vdd vss sel_latch
 xlatch0_2 sel0_2 load load_b rst bit0_2 bit_b0_2 vdd vss sel_latch
-xmux0 seq1 seq2 seq3 seq4 bit0_0 bit_b0_0 bit0_1 bit_b0_1 bit0_2 bit_b0_2 clock0 vdd vss sel_mux
-xtoggle0 clock0 bit0_0 bit0_1 bit0_2 state0 vdd vss toggle
+xmux0 seq1 seq2 seq3 seq4 bit0_0 bit_b0_0 bit0_1 bit_b0_1 bit0_2 bit_b0_2 clk_out0 clock0 vdd vss sel_mux
+xtoggle0 clock0 clk_out0 state0 vdd vss toggle
 xout0 state0 clk_out0 vdd vss out_inverter
 
 * OUTPUT 1
 xlatch1_0 sel1_0 load load_b rst bit1_0 bit_b1_0 vdd vss sel_latch
 xlatch1_1 sel1_1 load load_b rst bit1_1 bit_b1_1 vdd vss sel_latch
 xlatch1_2 sel1_2 load load_b rst bit1_2 bit_b1_2 vdd vss sel_latch
-xmux1 seq1 seq2 seq3 seq4 bit1_0 bit_b1_0 bit1_1 bit_b1_1 bit1_2 bit_b1_2 clock1 vdd vss sel_mux
-xtoggle1 clock1 bit1_0 bit1_1 bit1_2 state1 vdd vss toggle
+xmux1 seq1 seq2 seq3 seq4 bit1_0 bit_b1_0 bit1_1 bit_b1_1 bit1_2 bit_b1_2 clk_out1 clock1 vdd vss sel_mux
+xtoggle1 clock1 clk_out1 state1 vdd vss toggle
 xout1 state1 clk_out1 vdd vss out_inverter
 
 * OUTPUT 2
 xlatch2_0 sel2_0 load load_b rst bit2_0 bit_b2_0 vdd vss sel_latch
 xlatch2_1 sel2_1 load load_b rst bit2_1 bit_b2_1 vdd vss sel_latch
 xlatch2_2 sel2_2 load load_b rst bit2_2 bit_b2_2 vdd vss sel_latch
-xmux2 seq1 seq2 seq3 seq4 bit2_0 bit_b2_0 bit2_1 bit_b2_1 bit2_2 bit_b2_2 clock2 vdd vss sel_mux
-xtoggle2 clock2 bit2_0 bit2_1 bit2_2 state2 vdd vss toggle
+xmux2 seq1 seq2 seq3 seq4 bit2_0 bit_b2_0 bit2_1 bit_b2_1 bit2_2 bit_b2_2 clk_out2 clock2 vdd vss sel_mux
+xtoggle2 clock2 clk_out2 state2 vdd vss toggle
 xout2 state2 clk_out2 vdd vss out_inverter
 
 * OUTPUT 3
 xlatch3_0 sel3_0 load load_b rst bit3_0 bit_b3_0 vdd vss sel_latch
 xlatch3_1 sel3_1 load load_b rst bit3_1 bit_b3_1 vdd vss sel_latch
 xlatch3_2 sel3_2 load load_b rst bit3_2 bit_b3_2 vdd vss sel_latch
-xmux3 seq1 seq2 seq3 seq4 bit3_0 bit_b3_0 bit3_1 bit_b3_1 bit3_2 bit_b3_2 clock3 vdd vss sel_mux
-xtoggle3 clock3 bit3_0 bit3_1 bit3_2 state3 vdd vss toggle
+xmux3 seq1 seq2 seq3 seq4 bit3_0 bit_b3_0 bit3_1 bit_b3_1 bit3_2 bit_b3_2 clk_out3 clock3 vdd vss sel_mux
+xtoggle3 clock3 clk_out3 state3 vdd vss toggle
 xout3 state3 clk_out3 vdd vss out_inverter
 
 * WIRE ESTIMATES

@@ -1,19 +1,7 @@
-.subckt toggle clock bit0 bit1 bit2 state vdd vss
+.subckt toggle clock d state vdd vss
 
-* A static master-slave flop whose input is the inverse of the output it drives, so state
-* inverts on every rising edge of clock. With code 0 the input is held high, so the
-* output falls on its next edge and stays low.
-
-* INPUT
-* d = not (state and code > 0)
-xna d state stack vss sg13_lv_nmos w=0.6u l=0.13u
-xnb0 stack bit0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnb1 stack bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnb2 stack bit2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xpa d state vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb0 d bit0 upper1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb1 upper1 bit1 upper2 vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb2 upper2 bit2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* A static master-slave flop. d is the output that state drives through its inverter, so
+* state inverts on every rising edge of clock.
 
 * CLOCK
 xpc clock_b clock vdd vdd sg13_lv_pmos w=1u l=0.13u  $ local, so the mux drives only its own clock inverter
