@@ -1,7 +1,7 @@
 Phase combiner
 ==============
 
-The combiner builds the four fabric clocks from the twelve interpolated phases. Each output toggles on the rising edge of every phase in its sequence, so only rising phase edges time an output. It has 299 transistors (sg13_lv_nmos and sg13_lv_pmos reached from ``.subckt combiner``, mim dummies and wire capacitors not counted), against 543 in the first design.
+The combiner builds the four fabric clocks from the twelve interpolated phases. Each output toggles on the rising edge of every phase in its sequence, and every gate on the way is static CMOS. It has 441 transistors (sg13_lv_nmos and sg13_lv_pmos reached from ``.subckt combiner``, mim dummies and wire capacitors not counted), against 299 in the ratioed combiner before it and 543 in the first one.
 
 .. list-table::
    :header-rows: 1
@@ -28,81 +28,122 @@ The combiner builds the four fabric clocks from the twelve interpolated phases. 
 
 Codes 5 to 7 are not used by the logic and have not been simulated.
 
-Pulses and sequences
---------------------
+Terms
+-----
 
-Each of the eight phases that a sequence uses has a slow inverter (``edge_delay``) whose output falls about 250 ps after the phase rises. A pulse is a pair of NMOS in series, the phase at the top and its delayed inverse below, so it lasts from the rising phase edge until the delayed node falls. The pulses of one sequence pull a shared node low against a weak PMOS, and an inverter drives the sequence line to the four outputs (``sequence_or2`` to ``sequence_or6``). Every term of a sequence is the same stack, so all edges of an output pass the same devices.
+Each phase drives one ``phase_term`` cell: an inverter that gives its complement and a NAND of the phase and the next phase's complement. ``term_b(k)`` is therefore low from the rising edge of P(k) to that of P(k+1), 30° at every corner, and no inverter delay sets a pulse width. Terms 5, 7 and 11 are not used, and those phases drive a ``phase_dummy`` with the same gates, so all twelve phases carry the same load. Terms whose sequence gates are fewer than those of terms 0 and 6 get mim pads of the same charge.
 
-The phase inputs have no buffers. Each phase input carries four term gates and one delay inverter, or mim dummies of the same charge (about 8 fF with its wire), so the interpolators see equal loads. Every delayed node carries four 2 µm term gates or dummies, so every pulse has the same width.
+Term 1 is the load window of the select latches, and the complement of P8 clocks the synchroniser.
+
+Sequences
+---------
+
+Four NANDs of terms (``sequence_or2`` and ``sequence_or3``) give the half sequences below. Their pull-downs are two stacks in opposite orders. A stack node between a term's device and the output rises with the output, so in one stack the term nearest the output would be the quickest, and over both stacks every term charges the same capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 40
+
+   * - Line
+     - Terms
+     - Driver
+   * - seq1 (x1)
+     - 0 6
+     - ``sequence_buffer``
+   * - seq2 (x3/2)
+     - 0 4 8
+     - ``sequence_buffer``
+   * - seq3 (x2)
+     - 0 6 and 3 9
+     - ``sequence_join`` (NOR of the two halves and an inverter)
+   * - seq4 (x3)
+     - 0 4 8 and 2 6 10
+     - ``sequence_join``
+
+An output toggles on every edge of its sequence, so its rising edges all come from one half of a joined sequence. A delay between the two halves therefore moves the duty and not the rising-edge timing. Every line to the select muxes has its own inverter driver, so each falls within about 100 ps of its term's end.
 
 Outputs
 -------
 
-Each output has three select latches, a select mux and a toggle flop with its output inverter.
+Each output has three select latches, a select mux, a toggle and its output inverter.
 
 - ``sel_latch`` is a transmission gate, an inverter and a weak keeper. rst clears it to code 0.
-- ``sel_mux`` decodes the latched code in the stacks that pick one sequence, and inverts the result into the clock of the toggle. Only the stack of the present code conducts. Code 0 keeps the x1 stack open only while the output is high.
-- ``toggle`` is a flop of one clock phase whose input is its own output. Its output node floats low for half an output period at most, and a weak PMOS holds it high while the output is low. rst pulls it high, which holds the output low at once.
+- ``sel_mux`` has one NAND for each sequence, enabled by the code bits, and a NAND of those four gives the clock. Only the enabled gate moves, so every edge of an output passes the same devices. For code 0 the x1 gate is enabled only while the output is high, so a high output falls on its next P0 or P6 edge. That clock pulse ends as soon as the output has fallen.
+- ``toggle`` is a static master-slave flop with transmission gates and weak keepers. Its input is the output itself, so the output inverts on every rising clock edge. The master inverter's pmos and the slave inverter's nmos are sized so that a rising and a falling output follow the clock by about the same time, which keeps the duty within 0.6 % of 50 %.
 - ``out_inverter`` is one inverter of 10 µm and 5 µm into the 100 fF load.
 
 Ratio change
 ------------
 
-The logic sets the selects and toggles ``req`` one reference cycle later. Three flops (``sync_flop``) clocked at the rising edge of P7 synchronise ``req`` and hold its last value, and ``change_detect`` compares the two. On a change the select latches open at the next rising edge of P1 and stay open until P1 falls. P1 comes after the P0 pulse has ended in every sequence, and the selects settle before the P2 pulse, so they never change while a sequence line is high. Every sequence contains P0, so the first edge after a change comes one new half period after P0, and no high or low time is shorter than the shorter of the two half periods.
+The logic writes the selects and toggles ``req`` one reference cycle later. Three flops (``sync_flop``) clocked on the rising edge of P8 synchronise ``req`` and hold its last value, and ``change_detect`` compares the last two. After a change the latches are open while term 1 is low, from the rising edge of P1 to that of P2. Every sequence ends its P0 term at the rising edge of P1 and starts its next term no earlier than P2, so the selects change while every sequence line is low and the clock stays low. Every sequence holds P0, so the first edge after a change comes one new half period after P0, and no high or low time is shorter than the shorter of the two half periods.
 
-The synchroniser flops have no reset. The phases must run for three cycles while rst is high to clear a power-up state. A change then seen after the release only reloads the selects that are already present.
+The synchroniser flops have no reset. The phases must run for three cycles while rst is high to clear a power-up state, and rst holds the outputs low from the first P0 or P6 edge on.
 
 Timing that verification needs:
 
-- from the rising edge of P1 to settled selects, under 30° of the ring period (417 ps at 200 MHz),
-- the P0 pulse on every sequence line ends before the rising edge of P1,
-- ``req`` stays unchanged for at least three ring periods after a toggle, and the selects do not change while the latches are open.
+- every sequence line below 0.3 V before the selects move, and the selects settled before the earliest P2 term reaches a mux,
+- ``req`` unchanged for at least three ring periods after a toggle, and the selects unchanged while the latches are open.
 
 Results
 -------
 
-The combiner bench (``benches/combiner.py``) drives the combiner from twelve pulse sources at 200 MHz through inverters of the interpolator's output size. Each phase falls as an interpolator block's phases do, 108° after the first phase of its block rises. The bench loads each output with 100 fF, loads the start codes 1 to 4 and measures them from 35 to 65 ns. It then writes nine rounds of new codes, in which every output changes at each round, into and out of off too. A high or low time under 90 % of the shorter half period either side of a change counts as a runt, and an output that does not run at its new code in the last 8 ns of a round counts as wrong.
+The combiner bench (``benches/combiner.py``, the ``combiner`` bench in ``signoff/cayfab.toml``) drives four interpolator blocks and their bias from four quadrature phases, each a 100 ps pulse source through an inverter of 2 µm and 4 µm, and the bias copy from a pmos mirror on 40 µA. The twelve interpolated phases drive the combiner, and each output carries 100 fF. After rst the bench loads the start codes 3, 2, 1 and 4 (clk_out3 at x3) and measures the steady figures from 28 to 48 ns. Five rounds of 30 ns follow, in which every output changes, so the four outputs together make each of the 20 ordered changes among the five codes once, the change from x3/2 to x3 among them. The selects move 10 ns before each toggle of req, and the toggles fall at scattered fractions of the ring period.
 
-All figures below are schematic, from the combiner bench with the first combiner's circuits of commit a317d12 and the remade ones of commit 2756c37 (the same circuits as the head of this branch). CPU is that of the one ngspice run, on a machine shared with other runs.
+- A high or low time under 90 % of the shorter half period either side of a change is a runt.
+- A round is wrong when, in its last 8 ns, an interval is more than 10 % off the new half period or too few edges come, or when an output set to off is not low and still.
+- The TIE of clk_out3 is the peak-to-peak residue of its rising edges in the steady window after a straight-line fit.
+
+The rows are ``combiner_runts`` and ``combiner_wrong_ratio`` (max 0) and ``combiner_tie`` (max 5 ps). All figures below are schematic, from ``signoff sim signoff/cayfab.toml combiner`` at commit ccffc64. CPU is that of the one ngspice run of 203 ns, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
-   * - Figure (tt, 1.2 V, 27 °C)
-     - First combiner
-     - Remade combiner
-   * - Transistors
-     - 543
-     - 299
-   * - Output frequencies at codes 1 to 4 (MHz)
-     - 200.00, 299.99, 400.00, 599.99
-     - 200.01, 300.00, 399.99, 599.98
-   * - TIE of clk_out3, rising edges, peak to peak (ps)
-     - 3.45
-     - 16.83
-   * - TIE of clk_out1 (ps)
-     - 3.42
-     - 0.81
+   * - Figure
+     - tt
+     - slow (ss, 1.14 V, 125 °C)
+     - fast (ff, 1.26 V, -40 °C)
+   * - Runts
+     - 0
+     - 0
+     - 0
+   * - Wrong-ratio rounds (of 24)
+     - 0
+     - 0
+     - 0
+   * - TIE of clk_out3, rising edges (ps)
+     - 2.45
+     - 3.33
+     - 1.78
+   * - TIE of clk_out3, falling edges (ps)
+     - 2.60
+     - 3.04
+     - 2.51
+   * - Output frequencies at codes 3, 2, 1, 4 (MHz)
+     - 400.02, 299.97, 200.01, 600.01
+     - 400.01, 299.93, 200.01, 600.04
+     - 400.02, 299.99, 200.01, 600.02
+   * - Shortest interval across a change, share of the shorter half period
+     - 0.977
+     - 0.956
+     - 0.976
+   * - The same across the change from x3/2 to x3
+     - 0.995
+     - 0.995
+     - 0.992
    * - Duty of outputs 0 to 3 (%)
-     - 49.8, 49.8, 49.8, 49.6
-     - 50.9, 51.7, 51.8, 53.1
+     - 50.3, 50.2, 50.0, 49.9
+     - 50.4, 50.5, 50.2, 50.0
+     - 50.6, 50.3, 50.1, 50.3
    * - Supply current with 100 fF loads (mA)
-     - 1.013
-     - 0.664
-   * - Runts and wrong ratios over nine rounds
-     - 0 and 0
-     - 0 and 0
-   * - CPU of the whole bench run, 338 ns (s)
-     - 1066.7
-     - 499.0
-   * - CPU of a 40 ns run (s)
-     - 114.0
-     - 48.5 and 60.8 in two runs
+     - 0.835
+     - 0.777
+     - 0.898
+   * - CPU (s)
+     - 127.4
+     - 119.8
+     - 134.6
 
-With phases that are each high for half a period the remade combiner's clk_out3 TIE is 31.6 ps (steady run, tt). At the corners the remade combiner is not yet right:
+The interpolated phases are not evenly spaced on this bench. In the same runs the steps from a block's first phase are 421.5, 417.5 and 410.5 ps at tt, 424.2, 417.8 and 407.3 ps at slow and 421.2, 417.6 and 410.4 ps at fast, so the rising edges of P0, P4 and P8 alone have 6.6, 10.3 and 6.2 ps of TIE. The combiner's own edge pattern partly cancels that, and the figures above are those of the outputs. A combiner with no pattern of its own would miss the 5 ps row on these phases.
 
-- slow (ss, 1.14 V, 125 °C): steady figures hold (clk_out3 TIE 19.8 ps, duty up to 53.4 %), but the first x3 half period after the change from x3/2 is 733 ps, 88 % of 833 ps, because the selects settle as the P2 pulse arrives (2 runts by the bench's rule),
-- fast (ff, 1.26 V, -40 °C): the x2 output runs at 200 MHz and the x3 output at 400 MHz, with 6 runts, and 15 of the 36 output rounds end at a wrong ratio, because some pulses are only 100 ps wide and a dip of the toggle's floating node is not restored.
-
-The bench is run with a corner header from ``signoff sim`` as ``python3 benches/combiner.py --header FILE --vdd VOLTS``. ``--steady`` stops after the start codes, ``--slice NS`` prints only the CPU of a run of that length, and ``--even`` makes every phase high for half a period.
+The bench is run with a corner header from ``signoff sim``, or as ``python3 benches/combiner.py --header FILE --netlist FILE --vdd VOLTS --folder DIR``. ``--slice NS`` prints only the CPU of a run of that length. It stops with an error when PDK_ROOT is not set.

@@ -439,3 +439,21 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Static combiner
+---------------
+
+x3 line never low between terms
+   In the first static cut the x3 line was one NAND of six terms with two stacks of six 1.5 µm nmos. The line was still at 0.4 to 0.67 V when the next term began, the clock never fell far enough for the toggle's master to be written, and clk_out3 ran at x3/2 or not at all (development runs at tt on interpolator phases, before commit 19ecd17). Fix: x2 and x3 are each two NANDs of alternate terms, joined by a NOR and an inverter driver, and x1 and x3/2 get an inverter driver of their own, so no line to the muxes hangs on a stack.
+
+Term 6 ended late on a loaded complement
+   The complement of P7 clocked the three synchroniser flops as well as ending term 6, so term 6 ended late and the x3 line was highest just before the P8 term, which then came 20 ps early. Fix: the synchroniser is clocked by the complement of P8, whose term is not used.
+
+Select mux clock node not back at the rail
+   A complex AOI mux with three pmos in series (development runs at tt after commit 19ecd17) took about 200 ps to restore its clock node, which was still short of the rail when the next x3 term came, so the delay to clk_out3 varied by 13 to 20 ps from term to term. A mux of three transmission-gate levels then lost the x3/2 pulses at slow, where the pulses through three gates no longer reached the clock driver's threshold and the seq lines kicked the latch nodes by 0.15 V through the gates. Fix: one NAND for each sequence and a NAND of four, which restores every node within a few tens of ps.
+
+Duty runts at x3 at slow
+   The toggle's state fell 50 ps later than it rose, because the slave inverter's nmos was half its pmos and the master inverter's pmos drove the slave's rise through a 1 µm gate. At slow the x3 high time was 722 ps against 833 ps, which the bench counted as 90 runts and 4 wrong rounds (commit 19ecd17). Fix: 2 µm master pmos and 3 µm slave nmos. At commit ccffc64 every output's duty is within 49.9 to 50.5 % at tt and slow.
+
+Phase spacing pattern on the x3 edges (open)
+   On the combiner bench the interpolated phases step 421.5, 417.5 and 410.5 ps from each block's first phase at tt and 424.2, 417.8 and 407.3 ps at slow, so the rising edges of P0, P4 and P8 alone have 6.6 ps and 10.3 ps of TIE (commit ccffc64, schematic). clk_out3 shows 2.45 ps and 3.33 ps, because the combiner's own edge pattern partly cancels the phases' pattern. The combiner_tie row is met on that cancellation, and not on an even spacing of the phases. Not fixed: the interpolator blocks must space their three phases within about 1 ps for the row to hold with margin.

@@ -210,3 +210,54 @@ def test_netlist_without_combiner_fails(tmp_path):
     netlist.write_text(".subckt dta13 a b\n.ends\n")
     with pytest.raises(BenchError, match="combiner"):
         combiner.parent_includes(netlist, tmp_path)
+
+
+# WHOLE SCHEDULE
+
+def scheduled_edges(codes_of_output, requests, stop, slow_round=None):
+    # Each output takes its new code 12 ns after the request, with no interval shorter than
+    # the shorter half period. slow_round runs at half the rate of its code.
+    edges, level, last = [], 0, 0.0
+    switches = [request + 12 * NS for request in requests] + [stop]
+    for index, code in enumerate(codes_of_output):
+        start, end = switches[index], switches[index + 1]
+        if code == 0:
+            if level:
+                last = max(start, last + 2.5 * NS)
+                edges.append(last)
+                level = 0
+            continue
+        half = combiner.half_period(code) * (2 if index == slow_round else 1)
+        time = max(start, last + half) if edges else start
+        while time < end:
+            edges.append(time)
+            last, level = time, 1 - level
+            time += half
+    return edges
+
+
+def schedule_table(slow_output=None, slow_round=None):
+    requests, codes = combiner.schedule(combiner.ROUNDS)
+    stop = requests[-1] + combiner.ROUND
+    grid = np.linspace(0, stop, 2000001)
+    table = {"i(vcombiner)": np.zeros(grid.size)}
+    for output in range(4):
+        mine = [code[output] for code in codes]
+        edges = scheduled_edges(mine, requests, stop, slow_round if output == slow_output else None)
+        time, voltage = waveform(edges, stop)
+        table[f"v(clk_out{output})"] = np.interp(grid, time, voltage)
+    return grid, table, requests, codes
+
+
+def test_whole_schedule_clean():
+    time, table, requests, codes = schedule_table()
+    assert combiner.change_figures(time, table, VDD, requests, codes)[:2] == (0, 0)
+
+
+def test_whole_schedule_one_round_at_half_rate():
+    # Output 3 runs its x3 round (round 4, from x3/2) at 300 MHz
+    time, table, requests, codes = schedule_table(slow_output=3, slow_round=4)
+    assert codes[4][3] == 4
+    runts, wrong, notes = combiner.change_figures(time, table, VDD, requests, codes)
+    assert wrong == 1
+    assert any("output 3 round 4" in line for line in notes)
