@@ -199,16 +199,18 @@ def half_period(code):
 
 
 def check_round(edges, low_at_end, start, end, old, new):
-    """(runts, wrong, notes) of one output across one change at start, up to end.
+    """(runts, wrong, notes, share) of one output across one change at start, up to end.
 
     A high or low time under RUNT_SHARE of the shorter half period either side is a runt.
     In the last CHECK_TIME before end every interval must lie within RATIO_TOLERANCE of the
-    new half period, or with code 0 the output must sit low with no edge."""
+    new half period, or with code 0 the output must sit low with no edge. share is the
+    shortest interval over the shorter half period."""
     notes = []
     halves = [half_period(code) for code in (old, new) if code]
     shorter = min(halves) if halves else PERIOD
     window = edges[(edges > start - 2 * PERIOD) & (edges < end)]
     intervals = np.diff(window)
+    share = float(intervals.min() / shorter) if intervals.size else float("nan")
     short = intervals < RUNT_SHARE * shorter
     runts = int(short.sum())
     if runts:
@@ -227,12 +229,12 @@ def check_round(edges, low_at_end, start, end, old, new):
         ok = late.size == 0 and low_at_end
         if not ok:
             notes.append(f"{old} to {new}: not held low")
-    return runts, int(not ok), notes
+    return runts, int(not ok), notes, share
 
 
 def change_figures(time, table, vdd, requests, codes):
     threshold = vdd / 2
-    runts, wrong, notes = 0, 0, []
+    runts, wrong, notes, shares = 0, 0, [], {}
     ends = list(requests[1:]) + [time[-1]]
     for output in range(4):
         voltage = table[f"v(clk_out{output})"]
@@ -241,11 +243,13 @@ def change_figures(time, table, vdd, requests, codes):
             old = codes[index - 1][output] if index else 0
             new = codes[index][output]
             low_at_end = voltage[np.searchsorted(time, end) - 1] < threshold
-            found, missed, lines = check_round(edges, low_at_end, start, end, old, new)
+            found, missed, lines, share = check_round(edges, low_at_end, start, end, old, new)
             runts += found
             wrong += missed
             notes += [f"output {output} round {index}: {line}" for line in lines]
-    return runts, wrong, notes
+            if index:
+                shares[old, new] = share
+    return runts, wrong, notes, shares
 
 
 def steady_figures(time, table, vdd):
@@ -265,10 +269,22 @@ def steady_figures(time, table, vdd):
             raise BenchError(f"clk_out{output} has {rising.size} rising edges in the steady window")
         period = np.polyfit(np.arange(rising.size), rising, 1)[0]
         figures[f"freq_out{output}_mhz"] = 1e-6 / period
+        after = edges[~upward][edges[~upward] > rising[0]]
+        count = min(after.size, rising.size - 1)
+        figures[f"duty_out{output}_pct"] = 100 * float(np.mean(after[:count] - rising[:count])) / period
         if code == 4:
             falling = edges[~upward]
             figures[f"tie_out{output}_ps"] = measure.tie_peak_to_peak(rising) * 1e12
             figures[f"tie_falling_out{output}_ps"] = measure.tie_peak_to_peak(falling) * 1e12
+    phases = [name for name in table if name.startswith("v(p")]
+    if phases:
+        # The interpolated phases alone, on the two sets that the x3 output's rising edges take
+        ties = []
+        for phase_set in ((0, 4, 8), (2, 6, 10)):
+            edges_of_set = [measure.edge_times(time[inside], table[f"v(p{phase})"][inside], threshold)
+                            for phase in phase_set]
+            ties.append(measure.tie_peak_to_peak(np.sort(np.concatenate(edges_of_set))))
+        figures["phase_tie_ps"] = max(ties) * 1e12
     current = table["i(vcombiner)"][inside]
     figures["supply_ma"] = np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
     return figures
@@ -298,12 +314,15 @@ def main():
         return
 
     names = [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
+    names += [f"v(p{phase})" for phase in range(12)]
     table = measure.read_table(folder / "combiner.txt", ["time"] + names)
     time = table["time"]
     figures = steady_figures(time, table, float(arguments.vdd))
-    runts, wrong, notes = change_figures(time, table, float(arguments.vdd), requests, codes)
+    runts, wrong, notes, shares = change_figures(time, table, float(arguments.vdd), requests, codes)
     for line in notes:
         log(line)
+    figures["shortest_change_share"] = min(shares.values())
+    figures["x32_to_x3_share"] = shares[2, 4]
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"runts = {runts}")

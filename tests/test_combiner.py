@@ -46,19 +46,20 @@ def test_clean_change_has_no_runt_and_right_ratio():
     # x1 up to the change at 10 ns, x3 from the next edge after it
     old = toggles(1 * NS, 2.5 * NS, 10 * NS)
     new = toggles(old[-1] + 2.5 * NS, HALF_X3, 30 * NS)
-    runts, wrong, notes = combiner.check_round(np.array(old + new), False, 10 * NS, 30 * NS, 1, 4)
+    runts, wrong, notes, share = combiner.check_round(np.array(old + new), False, 10 * NS, 30 * NS, 1, 4)
     assert (runts, wrong, notes) == (0, 0, [])
+    assert share == pytest.approx(1.0)
 
 
 def test_half_rate_is_a_wrong_ratio():
     edges = np.array(toggles(1 * NS, 2 * HALF_X3, 30 * NS))
-    runts, wrong, _ = combiner.check_round(edges, False, 10 * NS, 30 * NS, 4, 4)
+    runts, wrong, _, _ = combiner.check_round(edges, False, 10 * NS, 30 * NS, 4, 4)
     assert (runts, wrong) == (0, 1)
 
 
 def test_double_rate_is_a_wrong_ratio():
     edges = np.array(toggles(1 * NS, HALF_X3, 30 * NS))
-    runts, wrong, _ = combiner.check_round(edges, False, 10 * NS, 30 * NS, 2, 2)
+    runts, wrong, _, _ = combiner.check_round(edges, False, 10 * NS, 30 * NS, 2, 2)
     assert wrong == 1
     assert runts > 0
 
@@ -70,8 +71,9 @@ def test_runt_found_early_and_late(position):
     index = 15 if position == 0 else len(edges) - 3
     edges.insert(index + 1, edges[index] + 300 * PS)
     edges.insert(index + 2, edges[index] + 400 * PS)
-    runts, _, notes = combiner.check_round(np.array(sorted(edges)), False, 10 * NS, 30 * NS, 4, 4)
+    runts, _, notes, share = combiner.check_round(np.array(sorted(edges)), False, 10 * NS, 30 * NS, 4, 4)
     assert runts >= 1
+    assert share == pytest.approx(100 * PS / HALF_X3)
     assert "shortest 100 ps" in notes[0]
 
 
@@ -80,8 +82,9 @@ def test_shortest_reported_in_both_orders():
     first = sorted(edges + [edges[14] + 200 * PS, edges[14] + 500 * PS, edges[20] + 300 * PS, edges[20] + 400 * PS])
     second = sorted(edges + [edges[14] + 300 * PS, edges[14] + 400 * PS, edges[20] + 200 * PS, edges[20] + 500 * PS])
     for case in (first, second):
-        _, _, notes = combiner.check_round(np.array(case), False, 10 * NS, 30 * NS, 4, 4)
+        _, _, notes, share = combiner.check_round(np.array(case), False, 10 * NS, 30 * NS, 4, 4)
         assert "shortest 100 ps" in notes[0]
+        assert share == pytest.approx(100 * PS / HALF_X3)
 
 
 def test_off_must_sit_low_without_edges():
@@ -251,13 +254,40 @@ def schedule_table(slow_output=None, slow_round=None):
 
 def test_whole_schedule_clean():
     time, table, requests, codes = schedule_table()
-    assert combiner.change_figures(time, table, VDD, requests, codes)[:2] == (0, 0)
+    runts, wrong, _, shares = combiner.change_figures(time, table, VDD, requests, codes)
+    assert (runts, wrong) == (0, 0)
+    assert sorted(shares) == sorted(itertools.permutations(range(5), 2))
+    assert min(shares.values()) >= 0.99
 
 
 def test_whole_schedule_one_round_at_half_rate():
     # Output 3 runs its x3 round (round 4, from x3/2) at 300 MHz
     time, table, requests, codes = schedule_table(slow_output=3, slow_round=4)
     assert codes[4][3] == 4
-    runts, wrong, notes = combiner.change_figures(time, table, VDD, requests, codes)
+    runts, wrong, notes, _ = combiner.change_figures(time, table, VDD, requests, codes)
     assert wrong == 1
     assert any("output 3 round 4" in line for line in notes)
+
+
+def test_duty_known_and_not_swapped():
+    time, table = steady_table()
+    stop = time[-1]
+    edges = sorted([start + offset for start in np.arange(20 * NS, stop - NS, 2.5 * NS) for offset in (0, 1.5 * NS)])
+    grid_time, voltage = waveform(edges, stop)
+    table["v(clk_out0)"] = np.interp(time, grid_time, voltage)
+    figures = combiner.steady_figures(time, table, VDD)
+    assert figures["duty_out0_pct"] == pytest.approx(60, abs=0.1)
+    assert figures["duty_out3_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_phase_tie_reads_the_x3_sets():
+    time, table = steady_table()
+    stop = time[-1]
+    for phase in range(12):
+        rises = np.arange(20 * NS + phase * combiner.PERIOD / 12, stop - NS, combiner.PERIOD)
+        rises = rises + (3 * PS if phase == 4 else 0.0)
+        edges = sorted(list(rises) + list(rises + combiner.PERIOD / 2))
+        phase_time, voltage = waveform(edges, stop)
+        table[f"v(p{phase})"] = np.interp(time, phase_time, voltage)
+    figures = combiner.steady_figures(time, table, VDD)
+    assert figures["phase_tie_ps"] == pytest.approx(3, abs=1)
