@@ -34,6 +34,12 @@ ROUND = 30e-9
 SELECT_LEAD = 10e-9
 
 
+# Inner nets for the select timing
+SEQUENCES = [f"v(xcombiner.seq{line})" for line in range(1, 5)]
+BITS = [f"v(xcombiner.bit{output}_{bit})" for output in range(4) for bit in range(3)]
+INNER = SEQUENCES + BITS
+
+
 class BenchError(Exception):
     pass
 
@@ -155,7 +161,7 @@ xcombiner {phases} {selects} req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd_com
 set wr_vecnames
 set wr_singlescale
 run
-wrdata combiner.txt {outputs} i(vcombiner) {" ".join(f"v(p{phase})" for phase in range(12))}
+wrdata combiner.txt {outputs} i(vcombiner) {" ".join(f"v(p{phase})" for phase in range(12))} {" ".join(INNER)}
 .endc
 .end
 """
@@ -252,6 +258,45 @@ def change_figures(time, table, vdd, requests, codes):
     return runts, wrong, notes, shares
 
 
+def select_margins(time, table, vdd, requests):
+    """(after, before): over every load, the least time from the latest fall of a sequence line
+    below a quarter of vdd after the rising edge of p1 to the first select bit crossing half
+    vdd, and from the last bit crossing to the next rise of any line through half vdd. A
+    negative value means the selects moved while a line was high."""
+    p1_edges = measure.edge_times(time, table["v(p1)"], vdd / 2)
+    after, before = [], []
+    for start, end in zip(requests, list(requests[1:]) + [time[-1]]):
+        inside = (time > start) & (time < end)
+        moves = []
+        for name in BITS:
+            edges, _ = crossings(time[inside], table[name][inside], vdd / 2)
+            moves += list(edges)
+        if not moves:
+            continue
+        first, last = min(moves), max(moves)
+        if last - first > PERIOD / 12:
+            raise BenchError(f"select bits moved over {(last - first) * 1e12:.0f} ps after the request at {start * 1e9:.1f} ns")
+        window = p1_edges[p1_edges < first]
+        if not window.size:
+            raise BenchError(f"no rising edge of p1 before the select change at {first * 1e9:.2f} ns")
+        falls, rises = [], []
+        for name in SEQUENCES:
+            low, low_rising = crossings(time, table[name], vdd / 4)
+            high, high_rising = crossings(time, table[name], vdd / 2)
+            fall = low[~low_rising & (low > window[-1])]
+            if not fall.size:
+                raise BenchError(f"{name} does not fall after the rising edge of p1 at {window[-1] * 1e9:.2f} ns")
+            rise = high[high_rising & (high > fall[0])]
+            falls.append(fall[0])
+            if rise.size:
+                rises.append(rise[0])
+        after.append(first - max(falls))
+        before.append(min(rises) - last)
+    if not after:
+        raise BenchError("no select bit moved")
+    return min(after), min(before)
+
+
 def steady_figures(time, table, vdd):
     threshold = vdd / 2
     inside = (time >= STEADY[0]) & (time <= STEADY[1])
@@ -314,7 +359,7 @@ def main():
         return
 
     names = [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
-    names += [f"v(p{phase})" for phase in range(12)]
+    names += [f"v(p{phase})" for phase in range(12)] + INNER
     table = measure.read_table(folder / "combiner.txt", ["time"] + names)
     time = table["time"]
     figures = steady_figures(time, table, float(arguments.vdd))
@@ -323,6 +368,9 @@ def main():
         log(line)
     figures["shortest_change_share"] = min(shares.values())
     figures["x32_to_x3_share"] = shares[2, 4]
+    after, before = select_margins(time, table, float(arguments.vdd), requests)
+    figures["select_after_fall_ps"] = after * 1e12
+    figures["select_before_term_ps"] = before * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     print(f"runts = {runts}")

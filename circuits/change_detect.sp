@@ -18,7 +18,7 @@ xp2 new_b old_b change_b vdd sg13_lv_pmos w=0.3u l=0.13u
 * WINDOW DELAY
 * The window opens at the rising edge of p1, when the P0 term ends, but the sequence lines
 * take up to about 350 ps at slow to fall. The delay moves the select change to between that
-* fall and the next term, with the same margin at every corner.
+* fall and the next term, with margin either side at every corner.
 xpd1 window_d window_b vdd vdd sg13_lv_pmos w=0.6u l=0.3u  $ long, the two stages add about 260 ps at slow
 xnd1 window_d window_b vss vss sg13_lv_nmos w=0.3u l=0.3u
 xpd2 window_late_b window_d vdd vdd sg13_lv_pmos w=1u l=0.3u

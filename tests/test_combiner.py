@@ -291,3 +291,52 @@ def test_phase_tie_reads_the_x3_sets():
         table[f"v(p{phase})"] = np.interp(time, phase_time, voltage)
     figures = combiner.steady_figures(time, table, VDD)
     assert figures["phase_tie_ps"] == pytest.approx(3, abs=1)
+
+
+# SELECT TIMING
+
+def select_table(bit_moves, stop=40 * NS):
+    # p1 rises every ring period from 1 ns, and every sequence line is high from 200 ps after
+    # each P0 to 300 ps after P1
+    grid = np.linspace(0, stop, 400001)
+    table = {}
+    p1 = np.arange(1 * NS, stop - NS, combiner.PERIOD)
+    time, voltage = waveform(sorted(list(p1) + list(p1 + combiner.PERIOD / 2)), stop)
+    table["v(p1)"] = np.interp(grid, time, voltage)
+    p0 = p1 - combiner.PERIOD / 12
+    line = sorted(list(p0 + 200 * PS) + list(p1 + 300 * PS))
+    time, voltage = waveform(line, stop)
+    for name in combiner.SEQUENCES:
+        table[name] = np.interp(grid, time, voltage)
+    for index, name in enumerate(combiner.BITS):
+        moves = [move for move in bit_moves if index % 2 == 0]
+        time, voltage = waveform(moves, stop)
+        table[name] = np.interp(grid, time, voltage)
+    return grid, table
+
+
+def test_select_margins_known():
+    # A load after the P1 of 11 ns: lines below vdd/4 from 11.305 ns, next high at 15.783 ns
+    time, table = select_table([11.5 * NS])
+    after, before = combiner.select_margins(time, table, VDD, [10 * NS])
+    assert after * 1e12 == pytest.approx(195, abs=2)
+    assert before * 1e12 == pytest.approx(4283.3, abs=2)
+
+
+def test_select_before_fall_is_negative():
+    time, table = select_table([11.2 * NS])
+    after, _ = combiner.select_margins(time, table, VDD, [10 * NS])
+    assert after * 1e12 == pytest.approx(-105, abs=2)
+
+
+def test_select_margins_take_the_least_in_both_orders():
+    for moves, expected in (([11.5 * NS, 26.4 * NS], 95), ([11.4 * NS, 26.5 * NS], 95)):
+        time, table = select_table(moves)
+        after, _ = combiner.select_margins(time, table, VDD, [10 * NS, 25 * NS])
+        assert after * 1e12 == pytest.approx(expected, abs=2)
+
+
+def test_select_margins_without_a_move_fail():
+    time, table = select_table([])
+    with pytest.raises(BenchError):
+        combiner.select_margins(time, table, VDD, [10 * NS])
