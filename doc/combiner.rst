@@ -1,7 +1,7 @@
 Phase combiner
 ==============
 
-The combiner builds the four fabric clocks from the twelve interpolated phases. Each output toggles on the rising edge of every phase in its sequence, and every gate on the way is static CMOS. It has 441 transistors (sg13_lv_nmos and sg13_lv_pmos reached from ``.subckt combiner``, mim dummies and wire capacitors not counted), against 299 in the ratioed combiner before it and 543 in the first one.
+The combiner builds the four fabric clocks from the twelve interpolated phases. Each output toggles on the rising edge of every phase in its sequence, and every gate on the way is static CMOS. It has 445 transistors (sg13_lv_nmos and sg13_lv_pmos reached from ``.subckt combiner``, mim dummies and wire capacitors not counted), against 299 in the ratioed combiner before it and 543 in the first one.
 
 .. list-table::
    :header-rows: 1
@@ -69,19 +69,19 @@ Each output has three select latches, a select mux, a toggle and its output inve
 
 - ``sel_latch`` is a transmission gate, an inverter and a weak keeper. rst clears it to code 0.
 - ``sel_mux`` has one NAND for each sequence, enabled by the code bits, and a NAND of those four gives the clock. Only the enabled gate moves, so every edge of an output passes the same devices. For code 0 the x1 gate is enabled only while the output is high, so a high output falls on its next P0 or P6 edge. That clock pulse ends as soon as the output has fallen.
-- ``toggle`` is a static master-slave flop with transmission gates and weak keepers. Its input is the output itself, so the output inverts on every rising clock edge. The master inverter's pmos and the slave inverter's nmos are sized so that a rising and a falling output follow the clock by about the same time, which keeps the duty within 0.6 % of 50 %.
+- ``toggle`` is a static master-slave flop with transmission gates and weak keepers. Its input is the output itself, so the output inverts on every rising clock edge. The master inverter's pmos and the slave inverter's nmos are sized so that a rising and a falling output follow the clock by about the same time, which keeps the duty within 0.7 % of 50 % (see the results).
 - ``out_inverter`` is one inverter of 10 µm and 5 µm into the 100 fF load.
 
 Ratio change
 ------------
 
-The logic writes the selects and toggles ``req`` one reference cycle later. Three flops (``sync_flop``) clocked on the rising edge of P8 synchronise ``req`` and hold its last value, and ``change_detect`` compares the last two. After a change the latches are open while term 1 is low, from the rising edge of P1 to that of P2. Every sequence ends its P0 term at the rising edge of P1 and starts its next term no earlier than P2, so the selects change while every sequence line is low and the clock stays low. Every sequence holds P0, so the first edge after a change comes one new half period after P0, and no high or low time is shorter than the shorter of the two half periods.
+The logic writes the selects and toggles ``req`` one reference cycle later. Three flops (``sync_flop``) clocked on the rising edge of P8 synchronise ``req`` and hold its last value, and ``change_detect`` compares the last two. After a change the latches are open while term 1 is low, from the rising edge of P1 to that of P2, delayed by two long inverters. Every sequence line ends its P0 term at the rising edge of P1 and falls within about 350 ps at slow, and no term starts before P2, so the selects change while every line is low and the clock stays low. The delay places the select change between those two events at every corner. Every sequence holds P0, so the first edge after a change comes one new half period after P0, and no high or low time is shorter than the shorter of the two half periods.
 
 The synchroniser flops have no reset. The phases must run for three cycles while rst is high to clear a power-up state, and rst holds the outputs low from the first P0 or P6 edge on.
 
 Timing that verification needs:
 
-- every sequence line below 0.3 V before the selects move, and the selects settled before the earliest P2 term reaches a mux,
+- every sequence line below a quarter of vdd before the first select bit moves, and every bit settled before the next term reaches a line (the bench prints both margins),
 - ``req`` unchanged for at least three ring periods after a toggle, and the selects unchanged while the latches are open.
 
 Results
@@ -93,7 +93,7 @@ The combiner bench (``benches/combiner.py``, the ``combiner`` bench in ``signoff
 - A round is wrong when, in its last 8 ns, an interval is more than 10 % off the new half period or too few edges come, or when an output set to off is not low and still.
 - The TIE of clk_out3 is the peak-to-peak residue of its rising edges in the steady window after a straight-line fit.
 
-The rows are ``combiner_runts`` and ``combiner_wrong_ratio`` (max 0) and ``combiner_tie`` (max 5 ps). All figures below are schematic, from ``signoff sim signoff/cayfab.toml combiner`` at commit ccffc64. CPU is that of the one ngspice run of 203 ns, on a machine shared with other simulations.
+The rows are ``combiner_runts`` and ``combiner_wrong_ratio`` (max 0) and ``combiner_tie`` (max 5 ps). All figures below are schematic, from ``signoff sim signoff/cayfab.toml combiner`` at commit aca8c40 (runs ``build/comb_tt5``, ``build/comb_slow5`` and ``build/comb_fast5``). CPU is that of the one ngspice run of 203 ns, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -112,38 +112,50 @@ The rows are ``combiner_runts`` and ``combiner_wrong_ratio`` (max 0) and ``combi
      - 0
      - 0
    * - TIE of clk_out3, rising edges (ps)
-     - 2.45
+     - 2.46
      - 3.33
-     - 1.78
+     - 1.77
    * - TIE of clk_out3, falling edges (ps)
      - 2.60
-     - 3.04
+     - 3.08
      - 2.51
+   * - TIE of the phases that the rising edges follow (ps)
+     - 6.99
+     - 10.66
+     - 7.30
    * - Output frequencies at codes 3, 2, 1, 4 (MHz)
      - 400.02, 299.97, 200.01, 600.01
      - 400.01, 299.93, 200.01, 600.04
      - 400.02, 299.99, 200.01, 600.02
-   * - Shortest interval across a change, share of the shorter half period
-     - 0.977
-     - 0.956
-     - 0.976
-   * - The same across the change from x3/2 to x3
-     - 0.995
-     - 0.995
-     - 0.992
    * - Duty of outputs 0 to 3 (%)
-     - 50.3, 50.2, 50.0, 49.9
-     - 50.4, 50.5, 50.2, 50.0
-     - 50.6, 50.3, 50.1, 50.3
+     - 50.40, 50.25, 50.05, 50.01
+     - 50.54, 50.59, 50.24, 50.12
+     - 50.67, 50.36, 50.14, 50.39
+   * - Shortest interval across a change, share of the shorter half period
+     - 0.975
+     - 0.953
+     - 0.975
+   * - The same across the change from x3/2 to x3
+     - 0.997
+     - 0.993
+     - 0.991
+   * - Select bits after the sequence lines fall (ps)
+     - 123
+     - 177
+     - 90
+   * - Select bits before the next term (ps)
+     - 273
+     - 230
+     - 310
    * - Supply current with 100 fF loads (mA)
-     - 0.835
-     - 0.777
-     - 0.898
+     - 0.838
+     - 0.780
+     - 0.901
    * - CPU (s)
-     - 127.4
-     - 119.8
-     - 134.6
+     - 162.0
+     - 168.5
+     - 209.7
 
-The interpolated phases are not evenly spaced on this bench. In the same runs the steps from a block's first phase are 421.5, 417.5 and 410.5 ps at tt, 424.2, 417.8 and 407.3 ps at slow and 421.2, 417.6 and 410.4 ps at fast, so the rising edges of P0, P4 and P8 alone have 6.6, 10.3 and 6.2 ps of TIE. The combiner's own edge pattern partly cancels that, and the figures above are those of the outputs. A combiner with no pattern of its own would miss the 5 ps row on these phases.
+The interpolated phases are not evenly spaced on this bench, and the rising edges of P0, P4 and P8 (or P2, P6 and P10) alone have the TIE in the table. The combiner's own edge pattern partly cancels that, and the figures above are those of the outputs. A combiner with no pattern of its own would miss the 5 ps row on these phases.
 
 The bench is run with a corner header from ``signoff sim``, or as ``python3 benches/combiner.py --header FILE --netlist FILE --vdd VOLTS --folder DIR``. ``--slice NS`` prints only the CPU of a run of that length. It stops with an error when PDK_ROOT is not set.

@@ -444,16 +444,19 @@ Static combiner
 ---------------
 
 x3 line never low between terms
-   In the first static cut the x3 line was one NAND of six terms with two stacks of six 1.5 µm nmos. The line was still at 0.4 to 0.67 V when the next term began, the clock never fell far enough for the toggle's master to be written, and clk_out3 ran at x3/2 or not at all (development runs at tt on interpolator phases, before commit 19ecd17). Fix: x2 and x3 are each two NANDs of alternate terms, joined by a NOR and an inverter driver, and x1 and x3/2 get an inverter driver of their own, so no line to the muxes hangs on a stack.
+   In the first static cut the x3 line was one NAND of six terms with two stacks of six nmos. The line had not fallen when the next term began, the clock never fell far enough for the toggle's master to be written, and clk_out3 ran at x3/2 or not at all (development runs at tt on interpolator phases, before commit 19ecd17). Fix: x2 and x3 are each two NANDs of alternate terms, joined by a NOR and an inverter driver, and x1 and x3/2 get an inverter driver of their own, so no line to the muxes hangs on a stack.
 
 Term 6 ended late on a loaded complement
-   The complement of P7 clocked the three synchroniser flops as well as ending term 6, so term 6 ended late and the x3 line was highest just before the P8 term, which then came 20 ps early. Fix: the synchroniser is clocked by the complement of P8, whose term is not used.
+   The complement of P7 clocked the three synchroniser flops as well as ending term 6, so term 6 ended late, the x3 line was highest just before the P8 term, and that edge came early. Fix: the synchroniser is clocked by the complement of P8, whose term is not used.
 
 Select mux clock node not back at the rail
-   A complex AOI mux with three pmos in series (development runs at tt after commit 19ecd17) took about 200 ps to restore its clock node, which was still short of the rail when the next x3 term came, so the delay to clk_out3 varied by 13 to 20 ps from term to term. A mux of three transmission-gate levels then lost the x3/2 pulses at slow, where the pulses through three gates no longer reached the clock driver's threshold and the seq lines kicked the latch nodes by 0.15 V through the gates. Fix: one NAND for each sequence and a NAND of four, which restores every node within a few tens of ps.
+   A complex AOI mux with three pmos in series restored its clock node so slowly that it was still short of the rail when the next x3 term came, so the delay to clk_out3 changed from term to term. A mux of three transmission-gate levels then lost the x3/2 pulses at slow, where the pulses through three gates no longer reached the clock driver's threshold, and the sequence lines kicked the latch nodes through the gates (development runs after commit 19ecd17). Fix: one NAND for each sequence and a NAND of the four.
 
 Duty runts at x3 at slow
-   The toggle's state fell 50 ps later than it rose, because the slave inverter's nmos was half its pmos and the master inverter's pmos drove the slave's rise through a 1 µm gate. At slow the x3 high time was 722 ps against 833 ps, which the bench counted as 90 runts and 4 wrong rounds (commit 19ecd17). Fix: 2 µm master pmos and 3 µm slave nmos. At commit ccffc64 every output's duty is within 49.9 to 50.5 % at tt and slow.
+   The toggle's state fell later than it rose, because the slave inverter's nmos was half its pmos and the master inverter's pmos drove the slave's rise through a 1 µm gate. At slow the x3 high time was 722 ps against 833 ps, which the bench counted as 90 runts and 4 wrong rounds (commit 19ecd17). Fix: 2 µm master pmos and 3 µm slave nmos. At commit aca8c40 every output's duty is within 50.0 to 50.7 % at tt, slow and fast.
+
+Selects moved while the sequence lines fell
+   With the latches opened straight from term 1, the select bits at slow moved before every sequence line had fallen from the P0 term, with no margin left (development run at slow after commit ccffc64). The bench's runts stayed at 0, so only a probe showed it. Fix: two inverters of 0.3 µm length delay the window, and the bench now prints the margins, 177 ps after the fall and 230 ps before the next term at slow, 90 and 310 ps at fast (commit aca8c40, schematic).
 
 Phase spacing pattern on the x3 edges (open)
-   On the combiner bench the interpolated phases step 421.5, 417.5 and 410.5 ps from each block's first phase at tt and 424.2, 417.8 and 407.3 ps at slow, so the rising edges of P0, P4 and P8 alone have 6.6 ps and 10.3 ps of TIE (commit ccffc64, schematic). clk_out3 shows 2.45 ps and 3.33 ps, because the combiner's own edge pattern partly cancels the phases' pattern. The combiner_tie row is met on that cancellation, and not on an even spacing of the phases. Not fixed: the interpolator blocks must space their three phases within about 1 ps for the row to hold with margin.
+   On the combiner bench the interpolated phases are not evenly spaced: the rising edges that clk_out3 follows have 7.0 ps of TIE at tt, 10.7 ps at slow and 7.3 ps at fast on the phases alone, against 2.46, 3.33 and 1.77 ps on clk_out3 (commit aca8c40, schematic). The combiner's own edge pattern partly cancels the phases' pattern, so the combiner_tie row is met on that cancellation and not on an even spacing. Not fixed: the interpolator blocks must space their phases within about 1 ps for the row to hold with margin.
