@@ -33,7 +33,6 @@ ROUND = 30e-9
 # The logic holds the selects for a reference cycle before it toggles req, longer than this
 SELECT_LEAD = 10e-9
 
-
 # Inner nets for the select timing
 SEQUENCES = [f"v(xcombiner.seq{line})" for line in range(1, 5)]
 BITS = [f"v(xcombiner.bit{output}_{bit})" for output in range(4) for bit in range(3)]

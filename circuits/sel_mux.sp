@@ -14,13 +14,13 @@ xn1b down1a bit1_b down1b vss sg13_lv_nmos w=2u l=0.13u
 xn1c down1b bit2_b down1c vss sg13_lv_nmos w=2u l=0.13u
 xn1d down1c bit0 vss vss sg13_lv_nmos w=2u l=0.13u
 xn1e down1c out vss vss sg13_lv_nmos w=2u l=0.13u  $ a small load on the 100 fF output
-xp1 gate1 seq1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1 gate1 seq1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ one output-stage input
 xp1b gate1 bit1_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds a disabled gate high
 xp1c gate1 bit2_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xp1d gate1 bit0 up1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xp1e up1 out vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-xn2 gate2 seq2 down2a vss sg13_lv_nmos w=1.5u l=0.13u
+xn2 gate2 seq2 down2a vss sg13_lv_nmos w=1.5u l=0.13u  $ three in series
 xn2b down2a bit1 down2b vss sg13_lv_nmos w=1.5u l=0.13u
 xn2c down2b bit0_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xp2 gate2 seq2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -44,7 +44,7 @@ xpo1 clock gate1 vdd vdd sg13_lv_pmos w=2u l=0.13u  $ the clock's rise, into the
 xpo2 clock gate2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpo3 clock gate3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpo4 clock gate4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xno1 clock gate1 stack1 vss sg13_lv_nmos w=2u l=0.13u  $ four in series, the clock falls within 30 degrees
+xno1 clock gate1 stack1 vss sg13_lv_nmos w=2u l=0.13u  $ four in series, only the clock's fall
 xno2 stack1 gate2 stack2 vss sg13_lv_nmos w=2u l=0.13u
 xno3 stack2 gate3 stack3 vss sg13_lv_nmos w=2u l=0.13u
 xno4 stack3 gate4 vss vss sg13_lv_nmos w=2u l=0.13u

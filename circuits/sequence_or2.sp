@@ -10,7 +10,7 @@ xp1 seq term1_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 * Two stacks in opposite orders. The stack nodes between a term's device and seq rise
 * with seq, so in one stack the term nearest seq would be quicker. Over both stacks
 * every term charges the same stack capacitance.
-xna0 seq term0_b stack_a1 vss sg13_lv_nmos w=1u l=0.13u  $ seq falls within 60 ps of the term's end
+xna0 seq term0_b stack_a1 vss sg13_lv_nmos w=1u l=0.13u  $ each stack half the pull-down, the line must fall before the selects move
 xna1 stack_a1 term1_b vss vss sg13_lv_nmos w=1u l=0.13u
 xnb1 seq term1_b stack_b1 vss sg13_lv_nmos w=1u l=0.13u
 xnb0 stack_b1 term0_b vss vss sg13_lv_nmos w=1u l=0.13u
