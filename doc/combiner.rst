@@ -60,7 +60,7 @@ Four NANDs of terms (``sequence_or2`` and ``sequence_or3``) give the half sequen
      - 0 4 8 and 2 6 10
      - ``sequence_join``
 
-An output toggles on every edge of its sequence, so its rising edges all come from one half of a joined sequence. A delay between the two halves therefore moves the duty and not the rising-edge timing. Every line to the select muxes has its own inverter driver, so each falls within about 100 ps of its term's end.
+An output toggles on every edge of its sequence, so its rising edges all come from one half of a joined sequence. A delay between the two halves therefore moves the duty and not the rising-edge timing. Every line to the select muxes has its own inverter driver, so none of them hangs on a stack.
 
 Outputs
 -------
