@@ -347,10 +347,12 @@ def main():
         if getattr(arguments, name) is None:
             raise BenchError(f"no {name}: give --{name} or run under signoff")
 
-    folder = Path(arguments.folder)
+    # ngspice runs in the folder, so every path it reads must be absolute
+    folder = Path(arguments.folder).resolve()
+    header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
     requests, codes = schedule(ROUNDS)
     stop = arguments.slice * 1e-9 if arguments.slice else requests[-1] + ROUND
-    text = deck(arguments.header, arguments.netlist, arguments.circuits, stop, requests, codes, float(arguments.vdd))
+    text = deck(header, netlist, Path(arguments.circuits).resolve(), stop, requests, codes, float(arguments.vdd))
     cpu = run(folder, text)
     log(f"{stop * 1e9:.0f} ns in {cpu:.1f} CPU-s, {folder}")
     if arguments.slice:
