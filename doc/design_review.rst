@@ -167,3 +167,103 @@ The first closed loop was read block by block and its runs repeated from a clean
      - moderate
      - Not built yet. The logic now drives req after a ratio write, and the ratio bench on the ring comes with the drawn interpolator block.
      - ratio_switch (pending).
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (complete logic, model bench at three corners, temperature-compensated bias, 14-bit fine DAC, second combiner) was read and partly rerun. Findings C1 to C12 are the review's, P1 to P5 come from a reading of the plan as changed by them. No requirement was eased. The status column says what holds at the commit of the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - C1
+     - 72 devices in the ring, the fine DAC and the bias were wider than 10 µm in one finger, where the kit's PSP model stops following width (a PMOS at L = 0.5 µm gave 110 µA at 16 µm and 94 µA at 24 µm in one finger, 174 µA at 24 µm in three). Split into fingers of at most 10 µm, the oscillator at band 13 and fine 8192 ran at 350 MHz instead of 205 MHz.
+     - STATUS_C1
+     - Every MOSFET has W/ng of 0.15 to 10 µm, and the band currents were re-centred on the corrected ring.
+     - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read. ring_low, ring_high, band_overlap and lsb on the ring bench at every corner.
+   * - C2
+     - lock_tt, lock, spur_200 and power were met at the first landing and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
+     - STATUS_C2
+     - The loop bench never skips its transistor run for its transistor count or cost.
+     - lock_tt, lock, spur_200 and power on the loop bench at every corner.
+   * - C3
+     - The ten-cycle run cost 3,916 CPU-s at tt and over 4,800 at fast, 186 ns of it holding the ring for the bias state, with trtol forced to 1 by the XSPICE devices.
+     - STATUS_C3
+     - The DACs take the preset codes until the fine load and the bias state runs on 2 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop by count.
+     - The CPU of each run printed by the loop bench, and the README's CPU table.
+   * - C4
+     - The fit's code runs and the alignment run put an ideal current sink in place of the combiner and 15 fF capacitors on the phases, and at slow the ten-cycle run started 14.9 LSB off the loop's own lock code.
+     - fixed
+     - The combiner and the interpolator blocks themselves load every fit and alignment run.
+     - lock_code_miss_lsb printed by the loop bench at every corner, and its sign test.
+   * - C5
+     - A two-LSB step across the fine DAC's top boundary moved the ring phase by about 80 ps, because its switch trees move about 40 nodes between route-dependent levels and the proportional and integral codes share one DAC.
+     - open
+     - Planned: a proportional path of unit cells for each gear's Kp beside an integral DAC whose switched nodes keep one level at every code, about 100 transistors.
+     - step_settle and glitch on the ring bench, dac_monotonic on the dac bench (pending).
+   * - C6
+     - The second combiner ran x2 and x3 at half their ratio in 15 of 36 rounds at fast, left runts at slow and gave 16.8 ps of clk_out3 TIE on ideal phases.
+     - fixed
+     - A static combiner. Each term is a phase and the complement of the next, so it lasts 30° at every corner, the sequence gates and the select mux are complementary, the toggle is a static master-slave flop, and the select latches open in the P1-and-not-P2 window.
+     - combiner_runts, combiner_wrong_ratio and combiner_tie on the combiner bench at every corner, on phases from four interpolator blocks.
+   * - C7
+     - The ring's L(1 MHz) near -86 dBc/Hz comes mostly from the bias core's channel noise, which its own loop raises.
+     - open
+     - Planned: an RC low-pass near 10 kHz on the band DAC's reference, bypassed while the bias starts and the band search runs, with the fine paths injected behind it.
+     - rj_200, track_bandwidth and lock_noise on the model bench (pending).
+   * - C8
+     - reach_margin applied band 0's drift at slow to every band, although band 0 never holds a lock point there, while a real case at slow, N = 6 and 125 °C ends past the rail at -40 °C.
+     - open
+     - Planned: the margin computed at the bands that the search picks at each corner, N and start temperature.
+     - reach_margin (pending).
+   * - C9
+     - The worst cold start was 19.68 µs, because the acquisition and middle gears took 3 to 3.7 times their 32-cycle windows, and the model bench used the wrapper's default fine gain and a quiet ring.
+     - STATUS_C9
+     - A gear shifts on a window between two changes of the decisions to early, 24 to 31 cycles apart, with the integrator loaded with the mean of fine over it. FINE_GAIN is a table generated from the ring's tt tuning file. The model bench also runs every cold start with the ring's own seeded noise.
+     - lock_time at every corner, lock_noise (pending), and the RTL testbench's gain cases, which check lock within 20 µs.
+   * - C10
+     - A lock window that ended on the cycle of a failing count declared lock, and the raw early bit fed 36 filter flops.
+     - fixed
+     - Lock needs no failing count in the same cycle. One flop samples early, and the filter's results for both decisions are registered beside it.
+     - The RTL testbench case that ends the window on a failing count, and ``tests/rtl/early_fanout.py``, which fails unless early feeds exactly one flop.
+   * - C11
+     - rj_200 was printed as a bound at 2.5 MHz, left out the output path and had its tuning check off.
+     - open
+     - Planned: rj_200 at the measured tracking bandwidth with the output path's noise.
+     - rj_200 (pending).
+   * - C12
+     - Records cited commits outside the repository, the pending list lacked rows, and ``.ci/run`` did not install its tools.
+     - STATUS_C12
+     - Every figure names a commit in the repository, the pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT.
+     - The pending list and this table.
+   * - P1
+     - A proportional path that only adds current moves its mean by half of Kp's change at every gear shift.
+     - does not apply yet
+     - The present PI filter adds or subtracts Kp about the integrator, so its mean does not move at a shift. The rule returns with the separate proportional path of C5.
+     - The RTL testbench fails on a run of more than 8 decisions of one sign in the first 32 after any shift.
+   * - P2
+     - The fine span at the smallest LSB must cover a band step, two band-window counts, the supply steps, two acquisition Kp and the drift.
+     - STATUS_P2
+     - Bands re-centred with C1.
+     - lsb and reach_margin on the ring bench.
+   * - P3
+     - A sigma-delta on integer bits of the code adds 20 to 27 ps of limit cycle.
+     - does not apply
+     - No sigma-delta is used.
+     - dj_600 on the loop bench.
+   * - P4
+     - The bias filter's own resistor noise lands where the loop suppresses it little.
+     - open
+     - Sized with the filter of C7.
+     - rj_200 (pending).
+   * - P5
+     - The 200 ps step on the loop core for settle_agreement would take 55 to 72 CPU-minutes.
+     - open
+     - Not built.
+     - settle_agreement (pending).
