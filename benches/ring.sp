@@ -88,10 +88,21 @@ set comma = ","
 * Each band end runs on its own from the held ring with its code settled in the operating
 * point, because a full-scale step inside a run rings through the fine DAC's references for
 * tens of ns. The post script judges the last 2.5 periods, which must start 14 ns or 2.2
-* periods after the release, so the record runs three periods past that, at 100 steps a period.
+* periods after the release, so the record runs three periods past that.
 * The codes are set with alter rather than alterparam, which would need a reset and a new
 * parse of the netlist for each of the 64 runs.
-let guess = 12n
+* The band ends run at trtol=20 with 60 steps a period and at most 100 ps a step, and record
+* the ring's own stage nodes rather than the buffered phases. With the default trtol a quarter
+* of the steps were rejected at 50 steps a period. On the buffered phases the sharp edges
+* scattered the settling fit by up to 0.23 % (band 8 at 120 ps a step), and at 150 ps a step
+* band 0 scattered it by 0.25 % even on the stage nodes. The step runs keep the default trtol,
+* because their reset reloads the options.
+option trtol=20
+let guess = 14n
+let period_low = 0
+let period_low_before = 0
+let period_high = 0
+let measured = guess
 let b = 0
 let k = 0
 let side = 0
@@ -126,28 +137,52 @@ while b < 32
     alter @vfine12[pwl] = [ 0 $&level 1 $&level ]
     alter @vfine13[pwl] = [ 0 $&level 1 $&level ]
 
-    * the top code runs at least a tenth faster at every band, so its window is shorter
-    let span = guess*(1 - 0.1*side)
-    let tstop = 14.3n + 3*span
-    if tstop < 0.3n + 5.2*span
-      let tstop = 0.3n + 5.2*span
+    * period expected from the settled periods of the bands below
+    if side = 0
+      if b > 1
+        let guess = period_low*period_low/period_low_before
+      end
+      if b = 1
+        let guess = period_low
+      end
+    else
+      if b > 0
+        let guess = period_low*period_high/period_low_before
+      else
+        let guess = 0.9*period_low
+      end
     end
-    let tmax = span/100
+    let tstop = 14.3n + 3*guess
+    if tstop < 0.3n + 5.2*guess
+      let tstop = 0.3n + 5.2*guess
+    end
+    let tmax = guess/60
+    if tmax > 100p
+      let tmax = 100p
+    end
     tran 10p $&tstop 0 $&tmax
-    wrdata end_{$&b}_{$&code}.txt v(d0) v(d45) v(d90) v(d135) v(d180) v(d225) v(d270) v(d315)
+    wrdata end_{$&b}_{$&code}.txt v(xosc.xring.a1) v(xosc.xring.b2) v(xosc.xring.a3) v(xosc.xring.b4) v(xosc.xring.b1) v(xosc.xring.a2) v(xosc.xring.b3) v(xosc.xring.a4)
     rusage cputime
 
-    * the next band's window follows this one's fine-0 period
-    if side = 0
-      let e1 = -1
-      let e2 = -1
-      meas tran e1 when v(d0)=0.6 rise=3 > /dev/null
-      meas tran e2 when v(d0)=0.6 rise=4 > /dev/null
-      if e1 > 0
-        if e2 > e1
-          let guess = e2 - e1
+    * settled period from the last two rising edges, kept when a measure fails
+    let measured = guess
+    let edge_last = -1
+    let edge_before = -1
+    meas tran edge_last when v(d0)=0.6 rise=LAST > /dev/null
+    if edge_last > 0
+      let window_end = edge_last - 0.3*guess
+      meas tran edge_before when v(d0)=0.6 rise=LAST to=$&window_end > /dev/null
+      if edge_before > 0
+        if edge_last > edge_before
+          let measured = edge_last - edge_before
         end
       end
+    end
+    if side = 0
+      let period_low_before = period_low
+      let period_low = measured
+    else
+      let period_high = measured
     end
     let side = side + 1
   end
