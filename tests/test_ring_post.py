@@ -105,9 +105,10 @@ def test_step_fails_on_a_short_record():
 
 # BAND ENDS
 
-def record_length(period):
-    # As the deck sizes each band end's run
-    return max(14.3e-9 + 3 * period, 0.3e-9 + 5.2 * period)
+def record_length(period, guess=None):
+    # As the deck sizes each band end's run from the period it expects
+    guess = period if guess is None else guess
+    return max(14.3e-9 + 3 * guess, 0.3e-9 + 5.2 * guess)
 
 
 def phase_edges(period, scatter=0.0, drift=0.0, seed=1, length=None):
@@ -214,3 +215,43 @@ def test_sweep_marks_a_failed_end(tmp_path):
     assert frequency[9, 0] == pytest.approx(1.05 ** 9 * 100e6, rel=1e-4)
     with pytest.raises(measure.MeasureError):
         ring_post.tuning(tmp_path)
+
+
+@pytest.mark.parametrize("period", [2.8e-9, 5e-9, 12e-9])
+def test_record_from_a_short_guess_passes(period):
+    # The deck expects each period from the bands below, up to 1 % short at tt
+    edges = phase_edges(period, scatter=2e-4, length=record_length(period, 0.98 * period))
+    found, change = ring_post.settled_period(edges)
+    assert found == pytest.approx(period, rel=5e-4)
+    assert abs(change) < ring_post.SETTLE_TOLERANCE
+
+
+@pytest.mark.parametrize("period", [2.8e-9, 12e-9])
+def test_record_from_a_wrong_guess_fails(period):
+    edges = phase_edges(period, length=record_length(period, 0.6 * period))
+    with pytest.raises(measure.MeasureError):
+        ring_post.settled_period(edges)
+
+
+def test_band_end_fails_on_a_missing_phase(tmp_path):
+    write_end(tmp_path, 4, 0, 5e-9)
+    path = tmp_path / "end_4_0.txt"
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        ring_post.band_end(tmp_path, 4, 0)
+
+
+def test_sweep_counts_garbled_and_missing_ends(tmp_path):
+    for band in range(32):
+        write_end(tmp_path, band, 0, 10e-9 / 1.05 ** band)
+        if band != 20:
+            write_end(tmp_path, band, 16383, 8e-9 / 1.05 ** band)
+    path = tmp_path / "end_3_0.txt"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2][:25]
+    path.write_text("\n".join(lines) + "\n")
+    frequency, failures = ring_post.sweep(tmp_path)
+    assert failures == 2
+    assert frequency[3, 0] == 0 and frequency[20, 1] == 0
+    assert frequency[4, 0] == pytest.approx(1.05 ** 4 * 100e6, rel=1e-4)
