@@ -439,3 +439,26 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Ring bench cost set by rejected steps and buffered edges
+   We timed the parts of the ring bench at tt (schematic, commit d2a7816, on a machine running six other simulations). The whole bench took 978.8 CPU-s: about 810 s for the 64 band ends, 11 to 18 s each, and 169 s for the four step runs. In a reduced deck at band 16, fine 0 the operating point took 1.1 s and the transient 11.2 s, so the transients set the cost. At 100 steps a period that transient held 741 time points, 94 of them rejected, with 3,167 Newton iterations. At 50 steps a period and the default trtol the step control rejected 170 of 632 points, and the CPU fell by only 6 %. With trtol=20 the same run held 309 points with one rejected and took 6.4 CPU-s.
+
+   Coarser steps scattered the settling fit on the buffered phases (d0 to d315), whose sharp edges fall between time points. At band 8 with 120 ps steps the fit gave a slope of 0.233 %, over the 0.2 % tolerance, where the ring's stage nodes gave 0.046 %. At band 0, fine 16383 with 150 ps steps even the stage nodes gave 0.255 %. A band step inside a running ring (band 16 to 17 at fine 0) took about 13 ns to settle within 0.04 %, about as long as the release, so a sweep of all bands in one run would save little more than the operating points.
+
+   Fix: the band ends run at trtol=20 with 60 steps a period and at most 100 ps a step, and they record the stage nodes (a1, b2, a3, b4, b1, a2, b3 and a4, in the order of d0 to d315) for the settling fit. Each run's window follows the period expected from the settled periods of the bands below, read from the last two rising edges of d0. The window used to follow an early period of the band below, which left the top-code records about 30 % longer than needed. The step runs are unchanged, so they serve as a measure of the machine's load. The bench at commit 93c2b2d took 975.6 CPU-s at tt (signoff sim, schematic), on a busier machine where the step runs took 48 to 65 s against 39 to 46 s at d2a7816. An earlier run of the same deck, before its comments were reworded, took 702.0 CPU-s with step runs of 39 to 40 s. Against the step runs of the same run the band ends fell from 4.8 to 3.4 times their CPU, by about 29 %, and the whole bench by about 24 %. Both runs printed the figures below, and every figure moved by less than a tenth of its margin. Neither the old nor the new deck printed step_settle_ns or glitch_ps, because both step runs still end off their final period. With the same deck at slow (commit ab58eed) the bench took 708.7 CPU-s, and the largest settling slope of the 64 band ends was 0.129 % (band 14, fine 0). At fast (commit b402a0f) it took 1005.1 CPU-s on a busier machine, where the unchanged step runs took 54 to 78 s against 39 to 40 s in the 702.0 s run at tt, and the largest slope was 0.159 % (band 1, fine 16383).
+
+   ==================  ============  ============  ============
+   Figure              tt, d2a7816   tt, 93c2b2d   limit
+   ==================  ============  ============  ============
+   f_low_mhz           82.365        82.375        at most 140
+   f_high_mhz          362.338       361.990       at least 215
+   overlap_pct         80.51         80.55         at least 20
+   fine_span_min_pct   23.536        23.562
+   fine_span_max_pct   44.349        44.352
+   lsb_ppm             27.07         27.07         at most 34
+   fine_mid_share      0.5315        0.5360
+   reach_margin_pct    -20.664       -20.758       at least 0
+   cpu_s               978.8         975.6
+   ==================  ============  ============  ============
+
+   Not fixed: the bench took 11.7 and 16.3 CPU-minutes at tt in the two runs above, so the plan of 15 minutes a corner is met only on a lightly loaded machine. The step runs take about a quarter of it, because their 25 ps steps hold the ps-level phase differences that glitch_ps needs, and the 14 ns or 2.2 periods of release recovery at every band end set most of the rest.
