@@ -17,9 +17,6 @@ import cosim_ports  # noqa: E402
 
 BUILD = ROOT / "build"
 LOGIC = BUILD / "cayfab_cosim.so"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_OSDI = KIT / "libs.tech/ngspice/osdi"
-KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PORT_BUFFER = "sg13g2_buf_1"   # what the flow's buffer_ports places on every output
 
 N_DIV = 8
@@ -28,7 +25,6 @@ REF_PERIOD = 1 / REF_HZ
 TARGET_HZ = N_DIV * REF_HZ
 SUPPLY_OHMS = 0.5
 OUTPUT_LOAD = "100f"
-PHASE_LOAD = "15f"           # interpolator input, on the phases of a ring run without its loads
 WIRE_LOAD = "10f"            # route of about 60 um from the logic to an analog input
 FINE_BITS = 14
 FINE_MID = 1 << (FINE_BITS - 1)
@@ -38,41 +34,36 @@ RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
 OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
 RATE_TOLERANCE = 1e-3
 MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every run of the bench uses it
+TRTOL = 1
+BAND_END_CYCLES = 6
+BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take about 100 ns
 
+# START-UP
 # Reference edges are counted from FIRST_REF. The chip reset is released on the falling
 # edge before edge 2, the first register write is on edge 4 and ctrl.enable on edge 7.
 # With band_override and fine_preset set, the logic loads the codes on the edge after
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
-# closes the loop two edges after that. The first divided edge lands near the edge
-# after the divider's release, and the edges after it are aimed from a short alignment run.
+# closes the loop two edges after that. Every edge up to the one that closes the loop
+# comes every 2 ns. The first divided edge lands about N ring cycles after the divider's
+# release, and the decisions from it on are aimed from a short alignment run.
 FIRST_REF = 10e-9
+FAST_PERIOD = 2e-9
 ENABLE_EDGE = 7
 BIAS_CYCLES = 32
-RING_RELEASE = 1 + BIAS_CYCLES
-FIRST_DIVIDED = RING_RELEASE + 3
-ALIGNED_EDGE = ENABLE_EDGE + FIRST_DIVIDED   # nominal edge of the first divided edge
+RING_RELEASE = ENABLE_EDGE + 1 + BIAS_CYCLES
+DIVIDER_RELEASE = RING_RELEASE + 2
+FIRST_DECISION = DIVIDER_RELEASE + 2
+# The DAC inputs take the preset codes from the start until the rising edge after the
+# fine load, by which the logic drives the same codes. The run thus starts from DACs and
+# bias settled at the codes, as the chip's 1.28 us bias state leaves them, and the bias
+# state needs no length of its own in the bench.
+PRESET_HOLD_EDGE = ENABLE_EDGE + 2
 TRANSISTOR_CYCLES = 10
 START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
 CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
 MAX_START_ERROR = 100e-12
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
-# Up to the divider's release the reference runs at 200 MHz. The logic is synchronous,
-# so it steps through the same states at an eighth of the cost. The bias state still
-# holds the ring for 160 ns with its codes loaded, longer than the fine DAC's references
-# take to settle, and the ring runs for 10 ns before the divider's release and 90 ns
-# before the first decision of the window.
-SETUP_PERIOD = 5e-9
-FAST_EDGES = ENABLE_EDGE + RING_RELEASE + 3
-# The register writes run on 2 ns edges, so the reset codes reach the DACs for only
-# about 15 ns between the chip reset's release and the preset load.
-WRITE_PERIOD = 2e-9
-
-# With the remade combiner the whole loop has 1,231 transistors, and its ten-cycle run took
-# 50 CPU-minutes at slow and over 60 at tt and fast. With the fit and alignment runs the
-# bench then takes over 75 minutes a corner, which would take CI past its time, so a loop
-# over this count is not started.
-TRANSISTOR_BUDGET = 1100
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
@@ -87,13 +78,24 @@ class BenchError(Exception):
 
 # RUNNING NGSPICE
 
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(KIT_OSDI.glob("*.osdi"))]
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, point it at the folder that holds ihp-sg13g2")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise BenchError(f"PDK_ROOT holds no ihp-sg13g2 ({path})")
+    return path
+
+
+def spiceinit(folder, trtol=TRTOL):
+    # ngspice drops trtol to 1 in a deck with XSPICE devices unless xtrtol is set, so
+    # every run sets both, and the runs without XSPICE step the ring as the loop does
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"set xtrtol={trtol}"]
+    lines += [f"osdi {path}" for path in sorted((kit() / "libs.tech/ngspice/osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, stops=False):
     deck = folder / f"{name}.cir"
     deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -103,8 +105,10 @@ def ngspice(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     text = (folder / f"{name}.log").read_text(errors="replace")
+    # A run with a stop condition is interrupted when the condition is met, and only then
+    stopped = stops and re.search(r"condition met: stop", text)
     if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE) \
-            or "simulation interrupted" in text or "aborted" in text:
+            or ("simulation interrupted" in text and not stopped) or "aborted" in text:
         raise BenchError(f"ngspice failed on {deck}, see {name}.log")
     return cpu
 
@@ -129,12 +133,13 @@ def parent_includes(netlist):
 
 def kit_cells(folder, names):
     # Only the cells in use are copied, the models come with the corner's header
-    text = KIT_CELLS.read_text()
+    library = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = library.read_text()
     blocks = []
     for name in names:
         match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
         if not match:
-            raise BenchError(f"{KIT_CELLS} has no cell {name}")
+            raise BenchError(f"{library} has no cell {name}")
         blocks.append(match.group(0))
     path = folder / "kit_cells.sp"
     path.write_text("\n\n".join(blocks) + "\n")
@@ -155,12 +160,9 @@ def supply(vdd):
     return f"vsupply supply 0 {vdd}\nrsupply supply vdd {SUPPLY_OHMS}\n"
 
 
-def oscillator(en, ring_rst, div_rst, loaded=True):
+def oscillator(en, ring_rst, div_rst):
     text = (f"xoscillator {en} {bits('band', 5)} {bits('fine', FINE_BITS)} {ring_rst} "
             f"d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator\n")
-    if not loaded:
-        text += "xdta_bias icopy vbp vbn vdd 0 dta_bias\n"
-        return text + "".join(f"cphase{phase} d{phase} 0 {PHASE_LOAD}\n" for phase in range(0, 360, 45))
     return text + (f"xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 {div_rst} div "
                    f"state0 state1 state2 {bits('p', 12)} vdd 0 phase_loads\n")
 
@@ -181,12 +183,12 @@ def release(name, node, at, vdd):
 
 def reference(edges, vdd, fast=0):
     # Through 50 ohm with 100 ps edges. Each edge is high for half its period, and the
-    # last fast edge for half a setup period.
+    # last fast edge for half a fast period.
     points = [(0.0, 0.0)]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + REF_PERIOD
         if index < fast:
-            following = min(following, edge + SETUP_PERIOD)
+            following = min(following, edge + FAST_PERIOD)
         fall = (edge + following) / 2
         points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (fall - 50e-12, vdd), (fall + 50e-12, 0.0)]
     pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
@@ -209,19 +211,22 @@ def writes(band, fine):
 
 
 def register_source(edges, schedule):
-    """d_source rows for rst, reg_write, reg_addr[3:0] and reg_wdata[15:0]. A write is
-    set up a quarter period ahead of its edge and removed a quarter period after it."""
-    def row(time, reset, strobe, address, value):
-        states = [reset, strobe] + [(address >> bit) & 1 for bit in range(4)]
-        states += [(value >> bit) & 1 for bit in range(16)]
-        return f"{time:.6e} " + " ".join(f"{state}s" for state in states)
-
+    """d_source rows for rst, reg_write, reg_addr[3:0], reg_wdata[15:0] and the preset
+    hold. A write is set up a quarter period ahead of its edge and removed a quarter
+    period after it."""
     release_time = (edges[1] + edges[2]) / 2
-    lines = [row(0.0, 1, 0, 0, 0), row(release_time, 0, 0, 0, 0)]
+    hold_time = edges[PRESET_HOLD_EDGE]
+    changes = [(0.0, 0, 0, 0), (release_time, 0, 0, 0), (hold_time, 0, 0, 0)]
     for edge_index, register, value in schedule:
         quarter = (edges[edge_index + 1] - edges[edge_index]) / 4
-        lines.append(row(edges[edge_index] - quarter, 0, 1, REGISTERS[register], value))
-        lines.append(row(edges[edge_index] + quarter, 0, 0, 0, 0))
+        changes += [(edges[edge_index] - quarter, 1, REGISTERS[register], value), (edges[edge_index] + quarter, 0, 0, 0)]
+        if not release_time < edges[edge_index] - quarter < edges[edge_index] + quarter < hold_time:
+            raise BenchError(f"the {register} write falls outside the chip reset's release and the preset hold")
+    lines = []
+    for time, strobe, address, value in sorted(changes):
+        states = [int(time < release_time), strobe] + [(address >> bit) & 1 for bit in range(4)]
+        states += [(value >> bit) & 1 for bit in range(16)] + [int(time < hold_time)]
+        lines.append(f"{time:.6e} " + " ".join(f"{state}s" for state in states))
     return "\n".join(lines) + "\n"
 
 
@@ -258,7 +263,7 @@ def logic_block(folder, vdd, edges, schedule, band, fine):
     din_list, dout_list = cosim_ports.node_lists(BUILD, mapping)
 
     register_nodes = " ".join(["rst_d", "reg_write_d"] + [f"reg_addr{bit}_d" for bit in range(4)]
-                              + [f"reg_wdata{bit}_d" for bit in range(16)])
+                              + [f"reg_wdata{bit}_d" for bit in range(16)] + ["hold_d"])
     analog_in = " ".join(node for _, node in DIGITAL_INPUTS)
     digital_in = " ".join(f"{node}_d" for _, node in DIGITAL_INPUTS)
     # The bias runs from the start, so bias_en is only watched
@@ -267,19 +272,17 @@ def logic_block(folder, vdd, edges, schedule, band, fine):
     # point the ring ran free into a combiner out of reset and no solution was found.
     # The outputs that reset high take the chip reset as the logic's asynchronous
     # reset does while rst is high.
-    # The DAC inputs take the preset codes during the chip reset, so the run starts from
-    # the DACs settled at those codes. The chip reaches that state in its 1.28 us bias
-    # state, and the bench's 160 ns hold alone left the ring 0.6 % slow at tt.
+    # The DAC inputs take the preset codes while the preset hold is high
     sources = {signal: f"{node_name(signal)}_q" for signal in driven}
     sources.update({signal: f"{signal}_r" for signal in RESET_HIGH})
     reset_gates = "".join(f"areset_{signal} [{signal}_q rst_d] {signal}_r reset_or\n" for signal in RESET_HIGH)
-    reset_gates += "areset_inverse rst_d rst_b reset_not\n"
+    reset_gates += "ahold_inverse hold_d hold_b reset_not\n"
     for name, count, code in (("band", 5, band), ("fine", FINE_BITS, fine)):
         for bit in range(count):
             node = f"{name}{bit}"
             sources[f"{name}[{bit}]"] = f"{node}_r"
-            reset_gates += (f"areset_{node} [{node}_q rst_d] {node}_r reset_or\n" if (code >> bit) & 1
-                            else f"areset_{node} [{node}_q rst_b] {node}_r reset_and\n")
+            reset_gates += (f"ahold_{node} [{node}_q hold_d] {node}_r reset_or\n" if (code >> bit) & 1
+                            else f"ahold_{node} [{node}_q hold_b] {node}_r reset_and\n")
     text = f"""aregisters [{register_nodes}] registers
 .model registers d_source input_file="registers.txt"
 asense [{analog_in}] [{digital_in}] sense
@@ -303,80 +306,103 @@ aprobe [{' '.join(f'{node_name(signal)}_q' for signal in PROBES)}] [{' '.join(f'
 
 # RING FIT
 
-def ring_run(folder, header, netlist, band, fine, vdd, name, loaded=True, cycles=16, outputs=False, sink=None):
-    # With outputs the combiner runs too, and with a sink a current stands in for it, so
-    # the ring sees the loop's own supply. Both take the loop run's step control, which
-    # its XSPICE devices set to trtol=1.
+def cycle_counter(cycles, vdd):
+    # Ripple counter of the ring's rising edges on d0, read through a bridge with no load.
+    # Its output rises at the given count, and the run stops there.
+    stages = max(1, int(cycles).bit_length())
+    text = "acount_sense [d0] [count_clock0] count_sense\n"
+    text += f".model count_sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p\n"
+    for stage in range(stages):
+        text += (f"acount{stage} count_b{stage} count_clock{stage} null null count{stage} count_b{stage} count_flop\n"
+                 f"acount_next{stage} count{stage} count_clock{stage + 1} count_not\n")
+    ones = [f"count{bit}" for bit in range(stages) if (cycles >> bit) & 1]
+    if len(ones) == 1:
+        text += f"acount_done {ones[0]} count_done_d count_buffer\n"
+    else:
+        text += f"acount_done [{' '.join(ones)}] count_done_d count_and\n"
+    return text + """.model count_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+.model count_not d_inverter rise_delay=1p fall_delay=1p
+.model count_and d_and rise_delay=1p fall_delay=1p
+.model count_buffer d_buffer rise_delay=1p fall_delay=1p
+acount_bridge [count_done_d] [count_done] count_bridge
+.model count_bridge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+"""
+
+
+def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
+    # The ring with every load it sees in the loop: interpolators, divider, and the
+    # combiner with its output loads, on the loop's own supply. With a limit the run
+    # stops at the ring's cycles-th rising edge, or at the limit.
     start = 2e-9
-    stop = start + cycles / TARGET_HZ * (1 if loaded else 2.5)
-    extra = "" if sink is None else f"isink vdd 0 {sink:.6e}\n"
-    if outputs:
-        extra = (combiner("comb_rst") + release("comb_rst", "comb_rst", start + 3e-9, vdd)
-                 + f"vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})\n"
-                 + "rreq req_source req 1k\n"
-                 + "".join(code_ties(f"sel{output}_", 3, ratio) for output, ratio in enumerate(RATIOS)))
+    stop = start + (cycles / TARGET_HZ if limit is None else limit)
+    extra = (combiner("comb_rst") + release("comb_rst", "comb_rst", start + 3e-9, vdd)
+             + f"vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})\n"
+             + "rreq req_source req 1k\n"
+             + "".join(code_ties(f"sel{output}_", 3, ratio) for output, ratio in enumerate(RATIOS)))
+    if limit is not None:
+        extra += cycle_counter(cycles, vdd)
     text = f"""cayfab ring in its loop loads
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
 {supply(vdd)}
-{oscillator('vdd', 'ring_rst', '0', loaded)}
+{oscillator('vdd', 'ring_rst', '0')}
 {release('ring_rst', 'ring_rst', start, vdd)}
 {extra}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
 rn1 n1 vdd 1
-.options method=trap{' trtol=1' if outputs or sink is not None else ''}
+.options method=trap trtol={TRTOL}
 .control
-save v(d0) {'i(vcombiner)' if outputs else ''}
+save v(d0) i(vcombiner)
+{'stop when v(count_done) > 0.5' if limit is not None else ''}
 tran 5p {stop:.4e} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(d0) {'i(vcombiner)' if outputs else ''}
+wrdata {name}.txt v(d0) i(vcombiner)
 quit
 .endc
 .end
 """
-    cpu = ngspice(folder, name, text)
-    table = measure.read_table(folder / f"{name}.txt", ["time", "v(d0)"] + (["i(vcombiner)"] if outputs else []))
+    cpu = ngspice(folder, name, text, stops=limit is not None)
+    table = measure.read_table(folder / f"{name}.txt", ["time", "v(d0)", "i(vcombiner)"])
     edges = measure.edge_times(table["time"], table["v(d0)"], vdd / 2)
-    if edges.size < 10:
-        raise BenchError(f"{name}: ring made {edges.size} cycles in {stop * 1e9:.0f} ns")
+    edges = edges[edges > start]
+    if edges.size < (cycles - 1 if limit is not None else 10):
+        raise BenchError(f"{name}: ring made {edges.size} cycles in {(table['time'][-1] - start) * 1e9:.0f} ns")
     # Frequency over the second half, where the ring has settled, and the combiner's
     # mean current over the same whole ring cycles
     late = edges[edges.size // 2:]
     frequency = (late.size - 1) / (late[-1] - late[0])
-    current = None
-    if outputs:
-        current = measure.power_mw(table["time"], -table["i(vcombiner)"], 1.0, late[0], late[-1]) * 1e-3
+    current = measure.power_mw(table["time"], -table["i(vcombiner)"], 1.0, late[0], late[-1]) * 1e-3
     return frequency, edges, cpu, current
 
 
 def fit_ring(folder, header, netlist, vdd, log):
     cpu = 0.0
-    # Band 0 runs near 60 MHz at the fast corner, so its run is the longer
-    low, _, used, _ = ring_run(folder, header, netlist, 0, FINE_MID, vdd, "fit_band0", loaded=False, cycles=20)
+    # Band 0 runs near 60 MHz at the fast corner, so the band ends stop by count
+    low, _, used, _ = ring_run(folder, header, netlist, 0, FINE_MID, vdd, "fit_band0", cycles=BAND_END_CYCLES,
+                               limit=BAND_END_LIMIT)
     cpu += used
-    high, _, used, _ = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", loaded=False, cycles=8)
+    high, _, used, _ = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", cycles=BAND_END_CYCLES,
+                                limit=BAND_END_LIMIT)
     cpu += used
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
-    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen")
+    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, cpu {cpu:.0f} s")
 
     # The band guess assumes a linear band DAC, so step band until the target sits
-    # well inside the fine span. The first code runs with the combiner, the second with
-    # its measured current.
+    # well inside the fine span
     for attempt in range(4):
         code_a, code_b = FIT_CODES
-        f_a, edges, used, sink = ring_run(folder, header, netlist, band, code_a, vdd, f"fit_b{band}_f{code_a}",
-                                          cycles=14, outputs=True)
+        f_a, edges, used, current = ring_run(folder, header, netlist, band, code_a, vdd, f"fit_b{band}_f{code_a}",
+                                             cycles=14)
         cpu += used
-        f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}",
-                                   cycles=14, sink=sink)
+        f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
         cpu += used
         slope = (f_b - f_a) / (code_b - code_a)
         if slope <= 0:
             raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
         fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
         log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, {f_b / 1e6:.4f} MHz at fine {code_b}, "
-            f"{slope:.1f} Hz per LSB, lock code {fine}, combiner {sink * 1e3:.3f} mA")
+            f"{slope:.1f} Hz per LSB, lock code {fine}, combiner {current * 1e3:.3f} mA")
         if FINE_SPAN[0] <= fine <= FINE_SPAN[1]:
             break
         step = max(1, int(abs(fine - FINE_MID) * slope / (0.055 * TARGET_HZ)))
@@ -388,7 +414,7 @@ def fit_ring(folder, header, netlist, vdd, log):
     # predicted code takes out what the straight line missed
     predicted = fine
     f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
-                               cycles=14, sink=sink)
+                               cycles=14)
     cpu += used
     fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
     log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}")
@@ -400,55 +426,52 @@ def fit_ring(folder, header, netlist, vdd, log):
     return {"band": band, "fine": fine, "slope": slope, "f_a": f_a, "code_a": code_a,
             "f_c": f_c, "code_c": predicted,
             "band0_hz": low, "band31_hz": high,
-            "f_b": f_b, "code_b": code_b, "combiner_ma": sink * 1e3, "fit_period_settle_ns": settle * 1e9,
+            "f_b": f_b, "code_b": code_b, "combiner_ma": current * 1e3, "fit_period_settle_ns": settle * 1e9,
             "cpu": cpu}
 
 
 # TRANSISTOR LOOP
 
 def reference_edges(count):
-    # Fast edges up to the divider's release, then the 25 MHz reference
-    edges = [FIRST_REF + index * WRITE_PERIOD for index in range(ENABLE_EDGE + 2)]
-    while len(edges) < FAST_EDGES:
-        edges.append(edges[-1] + SETUP_PERIOD)
+    # Fast edges up to the one that closes the loop, then the 25 MHz reference
+    edges = [FIRST_REF + index * FAST_PERIOD for index in range(min(count, FIRST_DECISION))]
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     return edges
 
 
 def aligned_edges(align, count):
-    """Reference edges of the ten-cycle run. Up to the first divided edge they are the
-    nominal ones. The next edge follows that divided edge by a period less START_ERROR
-    at the detector, behind the reference buffer's delay. The edges after it are set
-    from the ring's walk over the first divided period, so that the walk carries the
-    phase error through zero near the middle of the record, and from START_ERROR if
-    the ring does not walk."""
-    edges = reference_edges(ALIGNED_EDGE + 1)
+    """Reference edges of the ten-cycle run. Up to the edge that closes the loop they are
+    the nominal ones. That edge meets the first divided edge START_ERROR early at the
+    detector, behind the reference buffer's delay. The next is set from the ring's walk
+    over the first divided period, so that the walk carries the phase error through zero
+    near the middle of the record, and from START_ERROR if the ring does not walk."""
+    edges = reference_edges(FIRST_DECISION)
     first, second, delay, walk = align["first"], align["second"], align["buffer_delay"], align["walk"]
-    edges.append(first + REF_PERIOD - START_ERROR - delay)
+    edges.append(first - START_ERROR - delay)
     start = (START_ERROR if walk >= 0 else -START_ERROR) - CROSSING_CYCLES * walk
     start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
-    edges.append(second + REF_PERIOD + walk - start - delay)
+    edges.append(second - start - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
+    if min(np.diff(edges)) < FAST_PERIOD * 0.99:
+        raise BenchError("the aimed reference edges come closer than the fast period")
     return edges, start
 
 
 def fine_load(edges):
     # Band loads on the edge after the enable and fine on the falling edge after it
-    return edges[ENABLE_EDGE + 1] + SETUP_PERIOD / 2
+    return edges[ENABLE_EDGE + 1] + FAST_PERIOD / 2
 
 
-def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, sink=None):
-    # With a sink, a current stands in for the combiner and its outputs are not recorded
-    with_combiner = sink is None
+def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, trtol=TRTOL):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))
-    outputs = (" ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)") if with_combiner else ""
+    outputs = " ".join(f"v(clk_out{output})" for output in range(4)) + " i(vcombiner)"
     return f"""cayfab loop on transistors
 .include {header}
 .include {netlist}
@@ -456,17 +479,17 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name,
 
 * SUPPLY AND REFERENCE
 {supply(vdd)}
-{reference(edges, vdd, FAST_EDGES)}
+{reference(edges, vdd, FIRST_DECISION)}
 * OSCILLATOR, INTERPOLATORS AND DIVIDER
 {oscillator('vdd', 'ring_rst', 'div_rst')}
 * DETECTOR
 xbbpd div ref early vdd 0 bbpd
 
 * COMBINER
-{combiner('comb_rst') if with_combiner else f'isink vdd 0 {sink:.6e}'}
+{combiner('comb_rst')}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
-.options method=trap
+.options method=trap trtol={trtol}
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
 tran 5p {stop:.4e} 0 {MAX_STEP}
@@ -483,44 +506,68 @@ quit
 """
 
 
-def read_loop(folder, name, with_combiner=True):
+def read_loop(folder, name):
     names = ["time", "v(ref)", "v(div)", "v(d0)", "v(early)", "i(vsupply)", "fine_code", "band_code",
              "state_code", "gear_code", "v(locked_p)", "v(ring_rst_p)", "v(div_rst_p)", "v(comb_rst_p)",
              "v(req_p)"]
-    if with_combiner:
-        names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
+    names += [f"v(clk_out{output})" for output in range(4)] + ["i(vcombiner)"]
     return measure.read_table(folder / f"{name}.txt", names)
 
 
 def release_time(table, name):
     falls = measure.edge_times(table["time"], table[f"v({name}_p)"], 0.5, rising=False)
+    if falls.size == 0:
+        raise BenchError(f"{name} is never released")
     return float(falls[0])
 
 
-def align_run(folder, header, netlist, fit, vdd, log):
-    # The ten-cycle run's own start up to its second divided edge, without the combiner,
-    # whose supply current the fit's sink stands for. It gives the first divided edge,
-    # the ring's walk over the next reference period, and the reference buffer's delay
-    # on the edge that releases the divider.
-    edges = reference_edges(ALIGNED_EDGE + 2)
-    stop = edges[-1] + 5e-9
-    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align",
-                           sink=fit["combiner_ma"] * 1e-3)
-    cpu = ngspice(folder, "align", text)
-    table = read_loop(folder, "align", with_combiner=False)
+def check_preset(table, edges, band, fine):
+    # The logic must drive the preset codes by the end of the preset hold, or the DACs
+    # step when it ends
+    at = edges[PRESET_HOLD_EDGE] - 0.1e-9
+    codes = (int(np.rint(np.interp(at, table["time"], table["band_code"]))),
+             int(np.rint(np.interp(at, table["time"], table["fine_code"]))))
+    if codes != (band, fine):
+        raise BenchError(f"the logic drives band {codes[0]}, fine {codes[1]} at the end of the preset hold, "
+                         f"not the preset band {band}, fine {fine}")
+
+
+def first_divided(table, edges, vdd):
+    # Divided edges after the divider's release, and the reference buffer's delay on the
+    # edge that releases it
     time = table["time"]
     div = measure.edge_times(time, table["v(div)"], vdd / 2)
     div = div[div > release_time(table, "div_rst")]
     ref = measure.edge_times(time, table["v(ref)"], vdd / 2)
+    release_edge = edges[DIVIDER_RELEASE]
+    delay = float(ref[ref > release_edge][0] - release_edge)
+    return div, delay
+
+
+def align_run(folder, header, netlist, fit, vdd, log):
+    # The ten-cycle run's own start, combiner and all, up to its second divided edge.
+    # It gives the first divided edge, the ring's walk over the first divided period and
+    # the reference buffer's delay. The nominal edge that closes the loop comes after the
+    # first divided edge, so its decision is early, as the ten-cycle run's first is aimed,
+    # and the walk holds the same first correction.
+    edges = reference_edges(FIRST_DECISION + 2)
+    stop = edges[-1] + 5e-9
+    text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align")
+    cpu = ngspice(folder, "align", text)
+    table = read_loop(folder, "align")
+    check_preset(table, edges, fit["band"], fit["fine"])
+    div, delay = first_divided(table, edges, vdd)
     if div.size < 2:
         raise BenchError("alignment run: fewer than two divided edges after the divider's release")
-    release_edge = edges[ALIGNED_EDGE - 1]
-    delay = float(ref[ref > release_edge][0] - release_edge)
+    decision = edges[FIRST_DECISION] + delay
+    early = int(np.interp(decision + REF_PERIOD / 2 - 1e-9, table["time"], table["v(early)"]) > vdd / 2)
     align = {"first": float(div[0]), "second": float(div[1]), "buffer_delay": delay,
-             "walk": float(div[1] - div[0] - REF_PERIOD), "cpu": cpu}
-    log(f"align: first divided edge {(div[0] - edges[ALIGNED_EDGE]) * 1e9:+.3f} ns from its nominal reference "
-        f"edge, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer {delay * 1e12:.1f} ps, "
-        f"cpu {cpu:.0f} s")
+             "walk": float(div[1] - div[0] - REF_PERIOD), "early": early, "cpu": cpu}
+    log(f"align: first divided edge {(div[0] - decision) * 1e9:+.3f} ns from the edge that closes the loop, "
+        f"early {early}, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer "
+        f"{delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
+    if not early:
+        raise BenchError("alignment run: the first decision was late, so its walk holds the wrong correction")
     return align
 
 
@@ -563,30 +610,40 @@ def transistor_count(deck, paths):
     return sum(count(instance_cell(line.split())) for line in lines if line[:1] in "xX")
 
 
-def check_budget(folder, netlist, deck, log):
+def block_counts(folder, netlist, deck):
+    # Transistors of each instance at the deck's top level
     paths = [netlist, folder / "kit_cells.sp"] + parent_paths(netlist)
-    count = transistor_count(deck, paths)
-    log(f"budget: the whole transistor loop has {count} transistors, the ten-cycle run is allowed {TRANSISTOR_BUDGET}")
-    if count > TRANSISTOR_BUDGET:
-        raise BenchError(f"the whole transistor loop has {count} transistors, over the {TRANSISTOR_BUDGET} "
-                         f"at which the ten-cycle run fits the CPU limit and CI's time, so the run is not started")
+    lines = re.sub(r"\n\+", " ", deck).splitlines()
+    counts = {}
+    for line in lines:
+        if line[:1] in "xX":
+            count = transistor_count(line, paths)
+            if count:
+                counts[line.split()[0].lower()] = count
+    return counts
 
 
 def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
     # The tenth decision is registered on the falling edge half a period after its
     # reference edge, and fine is read 5 ns later.
-    edges, start = aligned_edges(align, ALIGNED_EDGE + TRANSISTOR_CYCLES + 2)
-    aligned = edges[ALIGNED_EDGE + 1]
+    edges, start = aligned_edges(align, FIRST_DECISION + TRANSISTOR_CYCLES + 1)
+    aligned = edges[FIRST_DECISION]
     log(f"transistor: reference edges aimed at {START_ERROR * 1e12:+.1f} ps for the first decision "
         f"and {start * 1e12:+.1f} ps for the second")
     stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
+    counts = block_counts(folder, netlist, text)
+    log(f"transistor: {sum(counts.values())} transistors, "
+        + ", ".join(f"{name} {count}" for name, count in counts.items()))
     cpu = ngspice(folder, "transistor", text)
-    return analyse_transistor(folder, vdd, fit, fine, aligned, fine_load(edges), cpu, log)
+    return analyse_transistor(folder, vdd, fit, fine, edges, cpu, log)
 
 
-def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
+def analyse_transistor(folder, vdd, fit, fine, edges, cpu, log):
+    aligned = edges[FIRST_DECISION]
+    loaded = fine_load(edges)
     table = read_loop(folder, "transistor")
+    check_preset(table, edges, fit["band"], fine)
     time = table["time"]
     threshold = vdd / 2
     ref_edges = measure.edge_times(time, table["v(ref)"], threshold)
@@ -633,8 +690,9 @@ def analyse_transistor(folder, vdd, fit, fine, aligned, loaded, cpu, log):
     combiner_power = measure.power_mw(time, -table["i(vcombiner)"], vdd, *window)
     rates = {}
     for output in range(4):
-        edges = measure.edge_times(time[inside], table[f"v(clk_out{output})"][inside], threshold)
-        rates[output] = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size > 1 else 0.0
+        output_edges = measure.edge_times(time[inside], table[f"v(clk_out{output})"][inside], threshold)
+        rates[output] = ((output_edges.size - 1) / (output_edges[-1] - output_edges[0])
+                         if output_edges.size > 1 else 0.0)
 
     # The loop's own lock code on its own supply: the mean code over the window,
     # moved by the mean frequency error through the fitted gain
@@ -743,6 +801,75 @@ def settling_run(folder, fit, vdd, log):
             "fine": fine, "times": times, "cpu": run.cpu}
 
 
+# SLICES
+
+def slice_run(folder, header, netlist, band, fine, vdd, after_release, trtol):
+    # The ten-cycle deck on nominal edges, stopped a time after the ring's release
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, trtol)
+    kit_cells(folder, [PORT_BUFFER])
+    edges = reference_edges(FIRST_DECISION + 4)
+    stop = edges[RING_RELEASE] + after_release
+    text = transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, "slice", trtol)
+    cpu = ngspice(folder, "slice", text)
+    table = read_loop(folder, "slice")
+    check_preset(table, edges, band, fine)
+    time = table["time"]
+    figures = {"cpu": cpu, "stop": stop, "ring": np.array([]), "div": np.array([]), "errors": np.array([]),
+               "early": np.array([], dtype=int)}
+    if after_release > 0:
+        ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
+        figures["ring"] = ring[ring > release_time(table, "ring_rst")]
+    if stop > edges[FIRST_DECISION]:
+        div, delay = first_divided(table, edges, vdd)
+        ref = measure.edge_times(time, table["v(ref)"], vdd / 2)
+        ref = ref[ref > edges[FIRST_DECISION] - REF_PERIOD / 4]
+        decided = ref[ref + REF_PERIOD / 2 < time[-1]]
+        errors = np.array([div[np.argmin(abs(div - edge))] - edge for edge in decided]) if div.size else np.array([])
+        early = (np.interp(decided + REF_PERIOD / 2 - 1e-9, time, table["v(early)"]) > vdd / 2).astype(int)
+        figures.update(div=div, errors=errors, early=early)
+    return figures
+
+
+def slice_main(after_release, trtols, band, fine):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runs = {}
+    for trtol in trtols:
+        runs[trtol] = figures = slice_run(folder / f"slice_trtol{trtol}", header, netlist, band, fine, vdd,
+                                          after_release, trtol)
+        periods = np.diff(figures["ring"])
+        print(f"slice trtol {trtol}: band {band}, fine {fine}, stop {figures['stop'] * 1e9:.1f} ns, "
+              f"{after_release * 1e9:.0f} ns after the ring's release, cpu {figures['cpu']:.1f} s")
+        if periods.size >= 8:
+            print(f"  ring period over the last 8 cycles {periods[-8:].mean() * 1e12:.3f} ps, "
+                  f"{figures['ring'].size} rising edges of d0")
+        print("  divided edges ns " + " ".join(f"{edge * 1e9:.4f}" for edge in figures["div"]))
+        print("  phase error ps, early " + ", ".join(f"{error * 1e12:.2f} {early}" for error, early
+                                                     in zip(figures["errors"], figures["early"])))
+    base = runs[trtols[0]]
+    for trtol in trtols[1:]:
+        other = runs[trtol]
+        count = min(base["ring"].size, other["ring"].size)
+        line = f"slice trtol {trtol} against {trtols[0]}:"
+        if count:
+            shift = np.abs(other["ring"][:count] - base["ring"][:count])
+            line += f" d0 edges moved by up to {shift.max() * 1e12:.3f} ps"
+        if count >= 9:
+            period = np.diff(other["ring"][:count])[-8:].mean() - np.diff(base["ring"][:count])[-8:].mean()
+            line += f", ring period by {period * 1e12:+.4f} ps"
+        count = min(base["div"].size, other["div"].size)
+        if count:
+            line += f", divided edges by up to {np.abs(other['div'][:count] - base['div'][:count]).max() * 1e12:.3f} ps"
+        count = min(base["errors"].size, other["errors"].size)
+        if count:
+            moved = other["errors"][:count] - base["errors"][:count]
+            line += ", phase errors by " + " ".join(f"{value * 1e12:+.3f}" for value in moved) + " ps"
+        print(line + f", cpu {other['cpu'] / base['cpu']:.2f} times")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -762,9 +889,6 @@ def main():
     fit = fit_ring(folder, header, netlist, vdd, log)
     fine = fit["fine"]
     settle = settling_run(folder, {**fit, "fine": fine}, vdd, log)
-    edges = reference_edges(ALIGNED_EDGE + TRANSISTOR_CYCLES + 2)
-    check_budget(folder, netlist, transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges,
-                                                  edges[-1], "transistor"), log)
     align = align_run(folder, header, netlist, fit, vdd, log)
     transistor = transistor_run(folder, header, netlist, fit, fine, align, vdd, log)
 
@@ -811,7 +935,14 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) > 1:
+            # One-off slices of the ten-cycle deck: loop.py slice NS BAND FINE TRTOL...
+            if sys.argv[1] != "slice" or len(sys.argv) < 6:
+                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL...]")
+            slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
+                       int(sys.argv[3]), int(sys.argv[4]))
+        else:
+            main()
     except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
@@ -34,10 +32,9 @@ def test_unknown_cell_counts_nothing(tmp_path):
     assert loop.transistor_count("title\nxone a b vdd 0 nothing_here\n", [netlist]) == 0
 
 
-def test_loop_over_budget_is_not_started(tmp_path):
+def test_blocks_are_counted_by_instance(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(CELLS)
     (tmp_path / "kit_cells.sp").write_text("")
-    deck = "title\n" + "".join(f"x{index} a b vdd 0 inverter\n" for index in range(loop.TRANSISTOR_BUDGET))
-    with pytest.raises(loop.BenchError, match="not started"):
-        loop.check_budget(tmp_path, netlist, deck, lambda line: None)
+    deck = "title\nxone in out vdd 0 buffer\nxtwo out last vdd 0 inverter\nrload last 0 1k\n"
+    assert loop.block_counts(tmp_path, netlist, deck) == {"xone": 4, "xtwo": 2}

@@ -1,0 +1,82 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+
+import loop  # noqa: E402
+
+
+def test_edges_are_fast_until_the_loop_closes():
+    edges = np.array(loop.reference_edges(loop.FIRST_DECISION + 3))
+    steps = np.diff(edges)
+    assert np.allclose(steps[:loop.FIRST_DECISION - 1], loop.FAST_PERIOD)
+    assert np.allclose(steps[loop.FIRST_DECISION - 1:], loop.REF_PERIOD)
+    assert edges[loop.RING_RELEASE] == pytest.approx(90e-9)
+
+
+def test_preset_hold_ends_after_the_writes():
+    edges = loop.reference_edges(loop.FIRST_DECISION + 2)
+    rows = [line.split() for line in loop.register_source(edges, loop.writes(13, 6556)).splitlines()]
+    times = [float(row[0]) for row in rows]
+    hold = [row[-1] for row in rows]
+    assert times == sorted(times)
+    assert all(len(row) == 24 for row in rows)
+    last_write = max(time for time, row in zip(times, rows) if row[2] == "1s")
+    assert hold == ["1s" if time < edges[loop.PRESET_HOLD_EDGE] - 1e-12 else "0s" for time in times]
+    assert last_write < edges[loop.PRESET_HOLD_EDGE]
+    assert loop.fine_load(edges) < edges[loop.PRESET_HOLD_EDGE]
+
+
+def test_write_past_the_hold_is_refused():
+    edges = loop.reference_edges(loop.FIRST_DECISION + 2)
+    with pytest.raises(loop.BenchError, match="preset hold"):
+        loop.register_source(edges, [(loop.PRESET_HOLD_EDGE, "ctrl", 1)])
+
+
+def test_aimed_edges_meet_the_divided_edges():
+    edges = loop.reference_edges(loop.FIRST_DECISION)
+    first = edges[loop.DIVIDER_RELEASE] + 40.2e-9
+    align = {"first": first, "second": first + loop.REF_PERIOD + 3e-12, "buffer_delay": 80e-12, "walk": 3e-12}
+    aimed, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
+    assert len(aimed) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
+    assert first - (aimed[loop.FIRST_DECISION] + 80e-12) == pytest.approx(loop.START_ERROR)
+    assert align["second"] - (aimed[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(start)
+    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * 3e-12)
+
+
+def test_divided_edge_before_the_fast_edges_is_refused():
+    edges = loop.reference_edges(loop.FIRST_DECISION)
+    first = edges[loop.FIRST_DECISION - 1] + 1e-9
+    align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0}
+    with pytest.raises(loop.BenchError, match="closer"):
+        loop.aligned_edges(align, loop.FIRST_DECISION + 4)
+
+
+def test_counter_stops_at_its_count():
+    text = loop.cycle_counter(6, 1.2)
+    assert text.count("count_flop\n") == 3
+    assert "acount_done [count1 count2] count_done_d count_and" in text
+    assert "acount_done count2 count_done_d count_buffer" in loop.cycle_counter(4, 1.2)
+
+
+def test_preset_check_reads_the_codes_at_the_end_of_the_hold():
+    edges = loop.reference_edges(loop.FIRST_DECISION + 2)
+    time = np.linspace(0, 40e-9, 401)
+    loaded = time > loop.fine_load(edges) + loop.LOGIC_DELAY
+    table = {"time": time, "band_code": np.where(loaded, 13, 16), "fine_code": np.where(loaded, 6556, 8192)}
+    loop.check_preset(table, edges, 13, 6556)
+    with pytest.raises(loop.BenchError, match="preset"):
+        loop.check_preset(table, edges, 13, 6557)
+
+
+def test_missing_kit_root_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(loop.BenchError, match="PDK_ROOT is not set"):
+        loop.kit()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(loop.BenchError, match="no ihp-sg13g2"):
+        loop.kit()
