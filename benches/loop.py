@@ -34,6 +34,10 @@ RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
 OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
 RATE_TOLERANCE = 1e-3
 MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every run of the bench uses it
+# trtol stays at the 1 that ngspice forces on XSPICE decks. A 110 ns slice of the ten-cycle
+# deck at tt with xtrtol=7 took 0.54 of the CPU, but moved the ring period by +2.9 ps
+# (about 21 fine LSB), the d0 edges by up to 62 ps and the phase errors at the first two
+# decisions by +27 and +50 ps, against 0.4 ps, 4 ps and 1.2 ps allowed.
 TRTOL = 1
 BAND_END_CYCLES = 6
 BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take about 100 ns
