@@ -356,7 +356,7 @@ def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=No
 rn1 n1 vdd 1
 .options method=trap trtol={TRTOL}
 .control
-save v(d0) i(vcombiner)
+save v(d0) i(vcombiner){' v(count_done)' if limit is not None else ''}
 {'stop when v(count_done) > 0.5' if limit is not None else ''}
 tran 5p {stop:.4e} 0 {MAX_STEP}
 set wr_singlescale
