@@ -34,10 +34,11 @@ RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
 OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
 RATE_TOLERANCE = 1e-3
 MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every run of the bench uses it
-# trtol stays at the 1 that ngspice forces on XSPICE decks. A 110 ns slice of the ten-cycle
-# deck at tt with xtrtol=7 took 0.54 of the CPU, but moved the ring period by +2.9 ps
-# (about 21 fine LSB), the d0 edges by up to 62 ps and the phase errors at the first two
-# decisions by +27 and +50 ps, against 0.4 ps, 4 ps and 1.2 ps allowed.
+# trtol stays at the 1 that ngspice forces on XSPICE decks, and the runs without XSPICE
+# take it too. A 110 ns slice of the ten-cycle deck at tt with xtrtol=7 took 0.54 of the
+# CPU, but moved the ring period by +2.9 ps, the d0 edges by up to 62 ps and the phase
+# errors at the first two decisions by +27 and +50 ps. A tenth of their margins is
+# 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
 BAND_END_CYCLES = 6
 BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take about 100 ns
@@ -68,6 +69,7 @@ START_ERROR = -12e-12        # divided clock early, so the first decisions are e
 CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
 MAX_START_ERROR = 100e-12
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
+DETECTOR_BUFFER = 82.5e-12    # reference buffer's delay in the tt alignment run
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SETTLE_CYCLES = 320          # a 200 ps start settles in about 140 cycles of the tracking gear
 SETTLE_TOLERANCE = 20e-12
@@ -615,7 +617,7 @@ def transistor_count(deck, paths):
 
 
 def block_counts(folder, netlist, deck):
-    # Transistors of each instance at the deck's top level
+    # Transistors of the deck's top-level instances, the port buffers (xport_*) taken together
     paths = [netlist, folder / "kit_cells.sp"] + parent_paths(netlist)
     lines = re.sub(r"\n\+", " ", deck).splitlines()
     counts = {}
@@ -623,7 +625,8 @@ def block_counts(folder, netlist, deck):
         if line[:1] in "xX":
             count = transistor_count(line, paths)
             if count:
-                counts[line.split()[0].lower()] = count
+                name = line.split()[0].lower().split("_")[0]
+                counts[name] = counts.get(name, 0) + count
     return counts
 
 
@@ -874,6 +877,51 @@ def slice_main(after_release, trtols, band, fine):
         print(line + f", cpu {other['cpu'] / base['cpu']:.2f} times")
 
 
+def detector_main(rise):
+    # The reference buffer and the detector alone, with the divided clock from a source
+    # whose edges take the given time from 0 V to the supply. The divided edge steps from
+    # 60 ps early to 20 ps late of the buffered reference, one step a reference cycle.
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    offsets = np.arange(-60e-12, 21e-12, 5e-12)
+    edges = [FIRST_REF + index * REF_PERIOD for index in range(offsets.size + 1)]
+    points = [(0.0, 0.0)]
+    for edge, offset in zip(edges, offsets):
+        crossing = edge + DETECTOR_BUFFER + offset
+        points += [(crossing - rise / 2, 0.0), (crossing + rise / 2, vdd),
+                   (crossing + REF_PERIOD / 2 - rise / 2, vdd), (crossing + REF_PERIOD / 2 + rise / 2, 0.0)]
+    pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
+    text = f"""cayfab detector against the edge time of the divided clock
+.include {header}
+.include {netlist}
+{supply(vdd)}
+{reference(edges, vdd)}
+vdiv div 0 pwl({pairs})
+xbbpd div ref early vdd 0 bbpd
+.options method=trap
+.control
+tran 5p {edges[-1]:.4e} 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(ref) v(div) v(early)
+quit
+.endc
+.end
+"""
+    cpu = ngspice(folder, "detector", text)
+    table = measure.read_table(folder / "detector.txt", ["time", "v(ref)", "v(div)", "v(early)"])
+    ref = measure.edge_times(table["time"], table["v(ref)"], vdd / 2)
+    div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)
+    ref_times, errors = measure.phase_error(ref, div)
+    early = (np.interp(ref_times + REF_PERIOD / 2 - 1e-9, table["time"], table["v(early)"]) > vdd / 2).astype(int)
+    print(f"detector with divided edges of {rise * 1e12:.0f} ps, cpu {cpu:.1f} s: phase error ps, early")
+    print("  " + ", ".join(f"{error * 1e12:.1f} {bit}" for error, bit in zip(errors, early)))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -940,11 +988,14 @@ def main():
 if __name__ == "__main__":
     try:
         if len(sys.argv) > 1:
-            # One-off slices of the ten-cycle deck: loop.py slice NS BAND FINE TRTOL...
-            if sys.argv[1] != "slice" or len(sys.argv) < 6:
-                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL...]")
-            slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
-                       int(sys.argv[3]), int(sys.argv[4]))
+            # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS
+            if sys.argv[1] == "slice" and len(sys.argv) >= 6:
+                slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
+                           int(sys.argv[3]), int(sys.argv[4]))
+            elif sys.argv[1] == "detector" and len(sys.argv) == 3:
+                detector_main(float(sys.argv[2]) * 1e-12)
+            else:
+                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS]")
         else:
             main()
     except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:

@@ -439,3 +439,21 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Loop bench, cost and stand-ins
+------------------------------
+
+Ten-cycle transistor run skipped by its transistor count
+   The bench did not start its ten-cycle run above 1,100 transistors, and the loop has 1,231 (oscillator 455, interpolators and divider 301, combiner 299, port buffers 152, detector 24, reference buffer 4), so lock_tt, lock, dj_600, spur_200 and power gave no figure in CI. The run held the ring for 186 ns with 5 ns reference edges, because the DACs saw the reset codes between the chip reset's release and the preset load, and it then ran the ring for 90 ns before the first decision. Fix: the count skip is gone. The DAC inputs take the preset codes from the start until the rising edge after the fine load, so the DACs and bias start settled at the codes and every reference edge up to the one that closes the loop comes every 2 ns. The ring is released at 90 ns, and the loop closes on the first divided edge, 41 ns after the release, in place of the second. A 20 ns slice of the whole loop at tt (band 13, fine 6556, schematic, commit f06d880) took 30.8 s of CPU after the ring's release, on top of 72.4 s for the 90 ns held start, and a 110 ns slice took 269.4 s, about 1.9 s a simulated ns once the combiner runs. That projected about 15 minutes for the ten-cycle run. In the tt loop-bench run at commit 7472d74 (schematic) the ten-cycle run took 821 s and the whole bench 27.1 CPU-minutes (fit 554 s, alignment 252 s, settling run 1 s).
+
+Fit and alignment runs with stand-ins for the combiner and the interpolators
+   The fit's code runs after the first and the alignment run drew the combiner's mean current from an ideal sink, and the band-end runs loaded the phases with 15 fF capacitors. A sink does not load the interpolators, which take their currents from the ring's bias, so at slow the ten-cycle run started 14.9 LSB off the loop's own lock code. Fix: every fit run and the alignment run holds the interpolators, the divider and the combiner with its 100 fF output loads. In the tt loop-bench run at commit 7472d74 the fit gave lock code 6553 at band 13, and the ten-cycle run found its own code at 6556.3, a miss of -3.3 LSB. Slow and fast were not run.
+
+Band-end fit runs too long with their loads
+   With the combiner and the interpolators on the ring, runs of 50 and 20 target cycles would have cost several CPU-minutes each. Fix: a counter on d0 stops each band-end run at the ring's sixth rising edge, and the frequency is taken over its last three periods. At tt (commit 7472d74) band 0 ran at 101.40 MHz, with its last three periods within 3 ps of each other, and stopped 51 ns after its release. Band 31 gave 330.14 MHz, but its periods still rose from 3019 to 3031 ps, so that figure is a few tenths of a per cent high. It only picks the first band and fills the model's band table. Both band ends took 187 s.
+
+Transistor loop timing moved by xtrtol=7
+   ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is given. On a 110 ns slice of the ten-cycle deck at tt (band 13, fine 6556, nominal edges, schematic, commit 3080602), xtrtol=7 took 145 s of CPU against 269 s, but moved the ring period from 5000.06 to 5002.94 ps, the d0 edges by up to 62 ps, the divided edges by up to 50 ps and the phase errors at the first two decisions by +27 and +50 ps. A tenth of their margins is 0.025 ps on the period (the tracking gear's Kp of 3 LSB at 3303.5 Hz an LSB), 4 ps on the edges (dj_600's 40 ps) and 1.2 ps on the phase errors (the 12 ps aimed at the first decision). Fix: every run of the loop bench keeps trtol at 1, the runs without XSPICE included.
+
+Every decision late in the tt ten-cycle run (open)
+   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. Not fixed: the detector's decision point in the loop, with the reference buffer's and the divider's own edges, has to be found and centred, or the bench has to aim from it.

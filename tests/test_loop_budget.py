@@ -36,5 +36,6 @@ def test_blocks_are_counted_by_instance(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(CELLS)
     (tmp_path / "kit_cells.sp").write_text("")
-    deck = "title\nxone in out vdd 0 buffer\nxtwo out last vdd 0 inverter\nrload last 0 1k\n"
-    assert loop.block_counts(tmp_path, netlist, deck) == {"xone": 4, "xtwo": 2}
+    deck = ("title\nxone in out vdd 0 buffer\nxtwo out last vdd 0 inverter\n"
+            "xport_a a b vdd 0 buffer\nxport_b b c vdd 0 inverter\nrload last 0 1k\n")
+    assert loop.block_counts(tmp_path, netlist, deck) == {"xone": 4, "xtwo": 2, "xport": 6}
