@@ -456,4 +456,4 @@ Transistor loop timing moved by xtrtol=7
    ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is given. On a 110 ns slice of the ten-cycle deck at tt (band 13, fine 6556, nominal edges, schematic, commit 3080602), xtrtol=7 took 145 s of CPU against 269 s, but moved the ring period from 5000.06 to 5002.94 ps, the d0 edges by up to 62 ps, the divided edges by up to 50 ps and the phase errors at the first two decisions by +27 and +50 ps. A tenth of their margins is 0.025 ps on the period (the tracking gear's Kp of 3 LSB at 3303.5 Hz an LSB), 4 ps on the edges (dj_600's 40 ps) and 1.2 ps on the phase errors (the 12 ps aimed at the first decision). Fix: every run of the loop bench keeps trtol at 1, the runs without XSPICE included.
 
 Every decision late in the tt ten-cycle run (open)
-   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. Not fixed: the detector's decision point in the loop, with the reference buffer's and the divider's own edges, has to be found and centred, or the bench has to aim from it.
+   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
