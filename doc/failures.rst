@@ -444,7 +444,7 @@ Loop bench, cost and stand-ins
 ------------------------------
 
 Ten-cycle transistor run skipped by its transistor count
-   The bench did not start its ten-cycle run above 1,100 transistors, and the loop has 1,231 (oscillator 455, interpolators and divider 301, combiner 299, port buffers 152, detector 24, reference buffer 4), so lock_tt, lock, dj_600, spur_200 and power gave no figure in CI. The run held the ring for 186 ns with 5 ns reference edges, because the DACs saw the reset codes between the chip reset's release and the preset load, and it then ran the ring for 90 ns before the first decision. Fix: the count skip is gone. The DAC inputs take the preset codes from the start until the rising edge after the fine load, so the DACs and bias start settled at the codes and every reference edge up to the one that closes the loop comes every 2 ns. The ring is released at 90 ns, and the loop closes on the first divided edge, 41 ns after the release, in place of the second. A 20 ns slice of the whole loop at tt (band 13, fine 6556, schematic, commit f06d880) took 30.8 s of CPU after the ring's release, on top of 72.4 s for the 90 ns held start, and a 110 ns slice took 269.4 s, about 1.9 s a simulated ns once the combiner runs. That projected about 15 minutes for the ten-cycle run. In the tt loop-bench run at commit 7472d74 (schematic) the ten-cycle run took 821 s and the whole bench 27.1 CPU-minutes (fit 554 s, alignment 252 s, settling run 1 s).
+   The bench did not start its ten-cycle run above 1,100 transistors, and the loop has 1,231 (oscillator 455, interpolators and divider 301, combiner 299, port buffers 148, detector 24, reference buffer 4), so lock_tt, lock, dj_600, spur_200 and power gave no figure in CI. The run held the ring for 186 ns with 5 ns reference edges, because the DACs saw the reset codes between the chip reset's release and the preset load, and it then ran the ring for 90 ns before the first decision. Fix: the count skip is gone. The DAC inputs take the preset codes from the start until the rising edge after the fine load, so the DACs and bias start settled at the codes and every reference edge up to the one that closes the loop comes every 2 ns. The ring is released at 90 ns, and the loop closes on the first divided edge, 41 ns after the release, in place of the second. A 20 ns slice of the whole loop at tt (band 13, fine 6556, schematic, commit f06d880) took 30.8 s of CPU after the ring's release, on top of 72.4 s for the 90 ns held start, and a 110 ns slice took 269.4 s, about 1.9 s a simulated ns once the combiner runs. That projected about 15 minutes for the ten-cycle run. In the tt loop-bench run at commit 7472d74 (schematic) the ten-cycle run took 821 s and the whole bench 27.1 CPU-minutes (fit 554 s, alignment 252 s, settling run 1 s).
 
 Fit and alignment runs with stand-ins for the combiner and the interpolators
    The fit's code runs after the first and the alignment run drew the combiner's mean current from an ideal sink, and the band-end runs loaded the phases with 15 fF capacitors. A sink does not load the interpolators, which take their currents from the ring's bias, so at slow the ten-cycle run started 14.9 LSB off the loop's own lock code. Fix: every fit run and the alignment run holds the interpolators, the divider and the combiner with its 100 fF output loads. In the tt loop-bench run at commit 7472d74 the fit gave lock code 6553 at band 13, and the ten-cycle run found its own code at 6556.3, a miss of -3.3 LSB. Slow and fast were not run.
