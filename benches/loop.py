@@ -49,9 +49,12 @@ BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take abou
 # With band_override and fine_preset set, the logic loads the codes on the edge after
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
-# closes the loop two edges after that. Every edge up to the one that closes the loop
-# comes every 2 ns. The first divided edge lands about N ring cycles after the divider's
-# release, and the decisions from it on are aimed from a short alignment run.
+# closes the loop two edges after that. Every edge up to the divider's release comes
+# every 2 ns. The first divided edge lands near the next edge, and the decisions from
+# the one after it on are aimed from a short alignment run. The loop could close on the
+# first divided edge, but the interpolators' delay settles for some 100 ns after the
+# ring's release (44 ps peak to peak in the window at slow when it did), so the ring
+# runs for a whole reference period more.
 FIRST_REF = 10e-9
 FAST_PERIOD = 2e-9
 ENABLE_EDGE = 7
@@ -59,6 +62,7 @@ BIAS_CYCLES = 32
 RING_RELEASE = ENABLE_EDGE + 1 + BIAS_CYCLES
 DIVIDER_RELEASE = RING_RELEASE + 2
 FIRST_DECISION = DIVIDER_RELEASE + 2
+FAST_EDGES = DIVIDER_RELEASE + 1
 # The DAC inputs take the preset codes from the start until the rising edge after the
 # fine load, by which the logic drives the same codes. The run thus starts from DACs and
 # bias settled at the codes, as the chip's 1.28 us bias state leaves them, and the bias
@@ -439,25 +443,26 @@ def fit_ring(folder, header, netlist, vdd, log):
 # TRANSISTOR LOOP
 
 def reference_edges(count):
-    # Fast edges up to the one that closes the loop, then the 25 MHz reference
-    edges = [FIRST_REF + index * FAST_PERIOD for index in range(min(count, FIRST_DECISION))]
+    # Fast edges up to the divider's release, then the 25 MHz reference
+    edges = [FIRST_REF + index * FAST_PERIOD for index in range(min(count, FAST_EDGES))]
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     return edges
 
 
 def aligned_edges(align, count):
-    """Reference edges of the ten-cycle run. Up to the edge that closes the loop they are
-    the nominal ones. That edge meets the first divided edge START_ERROR early at the
-    detector, behind the reference buffer's delay. The next is set from the ring's walk
-    over the first divided period, so that the walk carries the phase error through zero
-    near the middle of the record, and from START_ERROR if the ring does not walk."""
+    """Reference edges of the ten-cycle run. Up to the first divided edge they are the
+    nominal ones. The edge that closes the loop follows that divided edge by a period
+    less START_ERROR at the detector, behind the reference buffer's delay. The edges
+    after it are set from the ring's walk over the first divided period, so that the
+    walk carries the phase error through zero near the middle of the record, and from
+    START_ERROR if the ring does not walk."""
     edges = reference_edges(FIRST_DECISION)
     first, second, delay, walk = align["first"], align["second"], align["buffer_delay"], align["walk"]
-    edges.append(first - START_ERROR - delay)
+    edges.append(first + REF_PERIOD - START_ERROR - delay)
     start = (START_ERROR if walk >= 0 else -START_ERROR) - CROSSING_CYCLES * walk
     start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
-    edges.append(second - start - delay)
+    edges.append(second + REF_PERIOD + walk - start - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     if min(np.diff(edges)) < FAST_PERIOD * 0.99:
@@ -485,7 +490,7 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name,
 
 * SUPPLY AND REFERENCE
 {supply(vdd)}
-{reference(edges, vdd, FIRST_DECISION)}
+{reference(edges, vdd, FAST_EDGES)}
 * OSCILLATOR, INTERPOLATORS AND DIVIDER
 {oscillator('vdd', 'ring_rst', 'div_rst')}
 * DETECTOR
@@ -552,11 +557,9 @@ def first_divided(table, edges, vdd):
 
 def align_run(folder, header, netlist, fit, vdd, log):
     # The ten-cycle run's own start, combiner and all, up to its second divided edge.
-    # It gives the first divided edge, the ring's walk over the first divided period and
-    # the reference buffer's delay. The nominal edge that closes the loop comes after the
-    # first divided edge, so its decision is early, as the ten-cycle run's first is aimed,
-    # and the walk holds the same first correction.
-    edges = reference_edges(FIRST_DECISION + 2)
+    # It gives the first divided edge, the ring's walk over the next reference period
+    # and the reference buffer's delay on the edge that releases the divider.
+    edges = reference_edges(FIRST_DECISION + 1)
     stop = edges[-1] + 5e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align")
     cpu = ngspice(folder, "align", text)
@@ -565,15 +568,11 @@ def align_run(folder, header, netlist, fit, vdd, log):
     div, delay = first_divided(table, edges, vdd)
     if div.size < 2:
         raise BenchError("alignment run: fewer than two divided edges after the divider's release")
-    decision = edges[FIRST_DECISION] + delay
-    early = int(np.interp(decision + REF_PERIOD / 2 - 1e-9, table["time"], table["v(early)"]) > vdd / 2)
     align = {"first": float(div[0]), "second": float(div[1]), "buffer_delay": delay,
-             "walk": float(div[1] - div[0] - REF_PERIOD), "early": early, "cpu": cpu}
-    log(f"align: first divided edge {(div[0] - decision) * 1e9:+.3f} ns from the edge that closes the loop, "
-        f"early {early}, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer "
+             "walk": float(div[1] - div[0] - REF_PERIOD), "cpu": cpu}
+    log(f"align: first divided edge {(div[0] - edges[FIRST_DECISION - 1]) * 1e9:+.3f} ns from its nominal "
+        f"reference edge, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer "
         f"{delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
-    if not early:
-        raise BenchError("alignment run: the first decision was late, so its walk holds the wrong correction")
     return align
 
 
@@ -811,7 +810,8 @@ def settling_run(folder, fit, vdd, log):
 # SLICES
 
 def slice_run(folder, header, netlist, band, fine, vdd, after_release, trtol):
-    # The ten-cycle deck on nominal edges, stopped a time after the ring's release
+    # The ten-cycle deck on nominal edges, stopped a time after the ring's release.
+    # Phase errors are taken against the nearest divided edge.
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, trtol)
     kit_cells(folder, [PORT_BUFFER])

@@ -10,11 +10,11 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import loop  # noqa: E402
 
 
-def test_edges_are_fast_until_the_loop_closes():
+def test_edges_are_fast_until_the_divider_starts():
     edges = np.array(loop.reference_edges(loop.FIRST_DECISION + 3))
     steps = np.diff(edges)
-    assert np.allclose(steps[:loop.FIRST_DECISION - 1], loop.FAST_PERIOD)
-    assert np.allclose(steps[loop.FIRST_DECISION - 1:], loop.REF_PERIOD)
+    assert np.allclose(steps[:loop.DIVIDER_RELEASE], loop.FAST_PERIOD)
+    assert np.allclose(steps[loop.DIVIDER_RELEASE:], loop.REF_PERIOD)
     assert edges[loop.RING_RELEASE] == pytest.approx(90e-9)
 
 
@@ -39,18 +39,20 @@ def test_write_past_the_hold_is_refused():
 
 def test_aimed_edges_meet_the_divided_edges():
     edges = loop.reference_edges(loop.FIRST_DECISION)
-    first = edges[loop.DIVIDER_RELEASE] + 40.2e-9
-    align = {"first": first, "second": first + loop.REF_PERIOD + 3e-12, "buffer_delay": 80e-12, "walk": 3e-12}
+    first = edges[loop.DIVIDER_RELEASE] + 37.5e-9
+    walk = 3e-12
+    align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk}
     aimed, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
     assert len(aimed) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
-    assert first - (aimed[loop.FIRST_DECISION] + 80e-12) == pytest.approx(loop.START_ERROR)
-    assert align["second"] - (aimed[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(start)
-    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * 3e-12)
+    assert align["second"] - (aimed[loop.FIRST_DECISION] + 80e-12) == pytest.approx(loop.START_ERROR + walk)
+    third = align["second"] + loop.REF_PERIOD + walk
+    assert third - (aimed[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(start)
+    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * walk)
 
 
 def test_divided_edge_before_the_fast_edges_is_refused():
     edges = loop.reference_edges(loop.FIRST_DECISION)
-    first = edges[loop.FIRST_DECISION - 1] + 1e-9
+    first = edges[loop.FIRST_DECISION - 1] - loop.REF_PERIOD + 1e-9
     align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0}
     with pytest.raises(loop.BenchError, match="closer"):
         loop.aligned_edges(align, loop.FIRST_DECISION + 4)
