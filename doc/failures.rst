@@ -444,10 +444,10 @@ Loop bench, cost and stand-ins
 ------------------------------
 
 Ten-cycle transistor run skipped by its transistor count
-   The bench did not start its ten-cycle run above 1,100 transistors, and the loop has 1,231 (oscillator 455, interpolators and divider 301, combiner 299, port buffers 148, detector 24, reference buffer 4), so lock_tt, lock, dj_600, spur_200 and power gave no figure in CI. The run held the ring for 186 ns with 5 ns reference edges, because the DACs saw the reset codes between the chip reset's release and the preset load, and it then ran the ring for 90 ns before the first decision. Fix: the count skip is gone. The DAC inputs take the preset codes from the start until the rising edge after the fine load, so the DACs and bias start settled at the codes and every reference edge up to the one that closes the loop comes every 2 ns. The ring is released at 90 ns, and the loop closes on the first divided edge, 41 ns after the release, in place of the second. A 20 ns slice of the whole loop at tt (band 13, fine 6556, schematic, commit f06d880) took 30.8 s of CPU after the ring's release, on top of 72.4 s for the 90 ns held start, and a 110 ns slice took 269.4 s, about 1.9 s a simulated ns once the combiner runs. That projected about 15 minutes for the ten-cycle run. In the tt loop-bench run at commit 7472d74 (schematic) the ten-cycle run took 821 s and the whole bench 27.1 CPU-minutes (fit 554 s, alignment 252 s, settling run 1 s).
+   The bench did not start its ten-cycle run above 1,100 transistors, and the loop has 1,231 (oscillator 455, interpolators and divider 301, combiner 299, port buffers 148, detector 24, reference buffer 4), so lock_tt, lock, dj_600, spur_200 and power gave no figure in CI. The run held the ring for 186 ns with 5 ns reference edges, because the DACs saw the reset codes between the chip reset's release and the preset load, and it then ran the ring for 90 ns before the first decision. Fix: the count skip is gone. The DAC inputs take the preset codes from the start until the rising edge after the fine load, so the DACs and bias start settled at the codes and every reference edge up to the divider's release comes every 2 ns. The ring is released at 90 ns. A 20 ns slice of the whole loop at tt (band 13, fine 6556, schematic, commit f06d880) took 30.8 s of CPU after the ring's release, on top of 72.4 s for the 90 ns held start, and a 110 ns slice took 269.4 s, about 1.9 s a simulated ns once the combiner runs. That projected about 15 minutes for the ten-cycle run. With the loop closed on the first divided edge, 41 ns after the ring's release, the ten-cycle run took 821 s at tt and 991 s at slow, and the whole bench 27.1 and 29.3 CPU-minutes (loop bench at commits 7472d74 and 648777a, schematic, on a machine shared with other runs).
 
 Fit and alignment runs with stand-ins for the combiner and the interpolators
-   The fit's code runs after the first and the alignment run drew the combiner's mean current from an ideal sink, and the band-end runs loaded the phases with 15 fF capacitors. A sink does not load the interpolators, which take their currents from the ring's bias, so at slow the ten-cycle run started 14.9 LSB off the loop's own lock code. Fix: every fit run and the alignment run holds the interpolators, the divider and the combiner with its 100 fF output loads. In the tt loop-bench run at commit 7472d74 the fit gave lock code 6553 at band 13, and the ten-cycle run found its own code at 6556.3, a miss of -3.3 LSB. Slow and fast were not run.
+   The fit's code runs after the first and the alignment run drew the combiner's mean current from an ideal sink, and the band-end runs loaded the phases with 15 fF capacitors. A sink does not load the interpolators, which take their currents from the ring's bias, so at slow the ten-cycle run started 14.9 LSB off the loop's own lock code. Fix: every fit run and the alignment run holds the interpolators, the divider and the combiner with its 100 fF output loads. In the tt loop-bench run at commit 7472d74 the fit gave lock code 6553 at band 13, and the ten-cycle run found its own code at 6556.3, a miss of -3.3 LSB. At slow (commit 648777a) the fit gave 5212 at band 20 and the loop's own code was 5208.7, a miss of +3.3 LSB. Fast was not run.
 
 Band-end fit runs too long with their loads
    With the combiner and the interpolators on the ring, runs of 50 and 20 target cycles would have cost several CPU-minutes each. Fix: a counter on d0 stops each band-end run at the ring's sixth rising edge, and the frequency is taken over its last three periods. At tt (commit 7472d74) band 0 ran at 101.40 MHz, with its last three periods within 3 ps of each other, and stopped 51 ns after its release. Band 31 gave 330.14 MHz, but its periods still rose from 3019 to 3031 ps, so that figure is a few tenths of a per cent high. It only picks the first band and fills the model's band table. Both band ends took 187 s.
@@ -456,4 +456,7 @@ Transistor loop timing moved by xtrtol=7
    ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is given. On a 110 ns slice of the ten-cycle deck at tt (band 13, fine 6556, nominal edges, schematic, commit 3080602), xtrtol=7 took 145 s of CPU against 269 s, but moved the ring period from 5000.06 to 5002.94 ps, the d0 edges by up to 62 ps, the divided edges by up to 50 ps and the phase errors at the first two decisions by +27 and +50 ps. A tenth of their margins is 0.025 ps on the period (the tracking gear's Kp of 3 LSB at 3303.5 Hz an LSB), 4 ps on the edges (dj_600's 40 ps) and 1.2 ps on the phase errors (the 12 ps aimed at the first decision). Fix: every run of the loop bench keeps trtol at 1, the runs without XSPICE included.
 
 Every decision late in the tt ten-cycle run (open)
-   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
+   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. At slow (commit 648777a) the phase error went from -12.1 ps at the first decision to +17.7 ps and then down through zero to -8.7 ps, and all ten decisions were again late. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
+
+Interpolator delay unsettled in the window when the loop closed on the first divided edge
+   The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run at commit 1cce01d, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
