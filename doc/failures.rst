@@ -456,7 +456,7 @@ Transistor loop timing moved by xtrtol=7
    ngspice sets trtol to 1 in a deck with XSPICE devices unless xtrtol is given. On a 110 ns slice of the ten-cycle deck at tt (band 13, fine 6556, nominal edges, schematic, commit 3080602), xtrtol=7 took 145 s of CPU against 269 s, but moved the ring period from 5000.06 to 5002.94 ps, the d0 edges by up to 62 ps, the divided edges by up to 50 ps and the phase errors at the first two decisions by +27 and +50 ps. A tenth of their margins is 0.025 ps on the period (the tracking gear's Kp of 3 LSB at 3303.5 Hz an LSB), 4 ps on the edges (dj_600's 40 ps) and 1.2 ps on the phase errors (the 12 ps aimed at the first decision). Fix: every run of the loop bench keeps trtol at 1, the runs without XSPICE included.
 
 Every decision late in the tt ten-cycle run (open)
-   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. At slow (commit 648777a) the phase error went from -12.1 ps at the first decision to +17.7 ps and then down through zero to -8.7 ps, and all ten decisions were again late. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
+   In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. At slow (commit 648777a) the phase error went from -12.1 ps at the first decision to +17.7 ps and then down through zero to -8.7 ps, and all ten decisions were again late. At tt with the loop closed on the second divided edge (commit a26c372) the first decision saw -12.9 ps and the rest +16.8 to +25.3 ps, all late. There the alignment run had seen a walk of -0.8 ps a reference period, but the ring's period kept rising through the window, so the phase moved the other way. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
 
 Interpolator delay unsettled in the window when the loop closed on the first divided edge
-   The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run at commit 1cce01d, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
+   The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run at commit 1cce01d, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. In the tt loop-bench run at commit a26c372 (schematic) the delay then settled within 2 ps 140 ns after the combiner's release and moved by 5.13 ps across the window, against 14.58 ps at commit 7472d74. The ten-cycle run took 907 s and the whole bench 28.7 CPU-minutes (fit 589 s, alignment 221 s, settling run 2 s). The miss from the loop's own lock code was -4.5 LSB (6553 against 6557.5). The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
