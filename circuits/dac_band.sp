@@ -1,12 +1,12 @@
 .subckt dac_band band0 band1 band2 band3 band4 iref ictl vdd vss
 
 * REFERENCE
-* Every sink is built from the same 0.5/2 um finger, so one band step is 1/18 of band 0 (5.6 %).
+* Every sink is built from the same 1/2 um finger, so one band step is 1/22 of band 0 (4.5 %).
 xdiode iref iref vss vss sg13_lv_nmos w=42u l=2u ng=84  $ 84 fingers at four core currents, for flicker
 
 * BAND 0 CURRENT
 * I0 is 18/84 of iref (18/21 of the core current), which places band 0 below 140 MHz at the hot slow corner.
-xbase nbase iref vss vss sg13_lv_nmos w=18u l=2u ng=18  $ 18 fingers, one band step is one finger
+xbase nbase iref vss vss sg13_lv_nmos w=22u l=2u ng=22  $ 22 fingers, one band step is one finger
 xbaseon ictl vdd nbase vss sg13_lv_nmos w=4u l=0.13u  $ always on, matches the switched legs
 
 * BINARY STEPS

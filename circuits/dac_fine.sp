@@ -2,9 +2,11 @@
 + fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
 
 * BAND REPLICA
-* A half-size copy of dac_band sets the fine reference, so the fine span follows the band
-* current and no fine code reaches back into its own reference.
-xrbase nrbase iref vss vss sg13_lv_nmos w=9u l=2u ng=18  $ half the dac_band current
+* A copy of dac_band with half-size fingers sets the fine reference, so no fine code reaches
+* back into its own reference. Its base has 10 fingers against the band base's 22, so the
+* fine span grows faster than the band current. That holds the LSB as a share of the ring
+* frequency nearly flat over the bands, because the ring's gain falls as its current rises.
+xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 half-size fingers against the band base's 22
 xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
 xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xrsink1 nr1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
@@ -16,7 +18,7 @@ xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
 xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
 xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=1u l=0.13u
 xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=2u l=0.13u
-xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=16  $ eight elements, so one element is a sixteenth of the band current
+xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=16  $ eight elements, so one element is an eighth of the replica current
 
 * BIASES
 xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ one element current
@@ -357,5 +359,5 @@ xinvn13 fine13_b fine13 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * OUTPUT
 xoutdiode out out vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ weak inversion keeps the routers' low end near 0.25 V
 xdumpdiode dump dump vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ matches the output diode at mid code
-xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter of the diode, which also scales switch charge down
+xoutput ictl out vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ half the diode, which also scales switch charge down
 .ends
