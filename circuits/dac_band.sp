@@ -5,7 +5,7 @@
 xdiode iref iref vss vss sg13_lv_nmos w=42u l=2u ng=84  $ 84 fingers at four core currents, for flicker
 
 * BAND 0 CURRENT
-* I0 is 18/84 of iref (18/21 of the core current), which places band 0 below 140 MHz at the hot slow corner.
+* I0 is about 0.55 of iref, which holds 150 to 200 MHz between bands 6 and 25 at every corner.
 xbase nbase iref vss vss sg13_lv_nmos w=22u l=2u ng=22  $ 22 fingers, one band step is one finger
 xbaseon ictl vdd nbase vss sg13_lv_nmos w=4u l=0.13u  $ always on, matches the switched legs
 
