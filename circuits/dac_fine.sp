@@ -2,11 +2,11 @@
 + fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
 
 * BAND REPLICA
-* A copy of dac_band with half-size fingers sets the fine reference, so no fine code reaches
-* back into its own reference. Its base has 10 fingers against the band base's 22, so the
+* A copy of dac_band's sinks sets the fine reference, so no fine code reaches back into its
+* own reference. Its base has 10 fingers against the band base's 22, so the
 * fine span grows faster than the band current. That holds the LSB as a share of the ring
 * frequency nearly flat over the bands, because the ring's gain falls as its current rises.
-xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 half-size fingers against the band base's 22
+xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 fingers against the band base's 22
 xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
 xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xrsink1 nr1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
@@ -359,5 +359,5 @@ xinvn13 fine13_b fine13 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * OUTPUT
 xoutdiode out out vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ weak inversion keeps the routers' low end near 0.25 V
 xdumpdiode dump dump vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ matches the output diode at mid code
-xoutput ictl out vss vss sg13_lv_nmos w=20u l=0.5u ng=4  $ half the diode, which also scales switch charge down
+xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter of the diode, which also scales switch charge down
 .ends

@@ -1,8 +1,8 @@
 .subckt ring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd vss
 
 * BIAS MIRRORS
-* starving ratio 24/23, so each starving device carries 1.04 x ictl
-xdiode ictl ictl vdd vdd sg13_lv_pmos w=23u l=0.5u ng=3  $ L = 4x min for flicker, wide for a fast ictl
+* starving ratio 24/11.5, so each starving device carries 2.09 x ictl
+xdiode ictl ictl vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2  $ L = 4x min for flicker, wide for a fast ictl
 xnleg vbn ictl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2  $ half a starving PMOS
 xndiode vbn vbn vss vss sg13_lv_nmos w=4.5u l=0.5u  $ half a starving NMOS
 xcopy icopy ictl vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2  $ icopy near 48 uA at 200 MHz
