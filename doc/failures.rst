@@ -439,3 +439,10 @@ Loop slips to the end of a temperature ramp once lock is lost
    In the clean-clone CI run at commit 73962e3 the model bench failed one ramp at tt and two at slow. At slow from -40 °C to 125 °C the tracking gear fell behind and lost lock at 40 µs. The acquisition gear then moved fine the right way at its full slew of 6 LSB a reference cycle, but ended at 5506 against the 3187 that the table needs, slipping cycles. At tt from 125 °C to -40 °C the middle gear lagged at its slew of 0.75 LSB a cycle. Its phase error grew to 19 ns over 40 µs without ever moving by one ring cycle in 64 reference cycles, so the count did not fail, and the gear relocked too late. The 128-decision rule and the count check acted only in lock, so neither case had a way out.
 
    Fix: both checks run in every loop gear. A 64-cycle count more than one ring cycle off moves the integrator by the counted error, with the fine gain the search measured, and restarts the acquisition gear. A run of 128 decisions of one sign restarts the acquisition gear at the integrator's code. Neither switches the outputs off or reruns a search. On the model loop with the fitted rings and timing of that CI run (logic at commit cb7b198, model), all six ramps and six supply steps pass. In every ramp lock drops once, 2 to 5 µs into it, and returns 5.8 to 10.5 µs after its end. The 27 cold starts lock at the same times as in the CI run, with the worst at 19.68, 18.84 and 19.48 µs at tt, slow and fast. The ramp from 125 °C to -40 °C at slow ends at fine 15215, so 7 % of the code is left there.
+
+Ring, bias and fine DAC sized beyond the model's width range
+   The kit's PSP model follows width only up to about 10 µm a finger. A typical sg13_lv_pmos at L = 0.5 µm, Vsg = 0.665 V and Vsd = 0.6 V gave 36.8, 72.0, 110.3 and 94.2 µA at 5, 10, 16 and 24 µm in one finger, and 173.8 µA at 24 µm in three. At L = 4 µm the 24 µm device gave 21.3 µA in one finger and 25.3 µA in three, and an sg13_lv_nmos at Vgs = 0.5 V gave 205.8 µA at 10 µm against 89.7 µA at 5 µm (DC deck of our own, typical models). 26 devices of the ring, 7 of the bias and 39 of the fine DAC had wider fingers, so the ring's PMOS starving devices carried about 1.3 times ictl where 2.4 was drawn, and every ring, DAC and drift figure before commit 7d375a8 was taken outside the model's range. With the same widths split into fingers the ring at tt ran at 170 MHz with 40 µA into its diode and drew 70.5 µA at band 16 and fine 0, so the bands sat far above 150 to 200 MHz.
+
+   Fix: every device has fingers of 0.15 to 10 µm, and a unit test fails on any other finger. The ring's diode is 11.5 µm, so each starving device carries 2.09 times ictl. The band sinks use the diode's own 0.5 µm finger on a base of 22 fingers, and the fine DAC's replica keeps 10 fingers of base, so the fine span grows faster than the band current while the ring's gain falls. At commit d767c66 (own band-end decks with the ring bench's loads and settling test, schematic) the ring covers 75.6 to 320.6 MHz at tt, 65.1 to 255.4 MHz at slow and 94.0 to 420.7 MHz at fast. 175 MHz lies nearest the middle of bands 14, 20 and 8. The fine LSB stays between 22.4 and 26.9 ppm over every band and corner, and adjacent bands overlap by at least 82.7 %.
+
+   A first cut doubled the fine DAC's output mirror in place of narrowing the band sinks. One of six dac-bench samples then failed the settling test at boundary 128 (0.454 LSB in the last 8 ns of a hold against a 1.789 LSB step), and a smaller reference diode made it worse (1.029 LSB at boundary 8192), because the fine DAC's references ring for tens of ns after a coarse step. With the output mirror at a quarter again, all six samples pass, and the smallest step is 0.932 LSB.
