@@ -483,7 +483,7 @@ Ring bench cost set by rejected steps and buffered edges
 
    Fix: the band ends run at trtol=20 with 60 steps a period and at most 100 ps a step, and they record the stage nodes (a1, b2, a3, b4, b1, a2, b3 and a4, in the order of d0 to d315) for the settling fit. Each run's window follows the period expected from the settled periods of the bands below, read from the last two rising edges of d0. The window used to follow an early period of the band below, which left the top-code records about 30 % longer than needed. The step runs are unchanged, so they serve as a measure of the machine's load. The bench at commit 93c2b2d took 975.6 CPU-s at tt (signoff sim, schematic), on a busier machine where the step runs took 48 to 65 s against 39 to 46 s at d2a7816. An earlier run of the same deck, before its comments were reworded, took 702.0 CPU-s with step runs of 39 to 40 s. Against the step runs of the same run the band ends fell from 4.8 to 3.4 times their CPU, by about 29 %, and the whole bench by about 24 %. Both runs printed the figures below, and every figure moved by less than a tenth of its margin. Neither the old nor the new deck printed step_settle_ns or glitch_ps, because both step runs still end off their final period. With the same deck at slow (commit ab58eed) the bench took 708.7 CPU-s, and the largest settling slope of the 64 band ends was 0.129 % (band 14, fine 0). At fast (commit b402a0f) it took 1005.1 CPU-s on a busier machine, where the unchanged step runs took 54 to 78 s against 39 to 40 s in the 702.0 s run at tt, and the largest slope was 0.159 % (band 1, fine 16383).
 
-   ==================  ============  ============  ============
+   ==================  ============  ============  =====
    Figure              tt, d2a7816   tt, 93c2b2d   limit
    ==================  ============  ============  ============
    f_low_mhz           82.365        82.375        at most 140
@@ -498,3 +498,10 @@ Ring bench cost set by rejected steps and buffered edges
    ==================  ============  ============  ============
 
    Not fixed: the bench took 11.7 and 16.3 CPU-minutes at tt in the two runs above, so the plan of 15 minutes a corner is met only on a lightly loaded machine. The step runs take about a quarter of it, because their 25 ps steps hold the ps-level phase differences that glitch_ps needs, and the 14 ns or 2.2 periods of release recovery at every band end set most of the rest.
+=======
+Ring, bias and fine DAC sized beyond the model's width range
+   The kit's PSP model follows width only up to about 10 µm a finger. A typical sg13_lv_pmos at L = 0.5 µm, Vsg = 0.665 V and Vsd = 0.6 V gave 36.8, 72.0, 110.3 and 94.2 µA at 5, 10, 16 and 24 µm in one finger, and 173.8 µA at 24 µm in three. At L = 4 µm the 24 µm device gave 21.3 µA in one finger and 25.3 µA in three, and an sg13_lv_nmos at Vgs = 0.5 V gave 205.8 µA at 10 µm against 89.7 µA at 5 µm (DC deck of our own, typical models). 26 devices of the ring, 7 of the bias and 39 of the fine DAC had wider fingers, so the ring's PMOS starving devices carried about 1.3 times ictl where 2.4 was drawn, and every ring, DAC and drift figure before commit 7d375a8 was taken outside the model's range. With the same widths split into fingers the ring at tt ran at 170 MHz with 40 µA into its diode and drew 70.5 µA at band 16 and fine 0, so the bands sat far above 150 to 200 MHz.
+
+   Fix: every device has fingers of 0.15 to 10 µm, and a unit test fails on any other finger. The ring's diode is 11.5 µm, so each starving device carries 2.09 times ictl. The band sinks use the diode's own 0.5 µm finger on a base of 22 fingers, and the fine DAC's replica keeps 10 fingers of base, so the fine span grows faster than the band current while the ring's gain falls. At commit d767c66 (own band-end decks with the ring bench's loads and settling test, schematic) the ring covers 75.6 to 320.6 MHz at tt, 65.1 to 255.4 MHz at slow and 94.0 to 420.7 MHz at fast. 175 MHz lies nearest the middle of bands 14, 20 and 8. The fine LSB stays between 22.4 and 26.9 ppm over every band and corner, and adjacent bands overlap by at least 82.7 %.
+
+   A first cut doubled the fine DAC's output mirror in place of narrowing the band sinks. One of six dac-bench samples then failed the settling test at boundary 128 (0.454 LSB in the last 8 ns of a hold against a 1.789 LSB step), and a smaller reference diode made it worse (1.029 LSB at boundary 8192), because the fine DAC's references ring for tens of ns after a coarse step. With the output mirror at a quarter again, all six samples pass, and the smallest step is 0.932 LSB.
