@@ -184,18 +184,18 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - Covered by
    * - C1
      - 72 devices in the ring, the fine DAC and the bias were wider than 10 µm in one finger, where the kit's PSP model stops following width (a PMOS at L = 0.5 µm gave 110 µA at 16 µm and 94 µA at 24 µm in one finger, 174 µA at 24 µm in three). Split into fingers of at most 10 µm, the oscillator at band 13 and fine 8192 ran at 350 MHz instead of 205 MHz.
-     - STATUS_C1
-     - Every MOSFET has W/ng of 0.15 to 10 µm, and the band currents were re-centred on the corrected ring.
-     - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read. ring_low, ring_high, band_overlap and lsb on the ring bench at every corner.
+     - open
+     - A re-centred core with every MOSFET at W/ng of 0.15 to 10 µm meets the ring rows at tt, but is not used yet, because the bias compensation sized on the old devices no longer holds and temp_ramp and supply_step fail on it (see the failure notes). The ring, bias and fine DAC in use still have wide fingers.
+     - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read, with the ring, bias and fine DAC as listed misses (pending). ring_low, ring_high, band_overlap and lsb on the ring bench at every corner.
    * - C2
      - lock_tt, lock, spur_200 and power were met at the first landing and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
-     - STATUS_C2
-     - The loop bench never skips its transistor run for its transistor count or cost.
+     - open
+     - The loop bench never skips its transistor run for its transistor count or cost. The run does not lock yet, because every decision in it comes out late (see the failure notes), so the rows stay on the pending list.
      - lock_tt, lock, spur_200 and power on the loop bench at every corner.
    * - C3
      - The ten-cycle run cost 3,916 CPU-s at tt and over 4,800 at fast, 186 ns of it holding the ring for the bias state, with trtol forced to 1 by the XSPICE devices.
-     - STATUS_C3
-     - The DACs take the preset codes until the fine load and the bias state runs on 2 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop by count.
+     - partly fixed
+     - The DACs take the preset codes until the fine load and the bias state runs on 2 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop by count. The whole bench took 28.7 CPU-minutes at tt before the static combiner, the ten-cycle run 907 s of it.
      - The CPU of each run printed by the loop bench, and the README's CPU table.
    * - C4
      - The fit's code runs and the alignment run put an ideal current sink in place of the combiner and 15 fF capacitors on the phases, and at slow the ten-cycle run started 14.9 LSB off the loop's own lock code.
@@ -224,8 +224,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - reach_margin (pending).
    * - C9
      - The worst cold start was 19.68 µs, because the acquisition and middle gears took 3 to 3.7 times their 32-cycle windows, and the model bench used the wrapper's default fine gain and a quiet ring.
-     - STATUS_C9
-     - A gear shifts on a window between two changes of the decisions to early, 24 to 31 cycles apart, with the integrator loaded with the mean of fine over it. FINE_GAIN is a table generated from the ring's tt tuning file. The model bench also runs every cold start with the ring's own seeded noise.
+     - partly fixed
+     - A gear shifts on a window between two changes of the decisions to early, 24 to 31 cycles apart, with the integrator loaded with the mean of fine over it. FINE_GAIN is a table generated from the ring's tt tuning file. The model bench also runs every cold start with the ring's own seeded noise, and none of them locks yet. The 15 µs aim is not reached.
      - lock_time at every corner, lock_noise (pending), and the RTL testbench's gain cases, which check lock within 20 µs.
    * - C10
      - A lock window that ended on the cycle of a failing count declared lock, and the raw early bit fed 36 filter flops.
@@ -239,8 +239,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - rj_200 (pending).
    * - C12
      - Records cited commits outside the repository, the pending list lacked rows, and ``.ci/run`` did not install its tools.
-     - STATUS_C12
-     - Every figure names a commit in the repository, the pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT.
+     - open2
+     - The pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT. CI still takes more than its 60 minutes, led by the loop bench.
      - The pending list and this table.
    * - P1
      - A proportional path that only adds current moves its mean by half of Kp's change at every gear shift.
@@ -249,7 +249,7 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - The RTL testbench fails on a run of more than 8 decisions of one sign in the first 32 after any shift.
    * - P2
      - The fine span at the smallest LSB must cover a band step, two band-window counts, the supply steps, two acquisition Kp and the drift.
-     - STATUS_P2
+     - open
      - Bands re-centred with C1.
      - lsb and reach_margin on the ring bench.
    * - P3

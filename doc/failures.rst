@@ -519,3 +519,18 @@ Every decision late in the tt ten-cycle run (open)
 
 Interpolator delay unsettled in the window when the loop closed on the first divided edge
    The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run at commit 1cce01d, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. In the tt loop-bench run at commit a26c372 (schematic) the delay then settled within 2 ps 140 ns after the combiner's release and moved by 5.13 ps across the window, against 14.58 ps at commit 7472d74. The ten-cycle run took 907 s and the whole bench 28.7 CPU-minutes (fit 589 s, alignment 221 s, settling run 2 s). The miss from the loop's own lock code was -4.5 LSB (6553 against 6557.5). The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
+
+Ring, bias and fine DAC sized beyond the model's width range (open)
+   The kit's PSP model follows width only up to about 10 µm a finger. A typical sg13_lv_pmos at L = 0.5 µm, Vsg = 0.665 V and Vsd = 0.6 V gave 36.8, 72.0, 110.3 and 94.2 µA at 5, 10, 16 and 24 µm in one finger, and 173.8 µA at 24 µm in three. At L = 4 µm the 24 µm device gave 21.3 µA in one finger and 25.3 µA in three, and an sg13_lv_nmos at Vgs = 0.5 V gave 205.8 µA at 10 µm against 89.7 µA at 5 µm (DC deck of our own, typical models). 26 devices of the ring, 7 of the bias and 39 of the fine DAC had wider fingers, so the ring's PMOS starving devices carried about 1.3 times ictl where 2.4 was drawn, and every ring, DAC and drift figure before commit 7d375a8 was taken outside the model's range. With the same widths split into fingers the ring at tt ran at 170 MHz with 40 µA into its diode and drew 70.5 µA at band 16 and fine 0, so the bands sat far above 150 to 200 MHz.
+
+   Fix, not yet in use: every device has fingers of 0.15 to 10 µm, and a unit test fails on any other finger. The ring's diode is 11.5 µm, so each starving device carries 2.09 times ictl. The band sinks use the diode's own 0.5 µm finger on a base of 22 fingers, and the fine DAC's replica keeps 10 fingers of base, so the fine span grows faster than the band current while the ring's gain falls. At commit d767c66 (own band-end decks with the ring bench's loads and settling test, schematic) the ring covers 75.6 to 320.6 MHz at tt, 65.1 to 255.4 MHz at slow and 94.0 to 420.7 MHz at fast. 175 MHz lies nearest the middle of bands 14, 20 and 8. The fine LSB stays between 22.4 and 26.9 ppm over every band and corner, and adjacent bands overlap by at least 82.7 %.
+
+   A first cut doubled the fine DAC's output mirror in place of narrowing the band sinks. One of six dac-bench samples then failed the settling test at boundary 128 (0.454 LSB in the last 8 ns of a hold against a 1.789 LSB step), and a smaller reference diode made it worse (1.029 LSB at boundary 8192), because the fine DAC's references ring for tens of ns after a coarse step. With the output mirror at a quarter again, all six samples pass, and the smallest step is 0.932 LSB.
+
+   The re-centred core is kept in the history (commit d767c66, and c14c889 with the fine-gain table generated from its tt tuning file) but is not used yet, because two rows that the loop meets today fail on it. On the ring bench at tt (commit 71ece4e, schematic) it gave 75.6 to 320.3 MHz, an overlap of 82.7 % and an LSB of 25.5 ppm, with every band end settled, in 664 CPU-s. On the model bench at commit c14c889 (model fitted to the schematic):
+
+   - At tt the ramp from -40 °C to 125 °C railed fine, because the table needs fine 16754 at 125 °C in the band picked at -40 °C, and the supply step from 1.14 to 1.26 V ended in the middle gear. lock_time was 17.56 µs.
+   - At slow every ramp and step passed, and lock_time was 17.12 µs.
+   - At fast two of the nine quiet cold starts did not lock within 30 µs (N = 6 and 7, band 4 and 7) and both ramps failed.
+
+   The ring at fixed codes now drifts by about 20 % from -40 °C to 125 °C at tt (drift bench at tt on the devices of d767c66 gave 11.19 % at band 16 from 27 °C), and it runs faster at 1.14 V than at 1.26 V, so the bias's temperature compensation, which was sized on the out-of-range devices, no longer holds. Not fixed: the bias must be compensated again on the re-centred ring before the core can be used. ``tests/test_device_range.py`` keeps the three circuits as expected failures until then.

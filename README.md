@@ -97,22 +97,24 @@ The clean-clone run took 121.4 minutes of wall time and 531.5 core-minutes on 8 
 
 The project needs the `signoff` command, which is installed on the machine and judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
-It also needs the tools of the machine on PATH: ngspice 45 with vlnggen and XSPICE, Verilator, Icarus Verilog, OpenVAF, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages come from `requirements.txt`.
+It also needs the tools of the machine on PATH: ngspice 45 with vlnggen and XSPICE, Verilator, Icarus Verilog, Yosys with read_slang, OpenVAF, and the IHP SG13G2 PDK under `$PDK_ROOT`, without which every script stops. Python packages come from `requirements.txt`, which `.ci/run` installs into a virtual environment of the project's own (`build/venv`), because a Debian Python refuses pip installs into the system.
 
 The main command is `make cold-start`. It builds the logic and the ring model and runs a cold start of the loop model at typical, N = 8, from the ring table of a recorded model-bench run (`tests/cases/model_tt.json`), and draws `plots/cold_start.png` (state, band, fine, phase error and locked against time) in about 10 CPU-seconds.
 
 `make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole with one job more than the machine has cores, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
-Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the loop bench, which at the present transistor count stops before its transistor runs and so draws no plot), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
+Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the loop bench, which draws `plots/lock_transient.png` from its settling run), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
 ## Lock
 
 The loop bench declares the loop `locked` when, over the last 32 reference cycles of its settling run, the ring makes exactly N cycles per reference cycle, the detector gives between 8 and 24 early decisions, and the phase error between the rising edges of the reference and the divided clock stays within 100 ps. The whole transistor loop needs more than 30 minutes a corner for such a run, so the loop bench splits it as the specification allows:
 
-1. Fit. The transistor ring, with its bias, DACs and the loads it sees in the loop (interpolators and divider), is run at the corner with its codes tied. Two band-end runs pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. The first runs the combiner, and its mean current loads the other two, so that all three see the supply drop that the whole loop causes through the 0.5 Ω source.
+1. Fit. The transistor ring, with its bias, DACs and every load it has in the loop (the interpolator blocks, the divider and the combiner with its 100 fF outputs), is run at the corner with its codes tied. Two band-end runs, each stopped at the ring's sixth rising edge, pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. Every run sees the supply drop of the whole loop through the 0.5 Ω source.
 2. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
-3. Alignment run. The transistor run's own start without the combiner, whose mean current a sink draws as in the fit, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The transistor run's first aligned reference edge follows the first divided edge by one period plus 12 ps at the detector, behind that delay, and the edges after it are aimed so that the walk carries the phase error through zero near the middle of the ten cycles. The bench counts the transistors of the whole loop's deck first and goes no further when there are more than 1,100. The present loop has 1,231, and its ten-cycle run took 50 to 65 CPU-minutes a corner in one-off runs, which with the fit and alignment runs would take CI past its time, so in CI the bench stops here and prints no transistor figure.
-4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The bias and DACs run from the start with the ring held, and the reference runs at 200 MHz until the divider's release. The logic loads the preset codes on the edge after the enable and holds the ring for its 32-cycle bias state (160 ns), so the DACs have settled when it releases the ring. It then releases the divider and the combiner, toggles req and enters the tracking gear. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step and the operating point would otherwise have the ring running into a combiner out of reset. While the chip reset is high the DAC inputs take the preset codes, so the run starts from DACs settled at those codes as the chip's 1.28 µs bias state leaves them. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
+3. Alignment run. The transistor run's own start, combiner and all, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The transistor run's reference edges are aimed from them, so that the walk carries the phase error through zero near the middle of the ten cycles.
+4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The DAC inputs take the preset codes from the start until the rising edge after the fine load, by which the logic drives the same codes, so the run starts from DACs and bias settled at those codes as the chip's 1.28 µs bias state leaves them. Every reference edge up to the divider's release comes 2 ns apart, so the logic's 32-cycle bias state holds the ring for 64 ns. The logic then releases the ring, releases the divider two edges later and closes the loop on the second divided edge, so the interpolators' delay settles for a reference period more. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
+
+The bench runs every step at every corner, whatever the loop's transistor count. trtol stays at 1 in every run, because a slice of the ten-cycle deck with `xtrtol=7` moved the phase errors at the decisions by up to 50 ps.
 
 `locked` is 1 only when the settling run passes the lock test, keeps the tracking gear and holds `locked` once it has risen, and the transistor run passes both of its checks.
 
