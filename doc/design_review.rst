@@ -188,7 +188,7 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - A re-centred core with every MOSFET at W/ng of 0.15 to 10 µm meets the ring rows at tt, but is not used yet, because the bias compensation sized on the old devices no longer holds and temp_ramp and supply_step fail on it (see the failure notes). The ring, bias and fine DAC in use still have wide fingers.
      - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read, with the ring, bias and fine DAC as listed misses (pending). ring_low, ring_high, band_overlap and lsb on the ring bench at every corner.
    * - C2
-     - lock_tt, lock, spur_200 and power were met at the first landing and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
+     - lock_tt, lock, spur_200 and power were met by the first closed loop and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
      - open
      - The loop bench never skips its transistor run for its transistor count or cost. The run does not lock yet, because every decision in it comes out late (see the failure notes), so the rows stay on the pending list.
      - lock_tt, lock, spur_200 and power on the loop bench at every corner.

@@ -534,3 +534,6 @@ Ring, bias and fine DAC sized beyond the model's width range (open)
    - At fast two of the nine quiet cold starts did not lock within 30 µs (N = 6 and 7, band 4 and 7) and both ramps failed.
 
    The ring at fixed codes now drifts by about 20 % from -40 °C to 125 °C at tt (drift bench at tt on the devices of d767c66 gave 11.19 % at band 16 from 27 °C), and it runs faster at 1.14 V than at 1.26 V, so the bias's temperature compensation, which was sized on the out-of-range devices, no longer holds. Not fixed: the bias must be compensated again on the re-centred ring before the core can be used. ``tests/test_device_range.py`` keeps the three circuits as expected failures until then.
+
+clk_out3 pattern in the transistor loop (open)
+   In the clean-clone CI run at commit 6a999f9 the ten-cycle transistor run gave a clk_out3 TIE of 112.66 ps at tt and 178.14 ps at fast, almost all of it in the edge pattern, against 22.83 ps at slow. At tt the residual of each edge about a straight line repeats every three edges (+45, -58 and +12 ps on average, within 2 ps from one cycle to the next), so the x3 sequence's phases P0, P2 and P4 (and P6, P8 and P10) reach the combiner unevenly spaced, by up to about a quarter of the 30° step. The combiner bench on interpolator blocks driven from sources gives 1.8 to 3.3 ps, so the spacing error comes from the interpolators as the ring and its bias drive them in the loop. Not fixed: the phases bench, which reads the spacing of the twelve phases from the ring, is not built yet.

@@ -30,50 +30,46 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 82ec32e). The commits after it change the documents and the pending list's reasons, re-aim the planted fine-reference fault, and stop the loop bench's output figures when an output is off its ratio, which the CI run did not reach. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 6a999f9). That run ended in SIGNOFF FAIL only because lock_tt, spur_200 and power were met while the pending list still named them. The commit after it removes those rows and updates the pending list's figures, so the same code ends in SIGNOFF OPEN. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest ring frequency | at most 140 MHz | 82.4 MHz | 75.8 MHz | 100.9 MHz | ring bench, schematic |
-| ring_high, highest ring frequency | at least 215 MHz | 362.3 MHz | 283.5 MHz | 482.7 MHz | ring bench, schematic |
-| band_overlap | at least 20 % | 80.5 % | 79.4 % | 82.2 % | ring bench, schematic |
-| reach_margin (own row), drift allowance 27.4 % a side | at least 0 | -20.66 % | -21.87 % | -19.38 % | ring bench, schematic |
+| ring_low, lowest ring frequency | at most 140 MHz | 82.4 MHz | 75.8 MHz | 100.8 MHz | ring bench, schematic |
+| ring_high, highest ring frequency | at least 215 MHz | 362.0 MHz | 283.2 MHz | 482.2 MHz | ring bench, schematic |
+| band_overlap | at least 20 % | 80.6 % | 79.3 % | 82.2 % | ring bench, schematic |
 | lsb (own row) | at most 34 ppm | 27.1 ppm | 23.2 ppm | 29.3 ppm | ring bench, schematic |
+| reach_margin (own row), drift allowance 27.4 % a side | at least 0 | -20.76 % | -21.96 % | -19.48 % | ring bench, schematic |
 | step_settle, glitch (own rows) | 10 ns, 1.4 ps | no figure | no figure | no figure | ring bench, schematic |
-| dac_monotonic (own row), six samples | above 0.01 LSB | met (smallest step 1.71 LSB) | | | dac bench, schematic, tt samples |
-| lock_tt and lock | 1 | no figure | no figure | no figure | loop bench |
-| dj_600, spur_200, power | 40 ps, -35 dBc, 36 mW | no figure | no figure | no figure | loop bench |
+| dac_monotonic (own row), six samples | at least 0.01 LSB | 0.804 LSB | | | dac bench, schematic, tt samples |
+| lock_tt | 1 | 1 | | | loop bench, model settling run and ten-cycle transistor run |
+| lock | 1 | 1 | 0 | 1 | loop bench, as above |
+| dj_600 | at most 40 ps | 112.66 ps | 22.83 ps | 178.14 ps | loop bench, ten-cycle transistor run, schematic |
+| spur_200 | at most -35 dBc | -82.99 dBc | -85.97 dBc | -86.34 dBc | loop bench, ten-cycle transistor run, schematic |
+| power | at most 36 mW | 3.805 mW | | | loop bench, ten-cycle transistor run, schematic |
 | settle_agreement | at most 20 % | not built | not built | not built | |
-| lock_time, cold start at N of 6, 7, 8 | at most 20 µs | 19.68 µs | 18.84 µs | 19.48 µs | model bench, model fitted to the schematic |
+| combiner_runts, combiner_wrong_ratio (own rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | combiner bench, schematic |
+| combiner_tie (own row), clk_out3 at x3 | at most 5 ps | 2.46 ps | 3.33 ps | 1.77 ps | combiner bench, schematic |
+| lock_time, cold start at N of 6, 7, 8, quiet ring | at most 20 µs | 17.00 µs | 17.96 µs | 17.56 µs | model bench, model fitted to the schematic |
+| lock_noise (own row), the same starts with the ring's noise that do not lock | 0 | 9 | 9 | 9 | model bench, model fitted to the schematic |
 | track_bandwidth | at most 2.5 MHz | no figure | no figure | no figure | model bench |
-| rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 38.51 ps | 35.68 ps | 34.57 ps | model bench, estimate from the schematic's noise |
+| rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 38.31 ps | 36.18 ps | 34.22 ps | model bench, estimate from the schematic's noise |
 | temp_ramp (own row), failed ramps | 0 | 0 | 0 | 0 | model bench |
 | supply_step (own row), failed steps | 0 | 0 | 0 | 0 | model bench |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-In CI the loop bench fits the ring and runs the model's settling run at every corner, which locked at all three. It then stops without a transistor figure, because the whole loop has 1,231 transistors and the bench starts the ten-cycle run only at 1,100 or fewer. With the remade combiner that run was made once at each corner, on the loop bench at commit 1cce01d with the budget raised for the purpose (schematic), on a machine shared with other runs:
+The ten-cycle transistor run now runs at every corner. It held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 6.5, 4.4 and 5.4 LSB below the loop's own lock code at tt, slow and fast. At tt and fast its decisions changed sign with the phase error and fine followed them, so the loop is locked there. At slow all ten decisions were late, so lock fails at that corner. Every output ran at its ratio at every corner (clk_out3 at 600.0 MHz). dj_600 is led by a pattern that repeats every three edges of clk_out3 (+45, -58 and +12 ps about the mean at tt), which points at the spacing of the interpolated phases that the ring drives in the loop, because the combiner bench gives 1.8 to 3.3 ps on phases from source-driven interpolator blocks. power is 3.805 mW at tt, of which the combiner and its loads draw 1.000 mW.
 
-| Ten-cycle transistor run | tt | slow | fast |
-|---|---|---|---|
-| Ring and divided periods of 8 ring cycles | all ten | all ten | not finished |
-| Decisions and fine | early, then nine late, fine 6556 to 6553 to 6559, sign test passed | all ten early, phase from -22.7 to -102.3 ps, sign test failed | |
-| Start from the loop's own lock code | 0.5 LSB | 14.9 LSB | |
-| Output frequencies | 200.01, 300.00, 400.02 and 400.02 MHz (clk_out3 off its ratio) | 200.02, 300.03, 400.04 and 600.05 MHz | |
-| TIE of clk_out3 (trend, steps, pattern) | 7.65 ps on the 400 MHz clock, so no dj_600 | 31.92 ps (7.13, 0.00, 26.68) | |
-| Power (combiner and its loads) | 3.536 mW (0.732) | 2.753 mW (0.722) | |
-| CPU: fit, alignment, ten-cycle run | 772, 474 and 3916 s | 678, 390 and 2982 s | 945 and 560 s, and the ten-cycle run stopped by signoff's 115-minute time-out after about 80 CPU-minutes |
+lock_time is judged on cold starts of a quiet ring, as before. With the ring's own seeded noise, sized from its .noise, none of the nine starts locks within 30 µs at any corner, which the own row lock_noise records. rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound.
 
-So the transistor loop passed the count and sign tests at tt, started 0.5 LSB from its own lock code, while at slow it started 14.9 LSB off and walked away in ten cycles (see the failure notes). The 600 MHz output ran at 400 MHz in the tt loop, although the remade combiner gives 600 MHz on its own bench at tt with ideal phases, so the loop bench now prints no output figure when an output is off its ratio (commit after the run). None of these figures gates CI.
-
-rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound, printed only when it is over the limit. The noise budget on its own at a 1 MHz bandwidth gave 85.8 ps at tt and 83.7 ps at slow on the present bias (`model/noise_budget.py` at commit 2c771b9, schematic, model estimate), against 111.2 ps at tt before the bias's gate areas were raised. The drift bench, which no row uses and CI does not run, gave on the present bias a drift at fixed codes of 2.44 % at band 16, 2.55 % at band 31 and 6.06 % at band 0 at tt from 27 °C (commit 2c771b9). From one end of the temperature and supply range to the other it gave 24.4 % at band 0 at slow, 27.4 % in the worst of ten mismatch samples there, and 15.5 % at band 31 at fast (commit a317d12, schematic). The ring bench's reach_margin now allows 27.4 % a side, because a loop locked at one extreme must reach the other with fine alone.
+The devices of the ring, the bias and the fine DAC are still wider than 10 µm a finger in places, where the kit's PSP model stops following width, so their figures above are taken outside the model's range. A re-centred core with every device in range is kept in the history (commit d767c66) but is not used yet, because on it a temperature ramp and a supply step fail at tt and two cold starts fail at fast (see the failure notes).
 
 ### Plots
 
 - `plots/cold_start.png`: a cold start on the model at tt and N = 8 from the ring table of a model-bench run, drawn by `make cold-start`.
 - `plots/phase_noise.png`: phase noise of the ring by source at tt on the present bias, a model estimate from the schematic, drawn by `make phase-noise` at commit 2c771b9.
-- `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the same clean-clone run (schematic), drawn by `make plots` after `make check`. A cross marks a band end that failed its settling test.
-- `plots/lock_transient.png`: the loop bench's settling run on the model at tt (200 ps start, tracking gear, ring fitted at band 13), from the one-off loop-bench run at commit 1cce01d, drawn by `plots/lock_transient.py` from that run's folder. The locked trace is the bench's 32-cycle lock test.
+- `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the clean-clone run at commit 6a999f9 (schematic), drawn by `plots/ring_tuning.py`.
+- `plots/lock_transient.png`: the loop bench's settling run on the model at tt (200 ps start, tracking gear, ring fitted at band 13) from the same run, drawn by `plots/lock_transient.py` from its folder. The locked trace is the bench's 32-cycle lock test.
 
 ### CPU time
 
@@ -81,17 +77,15 @@ All figures are CPU time of one thread from the same run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring, one ngspice run | 71.4 min | 64.1 min | 77.0 min |
-| loop, fit runs | 22.8 min | 18.9 min | 28.1 min |
-| loop, settling run (model) | 5.4 s | 4.8 s | 7.1 s |
-| loop, alignment and ten-cycle runs | not started (transistor count) | not started | not started |
-| model, fit, cold starts, noise, transfer, ramps and steps | 39.0 min | 37.0 min | 38.6 min |
-| logic | about 6 min | | |
-| reset | under 1 s | | |
+| ring, one ngspice run | 12.7 min | 11.9 min | 14.0 min |
+| loop, fit runs | 10.5 min | 8.4 min | 13.5 min |
+| loop, alignment run | 5.5 min | 4.8 min | 6.3 min |
+| loop, settling run (model) | 1.9 s | 1.8 s | 2.1 s |
+| loop, ten-cycle transistor run | 20.8 min | 16.6 min | 26.8 min |
+| model, fit, noise budget, cold starts, transfer, ramps and steps (sum of its printed parts) | 9.0 min | 7.9 min | 10.6 min |
+| combiner | 2.7 min | 2.3 min | 2.7 min |
 
-These are CPU times of one thread from the clean-clone run, on a machine that for its first hour also ran the one-off fast loop run and a patched model bench, so they are 20 to 40 % above those of a machine running CI alone (the ring bench took 45.5 and 51.6 minutes at tt and fast at commit 45f5706 on a lighter load). The ring bench is over the 60 CPU-minute limit a run at every corner here (listed). The planted faults rerun their benches: the model bench at every corner for the fine-reference fault, the logic bench once and the reset bench once.
-
-The clean-clone run took 121.4 minutes of wall time and 531.5 core-minutes on 8 cores and ended in SIGNOFF OPEN (exit 0), with all three planted faults caught. Its spec stage took 89.7 minutes, led by the ring bench at tt and fast, and its fault stage 30.6 minutes. That is over CI's 120 minutes, because for its first hour the machine also ran the one-off fast loop run and a patched model bench. The landing CI of the previous stop took 97.7 minutes.
+The clean-clone run took 59.0 minutes of wall time and 228.5 core-minutes on 8 cores, with the spec stage at 48.3 minutes, led by the loop bench at fast (46.6 CPU-minutes), and the fault stage at 10.2 minutes, with all three planted faults caught. The loop bench at fast is over its 45-minute plan (listed).
 
 ## Running it
 
@@ -137,8 +131,9 @@ Each part is taken against its own straight line, so the three parts add up to t
 - The loop was first closed on behavioural blocks only (`model/behavioural_loop.py`, 200 reference cycles at N = 8 with ring figures typed in, not fitted). A 206.6 ps start settled in 53 tracking cycles and the last 32 cycles stayed within ±1.4 ps, with 4.8 s of CPU. N = 6 and 7 also locked.
 - The blocks were then swapped in groups rather than one at a time, because each transistor loop run costs most of an hour: the ring with its DACs, bias, interpolators and divider in the fit runs, then every block at once in the transistor run. The intermediate single-block swaps were not run.
 - A 50 ns run of the whole transistor loop (ring running, about 1,100 transistors with the first-cut interpolators; 1,058 now) took 237 s of CPU at tt, after 282 s for the 170 ns of start-up before the ring runs (20 ps step limit at the time). A whole settling run of 4.4 µs would take about 5.8 hours a corner, which is why the loop bench splits.
-- The second stage was built as separate parts that were then merged: the complete logic with its Icarus testbench, reset bench and logic bench; the temperature-compensated bias and its drift bench; the 14-bit fine DAC with the shared oscillator and phase-load subcircuits, the ring bench's new rows and the dac bench; the loop model, its fit from transistor runs and the model bench; the noise budget; and the loop bench on the new logic. Each part was run on its own at tt while it was built. The whole loop bench ran once at tt on the first 14-bit DAC before the second one landed, and did not lock (see the pending list). Slow and fast were first run in the clean-clone CI run that gives the results above.
-- After the second landing four parts were again built side by side and merged: the ring bench's settling judgement on a fit of all eight phases, the sequencer's bias state with the codes loaded and the ring held, the model bench's operating point at slow and -40 °C by temperature continuation, and the bias with its start-up on a copy of the core current and larger gate areas for flicker. Each was run on its own at one or more corners, and the clean-clone run above is the first run of all of them together.
+- The second stage was built part by part: the complete logic with its Icarus testbench, reset bench and logic bench; the temperature-compensated bias and its drift bench; the 14-bit fine DAC with the shared oscillator and phase-load subcircuits, the ring bench's new rows and the dac bench; the loop model, its fit from transistor runs and the model bench; the noise budget; and the loop bench on the new logic. Each part was run on its own at tt while it was built. The whole loop bench ran once at tt on the first 14-bit DAC before the second one landed, and did not lock (see the pending list). Slow and fast were first run in the clean-clone CI run that gives the results above.
+- Four further parts were then built side by side: the ring bench's settling judgement on a fit of all eight phases, the sequencer's bias state with the codes loaded and the ring held, the model bench's operating point at slow and -40 °C by temperature continuation, and the bias with its start-up on a copy of the core current and larger gate areas for flicker. Each was run on its own at one or more corners, and the clean-clone run above is the first run of all of them together.
+- The third stage was again built as parts side by side, each run on its own at one or more corners: the logic's lock and filter hazards, its gear shifts and the generated fine-gain table; the model bench's cheaper fit and its noisy cold starts; the static combiner with its own bench; the ring bench's step control; the loop bench with real loads in every run and no transistor-count limit; and the oscillator core inside the model's width range, which is kept in the history but not used. The clean-clone run at commit 6a999f9 is the first run of the parts in use together.
 
 ## Layout of the repository
 
