@@ -127,7 +127,7 @@ Remade combiner at the corners (open)
    At fast and cold the x3 pulses were 100 to 190 ps wide and the narrowest did not pass the select mux, so clk_out3 ran at 400 MHz, and a dip of the toggle's floating node during the clock's fall was not restored. At slow the selects settled as the P2 pulse arrived, so the first x3 half period after a change from x3/2 was 88 % of its length. A weaker precharge, a stronger keeper and pulses 20 % longer (commit f862f11) cured the fast corner but let the P0 pulse last into the select change at tt, which gave runts of 46 and 105 ps, so the circuits went back. Not fixed: the pulse end must come well before the latches open at every corner while the pulse stays wide enough at fast and cold.
 
 x3 output at 400 MHz in the loop (open)
-   The remade combiner gave 600 MHz on clk_out3 on its own bench at tt with ideal phases, but in the one-off tt loop-bench run at commit 1cce01d (schematic) clk_out3 ran at 400.02 MHz for the whole window, while the other outputs ran at 200, 300 and 400 MHz. The slow run of the same commit gave 600.05 MHz. The cause has not been traced. The interpolators' phases have slower and unequal edges than the bench's ideal phases, and the x3 sequence line is the one that loses charge when a phase falls while its term device is on. The loop bench now prints no dj_600, spur_200 or power when an output is off its ratio.
+   The remade combiner gave 600 MHz on clk_out3 on its own bench at tt with ideal phases, but in the one-off tt loop-bench run from a build whose commit (1cce01d) is not in the repository (schematic) clk_out3 ran at 400.02 MHz for the whole window, while the other outputs ran at 200, 300 and 400 MHz. The slow run of the same commit gave 600.05 MHz. The cause has not been traced. The interpolators' phases have slower and unequal edges than the bench's ideal phases, and the x3 sequence line is the one that loses charge when a phase falls while its term device is on. The loop bench now prints no dj_600, spur_200 or power when an output is off its ratio.
 
 Divider and detector
 --------------------
@@ -166,7 +166,7 @@ Band-end fit runs too short at the fast corner
    Band 0 runs near 60 MHz at the fast corner and made only 7 cycles in 100 ns. Fix: the band-end runs last 50 cycles of the target frequency.
 
 Fitted lock code misses the loop's own (open)
-   The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. The fit's second and third code runs and the alignment run now draw the combiner's mean current from a sink. In the one-off loop-bench runs at commit 1cce01d (remade combiner, schematic) that left the tt run 0.5 LSB from its own lock code, and its ten decisions passed the count and sign tests. At slow, however, the ten-cycle run started 14.9 LSB above the loop's own code and the phase walked by -6 ps a reference cycle, where the alignment run had seen +3.4 ps, so every decision was early and the sign test failed. A sink of the mean current does not stand for the combiner's load on the interpolators, which take their currents from the ring's bias. Not fixed yet: the code runs and the alignment run must carry the combiner itself, which the CPU budget of the bench does not allow at present.
+   The fit runs hold the ring, its DACs, the interpolators and the divider, but not the combiner, detector and reference buffer, whose supply current and coupling move the ring by up to 0.05 %. The transistor run then starts up to 24 LSB off and its phase walks by up to 20 ps a reference cycle, which the tracking gear's integrator cannot take up within ten cycles. It inflates dj_600 on that run. The fit's second and third code runs and the alignment run now draw the combiner's mean current from a sink. In the one-off loop-bench runs from a build whose commit (1cce01d) is not in the repository (remade combiner, schematic) that left the tt run 0.5 LSB from its own lock code, and its ten decisions passed the count and sign tests. At slow, however, the ten-cycle run started 14.9 LSB above the loop's own code and the phase walked by -6 ps a reference cycle, where the alignment run had seen +3.4 ps, so every decision was early and the sign test failed. A sink of the mean current does not stand for the combiner's load on the interpolators, which take their currents from the ring's bias. Not fixed yet: the code runs and the alignment run must carry the combiner itself, which the CPU budget of the bench does not allow at present.
 
 Ten-cycle transistor run costs 33 to 57 minutes of CPU
    About 1,060 transistors switch somewhere in every few ps, and the truncation-error control holds the step to a few ps for the whole run. A 20 ns slice of that loop with the ring running (40 to 60 ns, tt) took 88 s, 4.4 s a simulated ns, and 35 s without the combiner. The loop on the 14-bit DAC with the logic's port buffers has about 1,230 transistors, 543 of them in the combiner, 203 in dac_fine and 148 in the port buffers. Its ten-cycle run in the tt loop-bench run at commit 5327924 took 3318 s for 557 ns, 6.0 s a simulated ns. Not fixed: it sets the CI budget, and a combiner of 300 transistors or fewer would take about a fifth of the devices out. With the 160 ns hold of the preset path the ten-cycle run at tt (commit 0fac399) took 3906 s, over the 60-minute limit a run, and the whole bench 86 minutes.
@@ -518,7 +518,7 @@ Every decision late in the tt ten-cycle run (open)
    In the tt loop-bench run at commit 7472d74 the ten decisions saw phase errors from -12.1 to -16.0 ps, the divided clock early, and the detector called all ten late. Fine moved from 6553 to 6556 on the first and stayed, so the sign test, which needs decisions of both kinds, failed and locked was 0. At slow (commit 648777a) the phase error went from -12.1 ps at the first decision to +17.7 ps and then down through zero to -8.7 ps, and all ten decisions were again late. At tt with the loop closed on the second divided edge (commit a26c372) the first decision saw -12.9 ps and the rest +16.8 to +25.3 ps, all late. There the alignment run had seen a walk of -0.8 ps a reference period, but the ring's period kept rising through the window, so the phase moved the other way. The aim of -12 ps assumes the detector's decision point near the -1.5 ps of its own bench, and in the loop it lies below -16 ps. The ring's walk did not carry the phase across it, because the fit's code was within 3.3 LSB of the loop's own and the ring's period rose by 0.3 ps over the window, against the 0.25 ps by which the first correction sped it up. The reference buffer and the detector alone, with the divided clock from a source (``loop.py detector``, tt, commit 648777a), called early up to +5 ps and late from +10 ps with 20 ps divided edges, and early up to -10 ps and late from -5 ps with 150 ps edges. The divider's output in the loop rises over about 150 ps, so the rest of the shift, at least 6 ps, comes from the loop itself, for example from the supply that the ring and the combiner share through 0.5 ohm. Not fixed: the detector's decision point in the loop has to be found and centred, or the bench has to aim from it.
 
 Interpolator delay unsettled in the window when the loop closed on the first divided edge
-   The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run at commit 1cce01d, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. In the tt loop-bench run at commit a26c372 (schematic) the delay then settled within 2 ps 140 ns after the combiner's release and moved by 5.13 ps across the window, against 14.58 ps at commit 7472d74. The ten-cycle run took 907 s and the whole bench 28.7 CPU-minutes (fit 589 s, alignment 221 s, settling run 2 s). The miss from the loop's own lock code was -4.5 LSB (6553 against 6557.5). The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
+   The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run from a build whose commit (1cce01d) is not in the repository, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. In the tt loop-bench run at commit a26c372 (schematic) the delay then settled within 2 ps 140 ns after the combiner's release and moved by 5.13 ps across the window, against 14.58 ps at commit 7472d74. The ten-cycle run took 907 s and the whole bench 28.7 CPU-minutes (fit 589 s, alignment 221 s, settling run 2 s). The miss from the loop's own lock code was -4.5 LSB (6553 against 6557.5). The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
 
 Ring, bias and fine DAC sized beyond the model's width range (open)
    The kit's PSP model follows width only up to about 10 µm a finger. A typical sg13_lv_pmos at L = 0.5 µm, Vsg = 0.665 V and Vsd = 0.6 V gave 36.8, 72.0, 110.3 and 94.2 µA at 5, 10, 16 and 24 µm in one finger, and 173.8 µA at 24 µm in three. At L = 4 µm the 24 µm device gave 21.3 µA in one finger and 25.3 µA in three, and an sg13_lv_nmos at Vgs = 0.5 V gave 205.8 µA at 10 µm against 89.7 µA at 5 µm (DC deck of our own, typical models). 26 devices of the ring, 7 of the bias and 39 of the fine DAC had wider fingers, so the ring's PMOS starving devices carried about 1.3 times ictl where 2.4 was drawn, and every ring, DAC and drift figure before commit 7d375a8 was taken outside the model's range. With the same widths split into fingers the ring at tt ran at 170 MHz with 40 µA into its diode and drew 70.5 µA at band 16 and fine 0, so the bands sat far above 150 to 200 MHz.
