@@ -16,7 +16,6 @@ import fine_gain_table  # noqa: E402
 import loop_model  # noqa: E402
 
 TABLES = ROOT / "tests" / "cases" / "ring_tables"
-HEADERS = ("band,f_fine0_mhz,f_fine16383_mhz", "band,f_fine0_mhz,f_fine4095_mhz")
 CORNERS = ("tt", "slow", "fast")
 REF = loop_model.REF_PERIOD
 COLD_STOP = 40e-6
@@ -37,24 +36,13 @@ def load_table(path):
     """Ring table from a ring-bench tuning file: a first line naming its run, then band,
     MHz at fine 0 and MHz at full scale for every band. A span recorded with a 12-bit
     DAC is laid over the 14-bit code."""
-    path = Path(path)
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("# run:"):
-        raise BenchError(f"{path}: the first line must name the run")
-    if len(lines) < 2 or lines[1] not in HEADERS:
-        raise BenchError(f"{path}: no tuning header")
-    rows = []
-    for number, line in enumerate(lines[2:], 3):
-        fields = line.split(",")
-        try:
-            band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}:{number}: not a tuning row: {line!r}") from None
-        if len(fields) != 3 or band != len(rows) or not 0 < low < high:
-            raise BenchError(f"{path}:{number}: bad tuning row: {line!r}")
-        rows.append((low * 1e6, high * 1e6))
+    try:
+        rows = fine_gain_table.tuning_rows(path)
+    except fine_gain_table.TableError as error:
+        raise BenchError(str(error)) from None
     if len(rows) != loop_model.BANDS:
         raise BenchError(f"{path}: {len(rows)} bands, {loop_model.BANDS} expected")
+    rows = [(low * 1e6, high * 1e6) for low, high in rows]
     low, high = np.array(rows).T
     mid = (low + high) / 2
     kfine = (high - low) / ((1 << loop_model.FINE_BITS) - 1) / mid

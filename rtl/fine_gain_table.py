@@ -14,28 +14,34 @@ class TableError(Exception):
     pass
 
 
-def lsb_shares(path):
-    """Fine LSB as a share of the band's mid frequency, from a ring-bench tuning file.
-    A span recorded with a 12-bit DAC is laid over the 14-bit code."""
+def tuning_rows(path):
+    """(MHz at fine 0, MHz at full scale) for every band of a ring-bench tuning file, whose
+    first line names its run."""
     path = Path(path)
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if not lines or not lines[0].startswith("# run:"):
         raise TableError(f"{path}: the first line must name the run")
     if len(lines) < 2 or lines[1] not in HEADERS:
         raise TableError(f"{path}: no tuning header")
-    shares = []
+    rows = []
     for number, line in enumerate(lines[2:], 3):
         fields = line.split(",")
         try:
             band, low, high = int(fields[0]), float(fields[1]), float(fields[2])
         except (ValueError, IndexError):
             raise TableError(f"{path}:{number}: not a tuning row: {line!r}") from None
-        if len(fields) != 3 or band != len(shares) or not 0 < low < high:
+        if len(fields) != 3 or band != len(rows) or not 0 < low < high:
             raise TableError(f"{path}:{number}: bad tuning row: {line!r}")
-        shares.append((high - low) / FINE_FULL_SCALE / ((low + high) / 2))
-    if len(shares) != BANDS:
-        raise TableError(f"{path}: {len(shares)} bands, {BANDS} expected")
-    return shares
+        rows.append((low, high))
+    if len(rows) != BANDS:
+        raise TableError(f"{path}: {len(rows)} bands, {BANDS} expected")
+    return rows
+
+
+def lsb_shares(path):
+    """Fine LSB as a share of the band's mid frequency, from a ring-bench tuning file.
+    A span recorded with a 12-bit DAC is laid over the 14-bit code."""
+    return [(high - low) / FINE_FULL_SCALE / ((low + high) / 2) for low, high in tuning_rows(path)]
 
 
 def gains(path):
