@@ -97,7 +97,7 @@ The main command is `make cold-start`. It builds the logic and the ring model an
 
 `make check` builds everything, runs the unit tests and the RTL testbench, then `signoff run signoff/cayfab.toml` whole with one job more than the machine has cores, and prints the pending list. `.ci/run` installs the system packages, calls it and prints the CPU time of all its children in core-minutes and its own wall time. A machine of 2 cores cannot finish it within CI's 120 minutes.
 
-Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the loop bench, which draws `plots/lock_transient.png` from its settling run), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first landing are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
+Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `make drift`, `make model-bench`, `make loop` (the loop bench, which draws `plots/lock_transient.png` from its settling run), and `make logic-bench` and `make reset`, which have no corner. `make noise` runs the ring's noise budget, `make phase-noise` runs it and draws its plot, `make plots` redraws the plots, and `make crossings` runs the drift and dac benches at the corners of `crossings/crossings.toml`, outside CI. The phases, ratio and divider decks of the first closed loop are not in the sign-off configuration, so their make targets do not run until they come back with the drawn interpolator block. `make logic`, `make model`, `make unit` and `make rtl-test` build and test the parts.
 
 ## Lock
 
