@@ -30,7 +30,7 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 6a999f9). That run ended in SIGNOFF FAIL only because lock_tt, spur_200 and power were met while the pending list still named them. The commit after it removes those rows and updates the pending list's figures. A second clean-clone run at commit 270504f, with that list, ended its spec stage as OPEN, with every figure the same as in the first run. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit 6a999f9). That run ended in SIGNOFF FAIL only because lock_tt, spur_200 and power were met while the pending list still named them. The commit after it removes those rows and updates the pending list's figures. A second clean-clone run at commit 270504f, with that list, ended in SIGNOFF OPEN (exit 0) after 60.8 minutes of wall time and 232.5 core-minutes, with every figure the same as in the first run and all three planted faults caught. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
