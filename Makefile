@@ -28,7 +28,7 @@ $(BUILD)/cayfab_cosim.so: $(RTL) rtl/cayfab_cosim.sv
 
 # FINE GAIN TABLE, from the ring bench's tuning file at tt
 .PHONY: fine-gain-table
-RING_TUNING ?= tests/cases/ring_tables/tt.csv
+RING_TUNING ?= rtl/ring_tuning_tt.csv
 
 fine-gain-table: rtl/fine_gain_table.py $(RING_TUNING)
 	$(PYTHON) rtl/fine_gain_table.py $(RING_TUNING) rtl/cayfab_band_gain.sv

@@ -2,9 +2,11 @@
 + fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
 
 * BAND REPLICA
-* A half-size copy of dac_band sets the fine reference, so the fine span follows the band
-* current and no fine code reaches back into its own reference.
-xrbase nrbase iref vss vss sg13_lv_nmos w=9u l=2u ng=18  $ half the dac_band current
+* A copy of dac_band's sinks sets the fine reference, so no fine code reaches back into its
+* own reference. Its base has 10 fingers against the band base's 22, so the
+* fine span grows faster than the band current. That holds the LSB as a share of the ring
+* frequency nearly flat over the bands, because the ring's gain falls as its current rises.
+xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 fingers against the band base's 22
 xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
 xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xrsink1 nr1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
@@ -16,55 +18,55 @@ xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
 xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
 xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=1u l=0.13u
 xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=2u l=0.13u
-xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=8  $ eight elements, so one element is a sixteenth of the band current
+xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=16  $ eight elements, so one element is an eighth of the replica current
 
 * BIASES
-xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u  $ one element current
+xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ one element current
 xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=1u  $ sits near the output diode at mid code
-xn3copy nlow fref vdd vdd sg13_lv_pmos w=16u l=4u
+xn3copy nlow fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 xnlow nlow nlow vss vss sg13_lv_nmos w=24u l=1u ng=4  $ four times nbias, about 60 mV lower
 xvbcsink vbc nbias vss vss sg13_lv_nmos w=6u l=1u
 xvbc vbc vbc vdd vdd sg13_lv_pmos w=1u l=1.5u  $ W/L a sixth of the element leaves it about 0.2 V
 
 * COARSE ELEMENTS
-xelement0 e0 fref vdd vdd sg13_lv_pmos w=16u l=4u  $ 1024 LSB each, long for output resistance
-xelement1 e1 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement2 e2 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement3 e3 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement4 e4 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement5 e5 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement6 e6 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement7 e7 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement8 e8 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement9 e9 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement10 e10 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement11 e11 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement12 e12 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement13 e13 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement14 e14 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xelement15 e15 fref vdd vdd sg13_lv_pmos w=16u l=4u
-xcascode0 c0 vbc e0 vdd sg13_lv_pmos w=32u l=4u  $ holds the element drain whatever the route
-xcascode1 c1 vbc e1 vdd sg13_lv_pmos w=32u l=4u
-xcascode2 c2 vbc e2 vdd sg13_lv_pmos w=32u l=4u
-xcascode3 c3 vbc e3 vdd sg13_lv_pmos w=32u l=4u
-xcascode4 c4 vbc e4 vdd sg13_lv_pmos w=32u l=4u
-xcascode5 c5 vbc e5 vdd sg13_lv_pmos w=32u l=4u
-xcascode6 c6 vbc e6 vdd sg13_lv_pmos w=32u l=4u
-xcascode7 c7 vbc e7 vdd sg13_lv_pmos w=32u l=4u
-xcascode8 c8 vbc e8 vdd sg13_lv_pmos w=32u l=4u
-xcascode9 c9 vbc e9 vdd sg13_lv_pmos w=32u l=4u
-xcascode10 c10 vbc e10 vdd sg13_lv_pmos w=32u l=4u
-xcascode11 c11 vbc e11 vdd sg13_lv_pmos w=32u l=4u
-xcascode12 c12 vbc e12 vdd sg13_lv_pmos w=32u l=4u
-xcascode13 c13 vbc e13 vdd sg13_lv_pmos w=32u l=4u
-xcascode14 c14 vbc e14 vdd sg13_lv_pmos w=32u l=4u
-xcascode15 c15 vbc e15 vdd sg13_lv_pmos w=32u l=4u
+xelement0 e0 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ 1024 LSB each, long for output resistance
+xelement1 e1 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement2 e2 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement3 e3 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement4 e4 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement5 e5 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement6 e6 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement7 e7 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement8 e8 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement9 e9 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement10 e10 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement11 e11 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement12 e12 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement13 e13 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement14 e14 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xelement15 e15 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xcascode0 c0 vbc e0 vdd sg13_lv_pmos w=32u l=4u ng=4  $ holds the element drain whatever the route
+xcascode1 c1 vbc e1 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode2 c2 vbc e2 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode3 c3 vbc e3 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode4 c4 vbc e4 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode5 c5 vbc e5 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode6 c6 vbc e6 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode7 c7 vbc e7 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode8 c8 vbc e8 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode9 c9 vbc e9 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode10 c10 vbc e10 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode11 c11 vbc e11 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode12 c12 vbc e12 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode13 c13 vbc e13 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode14 c14 vbc e14 vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode15 c15 vbc e15 vdd sg13_lv_pmos w=32u l=4u ng=4
 
 * PEDESTALS
-xpedout pout fref vdd vdd sg13_lv_pmos w=64u l=4u ng=4  $ four elements keep the output diode fast at code 0
-xpedoutc out vbc pout vdd sg13_lv_pmos w=128u l=4u ng=4
-xpeddump pdump fref vdd vdd sg13_lv_pmos w=64u l=4u ng=4
-xpeddumpc dump vbc pdump vdd sg13_lv_pmos w=128u l=4u ng=4
+xpedout pout fref vdd vdd sg13_lv_pmos w=64u l=4u ng=8  $ four elements keep the output diode fast at code 0
+xpedoutc out vbc pout vdd sg13_lv_pmos w=128u l=4u ng=16
+xpeddump pdump fref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
+xpeddumpc dump vbc pdump vdd sg13_lv_pmos w=128u l=4u ng=16
 
 * COARSE ROUTER
 * Elements below fine[13:10] go to out, the element at it feeds the middle splitter and the

@@ -83,18 +83,7 @@ def test_circuits_found():
     assert any(path.suffix == ".sp" for path in CIRCUITS)
 
 
-# Listed misses: these circuits still have devices wider than 10 um a finger, and stay on
-# the pending list until their re-centred versions land.
-WIDE_CIRCUITS = {"ring.sp", "bias.sp", "dac_fine.sp"}
-
-
-def circuit_case(path):
-    if path.name in WIDE_CIRCUITS:
-        return pytest.param(path, marks=pytest.mark.xfail(strict=True, reason="listed miss: devices wider than 10 um a finger"))
-    return path
-
-
-@pytest.mark.parametrize("path", [circuit_case(path) for path in CIRCUITS], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", CIRCUITS, ids=lambda path: path.name)
 def test_every_finger_in_range(path):
     assert out_of_range(path.read_text()) == []
 

@@ -89,7 +89,7 @@ The default comes from the package `cayfab_band_gain`, which `fine_gain_table.py
 
     make fine-gain-table RING_TUNING=path/to/tuning.csv
 
-The committed package is generated from `tests/cases/ring_tables/tt.csv` (clean-clone CI run at commit 73962e3, schematic) and runs from 88 at band 0 to 152 at band 31. The package file sorts first among the RTL files, because Icarus needs a package compiled before its first use.
+The committed package is generated from `rtl/ring_tuning_tt.csv`, the tuning file of the ring bench at tt on the oscillator core with every device inside the model's width range (`signoff sim signoff/cayfab.toml ring --corner tt` at commit 71ece4e, schematic). The package file sorts first among the RTL files, because Icarus needs a package compiled before its first use.
 
 Because the LSB differs by up to two times between corners, the search then measures the gain. From the 32-cycle window on, when the last correction moved r by at least 16 counts (8 between two 64-cycle windows), the gain becomes that correction divided by the change of r, held within a factor of two of the table. `cayfab_quotient` divides in 20 cycles. On the testbench's ring the loop locks with an LSB from 0.5 to 1.9 times the table's, and within 20 µs of the enable from 0.7 times on.
 
@@ -185,4 +185,4 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## Build and tests
 
-`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs `tests/rtl/early_fanout.py`, which flattens `cayfab_ctrl` in Yosys and fails unless `early` feeds one flop only, and then the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`), which prints the number of checks passed and failed. `make fine-gain-table` regenerates `rtl/cayfab_band_gain.sv` from `RING_TUNING` (by default `tests/cases/ring_tables/tt.csv`). `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs `tests/rtl/early_fanout.py`, which flattens `cayfab_ctrl` in Yosys and fails unless `early` feeds one flop only, and then the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring, divider and detector (`tests/rtl/plant.sv`), which prints the number of checks passed and failed. `make fine-gain-table` regenerates `rtl/cayfab_band_gain.sv` from `RING_TUNING` (by default `rtl/ring_tuning_tt.csv`). `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
