@@ -5,8 +5,8 @@
 xdiode iref iref vss vss sg13_lv_nmos w=42u l=2u ng=84  $ 84 fingers at four core currents, for flicker
 
 * BAND 0 CURRENT
-* I0 is about 0.28 of iref. It puts 150 MHz near the middle of band 5 at fast and 200 MHz
-* near the middle of band 26 at slow.
+* I0 is about 0.28 of iref. It puts 150 MHz near the middle of band 6 at fast and 200 MHz
+* near the middle of band 23 at slow.
 xbase nbase iref vss vss sg13_lv_nmos w=11u l=2u ng=22  $ 22 fingers, one band step is one finger
 xbaseon ictl vdd nbase vss sg13_lv_nmos w=4u l=0.13u  $ always on, matches the switched legs
 

@@ -5,7 +5,7 @@
 xdiode ictl ictl vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2  $ L = 4x min for flicker, wide for a fast ictl
 xnleg vbn ictl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2  $ half a starving PMOS
 xndiode vbn vbn vss vss sg13_lv_nmos w=4.5u l=0.5u  $ half a starving NMOS
-xcopy icopy ictl vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2  $ icopy near 48 uA at 200 MHz
+xcopy icopy ictl vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2  $ icopy near 50 uA at 200 MHz
 
 * STAGE 1
 xspa1 vpa1 ictl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3  $ starving, long for flicker and matching

@@ -520,20 +520,73 @@ Every decision late in the tt ten-cycle run (open)
 Interpolator delay unsettled in the window when the loop closed on the first divided edge
    The first version of the shorter start closed the loop on the first divided edge, 41 ns after the ring's release. In the slow loop-bench run at commit 648777a (schematic) the ring period settled within 1 ps only 161 ns after the release, the delay from d0 to clk_out0 moved by 44.2 ps across the window, and dj_600 was 45.27 ps (trend 16.76, pattern 31.82), against 31.92 ps (trend 7.13, pattern 26.68) in the slow run from a build whose commit (1cce01d) is not in the repository, whose window opened some 50 ns later. spur_200 was -74.29 dBc and power 2.756 mW. Fix: the loop closes on the second divided edge again, so the ring runs for 81 ns before the first decision, at a cost of about one more reference period in the alignment and ten-cycle runs. In the tt loop-bench run at commit a26c372 (schematic) the delay then settled within 2 ps 140 ns after the combiner's release and moved by 5.13 ps across the window, against 14.58 ps at commit 7472d74. The ten-cycle run took 907 s and the whole bench 28.7 CPU-minutes (fit 589 s, alignment 221 s, settling run 2 s). The miss from the loop's own lock code was -4.5 LSB (6553 against 6557.5). The interpolators' delay still settles for about 100 ns after the release, because their bias does not run at its final current while the ring is held.
 
-Ring, bias and fine DAC sized beyond the model's width range (open)
+Ring, bias and fine DAC sized beyond the model's width range
    The kit's PSP model follows width only up to about 10 µm a finger. A typical sg13_lv_pmos at L = 0.5 µm, Vsg = 0.665 V and Vsd = 0.6 V gave 36.8, 72.0, 110.3 and 94.2 µA at 5, 10, 16 and 24 µm in one finger, and 173.8 µA at 24 µm in three. At L = 4 µm the 24 µm device gave 21.3 µA in one finger and 25.3 µA in three, and an sg13_lv_nmos at Vgs = 0.5 V gave 205.8 µA at 10 µm against 89.7 µA at 5 µm (DC deck of our own, typical models). 26 devices of the ring, 7 of the bias and 39 of the fine DAC had wider fingers, so the ring's PMOS starving devices carried about 1.3 times ictl where 2.4 was drawn, and every ring, DAC and drift figure before commit 7d375a8 was taken outside the model's range. With the same widths split into fingers the ring at tt ran at 170 MHz with 40 µA into its diode and drew 70.5 µA at band 16 and fine 0, so the bands sat far above 150 to 200 MHz.
 
-   Fix, not yet in use: every device has fingers of 0.15 to 10 µm, and a unit test fails on any other finger. The ring's diode is 11.5 µm, so each starving device carries 2.09 times ictl. The band sinks use the diode's own 0.5 µm finger on a base of 22 fingers, and the fine DAC's replica keeps 10 fingers of base, so the fine span grows faster than the band current while the ring's gain falls. At commit d767c66 (own band-end decks with the ring bench's loads and settling test, schematic) the ring covers 75.6 to 320.6 MHz at tt, 65.1 to 255.4 MHz at slow and 94.0 to 420.7 MHz at fast. 175 MHz lies nearest the middle of bands 14, 20 and 8. The fine LSB stays between 22.4 and 26.9 ppm over every band and corner, and adjacent bands overlap by at least 82.7 %.
+   Fix: every device has fingers of 0.15 to 10 µm, and a unit test fails on any other finger. The ring's diode is 11.5 µm, so each starving device carries 2.09 times ictl. The band sinks use the diode's own 0.5 µm finger on a base of 22 fingers, and the fine DAC's replica keeps 10 fingers of base, so the fine span grows faster than the band current while the ring's gain falls. At commit d767c66 (own band-end decks with the ring bench's loads and settling test, schematic) the ring covers 75.6 to 320.6 MHz at tt, 65.1 to 255.4 MHz at slow and 94.0 to 420.7 MHz at fast. 175 MHz lies nearest the middle of bands 14, 20 and 8. The fine LSB stays between 22.4 and 26.9 ppm over every band and corner, and adjacent bands overlap by at least 82.7 %.
 
    A first cut doubled the fine DAC's output mirror in place of narrowing the band sinks. One of six dac-bench samples then failed the settling test at boundary 128 (0.454 LSB in the last 8 ns of a hold against a 1.789 LSB step), and a smaller reference diode made it worse (1.029 LSB at boundary 8192), because the fine DAC's references ring for tens of ns after a coarse step. With the output mirror at a quarter again, all six samples pass, and the smallest step is 0.932 LSB.
 
-   The re-centred core is kept in the history (commit d767c66, and c14c889 with the fine-gain table generated from its tt tuning file) but is not used yet, because two rows that the loop meets today fail on it. On the ring bench at tt (commit 71ece4e, schematic) it gave 75.6 to 320.3 MHz, an overlap of 82.7 % and an LSB of 25.5 ppm, with every band end settled, in 664 CPU-s. On the model bench at commit c14c889 (model fitted to the schematic):
+   Before the bias was compensated again, the re-centred core met the ring rows at tt (ring bench at commit 71ece4e, schematic: 75.6 to 320.3 MHz, an overlap of 82.7 % and an LSB of 25.5 ppm), but on the model bench at commit c14c889 a temperature ramp railed fine and the supply step from 1.14 to 1.26 V ended in the middle gear at tt, and at fast two of the nine quiet cold starts did not lock within 30 µs and both ramps failed. The cause and the new bias are in the note "Beta multiplier's compensation lost on the in-range ring" below.
 
-   - At tt the ramp from -40 °C to 125 °C railed fine, because the table needs fine 16754 at 125 °C in the band picked at -40 °C, and the supply step from 1.14 to 1.26 V ended in the middle gear. lock_time was 17.56 µs.
-   - At slow every ramp and step passed, and lock_time was 17.12 µs.
-   - At fast two of the nine quiet cold starts did not lock within 30 µs (N = 6 and 7, band 4 and 7) and both ramps failed.
+   The core is in use with that bias from commit b154059, and with the fine-gain table generated from its tt tuning file from commit 60e6660. Every band end settled at the three corners, and the benches gave the figures below (schematic, and the model fitted to it). The model bench's CPU is the sum over its stages. ``tests/test_device_range.py`` passes on every circuit.
 
-   The ring at fixed codes now drifts by about 20 % from -40 °C to 125 °C at tt (drift bench at tt on the devices of d767c66 gave 11.19 % at band 16 from 27 °C), and it runs faster at 1.14 V than at 1.26 V, so the bias's temperature compensation, which was sized on the out-of-range devices, no longer holds. Not fixed: the bias must be compensated again on the re-centred ring before the core can be used. ``tests/test_device_range.py`` keeps the three circuits as expected failures until then.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ring bench at b154059: range, overlap, LSB, CPU
+        - Model bench at 60e6660: lock_time, failed ramps and steps, CPU
+      * - tt
+        - 78.04 to 327.44 MHz, 82.59 %, 25.24 ppm, 706 s
+        - 15.96 µs, 0 and 0, 556 s
+      * - slow
+        - 71.33 to 272.22 MHz, 82.66 %, 23.38 ppm, 715 s
+        - 17.12 µs, 0 and 0, 487 s
+      * - fast
+        - 88.00 to 399.75 MHz, 83.02 %, 27.37 ppm, 845 s
+        - 17.72 µs, 0 and 0, 574 s
+
+   175 MHz lies nearest the middle of bands 13, 18 and 9 at tt, slow and fast, 150 MHz of bands 9, 13 and 6, and 200 MHz of bands 18, 23 and 13. The fine LSB stays between 21.7 and 27.4 ppm over every band and corner. A band step is still 6.2 to 6.8 % of the frequency at band 0 and 2.0 to 2.2 % at band 30, because every step is one finger on a base of 22. A wider base would need the fine DAC's replica base to grow with it, or the LSB would no longer stay flat over the bands.
 
 clk_out3 pattern in the transistor loop (open)
    In the clean-clone CI run at commit 6a999f9 the ten-cycle transistor run gave a clk_out3 TIE of 112.66 ps at tt and 178.14 ps at fast, almost all of it in the edge pattern, against 22.83 ps at slow. At tt the residual of each edge about a straight line repeats every three edges (+45, -58 and +12 ps on average, within 2 ps from one cycle to the next), so the x3 sequence's phases P0, P2 and P4 (and P6, P8 and P10) reach the combiner unevenly spaced, by up to about a quarter of the 30° step. The combiner bench on interpolator blocks driven from sources gives 1.8 to 3.3 ps, so the spacing error comes from the interpolators as the ring and its bias drive them in the loop. Not fixed: the phases bench, which reads the spacing of the twelve phases from the ring, is not built yet.
+
+Beta multiplier's compensation lost on the in-range ring
+   On the in-range core at commit a2f9c9d the drift bench at tt gave 11.19 % at band 16, 5.93 % at band 0 and 7.33 % at band 31 from 27 °C. At band 16 the ring ran from 205.9 MHz at -40 °C and 1.14 V down to 169.3 MHz at 125 °C and 1.26 V, and at each temperature it ran about 6.5 % slower at 1.26 V than at 1.14 V. Runs of the ring alone with a fixed current into ictl (own deck with the drift bench's loads, schematic) show the cause. At 50 µA and tt the ring is only 3.2 % slower at -40 °C and 0.8 % slower at 125 °C than at 27 °C, while the beta multiplier's current fell by 13 % from -40 to 125 °C. At a fixed current the ring slows by 7.9 % for 60 mV of supply at tt, by 10 % at the 28 µA of band 0 and by 9 % at fast, because its nodes swing from rail to rail, while the beta multiplier's current rose by only 4 %. A resistor from vdd into m1, rppd from ictl to vss, band sinks of L = 0.5 µm, a shorter m2 and shorter output mirrors each left the supply slope of ictl at 5.1 % or less for 60 mV (own DC decks at tt, band 16).
+
+   Fix: the core current is the headroom of the PMOS diode m3, vdd less its Vsg, across rsil and rppd in series. It rises by about 10 % for 60 mV at every corner. Vsg falls when hot, and the rsil share of a fifth of the resistance takes up that rise. The diode and resistor have only one operating point, so the start-up detector and its kick are gone, and an NMOS switch in the resistor path cuts the current while the bias is disabled. After the enable, iref is within 1 % of its final value in 122 to 140 ns at slow and -40 °C, at tt and at fast and 125 °C (own enable deck into the band DAC's diode), against 337 ns for the beta multiplier at slow and -40 °C. The drift bench gave the figures below (schematic, commit b154059 for the headroom bias). Faster, slower and range are taken as in the note on band 0 of the slow corner above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Band 16 faster, slower, range
+        - Band 0 faster, slower, range
+        - Band 31 faster, slower, range
+        - CPU
+      * - tt, beta multiplier (a2f9c9d)
+        - 8.03, 11.19, 21.63 %
+        - 5.28, 5.93, 11.92 %
+        - 5.80, 7.33, 14.17 %
+        - 334 s
+      * - tt
+        - 3.81, 5.54, 9.90 %
+        - 1.06, 2.10, 3.23 %
+        - 0.00, 1.47, 1.50 %
+        - 330 s
+      * - slow
+        - 12.27, 4.10, 17.06 %
+        - 6.00, 5.67, 12.37 %
+        - 4.68, 3.35, 8.31 %
+        - 330 s
+      * - fast
+        - 2.44, 7.36, 10.57 %
+        - 0.17, 1.14, 1.33 %
+        - 2.95, 5.26, 8.66 %
+        - 318 s
+
+   At tt and band 16 the ring now runs at 188.2 MHz at 1.14 V and 202.1 MHz at 1.26 V (27 °C), and at every corner it is flat or rising with supply.
+
+Ring at fixed codes rises by up to 14 % with supply at slow (open)
+   With the headroom bias the ring at band 16 of the slow corner rises by 11.5 % from 1.14 to 1.26 V at 27 °C and by 14.4 % at -40 °C (drift bench at commit b154059, schematic), because the ring alone slows by only 5 % for 60 mV at slow, against 8 to 11 % at tt and fast, while ictl rises by 10.4 to 10.7 % for 60 mV (own DC deck at slow, band 16). The headroom current cannot be made less steep, because band 0 at tt and fast, whose ring slows by 10 to 11 % for 60 mV at its low current, rises by only about 3 % over the whole supply range (estimate from the ring-alone runs and the DC currents of own decks). A share of supply-independent current would leave it falling with supply. The temperature slope also still changes sign between the corners. At band 16 the slow corner runs 4.1 % slower at -40 °C and 5.1 % faster at 125 °C than at 27 °C, and the fast corner 2.4 % faster and 4.4 % slower. Not fixed: a ring whose frequency at a fixed current depends less on the process would remove most of both.
