@@ -555,7 +555,7 @@ clk_out3 pattern in the transistor loop (open)
 Beta multiplier's compensation lost on the in-range ring
    On the in-range core at commit a2f9c9d the drift bench at tt gave 11.19 % at band 16, 5.93 % at band 0 and 7.33 % at band 31 from 27 °C. At band 16 the ring ran from 205.9 MHz at -40 °C and 1.14 V down to 169.3 MHz at 125 °C and 1.26 V, and at each temperature it ran about 6.5 % slower at 1.26 V than at 1.14 V. Runs of the ring alone with a fixed current into ictl (own deck with the drift bench's loads, schematic) show the cause. At 50 µA and tt the ring is only 3.2 % slower at -40 °C and 0.8 % slower at 125 °C than at 27 °C, while the beta multiplier's current fell by 13 % from -40 to 125 °C. At a fixed current the ring slows by 7.9 % for 60 mV of supply at tt, by 10 % at the 28 µA of band 0 and by 9 % at fast, because its nodes swing from rail to rail, while the beta multiplier's current rose by only 4 %. A resistor from vdd into m1, rppd from ictl to vss, band sinks of L = 0.5 µm, a shorter m2 and shorter output mirrors each left the supply slope of ictl at 5.1 % or less for 60 mV (own DC decks at tt, band 16).
 
-   Fix: the core current is the headroom of the PMOS diode m3, vdd less its Vsg, across rsil and rppd in series. It rises by about 10 % for 60 mV at every corner. Vsg falls when hot, and the rsil share of a fifth of the resistance takes up that rise. The diode and resistor have only one operating point, so the start-up detector and its kick are gone, and an NMOS switch in the resistor path cuts the current while the bias is disabled. After the enable, iref is within 1 % of its final value in 122 to 140 ns at slow and -40 °C, at tt and at fast and 125 °C (own enable deck into the band DAC's diode), against 337 ns for the beta multiplier at slow and -40 °C. The drift bench gave the figures below (schematic, commit b154059 for the headroom bias). Faster, slower and range are taken as in the note on band 0 of the slow corner above.
+   Fix: the core current is the headroom of the PMOS diode m3, vdd less its Vsg, across rsil and rppd in series. It rises by about 10 % for 60 mV at every corner. Vsg falls when hot, and the rsil share of a fifth of the resistance takes up that rise. The diode and resistor have only one operating point, so the start-up detector and its kick are gone, and an NMOS switch in the resistor path cuts the current while the bias is disabled. After the enable, iref is within 1 % of its final value in 105 to 163 ns at nine points of process, temperature and supply, among them every corner at both ends of the temperature range (own enable deck into the band DAC's diode), against 337 ns for the beta multiplier at slow, -40 °C and 1.14 V. The drift bench gave the figures below (schematic, commit b154059 for the headroom bias). Faster, slower and range are taken as in the note on band 0 of the slow corner above.
 
    .. list-table::
       :header-rows: 1
