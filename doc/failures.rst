@@ -586,7 +586,7 @@ Beta multiplier's compensation lost on the in-range ring
         - 2.95, 5.26, 8.66 %
         - 318 s
 
-   At tt and band 16 the ring now runs at 188.2 MHz at 1.14 V and 202.1 MHz at 1.26 V (27 °C), and at every corner it is flat or rising with supply.
+   At tt and band 16 the ring now runs at 188.2 MHz at 1.14 V and 202.1 MHz at 1.26 V (27 °C), and at every corner it is flat or rising with supply. The headroom reference also dropped out of the lead in the noise estimate. The model bench at commit 60e6660 gave L(1 MHz) of -91.5, -91.0 and -92.2 dBc/Hz at tt, slow and fast, led by the ring's PMOS bias mirrors, and an rj_200 of 23.85, 25.18 and 21.96 ps, against 38.31, 36.18 and 34.22 ps with the beta multiplier on the core of the clean-clone CI run at commit 6a999f9 (model estimates from the schematic).
 
 Ring at fixed codes rises by up to 14 % with supply at slow (open)
    With the headroom bias the ring at band 16 of the slow corner rises by 11.5 % from 1.14 to 1.26 V at 27 °C and by 14.4 % at -40 °C (drift bench at commit b154059, schematic), because the ring alone slows by only 5 % for 60 mV at slow, against 8 to 11 % at tt and fast, while ictl rises by 10.4 to 10.7 % for 60 mV (own DC deck at slow, band 16). The headroom current cannot be made less steep, because band 0 at tt and fast, whose ring slows by 10 to 11 % for 60 mV at its low current, rises by only about 3 % over the whole supply range (estimate from the ring-alone runs and the DC currents of own decks). A share of supply-independent current would leave it falling with supply. The temperature slope also still changes sign between the corners. At band 16 the slow corner runs 4.1 % slower at -40 °C and 5.1 % faster at 125 °C than at 27 °C, and the fast corner 2.4 % faster and 4.4 % slower. Not fixed: a ring whose frequency at a fixed current depends less on the process would remove most of both.
