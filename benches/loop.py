@@ -29,7 +29,9 @@ WIRE_LOAD = "10f"            # route of about 60 um from the logic to an analog 
 FINE_BITS = 14
 FINE_MID = 1 << (FINE_BITS - 1)
 FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
-FIT_CODES = (FINE_MID - 2048, FINE_MID + 2048)
+FIT_CODE = FINE_MID - 2048
+FIT_LSB = 25e-6              # fine LSB of 22.4 to 26.9 ppm over every band and corner, for the first guess only
+SECANT_SPAN = 1024           # least code span of the fitted slope
 RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
 OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
 RATE_TOLERANCE = 1e-3
@@ -56,7 +58,7 @@ BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take abou
 # ring's release (44 ps peak to peak in the window at slow when it did), so the ring
 # runs for a whole reference period more.
 FIRST_REF = 10e-9
-FAST_PERIOD = 2e-9
+FAST_PERIOD = 1e-9
 ENABLE_EDGE = 7
 BIAS_CYCLES = 32
 RING_RELEASE = ENABLE_EDGE + 1 + BIAS_CYCLES
@@ -67,9 +69,10 @@ FAST_EDGES = DIVIDER_RELEASE + 1
 # fine load, by which the logic drives the same codes. The run thus starts from DACs and
 # bias settled at the codes, as the chip's 1.28 us bias state leaves them, and the bias
 # state needs no length of its own in the bench.
-PRESET_HOLD_EDGE = ENABLE_EDGE + 2
+PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
-START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
+TRACKING_KP = 3              # kp_track at reset, LSB
+START_ERROR = -12e-12        # from the decision point, divided clock early, so the first decisions are early
 CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
 MAX_START_ERROR = 100e-12
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
@@ -84,6 +87,9 @@ DELAY_TOLERANCE = 2e-12
 
 class BenchError(Exception):
     pass
+
+
+RUN_CPU = []                 # (deck, CPU seconds) of every ngspice run, in order
 
 
 # RUNNING NGSPICE
@@ -114,6 +120,7 @@ def ngspice(folder, name, text, stops=False):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    RUN_CPU.append((name, cpu))
     text = (folder / f"{name}.log").read_text(errors="replace")
     # A run with a stop condition is interrupted when the condition is met, and only then
     stopped = stops and re.search(r"condition met: stop", text)
@@ -394,40 +401,53 @@ def fit_ring(folder, header, netlist, vdd, log):
     cpu += used
     high, _, used, _ = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", cycles=BAND_END_CYCLES,
                                 limit=BAND_END_LIMIT)
-    cpu += used
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
-    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, cpu {cpu:.0f} s")
+    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, "
+        f"cpu {cpu:.0f} and {used:.0f} s")
+    cpu += used
 
     # The band guess assumes a linear band DAC, so step band until the target sits
     # well inside the fine span
+    code_a = FIT_CODE
     for attempt in range(4):
-        code_a, code_b = FIT_CODES
         f_a, edges, used, current = ring_run(folder, header, netlist, band, code_a, vdd, f"fit_b{band}_f{code_a}",
                                              cycles=14)
         cpu += used
-        f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
-        cpu += used
-        slope = (f_b - f_a) / (code_b - code_a)
-        if slope <= 0:
-            raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
-        fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
-        log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, {f_b / 1e6:.4f} MHz at fine {code_b}, "
-            f"{slope:.1f} Hz per LSB, lock code {fine}, combiner {current * 1e3:.3f} mA")
-        if FINE_SPAN[0] <= fine <= FINE_SPAN[1]:
+        guess = code_a + (TARGET_HZ - f_a) / (FIT_LSB * f_a)
+        log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, guess {guess:.0f}, "
+            f"combiner {current * 1e3:.3f} mA, cpu {used:.0f} s")
+        if FINE_SPAN[0] <= guess <= FINE_SPAN[1]:
             break
-        step = max(1, int(abs(fine - FINE_MID) * slope / (0.055 * TARGET_HZ)))
-        band = int(np.clip(band + (step if fine > FINE_MID else -step), 0, 31))
+        step = max(1, int(abs(guess - FINE_MID) * FIT_LSB / 0.055))
+        band = int(np.clip(band + (step if guess > FINE_MID else -step), 0, 31))
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
 
-    # The fine DAC's gain varies along the code by some per cent, so a run at the
-    # predicted code takes out what the straight line missed
-    predicted = fine
-    f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
-                               cycles=14)
+    # The slope comes from the guessed code, where the DAC's local gain holds, unless
+    # that lies too close to the first code
+    if abs(guess - code_a) >= SECANT_SPAN:
+        code_b = int(np.rint(guess))
+    else:
+        code_b = code_a + (2 * SECANT_SPAN if guess < FINE_MID else -2 * SECANT_SPAN)
+    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
     cpu += used
-    fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
-    log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}")
+    slope = (f_b - f_a) / (code_b - code_a)
+    if slope <= 0:
+        raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
+    fine = int(np.rint(code_b + (TARGET_HZ - f_b) / slope))
+    log(f"fit: band {band}, {f_b / 1e6:.4f} MHz at fine {code_b}, {slope:.1f} Hz per LSB, lock code {fine}, "
+        f"cpu {used:.0f} s")
+    predicted, f_c = code_b, f_b
+
+    # A slope taken away from the lock code misses the DAC's local gain by some per
+    # cent, so a run at the predicted code takes out what the straight line missed
+    if abs(fine - code_b) > SECANT_SPAN:
+        predicted = fine
+        f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
+                                   cycles=14)
+        cpu += used
+        fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
+        log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}, cpu {used:.0f} s")
 
     periods = np.diff(edges)
     settle = measure.settling_time(edges[1:] - edges[0], periods - periods[-8:].mean(), PERIOD_TOLERANCE)
@@ -452,17 +472,23 @@ def reference_edges(count):
 
 def aligned_edges(align, count):
     """Reference edges of the ten-cycle run. Up to the first divided edge they are the
-    nominal ones. The edge that closes the loop follows that divided edge by a period
-    less START_ERROR at the detector, behind the reference buffer's delay. The edges
-    after it are set from the ring's walk over the first divided period, so that the
-    walk carries the phase error through zero near the middle of the record, and from
-    START_ERROR if the ring does not walk."""
+    nominal ones. The edge that closes the loop is aimed at the second divided edge of
+    the alignment run, START_ERROR early of the detector's decision point in the loop,
+    behind the reference buffer's delay. The edges after it are set from the ring's walk
+    over the first divided period, so that the walk carries the phase error through the
+    decision point near the middle of the record."""
     edges = reference_edges(FIRST_DECISION)
-    first, second, delay, walk = align["first"], align["second"], align["buffer_delay"], align["walk"]
-    edges.append(first + REF_PERIOD - START_ERROR - delay)
-    start = (START_ERROR if walk >= 0 else -START_ERROR) - CROSSING_CYCLES * walk
+    second, delay, walk = align["second"], align["buffer_delay"], align["walk"]
+    point, turn = align["decision_point"], align["kp_walk"]
+    edges.append(second - point - START_ERROR - delay)
+    # An early decision slows the ring by Kp, so the phase moves late unless the ring
+    # runs faster than that
+    if walk > -turn:
+        start = START_ERROR - CROSSING_CYCLES * max(walk, 0.0)
+    else:
+        start = -START_ERROR - CROSSING_CYCLES * walk
     start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
-    edges.append(second + REF_PERIOD + walk - start - delay)
+    edges.append(second + REF_PERIOD + walk - point - start - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     if min(np.diff(edges)) < FAST_PERIOD * 0.99:
@@ -557,8 +583,9 @@ def first_divided(table, edges, vdd):
 
 def align_run(folder, header, netlist, fit, vdd, log):
     # The ten-cycle run's own start, combiner and all, up to its second divided edge.
-    # It gives the first divided edge, the ring's walk over the next reference period
-    # and the reference buffer's delay on the edge that releases the divider.
+    # It gives the first two divided edges, the reference buffer's delay on the edge
+    # that releases the divider, and the second divided edge's shape and supply for the
+    # detector's decision point.
     edges = reference_edges(FIRST_DECISION + 1)
     stop = edges[-1] + 5e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align")
@@ -568,12 +595,75 @@ def align_run(folder, header, netlist, fit, vdd, log):
     div, delay = first_divided(table, edges, vdd)
     if div.size < 2:
         raise BenchError("alignment run: fewer than two divided edges after the divider's release")
+    point, used = decision_point(folder, header, netlist, vdd, table, float(div[1]), delay, log)
     align = {"first": float(div[0]), "second": float(div[1]), "buffer_delay": delay,
-             "walk": float(div[1] - div[0] - REF_PERIOD), "cpu": cpu}
+             "walk": float(div[1] - div[0] - REF_PERIOD), "decision_point": point,
+             "kp_walk": TRACKING_KP * fit["slope"] / TARGET_HZ * REF_PERIOD, "cpu": cpu + used}
     log(f"align: first divided edge {(div[0] - edges[FIRST_DECISION - 1]) * 1e9:+.3f} ns from its nominal "
-        f"reference edge, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer "
-        f"{delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
+        f"reference edge, walk {align['walk'] * 1e12:+.1f} ps a reference period against "
+        f"{align['kp_walk'] * 1e12:.1f} ps for Kp, reference buffer {delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
     return align
+
+
+# DECISION POINT
+
+DECISION_ERRORS = np.arange(-40e-12, 12e-12, 2e-12)
+REPLAY_SPAN = 3e-9
+
+
+def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, log):
+    """Phase error at which the detector turns from early to late on a divided edge of
+    a loop run. Copies of the reference buffer and the detector see the recorded
+    divided edge and loop supply, each with its reference edge at one of
+    DECISION_ERRORS through the loop's 50 ohm."""
+    time = table["time"]
+    near = (time >= div_edge - REPLAY_SPAN) & (time <= div_edge + REPLAY_SPAN)
+    offset = 1e-9 - time[near][0]
+    supply_node = vdd + SUPPLY_OHMS * table["i(vsupply)"]
+
+    def replay(values):
+        points = " ".join(f"{moment + offset:.6e} {value:.6f}" for moment, value in zip(time[near], values[near]))
+        return f"pwl(0 {values[near][0]:.6f} {points})"
+
+    crossing = div_edge + offset
+    text = [f"cayfab detector on a divided edge of the loop\n.include {header}\n.include {netlist}\n",
+            f"vdd vdd 0 {replay(supply_node)}\n", f"vdiv div 0 {replay(table['v(div)'])}\n"]
+    for index, error in enumerate(DECISION_ERRORS):
+        at = crossing - error - buffer_delay
+        text.append(f"vref{index} ref_source{index} 0 pwl(0 0 {at - 50e-12:.6e} 0 {at + 50e-12:.6e} {vdd})\n"
+                    f"rref{index} ref_source{index} ref_in{index} 50\n"
+                    f"xrefbuf{index} ref_in{index} ref{index} vdd 0 refbuf\n"
+                    f"xbbpd{index} div ref{index} early{index} vdd 0 bbpd\n")
+    columns = ["v(div)"] + [f"v(ref{index})" for index in range(DECISION_ERRORS.size)] \
+        + [f"v(early{index})" for index in range(DECISION_ERRORS.size)]
+    text.append(f""".options method=trap trtol={TRTOL}
+.control
+tran 2p {crossing + 2e-9:.4e} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt {' '.join(columns)}
+quit
+.endc
+.end
+""")
+    cpu = ngspice(folder, "decision", "".join(text))
+    result = measure.read_table(folder / "decision.txt", ["time"] + columns)
+    div = measure.edge_times(result["time"], result["v(div)"], vdd / 2)
+    div = div[np.argmin(abs(div - crossing))]
+    errors, early = [], []
+    for index in range(DECISION_ERRORS.size):
+        errors.append(div - measure.edge_times(result["time"], result[f"v(ref{index})"], vdd / 2)[0])
+        early.append(result[f"v(early{index})"][-1] > vdd / 2)
+    errors, early = np.array(errors), np.array(early)
+    if early.all() or not early.any():
+        raise BenchError(f"the detector calls every phase error from {errors[0] * 1e12:.0f} to "
+                         f"{errors[-1] * 1e12:.0f} ps {'early' if early.all() else 'late'}")
+    highest_early, lowest_late = errors[early].max(), errors[~early].min()
+    point = float((highest_early + lowest_late) / 2)
+    log(f"align: detector early up to {highest_early * 1e12:.1f} ps and late from {lowest_late * 1e12:.1f} ps "
+        f"on the loop's second divided edge, decision point {point * 1e12:.1f} ps"
+        f"{'' if highest_early < lowest_late else ', the calls overlap'}, cpu {cpu:.0f} s")
+    return point, cpu
 
 
 def subcircuits(paths):
@@ -635,7 +725,8 @@ def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
     edges, start = aligned_edges(align, FIRST_DECISION + TRANSISTOR_CYCLES + 1)
     aligned = edges[FIRST_DECISION]
     log(f"transistor: reference edges aimed at {START_ERROR * 1e12:+.1f} ps for the first decision "
-        f"and {start * 1e12:+.1f} ps for the second")
+        f"and {start * 1e12:+.1f} ps for the second, from the decision point at "
+        f"{align['decision_point'] * 1e12:.1f} ps")
     stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     counts = block_counts(folder, netlist, text)
@@ -959,9 +1050,10 @@ def main():
                "transistor": {"count_ok": transistor["count_ok"], "sign_ok": transistor["sign_ok"],
                               "errors_ps": (transistor["errors"] * 1e12).tolist(),
                               "lock_code": transistor["lock_code"], "cpu_s": transistor["cpu"]},
-               "cpu_s": cpu}
+               "cpu_s": cpu, "run_cpu_s": dict(RUN_CPU)}
     (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
+    log("cpu by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
     log("cpu: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items())
         + f", total {sum(cpu.values()) / 60:.1f} min")
     print(f"locked = {int(locked)}")

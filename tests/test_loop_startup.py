@@ -37,23 +37,37 @@ def test_write_past_the_hold_is_refused():
         loop.register_source(edges, [(loop.PRESET_HOLD_EDGE, "ctrl", 1)])
 
 
-def test_aimed_edges_meet_the_divided_edges():
+def aimed(walk, point=-15e-12, turn=2e-12):
     edges = loop.reference_edges(loop.FIRST_DECISION)
     first = edges[loop.DIVIDER_RELEASE] + 37.5e-9
+    align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk,
+             "decision_point": point, "kp_walk": turn}
+    edges, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
+    return align, edges, start
+
+
+def test_aimed_edges_meet_the_divided_edges():
     walk = 3e-12
-    align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk}
-    aimed, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
-    assert len(aimed) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
-    assert align["second"] - (aimed[loop.FIRST_DECISION] + 80e-12) == pytest.approx(loop.START_ERROR + walk)
+    align, edges, start = aimed(walk)
+    assert len(edges) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
+    assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) == pytest.approx(-15e-12 + loop.START_ERROR)
     third = align["second"] + loop.REF_PERIOD + walk
-    assert third - (aimed[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(start)
+    assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(-15e-12 + start)
     assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * walk)
+
+
+def test_start_is_early_while_kp_turns_the_walk():
+    _, _, start = aimed(-1.5e-12)
+    assert start == pytest.approx(loop.START_ERROR)
+    _, _, start = aimed(-3e-12)
+    assert start == pytest.approx(-loop.START_ERROR + loop.CROSSING_CYCLES * 3e-12)
 
 
 def test_divided_edge_before_the_fast_edges_is_refused():
     edges = loop.reference_edges(loop.FIRST_DECISION)
     first = edges[loop.FIRST_DECISION - 1] - loop.REF_PERIOD + 1e-9
-    align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0}
+    align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0,
+             "decision_point": 0.0, "kp_walk": 2e-12}
     with pytest.raises(loop.BenchError, match="closer"):
         loop.aligned_edges(align, loop.FIRST_DECISION + 4)
 
