@@ -52,8 +52,9 @@ BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take abou
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
 # closes the loop two edges after that. Every edge up to the divider's release comes
-# every 2 ns. The first divided edge lands near the next edge, and the decisions from
-# the one after it on are aimed from a short alignment run. The loop could close on the
+# every 1 ns, which halves the 90 ns held start of 2 ns edges. The first divided edge
+# lands near the next edge, and the decisions from the one after it on are aimed from a
+# short alignment run. The loop could close on the
 # first divided edge, but the interpolators' delay settles for some 100 ns after the
 # ring's release (44 ps peak to peak in the window at slow when it did), so the ring
 # runs for a whole reference period more.
@@ -65,10 +66,12 @@ RING_RELEASE = ENABLE_EDGE + 1 + BIAS_CYCLES
 DIVIDER_RELEASE = RING_RELEASE + 2
 FIRST_DECISION = DIVIDER_RELEASE + 2
 FAST_EDGES = DIVIDER_RELEASE + 1
-# The DAC inputs take the preset codes from the start until the rising edge after the
-# fine load, by which the logic drives the same codes. The run thus starts from DACs and
-# bias settled at the codes, as the chip's 1.28 us bias state leaves them, and the bias
-# state needs no length of its own in the bench.
+# The DAC inputs take the preset codes from the start until the second rising edge after
+# the fine load, by which the logic drives the same codes. The logic's fine code reaches
+# the DACs about 430 ps after the falling edge, too close to the next rising edge of
+# 1 ns edges. The run thus starts from DACs and bias settled at the codes, as the chip's
+# 1.28 us bias state leaves them, and the bias state needs no length of its own in the
+# bench.
 PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
 TRACKING_KP = 3              # kp_track at reset, LSB

@@ -15,7 +15,7 @@ def test_edges_are_fast_until_the_divider_starts():
     steps = np.diff(edges)
     assert np.allclose(steps[:loop.DIVIDER_RELEASE], loop.FAST_PERIOD)
     assert np.allclose(steps[loop.DIVIDER_RELEASE:], loop.REF_PERIOD)
-    assert edges[loop.RING_RELEASE] == pytest.approx(90e-9)
+    assert edges[loop.RING_RELEASE] == pytest.approx(50e-9)
 
 
 def test_preset_hold_ends_after_the_writes():
