@@ -96,3 +96,35 @@ def test_missing_kit_root_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(loop.BenchError, match="no ihp-sg13g2"):
         loop.kit()
+
+
+def fake_ring(rates):
+    # Ring runs whose frequency follows a straight line in fine, band by band
+    calls = []
+
+    def run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
+        calls.append((band, fine))
+        base, slope = rates[band]
+        frequency = base + slope * fine
+        edges = 2e-9 + np.arange(cycles) / frequency
+        return frequency, edges, 1.0, 1e-3
+
+    return run, calls
+
+
+def test_fit_takes_two_code_runs_away_from_the_first_code(monkeypatch):
+    run, calls = fake_ring({0: (100e6, 0.0), 31: (338.5e6, 0.0), 13: (180e6, 5000.0 * 1.01)})
+    monkeypatch.setattr(loop, "ring_run", run)
+    fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
+    assert [call for call in calls if call[0] == 13][0] == (13, loop.FIT_CODE)
+    assert len([call for call in calls if call[0] == 13]) == 2
+    assert fit["fine"] == round((loop.TARGET_HZ - 180e6) / 5050.0)
+
+
+def test_fit_takes_a_third_run_near_the_first_code(monkeypatch):
+    lock = loop.FIT_CODE + 300
+    run, calls = fake_ring({0: (100e6, 0.0), 31: (338.5e6, 0.0), 13: (loop.TARGET_HZ - 5000.0 * lock, 5000.0)})
+    monkeypatch.setattr(loop, "ring_run", run)
+    fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
+    assert len([call for call in calls if call[0] == 13]) == 3
+    assert fit["fine"] == lock
