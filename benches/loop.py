@@ -42,8 +42,8 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # errors at the first two decisions by +27 and +50 ps. A tenth of their margins is
 # 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
-BAND_END_CYCLES = 6
-BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take about 100 ns
+BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
+BAND_END_LIMIT = 300e-9      # four cycles of band 0 at the slow corner take about 55 ns
 
 # START-UP
 # Reference edges are counted from FIRST_REF. The chip reset is released on the falling
@@ -1016,6 +1016,76 @@ quit
     print("  " + ", ".join(f"{error * 1e12:.1f} {bit}" for error, bit in zip(errors, early)))
 
 
+def phases_main(band, fine, length):
+    # The ring with its loop loads at fixed codes, as in the fit runs, recording the
+    # ring's quadrature phases, the twelve interpolated phases, the interpolators' bias
+    # and clk_out3. Each phase is placed against d0 over the last eight ring cycles.
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    start = 2e-9
+    ring_phases = ["d0", "d90", "d180", "d270"]
+    phases = [f"p{index}" for index in range(12)]
+    probes = [f"v({node})" for node in ring_phases + phases + ["clk_out3", "xloads.vbp"]]
+    text = f"""cayfab ring phases in their loop loads
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+{supply(vdd)}
+{oscillator('vdd', 'ring_rst', '0')}
+{release('ring_rst', 'ring_rst', start, vdd)}
+{combiner('comb_rst')}{release('comb_rst', 'comb_rst', start + 3e-9, vdd)}vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})
+rreq req_source req 1k
+{''.join(code_ties(f'sel{output}_', 3, ratio) for output, ratio in enumerate(RATIOS))}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+rn1 n1 vdd 1
+.options method=trap trtol={TRTOL}
+.control
+save {' '.join(probes)}
+tran 5p {start + length:.4e} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt {' '.join(probes)}
+quit
+.endc
+.end
+"""
+    cpu = ngspice(folder, "phases", text)
+    table = measure.read_table(folder / "phases.txt", ["time"] + probes)
+    time = table["time"]
+    ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
+    ring = ring[ring > start][-9:]
+    period = float(np.diff(ring).mean())
+    print(f"phases: band {band}, fine {fine}, {length * 1e9:.0f} ns, ring period {period * 1e12:.1f} ps, "
+          f"vbp {np.mean(table['v(xloads.vbp)'][time > ring[0]]):.4f} V, cpu {cpu:.1f} s")
+
+    def lags(node, level, step):
+        edges = measure.edge_times(time, table[f"v({node})"], level)
+        found = [edges[(edges > edge + step - period / 2) & (edges <= edge + step + period / 2)][:1]
+                 for edge in ring[1:-1]]
+        return np.array([float(entry[0] - edge) for entry, edge in zip(found, ring[1:-1]) if entry.size])
+
+    def place(node, step):
+        # Lag of the rising edge behind d0 less its ideal step, its spread over the
+        # cycles, and its 20 to 80 % rise time
+        middle = lags(node, vdd / 2, step)
+        rise = np.mean(lags(node, 0.8 * vdd, step)) - np.mean(lags(node, 0.2 * vdd, step))
+        return (f"  {node:5s} {middle.mean() * 1e12:8.1f} ps, {(middle.mean() - step) * 1e12:+7.1f} off its step, "
+                f"spread {np.ptp(middle) * 1e12:.1f} ps, rise {rise * 1e12:.1f} ps")
+
+    for index, node in enumerate(ring_phases):
+        print(place(node, index * period / 4))
+    for index, node in enumerate(phases):
+        print(place(node, index * period / 12))
+    out3 = measure.edge_times(time, table["v(clk_out3)"], vdd / 2)
+    out3 = out3[out3 > ring[0]]
+    if out3.size >= 9:
+        residual = out3 - np.polyval(np.polyfit(np.arange(out3.size), out3, 1), np.arange(out3.size))
+        print("  clk_out3 rising edges about a line, ps: " + " ".join(f"{value * 1e12:.1f}" for value in residual))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -1083,14 +1153,18 @@ def main():
 if __name__ == "__main__":
     try:
         if len(sys.argv) > 1:
-            # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS
+            # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS,
+            # loop.py phases BAND FINE NS
             if sys.argv[1] == "slice" and len(sys.argv) >= 6:
                 slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
                            int(sys.argv[3]), int(sys.argv[4]))
             elif sys.argv[1] == "detector" and len(sys.argv) == 3:
                 detector_main(float(sys.argv[2]) * 1e-12)
+            elif sys.argv[1] == "phases" and len(sys.argv) == 5:
+                phases_main(int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]) * 1e-9)
             else:
-                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS]")
+                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS"
+                                 " | phases BAND FINE NS]")
         else:
             main()
     except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
