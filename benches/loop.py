@@ -1122,6 +1122,8 @@ def main():
                           "fine": np.asarray(settle["fine"]).astype(int).tolist(), "cpu_s": settle["cpu"]},
                "transistor": {"count_ok": transistor["count_ok"], "sign_ok": transistor["sign_ok"],
                               "errors_ps": (transistor["errors"] * 1e12).tolist(),
+                              "early": np.asarray(transistor["early"]).astype(int).tolist(),
+                              "decision_point_ps": align["decision_point"] * 1e12,
                               "lock_code": transistor["lock_code"], "cpu_s": transistor["cpu"]},
                "cpu_s": cpu, "run_cpu_s": dict(RUN_CPU)}
     (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
