@@ -614,7 +614,7 @@ DECISION_ERRORS = np.arange(-40e-12, 12e-12, 2e-12)
 REPLAY_SPAN = 3e-9
 
 
-def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, log):
+def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, log, flat=False):
     """Phase error at which the detector turns from early to late on a divided edge of
     a loop run. Copies of the reference buffer and the detector see the recorded
     divided edge and loop supply, each with its reference edge at one of
@@ -622,7 +622,7 @@ def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, 
     time = table["time"]
     near = (time >= div_edge - REPLAY_SPAN) & (time <= div_edge + REPLAY_SPAN)
     offset = 1e-9 - time[near][0]
-    supply_node = vdd + SUPPLY_OHMS * table["i(vsupply)"]
+    supply_node = vdd + SUPPLY_OHMS * table["i(vsupply)"] * (not flat)
 
     def replay(values):
         points = " ".join(f"{moment + offset:.6e} {value:.6f}" for moment, value in zip(time[near], values[near]))
@@ -663,8 +663,9 @@ quit
                          f"{errors[-1] * 1e12:.0f} ps {'early' if early.all() else 'late'}")
     highest_early, lowest_late = errors[early].max(), errors[~early].min()
     point = float((highest_early + lowest_late) / 2)
-    log(f"align: detector early up to {highest_early * 1e12:.1f} ps and late from {lowest_late * 1e12:.1f} ps "
-        f"on the loop's second divided edge, decision point {point * 1e12:.1f} ps"
+    log(f"decision: detector early up to {highest_early * 1e12:.1f} ps and late from {lowest_late * 1e12:.1f} ps "
+        f"on the divided edge at {div_edge * 1e9:.3f} ns{' with a flat supply' if flat else ''}, "
+        f"decision point {point * 1e12:.1f} ps"
         f"{'' if highest_early < lowest_late else ', the calls overlap'}, cpu {cpu:.0f} s")
     return point, cpu
 
@@ -1016,6 +1017,24 @@ quit
     print("  " + ", ".join(f"{error * 1e12:.1f} {bit}" for error, bit in zip(errors, early)))
 
 
+def decision_main(run, name, index, flat):
+    # Decision point on one divided edge of a recorded loop run (align or transistor),
+    # counted from the divider's release, with the loop's supply or a flat one
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    table = read_loop(Path(run), name)
+    div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)
+    div = div[div > release_time(table, "div_rst")]
+    ref = measure.edge_times(table["time"], table["v(ref)"], vdd / 2)
+    nearest = ref[np.argmin(abs(ref - div[index]))]
+    print(f"decision: {name} run in {run}, divided edge {index} at {div[index] * 1e9:.3f} ns, "
+          f"{(div[index] - nearest) * 1e12:.1f} ps from the nearest reference edge of the run")
+    decision_point(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, table,
+                   float(div[index]), DETECTOR_BUFFER, print, flat)
+
+
 def phases_main(band, fine, length):
     # The ring with its loop loads at fixed codes, as in the fit runs, recording the
     # ring's quadrature phases, the twelve interpolated phases, the interpolators' bias
@@ -1156,17 +1175,19 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) > 1:
             # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS,
-            # loop.py phases BAND FINE NS
+            # loop.py decision RUN_FOLDER DECK EDGE [flat], loop.py phases BAND FINE NS
             if sys.argv[1] == "slice" and len(sys.argv) >= 6:
                 slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
                            int(sys.argv[3]), int(sys.argv[4]))
             elif sys.argv[1] == "detector" and len(sys.argv) == 3:
                 detector_main(float(sys.argv[2]) * 1e-12)
+            elif sys.argv[1] == "decision" and len(sys.argv) in (5, 6):
+                decision_main(sys.argv[2], sys.argv[3], int(sys.argv[4]), sys.argv[5:] == ["flat"])
             elif sys.argv[1] == "phases" and len(sys.argv) == 5:
                 phases_main(int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]) * 1e-9)
             else:
                 raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS"
-                                 " | phases BAND FINE NS]")
+                                 " | decision RUN_FOLDER align|transistor EDGE [flat] | phases BAND FINE NS]")
         else:
             main()
     except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
