@@ -15,7 +15,7 @@ def test_edges_are_fast_until_the_divider_starts():
     steps = np.diff(edges)
     assert np.allclose(steps[:loop.DIVIDER_RELEASE], loop.FAST_PERIOD)
     assert np.allclose(steps[loop.DIVIDER_RELEASE:], loop.REF_PERIOD)
-    assert edges[loop.RING_RELEASE] == pytest.approx(90e-9)
+    assert edges[loop.RING_RELEASE] == pytest.approx(50e-9)
 
 
 def test_preset_hold_ends_after_the_writes():
@@ -37,23 +37,39 @@ def test_write_past_the_hold_is_refused():
         loop.register_source(edges, [(loop.PRESET_HOLD_EDGE, "ctrl", 1)])
 
 
-def test_aimed_edges_meet_the_divided_edges():
+def aimed(walk, point=-15e-12, turn=2e-12):
     edges = loop.reference_edges(loop.FIRST_DECISION)
     first = edges[loop.DIVIDER_RELEASE] + 37.5e-9
+    align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk,
+             "decision_point": point, "kp_walk": turn}
+    edges, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
+    return align, edges, start
+
+
+def test_aimed_edges_meet_the_divided_edges():
     walk = 3e-12
-    align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk}
-    aimed, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
-    assert len(aimed) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
-    assert align["second"] - (aimed[loop.FIRST_DECISION] + 80e-12) == pytest.approx(loop.START_ERROR + walk)
-    third = align["second"] + loop.REF_PERIOD + walk
-    assert third - (aimed[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(start)
-    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * walk)
+    align, edges, start = aimed(walk)
+    assert len(edges) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
+    assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) == pytest.approx(-15e-12 + loop.START_ERROR)
+    third = align["second"] + loop.REF_PERIOD + walk + 1e-12
+    assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(-15e-12 - loop.START_ERROR)
+    assert start == pytest.approx(-loop.START_ERROR)
+    assert np.allclose(np.diff(edges[loop.FIRST_DECISION + 1:]), loop.REF_PERIOD)
+
+
+def test_aim_does_not_follow_the_sign_of_the_walk():
+    for walk in (-4e-12, 0.0, 4e-12):
+        align, edges, _ = aimed(walk)
+        third = align["second"] + loop.REF_PERIOD + walk + 1e-12
+        assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) < -15e-12
+        assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) > -15e-12
 
 
 def test_divided_edge_before_the_fast_edges_is_refused():
     edges = loop.reference_edges(loop.FIRST_DECISION)
     first = edges[loop.FIRST_DECISION - 1] - loop.REF_PERIOD + 1e-9
-    align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0}
+    align = {"first": first, "second": first + loop.REF_PERIOD, "buffer_delay": 80e-12, "walk": 0.0,
+             "decision_point": 0.0, "kp_walk": 2e-12}
     with pytest.raises(loop.BenchError, match="closer"):
         loop.aligned_edges(align, loop.FIRST_DECISION + 4)
 
@@ -82,3 +98,35 @@ def test_missing_kit_root_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(loop.BenchError, match="no ihp-sg13g2"):
         loop.kit()
+
+
+def fake_ring(rates):
+    # Ring runs whose frequency follows a straight line in fine, band by band
+    calls = []
+
+    def run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
+        calls.append((band, fine))
+        base, slope = rates[band]
+        frequency = base + slope * fine
+        edges = 2e-9 + np.arange(cycles) / frequency
+        return frequency, edges, 1.0, 1e-3
+
+    return run, calls
+
+
+def test_fit_takes_two_code_runs_away_from_the_first_code(monkeypatch):
+    run, calls = fake_ring({0: (100e6, 0.0), 31: (338.5e6, 0.0), 13: (180e6, 5000.0 * 1.01)})
+    monkeypatch.setattr(loop, "ring_run", run)
+    fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
+    assert [call for call in calls if call[0] == 13][0] == (13, loop.FIT_CODE)
+    assert len([call for call in calls if call[0] == 13]) == 2
+    assert fit["fine"] == round((loop.TARGET_HZ - 180e6) / 5050.0)
+
+
+def test_fit_takes_a_third_run_near_the_first_code(monkeypatch):
+    lock = loop.FIT_CODE + 300
+    run, calls = fake_ring({0: (100e6, 0.0), 31: (338.5e6, 0.0), 13: (loop.TARGET_HZ - 5000.0 * lock, 5000.0)})
+    monkeypatch.setattr(loop, "ring_run", run)
+    fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
+    assert len([call for call in calls if call[0] == 13]) == 3
+    assert fit["fine"] == lock
