@@ -43,6 +43,7 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
 BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
+CODE_CYCLES = 20            # the ring's period still drifts by about 1 ps 70 ns after its release at fast
 BAND_END_LIMIT = 300e-9      # four cycles of band 0 at the slow corner take about 55 ns
 
 # START-UP
@@ -414,7 +415,7 @@ def fit_ring(folder, header, netlist, vdd, log):
     code_a = FIT_CODE
     for attempt in range(4):
         f_a, edges, used, current = ring_run(folder, header, netlist, band, code_a, vdd, f"fit_b{band}_f{code_a}",
-                                             cycles=14)
+                                             cycles=CODE_CYCLES)
         cpu += used
         guess = code_a + (TARGET_HZ - f_a) / (FIT_LSB * f_a)
         log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, guess {guess:.0f}, "
@@ -432,7 +433,7 @@ def fit_ring(folder, header, netlist, vdd, log):
         code_b = int(np.rint(guess))
     else:
         code_b = code_a + (2 * SECANT_SPAN if guess < FINE_MID else -2 * SECANT_SPAN)
-    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
+    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=CODE_CYCLES)
     cpu += used
     slope = (f_b - f_a) / (code_b - code_a)
     if slope <= 0:
@@ -447,7 +448,7 @@ def fit_ring(folder, header, netlist, vdd, log):
     if abs(fine - code_b) > SECANT_SPAN:
         predicted = fine
         f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
-                                   cycles=14)
+                                   cycles=CODE_CYCLES)
         cpu += used
         fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
         log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}, cpu {used:.0f} s")

@@ -483,7 +483,7 @@ Ring bench cost set by rejected steps and buffered edges
 
    Fix: the band ends run at trtol=20 with 60 steps a period and at most 100 ps a step, and they record the stage nodes (a1, b2, a3, b4, b1, a2, b3 and a4, in the order of d0 to d315) for the settling fit. Each run's window follows the period expected from the settled periods of the bands below, read from the last two rising edges of d0. The window used to follow an early period of the band below, which left the top-code records about 30 % longer than needed. The step runs are unchanged, so they serve as a measure of the machine's load. The bench at commit 93c2b2d took 975.6 CPU-s at tt (signoff sim, schematic), on a busier machine where the step runs took 48 to 65 s against 39 to 46 s at d2a7816. An earlier run of the same deck, before its comments were reworded, took 702.0 CPU-s with step runs of 39 to 40 s. Against the step runs of the same run the band ends fell from 4.8 to 3.4 times their CPU, by about 29 %, and the whole bench by about 24 %. Both runs printed the figures below, and every figure moved by less than a tenth of its margin. Neither the old nor the new deck printed step_settle_ns or glitch_ps, because both step runs still end off their final period. With the same deck at slow (commit ab58eed) the bench took 708.7 CPU-s, and the largest settling slope of the 64 band ends was 0.129 % (band 14, fine 0). At fast (commit b402a0f) it took 1005.1 CPU-s on a busier machine, where the unchanged step runs took 54 to 78 s against 39 to 40 s in the 702.0 s run at tt, and the largest slope was 0.159 % (band 1, fine 16383).
 
-   ==================  ============  ============  =====
+   ==================  ============  ============  ============
    Figure              tt, d2a7816   tt, 93c2b2d   limit
    ==================  ============  ============  ============
    f_low_mhz           82.365        82.375        at most 140
@@ -498,7 +498,7 @@ Ring bench cost set by rejected steps and buffered edges
    ==================  ============  ============  ============
 
    Not fixed: the bench took 11.7 and 16.3 CPU-minutes at tt in the two runs above, so the plan of 15 minutes a corner is met only on a lightly loaded machine. The step runs take about a quarter of it, because their 25 ps steps hold the ps-level phase differences that glitch_ps needs, and the 14 ns or 2.2 periods of release recovery at every band end set most of the rest.
-=======
+
 Loop bench, cost and stand-ins
 ------------------------------
 
@@ -675,3 +675,16 @@ Loop bench over its CPU plan
 
    Commits 270504f and a2f9c9d are on the earlier and the re-centred core before this fix.
    The alignment figures at 6268446 include the 19 to 23 CPU-s of the decision-point replay. At slow on the same core the bench fell from 29.2 to 25.4 CPU-minutes. The ten-cycle runs at tt and fast took longer than at 270504f, on the re-centred core and a busier machine, and the 22 CPU-s that the shorter start saves in each of them lie within that spread. Not fixed: the ten-cycle run is about two thirds of the bench, and at fast it took 1735 CPU-s of the 30 minutes planned for it. The fine DAC of about 100 transistors is the next cut.
+
+Fit runs still drifting at fast on the headroom bias
+   On the in-range core with the headroom bias the loop bench at fast stopped in its fit, because the ring period of the first code run (band 12, fine 6144, 14 ring cycles) still rose by about 0.25 ps a cycle at its end and the last period lay 0.94 ps from the mean of the last eight, against the 1 ps settling check, with the interpolating fine DAC. A 200 ns run of the same deck (own run of the fit deck of the loop bench at fast) settled within 0.5 ps of its final period after about 18 cycles. The ring's current steps the supply through the 0.5 ohm source when it is released, and the headroom bias, whose current rises about 10 % for 60 mV of supply, follows through its mirror gates for 50 to 100 ns. Fix: every code run of the fit takes 20 ring cycles, and the fine gain and lock code are still taken from the second half of each run.
+
+Fine DAC with a separate proportional path, and its logic (open)
+   A fine DAC with an integral input and a proportional path of eight binary steered cells (1 to 128 LSB), each steered between ictl and a replica node held at ictl's level, was built with the logic that drives it (commits 9ab6ce2 and 4f39755). The logic splits the PI filter's output into an integral code and a proportional code that is the gear's Kp after a late decision and 0 after an early one, carries half of each Kp change into the integrator at a gear shift, preloads the integrator with the search's code less half the acquisition Kp, and sets kp_middle to 48 and kp_track to 6 so the swing stays that of the old ±Kp. Its RTL testbench passed 148 checks and the logic bench 0 failures.
+
+   The integral part could not be made of about 100 transistors. Rotating segments of 2048 and 256 LSB drawn straight from ictl with an 8-bit leaf (197 transistors with the proportional path, commit 348920f) moved their nodes between about 0.37 and 0.63 V at every top boundary and stepped 5.8 LSB at 2047 to 2048 at tt, because the kit's NMOS in weak inversion has an output conductance near 0.55 /V even at L = 10 µm, and every dac-bench sample failed. The DAC that was kept beside the proportional path is the interpolating 4+4+6 core, 365 transistors in all.
+
+   On the loop bench (commit a696a96, schematic) the loop with this DAC locked at tt and slow, but the proportional cells' switch charge lands on ictl, which put 29.9 and 35.7 ps of steps into clk_out3's TIE at one code change and raised spur_200 to -52.6 dBc at tt. At fast the replica holder, a two-stage follower with a 3.7 pF dominant capacitor, let the ring period at a fixed code wander by about 2 ps over 200 ns after the release, so the fit never held within 1 ps. Not fixed: the DAC and its logic are not in use, the cells' charge must be cancelled and the holder settled before they can be, and the fine DAC of about 100 transistors needs a different integral core.
+
+Bias filter left out of circuit (open)
+   An RC filter between the bias and the band sinks (2.4 MOhm rhigh, 80 pF of cap_cmim, a 4 µm bypass switch with a half-size dummy, commit ef01ed1) sized the resistor's own noise to 2.4 to 3.6 ps through a 1 MHz loop, and its release stepped the band current by -5.7, -2.7 and -11.9 ppm at tt, slow and fast. But the gate leakage of the band sinks and the fine DAC's reference mirror, about 1.2 pA/µm², leaves -2911, -870 and -6756 ppm across the resistor once the bypass opens, and drifts in at -18, -7 and -47 ppm/µs. With the filter in the model bench's fit (commit e1efedb, tt) the offset moved the table and one quiet cold start stayed in the middle gear, so lock_time was lost. The headroom bias has since taken the bias core out of the ring's noise, which the ring's PMOS bias mirrors now lead. Not fixed: the filter is not in circuit, and it needs sinks with far less gate leakage or a smaller resistor before it can be.

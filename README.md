@@ -62,7 +62,7 @@ The ten-cycle transistor run now runs at every corner. It held 8 ring cycles a r
 
 lock_time is judged on cold starts of a quiet ring, as before. With the ring's own seeded noise, sized from its .noise, none of the nine starts locks within 30 µs at any corner, which the own row lock_noise records. rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound.
 
-The devices of the ring, the bias and the fine DAC are still wider than 10 µm a finger in places, where the kit's PSP model stops following width, so their figures above are taken outside the model's range. A re-centred core with every device in range is kept in the history (commit d767c66) but is not used yet, because on it a temperature ramp and a supply step fail at tt and two cold starts fail at fast (see the failure notes).
+Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. A fine DAC with a separate proportional path and its logic, and an RC filter on the bias, are built but not in use (see the pending list and the failure notes).
 
 ### Plots
 
@@ -103,10 +103,10 @@ Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `ma
 
 The loop bench declares the loop `locked` when, over the last 32 reference cycles of its settling run, the ring makes exactly N cycles per reference cycle, the detector gives between 8 and 24 early decisions, and the phase error between the rising edges of the reference and the divided clock stays within 100 ps. The whole transistor loop needs more than 30 minutes a corner for such a run, so the loop bench splits it as the specification allows:
 
-1. Fit. The transistor ring, with its bias, DACs and every load it has in the loop (the interpolator blocks, the divider and the combiner with its 100 fF outputs), is run at the corner with its codes tied. Two band-end runs, each stopped at the ring's sixth rising edge, pick the band. Two fine runs give the fine gain, and a third at the predicted code gives the lock code. Every run sees the supply drop of the whole loop through the 0.5 Ω source.
+1. Fit. The transistor ring, with its bias, DACs and every load it has in the loop (the interpolator blocks, the divider and the combiner with its 100 fF outputs), is run at the corner with its codes tied. Two band-end runs, each stopped at the ring's fourth rising edge, pick the band. A fine run of 20 ring cycles at a first code and a second at the code that a 25 ppm LSB predicts give the fine gain and the lock code, each from the second half of its run, and a third run at the predicted code follows only when it lies far from the second. Every run sees the supply drop of the whole loop through the 0.5 Ω source.
 2. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
-3. Alignment run. The transistor run's own start, combiner and all, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The transistor run's reference edges are aimed from them, so that the walk carries the phase error through zero near the middle of the ten cycles.
-4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The DAC inputs take the preset codes from the start until the rising edge after the fine load, by which the logic drives the same codes, so the run starts from DACs and bias settled at those codes as the chip's 1.28 µs bias state leaves them. Every reference edge up to the divider's release comes 2 ns apart, so the logic's 32-cycle bias state holds the ring for 64 ns. The logic then releases the ring, releases the divider two edges later and closes the loop on the second divided edge, so the interpolators' delay settles for a reference period more. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
+3. Alignment run. The transistor run's own start, combiner and all, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The detector's decision point in the loop is then found on the alignment run's second divided edge, by 26 copies of the reference buffer and the detector stepped 2 ps apart on that recorded edge (`loop.py decision`), because the divided edge rises over about 150 ps and the detector still calls late up to 9 to 24 ps after its mid-supply crossing. The transistor run's reference edges are aimed from these, the first decision 12 ps early of the decision point, so that the walk carries the phase error through the decision point near the middle of the ten cycles.
+4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The DAC inputs take the preset codes from the start until the rising edge after the fine load, by which the logic drives the same codes, so the run starts from DACs and bias settled at those codes as the chip's 1.28 µs bias state leaves them. Every reference edge up to the divider's release comes 1 ns apart, so the logic's 32-cycle bias state holds the ring for 32 ns. The logic then releases the ring, releases the divider two edges later and closes the loop on the second divided edge, so the interpolators' delay settles for a reference period more. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
 
 The bench runs every step at every corner, whatever the loop's transistor count. trtol stays at 1 in every run, because a slice of the ten-cycle deck with `xtrtol=7` moved the phase errors at the decisions by up to 50 ps.
 
