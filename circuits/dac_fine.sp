@@ -33,12 +33,12 @@ xgl vgl vgl dump vss sg13_lv_nmos w=160u l=4u ng=16  $ wide against the leaf's d
 xtail otail nref vss vss sg13_lv_nmos w=20u l=10u ng=2  $ one element current into the pair
 xin1 oout ictl otail vss sg13_lv_nmos w=10u l=2u  $ long, for gain
 xin2 omir dump otail vss sg13_lv_nmos w=10u l=2u
-xmir1 oout omir vdd vdd sg13_lv_pmos w=2u l=2u  $ same density as the hold device, which keeps the systematic offset small
+xmir1 oout omir vdd vdd sg13_lv_pmos w=2u l=2u  $ same device as the hold, so the offset stays near 3 mV
 xmir2 omir omir vdd vdd sg13_lv_pmos w=2u l=2u
 xhold dump oout vdd vdd sg13_lv_pmos w=2u l=2u  $ sources the leaf and proportional dump current
-xholdsink dump nref vss vss sg13_lv_nmos w=20u l=10u ng=2  $ one element keeps the hold device near the mirror's density at every code
-xcomp oout dump cap_cmim w=10u l=10u  $ about 0.15 pF Miller capacitor, sets the holder's bandwidth
-xspill spill spill vdd vdd sg13_lv_pmos w=8u l=1u  $ takes the rerouted elements and parts, whose drains are cascoded
+xholdsink dump nref vss vss sg13_lv_nmos w=20u l=10u ng=2  $ one element, so the leaf and cells move the hold current by a fifth at most
+xdumpcap dump vss cap_cmim w=50u l=50u  $ about 3.7 pF, the holder's dominant pole, and it soaks up the cells' switching
+xspill spill spill vdd vdd sg13_lv_pmos w=4u l=1u  $ takes the idle elements and parts, near ictl's level at low codes
 xspillsink spill nref vss vss sg13_lv_nmos w=2.5u l=10u  $ keeps spill biased at full code
 
 * PEDESTAL
