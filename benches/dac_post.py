@@ -31,8 +31,9 @@ def main():
         return 1
     drift = np.abs(final - earlier) / lsb
 
-    # Holds 2m and 2m + 1 sit either side of code 64 (m + 1). Each step must be large against
-    # how far its two holds still moved at their ends.
+    # Holds 2m and 2m + 1 sit either side of code 64 (m + 1). Every fourth boundary is a
+    # middle one (256) and every 32nd a top one (2048). Each step must be large against how
+    # far its two holds still moved at their ends.
     steps = (final[1::2] - final[0::2]) / lsb
     doubt = np.maximum(drift[0::2], drift[1::2])
     unsettled = np.nonzero((doubt > SETTLE_LIMIT) | (doubt > SETTLE_SHARE * np.abs(steps)))[0]
@@ -42,11 +43,16 @@ def main():
               f"{SETTLE_CHECK * 1e9:.0f} ns of a hold, against a step of {steps[worst]:.3f} LSB",
               file=sys.stderr)
         return 1
-    coarse = steps[15::16]
+    coarse = steps[3::4]
+    top = steps[31::32]
     print(f"fine_range_ua = {(final[-1] - final[0]) * 1e6:.4f}")
+    print(f"lsb_na = {lsb * 1e9:.4f}")
     print(f"min_step_lsb = {steps.min():.3f}")
     print(f"max_step_lsb = {steps.max():.3f}")
-    print(f"min_coarse_step_lsb = {coarse.min():.3f}")
+    print(f"min_middle_step_lsb = {coarse.min():.3f}")
+    print(f"max_middle_step_lsb = {coarse.max():.3f}")
+    print(f"min_top_step_lsb = {top.min():.3f}")
+    print(f"max_top_step_lsb = {top.max():.3f}")
     print(f"worst_boundary_code = {64 * (int(steps.argmin()) + 1)}")
     print(f"hold_drift_lsb = {drift.max():.3f}")
 

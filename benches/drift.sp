@@ -11,31 +11,41 @@ rsupply supply vdd 0.5
 * CONTROL INPUTS
 * The ring is held through the operating point, so every run starts from the same state.
 ven en 0 {vsup}
+vbypass bypass 0 0
 vrst rst 0 pwl(0 {vsup} 0.2n {vsup} 0.3n 0)
 vband0 band0 0 {vsup*(floor(band/1)-2*floor(band/2))}
 vband1 band1 0 {vsup*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vsup*(floor(band/4)-2*floor(band/8))}
 vband3 band3 0 {vsup*(floor(band/8)-2*floor(band/16))}
 vband4 band4 0 {vsup*(floor(band/16)-2*floor(band/32))}
-vfine0 fine0 0 0
-vfine1 fine1 0 0
-vfine2 fine2 0 0
-vfine3 fine3 0 0
-vfine4 fine4 0 0
-vfine5 fine5 0 0
-vfine6 fine6 0 0
-vfine7 fine7 0 0
-vfine8 fine8 0 0
-vfine9 fine9 0 0
-vfine10 fine10 0 0
-vfine11 fine11 0 0
-vfine12 fine12 0 0
-vfine13 fine13 0 {vsup}
+vint0 int0 0 0
+vint1 int1 0 0
+vint2 int2 0 0
+vint3 int3 0 0
+vint4 int4 0 0
+vint5 int5 0 0
+vint6 int6 0 0
+vint7 int7 0 0
+vint8 int8 0 0
+vint9 int9 0 0
+vint10 int10 0 0
+vint11 int11 0 0
+vint12 int12 0 0
+vint13 int13 0 {vsup}
+vprop0 prop0 0 0
+vprop1 prop1 0 0
+vprop2 prop2 0 0
+vprop3 prop3 0 0
+vprop4 prop4 0 0
+vprop5 prop5 0 0
+vprop6 prop6 0 0
+vprop7 prop7 0 0
 
 * OSCILLATOR CORE
 .include $ROOT/circuits/oscillator.sp
-xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
+xosc en bypass band0 band1 band2 band3 band4 int0 int1 int2 int3 int4 int5 int6 int7 int8 int9
++ int10 int11 int12 int13 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 rst d0 d45 d90 d135
++ d180 d225 d270 d315 icopy vdd 0 oscillator
 
 * LOADS
 * 12 fF estimated interpolator or dummy input on every phase, 4 fF more for the divider clock on d0

@@ -1,6 +1,6 @@
-ring oscillator band sweep with both fine ends, and a fine step at a middle band
+ring oscillator band sweep with both fine ends, and proportional and integral steps at a middle band
 
-.param band=0 code_a=0 code_b=16383 code_c=16383 tstep=1u tback=2u
+.param band=0 base=0 moved=0 pcell=-1 tstep=15n tback=45n
 .param release=0.2n
 
 * SUPPLY
@@ -11,6 +11,7 @@ rsupply supply vdd 0.5
 * rst is high through the operating point, so every run starts from the same held ring
 * with its bias, DACs and interpolator bias already settled.
 ven en 0 {vdd}
+vbypass bypass 0 0
 vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
 vband0 band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -21,46 +22,79 @@ vn0 n0 0 0
 vn1 n1 0 {vdd}
 vdiv_rst div_rst 0 0
 
-* FINE CODE
-* Each bit moves from code_a to code_b at tstep and on to code_c at tback, with 100 ps edges
+* INTEGRAL AND PROPORTIONAL CODES
+* The integral bits hold base, and moved adds one LSB from tstep to tback. pcell names the
+* proportional cell that is on from tstep to tback (-1 for none). Every edge takes 100 ps
 * behind a gate-sized source resistance.
 .func fbit(code, weight) {vdd*(floor(code/weight)-2*floor(code/(2*weight)))}
-vfine0 fine0_source 0 pwl(0 {fbit(code_a,1)} {tstep} {fbit(code_a,1)} {tstep+100p} {fbit(code_b,1)} {tback} {fbit(code_b,1)} {tback+100p} {fbit(code_c,1)})
-vfine1 fine1_source 0 pwl(0 {fbit(code_a,2)} {tstep} {fbit(code_a,2)} {tstep+100p} {fbit(code_b,2)} {tback} {fbit(code_b,2)} {tback+100p} {fbit(code_c,2)})
-vfine2 fine2_source 0 pwl(0 {fbit(code_a,4)} {tstep} {fbit(code_a,4)} {tstep+100p} {fbit(code_b,4)} {tback} {fbit(code_b,4)} {tback+100p} {fbit(code_c,4)})
-vfine3 fine3_source 0 pwl(0 {fbit(code_a,8)} {tstep} {fbit(code_a,8)} {tstep+100p} {fbit(code_b,8)} {tback} {fbit(code_b,8)} {tback+100p} {fbit(code_c,8)})
-vfine4 fine4_source 0 pwl(0 {fbit(code_a,16)} {tstep} {fbit(code_a,16)} {tstep+100p} {fbit(code_b,16)} {tback} {fbit(code_b,16)} {tback+100p} {fbit(code_c,16)})
-vfine5 fine5_source 0 pwl(0 {fbit(code_a,32)} {tstep} {fbit(code_a,32)} {tstep+100p} {fbit(code_b,32)} {tback} {fbit(code_b,32)} {tback+100p} {fbit(code_c,32)})
-vfine6 fine6_source 0 pwl(0 {fbit(code_a,64)} {tstep} {fbit(code_a,64)} {tstep+100p} {fbit(code_b,64)} {tback} {fbit(code_b,64)} {tback+100p} {fbit(code_c,64)})
-vfine7 fine7_source 0 pwl(0 {fbit(code_a,128)} {tstep} {fbit(code_a,128)} {tstep+100p} {fbit(code_b,128)} {tback} {fbit(code_b,128)} {tback+100p} {fbit(code_c,128)})
-vfine8 fine8_source 0 pwl(0 {fbit(code_a,256)} {tstep} {fbit(code_a,256)} {tstep+100p} {fbit(code_b,256)} {tback} {fbit(code_b,256)} {tback+100p} {fbit(code_c,256)})
-vfine9 fine9_source 0 pwl(0 {fbit(code_a,512)} {tstep} {fbit(code_a,512)} {tstep+100p} {fbit(code_b,512)} {tback} {fbit(code_b,512)} {tback+100p} {fbit(code_c,512)})
-vfine10 fine10_source 0 pwl(0 {fbit(code_a,1024)} {tstep} {fbit(code_a,1024)} {tstep+100p} {fbit(code_b,1024)} {tback} {fbit(code_b,1024)} {tback+100p} {fbit(code_c,1024)})
-vfine11 fine11_source 0 pwl(0 {fbit(code_a,2048)} {tstep} {fbit(code_a,2048)} {tstep+100p} {fbit(code_b,2048)} {tback} {fbit(code_b,2048)} {tback+100p} {fbit(code_c,2048)})
-vfine12 fine12_source 0 pwl(0 {fbit(code_a,4096)} {tstep} {fbit(code_a,4096)} {tstep+100p} {fbit(code_b,4096)} {tback} {fbit(code_b,4096)} {tback+100p} {fbit(code_c,4096)})
-vfine13 fine13_source 0 pwl(0 {fbit(code_a,8192)} {tstep} {fbit(code_a,8192)} {tstep+100p} {fbit(code_b,8192)} {tback} {fbit(code_b,8192)} {tback+100p} {fbit(code_c,8192)})
-rfine0 fine0_source fine0 1k
-rfine1 fine1_source fine1 1k
-rfine2 fine2_source fine2 1k
-rfine3 fine3_source fine3 1k
-rfine4 fine4_source fine4 1k
-rfine5 fine5_source fine5 1k
-rfine6 fine6_source fine6 1k
-rfine7 fine7_source fine7 1k
-rfine8 fine8_source fine8 1k
-rfine9 fine9_source fine9 1k
-rfine10 fine10_source fine10 1k
-rfine11 fine11_source fine11 1k
-rfine12 fine12_source fine12 1k
-rfine13 fine13_source fine13 1k
+.func pbit(k) {vdd*(1-min(1,abs(pcell-k)))}
+vint0 int0_source 0 pwl(0 {fbit(base,1)} {tstep} {fbit(base,1)} {tstep+100p} {fbit(base+moved,1)}
++ {tback} {fbit(base+moved,1)} {tback+100p} {fbit(base,1)})
+vint1 int1_source 0 pwl(0 {fbit(base,2)} {tstep} {fbit(base,2)} {tstep+100p} {fbit(base+moved,2)}
++ {tback} {fbit(base+moved,2)} {tback+100p} {fbit(base,2)})
+vint2 int2_source 0 pwl(0 {fbit(base,4)} {tstep} {fbit(base,4)} {tstep+100p} {fbit(base+moved,4)}
++ {tback} {fbit(base+moved,4)} {tback+100p} {fbit(base,4)})
+vint3 int3_source 0 pwl(0 {fbit(base,8)} {tstep} {fbit(base,8)} {tstep+100p} {fbit(base+moved,8)}
++ {tback} {fbit(base+moved,8)} {tback+100p} {fbit(base,8)})
+vint4 int4_source 0 pwl(0 {fbit(base,16)} {tstep} {fbit(base,16)} {tstep+100p} {fbit(base+moved,16)}
++ {tback} {fbit(base+moved,16)} {tback+100p} {fbit(base,16)})
+vint5 int5_source 0 pwl(0 {fbit(base,32)} {tstep} {fbit(base,32)} {tstep+100p} {fbit(base+moved,32)}
++ {tback} {fbit(base+moved,32)} {tback+100p} {fbit(base,32)})
+vint6 int6_source 0 pwl(0 {fbit(base,64)} {tstep} {fbit(base,64)} {tstep+100p} {fbit(base+moved,64)}
++ {tback} {fbit(base+moved,64)} {tback+100p} {fbit(base,64)})
+vint7 int7_source 0 pwl(0 {fbit(base,128)} {tstep} {fbit(base,128)} {tstep+100p} {fbit(base+moved,128)}
++ {tback} {fbit(base+moved,128)} {tback+100p} {fbit(base,128)})
+vint8 int8_source 0 pwl(0 {fbit(base,256)} {tstep} {fbit(base,256)} {tstep+100p} {fbit(base+moved,256)}
++ {tback} {fbit(base+moved,256)} {tback+100p} {fbit(base,256)})
+vint9 int9_source 0 pwl(0 {fbit(base,512)} {tstep} {fbit(base,512)} {tstep+100p} {fbit(base+moved,512)}
++ {tback} {fbit(base+moved,512)} {tback+100p} {fbit(base,512)})
+vint10 int10_source 0 pwl(0 {fbit(base,1024)} {tstep} {fbit(base,1024)} {tstep+100p} {fbit(base+moved,1024)}
++ {tback} {fbit(base+moved,1024)} {tback+100p} {fbit(base,1024)})
+vint11 int11_source 0 pwl(0 {fbit(base,2048)} {tstep} {fbit(base,2048)} {tstep+100p} {fbit(base+moved,2048)}
++ {tback} {fbit(base+moved,2048)} {tback+100p} {fbit(base,2048)})
+vint12 int12_source 0 pwl(0 {fbit(base,4096)} {tstep} {fbit(base,4096)} {tstep+100p} {fbit(base+moved,4096)}
++ {tback} {fbit(base+moved,4096)} {tback+100p} {fbit(base,4096)})
+vint13 int13_source 0 pwl(0 {fbit(base,8192)} {tstep} {fbit(base,8192)} {tstep+100p} {fbit(base+moved,8192)}
++ {tback} {fbit(base+moved,8192)} {tback+100p} {fbit(base,8192)})
+rint0 int0_source int0 1k
+rint1 int1_source int1 1k
+rint2 int2_source int2 1k
+rint3 int3_source int3 1k
+rint4 int4_source int4 1k
+rint5 int5_source int5 1k
+rint6 int6_source int6 1k
+rint7 int7_source int7 1k
+rint8 int8_source int8 1k
+rint9 int9_source int9 1k
+rint10 int10_source int10 1k
+rint11 int11_source int11 1k
+rint12 int12_source int12 1k
+rint13 int13_source int13 1k
+vprop0 prop0_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(0)} {tback} {pbit(0)} {tback+100p} 0)
+vprop1 prop1_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(1)} {tback} {pbit(1)} {tback+100p} 0)
+vprop2 prop2_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(2)} {tback} {pbit(2)} {tback+100p} 0)
+vprop3 prop3_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(3)} {tback} {pbit(3)} {tback+100p} 0)
+vprop4 prop4_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(4)} {tback} {pbit(4)} {tback+100p} 0)
+vprop5 prop5_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(5)} {tback} {pbit(5)} {tback+100p} 0)
+vprop6 prop6_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(6)} {tback} {pbit(6)} {tback+100p} 0)
+vprop7 prop7_source 0 pwl(0 0 {tstep} 0 {tstep+100p} {pbit(7)} {tback} {pbit(7)} {tback+100p} 0)
+rprop0 prop0_source prop0 1k
+rprop1 prop1_source prop1 1k
+rprop2 prop2_source prop2 1k
+rprop3 prop3_source prop3 1k
+rprop4 prop4_source prop4 1k
+rprop5 prop5_source prop5 1k
+rprop6 prop6_source prop6 1k
+rprop7 prop7_source prop7 1k
 
 * OSCILLATOR AND ITS LOADS
 .include $ROOT/circuits/oscillator.sp
 .include $ROOT/circuits/phase_loads.sp
 .include $ROOT/circuits/interp_block.sp
 .include $ROOT/circuits/divider.sp
-xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
+xosc en bypass band0 band1 band2 band3 band4 int0 int1 int2 int3 int4 int5 int6 int7 int8 int9
++ int10 int11 int12 int13 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 rst d0 d45 d90 d135
++ d180 d225 d270 d315 icopy vdd 0 oscillator
 xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 div_rst div state0 state1 state2
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 vdd 0 phase_loads
 cp0 p0 0 15f $ phase buffer input
@@ -104,7 +138,6 @@ let period_low_before = 0
 let period_high = 0
 let measured = guess
 let b = 0
-let k = 0
 let side = 0
 let level = 0
 while b < 32
@@ -122,20 +155,20 @@ while b < 32
   while side < 2
     let code = 16383*side
     let level = supply_level*side
-    alter @vfine0[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine1[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine2[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine3[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine4[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine5[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine6[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine7[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine8[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine9[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine10[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine11[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine12[pwl] = [ 0 $&level 1 $&level ]
-    alter @vfine13[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint0[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint1[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint2[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint3[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint4[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint5[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint6[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint7[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint8[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint9[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint10[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint11[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint12[pwl] = [ 0 $&level 1 $&level ]
+    alter @vint13[pwl] = [ 0 $&level 1 $&level ]
 
     * period expected from the settled periods of the bands below
     if side = 0
@@ -189,42 +222,30 @@ while b < 32
   let b = b + 1
 end
 
-* FINE STEP
-* Band 16, each code pair held in one run and stepped by two LSB up at tstep and back at
-* tback in the next. The post script compares the ring edges of the two runs. The first pair
-* crosses the coarse boundary at 8192, the second changes fine[5:0] only.
+* STEPS
+* Band 16, each step against one held run at integral code 8191 from the same operating point.
+* The post script compares the ring edges of the runs. The proportional cells of 2, 16 and
+* 128 LSB are switched on at tstep and off at tback, and the integral code steps by one LSB
+* across the top coarse boundary at 8192 and back.
 alterparam band = 16
-alterparam tstep = 15n
-alterparam tback = 45n
-while k < 4
-  if k < 2
-    alterparam code_a = 8191
-    alterparam code_c = 8191
-    let code = 8191 + 2*k
-    alterparam code_b = $&code
-  else
-    alterparam code_a = 8000
-    alterparam code_c = 8000
-    let code = 7996 + 2*k
-    alterparam code_b = $&code
-  end
+alterparam base = 8191
+reset
+tran 10p 75n 0 25p
+rusage cputime
+wrdata held.txt v(d0)
+foreach cell 1 4 7
+  alterparam pcell = $cell
   reset
   tran 10p 75n 0 25p
   rusage cputime
-  if k = 0
-    wrdata carry_held.txt v(d0)
-  end
-  if k = 1
-    wrdata carry_moved.txt v(d0)
-  end
-  if k = 2
-    wrdata inner_held.txt v(d0)
-  end
-  if k = 3
-    wrdata inner_moved.txt v(d0)
-  end
-  let k = k + 1
+  wrdata prop_moved_{$cell}.txt v(d0)
 end
+alterparam pcell = -1
+alterparam moved = 1
+reset
+tran 10p 75n 0 25p
+rusage cputime
+wrdata top_moved.txt v(d0)
 
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -30,6 +30,7 @@ DRIFT_SLOW = 0.274
 STEP_AT = 15e-9
 BACK_AT = 45e-9
 SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
+PROP_CELLS = {1: 2, 4: 16, 7: 128}   # proportional cell and its LSB, one for each gear
 THRESHOLD = 0.6
 
 
@@ -171,7 +172,7 @@ def band_figures(folder):
     print(f"lsb_ppm = {lsb * 1e6:.2f}")
 
     # Share of the fine range at mid code, from the held run at band 16
-    held = edges(folder, "carry_held.txt")
+    held = edges(folder, "held.txt")
     held_f = 1 / np.diff(held[held > STEP_AT])[-4:].mean()
     mid_share = (held_f - low[16]) / (high[16] - low[16])
     print(f"fine_mid_share = {mid_share:.4f}")
@@ -192,12 +193,19 @@ def main():
         except (measure.MeasureError, OSError, ValueError) as error:
             print(f"ring_post: {error}", file=sys.stderr)
 
-    # Fine steps, across the coarse boundary and inside a middle part
+    # Proportional steps, one cell for each gear, and a one-LSB integral step across the top
+    # coarse boundary, all against the same held run
     settles, glitches = [], []
-    for name in ("carry", "inner"):
+    moved = {f"prop{lsb}": f"prop_moved_{cell}.txt" for cell, lsb in PROP_CELLS.items()}
+    moved["top8192"] = "top_moved.txt"
+    try:
+        held = edges(folder, "held.txt")
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"ring_post: held: {error}", file=sys.stderr)
+        held, failed = None, True
+    for name, record in moved.items() if held is not None else ():
         try:
-            settle, glitch, noise, slope = step(edges(folder, f"{name}_held.txt"),
-                                                edges(folder, f"{name}_moved.txt"))
+            settle, glitch, noise, slope = step(held, edges(folder, record))
         except (measure.MeasureError, OSError, ValueError) as error:
             print(f"ring_post: {name}: {error}", file=sys.stderr)
             failed = True
