@@ -396,12 +396,14 @@ xpropoff7 cell7 prop7 replica replica sg13_lv_pmos w=0.6u l=0.13u
 * REPLICA HOLDER
 * A two-stage follower holds replica at ictl's level. Its capacitor sets the dominant
 * pole and takes the cells' switching charge while the loop follows.
-xtail hold_tail nbias vss vss sg13_lv_nmos w=6u l=1u  $ one element current, as xnbias
+xhcopy hbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ one element current, its own, so the holder never touches nbias
+xhbias hbias hbias vss vss sg13_lv_nmos w=6u l=1u  $ as xnbias
+xtail hold_tail hbias vss vss sg13_lv_nmos w=6u l=1u  $ one element current into the pair
 xin1 hold_out ictl hold_tail vss sg13_lv_nmos w=10u l=2u  $ long, for gain
 xin2 hold_mirror replica hold_tail vss sg13_lv_nmos w=10u l=2u
 xmir1 hold_out hold_mirror vdd vdd sg13_lv_pmos w=2u l=2u  $ half the tail current each
 xmir2 hold_mirror hold_mirror vdd vdd sg13_lv_pmos w=2u l=2u
 xhold replica hold_out vdd vdd sg13_lv_pmos w=4u l=2u  $ twice the mirror for twice its current, which keeps the offset small
-xholdsink replica nbias vss vss sg13_lv_nmos w=6u l=1u  $ one element, so the cells move the hold current by a sixteenth at most
+xholdsink replica hbias vss vss sg13_lv_nmos w=6u l=1u  $ one element, so the cells move the hold current by a sixteenth at most
 xreplicacap replica vss cap_cmim w=50u l=50u  $ about 3.7 pF
 .ends
