@@ -363,19 +363,20 @@ xdumpdiode dump dump vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ matches the outpu
 xoutput ictl out vss vss sg13_lv_nmos w=10u l=0.5u ng=2  $ a quarter of the diode, which also scales switch charge down
 
 * PROPORTIONAL PATH
-* Eight binary cells, each steered between ictl and replica, which a holder keeps at ictl's
-* level, so no node of the path moves when a cell switches. Every cell is its own copy of
-* the cell reference, so no shared node has to settle after a switch.
-xpcopy cellref fref vdd vdd sg13_lv_pmos w=1u l=22u  $ about 1/700 of the replica, 64 LSB
-xcellref cellref cellref vss vss sg13_lv_nmos w=64u l=8u ng=64  $ 64 units of one 1 um finger
-xpropcell0 cell0 cellref vss vss sg13_lv_nmos w=1u l=8u ng=1  $ one finger a unit, so the weights hold
-xpropcell1 cell1 cellref vss vss sg13_lv_nmos w=2u l=8u ng=2
-xpropcell2 cell2 cellref vss vss sg13_lv_nmos w=4u l=8u ng=4
-xpropcell3 cell3 cellref vss vss sg13_lv_nmos w=8u l=8u ng=8
-xpropcell4 cell4 cellref vss vss sg13_lv_nmos w=16u l=8u ng=16
-xpropcell5 cell5 cellref vss vss sg13_lv_nmos w=32u l=8u ng=32
-xpropcell6 cell6 cellref vss vss sg13_lv_nmos w=64u l=8u ng=64
-xpropcell7 cell7 cellref vss vss sg13_lv_nmos w=128u l=8u ng=128
+* Eight binary cells of one 256 LSB element, each steered between ictl and replica, which a
+* holder keeps at ictl's level, so no node of the path moves when a cell switches.
+xpcopy pref fref vdd vdd sg13_lv_pmos w=8u l=4u  $ a sixteenth of the replica, 2048 LSB at ictl
+xpref pref pref vss vss sg13_lv_nmos w=80u l=10u ng=8  $ eight fingers, so the element below is one of them
+xpropelement sp pref vss vss sg13_lv_nmos w=10u l=10u  $ one finger of the reference, 256 LSB
+xpropcell0 cell0 vgp sp vss sg13_lv_nmos w=1u l=8u ng=1  $ one 1 um finger a unit, so the weights hold
+xpropcell1 cell1 vgp sp vss sg13_lv_nmos w=2u l=8u ng=2
+xpropcell2 cell2 vgp sp vss sg13_lv_nmos w=4u l=8u ng=4
+xpropcell3 cell3 vgp sp vss sg13_lv_nmos w=8u l=8u ng=8
+xpropcell4 cell4 vgp sp vss sg13_lv_nmos w=16u l=8u ng=16
+xpropcell5 cell5 vgp sp vss sg13_lv_nmos w=32u l=8u ng=32
+xpropcell6 cell6 vgp sp vss sg13_lv_nmos w=64u l=8u ng=64
+xpropcell7 cell7 vgp sp vss sg13_lv_nmos w=128u l=8u ng=128
+xpropend replica vgp sp vss sg13_lv_nmos w=1u l=8u  $ one unit, so the cells carry 1 to 128 LSB
 xpropon0 ictl prop0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u  $ small, so little charge reaches ictl
 xpropon1 ictl prop1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u
 xpropon2 ictl prop2 cell2 vss sg13_lv_nmos w=0.3u l=0.13u
@@ -393,17 +394,19 @@ xpropoff5 cell5 prop5 replica replica sg13_lv_pmos w=0.6u l=0.13u
 xpropoff6 cell6 prop6 replica replica sg13_lv_pmos w=0.6u l=0.13u
 xpropoff7 cell7 prop7 replica replica sg13_lv_pmos w=0.6u l=0.13u
 
+* CELL GATE BIAS
+xgpcopy vgp fref vdd vdd sg13_lv_pmos w=0.5u l=16u  $ about 1/1000 of the replica
+xgp vgp vgp replica vss sg13_lv_nmos w=80u l=4u ng=8  $ a fifth of a cell's density puts sp about 65 mV under replica
+
 * REPLICA HOLDER
 * A two-stage follower holds replica at ictl's level. Its capacitor sets the dominant
 * pole and takes the cells' switching charge while the loop follows.
-xhcopy hbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ one element current, its own, so the holder never touches nbias
-xhbias hbias hbias vss vss sg13_lv_nmos w=6u l=1u  $ as xnbias
-xtail hold_tail hbias vss vss sg13_lv_nmos w=6u l=1u  $ one element current into the pair
+xtail hold_tail pref vss vss sg13_lv_nmos w=80u l=10u ng=8  $ the reference current into the pair
 xin1 hold_out ictl hold_tail vss sg13_lv_nmos w=10u l=2u  $ long, for gain
 xin2 hold_mirror replica hold_tail vss sg13_lv_nmos w=10u l=2u
-xmir1 hold_out hold_mirror vdd vdd sg13_lv_pmos w=2u l=2u  $ half the tail current each
+xmir1 hold_out hold_mirror vdd vdd sg13_lv_pmos w=2u l=2u  $ same device as the hold, so the offset stays near 3 mV
 xmir2 hold_mirror hold_mirror vdd vdd sg13_lv_pmos w=2u l=2u
-xhold replica hold_out vdd vdd sg13_lv_pmos w=4u l=2u  $ twice the mirror for twice its current, which keeps the offset small
-xholdsink replica hbias vss vss sg13_lv_nmos w=6u l=1u  $ one element, so the cells move the hold current by a sixteenth at most
+xhold replica hold_out vdd vdd sg13_lv_pmos w=2u l=2u  $ sources what the off cells draw
+xholdsink replica pref vss vss sg13_lv_nmos w=80u l=10u ng=8  $ the cells move the hold current by a tenth at most
 xreplicacap replica vss cap_cmim w=50u l=50u  $ about 3.7 pF
 .ends
