@@ -5,7 +5,8 @@ from pathlib import Path
 LAYOUT = {
     "din": [("clk_ref", 1), ("rst", 1), ("early", 1), ("clk_ring", 1), ("div", 1),
             ("state", 3), ("reg_write", 1), ("reg_addr", 4), ("reg_wdata", 16)],
-    "ring_ctrl": [("bias_en", 1), ("ring_rst", 1), ("band", 5), ("fine", 14)],
+    "ring_ctrl": [("bias_en", 1), ("ring_rst", 1), ("bias_filter_bypass", 1), ("band", 5),
+                  ("fine_int", 14), ("fine_prop", 8)],
     "clock_ctrl": [("n", 2), ("div_rst", 1), ("comb_rst", 1), ("req", 1), ("sel0", 3),
                    ("sel1", 3), ("sel2", 3), ("sel3", 3)],
     "status": [("reg_rdata", 16), ("locked", 1), ("cal_fail", 1), ("ref_lost", 1),

@@ -18,11 +18,11 @@ RING_PS = 5000
 RING_OFFSET_PS = 1250
 INPUTS = ("clk_ref", "rst", "early", "clk_ring", "div", "state", "reg_write", "reg_addr",
           "reg_wdata")
-OUTPUTS = ("bias_en", "ring_rst", "band", "fine", "n", "div_rst", "comb_rst", "req", "sel0",
-           "sel1", "sel2", "sel3", "reg_rdata", "locked", "cal_fail", "ref_lost", "slip",
-           "state", "gear")
-WIDTHS = {"band": 5, "fine": 14, "n": 2, "sel0": 3, "sel1": 3, "sel2": 3, "sel3": 3,
-          "reg_rdata": 16, "state": 4, "gear": 2}
+OUTPUTS = ("bias_en", "bias_filter_bypass", "ring_rst", "band", "fine_int", "fine_prop", "n",
+           "div_rst", "comb_rst", "req", "sel0", "sel1", "sel2", "sel3", "reg_rdata", "locked",
+           "cal_fail", "ref_lost", "slip", "state", "gear")
+WIDTHS = {"band": 5, "fine_int": 14, "fine_prop": 8, "n": 2, "sel0": 3, "sel1": 3, "sel2": 3,
+          "sel3": 3, "reg_rdata": 16, "state": 4, "gear": 2}
 
 
 class Stimulus:
@@ -104,7 +104,7 @@ def build_stimulus():
     s.write(0xD, 0x8000)
     s.write(0x0, 1, settle=8)
 
-    # One a bit of fine, band and the divider code
+    # One a bit of the integral code, band and the divider code
     for bit in range(14):
         s.write(0xD, 0x8000 | 1 << bit)
         s.write(0x0, 3, settle=8)
@@ -115,6 +115,11 @@ def build_stimulus():
         s.write(0x0, 3, settle=8)
     s.write(0xC, 0x20)
     s.write(0x0, 3, settle=8)
+
+    # One a bit of the proportional code, which follows kp_track on the late decisions
+    for bit in range(8):
+        s.write(0xA, 1 << bit, settle=2)
+        s.write(0xA, 0, settle=2)
     for divide in (7, 8, 6):
         s.write(0x1, divide, settle=8)
 
