@@ -27,6 +27,7 @@ SUPPLY_OHMS = 0.5
 OUTPUT_LOAD = "100f"
 WIRE_LOAD = "10f"            # route of about 60 um from the logic to an analog input
 FINE_BITS = 14
+PROP_BITS = 8
 FINE_MID = 1 << (FINE_BITS - 1)
 FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
 FIT_CODES = (FINE_MID - 2048, FINE_MID + 2048)
@@ -171,7 +172,8 @@ def supply(vdd):
 
 
 def oscillator(en, ring_rst, div_rst):
-    text = (f"xoscillator {en} {bits('band', 5)} {bits('fine', FINE_BITS)} {ring_rst} "
+    text = (f"xoscillator {en} bias_filter_bypass {bits('band', 5)} {bits('int', FINE_BITS)} "
+            f"{bits('prop', PROP_BITS)} {ring_rst} "
             f"d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator\n")
     return text + (f"xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 {div_rst} div "
                    f"state0 state1 state2 {bits('p', 12)} vdd 0 phase_loads\n")
@@ -244,17 +246,19 @@ def register_source(edges, schedule):
 
 DIGITAL_INPUTS = ([("clk_ref", "ref"), ("early", "early"), ("clk_ring", "d0"), ("div", "div")]
                   + [(f"din.state[{bit}]", f"state{bit}") for bit in range(3)])
-CONTROLS = (["bias_en", "ring_rst"] + [f"band[{bit}]" for bit in range(5)]
-            + [f"fine[{bit}]" for bit in range(FINE_BITS)] + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
+CONTROLS = (["bias_en", "ring_rst", "bias_filter_bypass"] + [f"band[{bit}]" for bit in range(5)]
+            + [f"fine_int[{bit}]" for bit in range(FINE_BITS)] + [f"fine_prop[{bit}]" for bit in range(PROP_BITS)]
+            + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
             + [f"sel{output}[{bit}]" for output in range(4) for bit in range(3)])
-RESET_HIGH = ("ring_rst", "div_rst", "comb_rst")
+RESET_HIGH = ("ring_rst", "bias_filter_bypass", "div_rst", "comb_rst")
 PROBES = (CONTROLS + ["locked"] + [f"status.state[{bit}]" for bit in range(4)]
           + [f"gear[{bit}]" for bit in range(2)])
 
 
 def node_name(signal):
-    # band[3] -> band3, sel2[1] -> sel2_1, status.state[0] -> seq_state0
-    signal = signal.replace("status.state", "seq_state")
+    # band[3] -> band3, fine_int[3] -> int3, fine_prop[3] -> prop3, sel2[1] -> sel2_1,
+    # status.state[0] -> seq_state0
+    signal = signal.replace("status.state", "seq_state").replace("fine_", "")
     match = re.fullmatch(r"(\w+)\[(\d+)\]", signal)
     if not match:
         return signal
@@ -282,14 +286,15 @@ def logic_block(folder, vdd, edges, schedule, band, fine):
     # point the ring ran free into a combiner out of reset and no solution was found.
     # The outputs that reset high take the chip reset as the logic's asynchronous
     # reset does while rst is high.
-    # The DAC inputs take the preset codes while the preset hold is high
+    # The DAC inputs take the preset codes while the preset hold is high, the
+    # proportional code 0
     sources = {signal: f"{node_name(signal)}_q" for signal in driven}
     sources.update({signal: f"{signal}_r" for signal in RESET_HIGH})
     reset_gates = "".join(f"areset_{signal} [{signal}_q rst_d] {signal}_r reset_or\n" for signal in RESET_HIGH)
     reset_gates += "ahold_inverse hold_d hold_b reset_not\n"
-    for name, count, code in (("band", 5, band), ("fine", FINE_BITS, fine)):
+    for name, count, code in (("band", 5, band), ("fine_int", FINE_BITS, fine), ("fine_prop", PROP_BITS, 0)):
         for bit in range(count):
-            node = f"{name}{bit}"
+            node = node_name(f"{name}[{bit}]")
             sources[f"{name}[{bit}]"] = f"{node}_r"
             reset_gates += (f"ahold_{node} [{node}_q hold_d] {node}_r reset_or\n" if (code >> bit) & 1
                             else f"ahold_{node} [{node}_q hold_b] {node}_r reset_and\n")
@@ -358,7 +363,9 @@ def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=No
 {supply(vdd)}
 {oscillator('vdd', 'ring_rst', '0')}
 {release('ring_rst', 'ring_rst', start, vdd)}
-{extra}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+{extra}{code_ties('band', 5, band)}{code_ties('int', FINE_BITS, fine)}{code_ties('prop', PROP_BITS, 0)}* The bias filter is in use, as in the loop from the fine search on
+rbias_filter_bypass bias_filter_bypass 0 1
+rn0 n0 0 1
 rn1 n1 vdd 1
 .options method=trap trtol={TRTOL}
 .control
@@ -478,7 +485,9 @@ def fine_load(edges):
 def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, trtol=TRTOL):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
-    fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
+    # fine_code is the fine DAC's total, int + prop
+    fine_code = " + ".join([f"{2 ** bit}*v(int{bit}_p)" for bit in range(FINE_BITS)]
+                           + [f"{2 ** bit}*v(prop{bit}_p)" for bit in range(PROP_BITS)])
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))

@@ -61,7 +61,8 @@ def code_sources(prefix, count, schedule, vdd):
 
 
 def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
-    fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
+    fine_pins = " ".join([f"int{bit}" for bit in range(loop_model.FINE_BITS)]
+                         + [f"prop{bit}" for bit in range(loop_model.PROP_BITS)])
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
     return f"""cayfab ring fit in its loop loads
@@ -74,10 +75,12 @@ ven en 0 {vdd}
 vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rrst rst_source rst 1k
 vdiv_rst div_rst 0 0
+* The bias filter is in use, as in the loop from the fine search on
+vbypass bypass 0 0
 vn0 n0 0 0
 vn1 n1 0 {vdd}
-{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('fine', loop_model.FINE_BITS, schedule, vdd)}
-xosc en {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
+{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('int', loop_model.FINE_BITS, schedule, vdd)}{code_sources('prop', loop_model.PROP_BITS, [(0.0, 0)], vdd)}
+xosc en bypass {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
 .options method=trap
 {f'.include {nodeset}' if nodeset else ''}
@@ -585,17 +588,17 @@ def bandwidth(gains):
 
 
 def in_lock_checks(result):
-    """Failures after the first lock: a rail of fine, outputs switched off, a band change,
-    or not locked at the end"""
+    """Failures after the first lock: a rail of the integral code, outputs switched off, a
+    band change, or not locked at the end"""
     problems = []
     locked = result.edges("locked")
     if locked.size == 0:
         return ["never locked"]
     first = locked[0]
     after = result.times >= first
-    fine = result.signal("fine")[after]
-    if np.any(fine <= 0) or np.any(fine >= FINE_TOP):
-        problems.append("fine reached a rail")
+    integral = result.signal("int")[after]
+    if np.any(integral <= 0) or np.any(integral >= FINE_TOP):
+        problems.append("the integral code reached a rail")
     if np.any(result.signal("comb_rst")[after] == 1):
         problems.append("outputs switched off")
     band = result.signal("band")[after]
