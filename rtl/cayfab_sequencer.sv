@@ -251,11 +251,14 @@ module cayfab_sequencer #(
   logic        crossing;
   logic [15:0] settle_reciprocal;     // 2^20 / window length
   logic [13:0] settle_mean;
+  logic [7:0]  kp_next;
 
   assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
   assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
-  assign settled = (settle_next_max - settle_next_min)
-                 < {6'd0, state == STATE_ACQUIRE ? kp_middle : kp_track};
+  // The next gear's proportional path swings from 0 to its Kp about the mean, so it
+  // pulls against a code error of at most half its Kp.
+  assign kp_next = state == STATE_ACQUIRE ? kp_middle : kp_track;
+  assign settled = (settle_next_max - settle_next_min) < {7'd0, kp_next[7:1]};
   assign crossing = decision_valid && decision_early && !decision_last;
 
   always_comb begin
@@ -535,8 +538,8 @@ module cayfab_sequencer #(
             end else begin
 
               // Gear shifts
-              // A window restarts when the integrator's range over it reaches the next
-              // gear's Kp. The next gear starts from the window's mean code, and the
+              // A window restarts when the integrator's range over it reaches half the
+              // next gear's Kp. The next gear starts from the window's mean code, and the
               // filter loads its integrator half the new Kp below it.
               if (crossing && (!settle_armed || settle_count >= 6'(SETTLE_WINDOW))) begin
                 settle_armed <= 1'b1;
