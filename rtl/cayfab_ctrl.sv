@@ -114,7 +114,8 @@ module cayfab_ctrl #(
 
   // LOOP FILTER
   logic        loop_run, integrator_load, rail, decision_valid, decision_early;
-  logic [13:0] fine_target, fine_code, mean_code, integrator_code;
+  logic [13:0] fine_target, fine_code, mean_code;
+  logic [19:0] integrator;
   logic [7:0]  kp;
   logic [11:0] ki;
 
@@ -128,7 +129,7 @@ module cayfab_ctrl #(
 
   cayfab_pi_filter filter (
     .clk_ref, .rst_ref, .early, .run (loop_run), .load (integrator_load), .load_code (fine_target), .kp, .ki,
-    .fine_int, .fine_prop, .fine_code, .mean_code, .integrator_code, .rail, .decision_valid,
+    .fine_int, .fine_prop, .fine_code, .mean_code, .integrator, .rail, .decision_valid,
     .decision_early
   );
 
@@ -147,7 +148,7 @@ module cayfab_ctrl #(
     .fine_preset_en, .fine_preset, .kp_middle, .kp_track,
     .sample, .count_restart, .count_busy, .count_done, .count_valid, .count_error,
     .count_cycles,
-    .loop_run, .integrator_load, .fine_target, .fine_code, .mean_code, .integrator_code, .rail,
+    .loop_run, .integrator_load, .fine_target, .fine_code, .mean_code, .integrator, .rail,
     .decision_valid, .decision_early, .lock_clear,
     .window_done, .window_balanced, .long_run, .ref_lost_event, .phase_slip (slip_sync),
     .bias_en, .bias_filter_bypass, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,

@@ -15,7 +15,7 @@ module cayfab_pi_filter (
   output logic [7:0]  fine_prop,         // kp after a late decision, 0 after an early one
   output logic [13:0] fine_code,         // fine_int + fine_prop, held at full scale
   output logic [13:0] mean_code,         // fine_int + kp / 2, the code the ring runs at on average
-  output logic [13:0] integrator_code,
+  output logic [19:0] integrator,        // 1/64 LSB
   output logic        rail,              // integrator held at either end
   output logic        decision_valid,
   output logic        decision_early
@@ -28,7 +28,6 @@ module cayfab_pi_filter (
   localparam logic [WIDTH-1:0] INTEGRATOR_RESET = {14'd8192, 6'd32};
 
   logic                    early_held;
-  logic [WIDTH-1:0]        integrator;
   logic [WIDTH-1:0]        integrator_start;
   logic [WIDTH-1:0]        integrator_late, integrator_early;   // after each decision
   logic [7:0]              prop_late;
@@ -96,8 +95,7 @@ module cayfab_pi_filter (
   assign fine_prop       = early_held ? 8'd0 : prop_late;
   assign rail            = early_held ? rail_early : rail_late;
   assign decision_early  = early_held;
-  assign integrator_code = integrator[WIDTH-1:FRACTION];
-  assign fine_int        = integrator_code;
+  assign fine_int        = integrator[WIDTH-1:FRACTION];
 
   // CODES FOR THE SEQUENCER
   assign code_sum  = {1'b0, fine_int} + {7'd0, fine_prop};

@@ -36,7 +36,7 @@ module cayfab_sequencer #(
   output logic [13:0]        fine_target,
   input  logic [13:0]        fine_code,
   input  logic [13:0]        mean_code,
-  input  logic [13:0]        integrator_code,
+  input  logic [19:0]        integrator,        // 1/64 LSB
   input  logic               rail,
   input  logic               decision_valid,
   input  logic               decision_early,
@@ -99,8 +99,8 @@ module cayfab_sequencer #(
   logic        preset;
   logic        loop_closed;
   logic        outputs_on;
-  logic [13:0] settle_min;
-  logic [13:0] settle_max;
+  logic [19:0] settle_min;
+  logic [19:0] settle_max;
   logic [5:0]  settle_count;
   logic        settle_armed;
   logic [19:0] settle_fine;           // sum of fine_code over the window
@@ -245,20 +245,22 @@ module cayfab_sequencer #(
   // A window runs from one change of the decisions to early to another, 24 to 31 cycles
   // later, so the phase error is near zero at both ends and the mean of fine_int +
   // fine_prop over it is the ring's code to within Kp / 24.
-  logic [13:0] settle_next_min;
-  logic [13:0] settle_next_max;
+  logic [19:0] settle_next_min;
+  logic [19:0] settle_next_max;
   logic        settled;
   logic        crossing;
   logic [15:0] settle_reciprocal;     // 2^20 / window length
   logic [13:0] settle_mean;
   logic [7:0]  kp_next;
 
-  assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
-  assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
+  assign settle_next_min = integrator < settle_min ? integrator : settle_min;
+  assign settle_next_max = integrator > settle_max ? integrator : settle_max;
   // The next gear's proportional path swings from 0 to its Kp about the mean, so it
-  // pulls against a code error of at most half its Kp.
+  // pulls against a code error of at most half its Kp. The range is taken with the
+  // integrator's fraction, because the integer part of a three-decision limit cycle
+  // in the middle gear spans 2 or 3 LSB by its fractional phase alone.
   assign kp_next = state == STATE_ACQUIRE ? kp_middle : kp_track;
-  assign settled = (settle_next_max - settle_next_min) < {7'd0, kp_next[7:1]};
+  assign settled = (settle_next_max - settle_next_min) < {7'd0, kp_next, 5'd0};
   assign crossing = decision_valid && decision_early && !decision_last;
 
   always_comb begin
@@ -526,8 +528,8 @@ module cayfab_sequencer #(
               if (timer == 8'd0) div_rst <= 1'b0;
               if (timer == 8'(RESTART_CYCLES - 1)) begin
                 loop_closed    <= 1'b1;
-                settle_min     <= integrator_code;
-                settle_max     <= integrator_code;
+                settle_min     <= integrator;
+                settle_max     <= integrator;
                 settle_armed   <= 1'b0;
                 monitor_error  <= '0;
                 monitor_cycles <= '0;
@@ -545,8 +547,8 @@ module cayfab_sequencer #(
                 settle_armed <= 1'b1;
                 settle_count <= 6'd1;
                 settle_fine  <= {6'd0, fine_code};
-                settle_min   <= integrator_code;
-                settle_max   <= integrator_code;
+                settle_min   <= integrator;
+                settle_max   <= integrator;
                 if (settle_armed && settled && state != STATE_TRACK) begin
                   settle_armed    <= 1'b0;
                   fine_target     <= settle_mean;

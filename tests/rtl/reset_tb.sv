@@ -67,7 +67,7 @@ module reset_tb;
 
   // Asserts reset off the clock edges, releases it and counts unknown bits
   task automatic reset_in(input string name, input logic [3:0] wanted);
-    logic [69:0] bad = '0;
+    logic [$bits(outputs)-1:0] bad = '0;
     if (state !== wanted) begin
       $display("state %0d not reached for %s", wanted, name);
       missed_states++;
