@@ -274,7 +274,7 @@ module cayfab_sequencer #(
       6'd30:   settle_reciprocal = 16'd34953;
       default: settle_reciprocal = 16'd33825;
     endcase
-    settle_mean = 14'((36'(settle_fine) * 36'(settle_reciprocal)) >> 20);
+    settle_mean = 14'((36'(settle_fine) * 36'(settle_reciprocal) + 36'(1 << 19)) >> 20);
   end
 
   // SEQUENCER
