@@ -21,6 +21,7 @@ REF = loop_model.REF_PERIOD
 COLD_STOP = 40e-6
 EVENT_CYCLE = 232              # reference edge of an event in lock after a preset start
 STEP_LIMIT_CYCLES = 10
+SHIFT_RUN_LIMIT = 8            # decisions of one sign in the first 32 after a shift
 BAND_SEARCH, FINE_SEARCH, FAIL = 3, 4, 9
 BYPASS_STATES = (0, 1, 2, 3)   # off, bias, reset and band search
 EXTRA = ["cosim_clock_ctrl_req"] + [f"cosim_clock_ctrl_sel{output}_{bit}"
@@ -219,8 +220,11 @@ def cold_starts(folder, tables, log):
                                 loop_model.cold_start(n_div), COLD_STOP, ring_phase=phase)
                 lock_time = lock_checks(case, result, n_div, COLD_STOP)
                 bypass_checks(case, result)
+                longest = shift_run(result)
+                case.check(f"at most {SHIFT_RUN_LIMIT} decisions of one sign after a gear shift",
+                           longest <= SHIFT_RUN_LIMIT, f"{longest}")
                 log(f"{case.name}: lock {lock_time * 1e6 if lock_time else float('nan'):.2f} us, "
-                    f"band {result.signal('band')[-1]}, run after a shift {shift_run(result)}, "
+                    f"band {result.signal('band')[-1]}, run after a shift {longest}, "
                     f"cpu {result.cpu:.1f} s")
                 cases.append(case)
     return cases
