@@ -542,10 +542,10 @@ Half the proportional swing after the split of the fine code
    The proportional path only adds current, 0 or Kp, where the shared code stepped by ±Kp. With the register values of the shared code (24 and 3 LSB) the middle gear's swing halved, its limit cycle grew to three decisions of each sign, and the testbench's cold start at N = 8 never left the middle gear (``make rtl-test`` on the first version of the split, before commit a0c19df). Fix: kp_middle 48 and kp_track 6, which give the swing, limit cycle and slew of the earlier ±24 and ±3 LSB. kp_acquire stays at 192, because 384 does not fit the 8-bit proportional code, so the acquisition gear now pulls ±96 LSB about its mean.
 
 Gear shifts on a looser settling range
-   Doubling kp_middle and kp_track also doubled the settling ranges, which compared the integrator with the next gear's Kp. On the logic bench at commit a5a6962 (model) two tt cold starts then had runs of 11 decisions of one sign after a shift, against 3 to 7 before. Fix: the range must stay under half the next gear's Kp, the reach of a path that swings from 0 to Kp (commit ea7864d).
+   Doubling kp_middle and kp_track also doubled the settling ranges, which compared the integrator with the next gear's Kp. On the logic bench at commit a5a6962 (model) two tt cold starts then had runs of 11 decisions of one sign after a shift, against 3 to 7 at tt and slow at commit 01b1922. Fix: the range must stay under half the next gear's Kp, the reach of a path that swings from 0 to Kp (commit ea7864d).
 
 Middle gear held by the integer part of its range
-   At commit ea7864d the reset bench timed out, because its cold start at N = 8 stayed in the middle gear. The limit cycle there had three decisions of each sign, the integrator moved by 2.25 LSB, and its integer part spanned 8385 to 8388, which is not under the 3 LSB that the shift needs. The same cycle two thirds of an LSB lower would have passed. Fix: the range is taken on the integrator with its six fractional bits (commit 442f67b).
+   At commit ea7864d the reset bench timed out, because its cold start at N = 8 stayed in the middle gear. The limit cycle there had three decisions of each sign, the integrator moved by 2.25 LSB, and its integer part spanned 8385 to 8388, which is not under the 3 LSB that the shift needs. The same cycle a quarter of an LSB lower would have passed. Fix: the range is taken on the integrator with its six fractional bits (commit 442f67b).
 
 Truncated settling mean
    On the logic bench at commit 442f67b (model) the slow table's cold starts had runs of 12 and 9 decisions of one sign after the shift to the tracking gear. The window's mean code was truncated, and the tracking gear started about 2 LSB below the ring's code, which its 6 LSB swing corrects at about 0.7 ps a cycle. Fix: the mean is rounded (commit 9a60434). At commit 14cde11 the longest run after a shift was 8 on all 18 cold starts.
