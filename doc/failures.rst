@@ -549,3 +549,6 @@ Middle gear held by the integer part of its range
 
 Truncated settling mean
    On the logic bench at commit 442f67b (model) the slow table's cold starts had runs of 12 and 9 decisions of one sign after the shift to the tracking gear. The window's mean code was truncated, and the tracking gear started about 2 LSB below the ring's code, which its 6 LSB swing corrects at about 0.7 ps a cycle. Fix: the mean is rounded (commit 9a60434). At commit 14cde11 the longest run after a shift was 8 on all 18 cold starts.
+
+Model bench stopped by the noise budget on the new oscillator ports (open)
+   On the model bench at tt at commit d69ac82 (model fitted to the schematic with the fine DAC of separate integral and proportional paths) the ring noise stage failed with "fine code 8942 does not fit 0 bits". ``model/noise_budget.py`` still builds the oscillator with ports fine0 to fine13 and finds none of them on the new port list. The bench then exits non-zero, so signoff takes none of its rows. Its own figures were lock_us 16.48, temp_ramp_failures 1 and supply_step_failures 0, in 281 CPU-s. The failed ramp, -40 °C to 125 °C, lacks reach, because the fitted table needs fine 17999 at 125 °C in band 17. Not fixed: the noise budget must take the new ports (bypass, int0 to int13 and prop0 to prop7).
