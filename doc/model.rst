@@ -98,7 +98,7 @@ A ramp or a step fails if, after the first lock, the integral code reaches 0 or 
 
 The specification gives the temperature range and the architecture has the drift taken up by fine alone in service, but neither states a rate. The ramps are far faster than any die can change temperature (4.1 K/µs), and faster than the tracking gear can follow, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search, and that the loop finds its way back to lock. A ramp that the tracking gear's integrator (Ki of 3/64 LSB a cycle) could follow even with every decision of one sign would take at least 2 ms at tt and 7 ms at fast, about 400 and 2500 CPU-seconds of model time a ramp.
 
-In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear's proportional path swings from 0 to Kp about the ring's code, so it can move the divided edge by about Kp/2 times 0.7 ps a cycle. A larger drift means that the ring's own noise outruns it.
+In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear's proportional path swings by Kp/2 either side of the ring's code, so it can move the divided edge by about Kp/2 times 0.7 ps a cycle. A larger drift means that the ring's own noise outruns it.
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
 
