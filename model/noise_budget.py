@@ -55,6 +55,8 @@ GROUPS = (
     ("fine DAC", "dac_fine", r"", "ictl"),
     ("band DAC", "dac_band", r"", "ictl"),
     ("bias", "bias", r"", "ictl"),
+    ("filter resistor", "bias_filter", r"xr", "ictl"),
+    ("filter switch", "bias_filter", r"", "ictl"),
 )
 BIAS_NODES = ("ictl", "vbn")
 TEST_CURRENT = 0.2e-6        # DC step into a bias node for the sign of its transfer
@@ -240,10 +242,12 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
         top = {f"xosc{suffix}": "oscillator_probe"}
     else:
         text += (f"xbias{suffix} {net('en')} {net('iref')} {vdd_net} 0 bias\n"
-                 f"xband{suffix} {bands} {net('iref')} {net('ictl')} {vdd_net} 0 dac_band\n"
-                 f"xfine{suffix} {fines} {net('ictl')} {vdd_net} 0 dac_fine\n"
+                 f"xfilter{suffix} {net('iref')} {net('bref')} 0 {vdd_net} 0 bias_filter\n"
+                 f"xband{suffix} {bands} {net('iref')} {net('bref')} {net('ictl')} {vdd_net} 0 dac_band\n"
+                 f"xfine{suffix} {bands} {fines} {net('bref')} {net('ictl')} {vdd_net} 0 dac_fine\n"
                  f"xring{suffix} {net('ictl')} {rst_net} {phases} {net('icopy')} {vdd_net} 0 {nodes} ring_probe\n")
-        top = {f"xbias{suffix}": "bias", f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
+        top = {f"xbias{suffix}": "bias", f"xfilter{suffix}": "bias_filter",
+               f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
                f"xring{suffix}": "ring_probe"}
     text += "".join(f"cphase{phase}{suffix} {net(f'd{phase}')} 0 {load}\n" for phase, load in PHASE_LOADS.items())
     text += f"xicopyload{suffix} {net('icopy')} {net('icopy')} 0 0 sg13_lv_nmos w=4u l=1u\n"
@@ -549,6 +553,37 @@ def loop_highpass(frequency, bandwidth, order=2):
     return np.abs(1 - loop_transfer(frequency, bandwidth, order)) ** 2
 
 
+def read_tones(tones):
+    """Measured jitter transfer as sorted arrays (Hz, complex H) from [[Hz, re, im], ...]."""
+    try:
+        table = np.array(tones, dtype=float).reshape(-1, 3)
+    except (TypeError, ValueError) as error:
+        raise NoiseBudgetError(f"tones must be rows of frequency, real and imaginary part: {error}") from None
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise NoiseBudgetError("the measured transfer needs two finite tones at least")
+    table = table[np.argsort(table[:, 0])]
+    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseBudgetError("tone frequencies must be positive and distinct")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def measured_highpass(frequency, tones):
+    """|1 - H(f)|^2 from the loop's jitter transfer measured at a few tones.
+
+    Between tones |1 - H|^2 is interpolated as a power law. Below the lowest tone it falls as
+    f^2, because a bang-bang loop suppresses slow phase noise only to first order there.
+    Above the highest it rises to 1 as a first-order high-pass through the last tone."""
+    frequency = np.asarray(frequency, dtype=float)
+    tone_hz, gain = read_tones(tones)
+    error = np.maximum(np.abs(1 - gain) ** 2, 1e-12)
+    inside = np.exp(np.interp(np.log(np.clip(frequency, tone_hz[0], tone_hz[-1])), np.log(tone_hz),
+                              np.log(error)))
+    below = error[0] * (frequency / tone_hz[0]) ** 2
+    corner = tone_hz[-1] ** 2 * max(1 / error[-1] - 1, 0.0)
+    above = np.maximum(frequency ** 2 / (frequency ** 2 + corner), error[-1])
+    return np.where(frequency < tone_hz[0], below, np.where(frequency > tone_hz[-1], above, inside))
+
+
 def integrate_loglog(frequency, density, start, stop, points=4000):
     """Integral of a density given on a rising frequency grid, interpolated as piecewise power laws."""
     frequency = np.asarray(frequency, dtype=float)
@@ -565,10 +600,12 @@ def integrate_loglog(frequency, density, start, stop, points=4000):
 
 
 def rj_seconds(frequency, ssb_phase_noise, carrier_hz, bandwidth, order=2,
-               start=JITTER_START, stop=JITTER_STOP):
-    """Rms jitter of the carrier from L(f) (linear, 1/Hz) through the loop's high-pass."""
+               start=JITTER_START, stop=JITTER_STOP, tones=None):
+    """Rms jitter of the carrier from L(f) (linear, 1/Hz) through the loop's high-pass, which
+    is the measured one when tones are given and the model loop of bandwidth and order if not."""
     frequency = np.asarray(frequency, dtype=float)
-    shaped = np.asarray(ssb_phase_noise, dtype=float) * loop_highpass(frequency, bandwidth, order)
+    highpass = loop_highpass(frequency, bandwidth, order) if tones is None else measured_highpass(frequency, tones)
+    shaped = np.asarray(ssb_phase_noise, dtype=float) * highpass
     variance = 2 * integrate_loglog(frequency, shaped, start, stop)
     return np.sqrt(variance) / (2 * np.pi * carrier_hz)
 
@@ -805,12 +842,18 @@ def analyse(measured, bandwidth=1e6, order=2):
     return result
 
 
-def rj_ps(result, bandwidth, order=2):
-    """rj of the 200 MHz output, 10 kHz to 12.5 MHz through the loop's high-pass, ps."""
-    return 1e12 * rj_seconds(result["frequency_hz"], result["total_ssb"], result["f0_hz"], bandwidth, order)
+def rj_ps(result, bandwidth=None, order=2, tones=None):
+    """rj of the 200 MHz output, 10 kHz to 12.5 MHz through the loop's high-pass, ps.
+    tones ([[Hz, re, im], ...], the jitter transfer measured on the model loop) take the
+    place of the model loop of bandwidth and order."""
+    if tones is None and bandwidth is None:
+        raise NoiseBudgetError("rj needs a bandwidth or measured tones")
+    return 1e12 * rj_seconds(result["frequency_hz"], result["total_ssb"], result["f0_hz"], bandwidth, order,
+                             tones=tones)
 
 
 def summary(result, bandwidth, order=2):
+    tones = result.get("loop_tones")
     frequency = np.asarray(result["frequency_hz"])
     total = np.asarray(result["total_ssb"])
     at_1mhz = np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(total)))
@@ -820,13 +863,13 @@ def summary(result, bandwidth, order=2):
         "bandwidth_hz": bandwidth, "order": order,
         "l_1mhz_dbc": float(10 * np.log10(at_1mhz)),
         "corner_hz": float(flicker_corner(frequency, 2 * total)),
-        "rj_200_ps": float(rj_ps(result, bandwidth, order)),
+        "rj_200_ps": float(rj_ps(result, bandwidth, order, tones)),
         "rj_open_ps": float(1e12 * np.sqrt(2 * integrate_loglog(frequency, total, JITTER_START, JITTER_STOP))
                             / (2 * np.pi * result["f0_hz"])),
         "dominant": max(by_group, key=by_group.get),
         "l_1mhz_by_group_dbc": {group: float(10 * np.log10(value)) for group, value in by_group.items()},
         "rj_by_group_ps": {group: float(1e12 * rj_seconds(frequency, np.maximum(values, 1e-300),
-                                                          result["f0_hz"], bandwidth, order))
+                                                          result["f0_hz"], bandwidth, order, tones=tones))
                            for group, values in result["groups_ssb"].items()},
     } | ({"tuning_ratio": float(result["tuning_predicted_rad_per_s_a"] / result["tuning_measured_rad_per_s_a"])}
          if "tuning_measured_rad_per_s_a" in result else {})
@@ -868,7 +911,11 @@ def main(argv=None):
     parser.add_argument("--band", type=int, help="default: nearest 200 MHz at the fine code, from two short runs")
     parser.add_argument("--fine", type=int, help="default: mid code")
     parser.add_argument("--bandwidth", type=float, default=1e6, help="tracking bandwidth, Hz")
-    parser.add_argument("--order", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--order", type=int, default=1, choices=(1, 2),
+                        help="order of the model loop (default 1, as a bang-bang loop below its bandwidth)")
+    parser.add_argument("--transfer", help="model_summary.json of a model-bench run: its measured "
+                        "jitter transfer takes the place of the model loop")
+    parser.add_argument("--result", help="analyse this saved noise_budget.json again without simulating")
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
     parser.add_argument("--no-check", action="store_true", help="leave out the tuning run")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
@@ -876,6 +923,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     started = time.time()
+    tones = None
+    if args.transfer:
+        try:
+            tones = json.loads(Path(args.transfer).read_text())["transfer"]["tones"]
+            read_tones(tones)
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, NoiseBudgetError) as error:
+            print(f"noise budget failed: no measured transfer in {args.transfer}: {error!r}", file=sys.stderr)
+            return 1
+    if args.result:
+        try:
+            result = analyse({**load(args.result), "loop_tones": tones}, args.bandwidth, args.order)
+        except NoiseBudgetError as error:
+            print(f"noise budget failed: {error}", file=sys.stderr)
+            return 1
+        report(result, args, tones, time.time() - started, search_cpu=0.0)
+        if args.output:
+            save(result, args.output)
+        return 0
     if "SIGNOFF_HEADER" in os.environ:
         folder = Path(args.folder or Path(os.environ["SIGNOFF_DIR"]) / "noise")
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -900,14 +965,21 @@ def main(argv=None):
             band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
         result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
                             charge=args.charge, check=not args.no_check)
+        if tones is not None:
+            result = analyse({**result, "loop_tones": tones}, args.bandwidth, args.order)
     except (NoiseBudgetError, measure.MeasureError) as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         return 1
     result["corner"] = args.corner
     result["run"] = " ".join(["python3 model/noise_budget.py"] + (argv if argv is not None else sys.argv[1:]))
     save(result, args.output or folder / "noise_budget.json")
+    report(result, args, tones, time.time() - started, search_cpu)
+    return 0
 
+
+def report(result, args, tones, wall, search_cpu):
     cpu = sum(result["cpu_s"].values())
+    band, fine = result["band"], result["fine"]
     print(f"ring {result['f0_hz'] / 1e6:.2f} MHz at band {band}, fine {fine}; "
           f"Gamma_rms/q {result['gamma_rms_per_charge']:.3e} rad/C, Gamma_dc/q {result['gamma_dc_per_charge']:.3e} rad/C")
     frequency = np.log(result["frequency_hz"])
@@ -917,7 +989,9 @@ def main(argv=None):
         print(f"  {group:18s} L(1 MHz) {level:7.1f} dBc/Hz, rj alone {result['rj_by_group_ps'][group]:6.2f} ps")
     for path, group, value in result.get("device_rj_ps", [])[:15]:
         print(f"  {path:34s} {group:18s} rj alone {value:6.2f} ps")
-    print(f"model estimate from the schematic, {args.corner}, bandwidth {args.bandwidth / 1e6:g} MHz, order {args.order}")
+    loop_text = ("the jitter transfer measured on the model loop" if tones is not None
+                 else f"bandwidth {args.bandwidth / 1e6:g} MHz, order {args.order}")
+    print(f"model estimate from the schematic, {result.get('corner', args.corner)}, {loop_text}")
     print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")
     print(f"rj_200_ps = {result['rj_200_ps']:.3f}")
@@ -925,8 +999,7 @@ def main(argv=None):
         print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
     if search_cpu:
         print(f"band search cpu {search_cpu:.1f} s")
-    print(f"noise budget cpu {cpu:.1f} s, wall {time.time() - started:.1f} s")
-    return 0
+    print(f"noise budget cpu {cpu:.1f} s, wall {wall:.1f} s")
 
 
 if __name__ == "__main__":

@@ -406,3 +406,48 @@ def test_kit_header_of_the_slow_corner(tmp_path, monkeypatch):
     assert "/kits/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
     assert "cornerRES.lib res_wcs" in text
     assert ".temp 125" in text
+
+
+def first_order_tones(bandwidth, frequencies=(0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6)):
+    gains = [1 / (1 + 1j * f / bandwidth) for f in frequencies]
+    return [[f, g.real, g.imag] for f, g in zip(frequencies, gains)]
+
+
+def test_measured_highpass_follows_a_first_order_loop():
+    frequency = np.geomspace(1e3, 1e8, 200)
+    got = nb.measured_highpass(frequency, first_order_tones(1e6))
+    expected = nb.loop_highpass(frequency, 1e6, order=1)
+    assert np.allclose(got, expected, rtol=0.06)   # power law between octave-spaced tones
+    # the order of the tones does not matter
+    shuffled = first_order_tones(1e6)[::-1]
+    assert np.allclose(nb.measured_highpass(frequency, shuffled), got)
+
+
+def test_rj_through_measured_tones_matches_the_model_loop():
+    frequency = np.geomspace(1e3, 1e8, 26)
+    result = {"frequency_hz": frequency, "total_ssb": 1e-3 / frequency ** 2, "f0_hz": 200e6}
+    measured = nb.rj_ps(result, tones=first_order_tones(1e6))
+    assert measured == pytest.approx(nb.rj_ps(result, 1e6, order=1), rel=0.01)
+    # rj of 1/f^2 noise falls as the root of a first-order loop's bandwidth
+    assert nb.rj_ps(result, tones=first_order_tones(2e6)) == pytest.approx(measured / np.sqrt(2), rel=0.03)
+
+
+def test_measured_highpass_sees_the_sign_of_the_transfer():
+    tones = first_order_tones(1e6)
+    flipped = [[f, -re, -im] for f, re, im in tones]
+    frequency = np.array([0.4e6])
+    assert nb.measured_highpass(frequency, flipped)[0] > 10 * nb.measured_highpass(frequency, tones)[0]
+
+
+@pytest.mark.parametrize("tones", [[], [[1e6, 0.5, 0.0]], [[1e6, 0.5], [2e6, 0.3]],
+                                   [[1e6, np.nan, 0.0], [2e6, 0.3, 0.0]], [[1e6, 0.5, 0.0], [1e6, 0.3, 0.0]],
+                                   "garbled"])
+def test_measured_highpass_rejects_garbled_tones(tones):
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.measured_highpass(np.array([1e5, 1e6]), tones)
+
+
+def test_rj_needs_a_loop():
+    result = {"frequency_hz": np.geomspace(1e3, 1e8, 26), "total_ssb": np.full(26, 1e-12), "f0_hz": 200e6}
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.rj_ps(result)
