@@ -903,6 +903,118 @@ def load(path):
     return result
 
 
+# BIAS FILTER
+
+FILTER_RELEASE = 300e-9
+FILTER_TIMES = (1.28e-6, 1.6e-6, 2e-6, 3e-6)     # end of the bias state, then the band search
+FILTER_OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
+
+
+def filter_deck(header, netlist, vdd, band, fine, en, bypass, control, options=""):
+    """Bias, bias filter and both DACs into a copy of the ring's PMOS diode, whose current
+    is read through vsense."""
+    width = 14
+    bands = " ".join(f"band{bit}" for bit in range(5))
+    fines = " ".join(f"fine{bit}" for bit in range(width))
+    codes = "".join(f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}\n" for bit in range(5))
+    codes += "".join(f"vfine{bit} fine{bit} 0 {vdd if (fine >> bit) & 1 else 0}\n" for bit in range(width))
+    return f"""cayfab bias filter release and start
+.include {header}
+.include {netlist}
+{loop.parent_includes(netlist)}vsupply supply 0 {vdd}
+rsupply supply vdd {SUPPLY_OHMS}
+ven en 0 {en}
+vbypass bypass 0 {bypass}
+{codes}xbias en iref vdd 0 bias
+xfilter iref bref bypass vdd 0 bias_filter
+xband {bands} iref bref ictl vdd 0 dac_band
+xfine {bands} {fines} bref ictl vdd 0 dac_fine
+vsense load ictl 0
+xload load load vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2
+.options method=trap {options}
+.control
+{control}
+quit
+.endc
+.end
+"""
+
+
+def release_step(time_axis, difference, release, settle=30e-9, span=300e-9):
+    """(step, slope after it) of bref - iref at the release, in V and V/s. Straight lines
+    through the 100 ns before the release and from settle to span after it are both taken
+    to the release time, so the leakage drift that starts there is not counted as step."""
+    time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
+    before = (time_axis > release - 100e-9) & (time_axis < release)
+    after = (time_axis > release + settle) & (time_axis < release + span)
+    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+        raise NoiseBudgetError("too few points about the release")
+    held = np.polyfit(time_axis[before], difference[before], 1)
+    released = np.polyfit(time_axis[after], difference[after], 1)
+    return float(np.polyval(released, release) - np.polyval(held, release)), float(released[0])
+
+
+def _printed(path, names):
+    values = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in names:
+            values[name.strip()] = float(value)
+    if set(values) != set(names):
+        raise NoiseBudgetError(f"{path}: no {', '.join(sorted(set(names) - set(values)))}")
+    return values
+
+
+def filter_check(folder, header, netlist, vdd, band, fine, log=print):
+    """Band current moved by the bias filter: the step when the bypass opens, the offset that
+    the sinks' gate leakage leaves across the resistor, the drift that follows, and the share
+    still missing at the end of the bias state and in the band search after an enable."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    loop.spiceinit(folder)
+    cpu = 0.0
+    names = ("i(vsense)", "v(iref)", "v(bref)")
+    points = {}
+    for name, bypass in (("bypassed", vdd), ("filtered", 0)):
+        text = filter_deck(header, netlist, vdd, band, fine, vdd, bypass, "op\nprint " + " ".join(names))
+        cpu += ngspice(folder, f"op_{name}", text)
+        points[name] = _printed(folder / f"op_{name}.log", names)
+    current = points["bypassed"]["i(vsense)"]
+    offset = points["filtered"]["i(vsense)"] / current - 1
+    drop = points["filtered"]["v(bref)"] - points["bypassed"]["v(bref)"]
+    if drop == 0:
+        raise NoiseBudgetError("the filter leaves no offset to scale the band current by")
+    gain = offset / drop
+
+    # RELEASE
+    release = f"pwl(0 {vdd} {FILTER_RELEASE:.4e} {vdd} {FILTER_RELEASE + 100e-12:.4e} 0)"
+    control = ("tran 0.1n 700n 0 1n\nset wr_singlescale\nset wr_vecnames\n"
+               "wrdata release.txt v(bref) v(iref)")
+    cpu += ngspice(folder, "release", filter_deck(header, netlist, vdd, band, fine, vdd, release, control,
+                                                  FILTER_OPTIONS))
+    wave = measure.read_table(folder / "release.txt", ["time", "v(bref)", "v(iref)"])
+    step, slope = release_step(wave["time"], wave["v(bref)"] - wave["v(iref)"], FILTER_RELEASE)
+
+    # START
+    enable = f"pwl(0 0 10n 0 10.1n {vdd})"
+    control = f"tran 1n {FILTER_TIMES[-1] + 10e-9:.4e} 0 2n\nset wr_singlescale\nset wr_vecnames\nwrdata start.txt i(vsense)"
+    cpu += ngspice(folder, "start", filter_deck(header, netlist, vdd, band, fine, enable, vdd, control))
+    wave = measure.read_table(folder / "start.txt", ["time", "i(vsense)"])
+    start = {f"{moment * 1e6:g}": float(np.interp(moment + 10e-9, wave["time"], wave["i(vsense)"]) / current - 1)
+             for moment in FILTER_TIMES}
+
+    result = {"band": band, "fine": fine, "band_current_a": current, "gain_per_v": gain,
+              "offset_ppm": 1e6 * offset, "offset_v": drop, "step_v": float(step),
+              "step_ppm": float(1e6 * gain * step), "drift_ppm_per_us": float(gain * slope),
+              "start_error": start, "cpu_s": cpu}
+    log(f"bias filter at band {band}, fine {fine}: band current {current * 1e6:.2f} uA, {gain:.2f} per V of bref")
+    log(f"  release step {step * 1e6:+.3f} uV, {result['step_ppm']:+.2f} ppm of band current")
+    log(f"  leakage offset {drop * 1e6:+.1f} uV, {result['offset_ppm']:+.0f} ppm, drift after the release "
+        f"{result['drift_ppm_per_us']:+.2f} ppm/us")
+    log("  after enable: " + ", ".join(f"{moment} us {100 * error:+.2f} %" for moment, error in start.items()))
+    return result
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -916,6 +1028,8 @@ def main(argv=None):
     parser.add_argument("--transfer", help="model_summary.json of a model-bench run: its measured "
                         "jitter transfer takes the place of the model loop")
     parser.add_argument("--result", help="analyse this saved noise_budget.json again without simulating")
+    parser.add_argument("--filter-check", action="store_true",
+                        help="run the bias filter's release and start checks instead of the budget")
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
     parser.add_argument("--no-check", action="store_true", help="leave out the tuning run")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
@@ -963,6 +1077,16 @@ def main(argv=None):
         band = args.band
         if band is None:
             band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
+        if args.filter_check:
+            checked = filter_check(folder / "filter", header, netlist, vdd, band, fine)
+            save({**checked, "corner": args.corner}, folder / "filter" / "filter_check.json")
+            print(f"model estimate from the schematic, {args.corner}")
+            print(f"filter_step_ppm = {checked['step_ppm']:.2f}")
+            print(f"filter_offset_ppm = {checked['offset_ppm']:.0f}")
+            print(f"filter_drift_ppm_per_us = {checked['drift_ppm_per_us']:.2f}")
+            print(f"bias_state_error_pct = {100 * checked['start_error']['1.28']:.2f}")
+            print(f"filter check cpu {checked['cpu_s'] + search_cpu:.1f} s")
+            return 0
         result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
                             charge=args.charge, check=not args.no_check)
         if tones is not None:

@@ -451,3 +451,29 @@ def test_rj_needs_a_loop():
     result = {"frequency_hz": np.geomspace(1e3, 1e8, 26), "total_ssb": np.full(26, 1e-12), "f0_hz": 200e6}
     with pytest.raises(nb.NoiseBudgetError):
         nb.rj_ps(result)
+
+
+def test_release_step_separates_step_and_drift():
+    time_axis = np.arange(0, 700e-9, 1e-9)
+    release = 300e-9
+    # 2 uV step down at the release, then 1.5 uV/us of drift, on a held offset of -0.5 uV
+    difference = -0.5e-6 + np.where(time_axis >= release, -2e-6 - 1.5 * (time_axis - release), 0.0)
+    step, slope = nb.release_step(time_axis, difference, release)
+    assert step == pytest.approx(-2e-6, rel=1e-3)
+    assert slope == pytest.approx(-1.5, rel=1e-3)
+    step, _ = nb.release_step(time_axis, -difference, release)
+    assert step == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_release_step_needs_points_on_both_sides():
+    time_axis = np.arange(0, 320e-9, 1e-9)
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.release_step(time_axis, np.zeros_like(time_axis), 300e-9)
+
+
+def test_printed_values_must_all_be_there(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("i(vsense) = 4.5e-05\nv(iref) = 0.373\n")
+    assert nb._printed(log, ("i(vsense)", "v(iref)")) == {"i(vsense)": 4.5e-05, "v(iref)": 0.373}
+    with pytest.raises(nb.NoiseBudgetError):
+        nb._printed(log, ("i(vsense)", "v(bref)"))
