@@ -161,6 +161,8 @@ def probe_copies(cells):
         control = []
         for line in body:
             fields = line.split()
+            if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "bias_filter":
+                line = _filter_in_circuit(fields, cells, ports)
             if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "ring":
                 _, nodes = _instance_model(fields)
                 if len(nodes) != len(ring_ports):
@@ -174,6 +176,20 @@ def probe_copies(cells):
         text += (f".subckt oscillator_probe {' '.join(ports + exposed + control)}\n"
                  + "\n".join(lines) + "\n.ends\n")
     return text
+
+
+def _filter_in_circuit(fields, cells, ports):
+    """The bias filter's instance line with its bypass on vss, because the budget is taken
+    in lock, where the filter is in circuit whatever the oscillator's own bypass net does."""
+    if "bias_filter" not in cells or "bypass" not in cells["bias_filter"][0] or "vss" not in ports:
+        raise NoiseBudgetError("the oscillator's bias filter has no bypass port, or the oscillator no vss")
+    _, nodes = _instance_model(fields)
+    filter_ports = cells["bias_filter"][0]
+    if len(nodes) != len(filter_ports):
+        raise NoiseBudgetError(f"oscillator's bias filter instance has {len(nodes)} nodes")
+    nodes[filter_ports.index("bypass")] = "vss"
+    parameters = [field for field in fields[1:] if "=" in field]
+    return " ".join([fields[0]] + nodes + ["bias_filter"] + parameters)
 
 
 def device_types(cells, top):

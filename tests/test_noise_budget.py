@@ -235,6 +235,31 @@ def test_probe_copies_expose_nodes():
     assert any(line.split()[-1] == "ring_probe" for line in probes["oscillator_probe"][1])
 
 
+FILTERED = """.subckt oscillator en bypass rst d0 icopy vdd vss
+xbias en iref vdd vss bias
+xfilter iref bref bypass vdd vss bias_filter
+xring control rst d0 icopy vdd vss ring
+.ends
+.subckt bias_filter in out bypass vdd vss
+xr in out vss rhigh w=0.5u l=741u b=0
+.ends
+"""
+
+
+def test_probe_copies_hold_the_bias_filter_in_circuit():
+    probes = nb.subcircuits(nb.probe_copies(nb.subcircuits(RING + FILTERED)))
+    line = next(line for line in probes["oscillator_probe"][1] if line.startswith("xfilter"))
+    assert line.split() == ["xfilter", "iref", "bref", "vss", "vdd", "vss", "bias_filter"]
+    # the oscillator itself keeps its own bypass net
+    assert "bypass" in probes["oscillator_probe"][0]
+
+
+def test_probe_copies_reject_a_filter_without_bypass():
+    cells = nb.subcircuits(RING + FILTERED.replace("in out bypass vdd vss", "in out vdd vss"))
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.probe_copies(cells)
+
+
 def test_probe_copies_reject_a_ring_without_its_nodes():
     cells = nb.subcircuits(RING.replace("b4", "x4"))
     with pytest.raises(nb.NoiseBudgetError):
