@@ -210,9 +210,44 @@ def device_types(cells, top):
     return paths
 
 
+CODE_PORT = re.compile(r"(?:fine|int)(\d+)")     # the integral code, LSB first
+PROPORTIONAL_PORT = re.compile(r"prop\d+")        # held at 0, so the integral code alone sets ictl
+
+
 def fine_width(cells):
     owner = "oscillator" if "oscillator" in cells else "dac_fine"
-    return sum(1 for port in cells[owner][0] if re.fullmatch(r"fine\d+", port))
+    return sum(1 for port in cells[owner][0] if CODE_PORT.fullmatch(port))
+
+
+def port_nets(ports, net, reference="iref"):
+    """Deck nets for a subcircuit's ports: codes and controls on their own nets, vss on 0,
+    the DAC reference on the given net and everything else on its own name."""
+    nets = []
+    for port in ports:
+        if port == "vss":
+            nets.append("0")
+        elif port == "iref":
+            nets.append(net(reference))
+        else:
+            nets.append(net(port))
+    return " ".join(nets)
+
+
+def code_sources(ports, net, vdd, band, fine, suffix=""):
+    """One DC source a band, integral-code and proportional bit, and bypass at 0."""
+    lines = []
+    for port in ports:
+        code = CODE_PORT.fullmatch(port)
+        if re.fullmatch(r"band\d+", port):
+            value = (band >> int(port[4:])) & 1
+        elif code:
+            value = (fine >> int(code.group(1))) & 1
+        elif PROPORTIONAL_PORT.fullmatch(port) or port == "bypass":
+            value = 0
+        else:
+            continue
+        lines.append(f"v{port}{suffix} {net(port)} 0 {vdd if value else 0}\n")
+    return "".join(lines)
 
 
 def setup(folder, header, netlist):
@@ -242,25 +277,24 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
     def net(name):
         return name + suffix
 
-    fines = " ".join(net(f"fine{bit}") for bit in range(width))
     bands = " ".join(net(f"band{bit}") for bit in range(5))
     phases = " ".join(net(f"d{phase}") for phase in range(0, 360, 45))
     nodes = " ".join(net(node) for node in RING_NODES + ("vbn",))
     vdd_net, rst_net = net("vdd"), net("rst")
     text = (f"vsupply{suffix} {net('supply')} 0 {vdd} ac 1\nrsupply{suffix} {net('supply')} {vdd_net} {SUPPLY_OHMS}\n"
             f"ven{suffix} {net('en')} 0 {vdd}\nvrst{suffix} {rst_net} 0 {rst}\n")
-    for prefix, count, code in (("band", 5, band), ("fine", width, fine)):
-        text += "".join(f"v{prefix}{bit}{suffix} {net(prefix + str(bit))} 0 {vdd if (code >> bit) & 1 else 0}\n"
-                        for bit in range(count))
     if "oscillator" in cells:
-        text += (f"xosc{suffix} {net('en')} {bands} {fines} {rst_net} {phases} {net('icopy')} {vdd_net} 0 "
-                 f"{nodes} {net('ictl')} oscillator_probe\n")
+        ports = cells["oscillator"][0]
+        text += code_sources(ports, net, vdd, band, fine, suffix)
+        text += f"xosc{suffix} {port_nets(ports, net)} {nodes} {net('ictl')} oscillator_probe\n"
         top = {f"xosc{suffix}": "oscillator_probe"}
     else:
+        ports = cells["dac_fine"][0]
+        text += code_sources(ports, net, vdd, band, fine, suffix)
         text += (f"xbias{suffix} {net('en')} {net('iref')} {vdd_net} 0 bias\n"
                  f"xfilter{suffix} {net('iref')} {net('bref')} 0 {vdd_net} 0 bias_filter\n"
                  f"xband{suffix} {bands} {net('iref')} {net('bref')} {net('ictl')} {vdd_net} 0 dac_band\n"
-                 f"xfine{suffix} {bands} {fines} {net('bref')} {net('ictl')} {vdd_net} 0 dac_fine\n"
+                 f"xfine{suffix} {port_nets(ports, net, 'bref')} dac_fine\n"
                  f"xring{suffix} {net('ictl')} {rst_net} {phases} {net('icopy')} {vdd_net} 0 {nodes} ring_probe\n")
         top = {f"xbias{suffix}": "bias", f"xfilter{suffix}": "bias_filter",
                f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
@@ -929,11 +963,12 @@ FILTER_OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
 def filter_deck(header, netlist, vdd, band, fine, en, bypass, control, options=""):
     """Bias, bias filter and both DACs into a copy of the ring's PMOS diode, whose current
     is read through vsense."""
-    width = 14
     bands = " ".join(f"band{bit}" for bit in range(5))
-    fines = " ".join(f"fine{bit}" for bit in range(width))
-    codes = "".join(f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}\n" for bit in range(5))
-    codes += "".join(f"vfine{bit} fine{bit} 0 {vdd if (fine >> bit) & 1 else 0}\n" for bit in range(width))
+    cells = subcircuits(Path(netlist).read_text() + "".join(path.read_text() for path in loop.parent_paths(netlist)))
+    if "dac_fine" not in cells:
+        raise NoiseBudgetError(f"{netlist} holds no dac_fine")
+    ports = cells["dac_fine"][0]
+    codes = code_sources(list(dict.fromkeys([f"band{bit}" for bit in range(5)] + ports)), str, vdd, band, fine)
     return f"""cayfab bias filter release and start
 .include {header}
 .include {netlist}
@@ -944,7 +979,7 @@ vbypass bypass 0 {bypass}
 {codes}xbias en iref vdd 0 bias
 xfilter iref bref bypass vdd 0 bias_filter
 xband {bands} iref bref ictl vdd 0 dac_band
-xfine {bands} {fines} bref ictl vdd 0 dac_fine
+xfine {port_nets(ports, str, 'bref')} dac_fine
 vsense load ictl 0
 xload load load vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2
 .options method=trap {options}

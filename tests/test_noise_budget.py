@@ -502,3 +502,20 @@ def test_printed_values_must_all_be_there(tmp_path):
     assert nb._printed(log, ("i(vsense)", "v(iref)")) == {"i(vsense)": 4.5e-05, "v(iref)": 0.373}
     with pytest.raises(nb.NoiseBudgetError):
         nb._printed(log, ("i(vsense)", "v(bref)"))
+
+
+def test_code_sources_follow_the_port_list():
+    ports = ["en", "bypass", "band0", "band1", "int0", "int1", "int2", "prop0", "prop1", "rst", "icopy", "vdd", "vss"]
+    text = nb.code_sources(ports, lambda name: name + "_ref", 1.2, band=2, fine=5, suffix="_ref")
+    lines = dict(line.split()[0:1] + [line.split()[3]] for line in text.splitlines())
+    assert lines == {"vbypass_ref": "0", "vband0_ref": "0", "vband1_ref": "1.2", "vint0_ref": "1.2",
+                     "vint1_ref": "0", "vint2_ref": "1.2", "vprop0_ref": "0", "vprop1_ref": "0"}
+    assert nb.port_nets(ports, lambda name: name + "_ref", "bref").split()[-1] == "0"
+    assert nb.port_nets(["band0", "iref", "ictl", "vss"], str, "bref") == "band0 bref ictl 0"
+
+
+def test_fine_width_counts_either_code_name():
+    old = nb.subcircuits(".subckt oscillator en fine0 fine1 fine2 vdd vss\n.ends\n")
+    new = nb.subcircuits(".subckt oscillator en bypass int0 int1 int2 int3 prop0 prop1 vdd vss\n.ends\n")
+    assert nb.fine_width(old) == 3
+    assert nb.fine_width(new) == 4
