@@ -537,3 +537,27 @@ Ring, bias and fine DAC sized beyond the model's width range (open)
 
 clk_out3 pattern in the transistor loop (open)
    In the clean-clone CI run at commit 6a999f9 the ten-cycle transistor run gave a clk_out3 TIE of 112.66 ps at tt and 178.14 ps at fast, almost all of it in the edge pattern, against 22.83 ps at slow. At tt the residual of each edge about a straight line repeats every three edges (+45, -58 and +12 ps on average, within 2 ps from one cycle to the next), so the x3 sequence's phases P0, P2 and P4 (and P6, P8 and P10) reach the combiner unevenly spaced, by up to about a quarter of the 30° step. The combiner bench on interpolator blocks driven from sources gives 1.8 to 3.3 ps, so the spacing error comes from the interpolators as the ring and its bias drive them in the loop. Not fixed: the phases bench, which reads the spacing of the twelve phases from the ring, is not built yet.
+
+Bias filter
+-----------
+
+MOS gate capacitor leaks through the filter resistor (tried, not kept)
+   An sg13_lv_nmos gate gives 10.5 fF/µm² at the 0.37 V of ``bref``, seven times cap_cmim's 1.5 fF/µm², but it also draws 1.2 pA/µm² of gate current at typical, 0.6 at the slow corner and 2.6 at the fast corner (DC deck of our own, 1000 µm² device, every corner's models). For 80 pF that is about 9 nA at typical and 20 nA at fast, several mV across a resistor of some hundred kΩ, which would move the band current by several per cent between the bypassed and the filtered state. Fix: the capacitor is four 20 pF plates of cap_cmim, which the kit models without leakage.
+
+Bypass switch too weak for the bias start
+   The first cut had a 0.5 µm bypass switch (about 5 kΩ at 0.37 V) in front of 80 pF. After an enable at typical the band current was still 26 % low at the end of the 1.28 µs bias state and 3 % low at 2 µs, because ``bref`` lagged ``iref`` by over 20 mV while the bias came up (own enable-step deck of the form of the filter check, schematic, commit 24a7b55). Fix: a 4 µm switch with a 2 µm dummy, which leaves 3.7 % at 1.28 µs and 0.15 % at 1.6 µs at typical and a release step of -5.7 ppm (filter check at commit e1efedb).
+
+Filter resistor over its share with 800 kΩ and 80 pF
+   With 800 kΩ and 80 pF the budget gave the filter resistor 1.6 ps alone through a second-order loop of 1 MHz but 5.1 ps through a first-order one (tt, band 18, schematic, commit 24a7b55), against the 3 ps it may take. Below the loop's bandwidth a bang-bang loop takes the resistor's noise out only to first order. Fix: 2.4 MΩ with the same 80 pF, which gives 2.97 ps through the first-order loop at typical (commit a1a1a82). A larger capacitor was not taken, because the bias must charge it within the bias state.
+
+Table moved by the filter's leakage offset, and a cold start held in the middle gear
+   With the oscillator holding the bypass open, so that the model bench's fit saw the filter in circuit, the fit at tt gave 190.159 MHz at band 16 and fine 8192 against 190.816 MHz on the circuits before the filter, because the sinks' gate leakage leaves ``bref`` 278 µV under ``iref``. On that table the quiet cold start at N = 7 and phase 0.8 reached the middle gear at 13.5 µs and stayed there to 30 µs, with fine toggling between 9085 and 9135, so the bench printed no ``lock_us`` (model bench at tt, commit e1efedb, model fitted to the schematic). The same nine starts all locked on the earlier circuits' table (worst 17.56 µs, from the bench's own fit and cold-start functions run on the circuits of commit a2f9c9d). Fix: until the logic drives the bypass, the oscillator holds it asserted, so the transistor benches and the fit see the bias as before, and the noise budget puts the filter in circuit in its probe copy. At commit 5e33de3 the tt bench gave ``lock_us`` of 17.64. Not fixed: once the logic opens the bypass in lock, the fit will be taken in the filtered state again, and the middle gear's limit cycle at that table has to be found in the logic.
+
+Sinks' gate leakage across the filter resistor (open)
+   The band DAC's sinks and the fine DAC's reference replica draw 0.03 nA (slow) to 0.33 nA (fast) of gate current from ``bref`` through the filter resistor (3.0 and 1.8 MΩ at those corners). Once the bypass opens, ``bref`` falls by 99 to 589 µV with the filter's 190 µs time constant, so the band current slides by -870 ppm at slow, -2911 ppm at tt and -6628 ppm at fast, at up to 7, 18 and 47 ppm/µs at first (filter check at bands 24, 18 and 12, schematic, commit e1efedb). At fast that is about two fine LSB a µs, which the tracking gear may not follow. The rate is the leakage over the capacitance and does not depend on the resistor. Not fixed: the sinks need thick-oxide or smaller gates, or the capacitor must grow, which the bias state does not allow today (next note).
+
+Bias start slowed by the filter capacitor at the slow corner (open)
+   While the bypass is asserted the bias charges the 80 pF as well. At slow the band current is 14.0 % low at the end of the 1.28 µs bias state, 3.5 % low at 1.6 µs and 0.3 % low at 2 µs after the enable, against 3.7, 0.15 and 0.04 % at tt and 0.1 % or less at fast (filter check, schematic, commit e1efedb). Without the capacitor the same deck at slow is 0.5 % low at 1.29 µs. The band search's first window opens 1.44 µs after the enable, so at slow its first decisions see a ring several per cent slow. Not fixed: the bias state must be longer at slow, or the capacitor charged from a separate path.
+
+Ring mirrors and DAC outputs lead the noise behind the filter (open)
+   With the filter the bias gives under 1 ps alone, but the budget still gives 43.5 to 47.0 ps through a first-order loop of 1 MHz (schematic, commits a1a1a82 and e1efedb). The ring's PMOS diode gives 33 to 35 ps, the ring's NMOS bias leg and diode 20 to 24 ps together, the fine DAC's output mirror about 12 ps and the band DAC's base sink about 9 ps alone. These sit at ``ictl`` and ``vbn``, behind the filter. On the model bench at tt (commit 5e33de3) the tracking gear still slipped cycles at 0.1 to 0.4 MHz, every cold start with the ring's noise failed to lock, and rj_200 printed the floor of 20.7 ps. Not fixed: a second filter on the ring's starving gates, with the fine paths injected behind it through their own diode and one leg a stage, changes the ring.

@@ -20,14 +20,14 @@ The default solver is used throughout, because KLU breaks ``.noise``.
 Sources and formulas
 --------------------
 
-Devices are grouped by their leaf cell and name. Stage groups (starving, input and cross-coupling devices, reset devices and buffers) act on one node each. Common groups (bias, band DAC, fine DAC, and the ring's own PMOS and NMOS bias mirrors) reach every node at once through ``ictl`` or ``vbn``.
+Devices are grouped by their leaf cell and name. Stage groups (starving, input and cross-coupling devices, reset devices and buffers) act on one node each. Common groups (bias, band DAC, fine DAC, the ring's own PMOS and NMOS bias mirrors, and the bias filter's resistor and its bypass switch) reach every node at once through ``ictl`` or ``vbn``. The filter resistor is a group of its own, because its noise is white at ``bref`` up to the filter's corner and is not rolled off by the filter as the bias noise is.
 
 With Γ/q_max sampled at the bias points x_k, S_k(f) the current PSD of a group into ``a1`` at x_k, and N = 8 equivalent nodes, the single-sided phase noise is:
 
 - stage group: S_φ(f) (2πf)² = N [ mean(Γ √S_k(f))² + mean(Γ² W_k) − mean(Γ √W_k)² ], where W_k is the PSD at 100 MHz. The first term is the baseband noise, flicker included, carried by the effective Γ_dc. The other two fold the white noise down from every harmonic with the effective Γ_rms.
 - common group: S_φ(f) (2πf)² = [ N mean(Γ s_k √S_k(f)) ]², where s_k is the sign of the bias node's transfer. The nodes add in amplitude and only the effective dc term is left.
 
-L(f) is S_φ(f)/2. The 1/f³ corner comes from a fit of f² S_φ = A/f + B over 1 kHz to 100 MHz. rj is the rms phase from 10 kHz to 12.5 MHz through the loop's high-pass |1 − H(f)|², divided by 2π f0. H is a second-order type-II loop with a damping of 0.707 by default, or a first-order loop, with its -3 dB point at the tracking bandwidth.
+L(f) is S_φ(f)/2. The 1/f³ corner comes from a fit of f² S_φ = A/f + B over 1 kHz to 100 MHz. rj is the rms phase from 10 kHz to 12.5 MHz through the loop's high-pass |1 − H(f)|², divided by 2π f0. When the model bench has measured the jitter transfer, H comes from its tones (0.1 to 6.4 MHz, complex): |1 − H|² is interpolated as a power law between them, falls as f² below the lowest tone and rises to 1 above the highest as a first-order high-pass through it. A bang-bang loop suppresses slow phase noise only to first order, so the f² extension is the honest one between 10 and 100 kHz, where a second-order model would claim f⁴ and hide most of the filter resistor's noise. Without measured tones H is a first-order loop by default, or a second-order type-II loop with a damping of 0.707, with its -3 dB point at the tracking bandwidth.
 
 The approximations are these:
 
@@ -261,6 +261,193 @@ The guards of the kept circuits, all from schematic runs of our own:
 - The drift bench at tt (``signoff sim signoff/cayfab.toml drift --corner tt``, 968 s) gives 2.44 % at band 16 against 5.70 % before, 2.55 % at band 31 against 4.68 %, and 6.06 % at band 0 against 3.85 %. Band 0 is worse, because the longer devices change the temperature slope of the core current.
 - The bias settles within 1 µs of enable at tt and at ss, 1.14 V and -40 °C, and the oscillator's operating point solves without a stepping failure at the 14 corner, supply and band points of the start-up check.
 
+Third attempt: the bias filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias core's channel noise, raised by its own loop and rolled off by its large gates only above a few MHz, led the second attempt. The third attempt places an RC low-pass (``circuits/bias_filter.sp``) between the bias output and the band DAC's sinks. The band DAC's diode stays on ``iref``, and its sinks and the fine DAC's reference replica sit on the filtered node ``bref``. The fine DAC still injects at ``ictl``, so the loop sees no filter pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Device
+     - Size
+     - Reason
+   * - Resistor
+     - rhigh, 0.5 by 741 µm, 2.4 MΩ at typical
+     - With 80 pF it puts the corner near 830 Hz and the resistor's own rj at about 3 ps through a first-order loop of 1 MHz
+   * - Capacitor
+     - four cap_cmim plates of 115 by 115 µm, 80 pF
+     - As much as the bias can charge within the 1.28 µs bias state. A MOS gate is seven times denser but leaks (see the failure notes)
+   * - Bypass switch
+     - sg13_lv_nmos, 4/0.13 µm
+     - A few hundred Ω, so ``bref`` follows the bias start while the bypass is asserted
+   * - Dummy
+     - sg13_lv_nmos, 2/0.13 µm, source and drain on ``bref``, gate on the bypass complement
+     - Takes back the switch's channel and overlap charge at release
+   * - Inverter
+     - 0.6/0.13 and 0.3/0.13 µm
+     - Drives the dummy
+
+The bypass is asserted from reset through the bias state and the band search. Until the logic drives it the oscillator holds it asserted, so every transistor bench sees the bias as before, while the noise budget takes the filter in circuit, as it is in lock.
+
+We checked the filter with ``python3 model/noise_budget.py --corner CORNER --band BAND --filter-check`` (bias, filter and both DACs into a copy of the ring's PMOS diode, schematic, commit e1efedb). The release step is the change of ``bref`` at the release of the bypass, taken between straight lines fitted before and after it, scaled to the band current by the measured slope. The offset is what the sinks' gate leakage leaves across the resistor once the bypass is open, and the drift is its initial rate. The start error is the band current against its settled value at the end of the bias state after an enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Band current
+     - Release step
+     - Leakage offset
+     - Drift after release
+     - Start error at 1.28 µs, 1.6 µs, 2 µs
+     - CPU
+   * - tt
+     - 18
+     - 52.56 µA
+     - -0.54 µV, -5.7 ppm
+     - -278 µV, -2911 ppm
+     - -18.2 ppm/µs
+     - -3.68, -0.15, -0.04 %
+     - 13.0 s
+   * - slow
+     - 24
+     - 43.79 µA
+     - -0.30 µV, -2.7 ppm
+     - -99 µV, -870 ppm
+     - -7.0 ppm/µs
+     - -14.04, -3.45, -0.27 %
+     - 14.4 s
+   * - fast
+     - 12
+     - 64.69 µA
+     - -1.06 µV, -11.9 ppm
+     - -589 µV, -6628 ppm
+     - -46.5 ppm/µs
+     - -0.10, -0.01, +0.02 %
+     - 15.2 s
+
+The release step is well under one fine LSB (about 25 ppm) at every corner. It depends on the dummy's match to the switch: a 2.4 µm dummy gave +81 ppm at typical, so about 15 ppm for each 0.1 µm of mismatch. The leakage offset and its drift, and the slow corner's start error, are open (see the failure notes).
+
+With the filter the budget gave the following at the band nearest 200 MHz and mid-code fine (``python3 model/noise_budget.py --corner CORNER``, schematic, a first-order loop of 1 MHz, tuning check on). The tt run named its band, which its own search had picked in an earlier run. The tt run is at commit a1a1a82, the slow and fast runs at commit e1efedb, whose circuits are the same. CPU is that of the budget without the band search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - f0
+     - L(1 MHz)
+     - 1/f³ corner
+     - rj, first order, 1 MHz
+     - Filter resistor
+     - Bias
+     - Ring PMOS bias
+     - Ring NMOS bias
+     - Fine DAC
+     - Band DAC
+     - Tuning ratio
+     - CPU
+   * - tt
+     - 18
+     - 202.30 MHz
+     - -92.72 dBc/Hz
+     - 2.42 MHz
+     - 46.1 ps
+     - 2.97 ps
+     - 0.85 ps
+     - 34.3 ps
+     - 22.9 ps
+     - 15.3 ps
+     - 11.6 ps
+     - 0.949
+     - 202 s
+   * - slow
+     - 25
+     - 197.65 MHz
+     - -92.58 dBc/Hz
+     - 2.34 MHz
+     - 47.0 ps
+     - 2.42 ps
+     - 0.87 ps
+     - 34.5 ps
+     - 24.5 ps
+     - 14.9 ps
+     - 11.5 ps
+     - 0.962
+     - 205 s
+   * - fast
+     - 11
+     - 201.86 MHz
+     - -93.38 dBc/Hz
+     - 2.51 MHz
+     - 43.5 ps
+     - 3.56 ps
+     - 0.94 ps
+     - 32.9 ps
+     - 20.2 ps
+     - 15.1 ps
+     - 11.2 ps
+     - 0.933
+     - 204 s
+
+The bias now gives under 1 ps and the filter resistor 2.4 to 3.6 ps alone. The fast corner's resistor, 25 % below its typical value, is over the 3 ps that the random-jitter budget allows it. L(1 MHz) is -92.6 to -93.4 dBc/Hz, against -85.8 to -86.3 dBc/Hz for the second attempt's kept circuits (another core, table above), and the ring's own PMOS and NMOS bias mirrors now lead, followed by the fine and band DACs' output devices (``xring.xdiode`` 34.3 ps, ``xring.xndiode`` 14.2 ps, ``xring.xnleg`` 14.2 ps, ``xfine.xoutput`` 11.8 ps and ``xband.xbase`` 9.3 ps alone at tt). These sources sit behind the filter at ``ictl`` and ``vbn``. The second filter on the ring's starving gates, with the fine paths injected behind it, is the next step, and it changes the ring.
+
+An earlier cut with 800 kΩ gave the resistor 5.1 ps through the first-order loop (1.6 ps through the second-order loop that the second attempt used), at tt and band 18 on commit 24a7b55, and the bias 2.5 ps.
+
+The model bench then ran at each corner on the oscillator that holds the bypass asserted (``signoff sim signoff/cayfab.toml model --corner CORNER``, model fitted to the schematic, commit 5e33de3 at tt and b049708 at slow and fast, whose circuits and figures are the same). It now runs the budget with its tuning check. As the third attempt at rj_200 and track_bandwidth it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L(1 MHz)
+     - Tuning ratio
+     - rj_200
+     - track_bandwidth
+     - lock_noise
+     - lock_time
+     - temp_ramp
+     - supply_step
+     - CPU
+   * - tt
+     - -92.79 dBc/Hz
+     - 0.948
+     - 20.70 ps, floor
+     - no figure
+     - 9
+     - 17.64 µs
+     - 1
+     - 0
+     - 586 s
+   * - slow
+     - -92.51 dBc/Hz
+     - 0.968
+     - 21.47 ps, floor
+     - no figure
+     - 9
+     - 17.00 µs
+     - 0
+     - 0
+     - 536 s
+   * - fast
+     - -93.32 dBc/Hz
+     - 0.941
+     - 19.44 ps, floor
+     - no figure
+     - 9
+     - 17.00 µs
+     - 2
+     - 0
+     - 681 s
+
+At every corner the tracking gear still slipped cycles at 0.1, 0.2 and 0.4 MHz, where the ring's own noise moved the phase by up to 22 ps a reference cycle over 1 µs, so no tracking bandwidth and no measured transfer came out, and rj_200 is the floor of a second-order loop at 2.5 MHz, a lower bound. The floor was 34.2 to 38.3 ps in the clean-clone run at commit 6a999f9, on the earlier core. None of the nine cold starts with the ring's noise locked within 30 µs at any corner. Every quiet cold start locked.
+
+The temperature ramps that fail are those of the core that this attempt started from. The ramp from -40 to 125 °C at tt rails fine because the table needs 16721 at 125 °C in band 15, and at fast both ramps need fine beyond its range (20567 and -501). On the circuits before the filter the bench's own fit and ramp functions gave the same tt failure (16754 needed) and also a supply step from 1.14 to 1.26 V that ended in the middle gear at tt. At fast they gave both ramp failures (20611 and -513 needed) and two quiet cold starts that did not lock within 30 µs, so no lock_time figure (circuits of commit a2f9c9d, functions of commit e1efedb, model fitted to the schematic). No row is worse with the filter than without it.
+
+
 Use from the model bench
 ------------------------
 
@@ -272,8 +459,12 @@ Use from the model bench
      - Returns
    * - ``run_budget(folder, header, netlist, vdd, band, fine, bandwidth=1e6, order=2)``
      - Result dict: ``f0_hz``, kick phases and ``sensitivity_rad_per_c``, ``frequency_hz``, ``groups_ssb`` and ``total_ssb`` (L(f), linear, 1/Hz), ``l_1mhz_dbc``, ``corner_hz``, ``rj_200_ps``, ``rj_by_group_ps``, ``device_rj_ps`` (the 30 largest single devices), ``dominant``, ``tuning_ratio``, ``cpu_s``
-   * - ``rj_ps(result, bandwidth, order=2)``
-     - rj in ps for another tracking bandwidth, without simulating again
+   * - ``rj_ps(result, bandwidth=None, order=2, tones=None)``
+     - rj in ps for another tracking bandwidth, or through the measured tones ``[[Hz, re, im], ...]``, without simulating again
+   * - ``measured_highpass(frequency, tones)``
+     - |1 − H(f)|² from the measured tones, extended as above
+   * - ``filter_check(folder, header, netlist, vdd, band, fine)``
+     - The bias filter's release step, leakage offset and drift, and the band current's error after an enable
    * - ``fractional_frequency_psd(result, frequency=None)``
      - S_y(f) of the ring's fractional frequency, extended as 1/f below 1 kHz and flat above 100 MHz
    * - ``frequency_noise_samples(result, step, count, seed)``
@@ -283,9 +474,9 @@ Use from the model bench
    * - ``choose_band(folder, header, netlist, vdd, fine)``
      - The band nearest 200 MHz, from two short runs, for stand-alone use
 
-``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. A budget takes about 10 CPU-minutes a corner on the oscillator of the second attempt, of which the kick run takes about 8 and the tuning run about 1.
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. The model bench runs the budget with its tuning check and prints ``l_1mhz_dbc`` and ``tuning_ratio``. Once it measures a tracking bandwidth it integrates rj_200 through the tones of its own jitter-transfer runs and logs rj by group through them. Without a bandwidth it prints, as before, the least rj of a second-order loop over bandwidths up to 2.5 MHz, which is a lower bound. A budget takes about 3.5 CPU-minutes a corner on the oscillator with the bias filter, of which the kick run takes about 2.6.
 
 Stand-alone use
 ---------------
 
-``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 2 CPU-minutes more). ``--bandwidth`` and ``--order`` set the loop, ``--charge`` the kick size. Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.
+``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 2 CPU-minutes more). ``--bandwidth`` and ``--order`` set the model loop (first order at 1 MHz unless named), ``--transfer`` takes the measured jitter transfer from a model-bench run's ``model_summary.json`` in its place, and ``--charge`` sets the kick size. ``--result`` analyses a saved ``noise_budget.json`` again without simulating, for example through another loop. ``--filter-check`` runs the bias filter's checks in place of the budget (below). Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.
