@@ -551,7 +551,7 @@ Filter resistor over its share with 800 kΩ and 80 pF
    With 800 kΩ and 80 pF the budget gave the filter resistor 1.6 ps alone through a second-order loop of 1 MHz but 5.1 ps through a first-order one (tt, band 18, schematic, commit 24a7b55), against the 3 ps it may take. Below the loop's bandwidth a bang-bang loop takes the resistor's noise out only to first order. Fix: 2.4 MΩ with the same 80 pF, which gives 2.97 ps through the first-order loop at typical (commit a1a1a82). A larger capacitor was not taken, because the bias must charge it within the bias state.
 
 Table moved by the filter's leakage offset, and a cold start held in the middle gear
-   With the oscillator holding the bypass open, so that the model bench's fit saw the filter in circuit, the fit at tt gave 190.159 MHz at band 16 and fine 8192 against 190.816 MHz on the circuits before the filter, because the sinks' gate leakage leaves ``bref`` 278 µV under ``iref``. On that table the quiet cold start at N = 7 and phase 0.8 reached the middle gear at 13.5 µs and stayed there to 30 µs, with fine toggling between 9085 and 9135, so the bench printed no ``lock_us`` (model bench at tt, commit e1efedb, model fitted to the schematic). The same nine starts all locked on the earlier circuits' table (worst 17.56 µs, from the bench's own fit and cold-start functions run on the circuits of commit a2f9c9d). Fix: until the logic drives the bypass, the oscillator holds it asserted, so the transistor benches and the fit see the bias as before, and the noise budget puts the filter in circuit in its probe copy. At commit 5e33de3 the tt bench gave ``lock_us`` of 17.64. Not fixed: once the logic opens the bypass in lock, the fit will be taken in the filtered state again, and the middle gear's limit cycle at that table has to be found in the logic.
+   With the oscillator holding the bypass open, so that the model bench's fit saw the filter in circuit, the fit at tt gave 190.159 MHz at band 16 and fine 8192 against 190.816 MHz on the circuits before the filter, because the sinks' gate leakage leaves ``bref`` 278 µV under ``iref``. On that table the quiet cold start at N = 7 and phase 0.8 reached the middle gear at 13.5 µs and stayed there to 30 µs, with fine toggling between 9085 and 9135, so the bench printed no ``lock_us`` (model bench at tt, commit e1efedb, model fitted to the schematic). The same nine starts all locked on the earlier circuits' table (worst 17.56 µs, from the bench's own fit and cold-start functions run on the circuits of commit a2f9c9d). Fix: until the logic drives the bypass, the oscillator holds it asserted, so the transistor benches and the fit see the bias as before, and the noise budget puts the filter in circuit in its probe copy. At commit 5e33de3 the tt bench gave ``lock_us`` of 17.64. Not fixed: the oscillator now has a bypass port, and a fit with the bypass open sees the filtered state again, so the middle gear's limit cycle at that table has to be found in the logic.
 
 Sinks' gate leakage across the filter resistor (open)
    The band DAC's sinks and the fine DAC's reference replica draw 0.03 nA (slow) to 0.33 nA (fast) of gate current from ``bref`` through the filter resistor (3.0 and 1.8 MΩ at those corners). Once the bypass opens, ``bref`` falls by 99 to 589 µV with the filter's 190 µs time constant, so the band current slides by -870 ppm at slow, -2911 ppm at tt and -6628 ppm at fast, at up to 7, 18 and 47 ppm/µs at first (filter check at bands 24, 18 and 12, schematic, commit e1efedb). At fast that is about two fine LSB a µs, which the tracking gear may not follow. The rate is the leakage over the capacitance and does not depend on the resistor. Not fixed: the sinks need thick-oxide or smaller gates, or the capacitor must grow, which the bias state does not allow today (next note).

@@ -289,7 +289,7 @@ The bias core's channel noise, raised by its own loop and rolled off by its larg
      - 0.6/0.13 and 0.3/0.13 µm
      - Drives the dummy
 
-The bypass is asserted from reset through the bias state and the band search. Until the logic drives it the oscillator holds it asserted, so every transistor bench sees the bias as before, while the noise budget takes the filter in circuit, as it is in lock.
+The bypass is asserted from reset through the bias state and the band search, and the oscillator brings it out as its ``bypass`` port. The noise budget always takes the filter in circuit, as it is in lock, whatever the deck does with that port. The ring and drift benches hold it low. The model-bench runs below were made on the earlier port list, with an oscillator that held the bypass asserted, so their fit saw the bias as before.
 
 We checked the filter with ``python3 model/noise_budget.py --corner CORNER --band BAND --filter-check`` (bias, filter and both DACs into a copy of the ring's PMOS diode, schematic, commit e1efedb). The release step is the change of ``bref`` at the release of the bypass, taken between straight lines fitted before and after it, scaled to the band current by the measured slope. The offset is what the sinks' gate leakage leaves across the resistor once the bypass is open, and the drift is its initial rate. The start error is the band current against its settled value at the end of the bias state after an enable.
 
@@ -447,6 +447,78 @@ At every corner the tracking gear still slipped cycles at 0.1, 0.2 and 0.4 MHz, 
 
 The temperature ramps that fail are those of the core that this attempt started from. The ramp from -40 to 125 °C at tt rails fine because the table needs 16721 at 125 °C in band 15, and at fast both ramps need fine beyond its range (20567 and -501). On the circuits before the filter the bench's own fit and ramp functions gave the same tt failure (16754 needed) and also a supply step from 1.14 to 1.26 V that ended in the middle gear at tt. At fast they gave both ramp failures (20611 and -513 needed) and two quiet cold starts that did not lock within 30 µs, so no lock_time figure (circuits of commit a2f9c9d, functions of commit e1efedb, model fitted to the schematic). No row is worse with the filter than without it.
 
+
+With the new fine DAC (integral and proportional ports, its reference on ``bref``) we ran the filter check and the budget again at every corner (schematic, commit c41f5f4, first-order loop of 1 MHz, tuning check on, bands from the budget's own search). The tt run is the one that ``make phase-noise`` made for ``plots/phase_noise.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - L(1 MHz)
+     - 1/f³ corner
+     - rj
+     - Filter resistor
+     - Bias
+     - Ring PMOS bias
+     - Ring NMOS bias
+     - Fine DAC
+     - Band DAC
+     - Tuning ratio
+     - Release step
+     - Leakage offset
+     - Start error at 1.28 µs
+     - CPU
+   * - tt
+     - 18
+     - -92.80 dBc/Hz
+     - 2.46 MHz
+     - 45.7 ps
+     - 2.94 ps
+     - 0.84 ps
+     - 34.1 ps
+     - 22.5 ps
+     - 15.2 ps
+     - 11.5 ps
+     - 0.941
+     - -5.7 ppm
+     - -2911 ppm
+     - -3.89 %
+     - 215 s and 16 s
+   * - slow
+     - 25
+     - -92.75 dBc/Hz
+     - 2.39 MHz
+     - 46.1 ps
+     - 2.37 ps
+     - 0.86 ps
+     - 33.8 ps
+     - 24.2 ps
+     - 14.5 ps
+     - 11.2 ps
+     - 0.941
+     - -2.7 ppm
+     - -851 ppm
+     - -14.09 %
+     - 212 s and 16 s
+   * - fast
+     - 11
+     - -93.05 dBc/Hz
+     - 2.62 MHz
+     - 45.4 ps
+     - 3.62 ps
+     - 0.95 ps
+     - 33.5 ps
+     - 22.7 ps
+     - 15.4 ps
+     - 11.4 ps
+     - 0.952
+     - -11.9 ppm
+     - -6756 ppm
+     - -0.18 %
+     - 212 s and 17 s
+
+The new DAC changes the figures by little. The model bench was not run on the new port list here, because its port mapping is not yet on it.
 
 Use from the model bench
 ------------------------
