@@ -557,7 +557,7 @@ Sinks' gate leakage across the filter resistor (open)
    The band DAC's sinks and the fine DAC's reference replica draw 0.03 nA (slow) to 0.33 nA (fast) of gate current from ``bref`` through the filter resistor (3.0 and 1.8 MΩ at those corners). Once the bypass opens, ``bref`` falls by 99 to 589 µV with the filter's 190 µs time constant, so the band current slides by -870 ppm at slow, -2911 ppm at tt and -6628 ppm at fast, at up to 7, 18 and 47 ppm/µs at first (filter check at bands 24, 18 and 12, schematic, commit e1efedb). At fast that is about two fine LSB a µs, which the tracking gear may not follow. The rate is the leakage over the capacitance and does not depend on the resistor. Not fixed: the sinks need thick-oxide or smaller gates, or the capacitor must grow, which the bias state does not allow today (next note).
 
 Bias start slowed by the filter capacitor at the slow corner (open)
-   While the bypass is asserted the bias charges the 80 pF as well. At slow the band current is 14.0 % low at the end of the 1.28 µs bias state, 3.5 % low at 1.6 µs and 0.3 % low at 2 µs after the enable, against 3.7, 0.15 and 0.04 % at tt and 0.1 % or less at fast (filter check, schematic, commit e1efedb). Without the capacitor the same deck at slow is 0.5 % low at 1.29 µs. The band search's first window opens 1.44 µs after the enable, so at slow its first decisions see a ring several per cent slow. Not fixed: the bias state must be longer at slow, or the capacitor charged from a separate path.
+   While the bypass is asserted the bias charges the 80 pF as well. At slow the band current is 14.0 % low at the end of the 1.28 µs bias state, 3.5 % low at 1.6 µs and 0.3 % low at 2 µs after the enable, against 3.7, 0.15 and 0.04 % at tt and 0.1 % or less at fast (filter check, schematic, commit e1efedb). An enable-step deck of our own with the capacitor left out is 0.5 % low at 1.29 µs at slow. The band search's first window opens 1.44 µs after the enable, so at slow its first decisions see a ring several per cent slow. Not fixed: the bias state must be longer at slow, or the capacitor charged from a separate path.
 
 Ring mirrors and DAC outputs lead the noise behind the filter (open)
-   With the filter the bias gives under 1 ps alone, but the budget still gives 43.5 to 47.0 ps through a first-order loop of 1 MHz (schematic, commits a1a1a82 and e1efedb). The ring's PMOS diode gives 33 to 35 ps, the ring's NMOS bias leg and diode 20 to 24 ps together, the fine DAC's output mirror about 12 ps and the band DAC's base sink about 9 ps alone. These sit at ``ictl`` and ``vbn``, behind the filter. On the model bench at tt (commit 5e33de3) the tracking gear still slipped cycles at 0.1 to 0.4 MHz, every cold start with the ring's noise failed to lock, and rj_200 printed the floor of 20.7 ps. Not fixed: a second filter on the ring's starving gates, with the fine paths injected behind it through their own diode and one leg a stage, changes the ring.
+   With the filter the bias gives under 1 ps alone, but the budget still gives 43.5 to 47.0 ps through a first-order loop of 1 MHz (schematic, commits a1a1a82 and e1efedb). The ring's PMOS diode gives 33 to 35 ps, the ring's NMOS bias leg and diode 20 to 24 ps together, the fine DAC's output mirror about 12 ps and the band DAC's base sink 8 to 9 ps alone. These sit at ``ictl`` and ``vbn``, behind the filter. On the model bench at tt (commit 5e33de3) the tracking gear still slipped cycles at 0.1 to 0.4 MHz, every cold start with the ring's noise failed to lock, and rj_200 printed the floor of 20.7 ps. Not fixed: a second filter on the ring's starving gates, with the fine paths injected behind it through their own diode and one leg a stage, changes the ring.
