@@ -520,6 +520,8 @@ With the new fine DAC (integral and proportional ports, its reference on ``bref`
 
 The new DAC changes the figures by little. The model bench was not run on the new port list here, because its port mapping is not yet on it.
 
+The ring bench at tt with the filter in circuit (``signoff sim signoff/cayfab.toml ring --corner tt``, schematic, commit ef01ed1, 786 CPU-s) gave ring_low 75.24 MHz, ring_high 319.65 MHz, band_overlap 82.65 % and lsb 25.51 ppm, all met, and reach_margin -18.09 %, still missed. step_settle and glitch gave no figure. The leakage offset lowers every band by a few tenths of a per cent. The filter check on that commit repeats the tt figures above to the last digit.
+
 Use from the model bench
 ------------------------
 
