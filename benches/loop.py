@@ -30,7 +30,9 @@ FINE_BITS = 14
 PROP_BITS = 8
 FINE_MID = 1 << (FINE_BITS - 1)
 FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
-FIT_CODES = (FINE_MID - 2048, FINE_MID + 2048)
+FIT_CODE = FINE_MID - 2048
+FIT_LSB = 25e-6              # first guess only, the loop fits gave 19.5 to 22.3 ppm
+SECANT_SPAN = 1024           # least code span of the fitted slope
 RATIOS = (1, 2, 3, 4)        # reset values of ratio0 to ratio3
 OUTPUT_RATIOS = {1: 1.0, 2: 1.5, 3: 2.0, 4: 3.0}
 RATE_TOLERANCE = 1e-3
@@ -41,8 +43,8 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # errors at the first two decisions by +27 and +50 ps. A tenth of their margins is
 # 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
-BAND_END_CYCLES = 6
-BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take about 100 ns
+BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
+BAND_END_LIMIT = 300e-9      # four cycles of band 0 at the slow corner take about 55 ns
 
 # START-UP
 # Reference edges are counted from FIRST_REF. The chip reset is released on the falling
@@ -51,28 +53,30 @@ BAND_END_LIMIT = 300e-9      # six cycles of band 0 at the fast corner take abou
 # the enable (fine on the falling edge after it) and holds the ring for its bias state
 # of 32 edges. It then releases the ring, releases the divider two edges later and
 # closes the loop two edges after that. Every edge up to the divider's release comes
-# every 2 ns. The first divided edge lands near the next edge, and the decisions from
-# the one after it on are aimed from a short alignment run. The loop could close on the
+# every 1 ns, which halves the 90 ns held start of 2 ns edges. The first divided edge
+# lands near the next edge, and the decisions from the one after it on are aimed from a
+# short alignment run. The loop could close on the
 # first divided edge, but the interpolators' delay settles for some 100 ns after the
 # ring's release (44 ps peak to peak in the window at slow when it did), so the ring
 # runs for a whole reference period more.
 FIRST_REF = 10e-9
-FAST_PERIOD = 2e-9
+FAST_PERIOD = 1e-9
 ENABLE_EDGE = 7
 BIAS_CYCLES = 32
 RING_RELEASE = ENABLE_EDGE + 1 + BIAS_CYCLES
 DIVIDER_RELEASE = RING_RELEASE + 2
 FIRST_DECISION = DIVIDER_RELEASE + 2
 FAST_EDGES = DIVIDER_RELEASE + 1
-# The DAC inputs take the preset codes from the start until the rising edge after the
-# fine load, by which the logic drives the same codes. The run thus starts from DACs and
-# bias settled at the codes, as the chip's 1.28 us bias state leaves them, and the bias
-# state needs no length of its own in the bench.
-PRESET_HOLD_EDGE = ENABLE_EDGE + 2
+# The DAC inputs take the preset codes from the start until the second rising edge after
+# the fine load, by which the logic drives the same codes. The logic's fine code reaches
+# the DACs about 430 ps after the falling edge, too close to the next rising edge of
+# 1 ns edges. The run thus starts from DACs and bias settled at the codes, as the chip's
+# 1.28 us bias state leaves them, and the bias state needs no length of its own in the
+# bench.
+PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
-START_ERROR = -12e-12        # divided clock early, so the first decisions are early and flip within Kp's reach
-CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
-MAX_START_ERROR = 100e-12
+TRACKING_KP = 3              # kp_track at reset, LSB
+START_ERROR = -12e-12        # first decision from the decision point, divided clock early, and the second as far late
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 DETECTOR_BUFFER = 82.5e-12    # reference buffer's delay in the tt alignment run
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -85,6 +89,9 @@ DELAY_TOLERANCE = 2e-12
 
 class BenchError(Exception):
     pass
+
+
+RUN_CPU = []                 # (deck, CPU seconds) of every ngspice run, in order
 
 
 # RUNNING NGSPICE
@@ -115,6 +122,7 @@ def ngspice(folder, name, text, stops=False):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    RUN_CPU.append((name, cpu))
     text = (folder / f"{name}.log").read_text(errors="replace")
     # A run with a stop condition is interrupted when the condition is met, and only then
     stopped = stops and re.search(r"condition met: stop", text)
@@ -401,40 +409,53 @@ def fit_ring(folder, header, netlist, vdd, log):
     cpu += used
     high, _, used, _ = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", cycles=BAND_END_CYCLES,
                                 limit=BAND_END_LIMIT)
-    cpu += used
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
-    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, cpu {cpu:.0f} s")
+    log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, "
+        f"cpu {cpu:.0f} and {used:.0f} s")
+    cpu += used
 
     # The band guess assumes a linear band DAC, so step band until the target sits
     # well inside the fine span
+    code_a = FIT_CODE
     for attempt in range(4):
-        code_a, code_b = FIT_CODES
         f_a, edges, used, current = ring_run(folder, header, netlist, band, code_a, vdd, f"fit_b{band}_f{code_a}",
                                              cycles=14)
         cpu += used
-        f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
-        cpu += used
-        slope = (f_b - f_a) / (code_b - code_a)
-        if slope <= 0:
-            raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
-        fine = int(np.rint(code_a + (TARGET_HZ - f_a) / slope))
-        log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, {f_b / 1e6:.4f} MHz at fine {code_b}, "
-            f"{slope:.1f} Hz per LSB, lock code {fine}, combiner {current * 1e3:.3f} mA")
-        if FINE_SPAN[0] <= fine <= FINE_SPAN[1]:
+        guess = code_a + (TARGET_HZ - f_a) / (FIT_LSB * f_a)
+        log(f"fit: band {band}, {f_a / 1e6:.4f} MHz at fine {code_a}, guess {guess:.0f}, "
+            f"combiner {current * 1e3:.3f} mA, cpu {used:.0f} s")
+        if FINE_SPAN[0] <= guess <= FINE_SPAN[1]:
             break
-        step = max(1, int(abs(fine - FINE_MID) * slope / (0.055 * TARGET_HZ)))
-        band = int(np.clip(band + (step if fine > FINE_MID else -step), 0, 31))
+        step = max(1, int(abs(guess - FINE_MID) * FIT_LSB / 0.055))
+        band = int(np.clip(band + (step if guess > FINE_MID else -step), 0, 31))
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e6:.0f} MHz inside the fine span")
 
-    # The fine DAC's gain varies along the code by some per cent, so a run at the
-    # predicted code takes out what the straight line missed
-    predicted = fine
-    f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
-                               cycles=14)
+    # The slope comes from the guessed code, where the DAC's local gain holds, unless
+    # that lies too close to the first code
+    if abs(guess - code_a) >= SECANT_SPAN:
+        code_b = int(np.rint(guess))
+    else:
+        code_b = code_a + (2 * SECANT_SPAN if guess < FINE_MID else -2 * SECANT_SPAN)
+    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=14)
     cpu += used
-    fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
-    log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}")
+    slope = (f_b - f_a) / (code_b - code_a)
+    if slope <= 0:
+        raise BenchError(f"fine gain is {slope:g} Hz per LSB at band {band}")
+    fine = int(np.rint(code_b + (TARGET_HZ - f_b) / slope))
+    log(f"fit: band {band}, {f_b / 1e6:.4f} MHz at fine {code_b}, {slope:.1f} Hz per LSB, lock code {fine}, "
+        f"cpu {used:.0f} s")
+    predicted, f_c = code_b, f_b
+
+    # A slope taken away from the lock code misses the DAC's local gain by some per
+    # cent, so a run at the predicted code takes out what the straight line missed
+    if abs(fine - code_b) > SECANT_SPAN:
+        predicted = fine
+        f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
+                                   cycles=14)
+        cpu += used
+        fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
+        log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}, cpu {used:.0f} s")
 
     periods = np.diff(edges)
     settle = measure.settling_time(edges[1:] - edges[0], periods - periods[-8:].mean(), PERIOD_TOLERANCE)
@@ -459,22 +480,24 @@ def reference_edges(count):
 
 def aligned_edges(align, count):
     """Reference edges of the ten-cycle run. Up to the first divided edge they are the
-    nominal ones. The edge that closes the loop follows that divided edge by a period
-    less START_ERROR at the detector, behind the reference buffer's delay. The edges
-    after it are set from the ring's walk over the first divided period, so that the
-    walk carries the phase error through zero near the middle of the record, and from
-    START_ERROR if the ring does not walk."""
+    nominal ones. The edge that closes the loop is aimed at the second divided edge of
+    the alignment run, START_ERROR early of the detector's decision point in the loop,
+    behind the reference buffer's delay. The next one is aimed as far late of it, at the
+    third divided edge predicted from the ring's walk over the first divided period, so
+    the record opens with one decision of each kind, as a locked loop dithers. The rest
+    follow at the reference period."""
     edges = reference_edges(FIRST_DECISION)
-    first, second, delay, walk = align["first"], align["second"], align["buffer_delay"], align["walk"]
-    edges.append(first + REF_PERIOD - START_ERROR - delay)
-    start = (START_ERROR if walk >= 0 else -START_ERROR) - CROSSING_CYCLES * walk
-    start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
-    edges.append(second + REF_PERIOD + walk - start - delay)
+    second, delay, walk = align["second"], align["buffer_delay"], align["walk"]
+    point, turn = align["decision_point"], align["kp_walk"]
+    edges.append(second - point - START_ERROR - delay)
+    # The first decision's proportional step acts on about half of the next divided period
+    third = second + REF_PERIOD + walk + turn / 2
+    edges.append(third - point + START_ERROR - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     if min(np.diff(edges)) < FAST_PERIOD * 0.99:
         raise BenchError("the aimed reference edges come closer than the fast period")
-    return edges, start
+    return edges, -START_ERROR
 
 
 def fine_load(edges):
@@ -566,8 +589,9 @@ def first_divided(table, edges, vdd):
 
 def align_run(folder, header, netlist, fit, vdd, log):
     # The ten-cycle run's own start, combiner and all, up to its second divided edge.
-    # It gives the first divided edge, the ring's walk over the next reference period
-    # and the reference buffer's delay on the edge that releases the divider.
+    # It gives the first two divided edges, the reference buffer's delay on the edge
+    # that releases the divider, and the second divided edge's shape and supply for the
+    # detector's decision point.
     edges = reference_edges(FIRST_DECISION + 1)
     stop = edges[-1] + 5e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fit["fine"], edges, stop, "align")
@@ -577,12 +601,76 @@ def align_run(folder, header, netlist, fit, vdd, log):
     div, delay = first_divided(table, edges, vdd)
     if div.size < 2:
         raise BenchError("alignment run: fewer than two divided edges after the divider's release")
+    point, used = decision_point(folder, header, netlist, vdd, table, float(div[1]), delay, log)
     align = {"first": float(div[0]), "second": float(div[1]), "buffer_delay": delay,
-             "walk": float(div[1] - div[0] - REF_PERIOD), "cpu": cpu}
+             "walk": float(div[1] - div[0] - REF_PERIOD), "decision_point": point,
+             "kp_walk": TRACKING_KP * fit["slope"] / TARGET_HZ * REF_PERIOD, "cpu": cpu + used}
     log(f"align: first divided edge {(div[0] - edges[FIRST_DECISION - 1]) * 1e9:+.3f} ns from its nominal "
-        f"reference edge, walk {align['walk'] * 1e12:+.1f} ps a reference period, reference buffer "
-        f"{delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
+        f"reference edge, walk {align['walk'] * 1e12:+.1f} ps a reference period against "
+        f"{align['kp_walk'] * 1e12:.1f} ps for Kp, reference buffer {delay * 1e12:.1f} ps, cpu {cpu:.0f} s")
     return align
+
+
+# DECISION POINT
+
+DECISION_ERRORS = np.arange(-40e-12, 12e-12, 2e-12)
+REPLAY_SPAN = 3e-9
+
+
+def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, log, flat=False):
+    """Phase error at which the detector turns from early to late on a divided edge of
+    a loop run. Copies of the reference buffer and the detector see the recorded
+    divided edge and loop supply, each with its reference edge at one of
+    DECISION_ERRORS through the loop's 50 ohm."""
+    time = table["time"]
+    near = (time >= div_edge - REPLAY_SPAN) & (time <= div_edge + REPLAY_SPAN)
+    offset = 1e-9 - time[near][0]
+    supply_node = vdd + SUPPLY_OHMS * table["i(vsupply)"] * (not flat)
+
+    def replay(values):
+        points = " ".join(f"{moment + offset:.6e} {value:.6f}" for moment, value in zip(time[near], values[near]))
+        return f"pwl(0 {values[near][0]:.6f} {points})"
+
+    crossing = div_edge + offset
+    text = [f"cayfab detector on a divided edge of the loop\n.include {header}\n.include {netlist}\n",
+            f"vdd vdd 0 {replay(supply_node)}\n", f"vdiv div 0 {replay(table['v(div)'])}\n"]
+    for index, error in enumerate(DECISION_ERRORS):
+        at = crossing - error - buffer_delay
+        text.append(f"vref{index} ref_source{index} 0 pwl(0 0 {at - 50e-12:.6e} 0 {at + 50e-12:.6e} {vdd})\n"
+                    f"rref{index} ref_source{index} ref_in{index} 50\n"
+                    f"xrefbuf{index} ref_in{index} ref{index} vdd 0 refbuf\n"
+                    f"xbbpd{index} div ref{index} early{index} vdd 0 bbpd\n")
+    columns = ["v(div)"] + [f"v(ref{index})" for index in range(DECISION_ERRORS.size)] \
+        + [f"v(early{index})" for index in range(DECISION_ERRORS.size)]
+    text.append(f""".options method=trap trtol={TRTOL}
+.control
+tran 2p {crossing + 2e-9:.4e} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata decision.txt {' '.join(columns)}
+quit
+.endc
+.end
+""")
+    cpu = ngspice(folder, "decision", "".join(text))
+    result = measure.read_table(folder / "decision.txt", ["time"] + columns)
+    div = measure.edge_times(result["time"], result["v(div)"], vdd / 2)
+    div = div[np.argmin(abs(div - crossing))]
+    errors, early = [], []
+    for index in range(DECISION_ERRORS.size):
+        errors.append(div - measure.edge_times(result["time"], result[f"v(ref{index})"], vdd / 2)[0])
+        early.append(result[f"v(early{index})"][-1] > vdd / 2)
+    errors, early = np.array(errors), np.array(early)
+    if early.all() or not early.any():
+        raise BenchError(f"the detector calls every phase error from {errors[0] * 1e12:.0f} to "
+                         f"{errors[-1] * 1e12:.0f} ps {'early' if early.all() else 'late'}")
+    highest_early, lowest_late = errors[early].max(), errors[~early].min()
+    point = float((highest_early + lowest_late) / 2)
+    log(f"decision: detector early up to {highest_early * 1e12:.1f} ps and late from {lowest_late * 1e12:.1f} ps "
+        f"on the divided edge at {div_edge * 1e9:.3f} ns{' with a flat supply' if flat else ''}, "
+        f"decision point {point * 1e12:.1f} ps"
+        f"{'' if highest_early < lowest_late else ', the calls overlap'}, cpu {cpu:.0f} s")
+    return point, cpu
 
 
 def subcircuits(paths):
@@ -644,7 +732,8 @@ def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
     edges, start = aligned_edges(align, FIRST_DECISION + TRANSISTOR_CYCLES + 1)
     aligned = edges[FIRST_DECISION]
     log(f"transistor: reference edges aimed at {START_ERROR * 1e12:+.1f} ps for the first decision "
-        f"and {start * 1e12:+.1f} ps for the second")
+        f"and {start * 1e12:+.1f} ps for the second, from the decision point at "
+        f"{align['decision_point'] * 1e12:.1f} ps")
     stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     counts = block_counts(folder, netlist, text)
@@ -931,6 +1020,94 @@ quit
     print("  " + ", ".join(f"{error * 1e12:.1f} {bit}" for error, bit in zip(errors, early)))
 
 
+def decision_main(run, name, index, flat):
+    # Decision point on one divided edge of a recorded loop run (align or transistor),
+    # counted from the divider's release, with the loop's supply or a flat one
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    table = read_loop(Path(run), name)
+    div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)
+    div = div[div > release_time(table, "div_rst")]
+    ref = measure.edge_times(table["time"], table["v(ref)"], vdd / 2)
+    nearest = ref[np.argmin(abs(ref - div[index]))]
+    print(f"decision: {name} run in {run}, divided edge {index} at {div[index] * 1e9:.3f} ns, "
+          f"{(div[index] - nearest) * 1e12:.1f} ps from the nearest reference edge of the run")
+    decision_point(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, table,
+                   float(div[index]), DETECTOR_BUFFER, print, flat)
+
+
+def phases_main(band, fine, length):
+    # The ring with its loop loads at fixed codes, as in the fit runs, recording the
+    # ring's quadrature phases, the twelve interpolated phases, the interpolators' bias
+    # and clk_out3. Each phase is placed against d0 over the last eight ring cycles.
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    start = 2e-9
+    ring_phases = ["d0", "d90", "d180", "d270"]
+    phases = [f"p{index}" for index in range(12)]
+    probes = [f"v({node})" for node in ring_phases + phases + ["clk_out3", "xloads.vbp"]]
+    text = f"""cayfab ring phases in their loop loads
+.include {header}
+.include {netlist}
+{parent_includes(netlist)}
+{supply(vdd)}
+{oscillator('vdd', 'ring_rst', '0')}
+{release('ring_rst', 'ring_rst', start, vdd)}
+{combiner('comb_rst')}{release('comb_rst', 'comb_rst', start + 3e-9, vdd)}vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})
+rreq req_source req 1k
+{''.join(code_ties(f'sel{output}_', 3, ratio) for output, ratio in enumerate(RATIOS))}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+rn1 n1 vdd 1
+.options method=trap trtol={TRTOL}
+.control
+save {' '.join(probes)}
+tran 5p {start + length:.4e} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt {' '.join(probes)}
+quit
+.endc
+.end
+"""
+    cpu = ngspice(folder, "phases", text)
+    table = measure.read_table(folder / "phases.txt", ["time"] + probes)
+    time = table["time"]
+    ring = measure.edge_times(time, table["v(d0)"], vdd / 2)
+    ring = ring[ring > start][-9:]
+    period = float(np.diff(ring).mean())
+    print(f"phases: band {band}, fine {fine}, {length * 1e9:.0f} ns, ring period {period * 1e12:.1f} ps, "
+          f"vbp {np.mean(table['v(xloads.vbp)'][time > ring[0]]):.4f} V, cpu {cpu:.1f} s")
+
+    def lags(node, level, step):
+        edges = measure.edge_times(time, table[f"v({node})"], level)
+        found = [edges[(edges > edge + step - period / 2) & (edges <= edge + step + period / 2)][:1]
+                 for edge in ring[1:-1]]
+        return np.array([float(entry[0] - edge) for entry, edge in zip(found, ring[1:-1]) if entry.size])
+
+    def place(node, step):
+        # Lag of the rising edge behind d0 less its ideal step, its spread over the
+        # cycles, and its 20 to 80 % rise time
+        middle = lags(node, vdd / 2, step)
+        rise = np.mean(lags(node, 0.8 * vdd, step)) - np.mean(lags(node, 0.2 * vdd, step))
+        return (f"  {node:5s} {middle.mean() * 1e12:8.1f} ps, {(middle.mean() - step) * 1e12:+7.1f} off its step, "
+                f"spread {np.ptp(middle) * 1e12:.1f} ps, rise {rise * 1e12:.1f} ps")
+
+    for index, node in enumerate(ring_phases):
+        print(place(node, index * period / 4))
+    for index, node in enumerate(phases):
+        print(place(node, index * period / 12))
+    out3 = measure.edge_times(time, table["v(clk_out3)"], vdd / 2)
+    out3 = out3[out3 > ring[0]]
+    if out3.size >= 9:
+        residual = out3 - np.polyval(np.polyfit(np.arange(out3.size), out3, 1), np.arange(out3.size))
+        print("  clk_out3 rising edges about a line, ps: " + " ".join(f"{value * 1e12:.1f}" for value in residual))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -967,10 +1144,13 @@ def main():
                           "fine": np.asarray(settle["fine"]).astype(int).tolist(), "cpu_s": settle["cpu"]},
                "transistor": {"count_ok": transistor["count_ok"], "sign_ok": transistor["sign_ok"],
                               "errors_ps": (transistor["errors"] * 1e12).tolist(),
+                              "early": np.asarray(transistor["early"]).astype(int).tolist(),
+                              "decision_point_ps": align["decision_point"] * 1e12,
                               "lock_code": transistor["lock_code"], "cpu_s": transistor["cpu"]},
-               "cpu_s": cpu}
+               "cpu_s": cpu, "run_cpu_s": dict(RUN_CPU)}
     (folder / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
+    log("cpu by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
     log("cpu: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in cpu.items())
         + f", total {sum(cpu.values()) / 60:.1f} min")
     print(f"locked = {int(locked)}")
@@ -997,14 +1177,20 @@ def main():
 if __name__ == "__main__":
     try:
         if len(sys.argv) > 1:
-            # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS
+            # One-off runs: loop.py slice NS BAND FINE TRTOL..., loop.py detector RISE_PS,
+            # loop.py decision RUN_FOLDER DECK EDGE [flat], loop.py phases BAND FINE NS
             if sys.argv[1] == "slice" and len(sys.argv) >= 6:
                 slice_main(float(sys.argv[2]) * 1e-9, [int(value) for value in sys.argv[5:]],
                            int(sys.argv[3]), int(sys.argv[4]))
             elif sys.argv[1] == "detector" and len(sys.argv) == 3:
                 detector_main(float(sys.argv[2]) * 1e-12)
+            elif sys.argv[1] == "decision" and len(sys.argv) in (5, 6):
+                decision_main(sys.argv[2], sys.argv[3], int(sys.argv[4]), sys.argv[5:] == ["flat"])
+            elif sys.argv[1] == "phases" and len(sys.argv) == 5:
+                phases_main(int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]) * 1e-9)
             else:
-                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS]")
+                raise BenchError("usage: loop.py [slice NS_AFTER_RING_RELEASE BAND FINE TRTOL... | detector RISE_PS"
+                                 " | decision RUN_FOLDER align|transistor EDGE [flat] | phases BAND FINE NS]")
         else:
             main()
     except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, FileNotFoundError) as error:
