@@ -76,7 +76,9 @@ FAST_EDGES = DIVIDER_RELEASE + 1
 PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
 TRACKING_KP = 3              # kp_track at reset, LSB
-START_ERROR = -12e-12        # first decision from the decision point, divided clock early, and the second as far late
+START_ERROR = -12e-12        # from the decision point, divided clock early, so the first decisions are early
+CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
+MAX_START_ERROR = 100e-12
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 DETECTOR_BUFFER = 82.5e-12    # reference buffer's delay in the tt alignment run
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -482,22 +484,26 @@ def aligned_edges(align, count):
     """Reference edges of the ten-cycle run. Up to the first divided edge they are the
     nominal ones. The edge that closes the loop is aimed at the second divided edge of
     the alignment run, START_ERROR early of the detector's decision point in the loop,
-    behind the reference buffer's delay. The next one is aimed as far late of it, at the
-    third divided edge predicted from the ring's walk over the first divided period, so
-    the record opens with one decision of each kind, as a locked loop dithers. The rest
-    follow at the reference period."""
+    behind the reference buffer's delay. The edges after it are set from the ring's walk
+    over the first divided period, so that the walk carries the phase error through the
+    decision point near the middle of the record."""
     edges = reference_edges(FIRST_DECISION)
     second, delay, walk = align["second"], align["buffer_delay"], align["walk"]
     point, turn = align["decision_point"], align["kp_walk"]
     edges.append(second - point - START_ERROR - delay)
-    # The first decision's proportional step acts on about half of the next divided period
-    third = second + REF_PERIOD + walk + turn / 2
-    edges.append(third - point + START_ERROR - delay)
+    # An early decision slows the ring by Kp, so the phase moves late unless the ring
+    # runs faster than that
+    if walk > -turn:
+        start = START_ERROR - CROSSING_CYCLES * max(walk, 0.0)
+    else:
+        start = -START_ERROR - CROSSING_CYCLES * walk
+    start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
+    edges.append(second + REF_PERIOD + walk - point - start - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     if min(np.diff(edges)) < FAST_PERIOD * 0.99:
         raise BenchError("the aimed reference edges come closer than the fast period")
-    return edges, -START_ERROR
+    return edges, start
 
 
 def fine_load(edges):

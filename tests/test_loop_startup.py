@@ -51,18 +51,16 @@ def test_aimed_edges_meet_the_divided_edges():
     align, edges, start = aimed(walk)
     assert len(edges) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
     assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) == pytest.approx(-15e-12 + loop.START_ERROR)
-    third = align["second"] + loop.REF_PERIOD + walk + 1e-12
-    assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(-15e-12 - loop.START_ERROR)
-    assert start == pytest.approx(-loop.START_ERROR)
-    assert np.allclose(np.diff(edges[loop.FIRST_DECISION + 1:]), loop.REF_PERIOD)
+    third = align["second"] + loop.REF_PERIOD + walk
+    assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(-15e-12 + start)
+    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * walk)
 
 
-def test_aim_does_not_follow_the_sign_of_the_walk():
-    for walk in (-4e-12, 0.0, 4e-12):
-        align, edges, _ = aimed(walk)
-        third = align["second"] + loop.REF_PERIOD + walk + 1e-12
-        assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) < -15e-12
-        assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) > -15e-12
+def test_start_is_early_while_kp_turns_the_walk():
+    _, _, start = aimed(-1.5e-12)
+    assert start == pytest.approx(loop.START_ERROR)
+    _, _, start = aimed(-3e-12)
+    assert start == pytest.approx(-loop.START_ERROR + loop.CROSSING_CYCLES * 3e-12)
 
 
 def test_divided_edge_before_the_fast_edges_is_refused():
