@@ -39,7 +39,7 @@ vprop7 prop7 0 0
 
 * DAC AND ITS NEIGHBOURS
 xbias vdd iref vdd 0 bias
-xband band0 band1 band2 band3 band4 iref ictl vdd 0 dac_band
+xband band0 band1 band2 band3 band4 iref iref ictl vdd 0 dac_band
 xfine band0 band1 band2 band3 band4 int0 int1 int2 int3 int4 int5 int6 int7 int8 int9 int10
 + int11 int12 int13 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 iref fine_out vdd 0 dac_fine
 vsense ictl fine_out 0

@@ -483,7 +483,7 @@ Ring bench cost set by rejected steps and buffered edges
 
    Fix: the band ends run at trtol=20 with 60 steps a period and at most 100 ps a step, and they record the stage nodes (a1, b2, a3, b4, b1, a2, b3 and a4, in the order of d0 to d315) for the settling fit. Each run's window follows the period expected from the settled periods of the bands below, read from the last two rising edges of d0. The window used to follow an early period of the band below, which left the top-code records about 30 % longer than needed. The step runs are unchanged, so they serve as a measure of the machine's load. The bench at commit 93c2b2d took 975.6 CPU-s at tt (signoff sim, schematic), on a busier machine where the step runs took 48 to 65 s against 39 to 46 s at d2a7816. An earlier run of the same deck, before its comments were reworded, took 702.0 CPU-s with step runs of 39 to 40 s. Against the step runs of the same run the band ends fell from 4.8 to 3.4 times their CPU, by about 29 %, and the whole bench by about 24 %. Both runs printed the figures below, and every figure moved by less than a tenth of its margin. Neither the old nor the new deck printed step_settle_ns or glitch_ps, because both step runs still end off their final period. With the same deck at slow (commit ab58eed) the bench took 708.7 CPU-s, and the largest settling slope of the 64 band ends was 0.129 % (band 14, fine 0). At fast (commit b402a0f) it took 1005.1 CPU-s on a busier machine, where the unchanged step runs took 54 to 78 s against 39 to 40 s in the 702.0 s run at tt, and the largest slope was 0.159 % (band 1, fine 16383).
 
-   ==================  ============  ============  =====
+   ==================  ============  ============  ============
    Figure              tt, d2a7816   tt, 93c2b2d   limit
    ==================  ============  ============  ============
    f_low_mhz           82.365        82.375        at most 140
@@ -498,7 +498,7 @@ Ring bench cost set by rejected steps and buffered edges
    ==================  ============  ============  ============
 
    Not fixed: the bench took 11.7 and 16.3 CPU-minutes at tt in the two runs above, so the plan of 15 minutes a corner is met only on a lightly loaded machine. The step runs take about a quarter of it, because their 25 ps steps hold the ps-level phase differences that glitch_ps needs, and the 14 ns or 2.2 periods of release recovery at every band end set most of the rest.
-=======
+
 Loop bench, cost and stand-ins
 ------------------------------
 
