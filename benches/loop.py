@@ -934,11 +934,15 @@ def slice_run(folder, header, netlist, band, fine, vdd, after_release, trtol):
     return figures
 
 
-def slice_main(after_release, trtols, band, fine):
+def bench_inputs():
+    """Run folder, kit header, netlist and supply that signoff hands a command bench."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+def slice_main(after_release, trtols, band, fine):
+    folder, header, netlist, vdd = bench_inputs()
     runs = {}
     for trtol in trtols:
         runs[trtol] = figures = slice_run(folder / f"slice_trtol{trtol}", header, netlist, band, fine, vdd,
@@ -977,11 +981,7 @@ def detector_main(rise):
     # The reference buffer and the detector alone, with the divided clock from a source
     # whose edges take the given time from 0 V to the supply. The divided edge steps from
     # 60 ps early to 20 ps late of the buffered reference, one step a reference cycle.
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = bench_inputs()
     spiceinit(folder)
     offsets = np.arange(-60e-12, 21e-12, 5e-12)
     edges = [FIRST_REF + index * REF_PERIOD for index in range(offsets.size + 1)]
@@ -1021,9 +1021,7 @@ quit
 def decision_main(run, name, index, flat):
     # Decision point on one divided edge of a recorded loop run (align or transistor),
     # counted from the divider's release, with the loop's supply or a flat one
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = bench_inputs()
     spiceinit(folder)
     table = read_loop(Path(run), name)
     div = measure.edge_times(table["time"], table["v(div)"], vdd / 2)
@@ -1032,7 +1030,7 @@ def decision_main(run, name, index, flat):
     nearest = ref[np.argmin(abs(ref - div[index]))]
     print(f"decision: {name} run in {run}, divided edge {index} at {div[index] * 1e9:.3f} ns, "
           f"{(div[index] - nearest) * 1e12:.1f} ps from the nearest reference edge of the run")
-    decision_point(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, table,
+    decision_point(folder, header, netlist, vdd, table,
                    float(div[index]), DETECTOR_BUFFER, print, flat)
 
 
@@ -1040,11 +1038,7 @@ def phases_main(band, fine, length):
     # The ring with its loop loads at fixed codes, as in the fit runs, recording the
     # ring's quadrature phases, the twelve interpolated phases, the interpolators' bias
     # and clk_out3. Each phase is placed against d0 over the last eight ring cycles.
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = bench_inputs()
     spiceinit(folder)
     start = 2e-9
     ring_phases = ["d0", "d90", "d180", "d270"]
@@ -1107,10 +1101,7 @@ quit
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = bench_inputs()
     if not LOGIC.exists():
         raise BenchError(f"{LOGIC} is missing, run make logic")
     spiceinit(folder)

@@ -184,9 +184,9 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - Covered by
    * - C1
      - 72 devices in the ring, the fine DAC and the bias were wider than 10 µm in one finger, where the kit's PSP model stops following width (a PMOS at L = 0.5 µm gave 110 µA at 16 µm and 94 µA at 24 µm in one finger, 174 µA at 24 µm in three). Split into fingers of at most 10 µm, the oscillator at band 13 and fine 8192 ran at 350 MHz instead of 205 MHz.
-     - open
-     - A re-centred core with every MOSFET at W/ng of 0.15 to 10 µm meets the ring rows at tt, but is not used yet, because the bias compensation sized on the old devices no longer holds and temp_ramp and supply_step fail on it (see the failure notes). The ring, bias and fine DAC in use still have wide fingers.
-     - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read, with the ring, bias and fine DAC as listed misses (pending). ring_low, ring_high, band_overlap and lsb on the ring bench at every corner.
+     - fixed
+     - Every MOSFET has a W/ng of 0.15 to 10 µm. The band sinks use the diode's own finger on a 22-finger base, and the ring's diode is 11.5 µm. Because the in-range ring at a fixed current slows by 5 to 11 % for 60 mV of supply, the beta multiplier gave way to a headroom reference across rsil and rppd, whose current rises with supply and is nearly flat over temperature.
+     - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read. ring_low, ring_high, band_overlap and lsb on the ring bench, and temp_ramp, supply_step and lock_time on the model bench, at every corner.
    * - C2
      - lock_tt, lock, spur_200 and power were met by the first closed loop and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
      - open
@@ -195,7 +195,7 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
    * - C3
      - The ten-cycle run cost 3,916 CPU-s at tt and over 4,800 at fast, 186 ns of it holding the ring for the bias state, with trtol forced to 1 by the XSPICE devices.
      - partly fixed
-     - The DACs take the preset codes until the fine load and the bias state runs on 2 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop by count. The whole bench took 28.7 CPU-minutes at tt before the static combiner, the ten-cycle run 907 s of it.
+     - The DACs take the preset codes until the fine load and the bias state runs on 1 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop at the fourth ring edge, and the fit takes two code runs unless a third is needed. The ten-cycle run at fast is still just under its 30 minutes and the whole bench near its 45 (pending).
      - The CPU of each run printed by the loop bench, and the README's CPU table.
    * - C4
      - The fit's code runs and the alignment run put an ideal current sink in place of the combiner and 15 fF capacitors on the phases, and at slow the ten-cycle run started 14.9 LSB off the loop's own lock code.
@@ -205,8 +205,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
    * - C5
      - A two-LSB step across the fine DAC's top boundary moved the ring phase by about 80 ps, because its switch trees move about 40 nodes between route-dependent levels and the proportional and integral codes share one DAC.
      - open
-     - Planned: a proportional path of unit cells for each gear's Kp beside an integral DAC whose switched nodes keep one level at every code, about 100 transistors.
-     - step_settle and glitch on the ring bench, dac_monotonic on the dac bench (pending).
+     - A proportional path of eight steered cells with a replica node held at ictl's level was built beside the interpolating integral core, 365 transistors, with the logic that drives it. It is not in use: the cells' switch charge lands on ictl and the replica holder lets the ring period wander by about 2 ps at fast. An integral core of rotating segments drawn straight from ictl stepped 5.8 LSB at 2048 (see the failure notes).
+     - step_settle and glitch on the ring bench (pending), dac_monotonic on the dac bench.
    * - C6
      - The second combiner ran x2 and x3 at half their ratio in 15 of 36 rounds at fast, left runts at slow and gave 16.8 ps of clk_out3 TIE on ideal phases.
      - fixed
@@ -214,8 +214,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - combiner_runts, combiner_wrong_ratio and combiner_tie on the combiner bench at every corner, on phases from four interpolator blocks.
    * - C7
      - The ring's L(1 MHz) near -86 dBc/Hz comes mostly from the bias core's channel noise, which its own loop raises.
-     - open
-     - Planned: an RC low-pass near 10 kHz on the band DAC's reference, bypassed while the bias starts and the band search runs, with the fine paths injected behind it.
+     - partly fixed
+     - The headroom bias of C1 took the bias core out of the ring's noise (L(1 MHz) near -91.5 dBc/Hz, led by the ring's PMOS bias mirrors). An RC filter of 2.4 MΩ and 80 pF with a bypass switch was built, but is not in circuit, because the sinks' gate leakage across its resistor offsets the band current by 0.1 to 0.7 % after the bypass opens.
      - rj_200, track_bandwidth and lock_noise on the model bench (pending).
    * - C8
      - reach_margin applied band 0's drift at slow to every band, although band 0 never holds a lock point there, while a real case at slow, N = 6 and 125 °C ends past the rail at -40 °C.
@@ -239,18 +239,18 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - rj_200 (pending).
    * - C12
      - Records cited commits outside the repository, the pending list lacked rows, and ``.ci/run`` did not install its tools.
-     - open2
+     - open
      - The pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT. CI still takes more than its 60 minutes, led by the loop bench.
      - The pending list and this table.
    * - P1
      - A proportional path that only adds current moves its mean by half of Kp's change at every gear shift.
      - does not apply yet
-     - The present PI filter adds or subtracts Kp about the integrator, so its mean does not move at a shift. The rule returns with the separate proportional path of C5.
+     - The PI filter in use adds or subtracts Kp about the integrator, so its mean does not move at a shift. The logic for the proportional path of C5 carries half of each Kp change into the integrator at a shift and preloads it with the search's code less half the acquisition Kp, and is not in use with that DAC.
      - The RTL testbench fails on a run of more than 8 decisions of one sign in the first 32 after any shift.
    * - P2
      - The fine span at the smallest LSB must cover a band step, two band-window counts, the supply steps, two acquisition Kp and the drift.
      - open
-     - Bands re-centred with C1.
+     - Bands re-centred with C1: the LSB spans 21.7 to 27.4 ppm over every band and corner, 1.26 times, but the band steps are still 6.2 to 6.8 % at band 0 and 2.0 to 2.2 % at band 30, and the fine span does not yet cover the drift.
      - lsb and reach_margin on the ring bench.
    * - P3
      - A sigma-delta on integer bits of the code adds 20 to 27 ps of limit cycle.
@@ -260,7 +260,7 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
    * - P4
      - The bias filter's own resistor noise lands where the loop suppresses it little.
      - open
-     - Sized with the filter of C7.
+     - The filter of C7 was sized for its resistor's own noise at 2.4 to 3.6 ps of rj through a 1 MHz loop, and is not in circuit.
      - rj_200 (pending).
    * - P5
      - The 200 ps step on the loop core for settle_agreement would take 55 to 72 CPU-minutes.
