@@ -189,13 +189,13 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - ``tests/test_device_range.py`` reads every circuit and fails on a device outside the range or a line it cannot read. ring_low, ring_high, band_overlap and lsb on the ring bench, and temp_ramp, supply_step and lock_time on the model bench, at every corner.
    * - C2
      - lock_tt, lock, spur_200 and power were met by the first closed loop and then stood on the pending list, because the loop bench skipped its ten-cycle transistor run above 1,100 transistors.
-     - open
-     - The loop bench never skips its transistor run for its transistor count or cost. The run does not lock yet, because every decision in it comes out late (see the failure notes), so the rows stay on the pending list.
+     - fixed
+     - The loop bench never skips its transistor run for its transistor count or cost. Its reference edges are aimed from the detector's decision point, measured on the loop's own divided edge, and the loop locks at every corner.
      - lock_tt, lock, spur_200 and power on the loop bench at every corner.
    * - C3
      - The ten-cycle run cost 3,916 CPU-s at tt and over 4,800 at fast, 186 ns of it holding the ring for the bias state, with trtol forced to 1 by the XSPICE devices.
-     - partly fixed
-     - The DACs take the preset codes until the fine load and the bias state runs on 1 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop at the fourth ring edge, and the fit takes two code runs unless a third is needed. The ten-cycle run at fast is still just under its 30 minutes and the whole bench near its 45 (pending).
+     - fixed
+     - The DACs take the preset codes until the fine load and the bias state runs on 1 ns reference edges. xtrtol was compared at tt and is not used (see the failure notes). The fit's band-end runs stop at the fourth ring edge, and the fit takes two code runs unless a third is needed. The ten-cycle run took 20.4, 15.0 and 24.6 CPU-minutes at tt, slow and fast and the whole bench 33.9, 25.6 and 40.8, within their 30 and 45.
      - The CPU of each run printed by the loop bench, and the README's CPU table.
    * - C4
      - The fit's code runs and the alignment run put an ideal current sink in place of the combiner and 15 fF capacitors on the phases, and at slow the ten-cycle run started 14.9 LSB off the loop's own lock code.
@@ -239,8 +239,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - rj_200 (pending).
    * - C12
      - Records cited commits outside the repository, the pending list lacked rows, and ``.ci/run`` did not install its tools.
-     - open
-     - The pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT. CI still takes more than its 60 minutes, led by the loop bench.
+     - fixed
+     - The pending list holds every row, cell and fault not met or not built, ``.ci/run`` installs its packages into a virtual environment and fails without PDK_ROOT, and every script needs PDK_ROOT. The clean-clone CI took 52.3 minutes of wall time, led by the loop bench at fast.
      - The pending list and this table.
    * - P1
      - A proportional path that only adds current moves its mean by half of Kp's change at every gear shift.

@@ -89,7 +89,7 @@ The default comes from the package `cayfab_band_gain`, which `fine_gain_table.py
 
     make fine-gain-table RING_TUNING=path/to/tuning.csv
 
-The committed package is generated from `rtl/ring_tuning_tt.csv`, the tuning file of the ring bench at tt on the oscillator core with every device inside the model's width range (`signoff sim signoff/cayfab.toml ring --corner tt` at commit 71ece4e, schematic). The package file sorts first among the RTL files, because Icarus needs a package compiled before its first use.
+The committed package is generated from `rtl/ring_tuning_tt.csv`, the tuning file of the ring bench at tt on the oscillator core with every device inside the model's width range and the headroom bias (`signoff sim signoff/cayfab.toml ring --corner tt` at commit b154059, schematic). The package file sorts first among the RTL files, because Icarus needs a package compiled before its first use.
 
 Because the LSB differs by up to two times between corners, the search then measures the gain. From the 32-cycle window on, when the last correction moved r by at least 16 counts (8 between two 64-cycle windows), the gain becomes that correction divided by the change of r, held within a factor of two of the table. `cayfab_quotient` divides in 20 cycles. On the testbench's ring the loop locks with an LSB from 0.5 to 1.9 times the table's, and within 20 µs of the enable from 0.7 times on.
 
