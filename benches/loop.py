@@ -350,29 +350,33 @@ acount_bridge [count_done_d] [count_done] count_bridge
 """
 
 
-def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
-    # The ring with every load it sees in the loop: interpolators, divider, and the
-    # combiner with its output loads, on the loop's own supply. With a limit the run
-    # stops at the ring's cycles-th rising edge, or at the limit.
-    start = 2e-9
-    stop = start + (cycles / TARGET_HZ if limit is None else limit)
-    extra = (combiner("comb_rst") + release("comb_rst", "comb_rst", start + 3e-9, vdd)
+def loaded_ring(title, header, netlist, band, fine, vdd, start, devices=""):
+    """Deck up to its control block: the ring at fixed codes with every load it sees in
+    the loop (interpolators, divider, and the combiner with its output loads) on the
+    loop's own supply, released at start, with the combiner released 3 ns later."""
+    loads = (combiner("comb_rst") + release("comb_rst", "comb_rst", start + 3e-9, vdd)
              + f"vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})\n"
              + "rreq req_source req 1k\n"
              + "".join(code_ties(f"sel{output}_", 3, ratio) for output, ratio in enumerate(RATIOS)))
-    if limit is not None:
-        extra += cycle_counter(cycles, vdd)
-    text = f"""cayfab ring in its loop loads
+    return f"""{title}
 .include {header}
 .include {netlist}
 {parent_includes(netlist)}
 {supply(vdd)}
 {oscillator('vdd', 'ring_rst', '0')}
 {release('ring_rst', 'ring_rst', start, vdd)}
-{extra}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+{loads}{devices}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
 rn1 n1 vdd 1
 .options method=trap trtol={TRTOL}
-.control
+"""
+
+
+def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
+    # With a limit the run stops at the ring's cycles-th rising edge, or at the limit
+    start = 2e-9
+    stop = start + (cycles / TARGET_HZ if limit is None else limit)
+    counter = cycle_counter(cycles, vdd) if limit is not None else ""
+    text = loaded_ring("cayfab ring in its loop loads", header, netlist, band, fine, vdd, start, counter) + f""".control
 save v(d0) i(vcombiner){' v(count_done)' if limit is not None else ''}
 {'stop when v(count_done) > 0.5' if limit is not None else ''}
 tran 5p {stop:.4e} 0 {MAX_STEP}
@@ -1044,19 +1048,7 @@ def phases_main(band, fine, length):
     ring_phases = ["d0", "d90", "d180", "d270"]
     phases = [f"p{index}" for index in range(12)]
     probes = [f"v({node})" for node in ring_phases + phases + ["clk_out3", "xloads.vbp"]]
-    text = f"""cayfab ring phases in their loop loads
-.include {header}
-.include {netlist}
-{parent_includes(netlist)}
-{supply(vdd)}
-{oscillator('vdd', 'ring_rst', '0')}
-{release('ring_rst', 'ring_rst', start, vdd)}
-{combiner('comb_rst')}{release('comb_rst', 'comb_rst', start + 3e-9, vdd)}vreq req_source 0 pwl(0 0 {start + 6e-9:.4e} 0 {start + 6.1e-9:.4e} {vdd})
-rreq req_source req 1k
-{''.join(code_ties(f'sel{output}_', 3, ratio) for output, ratio in enumerate(RATIOS))}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
-rn1 n1 vdd 1
-.options method=trap trtol={TRTOL}
-.control
+    text = loaded_ring("cayfab ring phases in their loop loads", header, netlist, band, fine, vdd, start) + f""".control
 save {' '.join(probes)}
 tran 5p {start + length:.4e} 0 {MAX_STEP}
 set wr_singlescale
