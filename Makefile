@@ -22,6 +22,7 @@ RTL := $(filter-out rtl/cayfab_cosim.sv,$(wildcard rtl/*.sv))
 
 $(BUILD)/cayfab_cosim.so: $(RTL) rtl/cayfab_cosim.sv
 	mkdir -p $(BUILD)/vlnggen
+	rm -f $(BUILD)/vlnggen/cayfab_cosim.so $@
 	ln -sf ../../rtl/cayfab_cosim.sv $(BUILD)/vlnggen/cayfab_cosim.v
 	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module cayfab_cosim $(addprefix ../../,$(RTL)) cayfab_cosim.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	cp $(BUILD)/vlnggen/cayfab_cosim.so $@

@@ -21,7 +21,9 @@ REF = loop_model.REF_PERIOD
 COLD_STOP = 40e-6
 EVENT_CYCLE = 232              # reference edge of an event in lock after a preset start
 STEP_LIMIT_CYCLES = 10
+SHIFT_RUN_LIMIT = 8            # decisions of one sign in the first 32 after a shift
 BAND_SEARCH, FINE_SEARCH, FAIL = 3, 4, 9
+BYPASS_STATES = (0, 1, 2, 3)   # off, bias, reset and band search
 EXTRA = ["cosim_clock_ctrl_req"] + [f"cosim_clock_ctrl_sel{output}_{bit}"
                                      for output in range(4) for bit in range(3)]
 
@@ -188,6 +190,24 @@ def lock_checks(case, result, n_div, stop):
     return lock_time
 
 
+def bypass_checks(case, result):
+    """bias_filter_bypass high in the bias state, reset and band search and low from the
+    fine search on, read on every falling reference edge whose state has held for a cycle,
+    because the output follows the state one cycle later"""
+    falling = result.edges("ref", rising=False)
+    falling = falling[falling > REF]
+    state = result.at("state", falling)
+    held = state == result.at("state", falling - REF)
+    bypass = result.at("bias_filter_bypass", falling)
+    inside = np.isin(state, BYPASS_STATES)
+    wrong_high = int(np.count_nonzero(held & ~inside & (bypass != 0)))
+    wrong_low = int(np.count_nonzero(held & inside & (bypass != 1)))
+    case.check("bias filter bypassed through the band search", wrong_low == 0,
+               f"low on {wrong_low} edges")
+    case.check("bias filter in use from the fine search on", wrong_high == 0,
+               f"high on {wrong_high} edges")
+
+
 # CASES
 
 def cold_starts(folder, tables, log):
@@ -199,8 +219,12 @@ def cold_starts(folder, tables, log):
                 result, _ = run(folder / f"cold_{corner}_n{n_div}_{phase}", ring,
                                 loop_model.cold_start(n_div), COLD_STOP, ring_phase=phase)
                 lock_time = lock_checks(case, result, n_div, COLD_STOP)
+                bypass_checks(case, result)
+                longest = shift_run(result)
+                case.check(f"at most {SHIFT_RUN_LIMIT} decisions of one sign after a gear shift",
+                           longest <= SHIFT_RUN_LIMIT, f"{longest}")
                 log(f"{case.name}: lock {lock_time * 1e6 if lock_time else float('nan'):.2f} us, "
-                    f"band {result.signal('band')[-1]}, run after a shift {shift_run(result)}, "
+                    f"band {result.signal('band')[-1]}, run after a shift {longest}, "
                     f"cpu {result.cpu:.1f} s")
                 cases.append(case)
     return cases
@@ -282,6 +306,7 @@ def n_sel_write(folder, ring, log):
     case.check("outputs off within two cycles", off is not None and off - edge(EVENT_CYCLE) <= 2 * REF)
     states = result.signal("state")[result.times > edge(EVENT_CYCLE)]
     case.check("band search rerun", np.any(states == BAND_SEARCH))
+    bypass_checks(case, result)
     stop = result.times[-1]
     case.check("locked again at N = 7", result.signal("locked")[-1] == 1)
     case.check("outputs on again", result.signal("comb_rst")[-1] == 0)

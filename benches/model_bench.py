@@ -61,7 +61,8 @@ def code_sources(prefix, count, schedule, vdd):
 
 
 def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
-    fine_pins = " ".join(f"fine{bit}" for bit in range(loop_model.FINE_BITS))
+    fine_pins = " ".join([f"int{bit}" for bit in range(loop_model.FINE_BITS)]
+                         + [f"prop{bit}" for bit in range(loop_model.PROP_BITS)])
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
     return f"""cayfab ring fit in its loop loads
@@ -74,10 +75,12 @@ ven en 0 {vdd}
 vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rrst rst_source rst 1k
 vdiv_rst div_rst 0 0
+* The bias filter is in use, as in the loop from the fine search on
+vbypass bypass 0 0
 vn0 n0 0 0
 vn1 n1 0 {vdd}
-{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('fine', loop_model.FINE_BITS, schedule, vdd)}
-xosc en {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
+{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('int', loop_model.FINE_BITS, schedule, vdd)}{code_sources('prop', loop_model.PROP_BITS, [(0.0, 0)], vdd)}
+xosc en bypass {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
 .options method=trap
 {f'.include {nodeset}' if nodeset else ''}
@@ -476,11 +479,18 @@ def ring_noise(folder, header, netlist, vdd, ring, temp, log):
         return None, placeholder, 0.0
     band, fine = lock_codes(ring, TARGET_HZ, temp, vdd)
     try:
-        result = noise_budget.run_budget(folder / "noise", header, netlist, vdd, band, fine, log=log)
+        result = noise_budget.run_budget(folder / "noise", header, netlist, vdd, band, fine, check=True, log=log)
+        noise_budget.save(result, folder / "noise" / "noise_budget.json")
     except noise_budget.NoiseBudgetError as error:
         raise BenchError(f"noise budget: {error}") from None
     log(f"ring noise at band {band}, fine {fine}: L(1 MHz) {result['l_1mhz_dbc']:.1f} dBc/Hz, "
-        f"1/f^3 corner {result['corner_hz'] / 1e3:.0f} kHz, led by {result['dominant']}")
+        f"1/f^3 corner {result['corner_hz'] / 1e3:.0f} kHz, led by {result['dominant']}, "
+        f"tuning ratio {result['tuning_ratio']:.3f}")
+    log("ring noise by group at 1 MHz: " + ", ".join(
+        f"{group} {level:.1f} dBc/Hz" for group, level in
+        sorted(result["l_1mhz_by_group_dbc"].items(), key=lambda item: -item[1])))
+    print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
+    print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
 
     def samples(step, count, seed):
         return noise_budget.frequency_noise_samples(result, step, count, seed)
@@ -501,7 +511,7 @@ def lock_in(times, values, frequency):
 
 
 def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
-    """({tone: |H|}, [tones where the loop left lock], cpu). Each tone is run twice with
+    """({tone: complex H}, [tones where the loop left lock], cpu). Each tone is run twice with
     the same ring noise, with and without the modulation, and the divided clock's edges of
     the two runs are subtracted, so the wander that the noise alone causes drops out. The
     loop starts in the tracking gear at its lock codes."""
@@ -552,7 +562,7 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
         reference = times - times[0] - common / REF_HZ
         divided = reference + errors - quiet_errors
         gain = lock_in(times, divided, frequency) / lock_in(times, reference, frequency)
-        gains[frequency] = abs(gain)
+        gains[frequency] = gain
         log(f"transfer {frequency / 1e6:g} MHz: |H| {abs(gain):.3f}, phase "
             f"{np.degrees(np.angle(gain)):.0f} deg, rms phase error {np.std(errors) * 1e12:.2f} ps, "
             f"cpu {used + quiet_used:.1f} s")
@@ -573,6 +583,7 @@ def noise_drift(times, errors, span=1e-6):
 def bandwidth(gains):
     """Frequency where |H| falls through 1/sqrt(2) above the last point at or over it,
     interpolated in log frequency, or None when the sweep does not bracket it"""
+    gains = {frequency: abs(gain) for frequency, gain in gains.items()}
     frequencies = sorted(gains)
     level = 1 / np.sqrt(2)
     above = [f for f in frequencies if gains[f] >= level]
@@ -585,17 +596,17 @@ def bandwidth(gains):
 
 
 def in_lock_checks(result):
-    """Failures after the first lock: a rail of fine, outputs switched off, a band change,
-    or not locked at the end"""
+    """Failures after the first lock: a rail of the integral code, outputs switched off, a
+    band change, or not locked at the end"""
     problems = []
     locked = result.edges("locked")
     if locked.size == 0:
         return ["never locked"]
     first = locked[0]
     after = result.times >= first
-    fine = result.signal("fine")[after]
-    if np.any(fine <= 0) or np.any(fine >= FINE_TOP):
-        problems.append("fine reached a rail")
+    integral = result.signal("int")[after]
+    if np.any(integral <= 0) or np.any(integral >= FINE_TOP):
+        problems.append("the integral code reached a rail")
     if np.any(result.signal("comb_rst")[after] == 1):
         problems.append("outputs switched off")
     band = result.signal("band")[after]
@@ -669,11 +680,12 @@ def supply_steps(folder, ring, timing, temp, cold, log):
 
 # RANDOM JITTER
 
-def random_jitter(budget, width):
-    """rj of the 200 MHz output from the ring's spectrum through a second-order loop of
-    the measured tracking bandwidth"""
+def random_jitter(budget, width, tones=None):
+    """rj of the 200 MHz output from the ring's spectrum, through the jitter transfer measured
+    at the tones ([[Hz, re, im], ...]) when given, and otherwise through a second-order loop
+    of the given bandwidth"""
     import noise_budget
-    return noise_budget.rj_ps(budget, width, order=2)
+    return noise_budget.rj_ps(budget, width, order=2, tones=tones)
 
 
 def jitter_floor(budget):
@@ -767,7 +779,8 @@ def main():
                          samples, log)
         if transfer is not None:
             gains, lost, cpu = transfer
-            summary["transfer"] = {"gains": {f"{f:g}": g for f, g in gains.items()},
+            tones = [[f, g.real, g.imag] for f, g in sorted(gains.items())]
+            summary["transfer"] = {"gains": {f"{f:g}": abs(g) for f, g in gains.items()}, "tones": tones,
                                    "lost": lost, "cpu": cpu, "placeholder_noise": budget is None}
             width = None if lost else bandwidth(gains)
             if lost:
@@ -790,8 +803,17 @@ def main():
                 log(f"track_bw_mhz: {width / 1e6:.2f} MHz with the placeholder ring noise, not a figure")
             else:
                 print(f"track_bw_mhz = {width / 1e6:.3f}")
-                jitter = stage("rj_200", random_jitter, budget, width)
+                # rj goes through the measured error transfer, which falls only as f^2 below
+                # the lowest tone, where a second-order loop would claim f^4
+                jitter = stage("rj_200", random_jitter, budget, width, tones)
                 if jitter is not None:
+                    import noise_budget
+                    by_group = {group: noise_budget.rj_seconds(budget["frequency_hz"], np.maximum(values, 1e-300),
+                                                               budget["f0_hz"], width, tones=tones) * 1e12
+                                for group, values in budget["groups_ssb"].items()}
+                    log("rj_200 by group through the measured transfer: " + ", ".join(
+                        f"{group} {value:.2f} ps" for group, value in sorted(by_group.items(), key=lambda item: -item[1])))
+                    summary["rj_by_group_ps"] = by_group
                     print(f"rj_200_ps = {jitter:.2f}")
             print(f"track_cpu_s = {cpu:.0f}")
 

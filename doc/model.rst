@@ -1,7 +1,7 @@
 Behavioural loop model
 ======================
 
-The model is the whole loop in ngspice with the analog blocks replaced by behaviour. ``model/ring.va`` is the ring with its band and fine DACs, compiled by OpenVAF, and ``model/loop_model.py`` builds and runs the deck around it. The logic is the RTL itself, through d_cosim and Verilator, so every start-up, search, gear and lock decision in the model is the logic's own. Its figures are model estimates and are named as such.
+The model is the whole loop in ngspice with the analog blocks replaced by behaviour. ``model/ring.va`` is the ring with its band DAC and both paths of its fine DAC, compiled by OpenVAF, and ``model/loop_model.py`` builds and runs the deck around it. The logic is the RTL itself, through d_cosim and Verilator, so every start-up, search, gear and lock decision in the model is the logic's own. Its figures are model estimates and are named as such.
 
 Ring
 ----
@@ -10,7 +10,7 @@ The ring integrates its frequency on an internal node as a phase in cycles, with
 
    f = f_band[band] · (1 + kfine[band] · (fine − 8192)) · D(T) / D(T_table) · (1 + kv1 · ΔV + kv2 · ΔV²) · (1 + fnoise)
 
-with D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T the voltage on ``tctl`` in °C and ΔV the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31`` and 32 parameters ``k0`` to ``k31``.
+with fine = int + prop, the sum of the integral code on ``int0`` to ``int13`` and the proportional code on ``prop0`` to ``prop7``, whose cell k carries 2^k integral LSBs. D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T is the voltage on ``tctl`` in °C and ΔV is the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31`` and 32 parameters ``k0`` to ``k31``.
 
 Two details keep the edges exact to about 0.1 ps:
 
@@ -94,11 +94,11 @@ Runs and figures
      - Cold start at 1.20 V, a step to 1.14 V in 10 ns and 30 µs held, then the same from 1.14 V to 1.26 V
      - 0
 
-A ramp or a step fails if, after the first lock, fine reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. Each run also logs the fine code that the fitted table needs at the far end of the ramp or after the step, in the band it locked in, which tells a lack of reach from a loop that has not followed.
+A ramp or a step fails if, after the first lock, the integral code reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. Each run also logs the fine code that the fitted table needs at the far end of the ramp or after the step, in the band it locked in, which tells a lack of reach from a loop that has not followed.
 
 The specification gives the temperature range and the architecture has the drift taken up by fine alone in service, but neither states a rate. The ramps are far faster than any die can change temperature (4.1 K/µs), and faster than the tracking gear can follow, so the loop may slip and pull back in during them. What they show is that fine reaches the drift from either end without a new search, and that the loop finds its way back to lock. A ramp that the tracking gear's integrator (Ki of 3/64 LSB a cycle) could follow even with every decision of one sign would take at least 2 ms at tt and 7 ms at fast, about 400 and 2500 CPU-seconds of model time a ramp.
 
-In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear can move the divided edge by about Kp times 0.7 ps a cycle, so a larger drift means that the ring's own noise outruns it.
+In the tracking bandwidth's runs the bench logs, for each tone that fails, how far the phase error moved in a reference cycle, averaged over 1 µs, without the tone. The tracking gear's proportional path swings by Kp/2 either side of the ring's code, so it can move the divided edge by about Kp/2 times 0.7 ps a cycle. A larger drift means that the ring's own noise outruns it.
 
 The bench prints every figure as ``name = number`` beside the CPU time of its part, and exits non-zero when a simulation fails. Without ``model/noise_budget.py`` it uses a stated placeholder spectrum (-108 dBc/Hz at 1 MHz, 1/f³ corner at 300 kHz) and prints no tracking-bandwidth or jitter figure from it.
 

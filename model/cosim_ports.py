@@ -1,18 +1,29 @@
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import fine_lines  # noqa: E402
 
 # Fields of each vector of rtl/cayfab_cosim.sv, bit 0 first
 LAYOUT = {
     "din": [("clk_ref", 1), ("rst", 1), ("early", 1), ("clk_ring", 1), ("div", 1),
             ("state", 3), ("reg_write", 1), ("reg_addr", 4), ("reg_wdata", 16)],
-    "ring_ctrl": [("bias_en", 1), ("ring_rst", 1), ("band", 5), ("fine", 14)],
+    "ring_ctrl": [("bias_en", 1), ("ring_rst", 1), ("bias_filter_bypass", 1), ("band", 5),
+                  ("fine_int", 14), ("fine_prop", 8)],
     "clock_ctrl": [("n", 2), ("div_rst", 1), ("comb_rst", 1), ("req", 1), ("sel0", 3),
                    ("sel1", 3), ("sel2", 3), ("sel3", 3)],
     "status": [("reg_rdata", 16), ("locked", 1), ("cal_fail", 1), ("ref_lost", 1),
                ("slip", 1), ("state", 4), ("gear", 2), ("spare", 6)],
+    # The fine DAC's lines in the oscillator's port order, one line a bit
+    "lines_top": [(name, 1) for name in fine_lines.LINES if name[0] == "t"],
+    "lines_middle": [(name, 1) for name in fine_lines.LINES if name[0] == "m"],
+    "lines_binary": [(name, 1) for name in fine_lines.LINES if name[0] not in "tm"],
 }
 INPUTS = ("din",)
-OUTPUTS = ("ring_ctrl", "clock_ctrl", "status")
+OUTPUTS = ("ring_ctrl", "clock_ctrl", "status", "lines_top", "lines_middle", "lines_binary")
+LINE_VECTORS = OUTPUTS[3:]
 MAX_WIDTH = 32
 HEADER_DIRS = ("", "cayfab_cosim_obj_dir", "vlnggen/cayfab_cosim_obj_dir")
 LINE = re.compile(r"^VL_DATA\(\s*(\w*)\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)$")

@@ -31,8 +31,9 @@ Events:
     {"kind": "temperature", "points": [(t, T), ...]}    ring temperature pin, C
 
 A Run holds the logic-level event record (ref, clk, div, early, locked, cal_fail, ref_lost,
-slip, div_rst, comb_rst, bias_en, ring_rst and the codes fine, band, state and gear) with
-its edges, the decisions, the lock time and the CPU time. Event times are exact to the
+slip, div_rst, comb_rst, bias_en, ring_rst, bias_filter_bypass and the codes int, prop,
+band, state and gear) with its edges, the decisions, the lock time and the CPU time. The
+code fine is int + prop, the fine DAC's total. Event times are exact to the
 ring model's step past each crossing (0.1 ps).
 
 Helpers: fill_bands() makes a table from a few measured bands, frequency() evaluates a
@@ -64,6 +65,7 @@ RESET_CYCLES = 2           # chip reset released on the falling edge before this
 VLOGIC = 1.2
 BANDS = 32
 FINE_BITS = 14
+PROP_BITS = 8
 FINE_MID = 1 << (FINE_BITS - 1)
 
 REGISTERS = {"ctrl": 0x0, "n_sel": 0x1, "ratio0": 0x2, "ratio1": 0x3, "ratio2": 0x4,
@@ -79,7 +81,7 @@ TIMING = {
     "detector": 200e-12,        # bbpd, div to early
     "detector_offset": 0.0,     # div edge this much after ref still reads early
     "logic": 500e-12,           # logic clock to output
-    "code_edge": 100e-12,       # band and fine level edges
+    "code_edge": 100e-12,       # band, int and prop level edges
 }
 
 DETECTOR_BASE = 20e-12
@@ -88,11 +90,12 @@ ALIGN_SECANT = 6            # secant attempts, then halving of a bracket
 ALIGN_BISECTION = 8
 
 EVENTS = (["ref_d", "clk_d", "div_d", "early_d", "locked_d", "cal_fail_d", "ref_lost_d",
-           "slip_d", "div_rst_d", "comb_rst_d", "bias_en_d", "ring_rst_d"] + [f"seq_state_d{bit}" for bit in range(4)]
+           "slip_d", "div_rst_d", "comb_rst_d", "bias_en_d", "ring_rst_d", "bias_filter_bypass_d"]
+          + [f"seq_state_d{bit}" for bit in range(4)]
           + [f"gear_d{bit}" for bit in range(2)] + [f"band_d{bit}" for bit in range(5)]
-          + [f"fine_d{bit}" for bit in range(FINE_BITS)])
+          + [f"int_d{bit}" for bit in range(FINE_BITS)] + [f"prop_d{bit}" for bit in range(PROP_BITS)])
 CODES = {"state": ("seq_state_d", 4), "gear": ("gear_d", 2), "band": ("band_d", 5),
-         "fine": ("fine_d", FINE_BITS)}
+         "int": ("int_d", FINE_BITS), "prop": ("prop_d", PROP_BITS)}
 
 
 class ModelError(Exception):
@@ -365,12 +368,13 @@ def logic_nodes():
                "div": "div_d", "reg_write": "reg_write_d", "bias_en": "bias_en_d",
                "ring_rst": "ring_rst_d", "div_rst": "div_rst_d", "comb_rst": "comb_rst_d",
                "locked": "locked_d", "cal_fail": "cal_fail_d", "ref_lost": "ref_lost_d",
-               "slip": "slip_d"}
+               "slip": "slip_d", "bias_filter_bypass": "bias_filter_bypass_d"}
     mapping.update({f"din.state[{bit}]": f"s{bit}" for bit in range(3)})
     mapping.update({f"status.state[{bit}]": f"seq_state_d{bit}" for bit in range(4)})
-    for name, count in (("reg_addr", 4), ("reg_wdata", 16), ("band", 5), ("fine", FINE_BITS),
-                        ("n", 2), ("gear", 2)):
+    for name, count in (("reg_addr", 4), ("reg_wdata", 16), ("band", 5), ("n", 2), ("gear", 2)):
         mapping.update({f"{name}[{bit}]": f"{name}_d{bit}" for bit in range(count)})
+    mapping.update({f"fine_int[{bit}]": f"int_d{bit}" for bit in range(FINE_BITS)})
+    mapping.update({f"fine_prop[{bit}]": f"prop_d{bit}" for bit in range(PROP_BITS)})
     return mapping
 
 
@@ -388,7 +392,7 @@ def deck(ring, schedule, stop, vdd=1.2, temp=27.0, events=(), ring_phase=0.5,
     din, dout = cosim_ports.node_lists(build, logic_nodes())
     tables = divider_tables()
     band_analog = " ".join(_bits("band", 5))
-    fine_analog = " ".join(_bits("fine", FINE_BITS))
+    fine_analog = " ".join(_bits("int", FINE_BITS) + _bits("prop", PROP_BITS))
     fastest = max(ring["f_band"]) * 1.3
     step = 1 / (fastest * steps_per_cycle)
     ref_phase0 = 1.0 - FIRST_REF / REF_PERIOD
@@ -408,7 +412,7 @@ def deck(ring, schedule, stop, vdd=1.2, temp=27.0, events=(), ring_phase=0.5,
 
     text = f"""cayfab behavioural loop
 * REFERENCE
-nref {' '.join(['0'] * (5 + FINE_BITS))} ref_vdd ref_tctl ref_fnoise ref ring_model_ref
+nref {' '.join(['0'] * (5 + FINE_BITS + PROP_BITS))} ref_vdd ref_tctl ref_fnoise ref ring_model_ref
 .model ring_model_ref ring {ref_table} {ref_gains} tedge=100p phase0={ref_phase0:.9f} vlogic={VLOGIC}
 vref_vdd ref_vdd 0 1.2
 vref_tctl ref_tctl 0 27
@@ -457,7 +461,7 @@ adiv_detect div_d div_det detector_div
 alogic [{din}] [{dout}] logic
 .model logic d_cosim simulation="{build / 'cayfab_cosim.so'}" delay={timing['logic']}
 aband [{' '.join(f'band_d{bit}' for bit in range(5))}] [{band_analog}] code_out
-afine [{' '.join(f'fine_d{bit}' for bit in range(FINE_BITS))}] [{fine_analog}] code_out
+afine [{' '.join(_bits('int_d', FINE_BITS) + _bits('prop_d', PROP_BITS))}] [{fine_analog}] code_out
 .model code_out dac_bridge out_low=0 out_high={VLOGIC} t_rise={timing['code_edge']} t_fall={timing['code_edge']}
 
 .options method=trap
@@ -508,8 +512,11 @@ class Run:
     schedule: list = field(default_factory=list)
 
     def signal(self, name):
-        """Values after each event row: a node without its _d, or a code (fine, band,
-        state, gear), -1 where a bit is unknown"""
+        """Values after each event row: a node without its _d, or a code (int, prop,
+        fine as their sum, band, state, gear), -1 where a bit is unknown"""
+        if name == "fine":
+            integral, proportional = self.signal("int"), self.signal("prop")
+            return np.where((integral < 0) | (proportional < 0), -1, integral + proportional)
         if name in CODES:
             prefix, count = CODES[name]
             bits = np.stack([self.signal(f"{prefix}{bit}") for bit in range(count)], axis=1)

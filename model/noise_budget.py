@@ -55,6 +55,8 @@ GROUPS = (
     ("fine DAC", "dac_fine", r"", "ictl"),
     ("band DAC", "dac_band", r"", "ictl"),
     ("bias", "bias", r"", "ictl"),
+    ("filter resistor", "bias_filter", r"xr", "ictl"),
+    ("filter switch", "bias_filter", r"", "ictl"),
 )
 BIAS_NODES = ("ictl", "vbn")
 TEST_CURRENT = 0.2e-6        # DC step into a bias node for the sign of its transfer
@@ -159,6 +161,8 @@ def probe_copies(cells):
         control = []
         for line in body:
             fields = line.split()
+            if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "bias_filter":
+                line = _filter_in_circuit(fields, cells, ports)
             if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "ring":
                 _, nodes = _instance_model(fields)
                 if len(nodes) != len(ring_ports):
@@ -172,6 +176,20 @@ def probe_copies(cells):
         text += (f".subckt oscillator_probe {' '.join(ports + exposed + control)}\n"
                  + "\n".join(lines) + "\n.ends\n")
     return text
+
+
+def _filter_in_circuit(fields, cells, ports):
+    """The bias filter's instance line with its bypass on vss, because the budget is taken
+    in lock, where the filter is in circuit whatever the oscillator's own bypass net does."""
+    if "bias_filter" not in cells or "bypass" not in cells["bias_filter"][0] or "vss" not in ports:
+        raise NoiseBudgetError("the oscillator's bias filter has no bypass port, or the oscillator no vss")
+    _, nodes = _instance_model(fields)
+    filter_ports = cells["bias_filter"][0]
+    if len(nodes) != len(filter_ports):
+        raise NoiseBudgetError(f"oscillator's bias filter instance has {len(nodes)} nodes")
+    nodes[filter_ports.index("bypass")] = "vss"
+    parameters = [field for field in fields[1:] if "=" in field]
+    return " ".join([fields[0]] + nodes + ["bias_filter"] + parameters)
 
 
 def device_types(cells, top):
@@ -192,9 +210,44 @@ def device_types(cells, top):
     return paths
 
 
+CODE_PORT = re.compile(r"(?:fine|int)(\d+)")     # the integral code, LSB first
+PROPORTIONAL_PORT = re.compile(r"prop\d+")        # held at 0, so the integral code alone sets ictl
+
+
 def fine_width(cells):
     owner = "oscillator" if "oscillator" in cells else "dac_fine"
-    return sum(1 for port in cells[owner][0] if re.fullmatch(r"fine\d+", port))
+    return sum(1 for port in cells[owner][0] if CODE_PORT.fullmatch(port))
+
+
+def port_nets(ports, net, reference="iref"):
+    """Deck nets for a subcircuit's ports: codes and controls on their own nets, vss on 0,
+    the DAC reference on the given net and everything else on its own name."""
+    nets = []
+    for port in ports:
+        if port == "vss":
+            nets.append("0")
+        elif port == "iref":
+            nets.append(net(reference))
+        else:
+            nets.append(net(port))
+    return " ".join(nets)
+
+
+def code_sources(ports, net, vdd, band, fine, suffix=""):
+    """One DC source a band, integral-code and proportional bit, and bypass at 0."""
+    lines = []
+    for port in ports:
+        code = CODE_PORT.fullmatch(port)
+        if re.fullmatch(r"band\d+", port):
+            value = (band >> int(port[4:])) & 1
+        elif code:
+            value = (fine >> int(code.group(1))) & 1
+        elif PROPORTIONAL_PORT.fullmatch(port) or port == "bypass":
+            value = 0
+        else:
+            continue
+        lines.append(f"v{port}{suffix} {net(port)} 0 {vdd if value else 0}\n")
+    return "".join(lines)
 
 
 def setup(folder, header, netlist):
@@ -224,26 +277,27 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
     def net(name):
         return name + suffix
 
-    fines = " ".join(net(f"fine{bit}") for bit in range(width))
     bands = " ".join(net(f"band{bit}") for bit in range(5))
     phases = " ".join(net(f"d{phase}") for phase in range(0, 360, 45))
     nodes = " ".join(net(node) for node in RING_NODES + ("vbn",))
     vdd_net, rst_net = net("vdd"), net("rst")
     text = (f"vsupply{suffix} {net('supply')} 0 {vdd} ac 1\nrsupply{suffix} {net('supply')} {vdd_net} {SUPPLY_OHMS}\n"
             f"ven{suffix} {net('en')} 0 {vdd}\nvrst{suffix} {rst_net} 0 {rst}\n")
-    for prefix, count, code in (("band", 5, band), ("fine", width, fine)):
-        text += "".join(f"v{prefix}{bit}{suffix} {net(prefix + str(bit))} 0 {vdd if (code >> bit) & 1 else 0}\n"
-                        for bit in range(count))
     if "oscillator" in cells:
-        text += (f"xosc{suffix} {net('en')} {bands} {fines} {rst_net} {phases} {net('icopy')} {vdd_net} 0 "
-                 f"{nodes} {net('ictl')} oscillator_probe\n")
+        ports = cells["oscillator"][0]
+        text += code_sources(ports, net, vdd, band, fine, suffix)
+        text += f"xosc{suffix} {port_nets(ports, net)} {nodes} {net('ictl')} oscillator_probe\n"
         top = {f"xosc{suffix}": "oscillator_probe"}
     else:
+        ports = cells["dac_fine"][0]
+        text += code_sources(ports, net, vdd, band, fine, suffix)
         text += (f"xbias{suffix} {net('en')} {net('iref')} {vdd_net} 0 bias\n"
-                 f"xband{suffix} {bands} {net('iref')} {net('ictl')} {vdd_net} 0 dac_band\n"
-                 f"xfine{suffix} {fines} {net('ictl')} {vdd_net} 0 dac_fine\n"
+                 f"xfilter{suffix} {net('iref')} {net('bref')} 0 {vdd_net} 0 bias_filter\n"
+                 f"xband{suffix} {bands} {net('iref')} {net('bref')} {net('ictl')} {vdd_net} 0 dac_band\n"
+                 f"xfine{suffix} {port_nets(ports, net, 'bref')} dac_fine\n"
                  f"xring{suffix} {net('ictl')} {rst_net} {phases} {net('icopy')} {vdd_net} 0 {nodes} ring_probe\n")
-        top = {f"xbias{suffix}": "bias", f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
+        top = {f"xbias{suffix}": "bias", f"xfilter{suffix}": "bias_filter",
+               f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
                f"xring{suffix}": "ring_probe"}
     text += "".join(f"cphase{phase}{suffix} {net(f'd{phase}')} 0 {load}\n" for phase, load in PHASE_LOADS.items())
     text += f"xicopyload{suffix} {net('icopy')} {net('icopy')} 0 0 sg13_lv_nmos w=4u l=1u\n"
@@ -549,6 +603,37 @@ def loop_highpass(frequency, bandwidth, order=2):
     return np.abs(1 - loop_transfer(frequency, bandwidth, order)) ** 2
 
 
+def read_tones(tones):
+    """Measured jitter transfer as sorted arrays (Hz, complex H) from [[Hz, re, im], ...]."""
+    try:
+        table = np.array(tones, dtype=float).reshape(-1, 3)
+    except (TypeError, ValueError) as error:
+        raise NoiseBudgetError(f"tones must be rows of frequency, real and imaginary part: {error}") from None
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise NoiseBudgetError("the measured transfer needs two finite tones at least")
+    table = table[np.argsort(table[:, 0])]
+    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseBudgetError("tone frequencies must be positive and distinct")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def measured_highpass(frequency, tones):
+    """|1 - H(f)|^2 from the loop's jitter transfer measured at a few tones.
+
+    Between tones |1 - H|^2 is interpolated as a power law. Below the lowest tone it falls as
+    f^2, because a bang-bang loop suppresses slow phase noise only to first order there.
+    Above the highest it rises to 1 as a first-order high-pass through the last tone."""
+    frequency = np.asarray(frequency, dtype=float)
+    tone_hz, gain = read_tones(tones)
+    error = np.maximum(np.abs(1 - gain) ** 2, 1e-12)
+    inside = np.exp(np.interp(np.log(np.clip(frequency, tone_hz[0], tone_hz[-1])), np.log(tone_hz),
+                              np.log(error)))
+    below = error[0] * (frequency / tone_hz[0]) ** 2
+    corner = tone_hz[-1] ** 2 * max(1 / error[-1] - 1, 0.0)
+    above = np.maximum(frequency ** 2 / (frequency ** 2 + corner), error[-1])
+    return np.where(frequency < tone_hz[0], below, np.where(frequency > tone_hz[-1], above, inside))
+
+
 def integrate_loglog(frequency, density, start, stop, points=4000):
     """Integral of a density given on a rising frequency grid, interpolated as piecewise power laws."""
     frequency = np.asarray(frequency, dtype=float)
@@ -565,10 +650,12 @@ def integrate_loglog(frequency, density, start, stop, points=4000):
 
 
 def rj_seconds(frequency, ssb_phase_noise, carrier_hz, bandwidth, order=2,
-               start=JITTER_START, stop=JITTER_STOP):
-    """Rms jitter of the carrier from L(f) (linear, 1/Hz) through the loop's high-pass."""
+               start=JITTER_START, stop=JITTER_STOP, tones=None):
+    """Rms jitter of the carrier from L(f) (linear, 1/Hz) through the loop's high-pass, which
+    is the measured one when tones are given and the model loop of bandwidth and order if not."""
     frequency = np.asarray(frequency, dtype=float)
-    shaped = np.asarray(ssb_phase_noise, dtype=float) * loop_highpass(frequency, bandwidth, order)
+    highpass = loop_highpass(frequency, bandwidth, order) if tones is None else measured_highpass(frequency, tones)
+    shaped = np.asarray(ssb_phase_noise, dtype=float) * highpass
     variance = 2 * integrate_loglog(frequency, shaped, start, stop)
     return np.sqrt(variance) / (2 * np.pi * carrier_hz)
 
@@ -805,12 +892,18 @@ def analyse(measured, bandwidth=1e6, order=2):
     return result
 
 
-def rj_ps(result, bandwidth, order=2):
-    """rj of the 200 MHz output, 10 kHz to 12.5 MHz through the loop's high-pass, ps."""
-    return 1e12 * rj_seconds(result["frequency_hz"], result["total_ssb"], result["f0_hz"], bandwidth, order)
+def rj_ps(result, bandwidth=None, order=2, tones=None):
+    """rj of the 200 MHz output, 10 kHz to 12.5 MHz through the loop's high-pass, ps.
+    tones ([[Hz, re, im], ...], the jitter transfer measured on the model loop) take the
+    place of the model loop of bandwidth and order."""
+    if tones is None and bandwidth is None:
+        raise NoiseBudgetError("rj needs a bandwidth or measured tones")
+    return 1e12 * rj_seconds(result["frequency_hz"], result["total_ssb"], result["f0_hz"], bandwidth, order,
+                             tones=tones)
 
 
 def summary(result, bandwidth, order=2):
+    tones = result.get("loop_tones")
     frequency = np.asarray(result["frequency_hz"])
     total = np.asarray(result["total_ssb"])
     at_1mhz = np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(total)))
@@ -820,13 +913,13 @@ def summary(result, bandwidth, order=2):
         "bandwidth_hz": bandwidth, "order": order,
         "l_1mhz_dbc": float(10 * np.log10(at_1mhz)),
         "corner_hz": float(flicker_corner(frequency, 2 * total)),
-        "rj_200_ps": float(rj_ps(result, bandwidth, order)),
+        "rj_200_ps": float(rj_ps(result, bandwidth, order, tones)),
         "rj_open_ps": float(1e12 * np.sqrt(2 * integrate_loglog(frequency, total, JITTER_START, JITTER_STOP))
                             / (2 * np.pi * result["f0_hz"])),
         "dominant": max(by_group, key=by_group.get),
         "l_1mhz_by_group_dbc": {group: float(10 * np.log10(value)) for group, value in by_group.items()},
         "rj_by_group_ps": {group: float(1e12 * rj_seconds(frequency, np.maximum(values, 1e-300),
-                                                          result["f0_hz"], bandwidth, order))
+                                                          result["f0_hz"], bandwidth, order, tones=tones))
                            for group, values in result["groups_ssb"].items()},
     } | ({"tuning_ratio": float(result["tuning_predicted_rad_per_s_a"] / result["tuning_measured_rad_per_s_a"])}
          if "tuning_measured_rad_per_s_a" in result else {})
@@ -860,6 +953,119 @@ def load(path):
     return result
 
 
+# BIAS FILTER
+
+FILTER_RELEASE = 300e-9
+FILTER_TIMES = (1.28e-6, 1.6e-6, 2e-6, 3e-6)     # end of the bias state, then the band search
+FILTER_OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
+
+
+def filter_deck(header, netlist, vdd, band, fine, en, bypass, control, options=""):
+    """Bias, bias filter and both DACs into a copy of the ring's PMOS diode, whose current
+    is read through vsense."""
+    bands = " ".join(f"band{bit}" for bit in range(5))
+    cells = subcircuits(Path(netlist).read_text() + "".join(path.read_text() for path in loop.parent_paths(netlist)))
+    if "dac_fine" not in cells:
+        raise NoiseBudgetError(f"{netlist} holds no dac_fine")
+    ports = cells["dac_fine"][0]
+    codes = code_sources(list(dict.fromkeys([f"band{bit}" for bit in range(5)] + ports)), str, vdd, band, fine)
+    return f"""cayfab bias filter release and start
+.include {header}
+.include {netlist}
+{loop.parent_includes(netlist)}vsupply supply 0 {vdd}
+rsupply supply vdd {SUPPLY_OHMS}
+ven en 0 {en}
+vbypass bypass 0 {bypass}
+{codes}xbias en iref vdd 0 bias
+xfilter iref bref bypass vdd 0 bias_filter
+xband {bands} iref bref ictl vdd 0 dac_band
+xfine {port_nets(ports, str, 'bref')} dac_fine
+vsense load ictl 0
+xload load load vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2
+.options method=trap {options}
+.control
+{control}
+quit
+.endc
+.end
+"""
+
+
+def release_step(time_axis, difference, release, settle=30e-9, span=300e-9):
+    """(step, slope after it) of bref - iref at the release, in V and V/s. Straight lines
+    through the 100 ns before the release and from settle to span after it are both taken
+    to the release time, so the leakage drift that starts there is not counted as step."""
+    time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
+    before = (time_axis > release - 100e-9) & (time_axis < release)
+    after = (time_axis > release + settle) & (time_axis < release + span)
+    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+        raise NoiseBudgetError("too few points about the release")
+    held = np.polyfit(time_axis[before], difference[before], 1)
+    released = np.polyfit(time_axis[after], difference[after], 1)
+    return float(np.polyval(released, release) - np.polyval(held, release)), float(released[0])
+
+
+def _printed(path, names):
+    values = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in names:
+            values[name.strip()] = float(value)
+    if set(values) != set(names):
+        raise NoiseBudgetError(f"{path}: no {', '.join(sorted(set(names) - set(values)))}")
+    return values
+
+
+def filter_check(folder, header, netlist, vdd, band, fine, log=print):
+    """Band current moved by the bias filter: the step when the bypass opens, the offset that
+    the sinks' gate leakage leaves across the resistor, the drift that follows, and the share
+    still missing at the end of the bias state and in the band search after an enable."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    loop.spiceinit(folder)
+    cpu = 0.0
+    names = ("i(vsense)", "v(iref)", "v(bref)")
+    points = {}
+    for name, bypass in (("bypassed", vdd), ("filtered", 0)):
+        text = filter_deck(header, netlist, vdd, band, fine, vdd, bypass, "op\nprint " + " ".join(names))
+        cpu += ngspice(folder, f"op_{name}", text)
+        points[name] = _printed(folder / f"op_{name}.log", names)
+    current = points["bypassed"]["i(vsense)"]
+    offset = points["filtered"]["i(vsense)"] / current - 1
+    drop = points["filtered"]["v(bref)"] - points["bypassed"]["v(bref)"]
+    if drop == 0:
+        raise NoiseBudgetError("the filter leaves no offset to scale the band current by")
+    gain = offset / drop
+
+    # RELEASE
+    release = f"pwl(0 {vdd} {FILTER_RELEASE:.4e} {vdd} {FILTER_RELEASE + 100e-12:.4e} 0)"
+    control = ("tran 0.1n 700n 0 1n\nset wr_singlescale\nset wr_vecnames\n"
+               "wrdata release.txt v(bref) v(iref)")
+    cpu += ngspice(folder, "release", filter_deck(header, netlist, vdd, band, fine, vdd, release, control,
+                                                  FILTER_OPTIONS))
+    wave = measure.read_table(folder / "release.txt", ["time", "v(bref)", "v(iref)"])
+    step, slope = release_step(wave["time"], wave["v(bref)"] - wave["v(iref)"], FILTER_RELEASE)
+
+    # START
+    enable = f"pwl(0 0 10n 0 10.1n {vdd})"
+    control = f"tran 1n {FILTER_TIMES[-1] + 10e-9:.4e} 0 2n\nset wr_singlescale\nset wr_vecnames\nwrdata start.txt i(vsense)"
+    cpu += ngspice(folder, "start", filter_deck(header, netlist, vdd, band, fine, enable, vdd, control))
+    wave = measure.read_table(folder / "start.txt", ["time", "i(vsense)"])
+    start = {f"{moment * 1e6:g}": float(np.interp(moment + 10e-9, wave["time"], wave["i(vsense)"]) / current - 1)
+             for moment in FILTER_TIMES}
+
+    result = {"band": band, "fine": fine, "band_current_a": current, "gain_per_v": gain,
+              "offset_ppm": 1e6 * offset, "offset_v": drop, "step_v": float(step),
+              "step_ppm": float(1e6 * gain * step), "drift_ppm_per_us": float(gain * slope),
+              "start_error": start, "cpu_s": cpu}
+    log(f"bias filter at band {band}, fine {fine}: band current {current * 1e6:.2f} uA, {gain:.2f} per V of bref")
+    log(f"  release step {step * 1e6:+.3f} uV, {result['step_ppm']:+.2f} ppm of band current")
+    log(f"  leakage offset {drop * 1e6:+.1f} uV, {result['offset_ppm']:+.0f} ppm, drift after the release "
+        f"{result['drift_ppm_per_us']:+.2f} ppm/us")
+    log("  after enable: " + ", ".join(f"{moment} us {100 * error:+.2f} %" for moment, error in start.items()))
+    return result
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -868,7 +1074,13 @@ def main(argv=None):
     parser.add_argument("--band", type=int, help="default: nearest 200 MHz at the fine code, from two short runs")
     parser.add_argument("--fine", type=int, help="default: mid code")
     parser.add_argument("--bandwidth", type=float, default=1e6, help="tracking bandwidth, Hz")
-    parser.add_argument("--order", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--order", type=int, default=1, choices=(1, 2),
+                        help="order of the model loop (default 1, as a bang-bang loop below its bandwidth)")
+    parser.add_argument("--transfer", help="model_summary.json of a model-bench run: its measured "
+                        "jitter transfer takes the place of the model loop")
+    parser.add_argument("--result", help="analyse this saved noise_budget.json again without simulating")
+    parser.add_argument("--filter-check", action="store_true",
+                        help="run the bias filter's release and start checks instead of the budget")
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
     parser.add_argument("--no-check", action="store_true", help="leave out the tuning run")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
@@ -876,6 +1088,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     started = time.time()
+    tones = None
+    if args.transfer:
+        try:
+            tones = json.loads(Path(args.transfer).read_text())["transfer"]["tones"]
+            read_tones(tones)
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, NoiseBudgetError) as error:
+            print(f"noise budget failed: no measured transfer in {args.transfer}: {error!r}", file=sys.stderr)
+            return 1
+    if args.result:
+        try:
+            result = analyse({**load(args.result), "loop_tones": tones}, args.bandwidth, args.order)
+        except NoiseBudgetError as error:
+            print(f"noise budget failed: {error}", file=sys.stderr)
+            return 1
+        report(result, args, tones, time.time() - started, search_cpu=0.0)
+        if args.output:
+            save(result, args.output)
+        return 0
     if "SIGNOFF_HEADER" in os.environ:
         folder = Path(args.folder or Path(os.environ["SIGNOFF_DIR"]) / "noise")
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -898,16 +1128,33 @@ def main(argv=None):
         band = args.band
         if band is None:
             band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
+        if args.filter_check:
+            checked = filter_check(folder / "filter", header, netlist, vdd, band, fine)
+            save({**checked, "corner": args.corner}, folder / "filter" / "filter_check.json")
+            print(f"model estimate from the schematic, {args.corner}")
+            print(f"filter_step_ppm = {checked['step_ppm']:.2f}")
+            print(f"filter_offset_ppm = {checked['offset_ppm']:.0f}")
+            print(f"filter_drift_ppm_per_us = {checked['drift_ppm_per_us']:.2f}")
+            print(f"bias_state_error_pct = {100 * checked['start_error']['1.28']:.2f}")
+            print(f"filter check cpu {checked['cpu_s'] + search_cpu:.1f} s")
+            return 0
         result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
                             charge=args.charge, check=not args.no_check)
+        if tones is not None:
+            result = analyse({**result, "loop_tones": tones}, args.bandwidth, args.order)
     except (NoiseBudgetError, measure.MeasureError) as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         return 1
     result["corner"] = args.corner
     result["run"] = " ".join(["python3 model/noise_budget.py"] + (argv if argv is not None else sys.argv[1:]))
     save(result, args.output or folder / "noise_budget.json")
+    report(result, args, tones, time.time() - started, search_cpu)
+    return 0
 
+
+def report(result, args, tones, wall, search_cpu):
     cpu = sum(result["cpu_s"].values())
+    band, fine = result["band"], result["fine"]
     print(f"ring {result['f0_hz'] / 1e6:.2f} MHz at band {band}, fine {fine}; "
           f"Gamma_rms/q {result['gamma_rms_per_charge']:.3e} rad/C, Gamma_dc/q {result['gamma_dc_per_charge']:.3e} rad/C")
     frequency = np.log(result["frequency_hz"])
@@ -917,7 +1164,9 @@ def main(argv=None):
         print(f"  {group:18s} L(1 MHz) {level:7.1f} dBc/Hz, rj alone {result['rj_by_group_ps'][group]:6.2f} ps")
     for path, group, value in result.get("device_rj_ps", [])[:15]:
         print(f"  {path:34s} {group:18s} rj alone {value:6.2f} ps")
-    print(f"model estimate from the schematic, {args.corner}, bandwidth {args.bandwidth / 1e6:g} MHz, order {args.order}")
+    loop_text = ("the jitter transfer measured on the model loop" if tones is not None
+                 else f"bandwidth {args.bandwidth / 1e6:g} MHz, order {args.order}")
+    print(f"model estimate from the schematic, {result.get('corner', args.corner)}, {loop_text}")
     print(f"l_1mhz_dbc = {result['l_1mhz_dbc']:.2f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")
     print(f"rj_200_ps = {result['rj_200_ps']:.3f}")
@@ -925,8 +1174,7 @@ def main(argv=None):
         print(f"tuning_ratio = {result['tuning_ratio']:.3f}")
     if search_cpu:
         print(f"band search cpu {search_cpu:.1f} s")
-    print(f"noise budget cpu {cpu:.1f} s, wall {time.time() - started:.1f} s")
-    return 0
+    print(f"noise budget cpu {cpu:.1f} s, wall {wall:.1f} s")
 
 
 if __name__ == "__main__":

@@ -1,21 +1,24 @@
-// Behavioural cayfab ring with its band and fine DACs, drifting with temperature and supply.
+// Behavioural cayfab ring with its band DAC and both fine DAC paths, drifting with temperature and supply.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module ring(band0, band1, band2, band3, band4,
-            fine0, fine1, fine2, fine3, fine4, fine5, fine6,
-            fine7, fine8, fine9, fine10, fine11, fine12, fine13,
+            int0, int1, int2, int3, int4, int5, int6,
+            int7, int8, int9, int10, int11, int12, int13,
+            prop0, prop1, prop2, prop3, prop4, prop5, prop6, prop7,
             vdd, tctl, fnoise, clk);
 
   input band0, band1, band2, band3, band4;
-  input fine0, fine1, fine2, fine3, fine4, fine5, fine6;
-  input fine7, fine8, fine9, fine10, fine11, fine12, fine13;
+  input int0, int1, int2, int3, int4, int5, int6;
+  input int7, int8, int9, int10, int11, int12, int13;
+  input prop0, prop1, prop2, prop3, prop4, prop5, prop6, prop7;
   input vdd, tctl, fnoise;
   output clk;
   electrical band0, band1, band2, band3, band4;
-  electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6;
-  electrical fine7, fine8, fine9, fine10, fine11, fine12, fine13;
+  electrical int0, int1, int2, int3, int4, int5, int6;
+  electrical int7, int8, int9, int10, int11, int12, int13;
+  electrical prop0, prop1, prop2, prop3, prop4, prop5, prop6, prop7;
   electrical vdd, tctl, fnoise, clk;
   electrical phase;                                    // ring cycles, as volts
 
@@ -169,20 +172,29 @@ module ring(band0, band1, band2, band3, band4,
           + r7 * (q0 * k28 + q1 * k29 + q2 * k30 + q3 * k31);
 
     // FINE CODE
-    fine = level(V(fine0), vlogic);
-    fine = fine + 2.0 * level(V(fine1), vlogic);
-    fine = fine + 4.0 * level(V(fine2), vlogic);
-    fine = fine + 8.0 * level(V(fine3), vlogic);
-    fine = fine + 16.0 * level(V(fine4), vlogic);
-    fine = fine + 32.0 * level(V(fine5), vlogic);
-    fine = fine + 64.0 * level(V(fine6), vlogic);
-    fine = fine + 128.0 * level(V(fine7), vlogic);
-    fine = fine + 256.0 * level(V(fine8), vlogic);
-    fine = fine + 512.0 * level(V(fine9), vlogic);
-    fine = fine + 1024.0 * level(V(fine10), vlogic);
-    fine = fine + 2048.0 * level(V(fine11), vlogic);
-    fine = fine + 4096.0 * level(V(fine12), vlogic);
-    fine = fine + 8192.0 * level(V(fine13), vlogic);
+    // The proportional cells carry 2^k integral LSBs each, so the ring sees int + prop.
+    fine = level(V(int0), vlogic);
+    fine = fine + 2.0 * level(V(int1), vlogic);
+    fine = fine + 4.0 * level(V(int2), vlogic);
+    fine = fine + 8.0 * level(V(int3), vlogic);
+    fine = fine + 16.0 * level(V(int4), vlogic);
+    fine = fine + 32.0 * level(V(int5), vlogic);
+    fine = fine + 64.0 * level(V(int6), vlogic);
+    fine = fine + 128.0 * level(V(int7), vlogic);
+    fine = fine + 256.0 * level(V(int8), vlogic);
+    fine = fine + 512.0 * level(V(int9), vlogic);
+    fine = fine + 1024.0 * level(V(int10), vlogic);
+    fine = fine + 2048.0 * level(V(int11), vlogic);
+    fine = fine + 4096.0 * level(V(int12), vlogic);
+    fine = fine + 8192.0 * level(V(int13), vlogic);
+    fine = fine + 1.0 * level(V(prop0), vlogic);
+    fine = fine + 2.0 * level(V(prop1), vlogic);
+    fine = fine + 4.0 * level(V(prop2), vlogic);
+    fine = fine + 8.0 * level(V(prop3), vlogic);
+    fine = fine + 16.0 * level(V(prop4), vlogic);
+    fine = fine + 32.0 * level(V(prop5), vlogic);
+    fine = fine + 64.0 * level(V(prop6), vlogic);
+    fine = fine + 128.0 * level(V(prop7), vlogic);
 
     // CODE RAMPS
     // The bridges set no breakpoint at the end of a ramp, so a step that ran far past it
@@ -193,20 +205,28 @@ module ring(band0, band1, band2, band3, band4,
     moving = moving + ramping(V(band2), vlogic);
     moving = moving + ramping(V(band3), vlogic);
     moving = moving + ramping(V(band4), vlogic);
-    moving = moving + ramping(V(fine0), vlogic);
-    moving = moving + ramping(V(fine1), vlogic);
-    moving = moving + ramping(V(fine2), vlogic);
-    moving = moving + ramping(V(fine3), vlogic);
-    moving = moving + ramping(V(fine4), vlogic);
-    moving = moving + ramping(V(fine5), vlogic);
-    moving = moving + ramping(V(fine6), vlogic);
-    moving = moving + ramping(V(fine7), vlogic);
-    moving = moving + ramping(V(fine8), vlogic);
-    moving = moving + ramping(V(fine9), vlogic);
-    moving = moving + ramping(V(fine10), vlogic);
-    moving = moving + ramping(V(fine11), vlogic);
-    moving = moving + ramping(V(fine12), vlogic);
-    moving = moving + ramping(V(fine13), vlogic);
+    moving = moving + ramping(V(int0), vlogic);
+    moving = moving + ramping(V(int1), vlogic);
+    moving = moving + ramping(V(int2), vlogic);
+    moving = moving + ramping(V(int3), vlogic);
+    moving = moving + ramping(V(int4), vlogic);
+    moving = moving + ramping(V(int5), vlogic);
+    moving = moving + ramping(V(int6), vlogic);
+    moving = moving + ramping(V(int7), vlogic);
+    moving = moving + ramping(V(int8), vlogic);
+    moving = moving + ramping(V(int9), vlogic);
+    moving = moving + ramping(V(int10), vlogic);
+    moving = moving + ramping(V(int11), vlogic);
+    moving = moving + ramping(V(int12), vlogic);
+    moving = moving + ramping(V(int13), vlogic);
+    moving = moving + ramping(V(prop0), vlogic);
+    moving = moving + ramping(V(prop1), vlogic);
+    moving = moving + ramping(V(prop2), vlogic);
+    moving = moving + ramping(V(prop3), vlogic);
+    moving = moving + ramping(V(prop4), vlogic);
+    moving = moving + ramping(V(prop5), vlogic);
+    moving = moving + ramping(V(prop6), vlogic);
+    moving = moving + ramping(V(prop7), vlogic);
 
     // FREQUENCY AND PHASE
     dt = V(tctl) - 27.0;

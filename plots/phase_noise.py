@@ -45,10 +45,15 @@ def main(result_path, output="plots/phase_noise.png"):
     isf.set_title(f"Impulse sensitivity of a1, {len(phase)} kicks", fontsize=9)
     isf.grid(alpha=0.3)
 
+    if result.get("loop_tones"):
+        loop = "through the jitter transfer measured on the model loop"
+    else:
+        order = {1: "first", 2: "second"}.get(result.get("order"), str(result.get("order")))
+        loop = f"through a {order}-order loop of {result['bandwidth_hz'] / 1e6:g} MHz"
     figure.text(0.01, 0.01,
                 f"Model estimate from the schematic, {corner}, band {result['band']}, fine {result['fine']}: "
                 f"L(1 MHz) {result['l_1mhz_dbc']:.1f} dBc/Hz, 1/f^3 corner {result['corner_hz'] / 1e6:.2f} MHz, "
-                f"rj {result['rj_200_ps']:.1f} ps at {result['bandwidth_hz'] / 1e6:g} MHz tracking bandwidth.\n"
+                f"rj {result['rj_200_ps']:.1f} ps {loop}.\n"
                 f"Run: {result.get('run', 'not recorded')}", fontsize=6.5)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(output)

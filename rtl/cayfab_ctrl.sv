@@ -16,9 +16,14 @@ module cayfab_ctrl #(
   input  logic [15:0] reg_wdata,
 
   output logic        bias_en,
+  output logic        bias_filter_bypass,
   output logic        ring_rst,
   output logic [4:0]  band,
-  output logic [13:0] fine,
+  output logic [13:0] fine_int,
+  output logic [7:0]  fine_prop,
+  output logic [21:0] lines_top,      // fine DAC lines, as cayfab_fine_lines gives them
+  output logic [21:0] lines_middle,
+  output logic [31:0] lines_binary,
 
   output logic [1:0]  n,              // N - 6
   output logic        div_rst,
@@ -67,7 +72,7 @@ module cayfab_ctrl #(
     .band_override_en, .band_override, .fine_preset_en, .fine_preset,
     .slip_status (slip),
     .load_selects, .locked (locked_ref), .cal_fail, .ref_lost_event, .slip_event,
-    .band, .state, .gear, .fine
+    .band, .state, .gear, .fine_int
   );
 
   assign n = 2'(n_sel - 4'd6);
@@ -112,7 +117,8 @@ module cayfab_ctrl #(
 
   // LOOP FILTER
   logic        loop_run, integrator_load, rail, decision_valid, decision_early;
-  logic [13:0] fine_target, integrator_code;
+  logic [13:0] fine_target, fine_code, mean_code;
+  logic [19:0] integrator;
   logic [7:0]  kp;
   logic [11:0] ki;
 
@@ -126,7 +132,8 @@ module cayfab_ctrl #(
 
   cayfab_pi_filter filter (
     .clk_ref, .rst_ref, .early, .run (loop_run), .load (integrator_load), .load_code (fine_target), .kp, .ki,
-    .fine, .integrator_code, .rail, .decision_valid, .decision_early
+    .fine_int, .fine_prop, .fine_code, .mean_code, .integrator, .rail, .decision_valid,
+    .decision_early, .lines_top, .lines_middle, .lines_binary
   );
 
   // LOCK DETECTOR
@@ -144,10 +151,10 @@ module cayfab_ctrl #(
     .fine_preset_en, .fine_preset, .kp_middle, .kp_track,
     .sample, .count_restart, .count_busy, .count_done, .count_valid, .count_error,
     .count_cycles,
-    .loop_run, .integrator_load, .fine_target, .fine, .integrator_code, .rail,
+    .loop_run, .integrator_load, .fine_target, .fine_code, .mean_code, .integrator, .rail,
     .decision_valid, .decision_early, .lock_clear,
     .window_done, .window_balanced, .long_run, .ref_lost_event, .phase_slip (slip_sync),
-    .bias_en, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,
+    .bias_en, .bias_filter_bypass, .ring_rst, .div_rst, .comb_rst, .band, .state, .gear,
     .locked (locked_ref), .cal_fail, .slip_event, .load_selects
   );
 

@@ -40,7 +40,7 @@ module cayfab_regs (
   input  logic [4:0]  band,
   input  logic [3:0]  state,
   input  logic [1:0]  gear,
-  input  logic [13:0] fine
+  input  logic [13:0] fine_int
 );
 
   // ADDRESSES
@@ -64,9 +64,9 @@ module cayfab_regs (
   // LOOP DESIGN GAINS
   localparam logic [7:0]  KP_ACQUIRE_RESET = 8'd192;
   localparam logic [11:0] KI_ACQUIRE_RESET = 12'd384;
-  localparam logic [7:0]  KP_MIDDLE_RESET  = 8'd24;
+  localparam logic [7:0]  KP_MIDDLE_RESET  = 8'd48;
   localparam logic [11:0] KI_MIDDLE_RESET  = 12'd48;
-  localparam logic [7:0]  KP_TRACK_RESET   = 8'd3;
+  localparam logic [7:0]  KP_TRACK_RESET   = 8'd6;
   localparam logic [11:0] KI_TRACK_RESET   = 12'd3;
 
   logic write_ctrl, write_n_sel, write_ratio, write_status;
@@ -177,7 +177,7 @@ module cayfab_regs (
       ADDR_FINE_PRESET:   reg_rdata = {fine_preset_en, 1'b0, fine_preset};
       ADDR_STATUS:        reg_rdata = {1'b0, gear, state, band, slip_sticky, ref_lost_sticky,
                                        cal_fail, locked};
-      ADDR_STATUS_FINE:   reg_rdata = {2'd0, fine};
+      ADDR_STATUS_FINE:   reg_rdata = {2'd0, fine_int};
       default:            reg_rdata = '0;
     endcase
   end

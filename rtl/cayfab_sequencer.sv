@@ -34,8 +34,9 @@ module cayfab_sequencer #(
   output logic               loop_run,
   output logic               integrator_load,
   output logic [13:0]        fine_target,
-  input  logic [13:0]        fine,
-  input  logic [13:0]        integrator_code,
+  input  logic [13:0]        fine_code,
+  input  logic [13:0]        mean_code,
+  input  logic [19:0]        integrator,        // 1/64 LSB
   input  logic               rail,
   input  logic               decision_valid,
   input  logic               decision_early,
@@ -48,6 +49,7 @@ module cayfab_sequencer #(
 
   // CONTROLS AND STATUS
   output logic               bias_en,
+  output logic               bias_filter_bypass,
   output logic               ring_rst,
   output logic               div_rst,
   output logic               comb_rst,
@@ -97,11 +99,11 @@ module cayfab_sequencer #(
   logic        preset;
   logic        loop_closed;
   logic        outputs_on;
-  logic [13:0] settle_min;
-  logic [13:0] settle_max;
+  logic [19:0] settle_min;
+  logic [19:0] settle_max;
   logic [5:0]  settle_count;
   logic        settle_armed;
-  logic [19:0] settle_fine;           // sum of fine over the window
+  logic [19:0] settle_fine;           // sum of fine_code over the window
   logic        decision_last;
   logic signed [9:0] monitor_error;
   logic [7:0]  monitor_cycles;
@@ -236,24 +238,29 @@ module cayfab_sequencer #(
 
   // The count spans 64 to about 72 cycles but is taken as a 64-cycle rate, which
   // overshoots by up to an eighth. That is harmless because the next count corrects it.
-  assign integrator_corrected = corrected(integrator_code, 15'(monitor_sum),
+  assign integrator_corrected = corrected(mean_code, 15'(monitor_sum),
                                           gain_measured ? gain : table_gain);
 
   // GEAR SETTLING
   // A window runs from one change of the decisions to early to another, 24 to 31 cycles
-  // later, so the phase error is near zero at both ends and the mean of fine over it is
-  // the ring's code to within Kp / 24.
-  logic [13:0] settle_next_min;
-  logic [13:0] settle_next_max;
+  // later, so the phase error is near zero at both ends and the mean of fine_int +
+  // fine_prop over it is the ring's code to within Kp / 24.
+  logic [19:0] settle_next_min;
+  logic [19:0] settle_next_max;
   logic        settled;
   logic        crossing;
   logic [15:0] settle_reciprocal;     // 2^20 / window length
   logic [13:0] settle_mean;
+  logic [7:0]  kp_next;
 
-  assign settle_next_min = integrator_code < settle_min ? integrator_code : settle_min;
-  assign settle_next_max = integrator_code > settle_max ? integrator_code : settle_max;
-  assign settled = (settle_next_max - settle_next_min)
-                 < {6'd0, state == STATE_ACQUIRE ? kp_middle : kp_track};
+  assign settle_next_min = integrator < settle_min ? integrator : settle_min;
+  assign settle_next_max = integrator > settle_max ? integrator : settle_max;
+  // The next gear's proportional path swings from 0 to its Kp about the mean, so it
+  // pulls against a code error of at most half its Kp. The range is taken with the
+  // integrator's fraction, because the integer part of a three-decision limit cycle
+  // in the middle gear spans 2 or 3 LSB by its fractional phase alone.
+  assign kp_next = state == STATE_ACQUIRE ? kp_middle : kp_track;
+  assign settled = (settle_next_max - settle_next_min) < {7'd0, kp_next, 5'd0};
   assign crossing = decision_valid && decision_early && !decision_last;
 
   always_comb begin
@@ -267,7 +274,7 @@ module cayfab_sequencer #(
       6'd30:   settle_reciprocal = 16'd34953;
       default: settle_reciprocal = 16'd33825;
     endcase
-    settle_mean = 14'((36'(settle_fine) * 36'(settle_reciprocal)) >> 20);
+    settle_mean = 14'((36'(settle_fine) * 36'(settle_reciprocal) + 36'(1 << 19)) >> 20);
   end
 
   // SEQUENCER
@@ -521,8 +528,8 @@ module cayfab_sequencer #(
               if (timer == 8'd0) div_rst <= 1'b0;
               if (timer == 8'(RESTART_CYCLES - 1)) begin
                 loop_closed    <= 1'b1;
-                settle_min     <= integrator_code;
-                settle_max     <= integrator_code;
+                settle_min     <= integrator;
+                settle_max     <= integrator;
                 settle_armed   <= 1'b0;
                 monitor_error  <= '0;
                 monitor_cycles <= '0;
@@ -533,14 +540,15 @@ module cayfab_sequencer #(
             end else begin
 
               // Gear shifts
-              // A window restarts when the integrator's range over it reaches the next
-              // gear's Kp. The integrator starts the next gear from the window's mean.
+              // A window restarts when the integrator's range over it reaches half the
+              // next gear's Kp. The next gear starts from the window's mean code, and the
+              // filter loads its integrator half the new Kp below it.
               if (crossing && (!settle_armed || settle_count >= 6'(SETTLE_WINDOW))) begin
                 settle_armed <= 1'b1;
                 settle_count <= 6'd1;
-                settle_fine  <= {6'd0, fine};
-                settle_min   <= integrator_code;
-                settle_max   <= integrator_code;
+                settle_fine  <= {6'd0, fine_code};
+                settle_min   <= integrator;
+                settle_max   <= integrator;
                 if (settle_armed && settled && state != STATE_TRACK) begin
                   settle_armed    <= 1'b0;
                   fine_target     <= settle_mean;
@@ -557,7 +565,7 @@ module cayfab_sequencer #(
                   settle_armed <= 1'b0;
                 end else begin
                   settle_count <= settle_count + 6'd1;
-                  settle_fine  <= settle_fine + {6'd0, fine};
+                  settle_fine  <= settle_fine + {6'd0, fine_code};
                   settle_min   <= settle_next_min;
                   settle_max   <= settle_next_max;
                 end
@@ -591,13 +599,13 @@ module cayfab_sequencer #(
               // fails a count. The divider restart brings the phase error within one ring
               // period.
               end else if (long_run || (locked && ref_lost_event)) begin
-                fine_target <= integrator_code;
+                fine_target <= mean_code;
                 enter_acquire();
               end else if (locked && phase_slip) begin
                 locked      <= 1'b0;
                 slip_event  <= 1'b1;
                 loop_closed <= 1'b0;
-                fine_target <= fine;
+                fine_target <= fine_code;
                 state       <= STATE_RECOUNT;
                 start_window(2'd1);
 
@@ -621,7 +629,7 @@ module cayfab_sequencer #(
             && state != STATE_FAIL && !locked) begin
           if (measuring && state != STATE_RECOUNT) enter_reset();
           else if (state != STATE_RESET) begin
-            fine_target <= fine;
+            fine_target <= fine_code;
             enter_acquire();
           end
         end
@@ -653,6 +661,16 @@ module cayfab_sequencer #(
     else if ((state == STATE_ACQUIRE || state == STATE_MIDDLE || state == STATE_TRACK)
              && loop_closed)
       sample = !count_busy;
+  end
+
+  // BIAS FILTER BYPASS
+  // High from reset through the bias state and the band search, and again whenever
+  // both searches rerun. It is registered from the state, one cycle after it, so that
+  // the switch never sees a decode glitch.
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) bias_filter_bypass <= 1'b1;
+    else         bias_filter_bypass <= state == STATE_OFF || state == STATE_BIAS
+                                    || state == STATE_RESET || state == STATE_BAND_SEARCH;
   end
 
   // OUTPUTS

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import cosim_ports  # noqa: E402
+import fine_lines  # noqa: E402
 
 BUILD = ROOT / "build"
 LOGIC = BUILD / "cayfab_cosim.so"
@@ -18,11 +19,18 @@ RING_PS = 5000
 RING_OFFSET_PS = 1250
 INPUTS = ("clk_ref", "rst", "early", "clk_ring", "div", "state", "reg_write", "reg_addr",
           "reg_wdata")
-OUTPUTS = ("bias_en", "ring_rst", "band", "fine", "n", "div_rst", "comb_rst", "req", "sel0",
-           "sel1", "sel2", "sel3", "reg_rdata", "locked", "cal_fail", "ref_lost", "slip",
-           "state", "gear")
-WIDTHS = {"band": 5, "fine": 14, "n": 2, "sel0": 3, "sel1": 3, "sel2": 3, "sel3": 3,
-          "reg_rdata": 16, "state": 4, "gear": 2}
+OUTPUTS = ("bias_en", "bias_filter_bypass", "ring_rst", "band", "fine_int", "fine_prop", "n",
+           "div_rst", "comb_rst", "req", "sel0", "sel1", "sel2", "sel3", "reg_rdata", "locked",
+           "cal_fail", "ref_lost", "slip", "state", "gear") + cosim_ports.LINE_VECTORS
+WIDTHS = {"band": 5, "fine_int": 14, "fine_prop": 8, "n": 2, "sel0": 3, "sel1": 3, "sel2": 3,
+          "sel3": 3, "reg_rdata": 16, "state": 4, "gear": 2}
+# Pairs that never differ by their logic: a binary line and its code's own bit, the end
+# elements (mid0 is off1, mid7 is out6), and out3, which is the field's top bit
+TWINS = ({frozenset((f"low{bit}", f"fine_int[{bit}]")) for bit in range(8)}
+         | {frozenset((f"prop{bit}", f"fine_prop[{bit}]")) for bit in range(8)}
+         | {frozenset((f"{prefix}mid0", f"{prefix}off1")) for prefix in "tm"}
+         | {frozenset((f"{prefix}mid7", f"{prefix}out6")) for prefix in "tm"}
+         | {frozenset(("tout3", "fine_int[13]")), frozenset(("mout3", "fine_int[10]"))})
 
 
 class Stimulus:
@@ -104,17 +112,28 @@ def build_stimulus():
     s.write(0xD, 0x8000)
     s.write(0x0, 1, settle=8)
 
-    # One a bit of fine, band and the divider code
+    # One a bit of the integral code, band and the divider code
     for bit in range(14):
         s.write(0xD, 0x8000 | 1 << bit)
         s.write(0x0, 3, settle=8)
         s.read(0xF, 2)
+    s.write(0xD, 0x8000)
+
+    # Every top element and middle part of the fine DAC, the two apart
+    for value in range(8):
+        s.write(0xD, 0x8000 | value << 11 | (7 - value) << 8)
+        s.write(0x0, 3, settle=8)
     s.write(0xD, 0x8000)
     for bit in range(5):
         s.write(0xC, 0x20 | 1 << bit)
         s.write(0x0, 3, settle=8)
     s.write(0xC, 0x20)
     s.write(0x0, 3, settle=8)
+
+    # One a bit of the proportional code, which follows kp_track on the late decisions
+    for bit in range(8):
+        s.write(0xA, 1 << bit, settle=2)
+        s.write(0xA, 0, settle=2)
     for divide in (7, 8, 6):
         s.write(0x1, divide, settle=8)
 
@@ -246,7 +265,10 @@ def test_every_output_bit_reaches_its_node(tmp_path):
         bits = {}
         for name, value in zip(OUTPUTS, values[1:]):
             width = WIDTHS.get(name, 1)
-            if width == 1:
+            if name in cosim_ports.LINE_VECTORS:
+                bits.update({line: (value >> bit) & 1
+                             for bit, line in enumerate(cosim_ports.bit_names(name))})
+            elif width == 1:
                 bits[name] = value
             else:
                 bits.update({f"{name}[{bit}]": (value >> bit) & 1 for bit in range(width)})
@@ -274,6 +296,10 @@ def test_every_output_bit_reaches_its_node(tmp_path):
         lines.append(f"{time * 1e-12:.6e} {bits}\n")
     (tmp_path / "source.txt").write_text("".join(lines))
     stop = (samples[-1] + 10000) * 1e-12
+    # eprvcd takes at most 93 nodes a call
+    nodes = dout.split()
+    chunks = [nodes[index:index + 90] for index in range(0, len(nodes), 90)]
+    dumps = "".join(f"eprvcd {' '.join(chunk)} > walk{index}.vcd\n" for index, chunk in enumerate(chunks))
     deck = f"""cayfab d_cosim pin order walk
 asource [{din}] stimulus
 .model stimulus d_source(input_file="source.txt")
@@ -284,8 +310,7 @@ rdummy dummy 0 1k
 .control
 set num_threads=1
 tran 1n {stop:.6e}
-eprvcd {dout} > walk.vcd
-quit
+{dumps}quit
 .endc
 .end
 """
@@ -293,7 +318,9 @@ quit
     result = subprocess.run(["ngspice", "-b", "walk.cir"], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    changes = vcd_values(tmp_path / "walk.vcd")
+    changes = {}
+    for index in range(len(chunks)):
+        changes.update(vcd_values(tmp_path / f"walk{index}.vcd"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     print(f"walk: {len(samples)} samples, {len(rows)} input events, cpu {cpu:.1f} s")
@@ -318,8 +345,24 @@ quit
     assert not stuck, f"bits never toggled: {stuck}"
     seen = {}
     for name in live:
-        assert columns[name] not in seen, f"{name} and {seen.get(columns[name])} never differ"
+        twin = seen.get(columns[name])
+        assert twin is None or frozenset((name, twin)) in TWINS, f"{name} and {twin} never differ"
         seen[columns[name]] = name
+
+    # Lines against the interface's own decode of the codes
+    wrong_lines = []
+    for time in samples:
+        code = sum(reference[time][f"fine_int[{bit}]"] << bit for bit in range(14))
+        prop = sum(reference[time][f"fine_prop[{bit}]"] << bit for bit in range(8))
+        levels = fine_lines.levels(code, prop)
+        wrong_lines += [f"{line} at {time} ps" for line in fine_lines.LINES
+                        if reference[time][line] != levels[line]]
+    assert not wrong_lines, f"lines that differ from fine_lines.levels: {wrong_lines[:10]}"
+    for prefix in ("t", "m"):
+        for time in samples:
+            routes = [sum(reference[time].get(f"{prefix}{kind}{k}", 0) for kind in ("out", "mid", "off"))
+                      for k in range(fine_lines.SEGMENTS)]
+            assert routes == [1] * fine_lines.SEGMENTS, f"{prefix} elements routed {routes} at {time} ps"
 
     vectors = {"ring_ctrl": cosim_ports.bit_names("ring_ctrl"),
                "clock_ctrl": cosim_ports.bit_names("clock_ctrl"),
@@ -333,7 +376,7 @@ quit
             if any(word[:index] + (1 - word[index],) + word[index + 1:] in words for word in words):
                 walked.add(name)
     print(f"walk: {len(walked)} of {len(live)} bits changed alone in their vector, "
-          f"every pair of the {len(live)} told apart")
+          f"every pair of the {len(live)} told apart but the {len(TWINS)} that their logic ties")
     print("walk: not alone:", sorted(set(live) - walked))
     controls = vectors["ring_ctrl"] + vectors["clock_ctrl"]
     assert not set(controls) - walked, f"control bits never changed alone: {set(controls) - walked}"

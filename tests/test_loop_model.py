@@ -182,6 +182,31 @@ def test_read_events_known_answer(tmp_path):
     assert states.tolist() == [[0, -1], [1, 0], [1, 1]]
 
 
+def test_fine_is_the_sum_of_int_and_prop():
+    states = np.full((3, len(loop_model.EVENTS)), 0)
+    int_bits = [loop_model.EVENTS.index(f"int_d{bit}") for bit in range(loop_model.FINE_BITS)]
+    prop_bits = [loop_model.EVENTS.index(f"prop_d{bit}") for bit in range(loop_model.PROP_BITS)]
+    for row, (integral, proportional) in enumerate([(8192, 0), (8096, 192), (100, 3)]):
+        for bit, column in enumerate(int_bits):
+            states[row, column] = (integral >> bit) & 1
+        for bit, column in enumerate(prop_bits):
+            states[row, column] = (proportional >> bit) & 1
+    states[2, prop_bits[7]] = -1
+    run = loop_model.Run(Path("."), np.array([0.0, 1e-9, 2e-9]), states, 0.0)
+    assert run.signal("int").tolist() == [8192, 8096, 100]
+    assert run.signal("prop").tolist() == [0, 192, -1]
+    assert run.signal("fine").tolist() == [8192, 8288, -1]
+
+
+def test_logic_nodes_drive_both_fine_paths():
+    mapping = loop_model.logic_nodes()
+    assert [mapping[f"fine_int[{bit}]"] for bit in range(loop_model.FINE_BITS)] \
+        == [f"int_d{bit}" for bit in range(loop_model.FINE_BITS)]
+    assert [mapping[f"fine_prop[{bit}]"] for bit in range(loop_model.PROP_BITS)] \
+        == [f"prop_d{bit}" for bit in range(loop_model.PROP_BITS)]
+    assert mapping["bias_filter_bypass"] == "bias_filter_bypass_d"
+
+
 # NOISE
 
 def test_frequency_noise_white_fm_variance():

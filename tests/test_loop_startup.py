@@ -98,6 +98,37 @@ def test_missing_kit_root_is_an_error(monkeypatch, tmp_path):
         loop.kit()
 
 
+def test_oscillator_follows_its_ports():
+    line = loop.oscillator("vdd", "ring_rst", "div_rst").splitlines()[0]
+    pins = line.split()[1:]
+    assert pins[:7] == ["vdd", "bias_filter_bypass"] + [f"band{bit}" for bit in range(5)]
+    assert pins[7:29] == [f"int{bit}" for bit in range(14)] + [f"prop{bit}" for bit in range(8)]
+    assert pins[29:] == ["ring_rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315",
+                         "icopy", "vdd", "0", "oscillator"]
+
+
+def test_node_names_of_the_fine_codes():
+    assert loop.node_name("fine_int[13]") == "int13"
+    assert loop.node_name("fine_prop[0]") == "prop0"
+    assert loop.node_name("bias_filter_bypass") == "bias_filter_bypass"
+    assert loop.node_name("sel2[1]") == "sel2_1"
+
+
+def test_preset_hold_puts_the_preset_on_int_and_zero_on_prop(tmp_path):
+    if not (loop.BUILD / "cayfab_cosim.so").is_file():
+        pytest.fail("build/cayfab_cosim.so is missing, run make logic")
+    edges = loop.reference_edges(loop.FIRST_DECISION + 2)
+    text = loop.logic_block(tmp_path, 1.2, edges, loop.writes(13, 6556), 13, 6556)
+    for bit in range(14):
+        gate = "[int{0}_q hold_d] int{0}_r reset_or" if (6556 >> bit) & 1 else "[int{0}_q hold_b] int{0}_r reset_and"
+        assert f"ahold_int{bit} " + gate.format(bit) in text
+    for bit in range(8):
+        assert f"ahold_prop{bit} [prop{bit}_q hold_b] prop{bit}_r reset_and" in text
+        assert f"xport_prop{bit} prop{bit} prop{bit}_drive vdd 0" in text
+    assert "areset_bias_filter_bypass [bias_filter_bypass_q rst_d] bias_filter_bypass_r reset_or" in text
+    assert "xport_bias_filter_bypass bias_filter_bypass bias_filter_bypass_drive vdd 0" in text
+
+
 def fake_ring(rates):
     # Ring runs whose frequency follows a straight line in fine, band by band
     calls = []

@@ -146,7 +146,7 @@ def fake_ring(frequencies, calls, garble=False):
         stop, step = (float(value) for value in re.search(r"^tran 5p (\S+) 0 (\S+)", text, re.M).groups())
         calls.append((stop, step))
         changes = [(0.0, model_bench.FINE_MID)]
-        for bit_line in re.findall(r"^vfine12 .*$", text, re.M):
+        for bit_line in re.findall(r"^vint12 .*$", text, re.M):
             points = re.search(r"pwl\((.*)\)", bit_line).group(1).split()
             times = [float(value) for value in points[0::2]]
             if len(times) > 1:
@@ -169,6 +169,19 @@ def fake_ring(frequencies, calls, garble=False):
 @pytest.fixture
 def no_netlist(monkeypatch):
     monkeypatch.setattr(model_bench, "parent_includes", lambda netlist: "")
+
+
+def test_ring_deck_follows_the_oscillator_ports(no_netlist):
+    text = model_bench.ring_deck("h", "n", 5, [(0.0, 6556)], 1.2, 1e-9)
+    line = next(line for line in text.splitlines() if line.startswith("xosc "))
+    pins = line.split()[1:]
+    assert pins[:7] == ["en", "bypass"] + [f"band{bit}" for bit in range(5)]
+    assert pins[7:29] == [f"int{bit}" for bit in range(14)] + [f"prop{bit}" for bit in range(8)]
+    assert pins[29:] == ["rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315",
+                         "icopy", "vdd", "0", "oscillator"]
+    assert "vbypass bypass 0 0" in text
+    assert all(f"vprop{bit} prop{bit} 0 pwl(0 0)" in text for bit in range(8))
+    assert "vint2 int2 0 pwl(0 1.2)" in text and "vint0 int0 0 pwl(0 0)" in text
 
 
 def test_ring_run_known_frequencies_and_step(tmp_path, monkeypatch, no_netlist):

@@ -235,6 +235,31 @@ def test_probe_copies_expose_nodes():
     assert any(line.split()[-1] == "ring_probe" for line in probes["oscillator_probe"][1])
 
 
+FILTERED = """.subckt oscillator en bypass rst d0 icopy vdd vss
+xbias en iref vdd vss bias
+xfilter iref bref bypass vdd vss bias_filter
+xring control rst d0 icopy vdd vss ring
+.ends
+.subckt bias_filter in out bypass vdd vss
+xr in out vss rhigh w=0.5u l=741u b=0
+.ends
+"""
+
+
+def test_probe_copies_hold_the_bias_filter_in_circuit():
+    probes = nb.subcircuits(nb.probe_copies(nb.subcircuits(RING + FILTERED)))
+    line = next(line for line in probes["oscillator_probe"][1] if line.startswith("xfilter"))
+    assert line.split() == ["xfilter", "iref", "bref", "vss", "vdd", "vss", "bias_filter"]
+    # the oscillator itself keeps its own bypass net
+    assert "bypass" in probes["oscillator_probe"][0]
+
+
+def test_probe_copies_reject_a_filter_without_bypass():
+    cells = nb.subcircuits(RING + FILTERED.replace("in out bypass vdd vss", "in out vdd vss"))
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.probe_copies(cells)
+
+
 def test_probe_copies_reject_a_ring_without_its_nodes():
     cells = nb.subcircuits(RING.replace("b4", "x4"))
     with pytest.raises(nb.NoiseBudgetError):
@@ -406,3 +431,91 @@ def test_kit_header_of_the_slow_corner(tmp_path, monkeypatch):
     assert "/kits/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
     assert "cornerRES.lib res_wcs" in text
     assert ".temp 125" in text
+
+
+def first_order_tones(bandwidth, frequencies=(0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6)):
+    gains = [1 / (1 + 1j * f / bandwidth) for f in frequencies]
+    return [[f, g.real, g.imag] for f, g in zip(frequencies, gains)]
+
+
+def test_measured_highpass_follows_a_first_order_loop():
+    frequency = np.geomspace(1e3, 1e8, 200)
+    got = nb.measured_highpass(frequency, first_order_tones(1e6))
+    expected = nb.loop_highpass(frequency, 1e6, order=1)
+    assert np.allclose(got, expected, rtol=0.06)   # power law between octave-spaced tones
+    # the order of the tones does not matter
+    shuffled = first_order_tones(1e6)[::-1]
+    assert np.allclose(nb.measured_highpass(frequency, shuffled), got)
+
+
+def test_rj_through_measured_tones_matches_the_model_loop():
+    frequency = np.geomspace(1e3, 1e8, 26)
+    result = {"frequency_hz": frequency, "total_ssb": 1e-3 / frequency ** 2, "f0_hz": 200e6}
+    measured = nb.rj_ps(result, tones=first_order_tones(1e6))
+    assert measured == pytest.approx(nb.rj_ps(result, 1e6, order=1), rel=0.01)
+    # rj of 1/f^2 noise falls as the root of a first-order loop's bandwidth
+    assert nb.rj_ps(result, tones=first_order_tones(2e6)) == pytest.approx(measured / np.sqrt(2), rel=0.03)
+
+
+def test_measured_highpass_sees_the_sign_of_the_transfer():
+    tones = first_order_tones(1e6)
+    flipped = [[f, -re, -im] for f, re, im in tones]
+    frequency = np.array([0.4e6])
+    assert nb.measured_highpass(frequency, flipped)[0] > 10 * nb.measured_highpass(frequency, tones)[0]
+
+
+@pytest.mark.parametrize("tones", [[], [[1e6, 0.5, 0.0]], [[1e6, 0.5], [2e6, 0.3]],
+                                   [[1e6, np.nan, 0.0], [2e6, 0.3, 0.0]], [[1e6, 0.5, 0.0], [1e6, 0.3, 0.0]],
+                                   "garbled"])
+def test_measured_highpass_rejects_garbled_tones(tones):
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.measured_highpass(np.array([1e5, 1e6]), tones)
+
+
+def test_rj_needs_a_loop():
+    result = {"frequency_hz": np.geomspace(1e3, 1e8, 26), "total_ssb": np.full(26, 1e-12), "f0_hz": 200e6}
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.rj_ps(result)
+
+
+def test_release_step_separates_step_and_drift():
+    time_axis = np.arange(0, 700e-9, 1e-9)
+    release = 300e-9
+    # 2 uV step down at the release, then 1.5 uV/us of drift, on a held offset of -0.5 uV
+    difference = -0.5e-6 + np.where(time_axis >= release, -2e-6 - 1.5 * (time_axis - release), 0.0)
+    step, slope = nb.release_step(time_axis, difference, release)
+    assert step == pytest.approx(-2e-6, rel=1e-3)
+    assert slope == pytest.approx(-1.5, rel=1e-3)
+    step, _ = nb.release_step(time_axis, -difference, release)
+    assert step == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_release_step_needs_points_on_both_sides():
+    time_axis = np.arange(0, 320e-9, 1e-9)
+    with pytest.raises(nb.NoiseBudgetError):
+        nb.release_step(time_axis, np.zeros_like(time_axis), 300e-9)
+
+
+def test_printed_values_must_all_be_there(tmp_path):
+    log = tmp_path / "op.log"
+    log.write_text("i(vsense) = 4.5e-05\nv(iref) = 0.373\n")
+    assert nb._printed(log, ("i(vsense)", "v(iref)")) == {"i(vsense)": 4.5e-05, "v(iref)": 0.373}
+    with pytest.raises(nb.NoiseBudgetError):
+        nb._printed(log, ("i(vsense)", "v(bref)"))
+
+
+def test_code_sources_follow_the_port_list():
+    ports = ["en", "bypass", "band0", "band1", "int0", "int1", "int2", "prop0", "prop1", "rst", "icopy", "vdd", "vss"]
+    text = nb.code_sources(ports, lambda name: name + "_ref", 1.2, band=2, fine=5, suffix="_ref")
+    lines = dict(line.split()[0:1] + [line.split()[3]] for line in text.splitlines())
+    assert lines == {"vbypass_ref": "0", "vband0_ref": "0", "vband1_ref": "1.2", "vint0_ref": "1.2",
+                     "vint1_ref": "0", "vint2_ref": "1.2", "vprop0_ref": "0", "vprop1_ref": "0"}
+    assert nb.port_nets(ports, lambda name: name + "_ref", "bref").split()[-1] == "0"
+    assert nb.port_nets(["band0", "iref", "ictl", "vss"], str, "bref") == "band0 bref ictl 0"
+
+
+def test_fine_width_counts_either_code_name():
+    old = nb.subcircuits(".subckt oscillator en fine0 fine1 fine2 vdd vss\n.ends\n")
+    new = nb.subcircuits(".subckt oscillator en bypass int0 int1 int2 int3 prop0 prop1 vdd vss\n.ends\n")
+    assert nb.fine_width(old) == 3
+    assert nb.fine_width(new) == 4

@@ -23,9 +23,12 @@ module cayfab_ctrl_tb;
   logic        force_early = 1'b0;
   logic        forced_early = 1'b0;
 
-  logic        bias_en, ring_rst, div_rst, comb_rst, req;
+  logic        bias_en, bias_filter_bypass, ring_rst, div_rst, comb_rst, req;
   logic [4:0]  band;
-  logic [13:0] fine;
+  logic [13:0] fine_int;
+  logic [7:0]  fine_prop;
+  logic [21:0] lines_top, lines_middle;
+  logic [31:0] lines_binary;
   logic [1:0]  n, gear;
   logic [2:0]  sel0, sel1, sel2, sel3, div_state;
   logic [15:0] reg_rdata;
@@ -37,13 +40,14 @@ module cayfab_ctrl_tb;
   cayfab_ctrl #(.FINE_GAIN ({32{8'd86}})) dut (
     .clk_ref, .rst, .early (force_early ? forced_early : plant_early), .clk_ring, .div,
     .div_state, .reg_write, .reg_addr, .reg_wdata,
-    .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req,
+    .bias_en, .bias_filter_bypass, .ring_rst, .band, .fine_int, .fine_prop,
+    .lines_top, .lines_middle, .lines_binary, .n, .div_rst, .comb_rst, .req,
     .sel0, .sel1, .sel2, .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost, .slip,
     .state, .gear
   );
 
   plant ring (
-    .clk_ref, .bias_en, .ring_rst, .band, .fine, .n, .div_rst,
+    .clk_ref, .bias_en, .ring_rst, .band, .fine_int, .fine_prop, .n, .div_rst,
     .clk_ring, .div, .state (div_state), .early (plant_early)
   );
 
@@ -60,8 +64,8 @@ module cayfab_ctrl_tb;
       passed++;
     end else begin
       failed++;
-      $display("FAIL %s at %0t: state %0d band %0d fine %0d gear %0d locked %0d", name, $time,
-               state, band, fine, gear, locked);
+      $display("FAIL %s at %0t: state %0d band %0d int %0d prop %0d gear %0d locked %0d", name,
+               $time, state, band, fine_int, fine_prop, gear, locked);
     end
   endtask
 
@@ -122,6 +126,94 @@ module cayfab_ctrl_tb;
       if (ring.F_BAND0 * (1.0 + ring.BAND_STEP * b) <= target) expected_band = b;
   endfunction
 
+  // FINE DAC LINES
+  // Reference decode of the lines from the codes, in the wrapper's bit order
+  function automatic logic [21:0] expected_segments(input int value);
+    logic [21:0] lines;
+    for (int k = 0; k < 7; k++) lines[k] = k < value;
+    for (int k = 0; k < 8; k++) lines[7 + k] = k == value;
+    for (int k = 1; k < 8; k++) lines[14 + k] = k > value;
+    return lines;
+  endfunction
+
+  function automatic logic [75:0] expected_lines(input logic [13:0] code, input logic [7:0] prop);
+    return {~prop, prop, ~code[7:0], code[7:0], expected_segments(code[10:8]),
+            expected_segments(code[13:11])};
+  endfunction
+
+  // Every element of a segmented group is routed to exactly one of out, mid and off
+  function automatic logic one_route_each(input logic [21:0] lines);
+    logic routed, feeding, dumped;
+    one_route_each = 1'b1;
+    for (int k = 0; k < 8; k++) begin
+      routed  = k < 7 ? lines[k] : 1'b0;
+      feeding = lines[7 + k];
+      dumped  = k > 0 ? lines[14 + k] : 1'b0;
+      if (int'(routed) + int'(feeding) + int'(dumped) != 1) one_route_each = 1'b0;
+    end
+  endfunction
+
+  int line_edges = 0;
+  int line_misses = 0;
+
+  always @(clk_ref) begin
+    #1;
+    line_edges++;
+    if ({lines_binary, lines_middle, lines_top} !== expected_lines(fine_int, fine_prop)
+        || !one_route_each(lines_top) || !one_route_each(lines_middle)) begin
+      line_misses++;
+      if (line_misses <= 5)
+        $display("lines disagree with int %0d prop %0d at %0t", fine_int, fine_prop, $time);
+    end
+  end
+
+  // A second filter on its own fast clock sweeps every code and walks Kp
+  logic        sweep_clk = 1'b1;
+  logic        sweep_rst = 1'b1;
+  logic        sweep_early = 1'b0;
+  logic        sweep_run = 1'b0;
+  logic        sweep_load = 1'b0;
+  logic [13:0] sweep_code = '0;
+  logic [7:0]  sweep_kp = '0;
+  logic [11:0] sweep_ki = '0;
+  logic [13:0] sweep_int, sweep_fine_code, sweep_mean_code;
+  logic [7:0]  sweep_prop;
+  logic [19:0] sweep_integrator;
+  logic        sweep_rail, sweep_valid, sweep_decision;
+  logic [21:0] sweep_top, sweep_middle;
+  logic [31:0] sweep_binary;
+  int sweep_edges = 0;
+  int sweep_misses = 0;
+  int top_crossings = 0;
+  int middle_crossings = 0;
+  logic [13:0] sweep_before;
+
+  cayfab_pi_filter sweep_filter (
+    .clk_ref (sweep_clk), .rst_ref (sweep_rst), .early (sweep_early), .run (sweep_run),
+    .load (sweep_load), .load_code (sweep_code), .kp (sweep_kp), .ki (sweep_ki),
+    .fine_int (sweep_int), .fine_prop (sweep_prop), .fine_code (sweep_fine_code),
+    .mean_code (sweep_mean_code), .integrator (sweep_integrator), .rail (sweep_rail),
+    .decision_valid (sweep_valid), .decision_early (sweep_decision),
+    .lines_top (sweep_top), .lines_middle (sweep_middle), .lines_binary (sweep_binary)
+  );
+
+  // One falling edge of the sweep clock, then the lines against the codes
+  task automatic sweep_edge();
+    sweep_before = sweep_int;
+    #1 sweep_clk = 1'b0;
+    #1;
+    sweep_edges++;
+    if ({sweep_binary, sweep_middle, sweep_top} !== expected_lines(sweep_int, sweep_prop)
+        || !one_route_each(sweep_top) || !one_route_each(sweep_middle)) begin
+      sweep_misses++;
+      if (sweep_misses <= 5)
+        $display("sweep lines disagree with int %0d prop %0d", sweep_int, sweep_prop);
+    end
+    if (sweep_int[13:11] != sweep_before[13:11]) top_crossings++;
+    if (sweep_int[13:8] != sweep_before[13:8]) middle_crossings++;
+    #1 sweep_clk = 1'b1;
+  endtask
+
   // RUNS OF ONE SIGN AFTER A GEAR SHIFT
   // The longest run in the first 32 decisions after each shift down, reset by the test
   localparam int SHIFT_RUN_LIMIT = 8;
@@ -148,6 +240,35 @@ module cayfab_ctrl_tb;
     end
   end
 
+  // INTEGRATOR CARRY AT A GEAR SHIFT
+  // The proportional path's mean moves from Kp_old / 2 to Kp_new / 2 at a shift, so the
+  // integrator must sit (Kp_new - Kp_old) / 2 lower than the old gear's integrator for
+  // the window's mean code. Counted in 1/64 LSB, after the shift cycle's own Ki step.
+  int carry_checked = 0;
+  int carry_missed = 0;
+  logic [7:0] kp_before = '0;
+  int carry_code, carry_kp_old, carry_kp_new, carry_ki, carry_base, carry_moved;
+
+  always @(negedge clk_ref) begin
+    if (dut.filter.load === 1'b1 && dut.filter.run === 1'b1 && dut.filter.decision_valid === 1'b1) begin
+      carry_code   = dut.filter.load_code;
+      carry_kp_old = kp_before;
+      carry_kp_new = dut.kp;
+      carry_ki     = dut.ki;
+      #1;
+      carry_base  = carry_code * 64 + 32 - carry_kp_old * 32;
+      carry_moved = int'(dut.filter.integrator) - carry_base
+                  + (dut.decision_early ? carry_ki : -carry_ki);
+      carry_checked++;
+      if (carry_moved != -(carry_kp_new - carry_kp_old) * 32) begin
+        carry_missed++;
+        $display("integrator moved by %0d/64 LSB at a shift from Kp %0d to %0d, %0d/64 expected",
+                 carry_moved, carry_kp_old, carry_kp_new, -(carry_kp_new - carry_kp_old) * 32);
+      end
+    end
+    kp_before = dut.kp;
+  end
+
   realtime enabled_at;
   real gain_scales[4] = '{0.5, 0.7, 1.5, 1.9};
   int req_toggles = 0;
@@ -155,6 +276,7 @@ module cayfab_ctrl_tb;
 
   logic [15:0] value;
   logic [13:0] held;
+  logic [21:0] held_codes;
   int taken, wrapped, toggles, start_band, max_gear;
   logic req_before, sticky;
 
@@ -180,9 +302,9 @@ module cayfab_ctrl_tb;
     read_reg(4'h5, value); check("ratio3 resets to 4", value === 16'd4);
     read_reg(4'h6, value); check("kp_acquire resets to 192", value === 16'd192);
     read_reg(4'h7, value); check("ki_acquire resets to 384", value === 16'd384);
-    read_reg(4'h8, value); check("kp_middle resets to 24", value === 16'd24);
+    read_reg(4'h8, value); check("kp_middle resets to 48", value === 16'd48);
     read_reg(4'h9, value); check("ki_middle resets to 48", value === 16'd48);
-    read_reg(4'hA, value); check("kp_track resets to 3", value === 16'd3);
+    read_reg(4'hA, value); check("kp_track resets to 6", value === 16'd6);
     read_reg(4'hB, value); check("ki_track resets to 3", value === 16'd3);
     read_reg(4'hC, value); check("band_override resets to 0", value === 16'd0);
     read_reg(4'hD, value); check("fine_preset resets to 0", value === 16'd0);
@@ -243,62 +365,71 @@ module cayfab_ctrl_tb;
           && ring_rst === 1'b1);
     @(negedge clk_ref); #1;
     check("preset codes loaded while the ring is held", ring_rst === 1'b1 && band === 5'd20
-          && fine === 14'd5000);
+          && fine_int === 14'd5000 && fine_prop === 8'd0);
+    check("bias filter bypassed in the bias state", bias_filter_bypass === 1'b1);
     wait_state(RESET, 40, taken);
     check("preset start releases the ring after the bias state", taken >= 29 && taken <= 32
-          && ring_rst === 1'b0 && band === 5'd20 && fine === 14'd5000);
+          && ring_rst === 1'b0 && band === 5'd20 && fine_int === 14'd5000 && fine_prop === 8'd0);
     check("dividers held first", div_rst === 1'b1 && comb_rst === 1'b1);
     cycles(2);
     check("dividers and outputs released", div_rst === 1'b0 && comb_rst === 1'b0);
     wait_state(TRACK, 8, taken);
     check("preset start enters the tracking gear", state === TRACK && gear === 2'd2);
-    check("preset codes loaded", band === 5'd20 && fine === 14'd5000);
+    check("preset codes loaded", band === 5'd20 && fine_int === 14'd5000 && fine_prop === 8'd0);
     check("req toggled once the outputs ran", req === ~req_before);
 
     // PI FILTER SIGN AND TIMING
+    // The loop closes with the integrator at the preset less Kp / 2 plus half an LSB,
+    // 4999 + 3/64 LSB after the first late decision.
     @(negedge clk_ref); #1;
-    check("late raises fine by Kp", fine === 14'd5003);
+    check("late sets the proportional code to Kp", fine_prop === 8'd3);
+    check("loop closes with the integrator Kp / 2 below the preset", fine_int === 14'd4999
+          && dut.filter.integrator === 20'(4999 * 64 + 3));
     forced_early = 1'b1;
-    @(posedge clk_ref); held = fine; #1;
-    check("fine holds at the rising edge", fine === held);
+    @(posedge clk_ref); held_codes = {fine_int, fine_prop}; #1;
+    check("codes hold at the rising edge", {fine_int, fine_prop} === held_codes);
     @(negedge clk_ref); #1;
-    check("early lowers fine by Kp at the falling edge", fine === 14'd4997);
+    check("early clears the proportional code at the falling edge", fine_prop === 8'd0
+          && fine_int === 14'd4999);
     #10;
-    check("fine holds between edges", fine === 14'd4997);
+    check("codes hold between edges", fine_prop === 8'd0 && fine_int === 14'd4999);
+    check("bias filter in use from the preset start's tracking gear", bias_filter_bypass === 1'b0);
 
     // SATURATION
     // At a rail the sequencer restarts, which in the preset path reloads the preset.
-    // Fine is cut off from the ring and the ring set off frequency toward the rail,
-    // because the count check in the loop gears would otherwise pull fine back.
+    // The codes are cut off from the ring and the ring set off frequency toward the
+    // rail, because the count check in the loop gears would otherwise pull them back.
+    // A wrap is a jump across half the range. The integrator's preload moves the
+    // integral code back by Kp / 2 where the loop closes, which is no wrap.
     write_reg(4'hB, 16'd4095);
     ring.kfine_scale = 0.0;
     forced_early = 1'b1;
     wrapped = 0;
     toggles = 0;
-    held = fine;
+    held = fine_int;
     start_band = 16383;
     repeat (300) begin
       @(negedge clk_ref); #1;
-      if (fine > held && fine != 14'd5000) wrapped++;
+      if (fine_int > held + 14'd8192 && fine_int != 14'd5000) wrapped++;
       if (state === RESET) toggles++;
-      if (fine < start_band) start_band = fine;
-      held = fine;
+      if (fine_int < start_band) start_band = fine_int;
+      held = fine_int;
     end
-    check("fine falls to 0 without wrapping", wrapped == 0 && start_band == 0);
+    check("integral code falls to 0 without wrapping", wrapped == 0 && start_band == 0);
     check("integrator rail restarts the sequence", toggles > 0);
     ring.scale = 0.7;
     forced_early = 1'b0;
     wrapped = 0;
     toggles = 0;
-    held = fine;
+    held = fine_int;
     start_band = 0;
     repeat (400) begin
       @(negedge clk_ref); #1;
-      if (fine < held && fine != 14'd5000) wrapped++;
-      if (fine > start_band) start_band = fine;
-      held = fine;
+      if (fine_int + 15'd8192 < held && fine_int != 14'd5000) wrapped++;
+      if (fine_int > start_band) start_band = fine_int;
+      held = fine_int;
     end
-    check("fine rises to 16383 without wrapping", wrapped == 0 && start_band == 16383);
+    check("integral code rises to 16383 without wrapping", wrapped == 0 && start_band == 16383);
     ring.scale = 1.0;
     ring.kfine_scale = 1.0;
     write_reg(4'h0, 16'd0);
@@ -318,19 +449,29 @@ module cayfab_ctrl_tb;
       enabled_at = $realtime;
       shift_run_worst = 0;
       since_shift = 32;
+      carry_checked = 0;
+      carry_missed = 0;
       cycles(1);
       check($sformatf("N=%0d bias state first", divide), state === BIAS && ring_rst === 1'b1
-            && bias_en === 1'b1);
+            && bias_en === 1'b1 && bias_filter_bypass === 1'b1);
       @(negedge clk_ref); #1;
       check($sformatf("N=%0d search codes loaded while the ring is held", divide),
-            ring_rst === 1'b1 && band === 5'd16 && fine === 14'd8192);
+            ring_rst === 1'b1 && band === 5'd16 && fine_int === 14'd8192 && fine_prop === 8'd0);
       wait_state(RESET, 40, taken);
       check($sformatf("N=%0d bias for 32 cycles", divide), taken >= 29 && taken <= 32);
       wait_state(BAND_SEARCH, 8, taken);
       check($sformatf("N=%0d band search after reset", divide), state === BAND_SEARCH
             && div_rst === 1'b0 && ring_rst === 1'b0 && comb_rst === 1'b1);
-      wait_state(FINE_SEARCH, 200, taken);
+      sticky = 1'b1;
+      while (state === BAND_SEARCH) begin
+        if (bias_filter_bypass !== 1'b1) sticky = 1'b0;
+        @(posedge clk_ref); #1;
+      end
+      check($sformatf("N=%0d bias filter bypassed through the band search", divide), sticky === 1'b1);
       check($sformatf("N=%0d band search ends", divide), state === FINE_SEARCH);
+      cycles(1);
+      check($sformatf("N=%0d bias filter in use from the fine search on", divide),
+            bias_filter_bypass === 1'b0 && fine_prop === 8'd0);
       check($sformatf("N=%0d band within one of the expected", divide),
             band >= expected_band(divide * 25.0e6) - 1 && band <= expected_band(divide * 25.0e6) + 1);
       wait_state(ACQUIRE, 300, taken);
@@ -344,11 +485,14 @@ module cayfab_ctrl_tb;
       check($sformatf("N=%0d status shows lock and tracking", divide), value[0] === 1'b1
             && value[12:9] === TRACK && value[14:13] === 2'd2 && value[8:4] === band);
       read_reg(4'hF, value);
-      check($sformatf("N=%0d status_fine", divide), value[13:0] === fine);
-      $display("N=%0d locked %0.2f us after enable, band %0d, fine %0d, run after a shift %0d",
-               divide, ($realtime - enabled_at) / 1000.0, band, fine, shift_run_worst);
+      check($sformatf("N=%0d status_fine shows the integral code", divide), value[13:0] === fine_int);
+      check($sformatf("N=%0d bias filter in use in lock", divide), bias_filter_bypass === 1'b0);
+      $display("N=%0d locked %0.2f us after enable, band %0d, int %0d, run after a shift %0d",
+               divide, ($realtime - enabled_at) / 1000.0, band, fine_int, shift_run_worst);
       check($sformatf("N=%0d at most %0d decisions of one sign after a gear shift", divide,
                       SHIFT_RUN_LIMIT), shift_run_worst <= SHIFT_RUN_LIMIT);
+      check($sformatf("N=%0d integrator moved by -(Kp_new - Kp_old) / 2 at both shifts", divide),
+            carry_checked >= 2 && carry_missed == 0);
       cycles(300);
       check($sformatf("N=%0d holds lock for 300 cycles", divide), locked === 1'b1
             && slip === 1'b0);
@@ -386,6 +530,8 @@ module cayfab_ctrl_tb;
     check("n_sel write switches the outputs off", comb_rst === 1'b1 && locked === 1'b0);
     wait_state(BAND_SEARCH, 10, taken);
     check("n_sel write reruns the band search", state === BAND_SEARCH);
+    cycles(1);
+    check("bias filter bypassed again when the searches rerun", bias_filter_bypass === 1'b1);
     wait_locked(2000, taken);
     check("relocks at N = 7", locked === 1'b1 && comb_rst === 1'b0
           && ring.frequency > 0.997 * 175.0e6 && ring.frequency < 1.003 * 175.0e6);
@@ -513,6 +659,8 @@ module cayfab_ctrl_tb;
       enabled_at = $realtime;
       shift_run_worst = 0;
       since_shift = 32;
+      carry_checked = 0;
+      carry_missed = 0;
       wait_locked(1200, taken);
       check($sformatf("locks with a fine LSB %0.2f times the table's", gain_scales[index]),
             locked === 1'b1 && cal_fail === 1'b0);
@@ -521,6 +669,8 @@ module cayfab_ctrl_tb;
                         gain_scales[index]), $realtime - enabled_at <= 20000.0);
       check($sformatf("at most %0d decisions of one sign after a gear shift with a fine LSB %0.2f times the table's",
                       SHIFT_RUN_LIMIT, gain_scales[index]), shift_run_worst <= SHIFT_RUN_LIMIT);
+      check($sformatf("integrator moved by -(Kp_new - Kp_old) / 2 at every shift with a fine LSB %0.2f times the table's",
+                      gain_scales[index]), carry_checked >= 2 && carry_missed == 0);
       $display("fine LSB %0.2f times the table's: locked %0d %0.2f us after enable, state %0d, run after a shift %0d",
                gain_scales[index], locked, ($realtime - enabled_at) / 1000.0, state, shift_run_worst);
     end
@@ -560,6 +710,40 @@ module cayfab_ctrl_tb;
     check("target beyond the fine reach fails", state === FAIL && cal_fail === 1'b1);
     write_reg(4'hC, 16'd0);
     write_reg(4'h0, 16'd0);
+
+    // FINE DAC LINES ON EVERY CODE
+    // Up and down through every code with the loop open, so every top and middle
+    // boundary is crossed both ways, then Kp walked bit by bit with the loop closed
+    // and the decisions alternating.
+    #1 sweep_rst = 1'b0;
+    for (int code = 0; code < 16384; code++) begin
+      sweep_code = 14'(code);
+      sweep_edge();
+    end
+    for (int code = 16383; code >= 0; code--) begin
+      sweep_code = 14'(code);
+      sweep_edge();
+    end
+    check("lines follow every code with the loop open", sweep_misses == 0 && sweep_edges == 32768);
+    check("sweep crossed every top and middle boundary both ways",
+          top_crossings == 14 && middle_crossings == 126);
+    sweep_code = 14'd6100;
+    sweep_ki = 12'd700;
+    sweep_run = 1'b1;
+    for (int bit_index = 0; bit_index < 9; bit_index++) begin
+      sweep_kp = bit_index < 8 ? 8'(1 << bit_index) : 8'd255;
+      sweep_load = 1'b1;
+      sweep_edge();
+      sweep_load = 1'b0;
+      for (int step = 0; step < 40; step++) begin
+        sweep_early = step % 3 == 0 || step >= 30;
+        sweep_edge();
+      end
+    end
+    check("lines follow a closed loop through every proportional bit", sweep_misses == 0);
+
+    check("lines agree with the codes after every reference edge", line_misses == 0 && line_edges > 10000);
+    $display("fine DAC lines: %0d reference edges and %0d sweep edges checked", line_edges, sweep_edges);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -10,9 +10,13 @@ module cosim_walk_tb;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
 
-  logic        bias_en, ring_rst, div_rst, comb_rst, req, locked, cal_fail, ref_lost, slip;
+  logic        bias_en, bias_filter_bypass, ring_rst, div_rst, comb_rst, req, locked, cal_fail;
+  logic        ref_lost, slip;
   logic [4:0]  band;
-  logic [13:0] fine;
+  logic [13:0] fine_int;
+  logic [7:0]  fine_prop;
+  logic [21:0] lines_top, lines_middle;
+  logic [31:0] lines_binary;
   logic [1:0]  n, gear;
   logic [2:0]  sel0, sel1, sel2, sel3;
   logic [15:0] reg_rdata;
@@ -20,8 +24,10 @@ module cosim_walk_tb;
 
   cayfab_ctrl dut (
     .clk_ref, .rst, .early, .clk_ring, .div, .div_state, .reg_write, .reg_addr, .reg_wdata,
-    .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req, .sel0, .sel1, .sel2,
-    .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost, .slip, .state, .gear
+    .bias_en, .bias_filter_bypass, .ring_rst, .band, .fine_int, .fine_prop,
+    .lines_top, .lines_middle, .lines_binary, .n, .div_rst, .comb_rst, .req, .sel0, .sel1,
+    .sel2, .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost,
+    .slip, .state, .gear
   );
 
   // STIMULUS
@@ -55,9 +61,10 @@ module cosim_walk_tb;
       sample_found = $fscanf(samples, "%d\n", sample_at);
       if (sample_found != 1) $fatal(1, "bad sample line");
       #(sample_at / 1000.0 - $realtime);
-      $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                sample_at, bias_en, ring_rst, band, fine, n, div_rst, comb_rst, req, sel0, sel1, sel2,
-                sel3, reg_rdata, locked, cal_fail, ref_lost, slip, state, gear);
+      $fdisplay(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                sample_at, bias_en, bias_filter_bypass, ring_rst, band, fine_int, fine_prop, n,
+                div_rst, comb_rst, req, sel0, sel1, sel2, sel3, reg_rdata, locked, cal_fail,
+                ref_lost, slip, state, gear, lines_top, lines_middle, lines_binary);
     end
     $fclose(output_file);
     $finish;

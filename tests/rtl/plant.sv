@@ -5,13 +5,14 @@
 module plant #(
   parameter real F_BAND0 = 100.0e6,        // Hz at band 0, fine 8192
   parameter real BAND_STEP = 0.055,        // of band 0
-  parameter real KFINE = 2.3e-5            // fractional frequency per fine LSB
+  parameter real KFINE = 2.3e-5            // fractional frequency per fine LSB, either path
 ) (
   input  logic        clk_ref,
   input  logic        bias_en,
   input  logic        ring_rst,
   input  logic [4:0]  band,
-  input  logic [13:0] fine,
+  input  logic [13:0] fine_int,
+  input  logic [7:0]  fine_prop,
   input  logic [1:0]  n,
   input  logic        div_rst,
   output logic        clk_ring,
@@ -29,7 +30,7 @@ module plant #(
   // RING
   initial clk_ring = 1'b0;
 
-  always @* frequency = F_BAND0 * (1.0 + BAND_STEP * band) * (1.0 + KFINE * kfine_scale * (fine - 8192.0)) * scale;
+  always @* frequency = F_BAND0 * (1.0 + BAND_STEP * band) * (1.0 + KFINE * kfine_scale * (fine_int + fine_prop - 8192.0)) * scale;
 
   always begin
     if (!bias_en || ring_rst || dead) begin

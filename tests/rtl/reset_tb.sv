@@ -15,9 +15,13 @@ module reset_tb;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
 
-  logic        bias_en, ring_rst, div_rst, comb_rst, req, locked, cal_fail, ref_lost, slip;
+  logic        bias_en, bias_filter_bypass, ring_rst, div_rst, comb_rst, req, locked, cal_fail;
+  logic        ref_lost, slip;
   logic [4:0]  band;
-  logic [13:0] fine;
+  logic [13:0] fine_int;
+  logic [7:0]  fine_prop;
+  logic [21:0] lines_top, lines_middle;
+  logic [31:0] lines_binary;
   logic [1:0]  n, gear;
   logic [2:0]  sel0, sel1, sel2, sel3, div_state;
   logic [15:0] reg_rdata;
@@ -26,18 +30,21 @@ module reset_tb;
 
   cayfab_ctrl dut (
     .clk_ref, .rst, .early, .clk_ring, .div, .div_state, .reg_write, .reg_addr, .reg_wdata,
-    .bias_en, .ring_rst, .band, .fine, .n, .div_rst, .comb_rst, .req, .sel0, .sel1, .sel2,
-    .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost, .slip, .state, .gear
+    .bias_en, .bias_filter_bypass, .ring_rst, .band, .fine_int, .fine_prop,
+    .lines_top, .lines_middle, .lines_binary, .n, .div_rst, .comb_rst, .req, .sel0, .sel1,
+    .sel2, .sel3, .reg_rdata, .locked, .cal_fail, .ref_lost,
+    .slip, .state, .gear
   );
 
   plant ring (
-    .clk_ref, .bias_en, .ring_rst, .band, .fine, .n, .div_rst,
+    .clk_ref, .bias_en, .ring_rst, .band, .fine_int, .fine_prop, .n, .div_rst,
     .clk_ring, .div, .state (div_state), .early
   );
 
-  logic [69:0] outputs;
-  assign outputs = {bias_en, ring_rst, band, fine, n, div_rst, comb_rst, req, sel0, sel1, sel2,
-                    sel3, reg_rdata, locked, cal_fail, ref_lost, slip, state, gear};
+  logic [154:0] outputs;
+  assign outputs = {bias_en, bias_filter_bypass, ring_rst, band, fine_int, fine_prop, n, div_rst,
+                    comb_rst, req, sel0, sel1, sel2, sel3, reg_rdata, locked, cal_fail, ref_lost,
+                    slip, state, gear, lines_top, lines_middle, lines_binary};
 
   int unknown_outputs = 0;
   int cases = 0;
@@ -63,7 +70,7 @@ module reset_tb;
 
   // Asserts reset off the clock edges, releases it and counts unknown bits
   task automatic reset_in(input string name, input logic [3:0] wanted);
-    logic [69:0] bad = '0;
+    logic [$bits(outputs)-1:0] bad = '0;
     if (state !== wanted) begin
       $display("state %0d not reached for %s", wanted, name);
       missed_states++;
@@ -76,10 +83,10 @@ module reset_tb;
     repeat (KNOWN_AFTER) @(posedge clk_ref);
     repeat (CHECKED_CYCLES) begin
       #1;
-      for (int bit_index = 0; bit_index < 70; bit_index++)
+      for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
         if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) bad[bit_index] = 1'b1;
       @(negedge clk_ref);
-      for (int bit_index = 0; bit_index < 70; bit_index++)
+      for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
         if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) bad[bit_index] = 1'b1;
       @(posedge clk_ref);
     end
@@ -97,7 +104,7 @@ module reset_tb;
     // POWER-UP, EVERY FLOP UNKNOWN
     #13 rst = 1'b0;
     #50;
-    for (int bit_index = 0; bit_index < 70; bit_index++)
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] === 1'bx) unknown_before++;
     $display("%0d output bits unknown before the first reset", unknown_before);
     reset_in("power-up", 4'bxxxx);

@@ -1,0 +1,2 @@
+/* Generated code: do not edit. */
+VL_DATA(,din,28,0)
