@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import measure  # noqa: E402
 import cosim_ports  # noqa: E402
+import fine_lines  # noqa: E402
 
 BUILD = ROOT / "build"
 LOGIC = BUILD / "cayfab_cosim.so"
@@ -27,6 +28,7 @@ SUPPLY_OHMS = 0.5
 OUTPUT_LOAD = "100f"
 WIRE_LOAD = "10f"            # route of about 60 um from the logic to an analog input
 FINE_BITS = 14
+PROP_BITS = 8
 FINE_MID = 1 << (FINE_BITS - 1)
 FINE_SPAN = (1024, (1 << FINE_BITS) - 1024)   # lock codes accepted from the fit
 FIT_CODE = FINE_MID - 2048
@@ -177,12 +179,18 @@ def code_ties(prefix, count, code):
                    for bit in range(count))
 
 
+def line_ties(code, prop):
+    # The fine DAC's decoded lines at an integral and proportional code, tied as code_ties
+    return "".join(f"r{line} {line} {'vdd' if level else '0'} 1\n"
+                   for line, level in fine_lines.levels(code, prop).items())
+
+
 def supply(vdd):
     return f"vsupply supply 0 {vdd}\nrsupply supply vdd {SUPPLY_OHMS}\n"
 
 
 def oscillator(en, ring_rst, div_rst):
-    text = (f"xoscillator {en} {bits('band', 5)} {bits('fine', FINE_BITS)} {ring_rst} "
+    text = (f"xoscillator {en} {bits('band', 5)} {' '.join(fine_lines.LINES)} {ring_rst} "
             f"d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator\n")
     return text + (f"xloads d0 d45 d90 d135 d180 d225 d270 d315 icopy n0 n1 {div_rst} div "
                    f"state0 state1 state2 {bits('p', 12)} vdd 0 phase_loads\n")
@@ -255,17 +263,20 @@ def register_source(edges, schedule):
 
 DIGITAL_INPUTS = ([("clk_ref", "ref"), ("early", "early"), ("clk_ring", "d0"), ("div", "div")]
                   + [(f"din.state[{bit}]", f"state{bit}") for bit in range(3)])
-CONTROLS = (["bias_en", "ring_rst"] + [f"band[{bit}]" for bit in range(5)]
-            + [f"fine[{bit}]" for bit in range(FINE_BITS)] + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
+CONTROLS = (["bias_en", "ring_rst"] + [f"band[{bit}]" for bit in range(5)] + fine_lines.LINES
+            + ["n[0]", "n[1]", "div_rst", "comb_rst", "req"]
             + [f"sel{output}[{bit}]" for output in range(4) for bit in range(3)])
 RESET_HIGH = ("ring_rst", "div_rst", "comb_rst")
-PROBES = (CONTROLS + ["locked"] + [f"status.state[{bit}]" for bit in range(4)]
+# fine_int and fine_prop reach no analog input, they are probed for the record
+CODES = [f"fine_int[{bit}]" for bit in range(FINE_BITS)] + [f"fine_prop[{bit}]" for bit in range(PROP_BITS)]
+PROBES = (CONTROLS + CODES + ["locked"] + [f"status.state[{bit}]" for bit in range(4)]
           + [f"gear[{bit}]" for bit in range(2)])
 
 
 def node_name(signal):
-    # band[3] -> band3, sel2[1] -> sel2_1, status.state[0] -> seq_state0
-    signal = signal.replace("status.state", "seq_state")
+    # band[3] -> band3, fine_int[3] -> int3, fine_prop[3] -> prop3, sel2[1] -> sel2_1,
+    # status.state[0] -> seq_state0
+    signal = signal.replace("status.state", "seq_state").replace("fine_", "")
     match = re.fullmatch(r"(\w+)\[(\d+)\]", signal)
     if not match:
         return signal
@@ -293,17 +304,18 @@ def logic_block(folder, vdd, edges, schedule, band, fine):
     # point the ring ran free into a combiner out of reset and no solution was found.
     # The outputs that reset high take the chip reset as the logic's asynchronous
     # reset does while rst is high.
-    # The DAC inputs take the preset codes while the preset hold is high
+    # The DAC inputs take the preset codes while the preset hold is high, the
+    # proportional code 0
     sources = {signal: f"{node_name(signal)}_q" for signal in driven}
     sources.update({signal: f"{signal}_r" for signal in RESET_HIGH})
     reset_gates = "".join(f"areset_{signal} [{signal}_q rst_d] {signal}_r reset_or\n" for signal in RESET_HIGH)
     reset_gates += "ahold_inverse hold_d hold_b reset_not\n"
-    for name, count, code in (("band", 5, band), ("fine", FINE_BITS, fine)):
-        for bit in range(count):
-            node = f"{name}{bit}"
-            sources[f"{name}[{bit}]"] = f"{node}_r"
-            reset_gates += (f"ahold_{node} [{node}_q hold_d] {node}_r reset_or\n" if (code >> bit) & 1
-                            else f"ahold_{node} [{node}_q hold_b] {node}_r reset_and\n")
+    held = {f"band[{bit}]": (band >> bit) & 1 for bit in range(5)} | fine_lines.levels(fine, 0)
+    for signal, level in held.items():
+        node = node_name(signal)
+        sources[signal] = f"{node}_r"
+        reset_gates += (f"ahold_{node} [{node}_q hold_d] {node}_r reset_or\n" if level
+                        else f"ahold_{node} [{node}_q hold_b] {node}_r reset_and\n")
     text = f"""aregisters [{register_nodes}] registers
 .model registers d_source input_file="registers.txt"
 asense [{analog_in}] [{digital_in}] sense
@@ -365,7 +377,7 @@ def loaded_ring(title, header, netlist, band, fine, vdd, start, devices=""):
 {supply(vdd)}
 {oscillator('vdd', 'ring_rst', '0')}
 {release('ring_rst', 'ring_rst', start, vdd)}
-{loads}{devices}{code_ties('band', 5, band)}{code_ties('fine', FINE_BITS, fine)}rn0 n0 0 1
+{loads}{devices}{code_ties('band', 5, band)}{line_ties(fine, 0)}rn0 n0 0 1
 rn1 n1 vdd 1
 .options method=trap trtol={TRTOL}
 """
@@ -512,7 +524,9 @@ def fine_load(edges):
 def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name, trtol=TRTOL):
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
-    fine_code = " + ".join(f"{2 ** bit}*v(fine{bit}_p)" for bit in range(FINE_BITS))
+    # fine_code is the fine DAC's total, int + prop
+    fine_code = " + ".join([f"{2 ** bit}*v(int{bit}_p)" for bit in range(FINE_BITS)]
+                           + [f"{2 ** bit}*v(prop{bit}_p)" for bit in range(PROP_BITS)])
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))

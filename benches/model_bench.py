@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import measure  # noqa: E402
 import loop_model  # noqa: E402
+import loop  # noqa: E402
 from loop import BenchError, ngspice, parent_includes, spiceinit  # noqa: E402
 
 SUPPLY_OHMS = 0.5
@@ -46,23 +47,32 @@ def corner_header(folder, header, temp):
     return path
 
 
-def code_sources(prefix, count, schedule, vdd):
-    # schedule: [(time, code)], each bit a PWL source with 100 ps edges
-    lines = []
-    for bit in range(count):
-        points = [f"0 {vdd if (schedule[0][1] >> bit) & 1 else 0}"]
-        for (start, code), (_, before) in zip(schedule[1:], schedule[:-1]):
-            old, new = (before >> bit) & 1, (code >> bit) & 1
-            if old != new:
-                points.append(f"{start:.4e} {vdd if old else 0}")
-                points.append(f"{start + 100e-12:.4e} {vdd if new else 0}")
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(lines) + "\n"
+def level_source(port, schedule, vdd):
+    # schedule: [(time, level)], a PWL source with 100 ps edges
+    points = [f"0 {vdd if schedule[0][1] else 0}"]
+    for (start, level), (_, before) in zip(schedule[1:], schedule[:-1]):
+        if level != before:
+            points.append(f"{start:.4e} {vdd if before else 0}")
+            points.append(f"{start + 100e-12:.4e} {vdd if level else 0}")
+    return f"v{port} {port} 0 pwl({' '.join(points)})\n"
+
+
+def oscillator_ports(netlist):
+    import noise_budget
+    cells = noise_budget.subcircuits(Path(netlist).read_text()
+                                     + "".join(path.read_text() for path in loop.parent_paths(netlist)))
+    if "oscillator" not in cells:
+        raise BenchError("no oscillator subcircuit among the cells and circuits/")
+    return cells["oscillator"][0]
 
 
 def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
-    fine_pins = " ".join([f"int{bit}" for bit in range(loop_model.FINE_BITS)]
-                         + [f"prop{bit}" for bit in range(loop_model.PROP_BITS)])
+    # Every control port of the oscillator follows the fine schedule, the proportional code at 0
+    import noise_budget
+    ports = oscillator_ports(netlist)
+    controls = "".join(level_source(port, [(start, noise_budget.control_level(port, band, code))
+                                           for start, code in schedule], vdd)
+                       for port in ports if noise_budget.control_level(port, band, 0) is not None)
     phases = " ".join(f"d{phase}" for phase in range(0, 360, 45))
     taps = " ".join(f"p{tap}" for tap in range(12))
     return f"""cayfab ring fit in its loop loads
@@ -75,12 +85,9 @@ ven en 0 {vdd}
 vrst rst_source 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)
 rrst rst_source rst 1k
 vdiv_rst div_rst 0 0
-* The bias filter is in use, as in the loop from the fine search on
-vbypass bypass 0 0
 vn0 n0 0 0
 vn1 n1 0 {vdd}
-{code_sources('band', 5, [(0.0, band)], vdd)}{code_sources('int', loop_model.FINE_BITS, schedule, vdd)}{code_sources('prop', loop_model.PROP_BITS, [(0.0, 0)], vdd)}
-xosc en bypass {' '.join(f'band{bit}' for bit in range(5))} {fine_pins} rst {phases} icopy vdd 0 oscillator
+{controls}xosc {' '.join('0' if port == 'vss' else port for port in ports)} oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
 .options method=trap
 {f'.include {nodeset}' if nodeset else ''}

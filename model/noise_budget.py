@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fine_lines  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -55,8 +56,6 @@ GROUPS = (
     ("fine DAC", "dac_fine", r"", "ictl"),
     ("band DAC", "dac_band", r"", "ictl"),
     ("bias", "bias", r"", "ictl"),
-    ("filter resistor", "bias_filter", r"xr", "ictl"),
-    ("filter switch", "bias_filter", r"", "ictl"),
 )
 BIAS_NODES = ("ictl", "vbn")
 TEST_CURRENT = 0.2e-6        # DC step into a bias node for the sign of its transfer
@@ -161,8 +160,6 @@ def probe_copies(cells):
         control = []
         for line in body:
             fields = line.split()
-            if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "bias_filter":
-                line = _filter_in_circuit(fields, cells, ports)
             if fields[0].lower().startswith("x") and _instance_model(fields)[0] == "ring":
                 _, nodes = _instance_model(fields)
                 if len(nodes) != len(ring_ports):
@@ -176,20 +173,6 @@ def probe_copies(cells):
         text += (f".subckt oscillator_probe {' '.join(ports + exposed + control)}\n"
                  + "\n".join(lines) + "\n.ends\n")
     return text
-
-
-def _filter_in_circuit(fields, cells, ports):
-    """The bias filter's instance line with its bypass on vss, because the budget is taken
-    in lock, where the filter is in circuit whatever the oscillator's own bypass net does."""
-    if "bias_filter" not in cells or "bypass" not in cells["bias_filter"][0] or "vss" not in ports:
-        raise NoiseBudgetError("the oscillator's bias filter has no bypass port, or the oscillator no vss")
-    _, nodes = _instance_model(fields)
-    filter_ports = cells["bias_filter"][0]
-    if len(nodes) != len(filter_ports):
-        raise NoiseBudgetError(f"oscillator's bias filter instance has {len(nodes)} nodes")
-    nodes[filter_ports.index("bypass")] = "vss"
-    parameters = [field for field in fields[1:] if "=" in field]
-    return " ".join([fields[0]] + nodes + ["bias_filter"] + parameters)
 
 
 def device_types(cells, top):
@@ -210,43 +193,45 @@ def device_types(cells, top):
     return paths
 
 
-CODE_PORT = re.compile(r"(?:fine|int)(\d+)")     # the integral code, LSB first
+CODE_PORT = re.compile(r"(?:fine|int)(\d+)")     # a binary integral code, LSB first
 PROPORTIONAL_PORT = re.compile(r"prop\d+")        # held at 0, so the integral code alone sets ictl
 
 
 def fine_width(cells):
     owner = "oscillator" if "oscillator" in cells else "dac_fine"
-    return sum(1 for port in cells[owner][0] if CODE_PORT.fullmatch(port))
+    ports = cells[owner][0]
+    if set(fine_lines.LINES) <= set(ports):
+        return fine_lines.CODE_BITS
+    return sum(1 for port in ports if CODE_PORT.fullmatch(port))
 
 
-def port_nets(ports, net, reference="iref"):
-    """Deck nets for a subcircuit's ports: codes and controls on their own nets, vss on 0,
-    the DAC reference on the given net and everything else on its own name."""
-    nets = []
-    for port in ports:
-        if port == "vss":
-            nets.append("0")
-        elif port == "iref":
-            nets.append(net(reference))
-        else:
-            nets.append(net(port))
-    return " ".join(nets)
+def port_nets(ports, net):
+    """Deck nets for a subcircuit's ports: vss on 0 and every other port on its own net."""
+    return " ".join("0" if port == "vss" else net(port) for port in ports)
+
+
+def control_level(port, band, fine):
+    """Level (0 or 1) of a control port of the oscillator or its DACs at band and integral
+    code fine with the proportional code at 0, or None for a port that is no control."""
+    code = CODE_PORT.fullmatch(port)
+    if re.fullmatch(r"band\d+", port):
+        return (band >> int(port[4:])) & 1
+    if port in fine_lines.LINES:
+        return fine_lines.levels(fine, 0)[port]
+    if code:
+        return (fine >> int(code.group(1))) & 1
+    if PROPORTIONAL_PORT.fullmatch(port):
+        return 0
+    return None
 
 
 def code_sources(ports, net, vdd, band, fine, suffix=""):
-    """One DC source a band, integral-code and proportional bit, and bypass at 0."""
+    """One DC source a control port."""
     lines = []
     for port in ports:
-        code = CODE_PORT.fullmatch(port)
-        if re.fullmatch(r"band\d+", port):
-            value = (band >> int(port[4:])) & 1
-        elif code:
-            value = (fine >> int(code.group(1))) & 1
-        elif PROPORTIONAL_PORT.fullmatch(port) or port == "bypass":
-            value = 0
-        else:
-            continue
-        lines.append(f"v{port}{suffix} {net(port)} 0 {vdd if value else 0}\n")
+        level = control_level(port, band, fine)
+        if level is not None:
+            lines.append(f"v{port}{suffix} {net(port)} 0 {vdd if level else 0}\n")
     return "".join(lines)
 
 
@@ -277,7 +262,6 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
     def net(name):
         return name + suffix
 
-    bands = " ".join(net(f"band{bit}") for bit in range(5))
     phases = " ".join(net(f"d{phase}") for phase in range(0, 360, 45))
     nodes = " ".join(net(node) for node in RING_NODES + ("vbn",))
     vdd_net, rst_net = net("vdd"), net("rst")
@@ -289,15 +273,13 @@ def oscillator_block(cells, vdd, band, fine, rst, suffix=""):
         text += f"xosc{suffix} {port_nets(ports, net)} {nodes} {net('ictl')} oscillator_probe\n"
         top = {f"xosc{suffix}": "oscillator_probe"}
     else:
-        ports = cells["dac_fine"][0]
+        ports = list(dict.fromkeys(cells["dac_band"][0] + cells["dac_fine"][0]))
         text += code_sources(ports, net, vdd, band, fine, suffix)
         text += (f"xbias{suffix} {net('en')} {net('iref')} {vdd_net} 0 bias\n"
-                 f"xfilter{suffix} {net('iref')} {net('bref')} 0 {vdd_net} 0 bias_filter\n"
-                 f"xband{suffix} {bands} {net('iref')} {net('bref')} {net('ictl')} {vdd_net} 0 dac_band\n"
-                 f"xfine{suffix} {port_nets(ports, net, 'bref')} dac_fine\n"
+                 f"xband{suffix} {port_nets(cells['dac_band'][0], net)} dac_band\n"
+                 f"xfine{suffix} {port_nets(cells['dac_fine'][0], net)} dac_fine\n"
                  f"xring{suffix} {net('ictl')} {rst_net} {phases} {net('icopy')} {vdd_net} 0 {nodes} ring_probe\n")
-        top = {f"xbias{suffix}": "bias", f"xfilter{suffix}": "bias_filter",
-               f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
+        top = {f"xbias{suffix}": "bias", f"xband{suffix}": "dac_band", f"xfine{suffix}": "dac_fine",
                f"xring{suffix}": "ring_probe"}
     text += "".join(f"cphase{phase}{suffix} {net(f'd{phase}')} 0 {load}\n" for phase, load in PHASE_LOADS.items())
     text += f"xicopyload{suffix} {net('icopy')} {net('icopy')} 0 0 sg13_lv_nmos w=4u l=1u\n"
@@ -953,119 +935,6 @@ def load(path):
     return result
 
 
-# BIAS FILTER
-
-FILTER_RELEASE = 300e-9
-FILTER_TIMES = (1.28e-6, 1.6e-6, 2e-6, 3e-6)     # end of the bias state, then the band search
-FILTER_OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-18"
-
-
-def filter_deck(header, netlist, vdd, band, fine, en, bypass, control, options=""):
-    """Bias, bias filter and both DACs into a copy of the ring's PMOS diode, whose current
-    is read through vsense."""
-    bands = " ".join(f"band{bit}" for bit in range(5))
-    cells = subcircuits(Path(netlist).read_text() + "".join(path.read_text() for path in loop.parent_paths(netlist)))
-    if "dac_fine" not in cells:
-        raise NoiseBudgetError(f"{netlist} holds no dac_fine")
-    ports = cells["dac_fine"][0]
-    codes = code_sources(list(dict.fromkeys([f"band{bit}" for bit in range(5)] + ports)), str, vdd, band, fine)
-    return f"""cayfab bias filter release and start
-.include {header}
-.include {netlist}
-{loop.parent_includes(netlist)}vsupply supply 0 {vdd}
-rsupply supply vdd {SUPPLY_OHMS}
-ven en 0 {en}
-vbypass bypass 0 {bypass}
-{codes}xbias en iref vdd 0 bias
-xfilter iref bref bypass vdd 0 bias_filter
-xband {bands} iref bref ictl vdd 0 dac_band
-xfine {port_nets(ports, str, 'bref')} dac_fine
-vsense load ictl 0
-xload load load vdd vdd sg13_lv_pmos w=11.5u l=0.5u ng=2
-.options method=trap {options}
-.control
-{control}
-quit
-.endc
-.end
-"""
-
-
-def release_step(time_axis, difference, release, settle=30e-9, span=300e-9):
-    """(step, slope after it) of bref - iref at the release, in V and V/s. Straight lines
-    through the 100 ns before the release and from settle to span after it are both taken
-    to the release time, so the leakage drift that starts there is not counted as step."""
-    time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
-    before = (time_axis > release - 100e-9) & (time_axis < release)
-    after = (time_axis > release + settle) & (time_axis < release + span)
-    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
-        raise NoiseBudgetError("too few points about the release")
-    held = np.polyfit(time_axis[before], difference[before], 1)
-    released = np.polyfit(time_axis[after], difference[after], 1)
-    return float(np.polyval(released, release) - np.polyval(held, release)), float(released[0])
-
-
-def _printed(path, names):
-    values = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() in names:
-            values[name.strip()] = float(value)
-    if set(values) != set(names):
-        raise NoiseBudgetError(f"{path}: no {', '.join(sorted(set(names) - set(values)))}")
-    return values
-
-
-def filter_check(folder, header, netlist, vdd, band, fine, log=print):
-    """Band current moved by the bias filter: the step when the bypass opens, the offset that
-    the sinks' gate leakage leaves across the resistor, the drift that follows, and the share
-    still missing at the end of the bias state and in the band search after an enable."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
-    cpu = 0.0
-    names = ("i(vsense)", "v(iref)", "v(bref)")
-    points = {}
-    for name, bypass in (("bypassed", vdd), ("filtered", 0)):
-        text = filter_deck(header, netlist, vdd, band, fine, vdd, bypass, "op\nprint " + " ".join(names))
-        cpu += ngspice(folder, f"op_{name}", text)
-        points[name] = _printed(folder / f"op_{name}.log", names)
-    current = points["bypassed"]["i(vsense)"]
-    offset = points["filtered"]["i(vsense)"] / current - 1
-    drop = points["filtered"]["v(bref)"] - points["bypassed"]["v(bref)"]
-    if drop == 0:
-        raise NoiseBudgetError("the filter leaves no offset to scale the band current by")
-    gain = offset / drop
-
-    # RELEASE
-    release = f"pwl(0 {vdd} {FILTER_RELEASE:.4e} {vdd} {FILTER_RELEASE + 100e-12:.4e} 0)"
-    control = ("tran 0.1n 700n 0 1n\nset wr_singlescale\nset wr_vecnames\n"
-               "wrdata release.txt v(bref) v(iref)")
-    cpu += ngspice(folder, "release", filter_deck(header, netlist, vdd, band, fine, vdd, release, control,
-                                                  FILTER_OPTIONS))
-    wave = measure.read_table(folder / "release.txt", ["time", "v(bref)", "v(iref)"])
-    step, slope = release_step(wave["time"], wave["v(bref)"] - wave["v(iref)"], FILTER_RELEASE)
-
-    # START
-    enable = f"pwl(0 0 10n 0 10.1n {vdd})"
-    control = f"tran 1n {FILTER_TIMES[-1] + 10e-9:.4e} 0 2n\nset wr_singlescale\nset wr_vecnames\nwrdata start.txt i(vsense)"
-    cpu += ngspice(folder, "start", filter_deck(header, netlist, vdd, band, fine, enable, vdd, control))
-    wave = measure.read_table(folder / "start.txt", ["time", "i(vsense)"])
-    start = {f"{moment * 1e6:g}": float(np.interp(moment + 10e-9, wave["time"], wave["i(vsense)"]) / current - 1)
-             for moment in FILTER_TIMES}
-
-    result = {"band": band, "fine": fine, "band_current_a": current, "gain_per_v": gain,
-              "offset_ppm": 1e6 * offset, "offset_v": drop, "step_v": float(step),
-              "step_ppm": float(1e6 * gain * step), "drift_ppm_per_us": float(gain * slope),
-              "start_error": start, "cpu_s": cpu}
-    log(f"bias filter at band {band}, fine {fine}: band current {current * 1e6:.2f} uA, {gain:.2f} per V of bref")
-    log(f"  release step {step * 1e6:+.3f} uV, {result['step_ppm']:+.2f} ppm of band current")
-    log(f"  leakage offset {drop * 1e6:+.1f} uV, {result['offset_ppm']:+.0f} ppm, drift after the release "
-        f"{result['drift_ppm_per_us']:+.2f} ppm/us")
-    log("  after enable: " + ", ".join(f"{moment} us {100 * error:+.2f} %" for moment, error in start.items()))
-    return result
-
-
 # COMMAND LINE
 
 def main(argv=None):
@@ -1079,8 +948,6 @@ def main(argv=None):
     parser.add_argument("--transfer", help="model_summary.json of a model-bench run: its measured "
                         "jitter transfer takes the place of the model loop")
     parser.add_argument("--result", help="analyse this saved noise_budget.json again without simulating")
-    parser.add_argument("--filter-check", action="store_true",
-                        help="run the bias filter's release and start checks instead of the budget")
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge, C")
     parser.add_argument("--no-check", action="store_true", help="leave out the tuning run")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR/noise or build/noise/CORNER)")
@@ -1128,16 +995,6 @@ def main(argv=None):
         band = args.band
         if band is None:
             band, search_cpu = choose_band(folder / "search", header, netlist, vdd, fine)
-        if args.filter_check:
-            checked = filter_check(folder / "filter", header, netlist, vdd, band, fine)
-            save({**checked, "corner": args.corner}, folder / "filter" / "filter_check.json")
-            print(f"model estimate from the schematic, {args.corner}")
-            print(f"filter_step_ppm = {checked['step_ppm']:.2f}")
-            print(f"filter_offset_ppm = {checked['offset_ppm']:.0f}")
-            print(f"filter_drift_ppm_per_us = {checked['drift_ppm_per_us']:.2f}")
-            print(f"bias_state_error_pct = {100 * checked['start_error']['1.28']:.2f}")
-            print(f"filter check cpu {checked['cpu_s'] + search_cpu:.1f} s")
-            return 0
         result = run_budget(folder, header, netlist, vdd, band, fine, args.bandwidth, args.order,
                             charge=args.charge, check=not args.no_check)
         if tones is not None:

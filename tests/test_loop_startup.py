@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
+import fine_lines  # noqa: E402
 import loop  # noqa: E402
 
 
@@ -101,32 +102,45 @@ def test_missing_kit_root_is_an_error(monkeypatch, tmp_path):
 def test_oscillator_follows_its_ports():
     line = loop.oscillator("vdd", "ring_rst", "div_rst").splitlines()[0]
     pins = line.split()[1:]
-    assert pins[:7] == ["vdd", "bias_filter_bypass"] + [f"band{bit}" for bit in range(5)]
-    assert pins[7:29] == [f"int{bit}" for bit in range(14)] + [f"prop{bit}" for bit in range(8)]
-    assert pins[29:] == ["ring_rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315",
+    assert pins[:6] == ["vdd"] + [f"band{bit}" for bit in range(5)]
+    assert pins[6:82] == fine_lines.LINES
+    assert pins[82:] == ["ring_rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315",
                          "icopy", "vdd", "0", "oscillator"]
 
 
 def test_node_names_of_the_fine_codes():
     assert loop.node_name("fine_int[13]") == "int13"
     assert loop.node_name("fine_prop[0]") == "prop0"
-    assert loop.node_name("bias_filter_bypass") == "bias_filter_bypass"
+    assert loop.node_name("tmid3") == "tmid3"
+    assert loop.node_name("prop0_b") == "prop0_b"
     assert loop.node_name("sel2[1]") == "sel2_1"
 
 
-def test_preset_hold_puts_the_preset_on_int_and_zero_on_prop(tmp_path):
+def test_fit_runs_tie_the_lines_of_the_code():
+    text = loop.loaded_ring("t", "h", loop.ROOT / "circuits" / "ring.sp", 13, 6556, 1.2, 2e-9)
+    ties = {line.split()[1]: line.split()[2] for line in text.splitlines()
+            if line.startswith("r") and line.split()[1] in fine_lines.LINES}
+    assert ties == {name: "vdd" if level else "0" for name, level in fine_lines.levels(6556, 0).items()}
+    assert "bypass" not in text
+
+
+def test_preset_hold_puts_the_preset_on_the_lines(tmp_path):
     if not (loop.BUILD / "cayfab_cosim.so").is_file():
         pytest.fail("build/cayfab_cosim.so is missing, run make logic")
     edges = loop.reference_edges(loop.FIRST_DECISION + 2)
     text = loop.logic_block(tmp_path, 1.2, edges, loop.writes(13, 6556), 13, 6556)
-    for bit in range(14):
-        gate = "[int{0}_q hold_d] int{0}_r reset_or" if (6556 >> bit) & 1 else "[int{0}_q hold_b] int{0}_r reset_and"
-        assert f"ahold_int{bit} " + gate.format(bit) in text
-    for bit in range(8):
-        assert f"ahold_prop{bit} [prop{bit}_q hold_b] prop{bit}_r reset_and" in text
-        assert f"xport_prop{bit} prop{bit} prop{bit}_drive vdd 0" in text
-    assert "areset_bias_filter_bypass [bias_filter_bypass_q rst_d] bias_filter_bypass_r reset_or" in text
-    assert "xport_bias_filter_bypass bias_filter_bypass bias_filter_bypass_drive vdd 0" in text
+    for name, level in fine_lines.levels(6556, 0).items():
+        gate = f"[{name}_q hold_d] {name}_r reset_or" if level else f"[{name}_q hold_b] {name}_r reset_and"
+        assert f"ahold_{name} {gate}" in text
+        assert f"xport_{name} {name} {name}_drive vdd 0 {loop.PORT_BUFFER}" in text
+        assert f"cwire_{name} {name} 0 {loop.WIRE_LOAD}" in text
+    for bit in range(5):
+        gate = "hold_d] band{0}_r reset_or" if (13 >> bit) & 1 else "hold_b] band{0}_r reset_and"
+        assert f"ahold_band{bit} [band{bit}_q " + gate.format(bit) in text
+    # the codes themselves are probed only
+    assert "xport_int" not in text and "ahold_int" not in text
+    assert "int13_q" in text and "prop7_p" in text
+    assert "xport_bias_filter_bypass" not in text and "areset_bias_filter_bypass" not in text
 
 
 def fake_ring(rates):

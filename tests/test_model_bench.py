@@ -6,7 +6,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import fine_lines  # noqa: E402
 import model_bench  # noqa: E402
+
+OSCILLATOR_PORTS = (["en"] + [f"band{bit}" for bit in range(5)] + fine_lines.LINES
+                    + ["rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315", "icopy", "vdd", "vss"])
 
 
 def test_bandwidth_of_a_first_order_low_pass():
@@ -146,7 +150,8 @@ def fake_ring(frequencies, calls, garble=False):
         stop, step = (float(value) for value in re.search(r"^tran 5p (\S+) 0 (\S+)", text, re.M).groups())
         calls.append((stop, step))
         changes = [(0.0, model_bench.FINE_MID)]
-        for bit_line in re.findall(r"^vint12 .*$", text, re.M):
+        # FINE_MID + 4096 moves the top element fed to the middle splitter from 4 to 6
+        for bit_line in re.findall(r"^vtmid4 .*$", text, re.M):
             points = re.search(r"pwl\((.*)\)", bit_line).group(1).split()
             times = [float(value) for value in points[0::2]]
             if len(times) > 1:
@@ -169,19 +174,28 @@ def fake_ring(frequencies, calls, garble=False):
 @pytest.fixture
 def no_netlist(monkeypatch):
     monkeypatch.setattr(model_bench, "parent_includes", lambda netlist: "")
+    monkeypatch.setattr(model_bench, "oscillator_ports", lambda netlist: OSCILLATOR_PORTS)
 
 
 def test_ring_deck_follows_the_oscillator_ports(no_netlist):
-    text = model_bench.ring_deck("h", "n", 5, [(0.0, 6556)], 1.2, 1e-9)
+    code = 6556
+    text = model_bench.ring_deck("h", "n", 5, [(0.0, code), (1e-9, code + 256)], 1.2, 2e-9)
     line = next(line for line in text.splitlines() if line.startswith("xosc "))
-    pins = line.split()[1:]
-    assert pins[:7] == ["en", "bypass"] + [f"band{bit}" for bit in range(5)]
-    assert pins[7:29] == [f"int{bit}" for bit in range(14)] + [f"prop{bit}" for bit in range(8)]
-    assert pins[29:] == ["rst", "d0", "d45", "d90", "d135", "d180", "d225", "d270", "d315",
-                         "icopy", "vdd", "0", "oscillator"]
-    assert "vbypass bypass 0 0" in text
-    assert all(f"vprop{bit} prop{bit} 0 pwl(0 0)" in text for bit in range(8))
-    assert "vint2 int2 0 pwl(0 1.2)" in text and "vint0 int0 0 pwl(0 0)" in text
+    assert line.split()[1:] == OSCILLATOR_PORTS[:-1] + ["0", "oscillator"]
+    sources = {line.split()[0][1:]: line.split(maxsplit=3)[3] for line in text.splitlines()
+               if line.startswith("v") and "pwl" in line}
+    assert set(sources) >= set(fine_lines.LINES) | {f"band{bit}" for bit in range(5)}
+    before, after = fine_lines.levels(code, 0), fine_lines.levels(code + 256, 0)
+    for name in fine_lines.LINES:
+        if before[name] == after[name]:
+            assert sources[name] == f"pwl(0 {1.2 if before[name] else 0})"
+        else:
+            assert sources[name].startswith(f"pwl(0 {1.2 if before[name] else 0} 1.0000e-09")
+    assert sources["band0"] == "pwl(0 1.2)" and sources["band1"] == "pwl(0 0)"
+    assert sources["prop3"] == "pwl(0 0)" and sources["prop3_b"] == "pwl(0 1.2)"
+    # 6556 is top 3, middle 1, so one code step of 256 moves the middle lines alone
+    changed = {name for name in fine_lines.LINES if before[name] != after[name]}
+    assert changed == {"mmid1", "mout1", "mmid2", "moff2"}
 
 
 def test_ring_run_known_frequencies_and_step(tmp_path, monkeypatch, no_netlist):

@@ -8,6 +8,7 @@ from scipy import signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
+import fine_lines  # noqa: E402
 import noise_budget as nb  # noqa: E402
 
 CHARGE = 1e-13               # q_max of the test oscillator, C
@@ -235,31 +236,6 @@ def test_probe_copies_expose_nodes():
     assert any(line.split()[-1] == "ring_probe" for line in probes["oscillator_probe"][1])
 
 
-FILTERED = """.subckt oscillator en bypass rst d0 icopy vdd vss
-xbias en iref vdd vss bias
-xfilter iref bref bypass vdd vss bias_filter
-xring control rst d0 icopy vdd vss ring
-.ends
-.subckt bias_filter in out bypass vdd vss
-xr in out vss rhigh w=0.5u l=741u b=0
-.ends
-"""
-
-
-def test_probe_copies_hold_the_bias_filter_in_circuit():
-    probes = nb.subcircuits(nb.probe_copies(nb.subcircuits(RING + FILTERED)))
-    line = next(line for line in probes["oscillator_probe"][1] if line.startswith("xfilter"))
-    assert line.split() == ["xfilter", "iref", "bref", "vss", "vdd", "vss", "bias_filter"]
-    # the oscillator itself keeps its own bypass net
-    assert "bypass" in probes["oscillator_probe"][0]
-
-
-def test_probe_copies_reject_a_filter_without_bypass():
-    cells = nb.subcircuits(RING + FILTERED.replace("in out bypass vdd vss", "in out vdd vss"))
-    with pytest.raises(nb.NoiseBudgetError):
-        nb.probe_copies(cells)
-
-
 def test_probe_copies_reject_a_ring_without_its_nodes():
     cells = nb.subcircuits(RING.replace("b4", "x4"))
     with pytest.raises(nb.NoiseBudgetError):
@@ -478,44 +454,33 @@ def test_rj_needs_a_loop():
         nb.rj_ps(result)
 
 
-def test_release_step_separates_step_and_drift():
-    time_axis = np.arange(0, 700e-9, 1e-9)
-    release = 300e-9
-    # 2 uV step down at the release, then 1.5 uV/us of drift, on a held offset of -0.5 uV
-    difference = -0.5e-6 + np.where(time_axis >= release, -2e-6 - 1.5 * (time_axis - release), 0.0)
-    step, slope = nb.release_step(time_axis, difference, release)
-    assert step == pytest.approx(-2e-6, rel=1e-3)
-    assert slope == pytest.approx(-1.5, rel=1e-3)
-    step, _ = nb.release_step(time_axis, -difference, release)
-    assert step == pytest.approx(2e-6, rel=1e-3)
-
-
-def test_release_step_needs_points_on_both_sides():
-    time_axis = np.arange(0, 320e-9, 1e-9)
-    with pytest.raises(nb.NoiseBudgetError):
-        nb.release_step(time_axis, np.zeros_like(time_axis), 300e-9)
-
-
-def test_printed_values_must_all_be_there(tmp_path):
-    log = tmp_path / "op.log"
-    log.write_text("i(vsense) = 4.5e-05\nv(iref) = 0.373\n")
-    assert nb._printed(log, ("i(vsense)", "v(iref)")) == {"i(vsense)": 4.5e-05, "v(iref)": 0.373}
-    with pytest.raises(nb.NoiseBudgetError):
-        nb._printed(log, ("i(vsense)", "v(bref)"))
-
-
 def test_code_sources_follow_the_port_list():
-    ports = ["en", "bypass", "band0", "band1", "int0", "int1", "int2", "prop0", "prop1", "rst", "icopy", "vdd", "vss"]
+    ports = ["en", "band0", "band1", "int0", "int1", "int2", "prop0", "prop1", "rst", "icopy", "vdd", "vss"]
     text = nb.code_sources(ports, lambda name: name + "_ref", 1.2, band=2, fine=5, suffix="_ref")
     lines = dict(line.split()[0:1] + [line.split()[3]] for line in text.splitlines())
-    assert lines == {"vbypass_ref": "0", "vband0_ref": "0", "vband1_ref": "1.2", "vint0_ref": "1.2",
+    assert lines == {"vband0_ref": "0", "vband1_ref": "1.2", "vint0_ref": "1.2",
                      "vint1_ref": "0", "vint2_ref": "1.2", "vprop0_ref": "0", "vprop1_ref": "0"}
-    assert nb.port_nets(ports, lambda name: name + "_ref", "bref").split()[-1] == "0"
-    assert nb.port_nets(["band0", "iref", "ictl", "vss"], str, "bref") == "band0 bref ictl 0"
+    assert nb.port_nets(ports, lambda name: name + "_ref").split()[-1] == "0"
+    assert nb.port_nets(["band0", "iref", "ictl", "vss"], str) == "band0 iref ictl 0"
 
 
-def test_fine_width_counts_either_code_name():
+def test_code_sources_drive_the_decoded_lines():
+    ports = ["en"] + [f"band{bit}" for bit in range(5)] + fine_lines.LINES + ["rst", "vdd", "vss"]
+    code = 3 << 11 | 5 << 8 | 0xA5
+    text = nb.code_sources(ports, str, 1.2, band=17, fine=code)
+    levels = {line.split()[0][1:]: float(line.split()[3]) for line in text.splitlines()}
+    assert set(levels) == set(ports) - {"en", "rst", "vdd", "vss"}
+    expected = fine_lines.levels(code, 0)
+    assert all(levels[name] == 1.2 * expected[name] for name in fine_lines.LINES)
+    assert levels["tmid3"] == 1.2 and levels["mout4"] == 1.2 and levels["mmid5"] == 1.2
+    assert levels["prop0"] == 0 and levels["prop0_b"] == 1.2
+    assert [levels[f"band{bit}"] for bit in range(5)] == [1.2, 0, 0, 0, 1.2]
+
+
+def test_fine_width_counts_every_code_form():
     old = nb.subcircuits(".subckt oscillator en fine0 fine1 fine2 vdd vss\n.ends\n")
-    new = nb.subcircuits(".subckt oscillator en bypass int0 int1 int2 int3 prop0 prop1 vdd vss\n.ends\n")
+    split = nb.subcircuits(".subckt oscillator en int0 int1 int2 int3 prop0 prop1 vdd vss\n.ends\n")
+    lines = nb.subcircuits(f".subckt oscillator en {' '.join(fine_lines.LINES)} vdd vss\n.ends\n")
     assert nb.fine_width(old) == 3
-    assert nb.fine_width(new) == 4
+    assert nb.fine_width(split) == 4
+    assert nb.fine_width(lines) == 14
