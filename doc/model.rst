@@ -52,6 +52,8 @@ The model bench (``benches/model_bench.py``, bench ``model``) fits the ring thro
 - the divider's clock-to-output delays, from the same runs.
 - the detector's decision offset and its delay from div to early, from a run of refbuf and bbpd with six divided edges placed 20, 6 and 2 ps either side of the reference.
 
+The runs drive every control port of the oscillator by its name, so they follow its port list: band bits, and the fine DAC's decoded lines from ``fine_lines.levels(code, 0)`` (or the bits of a binary fine code on an oscillator that takes one), the proportional code at 0. A code step moves every line that changes with one 100 ps edge.
+
 Each run counts three periods per code after eight periods from the ring's release and six after the code step, because the fine DAC takes about six periods to settle from a step of 4096 LSB.
 
 Run lengths and time steps come from the bands already measured, so they follow the ring when its bands move. The bands are run in the order 16, 24, 8, 0 and 31. Each run is given a low and a high frequency. It lasts long enough for its count at the low one, and its largest time step is 1/50 of a period at the high one. The ranges are:

@@ -20,14 +20,14 @@ The default solver is used throughout, because KLU breaks ``.noise``.
 Sources and formulas
 --------------------
 
-Devices are grouped by their leaf cell and name. Stage groups (starving, input and cross-coupling devices, reset devices and buffers) act on one node each. Common groups (bias, band DAC, fine DAC, the ring's own PMOS and NMOS bias mirrors, and the bias filter's resistor and its bypass switch) reach every node at once through ``ictl`` or ``vbn``. The filter resistor is a group of its own, because its noise is white at ``bref`` up to the filter's corner and is not rolled off by the filter as the bias noise is.
+Devices are grouped by their leaf cell and name. Stage groups (starving, input and cross-coupling devices, reset devices and buffers) act on one node each. Common groups (bias, band DAC, fine DAC, and the ring's own PMOS and NMOS bias mirrors) reach every node at once through ``ictl`` or ``vbn``.
 
 With Γ/q_max sampled at the bias points x_k, S_k(f) the current PSD of a group into ``a1`` at x_k, and N = 8 equivalent nodes, the single-sided phase noise is:
 
 - stage group: S_φ(f) (2πf)² = N [ mean(Γ √S_k(f))² + mean(Γ² W_k) − mean(Γ √W_k)² ], where W_k is the PSD at 100 MHz. The first term is the baseband noise, flicker included, carried by the effective Γ_dc. The other two fold the white noise down from every harmonic with the effective Γ_rms.
 - common group: S_φ(f) (2πf)² = [ N mean(Γ s_k √S_k(f)) ]², where s_k is the sign of the bias node's transfer. The nodes add in amplitude and only the effective dc term is left.
 
-L(f) is S_φ(f)/2. The 1/f³ corner comes from a fit of f² S_φ = A/f + B over 1 kHz to 100 MHz. rj is the rms phase from 10 kHz to 12.5 MHz through the loop's high-pass |1 − H(f)|², divided by 2π f0. When the model bench has measured the jitter transfer, H comes from its tones (0.1 to 6.4 MHz, complex): |1 − H|² is interpolated as a power law between them, falls as f² below the lowest tone and rises to 1 above the highest as a first-order high-pass through it. A bang-bang loop suppresses slow phase noise only to first order, so the f² extension is the honest one between 10 and 100 kHz, where a second-order model would claim f⁴ and hide most of the filter resistor's noise. Without measured tones H is a first-order loop by default, or a second-order type-II loop with a damping of 0.707, with its -3 dB point at the tracking bandwidth.
+L(f) is S_φ(f)/2. The 1/f³ corner comes from a fit of f² S_φ = A/f + B over 1 kHz to 100 MHz. rj is the rms phase from 10 kHz to 12.5 MHz through the loop's high-pass |1 − H(f)|², divided by 2π f0. When the model bench has measured the jitter transfer, H comes from its tones (0.1 to 6.4 MHz, complex): |1 − H|² is interpolated as a power law between them, falls as f² below the lowest tone and rises to 1 above the highest as a first-order high-pass through it. A bang-bang loop suppresses slow phase noise only to first order, so the f² extension is the honest one between 10 and 100 kHz, where a second-order model would claim f⁴ and hide most of the slow noise. Without measured tones H is a first-order loop by default, or a second-order type-II loop with a damping of 0.707, with its -3 dB point at the tracking bandwidth.
 
 The approximations are these:
 
@@ -283,8 +283,8 @@ Use from the model bench
      - rj in ps for another tracking bandwidth, or through the measured tones ``[[Hz, re, im], ...]``, without simulating again
    * - ``measured_highpass(frequency, tones)``
      - |1 − H(f)|² from the measured tones, extended as above
-   * - ``filter_check(folder, header, netlist, vdd, band, fine)``
-     - The bias filter's release step, leakage offset and drift, and the band current's error after an enable
+   * - ``control_level(port, band, fine)``
+     - Level of an oscillator or DAC control port at band and integral code, the proportional code at 0: band bits, the fine DAC's decoded lines from ``benches/fine_lines.py``, or the bits of a binary fine code. None for any other port
    * - ``fractional_frequency_psd(result, frequency=None)``
      - S_y(f) of the ring's fractional frequency, extended as 1/f below 1 kHz and flat above 100 MHz
    * - ``frequency_noise_samples(result, step, count, seed)``
@@ -294,9 +294,9 @@ Use from the model bench
    * - ``choose_band(folder, header, netlist, vdd, fine)``
      - The band nearest 200 MHz, from two short runs, for stand-alone use
 
-``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. The model bench runs the budget with its tuning check and prints ``l_1mhz_dbc`` and ``tuning_ratio``. Once it measures a tracking bandwidth it integrates rj_200 through the tones of its own jitter-transfer runs and logs rj by group through them. Without a bandwidth it prints, as before, the least rj of a second-order loop over bandwidths up to 2.5 MHz, which is a lower bound. A budget takes about 3.5 CPU-minutes a corner on the oscillator with the bias filter, of which the kick run takes about 2.6.
+``header`` and ``netlist`` are ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a command bench, and the bench must list bias, dac_band, dac_fine and ring among its cells. Levels above the leaf cells (``circuits/oscillator.sp``) are included from ``circuits/`` as the loop bench does. The oscillator's controls are driven by port name, so the budget follows its port list. Every error raises ``NoiseBudgetError``, which the bench must turn into a failure. The model bench runs the budget with its tuning check and prints ``l_1mhz_dbc`` and ``tuning_ratio``. Once it measures a tracking bandwidth it integrates rj_200 through the tones of its own jitter-transfer runs and logs rj by group through them. Without a bandwidth it prints, as before, the least rj of a second-order loop over bandwidths up to 2.5 MHz, which is a lower bound. A budget took about 3.5 CPU-minutes a corner on the oscillator with the bias filter, of which the kick run took about 2.6.
 
 Stand-alone use
 ---------------
 
-``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 2 CPU-minutes more). ``--bandwidth`` and ``--order`` set the model loop (first order at 1 MHz unless named), ``--transfer`` takes the measured jitter transfer from a model-bench run's ``model_summary.json`` in its place, and ``--charge`` sets the kick size. ``--result`` analyses a saved ``noise_budget.json`` again without simulating, for example through another loop. ``--filter-check`` runs the bias filter's checks in place of the budget (below). Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.
+``python3 model/noise_budget.py --corner tt`` writes its own kit header from the corner table of ``signoff/cayfab.limits.toml``, with the same library sections that the sign-off tool writes, and runs in ``build/noise/tt``. Without ``--band`` it picks the band nearest 200 MHz at mid-code fine first (about 2 CPU-minutes more). ``--bandwidth`` and ``--order`` set the model loop (first order at 1 MHz unless named), ``--transfer`` takes the measured jitter transfer from a model-bench run's ``model_summary.json`` in its place, and ``--charge`` sets the kick size. ``--result`` analyses a saved ``noise_budget.json`` again without simulating, for example through another loop. Inside a command bench it reads the ``SIGNOFF_`` variables instead. The result goes to ``noise_budget.json`` in the run folder, and ``python3 plots/phase_noise.py build/noise/tt/noise_budget.json`` draws the plot.

@@ -17,6 +17,7 @@ Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_r
 | cayfab_quotient.sv | Sequential divider for the measured fine gain |
 | cayfab_counter.sv | Q counter, {Q, R} capture and the ring-cycle count between captures |
 | cayfab_pi_filter.sv | PI filter with separate integral and proportional codes, on the falling reference edge |
+| cayfab_fine_lines.sv | Decoded control lines of the fine DAC, registered beside the filter's codes |
 | cayfab_lock_detect.sv | 32-decision windows and runs of one sign |
 | cayfab_slip_detect.sv | Divider phase at every reference edge while locked |
 | cayfab_watchdog.sv | `ref_lost` |
@@ -29,12 +30,30 @@ Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_r
 |---|---|---|
 | bias_en | 1 | Bias running, high from the enable on |
 | ring_rst | 1 | Ring held, high while off and in the bias state |
-| bias_filter_bypass | 1 | Bias filter bypassed, high from reset through the bias state and the band search |
+| bias_filter_bypass | 1 | Bias filter bypassed, high from reset through the bias state and the band search. No bias filter is in circuit, so nothing in the oscillator takes it |
 | band | 5 | Band DAC code |
 | fine_int | 14 | Integral code of the fine DAC, the integrator's integer part |
 | fine_prop | 8 | Proportional code of the fine DAC, the gear's Kp after a late decision and 0 after an early one |
+| lines_top, lines_middle, lines_binary | 22, 22, 32 | The fine DAC's 76 decoded lines, which the oscillator takes in place of the two codes |
 
 The fine DAC's proportional cell k carries 2^k integral LSBs, so the ring runs at the code fine_int + fine_prop. The proportional path only adds current, and its mean over a balanced limit cycle is Kp/2.
+
+### Fine DAC lines
+
+The integral code c splits into a top field t = c[13:11], a middle field m = c[10:8] and low bits l = c[7:0]. The DAC has eight top elements, eight middle parts that divide the element at t, and a binary low splitter that divides the part at m. The lines are named as the oscillator's ports and come in its port order.
+
+| Lines | High when |
+|---|---|
+| tout0 .. tout6 | k < t (top element k to the output) |
+| tmid0 .. tmid7 | k = t (top element k feeds the middle splitter) |
+| toff1 .. toff7 | k > t (top element k to the dump) |
+| mout0 .. mout6, mmid0 .. mmid7, moff1 .. moff7 | the same for middle part j against m |
+| low0 .. low7, low0_b .. low7_b | bit i of l, and its complement |
+| prop0 .. prop7, prop0_b .. prop7_b | bit k of fine_prop, and its complement |
+
+tout7, toff0, mout7 and moff0 would be constant and do not exist. Every element is thus routed to exactly one of out, mid and off.
+
+`cayfab_fine_lines` decodes the filter's next codes, those that its registers load on the falling edge, so the lines switch on the same edge as fine_int and fine_prop and add no latency. The filter picks its codes after an early or a late decision with its one flop on `early`. The lines of both candidates are registered and picked by the same flop, because a decode of `early` itself would put a second flop on the asynchronous input. The lines after an early decision carry prop 0 and need no proportional register. Out of reset the lines show code 8192 and prop 0, as the filter does.
 
 ## Register port
 
@@ -153,7 +172,7 @@ The watchdog counts divided-clock cycles. After 8 of them without a reference ed
 
 `rst` is asynchronous and high to reset. Every flop is cleared at once, and the reference and ring domains release through `cayfab_reset_sync` on their second clock edge. The divided-clock flops share the reference-domain reset, because `div_rst` is high from reset until the band search and the divider is still when that reset is released. Every output is known while `rst` is high and from the release on.
 
-The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges in each of the ten sequencer states, from power-up with every flop unknown, locked, in the preset path and with the ring stopped, and releases it between edges too. From 2 reference cycles after the release it samples all 79 output bits at both reference edges for 64 cycles and prints the number of bits that were ever unknown as `unknown_outputs`. It fails when a state is not reached or when no output was unknown before the first reset.
+The `reset` bench (`benches/reset.py`, Icarus) asserts `rst` between clock edges in each of the ten sequencer states, from power-up with every flop unknown, locked, in the preset path and with the ring stopped, and releases it between edges too. From 2 reference cycles after the release it samples all 155 output bits, the fine DAC's lines among them, at both reference edges for 64 cycles and prints the number of bits that were ever unknown as `unknown_outputs`. It fails when a state is not reached or when no output was unknown before the first reset.
 
 ## Logic bench
 
@@ -189,7 +208,7 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 
 ## d_cosim wrapper
 
-`cayfab_cosim` has one input vector and three output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports` and `node_lists`). Within a vector d_cosim takes the most significant bit first.
+`cayfab_cosim` has one input vector and six output vectors, each checked at elaboration to be 32 bits or fewer, because the d_cosim shim of ngspice 45 reaches each bit through a shift of a 32-bit integer and bit 32 would alias bit 0. vlnggen orders the vectors as it likes, so decks take the pin order from the `inputs.h` and `outputs.h` that it writes, through `model/cosim_ports.py` (`ports` and `node_lists`). Within a vector d_cosim takes the most significant bit first.
 
 | Vector | Bits from bit 0 |
 |---|---|
@@ -197,11 +216,14 @@ In the tracking gear a 200 ps phase step gives runs of 41 to 75 decisions of one
 | ring_ctrl (30) | bias_en, ring_rst, bias_filter_bypass, band[4:0], fine_int[13:0], fine_prop[7:0] |
 | clock_ctrl (17) | n[1:0] (N - 6), div_rst, comb_rst, req, sel0[2:0], sel1[2:0], sel2[2:0], sel3[2:0] |
 | status (32) | reg_rdata[15:0], locked, cal_fail, ref_lost, slip, state[3:0], gear[1:0], six bits tied to 0 |
+| lines_top (22) | tout0 .. tout6, tmid0 .. tmid7, toff1 .. toff7 |
+| lines_middle (22) | mout0 .. mout6, mmid0 .. mmid7, moff1 .. moff7 |
+| lines_binary (32) | low0 .. low7, low0_b .. low7_b, prop0 .. prop7, prop0_b .. prop7_b |
 
-The decks connect fine_int[k] to the oscillator's `int<k>` and fine_prop[k] to its `prop<k>`. `rst` is the asynchronous chip reset, high to reset. `state[2:0]` in din is the divider state, and `state[3:0]` in status is the sequencer state, so `node_lists` takes `din.state[i]` and `status.state[i]` for them. In status, `locked` includes the ring and watchdog flags, `ref_lost` is the watchdog's live flag and `slip` is the sticky status bit.
+`model/cosim_ports.py` takes the line names from `benches/fine_lines.py`, and the decks connect each line to the oscillator port of its own name. fine_int and fine_prop reach no analog input and are only probed. `rst` is the asynchronous chip reset, high to reset. `state[2:0]` in din is the divider state, and `state[3:0]` in status is the sequencer state, so `node_lists` takes `din.state[i]` and `status.state[i]` for them. In status, `locked` includes the ring and watchdog flags, `ref_lost` is the watchdog's live flag and `slip` is the sticky status bit.
 
-`tests/test_cosim_walk.py` checks the pin order end to end. It replays one stimulus of register traffic (a walking one through the preset and through kp_track, which reaches fine_prop), a synthetic ring and divider, a stopped ring, a stopped reference, a lock and a slip into `cayfab_ctrl` in Icarus and into the built library through d_cosim in ngspice, and compares every output bit by name at 2234 sample times. Every output bit toggles and no two bits carry the same sequence. All 47 bits of ring_ctrl and clock_ctrl, and 20 of the 26 live status bits, change alone in their vector at least once. cal_fail, state[3:2], gear and reg_rdata[14] only change together with other state bits.
+`tests/test_cosim_walk.py` checks the pin order end to end. It replays one stimulus of register traffic (a walking one through the preset and through kp_track, which reaches fine_prop, and presets at every top and middle field value), a synthetic ring and divider, a stopped ring, a stopped reference, a lock and a slip into `cayfab_ctrl` in Icarus and into the built library through d_cosim in ngspice, and compares every output bit by name at 2414 sample times. Every output bit toggles, and no two bits carry the same sequence except the pairs that the decode ties: a low or prop line and its code bit, mid0 and off1, mid7 and out6, and out3 and the field's top bit. At every sample the lines equal `fine_lines.levels` of fine_int and fine_prop, and every top element and middle part is routed exactly once. All 47 bits of ring_ctrl and clock_ctrl, and 20 of the 26 live status bits, change alone in their vector at least once. cal_fail, state[3:2], gear and reg_rdata[14] only change together with other state bits, and no line can change alone in its vector. ngspice's `eprvcd` takes at most 93 nodes, so the test writes the outputs in two dumps.
 
 ## Build and tests
 
-`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. `make rtl-test` runs `tests/rtl/early_fanout.py`, which flattens `cayfab_ctrl` in Yosys and fails unless `early` feeds one flop only, and then the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring that runs at fine_int + fine_prop, a divider and a detector (`tests/rtl/plant.sv`), which prints the number of checks passed and failed. `make fine-gain-table` regenerates `rtl/cayfab_band_gain.sv` from `RING_TUNING` (by default `rtl/ring_tuning_tt.csv`). `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
+`make logic` builds `build/cayfab_cosim.so` with vlnggen. vlnggen names its library after the last argument that ends in `.v`, so the wrapper is linked into the build folder under that name. ngspice returns 0 when Verilator stops on a lint warning, so the rule removes the old library first, and a failed build leaves none to copy. `make rtl-test` runs `tests/rtl/early_fanout.py`, which flattens `cayfab_ctrl` in Yosys and fails unless `early` feeds one flop only, and then the Icarus testbench `tests/rtl/cayfab_ctrl_tb.sv` around a behavioural ring that runs at fine_int + fine_prop, a divider and a detector (`tests/rtl/plant.sv`), which prints the number of checks passed and failed. Its fine DAC checks compare every line with a decode of fine_int and fine_prop one ns after every reference edge of the whole run, and run a second filter on a fast clock up and down through all 16384 codes with the loop open and through every proportional bit with the loop closed. `make fine-gain-table` regenerates `rtl/cayfab_band_gain.sv` from `RING_TUNING` (by default `rtl/ring_tuning_tt.csv`). `make unit` runs the Python tests, the d_cosim walk among them. `make reset` and `make logic-bench` run the reset and logic benches through signoff.
