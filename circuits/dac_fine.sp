@@ -1,11 +1,14 @@
-.subckt dac_fine band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ fine8 fine9 fine10 fine11 fine12 fine13 iref ictl vdd vss
-
+.subckt dac_fine band0 band1 band2 band3 band4 tout0 tout1 tout2 tout3 tout4 tout5 tout6 tmid0
++ tmid1 tmid2 tmid3 tmid4 tmid5 tmid6 tmid7 toff1 toff2 toff3 toff4 toff5 toff6 toff7 mout0
++ mout1 mout2 mout3 mout4 mout5 mout6 mmid0 mmid1 mmid2 mmid3 mmid4 mmid5 mmid6 mmid7 moff1
++ moff2 moff3 moff4 moff5 moff6 moff7 low0 low1 low2 low3 low4 low5 low6 low7 low0_b low1_b
++ low2_b low3_b low4_b low5_b low6_b low7_b prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7
++ prop0_b prop1_b prop2_b prop3_b prop4_b prop5_b prop6_b prop7_b iref ictl vdd vss
 * BAND REPLICA
 * A copy of dac_band's sinks sets the fine reference, so no fine code reaches back into its
-* own reference. Its base has 10 fingers against the band base's 22, so the
-* fine span grows faster than the band current. That holds the LSB as a share of the ring
-* frequency nearly flat over the bands, because the ring's gain falls as its current rises.
+* own reference. Its base has 10 fingers against the band base's 22, so the fine span grows
+* faster than the band current. That holds the LSB as a share of the ring frequency nearly
+* flat over the bands, because the ring's gain falls as its current rises.
 xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 fingers against the band base's 22
 xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
 xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
@@ -18,343 +21,154 @@ xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
 xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
 xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=1u l=0.13u
 xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=2u l=0.13u
-xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=16  $ eight elements, so one element is an eighth of the replica current
+xfref fref fref vdd vdd sg13_lv_pmos w=128u l=4u ng=16  $ four top elements, so one element is a quarter of the replica current
 
 * BIASES
-xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ one element current
+xnbcopy nbias fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ half an element
 xnbias nbias nbias vss vss sg13_lv_nmos w=6u l=1u  $ sits near the output diode at mid code
 xn3copy nlow fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 xnlow nlow nlow vss vss sg13_lv_nmos w=24u l=1u ng=4  $ four times nbias, about 60 mV lower
 xvbcsink vbc nbias vss vss sg13_lv_nmos w=6u l=1u
-xvbc vbc vbc vdd vdd sg13_lv_pmos w=1u l=1.5u  $ W/L a sixth of the element leaves it about 0.2 V
+xvbc vbc vbc vdd vdd sg13_lv_pmos w=1u l=1.5u  $ W/L a sixth of a half element leaves it about 0.2 V
 
-* COARSE ELEMENTS
-xelement0 e0 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2  $ 1024 LSB each, long for output resistance
-xelement1 e1 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement2 e2 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement3 e3 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement4 e4 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement5 e5 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement6 e6 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement7 e7 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement8 e8 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement9 e9 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement10 e10 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement11 e11 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement12 e12 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement13 e13 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement14 e14 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xelement15 e15 fref vdd vdd sg13_lv_pmos w=16u l=4u ng=2
-xcascode0 c0 vbc e0 vdd sg13_lv_pmos w=32u l=4u ng=4  $ holds the element drain whatever the route
-xcascode1 c1 vbc e1 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode2 c2 vbc e2 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode3 c3 vbc e3 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode4 c4 vbc e4 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode5 c5 vbc e5 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode6 c6 vbc e6 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode7 c7 vbc e7 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode8 c8 vbc e8 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode9 c9 vbc e9 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode10 c10 vbc e10 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode11 c11 vbc e11 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode12 c12 vbc e12 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode13 c13 vbc e13 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode14 c14 vbc e14 vdd sg13_lv_pmos w=32u l=4u ng=4
-xcascode15 c15 vbc e15 vdd sg13_lv_pmos w=32u l=4u ng=4
+* TOP ELEMENTS
+xelement0 e0 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4  $ 2048 LSB each, long for output resistance
+xelement1 e1 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement2 e2 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement3 e3 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement4 e4 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement5 e5 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement6 e6 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xelement7 e7 fref vdd vdd sg13_lv_pmos w=32u l=4u ng=4
+xcascode0 c0 vbc e0 vdd sg13_lv_pmos w=64u l=4u ng=8  $ holds the element drain whatever the route
+xcascode1 c1 vbc e1 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode2 c2 vbc e2 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode3 c3 vbc e3 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode4 c4 vbc e4 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode5 c5 vbc e5 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode6 c6 vbc e6 vdd sg13_lv_pmos w=64u l=4u ng=8
+xcascode7 c7 vbc e7 vdd sg13_lv_pmos w=64u l=4u ng=8
 
 * PEDESTALS
-xpedout pout fref vdd vdd sg13_lv_pmos w=64u l=4u ng=8  $ four elements keep the output diode fast at code 0
+xpedout pout fref vdd vdd sg13_lv_pmos w=64u l=4u ng=8  $ two elements keep the output diode fast at code 0
 xpedoutc out vbc pout vdd sg13_lv_pmos w=128u l=4u ng=16
 xpeddump pdump fref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 xpeddumpc dump vbc pdump vdd sg13_lv_pmos w=128u l=4u ng=16
 
-* COARSE ROUTER
-* Elements below fine[13:10] go to out, the element at it feeds the middle splitter and the
-* rest go to dump. Each element's own current is divided below it, so the step at every
-* coarse boundary is positive whatever the element mismatch.
-xcoarse0 out fine10_b c0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse1 as1_0 fine10 c0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse2 as1_0 fine10_b c1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse3 ad1_0 fine10 c1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse4 ao1_1 fine10_b c2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse5 as1_1 fine10 c2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse6 as1_1 fine10_b c3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse7 ad2_0 fine10 c3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse8 ao2_1 fine10_b c4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse9 as1_2 fine10 c4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse10 as1_2 fine10_b c5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse11 ad1_2 fine10 c5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse12 ao1_3 fine10_b c6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse13 as1_3 fine10 c6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse14 as1_3 fine10_b c7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse15 ad3_0 fine10 c7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse16 ao3_1 fine10_b c8 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse17 as1_4 fine10 c8 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse18 as1_4 fine10_b c9 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse19 ad1_4 fine10 c9 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse20 ao1_5 fine10_b c10 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse21 as1_5 fine10 c10 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse22 as1_5 fine10_b c11 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse23 ad2_2 fine10 c11 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse24 ao2_3 fine10_b c12 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse25 as1_6 fine10 c12 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse26 as1_6 fine10_b c13 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse27 ad1_6 fine10 c13 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse28 ao1_7 fine10_b c14 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse29 as1_7 fine10 c14 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse30 as1_7 fine10_b c15 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse31 dump fine10 c15 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse32 out fine11_b as1_0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse33 as2_0 fine11 as1_0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse34 out fine11_b ad1_0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse35 ad2_0 fine11 ad1_0 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse36 out fine11_b ao1_1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse37 ad2_0 fine11 ao1_1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse38 as2_0 fine11_b as1_1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse39 ad2_0 fine11 as1_1 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse40 ao2_1 fine11_b as1_2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse41 as2_1 fine11 as1_2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse42 ao2_1 fine11_b ad1_2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse43 ad3_0 fine11 ad1_2 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse44 ao2_1 fine11_b ao1_3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse45 ad3_0 fine11 ao1_3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse46 as2_1 fine11_b as1_3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse47 ad3_0 fine11 as1_3 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse48 ao3_1 fine11_b as1_4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse49 as2_2 fine11 as1_4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse50 ao3_1 fine11_b ad1_4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse51 ad2_2 fine11 ad1_4 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse52 ao3_1 fine11_b ao1_5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse53 ad2_2 fine11 ao1_5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse54 as2_2 fine11_b as1_5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse55 ad2_2 fine11 as1_5 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse56 ao2_3 fine11_b as1_6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse57 as2_3 fine11 as1_6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse58 ao2_3 fine11_b ad1_6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse59 dump fine11 ad1_6 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse60 ao2_3 fine11_b ao1_7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse61 dump fine11 ao1_7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse62 as2_3 fine11_b as1_7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse63 dump fine11 as1_7 vdd sg13_lv_pmos w=1u l=0.13u
-xcoarse64 out fine12_b as2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse65 as3_0 fine12 as2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse66 out fine12_b ad2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse67 ad3_0 fine12 ad2_0 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse68 out fine12_b ao2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse69 ad3_0 fine12 ao2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse70 as3_0 fine12_b as2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse71 ad3_0 fine12 as2_1 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse72 ao3_1 fine12_b as2_2 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse73 as3_1 fine12 as2_2 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse74 ao3_1 fine12_b ad2_2 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse75 dump fine12 ad2_2 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse76 ao3_1 fine12_b ao2_3 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse77 dump fine12 ao2_3 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse78 as3_1 fine12_b as2_3 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse79 dump fine12 as2_3 vdd sg13_lv_pmos w=2u l=0.13u
-xcoarse80 out fine13_b as3_0 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse81 s2 fine13 as3_0 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse82 out fine13_b ad3_0 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse83 dump fine13 ad3_0 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse84 out fine13_b ao3_1 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse85 dump fine13 ao3_1 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse86 s2 fine13_b as3_1 vdd sg13_lv_pmos w=4u l=0.13u
-xcoarse87 dump fine13 as3_1 vdd sg13_lv_pmos w=4u l=0.13u
+* TOP ROUTER
+xtout0 c0 tout0 out vss sg13_lv_nmos w=1u l=0.13u
+xtmid0 c0 tmid0 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout1 c1 tout1 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff1 c1 toff1 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid1 c1 tmid1 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout2 c2 tout2 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff2 c2 toff2 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid2 c2 tmid2 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout3 c3 tout3 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff3 c3 toff3 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid3 c3 tmid3 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout4 c4 tout4 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff4 c4 toff4 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid4 c4 tmid4 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout5 c5 tout5 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff5 c5 toff5 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid5 c5 tmid5 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtout6 c6 tout6 out vss sg13_lv_nmos w=1u l=0.13u
+xtoff6 c6 toff6 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid6 c6 tmid6 s2 vss sg13_lv_nmos w=2u l=0.13u
+xtoff7 c7 toff7 dump vss sg13_lv_nmos w=1u l=0.13u
+xtmid7 c7 tmid7 s2 vss sg13_lv_nmos w=2u l=0.13u
 
 * MIDDLE SPLITTER
-* The parts share one well at s2, which lowers their threshold and saves headroom.
-xpart0 m0 nbias s2 s2 sg13_lv_pmos w=2u l=2u  $ 64 LSB each, weak inversion for headroom
-xpart1 m1 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart2 m2 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart3 m3 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart4 m4 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart5 m5 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart6 m6 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart7 m7 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart8 m8 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart9 m9 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart10 m10 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart11 m11 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart12 m12 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart13 m13 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart14 m14 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpart15 m15 nbias s2 s2 sg13_lv_pmos w=2u l=2u
-xpartend dump nbias s2 s2 sg13_lv_pmos w=0.5u l=8u  $ about 4 LSB, never routed, keeps every coarse step positive
+xpart0 m0 nbias s2 s2 sg13_lv_pmos w=8u l=2u  $ 256 LSB each, weak inversion for headroom
+xpart1 m1 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart2 m2 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart3 m3 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart4 m4 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart5 m5 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart6 m6 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpart7 m7 nbias s2 s2 sg13_lv_pmos w=8u l=2u
+xpartend dump nbias s2 s2 sg13_lv_pmos w=0.5u l=8u  $ about 4 LSB, never routed, keeps every top step positive
 
 * MIDDLE ROUTER
-* Same routing on fine[9:6]. NMOS switches put every part routed to out or dump at that
-* node's voltage, whatever its path. The switches towards s3 carry a PMOS as well, because
-* s3 sits too high for an NMOS alone at the slow cold corner.
-xmiddle0 m0 fine6 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle1 m0 fine6_b bs1_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle2 bs1_0 fine6 m0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle3 m1 fine6 bs1_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle4 bs1_0 fine6_b m1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle5 m1 fine6_b bd1_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle6 m2 fine6 bo1_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle7 m2 fine6_b bs1_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle8 bs1_1 fine6 m2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle9 m3 fine6 bs1_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle10 bs1_1 fine6_b m3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle11 m3 fine6_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle12 m4 fine6 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle13 m4 fine6_b bs1_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle14 bs1_2 fine6 m4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle15 m5 fine6 bs1_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle16 bs1_2 fine6_b m5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle17 m5 fine6_b bd1_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle18 m6 fine6 bo1_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle19 m6 fine6_b bs1_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle20 bs1_3 fine6 m6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle21 m7 fine6 bs1_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle22 bs1_3 fine6_b m7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle23 m7 fine6_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle24 m8 fine6 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle25 m8 fine6_b bs1_4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle26 bs1_4 fine6 m8 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle27 m9 fine6 bs1_4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle28 bs1_4 fine6_b m9 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle29 m9 fine6_b bd1_4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle30 m10 fine6 bo1_5 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle31 m10 fine6_b bs1_5 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle32 bs1_5 fine6 m10 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle33 m11 fine6 bs1_5 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle34 bs1_5 fine6_b m11 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle35 m11 fine6_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle36 m12 fine6 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle37 m12 fine6_b bs1_6 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle38 bs1_6 fine6 m12 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle39 m13 fine6 bs1_6 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle40 bs1_6 fine6_b m13 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle41 m13 fine6_b bd1_6 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle42 m14 fine6 bo1_7 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle43 m14 fine6_b bs1_7 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle44 bs1_7 fine6 m14 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle45 m15 fine6 bs1_7 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle46 bs1_7 fine6_b m15 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle47 m15 fine6_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle48 bs1_0 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle49 bs1_0 fine7_b bs2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle50 bs2_0 fine7 bs1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle51 bd1_0 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle52 bd1_0 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle53 bo1_1 fine7 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle54 bo1_1 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle55 bs1_1 fine7 bs2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle56 bs2_0 fine7_b bs1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle57 bs1_1 fine7_b bd2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle58 bs1_2 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle59 bs1_2 fine7_b bs2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle60 bs2_1 fine7 bs1_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle61 bd1_2 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle62 bd1_2 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle63 bo1_3 fine7 bo2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle64 bo1_3 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle65 bs1_3 fine7 bs2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle66 bs2_1 fine7_b bs1_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle67 bs1_3 fine7_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle68 bs1_4 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle69 bs1_4 fine7_b bs2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle70 bs2_2 fine7 bs1_4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle71 bd1_4 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle72 bd1_4 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle73 bo1_5 fine7 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle74 bo1_5 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle75 bs1_5 fine7 bs2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle76 bs2_2 fine7_b bs1_5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle77 bs1_5 fine7_b bd2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle78 bs1_6 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle79 bs1_6 fine7_b bs2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle80 bs2_3 fine7 bs1_6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle81 bd1_6 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle82 bd1_6 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle83 bo1_7 fine7 bo2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle84 bo1_7 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle85 bs1_7 fine7 bs2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle86 bs2_3 fine7_b bs1_7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle87 bs1_7 fine7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle88 bs2_0 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle89 bs2_0 fine8_b bs3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle90 bs3_0 fine8 bs2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle91 bd2_0 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle92 bd2_0 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle93 bo2_1 fine8 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle94 bo2_1 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle95 bs2_1 fine8 bs3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle96 bs3_0 fine8_b bs2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle97 bs2_1 fine8_b bd3_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle98 bs2_2 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle99 bs2_2 fine8_b bs3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle100 bs3_1 fine8 bs2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle101 bd2_2 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle102 bd2_2 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle103 bo2_3 fine8 bo3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle104 bo2_3 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle105 bs2_3 fine8 bs3_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle106 bs3_1 fine8_b bs2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle107 bs2_3 fine8_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle108 bs3_0 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle109 bs3_0 fine9_b s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle110 s3 fine9 bs3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle111 bd3_0 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle112 bd3_0 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle113 bo3_1 fine9 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle114 bo3_1 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle115 bs3_1 fine9 s3 vss sg13_lv_nmos w=0.3u l=0.13u
-xmiddle116 s3 fine9_b bs3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmiddle117 bs3_1 fine9_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmout0 m0 mout0 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid0 m0 mmid0 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout1 m1 mout1 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff1 m1 moff1 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid1 m1 mmid1 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout2 m2 mout2 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff2 m2 moff2 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid2 m2 mmid2 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout3 m3 mout3 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff3 m3 moff3 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid3 m3 mmid3 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout4 m4 mout4 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff4 m4 moff4 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid4 m4 mmid4 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout5 m5 mout5 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff5 m5 moff5 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid5 m5 mmid5 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmout6 m6 mout6 out vss sg13_lv_nmos w=0.3u l=0.13u
+xmoff6 m6 moff6 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid6 m6 mmid6 s3 vss sg13_lv_nmos w=0.6u l=0.13u
+xmoff7 m7 moff7 dump vss sg13_lv_nmos w=0.3u l=0.13u
+xmmid7 m7 mmid7 s3 vss sg13_lv_nmos w=0.6u l=0.13u
 
-* FINE SPLITTER
-* Binary on fine[5:0], one unit finger throughout, so weights hold across corners.
-xsplit0 n0 nlow s3 s3 sg13_lv_pmos w=2u l=4u ng=1  $ unit sized for the 32 LSB carry under mismatch
-xsplit1 n1 nlow s3 s3 sg13_lv_pmos w=4u l=4u ng=2
-xsplit2 n2 nlow s3 s3 sg13_lv_pmos w=8u l=4u ng=4
-xsplit3 n3 nlow s3 s3 sg13_lv_pmos w=16u l=4u ng=8
-xsplit4 n4 nlow s3 s3 sg13_lv_pmos w=32u l=4u ng=16
-xsplit5 n5 nlow s3 s3 sg13_lv_pmos w=64u l=4u ng=32
-xsplitend dump nlow s3 s3 sg13_lv_pmos w=2u l=4u ng=1
-xon0 n0 fine0 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff0 n0 fine0_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xon1 n1 fine1 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff1 n1 fine1_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xon2 n2 fine2 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff2 n2 fine2_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xon3 n3 fine3 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff3 n3 fine3_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xon4 n4 fine4 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff4 n4 fine4_b dump vss sg13_lv_nmos w=0.3u l=0.13u
-xon5 n5 fine5 out vss sg13_lv_nmos w=0.3u l=0.13u
-xoff5 n5 fine5_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+* LOW SPLITTER
+* Binary on the low bits, one unit finger throughout, so weights hold across corners.
+xlow0 n0 nlow s3 s3 sg13_lv_pmos w=2u l=4u ng=1  $ unit sized for the carry of 128 under mismatch
+xlow1 n1 nlow s3 s3 sg13_lv_pmos w=4u l=4u ng=2
+xlow2 n2 nlow s3 s3 sg13_lv_pmos w=8u l=4u ng=4
+xlow3 n3 nlow s3 s3 sg13_lv_pmos w=16u l=4u ng=8
+xlow4 n4 nlow s3 s3 sg13_lv_pmos w=32u l=4u ng=16
+xlow5 n5 nlow s3 s3 sg13_lv_pmos w=64u l=4u ng=32
+xlow6 n6 nlow s3 s3 sg13_lv_pmos w=128u l=4u ng=64
+xlow7 n7 nlow s3 s3 sg13_lv_pmos w=256u l=4u ng=128
+xlowend dump nlow s3 s3 sg13_lv_pmos w=6u l=4u ng=3  $ three units, never routed, so every carry clears the mismatch by about 2 LSB
+xlowon0 n0 low0 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff0 n0 low0_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon1 n1 low1 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff1 n1 low1_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon2 n2 low2 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff2 n2 low2_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon3 n3 low3 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff3 n3 low3_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon4 n4 low4 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff4 n4 low4_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon5 n5 low5 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff5 n5 low5_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon6 n6 low6 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff6 n6 low6_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xlowon7 n7 low7 out vss sg13_lv_nmos w=0.3u l=0.13u
+xlowoff7 n7 low7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
 
-* COMPLEMENTS
-xinvp0 fine0_b fine0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn0 fine0_b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp1 fine1_b fine1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn1 fine1_b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp2 fine2_b fine2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn2 fine2_b fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp3 fine3_b fine3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn3 fine3_b fine3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp4 fine4_b fine4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn4 fine4_b fine4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp5 fine5_b fine5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn5 fine5_b fine5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp6 fine6_b fine6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn6 fine6_b fine6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp7 fine7_b fine7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn7 fine7_b fine7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp8 fine8_b fine8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn8 fine8_b fine8 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp9 fine9_b fine9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn9 fine9_b fine9 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp10 fine10_b fine10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn10 fine10_b fine10 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp11 fine11_b fine11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn11 fine11_b fine11 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp12 fine12_b fine12 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn12 fine12_b fine12 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinvp13 fine13_b fine13 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinvn13 fine13_b fine13 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* PROPORTIONAL CELLS
+xpropcopy sp fref vdd vdd sg13_lv_pmos w=4u l=4u  $ half a finger of the reference, 256 LSB
+xprop0 q0 nlow sp sp sg13_lv_pmos w=2u l=4u ng=1  $ same unit as the low splitter
+xprop1 q1 nlow sp sp sg13_lv_pmos w=4u l=4u ng=2
+xprop2 q2 nlow sp sp sg13_lv_pmos w=8u l=4u ng=4
+xprop3 q3 nlow sp sp sg13_lv_pmos w=16u l=4u ng=8
+xprop4 q4 nlow sp sp sg13_lv_pmos w=32u l=4u ng=16
+xprop5 q5 nlow sp sp sg13_lv_pmos w=64u l=4u ng=32
+xprop6 q6 nlow sp sp sg13_lv_pmos w=128u l=4u ng=64
+xprop7 q7 nlow sp sp sg13_lv_pmos w=256u l=4u ng=128
+xpropend dump nlow sp sp sg13_lv_pmos w=2u l=4u  $ one unit, so the cells carry 1 to 128 LSB
+xpropon0 q0 prop0 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff0 q0 prop0_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon1 q1 prop1 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff1 q1 prop1_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon2 q2 prop2 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff2 q2 prop2_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon3 q3 prop3 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff3 q3 prop3_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon4 q4 prop4 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff4 q4 prop4_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon5 q5 prop5 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff5 q5 prop5_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon6 q6 prop6 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff6 q6 prop6_b dump vss sg13_lv_nmos w=0.3u l=0.13u
+xpropon7 q7 prop7 out vss sg13_lv_nmos w=0.3u l=0.13u
+xpropoff7 q7 prop7_b dump vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT
 xoutdiode out out vss vss sg13_lv_nmos w=40u l=0.5u ng=8  $ weak inversion keeps the routers' low end near 0.25 V
