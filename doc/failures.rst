@@ -688,3 +688,9 @@ Fine DAC with a separate proportional path, and its logic (open)
 
 Bias filter left out of circuit (open)
    An RC filter between the bias and the band sinks (2.4 MOhm rhigh, 80 pF of cap_cmim, a 4 µm bypass switch with a half-size dummy, commit ef01ed1) sized the resistor's own noise to 2.4 to 3.6 ps through a 1 MHz loop, and its release stepped the band current by -5.7, -2.7 and -11.9 ppm at tt, slow and fast. But the gate leakage of the band sinks and the fine DAC's reference mirror, about 1.2 pA/µm², leaves -2911, -870 and -6756 ppm across the resistor once the bypass opens, and drifts in at -18, -7 and -47 ppm/µs. With the filter in the model bench's fit (commit e1efedb, tt) the offset moved the table and one quiet cold start stayed in the middle gear, so lock_time was lost. The headroom bias has since taken the bias core out of the ring's noise, which the ring's PMOS bias mirrors now lead. Not fixed: the filter is not in circuit, and it needs sinks with far less gate leakage or a smaller resistor before it can be.
+
+Stale logic library after a Verilator lint stop
+   The first build of the decoder of the fine DAC's lines stopped in Verilator on a WIDTHEXPAND warning (a loop index compared with a 3-bit field), but ``ngspice vlnggen`` still returned 0. The make rule copied the library of the previous build, so ``build/cayfab_cosim.so`` and its ``outputs.h`` kept the three output vectors of the wrapper before the lines, and only the d_cosim walk test showed it. Fix: the comparisons are cast to the field's width, and the rule removes the old library before vlnggen runs, so a failed build leaves nothing to copy and make stops.
+
+d_cosim walk dumped no waveform with the lines
+   With the 76 lines the wrapper has 155 output bits, and ngspice's ``eprvcd`` refused the command ("currently limited to 93 arguments") and wrote an empty file, which the test read as a VCD without a timescale. Fix: the walk test writes the outputs in dumps of 90 nodes and merges them.
