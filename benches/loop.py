@@ -274,9 +274,9 @@ PROBES = (CONTROLS + CODES + ["locked"] + [f"status.state[{bit}]" for bit in ran
 
 
 def node_name(signal):
-    # band[3] -> band3, fine_int[3] -> int3, fine_prop[3] -> prop3, sel2[1] -> sel2_1,
-    # status.state[0] -> seq_state0
-    signal = signal.replace("status.state", "seq_state").replace("fine_", "")
+    # band[3] -> band3, fine_int[3] -> fine_int3, sel2[1] -> sel2_1, status.state[0] -> seq_state0.
+    # fine_prop keeps its prefix, because the DAC's lines prop0 to prop7 are nodes of their own.
+    signal = signal.replace("status.state", "seq_state")
     match = re.fullmatch(r"(\w+)\[(\d+)\]", signal)
     if not match:
         return signal
@@ -525,8 +525,8 @@ def transistor_deck(folder, header, netlist, vdd, band, fine, edges, stop, name,
     schedule = writes(band, fine)
     codes = " ".join(f"{node_name(signal)}_p" for signal in PROBES)
     # fine_code is the fine DAC's total, int + prop
-    fine_code = " + ".join([f"{2 ** bit}*v(int{bit}_p)" for bit in range(FINE_BITS)]
-                           + [f"{2 ** bit}*v(prop{bit}_p)" for bit in range(PROP_BITS)])
+    fine_code = " + ".join([f"{2 ** bit}*v(fine_int{bit}_p)" for bit in range(FINE_BITS)]
+                           + [f"{2 ** bit}*v(fine_prop{bit}_p)" for bit in range(PROP_BITS)])
     band_code = " + ".join(f"{2 ** bit}*v(band{bit}_p)" for bit in range(5))
     state_code = " + ".join(f"{2 ** bit}*v(seq_state{bit}_p)" for bit in range(4))
     gear_code = " + ".join(f"{2 ** bit}*v(gear{bit}_p)" for bit in range(2))

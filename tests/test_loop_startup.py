@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -109,8 +110,8 @@ def test_oscillator_follows_its_ports():
 
 
 def test_node_names_of_the_fine_codes():
-    assert loop.node_name("fine_int[13]") == "int13"
-    assert loop.node_name("fine_prop[0]") == "prop0"
+    assert loop.node_name("fine_int[13]") == "fine_int13"
+    assert loop.node_name("fine_prop[0]") == "fine_prop0"
     assert loop.node_name("tmid3") == "tmid3"
     assert loop.node_name("prop0_b") == "prop0_b"
     assert loop.node_name("sel2[1]") == "sel2_1"
@@ -137,9 +138,13 @@ def test_preset_hold_puts_the_preset_on_the_lines(tmp_path):
     for bit in range(5):
         gate = "hold_d] band{0}_r reset_or" if (13 >> bit) & 1 else "hold_b] band{0}_r reset_and"
         assert f"ahold_band{bit} [band{bit}_q " + gate.format(bit) in text
-    # the codes themselves are probed only
-    assert "xport_int" not in text and "ahold_int" not in text
-    assert "int13_q" in text and "prop7_p" in text
+    # the codes themselves are probed only, on nodes apart from the lines
+    assert "xport_fine" not in text and "ahold_fine" not in text
+    assert "fine_int13_q" in text and "fine_prop7_p" in text
+    probe = re.search(r"^aprobe \[(.*?)\] \[(.*?)\]", text, re.M)
+    for nodes in (probe.group(1).split(), probe.group(2).split(),
+                  re.search(r"^alogic \[.*?\] \[(.*?)\]", text, re.M).group(1).split()):
+        assert len(nodes) == len(set(nodes))
     assert "xport_bias_filter_bypass" not in text and "areset_bias_filter_bypass" not in text
 
 
