@@ -77,7 +77,7 @@ FAST_EDGES = DIVIDER_RELEASE + 1
 # bench.
 PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
-TRACKING_KP = 3              # kp_track at reset, LSB
+TRACKING_KP = 3              # half of kp_track at reset (6), the step either way from the mean code, LSB
 START_ERROR = -12e-12        # from the decision point, divided clock early, so the first decisions are early
 CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
 MAX_START_ERROR = 100e-12
