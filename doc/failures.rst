@@ -699,4 +699,4 @@ Loop deck without an operating point on the DAC's lines
    The first tt loop-bench run on the fine DAC with decoded lines (commit 296d968, schematic) stopped in its alignment run, whose operating point failed on a singular matrix at the probe bridges. The deck named fine_prop[k]'s probe node ``prop<k>``, which is also the DAC's line ``prop<k>``, so two logic outputs and two probe bridges drove one node. Fix: fine_int and fine_prop keep their prefix in the deck's node names, and the unit test checks that no node is driven by two logic outputs or two probes.
 
 dj_600 on the fine DAC with decoded lines (open)
-   In the tt loop-bench run at commit b1669ba (schematic, 1427 transistors, ten-cycle run 1197 CPU-s, whole bench 32.1 CPU-minutes) the loop locked, but dj_600 rose to 47.66 ps (trend 18.88, steps 5.36 at one code change, pattern 31.77), against 39.10 ps (trend 6.26, steps 4.83, pattern 34.36) in the clean-clone CI run at commit 4519ff1 on the interpolating DAC. spur_200 was -65.93 dBc against -87.43, power 3.457 mW and lock_code_miss_lsb -3.5. The ring sat almost at its lock code from the start (a walk of +0.1 ps a reference period in the alignment run), so the decisions alone moved the phase. The four early decisions at fine_int 7693 carried the phase error from -28.4 to -9.0 ps at about 6.5 ps a cycle, and the six late ones at 7693 + 6 left it near -7.5 ps, because by then the ring ran at the code that the window calls its lock code (7699.5). The kink at the change of sign is what the quadratic takes as trend. The ring period also dipped by 1.5 and 1.9 ps for about two ring periods at each code change, where the interpolating DAC's steps were smooth. A DC check of bias, band DAC and fine DAC into a copy of the ring's PMOS diode (band 17, own deck on the same commit, 7.4 CPU-s for 15 operating points) gave 0.907 nA for each integral LSB from 7690 to 7699 and 5.93 nA for prop 6, so the static steps are as designed, and 7.1 nA (7.9 LSB) at the middle boundaries 7423 to 7424 and 7679 to 7680. Not fixed: the code-change dips and the middle-boundary steps belong to the DAC, and a record that opens at the lock code shows the loop's own kink, which the aim of the ten-cycle run does not remove.
+   In the tt loop-bench run at commit b1669ba (schematic, 1427 transistors, ten-cycle run 1197 CPU-s, whole bench 32.1 CPU-minutes) the loop locked, but dj_600 rose to 47.66 ps (trend 18.88, steps 5.36 at one code change, pattern 31.77), against 39.10 ps (trend 6.26, steps 4.83, pattern 34.36) in the clean-clone CI run at commit 4519ff1 on the interpolating DAC. spur_200 was -65.93 dBc against -87.43, power 3.457 mW and lock_code_miss_lsb -3.5. The ring sat almost at its lock code from the start (a walk of +0.1 ps a reference period in the alignment run), so the decisions alone moved the phase. The four early decisions at fine_int 7693 carried the phase error from -28.4 to -9.0 ps at about 6.5 ps a cycle, and the six late ones at 7693 + 6 left it near -7.5 ps, because by then the ring ran at the code that the window calls its lock code (7699.5). The kink at the change of sign is what the quadratic takes as trend. The ring period also dipped by 1.5 and 1.9 ps for about two ring periods at each code change, where the interpolating DAC's steps were smooth. Not fixed: the code-change dips belong to the DAC, and a record that opens at the lock code shows the loop's own kink, which the aim of the ten-cycle run does not remove.
