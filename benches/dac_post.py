@@ -42,11 +42,19 @@ def main():
               f"{SETTLE_CHECK * 1e9:.0f} ns of a hold, against a step of {steps[worst]:.3f} LSB",
               file=sys.stderr)
         return 1
-    coarse = steps[15::16]
+    # Boundary 64 (m + 1) is a top boundary every 2048 and a middle boundary every 256, and
+    # a carry of the low splitter otherwise.
+    boundary = 64 * np.arange(1, steps.size + 1)
+    top = steps[boundary % 2048 == 0]
+    middle = steps[(boundary % 256 == 0) & (boundary % 2048 != 0)]
+    carry = steps[boundary % 256 != 0]
     print(f"fine_range_ua = {(final[-1] - final[0]) * 1e6:.4f}")
     print(f"min_step_lsb = {steps.min():.3f}")
     print(f"max_step_lsb = {steps.max():.3f}")
-    print(f"min_coarse_step_lsb = {coarse.min():.3f}")
+    print(f"min_top_step_lsb = {top.min():.3f}")
+    print(f"max_top_step_lsb = {top.max():.3f}")
+    print(f"min_middle_step_lsb = {middle.min():.3f}")
+    print(f"min_carry_step_lsb = {carry.min():.3f}")
     print(f"worst_boundary_code = {64 * (int(steps.argmin()) + 1)}")
     print(f"hold_drift_lsb = {drift.max():.3f}")
 

@@ -17,25 +17,95 @@ vband1 band1 0 {vsup*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vsup*(floor(band/4)-2*floor(band/8))}
 vband3 band3 0 {vsup*(floor(band/8)-2*floor(band/16))}
 vband4 band4 0 {vsup*(floor(band/16)-2*floor(band/32))}
-vfine0 fine0 0 0
-vfine1 fine1 0 0
-vfine2 fine2 0 0
-vfine3 fine3 0 0
-vfine4 fine4 0 0
-vfine5 fine5 0 0
-vfine6 fine6 0 0
-vfine7 fine7 0 0
-vfine8 fine8 0 0
-vfine9 fine9 0 0
-vfine10 fine10 0 0
-vfine11 fine11 0 0
-vfine12 fine12 0 0
-vfine13 fine13 0 {vsup}
+
+* FINE LINES
+* Integral code 8192, proportional code 0.
+vtout0 tout0 0 {vsup}
+vtout1 tout1 0 {vsup}
+vtout2 tout2 0 {vsup}
+vtout3 tout3 0 {vsup}
+vtout4 tout4 0 0
+vtout5 tout5 0 0
+vtout6 tout6 0 0
+vtmid0 tmid0 0 0
+vtmid1 tmid1 0 0
+vtmid2 tmid2 0 0
+vtmid3 tmid3 0 0
+vtmid4 tmid4 0 {vsup}
+vtmid5 tmid5 0 0
+vtmid6 tmid6 0 0
+vtmid7 tmid7 0 0
+vtoff1 toff1 0 0
+vtoff2 toff2 0 0
+vtoff3 toff3 0 0
+vtoff4 toff4 0 0
+vtoff5 toff5 0 {vsup}
+vtoff6 toff6 0 {vsup}
+vtoff7 toff7 0 {vsup}
+vmout0 mout0 0 0
+vmout1 mout1 0 0
+vmout2 mout2 0 0
+vmout3 mout3 0 0
+vmout4 mout4 0 0
+vmout5 mout5 0 0
+vmout6 mout6 0 0
+vmmid0 mmid0 0 {vsup}
+vmmid1 mmid1 0 0
+vmmid2 mmid2 0 0
+vmmid3 mmid3 0 0
+vmmid4 mmid4 0 0
+vmmid5 mmid5 0 0
+vmmid6 mmid6 0 0
+vmmid7 mmid7 0 0
+vmoff1 moff1 0 {vsup}
+vmoff2 moff2 0 {vsup}
+vmoff3 moff3 0 {vsup}
+vmoff4 moff4 0 {vsup}
+vmoff5 moff5 0 {vsup}
+vmoff6 moff6 0 {vsup}
+vmoff7 moff7 0 {vsup}
+vlow0 low0 0 0
+vlow1 low1 0 0
+vlow2 low2 0 0
+vlow3 low3 0 0
+vlow4 low4 0 0
+vlow5 low5 0 0
+vlow6 low6 0 0
+vlow7 low7 0 0
+vlow0_b low0_b 0 {vsup}
+vlow1_b low1_b 0 {vsup}
+vlow2_b low2_b 0 {vsup}
+vlow3_b low3_b 0 {vsup}
+vlow4_b low4_b 0 {vsup}
+vlow5_b low5_b 0 {vsup}
+vlow6_b low6_b 0 {vsup}
+vlow7_b low7_b 0 {vsup}
+vprop0 prop0 0 0
+vprop1 prop1 0 0
+vprop2 prop2 0 0
+vprop3 prop3 0 0
+vprop4 prop4 0 0
+vprop5 prop5 0 0
+vprop6 prop6 0 0
+vprop7 prop7 0 0
+vprop0_b prop0_b 0 {vsup}
+vprop1_b prop1_b 0 {vsup}
+vprop2_b prop2_b 0 {vsup}
+vprop3_b prop3_b 0 {vsup}
+vprop4_b prop4_b 0 {vsup}
+vprop5_b prop5_b 0 {vsup}
+vprop6_b prop6_b 0 {vsup}
+vprop7_b prop7_b 0 {vsup}
 
 * OSCILLATOR CORE
 .include $ROOT/circuits/oscillator.sp
-xosc en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
-+ fine9 fine10 fine11 fine12 fine13 rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 oscillator
+xosc en band0 band1 band2 band3 band4 tout0 tout1 tout2 tout3 tout4 tout5 tout6 tmid0 tmid1
++ tmid2 tmid3 tmid4 tmid5 tmid6 tmid7 toff1 toff2 toff3 toff4 toff5 toff6 toff7 mout0 mout1
++ mout2 mout3 mout4 mout5 mout6 mmid0 mmid1 mmid2 mmid3 mmid4 mmid5 mmid6 mmid7 moff1 moff2
++ moff3 moff4 moff5 moff6 moff7 low0 low1 low2 low3 low4 low5 low6 low7 low0_b low1_b low2_b
++ low3_b low4_b low5_b low6_b low7_b prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop0_b
++ prop1_b prop2_b prop3_b prop4_b prop5_b prop6_b prop7_b rst d0 d45 d90 d135 d180 d225 d270
++ d315 icopy vdd 0 oscillator
 
 * LOADS
 * 12 fF estimated interpolator or dummy input on every phase, 4 fF more for the divider clock on d0

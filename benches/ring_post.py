@@ -27,9 +27,28 @@ BAND_COUNT_SHARE = 0.021     # one count of the 8-cycle band window at N = 6
 # that drifts slow needs reach up.
 DRIFT_FAST = 0.274
 DRIFT_SLOW = 0.274
-STEP_AT = 15e-9
-BACK_AT = 45e-9
-SETTLED_AFTER = 15e-9        # edges this long after a step set its final slope
+# Fine steps at band 16: name, time of the step and of the return, in both step runs. The
+# moved run steps the integral code or the proportional code, the held run keeps the base.
+STEPS = (
+    ("top2", 10e-9, 25e-9),      # 8191 to 8193, across the top boundary
+    ("prop1", 40e-9, 55e-9),     # proportional cell 1, two LSB
+    ("kp6", 70e-9, 85e-9),       # prop codes of the three gears' Kp
+    ("kp48", 100e-9, 115e-9),
+    ("kp192", 130e-9, 145e-9),
+    ("b8192", 160e-9, 175e-9),   # one LSB across each top boundary
+    ("inner2", 200e-9, 215e-9),  # 8000 to 8002, inside a middle part
+    ("b2048", 240e-9, 255e-9),
+    ("b4096", 280e-9, 295e-9),
+    ("b6144", 320e-9, 335e-9),
+    ("b10240", 360e-9, 375e-9),
+    ("b12288", 400e-9, 415e-9),
+    ("b14336", 440e-9, 455e-9),
+)
+SPEC_STEPS = ("prop1", "top2", "inner2")   # the two-LSB steps
+STEP_LENGTH = 15e-9          # up for 15 ns, then back for 15 ns before the next event
+SETTLED_AFTER = 10e-9        # edges this long after a step set its final slope
+BEFORE = 5e-9                # edges this long before a step set its starting phase
+HELD_BASE_END = 190e-9       # the held run stays at 8191 until here
 THRESHOLD = 0.6
 
 
@@ -108,11 +127,6 @@ def tuning(folder):
     return low, high
 
 
-def edges(folder, name):
-    table = np.loadtxt(folder / name, skiprows=1)
-    return measure.edge_times(table[:, 0], table[:, 1], THRESHOLD)
-
-
 def reach(low, high, mid_share):
     # Half a band step each side, from the band centres at fine 8192
     mid = low + mid_share * (high - low)
@@ -125,33 +139,51 @@ def reach(low, high, mid_share):
     return min(margin_up.min(), margin_down.min()) * 100
 
 
-def step(held, moved):
-    count = min(held.size, moved.size)
-    held, moved = held[:count], moved[:count]
-    shift = moved - held
-    before = held < STEP_AT
-    up = (held > STEP_AT + SETTLED_AFTER) & (held < BACK_AT)
-    after = held > BACK_AT + SETTLED_AFTER
-    if before.sum() < 2 or up.sum() < 3 or after.sum() < 3:
-        raise measure.MeasureError("too few ring edges around the fine steps")
+def phase_edges(folder, name):
+    table = np.loadtxt(folder / name, skiprows=1, ndmin=2)
+    if table.shape[1] != PHASES + 1:
+        raise measure.MeasureError(f"{name}: {table.shape[1] - 1} phases")
+    return [measure.edge_times(table[:, 0], table[:, 1 + phase], THRESHOLD)
+            for phase in range(PHASES)]
 
-    # Ideal response: a phase ramp from the first step to the second, then flat
-    slope, offset = np.polyfit(held[up] - STEP_AT, shift[up], 1)
-    ramp_end = offset + slope * (BACK_AT - STEP_AT)
+
+def step(held, moved, up_at, back_at, length=STEP_LENGTH):
+    """Settling, glitch, noise and slope of one step from the edges of every phase"""
+    times, shifts, periods, changes, ends = [], [], [], [], []
+    for held_phase, moved_phase in zip(held, moved):
+        count = min(held_phase.size, moved_phase.size)
+        held_phase, moved_phase = held_phase[:count], moved_phase[:count]
+        keep = (held_phase > up_at - BEFORE) & (held_phase <= back_at + length)
+        held_phase, shift = held_phase[keep], (moved_phase - held_phase)[keep]
+        times.append(held_phase)
+        shifts.append(shift)
+        periods.append(np.diff(held_phase))
+        changes.append(np.diff(shift))
+        ends.append(held_phase[1:])
+    time, shift = np.concatenate(times), np.concatenate(shifts)
+    period, change, start = np.concatenate(periods), np.concatenate(changes), np.concatenate(ends)
+
+    before = time < up_at
+    up = (time > up_at + SETTLED_AFTER) & (time < back_at)
+    after = time > back_at + SETTLED_AFTER
+    if before.sum() < 2 or up.sum() < 3 or after.sum() < 3:
+        raise measure.MeasureError("too few ring edges around the fine step")
+    shift = shift - shift[before].mean()
+
+    # Ideal response: a phase ramp from the step to the return, then flat
+    slope, offset = np.polyfit(time[up] - up_at, shift[up], 1)
+    ramp_end = offset + slope * (back_at - up_at)
     glitch = max(abs(offset), abs(shift[after].mean() - ramp_end))
 
     # Settling: each period's change against the final change, within a tenth of the step
-    period = np.diff(held)
-    change = np.diff(shift)
-    start = held[1:]
     final_up = slope * period
     settle = []
-    for begin, end, final in ((STEP_AT, BACK_AT, final_up), (BACK_AT, held[-1] + 1, 0 * final_up)):
+    for begin, end, final in ((up_at, back_at, final_up), (back_at, back_at + length, 0 * final_up)):
         window = (start > begin) & (start <= end)
-        outside = np.nonzero(window & (np.abs(change - final) > 0.1 * np.abs(final_up)))[0]
-        if outside.size and outside[-1] == np.nonzero(window)[0][-1]:
+        outside = window & (np.abs(change - final) > 0.1 * np.abs(final_up))
+        if outside.any() and start[outside].max() > end - period.mean() / 2:
             raise measure.MeasureError("ring period still off its final value at the end of a step")
-        settle.append(start[outside[-1]] - begin if outside.size else 0.0)
+        settle.append(start[outside].max() - begin if outside.any() else 0.0)
     noise = np.abs(shift[before]).max()
     return max(settle), glitch, noise, slope
 
@@ -171,8 +203,9 @@ def band_figures(folder):
     print(f"lsb_ppm = {lsb * 1e6:.2f}")
 
     # Share of the fine range at mid code, from the held run at band 16
-    held = edges(folder, "carry_held.txt")
-    held_f = 1 / np.diff(held[held > STEP_AT])[-4:].mean()
+    held = phase_edges(folder, "steps_held.txt")[0]
+    held = held[held < HELD_BASE_END]
+    held_f = 1 / np.diff(held)[-4:].mean()
     mid_share = (held_f - low[16]) / (high[16] - low[16])
     print(f"fine_mid_share = {mid_share:.4f}")
     print(f"reach_margin_pct = {reach(low, high, mid_share):.3f}")
@@ -180,7 +213,6 @@ def band_figures(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    failed = False
 
     # A band end that failed leaves out every band figure, so their rows fail rather than
     # pass on the other 63.
@@ -192,27 +224,30 @@ def main():
         except (measure.MeasureError, OSError, ValueError) as error:
             print(f"ring_post: {error}", file=sys.stderr)
 
-    # Fine steps, across the coarse boundary and inside a middle part
-    settles, glitches = [], []
-    for name in ("carry", "inner"):
+    # Fine steps at band 16
+    try:
+        held = phase_edges(folder, "steps_held.txt")
+        moved = phase_edges(folder, "steps_moved.txt")
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"ring_post: steps: {error}", file=sys.stderr)
+        return 0
+    figures = {}
+    for name, up_at, back_at in STEPS:
         try:
-            settle, glitch, noise, slope = step(edges(folder, f"{name}_held.txt"),
-                                                edges(folder, f"{name}_moved.txt"))
-        except (measure.MeasureError, OSError, ValueError) as error:
+            settle, glitch, noise, slope = step(held, moved, up_at, back_at)
+        except (measure.MeasureError, ValueError) as error:
             print(f"ring_post: {name}: {error}", file=sys.stderr)
-            failed = True
             continue
         print(f"{name}_slope_ppm = {-slope * 1e6:.2f}")
         print(f"{name}_noise_ps = {noise * 1e12:.4f}")
         print(f"{name}_settle_ns = {settle * 1e9:.3f}")
         print(f"{name}_glitch_ps = {glitch * 1e12:.3f}")
-        settles.append(settle)
-        glitches.append(glitch)
-    # A step that could not be measured leaves both step figures out, so their rows fail
-    # while the band figures above still count.
-    if not failed:
-        print(f"step_settle_ns = {max(settles) * 1e9:.3f}")
-        print(f"glitch_ps = {max(glitches) * 1e12:.3f}")
+        figures[name] = settle, glitch
+    # A two-LSB step that could not be measured leaves both step figures out, so their rows
+    # fail while the band figures above still count.
+    if all(name in figures for name in SPEC_STEPS):
+        print(f"step_settle_ns = {max(figures[n][0] for n in SPEC_STEPS) * 1e9:.3f}")
+        print(f"glitch_ps = {max(figures[n][1] for n in SPEC_STEPS) * 1e12:.3f}")
 
     return 0
 

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -64,21 +67,26 @@ def test_reach_drift_sides_not_swapped():
 
 # FINE STEP
 
-def ring_edges(period, count, shift=None):
-    edges = np.arange(count) * period + 1e-9
-    return edges if shift is None else edges + shift(edges)
+UP_AT, BACK_AT = 40e-9, 55e-9
+
+
+def ring_edges(period, count, shift=None, phases=8):
+    edges = [np.arange(count) * period + 1e-9 + phase * period / phases for phase in range(phases)]
+    return edges if shift is None else [row + shift(row) for row in edges]
+
+
+def ramp(period, change):
+    def shift(t):
+        cycles = np.clip((t - UP_AT) / period, 0, (BACK_AT - UP_AT) / period)
+        return -change * cycles
+    return shift
 
 
 def test_step_ideal_ramp_has_no_glitch():
     period, change = 5e-9, 2e-13
     held = ring_edges(period, 16)
-
-    def ramp(t):
-        cycles = np.clip((t - ring_post.STEP_AT) / period, 0, None)
-        cycles = np.minimum(cycles, (ring_post.BACK_AT - ring_post.STEP_AT) / period)
-        return -change * np.floor(cycles)
-
-    settle, glitch, noise, slope = ring_post.step(held, ring_edges(period, 16, ramp))
+    moved = ring_edges(period, 16, ramp(period, change))
+    settle, glitch, noise, slope = ring_post.step(held, moved, UP_AT, BACK_AT)
     assert noise == 0
     assert glitch < 0.2e-12
     assert slope == pytest.approx(-change / period, rel=0.05)
@@ -87,20 +95,59 @@ def test_step_ideal_ramp_has_no_glitch():
 def test_step_sees_a_phase_kick():
     period, change, kick = 5e-9, 2e-13, 5e-12
     held = ring_edges(period, 16)
-
-    def kicked(t):
-        cycles = np.clip((t - ring_post.STEP_AT) / period, 0, None)
-        cycles = np.minimum(cycles, (ring_post.BACK_AT - ring_post.STEP_AT) / period)
-        return -change * np.floor(cycles) + kick * (t > ring_post.STEP_AT)
-
-    _, glitch, _, _ = ring_post.step(held, ring_edges(period, 16, kicked))
+    step = ramp(period, change)
+    moved = ring_edges(period, 16, lambda t: step(t) + kick * (t > UP_AT))
+    _, glitch, _, _ = ring_post.step(held, moved, UP_AT, BACK_AT)
     assert glitch == pytest.approx(kick, rel=0.1)
+
+
+def test_step_ignores_an_earlier_offset():
+    # A phase left over from an earlier step is taken off before the step
+    period, change = 5e-9, 2e-13
+    held = ring_edges(period, 16)
+    step = ramp(period, change)
+    moved = ring_edges(period, 16, lambda t: step(t) + 30e-12)
+    _, glitch, noise, _ = ring_post.step(held, moved, UP_AT, BACK_AT)
+    assert glitch < 0.2e-12
+    assert noise == pytest.approx(0, abs=1e-15)
+
+
+def test_step_settling_time():
+    # A phase kick that lasts 4 ns after the step, seen until the last period that spans it
+    # has ended
+    period, change = 5e-9, 2e-13
+    held = ring_edges(period, 16)
+    step = ramp(period, change)
+    moved = ring_edges(period, 16, lambda t: step(t) + 3e-12 * ((t > UP_AT) & (t < UP_AT + 4e-9)))
+    settle, _, _, _ = ring_post.step(held, moved, UP_AT, BACK_AT)
+    assert 4e-9 < settle <= 4e-9 + period
+
+
+def test_step_fails_while_still_moving():
+    period = 5e-9
+    held = ring_edges(period, 16)
+    moved = ring_edges(period, 16, lambda t: 1e-12 * np.clip(t - UP_AT, 0, None) / period)
+    with pytest.raises(measure.MeasureError):
+        ring_post.step(held, moved, UP_AT, BACK_AT)
 
 
 def test_step_fails_on_a_short_record():
     held = ring_edges(5e-9, 4)
     with pytest.raises(measure.MeasureError):
-        ring_post.step(held, held)
+        ring_post.step(held, held, UP_AT, BACK_AT)
+
+
+def test_deck_steps_match_the_post_script():
+    # Every step's code pair in the deck's parameters, at the times the post script reads
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "ring.sp").read_text()
+    params = re.findall(r"^\.param code(\d+)=(.*)$", deck, re.MULTILINE)
+    stepped = [int(index) for index, rest in params if "moved" in rest]
+    assert len(stepped) == len(ring_post.STEPS)
+    times = re.findall(r"(\d+)\.1n \{line_\w+\(code(\d+),", deck)
+    start_of = {int(index): float(t) * 1e-9 for t, index in times}
+    for (name, up_at, back_at), index in zip(ring_post.STEPS, stepped):
+        assert start_of[index] == pytest.approx(up_at), name
+        assert start_of[index + 1] == pytest.approx(back_at), name
 
 
 # BAND ENDS
