@@ -700,3 +700,6 @@ Loop deck without an operating point on the DAC's lines
 
 dj_600 on the fine DAC with decoded lines (open)
    In the tt loop-bench run at commit b1669ba (schematic, 1427 transistors, ten-cycle run 1197 CPU-s, whole bench 32.1 CPU-minutes) the loop locked, but dj_600 rose to 47.66 ps (trend 18.88, steps 5.36 at one code change, pattern 31.77), against 39.10 ps (trend 6.26, steps 4.83, pattern 34.36) in the clean-clone CI run at commit 4519ff1 on the interpolating DAC. spur_200 was -65.93 dBc against -87.43, power 3.457 mW and lock_code_miss_lsb -3.5. The ring sat almost at its lock code from the start (a walk of +0.1 ps a reference period in the alignment run), so the decisions alone moved the phase. The four early decisions at fine_int 7693 carried the phase error from -28.4 to -9.0 ps at about 6.5 ps a cycle, and the six late ones at 7693 + 6 left it near -7.5 ps, because by then the ring ran at the code that the window calls its lock code (7699.5). The kink at the change of sign is what the quadratic takes as trend. The ring period also dipped by 1.5 and 1.9 ps for about two ring periods at each code change, where the interpolating DAC's steps were smooth. Not fixed: the code-change dips belong to the DAC, and a record that opens at the lock code shows the loop's own kink, which the aim of the ten-cycle run does not remove.
+
+dj_600 on the fine DAC with decoded lines, second DAC
+   With the fine DAC that steers its elements at their drains through common gates and puts complement dummies on the low and proportional switches (merged at commit 3b576ba), the tt loop-bench run (schematic, 1472 transistors, ten-cycle run 1257 CPU-s, whole bench 33.1 CPU-minutes) locked with dj_600 33.88 ps (trend 3.20, steps 6.11 at one code change, pattern 27.73), spur_200 -91.16 dBc, power 4.204 mW and lock_code_miss_lsb +5.2. The ring period settled within 1 ps 42.7 ns after the release, against 270.8 ns on the first DAC. The ring ran 10.7 ps a reference period fast of the reference in the alignment run, so the walk carried the phase error from +50.6 to -2.3 ps through the late decisions and the record has no kink. The delay from d0 to clk_out0 still moved by 15.74 ps across the window and never settled within 2 ps.
