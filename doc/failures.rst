@@ -688,3 +688,28 @@ Fine DAC with a separate proportional path, and its logic (open)
 
 Bias filter left out of circuit (open)
    An RC filter between the bias and the band sinks (2.4 MOhm rhigh, 80 pF of cap_cmim, a 4 µm bypass switch with a half-size dummy, commit ef01ed1) sized the resistor's own noise to 2.4 to 3.6 ps through a 1 MHz loop, and its release stepped the band current by -5.7, -2.7 and -11.9 ppm at tt, slow and fast. But the gate leakage of the band sinks and the fine DAC's reference mirror, about 1.2 pA/µm², leaves -2911, -870 and -6756 ppm across the resistor once the bypass opens, and drifts in at -18, -7 and -47 ppm/µs. With the filter in the model bench's fit (commit e1efedb, tt) the offset moved the table and one quiet cold start stayed in the middle gear, so lock_time was lost. The headroom bias has since taken the bias core out of the ring's noise, which the ring's PMOS bias mirrors now lead. Not fixed: the filter is not in circuit, and it needs sinks with far less gate leakage or a smaller resistor before it can be.
+
+First fine DAC on the decoded lines, NMOS switches into the middle splitter
+   The first DAC on the decoded lines (commit 3b156a6) kept the cascoded elements of the interpolating DAC and routed the element at the top code into the middle splitter through one NMOS switch. The splitter's source sits at 0.64 V at tt, where an NMOS switch with its gate at vdd barely conducts, so the element's drain stood 0.2 V above it (0.843 against 0.643 V, own DC deck at tt, band 16, held ring). On a two-LSB step from 8191 to 8193 the drain of element 4 crept up by 0.5 V over 15 ns, element 3's drain fell by 0.54 V, and the parts' gate bias dipped by 82 mV. The ring phase moved by about -170 ps and was still 16 ps off 45 ns later (own step deck cut from the ring bench, tt, band 16, schematic). On the ring bench at tt the span and LSB matched the interpolating DAC (lsb 25.23 ppm, span 37.4 to 41.3 %), but only the step of prop code 192 gave a figure.
+
+   Fix: the elements are steered at their own drains, near 0.8 V, by PMOS pairs into three common gates that lead to out, the middle splitter and dump (commit 74670fa). The output mirror is 32:1, so the elements carry eight times the current of the first DAC at the same span at ictl.
+
+Shared node in the top switch tree
+   A tree of five PMOS an element, with one device shared by the routes to eo and ed, joined eo and ed through the shared node of the element at the top code, because both of its second devices are on there. About 3.9 µA flowed between the two routes and the top steps came out at -110 to -320 LSB (own DC deck at tt). Fix: one pair of PMOS a route, six an element between the end elements.
+
+Common gate too large to follow the element
+   With a 160 µm common gate at L = 0.5 µm into out, the element arriving at out on a step from 8191 to 8193 took about 0.2 ns longer than the parts leaving it, and the DAC put a net -0.50 fC on ictl (own charge deck at tt, DAC with the band DAC, bias and held ring). Fix: common gates at minimum length, 10 µm into the middle splitter and 80 µm into out and dump. The net charge fell to +0.005 fC on the step and +0.039 fC on the return, against 0.08 fC for 1.4 ps. The same deck gave -0.56 fC before this fix, and the ring phase moved by 14 ps on that netlist, which puts the ring's factor near 1.1 for 45 µA of ictl.
+
+Element cascodes without headroom
+   With the routes at 0.7 to 0.8 V and the PMOS pairs dropping 0.15 to 0.25 V at 60 µA, the element cascodes ran with 0.03 to 0.06 V across them, and the top steps came out at -110 to -320 LSB at tt (own DC deck). Fix: no cascodes, with the elements at L = 2 µm and every switch's well at its source.
+
+Low splitter carry of 128 at slow
+   At slow the units routed to dump had 36 mV across them at code 127, because dump carries most of the elements there (dump 0.318 V, low splitter source 0.363 V, own DC deck at slow, 1.14 V, 125 °C). The carry of 128 stepped -3.28 LSB. Fix: the low splitter's gate bias is raised by about 0.1 V, which leaves the carry at 0.69 LSB at slow and 0.89 LSB at tt (commit 74670fa).
+
+Fine DAC fails dac_monotonic (open)
+   The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). In the records the top step at 14336 is -1.0 to -4.1 LSB in every sample while the DC deck gives +10.8 LSB at tt, and the carry of 64 falls to -0.81 LSB. At slow and fast the step at 14336 is -1.6 to -6.0 LSB in the samples that finished. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
+
+   Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
+
+Two-LSB steps on the ring bench (open)
+   On the ring bench at commit 74670fa (schematic) the step from 8191 to 8193 gave a glitch of 1.889 ps and a settling time of 9.932 ns at tt, and 1.856 ps and 10.0 ns at fast. The steps of prop code 2 and from 8000 to 8002 gave no figure at tt or fast, and no step gave one at slow. The DAC alone puts 0.008 and 0.016 fC on ictl for those two steps (own charge deck at tt). Their period change at the tenth that the row allows is 0.025 ps a period, below the 0.05 ps by which the step runs' edges scatter before a step. The ring's phase lags its ictl current by about 3.7 ns (kp192: 14.22 ps at 3865 ppm at tt), so a step's glitch is about its slope times that lag. The top boundary at 8192 steps 17 LSB at tt instead of one, because the element's current depends on the level of its route, so the two-LSB step across it has the slope of 17 LSB. Not fixed: the top boundary must step about one LSB at every corner while it stays positive under mismatch.
