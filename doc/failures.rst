@@ -698,7 +698,7 @@ Shared node in the top switch tree
    A tree of five PMOS an element, with one device shared by the routes to eo and ed, joined eo and ed through the shared node of the element at the top code, because both of its second devices are on there. About 3.9 µA flowed between the two routes and the top steps came out at -110 to -320 LSB (own DC deck at tt). Fix: one pair of PMOS a route, six an element between the end elements.
 
 Common gate too large to follow the element
-   With a 160 µm common gate at L = 0.5 µm into out, the element arriving at out on a step from 8191 to 8193 took about 0.2 ns longer than the parts leaving it, and the DAC put a net -0.50 fC on ictl (own charge deck at tt, DAC with the band DAC, bias and held ring). Fix: common gates at minimum length, 10 µm into the middle splitter and 80 µm into out and dump. The net charge fell to +0.005 fC on the step and +0.039 fC on the return, against 0.08 fC for 1.4 ps. The same deck gave -0.56 fC before this fix, and the ring phase moved by 14 ps on that netlist, which puts the ring's factor near 1.1 for 45 µA of ictl.
+   With a 160 µm common gate at L = 0.5 µm into out, the element arriving at out on a step from 8191 to 8193 took about 0.2 ns longer than the parts leaving it, and the DAC put a net -0.50 fC on ictl (own charge deck at tt, DAC with the band DAC, bias and held ring). Fix: common gates at minimum length, 10 µm into the middle splitter and 80 µm into out and dump. At commit 74670fa the net charge is +0.008 fC on the step and +0.033 fC on the return, against 0.08 fC for 1.4 ps, and -0.008 and +0.009 fC for prop code 0 to 2 and back, -0.016 and +0.017 fC for 8000 to 8002 and back, and -0.034 and +0.038 fC for prop code 0 to 192 and back (own charge deck at tt). An earlier trial with a 120 µm common gate at L = 0.5 µm in its own well gave -0.56 fC on the same deck and moved the ring phase by 14 ps (own step deck, tt), which puts the ring's factor near 1.1 for 45 µA of ictl.
 
 Element cascodes without headroom
    With the routes at 0.7 to 0.8 V and the PMOS pairs dropping 0.15 to 0.25 V at 60 µA, the element cascodes ran with 0.03 to 0.06 V across them, and the top steps came out at -110 to -320 LSB at tt (own DC deck). Fix: no cascodes, with the elements at L = 2 µm and every switch's well at its source.
@@ -707,7 +707,7 @@ Low splitter carry of 128 at slow
    At slow the units routed to dump had 36 mV across them at code 127, because dump carries most of the elements there (dump 0.318 V, low splitter source 0.363 V, own DC deck at slow, 1.14 V, 125 °C). The carry of 128 stepped -3.28 LSB. Fix: the low splitter's gate bias is raised by about 0.1 V, which leaves the carry at 0.69 LSB at slow and 0.89 LSB at tt (commit 74670fa).
 
 Fine DAC fails dac_monotonic (open)
-   The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). In the records the top step at 14336 is -1.0 to -4.1 LSB in every sample while the DC deck gives +10.8 LSB at tt, and the carry of 64 falls to -0.81 LSB. At slow and fast the step at 14336 is -1.6 to -6.0 LSB in the samples that finished. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
+   The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). It fails at slow and fast in all six samples on the same check. In the records the smallest step is -1.0 to -4.1 LSB at tt, -3.5 to -6.5 LSB at slow and -0.9 to -4.7 LSB at fast, at 14336 in 17 of the 18 samples and at 2112 in the other, while the DC deck gives +10.8 LSB at 14336 at tt. The carry of 64 falls to -0.81 LSB at tt. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
 
    Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
 
