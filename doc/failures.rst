@@ -709,7 +709,7 @@ Low splitter carry of 128 at slow
 Fine DAC fails dac_monotonic (open)
    The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). It fails at slow and fast in all six samples on the same check. In the records the smallest step is -1.0 to -4.1 LSB at tt, -3.5 to -6.5 LSB at slow and -0.9 to -4.7 LSB at fast, at 14336 in 17 of the 18 samples and at 2112 in the other, while the DC deck gives +10.8 LSB at 14336 at tt. The carry of 64 falls to -0.81 LSB at tt. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
 
-   Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
+   Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. In the records of commit 74670fa the common gates' bias drifted by 0.65 mV and the low splitter's gate bias by 0.23 mV in the last 8 ns of the hold at 14336. With that bias at twenty times the current, 8 pF of cap_cmim on the low splitter's gate bias and 4 pF on the parts' gate bias, the smallest step was +0.231 LSB in sample 2 and -0.331 LSB in sample 6, both at 2112, and the low splitter's source still moved 0.03 to 0.2 mV in the last 8 ns after a top boundary, which its capacitance turns into 0.16 LSB at the output. The same changes raised the net charge on the step from 8191 to 8193 to 0.39 fC, so they are not in the netlist. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
 
 Two-LSB steps on the ring bench (open)
    On the ring bench at commit 74670fa (schematic) the step from 8191 to 8193 gave a glitch of 1.889 ps and a settling time of 9.932 ns at tt, and 1.856 ps and 10.0 ns at fast. The steps of prop code 2 and from 8000 to 8002 gave no figure at tt or fast, and no step gave one at slow. The DAC alone puts 0.008 and 0.016 fC on ictl for those two steps (own charge deck at tt). Their period change at the tenth that the row allows is 0.025 ps a period, below the 0.05 ps by which the step runs' edges scatter before a step. The ring's phase lags its ictl current by about 3.7 ns (kp192: 14.22 ps at 3865 ppm at tt), so a step's glitch is about its slope times that lag. The top boundary at 8192 steps 17 LSB at tt instead of one, because the element's current depends on the level of its route, so the two-LSB step across it has the slope of 17 LSB. Not fixed: the top boundary must step about one LSB at every corner while it stays positive under mismatch.
