@@ -10,27 +10,27 @@
 * own reference. Its base has 10 fingers against the band base's 22, so the fine span grows
 * faster than the band current. That holds the LSB as a share of the ring frequency nearly
 * flat over the bands, because the ring's gain falls as its current rises.
-xrbase nrbase iref vss vss sg13_lv_nmos w=5u l=2u ng=10  $ 10 fingers against the band base's 22
-xrbaseon fref vdd nrbase vss sg13_lv_nmos w=1u l=0.13u
-xrsink0 nr0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
-xrsink1 nr1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
-xrsink2 nr2 iref vss vss sg13_lv_nmos w=2u l=2u ng=4
-xrsink3 nr3 iref vss vss sg13_lv_nmos w=4u l=2u ng=8
-xrsink4 nr4 iref vss vss sg13_lv_nmos w=8u l=2u ng=16
-xrswitch0 fref band0 nr0 vss sg13_lv_nmos w=0.3u l=0.13u
-xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=0.3u l=0.13u
-xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=0.5u l=0.13u
-xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=1u l=0.13u
-xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=2u l=0.13u
-xfref fref fref vdd vdd sg13_lv_pmos w=59u l=2u ng=8  $ eight fingers against an element's 16, so an element carries twice the replica current
+xrbase nrbase iref vss vss sg13_lv_nmos w=40u l=2u ng=80  $ eight copies of 10 fingers against the band base's 22
+xrbaseon fref vdd nrbase vss sg13_lv_nmos w=8u l=0.13u ng=8
+xrsink0 nr0 iref vss vss sg13_lv_nmos w=4u l=2u ng=8
+xrsink1 nr1 iref vss vss sg13_lv_nmos w=8u l=2u ng=16
+xrsink2 nr2 iref vss vss sg13_lv_nmos w=16u l=2u ng=32
+xrsink3 nr3 iref vss vss sg13_lv_nmos w=32u l=2u ng=64
+xrsink4 nr4 iref vss vss sg13_lv_nmos w=64u l=2u ng=128
+xrswitch0 fref band0 nr0 vss sg13_lv_nmos w=2.4u l=0.13u
+xrswitch1 fref band1 nr1 vss sg13_lv_nmos w=2.4u l=0.13u
+xrswitch2 fref band2 nr2 vss sg13_lv_nmos w=4u l=0.13u
+xrswitch3 fref band3 nr3 vss sg13_lv_nmos w=8u l=0.13u
+xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=16u l=0.13u ng=2
+xfref fref fref vdd vdd sg13_lv_pmos w=472u l=2u ng=64  $ eight times the replica current, so fref recovers from the element drains' kick within a hold
 
 * BIASES
-xnbcopy nbias fref vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=1u ng=4  $ with the parts in weak inversion, puts s2 about 0.1 V above s3
-xnlcopy nlow fref vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xnlow nlow nlow vss vss sg13_lv_nmos w=8u l=1u ng=4  $ puts s3 about 0.15 V above the output diode
-xvcgcopy vcg nbias vss vss sg13_lv_nmos w=2u l=1u
-xvcg vcg vcg vdd vdd sg13_lv_pmos w=0.3u l=12u  $ long and narrow, holds the common gates near 0.1 V
+xnbcopy nbias fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8  $ eight times the first bias current, to recover fast after a boundary
+xnbias nbias nbias vss vss sg13_lv_nmos w=64u l=1u ng=32  $ with the parts in weak inversion, puts s2 about 0.1 V above s3
+xnlcopy nlow fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xnlow nlow nlow vss vss sg13_lv_nmos w=64u l=1u ng=32  $ puts s3 about 0.15 V above the output diode
+xnpcopy nprop fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xnprop nprop nprop vss vss sg13_lv_nmos w=64u l=1u ng=32  $ as nlow, on its own, so a carry on s3 does not move the proportional cells
 
 * TOP ELEMENTS
 xelement0 c0 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16  $ 2048 LSB, about 61 uA at band 16
@@ -51,10 +51,12 @@ xpeddumph ed fref vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 * COMMON GATES
 * The routes to out, the middle splitter and dump each pass a common gate, so an element's
 * drain sits near 0.8 V on every route and moves only by the few tens of mV between eo, em
-* and ed when it is steered. The PMOS switches are strong that high.
-xgateout out vcg eo vdd sg13_lv_pmos w=80u l=0.13u ng=8  $ eight times the middle gate, so eo stays below em up to code 16383
-xgatemid s2 vcg em vdd sg13_lv_pmos w=10u l=0.13u ng=1  $ minimum length keeps the common gate fast
-xgatedump dump vcg ed vdd sg13_lv_pmos w=80u l=0.13u ng=8
+* and ed when it is steered. The PMOS switches are strong that high. The gates are tied to vss
+* rather than to a bias, because a bias node that the sources kick through the gates' own
+* capacitance takes far longer than a hold to recover.
+xgateout out vss eo vdd sg13_lv_pmos w=80u l=0.13u ng=8  $ eight times the middle gate, so eo stays below em up to code 16383
+xgatemid s2 vss em vdd sg13_lv_pmos w=10u l=0.13u ng=1  $ minimum length keeps the common gate fast
+xgatedump dump vss ed vdd sg13_lv_pmos w=80u l=0.13u ng=8
 
 * TOP ROUTER
 * Each route is two PMOS in series that conduct only while the element's other two lines are
@@ -143,9 +145,9 @@ xlow1 n1 nlow s3 s3 sg13_lv_pmos w=8u l=4u ng=2
 xlow2 n2 nlow s3 s3 sg13_lv_pmos w=16u l=4u ng=4
 xlow3 n3 nlow s3 s3 sg13_lv_pmos w=32u l=4u ng=8
 xlow4 n4 nlow s3 s3 sg13_lv_pmos w=64u l=4u ng=16
-xlow5 n5 nlow s3 s3 sg13_lv_pmos w=128u l=4u ng=32
-xlow6 n6 nlow s3 s3 sg13_lv_pmos w=256u l=4u ng=64
-xlow7 n7 nlow s3 s3 sg13_lv_pmos w=512u l=4u ng=128
+xlow5 n5 nlow s3 s3 sg13_lv_pmos w=132u l=4u ng=33  $ one unit over binary, so the carry of 32 is 2 LSB
+xlow6 n6 nlow s3 s3 sg13_lv_pmos w=268u l=4u ng=67  $ carry of 64 at 3 LSB, where a binary one fell below zero under mismatch
+xlow7 n7 nlow s3 s3 sg13_lv_pmos w=540u l=4u ng=135  $ carry of 128 at 4 LSB
 xlowend dump nlow s3 s3 sg13_lv_pmos w=12u l=4u ng=3  $ three units, never routed, so every middle step clears the mismatch by about 2 LSB
 xlowon0 n0 low0 out vss sg13_lv_nmos w=0.6u l=0.13u
 xlowoff0 n0 low0_b dump vss sg13_lv_nmos w=0.6u l=0.13u
@@ -182,15 +184,15 @@ xlowdummydump7 dump low7 dump vss sg13_lv_nmos w=0.6u l=0.13u
 
 * PROPORTIONAL CELLS
 xpropcopy sp fref vdd vdd sg13_lv_pmos w=16u l=2u ng=2  $ 256 LSB
-xprop0 q0 nlow sp sp sg13_lv_pmos w=2u l=1u ng=1  $ unit LSB, short, so a cell recovers fast from its own switch charge
-xprop1 q1 nlow sp sp sg13_lv_pmos w=4u l=1u ng=2
-xprop2 q2 nlow sp sp sg13_lv_pmos w=8u l=1u ng=4
-xprop3 q3 nlow sp sp sg13_lv_pmos w=16u l=1u ng=8
-xprop4 q4 nlow sp sp sg13_lv_pmos w=32u l=1u ng=16
-xprop5 q5 nlow sp sp sg13_lv_pmos w=64u l=1u ng=32
-xprop6 q6 nlow sp sp sg13_lv_pmos w=128u l=1u ng=64
-xprop7 q7 nlow sp sp sg13_lv_pmos w=256u l=1u ng=128
-xpropend dump nlow sp sp sg13_lv_pmos w=2u l=1u  $ one unit, so the cells carry 1 to 128 LSB
+xprop0 q0 nprop sp sp sg13_lv_pmos w=2u l=1u ng=1  $ unit LSB, short, so a cell recovers fast from its own switch charge
+xprop1 q1 nprop sp sp sg13_lv_pmos w=4u l=1u ng=2
+xprop2 q2 nprop sp sp sg13_lv_pmos w=8u l=1u ng=4
+xprop3 q3 nprop sp sp sg13_lv_pmos w=16u l=1u ng=8
+xprop4 q4 nprop sp sp sg13_lv_pmos w=32u l=1u ng=16
+xprop5 q5 nprop sp sp sg13_lv_pmos w=64u l=1u ng=32
+xprop6 q6 nprop sp sp sg13_lv_pmos w=128u l=1u ng=64
+xprop7 q7 nprop sp sp sg13_lv_pmos w=256u l=1u ng=128
+xpropend dump nprop sp sp sg13_lv_pmos w=2u l=1u  $ one unit, so the cells carry 1 to 128 LSB
 xpropon0 q0 prop0 out vss sg13_lv_nmos w=0.3u l=0.13u
 xpropoff0 q0 prop0_b dump vss sg13_lv_nmos w=0.3u l=0.13u
 xpropdummyout0 out prop0_b out vss sg13_lv_nmos w=0.3u l=0.13u
