@@ -703,3 +703,28 @@ dj_600 on the fine DAC with decoded lines (open)
 
 dj_600 on the fine DAC with decoded lines, second DAC
    With the fine DAC that steers its elements at their drains through common gates and puts complement dummies on the low and proportional switches (merged at commit 3b576ba), the tt loop-bench run (schematic, 1472 transistors, ten-cycle run 1257 CPU-s, whole bench 33.1 CPU-minutes) locked with dj_600 33.88 ps (trend 3.20, steps 6.11 at one code change, pattern 27.73), spur_200 -91.16 dBc, power 4.204 mW and lock_code_miss_lsb +5.2. The ring period settled within 1 ps 42.7 ns after the release, against 270.8 ns on the first DAC. The ring ran 10.7 ps a reference period fast of the reference in the alignment run, so the walk carried the phase error from +50.6 to -2.3 ps through the late decisions and the record has no kink. The delay from d0 to clk_out0 still moved by 15.74 ps across the window and never settled within 2 ps.
+
+First fine DAC on the decoded lines, NMOS switches into the middle splitter
+   The first DAC on the decoded lines (commit 3b156a6) kept the cascoded elements of the interpolating DAC and routed the element at the top code into the middle splitter through one NMOS switch. The splitter's source sits at 0.64 V at tt, where an NMOS switch with its gate at vdd barely conducts, so the element's drain stood 0.2 V above it (0.843 against 0.643 V, own DC deck at tt, band 16, held ring). On a two-LSB step from 8191 to 8193 the drain of element 4 crept up by 0.5 V over 15 ns, element 3's drain fell by 0.54 V, and the parts' gate bias dipped by 82 mV. The ring phase moved by about -170 ps and was still 16 ps off 45 ns later (own step deck cut from the ring bench, tt, band 16, schematic). On the ring bench at tt the span and LSB matched the interpolating DAC (lsb 25.23 ppm, span 37.4 to 41.3 %), but only the step of prop code 192 gave a figure.
+
+   Fix: the elements are steered at their own drains, near 0.8 V, by PMOS pairs into three common gates that lead to out, the middle splitter and dump (commit 74670fa). The output mirror is 32:1, so the elements carry eight times the current of the first DAC at the same span at ictl.
+
+Shared node in the top switch tree
+   A tree of five PMOS an element, with one device shared by the routes to eo and ed, joined eo and ed through the shared node of the element at the top code, because both of its second devices are on there. About 3.9 µA flowed between the two routes and the top steps came out at -110 to -320 LSB (own DC deck at tt). Fix: one pair of PMOS a route, six an element between the end elements.
+
+Common gate too large to follow the element
+   With a 160 µm common gate at L = 0.5 µm into out, the element arriving at out on a step from 8191 to 8193 took about 0.2 ns longer than the parts leaving it, and the DAC put a net -0.50 fC on ictl (own charge deck at tt, DAC with the band DAC, bias and held ring). Fix: common gates at minimum length, 10 µm into the middle splitter and 80 µm into out and dump. At commit 74670fa the net charge is +0.008 fC on the step and +0.033 fC on the return, against 0.08 fC for 1.4 ps, and -0.008 and +0.009 fC for prop code 0 to 2 and back, -0.016 and +0.017 fC for 8000 to 8002 and back, and -0.034 and +0.038 fC for prop code 0 to 192 and back (own charge deck at tt). An earlier trial with a 120 µm common gate at L = 0.5 µm in its own well gave -0.56 fC on the same deck and moved the ring phase by 14 ps (own step deck, tt), which puts the ring's factor near 1.1 for 45 µA of ictl.
+
+Element cascodes without headroom
+   With the routes at 0.7 to 0.8 V and the PMOS pairs dropping 0.15 to 0.25 V at 60 µA, the element cascodes ran with 0.03 to 0.06 V across them, and the top steps came out at -110 to -320 LSB at tt (own DC deck). Fix: no cascodes, with the elements at L = 2 µm and every switch's well at its source.
+
+Low splitter carry of 128 at slow
+   At slow the units routed to dump had 36 mV across them at code 127, because dump carries most of the elements there (dump 0.318 V, low splitter source 0.363 V, own DC deck at slow, 1.14 V, 125 °C). The carry of 128 stepped -3.28 LSB. Fix: the low splitter's gate bias is raised by about 0.1 V, which leaves the carry at 0.69 LSB at slow and 0.89 LSB at tt (commit 74670fa).
+
+Fine DAC fails dac_monotonic (open)
+   The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). It fails at slow and fast in all six samples on the same check. In the records the smallest step is -1.0 to -4.1 LSB at tt, -3.5 to -6.5 LSB at slow and -0.9 to -4.7 LSB at fast, at 14336 in 17 of the 18 samples and at 2112 in the other, while the DC deck gives +10.8 LSB at 14336 at tt. The carry of 64 falls to -0.81 LSB at tt. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
+
+   Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. In the records of commit 74670fa the common gates' bias drifted by 0.65 mV and the low splitter's gate bias by 0.23 mV in the last 8 ns of the hold at 14336. With that bias at twenty times the current, 8 pF of cap_cmim on the low splitter's gate bias and 4 pF on the parts' gate bias, the smallest step was +0.231 LSB in sample 2 and -0.331 LSB in sample 6, both at 2112, and the low splitter's source still moved 0.03 to 0.2 mV in the last 8 ns after a top boundary, which its capacitance turns into 0.16 LSB at the output. The same changes raised the net charge on the step from 8191 to 8193 to 0.39 fC, so they are not in the netlist. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
+
+Two-LSB steps on the ring bench (open)
+   On the ring bench at commit 74670fa (schematic) the step from 8191 to 8193 gave a glitch of 1.889 ps and a settling time of 9.932 ns at tt, and 1.856 ps and 10.0 ns at fast. The steps of prop code 2 and from 8000 to 8002 gave no figure at tt or fast, and no step gave one at slow. The DAC alone puts 0.008 and 0.016 fC on ictl for those two steps (own charge deck at tt). Their period change at the tenth that the row allows is 0.025 ps a period, below the 0.05 ps by which the step runs' edges scatter before a step. The ring's phase lags its ictl current by about 3.7 ns (kp192: 14.22 ps at 3865 ppm at tt), so a step's glitch is about its slope times that lag. The top boundary at 8192 steps 17 LSB at tt instead of one, because the element's current depends on the level of its route, so the two-LSB step across it has the slope of 17 LSB. Not fixed: the top boundary must step about one LSB at every corner while it stays positive under mismatch.
