@@ -115,26 +115,26 @@ xpartend dump nbias s2 s2 sg13_lv_pmos w=1u l=2u  $ about a 64th of a part, neve
 
 * MIDDLE ROUTER
 xmout0 m0 mout0 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid0 m0 mmid0 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid0 m0 mmid0 s3 vss sg13_lv_nmos w=4u l=0.13u  $ wide, because its source sits near 0.56 V and a part feeding s3 has only about 0.1 V to spare
 xmout1 m1 mout1 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid1 m1 mmid1 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid1 m1 mmid1 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff1 m1 moff1 dump vss sg13_lv_nmos w=0.3u l=0.13u
 xmout2 m2 mout2 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid2 m2 mmid2 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid2 m2 mmid2 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff2 m2 moff2 dump vss sg13_lv_nmos w=0.3u l=0.13u
 xmout3 m3 mout3 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid3 m3 mmid3 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid3 m3 mmid3 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff3 m3 moff3 dump vss sg13_lv_nmos w=0.3u l=0.13u
 xmout4 m4 mout4 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid4 m4 mmid4 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid4 m4 mmid4 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff4 m4 moff4 dump vss sg13_lv_nmos w=0.3u l=0.13u
 xmout5 m5 mout5 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid5 m5 mmid5 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid5 m5 mmid5 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff5 m5 moff5 dump vss sg13_lv_nmos w=0.3u l=0.13u
 xmout6 m6 mout6 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid6 m6 mmid6 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid6 m6 mmid6 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff6 m6 moff6 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid7 m7 mmid7 s3 vss sg13_lv_nmos w=1u l=0.13u
+xmmid7 m7 mmid7 s3 vss sg13_lv_nmos w=4u l=0.13u
 xmoff7 m7 moff7 dump vss sg13_lv_nmos w=0.3u l=0.13u
 
 * LOW SPLITTER
