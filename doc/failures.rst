@@ -713,3 +713,25 @@ Fine DAC fails dac_monotonic (open)
 
 Two-LSB steps on the ring bench (open)
    On the ring bench at commit 74670fa (schematic) the step from 8191 to 8193 gave a glitch of 1.889 ps and a settling time of 9.932 ns at tt, and 1.856 ps and 10.0 ns at fast. The steps of prop code 2 and from 8000 to 8002 gave no figure at tt or fast, and no step gave one at slow. The DAC alone puts 0.008 and 0.016 fC on ictl for those two steps (own charge deck at tt). Their period change at the tenth that the row allows is 0.025 ps a period, below the 0.05 ps by which the step runs' edges scatter before a step. The ring's phase lags its ictl current by about 3.7 ns (kp192: 14.22 ps at 3865 ppm at tt), so a step's glitch is about its slope times that lag. The top boundary at 8192 steps 17 LSB at tt instead of one, because the element's current depends on the level of its route, so the two-LSB step across it has the slope of 17 LSB. Not fixed: the top boundary must step about one LSB at every corner while it stays positive under mismatch.
+
+Fine DAC holds unsettled by slow reference and bias nodes
+   On the dac bench's own decks with the netlist of commit 74670fa (tt, sample 1, schematic) the hold currents still moved by up to 0.98 LSB in the last 8 ns of a hold, and the step at 14336 came out at -3.06 LSB. Recording the internal nodes showed three slow nodes. Over the last 8 ns of the hold at 14336, fref moved 7 µV, which is about 1.5 LSB at that code, the low splitter's source s3 moved 198 µV and its gate bias nlow 78 µV. s3 takes the charge of a part's drain when the part is routed into the low splitter, and nlow follows s3 through the splitter's gate capacitance. The proportional cells shared nlow, so their source followed it as well.
+
+   Trials on the same decks, each on top of the one before (tt, sample 1, schematic):
+
+   ================================================  ==========  ============  ================
+   Change                                            Max drift   Smallest      Top steps
+                                                                 step
+   ================================================  ==========  ============  ================
+   none (74670fa)                                    0.981 LSB   -3.06 LSB     -3.1 to 29.8 LSB
+   common gates tied to vss                          1.710 LSB   -2.52 LSB     -2.5 to 29.6 LSB
+   nbias and nlow at eight times their current       1.515 LSB   -2.41 LSB     -2.4 to 30.3 LSB
+   replica and fref at four times their current      1.158 LSB   +0.133 LSB    10.9 to 26.3 LSB
+   proportional cells on a bias of their own         0.657 LSB   +0.254 LSB    13.6 to 25.3 LSB
+   replica and fref at eight times their current     0.202 LSB   +0.263 LSB    15.1 to 24.7 LSB
+   ================================================  ==========  ============  ================
+
+   Fix: all five changes (commit eb11317). fref now recovers from the element drains' kick within a hold, and a carry on s3 no longer moves the proportional cells. The replica keeps the ratio of its sinks to the band base, so the fine span still tracks the band current. The count stays at 191 transistors.
+
+Binary low splitter carry of 64 under mismatch
+   With the stiffer biases, samples 1 to 4 passed at tt, but sample 5 stepped -0.128 LSB at 320 and sample 6 failed the settling check at 1088 (0.105 LSB of drift against a carry of 0.266 LSB). Every carry of 64 came out at 0.26 to 0.57 LSB in the six samples, against a nominal 1 LSB, because the carry compares two halves of the same low splitter and its mismatch is a good share of an LSB. Scaling the low switches with their bit's weight left sample 5 at -0.120 LSB and raised the net charge on the step from 8191 to 8193 to +0.49 fC, so that was dropped. Fix: bits 5, 6 and 7 of the low splitter have 33, 67 and 135 units, one, three and seven over binary, so the carries of 32, 64 and 128 step 2, 3 and 4 LSB nominally (commit eb11317). The splitter then has 269 units with its end, and the middle boundary keeps the same 3-unit margin. The carries of 64 came out at 1.54 to 1.94 LSB at tt.
