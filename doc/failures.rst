@@ -735,3 +735,9 @@ Fine DAC holds unsettled by slow reference and bias nodes
 
 Binary low splitter carry of 64 under mismatch
    With the stiffer biases, samples 1 to 4 passed at tt, but sample 5 stepped -0.128 LSB at 320 and sample 6 failed the settling check at 1088 (0.105 LSB of drift against a carry of 0.266 LSB). Every carry of 64 came out at 0.26 to 0.57 LSB in the six samples, against a nominal 1 LSB, because the carry compares two halves of the same low splitter and its mismatch is a good share of an LSB. Scaling the low switches with their bit's weight left sample 5 at -0.120 LSB and raised the net charge on the step from 8191 to 8193 to +0.49 fC, so that was dropped. Fix: bits 5, 6 and 7 of the low splitter have 33, 67 and 135 units, one, three and seven over binary, so the carries of 32, 64 and 128 step 2, 3 and 4 LSB nominally (commit eb11317). The splitter then has 269 units with its end, and the middle boundary keeps the same 3-unit margin. The carries of 64 came out at 1.54 to 1.94 LSB at tt.
+
+Middle boundaries stepping 45 to 85 LSB
+   At commit eb11317 the middle boundaries stepped 44.7 to 83.4 LSB at tt, against about 3 LSB nominal (dac bench, schematic). A part routed into the low splitter has its drain at s3, about 0.56 V at tt, behind a 1 µm NMOS switch whose source sits that high, so the part kept only about 60 mV across it in weak inversion and carried less than when routed to out or dump (0.613 V at the part's drain against 0.676 V at s2, own record of the dac bench's deck, tt, sample 1). Parts of four times the length (64 µm, L = 2 µm) left the middle steps at 54 to 84 LSB, and raising s2 by a longer nbias diode took them to 26 to 45 LSB but raised the top steps to 21 to 31 LSB (same deck). Fix: the switches from the parts into s3 are 4 µm wide (commit 34960ed). The middle steps came out at 23.2 to 36.7 LSB at tt and 13.9 to 26.1 LSB at slow, and the net charge on the step from 8191 to 8193 at +0.057 fC and on its return at -0.018 fC (own charge deck, tt).
+
+Top and middle boundaries still far from one LSB (open)
+   At commit 34960ed the top boundaries step 14.7 to 26.9 LSB at tt and 9.8 to 21.8 LSB at slow, and the middle ones 23.2 to 36.7 and 13.9 to 26.1 LSB (dac bench, six samples, schematic). The top steps still fall with the code, from about 25 LSB at 2048 to about 15 LSB at 14336 at tt, because eo rises as elements join it and the elements at L = 2 µm follow their drain level. The two-LSB step across 8192 on the ring bench has the slope of that step. Not fixed: the element currents must be made independent of the route levels, for example by a cascode with room below it.
