@@ -7,7 +7,7 @@
 
 * BAND REPLICA
 * A copy of dac_band's sinks sets the fine reference, so no fine code reaches back into its
-* own reference. Its base has 10 fingers against the band base's 22, so the fine span grows
+* own reference. Its base has 10 fingers for every 22 of the band base, so the fine span grows
 * faster than the band current. That holds the LSB as a share of the ring frequency nearly
 * flat over the bands, because the ring's gain falls as its current rises.
 xrbase nrbase iref vss vss sg13_lv_nmos w=40u l=2u ng=80  $ eight copies of 10 fingers against the band base's 22
