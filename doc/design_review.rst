@@ -204,9 +204,9 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - lock_code_miss_lsb printed by the loop bench at every corner, and its sign test.
    * - C5
      - A two-LSB step across the fine DAC's top boundary moved the ring phase by about 80 ps, because its switch trees move about 40 nodes between route-dependent levels and the proportional and integral codes share one DAC.
-     - open
-     - A proportional path of eight steered cells with a replica node held at ictl's level was built beside the interpolating integral core, 365 transistors, with the logic that drives it. It is not in use: the cells' switch charge lands on ictl and the replica holder lets the ring period wander by about 2 ps at fast. An integral core of rotating segments drawn straight from ictl stepped 5.8 LSB at 2048 (see the failure notes).
-     - step_settle and glitch on the ring bench (pending), dac_monotonic on the dac bench.
+     - partly fixed
+     - The fine DAC takes 76 decoded lines that the logic registers beside its integral and proportional codes. Eight top elements are steered at their drains into three common gates, eight middle parts divide the element at the top code, an 8-bit splitter divides the part at the middle code, and eight binary proportional cells of 1 to 128 LSB are steered between the output and dump diodes, which reach ictl through a 32:1 mirror. A two-LSB step puts 0.008 to 0.057 fC on ictl, and the step across 8192 gives 0.52 to 1.39 ps. It has 191 transistors, not about 100, and its top and middle boundaries still step 10 to 43 LSB. The two-LSB proportional step gives no figure, because its settling lies under the step runs' edge scatter. This was the third attempt at step_settle and glitch.
+     - step_settle and glitch on the ring bench (pending), with every step's own figures, and dac_monotonic on the dac bench.
    * - C6
      - The second combiner ran x2 and x3 at half their ratio in 15 of 36 rounds at fast, left runts at slow and gave 16.8 ps of clk_out3 TIE on ideal phases.
      - fixed
@@ -244,8 +244,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - The pending list and this table.
    * - P1
      - A proportional path that only adds current moves its mean by half of Kp's change at every gear shift.
-     - does not apply yet
-     - The PI filter in use adds or subtracts Kp about the integrator, so its mean does not move at a shift. The logic for the proportional path of C5 carries half of each Kp change into the integrator at a shift and preloads it with the search's code less half the acquisition Kp, and is not in use with that DAC.
+     - fixed
+     - The logic carries half of each Kp change into the integrator at a shift and preloads it with the search's code less half the acquisition Kp.
      - The RTL testbench fails on a run of more than 8 decisions of one sign in the first 32 after any shift.
    * - P2
      - The fine span at the smallest LSB must cover a band step, two band-window counts, the supply steps, two acquisition Kp and the drift.

@@ -679,12 +679,12 @@ Loop bench over its CPU plan
 Fit runs still drifting at fast on the headroom bias
    On the in-range core with the headroom bias the loop bench at fast stopped in its fit, because the ring period of the first code run (band 12, fine 6144, 14 ring cycles) still rose by about 0.25 ps a cycle at its end and the last period lay 0.94 ps from the mean of the last eight, against the 1 ps settling check, with the interpolating fine DAC. A 200 ns run of the same deck (own run of the fit deck of the loop bench at fast) settled within 0.5 ps of its final period after about 18 cycles. The ring's current steps the supply through the 0.5 ohm source when it is released, and the headroom bias, whose current rises about 10 % for 60 mV of supply, follows through its mirror gates for 50 to 100 ns. Fix: every code run of the fit takes 20 ring cycles, and the fine gain and lock code are still taken from the second half of each run.
 
-Fine DAC with a separate proportional path, and its logic (open)
+Fine DAC with a separate proportional path, and its logic
    A fine DAC with an integral input and a proportional path of eight binary steered cells (1 to 128 LSB), each steered between ictl and a replica node held at ictl's level, was built with the logic that drives it (commits 9ab6ce2 and 4f39755). The logic splits the PI filter's output into an integral code and a proportional code that is the gear's Kp after a late decision and 0 after an early one, carries half of each Kp change into the integrator at a gear shift, preloads the integrator with the search's code less half the acquisition Kp, and sets kp_middle to 48 and kp_track to 6 so the swing stays that of the old ±Kp. Its RTL testbench passed 148 checks and the logic bench 0 failures.
 
    The integral part could not be made of about 100 transistors. Rotating segments of 2048 and 256 LSB drawn straight from ictl with an 8-bit leaf (197 transistors with the proportional path, commit 348920f) moved their nodes between about 0.37 and 0.63 V at every top boundary and stepped 5.8 LSB at 2047 to 2048 at tt, because the kit's NMOS in weak inversion has an output conductance near 0.55 /V even at L = 10 µm, and every dac-bench sample failed. The DAC that was kept beside the proportional path is the interpolating 4+4+6 core, 365 transistors in all.
 
-   On the loop bench (commit a696a96, schematic) the loop with this DAC locked at tt and slow, but the proportional cells' switch charge lands on ictl, which put 29.9 and 35.7 ps of steps into clk_out3's TIE at one code change and raised spur_200 to -52.6 dBc at tt. At fast the replica holder, a two-stage follower with a 3.7 pF dominant capacitor, let the ring period at a fixed code wander by about 2 ps over 200 ns after the release, so the fit never held within 1 ps. Not fixed: the DAC and its logic are not in use, the cells' charge must be cancelled and the holder settled before they can be, and the fine DAC of about 100 transistors needs a different integral core.
+   On the loop bench (commit a696a96, schematic) the loop with this DAC locked at tt and slow, but the proportional cells' switch charge lands on ictl, which put 29.9 and 35.7 ps of steps into clk_out3's TIE at one code change and raised spur_200 to -52.6 dBc at tt. At fast the replica holder, a two-stage follower with a 3.7 pF dominant capacitor, let the ring period at a fixed code wander by about 2 ps over 200 ns after the release, so the fit never held within 1 ps. Fix: the logic is in use with the fine DAC on decoded lines of the notes below, whose proportional cells and integral core reach ictl through a 32:1 mirror and need no holder. That DAC has 191 transistors, not about 100.
 
 Bias filter left out of circuit (open)
    An RC filter between the bias and the band sinks (2.4 MOhm rhigh, 80 pF of cap_cmim, a 4 µm bypass switch with a half-size dummy, commit ef01ed1) sized the resistor's own noise to 2.4 to 3.6 ps through a 1 MHz loop, and its release stepped the band current by -5.7, -2.7 and -11.9 ppm at tt, slow and fast. But the gate leakage of the band sinks and the fine DAC's reference mirror, about 1.2 pA/µm², leaves -2911, -870 and -6756 ppm across the resistor once the bypass opens, and drifts in at -18, -7 and -47 ppm/µs. With the filter in the model bench's fit (commit e1efedb, tt) the offset moved the table and one quiet cold start stayed in the middle gear, so lock_time was lost. The headroom bias has since taken the bias core out of the ring's noise, which the ring's PMOS bias mirrors now lead. Not fixed: the filter is not in circuit, and it needs sinks with far less gate leakage or a smaller resistor before it can be.
@@ -721,13 +721,17 @@ Element cascodes without headroom
 Low splitter carry of 128 at slow
    At slow the units routed to dump had 36 mV across them at code 127, because dump carries most of the elements there (dump 0.318 V, low splitter source 0.363 V, own DC deck at slow, 1.14 V, 125 °C). The carry of 128 stepped -3.28 LSB. Fix: the low splitter's gate bias is raised by about 0.1 V, which leaves the carry at 0.69 LSB at slow and 0.89 LSB at tt (commit 74670fa).
 
-Fine DAC fails dac_monotonic (open)
+Fine DAC fails dac_monotonic
    The dac bench at commit 74670fa (schematic) fails at tt in all six samples, on the post script's settling check (boundary 1664 moved 0.152 LSB in the last 8 ns of a hold against a step of 0.372 LSB in sample 1). It fails at slow and fast in all six samples on the same check. In the records the smallest step is -1.0 to -4.1 LSB at tt, -3.5 to -6.5 LSB at slow and -0.9 to -4.7 LSB at fast, at 14336 in 17 of the 18 samples and at 2112 in the other, while the DC deck gives +10.8 LSB at 14336 at tt. The carry of 64 falls to -0.81 LSB at tt. The elements' drains move by the few tens of mV between eo, em and ed at each top boundary. Their gate to drain capacitance kicks fref, whose diode carries about 30 µA into some 3000 µm² of gate and recovers over about 100 ns. The cascode and common-gate bias nodes of the trials below recover as slowly.
 
    Trials on the dac bench's own decks with a changed netlist (tt, sample 2): cascoded elements with their bias at four times the current and the common gates tied to vss gave a smallest step of 0.366 LSB but still moved 1.58 LSB in the last 8 ns of a hold, and the net charge on the step from 8191 to 8193 rose to 0.73 fC. Low switches scaled with their bit's weight took the carry of 64 from -0.68 to -0.01 LSB in sample 2 on their own. In the records of commit 74670fa the common gates' bias drifted by 0.65 mV and the low splitter's gate bias by 0.23 mV in the last 8 ns of the hold at 14336. With that bias at twenty times the current, 8 pF of cap_cmim on the low splitter's gate bias and 4 pF on the parts' gate bias, the smallest step was +0.231 LSB in sample 2 and -0.331 LSB in sample 6, both at 2112, and the low splitter's source still moved 0.03 to 0.2 mV in the last 8 ns after a top boundary, which its capacitance turns into 0.16 LSB at the output. The same changes raised the net charge on the step from 8191 to 8193 to 0.39 fC, so they are not in the netlist. Not fixed: the element drains must stay put without moving fref, and every bias node that the switched nodes touch must recover within a few ns.
 
+   Fix: stiffer references and biases and a low splitter a little over binary (commit eb11317, the next two notes). The dac bench at commit 34960ed passes at tt, slow and fast in all six samples, with smallest steps of 1.786 to 2.207, 1.998 to 2.341 and 1.828 to 2.319 LSB.
+
 Two-LSB steps on the ring bench (open)
    On the ring bench at commit 74670fa (schematic) the step from 8191 to 8193 gave a glitch of 1.889 ps and a settling time of 9.932 ns at tt, and 1.856 ps and 10.0 ns at fast. The steps of prop code 2 and from 8000 to 8002 gave no figure at tt or fast, and no step gave one at slow. The DAC alone puts 0.008 and 0.016 fC on ictl for those two steps (own charge deck at tt). Their period change at the tenth that the row allows is 0.025 ps a period, below the 0.05 ps by which the step runs' edges scatter before a step. The ring's phase lags its ictl current by about 3.7 ns (kp192: 14.22 ps at 3865 ppm at tt), so a step's glitch is about its slope times that lag. The top boundary at 8192 steps 17 LSB at tt instead of one, because the element's current depends on the level of its route, so the two-LSB step across it has the slope of 17 LSB. Not fixed: the top boundary must step about one LSB at every corner while it stays positive under mismatch.
+
+   At commit 34960ed (ring bench, schematic) the step from 8191 to 8193 gave 0.890 ps and 7.072 ns at tt, 1.388 ps and 11.153 ns at slow and 0.520 ps and 6.604 ns at fast, and the step from 8000 to 8002 gave 0.438 ps and 11.451 ns at fast only. The proportional step of 2 LSB still gives no figure at any corner, so glitch and step_settle print none. Not fixed: the step runs need less edge scatter than 0.025 ps a period, within the ring bench's 15 CPU-minutes.
 
 Fine DAC holds unsettled by slow reference and bias nodes
    On the dac bench's own decks with the netlist of commit 74670fa (tt, sample 1, schematic) the hold currents still moved by up to 0.98 LSB in the last 8 ns of a hold, and the step at 14336 came out at -3.06 LSB. Recording the internal nodes showed three slow nodes. Over the last 8 ns of the hold at 14336, fref moved 7 µV, which is about 1.5 LSB at that code, the low splitter's source s3 moved 198 µV and its gate bias nlow 78 µV. s3 takes the charge of a part's drain when the part is routed into the low splitter, and nlow follows s3 through the splitter's gate capacitance. The proportional cells shared nlow, so their source followed it as well.
@@ -756,3 +760,36 @@ Middle boundaries stepping 45 to 85 LSB
 
 Top and middle boundaries still far from one LSB (open)
    At commit 34960ed the top boundaries step 14.7 to 26.9 LSB at tt and 9.8 to 21.8 LSB at slow, and the middle ones 23.2 to 36.7 and 13.9 to 26.1 LSB (dac bench, six samples, schematic). The top steps still fall with the code, from about 25 LSB at 2048 to about 15 LSB at 14336 at tt, because eo rises as elements join it and the elements at L = 2 µm follow their drain level. The two-LSB step across 8192 on the ring bench has the slope of that step. Not fixed: the element currents must be made independent of the route levels, for example by a cascode with room below it.
+
+Smaller combiner
+----------------
+
+Select mux gates that share a node delayed seq4 at P0 and P6
+   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges 2.05 ps late about a straight line through the rising edges against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A 0.6 µm seq4 pmos with a 2 µm bit2_b pmos gave 4.27 ps at fast and 3.68 ps at slow (on commit d9d7067). A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: gate A of commit 0590241 is kept, and the rows hold at all three corners.
+
+Toggle on the clock alone
+   A toggle whose master passes through one pmos and whose slave passes through one nmos, both on the clock, needs no clock inverter and saves four devices. At fast the slave rose only to 0.56 V through a 1 µm nmos against its keeper, and no output toggled. With a 2 µm nmos and a keeper of 1 µm length the outputs ran, but the slave's rise through the nmos came late, so the x3 high time fell to 589 ps against 833 ps, with 206 runts and 15 wrong rounds at fast (development runs on the combiner bench on commit 0590241, schematic). Not used.
+
+Toggle with the mux gates as its inverse clock
+   A slave with two pmos on the select mux gates and a master that passes through one pmos saves two devices a toggle. At tt the master's low, written through the pmos alone, was not finished within the x3 clock's low time, and clk_out3 ran at 40.7 % duty with 74.3 ps of TIE and 109 runts (development run on the combiner bench at tt on commit 0590241, schematic). Not used.
+
+One select mux gate for every sequence
+   One gate with a branch for each sequence and an inverter after it, whose node also served the toggle as its inverse clock, brought the combiner to 403 transistors and gave 1.81 ps at tt and 2.26 ps at fast. At slow the x3/2 outputs ran at half rate in five rounds and clk_out3's TIE was 13.9 ps, and 9.2 ps with wider x3/2 branches (development runs on the combiner bench on commit 0590241 with the change detector of commit e998ae2, schematic). The cause was not traced. The gate rises through three pmos in series at slow, and the master opens on it while the slave stays open until the clock has fallen, so a race between the two is the first suspect. Not used.
+
+Mim in place of the dummy term gates loaded the phases at some corners
+   The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench from commit 0590241 on, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.6 to 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.2 to 3.6 ps at fast (combiner bench at commits 78e5662, 0590241 and bb79fda, schematic). They end terms 4, 6 and 10 only, and with the change detector of the same commit clk_out3's TIE moved by at most 0.16 ps (commit e998ae2).
+
+Pattern on the x2 falling edges from gate B's pull-up
+   In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt (commit 0590241) and 6.55 ps at fast (commit e998ae2) against 0.86 and 0.44 ps at commit 78e5662 (combiner bench, schematic, peak to peak about a straight line through the falling edges from 28 to 48 ns in the bench's table). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
+
+Change detector with one delay stage and a NAND load driver
+   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). Bit 0 of every output never rose there. With the delay inverter's nmos also 0.6 µm long the slow run on commit a8859c6 gave three runts and select bits that moved over 530 ps after one request, so the bench stopped. Not used.
+
+Mux gates paired by coinciding edges moved the TIE to slow
+   A gate pairs two sequences, and an output whose gate falls moves the devices of the other sequence in the same gate, which delays that sequence at the coinciding edges. Pairing seq2 with seq4 and seq1 with seq3 makes every such delay common to a whole set of rising edges, at two more devices an output (421 transistors). On the combiner bench clk_out3's TIE was 1.33 ps at tt and 2.20 ps at fast, against 2.69 and 4.34 ps with seq1 and seq4 paired, but 4.44 ps at slow against 2.52 ps (development runs on commit a8859c6, schematic). The combiner's own delay at P0 and P6 partly cancels the interpolators' spacing pattern, which is largest at slow. Not used, because it moves the tightest corner from fast to slow at a cost of eight devices.
+
+One gate for x1 to x2 beside the x3 gate of the first static mux
+   A mux with one gate for seq1 to seq3, whose select devices all sit between the gate node and the sequence device, beside the x3 gate of commit 78e5662 and a NAND of the two, has 29 transistors an output and moves no terminal of another sequence. At fast clk_out3's TIE was 2.44 ps, but at slow it was 5.19 ps, over the row, and the change from x3/2 to x3 gave a runt of 729 ps (share 0.875), because the x3/2 rising edges came 69 ps later after their phase than the x3 edges, against 9 ps at commit fe13cd4, through three devices in series on the larger gate (development runs on the combiner bench on commit 0e9ec22, schematic). Not used.
+
+Smaller combiner kept out of use
+   With the two-gate select mux and the six-device change detector, and the phases' gate dummies kept, the combiner has 419 transistors against 445 (commit 5f01525). On the combiner bench at that commit (schematic) clk_out3's TIE was 2.530, 2.627 and 4.225 ps at tt, slow and fast, against 2.46, 3.33 and 1.77 ps on the combiner in use, and with mim in place of the dummies as well (413 transistors, commits d9d7067 and fe13cd4, whose netlists are the same) 2.691, 2.524 and 4.336 ps. The combiner in use keeps its 445 transistors, because the smaller mux takes most of the TIE margin at fast.

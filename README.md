@@ -9,7 +9,7 @@ cayfab is a multi-rate fabric clock IP for the network-on-chip of a switch ASIC,
              │                                                        ▼
           divider ◄── d0 ────────┐                       cayfab_ctrl (SystemVerilog)
          ÷6/7/8, state ──────────┼──► {Q, R} capture ──► sequencer, searches, PI gears, lock, registers
-                                 │                         │ band[4:0] fine[13:0] sel req
+                                 │                         │ band[4:0] 76 fine lines sel req
  bias ─► dac_band ─┐             │                         ▼
          dac_fine ─┴─► ring (4 pseudo-differential stages, 8 phases)
                        │ d0 d90 d180 d270, icopy
@@ -58,7 +58,7 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. A fine DAC with a separate proportional path and its logic, and an RC filter on the bias, are built but not in use (see the pending list and the failure notes).
+Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. The fine DAC has a proportional path apart from its integral code. The logic drives an integral code and a proportional code (the gear's Kp after a late decision, 0 after an early one), carries half of each Kp change into the integrator at a gear shift, and registers 76 decoded lines of the DAC beside them on the same edge (rtl/README.md). The DAC steers its elements, parts and cells between an output and a dump diode, which reach ictl through a 32:1 mirror, so a two-LSB step puts under 0.06 fC on ictl. An RC filter on the bias is built but not in use (see the pending list and the failure notes).
 
 The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 10.1, 1.8 and 6.0 LSB below the loop's own lock code at tt, slow and fast. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge (-15.0, -25.7 and -9.2 ps), and at every corner the phase error crossed that point within the ten decisions, the decisions changed sign with it and fine followed them, so the loop is locked at every corner. At tt the phase error went from -27 to +37 ps over the ten decisions, because the tracking gear's Kp of 3 LSB turns the ring's walk only slowly. Every output ran at its ratio (clk_out3 at 599.9 to 600.0 MHz). dj_600 is led by a pattern that repeats every three edges of clk_out3 (34.36 ps at tt, 81.42 ps at fast), which the interpolator cells make on the ring's own edges and bias, because the combiner bench gives 1.8 to 3.3 ps on phases from source-driven interpolator blocks. power is 3.456 mW at tt, of which the combiner and its loads draw 1.000 mW.
 
