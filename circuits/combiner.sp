@@ -1,9 +1,8 @@
 .subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 sel0_0 sel0_1 sel0_2 sel1_0 sel1_1 sel1_2 sel2_0 sel2_1 sel2_2 sel3_0 sel3_1 sel3_2 req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd vss
 
 * TERMS
-* Every phase drives one term cell, or a dummy with the same gates where its term is not
-* used, so all twelve see the same load. term_b(k) is low from the rising edge of p(k) to
-* that of p(k+1).
+* Every phase drives one term cell, or a dummy where its term is not used, so all twelve
+* see about the same load. term_b(k) is low from the rising edge of p(k) to that of p(k+1).
 xterm0 p0 phase_b1 phase_b0 term_b0 vdd vss phase_term
 xterm1 p1 phase_b2 phase_b1 term_b1 vdd vss phase_term
 xterm2 p2 phase_b3 phase_b2 term_b2 vdd vss phase_term

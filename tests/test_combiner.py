@@ -340,3 +340,31 @@ def test_select_margins_without_a_move_fail():
     time, table = select_table([])
     with pytest.raises(BenchError):
         combiner.select_margins(time, table, VDD, [10 * NS])
+
+
+# TRANSISTOR COUNT
+
+def test_transistor_count_follows_instances(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt inv a y vdd vss\n"
+                     "xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u  $ pull-up\n"
+                     "xn y a vss vss sg13_lv_nmos\n+ w=1u l=0.13u\n"
+                     ".ends inv\n")
+    top = tmp_path / "combiner.sp"
+    top.write_text(".subckt combiner a y vdd vss\n"
+                   "xone a b vdd vss inv\nxtwo b y vdd vss inv\n"
+                   "cwire b vss 2f\nxpad b vss cap_cmim w=1u l=1u\n"
+                   ".ends combiner\n")
+    assert combiner.transistor_count([cells, top]) == 4
+
+
+def test_transistor_count_without_combiner_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt inv a y vdd vss\n.ends inv\n")
+    with pytest.raises(BenchError, match="combiner"):
+        combiner.transistor_count([cells])
+
+
+def test_combiner_does_not_grow():
+    circuits = sorted((combiner.ROOT / "circuits").glob("*.sp"))
+    assert combiner.transistor_count(circuits) <= 413
