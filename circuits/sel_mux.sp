@@ -33,11 +33,13 @@ xnb3 gate_b bit0 down_b3 vss sg13_lv_nmos w=1.5u l=0.13u
 xnb4 down_b3 seq3 common vss sg13_lv_nmos w=1.5u l=0.13u
 xnb5 common bit1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 
+* Each sequence pmos restores the gate through a select pmos at the gate node, so the gate
+* of an x2 output never moves the seq2 pmos, which rises with it at P0.
 xpb1 gate_b bit1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ holds a disabled gate high
-xpb2 gate_b seq2 up_b vdd sg13_lv_pmos w=1u l=0.13u
-xpb3 gate_b bit0_b up_b vdd sg13_lv_pmos w=1u l=0.13u  $ in series with every seq3 restore
-xpb4 up_b seq3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb5 up_b bit0 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ in series with every seq2 restore
+xpb2 gate_b bit0 up_b2 vdd sg13_lv_pmos w=1.5u l=0.13u  $ two in series restore the gate
+xpb3 up_b2 seq2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb4 gate_b bit0_b up_b3 vdd sg13_lv_pmos w=1.5u l=0.13u
+xpb5 up_b3 seq3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT STAGE
 xpoa clock gate_a vdd vdd sg13_lv_pmos w=2u l=0.13u  $ the clock's rise, into the toggle's clock gates
