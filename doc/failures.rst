@@ -711,4 +711,4 @@ Pattern on the x2 falling edges from gate B's pull-up
    In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt and 6.55 ps at fast against 0.86 and 0.44 ps before (combiner bench at commits e998ae2 and 78e5662, schematic). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
 
 Change detector with one delay stage and a NAND load driver
-   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow the start codes never reached outputs 1 to 3, which had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). The cause was not traced. Not used.
+   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). The cause was not traced. Not used.
