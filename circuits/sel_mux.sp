@@ -7,7 +7,7 @@
 
 * GATE A, SEQ1 AND SEQ4
 * A select device sits at the top of each branch, so the sequence of a disabled branch
-* never reaches the gate node. seq1 and seq4 rise together at P0 and P6.
+* never reaches the gate node, although seq1 and seq4 rise together at P0 and P6.
 xna1 gate_a bit2_b down_a1 vss sg13_lv_nmos w=2u l=0.13u  $ four in series into one output-stage input
 xna2 down_a1 seq1 down_a2 vss sg13_lv_nmos w=2u l=0.13u
 xna3 down_a2 bit1_b down_a3 vss sg13_lv_nmos w=2u l=0.13u
@@ -16,7 +16,9 @@ xna5 down_a3 out vss vss sg13_lv_nmos w=2u l=0.13u  $ a small load on the 100 fF
 xna6 gate_a bit2 down_a4 vss sg13_lv_nmos w=1.5u l=0.13u  $ the x3 branch, two in series
 xna7 down_a4 seq4 vss vss sg13_lv_nmos w=1u l=0.13u  $ as the x3 gate before, so seq4 keeps its load
 
-* The seq4 group sits at the gate node, so the x3 fall finds the group above it off.
+* The seq4 group sits at the gate node, so the x3 fall finds the group above it off. In an
+* x1 output the gate falls at P0 and P6 and moves both terminals of xpa1, which holds back
+* seq4 at those two edges and raises the TIE of an x3 output at fast.
 xpa1 gate_a seq4 up_a vdd sg13_lv_pmos w=1u l=0.13u
 xpa2 gate_a bit2 up_a vdd sg13_lv_pmos w=1u l=0.13u  $ in series with every seq1 restore
 xpa3 up_a seq1 vdd vdd sg13_lv_pmos w=1u l=0.13u
