@@ -711,7 +711,7 @@ Pattern on the x2 falling edges from gate B's pull-up
    In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt and 6.55 ps at fast against 0.86 and 0.44 ps before (combiner bench at commits e998ae2 and 78e5662, schematic). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
 
 Change detector with one delay stage and a NAND load driver
-   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). The cause was not traced. Not used.
+   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). Bit 0 of every output never rose there. With the delay inverter's nmos also 0.6 µm long the slow run gave three runts and select bits that moved over 530 ps after one request, so the bench stopped. Not used.
 
 Mux gates paired by coinciding edges moved the TIE to slow
    A gate pairs two sequences, and an output whose gate falls moves the devices of the other sequence in the same gate, which delays that sequence at the coinciding edges. Pairing seq2 with seq4 and seq1 with seq3 makes every such delay common to a whole set of rising edges, at two more devices an output (421 transistors). On the combiner bench clk_out3's TIE was 1.33 ps at tt and 2.20 ps at fast, against 2.69 and 4.34 ps with seq1 and seq4 paired, but 4.44 ps at slow against 2.52 ps (development runs on commit a8859c6, schematic). The combiner's own delay at P0 and P6 partly cancels the interpolators' spacing pattern, which is largest at slow. Not used, because it moves the tightest corner from fast to slow at a cost of eight devices.
