@@ -693,7 +693,7 @@ Smaller combiner
 ----------------
 
 Select mux gates that share a node delayed seq4 at P0 and P6
-   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges late by 2.05 ps against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench with the change applied to commit 0590241, schematic). Not fixed: the mux of commit 0590241 is kept, and its rows hold at all three corners.
+   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges late by 2.05 ps against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: the mux of commit 0590241 is kept, and its rows hold at all three corners.
 
 Toggle on the clock alone
    A toggle whose master passes through one pmos and whose slave passes through one nmos, both on the clock, needs no clock inverter and saves four devices. At fast the slave rose only to 0.56 V through a 1 µm nmos against its keeper, and no output toggled. With a 2 µm nmos and a keeper of 1 µm length the outputs ran, but the slave's rise through the nmos came late, so the x3 high time fell to 589 ps against 833 ps, with 206 runts and 15 wrong rounds at fast (development runs on the combiner bench on commit 0590241, schematic). Not used.
@@ -708,10 +708,10 @@ Mim in place of the dummy term gates loaded the phases at some corners
    The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.6 to 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench on commit 0590241, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.4 to 3.6 ps at fast. They end terms 4, 6 and 10 only, and clk_out3's TIE moved by less than 0.2 ps.
 
 Pattern on the x2 falling edges from gate B's pull-up
-   In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt and 6.55 ps at fast against 0.86 and 0.44 ps before (combiner bench at commits e998ae2 and 78e5662, schematic). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
+   In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt (commit 0590241) and 6.55 ps at fast (commit e998ae2) against 0.86 and 0.44 ps at commit 78e5662 (combiner bench, schematic, peak to peak about a straight line through the falling edges from 28 to 48 ns in the bench's table). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
 
 Change detector with one delay stage and a NAND load driver
-   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). Bit 0 of every output never rose there. With the delay inverter's nmos also 0.6 µm long the slow run gave three runts and select bits that moved over 530 ps after one request, so the bench stopped. Not used.
+   A change detector with an XNOR, one delay inverter of 0.6 µm length and a NAND into load_b would save two more devices. At fast the select bits moved 126.9 ps after the sequence lines fell and 286.3 ps before the next term, against 91.9 and 308.6 ps, but at slow outputs 1 to 3 had no rising edge in the steady window (development runs on the combiner bench on commit e998ae2, schematic). Bit 0 of every output never rose there. With the delay inverter's nmos also 0.6 µm long the slow run on commit a8859c6 gave three runts and select bits that moved over 530 ps after one request, so the bench stopped. Not used.
 
 Mux gates paired by coinciding edges moved the TIE to slow
    A gate pairs two sequences, and an output whose gate falls moves the devices of the other sequence in the same gate, which delays that sequence at the coinciding edges. Pairing seq2 with seq4 and seq1 with seq3 makes every such delay common to a whole set of rising edges, at two more devices an output (421 transistors). On the combiner bench clk_out3's TIE was 1.33 ps at tt and 2.20 ps at fast, against 2.69 and 4.34 ps with seq1 and seq4 paired, but 4.44 ps at slow against 2.52 ps (development runs on commit a8859c6, schematic). The combiner's own delay at P0 and P6 partly cancels the interpolators' spacing pattern, which is largest at slow. Not used, because it moves the tightest corner from fast to slow at a cost of eight devices.
