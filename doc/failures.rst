@@ -705,7 +705,7 @@ One select mux gate for every sequence
    One gate with a branch for each sequence and an inverter after it, whose node also served the toggle as its inverse clock, brought the combiner to 403 transistors and gave 1.81 ps at tt and 2.26 ps at fast. At slow the x3/2 outputs ran at half rate in five rounds and clk_out3's TIE was 13.9 ps, and 9.2 ps with wider x3/2 branches (development runs on the combiner bench on commit 0590241, schematic). The cause was not traced. The gate rises through three pmos in series at slow, and the master opens on it while the slave stays open until the clock has fallen, so a race between the two is the first suspect. Not used.
 
 Mim in place of the dummy term gates loaded the phases at some corners
-   The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.6 to 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench on commit 0590241, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.4 to 3.6 ps at fast. They end terms 4, 6 and 10 only, and clk_out3's TIE moved by less than 0.2 ps.
+   The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.6 to 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench on commit 0590241, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.6 to 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.2 to 3.6 ps at fast (combiner bench at commits 78e5662, 0590241 and bb79fda, schematic). They end terms 4, 6 and 10 only, and with the change detector of the same commit clk_out3's TIE moved by at most 0.16 ps (commit e998ae2).
 
 Pattern on the x2 falling edges from gate B's pull-up
    In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt (commit 0590241) and 6.55 ps at fast (commit e998ae2) against 0.86 and 0.44 ps at commit 78e5662 (combiner bench, schematic, peak to peak about a straight line through the falling edges from 28 to 48 ns in the bench's table). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
