@@ -693,7 +693,7 @@ Smaller combiner
 ----------------
 
 Select mux gates that share a node delayed seq4 at P0 and P6
-   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges late by 2.05 ps against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: the mux of commit 0590241 is kept, and its rows hold at all three corners.
+   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges late by 2.05 ps against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A 0.6 µm seq4 pmos with a 2 µm bit2_b pmos gave 4.27 ps at fast and 3.68 ps at slow (on commit d9d7067). A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: the mux of commit 0590241 is kept, and its rows hold at all three corners.
 
 Toggle on the clock alone
    A toggle whose master passes through one pmos and whose slave passes through one nmos, both on the clock, needs no clock inverter and saves four devices. At fast the slave rose only to 0.56 V through a 1 µm nmos against its keeper, and no output toggled. With a 2 µm nmos and a keeper of 1 µm length the outputs ran, but the slave's rise through the nmos came late, so the x3 high time fell to 589 ps against 833 ps, with 206 runts and 15 wrong rounds at fast (development runs on the combiner bench on commit 0590241, schematic). Not used.
