@@ -693,7 +693,7 @@ Smaller combiner
 ----------------
 
 Select mux gates that share a node delayed seq4 at P0 and P6
-   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges late by 2.05 ps against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A 0.6 µm seq4 pmos with a 2 µm bit2_b pmos gave 4.27 ps at fast and 3.68 ps at slow (on commit d9d7067). A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: the mux of commit 0590241 is kept, and its rows hold at all three corners.
+   The first smaller select mux (commit 0590241) has two gates of two sequences each and a NAND of the two, 28 transistors an output against 34. Each gate's pull-up is two groups in series, with the group of seq4 and bit2 next to the gate node of gate A. In an output at x1 that gate node falls at P0 and P6 through the seq1 branch, and both terminals of the output's seq4 pmos fall with it, which holds back seq4 at the same two edges. On the combiner bench at fast clk_out3's TIE went from 1.77 ps (commit 78e5662) to 4.12 ps (commit 0590241), with the P6 edges 2.05 ps late about a straight line through the rising edges against 0.91 ps, while tt and slow gave 2.52 and 2.64 ps (schematic). With the seq4 nmos at the top of its branch and a 2 µm bit2_b pmos the TIE at fast was 4.52 ps. A 0.6 µm seq4 pmos with a 2 µm bit2_b pmos gave 4.27 ps at fast and 3.68 ps at slow (on commit d9d7067). A pull-up branch for each sequence with a select pmos at the gate node removed the coupling and gave 0.77 ps at tt and 1.34 ps at fast, but 5.29 ps at slow, over the row, and 5.84 ps with a 3 µm select pmos, because the x3 gate then restores through the select pmos and the node below it (development runs on the combiner bench on commit 0590241 with this change and the change detector of commit e998ae2, schematic). Not fixed: gate A of commit 0590241 is kept, and the rows hold at all three corners.
 
 Toggle on the clock alone
    A toggle whose master passes through one pmos and whose slave passes through one nmos, both on the clock, needs no clock inverter and saves four devices. At fast the slave rose only to 0.56 V through a 1 µm nmos against its keeper, and no output toggled. With a 2 µm nmos and a keeper of 1 µm length the outputs ran, but the slave's rise through the nmos came late, so the x3 high time fell to 589 ps against 833 ps, with 206 runts and 15 wrong rounds at fast (development runs on the combiner bench on commit 0590241, schematic). Not used.
@@ -702,10 +702,10 @@ Toggle with the mux gates as its inverse clock
    A slave with two pmos on the select mux gates and a master that passes through one pmos saves two devices a toggle. At tt the master's low, written through the pmos alone, was not finished within the x3 clock's low time, and clk_out3 ran at 40.7 % duty with 74.3 ps of TIE and 109 runts (development run on the combiner bench at tt on commit 0590241, schematic). Not used.
 
 One select mux gate for every sequence
-   One gate with a branch for each sequence and an inverter after it, whose node also served the toggle as its inverse clock, brought the combiner to 403 transistors and gave 1.81 ps at tt and 2.26 ps at fast. At slow the x3/2 outputs ran at half rate in five rounds and clk_out3's TIE was 13.9 ps, and 9.2 ps with wider x3/2 branches (development runs on the combiner bench on commit 0590241, schematic). The cause was not traced. The gate rises through three pmos in series at slow, and the master opens on it while the slave stays open until the clock has fallen, so a race between the two is the first suspect. Not used.
+   One gate with a branch for each sequence and an inverter after it, whose node also served the toggle as its inverse clock, brought the combiner to 403 transistors and gave 1.81 ps at tt and 2.26 ps at fast. At slow the x3/2 outputs ran at half rate in five rounds and clk_out3's TIE was 13.9 ps, and 9.2 ps with wider x3/2 branches (development runs on the combiner bench on commit 0590241 with the change detector of commit e998ae2, schematic). The cause was not traced. The gate rises through three pmos in series at slow, and the master opens on it while the slave stays open until the clock has fallen, so a race between the two is the first suspect. Not used.
 
 Mim in place of the dummy term gates loaded the phases at some corners
-   The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.6 to 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench on commit 0590241, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.6 to 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.2 to 3.6 ps at fast (combiner bench at commits 78e5662, 0590241 and bb79fda, schematic). They end terms 4, 6 and 10 only, and with the change detector of the same commit clk_out3's TIE moved by at most 0.16 ps (commit e998ae2).
+   The three phase dummies carried a 1.5 µm nmos and a 0.6 µm pmos with no function but the term's gate load. Mim of the same charge by the rule of about 1.6 fF a µm of gate does not follow the gates over the corners. With a square of 1.52 µm the rising edges of P5, P7 and P11 came 1.9 to 2.0 ps later than with the gates at tt and 0.1 ps earlier at fast, and with 1.38 µm 1.9 ps later at slow and 1.7 to 1.8 ps earlier at fast (development runs on the combiner bench from commit 0590241 on, schematic). Fix: a square of 1.23 µm, under the gates at every corner, so the three edges come 2.6 to 2.7 ps earlier at tt, 1.5 to 1.6 ps at slow and 3.2 to 3.6 ps at fast (combiner bench at commits 78e5662, 0590241 and bb79fda, schematic). They end terms 4, 6 and 10 only, and with the change detector of the same commit clk_out3's TIE moved by at most 0.16 ps (commit e998ae2).
 
 Pattern on the x2 falling edges from gate B's pull-up
    In the mux of commit 0590241 the pull-up of gate B was two groups in series, the seq2 group next to the gate node. In an output at x2 the gate falls at P0, P3, P6 and P9, and at P0 it moved both terminals of its own seq2 pmos while seq2 rose. The P0 edge of that output was delayed against P6, and the falling edges of clk_out0 at x2 had 7.88 ps of TIE at tt (commit 0590241) and 6.55 ps at fast (commit e998ae2) against 0.86 and 0.44 ps at commit 78e5662 (combiner bench, schematic, peak to peak about a straight line through the falling edges from 28 to 48 ns in the bench's table). Fix: each sequence pmos of gate B restores the gate through its own bit0 select pmos at the gate node. The same figure is then 1.29 ps at tt and 1.51 ps at fast, and clk_out3's rising-edge TIE stays within 0.1 ps.
