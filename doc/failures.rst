@@ -717,4 +717,4 @@ Mux gates paired by coinciding edges moved the TIE to slow
    A gate pairs two sequences, and an output whose gate falls moves the devices of the other sequence in the same gate, which delays that sequence at the coinciding edges. Pairing seq2 with seq4 and seq1 with seq3 makes every such delay common to a whole set of rising edges, at two more devices an output (421 transistors). On the combiner bench clk_out3's TIE was 1.33 ps at tt and 2.20 ps at fast, against 2.69 and 4.34 ps with seq1 and seq4 paired, but 4.44 ps at slow against 2.52 ps (development runs on commit a8859c6, schematic). The combiner's own delay at P0 and P6 partly cancels the interpolators' spacing pattern, which is largest at slow. Not used, because it moves the tightest corner from fast to slow at a cost of eight devices.
 
 One gate for x1 to x2 beside the x3 gate of the first static mux
-   A mux with one gate for seq1 to seq3, whose select devices all sit between the gate node and the sequence device, beside the x3 gate of commit 78e5662 and a NAND of the two, has 29 transistors an output and moves no terminal of another sequence. At fast clk_out3's TIE was 2.44 ps, but at slow it was 5.19 ps, over the row, and the change from x3/2 to x3 gave a runt of 729 ps (share 0.875), because the x3/2 branch of three devices in series on the larger gate is slower than the x3 gate (development runs on the combiner bench on commit 0e9ec22, schematic). Not used.
+   A mux with one gate for seq1 to seq3, whose select devices all sit between the gate node and the sequence device, beside the x3 gate of commit 78e5662 and a NAND of the two, has 29 transistors an output and moves no terminal of another sequence. At fast clk_out3's TIE was 2.44 ps, but at slow it was 5.19 ps, over the row, and the change from x3/2 to x3 gave a runt of 729 ps (share 0.875), because the x3/2 rising edges came 69 ps later after their phase than the x3 edges, against 9 ps at commit fe13cd4, through three devices in series on the larger gate (development runs on the combiner bench on commit 0e9ec22, schematic). Not used.
