@@ -75,6 +75,25 @@ def parent_includes(netlist, circuits):
     return "".join(f".include {path}\n" for path in paths)
 
 
+def transistor_count(paths, top="combiner"):
+    # Kit MOSFETs reached from top, mim and wire capacitors left out
+    cells = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+            lines = [line.split("$")[0].split() for line in match.group(2).splitlines()]
+            cells[match.group(1).lower()] = [[field for field in fields if "=" not in field][-1].lower()
+                                             for fields in lines if fields and fields[0][0] in "xX"]
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} to count")
+
+    def count(cell):
+        if cell in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return 1
+        return sum(count(inner) for inner in cells.get(cell, []))
+    return count(top)
+
+
 def ring_phases(vdd):
     # Four quadrature phases with 100 ps edges, each through an inverter of the ring's output size
     lines = []
@@ -353,6 +372,8 @@ def main():
     requests, codes = schedule(ROUNDS)
     stop = arguments.slice * 1e-9 if arguments.slice else requests[-1] + ROUND
     text = deck(header, netlist, Path(arguments.circuits).resolve(), stop, requests, codes, float(arguments.vdd))
+    includes = re.findall(r"^\.include (.+)$", parent_includes(netlist, Path(arguments.circuits).resolve()), re.MULTILINE)
+    transistors = transistor_count([netlist] + includes)
     cpu = run(folder, text)
     log(f"{stop * 1e9:.0f} ns in {cpu:.1f} CPU-s, {folder}")
     if arguments.slice:
@@ -374,6 +395,7 @@ def main():
     figures["select_before_term_ps"] = before * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    print(f"transistors = {transistors}")
     print(f"runts = {runts}")
     print(f"wrong_ratio = {wrong}")
     print(f"cpu_s = {cpu:.1f}")

@@ -3,17 +3,17 @@
 * The flops invert, so new and old are equal exactly when req has changed. The latches then
 * open while window_b is low.
 
-* COMPLEMENTS
-xpn new_b new vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ one pass pair each
-xnn new_b new vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo old_b old vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* COMPLEMENT
+xpo old_b old vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ a pass pair and the inverting pair
 xno old_b old vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * XOR
+* While old is high the second pair inverts new from old and old_b as its rails. While old
+* is low the same pair connects change_b to the level that the pass pair gives it.
 xn1 new old_b change_b vss sg13_lv_nmos w=0.3u l=0.13u  $ passes new while old is low
 xp1 new old change_b vdd sg13_lv_pmos w=0.3u l=0.13u
-xn2 new_b old change_b vss sg13_lv_nmos w=0.3u l=0.13u  $ passes new_b while old is high
-xp2 new_b old_b change_b vdd sg13_lv_pmos w=0.3u l=0.13u
+xn2 change_b new old_b vss sg13_lv_nmos w=0.3u l=0.13u
+xp2 change_b new old vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * WINDOW DELAY
 * The window opens at the rising edge of p1, when the P0 term ends, but the sequence lines
