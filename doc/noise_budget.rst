@@ -264,7 +264,7 @@ The guards of the kept circuits, all from schematic runs of our own:
 Third attempt
 ~~~~~~~~~~~~~
 
-The third attempt changed the bias, not the budget. Once every device was inside the kit model's width range, the beta multiplier gave way to a headroom reference (the PMOS diode's headroom across rsil and rppd), and the bias core dropped out of the ranking. In the clean-clone CI run at commit 4519ff1 the model bench's budget gave L(1 MHz) of -91.5, -91.0 and -92.2 dBc/Hz at tt, slow and fast, led at every corner by the ring's PMOS bias mirrors, with a 1/f³ corner near 2.2 MHz. rj_200 is still printed as the least rj over tracking bandwidths up to 2.5 MHz, 23.85, 25.18 and 21.96 ps, because the tracking gear slips cycles against the ring's noise and gives no bandwidth.
+The third attempt changed the bias, not the budget. Once every device was inside the kit model's width range, the beta multiplier gave way to a headroom reference (the PMOS diode's headroom across rsil and rppd), and the bias core dropped out of the ranking. In the clean-clone CI run at commit 4519ff1 the model bench's budget gave L(1 MHz) of -91.5, -91.0 and -92.2 dBc/Hz at tt, slow and fast, led at every corner by the ring's PMOS bias mirrors, with a 1/f³ corner near 2.2 MHz. rj_200 is still printed as the least rj over tracking bandwidths up to 2.5 MHz, 23.85, 25.18 and 21.96 ps, because the tracking gear slips cycles against the ring's noise and gives no bandwidth. With the fine DAC on decoded lines, the clean-clone CI run at commit affb809 gave L(1 MHz) of -91.6, -91.1 and -92.1 dBc/Hz and rj_200 of 23.99, 25.32 and 22.39 ps, with the same ranking.
 
 The RC filter on the bias that this attempt planned was built and run through the budget with its resistor as a group of its own (commit c41f5f4, oscillator with the filter and the fine DAC with a proportional path, first-order 1 MHz loop, tuning check on). The whole ring gave 45.7, 46.1 and 45.4 ps, of which the ring's PMOS and NMOS bias 34 and 23 ps, the fine and band DACs 15 and 11 ps, the filter resistor 2.4 to 3.6 ps and the bias under 1 ps. The filter is not in circuit, because the leakage of the sinks' gates across its resistor offsets the band current (see the failure notes). The next step is a filter on the ring's own bias with the fine paths behind it, or larger mirrors.
 
