@@ -196,11 +196,47 @@ xdta_bias icopy vbp vbn vdd 0 dta_bias
 * Gear integration, because trap rings point to point on the large steps of a held circuit.
 .options method=gear
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 tran 1n 30.6u 0 15n
 wrdata dac.txt i(vsense)
+rusage time
+
+* LOW BITS AND PROPORTIONAL CELLS
+* Operating points about code 8192 with prop 0, each with one low bit or one proportional
+* cell on. A source's dc value, once altered, replaces its time-0 value in op.
+foreach line tout0 tout1 tout2 tout3 tmid4 toff5 toff6 toff7 mmid0 moff1 moff2 moff3 moff4 moff5 moff6 moff7
+  alter @v{$line}[dc] = @vsupply[dc]
+end
+foreach line tout4 tout5 tout6 tmid0 tmid1 tmid2 tmid3 tmid5 tmid6 tmid7 toff1 toff2 toff3 toff4
+  alter @v{$line}[dc] = 0
+end
+foreach line mout0 mout1 mout2 mout3 mout4 mout5 mout6 mmid1 mmid2 mmid3 mmid4 mmid5 mmid6 mmid7
+  alter @v{$line}[dc] = 0
+end
+foreach bit 0 1 2 3 4 5 6 7
+  alter @vlow{$bit}[dc] = 0
+  alter @vlow{$bit}_b[dc] = @vsupply[dc]
+  alter @vprop{$bit}[dc] = 0
+  alter @vprop{$bit}_b[dc] = @vsupply[dc]
+end
+op
+let base = i(vsense)
+print base > dac_points.txt
+foreach group low prop
+  foreach bit 0 1 2 3 4 5 6 7
+    alter @v{$group}{$bit}[dc] = @vsupply[dc]
+    alter @v{$group}{$bit}_b[dc] = 0
+    op
+    let {$group}{$bit} = i(vsense)
+    print {$group}{$bit} >> dac_points.txt
+    alter @v{$group}{$bit}[dc] = 0
+    alter @v{$group}{$bit}_b[dc] = @vsupply[dc]
+  end
+end
 rusage time
 .endc
 .end
