@@ -33,12 +33,13 @@ Events:
 A Run holds the logic-level event record (ref, clk, div, early, locked, cal_fail, ref_lost,
 slip, div_rst, comb_rst, bias_en, ring_rst, bias_filter_bypass and the codes int, prop,
 band, state and gear) with its edges, the decisions, the lock time and the CPU time. The
-code fine is int + prop, the fine DAC's total. Event times are exact to the
-ring model's step past each crossing (0.1 ps).
+code fine is int + prop, the sum of the two codes. Event times are exact to the ring
+model's step past each crossing (0.1 ps).
 
 Helpers: fill_bands() makes a table from a few measured bands, frequency() evaluates a
-table, edge_time() gives a reference edge's time, and frequency_noise() makes seeded ring
-noise from an L(f).
+table, transfer() gives the fine DAC's output in LSB and integral_code() inverts it,
+wanted_transfer() gives the output that a frequency needs, edge_time() gives a reference
+edge's time, and frequency_noise() makes seeded ring noise from an L(f).
 """
 import math
 import os
@@ -67,6 +68,11 @@ BANDS = 32
 FINE_BITS = 14
 PROP_BITS = 8
 FINE_MID = 1 << (FINE_BITS - 1)
+FINE_TOP = (1 << FINE_BITS) - 1
+LOW_BITS = 8
+SEGMENT = 1 << LOW_BITS
+SEGMENTS = 1 << (FINE_BITS - LOW_BITS)
+DAC_SIZES = {"offsets": SEGMENTS, "low": LOW_BITS, "prop": PROP_BITS}
 
 REGISTERS = {"ctrl": 0x0, "n_sel": 0x1, "ratio0": 0x2, "ratio1": 0x3, "ratio2": 0x4,
              "ratio3": 0x5, "kp_acquire": 0x6, "ki_acquire": 0x7, "kp_middle": 0x8,
@@ -114,8 +120,35 @@ def _polynomial(value, name):
     return terms + [0.0] * (2 - len(terms))
 
 
+def ideal_dac():
+    return {"offsets": [0.0] * SEGMENTS, "low": [float(1 << bit) for bit in range(LOW_BITS)],
+            "prop": [float(1 << bit) for bit in range(PROP_BITS)]}
+
+
+def check_dac(dac):
+    """Fine DAC transfer in LSB: an offset for each segment of 256 codes, and the weights of
+    the low bits and of the proportional cells. None gives the ideal DAC."""
+    if dac is None:
+        return ideal_dac()
+    if not isinstance(dac, dict) or set(dac) != set(DAC_SIZES):
+        raise ValueError(f"ring table: dac needs exactly {', '.join(DAC_SIZES)}")
+    checked = {}
+    for name, count in DAC_SIZES.items():
+        try:
+            values = np.asarray(dac[name], dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"ring table: dac {name}: {error}") from None
+        if values.shape != (count,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"ring table: dac {name} needs {count} finite values")
+        if name != "offsets" and np.any(values <= 0):
+            raise ValueError(f"ring table: dac {name} weights must be positive")
+        checked[name] = values.tolist()
+    return checked
+
+
 def check_ring(ring):
-    """Ring table with its drift terms as two coefficients each and its table conditions."""
+    """Ring table with its drift terms as two coefficients each, its table conditions and its
+    fine DAC transfer."""
     try:
         f_band = np.asarray(ring["f_band"], dtype=float)
         kfine = np.asarray(ring["kfine"], dtype=float)
@@ -132,7 +165,8 @@ def check_ring(ring):
         raise ValueError("ring table: bad table temperature or supply")
     return {"f_band": f_band.tolist(), "kfine": kfine.tolist(),
             "tc": _polynomial(ring.get("tc", 0.0), "tc"),
-            "kv": _polynomial(ring.get("kv", 0.0), "kv"), "temp": temp, "vdd": vdd}
+            "kv": _polynomial(ring.get("kv", 0.0), "kv"), "temp": temp, "vdd": vdd,
+            "dac": check_dac(ring.get("dac"))}
 
 
 def fill_bands(points, increasing=True):
@@ -149,7 +183,47 @@ def fill_bands(points, increasing=True):
     return PchipInterpolator(bands, values)(np.arange(BANDS)).tolist()
 
 
-def frequency(ring, band, fine, temp=None, vdd=None):
+def transfer(ring, code, prop=0):
+    """Fine DAC output in LSB, T(code) + P(prop), for an integral code and a proportional
+    code. A code between two integers takes the straight line between theirs."""
+    return dac_output(check_ring(ring)["dac"], code, prop)
+
+
+def dac_output(dac, code, prop=0):
+    """transfer() of a dac entry alone"""
+    dac = check_dac(dac)
+    code = np.asarray(code, dtype=float)
+    if not np.all((code >= 0) & (code <= FINE_TOP)):
+        raise ValueError(f"integral code {code} outside 0 to {FINE_TOP}")
+    if isinstance(prop, bool) or int(prop) != prop or not 0 <= prop < 1 << PROP_BITS:
+        raise ValueError(f"proportional code {prop!r} outside 0 to {(1 << PROP_BITS) - 1}")
+    below = np.floor(code).astype(int)
+    above = np.minimum(below + 1, FINE_TOP)
+    share = code - below
+    value = (1 - share) * _integral(dac, below) + share * _integral(dac, above)
+    value = value + _code_bits(int(prop), PROP_BITS) @ np.array(dac["prop"])
+    return float(value) if value.ndim == 0 else value
+
+
+def _integral(dac, code):
+    code = np.asarray(code, dtype=int)
+    return (SEGMENT * (code >> LOW_BITS) + np.asarray(dac["offsets"])[code >> LOW_BITS]
+            + _code_bits(code, LOW_BITS) @ np.asarray(dac["low"]))
+
+
+def _code_bits(code, count):
+    return ((np.asarray(code)[..., None] >> np.arange(count)) & 1).astype(float)
+
+
+def integral_code(ring, value):
+    """Integral code whose transfer lies nearest value (LSB)"""
+    dac = check_ring(ring)["dac"]
+    if not math.isfinite(value):
+        raise ValueError(f"no integral code for a transfer of {value}")
+    return int(np.argmin(np.abs(_integral(dac, np.arange(FINE_TOP + 1)) - value)))
+
+
+def drift_factor(ring, temp=None, vdd=None):
     ring = check_ring(ring)
     temp = ring["temp"] if temp is None else temp
     vdd = ring["vdd"] if vdd is None else vdd
@@ -158,15 +232,31 @@ def frequency(ring, band, fine, temp=None, vdd=None):
     def thermal(t):
         return 1 + tc1 * (t - 27) + tc2 * (t - 27) ** 2
 
-    drift = thermal(temp) / thermal(ring["temp"]) * (1 + kv1 * (vdd - ring["vdd"])
-                                                     + kv2 * (vdd - ring["vdd"]) ** 2)
-    return ring["f_band"][band] * (1 + ring["kfine"][band] * (fine - FINE_MID)) * drift
+    return thermal(temp) / thermal(ring["temp"]) * (1 + kv1 * (vdd - ring["vdd"])
+                                                    + kv2 * (vdd - ring["vdd"]) ** 2)
+
+
+def frequency(ring, band, fine, temp=None, vdd=None, prop=0):
+    """Ring frequency at band, integral code fine and proportional code prop"""
+    ring = check_ring(ring)
+    return ring["f_band"][band] * (1 + ring["kfine"][band] * (transfer(ring, fine, prop) - FINE_MID)) \
+        * drift_factor(ring, temp, vdd)
+
+
+def wanted_transfer(ring, band, target, temp=None, vdd=None):
+    """Fine DAC output in LSB that runs the ring at target (Hz) in band"""
+    ring = check_ring(ring)
+    at_mid = ring["f_band"][band] * drift_factor(ring, temp, vdd)
+    return FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
 
 
 def ring_parameters(ring):
     ring = check_ring(ring)
     pairs = [f"f{band}={value:.9e}" for band, value in enumerate(ring["f_band"])]
     pairs += [f"k{band}={value:.9e}" for band, value in enumerate(ring["kfine"])]
+    pairs += [f"o{segment}={value:.9e}" for segment, value in enumerate(ring["dac"]["offsets"])]
+    pairs += [f"w{bit}={value:.9e}" for bit, value in enumerate(ring["dac"]["low"])]
+    pairs += [f"p{bit}={value:.9e}" for bit, value in enumerate(ring["dac"]["prop"])]
     pairs += [f"tc1={ring['tc'][0]:.9e}", f"tc2={ring['tc'][1]:.9e}", f"ttable={ring['temp']}",
               f"kv1={ring['kv'][0]:.9e}", f"kv2={ring['kv'][1]:.9e}", f"vtable={ring['vdd']}"]
     return pairs

@@ -91,6 +91,89 @@ module ring(band0, band1, band2, band3, band4,
   parameter real k30 = 1.4e-5 from [0:inf);
   parameter real k31 = 1.4e-5 from [0:inf);
 
+  // FINE DAC TRANSFER, LSB
+  // Offset of each 256-code segment, weight of each low bit and of each proportional cell
+  parameter real o0 = 0.0;
+  parameter real o1 = 0.0;
+  parameter real o2 = 0.0;
+  parameter real o3 = 0.0;
+  parameter real o4 = 0.0;
+  parameter real o5 = 0.0;
+  parameter real o6 = 0.0;
+  parameter real o7 = 0.0;
+  parameter real o8 = 0.0;
+  parameter real o9 = 0.0;
+  parameter real o10 = 0.0;
+  parameter real o11 = 0.0;
+  parameter real o12 = 0.0;
+  parameter real o13 = 0.0;
+  parameter real o14 = 0.0;
+  parameter real o15 = 0.0;
+  parameter real o16 = 0.0;
+  parameter real o17 = 0.0;
+  parameter real o18 = 0.0;
+  parameter real o19 = 0.0;
+  parameter real o20 = 0.0;
+  parameter real o21 = 0.0;
+  parameter real o22 = 0.0;
+  parameter real o23 = 0.0;
+  parameter real o24 = 0.0;
+  parameter real o25 = 0.0;
+  parameter real o26 = 0.0;
+  parameter real o27 = 0.0;
+  parameter real o28 = 0.0;
+  parameter real o29 = 0.0;
+  parameter real o30 = 0.0;
+  parameter real o31 = 0.0;
+  parameter real o32 = 0.0;
+  parameter real o33 = 0.0;
+  parameter real o34 = 0.0;
+  parameter real o35 = 0.0;
+  parameter real o36 = 0.0;
+  parameter real o37 = 0.0;
+  parameter real o38 = 0.0;
+  parameter real o39 = 0.0;
+  parameter real o40 = 0.0;
+  parameter real o41 = 0.0;
+  parameter real o42 = 0.0;
+  parameter real o43 = 0.0;
+  parameter real o44 = 0.0;
+  parameter real o45 = 0.0;
+  parameter real o46 = 0.0;
+  parameter real o47 = 0.0;
+  parameter real o48 = 0.0;
+  parameter real o49 = 0.0;
+  parameter real o50 = 0.0;
+  parameter real o51 = 0.0;
+  parameter real o52 = 0.0;
+  parameter real o53 = 0.0;
+  parameter real o54 = 0.0;
+  parameter real o55 = 0.0;
+  parameter real o56 = 0.0;
+  parameter real o57 = 0.0;
+  parameter real o58 = 0.0;
+  parameter real o59 = 0.0;
+  parameter real o60 = 0.0;
+  parameter real o61 = 0.0;
+  parameter real o62 = 0.0;
+  parameter real o63 = 0.0;
+  parameter real w0 = 1.0;
+  parameter real w1 = 2.0;
+  parameter real w2 = 4.0;
+  parameter real w3 = 8.0;
+  parameter real w4 = 16.0;
+  parameter real w5 = 32.0;
+  parameter real w6 = 64.0;
+  parameter real w7 = 128.0;
+  parameter real p0 = 1.0;
+  parameter real p1 = 2.0;
+  parameter real p2 = 4.0;
+  parameter real p3 = 8.0;
+  parameter real p4 = 16.0;
+  parameter real p5 = 32.0;
+  parameter real p6 = 64.0;
+  parameter real p7 = 128.0;
+
   // DRIFT
   parameter real tc1 = 0.0;                            // per K about 27 C
   parameter real tc2 = 0.0;                            // per K^2
@@ -110,6 +193,7 @@ module ring(band0, band1, band2, band3, band4,
 
   real b0, b1, b2, b3, b4;
   real q0, q1, q2, q3, r0, r1, r2, r3, r4, r5, r6, r7;
+  real s8, s9, s10, s11, s12, s13, g0, g1, g2, g3, g4, g5, g6, g7;
   real fband, kfine, fine, dt, dtable, dv, drift, freq, sharpness, cycles, to_crossing;
   real moving, step;
 
@@ -121,6 +205,16 @@ module ring(band0, band1, band2, band3, band4,
     real v, vhigh;
     begin
       level = min(max(v / vhigh, 0.0), 1.0);
+    end
+  endfunction
+
+  // Eight values weighted by the products of three bit levels, c the highest
+  analog function real blend;
+    input v0, v1, v2, v3, v4, v5, v6, v7, a, b, c;
+    real v0, v1, v2, v3, v4, v5, v6, v7, a, b, c;
+    begin
+      blend = (1.0 - c) * ((1.0 - b) * ((1.0 - a) * v0 + a * v1) + b * ((1.0 - a) * v2 + a * v3))
+            + c * ((1.0 - b) * ((1.0 - a) * v4 + a * v5) + b * ((1.0 - a) * v6 + a * v7));
     end
   endfunction
 
@@ -172,29 +266,42 @@ module ring(band0, band1, band2, band3, band4,
           + r7 * (q0 * k28 + q1 * k29 + q2 * k30 + q3 * k31);
 
     // FINE CODE
-    // The proportional cells carry 2^k integral LSBs each, so the ring sees int + prop.
-    fine = level(V(int0), vlogic);
-    fine = fine + 2.0 * level(V(int1), vlogic);
-    fine = fine + 4.0 * level(V(int2), vlogic);
-    fine = fine + 8.0 * level(V(int3), vlogic);
-    fine = fine + 16.0 * level(V(int4), vlogic);
-    fine = fine + 32.0 * level(V(int5), vlogic);
-    fine = fine + 64.0 * level(V(int6), vlogic);
-    fine = fine + 128.0 * level(V(int7), vlogic);
-    fine = fine + 256.0 * level(V(int8), vlogic);
-    fine = fine + 512.0 * level(V(int9), vlogic);
-    fine = fine + 1024.0 * level(V(int10), vlogic);
-    fine = fine + 2048.0 * level(V(int11), vlogic);
-    fine = fine + 4096.0 * level(V(int12), vlogic);
-    fine = fine + 8192.0 * level(V(int13), vlogic);
-    fine = fine + 1.0 * level(V(prop0), vlogic);
-    fine = fine + 2.0 * level(V(prop1), vlogic);
-    fine = fine + 4.0 * level(V(prop2), vlogic);
-    fine = fine + 8.0 * level(V(prop3), vlogic);
-    fine = fine + 16.0 * level(V(prop4), vlogic);
-    fine = fine + 32.0 * level(V(prop5), vlogic);
-    fine = fine + 64.0 * level(V(prop6), vlogic);
-    fine = fine + 128.0 * level(V(prop7), vlogic);
+    // The segment's offset is blended by the levels of int8 to int13, as the bands are, and
+    // the low bits and proportional cells count with their own weights.
+    s8 = level(V(int8), vlogic);
+    s9 = level(V(int9), vlogic);
+    s10 = level(V(int10), vlogic);
+    s11 = level(V(int11), vlogic);
+    s12 = level(V(int12), vlogic);
+    s13 = level(V(int13), vlogic);
+    fine = 256.0 * s8 + 512.0 * s9 + 1024.0 * s10 + 2048.0 * s11 + 4096.0 * s12 + 8192.0 * s13;
+    // OpenVAF evaluates an analog function call nested in another's arguments wrongly, so
+    // each group of eight segments is blended into its own variable first.
+    g0 = blend(o0, o1, o2, o3, o4, o5, o6, o7, s8, s9, s10);
+    g1 = blend(o8, o9, o10, o11, o12, o13, o14, o15, s8, s9, s10);
+    g2 = blend(o16, o17, o18, o19, o20, o21, o22, o23, s8, s9, s10);
+    g3 = blend(o24, o25, o26, o27, o28, o29, o30, o31, s8, s9, s10);
+    g4 = blend(o32, o33, o34, o35, o36, o37, o38, o39, s8, s9, s10);
+    g5 = blend(o40, o41, o42, o43, o44, o45, o46, o47, s8, s9, s10);
+    g6 = blend(o48, o49, o50, o51, o52, o53, o54, o55, s8, s9, s10);
+    g7 = blend(o56, o57, o58, o59, o60, o61, o62, o63, s8, s9, s10);
+    fine = fine + blend(g0, g1, g2, g3, g4, g5, g6, g7, s11, s12, s13);
+    fine = fine + w0 * level(V(int0), vlogic);
+    fine = fine + w1 * level(V(int1), vlogic);
+    fine = fine + w2 * level(V(int2), vlogic);
+    fine = fine + w3 * level(V(int3), vlogic);
+    fine = fine + w4 * level(V(int4), vlogic);
+    fine = fine + w5 * level(V(int5), vlogic);
+    fine = fine + w6 * level(V(int6), vlogic);
+    fine = fine + w7 * level(V(int7), vlogic);
+    fine = fine + p0 * level(V(prop0), vlogic);
+    fine = fine + p1 * level(V(prop1), vlogic);
+    fine = fine + p2 * level(V(prop2), vlogic);
+    fine = fine + p3 * level(V(prop3), vlogic);
+    fine = fine + p4 * level(V(prop4), vlogic);
+    fine = fine + p5 * level(V(prop5), vlogic);
+    fine = fine + p6 * level(V(prop6), vlogic);
+    fine = fine + p7 * level(V(prop7), vlogic);
 
     // CODE RAMPS
     // The bridges set no breakpoint at the end of a ramp, so a step that ran far past it

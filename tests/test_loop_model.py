@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import loop_model  # noqa: E402
+import measure  # noqa: E402
 
 
 def table(**changes):
@@ -75,6 +77,147 @@ def test_ring_parameters_hold_every_band():
     assert float(pairs["f31"]) == pytest.approx(255e6)
     assert float(pairs["k0"]) == pytest.approx(2e-5)
     assert float(pairs["vtable"]) == pytest.approx(1.2)
+
+
+# FINE DAC TRANSFER
+
+def made_up_dac():
+    offsets = np.zeros(64)
+    offsets[26], offsets[27] = -30.0, 40.0
+    low = [0.85 * 2 ** bit + 0.01 * bit for bit in range(8)]
+    prop = [1.01 * 2 ** bit for bit in range(8)]
+    return {"offsets": offsets.tolist(), "low": low, "prop": prop}
+
+
+def test_transfer_known_answer():
+    dac = made_up_dac()
+    ring = table(dac=dac)
+    # 6711 is segment 26 with low bits 0x37 (bits 0, 1, 2, 4, 5), prop 5 is cells 0 and 2
+    low, prop = dac["low"], dac["prop"]
+    expected = 256 * 26 - 30 + low[0] + low[1] + low[2] + low[4] + low[5] + prop[0] + prop[2]
+    assert loop_model.transfer(ring, 6711, 5) == pytest.approx(expected)
+    assert loop_model.transfer(ring, 6912) == pytest.approx(256 * 27 + 40)
+    # between codes the straight line
+    assert loop_model.transfer(ring, 6911.25) == pytest.approx(
+        0.75 * loop_model.transfer(ring, 6911) + 0.25 * loop_model.transfer(ring, 6912))
+
+
+def test_ideal_transfer_is_the_code_sum():
+    ring = table()
+    for code, prop in ((0, 0), (8192, 3), (16383, 255), (4097, 128)):
+        assert loop_model.transfer(ring, code, prop) == pytest.approx(code + prop)
+    codes = np.arange(0, 16384, 97)
+    assert loop_model.transfer(ring, codes) == pytest.approx(codes)
+
+
+def test_frequency_follows_the_transfer():
+    ring = table(dac=made_up_dac())
+    value = loop_model.transfer(ring, 6711, 5)
+    assert loop_model.frequency(ring, 4, 6711, prop=5) == pytest.approx(120e6 * (1 + 2e-5 * (value - 8192)))
+
+
+@pytest.mark.parametrize("code, prop", [(-1, 0), (16384, 0), (100, 256), (100, 1.5)])
+def test_transfer_refuses_codes_out_of_range(code, prop):
+    with pytest.raises(ValueError):
+        loop_model.transfer(table(), code, prop)
+
+
+def test_integral_code_inverts_the_transfer_across_a_gap():
+    ring = table(dac=made_up_dac())
+    # 6912 steps up by 256 + 40 + 30 less the low bits' 217.03 over 6911
+    below, above = loop_model.transfer(ring, 6911), loop_model.transfer(ring, 6912)
+    assert above - below == pytest.approx(108.97)
+    assert loop_model.integral_code(ring, below + 10) == 6911
+    assert loop_model.integral_code(ring, above - 10) == 6912
+    for code in (0, 555, 6700, 16383):
+        assert loop_model.integral_code(ring, loop_model.transfer(ring, code) + 0.3) == code
+    with pytest.raises(ValueError):
+        loop_model.integral_code(ring, float("nan"))
+
+
+def test_wanted_transfer_gives_the_frequency_back():
+    ring = table(dac=made_up_dac(), tc=[1e-3, 0.0])
+    value = loop_model.wanted_transfer(ring, 10, 151e6, temp=40.0)
+    assert 150e6 * (1 + 2e-5 * (value - 8192)) * 1.013 == pytest.approx(151e6)
+    assert loop_model.frequency(ring, 10, loop_model.integral_code(ring, value), temp=40.0) \
+        == pytest.approx(151e6, rel=2e-5)
+
+
+@pytest.mark.parametrize("dac", [
+    {"offsets": [0.0] * 63, "low": [1.0] * 8, "prop": [1.0] * 8},
+    {"offsets": [0.0] * 64, "low": [1.0] * 7 + [float("nan")], "prop": [1.0] * 8},
+    {"offsets": [0.0] * 64, "low": [1.0] * 8, "prop": [1.0] * 7 + [0.0]},
+    {"offsets": [0.0] * 64, "low": [1.0] * 8},
+    {"offsets": [0.0] * 64, "low": [1.0] * 8, "prop": [1.0] * 8, "lsb": 1e-9},
+    {"offsets": "flat", "low": [1.0] * 8, "prop": [1.0] * 8},
+    [0.0] * 80,
+])
+def test_bad_dac_entry_fails(dac):
+    with pytest.raises(ValueError):
+        loop_model.check_ring(table(dac=dac))
+
+
+def test_ring_parameters_carry_the_transfer():
+    pairs = dict(item.split("=") for item in loop_model.ring_parameters(table(dac=made_up_dac())))
+    assert float(pairs["o26"]) == pytest.approx(-30)
+    assert float(pairs["o63"]) == 0
+    assert float(pairs["w7"]) == pytest.approx(0.85 * 128 + 0.07)
+    assert float(pairs["p3"]) == pytest.approx(8.08)
+    ideal = dict(item.split("=") for item in loop_model.ring_parameters(table()))
+    assert [float(ideal[f"w{bit}"]) for bit in range(8)] == [2.0 ** bit for bit in range(8)]
+
+
+def test_ring_model_runs_at_the_transfer(tmp_path):
+    # Three ring instances at band 16 of 100 MHz and 1e-4 a LSB: ideal, the made-up DAC at
+    # 6711 with prop 5, and the same with int8 at half its level, which blends segments 26 and 27
+    osdi = loop_model.BUILD / "ring.osdi"
+    if not osdi.is_file():
+        pytest.fail(f"{osdi} is missing, run make model")
+    dac = made_up_dac()
+    ring = table(dac=dac)
+    table_text = "f16=1e8 k16=1e-4 vlogic=1.2"
+    made_up = table_text + " " + " ".join(
+        item for item in loop_model.ring_parameters(ring) if item[0] in "owp")
+    levels = {f"int{bit}": 1.2 * ((6711 >> bit) & 1) for bit in range(14)}
+    levels.update({f"prop{bit}": 1.2 * ((5 >> bit) & 1) for bit in range(8)})
+    levels.update({"band0": 0, "band1": 0, "band2": 0, "band3": 0, "band4": 1.2})
+    pins = [f"band{bit}" for bit in range(5)] + [f"int{bit}" for bit in range(14)] + [f"prop{bit}" for bit in range(8)]
+    sources = "".join(f"v{pin} {pin} 0 {levels[pin]}\n" for pin in pins) + "vint8_half int8_half 0 0.6\n"
+    half_pins = [("int8_half" if pin == "int8" else pin) for pin in pins]
+    deck = f"""ring model transfer
+{sources}vvdd vdd 0 1.2
+vtctl tctl 0 27
+vfn fn 0 0
+nideal {' '.join(pins)} vdd tctl fn clk_ideal ideal
+nmade {' '.join(pins)} vdd tctl fn clk_made made_up
+nhalf {' '.join(half_pins)} vdd tctl fn clk_half made_up
+.model ideal ring {table_text}
+.model made_up ring {made_up}
+.control
+pre_osdi {osdi}
+set num_threads=1
+tran 10p 300n 0 10p uic
+set wr_singlescale
+set numdgt=12
+wrdata ring.txt v(clk_ideal) v(clk_made) v(clk_half)
+quit
+.endc
+.end
+"""
+    (tmp_path / "ring.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ring.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    data = np.loadtxt(tmp_path / "ring.txt")
+
+    def rate(column):
+        edges = measure.edge_times(data[:, 0], data[:, column], 0.6)
+        edges = edges[edges > 20e-9]
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
+    made = loop_model.transfer(ring, 6711, 5)
+    half = made + 128 + (40 + 30) / 2
+    for column, value in ((1, 6716.0), (2, made), (3, half)):
+        assert rate(column) == pytest.approx(1e8 * (1 + 1e-4 * (value - 8192)), rel=2e-5)
 
 
 # SCHEDULE
