@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import measure  # noqa: E402
 import loop_model  # noqa: E402
 import loop  # noqa: E402
+import dac_post  # noqa: E402
 from loop import BenchError, ngspice, parent_includes, spiceinit  # noqa: E402
 
 SUPPLY_OHMS = 0.5
@@ -32,6 +33,48 @@ LENGTH_MARGIN = 0.85       # run length from this share of the expected frequenc
 STEP_MARGIN = 1.2          # time step from this multiple of it
 RELEASE = 1e-9
 SWEEP_STEP = 5.0           # degC a step of the operating-point continuation
+
+
+# FINE DAC TRANSFER
+
+DAC_DECK = ROOT / "benches" / "dac.sp"
+
+
+def dac_deck(header, netlist, vdd):
+    # The dac bench's own deck, with the corner's models and cells in place of signoff's
+    title, body = DAC_DECK.read_text().split("\n", 1)
+    lines = [title, f".include {header}"]
+    if not re.search(r"^\.param\s+vdd\s*=", Path(header).read_text(), re.MULTILINE | re.IGNORECASE):
+        lines.append(f".param vdd={vdd}")
+    lines += [f".include {netlist}", parent_includes(netlist).rstrip("\n"), body]
+    return "\n".join(lines)
+
+
+def measure_dac(folder, header, netlist, vdd, log):
+    """(dac entry of the ring table, cpu) from a run of the dac bench's deck at the corner"""
+    run_folder = folder / "dac"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_folder)
+    cpu = ngspice(run_folder, "dac", dac_deck(header, netlist, vdd))
+    try:
+        measured = dac_post.transfer(run_folder)
+        final, _ = dac_post.hold_currents(run_folder)
+    except dac_post.DacError as error:
+        raise BenchError(f"dac: {error}") from None
+    dac = {key: measured[key] for key in loop_model.DAC_SIZES}
+    boundary, steps = dac_post.boundary_steps(final, measured["lsb"])
+    middle = (boundary % dac_post.SEGMENT == 0) & (boundary % dac_post.TOP != 0)
+    top = boundary % dac_post.TOP == 0
+    worst = np.argmax(np.where(middle, steps, -np.inf))
+    low, prop = np.array(dac["low"]), np.array(dac["prop"])
+    error = np.abs(loop_model.dac_output(dac, dac_post.CODES) - dac_post.ANCHOR
+                   - (final - final[np.searchsorted(dac_post.CODES, dac_post.ANCHOR)]) / measured["lsb"])
+    log(f"dac: mean LSB {measured['lsb'] * 1e9:.4f} nA, largest middle step {steps[worst]:.1f} LSB at "
+        f"{boundary[worst]}, top steps {steps[top].min():.1f} to {steps[top].max():.1f} LSB, low bits "
+        f"{low.sum() / 255:.3f} LSB each, prop scale error {100 * abs(prop.sum() / low.sum() - 1):.1f} %, "
+        f"transfer within {error.max():.1f} LSB of the held codes (worst at {dac_post.CODES[error.argmax()]}), "
+        f"cpu {cpu:.0f} s")
+    return dac, cpu
 
 
 # TRANSISTOR RUNS
@@ -320,10 +363,12 @@ def guess_frequency(measured, band):
     return LENGTH_MARGIN * expected, STEP_MARGIN * expected
 
 
-def fit_ring(folder, header, netlist, vdd, temp, log):
-    """Ring table at the corner from a few bands, the fine gain at two of them, and the
-    drift at fixed codes over temperature and supply at the band nearest the target"""
+def fit_ring(folder, header, netlist, vdd, temp, log, dac=None):
+    """Ring table at the corner from a few bands, the fine gain at two of them over the fine
+    DAC's transfer dac, and the drift at fixed codes over temperature and supply at the band
+    nearest the target"""
     cpu = 0.0
+    span = loop_model.dac_output(dac, GAIN_CODES[1]) - loop_model.dac_output(dac, GAIN_CODES[0])
     mid, gains, delays = {}, {}, []
     for band in FIT_BANDS:
         codes = GAIN_CODES if band in GAIN_BANDS else (FINE_MID,)
@@ -333,7 +378,7 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
         delays.append(delay)
         mid[band] = frequencies[codes.index(FINE_MID)]
         if len(codes) == 2:
-            gains[band] = (frequencies[1] - frequencies[0]) / ((codes[1] - codes[0]) * mid[band])
+            gains[band] = (frequencies[1] - frequencies[0]) / (span * mid[band])
         log(f"fit: band {band}: " + ", ".join(f"{f / 1e6:.3f} MHz at {c}" for c, f in
                                              zip(codes, frequencies)) + f", cpu {used:.0f} s")
     f_band = loop_model.fill_bands(mid)
@@ -387,7 +432,7 @@ def fit_ring(folder, header, netlist, vdd, temp, log):
     if not div or not state:
         raise BenchError("the divider never switched in the fit runs")
     ring = {"f_band": f_band, "kfine": kfine.tolist(), "tc": [tc1, tc2], "kv": kv,
-            "temp": temp, "vdd": vdd}
+            "temp": temp, "vdd": vdd, "dac": loop_model.check_dac(dac)}
     timing = {"div": float(np.median(div)), "state": float(np.median(state))}
     return loop_model.check_ring(ring), timing, {"band": band, "cpu": cpu, "mid": mid,
                                                   "gains": gains, "thermal": thermal,
@@ -415,7 +460,7 @@ RAMP_HOLD = 20e-6
 STEP_AT = 6e-6
 STEP_EDGE = 10e-9
 STEP_HOLD = 30e-6
-FINE_TOP = (1 << loop_model.FINE_BITS) - 1
+FINE_TOP = loop_model.FINE_TOP
 TRACK_STATE = 7              # sequencer state of the tracking gear
 SLIP_ERROR = 1e-9            # phase error taken as a slipped cycle
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
@@ -424,16 +469,17 @@ RJ_LIMIT = 15e-12            # the specification's random jitter limit
 
 
 def lock_codes(ring, target, temp, vdd):
-    """Band and fine nearest the middle of the fine range that reach target"""
+    """Band and integral code that reach target with the fine DAC's output nearest the middle
+    of its range"""
+    reach = loop_model.transfer(ring, np.arange(FINE_TOP + 1))
     best = None
     for band in range(loop_model.BANDS):
-        at_mid = loop_model.frequency(ring, band, FINE_MID, temp, vdd)
-        fine = FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
-        if 0 <= fine <= FINE_TOP and (best is None or abs(fine - FINE_MID) < abs(best[1] - FINE_MID)):
-            best = (band, fine)
+        value = loop_model.wanted_transfer(ring, band, target, temp, vdd)
+        if reach.min() <= value <= reach.max() and (best is None or abs(value - FINE_MID) < abs(best[1] - FINE_MID)):
+            best = (band, value)
     if best is None:
         raise BenchError(f"no band reaches {target / 1e6:.1f} MHz at {temp:g} C, {vdd:g} V")
-    return best[0], int(round(best[1]))
+    return best[0], loop_model.integral_code(ring, best[1])
 
 
 def start_schedule(ring, n_div, temp, vdd, cold):
@@ -470,6 +516,45 @@ def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log, prefix="col
         else:
             worst = max(worst, lock)
     return worst, misses, cpu
+
+
+def middle_gap(ring, band, temp, vdd):
+    """(boundary, scale): the middle boundary nearest the code that runs band at TARGET_HZ,
+    and the factor on every band that puts TARGET_HZ halfway across its step"""
+    code = loop_model.integral_code(ring, loop_model.wanted_transfer(ring, band, TARGET_HZ, temp, vdd))
+    boundaries = [boundary for boundary in range(loop_model.SEGMENT, FINE_TOP, loop_model.SEGMENT)
+                  if boundary % dac_post.TOP]
+    boundary = min(boundaries, key=lambda boundary: abs(boundary - code))
+    below = loop_model.frequency(ring, band, boundary - 1, temp, vdd)
+    above = loop_model.frequency(ring, band, boundary, temp, vdd)
+    return boundary, TARGET_HZ / ((below + above) / 2)
+
+
+def gap_start(folder, ring, timing, temp, vdd, log):
+    """(lock time or None, cpu) of a quiet cold start at N = 8 with the bands scaled so that
+    the target lies inside a middle boundary's step. The logic picks its own band, so a start
+    that ends in another band is made once more with the gap placed in that band."""
+    band, _ = lock_codes(ring, TARGET_HZ, temp, vdd)
+    cpu = 0.0
+    for attempt in range(2):
+        boundary, scale = middle_gap(ring, band, temp, vdd)
+        scaled = {**ring, "f_band": [scale * value for value in ring["f_band"]]}
+        result = loop_model.run(folder / f"gap_n8_band{band}", scaled, loop_model.cold_start(8), COLD_STOP,
+                                vdd=vdd, temp=temp, ring_phase=START_PHASES[0], timing=timing)
+        cpu += result.cpu
+        lock = result.lock_time()
+        ended = int(result.at("band", [result.times[-1]])[0])
+        step = loop_model.transfer(ring, boundary) - loop_model.transfer(ring, boundary - 1)
+        log(f"gap start N 8, band {band}, boundary {boundary} (step {step:.1f} LSB), bands scaled by "
+            f"{scale:.6f}: " + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
+            + f", band {ended}, fine {result.at('fine', [result.times[-1]])[0]}, state "
+            f"{result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end, cpu {result.cpu:.1f} s")
+        if ended == band:
+            break
+        band = ended
+    else:
+        log(f"gap start: the second start ended in band {ended}, not in the band of its gap")
+    return lock, cpu
 
 
 def ring_noise(folder, header, netlist, vdd, ring, temp, log):
@@ -624,12 +709,18 @@ def in_lock_checks(result):
     return problems
 
 
-def fine_needed(ring, band, fine, temp, end_temp, vdd, end_vdd):
-    """Fine code that holds the frequency of (band, fine) at temp and vdd once the ring is
-    at end_temp and end_vdd, from the fitted table"""
-    target = loop_model.frequency(ring, band, fine, temp, vdd)
-    at_mid = loop_model.frequency(ring, band, FINE_MID, end_temp, end_vdd)
-    return FINE_MID + (target / at_mid - 1) / ring["kfine"][band]
+def fine_needed(ring, band, fine, temp, end_temp, vdd, end_vdd, prop=0):
+    """Integral code that holds the frequency of (band, fine, prop) at temp and vdd once the
+    ring is at end_temp and end_vdd, from the fitted table. Beyond the fine DAC's reach, the
+    end code and the LSB it lacks."""
+    target = loop_model.frequency(ring, band, fine, temp, vdd, prop)
+    value = loop_model.wanted_transfer(ring, band, target, end_temp, end_vdd)
+    bottom, top = loop_model.transfer(ring, 0), loop_model.transfer(ring, FINE_TOP)
+    if value > top:
+        return FINE_TOP + value - top
+    if value < bottom:
+        return value - bottom
+    return loop_model.integral_code(ring, value)
 
 
 def temperature_ramps(folder, ring, timing, vdd, cold, log):
@@ -646,7 +737,8 @@ def temperature_ramps(folder, ring, timing, vdd, cold, log):
         problems = in_lock_checks(result)
         fine = result.signal("fine")[result.times >= settle]
         band = result.at("band", [settle])[0]
-        needed = fine_needed(ring, band, result.at("fine", [settle])[0], begin, end, vdd, vdd)
+        needed = fine_needed(ring, band, result.at("int", [settle])[0], begin, end, vdd, vdd,
+                             result.at("prop", [settle])[0])
         log(f"temperature ramp {begin:g} to {end:g} C in {RAMP_TIME * 1e6:g} us: "
             f"fine {fine.min()} to {fine.max()}, the table needs {needed:.0f} at {end:g} C in band "
             f"{band}, state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end, "
@@ -673,7 +765,8 @@ def supply_steps(folder, ring, timing, temp, cold, log):
         relock = result.edges("locked")
         relock = relock[relock > at]
         band = result.at("band", [at])[0]
-        needed = fine_needed(ring, band, result.at("fine", [at])[0], temp, temp, begin, end)
+        needed = fine_needed(ring, band, result.at("int", [at])[0], temp, temp, begin, end,
+                             result.at("prop", [at])[0])
         log(f"supply step {begin:g} to {end:g} V (the table needs fine {needed:.0f} after it, "
             f"state {result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end): "
             + (f"locked dropped {(drops[0] - at) * 1e6:.2f} us after the step" if drops.size
@@ -735,8 +828,15 @@ def main():
             failed.append(name)
             return None
 
+    # FINE DAC
+    measured_dac = stage("dac", measure_dac, folder, header, netlist, vdd, log)
+    if measured_dac is None:
+        raise BenchError("the fine DAC run failed, no transfer for the model")
+    dac, cpu = measured_dac
+    print(f"dac_cpu_s = {cpu:.0f}")
+
     # FIT
-    fitted = stage("fit", fit_ring, folder, header, netlist, vdd, temp, log)
+    fitted = stage("fit", fit_ring, folder, header, netlist, vdd, temp, log, dac)
     if fitted is None:
         raise BenchError("the ring fit failed, no model to run")
     ring, timing, info = fitted
@@ -756,17 +856,26 @@ def main():
         print(f"noise_cpu_s = {cpu:.0f}")
 
     # COLD START
-    # lock_us comes from starts on a quiet ring. The same starts with the ring's own seeded
-    # noise give noisy_lock_misses, the starts that do not lock within COLD_STOP.
+    # lock_us comes from starts on a quiet ring, the gap start among them. The same starts
+    # with the ring's own seeded noise give noisy_lock_misses, the starts that do not lock
+    # within COLD_STOP.
     started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, None, log)
+    gap = stage("gap start", gap_start, model_folder, ring, timing, temp, vdd, log)
     if started is not None:
         worst, misses, cpu = started
         summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
+        print(f"lock_cpu_s = {cpu:.0f}")
+    if gap is not None:
+        gap_lock, gap_cpu = gap
+        summary["gap"] = {"lock_us": None if gap_lock is None else gap_lock * 1e6, "cpu": gap_cpu}
+        print(f"gap_cpu_s = {gap_cpu:.0f}")
+    if started is not None and gap is not None:
+        if gap_lock is None:
+            misses = misses + ["gap start"]
         if misses:
             log(f"lock_us: no figure, no lock within {COLD_STOP * 1e6:g} us in {', '.join(misses)}")
         else:
-            print(f"lock_us = {worst * 1e6:.2f}")
-        print(f"lock_cpu_s = {cpu:.0f}")
+            print(f"lock_us = {max(worst, gap_lock) * 1e6:.2f}")
     if noise is None:
         log("cold starts with ring noise: not run, the ring noise is missing")
     elif budget is None:

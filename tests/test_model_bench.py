@@ -49,6 +49,34 @@ def test_lock_codes_land_on_the_target():
     assert loop_model.frequency(ring, band, fine) == pytest.approx(200e6, rel=1e-5)
 
 
+def gapped_dac():
+    """Low bits of 0.85 LSB and every segment boundary 40 LSB high but for 7936, which is 20"""
+    offsets = 0.75 * (np.arange(64) - 32)
+    offsets[:31] += 20
+    return {"offsets": offsets.tolist(), "low": [0.85 * 2 ** bit for bit in range(8)],
+            "prop": [2.0 ** bit for bit in range(8)]}
+
+
+def test_gapped_dac_steps():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [200e6] * 32, "kfine": [1e-5] * 32, "dac": gapped_dac()})
+    steps = {boundary: loop_model.transfer(ring, boundary) - loop_model.transfer(ring, boundary - 1)
+             for boundary in (7680, 7936, 8192, 8448)}
+    assert steps == pytest.approx({7680: 40.0, 7936: 20.0, 8192: 40.0, 8448: 40.0})
+
+
+def test_lock_codes_invert_the_transfer():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [100e6 + 5e6 * b for b in range(32)],
+                                  "kfine": [1.5e-5] * 32, "dac": gapped_dac()})
+    # band 20 needs 1000 LSB above the middle, band 21 650 below it
+    band, fine = model_bench.lock_codes(ring, 203e6, 27.0, 1.2)
+    assert band == 21
+    every = np.abs(loop_model.frequency(ring, band, np.arange(16384)) - 203e6)
+    assert fine == int(np.argmin(every))
+    assert loop_model.frequency(ring, band, fine) == pytest.approx(203e6, rel=1e-5)
+
+
 def test_lock_codes_fail_out_of_reach():
     import loop_model
     ring = loop_model.check_ring({"f_band": [100e6] * 32, "kfine": [1e-6] * 32})
@@ -109,8 +137,9 @@ def test_fine_needed_after_a_warming_ramp():
                                   "tc": [1e-3, 0.0], "temp": 27.0, "vdd": 1.2})
     # 100 K warmer the ring runs 10 % faster, so fine falls by (1 / 1.1 - 1) / 2e-5
     needed = model_bench.fine_needed(ring, 5, 8192, 27.0, 127.0, 1.2, 1.2)
-    assert needed == pytest.approx(8192 + (1 / 1.1 - 1) / 2e-5)
-    assert model_bench.fine_needed(ring, 5, 9000, 27.0, 27.0, 1.2, 1.2) == pytest.approx(9000)
+    assert needed == round(8192 + (1 / 1.1 - 1) / 2e-5)
+    assert model_bench.fine_needed(ring, 5, 9000, 27.0, 27.0, 1.2, 1.2) == 9000
+    assert model_bench.fine_needed(ring, 5, 9000, 27.0, 27.0, 1.2, 1.2, prop=12) == 9012
 
 
 def test_fine_needed_after_a_supply_step():
@@ -118,7 +147,23 @@ def test_fine_needed_after_a_supply_step():
     ring = loop_model.check_ring({"f_band": [200e6] * 32, "kfine": [2e-5] * 32,
                                   "kv": [0.5, 0.0], "temp": 27.0, "vdd": 1.2})
     needed = model_bench.fine_needed(ring, 0, 8192, 27.0, 27.0, 1.2, 1.14)
-    assert needed == pytest.approx(8192 + (1 / 0.97 - 1) / 2e-5)
+    assert needed == round(8192 + (1 / 0.97 - 1) / 2e-5)
+
+
+def test_fine_needed_beyond_reach_either_side():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [200e6] * 32, "kfine": [2e-5] * 32,
+                                  "tc": [1e-3, 0.0], "temp": 27.0, "vdd": 1.2, "dac": gapped_dac()})
+    # 50 K cooler the ring runs 5 % slower, which 8192 + 0.05 / 2e-5 would need
+    top = loop_model.transfer(ring, model_bench.FINE_TOP)
+    needed = model_bench.fine_needed(ring, 3, 16000, 27.0, -23.0, 1.2, 1.2)
+    wanted = loop_model.wanted_transfer(ring, 3, loop_model.frequency(ring, 3, 16000), -23.0)
+    assert needed == pytest.approx(model_bench.FINE_TOP + wanted - top)
+    assert needed > model_bench.FINE_TOP
+    bottom = loop_model.transfer(ring, 0)
+    needed = model_bench.fine_needed(ring, 3, 300, 27.0, 77.0, 1.2, 1.2)
+    wanted = loop_model.wanted_transfer(ring, 3, loop_model.frequency(ring, 3, 300), 77.0)
+    assert needed == pytest.approx(wanted - bottom) and needed < 0
 
 
 def test_jitter_floor_takes_the_least_over_allowed_bandwidths():
@@ -299,3 +344,155 @@ def test_cold_start_noise_refuses_garbled_samples():
     event = {"kind": "ring_noise", "step": model_bench.NOISE_STEP, "values": [0.0, float("nan"), 0.0]}
     with pytest.raises(ValueError):
         model_bench.loop_model.event_sources([event], 1.2, 27.0)
+
+
+# GAP START
+
+def gap_ring(code):
+    """A ring that reaches 200 MHz at code in band 16"""
+    import loop_model
+    value = loop_model.dac_output(gapped_dac(), code)
+    f16 = model_bench.TARGET_HZ / (1 + 1e-5 * (value - 8192))
+    return loop_model.check_ring({"f_band": [f16 + 5e6 * (b - 16) for b in range(32)],
+                                  "kfine": [1e-5] * 32, "dac": gapped_dac()})
+
+
+@pytest.mark.parametrize("code, boundary", [(7700, 7680), (7950, 7936), (8400, 8448), (7810, 7936)])
+def test_middle_gap_places_the_target_in_the_step(code, boundary):
+    import loop_model
+    ring = gap_ring(code)
+    found, scale = model_bench.middle_gap(ring, 16, 27.0, 1.2)
+    assert found == boundary
+    scaled = {**ring, "f_band": [scale * f for f in ring["f_band"]]}
+    below = loop_model.frequency(scaled, 16, boundary - 1)
+    above = loop_model.frequency(scaled, 16, boundary)
+    assert below < model_bench.TARGET_HZ < above
+    assert model_bench.TARGET_HZ - below == pytest.approx(above - model_bench.TARGET_HZ, rel=1e-6)
+
+
+def test_middle_gap_skips_a_top_boundary():
+    # 200 MHz is at 8190 and 8200, next to the top boundary at 8192
+    assert model_bench.middle_gap(gap_ring(8190), 16, 27.0, 1.2)[0] == 7936
+    assert model_bench.middle_gap(gap_ring(8200), 16, 27.0, 1.2)[0] == 8448
+
+
+class GapRun:
+    def __init__(self, lock, band):
+        self.lock, self.band, self.cpu = lock, band, 2.0
+        self.times = np.array([0.0, model_bench.COLD_STOP])
+
+    def lock_time(self):
+        return self.lock
+
+    def at(self, name, times):
+        return np.array([self.band if name == "band" else 8000])
+
+    def signal(self, name):
+        return np.array([7])
+
+
+def fake_gap_runs(monkeypatch, outcomes):
+    runs = []
+
+    def fake_run(folder, ring, schedule, stop, **options):
+        runs.append((folder.name, ring["f_band"][0]))
+        return GapRun(*outcomes[len(runs) - 1])
+
+    monkeypatch.setattr(model_bench.loop_model, "run", fake_run)
+    return runs
+
+
+def test_gap_start_again_in_the_logic_band(tmp_path, monkeypatch):
+    ring = gap_ring(7950)
+    runs = fake_gap_runs(monkeypatch, [(None, 17), (21e-6, 17)])
+    lines = []
+    lock, cpu = model_bench.gap_start(tmp_path, ring, {}, 27.0, 1.2, lines.append)
+    assert lock == 21e-6 and cpu == 4.0
+    assert [name for name, _ in runs] == ["gap_n8_band16", "gap_n8_band17"]
+    for (_, first), band in zip(runs, (16, 17)):
+        _, scale = model_bench.middle_gap(ring, band, 27.0, 1.2)
+        assert first == pytest.approx(scale * ring["f_band"][0])
+    assert "no lock" in lines[0] and "locked after 21.00 us" in lines[1]
+
+
+def test_gap_start_once_in_its_own_band(tmp_path, monkeypatch):
+    runs = fake_gap_runs(monkeypatch, [(None, 16), (15e-6, 16)])
+    lines = []
+    lock, _ = model_bench.gap_start(tmp_path, gap_ring(7950), {}, 27.0, 1.2, lines.append)
+    assert lock is None and len(runs) == 1
+    assert "boundary 7936 (step 20.0 LSB)" in lines[0]
+
+
+def test_gap_start_reports_a_second_band_change(tmp_path, monkeypatch):
+    runs = fake_gap_runs(monkeypatch, [(None, 17), (18e-6, 15)])
+    lines = []
+    lock, _ = model_bench.gap_start(tmp_path, gap_ring(7950), {}, 27.0, 1.2, lines.append)
+    assert lock == 18e-6 and len(runs) == 2
+    assert "band 15" in lines[-1]
+
+
+# FINE DAC AND FIT
+
+def test_dac_deck_takes_the_corner(tmp_path, no_netlist):
+    header = tmp_path / "header.sp"
+    header.write_text(".lib models.lib mos_tt\n.temp 27\n")
+    text = model_bench.dac_deck(header, "cells.sp", 1.14)
+    lines = text.splitlines()
+    assert lines[0] == model_bench.DAC_DECK.read_text().splitlines()[0]
+    assert lines[1:4] == [f".include {header}", ".param vdd=1.14", ".include cells.sp"]
+    assert "dac_points.txt" in text and text.rstrip().endswith(".end")
+    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
+    assert ".param vdd=1.14" not in model_bench.dac_deck(header, "cells.sp", 1.14)
+
+
+def test_measure_dac_reads_its_own_run(tmp_path, monkeypatch, no_netlist):
+    import test_dac_post
+    offsets, low, prop = test_dac_post.made_up()
+
+    def fake_ngspice(folder, name, text):
+        test_dac_post.write_run(folder, offsets, low, prop)
+        return 40.0
+
+    monkeypatch.setattr(model_bench, "ngspice", fake_ngspice)
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.2\n")
+    lines = []
+    dac, cpu = model_bench.measure_dac(tmp_path, header, "cells.sp", 1.2, lines.append)
+    expected = model_bench.dac_post.transfer(tmp_path / "dac")
+    assert cpu == 40.0 and set(dac) == {"offsets", "low", "prop"}
+    assert dac["offsets"] == pytest.approx(expected["offsets"]) and dac["prop"] == pytest.approx(expected["prop"])
+    assert "transfer within" in lines[0]
+
+
+def test_measure_dac_fails_on_a_garbled_run(tmp_path, monkeypatch, no_netlist):
+    def fake_ngspice(folder, name, text):
+        (folder / "dac.txt").write_text("time i(vsense)\n0 nan\n1e-9 nan\n")
+        return 1.0
+
+    monkeypatch.setattr(model_bench, "ngspice", fake_ngspice)
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.2\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.measure_dac(tmp_path, header, "cells.sp", 1.2, lambda line: None)
+
+
+def test_fit_gain_is_per_lsb_of_the_transfer(tmp_path, monkeypatch):
+    # A ring of 1.2e-5 a transfer LSB at every band; over a DAC whose 12288 lies 3596 LSB
+    # above 8192 a gain per code would read 1.2e-5 * 3596 / 4096
+    import loop_model
+    dac = loop_model.ideal_dac()
+    dac["offsets"][48] = -500.0
+    share = 1.2e-5
+
+    def fake_ring_run(folder, header, netlist, band, codes, vdd, bracket, name, nodeset=None):
+        mid = 100e6 + 6e6 * band
+        rates = [mid * (1 + share * (loop_model.dac_output(dac, code) - 8192)) for code in codes]
+        return rates, {"div": 1e-10, "state": 1e-10}, 1.0
+
+    monkeypatch.setattr(model_bench, "ring_run", fake_ring_run)
+    monkeypatch.setattr(model_bench, "continued_nodeset", lambda *args: (None, 1.0))
+    monkeypatch.setattr(model_bench, "corner_header", lambda folder, header, point: header)
+    ring, _, info = model_bench.fit_ring(tmp_path, "h", "n", 1.2, 27.0, lambda line: None, dac)
+    assert info["gains"] == pytest.approx({8: share, 24: share})
+    assert ring["kfine"] == pytest.approx([share] * 32)
+    assert ring["dac"]["offsets"][48] == -500.0
