@@ -466,6 +466,8 @@ SLIP_ERROR = 1e-9            # phase error taken as a slipped cycle
 COLD_STARTS = True           # temperature and supply runs begin with a cold start
 TRACK_BW_LIMIT = 2.5e6       # the specification's largest tracking bandwidth
 RJ_LIMIT = 15e-12            # the specification's random jitter limit
+GAP_N = 8
+SEARCH_WINDOW = 8            # reference cycles a band-search window counts
 
 
 def lock_codes(ring, target, temp, vdd):
@@ -518,16 +520,39 @@ def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log, prefix="col
     return worst, misses, cpu
 
 
+def searched_band(ring, n_div, temp, vdd):
+    """(band, sure): the band that the logic's binary search ends in at mid-code fine, and
+    whether every window's verdict holds at any phase of the ring. A window counts the ring's
+    cycles to within one, and keeps its bit at a count of at most N times its length."""
+    band, sure = 0, True
+    limit = n_div * SEARCH_WINDOW
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        cycles = SEARCH_WINDOW * loop_model.frequency(ring, trial, FINE_MID, temp, vdd) / REF_HZ
+        if cycles < limit + 0.5:
+            band = trial
+        sure = sure and not limit <= cycles < limit + 1
+    return band, sure
+
+
 def middle_gap(ring, band, temp, vdd):
-    """(boundary, scale): the middle boundary nearest the code that runs band at TARGET_HZ,
-    and the factor on every band that puts TARGET_HZ halfway across its step"""
+    """(boundary, scale, sure): the factor on every band that puts TARGET_HZ halfway across the
+    step of a middle boundary in band, and whether the band search then ends in band whatever
+    the ring's phase. The boundary is the one nearest the code that runs band at TARGET_HZ,
+    among those where the search is sure if there are any."""
     code = loop_model.integral_code(ring, loop_model.wanted_transfer(ring, band, TARGET_HZ, temp, vdd))
-    boundaries = [boundary for boundary in range(loop_model.SEGMENT, FINE_TOP, loop_model.SEGMENT)
-                  if boundary % dac_post.TOP]
-    boundary = min(boundaries, key=lambda boundary: abs(boundary - code))
-    below = loop_model.frequency(ring, band, boundary - 1, temp, vdd)
-    above = loop_model.frequency(ring, band, boundary, temp, vdd)
-    return boundary, TARGET_HZ / ((below + above) / 2)
+    boundaries = sorted((boundary for boundary in range(loop_model.SEGMENT, FINE_TOP, loop_model.SEGMENT)
+                         if boundary % dac_post.TOP), key=lambda boundary: abs(boundary - code))
+    choices = []
+    for boundary in boundaries:
+        below = loop_model.frequency(ring, band, boundary - 1, temp, vdd)
+        above = loop_model.frequency(ring, band, boundary, temp, vdd)
+        scale = TARGET_HZ / ((below + above) / 2)
+        scaled = {**ring, "f_band": [scale * value for value in ring["f_band"]]}
+        if searched_band(scaled, GAP_N, temp, vdd) == (band, True):
+            return boundary, scale, True
+        choices.append((boundary, scale))
+    return (*choices[0], False)
 
 
 def gap_start(folder, ring, timing, temp, vdd, log):
@@ -537,16 +562,17 @@ def gap_start(folder, ring, timing, temp, vdd, log):
     band, _ = lock_codes(ring, TARGET_HZ, temp, vdd)
     cpu = 0.0
     for attempt in range(2):
-        boundary, scale = middle_gap(ring, band, temp, vdd)
+        boundary, scale, sure = middle_gap(ring, band, temp, vdd)
         scaled = {**ring, "f_band": [scale * value for value in ring["f_band"]]}
-        result = loop_model.run(folder / f"gap_n8_band{band}", scaled, loop_model.cold_start(8), COLD_STOP,
+        result = loop_model.run(folder / f"gap_n8_band{band}", scaled, loop_model.cold_start(GAP_N), COLD_STOP,
                                 vdd=vdd, temp=temp, ring_phase=START_PHASES[0], timing=timing)
         cpu += result.cpu
         lock = result.lock_time()
         ended = int(result.at("band", [result.times[-1]])[0])
         step = loop_model.transfer(ring, boundary) - loop_model.transfer(ring, boundary - 1)
         log(f"gap start N 8, band {band}, boundary {boundary} (step {step:.1f} LSB), bands scaled by "
-            f"{scale:.6f}: " + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
+            f"{scale:.6f}, band search " + ("sure" if sure else "not sure") + " to end there: "
+            + (f"locked after {lock * 1e6:.2f} us" if lock is not None else "no lock")
             + f", band {ended}, fine {result.at('fine', [result.times[-1]])[0]}, state "
             f"{result.signal('state')[-1]} gear {result.signal('gear')[-1]} at the end, cpu {result.cpu:.1f} s")
         if ended == band:

@@ -348,32 +348,49 @@ def test_cold_start_noise_refuses_garbled_samples():
 
 # GAP START
 
-def gap_ring(code):
-    """A ring that reaches 200 MHz at code in band 16"""
+def gap_ring(code, spacing=10e6):
+    """A ring that reaches 200 MHz at code in band 16, with bands spacing apart"""
     import loop_model
     value = loop_model.dac_output(gapped_dac(), code)
     f16 = model_bench.TARGET_HZ / (1 + 1e-5 * (value - 8192))
-    return loop_model.check_ring({"f_band": [f16 + 5e6 * (b - 16) for b in range(32)],
+    return loop_model.check_ring({"f_band": [f16 + spacing * (b - 16) for b in range(32)],
                                   "kfine": [1e-5] * 32, "dac": gapped_dac()})
 
 
-@pytest.mark.parametrize("code, boundary", [(7700, 7680), (7950, 7936), (8400, 8448), (7810, 7936)])
+def test_searched_band_known_answer():
+    import loop_model
+    ring = loop_model.check_ring({"f_band": [103.5e6 + 5e6 * b for b in range(32)], "kfine": [1e-5] * 32})
+    # 198.5 MHz counts 63.5 cycles in 8 reference cycles, 203.5 MHz 65.1, at any phase
+    assert model_bench.searched_band(ring, 8, 27.0, 1.2) == (19, True)
+    assert model_bench.searched_band(ring, 6, 27.0, 1.2) == (9, True)
+    # 201.5 MHz counts 64 or 65 with the phase
+    ring = loop_model.check_ring({"f_band": [101.5e6 + 5e6 * b for b in range(32)], "kfine": [1e-5] * 32})
+    assert model_bench.searched_band(ring, 8, 27.0, 1.2) == (20, False)
+    ring = loop_model.check_ring({"f_band": [103e6 + 5e6 * b for b in range(32)], "kfine": [1e-5] * 32})
+    assert model_bench.searched_band(ring, 8, 27.0, 1.2) == (19, False)
+
+
+@pytest.mark.parametrize("code, boundary", [(8400, 8448), (8800, 8704), (9100, 9216), (7950, 8448)])
 def test_middle_gap_places_the_target_in_the_step(code, boundary):
+    # Below the middle of the range band 16 runs faster than 200 MHz at mid code, so the
+    # search would leave it, and the nearest boundary above is taken
     import loop_model
     ring = gap_ring(code)
-    found, scale = model_bench.middle_gap(ring, 16, 27.0, 1.2)
-    assert found == boundary
+    found, scale, sure = model_bench.middle_gap(ring, 16, 27.0, 1.2)
+    assert (found, sure) == (boundary, True)
     scaled = {**ring, "f_band": [scale * f for f in ring["f_band"]]}
     below = loop_model.frequency(scaled, 16, boundary - 1)
     above = loop_model.frequency(scaled, 16, boundary)
     assert below < model_bench.TARGET_HZ < above
     assert model_bench.TARGET_HZ - below == pytest.approx(above - model_bench.TARGET_HZ, rel=1e-6)
+    assert model_bench.searched_band(scaled, 8, 27.0, 1.2) == (16, True)
 
 
-def test_middle_gap_skips_a_top_boundary():
-    # 200 MHz is at 8190 and 8200, next to the top boundary at 8192
-    assert model_bench.middle_gap(gap_ring(8190), 16, 27.0, 1.2)[0] == 7936
-    assert model_bench.middle_gap(gap_ring(8200), 16, 27.0, 1.2)[0] == 8448
+def test_middle_gap_without_a_sure_search_takes_the_nearest():
+    # Bands 1 MHz apart leave every last window in doubt; 8190 and 8200 lie either side of
+    # the top boundary at 8192, which is never taken
+    assert model_bench.middle_gap(gap_ring(8190, 1e6), 16, 27.0, 1.2)[::2] == (7936, False)
+    assert model_bench.middle_gap(gap_ring(8200, 1e6), 16, 27.0, 1.2)[::2] == (8448, False)
 
 
 class GapRun:
@@ -410,7 +427,7 @@ def test_gap_start_again_in_the_logic_band(tmp_path, monkeypatch):
     assert lock == 21e-6 and cpu == 4.0
     assert [name for name, _ in runs] == ["gap_n8_band16", "gap_n8_band17"]
     for (_, first), band in zip(runs, (16, 17)):
-        _, scale = model_bench.middle_gap(ring, band, 27.0, 1.2)
+        _, scale, _ = model_bench.middle_gap(ring, band, 27.0, 1.2)
         assert first == pytest.approx(scale * ring["f_band"][0])
     assert "no lock" in lines[0] and "locked after 21.00 us" in lines[1]
 
@@ -420,7 +437,7 @@ def test_gap_start_once_in_its_own_band(tmp_path, monkeypatch):
     lines = []
     lock, _ = model_bench.gap_start(tmp_path, gap_ring(7950), {}, 27.0, 1.2, lines.append)
     assert lock is None and len(runs) == 1
-    assert "boundary 7936 (step 20.0 LSB)" in lines[0]
+    assert "boundary 8448 (step 40.0 LSB)" in lines[0] and "search sure" in lines[0]
 
 
 def test_gap_start_reports_a_second_band_change(tmp_path, monkeypatch):
