@@ -8,9 +8,14 @@ Ring
 
 The ring integrates its frequency on an internal node as a phase in cycles, with no event functions, and shapes ``clk`` from that phase. Its frequency is::
 
-   f = f_band[band] · (1 + kfine[band] · (fine − 8192)) · D(T) / D(T_table) · (1 + kv1 · ΔV + kv2 · ΔV²) · (1 + fnoise)
+   f = f_band[band] · (1 + kfine[band] · (T(int) + P(prop) − 8192)) · D(T) / D(T_table) · (1 + kv1 · ΔV + kv2 · ΔV²) · (1 + fnoise)
 
-with fine = int + prop, the sum of the integral code on ``int0`` to ``int13`` and the proportional code on ``prop0`` to ``prop7``, whose cell k carries 2^k integral LSBs. D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T is the voltage on ``tctl`` in °C and ΔV is the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31`` and 32 parameters ``k0`` to ``k31``.
+T and P are the fine DAC's transfer in mean LSB, for the integral code on ``int0`` to ``int13`` and the proportional code on ``prop0`` to ``prop7``:
+
+- T(int) = 256 s + o[s] + Σ w[k] · bit k of int, with s = int[13:8] the segment of 256 codes, o[s] its offset and w[k] the weight of low bit k.
+- P(prop) = Σ p[k] · bit k of prop.
+
+The ideal DAC has o = 0 and w[k] = p[k] = 2^k, so that the ring runs at int + prop. D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T is the voltage on ``tctl`` in °C and ΔV is the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31``, 32 parameters ``k0`` to ``k31``, and the transfer is ``o0`` to ``o63``, ``w0`` to ``w7`` and ``p0`` to ``p7``. The segment's offset is blended by the levels of ``int8`` to ``int13`` as the band is by its bits. OpenVAF evaluates an analog function call nested in another's arguments wrongly, so the model blends each group of eight offsets into a variable of its own first.
 
 Two details keep the edges exact to about 0.1 ps:
 
@@ -44,10 +49,18 @@ Every XSPICE delay is set in the deck. The run records the event times of the di
 Fit at each corner
 ------------------
 
-The model bench (``benches/model_bench.py``, bench ``model``) fits the ring through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with short transistor runs of the oscillator parent and its phase loads, as the loop has them:
+The model bench (``benches/model_bench.py``, bench ``model``) first runs the dac bench's own deck (``benches/dac.sp``, band 16, ring held) through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, without mismatch, and takes the fine DAC's transfer from it with the functions of ``benches/dac_post.py``:
+
+- the mean LSB is the fine range over its codes, from 63 to 16320.
+- the low weights w[k] and the proportional weights p[k] are the steps from code 8192 to 8192 + 2^k and from prop 0 to prop 2^k at 8192, from DC operating points.
+- the offset o[s] is the mean over the held codes of segment s (the codes either side of each multiple of 64) of what remains after 256 s and the low weights, anchored so that T(8192) = 8192.
+
+The low weights come from segment 32 alone, while the low splitter's LSB changes along the code, so the transfer is exact near 8192 and strays towards the ends. The bench logs how far it lies from the held codes. In the model bench's tt run at commit 7fabb5a (schematic, no mismatch) it lay within 16.8 LSB of them, worst at 256, so the model's steps at the middle boundaries far below 8192 are larger than the DAC's.
+
+It then fits the ring with short transistor runs of the oscillator parent and its phase loads, as the loop has them:
 
 - bands 0, 8, 16, 24 and 31 at mid-code fine. The other bands are interpolated by a monotone cubic through these five.
-- fine codes 8192 and 12288 at bands 8 and 24. The fine gain of the other bands comes from a straight line through these two, because the fine DAC copies the band current.
+- fine codes 8192 and 12288 at bands 8 and 24. The fine gain is the frequency change over T(12288) − T(8192), and that of the other bands comes from a straight line through these two, because the fine DAC copies the band current.
 - the band nearest 200 MHz at fixed codes at -40, 27 and 125 °C and at 1.14 and 1.26 V. The drift is a quadratic in temperature about 27 °C and a polynomial in supply about the corner's supply, taken as the same share of frequency at every band.
 - the divider's clock-to-output delays, from the same runs.
 - the detector's decision offset and its delay from div to early, from a run of refbuf and bbpd with six divided edges placed 20, 6 and 2 ps either side of the reference.
@@ -81,7 +94,7 @@ Runs and figures
      - Run
      - Pass
    * - ``lock_us``
-     - Cold starts at N of 6, 7 and 8, each from three starting phases of the ring, 30 µs each, with the ring's noise from the noise budget and a seed of its own (20 to 28). The logic keeps its shipped fine-gain table. The figure is the worst time from the reference edge of the ``ctrl.enable`` write to the last rise of ``locked``, which must be high at the end. No figure if a start does not lock or the noise budget failed
+     - Cold starts of a quiet ring at N of 6, 7 and 8, each from three starting phases of the ring, 30 µs each, and the gap start below. The logic keeps its shipped fine-gain table. The figure is the worst time from the reference edge of the ``ctrl.enable`` write to the last rise of ``locked``, which must be high at the end. No figure if a start does not lock. The nine starts with the ring's noise from the noise budget, each with a seed of its own (20 to 28), give ``noisy_lock_misses``
      - at most 20 µs
    * - ``track_bw_mhz``
      - Tracking gear at the lock codes from the preset path, with the ring's noise from the noise budget and a 2 ps peak sinusoidal reference modulation at 0.1 to 6.4 MHz. Each tone is run twice with the same seeded noise, with and without the modulation, and the gain is the lock-in of the difference of the divided edges against the reference's modulation. The figure is the −3 dB point, interpolated in log frequency. No figure if the loop slips a cycle or leaves the tracking gear in any run
@@ -95,6 +108,8 @@ Runs and figures
    * - ``supply_step_failures``
      - Cold start at 1.20 V, a step to 1.14 V in 10 ns and 30 µs held, then the same from 1.14 V to 1.26 V
      - 0
+
+The gap start is one more quiet cold start at N = 8 with every band scaled by one factor, so that 200 MHz lies halfway across the step of a middle boundary (a multiple of 256 but not of 2048) in the band that ``lock_codes`` picks. The logic's band search picks its own band, and a window counts the ring only to within one cycle, so the search surely ends in a band only when that band counts fewer than 8 N cycles at mid code and the band above it at least 8 N + 1, whatever the ring's phase. The bench takes the boundary nearest the lock code among those that meet this, which are all above 8192, and the nearest one if none does. A start that still ends in another band is made once more with the gap placed in that band. The bench logs the band, the boundary and its step, the scale, whether the search is sure and the result.
 
 A ramp or a step fails if, after the first lock, the integral code reaches 0 or 16383, the outputs are switched off (``comb_rst``), the band changes, or ``locked`` is low at the end. Each run also logs the fine code that the fitted table needs at the far end of the ramp or after the step, in the band it locked in, which tells a lack of reach from a loop that has not followed.
 
