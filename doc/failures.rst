@@ -274,6 +274,9 @@ Ring bench still near the limit after the first cut (open)
 
    Not fixed: about 25 CPU-minutes a corner on an idle machine is the floor of this measurement, because its 64 band ends need 43,000 to 49,000 time points at 100 steps a period and its step runs 12,000 at 25 ps. The plan's 5 minutes needs a control node that settles within a few ns of the release, so the 14 ns window can shrink, or fewer devices in the run.
 
+Middle boundary gaps hidden by the linear model (open)
+   The model took the fine DAC as linear, with one fine gain a band and int and prop in equal LSBs. The DAC is not: a middle part routed into the low splitter has too little headroom and carries about 226 LSB where one routed to out carries 253. The low bits are then 0.8825 to 0.8999 of the mean LSB each, the middle boundaries step by 23.2 to 36.7 LSB, the top boundaries by 14.7 to 26.9 LSB, and the proportional cells' full scale stands 11.28 to 15.41 % above the low bits' (``signoff sim signoff/cayfab.toml dac --corner tt`` at commit ec2da02, six mismatch samples, schematic). The dac bench now prints these figures, which the rows dac_boundary_step and dac_prop_scale judge, and the model bench runs the ring on the transfer measured at its own corner. In its tt run at commit 7fabb5a (``signoff sim signoff/cayfab.toml model --corner tt``, model fitted to the schematic) the gap start, with 200 MHz halfway across the 26.1 LSB step at 8448 in band 17, never locked. The loop reached the tracking gear at 16.70 µs, fell back to acquisition at 21.90 µs and reached tracking again at 29.30 µs, with the integral code between 8246 and 8455. One of the nine quiet starts (N = 6, phase 0.8) stayed at 7423 in band 9, just below the step at 7424, and the other eight locked in 15.72 to 20.16 µs. lock_us gave no figure, where the linear model gave 16.56 µs in the clean-clone CI run at commit affb809. Not fixed here: the DAC needs more headroom on the path into the low splitter.
+
 Logic sequencer
 ---------------
 
