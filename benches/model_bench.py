@@ -59,7 +59,7 @@ def measure_dac(folder, header, netlist, vdd, log):
     try:
         measured = dac_post.transfer(run_folder)
         final, _ = dac_post.hold_currents(run_folder)
-    except dac_post.DacError as error:
+    except (dac_post.DacError, OSError) as error:
         raise BenchError(f"dac: {error}") from None
     dac = {key: measured[key] for key in loop_model.DAC_SIZES}
     boundary, steps = dac_post.boundary_steps(final, measured["lsb"])

@@ -481,9 +481,11 @@ def test_measure_dac_reads_its_own_run(tmp_path, monkeypatch, no_netlist):
     assert "transfer within" in lines[0]
 
 
-def test_measure_dac_fails_on_a_garbled_run(tmp_path, monkeypatch, no_netlist):
+@pytest.mark.parametrize("record", ["time i(vsense)\n0 nan\n1e-9 nan\n", None])
+def test_measure_dac_fails_on_a_garbled_or_missing_run(tmp_path, monkeypatch, no_netlist, record):
     def fake_ngspice(folder, name, text):
-        (folder / "dac.txt").write_text("time i(vsense)\n0 nan\n1e-9 nan\n")
+        if record is not None:
+            (folder / "dac.txt").write_text(record)
         return 1.0
 
     monkeypatch.setattr(model_bench, "ngspice", fake_ngspice)
