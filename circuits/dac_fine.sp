@@ -25,22 +25,33 @@ xrswitch4 fref band4 nr4 vss sg13_lv_nmos w=16u l=0.13u ng=2
 xfref fref fref vdd vdd sg13_lv_pmos w=472u l=2u ng=64  $ eight times the replica current, so fref recovers from the element drains' kick within a hold
 
 * BIASES
-xnbcopy nbias fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8  $ eight times the first bias current, to recover fast after a boundary
-xnbias nbias nbias vss vss sg13_lv_nmos w=64u l=1u ng=32  $ with the parts in weak inversion, puts s2 about 0.1 V above s3
-xnlcopy nlow fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8
-xnlow nlow nlow vss vss sg13_lv_nmos w=64u l=1u ng=32  $ puts s3 about 0.15 V above the output diode
+xnbcopy nbias fref vdd vdd sg13_lv_pmos w=256u l=2u ng=32  $ two elements' current, so nbias recovers from the parts' kick within a hold
+xnbias nbias nbias vss vss sg13_lv_nmos w=48u l=2u ng=32  $ puts s2 about 0.18 V above the parts' drains
+xnlcopy nlow fref vdd vdd sg13_lv_pmos w=256u l=2u ng=32  $ as nbias, because s3 kicks nlow through the splitter's gates
+xnlow nlow nlow vss vss sg13_lv_nmos w=2560u l=1u ng=256  $ wide, so s3 sits about 0.2 V above the output diode and 0.18 V below the parts' drains
 xnpcopy nprop fref vdd vdd sg13_lv_pmos w=64u l=2u ng=8
-xnprop nprop nprop vss vss sg13_lv_nmos w=64u l=1u ng=32  $ as nlow, on its own, so a carry on s3 does not move the proportional cells
+xnprop nprop nprop vss vss sg13_lv_nmos w=64u l=1u ng=32  $ on its own, so a carry on s3 does not move the proportional cells
+xvbcopy vbc fref vdd vdd sg13_lv_pmos w=256u l=2u ng=32  $ as nbias, for the cascodes' kick at a top boundary
+xvbc vbc vbc vss vss sg13_lv_nmos w=24u l=4u ng=4  $ about 0.54 V, which leaves each element about 0.25 V and its cascode 0.12 V on the middle route
 
 * TOP ELEMENTS
-xelement0 c0 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16  $ 2048 LSB, about 61 uA at band 16
-xelement1 c1 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement2 c2 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement3 c3 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement4 c4 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement5 c5 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement6 c6 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
-xelement7 c7 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+* Each element has its own cascode, so its current does not follow the level of its route.
+xelement0 e0 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16  $ 2048 LSB, about 61 uA at band 16
+xelement1 e1 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement2 e2 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement3 e3 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement4 e4 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement5 e5 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement6 e6 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xelement7 e7 fref vdd vdd sg13_lv_pmos w=128u l=2u ng=16
+xcascode0 c0 vbc e0 e0 sg13_lv_pmos w=128u l=0.5u ng=16  $ short, so its gate load on vbc stays small
+xcascode1 c1 vbc e1 e1 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode2 c2 vbc e2 e2 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode3 c3 vbc e3 e3 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode4 c4 vbc e4 e4 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode5 c5 vbc e5 e5 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode6 c6 vbc e6 e6 sg13_lv_pmos w=128u l=0.5u ng=16
+xcascode7 c7 vbc e7 e7 sg13_lv_pmos w=128u l=0.5u ng=16
 
 * PEDESTALS
 xpedout out fref vdd vdd sg13_lv_pmos w=224u l=2u ng=28  $ about 5 uA at ictl at code 0, as before, so the band centring holds
@@ -49,93 +60,113 @@ xpedouth eo fref vdd vdd sg13_lv_pmos w=32u l=2u ng=4  $ keeps the output common
 xpeddumph ed fref vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 
 * COMMON GATES
-* The routes to out, the middle splitter and dump each pass a common gate, so an element's
-* drain sits near 0.8 V on every route and moves only by the few tens of mV between eo, em
-* and ed when it is steered. The PMOS switches are strong that high. The gates are tied to vss
-* rather than to a bias, because a bias node that the sources kick through the gates' own
-* capacitance takes far longer than a hold to recover.
-xgateout out vss eo vdd sg13_lv_pmos w=80u l=0.13u ng=8  $ eight times the middle gate, so eo stays below em up to code 16383
-xgatemid s2 vss em vdd sg13_lv_pmos w=10u l=0.13u ng=1  $ minimum length keeps the common gate fast
+* The routes to out and dump each pass a common gate with its gate on vss, so the cascodes'
+* drains move by only a few tens of mV when an element is steered between them. A bias node
+* in place of vss would be kicked through the gates' own capacitance.
+xgateout out vss eo vdd sg13_lv_pmos w=80u l=0.13u ng=8
 xgatedump dump vss ed vdd sg13_lv_pmos w=80u l=0.13u ng=8
 
 * TOP ROUTER
 * Each route is two PMOS in series that conduct only while the element's other two lines are
-* low. Every switch has its well at its source, which takes off the body effect.
-xtout0 eo tmid0 c0 c0 sg13_lv_pmos w=2u l=0.13u
-xtmid0 em tout0 c0 c0 sg13_lv_pmos w=2u l=0.13u
-xtouta1 ro1 tmid1 c1 c1 sg13_lv_pmos w=2u l=0.13u
-xtoutb1 eo toff1 ro1 ro1 sg13_lv_pmos w=2u l=0.13u
-xtmida1 rm1 tout1 c1 c1 sg13_lv_pmos w=2u l=0.13u
-xtmidb1 em toff1 rm1 rm1 sg13_lv_pmos w=2u l=0.13u
-xtoffa1 rd1 tout1 c1 c1 sg13_lv_pmos w=2u l=0.13u
-xtoffb1 ed tmid1 rd1 rd1 sg13_lv_pmos w=2u l=0.13u
-xtouta2 ro2 tmid2 c2 c2 sg13_lv_pmos w=2u l=0.13u
-xtoutb2 eo toff2 ro2 ro2 sg13_lv_pmos w=2u l=0.13u
-xtmida2 rm2 tout2 c2 c2 sg13_lv_pmos w=2u l=0.13u
-xtmidb2 em toff2 rm2 rm2 sg13_lv_pmos w=2u l=0.13u
-xtoffa2 rd2 tout2 c2 c2 sg13_lv_pmos w=2u l=0.13u
-xtoffb2 ed tmid2 rd2 rd2 sg13_lv_pmos w=2u l=0.13u
-xtouta3 ro3 tmid3 c3 c3 sg13_lv_pmos w=2u l=0.13u
-xtoutb3 eo toff3 ro3 ro3 sg13_lv_pmos w=2u l=0.13u
-xtmida3 rm3 tout3 c3 c3 sg13_lv_pmos w=2u l=0.13u
-xtmidb3 em toff3 rm3 rm3 sg13_lv_pmos w=2u l=0.13u
-xtoffa3 rd3 tout3 c3 c3 sg13_lv_pmos w=2u l=0.13u
-xtoffb3 ed tmid3 rd3 rd3 sg13_lv_pmos w=2u l=0.13u
-xtouta4 ro4 tmid4 c4 c4 sg13_lv_pmos w=2u l=0.13u
-xtoutb4 eo toff4 ro4 ro4 sg13_lv_pmos w=2u l=0.13u
-xtmida4 rm4 tout4 c4 c4 sg13_lv_pmos w=2u l=0.13u
-xtmidb4 em toff4 rm4 rm4 sg13_lv_pmos w=2u l=0.13u
-xtoffa4 rd4 tout4 c4 c4 sg13_lv_pmos w=2u l=0.13u
-xtoffb4 ed tmid4 rd4 rd4 sg13_lv_pmos w=2u l=0.13u
-xtouta5 ro5 tmid5 c5 c5 sg13_lv_pmos w=2u l=0.13u
-xtoutb5 eo toff5 ro5 ro5 sg13_lv_pmos w=2u l=0.13u
-xtmida5 rm5 tout5 c5 c5 sg13_lv_pmos w=2u l=0.13u
-xtmidb5 em toff5 rm5 rm5 sg13_lv_pmos w=2u l=0.13u
-xtoffa5 rd5 tout5 c5 c5 sg13_lv_pmos w=2u l=0.13u
-xtoffb5 ed tmid5 rd5 rd5 sg13_lv_pmos w=2u l=0.13u
-xtouta6 ro6 tmid6 c6 c6 sg13_lv_pmos w=2u l=0.13u
-xtoutb6 eo toff6 ro6 ro6 sg13_lv_pmos w=2u l=0.13u
-xtmida6 rm6 tout6 c6 c6 sg13_lv_pmos w=2u l=0.13u
-xtmidb6 em toff6 rm6 rm6 sg13_lv_pmos w=2u l=0.13u
-xtoffa6 rd6 tout6 c6 c6 sg13_lv_pmos w=2u l=0.13u
-xtoffb6 ed tmid6 rd6 rd6 sg13_lv_pmos w=2u l=0.13u
-xtmid7 em toff7 c7 c7 sg13_lv_pmos w=2u l=0.13u
-xtoff7 ed tmid7 c7 c7 sg13_lv_pmos w=2u l=0.13u
+* low, and the end elements have one PMOS of twice the length a route. The middle route goes
+* straight to the splitter's source s2. Every switch has its well at its source.
+xtout0 eo tmid0 c0 c0 sg13_lv_pmos w=16u l=0.26u ng=2  $ wide, so the middle route drops only about 30 mV below the cascode
+xtmid0 s2 tout0 c0 c0 sg13_lv_pmos w=16u l=0.26u ng=2
+xtouta1 ro1 tmid1 c1 c1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb1 eo toff1 ro1 ro1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida1 rm1 tout1 c1 c1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb1 s2 toff1 rm1 rm1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa1 rd1 tout1 c1 c1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb1 ed tmid1 rd1 rd1 sg13_lv_pmos w=16u l=0.13u ng=2
+xtouta2 ro2 tmid2 c2 c2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb2 eo toff2 ro2 ro2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida2 rm2 tout2 c2 c2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb2 s2 toff2 rm2 rm2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa2 rd2 tout2 c2 c2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb2 ed tmid2 rd2 rd2 sg13_lv_pmos w=16u l=0.13u ng=2
+xtouta3 ro3 tmid3 c3 c3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb3 eo toff3 ro3 ro3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida3 rm3 tout3 c3 c3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb3 s2 toff3 rm3 rm3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa3 rd3 tout3 c3 c3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb3 ed tmid3 rd3 rd3 sg13_lv_pmos w=16u l=0.13u ng=2
+xtouta4 ro4 tmid4 c4 c4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb4 eo toff4 ro4 ro4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida4 rm4 tout4 c4 c4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb4 s2 toff4 rm4 rm4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa4 rd4 tout4 c4 c4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb4 ed tmid4 rd4 rd4 sg13_lv_pmos w=16u l=0.13u ng=2
+xtouta5 ro5 tmid5 c5 c5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb5 eo toff5 ro5 ro5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida5 rm5 tout5 c5 c5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb5 s2 toff5 rm5 rm5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa5 rd5 tout5 c5 c5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb5 ed tmid5 rd5 rd5 sg13_lv_pmos w=16u l=0.13u ng=2
+xtouta6 ro6 tmid6 c6 c6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoutb6 eo toff6 ro6 ro6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmida6 rm6 tout6 c6 c6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmidb6 s2 toff6 rm6 rm6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffa6 rd6 tout6 c6 c6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtoffb6 ed tmid6 rd6 rd6 sg13_lv_pmos w=16u l=0.13u ng=2
+xtmid7 s2 toff7 c7 c7 sg13_lv_pmos w=16u l=0.26u ng=2
+xtoff7 ed tmid7 c7 c7 sg13_lv_pmos w=16u l=0.26u ng=2
 
 * MIDDLE SPLITTER
-xpart0 m0 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2  $ 256 LSB, weak inversion for headroom
-xpart1 m1 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart2 m2 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart3 m3 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart4 m4 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart5 m5 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart6 m6 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpart7 m7 nbias s2 s2 sg13_lv_pmos w=16u l=0.5u ng=2
-xpartend dump nbias s2 s2 sg13_lv_pmos w=1u l=2u  $ about a 64th of a part, never routed, keeps every top step positive
+xpart0 m0 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8  $ 256 LSB, long for a flat current near 0.18 V
+xpart1 m1 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart2 m2 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart3 m3 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart4 m4 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart5 m5 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart6 m6 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpart7 m7 nbias s2 s2 sg13_lv_pmos w=64u l=2u ng=8
+xpartend dump nbias s2 s2 sg13_lv_pmos w=0.15u l=2u  $ about half an LSB, never routed, keeps every top step positive
 
 * MIDDLE ROUTER
-xmout0 m0 mout0 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid0 m0 mmid0 s3 vss sg13_lv_nmos w=4u l=0.13u  $ wide, because its source sits near 0.56 V and a part feeding s3 has only about 0.1 V to spare
-xmout1 m1 mout1 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid1 m1 mmid1 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff1 m1 moff1 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmout2 m2 mout2 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid2 m2 mmid2 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff2 m2 moff2 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmout3 m3 mout3 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid3 m3 mmid3 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff3 m3 moff3 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmout4 m4 mout4 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid4 m4 mmid4 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff4 m4 moff4 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmout5 m5 mout5 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid5 m5 mmid5 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff5 m5 moff5 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmout6 m6 mout6 out vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid6 m6 mmid6 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff6 m6 moff6 dump vss sg13_lv_nmos w=0.3u l=0.13u
-xmmid7 m7 mmid7 s3 vss sg13_lv_nmos w=4u l=0.13u
-xmoff7 m7 moff7 dump vss sg13_lv_nmos w=0.3u l=0.13u
+* The same PMOS pairs as the top router, with their gates on vss while on. Each carries one
+* part in saturation, so the part's drain sits near 0.63 V on every route and the part
+* carries the same current into out, dump or the low splitter. Twice the minimum length
+* keeps the pairs of one part matched to a few mV.
+xmout0 out mmid0 m0 m0 sg13_lv_pmos w=2u l=0.52u
+xmmid0 s3 mout0 m0 m0 sg13_lv_pmos w=2u l=0.52u
+xmouta1 po1 mmid1 m1 m1 sg13_lv_pmos w=2u l=0.26u
+xmoutb1 out moff1 po1 po1 sg13_lv_pmos w=2u l=0.26u
+xmmida1 pm1 mout1 m1 m1 sg13_lv_pmos w=2u l=0.26u
+xmmidb1 s3 moff1 pm1 pm1 sg13_lv_pmos w=2u l=0.26u
+xmoffa1 pd1 mout1 m1 m1 sg13_lv_pmos w=2u l=0.26u
+xmoffb1 dump mmid1 pd1 pd1 sg13_lv_pmos w=2u l=0.26u
+xmouta2 po2 mmid2 m2 m2 sg13_lv_pmos w=2u l=0.26u
+xmoutb2 out moff2 po2 po2 sg13_lv_pmos w=2u l=0.26u
+xmmida2 pm2 mout2 m2 m2 sg13_lv_pmos w=2u l=0.26u
+xmmidb2 s3 moff2 pm2 pm2 sg13_lv_pmos w=2u l=0.26u
+xmoffa2 pd2 mout2 m2 m2 sg13_lv_pmos w=2u l=0.26u
+xmoffb2 dump mmid2 pd2 pd2 sg13_lv_pmos w=2u l=0.26u
+xmouta3 po3 mmid3 m3 m3 sg13_lv_pmos w=2u l=0.26u
+xmoutb3 out moff3 po3 po3 sg13_lv_pmos w=2u l=0.26u
+xmmida3 pm3 mout3 m3 m3 sg13_lv_pmos w=2u l=0.26u
+xmmidb3 s3 moff3 pm3 pm3 sg13_lv_pmos w=2u l=0.26u
+xmoffa3 pd3 mout3 m3 m3 sg13_lv_pmos w=2u l=0.26u
+xmoffb3 dump mmid3 pd3 pd3 sg13_lv_pmos w=2u l=0.26u
+xmouta4 po4 mmid4 m4 m4 sg13_lv_pmos w=2u l=0.26u
+xmoutb4 out moff4 po4 po4 sg13_lv_pmos w=2u l=0.26u
+xmmida4 pm4 mout4 m4 m4 sg13_lv_pmos w=2u l=0.26u
+xmmidb4 s3 moff4 pm4 pm4 sg13_lv_pmos w=2u l=0.26u
+xmoffa4 pd4 mout4 m4 m4 sg13_lv_pmos w=2u l=0.26u
+xmoffb4 dump mmid4 pd4 pd4 sg13_lv_pmos w=2u l=0.26u
+xmouta5 po5 mmid5 m5 m5 sg13_lv_pmos w=2u l=0.26u
+xmoutb5 out moff5 po5 po5 sg13_lv_pmos w=2u l=0.26u
+xmmida5 pm5 mout5 m5 m5 sg13_lv_pmos w=2u l=0.26u
+xmmidb5 s3 moff5 pm5 pm5 sg13_lv_pmos w=2u l=0.26u
+xmoffa5 pd5 mout5 m5 m5 sg13_lv_pmos w=2u l=0.26u
+xmoffb5 dump mmid5 pd5 pd5 sg13_lv_pmos w=2u l=0.26u
+xmouta6 po6 mmid6 m6 m6 sg13_lv_pmos w=2u l=0.26u
+xmoutb6 out moff6 po6 po6 sg13_lv_pmos w=2u l=0.26u
+xmmida6 pm6 mout6 m6 m6 sg13_lv_pmos w=2u l=0.26u
+xmmidb6 s3 moff6 pm6 pm6 sg13_lv_pmos w=2u l=0.26u
+xmoffa6 pd6 mout6 m6 m6 sg13_lv_pmos w=2u l=0.26u
+xmoffb6 dump mmid6 pd6 pd6 sg13_lv_pmos w=2u l=0.26u
+xmmid7 s3 moff7 m7 m7 sg13_lv_pmos w=2u l=0.52u
+xmoff7 dump mmid7 m7 m7 sg13_lv_pmos w=2u l=0.52u
 
 * LOW SPLITTER
 * A dummy on each diode, driven by the complement, takes back the charge that a switch's gate
@@ -148,7 +179,7 @@ xlow4 n4 nlow s3 s3 sg13_lv_pmos w=64u l=4u ng=16
 xlow5 n5 nlow s3 s3 sg13_lv_pmos w=132u l=4u ng=33  $ one unit over binary, so the carry of 32 is 2 LSB
 xlow6 n6 nlow s3 s3 sg13_lv_pmos w=268u l=4u ng=67  $ carry of 64 at 3 LSB, where a binary one fell below zero under mismatch
 xlow7 n7 nlow s3 s3 sg13_lv_pmos w=540u l=4u ng=135  $ carry of 128 at 4 LSB
-xlowend dump nlow s3 s3 sg13_lv_pmos w=12u l=4u ng=3  $ three units, never routed, so every middle step clears the mismatch by about 2 LSB
+xlowend dump nlow s3 s3 sg13_lv_pmos w=3u l=4u  $ three quarters of a unit, never routed, keeps every middle step positive
 xlowon0 n0 low0 out vss sg13_lv_nmos w=0.6u l=0.13u
 xlowoff0 n0 low0_b dump vss sg13_lv_nmos w=0.6u l=0.13u
 xlowdummyout0 out low0_b out vss sg13_lv_nmos w=0.6u l=0.13u
@@ -227,7 +258,7 @@ xpropdummyout7 out prop7_b out vss sg13_lv_nmos w=0.3u l=0.13u
 xpropdummydump7 dump prop7 dump vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT
-xoutdiode out out vss vss sg13_lv_nmos w=160u l=0.5u ng=32  $ weak inversion keeps the switches' low end near 0.3 V
-xdumpdiode dump dump vss vss sg13_lv_nmos w=160u l=0.5u ng=32  $ matches the output diode at mid code
-xoutput ictl out vss vss sg13_lv_nmos w=5u l=0.5u  $ a 32nd of the diode, which divides every switch charge by 32
+xoutdiode out out vss vss sg13_lv_nmos w=640u l=0.5u ng=64  $ wide, so out sits near 0.25 V in weak inversion
+xdumpdiode dump dump vss vss sg13_lv_nmos w=640u l=0.5u ng=64  $ matches the output diode at mid code
+xoutput ictl out vss vss sg13_lv_nmos w=20u l=0.5u ng=2  $ a 32nd of the diode, which divides every switch charge by 32
 .ends
