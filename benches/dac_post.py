@@ -84,6 +84,13 @@ def weights(points, lsb):
     """(low weights, prop weights) in mean LSB, from the operating points"""
     low = np.array([points[f"low{bit}"] - points["base"] for bit in range(LOW_BITS)]) / lsb
     prop = np.array([points[f"prop{bit}"] - points["base"] for bit in range(PROP_BITS)]) / lsb
+    # A bit that lowers the current marks an operating point that ngspice settled wrongly,
+    # as its transient fallback does after gmin and source stepping fail
+    for name, values in (("low", low), ("prop", prop)):
+        wrong = np.nonzero(values <= 0)[0]
+        if wrong.size:
+            raise DacError(f"the operating point of {name}{wrong[0]} adds {values[wrong[0]]:.3f} LSB, "
+                           "not a converged point")
     return low, prop
 
 

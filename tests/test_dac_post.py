@@ -78,10 +78,10 @@ def test_transfer_rebuilds_every_held_code(tmp_path):
 
 def test_weights_take_the_base_point_off():
     points = {"base": 3e-6, **{f"low{bit}": 3e-6 + 2e-9 * (bit + 1) for bit in range(8)},
-              **{f"prop{bit}": 3e-6 - 1e-9 for bit in range(8)}}
+              **{f"prop{bit}": 3e-6 + 0.5e-9 for bit in range(8)}}
     low, prop = dac_post.weights(points, 1e-9)
     assert low == pytest.approx(2.0 * np.arange(1, 9))
-    assert prop == pytest.approx(-np.ones(8))
+    assert prop == pytest.approx(0.5 * np.ones(8))
 
 
 # BENCH FIGURES
@@ -187,3 +187,14 @@ def test_no_operating_points_fail(tmp_path):
     (tmp_path / "dac_points.txt").unlink()
     with pytest.raises(dac_post.DacError):
         dac_post.transfer(tmp_path)
+
+
+def test_operating_point_that_lowers_the_current_fails():
+    points = {"base": 3e-6, **{f"low{bit}": 3e-6 + 1e-9 * (1 << bit) for bit in range(8)},
+              **{f"prop{bit}": 3e-6 + 1e-9 * (1 << bit) for bit in range(8)}}
+    points["low5"] = 1e-6
+    with pytest.raises(dac_post.DacError, match="low5"):
+        dac_post.weights(points, 1e-9)
+    points["low5"], points["prop2"] = 3e-6 + 32e-9, 3e-6
+    with pytest.raises(dac_post.DacError, match="prop2"):
+        dac_post.weights(points, 1e-9)
