@@ -99,23 +99,33 @@ def low_sum(codes, low):
     return bits @ np.asarray(low, dtype=float)
 
 
-def segment_offsets(final, lsb, low):
-    """Offset of each segment in mean LSB, such that 256 s + offset[s] + the low weights of
-    a code's low bits gives every measured code of segment s on average, with T(8192) = 8192"""
+def segment_fit(final, lsb, low):
+    """(offsets, gains) of the 64 segments in mean LSB. In segment s a code's transfer is
+    256 s + offset[s] + gain[s] times the low weights of its low bits, fitted by least squares
+    to the segment's measured codes, with T(8192) = 8192. The gain takes up the output
+    mirror's gain, which moves with the output diode's level along the code."""
     measured = ANCHOR + (final - final[np.searchsorted(CODES, ANCHOR)]) / lsb
-    residual = measured - SEGMENT * (CODES // SEGMENT) - low_sum(CODES, low)
-    offsets = np.array([residual[CODES // SEGMENT == segment].mean() for segment in range(SEGMENTS)])
-    return offsets - offsets[ANCHOR // SEGMENT]
+    low_part = low_sum(CODES, low)
+    offsets, gains = np.zeros(SEGMENTS), np.ones(SEGMENTS)
+    for segment in range(SEGMENTS):
+        inside = CODES // SEGMENT == segment
+        basis = np.stack([np.ones(inside.sum()), low_part[inside]], axis=1)
+        (offsets[segment], gains[segment]), *_ = np.linalg.lstsq(
+            basis, measured[inside] - SEGMENT * segment, rcond=None)
+    if not np.all(gains > 0):
+        raise DacError(f"segment {int(np.argmin(gains))} has no positive gain")
+    return offsets - offsets[ANCHOR // SEGMENT], gains
 
 
 def transfer(folder):
-    """{"lsb": mean LSB in A, "offsets": 64, "low": 8, "prop": 8} of a dac run folder, the
-    weights and offsets in mean LSB"""
+    """{"lsb": mean LSB in A, "offsets": 64, "gains": 64, "low": 8, "prop": 8} of a dac run
+    folder, the offsets and weights in mean LSB"""
     final, _ = hold_currents(folder)
     lsb = mean_lsb(final)
     low, prop = weights(operating_points(folder), lsb)
-    offsets = segment_offsets(final, lsb, low)
-    return {"lsb": lsb, "offsets": offsets.tolist(), "low": low.tolist(), "prop": prop.tolist()}
+    offsets, gains = segment_fit(final, lsb, low)
+    return {"lsb": lsb, "offsets": offsets.tolist(), "gains": gains.tolist(), "low": low.tolist(),
+            "prop": prop.tolist()}
 
 
 def boundary_steps(final, lsb):

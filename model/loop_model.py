@@ -72,7 +72,7 @@ FINE_TOP = (1 << FINE_BITS) - 1
 LOW_BITS = 8
 SEGMENT = 1 << LOW_BITS
 SEGMENTS = 1 << (FINE_BITS - LOW_BITS)
-DAC_SIZES = {"offsets": SEGMENTS, "low": LOW_BITS, "prop": PROP_BITS}
+DAC_SIZES = {"offsets": SEGMENTS, "gains": SEGMENTS, "low": LOW_BITS, "prop": PROP_BITS}
 
 REGISTERS = {"ctrl": 0x0, "n_sel": 0x1, "ratio0": 0x2, "ratio1": 0x3, "ratio2": 0x4,
              "ratio3": 0x5, "kp_acquire": 0x6, "ki_acquire": 0x7, "kp_middle": 0x8,
@@ -121,15 +121,19 @@ def _polynomial(value, name):
 
 
 def ideal_dac():
-    return {"offsets": [0.0] * SEGMENTS, "low": [float(1 << bit) for bit in range(LOW_BITS)],
+    return {"offsets": [0.0] * SEGMENTS, "gains": [1.0] * SEGMENTS,
+            "low": [float(1 << bit) for bit in range(LOW_BITS)],
             "prop": [float(1 << bit) for bit in range(PROP_BITS)]}
 
 
 def check_dac(dac):
-    """Fine DAC transfer in LSB: an offset for each segment of 256 codes, and the weights of
-    the low bits and of the proportional cells. None gives the ideal DAC."""
+    """Fine DAC transfer in LSB: an offset and a gain for each segment of 256 codes, and the
+    weights of the low bits and of the proportional cells, which the segment's gain scales.
+    None gives the ideal DAC, and a table without gains has them all at 1."""
     if dac is None:
         return ideal_dac()
+    if isinstance(dac, dict) and "gains" not in dac:
+        dac = {**dac, "gains": [1.0] * SEGMENTS}
     if not isinstance(dac, dict) or set(dac) != set(DAC_SIZES):
         raise ValueError(f"ring table: dac needs exactly {', '.join(DAC_SIZES)}")
     checked = {}
@@ -200,15 +204,18 @@ def dac_output(dac, code, prop=0):
     below = np.floor(code).astype(int)
     above = np.minimum(below + 1, FINE_TOP)
     share = code - below
+    gains = np.asarray(dac["gains"])
+    gain = (1 - share) * gains[below >> LOW_BITS] + share * gains[above >> LOW_BITS]
     value = (1 - share) * _integral(dac, below) + share * _integral(dac, above)
-    value = value + _code_bits(int(prop), PROP_BITS) @ np.array(dac["prop"])
+    value = value + gain * (_code_bits(int(prop), PROP_BITS) @ np.array(dac["prop"]))
     return float(value) if value.ndim == 0 else value
 
 
 def _integral(dac, code):
     code = np.asarray(code, dtype=int)
-    return (SEGMENT * (code >> LOW_BITS) + np.asarray(dac["offsets"])[code >> LOW_BITS]
-            + _code_bits(code, LOW_BITS) @ np.asarray(dac["low"]))
+    segment = code >> LOW_BITS
+    return (SEGMENT * segment + np.asarray(dac["offsets"])[segment]
+            + np.asarray(dac["gains"])[segment] * (_code_bits(code, LOW_BITS) @ np.asarray(dac["low"])))
 
 
 def _code_bits(code, count):
@@ -255,6 +262,7 @@ def ring_parameters(ring):
     pairs = [f"f{band}={value:.9e}" for band, value in enumerate(ring["f_band"])]
     pairs += [f"k{band}={value:.9e}" for band, value in enumerate(ring["kfine"])]
     pairs += [f"o{segment}={value:.9e}" for segment, value in enumerate(ring["dac"]["offsets"])]
+    pairs += [f"a{segment}={value:.9e}" for segment, value in enumerate(ring["dac"]["gains"])]
     pairs += [f"w{bit}={value:.9e}" for bit, value in enumerate(ring["dac"]["low"])]
     pairs += [f"p{bit}={value:.9e}" for bit, value in enumerate(ring["dac"]["prop"])]
     pairs += [f"tc1={ring['tc'][0]:.9e}", f"tc2={ring['tc'][1]:.9e}", f"ttable={ring['temp']}",

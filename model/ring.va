@@ -92,7 +92,9 @@ module ring(band0, band1, band2, band3, band4,
   parameter real k31 = 1.4e-5 from [0:inf);
 
   // FINE DAC TRANSFER, LSB
-  // Offset of each 256-code segment, weight of each low bit and of each proportional cell
+  // Offset and gain of each 256-code segment, weight of each low bit and of each proportional
+  // cell. The gain scales the low bits and the proportional cells alike, because both reach
+  // ictl through the output mirror, whose gain follows the code.
   parameter real o0 = 0.0;
   parameter real o1 = 0.0;
   parameter real o2 = 0.0;
@@ -157,6 +159,70 @@ module ring(band0, band1, band2, band3, band4,
   parameter real o61 = 0.0;
   parameter real o62 = 0.0;
   parameter real o63 = 0.0;
+  parameter real a0 = 1.0 from (0:inf);
+  parameter real a1 = 1.0 from (0:inf);
+  parameter real a2 = 1.0 from (0:inf);
+  parameter real a3 = 1.0 from (0:inf);
+  parameter real a4 = 1.0 from (0:inf);
+  parameter real a5 = 1.0 from (0:inf);
+  parameter real a6 = 1.0 from (0:inf);
+  parameter real a7 = 1.0 from (0:inf);
+  parameter real a8 = 1.0 from (0:inf);
+  parameter real a9 = 1.0 from (0:inf);
+  parameter real a10 = 1.0 from (0:inf);
+  parameter real a11 = 1.0 from (0:inf);
+  parameter real a12 = 1.0 from (0:inf);
+  parameter real a13 = 1.0 from (0:inf);
+  parameter real a14 = 1.0 from (0:inf);
+  parameter real a15 = 1.0 from (0:inf);
+  parameter real a16 = 1.0 from (0:inf);
+  parameter real a17 = 1.0 from (0:inf);
+  parameter real a18 = 1.0 from (0:inf);
+  parameter real a19 = 1.0 from (0:inf);
+  parameter real a20 = 1.0 from (0:inf);
+  parameter real a21 = 1.0 from (0:inf);
+  parameter real a22 = 1.0 from (0:inf);
+  parameter real a23 = 1.0 from (0:inf);
+  parameter real a24 = 1.0 from (0:inf);
+  parameter real a25 = 1.0 from (0:inf);
+  parameter real a26 = 1.0 from (0:inf);
+  parameter real a27 = 1.0 from (0:inf);
+  parameter real a28 = 1.0 from (0:inf);
+  parameter real a29 = 1.0 from (0:inf);
+  parameter real a30 = 1.0 from (0:inf);
+  parameter real a31 = 1.0 from (0:inf);
+  parameter real a32 = 1.0 from (0:inf);
+  parameter real a33 = 1.0 from (0:inf);
+  parameter real a34 = 1.0 from (0:inf);
+  parameter real a35 = 1.0 from (0:inf);
+  parameter real a36 = 1.0 from (0:inf);
+  parameter real a37 = 1.0 from (0:inf);
+  parameter real a38 = 1.0 from (0:inf);
+  parameter real a39 = 1.0 from (0:inf);
+  parameter real a40 = 1.0 from (0:inf);
+  parameter real a41 = 1.0 from (0:inf);
+  parameter real a42 = 1.0 from (0:inf);
+  parameter real a43 = 1.0 from (0:inf);
+  parameter real a44 = 1.0 from (0:inf);
+  parameter real a45 = 1.0 from (0:inf);
+  parameter real a46 = 1.0 from (0:inf);
+  parameter real a47 = 1.0 from (0:inf);
+  parameter real a48 = 1.0 from (0:inf);
+  parameter real a49 = 1.0 from (0:inf);
+  parameter real a50 = 1.0 from (0:inf);
+  parameter real a51 = 1.0 from (0:inf);
+  parameter real a52 = 1.0 from (0:inf);
+  parameter real a53 = 1.0 from (0:inf);
+  parameter real a54 = 1.0 from (0:inf);
+  parameter real a55 = 1.0 from (0:inf);
+  parameter real a56 = 1.0 from (0:inf);
+  parameter real a57 = 1.0 from (0:inf);
+  parameter real a58 = 1.0 from (0:inf);
+  parameter real a59 = 1.0 from (0:inf);
+  parameter real a60 = 1.0 from (0:inf);
+  parameter real a61 = 1.0 from (0:inf);
+  parameter real a62 = 1.0 from (0:inf);
+  parameter real a63 = 1.0 from (0:inf);
   parameter real w0 = 1.0;
   parameter real w1 = 2.0;
   parameter real w2 = 4.0;
@@ -194,6 +260,7 @@ module ring(band0, band1, band2, band3, band4,
   real b0, b1, b2, b3, b4;
   real q0, q1, q2, q3, r0, r1, r2, r3, r4, r5, r6, r7;
   real s8, s9, s10, s11, s12, s13, g0, g1, g2, g3, g4, g5, g6, g7;
+  real h0, h1, h2, h3, h4, h5, h6, h7, gain, weighted;
   real fband, kfine, fine, dt, dtable, dv, drift, freq, sharpness, cycles, to_crossing;
   real moving, step;
 
@@ -266,8 +333,8 @@ module ring(band0, band1, band2, band3, band4,
           + r7 * (q0 * k28 + q1 * k29 + q2 * k30 + q3 * k31);
 
     // FINE CODE
-    // The segment's offset is blended by the levels of int8 to int13, as the bands are, and
-    // the low bits and proportional cells count with their own weights.
+    // The segment's offset and gain are blended by the levels of int8 to int13, as the bands
+    // are, and the low bits and proportional cells count with their own weights times the gain.
     s8 = level(V(int8), vlogic);
     s9 = level(V(int9), vlogic);
     s10 = level(V(int10), vlogic);
@@ -286,22 +353,32 @@ module ring(band0, band1, band2, band3, band4,
     g6 = blend(o48, o49, o50, o51, o52, o53, o54, o55, s8, s9, s10);
     g7 = blend(o56, o57, o58, o59, o60, o61, o62, o63, s8, s9, s10);
     fine = fine + blend(g0, g1, g2, g3, g4, g5, g6, g7, s11, s12, s13);
-    fine = fine + w0 * level(V(int0), vlogic);
-    fine = fine + w1 * level(V(int1), vlogic);
-    fine = fine + w2 * level(V(int2), vlogic);
-    fine = fine + w3 * level(V(int3), vlogic);
-    fine = fine + w4 * level(V(int4), vlogic);
-    fine = fine + w5 * level(V(int5), vlogic);
-    fine = fine + w6 * level(V(int6), vlogic);
-    fine = fine + w7 * level(V(int7), vlogic);
-    fine = fine + p0 * level(V(prop0), vlogic);
-    fine = fine + p1 * level(V(prop1), vlogic);
-    fine = fine + p2 * level(V(prop2), vlogic);
-    fine = fine + p3 * level(V(prop3), vlogic);
-    fine = fine + p4 * level(V(prop4), vlogic);
-    fine = fine + p5 * level(V(prop5), vlogic);
-    fine = fine + p6 * level(V(prop6), vlogic);
-    fine = fine + p7 * level(V(prop7), vlogic);
+    h0 = blend(a0, a1, a2, a3, a4, a5, a6, a7, s8, s9, s10);
+    h1 = blend(a8, a9, a10, a11, a12, a13, a14, a15, s8, s9, s10);
+    h2 = blend(a16, a17, a18, a19, a20, a21, a22, a23, s8, s9, s10);
+    h3 = blend(a24, a25, a26, a27, a28, a29, a30, a31, s8, s9, s10);
+    h4 = blend(a32, a33, a34, a35, a36, a37, a38, a39, s8, s9, s10);
+    h5 = blend(a40, a41, a42, a43, a44, a45, a46, a47, s8, s9, s10);
+    h6 = blend(a48, a49, a50, a51, a52, a53, a54, a55, s8, s9, s10);
+    h7 = blend(a56, a57, a58, a59, a60, a61, a62, a63, s8, s9, s10);
+    gain = blend(h0, h1, h2, h3, h4, h5, h6, h7, s11, s12, s13);
+    weighted = w0 * level(V(int0), vlogic);
+    weighted = weighted + w1 * level(V(int1), vlogic);
+    weighted = weighted + w2 * level(V(int2), vlogic);
+    weighted = weighted + w3 * level(V(int3), vlogic);
+    weighted = weighted + w4 * level(V(int4), vlogic);
+    weighted = weighted + w5 * level(V(int5), vlogic);
+    weighted = weighted + w6 * level(V(int6), vlogic);
+    weighted = weighted + w7 * level(V(int7), vlogic);
+    weighted = weighted + p0 * level(V(prop0), vlogic);
+    weighted = weighted + p1 * level(V(prop1), vlogic);
+    weighted = weighted + p2 * level(V(prop2), vlogic);
+    weighted = weighted + p3 * level(V(prop3), vlogic);
+    weighted = weighted + p4 * level(V(prop4), vlogic);
+    weighted = weighted + p5 * level(V(prop5), vlogic);
+    weighted = weighted + p6 * level(V(prop6), vlogic);
+    weighted = weighted + p7 * level(V(prop7), vlogic);
+    fine = fine + gain * weighted;
 
     // CODE RAMPS
     // The bridges set no breakpoint at the end of a ramp, so a step that ran far past it

@@ -12,17 +12,18 @@ UNIT = 1e-9              # A for one unit of the made-up transfer
 BASE = 5e-6              # A at code 0 with every offset 0
 
 
-def true_transfer(offsets, low):
+def true_transfer(offsets, low, gains=None):
     """Transfer in units of the made-up DAC at every held code"""
     codes = dac_post.CODES
+    gains = np.ones(64) if gains is None else np.asarray(gains)
     bits = (codes[:, None] >> np.arange(8)) & 1
-    return 256 * (codes // 256) + np.asarray(offsets)[codes // 256] + bits @ np.asarray(low)
+    return 256 * (codes // 256) + np.asarray(offsets)[codes // 256] + gains[codes // 256] * (bits @ np.asarray(low))
 
 
-def write_run(folder, offsets, low, prop, settle_tail=0.0):
+def write_run(folder, offsets, low, prop, settle_tail=0.0, gains=None):
     """dac.txt with each hold flat over its last 59 ns, or moving by settle_tail A over it, and
     dac_points.txt about code 8192, as the deck writes them"""
-    values = BASE + UNIT * true_transfer(offsets, low)
+    values = BASE + UNIT * true_transfer(offsets, low, gains)
     rows = ["time i(vsense)", f"{0.0:.10e} {values[0]:.10e}"]
     for index, value in enumerate(values):
         start = index * dac_post.HOLD
@@ -32,7 +33,8 @@ def write_run(folder, offsets, low, prop, settle_tail=0.0):
 
     base = BASE + UNIT * (8192 + offsets[32])
     lines = [f"base = {base:.12e}"]
-    lines += [f"low{bit} = {base + UNIT * low[bit]:.12e}" for bit in range(8)]
+    here = 1.0 if gains is None else gains[32]
+    lines += [f"low{bit} = {base + UNIT * here * low[bit]:.12e}" for bit in range(8)]
     lines += [f"prop{bit} = {base + UNIT * prop[bit]:.12e}" for bit in range(8)]
     (folder / "dac_points.txt").write_text("\n".join(lines) + "\n")
     (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
@@ -63,6 +65,23 @@ def test_transfer_known_answer(tmp_path):
     expected = (scale - 1) * (256 * segments - 8192) + scale * (offsets - offsets[32])
     assert found["offsets"] == pytest.approx(expected, abs=1e-5)
     assert found["offsets"][32] == 0
+    assert found["gains"] == pytest.approx(np.ones(64), abs=1e-6)
+
+
+def test_segment_gains_known_answer(tmp_path):
+    # The weights at 8192 are segment 32's, so every gain comes out relative to it
+    offsets, low, prop = made_up()
+    gains = np.linspace(1.18, 0.86, 64)
+    write_run(tmp_path, offsets, low, prop, gains=gains)
+    found = dac_post.transfer(tmp_path)
+    assert found["gains"] == pytest.approx(gains / gains[32], rel=1e-5)
+    assert found["gains"][0] > found["gains"][63]
+    final, _ = dac_post.hold_currents(tmp_path)
+    measured = 8192 + (final - final[np.searchsorted(dac_post.CODES, 8192)]) / found["lsb"]
+    segment = dac_post.CODES // 256
+    rebuilt = (256 * segment + np.array(found["offsets"])[segment]
+               + np.array(found["gains"])[segment] * dac_post.low_sum(dac_post.CODES, found["low"]))
+    assert rebuilt == pytest.approx(measured, abs=1e-5)
 
 
 def test_transfer_rebuilds_every_held_code(tmp_path):

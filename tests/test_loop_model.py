@@ -84,9 +84,11 @@ def test_ring_parameters_hold_every_band():
 def made_up_dac():
     offsets = np.zeros(64)
     offsets[26], offsets[27] = -30.0, 40.0
+    gains = np.ones(64)
+    gains[26], gains[27] = 1.15, 0.9
     low = [0.85 * 2 ** bit + 0.01 * bit for bit in range(8)]
     prop = [1.01 * 2 ** bit for bit in range(8)]
-    return {"offsets": offsets.tolist(), "low": low, "prop": prop}
+    return {"offsets": offsets.tolist(), "gains": gains.tolist(), "low": low, "prop": prop}
 
 
 def test_transfer_known_answer():
@@ -94,7 +96,7 @@ def test_transfer_known_answer():
     ring = table(dac=dac)
     # 6711 is segment 26 with low bits 0x37 (bits 0, 1, 2, 4, 5), prop 5 is cells 0 and 2
     low, prop = dac["low"], dac["prop"]
-    expected = 256 * 26 - 30 + low[0] + low[1] + low[2] + low[4] + low[5] + prop[0] + prop[2]
+    expected = 256 * 26 - 30 + 1.15 * (low[0] + low[1] + low[2] + low[4] + low[5] + prop[0] + prop[2])
     assert loop_model.transfer(ring, 6711, 5) == pytest.approx(expected)
     assert loop_model.transfer(ring, 6912) == pytest.approx(256 * 27 + 40)
     # between codes the straight line
@@ -124,9 +126,9 @@ def test_transfer_refuses_codes_out_of_range(code, prop):
 
 def test_integral_code_inverts_the_transfer_across_a_gap():
     ring = table(dac=made_up_dac())
-    # 6912 steps up by 256 + 40 + 30 less the low bits' 217.03 over 6911
+    # 6912 steps up by 256 + 40 + 30 less the low bits' 217.03 over 6911 at segment 26's gain
     below, above = loop_model.transfer(ring, 6911), loop_model.transfer(ring, 6912)
-    assert above - below == pytest.approx(108.97)
+    assert above - below == pytest.approx(326 - 1.15 * 217.03)
     assert loop_model.integral_code(ring, below + 10) == 6911
     assert loop_model.integral_code(ring, above - 10) == 6912
     for code in (0, 555, 6700, 16383):
@@ -147,6 +149,8 @@ def test_wanted_transfer_gives_the_frequency_back():
     {"offsets": [0.0] * 63, "low": [1.0] * 8, "prop": [1.0] * 8},
     {"offsets": [0.0] * 64, "low": [1.0] * 7 + [float("nan")], "prop": [1.0] * 8},
     {"offsets": [0.0] * 64, "low": [1.0] * 8, "prop": [1.0] * 7 + [0.0]},
+    {"offsets": [0.0] * 64, "gains": [1.0] * 63 + [0.0], "low": [1.0] * 8, "prop": [1.0] * 8},
+    {"offsets": [0.0] * 64, "gains": [1.0] * 32, "low": [1.0] * 8, "prop": [1.0] * 8},
     {"offsets": [0.0] * 64, "low": [1.0] * 8},
     {"offsets": [0.0] * 64, "low": [1.0] * 8, "prop": [1.0] * 8, "lsb": 1e-9},
     {"offsets": "flat", "low": [1.0] * 8, "prop": [1.0] * 8},
@@ -160,6 +164,7 @@ def test_bad_dac_entry_fails(dac):
 def test_ring_parameters_carry_the_transfer():
     pairs = dict(item.split("=") for item in loop_model.ring_parameters(table(dac=made_up_dac())))
     assert float(pairs["o26"]) == pytest.approx(-30)
+    assert float(pairs["a27"]) == pytest.approx(0.9) and float(pairs["a0"]) == 1
     assert float(pairs["o63"]) == 0
     assert float(pairs["w7"]) == pytest.approx(0.85 * 128 + 0.07)
     assert float(pairs["p3"]) == pytest.approx(8.08)
@@ -177,7 +182,7 @@ def test_ring_model_runs_at_the_transfer(tmp_path):
     ring = table(dac=dac)
     table_text = "f16=1e8 k16=1e-4 vlogic=1.2"
     made_up = table_text + " " + " ".join(
-        item for item in loop_model.ring_parameters(ring) if item[0] in "owp")
+        item for item in loop_model.ring_parameters(ring) if item[0] in "oawp")
     levels = {f"int{bit}": 1.2 * ((6711 >> bit) & 1) for bit in range(14)}
     levels.update({f"prop{bit}": 1.2 * ((5 >> bit) & 1) for bit in range(8)})
     levels.update({"band0": 0, "band1": 0, "band2": 0, "band3": 0, "band4": 1.2})
@@ -215,7 +220,8 @@ quit
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     made = loop_model.transfer(ring, 6711, 5)
-    half = made + 128 + (40 + 30) / 2
+    weighted = (made - 256 * 26 + 30) / 1.15
+    half = made + 128 + (40 + 30) / 2 + ((1.15 + 0.9) / 2 - 1.15) * weighted
     for column, value in ((1, 6716.0), (2, made), (3, half)):
         assert rate(column) == pytest.approx(1e8 * (1 + 1e-4 * (value - 8192)), rel=2e-5)
 

@@ -476,8 +476,9 @@ def test_measure_dac_reads_its_own_run(tmp_path, monkeypatch, no_netlist):
     lines = []
     dac, cpu = model_bench.measure_dac(tmp_path, header, "cells.sp", 1.2, lines.append)
     expected = model_bench.dac_post.transfer(tmp_path / "dac")
-    assert cpu == 40.0 and set(dac) == {"offsets", "low", "prop"}
+    assert cpu == 40.0 and set(dac) == {"offsets", "gains", "low", "prop"}
     assert dac["offsets"] == pytest.approx(expected["offsets"]) and dac["prop"] == pytest.approx(expected["prop"])
+    assert dac["gains"] == pytest.approx(expected["gains"])
     assert "transfer within" in lines[0]
 
 
