@@ -258,7 +258,7 @@ xpropdummyout7 out prop7_b out vss sg13_lv_nmos w=0.3u l=0.13u
 xpropdummydump7 dump prop7 dump vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT
-xoutdiode out out vss vss sg13_lv_nmos w=640u l=0.5u ng=64  $ wide, so out sits near 0.25 V in weak inversion
-xdumpdiode dump dump vss vss sg13_lv_nmos w=640u l=0.5u ng=64  $ matches the output diode at mid code
-xoutput ictl out vss vss sg13_lv_nmos w=20u l=0.5u ng=2  $ a 32nd of the diode, which divides every switch charge by 32
+xoutdiode out out vss vss sg13_lv_nmos w=740u l=0.5u ng=74  $ wide, so out sits near 0.25 V in weak inversion, and 37 to 1 keeps the span at ictl near 15 uA
+xdumpdiode dump dump vss vss sg13_lv_nmos w=740u l=0.5u ng=74  $ matches the output diode at mid code
+xoutput ictl out vss vss sg13_lv_nmos w=20u l=0.5u ng=2  $ a 37th of the diode, which divides every switch charge by 37
 .ends

@@ -205,7 +205,7 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
    * - C5
      - A two-LSB step across the fine DAC's top boundary moved the ring phase by about 80 ps, because its switch trees move about 40 nodes between route-dependent levels and the proportional and integral codes share one DAC.
      - partly fixed
-     - The fine DAC takes 76 decoded lines that the logic registers beside its integral and proportional codes. Eight top elements are steered at their drains into three common gates, eight middle parts divide the element at the top code, an 8-bit splitter divides the part at the middle code, and eight binary proportional cells of 1 to 128 LSB are steered between the output and dump diodes, which reach ictl through a 32:1 mirror. A two-LSB step puts 0.008 to 0.057 fC on ictl, and the step across 8192 gives 0.52 to 1.39 ps. It has 191 transistors, not about 100, and its top and middle boundaries still step 10 to 43 LSB. The two-LSB proportional step gives no figure, because its settling lies under the step runs' edge scatter. This was the third attempt at step_settle and glitch.
+     - The fine DAC takes 76 decoded lines that the logic registers beside its integral and proportional codes. Eight top elements are steered at their drains into three common gates, eight middle parts divide the element at the top code, an 8-bit splitter divides the part at the middle code, and eight binary proportional cells of 1 to 128 LSB are steered between the output and dump diodes, which reach ictl through a 37:1 mirror. A two-LSB step puts 0.008 to 0.057 fC on ictl, and the step across 8192 gives 0.52 to 1.39 ps. It has 218 transistors, not about 100, and its boundaries are under P6. The two-LSB proportional step gives no figure, because its settling lies under the step runs' edge scatter. This was the third attempt at step_settle and glitch.
      - step_settle and glitch on the ring bench (pending), with every step's own figures, and dac_monotonic on the dac bench.
    * - C6
      - The second combiner ran x2 and x3 at half their ratio in 15 of 36 rounds at fast, left runts at slow and gave 16.8 ps of clk_out3 TIE on ideal phases.
@@ -267,3 +267,8 @@ The calibrated loop (complete logic, model bench at three corners, temperature-c
      - open
      - Not built.
      - settle_agreement (pending).
+   * - P6
+     - Fine DAC boundaries stepped up to 36 LSB, and a 200 MHz target inside such a gap never locked on a model carrying the measured transfer.
+     - fixed at tt
+     - Cascoded elements and saturated part routers.
+     - dac_boundary_step, dac_prop_scale, gap start.
