@@ -6,38 +6,38 @@ package cayfab_band_gain;
 
   // Fine LSB per count of a 64-cycle window at N = 8, one byte a band
   localparam logic [255:0] FINE_GAIN = {
-    8'd98,    // band 31
-    8'd98,    // band 30
-    8'd97,    // band 29
-    8'd97,    // band 28
-    8'd97,    // band 27
-    8'd96,    // band 26
-    8'd96,    // band 25
+    8'd102,   // band 31
+    8'd101,   // band 30
+    8'd100,   // band 29
+    8'd99,    // band 28
+    8'd98,    // band 27
+    8'd97,    // band 26
+    8'd97,    // band 25
     8'd96,    // band 24
     8'd96,    // band 23
     8'd95,    // band 22
     8'd95,    // band 21
-    8'd95,    // band 20
+    8'd94,    // band 20
     8'd94,    // band 19
-    8'd94,    // band 18
-    8'd94,    // band 17
-    8'd94,    // band 16
-    8'd94,    // band 15
-    8'd94,    // band 14
-    8'd94,    // band 13
-    8'd93,    // band 12
-    8'd93,    // band 11
-    8'd93,    // band 10
-    8'd94,    // band 9
-    8'd94,    // band 8
-    8'd94,    // band 7
-    8'd94,    // band 6
-    8'd95,    // band 5
-    8'd95,    // band 4
-    8'd96,    // band 3
-    8'd97,    // band 2
-    8'd99,    // band 1
-    8'd100    // band 0
+    8'd93,    // band 18
+    8'd93,    // band 17
+    8'd93,    // band 16
+    8'd92,    // band 15
+    8'd92,    // band 14
+    8'd92,    // band 13
+    8'd92,    // band 12
+    8'd92,    // band 11
+    8'd91,    // band 10
+    8'd91,    // band 9
+    8'd92,    // band 8
+    8'd92,    // band 7
+    8'd92,    // band 6
+    8'd92,    // band 5
+    8'd93,    // band 4
+    8'd94,    // band 3
+    8'd95,    // band 2
+    8'd96,    // band 1
+    8'd98     // band 0
   };
 
 endpackage
