@@ -34,6 +34,14 @@ RING_TUNING ?= rtl/ring_tuning_tt.csv
 fine-gain-table: rtl/fine_gain_table.py $(RING_TUNING)
 	$(PYTHON) rtl/fine_gain_table.py $(RING_TUNING) rtl/cayfab_band_gain.sv
 
+# RING CASE OF THE COLD START, from a model-bench run at tt
+.PHONY: ring-case
+MODEL_SUMMARY ?= $(BUILD)/signoff/cayfab/spec/model/tt/model_summary.json
+MODEL_RUN ?= model bench at tt, schematic
+
+ring-case: model/ring_case.py $(MODEL_SUMMARY)
+	$(PYTHON) model/ring_case.py $(MODEL_SUMMARY) "$(MODEL_RUN)" tests/cases/model_tt.json
+
 # BEHAVIOURAL RING
 model: $(BUILD)/ring.osdi
 
