@@ -12,10 +12,12 @@ The ring integrates its frequency on an internal node as a phase in cycles, with
 
 T and P are the fine DAC's transfer in mean LSB, for the integral code on ``int0`` to ``int13`` and the proportional code on ``prop0`` to ``prop7``:
 
-- T(int) = 256 s + o[s] + Σ w[k] · bit k of int, with s = int[13:8] the segment of 256 codes, o[s] its offset and w[k] the weight of low bit k.
-- P(prop) = Σ p[k] · bit k of prop.
+- T(int) = 256 s + o[s] + g[s] · Σ w[k] · bit k of int, with s = int[13:8] the segment of 256 codes, o[s] its offset, g[s] its gain and w[k] the weight of low bit k.
+- P(prop) = g[s] · Σ p[k] · bit k of prop.
 
-The ideal DAC has o = 0 and w[k] = p[k] = 2^k, so that the ring runs at int + prop. D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T is the voltage on ``tctl`` in °C and ΔV is the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31``, 32 parameters ``k0`` to ``k31``, and the transfer is ``o0`` to ``o63``, ``w0`` to ``w7`` and ``p0`` to ``p7``. The segment's offset is blended by the levels of ``int8`` to ``int13`` as the band is by its bits. OpenVAF evaluates an analog function call nested in another's arguments wrongly, so the model blends each group of eight offsets into a variable of its own first.
+The gain scales the low bits and the proportional cells alike, because both reach ictl through the DAC's output mirror, whose gain follows the level of its diode along the code.
+
+The ideal DAC has o = 0, g = 1 and w[k] = p[k] = 2^k, so that the ring runs at int + prop. D(T) = 1 + tc1 · (T − 27) + tc2 · (T − 27)², T is the voltage on ``tctl`` in °C and ΔV is the voltage on ``vdd`` less the table's supply. OpenVAF takes no array parameters, so the table is 32 parameters ``f0`` to ``f31``, 32 parameters ``k0`` to ``k31``, and the transfer is ``o0`` to ``o63``, ``w0`` to ``w7`` and ``p0`` to ``p7``. The segment's offset is blended by the levels of ``int8`` to ``int13`` as the band is by its bits. OpenVAF evaluates an analog function call nested in another's arguments wrongly, so the model blends each group of eight offsets into a variable of its own first.
 
 Two details keep the edges exact to about 0.1 ps:
 
@@ -53,9 +55,9 @@ The model bench (``benches/model_bench.py``, bench ``model``) first runs the dac
 
 - the mean LSB is the fine range over its codes, from 63 to 16320.
 - the low weights w[k] and the proportional weights p[k] are the steps from code 8192 to 8192 + 2^k and from prop 0 to prop 2^k at 8192, from DC operating points.
-- the offset o[s] is the mean over the held codes of segment s (the codes either side of each multiple of 64) of what remains after 256 s and the low weights, anchored so that T(8192) = 8192.
+- the offset o[s] and the gain g[s] are a least-squares fit of 256 s + o[s] + g[s] · Σ w[k] · bit k to the held codes of segment s (the codes either side of each multiple of 64), anchored so that T(8192) = 8192.
 
-The low weights come from segment 32 alone, while the low splitter's LSB changes along the code, so the transfer is exact near 8192 and strays towards the ends. The bench logs how far it lies from the held codes. In the model bench's tt run at commit 7fabb5a (schematic, no mismatch) it lay within 16.8 LSB of them, worst at 256, so the model's steps at the middle boundaries far below 8192 are larger than the DAC's.
+The bench logs how far the transfer lies from the held codes.
 
 It then fits the ring with short transistor runs of the oscillator parent and its phase loads, as the loop has them:
 

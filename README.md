@@ -58,7 +58,7 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
 | reset_unknowns | 0 | 0 | | | reset bench, Icarus |
 
-Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. The fine DAC has a proportional path apart from its integral code. The logic drives an integral code and a proportional code (the gear's Kp after a late decision, 0 after an early one), carries half of each Kp change into the integrator at a gear shift, and registers 76 decoded lines of the DAC beside them on the same edge (rtl/README.md). The DAC steers its elements, parts and cells between an output and a dump diode, which reach ictl through a 37:1 mirror, so a two-LSB step puts under 0.06 fC on ictl. An RC filter on the bias is built but not in use (see the pending list and the failure notes).
+Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. The fine DAC has a proportional path apart from its integral code. The logic drives an integral code and a proportional code (the gear's Kp after a late decision, 0 after an early one), carries half of each Kp change into the integrator at a gear shift, and registers 76 decoded lines of the DAC beside them on the same edge (rtl/README.md). The DAC's elements are cascoded and its parts are routed by PMOS pairs in saturation, so each keeps its drain level on every route, and its elements, parts and cells are steered between an output and a dump diode, which reach ictl through a 37:1 mirror. The ring model carries the DAC's measured transfer, an offset and a gain for each segment of 256 codes and the weights of the low bits and proportional cells, from the model bench's own run of the dac bench's deck at each corner. An RC filter on the bias is built but not in use (see the pending list and the failure notes).
 
 The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 4.8 LSB above, 11.0 LSB below and 11.1 LSB above the loop's own lock code at tt, slow and fast. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge (-15.3, -24.3 and -9.2 ps), and at every corner the phase error crossed that point within the ten decisions, the decisions changed sign with it and fine followed them, so the loop is locked at every corner. At tt the phase error went from -27 to +31 ps and back to -18 ps over the ten decisions, because the tracking gear's Kp of 3 LSB turns the ring's walk only slowly. Every output ran at its ratio (clk_out3 at 599.83 to 600.17 MHz). dj_600 is led by a pattern that repeats every three edges of clk_out3 (27.95 ps at tt, 81.06 ps at fast), which the interpolator cells make on the ring's own edges and bias, because the combiner bench gives 1.8 to 3.3 ps on phases from source-driven interpolator blocks. power is 4.534 mW at tt, of which the combiner and its loads draw 1.000 mW. It was 3.456 mW in the clean-clone run at commit 4519ff1, before the fine DAC on decoded lines. The rise comes with the decoded DAC, whose biases run at eight times the replica current, and with 62 more port buffers for its lines, but it has not been split by block.
 

@@ -36,7 +36,7 @@ Every crossing goes through a named module: `cayfab_sync` (two flops), `cayfab_r
 | fine_prop | 8 | Proportional code of the fine DAC, the gear's Kp after a late decision and 0 after an early one |
 | lines_top, lines_middle, lines_binary | 22, 22, 32 | The fine DAC's 76 decoded lines, which the oscillator takes in place of the two codes |
 
-The fine DAC's proportional cell k carries 2^k integral LSBs, so the ring runs at the code fine_int + fine_prop. The proportional path only adds current, and its mean over a balanced limit cycle is Kp/2.
+The fine DAC's proportional cell k carries 2^k integral LSBs to within the few percent that the row dac_prop_scale allows, so the ring runs at the code fine_int + fine_prop. The proportional path only adds current, and its mean over a balanced limit cycle is Kp/2.
 
 ### Fine DAC lines
 
