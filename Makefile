@@ -50,7 +50,7 @@ $(BUILD)/ring.osdi: model/ring.va
 	openvaf -o $@ $<
 
 # UNIT TESTS
-unit: deps logic
+unit: deps logic model
 	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest tests
 
 rtl-test:
