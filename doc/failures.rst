@@ -277,7 +277,7 @@ Ring bench still near the limit after the first cut (open)
 Middle boundary gaps hidden by the linear model
    The model took the fine DAC as linear, with one fine gain a band and int and prop in equal LSBs. The DAC is not: a middle part routed into the low splitter has too little headroom and carries about 226 LSB where one routed to out carries 253. The low bits are then 0.8825 to 0.8999 of the mean LSB each, the middle boundaries step by 23.2 to 36.7 LSB, the top boundaries by 14.7 to 26.9 LSB, and the proportional cells' full scale stands 11.28 to 15.41 % above the low bits' (``signoff sim signoff/cayfab.toml dac --corner tt`` at commit ec2da02, six mismatch samples, schematic). The dac bench now prints these figures, which the rows dac_boundary_step and dac_prop_scale judge, and the model bench runs the ring on the transfer measured at its own corner. In its tt run at commit 7fabb5a (``signoff sim signoff/cayfab.toml model --corner tt``, model fitted to the schematic) the gap start, with 200 MHz halfway across the 26.1 LSB step at 8448 in band 17, never locked. The loop reached the tracking gear at 16.70 µs, fell back to acquisition at 21.90 µs and reached tracking again at 29.30 µs, with the integral code between 8246 and 8455. One of the nine quiet starts (N = 6, phase 0.8) stayed at 7423 in band 9, just below the step at 7424, and the other eight locked in 15.72 to 20.16 µs. lock_us gave no figure, where the linear model gave 16.56 µs in the clean-clone CI run at commit affb809. Not fixed here: the DAC needs more headroom on the path into the low splitter.
 
-   Fix: every current source of the fine DAC keeps its own drain level on every route (commits 5f2f1a0 and 3761648, 218 transistors). Each top element has a cascode on a bias of its own, vbc, and the middle route goes straight to the splitter's source s2 through 16 µm switches. The parts are routed by PMOS pairs with their gates on vss, as the elements are, so a pair that is on carries its part in saturation and the part's drain sits at the same level into out, dump or the low splitter. The parts are 64/2 µm, the low splitter's source sits about 40 mV lower on a wider nlow diode, the output and dump diodes are 740 µm in 74 fingers (a 37:1 output mirror, 15.4 µA of span at ictl at tt), and the never-routed ends are about half an LSB (part end) and three quarters of a unit (low end). nbias, nlow and vbc run at two elements' current, because the larger gates on them recovered over more than a hold. On the dac bench at commit 3761648 (``signoff sim signoff/cayfab.toml dac --corner tt,slow,fast --samples 6``, schematic) the top and middle boundaries step 0.66 to 2.87 LSB at tt, 0.42 to 2.80 LSB at slow and 1.94 to 3.81 LSB at fast, the proportional cells' full scale lies 1.9 to 4.5 % from the low bits', and the smallest step of all is 0.42 LSB. In the own DC deck at tt (DAC, band DAC, bias and held ring, code 8448) each element keeps 0.26 V and its cascode 0.13 V on the middle route, each part 0.18 V, the pair into the low splitter 0.16 V and the low units at least 0.17 V. At slow the low units keep 0.10 to 0.18 V (about three to five kT/q at 125 °C) and at fast the pair into the low splitter 0.13 V, which leaves fast over the row dac_boundary_step.
+   Fix: every current source of the fine DAC keeps its own drain level on every route (commits 5f2f1a0 and 3761648, 218 transistors). Each top element has a cascode on a bias of its own, vbc, and the middle route goes straight to the splitter's source s2 through 16 µm switches. The parts are routed by PMOS pairs with their gates on vss, as the elements are, so a pair that is on carries its part in saturation and the part's drain sits at the same level into out, dump or the low splitter. The parts are 64/2 µm, the low splitter's source sits about 40 mV lower on a wider nlow diode, the output and dump diodes are 740 µm in 74 fingers (a 37:1 output mirror, 15.4 µA of span at ictl at tt), and the never-routed ends are about half an LSB (part end) and three quarters of a unit (low end). nbias, nlow and vbc run at two elements' current, because the larger gates on them recovered over more than a hold. On the dac bench at commit 3761648 (``signoff sim signoff/cayfab.toml dac --corner tt,slow,fast --samples 6``, schematic) the top and middle boundaries step 0.66 to 2.87 LSB at tt, 0.42 to 2.80 LSB at slow and 1.94 to 3.81 LSB at fast, the proportional cells' full scale lies 1.9 to 4.5 % from the low bits', and the smallest step of all is 0.42 LSB. In the own DC deck at tt (DAC, band DAC, bias and held ring, code 8448) each element keeps 0.26 V and its cascode 0.13 V on the middle route, each part 0.18 V, the pair into the low splitter 0.16 V and the low units at least 0.17 V. At slow the low units keep 0.10 to 0.18 V (about three to five kT/q at 125 °C) and at fast the pair into the low splitter 0.13 V, which leaves fast over the row dac_boundary_step. On the model bench in the clean-clone CI run at commit ee4ab5e (model fitted to the schematic and carrying the measured transfer) lock_us came out at 17.84, 18.40 and 17.28 µs at tt, slow and fast, and the gap start locked at every corner.
 
    Trials on own DC decks and the dac bench's own deck with a changed netlist, before this fix (tt unless named): s2 raised and s3 lowered alone gave middle steps of 9.4 to 14.7 LSB and top steps of 24 to 33 LSB. Element cascodes and saturated part pairs with the old ends (a 64th of a part, three low units) gave 3.0 to 3.6 and 2.6 to 3.4 LSB at tt, and 4.1 to 4.6 and 4.1 to 5.7 LSB at fast. With no low end the middle steps at slow fell to -0.25 LSB at the lowest codes, and with the biases at a quarter of their current the holds still moved 0.11 to 0.31 LSB in their last 8 ns. Not fixed: at fast the largest steps are 3.5 to 3.8 LSB. The corners pull the low splitter's source apart, because slow wants it higher for the low units and fast lower for the pairs into it.
 
@@ -769,6 +769,9 @@ Middle boundaries stepping 45 to 85 LSB
 
 Top and middle boundaries still far from one LSB
    At commit 34960ed the top boundaries step 14.7 to 26.9 LSB at tt and 9.8 to 21.8 LSB at slow, and the middle ones 23.2 to 36.7 and 13.9 to 26.1 LSB (dac bench, six samples, schematic). The top steps still fall with the code, from about 25 LSB at 2048 to about 15 LSB at 14336 at tt, because eo rises as elements join it and the elements at L = 2 µm follow their drain level. The two-LSB step across 8192 on the ring bench has the slope of that step. Not fixed: the element currents must be made independent of the route levels, for example by a cascode with room below it. Fix: element cascodes and saturated part routers, in the note on middle boundary gaps above.
+
+dj_600 at tt over the row on the cascoded fine DAC (open)
+   In the clean-clone CI run at commit ee4ab5e (loop bench, schematic) the loop locked at every corner on the cascoded fine DAC, but dj_600 came out at 44.13 ps at tt (trend 15.59, steps 1.33, pattern 31.92 ps), against 36.62 ps at commit affb809 on the previous DAC, and 44.50 ps at slow. The steps at the code change fell, as the DAC now steps cleanly, but the tt run locks in band 17 rather than 18 and starts 3.9 LSB under its lock code, so the ring walks only 0.2 ps a reference period (alignment run), the decisions change sign once after three cycles, and the quadratic takes the kink as trend. The pattern is the interpolator cells' own, which moves with the band. Not fixed: the row needs the pattern of the interpolators on the ring's own edges removed, or a record that does not open at the lock code.
 
 Smaller combiner
 ----------------

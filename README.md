@@ -30,29 +30,31 @@ Only rising edges of the phases are used. An output toggles on the rising edge o
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit affb809). It ended in SIGNOFF OPEN (exit 0) after 53.7 minutes of wall time and 206.9 core-minutes, with all three planted faults caught. Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
+The figures below come from one whole `signoff run signoff/cayfab.toml` on a clean clone (`bash .ci/run` with an empty HOME at commit ee4ab5e). It ended in SIGNOFF OPEN (exit 0) after 87.6 minutes of wall time and 327.4 core-minutes, with all three planted faults caught. That is over the 60 minutes that CI is held to (see below). Every analog block is a hand-written schematic simulated in ngspice with the kit's models, junction areas from the kit's own defaults and estimated wire loads. Nothing is extracted yet. "No figure" means that the bench printed none, which fails the row, and the pending list gives the reason.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest ring frequency | at most 140 MHz | 78.5 MHz | 71.6 MHz | 88.7 MHz | ring bench, schematic |
-| ring_high, highest ring frequency | at least 215 MHz | 328.4 MHz | 270.9 MHz | 401.9 MHz | ring bench, schematic |
-| band_overlap | at least 20 % | 82.5 % | 82.3 % | 83.1 % | ring bench, schematic |
-| lsb (own row) | at most 34 ppm | 25.2 ppm | 23.1 ppm | 27.4 ppm | ring bench, schematic |
-| reach_margin (own row), drift allowance 27.4 % a side | at least 0 | -18.08 % | -18.89 % | -17.26 % | ring bench, schematic |
+| ring_low, lowest ring frequency | at most 140 MHz | 78.2 MHz | 71.6 MHz | 88.3 MHz | ring bench, schematic |
+| ring_high, highest ring frequency | at least 215 MHz | 324.6 MHz | 261.7 MHz | 401.1 MHz | ring bench, schematic |
+| band_overlap | at least 20 % | 83.1 % | 83.1 % | 83.6 % | ring bench, schematic |
+| lsb (own row) | at most 34 ppm | 25.9 ppm | 24.1 ppm | 28.2 ppm | ring bench, schematic |
+| reach_margin (own row), drift allowance 27.4 % a side | at least 0 | -17.87 % | -18.57 % | -16.98 % | ring bench, schematic |
 | step_settle, glitch (own rows) | 10 ns, 1.4 ps | no figure | no figure | no figure | ring bench, schematic |
-| dac_monotonic (own row), six samples | at least 0.01 LSB | 1.786 LSB | | | dac bench, schematic, tt samples |
+| dac_monotonic (own row), six samples | at least 0.01 LSB | 0.655 LSB | | | dac bench, schematic, tt samples |
+| dac_boundary_step (own row), six samples | at most 3 LSB | 2.866 LSB | 2.800 LSB | 3.808 LSB | dac bench, schematic |
+| dac_prop_scale (own row), six samples | at most 5 % | 4.51 % | 4.52 % | 4.45 % | dac bench, schematic |
 | lock_tt | 1 | 1 | | | loop bench, model settling run and ten-cycle transistor run |
 | lock | 1 | 1 | 1 | 1 | loop bench, as above |
-| dj_600 | at most 40 ps | 36.62 ps | 43.98 ps | 85.63 ps | loop bench, ten-cycle transistor run, schematic |
-| spur_200 | at most -35 dBc | -94.99 dBc | -77.50 dBc | -83.32 dBc | loop bench, ten-cycle transistor run, schematic |
-| power | at most 36 mW | 4.534 mW | | | loop bench, ten-cycle transistor run, schematic |
+| dj_600 | at most 40 ps | 44.13 ps | 44.50 ps | 93.84 ps | loop bench, ten-cycle transistor run, schematic |
+| spur_200 | at most -35 dBc | -80.04 dBc | -75.77 dBc | -73.99 dBc | loop bench, ten-cycle transistor run, schematic |
+| power | at most 36 mW | 4.885 mW | | | loop bench, ten-cycle transistor run, schematic |
 | settle_agreement | at most 20 % | not built | not built | not built | |
 | combiner_runts, combiner_wrong_ratio (own rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | combiner bench, schematic |
 | combiner_tie (own row), clk_out3 at x3 | at most 5 ps | 2.46 ps | 3.33 ps | 1.77 ps | combiner bench, schematic |
-| lock_time, cold start at N of 6, 7, 8, quiet ring | at most 20 µs | 16.56 µs | 17.68 µs | 16.36 µs | model bench, model fitted to the schematic |
-| lock_noise (own row), the same starts with the ring's noise that do not lock | 0 | 9 | 9 | 9 | model bench, model fitted to the schematic |
+| lock_time, cold start at N of 6, 7, 8 and the gap start, quiet ring | at most 20 µs | 17.84 µs | 18.40 µs | 17.28 µs | model bench, model fitted to the schematic and its fine DAC transfer |
+| lock_noise (own row), the same starts with the ring's noise that do not lock | 0 | 9 | 8 | 9 | model bench, as above |
 | track_bandwidth | at most 2.5 MHz | no figure | no figure | no figure | model bench |
-| rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 23.99 ps | 25.32 ps | 22.39 ps | model bench, estimate from the schematic's noise |
+| rj_200, least over bandwidths up to 2.5 MHz | at most 15 ps | 23.73 ps | 24.70 ps | 21.59 ps | model bench, estimate from the schematic's noise |
 | temp_ramp (own row), failed ramps | 0 | 0 | 0 | 0 | model bench |
 | supply_step (own row), failed steps | 0 | 0 | 0 | 0 | model bench |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, model |
@@ -60,7 +62,7 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 
 Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. The fine DAC has a proportional path apart from its integral code. The logic drives an integral code and a proportional code (the gear's Kp after a late decision, 0 after an early one), carries half of each Kp change into the integrator at a gear shift, and registers 76 decoded lines of the DAC beside them on the same edge (rtl/README.md). The DAC's elements are cascoded and its parts are routed by PMOS pairs in saturation, so each keeps its drain level on every route, and its elements, parts and cells are steered between an output and a dump diode, which reach ictl through a 37:1 mirror. The ring model carries the DAC's measured transfer, an offset and a gain for each segment of 256 codes and the weights of the low bits and proportional cells, from the model bench's own run of the dac bench's deck at each corner. An RC filter on the bias is built but not in use (see the pending list and the failure notes).
 
-The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 4.8 LSB above, 11.0 LSB below and 11.1 LSB above the loop's own lock code at tt, slow and fast. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge (-15.3, -24.3 and -9.2 ps), and at every corner the phase error crossed that point within the ten decisions, the decisions changed sign with it and fine followed them, so the loop is locked at every corner. At tt the phase error went from -27 to +31 ps and back to -18 ps over the ten decisions, because the tracking gear's Kp of 3 LSB turns the ring's walk only slowly. Every output ran at its ratio (clk_out3 at 599.83 to 600.17 MHz). dj_600 is led by a pattern that repeats every three edges of clk_out3 (27.95 ps at tt, 81.06 ps at fast), which the interpolator cells make on the ring's own edges and bias, because the combiner bench gives 1.8 to 3.3 ps on phases from source-driven interpolator blocks. power is 4.534 mW at tt, of which the combiner and its loads draw 1.000 mW. It was 3.456 mW in the clean-clone run at commit 4519ff1, before the fine DAC on decoded lines. The rise comes with the decoded DAC, whose biases run at eight times the replica current, and with 62 more port buffers for its lines, but it has not been split by block.
+The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 3.9, 3.8 and 3.8 LSB under the loop's own lock code at tt, slow and fast. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge, and at every corner the decisions changed sign once and fine followed them, so the loop is locked at every corner. dj_600 misses the row at every corner, at tt too, where it was met on the previous fine DAC (36.62 ps at commit affb809). At tt the record is led by the pattern that repeats every three edges of clk_out3 (31.92 ps), which the interpolator cells make on the ring's own edges and bias, and by a trend of 15.59 ps, because the ring started almost at its lock code (a walk of 0.2 ps a reference period), so the phase error fell from -28 ps to -4 ps with a kink at the one change of sign. At fast the pattern is 79.67 ps. power is 4.885 mW at tt, of which the combiner and its loads draw 1.000 mW.
 
 lock_time is judged on cold starts of a quiet ring. With the ring's own seeded noise, sized from its .noise, none of the nine starts locks within 30 µs at any corner, which the own row lock_noise records. The headroom bias took the bias core out of the ring's noise (L(1 MHz) -91.6, -91.1 and -92.1 dBc/Hz, from about -86 before), which the ring's PMOS bias mirrors now lead. rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound.
 
@@ -68,7 +70,7 @@ lock_time is judged on cold starts of a quiet ring. With the ring's own seeded n
 
 - `plots/cold_start.png`: a cold start on the model at tt and N = 8 from the ring table of a model-bench run, drawn by `make cold-start`.
 - `plots/phase_noise.png`: phase noise of the ring by source at tt on the headroom bias, a model estimate from the schematic, drawn by `make phase-noise` at commit 0b3535a.
-- `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the clean-clone run at commit affb809 (schematic), drawn by `plots/ring_tuning.py`.
+- `plots/ring_tuning.png`: band by band from fine 0 to 16383 at tt, slow and fast, from the tuning files of the clean-clone CI run at commit ee4ab5e (schematic), drawn by `plots/ring_tuning.py`.
 - `plots/lock_transient.png`: the loop bench's settling run on the model at tt (200 ps start, tracking gear, ring fitted at band 17) and the ten decisions of its transistor run against the decision point, from the same run, drawn by `plots/lock_transient.py` from its folder. The locked trace is the bench's 32-cycle lock test.
 
 ### CPU time
@@ -77,15 +79,15 @@ All figures are CPU time of one thread from the same run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring, whole bench | 13.1 min | 12.5 min | 14.0 min |
-| loop, fit runs | 7.2 min | 5.7 min | 8.9 min |
-| loop, decision point and alignment run | 5.4 min | 4.6 min | 6.7 min |
-| loop, settling run (model) | 2 s | 2 s | 3 s |
-| loop, ten-cycle transistor run | 21.6 min | 16.8 min | 27.4 min |
-| model, fit, noise budget, cold starts, transfer, ramps and steps (sum of its printed parts) | 7.6 min | 7.2 min | 7.7 min |
-| combiner | 2.3 min | 2.1 min | 2.4 min |
+| ring, whole bench | 16.7 min | 15.8 min | 17.6 min |
+| loop, fit runs | 10.1 min | 11.1 min | 12.0 min |
+| loop, decision point and alignment run | 8.1 min | 6.3 min | 9.0 min |
+| loop, settling run (model) | 3 s | 4 s | 4 s |
+| loop, ten-cycle transistor run | 35.1 min | 24.8 min | 46.9 min |
+| model, dac run, fit, noise budget, cold starts, gap start, transfer, ramps and steps (sum of its printed parts) | 12.1 min | 10.1 min | 12.0 min |
+| combiner | 2.7 min | 2.5 min | 2.8 min |
 
-The spec stage took 44.6 minutes of wall time, led by the loop bench at fast (43.0 CPU-minutes), and the fault stage 8.3 minutes, with all three planted faults caught. The whole transistor loop has 1,472 transistors (oscillator 302, of which the fine DAC 191, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
+The spec stage took 70.9 minutes of wall time, led by the loop bench at fast (68.0 CPU-minutes against its 75-minute limit), and the fault stage 15.7 minutes, with all three planted faults caught. The ten-cycle transistor runs cost 30 to 70 % more CPU than in the run at commit affb809 on the previous fine DAC, which has not been cut yet. The whole transistor loop has 1,499 transistors (oscillator 329, of which the fine DAC 218, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
 
 ## Running it
 
