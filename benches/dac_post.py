@@ -94,6 +94,11 @@ def weights(points, lsb):
     return low, prop
 
 
+def prop_scale_error_pct(low, prop):
+    """How far the proportional cells' full scale lies from the low bits', %"""
+    return 100 * abs(np.sum(prop) / np.sum(low) - 1)
+
+
 def low_sum(codes, low):
     bits = (np.asarray(codes)[:, None] >> np.arange(LOW_BITS)) & 1
     return bits @ np.asarray(low, dtype=float)
@@ -183,7 +188,7 @@ def main():
     print("low weights at 8192 (LSB): " + " ".join(f"{value:.3f}" for value in low))
     print("prop weights at 8192 (LSB): " + " ".join(f"{value:.3f}" for value in prop))
     print(f"local_lsb = {local:.4f}")
-    print(f"prop_scale_error_pct = {100 * abs(prop.sum() / low.sum() - 1):.2f}")
+    print(f"prop_scale_error_pct = {prop_scale_error_pct(low, prop):.2f}")
 
     log = (folder / "run.log").read_text(errors="replace")
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)

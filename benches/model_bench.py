@@ -71,7 +71,7 @@ def measure_dac(folder, header, netlist, vdd, log):
                    - (final - final[np.searchsorted(dac_post.CODES, dac_post.ANCHOR)]) / measured["lsb"])
     log(f"dac: mean LSB {measured['lsb'] * 1e9:.4f} nA, largest middle step {steps[worst]:.1f} LSB at "
         f"{boundary[worst]}, top steps {steps[top].min():.1f} to {steps[top].max():.1f} LSB, low bits "
-        f"{low.sum() / 255:.3f} LSB each, prop scale error {100 * abs(prop.sum() / low.sum() - 1):.1f} %, "
+        f"{low.sum() / 255:.3f} LSB each, prop scale error {dac_post.prop_scale_error_pct(low, prop):.1f} %, "
         f"transfer within {error.max():.1f} LSB of the held codes (worst at {dac_post.CODES[error.argmax()]}), "
         f"cpu {cpu:.0f} s")
     return dac, cpu
