@@ -2,9 +2,9 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +44,10 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # errors at the first two decisions by +27 and +50 ps. A tenth of their margins is
 # 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
+# Every deck takes the KLU solver. On an 80 ns slice of the ten-cycle deck at tt (band 17,
+# fine 8448, commit 64ae8ba) it took the same 6024 time points and 22021 iterations as
+# Sparse 1.3, moved no edge by more than 0.001 ps and cut the CPU from 244 s to 208 s;
+# device evaluation takes the rest.
 BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
 CODE_CYCLES = 20            # the ring's period still drifts by about 1 ps 70 ns after its release at fast
 BAND_END_LIMIT = 300e-9      # four cycles of band 0 at the slow corner take about 55 ns
@@ -120,17 +124,18 @@ def spiceinit(folder, trtol=TRTOL):
 def ngspice(folder, name, text, stops=False):
     deck = folder / f"{name}.cir"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The run's own CPU, from its own wait, so that two runs at once each keep theirs
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     RUN_CPU.append((name, cpu))
     text = (folder / f"{name}.log").read_text(errors="replace")
     # A run with a stop condition is interrupted when the condition is met, and only then
     stopped = stops and re.search(r"condition met: stop", text)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE) \
+    if process.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE) \
             or ("simulation interrupted" in text and not stopped) or "aborted" in text:
         raise BenchError(f"ngspice failed on {deck}, see {name}.log")
     return cpu
@@ -379,7 +384,7 @@ def loaded_ring(title, header, netlist, band, fine, vdd, start, devices=""):
 {release('ring_rst', 'ring_rst', start, vdd)}
 {loads}{devices}{code_ties('band', 5, band)}{line_ties(fine, 0)}rn0 n0 0 1
 rn1 n1 vdd 1
-.options method=trap trtol={TRTOL}
+.options method=trap trtol={TRTOL} klu
 """
 
 
@@ -415,16 +420,16 @@ quit
 
 def fit_ring(folder, header, netlist, vdd, log):
     cpu = 0.0
-    # Band 0 runs near 60 MHz at the fast corner, so the band ends stop by count
-    low, _, used, _ = ring_run(folder, header, netlist, 0, FINE_MID, vdd, "fit_band0", cycles=BAND_END_CYCLES,
-                               limit=BAND_END_LIMIT)
-    cpu += used
-    high, _, used, _ = ring_run(folder, header, netlist, 31, FINE_MID, vdd, "fit_band31", cycles=BAND_END_CYCLES,
-                                limit=BAND_END_LIMIT)
+    # Band 0 runs near 60 MHz at the fast corner, so the band ends stop by count. The two
+    # runs share nothing and run at once, which takes the shorter off the bench's time.
+    with ThreadPoolExecutor(2) as pool:
+        ends = [pool.submit(ring_run, folder, header, netlist, band, FINE_MID, vdd, f"fit_band{band}",
+                            cycles=BAND_END_CYCLES, limit=BAND_END_LIMIT) for band in (0, 31)]
+        (low, _, used_low, _), (high, _, used_high, _) = [end.result() for end in ends]
     band = int(np.clip(np.rint((TARGET_HZ - low) / (high - low) * 31), 0, 31))
     log(f"fit: band 0 {low / 1e6:.2f} MHz, band 31 {high / 1e6:.2f} MHz, band {band} chosen, "
-        f"cpu {cpu:.0f} and {used:.0f} s")
-    cpu += used
+        f"cpu {used_low:.0f} and {used_high:.0f} s")
+    cpu += used_low + used_high
 
     # The band guess assumes a linear band DAC, so step band until the target sits
     # well inside the fine span
@@ -548,7 +553,7 @@ xbbpd div ref early vdd 0 bbpd
 {combiner('comb_rst')}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
-.options method=trap trtol={trtol}
+.options method=trap trtol={trtol} klu
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
 tran 5p {stop:.4e} 0 {MAX_STEP}
@@ -658,7 +663,7 @@ def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, 
                     f"xbbpd{index} div ref{index} early{index} vdd 0 bbpd\n")
     columns = ["v(div)"] + [f"v(ref{index})" for index in range(DECISION_ERRORS.size)] \
         + [f"v(early{index})" for index in range(DECISION_ERRORS.size)]
-    text.append(f""".options method=trap trtol={TRTOL}
+    text.append(f""".options method=trap trtol={TRTOL} klu
 .control
 tran 2p {crossing + 2e-9:.4e} 0 5p
 set wr_singlescale
@@ -1016,7 +1021,7 @@ def detector_main(rise):
 {reference(edges, vdd)}
 vdiv div 0 pwl({pairs})
 xbbpd div ref early vdd 0 bbpd
-.options method=trap
+.options method=trap klu
 .control
 tran 5p {edges[-1]:.4e} 0 10p
 set wr_singlescale

@@ -132,7 +132,7 @@ vn0 n0 0 0
 vn1 n1 0 {vdd}
 {controls}xosc {' '.join('0' if port == 'vss' else port for port in ports)} oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
-.options method=trap
+.options method=trap klu
 {f'.include {nodeset}' if nodeset else ''}
 .control
 save v(d0) v(div) v(state0)
@@ -278,7 +278,7 @@ xdivn2 div div_in 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xdivp2 div div_in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xbbpd div ref early vdd 0 bbpd
 cearly early 0 5f
-.options method=trap
+.options method=trap klu
 .control
 tran 1p {stop:.6e} 0 10p
 set wr_singlescale
