@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,12 @@ LENGTH_MARGIN = 0.85       # run length from this share of the expected frequenc
 STEP_MARGIN = 1.2          # time step from this multiple of it
 RELEASE = 1e-9
 SWEEP_STEP = 5.0           # degC a step of the operating-point continuation
+POOL = 3                   # ngspice runs at once
+
+# The fit and the model stages make their ngspice runs in RUNS, the dac and the ring noise
+# on the main thread while RUNS is idle. A task in RUNS never waits on another, which could
+# deadlock the pool.
+RUNS = ThreadPoolExecutor(POOL)
 
 
 # FINE DAC TRANSFER
@@ -109,6 +116,9 @@ def oscillator_ports(netlist):
     return cells["oscillator"][0]
 
 
+# The fit's decks keep Sparse 1.3. KLU cannot add the matrix elements that a .nodeset needs,
+# so the drift runs away from the corner's temperature stop with "out of memory", and at tt
+# it moved the band frequencies by up to 1.2e-4.
 def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
     # Every control port of the oscillator follows the fine schedule, the proportional code at 0
     import noise_budget
@@ -132,7 +142,7 @@ vn0 n0 0 0
 vn1 n1 0 {vdd}
 {controls}xosc {' '.join('0' if port == 'vss' else port for port in ports)} oscillator
 xloads {phases} icopy n0 n1 div_rst div state0 state1 state2 {taps} vdd 0 phase_loads
-.options method=trap klu
+.options method=trap
 {f'.include {nodeset}' if nodeset else ''}
 .control
 save v(d0) v(div) v(state0)
@@ -278,7 +288,7 @@ xdivn2 div div_in 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xdivp2 div div_in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xbbpd div ref early vdd 0 bbpd
 cearly early 0 5f
-.options method=trap klu
+.options method=trap
 .control
 tran 1p {stop:.6e} 0 10p
 set wr_singlescale
@@ -372,8 +382,8 @@ def fit_ring(folder, header, netlist, vdd, temp, log, dac=None):
     mid, gains, delays = {}, {}, []
     for band in FIT_BANDS:
         codes = GAIN_CODES if band in GAIN_BANDS else (FINE_MID,)
-        frequencies, delay, used = ring_run(folder, header, netlist, band, codes, vdd,
-                                            guess_frequency(mid, band), f"band{band}")
+        frequencies, delay, used = RUNS.submit(ring_run, folder, header, netlist, band, codes, vdd,
+                                               guess_frequency(mid, band), f"band{band}").result()
         cpu += used
         delays.append(delay)
         mid[band] = frequencies[codes.index(FINE_MID)]
@@ -398,23 +408,22 @@ def fit_ring(folder, header, netlist, vdd, temp, log, dac=None):
     thermal = {temp: anchor}
 
     bracket = (LENGTH_MARGIN * anchor, STEP_MARGIN * anchor)
-    for point in DRIFT_TEMPS:
-        if point != temp:
-            nodeset, used = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
-                                              f"sweep{point:g}")
-            cpu += used
-            (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist,
-                                             band, (FINE_MID,), vdd, bracket, f"temp{point:g}",
-                                             nodeset)
-            cpu += used
-            thermal[point] = frequency
+    temperature_jobs = {point: RUNS.submit(temperature_run, folder, header, netlist, band, vdd, temp,
+                                           point, bracket)
+                        for point in DRIFT_TEMPS if point != temp}
+    supply_jobs = {point: RUNS.submit(ring_run, folder, header, netlist, band, (FINE_MID,), point,
+                                      bracket, f"supply{point:g}")
+                   for point in DRIFT_SUPPLIES if abs(point - vdd) > 1e-6}
+    for point, job in temperature_jobs.items():
+        frequency, sweep_cpu, used = job.result()
+        cpu += sweep_cpu
+        cpu += used
+        thermal[point] = frequency
     supply = {vdd: anchor}
-    for point in DRIFT_SUPPLIES:
-        if abs(point - vdd) > 1e-6:
-            (frequency,), _, used = ring_run(folder, header, netlist, band, (FINE_MID,), point,
-                                             bracket, f"supply{point:g}")
-            cpu += used
-            supply[point] = frequency
+    for point, job in supply_jobs.items():
+        (frequency,), _, used = job.result()
+        cpu += used
+        supply[point] = frequency
 
     temps = np.array(sorted(thermal))
     ratio = np.array([thermal[t] / thermal[27.0] for t in temps])
@@ -437,6 +446,16 @@ def fit_ring(folder, header, netlist, vdd, temp, log, dac=None):
     return loop_model.check_ring(ring), timing, {"band": band, "cpu": cpu, "mid": mid,
                                                   "gains": gains, "thermal": thermal,
                                                   "supply": supply}
+
+
+def temperature_run(folder, header, netlist, band, vdd, temp, point, bracket):
+    """(frequency, sweep cpu, run cpu) of the ring at FINE_MID and temperature point, run from
+    the operating point that the sweep from temp carries there"""
+    nodeset, sweep_cpu = continued_nodeset(folder, header, netlist, band, vdd, temp, point,
+                                           f"sweep{point:g}")
+    (frequency,), _, used = ring_run(folder, corner_header(folder, header, point), netlist, band,
+                                     (FINE_MID,), vdd, bracket, f"temp{point:g}", nodeset)
+    return frequency, sweep_cpu, used
 
 
 # MODEL RUNS
@@ -470,6 +489,11 @@ GAP_N = 8
 SEARCH_WINDOW = 8            # reference cycles a band-search window counts
 
 
+def simulate(*args, **options):
+    """Future of a loop_model.run in RUNS"""
+    return RUNS.submit(loop_model.run, *args, **options)
+
+
 def lock_codes(ring, target, temp, vdd):
     """Band and integral code that reach target with the fine DAC's output nearest the middle
     of its range"""
@@ -496,6 +520,7 @@ def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log, prefix="col
     its own seeded ring noise, without it the ring is quiet."""
     worst, cpu, misses = 0.0, 0.0, []
     count = int(np.ceil(COLD_STOP / NOISE_STEP)) + 2
+    jobs = []
     for index, (n_div, phase) in enumerate((n_div, phase) for n_div in (6, 7, 8)
                                            for phase in START_PHASES):
         name = f"{prefix}_n{n_div}_p{phase:g}"
@@ -504,8 +529,12 @@ def cold_starts(folder, ring, timing, temp, vdd, noise_samples, log, prefix="col
             events = [{"kind": "ring_noise", "step": NOISE_STEP,
                        "values": noise_samples(NOISE_STEP, count, COLD_SEED + index)}]
             described = f"noise seed {COLD_SEED + index}"
-        result = loop_model.run(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP,
-                                vdd=vdd, temp=temp, events=events, ring_phase=phase, timing=timing)
+        jobs.append((n_div, phase, name, described,
+                     simulate(folder / name, ring, loop_model.cold_start(n_div), COLD_STOP, vdd=vdd,
+                              temp=temp, events=events, ring_phase=phase, timing=timing)))
+
+    for n_div, phase, name, described, job in jobs:
+        result = job.result()
         cpu += result.cpu
         lock = result.lock_time()
         band = result.at("band", [result.times[-1]])[0]
@@ -564,8 +593,8 @@ def gap_start(folder, ring, timing, temp, vdd, log):
     for attempt in range(2):
         boundary, scale, sure = middle_gap(ring, band, temp, vdd)
         scaled = {**ring, "f_band": [scale * value for value in ring["f_band"]]}
-        result = loop_model.run(folder / f"gap_n8_band{band}", scaled, loop_model.cold_start(GAP_N), COLD_STOP,
-                                vdd=vdd, temp=temp, ring_phase=START_PHASES[0], timing=timing)
+        result = simulate(folder / f"gap_n8_band{band}", scaled, loop_model.cold_start(GAP_N), COLD_STOP,
+                          vdd=vdd, temp=temp, ring_phase=START_PHASES[0], timing=timing).result()
         cpu += result.cpu
         lock = result.lock_time()
         ended = int(result.at("band", [result.times[-1]])[0])
@@ -635,6 +664,7 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
     loop starts in the tracking gear at its lock codes."""
     gains, lost, cpu = {}, [], 0.0
     schedule = start_schedule(ring, 8, temp, vdd, cold=False)
+    jobs = []
     for index, frequency in enumerate(MODULATION_HZ):
         record = max(TRANSFER_RECORD, TRANSFER_PERIODS / frequency)
         stop = TRANSFER_SETTLE + record
@@ -642,11 +672,16 @@ def jitter_transfer(folder, ring, timing, temp, vdd, noise_samples, log):
         noise = {"kind": "ring_noise", "step": NOISE_STEP,
                  "values": noise_samples(NOISE_STEP, count, NOISE_SEED + index)}
         tone = {"kind": "ref_modulation", "amplitude": MODULATION, "frequency": frequency}
-        edges = {}
+        runs = {}
         for name, events in (("tone", [tone, noise]), ("quiet", [noise])):
-            result = loop_model.run(folder / f"transfer_{frequency / 1e6:g}mhz_{name}", ring,
-                                    schedule, stop, vdd=vdd, temp=temp, events=events,
-                                    timing=timing, align=0.0)
+            runs[name] = simulate(folder / f"transfer_{frequency / 1e6:g}mhz_{name}", ring, schedule,
+                                  stop, vdd=vdd, temp=temp, events=events, timing=timing, align=0.0)
+        jobs.append((frequency, runs))
+
+    for frequency, runs in jobs:
+        edges = {}
+        for name, job in runs.items():
+            result = job.result()
             cpu += result.cpu
             ref_times, errors = measure.phase_error(result.ref_edges(), result.div_edges())
             keep = ref_times > TRANSFER_SETTLE
@@ -750,15 +785,19 @@ def fine_needed(ring, band, fine, temp, end_temp, vdd, end_vdd, prop=0):
 
 
 def temperature_ramps(folder, ring, timing, vdd, cold, log):
-    failures, cpu = [], 0.0
+    failures, cpu, jobs = [], 0.0, []
+    settle = RAMP_SETTLE + (COLD_STOP if cold else 0.0)
     for begin, end in ((-40.0, 125.0), (125.0, -40.0)):
         schedule = start_schedule(ring, 8, begin, vdd, cold)
-        settle = RAMP_SETTLE + (COLD_STOP if cold else 0.0)
         points = [(0.0, begin), (settle, begin), (settle + RAMP_TIME, end)]
         stop = settle + RAMP_TIME + RAMP_HOLD
-        result = loop_model.run(folder / f"ramp_{begin:g}_{end:g}", ring, schedule, stop, vdd=vdd,
-                                temp=begin, events=[{"kind": "temperature", "points": points}],
-                                timing=timing, align=None if cold else 0.0)
+        jobs.append((begin, end, simulate(folder / f"ramp_{begin:g}_{end:g}", ring, schedule, stop,
+                                          vdd=vdd, temp=begin,
+                                          events=[{"kind": "temperature", "points": points}],
+                                          timing=timing, align=None if cold else 0.0)))
+
+    for begin, end, job in jobs:
+        result = job.result()
         cpu += result.cpu
         problems = in_lock_checks(result)
         fine = result.signal("fine")[result.times >= settle]
@@ -775,15 +814,19 @@ def temperature_ramps(folder, ring, timing, vdd, cold, log):
 
 
 def supply_steps(folder, ring, timing, temp, cold, log):
-    failures, cpu = [], 0.0
+    failures, cpu, jobs = [], 0.0, []
+    at = STEP_AT + (COLD_STOP if cold else 0.0)
     for begin, end in ((1.20, 1.14), (1.14, 1.26)):
         schedule = start_schedule(ring, 8, temp, begin, cold)
-        at = STEP_AT + (COLD_STOP if cold else 0.0)
         points = [(0.0, begin), (at, begin), (at + STEP_EDGE, end)]
         stop = at + STEP_HOLD
-        result = loop_model.run(folder / f"supply_{begin:g}_{end:g}", ring, schedule, stop,
-                                vdd=begin, temp=temp, events=[{"kind": "supply", "points": points}],
-                                timing=timing, align=None if cold else 0.0)
+        jobs.append((begin, end, simulate(folder / f"supply_{begin:g}_{end:g}", ring, schedule, stop,
+                                          vdd=begin, temp=temp,
+                                          events=[{"kind": "supply", "points": points}],
+                                          timing=timing, align=None if cold else 0.0)))
+
+    for begin, end, job in jobs:
+        result = job.result()
         cpu += result.cpu
         problems = in_lock_checks(result)
         drops = result.edges("locked", rising=False)
@@ -854,6 +897,19 @@ def main():
             failed.append(name)
             return None
 
+    # A stage away from the main thread keeps its own log, written out when it is collected
+    def start(pool, function, *args, **options):
+        lines = []
+        return pool.submit(function, *args, lines.append, **options), lines
+
+    def finish(job):
+        future, lines = job
+        try:
+            return future.result()
+        finally:
+            for line in lines:
+                log(line)
+
     # FINE DAC
     measured_dac = stage("dac", measure_dac, folder, header, netlist, vdd, log)
     if measured_dac is None:
@@ -862,11 +918,12 @@ def main():
     print(f"dac_cpu_s = {cpu:.0f}")
 
     # FIT
+    detector_job = start(RUNS, fit_detector, folder, header, netlist, vdd)
     fitted = stage("fit", fit_ring, folder, header, netlist, vdd, temp, log, dac)
     if fitted is None:
         raise BenchError("the ring fit failed, no model to run")
     ring, timing, info = fitted
-    detector = stage("detector", fit_detector, folder, header, netlist, vdd, log)
+    detector = stage("detector", finish, detector_job)
     if detector is not None:
         measured, cpu = detector
         timing.update({key: value for key, value in measured.items() if value is not None})
@@ -881,12 +938,27 @@ def main():
         budget, samples, cpu = noise
         print(f"noise_cpu_s = {cpu:.0f}")
 
+    # MODEL STAGES
+    # Every stage below runs on its own thread and sends its runs to RUNS. They start after the
+    # ring noise, because its runs are made on the main thread outside RUNS.
+    stages = ThreadPoolExecutor(6)             # a thread a stage
+    quiet_job = start(stages, cold_starts, model_folder, ring, timing, temp, vdd, None)
+    gap_job = start(stages, gap_start, model_folder, ring, timing, temp, vdd)
+    noisy_job = transfer_job = None
+    if noise is not None and budget is not None:
+        noisy_job = start(stages, cold_starts, model_folder, ring, timing, temp, vdd, samples,
+                          prefix="noisy")
+    if noise is not None:
+        transfer_job = start(stages, jitter_transfer, model_folder, ring, timing, temp, vdd, samples)
+    ramps_job = start(stages, temperature_ramps, model_folder, ring, timing, vdd, COLD_STARTS)
+    steps_job = start(stages, supply_steps, model_folder, ring, timing, temp, COLD_STARTS)
+
     # COLD START
     # lock_us comes from starts on a quiet ring, the gap start among them. The same starts
     # with the ring's own seeded noise give noisy_lock_misses, the starts that do not lock
     # within COLD_STOP.
-    started = stage("cold starts", cold_starts, model_folder, ring, timing, temp, vdd, None, log)
-    gap = stage("gap start", gap_start, model_folder, ring, timing, temp, vdd, log)
+    started = stage("cold starts", finish, quiet_job)
+    gap = stage("gap start", finish, gap_job)
     if started is not None:
         worst, misses, cpu = started
         summary["cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
@@ -907,8 +979,7 @@ def main():
     elif budget is None:
         log("cold starts with ring noise: not run on the placeholder spectrum")
     else:
-        noisy = stage("cold starts with ring noise", cold_starts, model_folder, ring, timing, temp,
-                      vdd, samples, log, "noisy")
+        noisy = stage("cold starts with ring noise", finish, noisy_job)
         if noisy is not None:
             worst, misses, cpu = noisy
             summary["noisy_cold"] = {"worst_us": worst * 1e6, "misses": misses, "cpu": cpu}
@@ -917,8 +988,7 @@ def main():
 
     # JITTER TRANSFER AND RANDOM JITTER
     if noise is not None:
-        transfer = stage("jitter transfer", jitter_transfer, model_folder, ring, timing, temp, vdd,
-                         samples, log)
+        transfer = stage("jitter transfer", finish, transfer_job)
         if transfer is not None:
             gains, lost, cpu = transfer
             tones = [[f, g.real, g.imag] for f, g in sorted(gains.items())]
@@ -960,12 +1030,11 @@ def main():
             print(f"track_cpu_s = {cpu:.0f}")
 
     # TEMPERATURE AND SUPPLY
-    ramps = stage("temperature ramps", temperature_ramps, model_folder, ring, timing, vdd,
-                  COLD_STARTS, log)
+    ramps = stage("temperature ramps", finish, ramps_job)
     if ramps is not None:
         print(f"temp_ramp_failures = {len(ramps[0])}")
         print(f"temp_ramp_cpu_s = {ramps[1]:.0f}")
-    steps = stage("supply steps", supply_steps, model_folder, ring, timing, temp, COLD_STARTS, log)
+    steps = stage("supply steps", finish, steps_job)
     if steps is not None:
         print(f"supply_step_failures = {len(steps[0])}")
         print(f"supply_step_cpu_s = {steps[1]:.0f}")

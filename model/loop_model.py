@@ -44,7 +44,6 @@ edge's time, and frequency_noise() makes seeded ring noise from an L(f).
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -681,15 +680,16 @@ def _ngspice(folder, text, files):
         (folder / name).write_text(content)
     (folder / "loop.cir").write_text(text)
     (folder / "events.txt").unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The run's own CPU, from its own wait, so that runs at once each keep theirs
     with open(folder / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        process = subprocess.Popen(["ngspice", "-b", "loop.cir"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     log_text = (folder / "loop.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", log_text, re.IGNORECASE | re.MULTILINE):
+    if process.returncode != 0 or re.search(r"^\s*error", log_text, re.IGNORECASE | re.MULTILINE):
         raise ModelError(f"ngspice failed, see {folder / 'loop.log'}")
     times, states = read_events(folder / "events.txt")
     return times, states, cpu

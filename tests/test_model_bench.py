@@ -302,12 +302,14 @@ class FakeRun:
 
 
 def test_cold_starts_carry_their_own_seeded_noise(tmp_path, monkeypatch):
-    runs, seeds = [], []
-    locks = iter([15e-6, 19e-6, 17e-6, 16e-6, None, 18e-6, 15e-6, 15e-6, 15e-6])
+    runs, seeds = {}, []
+    names = [f"cold_n{n_div}_p{phase:g}" for n_div in (6, 7, 8) for phase in model_bench.START_PHASES]
+    locks = dict(zip(names, [15e-6, 19e-6, 17e-6, 16e-6, None, 18e-6, 15e-6, 15e-6, 15e-6]))
 
+    # The starts run at once in any order, so each is known by its folder
     def fake_run(folder, ring, schedule, stop, **options):
-        runs.append((stop, options))
-        return FakeRun(next(locks))
+        runs[folder.name] = (stop, options)
+        return FakeRun(locks[folder.name])
 
     def samples(step, count, seed):
         seeds.append(seed)
@@ -317,7 +319,8 @@ def test_cold_starts_carry_their_own_seeded_noise(tmp_path, monkeypatch):
     worst, misses, cpu = model_bench.cold_starts(tmp_path, {}, {}, 27.0, 1.2, samples, lambda line: None)
     assert worst == pytest.approx(19e-6) and misses == ["cold_n7_p0.45"] and cpu == 9.0
     assert len(runs) == 9 and len(set(seeds)) == 9
-    for (stop, options), seed in zip(runs, seeds):
+    for name, seed in zip(names, seeds):
+        stop, options = runs[name]
         noise, = options["events"]
         assert noise["kind"] == "ring_noise" and noise["step"] == model_bench.NOISE_STEP
         assert len(noise["values"]) * noise["step"] >= stop
@@ -337,7 +340,7 @@ def test_quiet_cold_starts_carry_no_noise(tmp_path, monkeypatch):
                                                  "quiet")
     assert worst == pytest.approx(21e-6) and misses == []
     assert all(options["events"] == [] for _, options in runs)
-    assert runs[0][0] == "quiet_n6_p0.1" and len({name for name, _ in runs}) == 9
+    assert "quiet_n6_p0.1" in {name for name, _ in runs} and len({name for name, _ in runs}) == 9
 
 
 def test_cold_start_noise_refuses_garbled_samples():
