@@ -153,7 +153,7 @@ xblock3 d270 d0 vbp vbn p9 p10 p11 vdd 0 interp_block
 * COMBINER AND LOADS
 xcombiner {phases} {selects} req rst clk_out0 clk_out1 clk_out2 clk_out3 vdd_combiner 0 combiner
 """ + "".join(f"cload{output} clk_out{output} 0 {OUTPUT_LOAD}\n" for output in range(4)) + f"""
-.options method=trap klu
+.options method=trap
 .tran 5p {stop:.4e} 0 20p
 
 .control

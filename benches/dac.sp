@@ -193,9 +193,8 @@ vsense ictl fine_out 0
 xring ictl rst d0 d45 d90 d135 d180 d225 d270 d315 icopy vdd 0 ring
 xdta_bias icopy vbp vbn vdd 0 dta_bias
 
-* Gear integration, because trap rings point to point on the large steps of a held circuit,
-* and the KLU solver, which solves the same matrices as Sparse 1.3 at less CPU.
-.options method=gear klu
+* Gear integration, because trap rings point to point on the large steps of a held circuit.
+.options method=gear
 .control
 set num_threads=1
 set noaskquit
