@@ -455,12 +455,15 @@ def fit_ring(folder, header, netlist, vdd, log):
 
     # The slope comes from the guessed code, where the DAC's local gain holds, unless
     # that lies too close to the first code
-    if abs(guess - code_a) >= SECANT_SPAN:
+    # Only a run at the guessed code can give the lock code, so only that one reads the
+    # settled ring
+    guessed = abs(guess - code_a) >= SECANT_SPAN
+    if guessed:
         code_b = int(np.rint(guess))
     else:
         code_b = code_a + (2 * SECANT_SPAN if guess < FINE_MID else -2 * SECANT_SPAN)
-    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}",
-                               cycles=LOCK_CYCLES, settled=LOCK_SETTLED)
+    length = {"cycles": LOCK_CYCLES, "settled": LOCK_SETTLED} if guessed else {"cycles": CODE_CYCLES}
+    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", **length)
     cpu += used
     slope = (f_b - f_a) / (code_b - code_a)
     if slope <= 0:
@@ -472,7 +475,7 @@ def fit_ring(folder, header, netlist, vdd, log):
 
     # A slope taken away from the lock code misses the DAC's local gain by some per
     # cent, so a run at the predicted code takes out what the straight line missed
-    if abs(fine - code_b) > SECANT_SPAN:
+    if abs(fine - code_b) > SECANT_SPAN or not guessed:
         predicted = fine
         f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
                                    cycles=LOCK_CYCLES, settled=LOCK_SETTLED)

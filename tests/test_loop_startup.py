@@ -177,4 +177,6 @@ def test_fit_takes_a_third_run_near_the_first_code(monkeypatch):
     fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
     assert len([call for call in calls if call[0] == 13]) == 3
     assert fit["fine"] == lock
-    assert [entry[2:] for entry in run.settles if entry[0] == 13][1:] == [(loop.LOCK_CYCLES, loop.LOCK_SETTLED)] * 2
+    # The second run lies 2048 codes off for the slope alone, the third gives the lock code
+    assert [entry[2:] for entry in run.settles if entry[0] == 13] == \
+        [(loop.CODE_CYCLES, None), (loop.CODE_CYCLES, None), (loop.LOCK_CYCLES, loop.LOCK_SETTLED)]
