@@ -45,10 +45,6 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 0.26 ps (the first
 # decision's aim of one proportional step).
 TRTOL = 1
-# Every deck takes the KLU solver. On an 80 ns slice of the ten-cycle deck at tt (band 17,
-# fine 8448, commit 64ae8ba) it took the same 6024 time points and 22021 iterations as
-# Sparse 1.3, moved no edge by more than 0.001 ps and cut the CPU from 244 s to 208 s;
-# device evaluation takes the rest.
 BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
 CODE_CYCLES = 20            # the ring's period still drifts by about 1 ps 70 ns after its release at fast
 # The runs that give the lock code read the ring from its 24th cycle, because its period
@@ -389,7 +385,7 @@ def loaded_ring(title, header, netlist, band, fine, vdd, start, devices=""):
 {release('ring_rst', 'ring_rst', start, vdd)}
 {loads}{devices}{code_ties('band', 5, band)}{line_ties(fine, 0)}rn0 n0 0 1
 rn1 n1 vdd 1
-.options method=trap trtol={TRTOL} klu
+.options method=trap trtol={TRTOL}
 """
 
 
@@ -554,7 +550,7 @@ xbbpd div ref early vdd 0 bbpd
 {combiner('comb_rst')}
 * LOGIC
 {logic_block(folder, vdd, edges, schedule, band, fine)}
-.options method=trap trtol={trtol} klu
+.options method=trap trtol={trtol}
 .control
 save v(ref) v(div) v(d0) v(early) {outputs} i(vsupply) {' '.join(f'v({node})' for node in codes.split())}
 tran 5p {stop:.4e} 0 {MAX_STEP}
@@ -664,7 +660,7 @@ def decision_point(folder, header, netlist, vdd, table, div_edge, buffer_delay, 
                     f"xbbpd{index} div ref{index} early{index} vdd 0 bbpd\n")
     columns = ["v(div)"] + [f"v(ref{index})" for index in range(DECISION_ERRORS.size)] \
         + [f"v(early{index})" for index in range(DECISION_ERRORS.size)]
-    text.append(f""".options method=trap trtol={TRTOL} klu
+    text.append(f""".options method=trap trtol={TRTOL}
 .control
 tran 2p {crossing + 2e-9:.4e} 0 5p
 set wr_singlescale
@@ -1021,7 +1017,7 @@ def detector_main(rise):
 {reference(edges, vdd)}
 vdiv div 0 pwl({pairs})
 xbbpd div ref early vdd 0 bbpd
-.options method=trap klu
+.options method=trap
 .control
 tran 5p {edges[-1]:.4e} 0 10p
 set wr_singlescale

@@ -116,9 +116,6 @@ def oscillator_ports(netlist):
     return cells["oscillator"][0]
 
 
-# The fit's decks keep Sparse 1.3. KLU cannot add the matrix elements that a .nodeset needs,
-# so the drift runs away from the corner's temperature stop with "out of memory", and at tt
-# it moved the band frequencies by up to 1.2e-4.
 def ring_deck(header, netlist, band, schedule, vdd, stop, nodeset=None, step=50e-12):
     # Every control port of the oscillator follows the fine schedule, the proportional code at 0
     import noise_budget

@@ -805,3 +805,6 @@ One gate for x1 to x2 beside the x3 gate of the first static mux
 
 Smaller combiner kept out of use
    With the two-gate select mux and the six-device change detector, and the phases' gate dummies kept, the combiner has 419 transistors against 445 (commit 5f01525). On the combiner bench at that commit (schematic) clk_out3's TIE was 2.530, 2.627 and 4.225 ps at tt, slow and fast, against 2.46, 3.33 and 1.77 ps on the combiner in use, and with mim in place of the dummies as well (413 transistors, commits d9d7067 and fe13cd4, whose netlists are the same) 2.691, 2.524 and 4.336 ps. The combiner in use keeps its 445 transistors, because the smaller mux takes most of the TIE margin at fast.
+
+KLU in the bench decks
+   With `.options klu` the model bench's ring fit deck, which holds a `.nodeset`, stopped with "out of memory", because KLU could not create the matrix elements that the nodeset needs (model bench at tt on commit 259559a, and the saved -40 °C deck alone). On an 80 ns slice of the ten-cycle deck at tt KLU took the same 6024 time points and 22021 iterations as Sparse 1.3 and 15 % less CPU (commit 64ae8ba), so the loop bench kept it. In the clean-clone CI run at commit c6df843, however, the loop bench's fit run at tt (band 17, fine 7234) failed its operating point with "timestep too small" under KLU, while the same deck with Sparse 1.3 converged. Fix: every deck uses Sparse 1.3 again.
