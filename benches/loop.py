@@ -42,18 +42,10 @@ MAX_STEP = "50p"             # ring frequency within 2e-4 of a 25 ps run; every 
 # take it too. A 110 ns slice of the ten-cycle deck at tt with xtrtol=7 took 0.54 of the
 # CPU, but moved the ring period by +2.9 ps, the d0 edges by up to 62 ps and the phase
 # errors at the first two decisions by +27 and +50 ps. A tenth of their margins is
-# 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 0.26 ps (the first
-# decision's aim of one proportional step).
+# 0.025 ps (the tracking gear's Kp of 3 LSB), 4 ps (dj_600) and 1.2 ps (the aimed error).
 TRTOL = 1
 BAND_END_CYCLES = 4          # the band ends only pick the first band, so a period past the release serves
 CODE_CYCLES = 20            # the ring's period still drifts by about 1 ps 70 ns after its release at fast
-# The runs that give the lock code read the ring from its 24th cycle, because its period
-# settles from the release over about 120 ns. A 60-cycle run at tt (band 17, fine 7384,
-# commit 70473e1) settled at 5000.43 ps from there, while cycles 10 to 19 gave 5000.1 ps,
-# which put the lock code 3 to 4 LSB under the loop's own. 16 cycles hold the four-cycle
-# pattern of the period four times.
-LOCK_CYCLES = 40
-LOCK_SETTLED = 24
 BAND_END_LIMIT = 300e-9      # four cycles of band 0 at the slow corner take about 55 ns
 
 # START-UP
@@ -86,6 +78,9 @@ FAST_EDGES = DIVIDER_RELEASE + 1
 PRESET_HOLD_EDGE = ENABLE_EDGE + 3
 TRANSISTOR_CYCLES = 10
 TRACKING_KP = 3              # half of kp_track at reset (6), the step either way from the mean code, LSB
+START_ERROR = -12e-12        # from the decision point, divided clock early, so the first decisions are early
+CROSSING_CYCLES = 4.5        # a ring that walks carries the phase error through zero near mid-record
+MAX_START_ERROR = 100e-12
 LOGIC_DELAY = 300e-12        # clock to output of the logic's flops
 DETECTOR_BUFFER = 82.5e-12    # reference buffer's delay in the tt alignment run
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -389,7 +384,7 @@ rn1 n1 vdd 1
 """
 
 
-def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None, settled=None):
+def ring_run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
     # With a limit the run stops at the ring's cycles-th rising edge, or at the limit
     start = 2e-9
     stop = start + (cycles / TARGET_HZ if limit is None else limit)
@@ -411,9 +406,9 @@ quit
     edges = edges[edges > start]
     if edges.size < (cycles - 1 if limit is not None else 10):
         raise BenchError(f"{name}: ring made {edges.size} cycles in {(table['time'][-1] - start) * 1e9:.0f} ns")
-    # Frequency over the second half, or from the settled cycle on, and the combiner's
+    # Frequency over the second half, where the ring has settled, and the combiner's
     # mean current over the same whole ring cycles
-    late = edges[edges.size // 2 if settled is None else settled:]
+    late = edges[edges.size // 2:]
     frequency = (late.size - 1) / (late[-1] - late[0])
     current = measure.power_mw(table["time"], -table["i(vcombiner)"], 1.0, late[0], late[-1]) * 1e-3
     return frequency, edges, cpu, current
@@ -451,15 +446,11 @@ def fit_ring(folder, header, netlist, vdd, log):
 
     # The slope comes from the guessed code, where the DAC's local gain holds, unless
     # that lies too close to the first code
-    # Only a run at the guessed code can give the lock code, so only that one reads the
-    # settled ring
-    guessed = abs(guess - code_a) >= SECANT_SPAN
-    if guessed:
+    if abs(guess - code_a) >= SECANT_SPAN:
         code_b = int(np.rint(guess))
     else:
         code_b = code_a + (2 * SECANT_SPAN if guess < FINE_MID else -2 * SECANT_SPAN)
-    length = {"cycles": LOCK_CYCLES, "settled": LOCK_SETTLED} if guessed else {"cycles": CODE_CYCLES}
-    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", **length)
+    f_b, _, used, _ = ring_run(folder, header, netlist, band, code_b, vdd, f"fit_b{band}_f{code_b}", cycles=CODE_CYCLES)
     cpu += used
     slope = (f_b - f_a) / (code_b - code_a)
     if slope <= 0:
@@ -471,10 +462,10 @@ def fit_ring(folder, header, netlist, vdd, log):
 
     # A slope taken away from the lock code misses the DAC's local gain by some per
     # cent, so a run at the predicted code takes out what the straight line missed
-    if abs(fine - code_b) > SECANT_SPAN or not guessed:
+    if abs(fine - code_b) > SECANT_SPAN:
         predicted = fine
         f_c, _, used, _ = ring_run(folder, header, netlist, band, predicted, vdd, f"fit_b{band}_f{predicted}",
-                                   cycles=LOCK_CYCLES, settled=LOCK_SETTLED)
+                                   cycles=CODE_CYCLES)
         cpu += used
         fine = int(np.rint(predicted + (TARGET_HZ - f_c) / slope))
         log(f"fit: {f_c / 1e6:.4f} MHz at fine {predicted}, lock code {fine}, cpu {used:.0f} s")
@@ -503,19 +494,27 @@ def reference_edges(count):
 def aligned_edges(align, count):
     """Reference edges of the ten-cycle run. Up to the first divided edge they are the
     nominal ones. The edge that closes the loop is aimed at the second divided edge of
-    the alignment run, one proportional step's walk early of the detector's decision
-    point and behind the reference buffer's delay, and the reference runs on at its own
-    period. The preset is the fit's lock code on the settled ring, so the loop starts in
-    its limit cycle. The alignment run's own walk is not used, because the ring is still
-    settling there."""
+    the alignment run, START_ERROR early of the detector's decision point in the loop,
+    behind the reference buffer's delay. The edges after it are set from the ring's walk
+    over the first divided period, so that the walk carries the phase error through the
+    decision point near the middle of the record."""
     edges = reference_edges(FIRST_DECISION)
-    first = -align["kp_walk"]
-    edges.append(align["second"] - align["decision_point"] - first - align["buffer_delay"])
+    second, delay, walk = align["second"], align["buffer_delay"], align["walk"]
+    point, turn = align["decision_point"], align["kp_walk"]
+    edges.append(second - point - START_ERROR - delay)
+    # An early decision slows the ring by Kp, so the phase moves late unless the ring
+    # runs faster than that
+    if walk > -turn:
+        start = START_ERROR - CROSSING_CYCLES * max(walk, 0.0)
+    else:
+        start = -START_ERROR - CROSSING_CYCLES * walk
+    start = float(np.clip(start, -MAX_START_ERROR, MAX_START_ERROR))
+    edges.append(second + REF_PERIOD + walk - point - start - delay)
     while len(edges) < count:
         edges.append(edges[-1] + REF_PERIOD)
     if min(np.diff(edges)) < FAST_PERIOD * 0.99:
-        raise BenchError("the aimed reference edge comes closer than the fast period")
-    return edges, first
+        raise BenchError("the aimed reference edges come closer than the fast period")
+    return edges, start
 
 
 def fine_load(edges):
@@ -747,10 +746,11 @@ def block_counts(folder, netlist, deck):
 def transistor_run(folder, header, netlist, fit, fine, align, vdd, log):
     # The tenth decision is registered on the falling edge half a period after its
     # reference edge, and fine is read 5 ns later.
-    edges, first = aligned_edges(align, FIRST_DECISION + TRANSISTOR_CYCLES + 1)
+    edges, start = aligned_edges(align, FIRST_DECISION + TRANSISTOR_CYCLES + 1)
     aligned = edges[FIRST_DECISION]
-    log(f"transistor: first decision aimed at {first * 1e12:+.1f} ps from the decision point at "
-        f"{align['decision_point'] * 1e12:.1f} ps, reference period after it")
+    log(f"transistor: reference edges aimed at {START_ERROR * 1e12:+.1f} ps for the first decision "
+        f"and {start * 1e12:+.1f} ps for the second, from the decision point at "
+        f"{align['decision_point'] * 1e12:.1f} ps")
     stop = aligned + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD + 6e-9
     text = transistor_deck(folder, header, netlist, vdd, fit["band"], fine, edges, stop, "transistor")
     counts = block_counts(folder, netlist, text)

@@ -44,18 +44,25 @@ def aimed(walk, point=-15e-12, turn=2e-12):
     first = edges[loop.DIVIDER_RELEASE] + 37.5e-9
     align = {"first": first, "second": first + loop.REF_PERIOD + walk, "buffer_delay": 80e-12, "walk": walk,
              "decision_point": point, "kp_walk": turn}
-    edges, first = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
-    return align, edges, first
+    edges, start = loop.aligned_edges(align, loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1)
+    return align, edges, start
 
 
-def test_first_decision_is_one_step_early_then_the_reference_period():
-    for walk, turn in ((3e-12, 2e-12), (-1.5e-12, 2.6e-12)):
-        align, edges, first = aimed(walk, turn=turn)
-        assert len(edges) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
-        assert first == pytest.approx(-turn)
-        assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) == pytest.approx(-15e-12 - turn)
-        assert np.allclose(np.diff(edges[loop.FIRST_DECISION:]), loop.REF_PERIOD)
-        assert edges[:loop.FIRST_DECISION] == loop.reference_edges(loop.FIRST_DECISION)
+def test_aimed_edges_meet_the_divided_edges():
+    walk = 3e-12
+    align, edges, start = aimed(walk)
+    assert len(edges) == loop.FIRST_DECISION + loop.TRANSISTOR_CYCLES + 1
+    assert align["second"] - (edges[loop.FIRST_DECISION] + 80e-12) == pytest.approx(-15e-12 + loop.START_ERROR)
+    third = align["second"] + loop.REF_PERIOD + walk
+    assert third - (edges[loop.FIRST_DECISION + 1] + 80e-12) == pytest.approx(-15e-12 + start)
+    assert start == pytest.approx(loop.START_ERROR - loop.CROSSING_CYCLES * walk)
+
+
+def test_start_is_early_while_kp_turns_the_walk():
+    _, _, start = aimed(-1.5e-12)
+    assert start == pytest.approx(loop.START_ERROR)
+    _, _, start = aimed(-3e-12)
+    assert start == pytest.approx(-loop.START_ERROR + loop.CROSSING_CYCLES * 3e-12)
 
 
 def test_divided_edge_before_the_fast_edges_is_refused():
@@ -143,17 +150,15 @@ def test_preset_hold_puts_the_preset_on_the_lines(tmp_path):
 
 def fake_ring(rates):
     # Ring runs whose frequency follows a straight line in fine, band by band
-    calls, settles = [], []
+    calls = []
 
-    def run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None, settled=None):
+    def run(folder, header, netlist, band, fine, vdd, name, cycles=16, limit=None):
         calls.append((band, fine))
-        settles.append((band, fine, cycles, settled))
         base, slope = rates[band]
         frequency = base + slope * fine
         edges = 2e-9 + np.arange(cycles) / frequency
         return frequency, edges, 1.0, 1e-3
 
-    run.settles = settles
     return run, calls
 
 
@@ -164,10 +169,6 @@ def test_fit_takes_two_code_runs_away_from_the_first_code(monkeypatch):
     assert [call for call in calls if call[0] == 13][0] == (13, loop.FIT_CODE)
     assert len([call for call in calls if call[0] == 13]) == 2
     assert fit["fine"] == round((loop.TARGET_HZ - 180e6) / 5050.0)
-    # The first code run only guesses, the run nearest the lock code reads the settled ring
-    codes = [entry for entry in run.settles if entry[0] == 13]
-    assert codes[0][2:] == (loop.CODE_CYCLES, None)
-    assert codes[1][2:] == (loop.LOCK_CYCLES, loop.LOCK_SETTLED)
 
 
 def test_fit_takes_a_third_run_near_the_first_code(monkeypatch):
@@ -177,6 +178,3 @@ def test_fit_takes_a_third_run_near_the_first_code(monkeypatch):
     fit = loop.fit_ring(None, None, None, 1.2, lambda line: None)
     assert len([call for call in calls if call[0] == 13]) == 3
     assert fit["fine"] == lock
-    # The second run lies 2048 codes off for the slope alone, the third gives the lock code
-    assert [entry[2:] for entry in run.settles if entry[0] == 13] == \
-        [(loop.CODE_CYCLES, None), (loop.CODE_CYCLES, None), (loop.LOCK_CYCLES, loop.LOCK_SETTLED)]

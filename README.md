@@ -105,9 +105,9 @@ Benches at one corner (`CORNER=slow` or `fast` for the others): `make ring`, `ma
 
 The loop bench declares the loop `locked` when, over the last 32 reference cycles of its settling run, the ring makes exactly N cycles per reference cycle, the detector gives between 8 and 24 early decisions, and the phase error between the rising edges of the reference and the divided clock stays within 100 ps. The whole transistor loop needs more than 30 minutes a corner for such a run, so the loop bench splits it as the specification allows:
 
-1. Fit. The transistor ring, with its bias, DACs and every load it has in the loop (the interpolator blocks, the divider and the combiner with its 100 fF outputs), is run at the corner with its codes tied. Two band-end runs, each stopped at the ring's fourth rising edge, pick the band. A fine run of 20 ring cycles at a first code, read over its second half, and a second of 40 cycles at the code that a 25 ppm LSB predicts give the fine gain and the lock code. When that code lies within 1024 of the first, the second run is one of 20 cycles 2048 codes away, for the gain alone, and a third of 40 cycles at the predicted code gives the lock code, as it does whenever the lock code lies far from the second run. The runs that give the lock code read the ring from its 24th cycle, because the ring's period settles over about 120 ns after its release, and a 20-cycle run put the lock code 3 to 4 LSB under the loop's own. The two band-end runs run at once. Every run sees the supply drop of the whole loop through the 0.5 Ω source.
+1. Fit. The transistor ring, with its bias, DACs and every load it has in the loop (the interpolator blocks, the divider and the combiner with its 100 fF outputs), is run at the corner with its codes tied. Two band-end runs, each stopped at the ring's fourth rising edge, pick the band. A fine run of 20 ring cycles at a first code and a second at the code that a 25 ppm LSB predicts give the fine gain and the lock code, each from the second half of its run, and a third run at the predicted code follows only when it lies far from the second. Every run sees the supply drop of the whole loop through the 0.5 Ω source.
 2. Settling run. The loop model, fitted to those runs with its band through the run nearest the lock code, starts through the preset path at that code with a 200 ps phase error and runs 320 reference cycles. It gives `settle_ns` and the 32-cycle lock test.
-3. Alignment run. The transistor run's own start, combiner and all, up to its second divided edge. It gives the second divided edge, which the first decision sees, and the reference buffer's delay on the edge that releases the divider. It also logs the ring's walk over the first divided period, which is not used, because the ring is still settling there. The detector's decision point in the loop is then found on the alignment run's second divided edge, by 26 copies of the reference buffer and the detector stepped 2 ps apart on that recorded edge (`loop.py decision`), because the divided edge rises over about 150 ps and the detector still calls late up to 9 to 24 ps after its mid-supply crossing. The transistor run's first decision is aimed from these, one proportional step's walk (the tracking gear's Kp of 3 LSB over a reference period, 2.3 to 2.8 ps) early of the decision point, and the reference runs at its own period after it. The preset is the lock code of the settled ring, so the loop starts in lock and its decisions follow its own limit cycle.
+3. Alignment run. The transistor run's own start, combiner and all, up to its second divided edge. It gives the first divided edge, the ring's walk over the next reference period, and the reference buffer's delay on the edge that releases the divider. The detector's decision point in the loop is then found on the alignment run's second divided edge, by 26 copies of the reference buffer and the detector stepped 2 ps apart on that recorded edge (`loop.py decision`), because the divided edge rises over about 150 ps and the detector still calls late up to 9 to 24 ps after its mid-supply crossing. The transistor run's reference edges are aimed from these, the first decision 12 ps early of the decision point, so that the walk carries the phase error through the decision point near the middle of the ten cycles.
 4. Transistor run. Every analog block on transistors, with the logic through d_cosim. The logic drives the DACs, divider and combiner through the kit's port buffers (sg13g2_buf_1, 10 fF of route each), and its register port receives band_override, fine_preset, a ratio write and ctrl.enable from a digital source. The DAC inputs take the preset codes from the start until the rising edge after the fine load, by which the logic drives the same codes, so the run starts from DACs and bias settled at those codes as the chip's 1.28 µs bias state leaves them. Every reference edge up to the divider's release comes 1 ns apart, so the logic's 32-cycle bias state holds the ring for 32 ns. The logic then releases the ring, releases the divider two edges later and closes the loop on the second divided edge, so the interpolators' delay settles for a reference period more. The three logic outputs that reset high (ring_rst, div_rst, comb_rst) also take the chip reset, because d_cosim holds every output at 0 until its first time step. Every one of the ten cycles must hold exactly N ring cycles per reference period and per divided period. The decisions must be of both kinds, split by one phase-error threshold, and fine must move with every change of decision and never against one.
 
 The bench runs every step at every corner, whatever the loop's transistor count. trtol stays at 1 in every run, because a slice of the ten-cycle deck with `xtrtol=7` moved the phase errors at the decisions by up to 50 ps.
