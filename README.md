@@ -62,7 +62,7 @@ The figures below come from one whole `signoff run signoff/cayfab.toml` on a cle
 
 Every MOSFET has a width a finger of 0.15 to 10 µm, inside the range where the kit's PSP model follows width, and `tests/test_device_range.py` fails on any other. The bias is a headroom reference, the PMOS diode's headroom across rsil and rppd, in place of the beta multiplier, because at a fixed current the in-range ring slows by 5 to 11 % for 60 mV of supply and the old bias could not follow. 150, 175 and 200 MHz lie nearest the middle of bands 9, 13 and 18 at tt, 13, 18 and 23 at slow and 6, 9 and 13 at fast. The fine DAC has a proportional path apart from its integral code. The logic drives an integral code and a proportional code (the gear's Kp after a late decision, 0 after an early one), carries half of each Kp change into the integrator at a gear shift, and registers 76 decoded lines of the DAC beside them on the same edge (rtl/README.md). The DAC's elements are cascoded and its parts are routed by PMOS pairs in saturation, so each keeps its drain level on every route, and its elements, parts and cells are steered between an output and a dump diode, which reach ictl through a 37:1 mirror. The ring model carries the DAC's measured transfer, an offset and a gain for each segment of 256 codes and the weights of the low bits and proportional cells, from the model bench's own run of the dac bench's deck at each corner. An RC filter on the bias is built but not in use (see the pending list and the failure notes).
 
-The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 3.9, 3.8 and 3.8 LSB under the loop's own lock code at tt, slow and fast. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge, and at every corner the decisions changed sign once and fine followed them, so the loop is locked at every corner. dj_600 misses the row at every corner, at tt too, where it was met on the previous fine DAC (36.62 ps at commit affb809). At tt the record is led by the pattern that repeats every three edges of clk_out3 (31.92 ps), which the interpolator cells make on the ring's own edges and bias, and by a trend of 15.59 ps, because the ring started almost at its lock code (a walk of 0.2 ps a reference period), so the phase error fell from -28 ps to -4 ps with a kink at the one change of sign. At fast the pattern is 79.67 ps. power is 4.885 mW at tt, of which the combiner and its loads draw 1.000 mW.
+The ten-cycle transistor run held 8 ring cycles a reference period and a divided period in every cycle at all three corners, and started 3.9, 4.6 and 3.8 LSB under the loop's own lock code at tt, slow and fast, because the fit's 20-cycle runs read the ring before its period settles, about 120 ns after its release. Its reference edges are aimed from the detector's decision point as the loop bench measures it on the loop's own divided edge, and at every corner the decisions changed sign once and fine followed them, so the loop is locked at every corner. dj_600 misses the row at every corner, at tt too, where it was met on the previous fine DAC (36.62 ps at commit affb809). At tt the record is led by the pattern that repeats every three edges of clk_out3 (31.92 ps), which the interpolator cells make on the ring's own edges and bias, and by a trend of 15.59 ps, because the phase error rose from -28 ps to -4 ps with a kink at the one change of sign, on a ring that even the late code left slow. A start at the settled lock code lost lock at slow (failure notes). At fast the pattern is 79.67 ps. power is 4.885 mW at tt, of which the combiner and its loads draw 1.000 mW.
 
 lock_time is judged on cold starts of a quiet ring. With the ring's own seeded noise, sized from its .noise, none of the nine starts locks within 30 µs at any corner, which the own row lock_noise records. The headroom bias took the bias core out of the ring's noise (L(1 MHz) -91.6, -91.1 and -92.1 dBc/Hz, from about -86 before), which the ring's PMOS bias mirrors now lead. rj_200 is printed as the least random jitter over every tracking bandwidth from 10 kHz to 2.5 MHz, because the tracking bandwidth gives no figure. It is a lower bound.
 
@@ -87,7 +87,7 @@ All figures are CPU time of one thread from the same run.
 | model, dac run, fit, noise budget, cold starts, gap start, transfer, ramps and steps (sum of its printed parts) | 12.1 min | 10.1 min | 12.0 min |
 | combiner | 2.7 min | 2.5 min | 2.8 min |
 
-The spec stage took 70.9 minutes of wall time, led by the loop bench at fast (68.0 CPU-minutes against its 75-minute limit), and the fault stage 15.7 minutes, with all three planted faults caught. The ten-cycle transistor runs cost 30 to 70 % more CPU than in the run at commit affb809 on the previous fine DAC, which has not been cut yet. The whole transistor loop has 1,499 transistors (oscillator 329, of which the fine DAC 218, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
+The model bench runs up to three of its simulations at once and the loop bench its two band-end runs, since commits 6dc4b8e and 259559a, which this run predates. The spec stage took 70.9 minutes of wall time, led by the loop bench at fast (68.0 CPU-minutes against its 75-minute limit), and the fault stage 15.7 minutes, with all three planted faults caught. The ten-cycle transistor runs cost 30 to 70 % more CPU than in the run at commit affb809 on the previous fine DAC, which has not been cut yet. The whole transistor loop has 1,499 transistors (oscillator 329, of which the fine DAC 218, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
 
 ## Running it
 
