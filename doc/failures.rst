@@ -773,7 +773,7 @@ Top and middle boundaries still far from one LSB
 dj_600 at tt over the row on the cascoded fine DAC (open)
    In the clean-clone CI run at commit ee4ab5e (loop bench, schematic) the loop locked at every corner on the cascoded fine DAC, but dj_600 came out at 44.13 ps at tt (trend 15.59, steps 1.33, pattern 31.92 ps), against 36.62 ps at commit affb809 on the previous DAC, and 44.50 ps at slow. A rerun at tt (commit 64ae8ba) gave the same record. Its ten decisions rose from -28.1 to -4.4 ps: three early ones at fine 7381 moved the phase by about 5.5 ps a cycle and seven late ones at 7387 by about 0.6 ps, so even the late code left the ring slow and the tracking gear could not hold it. The cause is the bench's lock code. The ring's period settles over about 120 ns after its release, and which node sets that time has not been traced. A 60-cycle run of the fit's loaded ring at tt (band 17, fine 7384, commit 70473e1) settled at 5000.43 ps from its 24th cycle, while the 20-cycle fit runs read cycles 10 to 19 at about 5000.1 ps. That put the lock code 3.9, 4.6 and 3.8 LSB under the loop's own at tt, slow and fast. The alignment run's walk, taken 41 to 80 ns after the release, read the same ring as on frequency (-0.2 ps at tt), so the aim did not see the miss.
 
-   Attempt (commits eb329d7 and c6df843, reverted in 721087c): the fit run at the guessed code ran 40 cycles and read the ring from its 24th, and the first decision was aimed one proportional step early of the decision point with the reference at its own period after it, so the loop started in lock. In the clean-clone CI run at commit bbb83df (schematic) the lock codes moved to 7387, 6266 and 7799 at tt, slow and fast, and the slow run started 0.3 LSB over the loop's own code. Its decisions then dithered at the detector's threshold, and an early decision at -20.6 ps lay above a late one at -21.4 ps (the replay put the point at -23.7 ps). The sign test, which needs one threshold to split the decisions, failed and the loop was not declared locked at slow. A fine replay of the decision point at 0.25 ps steps on five divided edges of the tt record at commit 64ae8ba moved it from -16.2 to -17.4 ps over the ten cycles. Not fixed: a record that starts in lock dithers within about a ps of the threshold, which moves by about that much with the loop's state, so either the detector's point must hold to a fraction of a ps or the record must cross it once. In the same CI run dj_600 at slow was 41.44 ps (trend 22.47, steps 4.29, pattern 21.93 ps). The tt and fast runs of that CI were left to finish after the sign failure, and their figures are in the loop bench folders of that run only.
+   Attempt (commits eb329d7 and c6df843, reverted in 721087c): the fit run at the guessed code ran 40 cycles and read the ring from its 24th, and the first decision was aimed one proportional step early of the decision point with the reference at its own period after it, so the loop started in lock. In the clean-clone CI run at commit bbb83df (schematic) the lock codes moved to 7387, 6266 and 7799 at tt, slow and fast, and the slow run started 0.3 LSB over the loop's own code. Its decisions then dithered at the detector's threshold, and an early decision at -20.6 ps lay above a late one at -21.4 ps (the replay put the point at -23.7 ps). The sign test, which needs one threshold to split the decisions, failed and the loop was not declared locked at slow. A fine replay of the decision point at 0.25 ps steps on five divided edges of the tt record at commit 64ae8ba moved it from -16.2 to -17.4 ps over the ten cycles. Not fixed: a record that starts in lock dithers within about a ps of the threshold, which moves by more than that with the loop's state, so either the detector's point must hold to a fraction of a ps or the record must cross it once. The tt run of the same CI failed the same way, with an early decision at -14.4 ps above late ones at -14.4 and -16.2 ps, and its decisions changed sign only twice in ten cycles, because the detector's point moved from about -14 to about -17 ps over the record. dj_600 did not fall: 44.23 ps at tt (trend 15.44, steps 1.14, pattern 31.80 ps, a start 1.1 LSB under the loop's own code) and 41.44 ps at slow (trend 22.47, steps 4.29, pattern 21.93 ps). The fast run failed the sign test too (93.71 ps). A record in lock thus carries the limit cycle's own swing of about 10 ps beside the interpolators' pattern, and the row needs that pattern, or the swing, smaller.
 
 Smaller combiner
 ----------------

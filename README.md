@@ -87,7 +87,7 @@ All figures are CPU time of one thread from the same run.
 | model, dac run, fit, noise budget, cold starts, gap start, transfer, ramps and steps (sum of its printed parts) | 12.1 min | 10.1 min | 12.0 min |
 | combiner | 2.7 min | 2.5 min | 2.8 min |
 
-The model bench runs up to three of its simulations at once and the loop bench its two band-end runs, since commits 6dc4b8e and 259559a, which this run predates. The spec stage took 70.9 minutes of wall time, led by the loop bench at fast (68.0 CPU-minutes against its 75-minute limit), and the fault stage 15.7 minutes, with all three planted faults caught. The ten-cycle transistor runs cost 30 to 70 % more CPU than in the run at commit affb809 on the previous fine DAC, which has not been cut yet. The whole transistor loop has 1,499 transistors (oscillator 329, of which the fine DAC 218, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
+The model bench runs up to three of its simulations at once and the loop bench its two band-end runs, since commits 6dc4b8e and 259559a. The clean-clone CI run at commit 721087c, with them, gave the same figures (dj_600 44.13 to 93.84 ps) and ended in SIGNOFF OPEN after 81.5 minutes of wall time and 316.0 core-minutes, with the fault stage at 490 s and all three faults caught, still over the 60 minutes. The spec stage took 70.9 minutes of wall time, led by the loop bench at fast (68.0 CPU-minutes against its 75-minute limit), and the fault stage 15.7 minutes, with all three planted faults caught. The ten-cycle transistor runs cost 30 to 70 % more CPU than in the run at commit affb809 on the previous fine DAC, which has not been cut yet. The whole transistor loop has 1,499 transistors (oscillator 329, of which the fine DAC 218, interpolators and divider 301, combiner 445, port buffers 396, detector 24, reference buffer 4).
 
 ## Running it
 
